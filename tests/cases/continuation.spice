@@ -1,0 +1,14 @@
+* two inverters in the kit's style, with continuation lines
+.option scale=1.0u
+
+.subckt other_cell A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+
+.subckt two_inverters A
++ Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u
+* a comment between a line and its continuation
++ l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u nf=2
+.ends

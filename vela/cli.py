@@ -1,0 +1,163 @@
+import argparse
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from vela import kit as kits
+from vela import liberty, nominal
+from vela.arcs import NotBuilt, cell_arcs
+from vela.cells import read_cell_list
+from vela.header import read_header
+
+BUILD = Path("build")
+
+
+def git_commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    return done.stdout.strip() or "uncommitted"
+
+
+def netlist_path(kit, choice, cell):
+    if choice == "extracted":
+        path = BUILD / "extracted" / f"{cell}.spice"
+        if not path.exists():
+            raise SystemExit(f"vela: {path} missing; run `vela extract` first")
+        return path
+    if choice == "kit":
+        return kit.cell_netlist
+    raise SystemExit(f"vela: --netlist takes extracted or kit, not {choice!r}")
+
+
+def context(kit, corner_name, cell, netlist, jobs):
+    corner = kits.corner(corner_name)
+    header = read_header(kit.liberty(corner_name), [cell])
+    return nominal.Context(kit=kit, corner=corner, cell=cell,
+                           netlist=netlist_path(kit, netlist, cell),
+                           models=kits.trimmed_models(kit, corner_name, BUILD),
+                           header=header, build=BUILD.resolve(), workers=jobs)
+
+
+def command_extract(arguments):
+    from vela.extract import extract
+    kit = kits.Kit(arguments.kit)
+    cells = read_cell_list(arguments.cells)
+    written = extract(kit, cells, out=arguments.out)
+    for cell, path in written.items():
+        print(f"extracted {cell}: {path}")
+
+
+def command_char(arguments):
+    kit = kits.Kit(arguments.kit)
+    cells = read_cell_list(arguments.cells)
+    for corner_name in arguments.corner:
+        out = Path(arguments.out) / corner_name
+        for cell in cells:
+            try:
+                cell_arcs(cell)
+            except NotBuilt as reason:
+                print(f"skipped {cell} at {corner_name}: {reason}")
+                continue
+            started = time.time()
+            ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs)
+            result = nominal.characterise(ctx)
+            nominal.save(result, out / f"{cell}.json")
+            area = liberty.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), cell)
+            (out / f"{cell}.lib").write_text(liberty.cell_group(result, ctx.header, area))
+            print(f"characterised {cell} at {corner_name} in {time.time() - started:.1f} s: {out}")
+
+
+def command_lib(arguments):
+    kit = kits.Kit(arguments.kit)
+    for corner_name in arguments.corner:
+        folder = Path(arguments.input) / corner_name
+        cells = sorted(folder.glob("*.lib"))
+        if not cells:
+            raise SystemExit(f"vela: no characterised cells in {folder}")
+        header = read_header(kit.liberty(corner_name))
+        slews = nominal.slew_grid(nominal.DELAY_POINTS)
+        name = f"vela_{kit.library}__{corner_name}"
+        comment = (f"written by vela lib from {', '.join(path.stem for path in cells)}; "
+                   f"header attributes from the kit's {header.name}")
+        text = liberty.library(name, header, [path.read_text().rstrip("\n") for path in cells],
+                               slews, comment)
+        target = Path(arguments.out) / f"{name}.lib"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(text)
+        print(f"wrote {target} with {len(cells)} cells")
+
+
+def command_offgrid(arguments):
+    from vela import offgrid
+    kit = kits.Kit(arguments.kit)
+    failed = 0
+    for corner_name in arguments.corner:
+        for path in sorted((Path(arguments.input) / corner_name).glob("*.json")):
+            result = nominal.json.loads(path.read_text())
+            ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
+            rows = offgrid.check(ctx, result)
+            print(offgrid.report(rows))
+            failed += sum(not row["pass"] for row in rows)
+    if failed:
+        raise SystemExit(f"vela offgrid: {failed} points outside the bound")
+
+
+def command_crosscheck(arguments):
+    from vela import crosscheck
+    kit = kits.Kit(arguments.kit)
+    failed = 0
+    for corner_name in arguments.corner:
+        for path in sorted((Path(arguments.input) / corner_name).glob("*.json")):
+            result = nominal.json.loads(path.read_text())
+            ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
+            rows = crosscheck.check(ctx, result)
+            print(crosscheck.report(rows))
+            failed += sum(not row["pass"] for row in rows)
+    if failed:
+        raise SystemExit(f"vela crosscheck: {failed} figures outside the bound")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="vela", description="Liberty with LVF from ngspice")
+    parser.add_argument("--kit", default="sky130A")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    extract = commands.add_parser("extract", help="extract the cells' layouts with Magic")
+    extract.add_argument("--cells", required=True)
+    extract.add_argument("--out", default=str(BUILD / "extracted"))
+    extract.set_defaults(run=command_extract)
+
+    for name, handler, helptext in (
+            ("char", command_char, "characterise cells into out/CORNER/"),
+            ("offgrid", command_offgrid, "bisect constraints off the grid against the tables"),
+            ("crosscheck", command_crosscheck, "second simulations of capacitance, leakage, energy")):
+        sub = commands.add_parser(name, help=helptext)
+        if name == "char":
+            sub.add_argument("--cells", required=True)
+            sub.add_argument("-o", "--out", default="out")
+        else:
+            sub.add_argument("-i", "--input", default="out")
+        sub.add_argument("--netlist", default="extracted")
+        sub.add_argument("--corner", action="append")
+        sub.add_argument("--jobs", type=int, default=0)
+        sub.set_defaults(run=handler)
+
+    merge = commands.add_parser("lib", help="merge out/CORNER/*.lib into one library a corner")
+    merge.add_argument("-i", "--input", default="out")
+    merge.add_argument("-o", "--out", default="lib")
+    merge.add_argument("--corner", action="append")
+    merge.set_defaults(run=command_lib)
+
+    arguments = parser.parse_args(argv)
+    if hasattr(arguments, "corner") and not arguments.corner:
+        arguments.corner = ["tt_025C_1v80"]
+    try:
+        arguments.run(arguments)
+    except (kits.KitError, nominal.CharacterisationError) as error:
+        print(f"vela: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

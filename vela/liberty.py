@@ -1,0 +1,180 @@
+import re
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.PackageLoader("vela", "liberty"),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+
+DELAY_TEMPLATE = "vela_delay_7x7"
+CONSTRAINT_TEMPLATE = "vela_constraint_3x3"
+PULSE_TEMPLATE = "vela_pulse_3"
+OUTPUT_POWER_TEMPLATE = "vela_power_7x7"
+INPUT_POWER_TEMPLATE = "vela_power_7"
+DRIVER_TEMPLATE = "vela_driver_waveform"
+
+PG_PINS = (
+    {"name": "VGND", "type": "primary_ground", "bias": "VNB"},
+    {"name": "VNB", "type": "pwell", "bias": ""},
+    {"name": "VPB", "type": "nwell", "bias": ""},
+    {"name": "VPWR", "type": "primary_power", "bias": "VPB"},
+)
+
+
+class LibertyError(Exception):
+    pass
+
+
+def figure(value):
+    return f"{value:.7g}"
+
+
+def axis(values, scale):
+    return ", ".join(figure(value / scale) for value in values)
+
+
+def rows(table, scale):
+    table = np.atleast_2d(np.asarray(table, dtype=float))
+    lines = ['"' + ", ".join(figure(value / scale) for value in row) + '"' for row in table]
+    return ", \\\n".join(lines)
+
+
+def cell_area(lef, cell):
+    text = Path(lef).read_text()
+    match = re.search(rf"MACRO {re.escape(cell)}\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not match:
+        raise LibertyError(f"{lef}: no SIZE for {cell}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def table(kind, template, axes, values):
+    return {"kind": kind, "template": template, "axes": axes, "rows": values}
+
+
+def cell_group(result, header, area):
+    """The cell group of one characterised cell, in the header's units."""
+    time = header.time_scale
+    capacitance = header.capacitance_scale
+    energy = header.energy_scale
+    power = header.power_scale
+    slews = axis(result["slews"], time)
+    loads = axis(result["loads"], capacitance)
+    constraint_slews = axis(result["constraint_slews"], time)
+    clock, data, output = result["clock"], result["data"], result["output"]
+    delay = result["delay"]
+    constraint = result["constraint"]
+
+    def delay_table(kind):
+        return table(kind, DELAY_TEMPLATE, [slews, loads], rows(delay[kind], time))
+
+    def constraint_table(kind, name):
+        return table(kind, CONSTRAINT_TEMPLATE, [constraint_slews, constraint_slews],
+                     rows(constraint[name], time))
+
+    def input_power(pin):
+        return {"related": "", "tables": [
+            table(f"{edge}_power", INPUT_POWER_TEMPLATE, [slews],
+                  rows(result["input_energy"][f"{pin}_{edge}"], energy))
+            for edge in ("rise", "fall")]}
+
+    def input_attributes(pin, is_clock):
+        rise = result["capacitance"][f"{pin}_rise"]
+        fall = result["capacitance"][f"{pin}_fall"]
+        return {"clock": '"true"' if is_clock else '"false"',
+                "capacitance": figure((rise + fall) / 2 / capacitance),
+                "rise_capacitance": figure(rise / capacitance),
+                "fall_capacitance": figure(fall / capacitance),
+                "max_transition": figure(max(result["slews"]) / time)}
+
+    pulse = [table(f"{edge}_constraint", PULSE_TEMPLATE, [constraint_slews],
+                   rows(np.asarray(constraint[f"pulse_{level}"]).ravel(), time))
+             for edge, level in (("rise", "high"), ("fall", "low"))]
+    clock_pin = {"name": clock, "direction": "input", "attributes": input_attributes(clock, True),
+                 "power": [input_power(clock)],
+                 "timings": [{"related": clock, "type": "min_pulse_width", "sense": "",
+                              "tables": pulse}]}
+    data_timings = [
+        {"related": clock, "type": f"{kind}_rising", "sense": "",
+         "tables": [constraint_table(f"{edge}_constraint", f"{kind}_{edge}")
+                    for edge in ("rise", "fall")]}
+        for kind in ("setup", "hold")]
+    data_pin = {"name": data, "direction": "input", "attributes": input_attributes(data, False),
+                "power": [input_power(data)], "timings": data_timings}
+    transitions = np.array([delay["rise_transition"], delay["fall_transition"]])
+    output_pin = {
+        "name": output, "direction": "output",
+        "attributes": {"function": f'"{result["function"]}"',
+                       "max_capacitance": figure(result["max_capacitance"] / capacitance),
+                       "max_transition": figure(transitions.max() / time)},
+        "power": [{"related": clock, "tables": [
+            table(f"{edge}_power", OUTPUT_POWER_TEMPLATE, [slews, loads],
+                  rows(result["output_energy"][edge], energy)) for edge in ("rise", "fall")]}],
+        "timings": [{"related": clock, "type": "rising_edge", "sense": "non_unate",
+                     "tables": [delay_table(kind) for kind in
+                                ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]}],
+    }
+    leakage = [{"when": state["when"], "value": figure(state["power"] / power)}
+               for state in result["leakage"]]
+    mean = np.mean([state["power"] for state in result["leakage"]])
+    return TEMPLATES.get_template("cell.lib.j2").render(
+        cell=result["cell"], area=figure(area),
+        footprint=result["cell"].rsplit("_", 1)[0], cell_leakage=figure(mean / power),
+        driver="ramp", leakage=leakage, storage=result["storage"], pg_pins=PG_PINS,
+        pins=[clock_pin, data_pin, output_pin])
+
+
+def templates(slew_count, load_count, constraint_count):
+    ordinal = lambda count: ", ".join(str(index + 1) for index in range(count))
+    return [
+        {"kind": "lu_table_template", "name": DELAY_TEMPLATE,
+         "variables": ["input_net_transition", "total_output_net_capacitance"],
+         "indices": [ordinal(slew_count), ordinal(load_count)]},
+        {"kind": "lu_table_template", "name": CONSTRAINT_TEMPLATE,
+         "variables": ["related_pin_transition", "constrained_pin_transition"],
+         "indices": [ordinal(constraint_count), ordinal(constraint_count)]},
+        {"kind": "lu_table_template", "name": PULSE_TEMPLATE,
+         "variables": ["related_pin_transition"], "indices": [ordinal(constraint_count)]},
+        {"kind": "power_lut_template", "name": OUTPUT_POWER_TEMPLATE,
+         "variables": ["input_transition_time", "total_output_net_capacitance"],
+         "indices": [ordinal(slew_count), ordinal(load_count)]},
+        {"kind": "power_lut_template", "name": INPUT_POWER_TEMPLATE,
+         "variables": ["input_transition_time"], "indices": [ordinal(slew_count)]},
+        {"kind": "lu_table_template", "name": DRIVER_TEMPLATE,
+         "variables": ["input_net_transition", "normalized_voltage"],
+         "indices": [ordinal(slew_count), ordinal(3)]},
+    ]
+
+
+def driver_waveform(slews, header):
+    """The library's straight ramp: full swing in slew x derate / (upper - lower)."""
+    time = header.time_scale
+    lower = header.number("slew_lower_threshold_pct_rise") / 100
+    upper = header.number("slew_upper_threshold_pct_rise") / 100
+    derate = header.number("slew_derate_from_library")
+    levels = [0.0, 0.5, 1.0]
+    values = rows([[slew * derate / (upper - lower) * level / time for level in levels]
+                   for slew in slews], 1.0)
+    return {"template": DRIVER_TEMPLATE, "name": "ramp",
+            "index_1": axis(slews, time), "index_2": ", ".join(figure(v) for v in levels),
+            "rows": values}
+
+
+def library(name, header, cells, slews, comment):
+    """A whole library: the corner's header attributes, VELA's templates and the cell groups."""
+    numbers = {key: figure(value) for key, value in header.numbers.items()}
+    conditions = dict(header.operating_conditions)
+    conditions.setdefault("tree_type", "balanced_tree")
+    driver = driver_waveform(slews, header)
+    text = TEMPLATES.get_template("header.lib.j2").render(
+        name=name, comment=comment, units=header.units,
+        capacitive_load_unit=(figure(header.capacitive_load_unit[0]), header.capacitive_load_unit[1]),
+        numbers=numbers, operating_conditions=conditions, voltage_map=header.voltage_map,
+        max_transition=figure(max(slews) / header.time_scale),
+        templates=templates(7, 7, 3), driver=driver, cells=cells)
+    return text

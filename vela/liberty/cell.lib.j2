@@ -1,0 +1,69 @@
+{% macro table(kind, template, axes, rows) %}
+{{ kind }} ("{{ template }}") {
+{% for axis in axes %}
+    index_{{ loop.index }} ("{{ axis }}");
+{% endfor %}
+    values ({{ rows }});
+}
+{% endmacro %}
+    cell ("{{ cell }}") {
+        area : {{ area }};
+        cell_footprint : "{{ footprint }}";
+        cell_leakage_power : {{ cell_leakage }};
+        driver_waveform_rise : "{{ driver }}";
+        driver_waveform_fall : "{{ driver }}";
+{% for state in leakage %}
+        leakage_power () {
+            when : "{{ state.when }}";
+            value : {{ state.value }};
+        }
+{% endfor %}
+        {{ storage.group }} ("{{ storage.variables|join('", "') }}") {
+{% for key, value in storage.attributes.items() %}
+            {{ key }} : "{{ value }}";
+{% endfor %}
+        }
+{% for pg in pg_pins %}
+        pg_pin ("{{ pg.name }}") {
+            pg_type : "{{ pg.type }}";
+            voltage_name : "{{ pg.name }}";
+{% if pg.bias %}
+            related_bias_pin : "{{ pg.bias }}";
+{% else %}
+            physical_connection : "device_layer";
+{% endif %}
+        }
+{% endfor %}
+{% for pin in pins %}
+        pin ("{{ pin.name }}") {
+            direction : "{{ pin.direction }}";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+{% for key, value in pin.attributes.items() %}
+            {{ key }} : {{ value }};
+{% endfor %}
+{% for power in pin.power %}
+            internal_power () {
+{% if power.related %}
+                related_pin : "{{ power.related }}";
+{% endif %}
+{% for table_item in power.tables %}
+                {{ table(table_item.kind, table_item.template, table_item.axes, table_item.rows)|indent(16, true) }}
+{% endfor %}
+            }
+{% endfor %}
+{% for timing in pin.timings %}
+            timing () {
+                related_pin : "{{ timing.related }}";
+                timing_type : "{{ timing.type }}";
+{% if timing.sense %}
+                timing_sense : "{{ timing.sense }}";
+{% endif %}
+{% for table_item in timing.tables %}
+                {{ table(table_item.kind, table_item.template, table_item.axes, table_item.rows)|indent(16, true) }}
+{% endfor %}
+            }
+{% endfor %}
+        }
+{% endfor %}
+    }

@@ -1,0 +1,150 @@
+import functools
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from joblib import Parallel, delayed
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# ngspice reports most faults on stdout and still exits 0
+FAULTS = re.compile(
+    r"^\s*(error\b|.*\berror:|.*\bfailed!|.*timestep too small|.*simulation\(s\) aborted"
+    r"|.*could not find a valid modelname|.*unknown subckt|.*no such vector|.*singular matrix)",
+    re.IGNORECASE,
+)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Job:
+    name: str
+    deck: str
+    expect: list = field(default_factory=list)
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version():
+    binary = shutil.which("ngspice")
+    if not binary:
+        raise SpiceError("ngspice is not on the PATH")
+    done = subprocess.run([binary, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    match = re.search(r"ngspice-\S+", done.stdout)
+    if not match:
+        raise SpiceError(f"cannot read the ngspice version from: {done.stdout.strip()[:200]}")
+    return match.group(0)
+
+
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+\"?([^\"\s]+)\"?(?:\s+(\S+))?", re.IGNORECASE)
+
+
+def expand(text, base, seen=None):
+    """Deck text with every included file written out in place."""
+    seen = set() if seen is None else seen
+    out = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            out.append(line)
+            continue
+        kind, target, section = match.groups()
+        if kind.lower() == "lib" and section is None:
+            out.append(line)
+            continue
+        path = Path(target)
+        if not path.is_absolute():
+            path = Path(base) / path
+        if not path.exists():
+            raise SpiceError(f"included file missing: {path}")
+        path = path.resolve()
+        out.append(f"* begin {path} {section or ''}")
+        if path not in seen:
+            seen.add(path)
+            out.append(expand(path.read_text(errors="replace"), path.parent, seen))
+        out.append(f"* end {path}")
+    return "\n".join(out)
+
+
+def cache_key(deck, base="."):
+    hasher = hashlib.sha256()
+    hasher.update(expand(deck, base).encode())
+    hasher.update(SPICEINIT.encode())
+    hasher.update(ngspice_version().encode())
+    return hasher.hexdigest()
+
+
+RESULT_LINE = re.compile(r"^vela_(\S+)\s*=\s*(\S+)\s*$")
+
+
+def parse_results(output, expect, name):
+    results = {}
+    for number, line in enumerate(output.splitlines(), start=1):
+        if FAULTS.match(line):
+            raise SpiceError(f"{name}: ngspice reported at output line {number}: {line.strip()}")
+        if not line.startswith("vela_"):
+            continue
+        match = RESULT_LINE.match(line)
+        if not match:
+            raise SpiceError(f"{name}: unparsed result line {number}: {line.strip()}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SpiceError(f"{name}: result {match.group(1)} is not a number: {line.strip()}") from None
+        results[match.group(1)] = value
+    missing = [key for key in expect if key not in results]
+    if missing:
+        raise SpiceError(f"{name}: results missing: {', '.join(missing[:8])}"
+                         + (f" and {len(missing) - 8} more" if len(missing) > 8 else ""))
+    return results
+
+
+def run_job(job, build="build"):
+    build = Path(build).resolve()
+    key = cache_key(job.deck)
+    cached = build / "cache" / f"{key}.json"
+    if cached.exists():
+        return json.loads(cached.read_text())
+    folder = build / "runs" / f"{job.name}-{key[:12]}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(job.deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL, env=env)
+    output = done.stdout
+    (folder / "ngspice.out").write_text(output)
+    if done.returncode != 0:
+        tail = "\n".join(output.strip().splitlines()[-5:])
+        raise SpiceError(f"{job.name}: ngspice exit {done.returncode} in {folder}:\n{tail}")
+    results = parse_results(output, job.expect, job.name)
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    partial = cached.with_suffix(f".{os.getpid()}.tmp")
+    partial.write_text(json.dumps(results))
+    partial.replace(cached)
+    return results
+
+
+def default_jobs():
+    return os.cpu_count() or 1
+
+
+def run_jobs(jobs, build="build", workers=None):
+    workers = workers or default_jobs()
+    if workers == 1 or len(jobs) == 1:
+        return [run_job(job, build) for job in jobs]
+    return Parallel(n_jobs=workers, backend="loky")(delayed(run_job)(job, build) for job in jobs)
+
+
+def number(value):
+    """A value as ngspice reads it, in plain exponent form."""
+    return f"{value:.9g}"
