@@ -72,7 +72,8 @@ def read_header(path, cells=()):
     text = open(path).read()
     first_cell = text.find("\n    cell (")
     if first_cell < 0:
-        first_cell = re.search(r"\n\s*cell\s*\(", text).start()
+        match = re.search(r"\n\s*cell\s*\(", text)
+        first_cell = match.start() if match else len(text)
     head = text[:first_cell]
     name = re.search(r'library\s*\(\s*"?([^")]+)"?\s*\)', head)
     if not name:

@@ -15,7 +15,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # ngspice reports most faults on stdout and still exits 0
 FAULTS = re.compile(
     r"^\s*(error\b|.*\berror:|.*\bfailed!|.*timestep too small|.*simulation\(s\) aborted"
-    r"|.*could not find a valid modelname|.*unknown subckt|.*no such vector|.*singular matrix)",
+    r"|.*could not find a valid modelname|.*unknown subckt|.*no such vector|.*singular matrix|.*not a valid .*line, ignored)",
     re.IGNORECASE,
 )
 

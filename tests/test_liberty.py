@@ -1,0 +1,225 @@
+import copy
+import json
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from vela import liberty, readback
+from vela.header import read_header
+from vela.kit import Kit
+from vela.readback import ReadbackError, text
+
+CASES = Path(__file__).parent / "cases"
+CORNER = "tt_025C_1v80"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="module")
+def header(kit):
+    return read_header(kit.liberty(CORNER))
+
+
+@pytest.fixture(scope="module")
+def lef(kit):
+    return kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef")
+
+
+@pytest.fixture(scope="module")
+def result():
+    return json.loads((CASES / "dfxtp_1_result.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def written(result, header, lef, tmp_path_factory):
+    area = liberty.cell_area(lef, result["cell"])
+    cell = liberty.cell_group(result, header, area)
+    name = f"vela_sky130_fd_sc_hd__{CORNER}"
+    text = liberty.library(name, header, [cell.rstrip("\n")], result["slews"], "test library")
+    path = tmp_path_factory.mktemp("liberty") / f"{name}.lib"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def library(written):
+    return parse_liberty(written.read_text())
+
+
+@pytest.fixture(scope="module")
+def cell(library, result):
+    return library.get_groups("cell", result["cell"])[0]
+
+
+def pin(cell, name):
+    return cell.get_groups("pin", name)[0]
+
+
+def timings(cell, name):
+    return pin(cell, name).get_groups("timing")
+
+
+def transposed(table):
+    return np.asarray(table).T.tolist()
+
+
+# read-back
+
+
+def test_readback_agrees(written, result, header):
+    assert readback.compare(written, result, header) == []
+
+
+def test_values_in_library_units(cell, result):
+    output = timings(cell, "Q")[0]
+    cell_rise = output.get_group("cell_rise")
+    assert cell_rise.get_array("values")[0][0] == pytest.approx(result["delay"]["cell_rise"][0][0] * 1e9)
+    assert cell_rise.get_array("index_1")[0][1] == pytest.approx(result["slews"][1] * 1e9)
+    assert cell_rise.get_array("index_2")[0][1] == pytest.approx(result["loads"][1] * 1e12)
+    power = pin(cell, "Q").get_groups("internal_power")[0].get_group("rise_power")
+    assert power.get_array("values")[0][0] == pytest.approx(result["output_energy"]["rise"][0][0] * 1e12)
+    leakage = cell.get_groups("leakage_power")[0]
+    assert text(leakage["when"]) == result["leakage"][0]["when"]
+    assert float(leakage["value"]) == pytest.approx(result["leakage"][0]["power"] * 1e9)
+
+
+@pytest.mark.parametrize("section, name, shown", [
+    ("delay", "cell_rise", "cell_rise"),
+    ("delay", "fall_transition", "fall_transition"),
+    ("constraint", "setup_rise", "setup_rising"),
+    ("constraint", "hold_fall", "hold_rising"),
+    ("output_energy", "fall", "fall_power"),
+])
+def test_transposed_table_found(written, result, header, section, name, shown):
+    changed = copy.deepcopy(result)
+    changed[section][name] = transposed(changed[section][name])
+    mismatches = readback.compare(written, changed, header)
+    assert len(mismatches) == 1
+    assert shown in mismatches[0]
+
+
+def test_scaled_axis_found(written, result, header):
+    changed = copy.deepcopy(result)
+    changed["loads"] = [load * 1e3 for load in changed["loads"]]
+    mismatches = readback.compare(written, changed, header)
+    assert mismatches and all("index_2" in line for line in mismatches)
+
+
+def test_missing_table_raises(written, result, header, tmp_path):
+    cut = tmp_path / "cut.lib"
+    cut.write_text(written.read_text().replace("fall_transition (", "other_transition ("))
+    with pytest.raises(ReadbackError, match="fall_transition"):
+        readback.compare(cut, result, header)
+
+
+def test_missing_leakage_state_raises(written, result, header):
+    changed = copy.deepcopy(result)
+    changed["leakage"][0]["when"] = "CLK&D"
+    with pytest.raises(ReadbackError, match="CLK&D"):
+        readback.compare(written, changed, header)
+
+
+# library attributes
+
+
+def test_header_numbers(library, header):
+    for key, value in header.numbers.items():
+        assert float(library[key]) == value, key
+
+
+def test_units(library, header):
+    for key, value in header.units.items():
+        assert text(library[key]) == value, key
+    value, unit = library["capacitive_load_unit"]
+    assert (float(value), text(unit)) == header.capacitive_load_unit
+
+
+def test_operating_conditions(library, header):
+    expected = header.operating_conditions
+    assert text(library["default_operating_conditions"]) == expected["name"]
+    conditions = library.get_groups("operating_conditions", expected["name"])[0]
+    for key in ("voltage", "process", "temperature"):
+        assert float(conditions[key]) == float(expected[key]), key
+
+
+def test_voltage_map(library, header):
+    read = [(text(name), float(volts))
+            for name, volts in library.get_attributes("voltage_map")]
+    assert read == header.voltage_map
+
+
+def test_pg_pins(cell):
+    types = {text(group.args[0]): text(group["pg_type"]) for group in cell.get_groups("pg_pin")}
+    assert types == {"VPWR": "primary_power", "VGND": "primary_ground",
+                     "VPB": "nwell", "VNB": "pwell"}
+
+
+@pytest.mark.parametrize("name", ["CLK", "D", "Q"])
+def test_related_supplies(cell, name):
+    assert text(pin(cell, name)["related_power_pin"]) == "VPWR"
+    assert text(pin(cell, name)["related_ground_pin"]) == "VGND"
+
+
+def test_output_arc(cell):
+    (timing,) = timings(cell, "Q")
+    assert text(timing["related_pin"]) == "CLK"
+    assert text(timing["timing_type"]) == "rising_edge"
+    assert text(timing["timing_sense"]) == "non_unate"
+
+
+def test_data_checks(cell):
+    kinds = {(text(timing["related_pin"]), text(timing["timing_type"]))
+             for timing in timings(cell, "D")}
+    assert kinds == {("CLK", "setup_rising"), ("CLK", "hold_rising")}
+
+
+def test_clock_pulse_width(cell):
+    kinds = [text(timing["timing_type"]) for timing in timings(cell, "CLK")]
+    assert kinds == ["min_pulse_width"]
+
+
+def test_storage(cell):
+    (flop,) = cell.get_groups("ff")
+    assert [text(name) for name in flop.args] == ["IQ", "IQ_N"]
+    assert text(flop["clocked_on"]) == "CLK"
+    assert text(flop["next_state"]) == "D"
+
+
+# other readers
+
+
+def test_opensta_reads(written, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {written}\n"
+                      f'puts "cells [llength [get_lib_cells */*]]"\n')
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert "cells 1" in output
+
+
+def test_yosys_reads(written):
+    done = subprocess.run(["yosys", "-p", f"read_liberty -lib {written}"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "Imported 1 cell types" in done.stdout
+
+
+# area
+
+
+def test_cell_area(lef):
+    assert liberty.cell_area(lef, "sky130_fd_sc_hd__dfxtp_1") == pytest.approx(7.36 * 2.72)
+
+
+def test_unknown_cell_area(lef):
+    with pytest.raises(liberty.LibertyError):
+        liberty.cell_area(lef, "sky130_fd_sc_hd__nocell_1")
