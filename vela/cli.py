@@ -79,8 +79,9 @@ def command_lib(arguments):
         name = f"vela_{kit.library}__{corner_name}"
         comment = (f"written by vela lib from {', '.join(path.stem for path in cells)}; "
                    f"header attributes from the kit's {header.name}")
+        counts = (nominal.DELAY_POINTS, nominal.DELAY_POINTS, nominal.CONSTRAINT_POINTS)
         text = liberty.library(name, header, [path.read_text().rstrip("\n") for path in cells],
-                               slews, comment)
+                               slews, comment, counts)
         target = Path(arguments.out) / f"{name}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text)
@@ -97,7 +98,7 @@ def command_offgrid(arguments):
             ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
             rows = offgrid.check(ctx, result)
             print(offgrid.report(rows))
-            failed += sum(not row["pass"] for row in rows)
+            failed += sum(not row["passed"] for row in rows)
     if failed:
         raise SystemExit(f"vela offgrid: {failed} points outside the bound")
 
@@ -112,7 +113,7 @@ def command_crosscheck(arguments):
             ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
             rows = crosscheck.check(ctx, result)
             print(crosscheck.report(rows))
-            failed += sum(not row["pass"] for row in rows)
+            failed += sum(not row["passed"] for row in rows)
     if failed:
         raise SystemExit(f"vela crosscheck: {failed} figures outside the bound")
 

@@ -12,11 +12,11 @@ TEMPLATES = jinja2.Environment(
     keep_trailing_newline=True,
 )
 
-DELAY_TEMPLATE = "vela_delay_7x7"
-CONSTRAINT_TEMPLATE = "vela_constraint_3x3"
-PULSE_TEMPLATE = "vela_pulse_3"
-OUTPUT_POWER_TEMPLATE = "vela_power_7x7"
-INPUT_POWER_TEMPLATE = "vela_power_7"
+DELAY_TEMPLATE = "vela_delay"
+CONSTRAINT_TEMPLATE = "vela_constraint"
+PULSE_TEMPLATE = "vela_pulse"
+OUTPUT_POWER_TEMPLATE = "vela_power_output"
+INPUT_POWER_TEMPLATE = "vela_power_input"
 DRIVER_TEMPLATE = "vela_driver_waveform"
 
 PG_PINS = (
@@ -165,7 +165,7 @@ def driver_waveform(slews, header):
             "rows": values}
 
 
-def library(name, header, cells, slews, comment):
+def library(name, header, cells, slews, comment, counts=(7, 7, 7)):
     """A whole library: the corner's header attributes, VELA's templates and the cell groups."""
     numbers = {key: figure(value) for key, value in header.numbers.items()}
     conditions = dict(header.operating_conditions)
@@ -176,5 +176,5 @@ def library(name, header, cells, slews, comment):
         capacitive_load_unit=(figure(header.capacitive_load_unit[0]), header.capacitive_load_unit[1]),
         numbers=numbers, operating_conditions=conditions, voltage_map=header.voltage_map,
         max_transition=figure(max(slews) / header.time_scale),
-        templates=templates(7, 7, 3), driver=driver, cells=cells)
+        templates=templates(*counts), driver=driver, cells=cells)
     return text

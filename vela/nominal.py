@@ -28,7 +28,8 @@ SLEW_RANGE = (5e-12, 1.5e-9)
 MIN_LOAD = 0.5e-15
 CONSTRAINT_LOAD = MIN_LOAD
 DELAY_POINTS = 7
-CONSTRAINT_POINTS = 3
+CONSTRAINT_POINTS = 9
+CONSTRAINT_OFFSET = 100e-12
 STARTUP = 0.1e-9
 LEAKAGE_HOLD = 20e-9
 MEASURE_MARGIN = 2e-12
@@ -97,6 +98,16 @@ class Context:
 
 def slew_grid(points):
     return np.geomspace(SLEW_RANGE[0], SLEW_RANGE[1], points)
+
+
+def constraint_grid(points):
+    """Slews spaced evenly in log(slew + 100 ps).
+
+    Setup and hold bend most at large clock slews, where a purely geometric grid
+    leaves its widest intervals, so the spacing narrows toward the top.
+    """
+    low, high = SLEW_RANGE
+    return np.geomspace(low + CONSTRAINT_OFFSET, high + CONSTRAINT_OFFSET, points) - CONSTRAINT_OFFSET
 
 
 def load_grid(max_capacitance):
@@ -359,6 +370,13 @@ def constraint_point(context, kind, edge, related_slew, constrained_slew):
     return check_search(job, result)
 
 
+def pulse_point(context, level, slew):
+    """One direct pulse width at any slew, the wider of the two data values."""
+    jobs = [pulse_job(context, level, value, slew, "direct") for value in (1, 0)]
+    results = spice.run_jobs(jobs, context.build, context.workers)
+    return max(check_search(job, result) for job, result in zip(jobs, results))
+
+
 # input pins: capacitance and internal energy
 
 
@@ -474,7 +492,7 @@ def characterise(context):
     max_capacitance = context.header.max_capacitance[context.cell] * context.header.capacitance_scale
     slews = slew_grid(DELAY_POINTS)
     loads = load_grid(max_capacitance)
-    constraint_slews = slew_grid(CONSTRAINT_POINTS)
+    constraint_slews = constraint_grid(CONSTRAINT_POINTS)
     delays = delay_tables(context, slews, loads)
     constraints = constraint_tables(context, constraint_slews)
     energy, capacitance = input_tables(context, slews)
