@@ -37,29 +37,29 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
     voltage_map ("VPWRIN", 1.8);
     default_max_transition : 1.5;
     in_place_swap_mode : match_footprint;
-    lu_table_template ("vela_delay_7x7") {
+    lu_table_template ("vela_delay") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("vela_constraint_3x3") {
+    lu_table_template ("vela_constraint") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3");
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
-    lu_table_template ("vela_pulse_3") {
+    lu_table_template ("vela_pulse") {
         variable_1 : "related_pin_transition";
-        index_1 ("1, 2, 3");
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
-    power_lut_template ("vela_power_7x7") {
+    power_lut_template ("vela_power_output") {
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
         index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
-    power_lut_template ("vela_power_7") {
+    power_lut_template ("vela_power_input") {
         variable_1 : "input_transition_time";
         index_1 ("1, 2, 3, 4, 5, 6, 7");
     }
@@ -153,12 +153,12 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
             fall_capacitance : 0.00203674;
             max_transition : 1.5;
             internal_power () {
-                                rise_power ("vela_power_7") {
+                                rise_power ("vela_power_input") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
                     values ("0.04074589, 0.04069333, 0.04056212, 0.0402131, 0.03976401, 0.03965745, 0.04042588");
                 }
 
-                                fall_power ("vela_power_7") {
+                                fall_power ("vela_power_input") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
                     values ("0.02416149, 0.0240364, 0.02381726, 0.02353969, 0.02323024, 0.02312812, 0.02379529");
                 }
@@ -167,14 +167,14 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
-                                rise_constraint ("vela_pulse_3") {
-                    index_1 ("0.005, 0.08660254, 1.5");
-                    values ("0.161159, 0.173406, 0.453361");
+                                rise_constraint ("vela_pulse") {
+                    index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
+                    values ("0.161159, 0.165412, 0.180405, 0.215935, 0.260325, 0.30908, 0.360287, 0.409893, 0.453361");
                 }
 
-                                fall_constraint ("vela_pulse_3") {
-                    index_1 ("0.005, 0.08660254, 1.5");
-                    values ("0.23441, 0.25008, 0.91875");
+                                fall_constraint ("vela_pulse") {
+                    index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
+                    values ("0.23441, 0.239075, 0.258656, 0.312041, 0.393819, 0.491395, 0.60807, 0.748064, 0.91875");
                 }
 
             }
@@ -189,12 +189,12 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
             fall_capacitance : 0.001828105;
             max_transition : 1.5;
             internal_power () {
-                                rise_power ("vela_power_7") {
+                                rise_power ("vela_power_input") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
                     values ("0.01315518, 0.01309755, 0.01302351, 0.01293492, 0.01280875, 0.01279442, 0.01331945");
                 }
 
-                                fall_power ("vela_power_7") {
+                                fall_power ("vela_power_input") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
                     values ("0.01749877, 0.0173907, 0.01725918, 0.01711871, 0.01701125, 0.0170942, 0.01776933");
                 }
@@ -203,40 +203,64 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                                rise_constraint ("vela_constraint_3x3") {
-                    index_1 ("0.005, 0.08660254, 1.5");
-                    index_2 ("0.005, 0.08660254, 1.5");
-                    values ("0.0736618, 0.101693, 0.256726", \
-                "0.0430832, 0.071282, 0.222998", \
-                "-0.00769332, 0.0182795, 0.135559");
+                                rise_constraint ("vela_constraint") {
+                    index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
+                    index_2 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
+                    values ("0.0736618, 0.0889042, 0.107953, 0.130916, 0.155845, 0.182286, 0.209446, 0.234995, 0.256726", \
+                "0.0557374, 0.0711777, 0.0903953, 0.113772, 0.138898, 0.165186, 0.192133, 0.217646, 0.23915", \
+                "0.0374209, 0.0530196, 0.0720613, 0.094442, 0.118542, 0.144024, 0.169853, 0.194558, 0.215229", \
+                "0.0218401, 0.0373416, 0.0563762, 0.0779711, 0.100558, 0.124749, 0.148867, 0.171967, 0.191237", \
+                "0.00962588, 0.0251481, 0.0436461, 0.0647229, 0.0869819, 0.109544, 0.132351, 0.1541, 0.171552", \
+                "-0.000301236, 0.0149046, 0.0333839, 0.0537437, 0.075591, 0.0973324, 0.119124, 0.139609, 0.155941", \
+                "-0.00774633, 0.00704588, 0.0251182, 0.0452894, 0.0662206, 0.0877022, 0.108925, 0.128408, 0.143957", \
+                "-0.0113039, 0.00352278, 0.0209625, 0.040615, 0.0616752, 0.0825729, 0.102966, 0.121933, 0.13621", \
+                "-0.00769332, 0.0066366, 0.0236664, 0.0428619, 0.06347, 0.0841561, 0.103955, 0.121831, 0.135559");
                 }
 
-                                fall_constraint ("vela_constraint_3x3") {
-                    index_1 ("0.005, 0.08660254, 1.5");
-                    index_2 ("0.005, 0.08660254, 1.5");
-                    values ("0.114521, 0.149619, 0.668791", \
-                "0.0861503, 0.120984, 0.638403", \
-                "-0.0639395, -0.0275622, 0.475677");
+                                fall_constraint ("vela_constraint") {
+                    index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
+                    index_2 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
+                    values ("0.114521, 0.131863, 0.159129, 0.198916, 0.254062, 0.327792, 0.42033, 0.53278, 0.668791", \
+                "0.0983803, 0.115642, 0.142924, 0.182771, 0.238285, 0.311349, 0.403858, 0.515943, 0.652094", \
+                "0.080068, 0.0971296, 0.124397, 0.164352, 0.219965, 0.292391, 0.383893, 0.495456, 0.631544", \
+                "0.0580833, 0.0752026, 0.102495, 0.141956, 0.197064, 0.269406, 0.360417, 0.471328, 0.607461", \
+                "0.034734, 0.0516013, 0.0787535, 0.118473, 0.173236, 0.24442, 0.334843, 0.445859, 0.581985", \
+                "0.00977526, 0.0268446, 0.0545792, 0.0938771, 0.147681, 0.218568, 0.308197, 0.41896, 0.555167", \
+                "-0.0167584, 0.00107534, 0.0293613, 0.0687406, 0.122098, 0.191803, 0.281186, 0.391419, 0.527377", \
+                "-0.0423498, -0.0240974, 0.00400684, 0.0436697, 0.0970223, 0.166286, 0.254957, 0.364245, 0.500175", \
+                "-0.0639395, -0.0457562, -0.0174276, 0.0220831, 0.0752544, 0.143564, 0.231886, 0.340787, 0.475677");
                 }
 
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                                rise_constraint ("vela_constraint_3x3") {
-                    index_1 ("0.005, 0.08660254, 1.5");
-                    index_2 ("0.005, 0.08660254, 1.5");
-                    values ("-0.0314037, -0.0592418, -0.166345", \
-                "-0.00905078, -0.0373102, -0.141853", \
-                "0.0271549, 0.00195234, -0.0988164");
+                                rise_constraint ("vela_constraint") {
+                    index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
+                    index_2 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
+                    values ("-0.0314037, -0.0466057, -0.0655881, -0.0855089, -0.105577, -0.125654, -0.143828, -0.158773, -0.166345", \
+                "-0.0181769, -0.0336488, -0.0523734, -0.0719951, -0.0920015, -0.111495, -0.129818, -0.144575, -0.152403", \
+                "-0.00522614, -0.0207219, -0.0392375, -0.0585536, -0.0776697, -0.0967553, -0.114903, -0.129487, -0.137549", \
+                "0.00630725, -0.00901154, -0.0270761, -0.0465486, -0.0655817, -0.0842972, -0.10177, -0.116285, -0.124343", \
+                "0.0166414, 0.00171817, -0.0164267, -0.0354487, -0.0544728, -0.0727733, -0.0903897, -0.10463, -0.112623", \
+                "0.0254946, 0.0107873, -0.00688719, -0.0256408, -0.0448677, -0.063318, -0.0803331, -0.0946668, -0.102904", \
+                "0.0319069, 0.0171498, 0.000131368, -0.018713, -0.0378444, -0.0562891, -0.0734342, -0.0876841, -0.0956813", \
+                "0.0331952, 0.0187797, 0.00212286, -0.0165908, -0.0353846, -0.0538833, -0.0711633, -0.0850856, -0.0934254", \
+                "0.0271549, 0.0131469, -0.00351894, -0.021747, -0.0405693, -0.0590564, -0.0764344, -0.0905498, -0.0988164");
                 }
 
-                                fall_constraint ("vela_constraint_3x3") {
-                    index_1 ("0.005, 0.08660254, 1.5");
-                    index_2 ("0.005, 0.08660254, 1.5");
-                    values ("-0.0335542, -0.0686325, -0.500154", \
-                "-0.00905078, -0.0427568, -0.483154", \
-                "0.130783, 0.0945776, -0.365693");
+                                fall_constraint ("vela_constraint") {
+                    index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
+                    index_2 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
+                    values ("-0.0335542, -0.050712, -0.0783821, -0.116921, -0.167978, -0.23045, -0.305147, -0.394206, -0.500154", \
+                "-0.0200722, -0.0368941, -0.0641585, -0.10278, -0.153979, -0.216486, -0.291939, -0.382108, -0.490011", \
+                "-0.00325781, -0.0200484, -0.0465644, -0.084907, -0.136183, -0.199765, -0.276139, -0.368482, -0.479579", \
+                "0.0180432, 0.000542159, -0.0267101, -0.0645561, -0.115668, -0.179119, -0.256647, -0.351217, -0.465569", \
+                "0.0413802, 0.0232586, -0.00472423, -0.0431855, -0.094149, -0.157885, -0.236235, -0.331489, -0.448311", \
+                "0.0658009, 0.0470193, 0.0189711, -0.0199075, -0.0709129, -0.135161, -0.213671, -0.309931, -0.428226", \
+                "0.090035, 0.071344, 0.0430334, 0.00376105, -0.0473282, -0.111755, -0.190453, -0.287255, -0.406643", \
+                "0.112622, 0.0940119, 0.0659089, 0.0267301, -0.0243747, -0.0888407, -0.167975, -0.264817, -0.38468", \
+                "0.130783, 0.112663, 0.0849913, 0.0464331, -0.00420605, -0.0689575, -0.147761, -0.24501, -0.365693");
                 }
 
             }
@@ -250,7 +274,7 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
             max_transition : 1.715181;
             internal_power () {
                 related_pin : "CLK";
-                                rise_power ("vela_power_7x7") {
+                                rise_power ("vela_power_output") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
                     index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
                     values ("0.03745033, 0.0375251, 0.03766972, 0.03792291, 0.03820793, 0.03838801, 0.03837632", \
@@ -262,7 +286,7 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 "0.0367588, 0.03682255, 0.03694925, 0.03718282, 0.03745261, 0.03765417, 0.03772467");
                 }
 
-                                fall_power ("vela_power_7x7") {
+                                fall_power ("vela_power_output") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
                     index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
                     values ("0.04250993, 0.04240922, 0.04216192, 0.0417926, 0.04170758, 0.04178869, 0.04183815", \
@@ -279,7 +303,7 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "rising_edge";
                 timing_sense : "non_unate";
-                                cell_rise ("vela_delay_7x7") {
+                                cell_rise ("vela_delay") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
                     index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
                     values ("0.2696797, 0.2769546, 0.2941556, 0.3366156, 0.4454773, 0.7278284, 1.465781", \
@@ -291,7 +315,7 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 "0.4939792, 0.5012446, 0.5184026, 0.5607313, 0.6694421, 0.9517126, 1.689634");
                 }
 
-                                rise_transition ("vela_delay_7x7") {
+                                rise_transition ("vela_delay") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
                     index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
                     values ("0.02565022, 0.03324627, 0.0539362, 0.1109145, 0.2633539, 0.6640965, 1.715181", \
@@ -303,7 +327,7 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 "0.0258071, 0.03337587, 0.05400886, 0.1109466, 0.2633757, 0.6641014, 1.715181");
                 }
 
-                                cell_fall ("vela_delay_7x7") {
+                                cell_fall ("vela_delay") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
                     index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
                     values ("0.2847361, 0.2901421, 0.3014353, 0.3242354, 0.3738917, 0.4971783, 0.8190669", \
@@ -315,7 +339,7 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 "0.499261, 0.5045474, 0.5156577, 0.5383016, 0.5879045, 0.7111721, 1.033052");
                 }
 
-                                fall_transition ("vela_delay_7x7") {
+                                fall_transition ("vela_delay") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
                     index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
                     values ("0.01826269, 0.02197109, 0.03083124, 0.05260903, 0.1103699, 0.2691599, 0.6921147", \

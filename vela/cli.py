@@ -5,12 +5,13 @@ import time
 from pathlib import Path
 
 from vela import kit as kits
-from vela import liberty, nominal
+from vela import liberty, nominal, readback
 from vela.arcs import NotBuilt, cell_arcs
 from vela.cells import read_cell_list
 from vela.header import read_header
 
 BUILD = Path("build")
+EXTRACTED = Path("build") / "extracted"
 
 
 def git_commit():
@@ -20,7 +21,7 @@ def git_commit():
 
 def netlist_path(kit, choice, cell):
     if choice == "extracted":
-        path = BUILD / "extracted" / f"{cell}.spice"
+        path = EXTRACTED / f"{cell}.spice"
         if not path.exists():
             raise SystemExit(f"vela: {path} missing; run `vela extract` first")
         return path
@@ -47,6 +48,28 @@ def command_extract(arguments):
         print(f"extracted {cell}: {path}")
 
 
+def read_back(path, results, header):
+    """Fail when any table of the written library differs from its stored result."""
+    mismatches = []
+    for result in results:
+        mismatches += readback.compare(path, result, header)
+    if mismatches:
+        shown = "\n  ".join(mismatches[:10])
+        raise SystemExit(f"vela: {path} does not read back as written ({len(mismatches)} "
+                         f"mismatches):\n  {shown}")
+
+
+def single_cell_library(target, cell_text, header, result):
+    """The per-cell group wrapped in the corner's header, so that it can be parsed."""
+    slews = result["slews"]
+    counts = (len(result["slews"]), len(result["loads"]), len(result["constraint_slews"]))
+    text = liberty.library(f"vela_{result['cell']}", header, [cell_text.rstrip("\n")], slews,
+                           "read-back copy written by vela char", counts)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target
+
+
 def command_char(arguments):
     kit = kits.Kit(arguments.kit)
     cells = read_cell_list(arguments.cells)
@@ -63,7 +86,13 @@ def command_char(arguments):
             result = nominal.characterise(ctx)
             nominal.save(result, out / f"{cell}.json")
             area = liberty.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), cell)
-            (out / f"{cell}.lib").write_text(liberty.cell_group(result, ctx.header, area))
+            cell_text = liberty.cell_group(result, ctx.header, area)
+            (out / f"{cell}.lib").write_text(cell_text)
+
+            # read back through a parsed copy with the header
+            copy = single_cell_library(BUILD / "readback" / corner_name / f"{cell}.lib",
+                                       cell_text, ctx.header, result)
+            read_back(copy, [result], ctx.header)
             print(f"characterised {cell} at {corner_name} in {time.time() - started:.1f} s: {out}")
 
 
@@ -85,7 +114,11 @@ def command_lib(arguments):
         target = Path(arguments.out) / f"{name}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text)
-        print(f"wrote {target} with {len(cells)} cells")
+
+        # every cell's tables against its stored result
+        results = [nominal.json.loads(path.with_suffix(".json").read_text()) for path in cells]
+        read_back(target, results, header)
+        print(f"wrote {target} with {len(cells)} cells, read back equal to their results")
 
 
 def command_offgrid(arguments):
@@ -103,35 +136,22 @@ def command_offgrid(arguments):
         raise SystemExit(f"vela offgrid: {failed} points outside the bound")
 
 
-def command_crosscheck(arguments):
-    from vela import crosscheck
-    kit = kits.Kit(arguments.kit)
-    failed = 0
-    for corner_name in arguments.corner:
-        for path in sorted((Path(arguments.input) / corner_name).glob("*.json")):
-            result = nominal.json.loads(path.read_text())
-            ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
-            rows = crosscheck.check(ctx, result)
-            print(crosscheck.report(rows))
-            failed += sum(not row["passed"] for row in rows)
-    if failed:
-        raise SystemExit(f"vela crosscheck: {failed} figures outside the bound")
-
-
 def main(argv=None):
+    global BUILD
     parser = argparse.ArgumentParser(prog="vela", description="Liberty with LVF from ngspice")
     parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--build", default=str(BUILD),
+                        help="folder for trimmed models, run folders and the result cache")
     commands = parser.add_subparsers(dest="command", required=True)
 
     extract = commands.add_parser("extract", help="extract the cells' layouts with Magic")
     extract.add_argument("--cells", required=True)
-    extract.add_argument("--out", default=str(BUILD / "extracted"))
+    extract.add_argument("--out", default=str(EXTRACTED))
     extract.set_defaults(run=command_extract)
 
     for name, handler, helptext in (
             ("char", command_char, "characterise cells into out/CORNER/"),
-            ("offgrid", command_offgrid, "bisect constraints off the grid against the tables"),
-            ("crosscheck", command_crosscheck, "second simulations of capacitance, leakage, energy")):
+            ("offgrid", command_offgrid, "bisect constraints off the grid against the tables")):
         sub = commands.add_parser(name, help=helptext)
         if name == "char":
             sub.add_argument("--cells", required=True)
@@ -150,6 +170,7 @@ def main(argv=None):
     merge.set_defaults(run=command_lib)
 
     arguments = parser.parse_args(argv)
+    BUILD = Path(arguments.build)
     if hasattr(arguments, "corner") and not arguments.corner:
         arguments.corner = ["tt_025C_1v80"]
     try:

@@ -1,0 +1,68 @@
+VELA reference manual
+=====================
+
+Design
+------
+
+VELA reads the kit's Magic layouts, SPICE netlists, LEF, device models and the header of the kit's Liberty of each corner. It extracts each cell with Magic, simulates every table with ngspice and writes a Liberty library. The kit's Liberty is read only for its header attributes and for each cell's max_capacitance, which bounds the load axis. No table is taken from it.
+
+.. list-table:: Modules
+   :header-rows: 1
+
+   * - Module
+     - Role
+   * - ``vela.kit``
+     - kit paths from ``$PDK_ROOT``, corners, and the trimmed model copy in build/models/CORNER/
+   * - ``vela.extract``, ``vela.netlist``
+     - Magic extraction and the device table of a subcircuit
+   * - ``vela.spice``
+     - ngspice jobs, one process and one thread each, in their own run folder, with the result cache
+   * - ``vela.nominal``
+     - stimuli and measurements of the nominal tables
+   * - ``vela.liberty``, ``vela.header``, ``vela.readback``
+     - Liberty writer, header reader and read-back comparison
+   * - ``vela.offgrid``
+     - the project's own accuracy checks
+
+Simulation
+----------
+
+Every deck includes the trimmed models of the corner, the extracted netlist and sources for VPWR, VPB, VGND and VNB. Inputs are driven by the library's straight ramp, whose full swing lasts slew x slew_derate_from_library / 0.6 for the kit's 20% and 80% thresholds. Delays are taken between the 50% points and transitions between 20% and 80%. Transients use a 5 ps maximum step with ``method=gear reltol=1e-3 abstol=1.8e-9 chgtol=1e-16 trtol=0.15``. The default current tolerance lets the last step before tstop shrink to nothing on some bisection trials, and ngspice then stops with "timestep too small". Operating points keep the default options.
+
+A job's cache key is the SHA-256 of its deck with every included file written out in place, the .spiceinit and the ngspice version. Any ngspice error, failed measurement or missing result raises, and a failed run is never cached.
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Grid
+     - Method
+   * - cell_rise, cell_fall, rise_transition, fall_transition
+     - 7 slews geometric from 5 ps to 1.5 ns, 7 loads geometric from 0.5 fF to max_capacitance
+     - one transient a grid point with three clock edges: the first sets Q low, the second captures D = 1, the third D = 0. One ngspice process runs a row of the table.
+   * - setup_rising, hold_rising of D
+     - 9 x 9 over related and constrained slew, spaced evenly in log(slew + 100 ps), load 0.5 fF
+     - bisection in the deck's own control loop to 0.5 ps. A trial passes when Q crosses 50% before the clock edge plus 1.1 times the reference delay, measured in the same deck with the data far from the edge, and Q ends within 10% of its new rail. Hold also requires that Q stays within 10% of the rail after it settles. Where the correct result has no output edge (GATE setup and hold on dlclkp_2, DE setup and hold on edfxtp_1 while DE keeps the stored value, removal on dfrtp_4), there is no delay to push out, so the 10% glitch limit alone decides, for setup and recovery as for hold and removal. The setup of dlxtp_1 pushes out the D to Q delay, because Q follows D while GATE is open. These cells are not characterised yet.
+   * - min_pulse_width of CLK, high and low
+     - the 9 constraint slews
+     - the same bisection on the pulse width at the 50% points, for both data values, writing the wider. A pulse narrower than its ramp is a triangle that turns before the far rail.
+   * - pin capacitance
+     - 50 ps slew
+     - charge through the pin's source over each edge, divided by Vdd, with the other input held low
+   * - internal_power of CLK and D
+     - the 7 slews
+     - supply charge of VPWR and VPB over each edge times Vdd, less mean leakage, with the output held
+   * - internal_power of Q related to CLK
+     - the delay grid
+     - supply charge over the clock edge that switches Q times Vdd, less the load's C Vdd^2 on the rise and mean leakage. The clock edge's own energy is inside this figure.
+   * - leakage_power
+     - the eight states of CLK, D and Q
+     - a transient sets the state, and its last node voltages seed ``.nodeset`` for an operating point. Power is the sum of V x I over VPWR, VPB and the inputs at Vdd.
+
+Checks
+------
+
+``vela offgrid`` bisects each constraint table directly at two points off the grid in both axes, each axis having one point in its last interval, and compares the result with the table's bilinear interpolation, linear in the index values as STA reads it. The bound is 5% or 2 ps, whichever is larger. It exits non-zero on a miss, and ``make test`` runs it on the fresh characterisation. The comparison of pin capacitance, leakage and internal energy with second simulations is not built yet and stands in ``signoff/pending``.

@@ -1,0 +1,124 @@
+Design review findings
+======================
+
+One review round read the requirements and the first plan of the architecture before any design work (R1 to R11). A second reading of the plan, without simulation, gave R12 to R15, and measuring the first code built gave R16. A further reviewer of the revised plan gave R17 to R22. Each finding below was checked against the plan, and the architecture was changed accordingly. The last column names the test or run of this repository that covers the finding, or the row of ``signoff/pending`` under which it waits while its part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - The sensitivity shift replaced delvto, whose nominal part is not zero (-14.0 mV on a 1/0.15 um pfet_01v8_hvt at tt, +62.2 mV on a 0.42/0.15 um nfet_01v8 at ss), so one-sided shifts gave early and late sigma of 44.8 and 0.3 ps where 23.1 and 24.2 ps were right.
+     - serious
+     - Read each instance's nominal delvto after parsing, set nominal plus or minus sigma, restore it.
+     - Not built. ``spec:lvf``.
+   * - R2
+     - The constraint sensitivity divided the delay change at the nominal setup by the nominal slope and ignored that the 10% pushout threshold moves with the shifted reference delay (-6.7 ps by bisection against 0.8 ps by the shortcut).
+     - serious
+     - The pushout criterion always uses the shifted cell's own reference delay, measured in the same deck.
+     - The nominal bisection deck ``vela/decks/search.sp.j2`` measures its reference delay in the same deck as the search. The sensitivity part is not built, ``spec:lvf``.
+   * - R3
+     - One transient at the nominal constraint cannot follow a shifted device, because the capture cliff lies about 3 ps past the 10% pushout point and one sigma moves it about 6 ps.
+     - serious
+     - Re-bisect every shifted parameter from a secant start within a bracket that widens until it holds, to 0.5 ps, with recorded screening bounds.
+     - Not built. ``spec:lvf``.
+   * - R4
+     - Plain Monte Carlo semi-deviations have a standard error of 15.5% at 50 samples and 7.8% at 200, too wide for the 20% bound.
+     - serious
+     - Record each sample's drawn shifts and use the sensitivity path's quadratic response as a control variate.
+     - Not built. ``spec:montecarlo``.
+   * - R5
+     - A pure 2 ps bound on constraint sigma cannot be judged where sigma is large (about 80 ps at a 1.5 ns clock slew).
+     - serious
+     - The constraint bound is 20% or 2 ps, whichever is larger.
+     - Not built. ``spec:sigma-against-montecarlo``.
+   * - R6
+     - Early and late of dfxtp_1 differ by 1 to 5% at tt, never resolved at 200 samples, so the order check and the planted swap had nothing to judge.
+     - serious
+     - Quadratic response with sampled semi-deviations, the order check on the control-variate estimate, the swap planted on an arc whose asymmetry is resolved, and a Liberty read-back check.
+     - The read-back comparison ``vela/readback.py`` is built and tested on nominal tables in ``tests/test_liberty.py``, including a transposed table. The rest is not built, ``spec:early-late-order`` and ``spec:fault:early-late-swapped``.
+   * - R7
+     - The cache key held the deck text but not the included netlist, so a re-extracted layout returned stale tables.
+     - serious
+     - Key on the deck with every included file expanded, the .spiceinit and the ngspice version.
+     - ``tests/test_spice.py::test_cache_key_follows_included_file``, ``test_cache_key_follows_spiceinit`` and ``test_run_job_and_cache``.
+   * - R8
+     - The Pelgrom grid began at W = 0.36 um, outside the model bins, special_nfet_01v8 would have its voff counted twice, and pfet_01v8_hvt was not fitted.
+     - serious
+     - Grids inside each device's bins, pfet_01v8_hvt fitted, special_nfet_01v8 shifted by its three kit terms.
+     - Not built. ``spec:pelgrom``.
+   * - R9
+     - The nfet_01v8 geometry factors fitted on sigma squared left -5.8% at 0.42/0.15 um, and the plan applied them to every device.
+     - minor
+     - Fit sigma with multiplicative factors, and state which devices carry them.
+     - Not built. ``spec:pelgrom``.
+   * - R10
+     - The CI budget was about half the real cost.
+     - serious
+     - A 5 ps maximum step, smaller grids, Monte Carlo at table corners, screened constraint sensitivity, and printed step times.
+     - ``tests/test_step.py`` holds delays at 5 ps within 0.2 ps of a 1 ps step at the grid corners. ``make test`` prints each step's wall time, and reports/dfxtp_1_tt_025C_1v80.md records them. The constraint grid is 9 x 9, not 3 x 3, because a 3 x 3 and then a 7 x 7 geometric grid missed the off-grid bound of 5% or 2 ps.
+   * - R11
+     - A clean clone has no build/extracted, so signoff would fail on a missing netlist for the five cells that are not characterised.
+     - serious
+     - ``make test`` and ``make lib`` extract all six cells first.
+     - ``.ci/run`` on a clean clone; ``tests/test_extract.py`` checks all six extracted netlists against the kit's.
+   * - R12
+     - The pushout criterion accepts a runt output pulse where the correct result has no output edge. On dlclkp_2, GATE falling just before CLK rises lets GCLK pulse and return low, so no delay is pushed out, the final state is right and the GATE setup is written too short. DE setup on edfxtp_1 while DE keeps the stored value has the same gap.
+     - serious
+     - Where the correct result has no output edge, the 10% glitch limit alone decides, for setup and recovery too. The setup of dlxtp_1 pushes out the D to Q delay.
+     - Not built, because neither cell is characterised yet. ``spec:glitch-limited-setup`` and ``spec:dlxtp_1-setup-pushout``. The rule is in the Measurements section of doc/design.rst.
+   * - R13
+     - The control variate cancels a sigma error that both of its terms share. A device W read as twice its value makes each sigma 0.71 of the true one, and the reference then agrees with the wrong library value.
+     - serious
+     - Each sample set checks, device by device, that the recorded shifts have the sigma used in the first term, and fails otherwise.
+     - Not built. ``spec:montecarlo:shift-check``.
+   * - R14
+     - CI compared sigma with Monte Carlo for one of 18 cell and corner pairs, so a 40% low sigma at another pair would leave CI green.
+     - serious
+     - ``make lib`` runs the validation for every cell and corner and commits one row per sigma table, point and sigma type with a hash of the table's values; CI fails when a sigma table in lib/ lacks a passing row for exactly its values.
+     - Not built. ``spec:validation-rows``.
+   * - R15
+     - A screen on the delay changes skips the transistors that set glitch-limited constraints, where no output edge exists at the nominal point (dlclkp_2 GATE hold, dfrtp_4 removal).
+     - serious
+     - The delay screen applies only where pushout sets the nominal constraint; elsewhere every shifted parameter is re-bisected.
+     - Not built. ``spec:lvf:glitch-limited-rebisect``.
+   * - R16
+     - Nominal dfxtp_1 at tt cost 28 core-minutes, 95% of it in bisections of 13.3 steps from a bracket of several nanoseconds.
+     - serious
+     - Bisections start from a prediction with a bracket of plus or minus 16 ps that widens until it holds; constraint sigma tables use a 3 x 3 subgrid.
+     - bench/nominal.py and reports/bench.md, before and after.
+   * - R17
+     - A 0.05 ps screen on the two delay changes passes almost every parameter of dfxtp_1 setup.
+     - serious
+     - Screen on the bound of the constraint change itself, below 0.25 ps, while the screened bounds together move the sigma by less than 1%.
+     - Not built. ``spec:lvf:constraint-screening``.
+   * - R18
+     - Arrays of 10,000 instances cannot run in one deck (241 s and 4 GB at 4,000).
+     - serious
+     - Ten decks of 1,000 instances with their own seeds per geometry.
+     - Not built. ``spec:kit-sigmas``.
+   * - R19
+     - A bracket of plus or minus 16 ps around the neighbouring point rarely holds on dfxtp_1's constraint tables.
+     - serious
+     - Predict a grid point by linear extrapolation of the two previous points of its row, and a Monte Carlo sample from the response at its recorded shifts.
+     - The predicted bisection of the nominal tables, bench/nominal.py. The Monte Carlo part is not built, ``spec:montecarlo``.
+   * - R20
+     - A chi-square check at 0.1% for each of 612 parameters fails a correct run by chance 46% of the time, and fixed seeds make such a failure permanent.
+     - serious
+     - Hold 0.1% for the whole run, divided among the tests; the same for the order check.
+     - Not built. ``spec:montecarlo:shift-check`` and ``spec:early-late-order``.
+   * - R21
+     - OpenSTA 3.1.0 looks constraint sigmas up under a misspelt name and drops correctly named tables without a warning.
+     - serious
+     - Keep the correct tables; the manual states the limit; the POCV test stands as a listed miss.
+     - ``spec:pocv-constraint-sigma``.
+   * - R22
+     - Predictions chosen by completion order make a bisection's answer depend on the number of jobs.
+     - minor
+     - Neighbours are chosen by index, and a row is one chain of runs in one deck.
+     - ``tests/test_bisection.py``, one row with 1 and with 4 jobs.

@@ -1,0 +1,30 @@
+import numpy as np
+import pytest
+
+from vela import offgrid
+
+def test_bound_relative_and_absolute():
+    # 5% of 100 ps is 5 ps
+    assert offgrid.within(104.9e-12, 100e-12)
+    assert not offgrid.within(105.1e-12, 100e-12)
+    assert not offgrid.within(94.9e-12, 100e-12)
+    # below 40 ps the 2 ps floor applies
+    assert offgrid.within(11.9e-12, 10e-12)
+    assert not offgrid.within(12.1e-12, 10e-12)
+    assert not offgrid.within(-7.9e-12, -10e-12 - 0.2e-12)
+    assert offgrid.bound(-100e-12) == pytest.approx(5e-12)
+
+
+def test_points_off_grid_in_both_axes_one_in_last_interval():
+    slews = [5e-12, 50e-12, 300e-12, 1500e-12]
+    chosen = offgrid.points(slews)
+    for related, constrained in chosen:
+        assert related not in slews and constrained not in slews
+    assert any(slews[-2] < related < slews[-1] for related, _ in chosen)
+    assert any(slews[-2] < constrained < slews[-1] for _, constrained in chosen)
+
+
+def test_report_marks_misses():
+    rows = [dict(cell="c", table_name="setup_rise", related=1e-11, constrained=2e-11,
+                 table=1.1e-10, direct=1e-10, bound=5e-12, passed=False)]
+    assert "MISS" in offgrid.report(rows)

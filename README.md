@@ -1,0 +1,41 @@
+# VELA
+
+VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80. The other five cells, the other two corners and the LVF sigma tables are not built yet and stand in `signoff/pending`.
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine. Each creates the virtual environment `.venv` from `pyproject.toml` when it is missing.
+
+| Command | What it does |
+|---|---|
+| `make lib` | extracts the six cells, characterises dfxtp_1 at tt_025C_1v80 into `out/` and merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` |
+| `make test` | extracts the six cells, runs pytest, characterises dfxtp_1 afresh into `build/out/`, checks constraints off the grid, runs `signoff run signoff/vela.toml` and prints `signoff/pending` |
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation |
+| Magic 8.3 | layout extraction |
+| OpenSTA (`sta`), Yosys | read by signoff |
+| `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+| `$PDK_ROOT/sky130A` | netlists, layouts, LEF, the shipped Liberty (header attributes only) and libs.tech/combined models |
+
+The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib, matplotlib and pytest.
+
+## Commands
+
+| Command | Result |
+|---|---|
+| `vela extract --cells cells/seq6.txt` | build/extracted/CELL.spice for each cell, with the kit netlist's port order, junction areas and parasitic capacitors |
+| `vela char --cells cells/seq6.txt --netlist extracted -o out/` | out/CORNER/CELL.json and out/CORNER/CELL.lib for each characterised cell |
+| `vela lib -i out -o lib` | lib/vela_sky130_fd_sc_hd__CORNER.lib, the header attributes of the kit's Liberty of that corner with the cell groups |
+| `vela offgrid -i out` | direct bisections at two off-grid points of each constraint table against the table's interpolation |
+
+`--corner` selects the corner (default tt_025C_1v80) and `--jobs` the number of parallel ngspice runs (default: all cores).
+
+## Sign-off
+
+`signoff run signoff/vela.toml` judges the committed library. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every cell, corner, check and fault of the specification that is not built yet. No release is cut while that file holds a row.
+
+The design is described in doc/design.rst, and the findings of the design review with the test or run that covers each in doc/design_review.rst.
