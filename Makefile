@@ -29,6 +29,7 @@ test: extract
 	$(call timed,characterise afresh,$(VELA) char --cells $(CELLS) --netlist extracted --corner $(CORNER) -o build/out)
 	$(call timed,merge,$(VELA) lib -i build/out -o build/lib --corner $(CORNER))
 	$(call timed,constraints off the grid,$(VELA) offgrid -i build/out --corner $(CORNER))
+	$(call timed,second simulations,$(VELA) crosscheck -i build/out --corner $(CORNER))
 	$(call timed,signoff,signoff run signoff/vela.toml)
 	$(call timed,pending,cat signoff/pending)
 

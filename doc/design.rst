@@ -21,7 +21,7 @@ VELA reads the kit's Magic layouts, SPICE netlists, LEF, device models and the h
      - stimuli and measurements of the nominal tables
    * - ``vela.liberty``, ``vela.header``, ``vela.readback``
      - Liberty writer, header reader and read-back comparison
-   * - ``vela.offgrid``
+   * - ``vela.offgrid``, ``vela.crosscheck``
      - the project's own accuracy checks
 
 Simulation
@@ -45,16 +45,16 @@ Measurements
      - one transient a grid point with three clock edges: the first sets Q low, the second captures D = 1, the third D = 0. One ngspice process runs a row of the table.
    * - setup_rising, hold_rising of D
      - 9 x 9 over related and constrained slew, spaced evenly in log(slew + 100 ps), load 0.5 fF
-     - bisection in the deck's own control loop to 0.5 ps. A trial passes when Q crosses 50% before the clock edge plus 1.1 times the reference delay, measured in the same deck with the data far from the edge, and Q ends within 10% of its new rail. Hold also requires that Q stays within 10% of the rail after it settles. Where the correct result has no output edge (GATE setup and hold on dlclkp_2, DE setup and hold on edfxtp_1 while DE keeps the stored value, removal on dfrtp_4), there is no delay to push out, so the 10% glitch limit alone decides, for setup and recovery as for hold and removal. The setup of dlxtp_1 pushes out the D to Q delay, because Q follows D while GATE is open. These cells are not characterised yet.
+     - bisection in the deck's own control loop to 0.5 ps, one deck a table row (see Predicted bisection). A trial passes when Q crosses 50% before the clock edge plus 1.1 times the reference delay, measured in the same deck with the data far from the edge, and Q ends within 10% of its new rail. Hold also requires that Q stays within 10% of the rail after it settles. Where the correct result has no output edge (GATE setup and hold on dlclkp_2, DE setup and hold on edfxtp_1 while DE keeps the stored value, removal on dfrtp_4), there is no delay to push out, so the 10% glitch limit alone decides, for setup and recovery as for hold and removal. The setup of dlxtp_1 pushes out the D to Q delay, because Q follows D while GATE is open. These cells are not characterised yet.
    * - min_pulse_width of CLK, high and low
      - the 9 constraint slews
-     - the same bisection on the pulse width at the 50% points, for both data values, writing the wider. A pulse narrower than its ramp is a triangle that turns before the far rail.
+     - the same bisection on the pulse width at the 50% points, one deck for each level and data value along the slews, for both data values, writing the wider. A pulse narrower than its ramp is a triangle that turns before the far rail.
    * - pin capacitance
      - 50 ps slew
      - charge through the pin's source over each edge, divided by Vdd, with the other input held low
    * - internal_power of CLK and D
      - the 7 slews
-     - supply charge of VPWR and VPB over each edge times Vdd, less mean leakage, with the output held
+     - supply charge of VPWR and VPB over each edge times Vdd, less mean leakage. A clock pulse with D low first stores Q low, and the deck fails unless Q is still low at the end, so that no clock edge captures a new value
    * - internal_power of Q related to CLK
      - the delay grid
      - supply charge over the clock edge that switches Q times Vdd, less the load's C Vdd^2 on the rise and mean leakage. The clock edge's own energy is inside this figure.
@@ -62,7 +62,39 @@ Measurements
      - the eight states of CLK, D and Q
      - a transient sets the state, and its last node voltages seed ``.nodeset`` for an operating point. Power is the sum of V x I over VPWR, VPB and the inputs at Vdd.
 
+Predicted bisection
+-------------------
+
+A constraint deck walks one row of its table, a fixed related slew, through the constrained slews in index order. The first two points of a row search the full bracket of several nanoseconds. Every later point starts from the linear extrapolation of the two previous points of its row, with a bracket of plus or minus 16 ps. Both ends are simulated and checked. When the passing end fails it becomes the failing end and that side of the bracket doubles, and the same holds the other way, up to the full bracket. The bracket is then bisected to 0.5 ps, about 6 steps, so a predicted point costs about 9 transients with its reference. A point that never holds raises an error naming the table, the row and the point. A neighbour is chosen by index, never by which run finished first, so a table is the same whatever the number of jobs. The pulse widths run the same way along the slews.
+
+Every entry of the four constraint tables and the two pulse tables of dfxtp_1 at tt_025C_1v80 lay within 0.5 ps of the full-bracket search of commit 30108e5. bench/nominal.py measured the cost of both in reports/bench.md.
+
 Checks
 ------
 
-``vela offgrid`` bisects each constraint table directly at two points off the grid in both axes, each axis having one point in its last interval, and compares the result with the table's bilinear interpolation, linear in the index values as STA reads it. The bound is 5% or 2 ps, whichever is larger. It exits non-zero on a miss, and ``make test`` runs it on the fresh characterisation. The comparison of pin capacitance, leakage and internal energy with second simulations is not built yet and stands in ``signoff/pending``.
+``vela offgrid`` bisects each constraint table directly at two points off the grid in both axes, each axis having one point in its last interval, and compares the result with the table's bilinear interpolation, linear in the index values as STA reads it. The bound is 5% or 2 ps, whichever is larger. It exits non-zero on a miss.
+
+``vela crosscheck`` compares the pin capacitances, the leakage of every state and the internal energy at one grid point with a second simulation by another method, at most two ngspice jobs at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second simulation
+     - Bound
+   * - pin capacitance, rise and fall
+     - small-signal capacitance at 1 MHz integrated over the pin's bias from 0 to Vdd in 5 mV steps and divided by Vdd, with the other input and the output held low
+     - 1%
+   * - leakage of each state
+     - mean power of all sources over the last 0.1 s of a 1 s transient hold in the state, set by clocking
+     - 0.1%
+   * - output internal energy, rise and fall
+     - one clock edge at the middle slew and the smallest load whose C Vdd^2 reaches the rise energy, over a longer window, less Vdd times the charge measured into the load on a rise and less the end state's hold leakage
+     - 1%
+   * - input internal energy, each pin and edge
+     - the edge at the middle slew with the other input and the output stored low, less the end state's hold leakage
+     - 1%
+
+Each bound is relative to the second value, so a factor of 2 fails it by at least 50 times. A swap of two figures fails when they differ by more than the sum of their bounds, and each row of the report names the figures it cannot tell apart. Rise and fall capacitance are the same charge and are never told apart. Nodes held only by off transistors settle as 1/t, so the hold lasts a second, and the check fails unless its last two windows agree within a tenth of the bound. The leakage term of the internal energy is about 1e-5 of the figure and is not checked. A missing or non-finite figure, a state not reached, an unsettled hold, an incomplete output edge or a failed ngspice run is an error.
+
+``make test`` runs both on the fresh characterisation.

@@ -148,19 +148,19 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             clock : "true";
-            capacitance : 0.002036739;
-            rise_capacitance : 0.002036737;
-            fall_capacitance : 0.00203674;
+            capacitance : 0.002036753;
+            rise_capacitance : 0.002036805;
+            fall_capacitance : 0.002036702;
             max_transition : 1.5;
             internal_power () {
                                 rise_power ("vela_power_input") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
-                    values ("0.04074589, 0.04069333, 0.04056212, 0.0402131, 0.03976401, 0.03965745, 0.04042588");
+                    values ("0.01932406, 0.01927322, 0.01915198, 0.01883965, 0.01838621, 0.01820746, 0.01883289");
                 }
 
                                 fall_power ("vela_power_input") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
-                    values ("0.02416149, 0.0240364, 0.02381726, 0.02353969, 0.02323024, 0.02312812, 0.02379529");
+                    values ("0.0233717, 0.02324377, 0.02302214, 0.02274258, 0.02242971, 0.02231501, 0.02295695");
                 }
 
             }
@@ -169,12 +169,12 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                                 rise_constraint ("vela_pulse") {
                     index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
-                    values ("0.161159, 0.165412, 0.180405, 0.215935, 0.260325, 0.30908, 0.360287, 0.409893, 0.453361");
+                    values ("0.161159, 0.165412, 0.180665, 0.215918, 0.260671, 0.309424, 0.360177, 0.40993, 0.453183");
                 }
 
                                 fall_constraint ("vela_pulse") {
                     index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
-                    values ("0.23441, 0.239075, 0.258656, 0.312041, 0.393819, 0.491395, 0.60807, 0.748064, 0.91875");
+                    values ("0.23441, 0.239075, 0.25874, 0.312405, 0.39357, 0.491235, 0.6079, 0.748065, 0.91873");
                 }
 
             }
@@ -184,19 +184,19 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             clock : "false";
-            capacitance : 0.001828598;
-            rise_capacitance : 0.001829091;
-            fall_capacitance : 0.001828105;
+            capacitance : 0.001828402;
+            rise_capacitance : 0.001828289;
+            fall_capacitance : 0.001828514;
             max_transition : 1.5;
             internal_power () {
                                 rise_power ("vela_power_input") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
-                    values ("0.01315518, 0.01309755, 0.01302351, 0.01293492, 0.01280875, 0.01279442, 0.01331945");
+                    values ("0.0134588, 0.01339997, 0.01332632, 0.01323833, 0.01311642, 0.01310778, 0.01363508");
                 }
 
                                 fall_power ("vela_power_input") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
-                    values ("0.01749877, 0.0173907, 0.01725918, 0.01711871, 0.01701125, 0.0170942, 0.01776933");
+                    values ("0.01739681, 0.01728783, 0.01715759, 0.01701409, 0.01691214, 0.01699429, 0.01767041");
                 }
 
             }
@@ -206,29 +206,29 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                                 rise_constraint ("vela_constraint") {
                     index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
                     index_2 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
-                    values ("0.0736618, 0.0889042, 0.107953, 0.130916, 0.155845, 0.182286, 0.209446, 0.234995, 0.256726", \
-                "0.0557374, 0.0711777, 0.0903953, 0.113772, 0.138898, 0.165186, 0.192133, 0.217646, 0.23915", \
-                "0.0374209, 0.0530196, 0.0720613, 0.094442, 0.118542, 0.144024, 0.169853, 0.194558, 0.215229", \
-                "0.0218401, 0.0373416, 0.0563762, 0.0779711, 0.100558, 0.124749, 0.148867, 0.171967, 0.191237", \
-                "0.00962588, 0.0251481, 0.0436461, 0.0647229, 0.0869819, 0.109544, 0.132351, 0.1541, 0.171552", \
-                "-0.000301236, 0.0149046, 0.0333839, 0.0537437, 0.075591, 0.0973324, 0.119124, 0.139609, 0.155941", \
-                "-0.00774633, 0.00704588, 0.0251182, 0.0452894, 0.0662206, 0.0877022, 0.108925, 0.128408, 0.143957", \
-                "-0.0113039, 0.00352278, 0.0209625, 0.040615, 0.0616752, 0.0825729, 0.102966, 0.121933, 0.13621", \
-                "-0.00769332, 0.0066366, 0.0236664, 0.0428619, 0.06347, 0.0841561, 0.103955, 0.121831, 0.135559");
+                    values ("0.0736618, 0.0889042, 0.108147, 0.13089, 0.156133, 0.182376, 0.209619, 0.234862, 0.257105", \
+                "0.0557374, 0.0711777, 0.090618, 0.113558, 0.138998, 0.165438, 0.192378, 0.217818, 0.239258", \
+                "0.0374209, 0.0530196, 0.0721183, 0.094717, 0.118316, 0.143915, 0.170014, 0.194613, 0.215212", \
+                "0.0218401, 0.0373416, 0.0563431, 0.0778446, 0.100846, 0.124847, 0.148848, 0.172349, 0.19135", \
+                "0.00962588, 0.0251481, 0.0436703, 0.0646925, 0.0867149, 0.109737, 0.132259, 0.154281, 0.171803", \
+                "-0.000301236, 0.0149046, 0.0331104, 0.0538162, 0.075522, 0.0972279, 0.119434, 0.13964, 0.155846", \
+                "-0.00774633, 0.00704588, 0.0253381, 0.0451303, 0.0664225, 0.0877148, 0.109007, 0.128799, 0.144091", \
+                "-0.0113039, 0.00352278, 0.0213495, 0.0406762, 0.0615029, 0.0823296, 0.103156, 0.121982, 0.136308", \
+                "-0.00769332, 0.0066366, 0.0239665, 0.0427964, 0.0636263, 0.0839561, 0.103786, 0.122116, 0.135946");
                 }
 
                                 fall_constraint ("vela_constraint") {
                     index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
                     index_2 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
-                    values ("0.114521, 0.131863, 0.159129, 0.198916, 0.254062, 0.327792, 0.42033, 0.53278, 0.668791", \
-                "0.0983803, 0.115642, 0.142924, 0.182771, 0.238285, 0.311349, 0.403858, 0.515943, 0.652094", \
-                "0.080068, 0.0971296, 0.124397, 0.164352, 0.219965, 0.292391, 0.383893, 0.495456, 0.631544", \
-                "0.0580833, 0.0752026, 0.102495, 0.141956, 0.197064, 0.269406, 0.360417, 0.471328, 0.607461", \
-                "0.034734, 0.0516013, 0.0787535, 0.118473, 0.173236, 0.24442, 0.334843, 0.445859, 0.581985", \
-                "0.00977526, 0.0268446, 0.0545792, 0.0938771, 0.147681, 0.218568, 0.308197, 0.41896, 0.555167", \
-                "-0.0167584, 0.00107534, 0.0293613, 0.0687406, 0.122098, 0.191803, 0.281186, 0.391419, 0.527377", \
-                "-0.0423498, -0.0240974, 0.00400684, 0.0436697, 0.0970223, 0.166286, 0.254957, 0.364245, 0.500175", \
-                "-0.0639395, -0.0457562, -0.0174276, 0.0220831, 0.0752544, 0.143564, 0.231886, 0.340787, 0.475677");
+                    values ("0.114521, 0.131863, 0.159205, 0.199047, 0.254389, 0.327731, 0.420073, 0.532915, 0.668757", \
+                "0.0983803, 0.115642, 0.142904, 0.182666, 0.238428, 0.31169, 0.403952, 0.516214, 0.652476", \
+                "0.080068, 0.0971296, 0.124691, 0.164252, 0.219813, 0.292874, 0.383935, 0.495496, 0.631557", \
+                "0.0580833, 0.0752026, 0.102322, 0.141941, 0.19706, 0.269179, 0.360298, 0.471417, 0.607536", \
+                "0.034734, 0.0516013, 0.0789686, 0.118336, 0.173203, 0.24457, 0.334937, 0.445804, 0.582171", \
+                "0.00977526, 0.0268446, 0.0544139, 0.0939832, 0.148052, 0.218621, 0.30819, 0.419259, 0.555328", \
+                "-0.0167584, 0.00107534, 0.0294091, 0.0687429, 0.122077, 0.191911, 0.281245, 0.391579, 0.527413", \
+                "-0.0423498, -0.0240974, 0.004155, 0.0439074, 0.0971598, 0.166412, 0.254664, 0.364416, 0.500168", \
+                "-0.0639395, -0.0457562, -0.0175729, 0.0221104, 0.0752937, 0.143977, 0.23166, 0.340843, 0.476026");
                 }
 
             }
@@ -238,29 +238,29 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                                 rise_constraint ("vela_constraint") {
                     index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
                     index_2 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
-                    values ("-0.0314037, -0.0466057, -0.0655881, -0.0855089, -0.105577, -0.125654, -0.143828, -0.158773, -0.166345", \
-                "-0.0181769, -0.0336488, -0.0523734, -0.0719951, -0.0920015, -0.111495, -0.129818, -0.144575, -0.152403", \
-                "-0.00522614, -0.0207219, -0.0392375, -0.0585536, -0.0776697, -0.0967553, -0.114903, -0.129487, -0.137549", \
-                "0.00630725, -0.00901154, -0.0270761, -0.0465486, -0.0655817, -0.0842972, -0.10177, -0.116285, -0.124343", \
-                "0.0166414, 0.00171817, -0.0164267, -0.0354487, -0.0544728, -0.0727733, -0.0903897, -0.10463, -0.112623", \
-                "0.0254946, 0.0107873, -0.00688719, -0.0256408, -0.0448677, -0.063318, -0.0803331, -0.0946668, -0.102904", \
-                "0.0319069, 0.0171498, 0.000131368, -0.018713, -0.0378444, -0.0562891, -0.0734342, -0.0876841, -0.0956813", \
-                "0.0331952, 0.0187797, 0.00212286, -0.0165908, -0.0353846, -0.0538833, -0.0711633, -0.0850856, -0.0934254", \
-                "0.0271549, 0.0131469, -0.00351894, -0.021747, -0.0405693, -0.0590564, -0.0764344, -0.0905498, -0.0988164");
+                    values ("-0.0314037, -0.0466057, -0.0653077, -0.0855099, -0.105712, -0.125414, -0.143616, -0.158818, -0.16602", \
+                "-0.0181769, -0.0336488, -0.0526207, -0.0720926, -0.0915643, -0.111536, -0.129508, -0.14448, -0.152452", \
+                "-0.00522614, -0.0207219, -0.0392177, -0.0587135, -0.0777093, -0.0967051, -0.114701, -0.129197, -0.137193", \
+                "0.00630725, -0.00901154, -0.0273303, -0.0461491, -0.0654679, -0.0842868, -0.101606, -0.115925, -0.124244", \
+                "0.0166414, 0.00171817, -0.0162051, -0.0351284, -0.0540517, -0.072975, -0.0903981, -0.104321, -0.112744", \
+                "0.0254946, 0.0107873, -0.00692, -0.0256273, -0.0448346, -0.0630419, -0.0802492, -0.0944562, -0.102663", \
+                "0.0319069, 0.0171498, -0.0001073, -0.0188644, -0.0376215, -0.0563786, -0.0731357, -0.0873929, -0.09565", \
+                "0.0331952, 0.0187797, 0.0023642, -0.0165513, -0.0354668, -0.0538823, -0.0712978, -0.0852132, -0.0936287", \
+                "0.0271549, 0.0131469, -0.0033611, -0.0213691, -0.0403771, -0.0593851, -0.0763931, -0.090401, -0.098909");
                 }
 
                                 fall_constraint ("vela_constraint") {
                     index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
                     index_2 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
-                    values ("-0.0335542, -0.050712, -0.0783821, -0.116921, -0.167978, -0.23045, -0.305147, -0.394206, -0.500154", \
-                "-0.0200722, -0.0368941, -0.0641585, -0.10278, -0.153979, -0.216486, -0.291939, -0.382108, -0.490011", \
-                "-0.00325781, -0.0200484, -0.0465644, -0.084907, -0.136183, -0.199765, -0.276139, -0.368482, -0.479579", \
-                "0.0180432, 0.000542159, -0.0267101, -0.0645561, -0.115668, -0.179119, -0.256647, -0.351217, -0.465569", \
-                "0.0413802, 0.0232586, -0.00472423, -0.0431855, -0.094149, -0.157885, -0.236235, -0.331489, -0.448311", \
-                "0.0658009, 0.0470193, 0.0189711, -0.0199075, -0.0709129, -0.135161, -0.213671, -0.309931, -0.428226", \
-                "0.090035, 0.071344, 0.0430334, 0.00376105, -0.0473282, -0.111755, -0.190453, -0.287255, -0.406643", \
-                "0.112622, 0.0940119, 0.0659089, 0.0267301, -0.0243747, -0.0888407, -0.167975, -0.264817, -0.38468", \
-                "0.130783, 0.112663, 0.0849913, 0.0464331, -0.00420605, -0.0689575, -0.147761, -0.24501, -0.365693");
+                    values ("-0.0335542, -0.050712, -0.0783698, -0.117028, -0.168186, -0.230344, -0.305002, -0.39416, -0.500318", \
+                "-0.0200722, -0.0368941, -0.064216, -0.102538, -0.15386, -0.216682, -0.292004, -0.381826, -0.489648", \
+                "-0.00325781, -0.0200484, -0.046839, -0.0851296, -0.13592, -0.19971, -0.276, -0.36829, -0.47958", \
+                "0.0180432, 0.000542159, -0.0264589, -0.06446, -0.115461, -0.178962, -0.256963, -0.350964, -0.465465", \
+                "0.0413802, 0.0232586, -0.004863, -0.0429846, -0.0941062, -0.157728, -0.23585, -0.331472, -0.448094", \
+                "0.0658009, 0.0470193, 0.0187377, -0.0200439, -0.0708255, -0.135107, -0.213389, -0.310171, -0.427953", \
+                "0.090035, 0.071344, 0.043153, 0.003962, -0.047229, -0.11142, -0.190611, -0.287302, -0.406493", \
+                "0.112622, 0.0940119, 0.0659018, 0.0267917, -0.0243184, -0.0889285, -0.167539, -0.26465, -0.384761", \
+                "0.130783, 0.112663, 0.085043, 0.046423, -0.004197, -0.068817, -0.147937, -0.245057, -0.365677");
                 }
 
             }

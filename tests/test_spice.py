@@ -71,7 +71,7 @@ def test_run_job_and_cache(tmp_path, monkeypatch):
         raise AssertionError("ngspice ran on a cached deck")
 
     with monkeypatch.context() as patch:
-        patch.setattr(spice.subprocess, "run", refuse)
+        patch.setattr(spice.subprocess, "Popen", refuse)
         assert run_job(job, build)["out"] == pytest.approx(1.2, rel=1e-9)
     assert run_folders(build) == folders
 

@@ -84,6 +84,12 @@ def command_char(arguments):
             started = time.time()
             ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs)
             result = nominal.characterise(ctx)
+            counts = result["counts"]
+            print(f"{cell} transients: delay {counts['delay_transients']}, constraint "
+                  f"{counts['constraint_transients']}, input {counts['input_transients']}, "
+                  f"state {counts['state_transients']}; operating points {counts['operating_points']}; "
+                  f"{counts['bisections']} bisections ({counts['predicted_bisections']} predicted, "
+                  f"{counts['widenings']} widenings); {counts['ngspice_runs']} ngspice runs")
             nominal.save(result, out / f"{cell}.json")
             area = liberty.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), cell)
             cell_text = liberty.cell_group(result, ctx.header, area)
@@ -136,6 +142,21 @@ def command_offgrid(arguments):
         raise SystemExit(f"vela offgrid: {failed} points outside the bound")
 
 
+def command_crosscheck(arguments):
+    from vela import crosscheck
+    kit = kits.Kit(arguments.kit)
+    failed = 0
+    for corner_name in arguments.corner:
+        for path in sorted((Path(arguments.input) / corner_name).glob("*.json")):
+            result = nominal.json.loads(path.read_text())
+            ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
+            rows = crosscheck.check(ctx, result)
+            print(crosscheck.report(rows))
+            failed += sum(not row["passed"] for row in rows)
+    if failed:
+        raise SystemExit(f"vela crosscheck: {failed} figures outside the bound")
+
+
 def main(argv=None):
     global BUILD
     parser = argparse.ArgumentParser(prog="vela", description="Liberty with LVF from ngspice")
@@ -151,7 +172,8 @@ def main(argv=None):
 
     for name, handler, helptext in (
             ("char", command_char, "characterise cells into out/CORNER/"),
-            ("offgrid", command_offgrid, "bisect constraints off the grid against the tables")):
+            ("offgrid", command_offgrid, "bisect constraints off the grid against the tables"),
+            ("crosscheck", command_crosscheck, "second simulations of capacitance, leakage, energy")):
         sub = commands.add_parser(name, help=helptext)
         if name == "char":
             sub.add_argument("--cells", required=True)

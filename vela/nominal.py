@@ -33,6 +33,9 @@ CONSTRAINT_OFFSET = 100e-12
 STARTUP = 0.1e-9
 LEAKAGE_HOLD = 20e-9
 MEASURE_MARGIN = 2e-12
+BRACKET = 16e-12
+POINT_FIELDS = ("value", "steps", "widenings", "transients", "reference_delay",
+                "reference_transition")
 
 # The default current tolerance lets the last step before tstop shrink to nothing
 # on some bisection trials ("timestep too small" at tstop), so transients use a
@@ -131,6 +134,20 @@ def settle(ramp, load):
     return ramp + 0.6e-9 + 40e3 * load
 
 
+# run counts
+
+
+def add_counts(counts, **values):
+    if counts is not None:
+        for key, value in values.items():
+            counts[key] = counts.get(key, 0) + value
+
+
+def analyses(jobs, command):
+    """Analyses of one kind in decks whose points are written out, with no loop."""
+    return sum(line.split()[:1] == [command] for job in jobs for line in job.deck.splitlines())
+
+
 # delay and transition
 
 
@@ -168,9 +185,10 @@ def delay_row(context, slew, loads, row):
     return Job(f"{context.cell}-delay-{row}", deck, expect)
 
 
-def delay_tables(context, slews, loads):
+def delay_tables(context, slews, loads, counts=None):
     jobs = [delay_row(context, slew, loads, row) for row, slew in enumerate(slews)]
     results = spice.run_jobs(jobs, context.build, context.workers)
+    add_counts(counts, ngspice_runs=len(jobs), delay_transients=analyses(jobs, "tran"))
     derate = context.header.number("slew_derate_from_library")
     tables = {name: np.zeros((len(slews), len(loads)))
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -233,27 +251,78 @@ def moving_pulse(pin, prefix, anchor, high, ramp, vdd):
     ]
 
 
-def search_job(context, name, sources, waveform, settings):
-    arcs = context.arcs
+@dataclass
+class Row:
+    """One search deck and the table places of its points, in the order it walks them."""
+    table: str
+    name: str
+    places: list
+    positions: list
+    predicted: list
+    cost: float
+    job: Job
+
+
+def search_point(context, settings, prediction):
     rising = settings["output_edge"] == "rise"
     first, second = context.transition_levels(rising)
     final = context.level(100 * (1 - GLITCH)) if rising else context.level(100 * GLITCH)
-    values = dict(
-        related=arcs.clock, output=arcs.output, half=number(context.half), rise=rising,
+    passing, failing = settings["passing"], settings["failing"]
+    if passing - failing <= 2 * (BRACKET + RESOLUTION):
+        raise CharacterisationError(f"{settings['place']}: full bracket narrower than a predicted one")
+    if prediction is None:
+        bracket, guess = "full", ""
+    elif prediction == "row":
+        bracket, guess = "row", ""
+    else:
+        bracket, guess = "given", number(prediction)
+    fixed = [f"alter @v{pin.lower()}[pwl] = [ {pwl} ]" for pin, pwl in settings["sources"].items()
+             if pin != settings["moving_pin"]]
+    return dict(
+        place=settings["place"], fixed=fixed, moving=settings["moving"], rise=rising,
+        output_edge=settings["output_edge"], related_edge=settings["related_edge"],
         first=number(first), second=number(second), final=number(final),
-        glitch=number(final) if settings.get("glitch") else "",
-        pushout=PUSHOUT, resolution=number(RESOLUTION), waveform=waveform,
-        end=number(settings["stop"] - MEASURE_MARGIN),
-        **{key: (number(value) if isinstance(value, float) else value)
-           for key, value in settings.items() if key != "glitch"})
+        glitch=number(final) if settings["glitch"] else "",
+        output_anchor=number(settings["output_anchor"]), follows=settings["follows"],
+        reference_after=number(settings["reference_after"]), stop=number(settings["stop"]),
+        end=number(settings["stop"] - MEASURE_MARGIN), passing=number(passing), failing=number(failing),
+        passing_limit=number(passing - RESOLUTION), failing_limit=number(failing + RESOLUTION),
+        highest=number(passing - BRACKET), lowest=number(failing + BRACKET),
+        bracket=bracket, prediction=guess)
+
+
+def search_job(context, name, points, predictions):
+    """One deck that bisects its points in order, each from its own reference transient.
+
+    A prediction is None for the full bracket, "row" for the linear extrapolation of
+    the two points before it, or a value.
+    """
+    if len(predictions) != len(points):
+        raise CharacterisationError(f"{name}: {len(predictions)} predictions for {len(points)} points")
+    if "row" in predictions[:2]:
+        raise CharacterisationError(f"{name}: extrapolation needs the two points before it")
+    arcs = context.arcs
     deck = DECKS.get_template("search.sp.j2").render(
-        **context.common(name, sources, {arcs.output: number(CONSTRAINT_LOAD)}), **values)
-    expect = ["reference_delay", "reference_transition", "passing_ok", "failing_ok", "value", "steps"]
-    return Job(f"{context.cell}-{name.replace(' ', '-')}", deck, expect)
+        **context.common(name, points[0]["sources"], {arcs.output: number(CONSTRAINT_LOAD)}),
+        related=arcs.clock, output=arcs.output, half=number(context.half), pushout=PUSHOUT,
+        resolution=number(RESOLUTION), width=number(BRACKET),
+        points=[search_point(context, settings, prediction)
+                for settings, prediction in zip(points, predictions)])
+    return Job(f"{context.cell}-{name.replace(' ', '-')}", deck, ["failed_point", "failed_end"])
 
 
-def constraint_job(context, kind, data_edge, related_slew, constrained_slew, key):
-    """Setup or hold of the data pin against the rising clock, as one bisection deck."""
+def search_row(context, table, name, points, positions, predictions=None):
+    """A row whose first two points take the full bracket and the rest a prediction."""
+    if predictions is None:
+        predictions = [None if index < 2 else "row" for index in range(len(points))]
+    job = search_job(context, f"{table.replace('_', ' ')} {name}", points, predictions)
+    return Row(table=table, name=name, places=[point["place"] for point in points],
+               positions=positions, predicted=[prediction is not None for prediction in predictions],
+               cost=sum(point["stop"] for point in points), job=job)
+
+
+def constraint_settings(context, kind, data_edge, related_slew, constrained_slew):
+    """Stimulus and pass test of setup or hold of the data pin against the rising clock."""
     arcs = context.arcs
     vdd = context.vdd
     clock_ramp = context.ramp(related_slew)
@@ -287,14 +356,16 @@ def constraint_job(context, kind, data_edge, related_slew, constrained_slew, key
     reference = sign * passing
     sources = {arcs.clock: pwl(0, clock, vdd),
                arcs.data: pwl(initial, fixed + [(capture + reference, new, data_ramp)], vdd)}
-    settings = dict(output_edge=output_edge, related_edge="rise", output_anchor=capture,
-                    follows="0", reference_after=capture - clock_ramp, passing=passing,
-                    failing=failing, stop=stop, glitch=kind == "hold")
-    return search_job(context, f"{kind} {data_edge} {key}", sources, moving, settings)
+    place = (f"related slew {related_slew * 1e12:.1f} ps, "
+             f"constrained slew {constrained_slew * 1e12:.1f} ps")
+    return dict(sources=sources, moving_pin=arcs.data, moving=moving, output_edge=output_edge,
+                related_edge="rise", output_anchor=capture, follows="0",
+                reference_after=capture - clock_ramp, passing=passing, failing=failing,
+                stop=stop, glitch=kind == "hold", place=place)
 
 
-def pulse_job(context, level, value, slew, key):
-    """Minimum high or low clock pulse that still captures the data value, as one deck."""
+def pulse_settings(context, level, value, slew):
+    """Stimulus and pass test of a high or low clock pulse that must capture the data value."""
     arcs = context.arcs
     vdd = context.vdd
     ramp = context.ramp(slew)
@@ -320,40 +391,86 @@ def pulse_job(context, level, value, slew, key):
     moving = moving_pulse(arcs.clock, prefix, anchor, level == "high", ramp, vdd)
     stop = anchor + passing + 1.5 * span
     sources = {arcs.clock: pwl(0, clock, vdd), arcs.data: pwl(initial, data, vdd)}
-    settings = dict(output_edge="rise" if value else "fall", related_edge="rise",
-                    output_anchor=anchor, follows=follows, reference_after=after,
-                    passing=passing, failing=failing, stop=stop, glitch=False)
-    return search_job(context, f"pulse {level} {value} {key}", sources, moving, settings)
+    return dict(sources=sources, moving_pin=arcs.clock, moving=moving,
+                output_edge="rise" if value else "fall", related_edge="rise",
+                output_anchor=anchor, follows=follows, reference_after=after, passing=passing,
+                failing=failing, stop=stop, glitch=False,
+                place=f"slew {slew * 1e12:.1f} ps, data {value}")
 
 
-def check_search(job, result):
-    if result["passing_ok"] < 0.5:
-        raise CharacterisationError(f"{job.name}: the passing end of the bracket fails")
-    if result["failing_ok"] > 0.5:
-        raise CharacterisationError(f"{job.name}: the failing end of the bracket passes")
-    return result["value"]
+def constraint_row(context, kind, edge, related_slew, constrained_slews, row):
+    """Setup or hold along the constrained slews at one related slew, as one deck."""
+    points = [constraint_settings(context, kind, edge, related_slew, constrained)
+              for constrained in constrained_slews]
+    positions = [(row, column) for column in range(len(points))]
+    return search_row(context, f"{kind}_{edge}", f"row {row}", points, positions)
 
 
-def constraint_tables(context, slews):
-    jobs, places = [], []
-    for kind in ("setup", "hold"):
-        for edge in ("rise", "fall"):
-            for row, related in enumerate(slews):
-                for column, constrained in enumerate(slews):
-                    jobs.append(constraint_job(context, kind, edge, related, constrained,
-                                               f"{row}_{column}"))
-                    places.append((f"{kind}_{edge}", row, column))
-    for level in ("high", "low"):
-        for value in (1, 0):
-            for row, slew in enumerate(slews):
-                jobs.append(pulse_job(context, level, value, slew, f"{row}"))
-                places.append((f"pulse_{level}", row, value))
-    results = spice.run_jobs(jobs, context.build, context.workers)
+def pulse_row(context, level, value, slews):
+    """Minimum high or low clock pulse for one data value along the slews, as one deck."""
+    points = [pulse_settings(context, level, value, slew) for slew in slews]
+    positions = [(row, value) for row in range(len(points))]
+    return search_row(context, f"pulse_{level}", f"data {value}", points, positions)
+
+
+def row_values(row, result):
+    """Each point's value and counts, or an error naming the point whose bracket never held."""
+    failed = result["failed_point"]
+    if failed != -1:
+        index = int(failed)
+        if index != failed or not 0 <= index < len(row.places):
+            raise CharacterisationError(f"{row.job.name}: garbled failed point {failed}")
+        end = "passing end fails" if result["failed_end"] > 0.5 else "failing end passes"
+        raise CharacterisationError(f"{row.table} {row.name} point {index} ({row.places[index]}): "
+                                    f"the {end} at the full bracket")
+    points = []
+    for index in range(len(row.places)):
+        keys = {field: f"p{index}_{field}" for field in POINT_FIELDS}
+        missing = [key for key in keys.values() if key not in result]
+        if missing:
+            raise CharacterisationError(f"{row.job.name}: results missing: {', '.join(missing)}")
+        point = {field: result[key] for field, key in keys.items()}
+        for field in ("steps", "widenings", "transients"):
+            point[field] = int(round(point[field]))
+        point["predicted"] = row.predicted[index]
+        points.append(point)
+    return points
+
+
+def run_rows(context, rows, workers=None):
+    """Point values of each row; the costliest decks start first to shorten the tail."""
+    workers = context.workers if workers is None else workers
+    order = sorted(range(len(rows)), key=lambda index: -rows[index].cost)
+    results = spice.run_jobs([rows[index].job for index in order], context.build, workers)
+    values = [None] * len(rows)
+    for index, result in zip(order, results):
+        values[index] = row_values(rows[index], result)
+    return values
+
+
+def count_searches(counts, rows, values):
+    points = [point for row_points in values for point in row_points]
+    predicted = [point for point in points if point["predicted"]]
+    add_counts(counts, ngspice_runs=len(rows), bisections=len(points),
+               predicted_bisections=len(predicted),
+               constraint_transients=sum(point["transients"] for point in points),
+               predicted_transients=sum(point["transients"] for point in predicted),
+               bisection_steps=sum(point["steps"] for point in points),
+               widenings=sum(point["widenings"] for point in points))
+
+
+def constraint_tables(context, slews, counts=None):
+    rows = [constraint_row(context, kind, edge, related, slews, index)
+            for kind in ("setup", "hold") for edge in ("rise", "fall")
+            for index, related in enumerate(slews)]
+    rows += [pulse_row(context, level, value, slews) for level in ("high", "low") for value in (1, 0)]
+    values = run_rows(context, rows)
     tables = {}
-    for job, place, result in zip(jobs, places, results):
-        name, row, column = place
-        table = tables.setdefault(name, np.zeros((len(slews), len(slews))))
-        table[row, column] = check_search(job, result)
+    for row, points in zip(rows, values):
+        table = tables.setdefault(row.table, np.zeros((len(slews), len(slews))))
+        for position, point in zip(row.positions, points):
+            table[position] = point["value"]
+    count_searches(counts, rows, values)
 
     # a pulse must serve both data values, so the wider one is written
     for level in ("high", "low"):
@@ -364,24 +481,25 @@ def constraint_tables(context, slews):
 
 
 def constraint_point(context, kind, edge, related_slew, constrained_slew):
-    """One direct bisection at any slew pair, for the off-grid check."""
-    job = constraint_job(context, kind, edge, related_slew, constrained_slew, "direct")
-    result = spice.run_jobs([job], context.build, 1)[0]
-    return check_search(job, result)
+    """One direct bisection from the full bracket at any slew pair, for the off-grid check."""
+    settings = constraint_settings(context, kind, edge, related_slew, constrained_slew)
+    row = search_row(context, f"{kind}_{edge}", "direct", [settings], [(0, 0)], [None])
+    return run_rows(context, [row], 1)[0][0]["value"]
 
 
 def pulse_point(context, level, slew):
-    """One direct pulse width at any slew, the wider of the two data values."""
-    jobs = [pulse_job(context, level, value, slew, "direct") for value in (1, 0)]
-    results = spice.run_jobs(jobs, context.build, context.workers)
-    return max(check_search(job, result) for job, result in zip(jobs, results))
+    """One direct pulse width from the full bracket at any slew, the wider of the two data values."""
+    rows = [search_row(context, f"pulse_{level}", f"direct data {value}",
+                       [pulse_settings(context, level, value, slew)], [(0, value)], [None])
+            for value in (1, 0)]
+    return max(points[0]["value"] for points in run_rows(context, rows))
 
 
 # input pins: capacitance and internal energy
 
 
 def input_job(context, pin, slews):
-    """Both edges of one input at each slew, with the output held."""
+    """Both edges of one input at each slew, with the output stored low and held."""
     arcs = context.arcs
     vdd = context.vdd
     points = []
@@ -389,31 +507,47 @@ def input_job(context, pin, slews):
         ramp = context.ramp(slew)
         span = settle(ramp, CONSTRAINT_LOAD)
         start = ramp / 2 + STARTUP
-        edges = [(start + span, 1, ramp), (start + 2 * span, 0, ramp)]
-        stop = start + 3 * span
-        sources = {arcs.clock: pwl(0, [], vdd), arcs.data: pwl(0, [], vdd)}
-        sources[pin] = pwl(0, edges, vdd)
-        windows = [dict(name="rise", start=number(start + span - ramp / 2),
-                        end=number(start + 2 * span - ramp / 2)),
-                   dict(name="fall", start=number(start + 2 * span - ramp / 2),
+
+        # The operating point at time zero leaves Q at an arbitrary level, so a clock
+        # pulse with D low stores Q low first. Otherwise the first clock rise captures
+        # and its energy is a clock to Q event.
+        store = [(start, 1, ramp), (start + span, 0, ramp)]
+        first = start + 2 * span
+        edges = [(first, 1, ramp), (first + span, 0, ramp)]
+        stop = first + 2 * span
+        sources = {arcs.clock: pwl(0, store, vdd), arcs.data: pwl(0, [], vdd)}
+        sources[pin] = pwl(0, store + edges if pin == arcs.clock else edges, vdd)
+        windows = [dict(name="rise", start=number(first - ramp / 2),
+                        end=number(first + span - ramp / 2)),
+                   dict(name="fall", start=number(first + span - ramp / 2),
                         end=number(stop))]
-        points.append(dict(key=f"p{index}", stop=number(stop), sources=sources, windows=windows))
+        points.append(dict(key=f"p{index}", stop=number(stop), end=number(stop - MEASURE_MARGIN),
+                           sources=sources, windows=windows))
     deck = DECKS.get_template("input.sp.j2").render(
         **context.common(f"{pin} input charge", points[0]["sources"],
                          {arcs.output: number(CONSTRAINT_LOAD)}),
-        pin=pin, points=points)
+        pin=pin, points=points, output=arcs.output)
     expect = [f"{point['key']}_{window['name']}_{kind}" for point in points
               for window in point["windows"] for kind in ("pin", "supply")]
+    expect += [f"{point['key']}_output" for point in points]
     return Job(f"{context.cell}-input-{pin}", deck, expect)
 
 
-def input_tables(context, slews):
+def input_tables(context, slews, counts=None):
     arcs = context.arcs
     pins = list(arcs.inputs)
     capacitance_slews = [CAPACITANCE_SLEW]
     jobs = [input_job(context, pin, list(slews)) for pin in pins]
     jobs += [input_job(context, pin, capacitance_slews) for pin in pins]
     results = spice.run_jobs(jobs, context.build, context.workers)
+    add_counts(counts, ngspice_runs=len(jobs), input_transients=analyses(jobs, "tran"))
+
+    # the output must stay low through every measured edge
+    for job, result in zip(jobs, results):
+        for key, value in result.items():
+            if key.endswith("_output") and value > GLITCH * context.vdd:
+                raise CharacterisationError(f"{job.name}: {arcs.output} ends at {value:.3g} V, "
+                                            f"not held low")
     energy, capacitance = {}, {}
     for pin, result in zip(pins, results[:len(pins)]):
         for edge in ("rise", "fall"):
@@ -459,10 +593,11 @@ def leakage_jobs(context):
     return states, nodes, Job(f"{context.cell}-states", deck, expect)
 
 
-def leakage(context):
+def leakage(context, counts=None):
     arcs = context.arcs
     states, nodes, job = leakage_jobs(context)
     settled = spice.run_jobs([job], context.build, 1)[0]
+    add_counts(counts, ngspice_runs=1, state_transients=analyses([job], "tran"))
     jobs = []
     for index, state in enumerate(states):
         got = settled[f"s{index}_output"] > context.vdd / 2
@@ -476,6 +611,7 @@ def leakage(context):
             output=arcs.output)
         jobs.append(Job(f"{context.cell}-leakage-{index}", deck, ["power", "output"]))
     results = spice.run_jobs(jobs, context.build, context.workers)
+    add_counts(counts, ngspice_runs=len(jobs), operating_points=analyses(jobs, "op"))
     table = []
     for state, result in zip(states, results):
         if (result["output"] > context.vdd / 2) != bool(state[arcs.output]):
@@ -493,10 +629,11 @@ def characterise(context):
     slews = slew_grid(DELAY_POINTS)
     loads = load_grid(max_capacitance)
     constraint_slews = constraint_grid(CONSTRAINT_POINTS)
-    delays = delay_tables(context, slews, loads)
-    constraints = constraint_tables(context, constraint_slews)
-    energy, capacitance = input_tables(context, slews)
-    leak = leakage(context)
+    counts = {}
+    delays = delay_tables(context, slews, loads, counts)
+    constraints = constraint_tables(context, constraint_slews, counts)
+    energy, capacitance = input_tables(context, slews, counts)
+    leak = leakage(context, counts)
     mean_leakage = float(np.mean([state["power"] for state in leak]))
     vdd = context.vdd
 
@@ -530,6 +667,7 @@ def characterise(context):
         "output_energy": {key: value.tolist() for key, value in output_energy.items()},
         "input_energy": {key: value.tolist() for key, value in input_energy.items()},
         "leakage": leak,
+        "counts": counts,
     }
 
 

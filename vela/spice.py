@@ -43,6 +43,8 @@ def ngspice_version():
     return match.group(0)
 
 
+USAGE = "usage.json"
+
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+\"?([^\"\s]+)\"?(?:\s+(\S+))?", re.IGNORECASE)
 
 
@@ -106,12 +108,34 @@ def parse_results(output, expect, name):
     return results
 
 
+def run_ngspice(folder, env):
+    """Exit status and resource usage of ngspice on the deck in folder.
+
+    The child is reaped with os.wait4, which gives its own CPU time whatever else
+    this process has waited for, so parallel workers cannot blur the figure.
+    """
+    with open(folder / "ngspice.out", "wb") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage
+
+
 def run_job(job, build="build"):
     build = Path(build).resolve()
     key = cache_key(job.deck)
     cached = build / "cache" / f"{key}.json"
     if cached.exists():
-        return json.loads(cached.read_text())
+        results = json.loads(cached.read_text())
+        missing = [name for name in job.expect if name not in results]
+        if not missing:
+            return results
     folder = build / "runs" / f"{job.name}-{key[:12]}"
     if folder.exists():
         shutil.rmtree(folder)
@@ -119,13 +143,14 @@ def run_job(job, build="build"):
     (folder / "deck.sp").write_text(job.deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL, env=env)
-    output = done.stdout
-    (folder / "ngspice.out").write_text(output)
-    if done.returncode != 0:
+    returncode, usage = run_ngspice(folder, env)
+    (folder / USAGE).write_text(json.dumps({
+        "user_seconds": usage.ru_utime, "system_seconds": usage.ru_stime,
+        "max_rss_kb": usage.ru_maxrss, "exit": returncode}))
+    output = (folder / "ngspice.out").read_text(errors="replace")
+    if returncode != 0:
         tail = "\n".join(output.strip().splitlines()[-5:])
-        raise SpiceError(f"{job.name}: ngspice exit {done.returncode} in {folder}:\n{tail}")
+        raise SpiceError(f"{job.name}: ngspice exit {returncode} in {folder}:\n{tail}")
     results = parse_results(output, job.expect, job.name)
     cached.parent.mkdir(parents=True, exist_ok=True)
     partial = cached.with_suffix(f".{os.getpid()}.tmp")

@@ -17,6 +17,9 @@ let vela_{{ point.key }}_{{ window.name }}_pin = -qi
 let vela_{{ point.key }}_{{ window.name }}_supply = -(qp + qb)
 print vela_{{ point.key }}_{{ window.name }}_pin vela_{{ point.key }}_{{ window.name }}_supply
 {% endfor %}
+meas tran qstored find v({{ output }}) at={{ point.end }}
+let vela_{{ point.key }}_output = qstored
+print vela_{{ point.key }}_output
 destroy all
 {% endfor %}
 .endc

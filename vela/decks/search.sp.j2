@@ -1,26 +1,23 @@
 * {{ cell }} {{ title }}, {{ corner }}
 {% include "cell.sp.j2" %}
-{% macro stimulus() %}
-{% for line in waveform %}
+{% macro trial(point) %}
+{% for line in point.moving %}
 {{ line }}
 {% endfor %}
-{% endmacro %}
-{% macro trial() %}
-{{ stimulus() }}
-tran {{ step }} {{ stop }}
-let tlim = {{ output_anchor }} + {{ follows }}*($x) + {{ 1 + pushout }}*$dref
+tran {{ step }} {{ point.stop }}
+let tlim = {{ point.output_anchor }} + {{ point.follows }}*($x) + {{ 1 + pushout }}*$dref
 set tlim = "$&tlim"
 let tsettle = $tlim + 2*$tref
 set tsettle = "$&tsettle"
 meas tran qlim find v({{ output }}) at=$tlim
-meas tran qend find v({{ output }}) at={{ end }}
-{% if rise %}
-meas tran qworst min v({{ output }}) from=$tsettle to={{ end }}
-if (qlim > {{ half }}) & (qend > {{ final }}){% if glitch %} & (qworst > {{ glitch }}){% endif %}
+meas tran qend find v({{ output }}) at={{ point.end }}
+{% if point.rise %}
+meas tran qworst min v({{ output }}) from=$tsettle to={{ point.end }}
+if (qlim > {{ half }}) & (qend > {{ point.final }}){% if point.glitch %} & (qworst > {{ point.glitch }}){% endif %}
 
 {% else %}
-meas tran qworst max v({{ output }}) from=$tsettle to={{ end }}
-if (qlim < {{ half }}) & (qend < {{ final }}){% if glitch %} & (qworst < {{ glitch }}){% endif %}
+meas tran qworst max v({{ output }}) from=$tsettle to={{ point.end }}
+if (qlim < {{ half }}) & (qend < {{ point.final }}){% if point.glitch %} & (qworst < {{ point.glitch }}){% endif %}
 
 {% endif %}
   set ok = 1
@@ -28,55 +25,167 @@ else
   set ok = 0
 end
 destroy all
+let count = $runs + 1
+set runs = "$&count"
+{% endmacro %}
+{% macro passing_end(point) %}
+let edge = $pred + $whi
+if edge > {{ point.passing_limit }}
+  set hi = {{ point.passing }}
+  set hiend = 1
+else
+  set hi = "$&edge"
+  set hiend = 0
+end
+{% endmacro %}
+{% macro failing_end(point) %}
+let edge = $pred - $wlo
+if edge < {{ point.failing_limit }}
+  set lo = {{ point.failing }}
+  set loend = 1
+else
+  set lo = "$&edge"
+  set loend = 0
+end
 {% endmacro %}
 .control
 set numdgt=12
+set held = 1
+set failedpoint = -1
+set failedend = 0
+set v1 = 0
+set v2 = 0
+{% for point in points %}
+{% set key = "vela_p" ~ loop.index0 %}
 
-* reference at the passing end
-set x = {{ passing }}
-{{ stimulus() }}
-tran {{ step }} {{ stop }}
-meas tran dref trig v({{ related }}) val={{ half }} {{ related_edge }}=1 td={{ reference_after }} targ v({{ output }}) val={{ half }} {{ output_edge }}=1 td={{ reference_after }}
-meas tran tref trig v({{ output }}) val={{ first }} {{ output_edge }}=1 td={{ reference_after }} targ v({{ output }}) val={{ second }} {{ output_edge }}=1 td={{ reference_after }}
-set dref = "$&dref"
-set tref = "$&tref"
-let vela_reference_delay = $dref
-let vela_reference_transition = $tref
-print vela_reference_delay vela_reference_transition
-destroy all
+* point {{ loop.index0 }}: {{ point.place }}
+if $held > 0.5
+{% for line in point.fixed %}
+  {{ line }}
+{% endfor %}
 
-* both ends of the bracket
-set x = {{ passing }}
-{{ trial() }}
-let vela_passing_ok = $ok
-print vela_passing_ok
-set x = {{ failing }}
-{{ trial() }}
-let vela_failing_ok = $ok
-print vela_failing_ok
+  * reference with the edge at the passing end of the full bracket
+  set x = {{ point.passing }}
+{% for line in point.moving %}
+  {{ line }}
+{% endfor %}
+  tran {{ step }} {{ point.stop }}
+  meas tran dref trig v({{ related }}) val={{ half }} {{ point.related_edge }}=1 td={{ point.reference_after }} targ v({{ output }}) val={{ half }} {{ point.output_edge }}=1 td={{ point.reference_after }}
+  meas tran tref trig v({{ output }}) val={{ point.first }} {{ point.output_edge }}=1 td={{ point.reference_after }} targ v({{ output }}) val={{ point.second }} {{ point.output_edge }}=1 td={{ point.reference_after }}
+  set dref = "$&dref"
+  set tref = "$&tref"
+  let {{ key }}_reference_delay = $dref
+  let {{ key }}_reference_transition = $tref
+  print {{ key }}_reference_delay {{ key }}_reference_transition
+  destroy all
+  set runs = 1
+  set widenings = 0
 
-* bisection
-set lo = {{ failing }}
-set hi = {{ passing }}
-set steps = 0
-let gap = $hi - ($lo)
-set gap = "$&gap"
-while $gap > {{ resolution }}
-  let mid = ($hi + ($lo))/2
-  set x = "$&mid"
-{{ trial() | indent(2, true) }}
-  if $ok > 0.5
-    set hi = "$x"
-  else
-    set lo = "$x"
+  * bracket
+{% if point.bracket == "full" %}
+  set hi = {{ point.passing }}
+  set lo = {{ point.failing }}
+  set hiend = 1
+  set loend = 1
+{% else %}
+{% if point.bracket == "row" %}
+  let pred = 2*($v1) - ($v2)
+{% else %}
+  let pred = {{ point.prediction }}
+{% endif %}
+  if pred > {{ point.highest }}
+    let pred = {{ point.highest }}
   end
-  let gap = $hi - ($lo)
-  set gap = "$&gap"
-  let count = $steps + 1
-  set steps = "$&count"
+  if pred < {{ point.lowest }}
+    let pred = {{ point.lowest }}
+  end
+  set pred = "$&pred"
+  set whi = {{ width }}
+  set wlo = {{ width }}
+{{ passing_end(point) | indent(2, true) }}
+{{ failing_end(point) | indent(2, true) }}
+{% endif %}
+  set x = "$hi"
+{{ trial(point) | indent(2, true) }}
+  set okhi = $ok
+  set x = "$lo"
+{{ trial(point) | indent(2, true) }}
+  set oklo = $ok
+
+  * widen the passing side until it passes; a failing passing end becomes the failing end
+  while $okhi < 0.5
+    if $hiend > 0.5
+      set held = 0
+      set failedpoint = {{ loop.index0 }}
+      set failedend = 1
+      break
+    end
+    if $oklo < 0.5
+      set lo = "$hi"
+    end
+    let width = 2*$whi
+    set whi = "$&width"
+{{ passing_end(point) | indent(4, true) }}
+    set x = "$hi"
+{{ trial(point) | indent(4, true) }}
+    set okhi = $ok
+    let count = $widenings + 1
+    set widenings = "$&count"
+  end
+
+  * widen the failing side until it fails; a passing failing end becomes the passing end
+  if $held > 0.5
+    while $oklo > 0.5
+      if $loend > 0.5
+        set held = 0
+        set failedpoint = {{ loop.index0 }}
+        set failedend = 0
+        break
+      end
+      set hi = "$lo"
+      let width = 2*$wlo
+      set wlo = "$&width"
+{{ failing_end(point) | indent(6, true) }}
+      set x = "$lo"
+{{ trial(point) | indent(6, true) }}
+      set oklo = $ok
+      let count = $widenings + 1
+      set widenings = "$&count"
+    end
+  end
+
+  * bisection
+  if $held > 0.5
+    set steps = 0
+    let gap = $hi - ($lo)
+    set gap = "$&gap"
+    while $gap > {{ resolution }}
+      let mid = ($hi + ($lo))/2
+      set x = "$&mid"
+{{ trial(point) | indent(6, true) }}
+      if $ok > 0.5
+        set hi = "$x"
+      else
+        set lo = "$x"
+      end
+      let gap = $hi - ($lo)
+      set gap = "$&gap"
+      let count = $steps + 1
+      set steps = "$&count"
+    end
+    let {{ key }}_value = $hi
+    let {{ key }}_steps = $steps
+    let {{ key }}_widenings = $widenings
+    let {{ key }}_transients = $runs
+    print {{ key }}_value {{ key }}_steps {{ key }}_widenings {{ key }}_transients
+    set v2 = "$v1"
+    set v1 = "$hi"
+  end
 end
-let vela_value = $hi
-let vela_steps = $steps
-print vela_value vela_steps
+{% endfor %}
+
+let vela_failed_point = $failedpoint
+let vela_failed_end = $failedend
+print vela_failed_point vela_failed_end
 .endc
 .end

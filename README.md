@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | Command | What it does |
 |---|---|
 | `make lib` | extracts the six cells, characterises dfxtp_1 at tt_025C_1v80 into `out/` and merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` |
-| `make test` | extracts the six cells, runs pytest, characterises dfxtp_1 afresh into `build/out/`, checks constraints off the grid, runs `signoff run signoff/vela.toml` and prints `signoff/pending` |
+| `make test` | extracts the six cells, runs pytest, characterises dfxtp_1 afresh into `build/out/`, checks constraints off the grid and the second simulations, runs `signoff run signoff/vela.toml` and prints `signoff/pending` |
 
 ## Tools
 
@@ -31,8 +31,11 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela char --cells cells/seq6.txt --netlist extracted -o out/` | out/CORNER/CELL.json and out/CORNER/CELL.lib for each characterised cell |
 | `vela lib -i out -o lib` | lib/vela_sky130_fd_sc_hd__CORNER.lib, the header attributes of the kit's Liberty of that corner with the cell groups |
 | `vela offgrid -i out` | direct bisections at two off-grid points of each constraint table against the table's interpolation |
+| `vela crosscheck -i out` | pin capacitance, leakage and internal energy against second simulations |
 
-`--corner` selects the corner (default tt_025C_1v80) and `--jobs` the number of parallel ngspice runs (default: all cores).
+`--corner` selects the corner (default tt_025C_1v80) and `--jobs` the number of parallel ngspice runs (default: all cores). The global option `--build DIR` moves the trimmed models, run folders and result cache out of build/, while the extracted netlists stay in build/extracted.
+
+`bench/nominal.py` characterises one cell at one corner from an empty cache and appends its cost (wall time, ngspice CPU, transients, transients per bisection) to reports/bench.md. It is not part of the tests.
 
 ## Sign-off
 
