@@ -30,6 +30,7 @@ test: extract
 	$(call timed,merge,$(VELA) lib -i build/out -o build/lib --corner $(CORNER))
 	$(call timed,constraints off the grid,$(VELA) offgrid -i build/out --corner $(CORNER))
 	$(call timed,second simulations,$(VELA) crosscheck -i build/out --corner $(CORNER))
+	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --dies 20 --grid reduced --cell sky130_fd_sc_hd__dfxtp_1 --report build/pelgrom/reduced.md)
 	$(call timed,signoff,signoff run signoff/vela.toml)
 	$(call timed,pending,cat signoff/pending)
 

@@ -62,6 +62,33 @@ Measurements
      - the eight states of CLK, D and Q
      - a transient sets the state, and its last node voltages seed ``.nodeset`` for an operating point. Power is the sum of V x I over VPWR, VPB and the inputs at Vdd.
 
+Device variation
+----------------
+
+``vela pelgrom`` measures each device's mismatch on arrays of instances of one device and geometry in one deck. The instances share gate and source and each has its own drain source. A 5 mV DC sweep of the gate at |Vds| = 50 mV gives each instance's constant-current threshold at 100 nA x W/L, an operating point at |Vgs| = |Vds| = Vdd gives Ion, and a 1 MHz AC run at Vgs = Vdd and Vds = 0 gives the gate capacitance, from which a length change follows. Each array deck includes a copy of the device that holds only the model bin of its geometry, because ngspice otherwise copies all 48 bins into every instance. The grid is cells/pelgrom_grid.txt, inside each device's bins as read from its model cards, and the held-out geometries are cells/pelgrom_holdout.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Source
+     - Deck
+   * - nominal
+     - corner section, no switch
+     - one instance a geometry
+   * - correlated
+     - MC_PR_SWITCH of section mc, drawn once a die
+     - one deck a die; spread across dies
+   * - uncorrelated
+     - MC_MM_SWITCH of the corner's ``_mm`` section
+     - spread across the instances of one deck
+
+ngspice evaluates a ``.param`` that holds AGAUSS anew wherever it is used, so section mc as shipped gives every instance its own process sample. Each die is therefore drawn once in a separate deck, and its values are written as numbers into that die's copy of the parameter files.
+
+The fit is sigma(Vth) = A_vt / sqrt(W L) x (1 + a/L)(1 + b/W)(1 + c/(W L)) on sigma, weighted by each sample sigma's standard error, with a second pass whose errors are scaled to the first pass's prediction. The same form is fitted to the sigma of each instance's drawn delvto, which is what the sensitivity path shifts, because a pfet threshold follows its delvto with a slope of about 0.91 at L = 0.15 um. special_nfet_01v8 is fitted with its area term only, since its bins cannot separate three geometry factors. At each held-out geometry a fresh array of 1000 instances must give sigma(Vth) within 10% of the prediction, and a playback array with the fitted include must agree with the prediction within 10%. The kit's own sigma at every distinct geometry of the extracted cells comes from ten decks of 1000 instances with their own seeds and is stored in build/pelgrom/CORNER/kit_sigma.json.
+
+``make test`` runs a reduced grid on dfxtp_1's geometries with every held-out geometry checked. reports/pelgrom.md holds the full run.
+
 Predicted bisection
 -------------------
 

@@ -51,12 +51,12 @@ One review round read the requirements and the first plan of the architecture be
      - The Pelgrom grid began at W = 0.36 um, outside the model bins, special_nfet_01v8 would have its voff counted twice, and pfet_01v8_hvt was not fitted.
      - serious
      - Grids inside each device's bins, pfet_01v8_hvt fitted, special_nfet_01v8 shifted by its three kit terms.
-     - Not built. ``spec:pelgrom``.
+     - ``tests/test_pelgrom.py::test_geometry_outside_the_bins_names_the_limits`` and ``test_committed_geometries_are_inside_bins_and_held_out``; reports/pelgrom.md fits nfet_01v8, pfet_01v8, pfet_01v8_hvt and special_nfet_01v8 and gives the three special_nfet_01v8 terms at the cells' geometries. The shift of those terms in the sensitivity path is not built, ``spec:lvf``.
    * - R9
      - The nfet_01v8 geometry factors fitted on sigma squared left -5.8% at 0.42/0.15 um, and the plan applied them to every device.
      - minor
      - Fit sigma with multiplicative factors, and state which devices carry them.
-     - Not built. ``spec:pelgrom``.
+     - ``tests/test_pelgrom.py::test_factor_fit_recovers_coefficients_from_noisy_sigmas``; the held-out check of ``make test`` and reports/pelgrom.md, where the factors a, b and c of pfet_01v8 and pfet_01v8_hvt are all below 0.021 in magnitude (um and um2), against 0.050, 0.239 and 0.067 for nfet_01v8.
    * - R10
      - The CI budget was about half the real cost.
      - serious

@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from vela import kit as kits
-from vela import liberty, nominal, readback
+from vela import liberty, nominal, pelgrom, readback
 from vela.arcs import NotBuilt, cell_arcs
 from vela.cells import read_cell_list
 from vela.header import read_header
@@ -184,6 +184,8 @@ def main(argv=None):
         sub.add_argument("--corner", action="append")
         sub.add_argument("--jobs", type=int, default=0)
         sub.set_defaults(run=handler)
+
+    pelgrom.add_arguments(commands.add_parser("pelgrom", help="mismatch arrays, Pelgrom fit and held-out check"))
 
     merge = commands.add_parser("lib", help="merge out/CORNER/*.lib into one library a corner")
     merge.add_argument("-i", "--input", default="out")

@@ -133,6 +133,7 @@ def _digest(paths):
 SWITCHES = {
     "nominal": {"MC_MM_SWITCH": 0, "MC_PR_SWITCH": 0},
     "mismatch": {"MC_MM_SWITCH": 1, "MC_PR_SWITCH": 0},
+    "process": {"MC_MM_SWITCH": 0, "MC_PR_SWITCH": 1},
 }
 
 

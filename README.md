@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | Command | What it does |
 |---|---|
 | `make lib` | extracts the six cells, characterises dfxtp_1 at tt_025C_1v80 into `out/` and merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` |
-| `make test` | extracts the six cells, runs pytest, characterises dfxtp_1 afresh into `build/out/`, checks constraints off the grid and the second simulations, runs `signoff run signoff/vela.toml` and prints `signoff/pending` |
+| `make test` | extracts the six cells, runs pytest, characterises dfxtp_1 afresh into `build/out/`, checks constraints off the grid and the second simulations, runs `vela pelgrom` on a reduced grid with the held-out check, runs `signoff run signoff/vela.toml` and prints `signoff/pending` |
 
 ## Tools
 
@@ -30,6 +30,7 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela extract --cells cells/seq6.txt` | build/extracted/CELL.spice for each cell, with the kit netlist's port order, junction areas and parasitic capacitors |
 | `vela char --cells cells/seq6.txt --netlist extracted -o out/` | out/CORNER/CELL.json and out/CORNER/CELL.lib for each characterised cell |
 | `vela lib -i out -o lib` | lib/vela_sky130_fd_sc_hd__CORNER.lib, the header attributes of the kit's Liberty of that corner with the cell groups |
+| `vela pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200` | mismatch arrays of each device, the Pelgrom fit with geometry factors, the held-out check, the split into nominal, correlated and uncorrelated parts, and the kit's own sigma at every geometry of the cells, in reports/pelgrom.md |
 | `vela offgrid -i out` | direct bisections at two off-grid points of each constraint table against the table's interpolation |
 | `vela crosscheck -i out` | pin capacitance, leakage and internal energy against second simulations |
 
