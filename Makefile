@@ -4,6 +4,8 @@ VELA := $(VENV)/bin/vela
 CELLS := cells/seq6.txt
 CORNER := tt_025C_1v80
 LIBRARY := vela_sky130_fd_sc_hd__$(CORNER).lib
+FIT := reports/pelgrom/$(CORNER)/fit.json
+JOBS := $(shell nproc)
 
 # each step prints its wall time
 timed = @start=$$(date +%s); echo "== $(1)"; $(2); status=$$?; \
@@ -22,15 +24,26 @@ extract: $(VELA)
 
 lib: extract
 	$(call timed,characterise,$(VELA) char --cells $(CELLS) --netlist extracted --corner $(CORNER) -o out)
-	$(call timed,merge,$(VELA) lib -i out -o lib --corner $(CORNER))
+	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --jobs $(JOBS))
+	mkdir -p reports/pelgrom/$(CORNER) && cp build/pelgrom/$(CORNER)/fit.json $(FIT)
+	$(call timed,sensitivity,$(VELA) sensitivity --cells $(CELLS) -i out --corner $(CORNER) --fit $(FIT))
+	$(call timed,monte carlo,$(VELA) montecarlo --cells $(CELLS) -i out --corner $(CORNER) --samples 200 --seed 1)
+	$(call timed,sigma against monte carlo,$(VELA) validate --cells $(CELLS) -i out --corner $(CORNER) --rows reports/validation --allow-misses)
+	$(call timed,merge,$(VELA) lib -i out -o lib --corner $(CORNER) --rows reports/validation)
+	$(call timed,sigma rows,$(VELA) check-sigma lib --rows reports/validation)
 
 test: extract
 	$(call timed,pytest,$(VENV)/bin/python -m pytest -q tests)
 	$(call timed,characterise afresh,$(VELA) char --cells $(CELLS) --netlist extracted --corner $(CORNER) -o build/out)
-	$(call timed,merge,$(VELA) lib -i build/out -o build/lib --corner $(CORNER))
 	$(call timed,constraints off the grid,$(VELA) offgrid -i build/out --corner $(CORNER))
 	$(call timed,second simulations,$(VELA) crosscheck -i build/out --corner $(CORNER))
 	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --dies 20 --grid reduced --cell sky130_fd_sc_hd__dfxtp_1 --report build/pelgrom/reduced.md)
+	$(call timed,sensitivity,$(VELA) sensitivity --cells $(CELLS) -i build/out --corner $(CORNER) --fit $(FIT) --reports build/reports)
+	$(call timed,monte carlo,$(VELA) montecarlo --cells $(CELLS) -i build/out --corner $(CORNER) --samples 200 --seed 1)
+	$(call timed,sigma against monte carlo,$(VELA) validate --cells $(CELLS) -i build/out --corner $(CORNER) --rows build/validation)
+	$(call timed,compare against monte carlo,$(VELA) compare build/out --against mc --corner $(CORNER))
+	$(call timed,merge,$(VELA) lib -i build/out -o build/lib --corner $(CORNER) --rows build/validation)
+	$(call timed,sigma rows,$(VELA) check-sigma lib --rows reports/validation --fresh build/validation)
 	$(call timed,signoff,signoff run signoff/vela.toml)
 	$(call timed,pending,cat signoff/pending)
 

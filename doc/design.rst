@@ -96,6 +96,73 @@ A constraint deck walks one row of its table, a fixed related slew, through the 
 
 Every entry of the four constraint tables and the two pulse tables of dfxtp_1 at tt_025C_1v80 lay within 0.5 ps of the full-bracket search of commit 30108e5. bench/nominal.py measured the cost of both in reports/bench.md.
 
+Sensitivity path
+----------------
+
+``vela sensitivity`` gives every transistor of the extracted netlist its own sigma from the fitted device model at its W and L (reports/pelgrom/CORNER/fit.json, committed, written by ``make lib``). One ngspice process runs one row of the delay table: its ``.control`` loop walks the shifted parameters and the seven loads, so the models load once. A row's deck opens and closes with a run in which every parameter holds its nominal value, and both must equal the nominal tables of ``vela char`` exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Parameter shifted
+     - Shift
+   * - nfet_01v8, pfet_01v8_hvt
+     - the BSIM4 instance parameter delvto, read after parsing and restored after each run
+     - the fitted threshold sigma divided by the threshold's gain per volt of delvto at that geometry
+   * - special_nfet_01v8
+     - vth0, voff and toxe of the instance's own copy of its model card, one at a time, with ``altermod``
+     - the kit's own sigma of that term at the geometry
+
+The gain is measured once per geometry in a small DC deck before the run, at |Vds| = 50 mV and 100 nA x W/L. It is 1.01 to 1.02 for nfet_01v8 and about 0.90 for pfet_01v8_hvt at L = 0.15 um, because the mobility of BSIM4 follows the threshold. A plain shift of delvto by the threshold sigma would give the pfet about 10% too little. The run fails when this gain and the delvto fit of ``vela pelgrom`` disagree by more than 3%.
+
+The plus and minus runs of each parameter give a diagonal quadratic response, and early and late sigma are its lower and upper semi-deviations about the median, sampled with 100,000 normal draws at a fixed seed. For a linear response they equal the root sum of squares of s_k sigma_k. The tables go to out/CORNER/CELL.lib, read back after writing. reports/sigma_dfxtp_1_tt_025C_1v80.md lists the largest contributors, early and late at the table corners, the run's transients and its time, and a 100-sample kit Monte Carlo at one point against the sensitivity sigma.
+
+Monte Carlo reference
+---------------------
+
+``vela montecarlo`` runs one deck per sample with all of the cell's delay and transition measurements at the validation points, the four corners of each table. The corner's ``_mm`` switch draws every instance's mismatch once when the deck is parsed, with a seed fixed by --seed, the cell and the sample index. The deck reads each instance's drawn delvto and the special_nfet_01v8 terms before and after its loop, and they must agree. A set whose first five samples show no spread, or in which any run failed, is an error.
+
+``vela validate`` compares the sensitivity sigma with the reference estimate at each validation point. The reference uses the sensitivity path's quadratic response as a control variate over the recorded shifts, with the kit's own sigma at each geometry (the ten 1000-instance decks of ``vela pelgrom``) for its exact term. Its standard error and that of the plain estimate come from a bootstrap over the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Rule
+   * - sigma against Monte Carlo
+     - within 20% or 1 ps, whichever is larger, early and late, at every validation point
+   * - recorded shifts
+     - each device's variance ratio against the kit's sigma inside the F bounds whose level is 0.1% for the whole run, divided among the 612 parameters of six cells at three corners (0.589 to 1.563 at 200 samples)
+   * - early and late order
+     - where the reference resolves early and late at max(3, z) standard errors with the level held for the whole run, the library's order must agree
+
+Every result goes into reports/validation/CORNER.csv, one row per sigma table, point and sigma type, with a hash of the table's values. ``vela lib`` writes a sigma table into lib/ only with passing rows for exactly its values, and ``vela check-sigma`` fails when a sigma table in a library lacks one. ``vela compare --against mc`` prints the error histogram and the misses and writes the histogram as PNG.
+
+Planted faults
+--------------
+
+Each fault is a patch under tests/faults/ with a ``[[fault]]`` entry in signoff/vela.toml. The three Liberty faults rewrite the sigma tables from the stored results with tests/faults/rewrite_sigma.py, so that no simulation runs again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Fault
+     - Caught by
+   * - variance_for_sigma
+     - variance written where sigma belongs
+     - sigma against Monte Carlo
+   * - early_late_swapped
+     - early and late of fall_transition swapped, where the reference resolves late above early by 13 standard errors at the 162 fF corners
+     - early and late order
+   * - axes_transposed
+     - slew and load axes of cell_rise transposed
+     - sigma against Monte Carlo at the off-diagonal corners
+   * - mismatch_off
+     - dfxtp_1's Monte Carlo decks load the nominal models
+     - the zero-spread error after five samples
+
 Checks
 ------
 

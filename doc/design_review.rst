@@ -16,32 +16,32 @@ One review round read the requirements and the first plan of the architecture be
      - The sensitivity shift replaced delvto, whose nominal part is not zero (-14.0 mV on a 1/0.15 um pfet_01v8_hvt at tt, +62.2 mV on a 0.42/0.15 um nfet_01v8 at ss), so one-sided shifts gave early and late sigma of 44.8 and 0.3 ps where 23.1 and 24.2 ps were right.
      - serious
      - Read each instance's nominal delvto after parsing, set nominal plus or minus sigma, restore it.
-     - Not built. ``spec:lvf``.
+     - ``tests/test_sensitivity.py::test_shift_reads_then_adds``, ``test_threshold_moves_by_sigma`` and ``test_threshold_restored`` at tt and ss, ``test_unshifted_run_reproduces_nominal`` and ``test_restored_runs_give_nominal``. The shift is the threshold sigma divided by the threshold's gain per volt of delvto, about 0.90 for pfet_01v8_hvt.
    * - R2
      - The constraint sensitivity divided the delay change at the nominal setup by the nominal slope and ignored that the 10% pushout threshold moves with the shifted reference delay (-6.7 ps by bisection against 0.8 ps by the shortcut).
      - serious
      - The pushout criterion always uses the shifted cell's own reference delay, measured in the same deck.
-     - The nominal bisection deck ``vela/decks/search.sp.j2`` measures its reference delay in the same deck as the search. The sensitivity part is not built, ``spec:lvf``.
+     - The nominal bisection deck ``vela/decks/search.sp.j2`` measures its reference delay in the same deck as the search. The constraint sensitivity is not built, ``spec:lvf:constraint``.
    * - R3
      - One transient at the nominal constraint cannot follow a shifted device, because the capture cliff lies about 3 ps past the 10% pushout point and one sigma moves it about 6 ps.
      - serious
      - Re-bisect every shifted parameter from a secant start within a bracket that widens until it holds, to 0.5 ps, with recorded screening bounds.
-     - Not built. ``spec:lvf``.
+     - Not built. ``spec:lvf:constraint``.
    * - R4
      - Plain Monte Carlo semi-deviations have a standard error of 15.5% at 50 samples and 7.8% at 200, too wide for the 20% bound.
      - serious
      - Record each sample's drawn shifts and use the sensitivity path's quadratic response as a control variate.
-     - Not built. ``spec:montecarlo``.
+     - ``tests/test_montecarlo.py::test_estimator_recovers_a_known_answer``; reports/validation/tt_025C_1v80.md gives both estimates with their bootstrap errors. The constraint part is not built, ``spec:montecarlo:constraints``.
    * - R5
      - A pure 2 ps bound on constraint sigma cannot be judged where sigma is large (about 80 ps at a 1.5 ns clock slew).
      - serious
      - The constraint bound is 20% or 2 ps, whichever is larger.
-     - Not built. ``spec:sigma-against-montecarlo``.
+     - Not built. ``spec:lvf:constraint``.
    * - R6
      - Early and late of dfxtp_1 differ by 1 to 5% at tt, never resolved at 200 samples, so the order check and the planted swap had nothing to judge.
      - serious
      - Quadratic response with sampled semi-deviations, the order check on the control-variate estimate, the swap planted on an arc whose asymmetry is resolved, and a Liberty read-back check.
-     - The read-back comparison ``vela/readback.py`` is built and tested on nominal tables in ``tests/test_liberty.py``, including a transposed table. The rest is not built, ``spec:early-late-order`` and ``spec:fault:early-late-swapped``.
+     - ``tests/test_statistics.py::test_unequal_tails``; ``tests/test_validation.py::test_swapped_early_and_late_caught_where_resolved``; the early_late_swapped fault in signoff/vela.toml, planted on fall_transition at the 162 fF corners, where the reference resolves late above early by 13 standard errors; ``tests/test_sensitivity.py::test_sigma_tables_read_back``.
    * - R7
      - The cache key held the deck text but not the included netlist, so a re-extracted layout returned stale tables.
      - serious
@@ -51,7 +51,7 @@ One review round read the requirements and the first plan of the architecture be
      - The Pelgrom grid began at W = 0.36 um, outside the model bins, special_nfet_01v8 would have its voff counted twice, and pfet_01v8_hvt was not fitted.
      - serious
      - Grids inside each device's bins, pfet_01v8_hvt fitted, special_nfet_01v8 shifted by its three kit terms.
-     - ``tests/test_pelgrom.py::test_geometry_outside_the_bins_names_the_limits`` and ``test_committed_geometries_are_inside_bins_and_held_out``; reports/pelgrom.md fits nfet_01v8, pfet_01v8, pfet_01v8_hvt and special_nfet_01v8 and gives the three special_nfet_01v8 terms at the cells' geometries. The shift of those terms in the sensitivity path is not built, ``spec:lvf``.
+     - ``tests/test_pelgrom.py::test_geometry_outside_the_bins_names_the_limits`` and ``test_committed_geometries_are_inside_bins_and_held_out``; reports/pelgrom.md fits nfet_01v8, pfet_01v8, pfet_01v8_hvt and special_nfet_01v8 and gives the three special_nfet_01v8 terms at the cells' geometries. ``tests/test_sensitivity.py::test_special_shift_matches_kit_draw`` shifts each of the three terms in the instance's own card copy.
    * - R9
      - The nfet_01v8 geometry factors fitted on sigma squared left -5.8% at 0.42/0.15 um, and the plan applied them to every device.
      - minor
@@ -76,12 +76,12 @@ One review round read the requirements and the first plan of the architecture be
      - The control variate cancels a sigma error that both of its terms share. A device W read as twice its value makes each sigma 0.71 of the true one, and the reference then agrees with the wrong library value.
      - serious
      - Each sample set checks, device by device, that the recorded shifts have the sigma used in the first term, and fails otherwise.
-     - Not built. ``spec:montecarlo:shift-check``.
+     - ``tests/test_montecarlo.py::test_doubled_width_in_the_geometry_table_fails`` and ``test_shift_check_ratio_two_fails_and_one_passes``; the mismatch_off fault.
    * - R14
      - CI compared sigma with Monte Carlo for one of 18 cell and corner pairs, so a 40% low sigma at another pair would leave CI green.
      - serious
      - ``make lib`` runs the validation for every cell and corner and commits one row per sigma table, point and sigma type with a hash of the table's values; CI fails when a sigma table in lib/ lacks a passing row for exactly its values.
-     - Not built. ``spec:validation-rows``.
+     - ``vela check-sigma`` in ``make test``; ``tests/test_validation.py::test_one_edited_sigma_value_fails_the_check``. Only dfxtp_1 at tt_025C_1v80 is characterised, so it has the only rows.
    * - R15
      - A screen on the delay changes skips the transistors that set glitch-limited constraints, where no output edge exists at the nominal point (dlclkp_2 GATE hold, dfrtp_4 removal).
      - serious
@@ -101,17 +101,17 @@ One review round read the requirements and the first plan of the architecture be
      - Arrays of 10,000 instances cannot run in one deck (241 s and 4 GB at 4,000).
      - serious
      - Ten decks of 1,000 instances with their own seeds per geometry.
-     - Not built. ``spec:kit-sigmas``.
+     - ``vela pelgrom`` writes build/pelgrom/CORNER/kit_sigma.json; reports/pelgrom.md lists the sigmas and the step's cost; ``make test`` prints its wall time.
    * - R19
      - A bracket of plus or minus 16 ps around the neighbouring point rarely holds on dfxtp_1's constraint tables.
      - serious
      - Predict a grid point by linear extrapolation of the two previous points of its row, and a Monte Carlo sample from the response at its recorded shifts.
-     - The predicted bisection of the nominal tables, bench/nominal.py. The Monte Carlo part is not built, ``spec:montecarlo``.
+     - The predicted bisection of the nominal tables, bench/nominal.py. The Monte Carlo part is not built, ``spec:montecarlo:constraints``.
    * - R20
      - A chi-square check at 0.1% for each of 612 parameters fails a correct run by chance 46% of the time, and fixed seeds make such a failure permanent.
      - serious
      - Hold 0.1% for the whole run, divided among the tests; the same for the order check.
-     - Not built. ``spec:montecarlo:shift-check`` and ``spec:early-late-order``.
+     - ``tests/test_montecarlo.py::test_variance_bounds_for_the_whole_run`` and ``tests/test_validation.py::test_order_threshold_holds_the_level_over_the_run``.
    * - R21
      - OpenSTA 3.1.0 looks constraint sigmas up under a misspelt name and drops correctly named tables without a warning.
      - serious

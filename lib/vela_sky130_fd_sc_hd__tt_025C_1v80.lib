@@ -315,6 +315,32 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 "0.4939792, 0.5012446, 0.5184026, 0.5607313, 0.6694421, 0.9517126, 1.689634");
                 }
 
+                                ocv_sigma_cell_rise ("vela_delay") {
+                    sigma_type : "early";
+                    index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
+                    index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
+                    values ("0.007793785, 0.007811497, 0.007873527, 0.008034444, 0.009011637, 0.01352174, 0.02883751", \
+                "0.007895206, 0.007922624, 0.007989123, 0.008148988, 0.009110072, 0.01358867, 0.02887355", \
+                "0.008186752, 0.008215054, 0.008279762, 0.00843833, 0.009366923, 0.0137752, 0.02895394", \
+                "0.009098712, 0.009134799, 0.009180734, 0.009350052, 0.0102172, 0.01434973, 0.02928628", \
+                "0.01446834, 0.01446785, 0.01449506, 0.01461644, 0.01517504, 0.01821766, 0.03135211", \
+                "0.0317416, 0.03174399, 0.03177967, 0.03183285, 0.0320801, 0.03367783, 0.04243382", \
+                "0.07426865, 0.07427746, 0.07424505, 0.0742557, 0.07435925, 0.07511927, 0.07964249");
+                }
+
+                                ocv_sigma_cell_rise ("vela_delay") {
+                    sigma_type : "late";
+                    index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
+                    index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
+                    values ("0.00883899, 0.008848132, 0.008880326, 0.008977944, 0.009800557, 0.01434454, 0.03086369", \
+                "0.008940726, 0.008949409, 0.00897323, 0.009080499, 0.009898348, 0.0144077, 0.03089055", \
+                "0.009214848, 0.009217889, 0.009236073, 0.009372099, 0.01017331, 0.01459181, 0.03098178", \
+                "0.0100636, 0.01006909, 0.01014011, 0.01024064, 0.0110004, 0.01520944, 0.03123606", \
+                "0.01489621, 0.01494136, 0.01499058, 0.01509117, 0.01563725, 0.01885907, 0.03316428", \
+                "0.03267585, 0.03269245, 0.0326903, 0.03273773, 0.03302079, 0.03461507, 0.04391696", \
+                "0.07789586, 0.07789472, 0.07795123, 0.07798254, 0.07810512, 0.07873765, 0.08304506");
+                }
+
                                 rise_transition ("vela_delay") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
                     index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
@@ -325,6 +351,32 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 "0.02565947, 0.03325926, 0.05394021, 0.1109173, 0.2633541, 0.6640985, 1.71518", \
                 "0.02571013, 0.03329254, 0.05396863, 0.1109171, 0.2633667, 0.6640973, 1.71518", \
                 "0.0258071, 0.03337587, 0.05400886, 0.1109466, 0.2633757, 0.6641014, 1.715181");
+                }
+
+                                ocv_sigma_rise_transition ("vela_delay") {
+                    sigma_type : "early";
+                    index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
+                    index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
+                    values ("0.0003876453, 0.0005272904, 0.001012754, 0.002315645, 0.005599933, 0.01426801, 0.03694116", \
+                "0.0003887937, 0.0005208444, 0.001035585, 0.002295263, 0.005621297, 0.01426691, 0.03694255", \
+                "0.0004027556, 0.0005300045, 0.001048314, 0.002300718, 0.005641002, 0.01426805, 0.03694133", \
+                "0.0003801194, 0.0005264908, 0.001005338, 0.002300669, 0.005638232, 0.01426834, 0.03694075", \
+                "0.000375541, 0.0005371627, 0.001059634, 0.002311609, 0.00560351, 0.01427226, 0.03693891", \
+                "0.000425301, 0.0005248192, 0.001023915, 0.002315406, 0.005621767, 0.01427004, 0.0369378", \
+                "0.0003762806, 0.0005160676, 0.000990638, 0.002330406, 0.005624559, 0.01427723, 0.03694282");
+                }
+
+                                ocv_sigma_rise_transition ("vela_delay") {
+                    sigma_type : "late";
+                    index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
+                    index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
+                    values ("0.0004044761, 0.0005709237, 0.001044842, 0.002481069, 0.006076509, 0.01539608, 0.03984467", \
+                "0.000393715, 0.0005654472, 0.001054105, 0.002494601, 0.006062226, 0.01539381, 0.03984127", \
+                "0.0004002503, 0.0005744601, 0.001073256, 0.002488936, 0.006049337, 0.01539293, 0.03984247", \
+                "0.0004198494, 0.0005667516, 0.001094004, 0.00247841, 0.006053699, 0.01539241, 0.03984508", \
+                "0.0004029897, 0.0005597637, 0.001030453, 0.002485153, 0.006064651, 0.01538871, 0.03984684", \
+                "0.0003987308, 0.0005339867, 0.001067564, 0.002443242, 0.006050249, 0.01539351, 0.03984798", \
+                "0.0003872887, 0.000565637, 0.00106817, 0.002454317, 0.006052792, 0.01539106, 0.03984497");
                 }
 
                                 cell_fall ("vela_delay") {
@@ -339,6 +391,32 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 "0.499261, 0.5045474, 0.5156577, 0.5383016, 0.5879045, 0.7111721, 1.033052");
                 }
 
+                                ocv_sigma_cell_fall ("vela_delay") {
+                    sigma_type : "early";
+                    index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
+                    index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
+                    values ("0.006012636, 0.006045538, 0.00615713, 0.006429349, 0.007395788, 0.01109267, 0.02294568", \
+                "0.006139067, 0.006170595, 0.006271603, 0.006554857, 0.007495537, 0.01116982, 0.02298241", \
+                "0.006522837, 0.00656444, 0.006657674, 0.006871934, 0.007798774, 0.01138806, 0.02309094", \
+                "0.007654876, 0.007684597, 0.007788622, 0.007995092, 0.00880265, 0.01210163, 0.02345973", \
+                "0.01351758, 0.01354871, 0.01357467, 0.0137024, 0.0142084, 0.01651104, 0.02605587", \
+                "0.03110321, 0.03111796, 0.03110982, 0.03117901, 0.03142457, 0.03259037, 0.03855429", \
+                "0.07333588, 0.07333542, 0.07335873, 0.07339004, 0.07346394, 0.07395215, 0.07695551");
+                }
+
+                                ocv_sigma_cell_fall ("vela_delay") {
+                    sigma_type : "late";
+                    index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
+                    index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
+                    values ("0.006627686, 0.0066596, 0.006755589, 0.00697587, 0.007964462, 0.01207936, 0.0256899", \
+                "0.006797426, 0.006814665, 0.00692199, 0.007120041, 0.00808601, 0.01214388, 0.02572378", \
+                "0.007186581, 0.007211673, 0.007265167, 0.007511619, 0.008424262, 0.01236679, 0.02583663", \
+                "0.008358318, 0.008394803, 0.008400744, 0.00860145, 0.009433374, 0.01306406, 0.02614429", \
+                "0.013889, 0.01389408, 0.01397125, 0.01406044, 0.01457404, 0.01709639, 0.02834303", \
+                "0.03211841, 0.03214066, 0.03217322, 0.03221183, 0.03242268, 0.03357235, 0.04024467", \
+                "0.07716503, 0.07718169, 0.07718837, 0.07719283, 0.07729392, 0.07780588, 0.08072037");
+                }
+
                                 fall_transition ("vela_delay") {
                     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
                     index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
@@ -349,6 +427,32 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 "0.01826757, 0.021971, 0.03081977, 0.0525951, 0.1103695, 0.2691564, 0.6921126", \
                 "0.0182706, 0.02198988, 0.0308306, 0.05258787, 0.110377, 0.2691589, 0.6921188", \
                 "0.01828576, 0.02199987, 0.03084321, 0.05262106, 0.1103686, 0.2691609, 0.6921138");
+                }
+
+                                ocv_sigma_fall_transition ("vela_delay") {
+                    sigma_type : "early";
+                    index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
+                    index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
+                    values ("0.000289365, 0.0003670506, 0.0006707317, 0.001571132, 0.004052817, 0.01065713, 0.02764722", \
+                "0.0002885788, 0.0003666975, 0.0006715074, 0.001521303, 0.004019422, 0.01064547, 0.02765317", \
+                "0.000291865, 0.000364224, 0.0006758257, 0.001527425, 0.004015062, 0.01064065, 0.02764305", \
+                "0.0002907486, 0.00036265, 0.0006543311, 0.001524403, 0.004046996, 0.01066345, 0.02763909", \
+                "0.0002994271, 0.0003679925, 0.000646902, 0.001497362, 0.004036011, 0.01066191, 0.02763965", \
+                "0.0002934403, 0.0003772238, 0.0006625707, 0.001531759, 0.004054918, 0.01064912, 0.02765107", \
+                "0.0002936029, 0.0003740086, 0.0006688541, 0.001536879, 0.004025192, 0.01065168, 0.02764316");
+                }
+
+                                ocv_sigma_fall_transition ("vela_delay") {
+                    sigma_type : "late";
+                    index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
+                    index_2 ("0.0005, 0.001310449, 0.003434553, 0.009001611, 0.0235923, 0.06183301, 0.162058");
+                    values ("0.0003200718, 0.0004410818, 0.0007669836, 0.001735566, 0.004584268, 0.01212613, 0.03146808", \
+                "0.0003180366, 0.0004379371, 0.0007744702, 0.001787547, 0.004577463, 0.01214587, 0.03145821", \
+                "0.0003195311, 0.0004206761, 0.0007675539, 0.001776228, 0.00456931, 0.01215093, 0.03147065", \
+                "0.0003194982, 0.00044006, 0.0007865529, 0.001772146, 0.004556808, 0.01214051, 0.03147476", \
+                "0.0003099712, 0.0004333076, 0.0007875811, 0.001813889, 0.004571414, 0.01214016, 0.03147364", \
+                "0.0003190991, 0.0004135279, 0.0007775816, 0.001784439, 0.004549027, 0.012142, 0.03146674", \
+                "0.0003194674, 0.0004136913, 0.0007759888, 0.001793813, 0.004597606, 0.01213609, 0.03146976");
                 }
 
             }

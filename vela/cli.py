@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from vela import kit as kits
-from vela import liberty, nominal, pelgrom, readback
+from vela import compare, liberty, montecarlo, nominal, pelgrom, readback, sensitivity, validation
 from vela.arcs import NotBuilt, cell_arcs
 from vela.cells import read_cell_list
 from vela.header import read_header
@@ -116,7 +116,14 @@ def command_lib(arguments):
                    f"header attributes from the kit's {header.name}")
         counts = (nominal.DELAY_POINTS, nominal.DELAY_POINTS, nominal.CONSTRAINT_POINTS)
         text = liberty.library(name, header, [path.read_text().rstrip("\n") for path in cells],
-                               slews, comment, counts)
+                               slews, comment, counts, keep_sigma=True)
+
+        # a sigma table goes in only with passing validation rows for exactly its values
+        rows_path = Path(arguments.rows) / f"{corner_name}.csv"
+        rows = validation.read_rows(rows_path) if rows_path.exists() else {}
+        text, left_out = validation.admit(text, rows)
+        for place, reason in left_out:
+            print(f"left out of {name}: {place}: {reason}")
         target = Path(arguments.out) / f"{name}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text)
@@ -187,10 +194,29 @@ def main(argv=None):
 
     pelgrom.add_arguments(commands.add_parser("pelgrom", help="mismatch arrays, Pelgrom fit and held-out check"))
 
+    sigma = commands.add_parser("sensitivity", help="delay and transition sigma tables by sensitivity")
+    sensitivity.add_arguments(sigma)
+    sigma.set_defaults(run=sensitivity.command_sensitivity)
+
+    for name, handler, arguments_of, helptext in (
+            ("montecarlo", montecarlo.command_montecarlo, montecarlo.add_arguments,
+             "kit mismatch Monte Carlo at the validation points"),
+            ("validate", validation.command_validate, validation.add_arguments,
+             "sigma tables against the Monte Carlo reference; rows in reports/validation"),
+            ("check-sigma", validation.command_check, validation.check_arguments,
+             "every sigma table of a library has a passing row for exactly its values"),
+            ("compare", compare.command_compare, compare.add_arguments,
+             "histograms of the sigma error against Monte Carlo")):
+        sub = commands.add_parser(name, help=helptext)
+        arguments_of(sub)
+        sub.set_defaults(run=handler)
+
     merge = commands.add_parser("lib", help="merge out/CORNER/*.lib into one library a corner")
     merge.add_argument("-i", "--input", default="out")
     merge.add_argument("-o", "--out", default="lib")
     merge.add_argument("--corner", action="append")
+    merge.add_argument("--rows", default="reports/validation",
+                       help="folder of the validation rows that admit sigma tables")
     merge.set_defaults(run=command_lib)
 
     arguments = parser.parse_args(argv)

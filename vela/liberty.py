@@ -53,12 +53,27 @@ def cell_area(lef, cell):
     return float(match.group(1)) * float(match.group(2))
 
 
-def table(kind, template, axes, values):
-    return {"kind": kind, "template": template, "axes": axes, "rows": values}
+def table(kind, template, axes, values, sigma_type=""):
+    return {"kind": kind, "template": template, "axes": axes, "rows": values,
+            "sigma_type": sigma_type}
 
 
-def cell_group(result, header, area):
-    """The cell group of one characterised cell, in the header's units."""
+SIGMA_TYPES = ("early", "late")
+SIGMA_GROUP = re.compile(r"^[ \t]*ocv_sigma_\w+ \(.*?\) \{\n.*?^[ \t]*\}\n(?:[ \t]*\n)?",
+                         re.MULTILINE | re.DOTALL)
+
+
+def without_sigma(text):
+    """Liberty text with every ocv_sigma table group removed."""
+    return SIGMA_GROUP.sub("", text)
+
+
+def cell_group(result, header, area, sigma=None):
+    """The cell group of one characterised cell, in the header's units.
+
+    sigma, if given, holds early and late tables in seconds for each delay and
+    transition table, written after its nominal table on the same axes.
+    """
     time = header.time_scale
     capacitance = header.capacitance_scale
     energy = header.energy_scale
@@ -70,8 +85,13 @@ def cell_group(result, header, area):
     delay = result["delay"]
     constraint = result["constraint"]
 
-    def delay_table(kind):
-        return table(kind, DELAY_TEMPLATE, [slews, loads], rows(delay[kind], time))
+    def delay_tables(kind):
+        tables = [table(kind, DELAY_TEMPLATE, [slews, loads], rows(delay[kind], time))]
+        if sigma is not None:
+            tables += [table(f"ocv_sigma_{kind}", DELAY_TEMPLATE, [slews, loads],
+                             rows(sigma[kind][sigma_type], time), sigma_type)
+                       for sigma_type in SIGMA_TYPES]
+        return tables
 
     def constraint_table(kind, name):
         return table(kind, CONSTRAINT_TEMPLATE, [constraint_slews, constraint_slews],
@@ -116,8 +136,9 @@ def cell_group(result, header, area):
             table(f"{edge}_power", OUTPUT_POWER_TEMPLATE, [slews, loads],
                   rows(result["output_energy"][edge], energy)) for edge in ("rise", "fall")]}],
         "timings": [{"related": clock, "type": "rising_edge", "sense": "non_unate",
-                     "tables": [delay_table(kind) for kind in
-                                ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]}],
+                     "tables": [item for kind in
+                                ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+                                for item in delay_tables(kind)]}],
     }
     leakage = [{"when": state["when"], "value": figure(state["power"] / power)}
                for state in result["leakage"]]
@@ -165,8 +186,14 @@ def driver_waveform(slews, header):
             "rows": values}
 
 
-def library(name, header, cells, slews, comment, counts=(7, 7, 7)):
-    """A whole library: the corner's header attributes, VELA's templates and the cell groups."""
+def library(name, header, cells, slews, comment, counts=(7, 7, 7), keep_sigma=False):
+    """A whole library: the corner's header attributes, VELA's templates and the cell groups.
+
+    ocv_sigma tables are dropped unless keep_sigma is set, because a library takes
+    them only with a passing Monte Carlo validation row for each.
+    """
+    if not keep_sigma:
+        cells = [without_sigma(cell) for cell in cells]
     numbers = {key: figure(value) for key, value in header.numbers.items()}
     conditions = dict(header.operating_conditions)
     conditions.setdefault("tree_type", "balanced_tree")

@@ -1152,9 +1152,11 @@ def pelgrom(arguments):
         return {"names": list(fit.names), "values": fit.values.tolist(),
                 "covariance": fit.covariance.tolist(), "chi2": fit.chi2, "points": fit.points}
 
-    (out / "fit.json").write_text(json.dumps(
-        {name: {"threshold": stored(item["fit"]), "delvto": stored(item["delvto_fit"])}
-         for name, item in analysis.items()}, indent=1))
+    # the note names the generator, since the file is also committed
+    fitted = {"note": f"written by {command_line(arguments)} at commit {git_commit()}"}
+    fitted.update({name: {"threshold": stored(item["fit"]), "delvto": stored(item["delvto_fit"])}
+                   for name, item in analysis.items()})
+    (out / "fit.json").write_text(json.dumps(fitted, indent=1))
     np.savez_compressed(out / "samples.npz", **{
         f"{kind}|{name}|{item.key()}|{key}": values
         for kind, table in (("fit", fit_samples), ("kit", kit_samples))

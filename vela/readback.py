@@ -87,6 +87,24 @@ def expected_tables(result, header):
     return tables
 
 
+def sigma_tables(result, sigma, header):
+    """The early and late ocv_sigma tables of the output arc, in the header's units.
+
+    sigma holds, for each delay and transition table, early and late values in
+    seconds on the result's slew and load axes.
+    """
+    time = header.time_scale
+    slews = np.asarray(result["slews"]) / time
+    loads = np.asarray(result["loads"]) / header.capacitance_scale
+    tables = []
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for sigma_type in ("early", "late"):
+            tables.append(Table(result["output"], "timing", result["clock"], "rising_edge",
+                                f"ocv_sigma_{kind}", DELAY_VARIABLES, (slews, loads),
+                                np.asarray(sigma[kind][sigma_type]) / time, sigma_type))
+    return tables
+
+
 def differences(name, read, expected):
     read = np.asarray(read, dtype=float)
     expected = np.asarray(expected, dtype=float)

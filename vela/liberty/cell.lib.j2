@@ -1,5 +1,8 @@
-{% macro table(kind, template, axes, rows) %}
+{% macro table(kind, template, axes, rows, sigma_type="") %}
 {{ kind }} ("{{ template }}") {
+{% if sigma_type %}
+    sigma_type : "{{ sigma_type }}";
+{% endif %}
 {% for axis in axes %}
     index_{{ loop.index }} ("{{ axis }}");
 {% endfor %}
@@ -60,7 +63,7 @@
                 timing_sense : "{{ timing.sense }}";
 {% endif %}
 {% for table_item in timing.tables %}
-                {{ table(table_item.kind, table_item.template, table_item.axes, table_item.rows)|indent(16, true) }}
+                {{ table(table_item.kind, table_item.template, table_item.axes, table_item.rows, table_item.sigma_type)|indent(16, true) }}
 {% endfor %}
             }
 {% endfor %}

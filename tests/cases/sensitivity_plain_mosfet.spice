@@ -1,0 +1,5 @@
+* a plain MOSFET element rather than an instance of the kit's subcircuit
+.subckt sensitivity_plain A Y VGND VPWR
+M0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends

@@ -1,0 +1,787 @@
+import csv
+import hashlib
+import json
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from scipy import stats
+
+from vela import kit as kits
+from vela import liberty as writer
+from vela import montecarlo
+from vela.montecarlo import Drawn, MonteCarloError
+
+BOUND = 0.20
+FLOOR = 1e-12
+CONSTRAINT_FLOOR = 2e-12
+ORDER_SPREAD = 3.0
+PARSED_TOLERANCE = 1e-9
+
+# the tolerance of signoff's [[rebuilt]] on Liberty figures
+REBUILT_RELATIVE = 0.01
+REBUILT_ABSOLUTE = 0.5e-12
+
+# the sigma tables of each cell, (delay and transition, constraint); every one is
+# written early and late, validated at four corners or two opposite corners
+SIGMA_TABLES = {
+    "sky130_fd_sc_hd__dfxtp_1": (4, 4),
+    "sky130_fd_sc_hd__dfrtp_4": (6, 6),
+    "sky130_fd_sc_hd__sdfxtp_1": (4, 12),
+    "sky130_fd_sc_hd__edfxtp_1": (4, 8),
+    "sky130_fd_sc_hd__dlxtp_1": (8, 4),
+    "sky130_fd_sc_hd__dlclkp_2": (4, 4),
+}
+
+COLUMNS = ("cell", "pin", "related_pin", "timing_type", "table", "sigma_type", "slew_index",
+           "load_index", "index_1", "index_2", "samples", "sensitivity_ps", "reference_ps",
+           "reference_error_ps", "plain_ps", "plain_error_ps", "bound_ps", "error_ps", "result",
+           "reason", "table_hash")
+KEY = ("cell", "pin", "related_pin", "timing_type", "table", "sigma_type", "slew_index", "load_index")
+
+
+class ValidationError(MonteCarloError):
+    pass
+
+
+# tables as written
+
+
+def table_hash(values):
+    """A short hash of a table's values as the library writes them."""
+    values = np.atleast_2d(np.asarray(values, dtype=float))
+    text = ";".join(",".join(writer.figure(float(value)) for value in row) for row in values)
+    return hashlib.sha256(f"{values.shape[0]}x{values.shape[1]}:{text}".encode()).hexdigest()[:16]
+
+
+def text(value):
+    if value is None:
+        return ""
+    return str(getattr(value, "value", value))
+
+
+def table_positions(kind, shape):
+    """The validation points of a sigma table: four corners, or two for a constraint."""
+    rows, columns = shape
+    if rows < 2 or columns < 2:
+        raise ValidationError(f"{kind}: a {rows} x {columns} table has no corners to validate")
+    if "constraint" in kind:
+        return [(0, 0), (rows - 1, columns - 1)]
+    return [(0, 0), (0, columns - 1), (rows - 1, 0), (rows - 1, columns - 1)]
+
+
+def sigma_groups(library):
+    """Every ocv_sigma table of a parsed library, with its place and values."""
+    found = []
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for group in timing.groups:
+                    if not group.group_name.startswith("ocv_sigma_"):
+                        continue
+                    values = np.atleast_2d(np.asarray(group.get_array("values"), dtype=float))
+                    axes = []
+                    for key in ("index_1", "index_2"):
+                        axes.append(np.ravel(group.get_array(key)) if group.get(key) is not None
+                                    else None)
+                    found.append({"cell": text(cell.args[0]), "pin": text(pin.args[0]),
+                                  "related_pin": text(timing.get("related_pin")),
+                                  "timing_type": text(timing.get("timing_type")),
+                                  "table": group.group_name,
+                                  "sigma_type": text(group.get("sigma_type")),
+                                  "index_1": axes[0], "index_2": axes[1], "values": values,
+                                  "hash": table_hash(values)})
+    return found
+
+
+def stray_sigma(library):
+    """ocv_sigma groups outside a pin's timing group, which no row can cover."""
+    stray = []
+
+    def walk(group, inside_timing):
+        for child in group.groups:
+            if child.group_name.startswith("ocv_sigma_") and not inside_timing:
+                stray.append(child.group_name)
+            walk(child, inside_timing or child.group_name == "timing")
+
+    walk(library, False)
+    return stray
+
+
+def read_library(path, wrap=False):
+    """A parsed library; a lone cell group is wrapped so that it parses."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValidationError(f"library missing: {path}")
+    content = path.read_text()
+    if wrap:
+        content = f"library (vela_cell) {{\n{content}\n}}\n"
+    try:
+        return parse_liberty(content)
+    except Exception as error:
+        raise ValidationError(f"{path}: does not parse as Liberty: {error}") from None
+
+
+# the validation of one cell
+
+
+def order_threshold(tests, level=montecarlo.LEVEL):
+    """Standard errors at which early and late count as resolved over the whole run."""
+    if tests < 1:
+        raise ValidationError(f"{tests} order tests in the run")
+    return max(ORDER_SPREAD, float(stats.norm.isf(level / tests / 2)))
+
+
+def order_tests(cells, corners):
+    total = 0
+    for cell in cells:
+        if cell not in SIGMA_TABLES:
+            raise ValidationError(f"{cell}: its sigma tables are not known to the order check")
+        delay, constraint = SIGMA_TABLES[cell]
+        total += 4 * delay + 2 * constraint
+    return total * len(corners)
+
+
+def gate(sensitivity, reference, floor=FLOOR, bound=BOUND):
+    """The bound at a point and whether the sensitivity value lies within it."""
+    if not (math.isfinite(sensitivity) and math.isfinite(reference) and reference > 0):
+        raise ValidationError(f"cannot judge sensitivity {sensitivity!r} against reference {reference!r}")
+    limit = max(bound * reference, floor)
+    return limit, abs(sensitivity - reference) <= limit
+
+
+def order_agrees(difference, error, library_difference, threshold):
+    """(resolved, agrees): a resolved Monte Carlo order must be the library's order."""
+    if not error > 0:
+        raise ValidationError(f"the early and late difference has standard error {error!r}")
+    resolved = abs(difference) > threshold * error
+    if not resolved:
+        return False, True
+    return True, bool(np.sign(library_difference) == np.sign(difference))
+
+
+def matched_parameters(samples, sigma):
+    """The sensitivity path's parameter order for each drawn parameter, checked for geometry."""
+    drawn = [Drawn(**record) for record in samples["parameters"]]
+    index = {}
+    for record in sigma["parameters"]:
+        index[(record["device"], record["term"])] = record
+    if set(index) != {(parameter.device, parameter.term) for parameter in drawn}:
+        only_sigma = sorted(set(index) - {(p.device, p.term) for p in drawn})
+        only_drawn = sorted({(p.device, p.term) for p in drawn} - set(index))
+        raise ValidationError(f"the sensitivity path shifts {only_sigma or 'nothing more'} and the "
+                              f"Monte Carlo deck draws {only_drawn or 'nothing more'} beyond the other")
+    order = []
+    for parameter in drawn:
+        record = index[(parameter.device, parameter.term)]
+        for field in ("model", "w", "l", "nf"):
+            if record[field] != getattr(parameter, field):
+                raise ValidationError(f"{parameter.name}: the sensitivity path has {field} "
+                                      f"{record[field]!r}, the Monte Carlo deck "
+                                      f"{getattr(parameter, field)!r}")
+        parsed = float(sigma["parsed"][str(record["index"])])
+        read = float(samples["parsed"][parameter.index])
+        if abs(parsed - read) > PARSED_TOLERANCE * max(abs(parsed), abs(read), 1e-30):
+            raise ValidationError(f"{parameter.name}: parsed as {parsed!r} by the sensitivity path and "
+                                  f"{read!r} by the Monte Carlo nominal deck")
+        order.append(record["index"])
+    return drawn, order
+
+
+def written_tables(library, cell, output, clock):
+    """Early and late sigma tables of the output arc by (table, sigma_type)."""
+    tables = {}
+    for record in sigma_groups(library):
+        if (record["cell"], record["pin"], record["related_pin"]) != (cell, output, clock):
+            continue
+        key = (record["table"], record["sigma_type"])
+        if key in tables:
+            raise ValidationError(f"{cell} {output}: {record['table']} {record['sigma_type']} "
+                                  f"written twice")
+        tables[key] = record
+    return tables
+
+
+def check_axes(record, slews, loads):
+    """A written table's own axes must be the characterised slews and loads."""
+    place = f"{record['cell']} {record['pin']} {record['table']} {record['sigma_type']}"
+    for key, expected in (("index_1", slews), ("index_2", loads)):
+        axis = record[key]
+        if axis is None:
+            raise ValidationError(f"{place}: no {key}")
+        if axis.shape != expected.shape or not np.allclose(axis, expected, rtol=1e-6, atol=0):
+            raise ValidationError(f"{place}: {key} is {list(axis)}, the characterised axis "
+                                  f"{[float(writer.figure(value)) for value in expected]}")
+    if record["values"].shape != (len(slews), len(loads)):
+        raise ValidationError(f"{place}: values have shape {record['values'].shape}, expected "
+                              f"{(len(slews), len(loads))}")
+
+
+def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, order_count,
+                  level=montecarlo.LEVEL):
+    """Shift check, reference estimates, gate rows and order rows of one cell."""
+    cell, corner_name = result["cell"], result["corner"]
+    for name, data in (("sensitivity result", sigma), ("Monte Carlo samples", samples)):
+        if data["cell"] != cell or data["corner"] != corner_name:
+            raise ValidationError(f"the {name} is for {data['cell']} at {data['corner']}, "
+                                  f"not {cell} at {corner_name}")
+        for axis in ("slews", "loads"):
+            if not np.array_equal(np.asarray(data[axis]), np.asarray(result[axis])):
+                raise ValidationError(f"the {name} has other {axis} than {cell}.json")
+    slews, loads = np.asarray(result["slews"]), np.asarray(result["loads"])
+    positions = [tuple(position) for position in samples["positions"]]
+    if positions != montecarlo.validation_positions(slews, loads):
+        raise ValidationError(f"the samples were measured at {positions}, not the table corners")
+
+    # recorded shifts against the first term's sigmas
+    parameters, order = matched_parameters(samples, sigma)
+    shifts = np.asarray(samples["shifts"], dtype=float)
+    sigmas, errors, counts = montecarlo.first_term_sigmas(parameters, kit_sigmas)
+    shift_rows = montecarlo.shift_check(shifts, parameters, sigmas, counts, tests, level)
+    failed = [row for row in shift_rows if not row["passed"]]
+    outcome = {"cell": cell, "corner": corner_name, "samples": int(samples["samples"]),
+               "seed": samples.get("seed"), "transients": samples.get("transients"),
+               "seconds": samples.get("seconds"),
+               "tests_in_run": tests, "order_tests_in_run": order_count,
+               "shift_rows": shift_rows, "rows": [], "order_rows": []}
+    if failed:
+        outcome["failed"] = "shift check"
+        return outcome
+
+    # reference at each point
+    time_scale = header.time_scale
+    library_slews = slews / time_scale
+    library_loads = loads / header.capacitance_scale
+    tables = written_tables(library, cell, result["output"], result["clock"])
+    threshold = order_threshold(order_count, level)
+    outcome["order_threshold"] = threshold
+    rows, order_rows = [], []
+    for name in montecarlo.TABLES:
+        kind = f"ocv_sigma_{name}"
+        written = {}
+        for sigma_type in ("early", "late"):
+            if (kind, sigma_type) not in tables:
+                raise ValidationError(f"{cell} {result['output']}: no {kind} {sigma_type} in the library")
+            written[sigma_type] = tables[(kind, sigma_type)]
+            check_axes(written[sigma_type], library_slews, library_loads)
+        slopes = np.asarray(sigma["tables"][name]["slopes"], dtype=float)[order]
+        curvatures = np.asarray(sigma["tables"][name]["curvatures"], dtype=float)[order]
+        at = tuple(np.array(positions).T)
+        point_slopes = slopes[(slice(None),) + at]
+        point_curvatures = curvatures[(slice(None),) + at]
+        predicted = montecarlo.response(point_slopes, point_curvatures, shifts)
+        first_early, first_late, early_error, late_error = montecarlo.first_term(
+            point_slopes, point_curvatures, sigmas, errors)
+        measured = np.asarray(samples["measured"][name], dtype=float)
+        estimate = montecarlo.estimate(measured, predicted, (first_early, first_late),
+                                       (early_error, late_error))
+        for column, (row, load) in enumerate(positions):
+            sensitivity = {sigma_type: float(written[sigma_type]["values"][row, load]) * time_scale
+                           for sigma_type in ("early", "late")}
+            difference = float(estimate["early"][column] - estimate["late"][column])
+            resolved, agrees = order_agrees(difference, float(estimate["difference_error"][column]),
+                                            sensitivity["early"] - sensitivity["late"], threshold)
+            order_rows.append({"table": kind, "slew_index": row, "load_index": load,
+                               "reference_early": float(estimate["early"][column]),
+                               "reference_late": float(estimate["late"][column]),
+                               "difference": difference,
+                               "difference_error": float(estimate["difference_error"][column]),
+                               "spread": difference / float(estimate["difference_error"][column]),
+                               "sensitivity_early": sensitivity["early"],
+                               "sensitivity_late": sensitivity["late"],
+                               "resolved": resolved, "agrees": agrees})
+            for sigma_type in ("early", "late"):
+                reference = float(estimate[sigma_type][column])
+                limit, inside = gate(sensitivity[sigma_type], reference)
+                reasons = ([] if inside else ["bound"]) + ([] if agrees else ["order"])
+                rows.append({
+                    "cell": cell, "pin": result["output"], "related_pin": result["clock"],
+                    "timing_type": written[sigma_type]["timing_type"], "table": kind,
+                    "sigma_type": sigma_type, "slew_index": row, "load_index": load,
+                    "index_1": writer.figure(library_slews[row]),
+                    "index_2": writer.figure(library_loads[load]),
+                    "samples": int(samples["samples"]),
+                    "sensitivity": sensitivity[sigma_type], "reference": reference,
+                    "reference_error": float(estimate[f"{sigma_type}_error"][column]),
+                    "plain": float(estimate[f"plain_{sigma_type}"][column]),
+                    "plain_error": float(estimate[f"plain_{sigma_type}_error"][column]),
+                    "first": float(estimate[f"first_{sigma_type}"][column]),
+                    "correlation": float(estimate["correlation"][column]),
+                    "bound": limit, "error": sensitivity[sigma_type] - reference,
+                    "result": "miss" if reasons else "pass", "reason": " ".join(reasons),
+                    "table_hash": written[sigma_type]["hash"]})
+    outcome["rows"], outcome["order_rows"] = rows, order_rows
+    return outcome
+
+
+# rows
+
+
+def picoseconds(value):
+    return f"{value * 1e12:.4f}"
+
+
+def csv_row(row):
+    out = {key: row[key] for key in KEY + ("index_1", "index_2", "samples", "result", "reason",
+                                           "table_hash")}
+    for key in ("sensitivity", "reference", "reference_error", "plain", "plain_error", "bound", "error"):
+        out[f"{key}_ps"] = picoseconds(row[key])
+    return out
+
+
+def write_rows(path, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        table = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
+        table.writeheader()
+        for row in rows:
+            table.writerow(csv_row(row))
+    return path
+
+
+def row_key(row):
+    return tuple(str(row[key]) for key in KEY)
+
+
+def read_rows(path):
+    """Validation rows by key; a missing, garbled or repeated row is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValidationError(f"validation rows missing: {path}")
+    with path.open(newline="") as handle:
+        table = csv.DictReader(handle)
+        if table.fieldnames is None or tuple(table.fieldnames) != COLUMNS:
+            raise ValidationError(f"{path}: columns are {table.fieldnames}, expected {list(COLUMNS)}")
+        rows = {}
+        for number, row in enumerate(table, start=2):
+            if None in row or any(value is None for value in row.values()):
+                raise ValidationError(f"{path}:{number}: wrong number of fields")
+            if row["result"] not in ("pass", "miss"):
+                raise ValidationError(f"{path}:{number}: result {row['result']!r} is neither pass nor miss")
+            if not re.fullmatch(r"[0-9a-f]{16}", row["table_hash"]):
+                raise ValidationError(f"{path}:{number}: table hash {row['table_hash']!r} is garbled")
+            for key in ("slew_index", "load_index"):
+                if not row[key].isdigit():
+                    raise ValidationError(f"{path}:{number}: {key} {row[key]!r} is not an index")
+            key = row_key(row)
+            if key in rows:
+                raise ValidationError(f"{path}:{number}: a second row for {' '.join(key)}")
+            rows[key] = row
+    return rows
+
+
+def table_place(record):
+    return (f"{record['cell']} pin {record['pin']} ({record['related_pin']} {record['timing_type']}) "
+            f"{record['table']} {record['sigma_type']}")
+
+
+def uncovered(record, rows):
+    """Why a written sigma table lacks a passing row for exactly its values, or None."""
+    reasons = []
+    for row, column in table_positions(record["table"], record["values"].shape):
+        key = tuple(str(record[name]) for name in KEY[:6]) + (str(row), str(column))
+        found = rows.get(key)
+        if found is None:
+            reasons.append(f"no row at ({row}, {column})")
+        elif found["table_hash"] != record["hash"]:
+            reasons.append(f"the row at ({row}, {column}) is for other values "
+                           f"(hash {found['table_hash']}, the table {record['hash']})")
+        elif found["result"] != "pass":
+            reasons.append(f"the row at ({row}, {column}) is a {found['reason'] or 'miss'} miss")
+    return "; ".join(reasons) or None
+
+
+def check_library(path, rows):
+    """Every sigma table of a library must have a passing row for exactly its values."""
+    library = read_library(path)
+    failures = [f"{path}: {name} outside a timing group has no validation row"
+                for name in stray_sigma(library)]
+    records = sigma_groups(library)
+    for record in records:
+        reason = uncovered(record, rows)
+        if reason:
+            failures.append(f"{path}: {table_place(record)}: {reason}")
+    return records, failures
+
+
+# admission of sigma tables into a library
+
+
+GROUP_OPEN = re.compile(r'^\s*(\w+)\s*\((.*)\)\s*\{\s*$')
+ATTRIBUTE = re.compile(r'^\s*(\w+)\s*:\s*"?([^";]*)"?\s*;\s*$')
+QUOTED = re.compile(r'"([^"]*)"')
+
+
+def block_values(block, name):
+    match = re.search(rf"\b{name}\s*\((.*?)\)\s*;", block, re.DOTALL)
+    if not match:
+        return None
+    return np.array([[float(value) for value in part.split(",")]
+                     for part in QUOTED.findall(match.group(1))])
+
+
+def scan_sigma(content):
+    """(first line, last line, record) of every ocv_sigma group, in the order written."""
+    lines = content.splitlines()
+    stack, found = [], []
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        opened = GROUP_OPEN.match(line)
+        if opened and opened.group(1).startswith("ocv_sigma_"):
+            depth, last = 0, index
+            for last in range(index, len(lines)):
+                depth += lines[last].count("{") - lines[last].count("}")
+                if depth == 0:
+                    break
+            else:
+                raise ValidationError(f"line {index + 1}: {opened.group(1)} is never closed")
+            block = "\n".join(lines[index:last + 1])
+            owners = {entry["name"]: entry for entry in stack}
+            if not {"cell", "pin", "timing"} <= set(owners):
+                raise ValidationError(f"line {index + 1}: {opened.group(1)} outside a pin's timing group")
+            values = block_values(block, "values")
+            if values is None:
+                raise ValidationError(f"line {index + 1}: {opened.group(1)} has no values")
+            sigma_type = re.search(r'sigma_type\s*:\s*"?(\w+)"?\s*;', block)
+            record = {"cell": owners["cell"]["argument"], "pin": owners["pin"]["argument"],
+                      "related_pin": owners["timing"]["attributes"].get("related_pin", ""),
+                      "timing_type": owners["timing"]["attributes"].get("timing_type", ""),
+                      "table": opened.group(1), "sigma_type": sigma_type.group(1) if sigma_type else "",
+                      "values": values, "hash": table_hash(values)}
+            found.append((index, last, record))
+            index = last + 1
+            continue
+        if opened:
+            stack.append({"name": opened.group(1), "argument": opened.group(2).strip().strip('"'),
+                          "attributes": {}})
+        elif line.strip() == "}":
+            if not stack:
+                raise ValidationError(f"line {index + 1}: a closing brace with no group open")
+            stack.pop()
+        elif stack:
+            attribute = ATTRIBUTE.match(line)
+            if attribute:
+                stack[-1]["attributes"][attribute.group(1)] = attribute.group(2)
+        index += 1
+    return found
+
+
+def admit(content, rows):
+    """Library text with only the sigma tables that have passing rows for exactly their values.
+
+    Returns the text and a list of (table place, reason) for each table left out.
+    """
+    lines = content.splitlines(keepends=True)
+    drop, left_out = set(), []
+    for first, last, record in scan_sigma(content):
+        reason = uncovered(record, rows)
+        if reason:
+            # the blank line that follows a table goes with it
+            if last + 1 < len(lines) and not lines[last + 1].strip():
+                last += 1
+            drop.update(range(first, last + 1))
+            left_out.append((table_place(record), reason))
+    return "".join(line for number, line in enumerate(lines) if number not in drop), left_out
+
+
+# report
+
+
+def pending_lines(outcome):
+    """Pending-list lines for each missed table, with its measured error."""
+    lines = []
+    missed = {}
+    for row in outcome["rows"]:
+        if row["result"] == "miss":
+            missed.setdefault((row["table"], row["sigma_type"]), []).append(row)
+    short = outcome["cell"].split("__", 1)[-1]
+    for (table, sigma_type), rows in missed.items():
+        worst = max(rows, key=lambda row: abs(row["error"]) / row["bound"])
+        lines.append(f"spec:lvf:{short}/{outcome['corner']}/{table}/{sigma_type}  left out of lib/: "
+                     f"{worst['reason']} at slew {worst['index_1']} ns and load {worst['index_2']} pF, "
+                     f"sensitivity {worst['sensitivity'] * 1e12:.2f} ps against the Monte Carlo "
+                     f"{worst['reference'] * 1e12:.2f} +- {worst['reference_error'] * 1e12:.2f} ps, "
+                     f"bound {worst['bound'] * 1e12:.2f} ps ({len(rows)} of "
+                     f"{len(table_positions(table, (2, 2)))} points missed)")
+    return lines
+
+
+def gate_table(outcome):
+    lines = ["| Table | Sigma | Slew (ns) | Load (pF) | Sensitivity (ps) | Reference (ps) | "
+             "Standard error (ps) | Plain (ps) | Plain error (ps) | Correlation of q | Bound (ps) | "
+             "Error | Result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in outcome["rows"]:
+        lines.append(f"| {row['table'].removeprefix('ocv_sigma_')} | {row['sigma_type']} | "
+                     f"{row['index_1']} | {row['index_2']} | {row['sensitivity'] * 1e12:.3f} | "
+                     f"{row['reference'] * 1e12:.3f} | {row['reference_error'] * 1e12:.3f} | "
+                     f"{row['plain'] * 1e12:.3f} | {row['plain_error'] * 1e12:.3f} | "
+                     f"{row['correlation']:.4f} | {row['bound'] * 1e12:.3f} | "
+                     f"{100 * (row['sensitivity'] / row['reference'] - 1):+.1f}% | "
+                     f"{row['result']}{' (' + row['reason'] + ')' if row['reason'] else ''} |")
+    return lines
+
+
+def order_table(outcome):
+    lines = ["| Table | Slew index | Load index | Reference early - late (ps) | Standard error (ps) | "
+             "Standard errors | Sensitivity early - late (ps) | Resolved | Order |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in outcome["order_rows"]:
+        lines.append(f"| {row['table'].removeprefix('ocv_sigma_')} | {row['slew_index']} | "
+                     f"{row['load_index']} | {row['difference'] * 1e12:+.3f} | "
+                     f"{row['difference_error'] * 1e12:.3f} | {row['spread']:+.2f} | "
+                     f"{(row['sensitivity_early'] - row['sensitivity_late']) * 1e12:+.3f} | "
+                     f"{'yes' if row['resolved'] else 'no'} | "
+                     f"{'agrees' if row['agrees'] else 'disagrees'} |")
+    return lines
+
+
+def shift_table(outcome):
+    lines = ["| Parameter | Model | W/L (um) | Kit sigma | Drawn rms | Variance ratio | Bounds | Result |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in outcome["shift_rows"]:
+        unit, scale = ("nm", 1e9) if row["term"] == "toxe" else ("mV", 1e3)
+        lines.append(f"| {row['parameter']} | {row['model'].split('__')[-1]} | {row['geometry']} | "
+                     f"{row['sigma'] * scale:.4g} {unit} | {row['drawn'] * scale:.4g} {unit} | "
+                     f"{row['ratio']:.3f} | {row['low']:.3f} to {row['high']:.3f} | "
+                     f"{'pass' if row['passed'] else 'fail'} |")
+    return lines
+
+
+def report(outcomes, command, commit, corner_name, kit_sigma_path):
+    digest = hashlib.sha256(Path(kit_sigma_path).read_bytes()).hexdigest()[:12]
+    lines = [f"# Sigma against Monte Carlo at {corner_name}", "",
+             f"Written by `{command}` at commit {commit}. Each sample is one ngspice deck of the "
+             "extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from "
+             "--seed, the cell and the sample index; it measures every delay and transition at the four "
+             "corners of the tables and records each drawn delvto less its nominal and each drawn "
+             "vth0, voff and toxe of special_nfet_01v8 less its nominal.", "",
+             "The reference is the sensitivity path's quadratic response q under the kit's own sigmas "
+             f"({kit_sigma_path}, sha256 {digest}) "
+             "plus the plain semi-deviation of the samples less that of q at their "
+             "recorded shifts. Standard errors are bootstrap over the samples "
+             f"({montecarlo.BOOTSTRAP} resamples, seed {montecarlo.BOOTSTRAP_SEED}), with the kit sigmas' "
+             "own error added. The correlation of q at the recorded shifts with the measured values "
+             "shows how much of the sampling error the control removes. The bound is 20% of the "
+             "reference or 1 ps, whichever is larger.", ""]
+    for outcome in outcomes:
+        short = outcome["cell"].split("__", 1)[-1]
+        run = f"{outcome['samples']} samples, --seed {outcome['seed']}"
+        if outcome.get("seconds") is not None:
+            run += (f", {outcome['transients']} transients in {outcome['seconds']:.0f} s wall "
+                    f"(vela montecarlo)")
+        lines += [f"## {short}", "", f"{run}.", "",
+                  "### Recorded shifts", "",
+                  f"Variance ratio mean(x^2) / kit sigma^2, bounds at 0.1% for the whole run divided "
+                  f"among {outcome['tests_in_run']} tested parameters.", ""]
+        lines += shift_table(outcome) + [""]
+        if outcome.get("failed"):
+            lines += ["The shift check failed, so no reference is given.", ""]
+            continue
+        lines += ["### Gate", ""] + gate_table(outcome) + [""]
+        lines += ["### Early and late order", "",
+                  f"Resolved where the reference early and late differ by more than "
+                  f"{outcome['order_threshold']:.2f} standard errors of their difference (three, or more "
+                  f"to hold 0.1% over the run's {outcome['order_tests_in_run']} order tests).", ""]
+        lines += order_table(outcome) + [""]
+        pending = pending_lines(outcome)
+        if pending:
+            lines += ["### Left out of the library", ""] + [f"    {line}" for line in pending] + [""]
+    return "\n".join(lines)
+
+
+def working_tree():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                            capture_output=True, text=True)
+    commit = head.stdout.strip() or "unknown"
+    return f"{commit} with uncommitted changes" if status.stdout.strip() else commit
+
+
+def printed(outcome):
+    lines = []
+    for row in outcome["rows"]:
+        lines.append(f"{row['table']:<28} {row['sigma_type']:<5} slew {row['index_1']:>8} ns "
+                     f"load {row['index_2']:>9} pF  sensitivity {row['sensitivity'] * 1e12:8.3f} ps  "
+                     f"reference {row['reference'] * 1e12:8.3f} +- {row['reference_error'] * 1e12:6.3f} ps  "
+                     f"bound {row['bound'] * 1e12:7.3f} ps  {row['result']} {row['reason']}")
+    return "\n".join(lines)
+
+
+# commands
+
+
+def add_arguments(parser):
+    parser.add_argument("--cells", required=True, help="cell list")
+    parser.add_argument("-i", "--input", default="out", help="folder of results and samples")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--kit-sigma", default="build/pelgrom/{corner}/kit_sigma.json",
+                        help="kit sigmas from vela pelgrom; {corner} is replaced")
+    parser.add_argument("--run-cells", default="cells/seq6.txt",
+                        help="cells of the whole run, over which the levels are divided")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--rows", default="reports/validation", help="folder for CORNER.csv and CORNER.md")
+    parser.add_argument("--allow-misses", action="store_true",
+                        help="write the rows and exit 0 when only the bound or order misses")
+
+
+def command_line(arguments):
+    """The vela validate command that the arguments spell, whatever called it."""
+    words = ["vela", "validate", "--cells", arguments.cells, "-i", arguments.input]
+    for corner_name in arguments.corner:
+        words += ["--corner", corner_name]
+    words += ["--kit-sigma", arguments.kit_sigma, "--run-cells", arguments.run_cells,
+              "--extracted", arguments.extracted, "--rows", arguments.rows]
+    if arguments.allow_misses:
+        words.append("--allow-misses")
+    return " ".join(words)
+
+
+def load_json(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise ValidationError(f"{what} missing: {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValidationError(f"{path}: not JSON: {error}") from None
+
+
+def command_validate(arguments):
+    from vela.arcs import NotBuilt, cell_arcs
+    from vela.cells import read_cell_list
+    from vela.header import read_header
+
+    kit = kits.Kit(arguments.kit)
+    cells = read_cell_list(arguments.cells)
+    run_cells = read_cell_list(arguments.run_cells)
+    tests = montecarlo.tests_in_run(run_cells, lambda cell: Path(arguments.extracted) / f"{cell}.spice",
+                                    kits.CORNERS)
+    order_count = order_tests(run_cells, kits.CORNERS)
+    command = command_line(arguments)
+    problems = []
+    for corner_name in arguments.corner:
+        folder = Path(arguments.input) / corner_name
+        header = read_header(kit.liberty(corner_name))
+        kit_path = arguments.kit_sigma.format(corner=corner_name)
+        kit_sigmas = montecarlo.read_kit_sigmas(kit_path, corner_name)
+        outcomes = []
+        for cell in cells:
+            try:
+                cell_arcs(cell)
+            except NotBuilt as reason:
+                print(f"skipped {cell} at {corner_name}: {reason}")
+                continue
+            result = load_json(folder / f"{cell}.json", "characterised result")
+            sigma = load_json(folder / f"{cell}.sigma.json", "sensitivity result")
+            samples = montecarlo.read_samples(folder / f"{cell}.mc.json")
+            library = read_library(folder / f"{cell}.lib", wrap=True)
+            outcome = validate_cell(result, sigma, samples, library, kit_sigmas, header, tests,
+                                    order_count)
+            outcomes.append(outcome)
+            (folder / f"{cell}.validation.json").write_text(json.dumps(outcome, indent=1, default=float))
+            if outcome.get("failed"):
+                shown = ", ".join(f"{row['parameter']} ratio {row['ratio']:.3f} outside "
+                                  f"{row['low']:.3f} to {row['high']:.3f}"
+                                  for row in outcome["shift_rows"] if not row["passed"])
+                problems.append(f"{cell} at {corner_name}: the recorded shifts do not have the kit "
+                                f"sigmas: {shown}")
+                continue
+            print(printed(outcome))
+            for row in outcome["order_rows"]:
+                if row["resolved"]:
+                    print(f"{cell} {row['table']} ({row['slew_index']}, {row['load_index']}): early - late "
+                          f"{row['difference'] * 1e12:+.3f} ps at {row['spread']:+.2f} standard errors; "
+                          f"the library {'agrees' if row['agrees'] else 'disagrees'}")
+            for line in pending_lines(outcome):
+                print(f"pending: {line}")
+        rows = [row for outcome in outcomes for row in outcome["rows"]]
+        target = Path(arguments.rows) / f"{corner_name}.csv"
+        if rows:
+            write_rows(target, rows)
+        (Path(arguments.rows) / f"{corner_name}.md").write_text(
+            report(outcomes, command, working_tree(), corner_name, kit_path))
+        missed = [row for row in rows if row["result"] == "miss"]
+        print(f"validate {corner_name}: {len(rows) - len(missed)} of {len(rows)} rows pass; "
+              f"rows {target}")
+        if missed and not arguments.allow_misses:
+            shown = "; ".join(f"{row['cell'].split('__')[-1]} {row['table']} {row['sigma_type']} "
+                              f"({row['slew_index']}, {row['load_index']}) {row['reason']}: "
+                              f"{row['sensitivity'] * 1e12:.2f} ps against "
+                              f"{row['reference'] * 1e12:.2f} +- {row['reference_error'] * 1e12:.2f} ps"
+                              for row in missed[:12])
+            problems.append(f"{len(missed)} rows miss at {corner_name}: {shown}")
+    if problems:
+        raise SystemExit("vela validate: " + "\n  ".join(problems))
+
+
+def check_arguments(parser):
+    parser.add_argument("libraries", nargs="*", default=["lib"],
+                        help="library files or folders of *.lib")
+    parser.add_argument("--rows", default="reports/validation", help="folder of CORNER.csv")
+    parser.add_argument("--fresh", help="folder of freshly made CORNER.csv to hold against the rows")
+
+
+def same_rows(committed, fresh, relative=REBUILT_RELATIVE, absolute=REBUILT_ABSOLUTE):
+    """Differences between committed and fresh rows: keys, results and values within tolerance."""
+    differences = []
+    for key in sorted(set(committed) | set(fresh)):
+        place = " ".join(key)
+        if key not in fresh:
+            differences.append(f"{place}: no fresh row")
+            continue
+        if key not in committed:
+            differences.append(f"{place}: no committed row")
+            continue
+        old, new = committed[key], fresh[key]
+        if old["result"] != new["result"]:
+            differences.append(f"{place}: committed {old['result']}, fresh {new['result']}")
+        for column in ("sensitivity_ps", "reference_ps"):
+            before, after = float(old[column]), float(new[column])
+            if abs(after - before) > max(relative * abs(before), absolute * 1e12):
+                differences.append(f"{place}: {column} committed {before}, fresh {after}")
+    return differences
+
+
+def library_corner(path):
+    for name in kits.CORNERS:
+        if Path(path).stem.endswith(name):
+            return name
+    raise ValidationError(f"{path}: the file name names no corner")
+
+
+def command_check(arguments):
+    paths = []
+    for item in arguments.libraries:
+        item = Path(item)
+        if not item.exists():
+            raise SystemExit(f"vela check-sigma: {item} missing")
+        paths += sorted(item.glob("*.lib")) if item.is_dir() else [item]
+    if not paths:
+        raise SystemExit(f"vela check-sigma: no libraries in {' '.join(arguments.libraries)}")
+    failures, checked = [], 0
+    for path in paths:
+        library = read_library(path)
+        corner_name = library_corner(path)
+        if getattr(arguments, "fresh", None):
+            failures += [f"fresh rows: {line}" for line in same_rows(
+                read_rows(Path(arguments.rows) / f"{corner_name}.csv"),
+                read_rows(Path(arguments.fresh) / f"{corner_name}.csv"))]
+        if not sigma_groups(library) and not stray_sigma(library):
+            print(f"{path}: no sigma tables")
+            continue
+        rows = read_rows(Path(arguments.rows) / f"{corner_name}.csv")
+        records, found = check_library(path, rows)
+        checked += len(records)
+        failures += found
+    if failures:
+        shown = "\n  ".join(failures[:20])
+        raise SystemExit(f"vela check-sigma: {len(failures)} sigma tables lack a passing validation "
+                         f"row for exactly their values:\n  {shown}")
+    print(f"check-sigma: {checked} sigma tables in {len(paths)} libraries, each with passing rows "
+          f"for exactly its values")

@@ -1,6 +1,6 @@
 # VELA
 
-VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80. The other five cells, the other two corners and the LVF sigma tables are not built yet and stand in `signoff/pending`.
+VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of its delays and transitions. The constraint sigma tables, the other five cells and the other two corners are not built yet and stand in `signoff/pending`.
 
 ## Set-up
 
@@ -8,8 +8,8 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 | Command | What it does |
 |---|---|
-| `make lib` | extracts the six cells, characterises dfxtp_1 at tt_025C_1v80 into `out/` and merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` |
-| `make test` | extracts the six cells, runs pytest, characterises dfxtp_1 afresh into `build/out/`, checks constraints off the grid and the second simulations, runs `vela pelgrom` on a reduced grid with the held-out check, runs `signoff run signoff/vela.toml` and prints `signoff/pending` |
+| `make lib` | extracts the six cells, characterises dfxtp_1 at tt_025C_1v80 into `out/`, runs `vela pelgrom` on the full grid, the sensitivity path, the Monte Carlo reference and the validation, and merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed |
+| `make test` | extracts the six cells, runs pytest, characterises dfxtp_1 afresh into `build/out/`, checks constraints off the grid and the second simulations, runs `vela pelgrom` on a reduced grid with the held-out check, the sensitivity path, the Monte Carlo reference and its gate, checks the committed validation rows against fresh ones, runs `signoff run signoff/vela.toml` with the planted faults and prints `signoff/pending` |
 
 ## Tools
 
@@ -31,6 +31,11 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela char --cells cells/seq6.txt --netlist extracted -o out/` | out/CORNER/CELL.json and out/CORNER/CELL.lib for each characterised cell |
 | `vela lib -i out -o lib` | lib/vela_sky130_fd_sc_hd__CORNER.lib, the header attributes of the kit's Liberty of that corner with the cell groups |
 | `vela pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200` | mismatch arrays of each device, the Pelgrom fit with geometry factors, the held-out check, the split into nominal, correlated and uncorrelated parts, and the kit's own sigma at every geometry of the cells, in reports/pelgrom.md |
+| `vela sensitivity --cells cells/seq6.txt -i out --fit reports/pelgrom/tt_025C_1v80/fit.json` | early and late sigma tables of every delay and transition table in out/CORNER/CELL.lib, and reports/sigma_CELL_CORNER.md |
+| `vela montecarlo --cells cells/seq6.txt -i out --samples 200 --seed 1` | kit mismatch Monte Carlo at the validation points, with each sample's drawn shifts |
+| `vela validate --cells cells/seq6.txt -i out` | sensitivity sigma against the Monte Carlo reference, the shift check and the early and late order, as rows in reports/validation/CORNER.csv |
+| `vela check-sigma lib` | fails when a sigma table of the library lacks a passing validation row for exactly its values |
+| `vela compare out --against mc` | histogram of the sigma error against Monte Carlo, and the misses |
 | `vela offgrid -i out` | direct bisections at two off-grid points of each constraint table against the table's interpolation |
 | `vela crosscheck -i out` | pin capacitance, leakage and internal energy against second simulations |
 

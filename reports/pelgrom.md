@@ -1,8 +1,8 @@
 # Device variation (vela pelgrom)
 
-Command: `vela pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200`
+Command: `vela pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --jobs 8`
 
-Commit: 54da9d6 with uncommitted changes. Corner tt_025C_1v80, seed 11, 2 parallel ngspice runs, full geometry grid, 200 instances a fit deck, 200 die samples.
+Commit: 8cb8cf8 with uncommitted changes. Corner tt_025C_1v80, seed 11, 8 parallel ngspice runs, full geometry grid, 200 instances a fit deck, 200 die samples.
 
 ## Method
 
@@ -223,15 +223,15 @@ Alpha, median over the geometries: 1.093 (range 0.813 to 1.427), beside the 1.3 
 
 ## Cost
 
-Wall times with 2 parallel ngspice runs on a machine shared with other runs; a cached deck is read from the result cache. The last column is wall time times parallel runs over the decks simulated, an upper bound on the core-seconds a deck.
+Wall times with 8 parallel ngspice runs on a machine shared with other runs; a cached deck is read from the result cache. The last column is wall time times parallel runs over the decks simulated, an upper bound on the core-seconds a deck.
 
 | Stage | decks | cached | wall (s) | core-s a deck |
 |---|---|---|---|---|
-| nominal | 4 | 0 | 1.7 | 0.83 |
-| die draws | 200 | 0 | 10.2 | 0.10 |
-| die decks | 800 | 0 | 113.7 | 0.28 |
-| fit decks | 84 | 0 | 50.8 | 1.21 |
-| process section as shipped | 4 | 0 | 2.1 | 1.03 |
-| held-out checks | 28 | 0 | 93.2 | 6.66 |
-| kit sigmas | 100 | 0 | 344.1 | 6.88 |
-| total | 1220 | 0 | 656.2 |  |
+| nominal | 4 | 0 | 1.4 | 2.76 |
+| die draws | 200 | 0 | 3.7 | 0.15 |
+| die decks | 800 | 0 | 39.0 | 0.39 |
+| fit decks | 84 | 0 | 18.5 | 1.76 |
+| process section as shipped | 4 | 0 | 0.7 | 1.47 |
+| held-out checks | 28 | 0 | 33.9 | 9.69 |
+| kit sigmas | 100 | 0 | 116.6 | 9.33 |
+| total | 1220 | 0 | 241.7 |  |
