@@ -48,6 +48,30 @@ def command_extract(arguments):
         print(f"extracted {cell}: {path}")
 
 
+def characterised(kit, arguments, corner_name, command):
+    """Each built cell of the list with its stored nominal result and its context.
+
+    A result characterised on another netlist is refused, because the shifted or
+    sampled decks would then simulate a different circuit from the tables.
+    """
+    folder = Path(arguments.input) / corner_name
+    for cell in read_cell_list(arguments.cells):
+        try:
+            cell_arcs(cell)
+        except NotBuilt as reason:
+            print(f"skipped {cell} at {corner_name}: {reason}")
+            continue
+        stored = folder / f"{cell}.json"
+        if not stored.is_file():
+            raise SystemExit(f"vela {command}: {stored} missing; run vela char first")
+        result = nominal.json.loads(stored.read_text())
+        ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs)
+        if Path(result["netlist"]).resolve() != Path(ctx.netlist).resolve():
+            raise SystemExit(f"vela {command}: {stored} was characterised on {result['netlist']}, "
+                             f"not {ctx.netlist}")
+        yield cell, result, ctx
+
+
 def read_back(path, results, header):
     """Fail when any table of the written library differs from its stored result."""
     mismatches = []

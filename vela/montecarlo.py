@@ -496,27 +496,11 @@ def add_arguments(parser):
 
 def command_montecarlo(arguments):
     from vela import cli
-    from vela.arcs import NotBuilt, cell_arcs
-    from vela.cells import read_cell_list
 
     kit = kits.Kit(arguments.kit)
-    cells = read_cell_list(arguments.cells)
     for corner_name in arguments.corner:
         folder = Path(arguments.input) / corner_name
-        for cell in cells:
-            try:
-                cell_arcs(cell)
-            except NotBuilt as reason:
-                print(f"skipped {cell} at {corner_name}: {reason}")
-                continue
-            stored = folder / f"{cell}.json"
-            if not stored.is_file():
-                raise SystemExit(f"vela montecarlo: {stored} missing; run vela char first")
-            result = json.loads(stored.read_text())
-            context = cli.context(kit, corner_name, cell, arguments.netlist, arguments.jobs)
-            if Path(result["netlist"]).resolve() != Path(context.netlist).resolve():
-                raise SystemExit(f"vela montecarlo: {stored} was characterised on {result['netlist']}, "
-                                 f"not {context.netlist}")
+        for cell, result, context in cli.characterised(kit, arguments, corner_name, "montecarlo"):
             parameters = drawn_parameters(kit, corner_name, context.netlist, cell)
             counts = {}
             try:

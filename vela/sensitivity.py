@@ -858,11 +858,8 @@ def command_sensitivity(arguments):
     import sys
 
     from vela import cli
-    from vela.arcs import NotBuilt, cell_arcs
-    from vela.cells import read_cell_list
 
     kit = kits.Kit(arguments.kit)
-    cells = read_cell_list(arguments.cells)
     command = "vela " + " ".join(sys.argv[1:])
     commit = working_tree()
     for corner_name in arguments.corner:
@@ -871,20 +868,7 @@ def command_sensitivity(arguments):
             raise SystemExit(f"vela sensitivity: {arguments.fit} is marked synthetic; "
                              f"no library is written from it")
         folder = Path(arguments.input) / corner_name
-        for cell in cells:
-            try:
-                cell_arcs(cell)
-            except NotBuilt as reason:
-                print(f"skipped {cell} at {corner_name}: {reason}")
-                continue
-            stored = folder / f"{cell}.json"
-            if not stored.is_file():
-                raise SystemExit(f"vela sensitivity: {stored} missing; run vela char first")
-            result = json.loads(stored.read_text())
-            context = cli.context(kit, corner_name, cell, arguments.netlist, arguments.jobs)
-            if Path(result["netlist"]).resolve() != Path(context.netlist).resolve():
-                raise SystemExit(f"vela sensitivity: {stored} was characterised on {result['netlist']}, "
-                                 f"not {context.netlist}")
+        for cell, result, context in cli.characterised(kit, arguments, corner_name, "sensitivity"):
             slews, loads = np.array(result["slews"]), np.array(result["loads"])
             try:
                 sigma = characterise(context, fit, slews, loads, arguments.samples, arguments.seed)
