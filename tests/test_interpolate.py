@@ -11,7 +11,7 @@ TABLE = [[1.0, 3.0, 8.0],
 
 
 def hand(x, y):
-    # last interval of both axes, worked by hand
+    # hand calculation in the last interval of both axes
     u = (x - 2.0) / (4.0 - 2.0)
     v = (y - 20.0) / (50.0 - 20.0)
     return 7.0 * (1 - u) * (1 - v) + 13.0 * u * (1 - v) + 11.0 * (1 - u) * v + 29.0 * u * v

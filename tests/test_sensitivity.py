@@ -41,7 +41,7 @@ def extracted(kit, tmp_path_factory):
 
 
 def kit_nfet_sigma(w, l):
-    """The kit's nfet_01v8 mismatch expression in models_fet.spice, by hand."""
+    """The kit's nfet_01v8 mismatch expression in models_fet.spice, as a hand calculation."""
     return (3.356e-3 / math.sqrt(l * w) * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965)
             * (0.001 * 56 / (w * l) + 0.999))
 

@@ -1,5 +1,4 @@
 import argparse
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -12,11 +11,6 @@ from vela.header import read_header
 
 BUILD = Path("build")
 EXTRACTED = Path("build") / "extracted"
-
-
-def git_commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    return done.stdout.strip() or "uncommitted"
 
 
 def netlist_path(kit, choice, cell):

@@ -1,7 +1,6 @@
 import hashlib
 import json
 import math
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,7 +10,7 @@ from scipy import optimize, stats
 
 from vela import devices as devs
 from vela import kit as kits
-from vela import spice
+from vela import revision, spice
 from vela.cells import CellListError, read_cell_list
 from vela.netlist import NetlistError, read_subcircuit
 from vela.nominal import DECKS
@@ -776,14 +775,6 @@ def relative(path):
         return Path(path)
 
 
-def git_commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    commit = done.stdout.strip() or "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    return f"{commit} with uncommitted changes" if dirty else commit
-
-
 def plot(path, name, analysis, checks):
     import matplotlib
     matplotlib.use("Agg")
@@ -829,7 +820,7 @@ def write_report(path, context, command, analysis, checks, kits_table, grid, cou
                  kit_file):
     lines = ["# Device variation (vela pelgrom)", "",
              f"Command: `{command}`", "",
-             f"Commit: {git_commit()}. Corner {context.corner.name}, seed {context.seed}, "
+             f"Commit: {revision.working_tree()}. Corner {context.corner.name}, seed {context.seed}, "
              f"{context.workers} parallel ngspice runs, {grid} geometry grid, {count} instances "
              f"a fit deck, {dies} die samples.", ""]
 
@@ -1153,7 +1144,7 @@ def pelgrom(arguments):
                 "covariance": fit.covariance.tolist(), "chi2": fit.chi2, "points": fit.points}
 
     # the note names the generator, since the file is also committed
-    fitted = {"note": f"written by {command_line(arguments)} at commit {git_commit()}"}
+    fitted = {"note": f"written by {command_line(arguments)} at commit {revision.working_tree()}"}
     fitted.update({name: {"threshold": stored(item["fit"]), "delvto": stored(item["delvto_fit"])}
                    for name, item in analysis.items()})
     (out / "fit.json").write_text(json.dumps(fitted, indent=1))

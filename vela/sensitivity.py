@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vela import devices, liberty, nominal, readback, spice, statistics
+from vela import devices, liberty, nominal, readback, revision, spice, statistics
 from vela import kit as kits
 from vela.netlist import read_subcircuit
 from vela.spice import Job, number
@@ -663,15 +663,6 @@ def picoseconds(value):
     return f"{value * 1e12:.2f}"
 
 
-def working_tree():
-    import subprocess
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                            capture_output=True, text=True)
-    commit = head.stdout.strip() or "unknown"
-    return f"{commit} with uncommitted changes" if status.stdout.strip() else commit
-
-
 def corner_rows(sigma):
     slews, loads = sigma["slews"], sigma["loads"]
     lines = ["| Table | Slew (ps) | Load (fF) | Nominal (ps) | Early (ps) | Late (ps) |",
@@ -861,7 +852,7 @@ def command_sensitivity(arguments):
 
     kit = kits.Kit(arguments.kit)
     command = "vela " + " ".join(sys.argv[1:])
-    commit = working_tree()
+    commit = revision.working_tree()
     for corner_name in arguments.corner:
         fit = read_fit(arguments.fit, corner_name)
         if fit["synthetic"]:

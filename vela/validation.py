@@ -3,7 +3,6 @@ import hashlib
 import json
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +11,7 @@ from scipy import stats
 
 from vela import kit as kits
 from vela import liberty as writer
-from vela import montecarlo
+from vela import montecarlo, revision
 from vela.montecarlo import Drawn, MonteCarloError
 
 BOUND = 0.20
@@ -595,14 +594,6 @@ def report(outcomes, command, commit, corner_name, kit_sigma_path):
     return "\n".join(lines)
 
 
-def working_tree():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                            capture_output=True, text=True)
-    commit = head.stdout.strip() or "unknown"
-    return f"{commit} with uncommitted changes" if status.stdout.strip() else commit
-
-
 def printed(outcome):
     lines = []
     for row in outcome["rows"]:
@@ -705,7 +696,7 @@ def command_validate(arguments):
         if rows:
             write_rows(target, rows)
         (Path(arguments.rows) / f"{corner_name}.md").write_text(
-            report(outcomes, command, working_tree(), corner_name, kit_path))
+            report(outcomes, command, revision.working_tree(), corner_name, kit_path))
         missed = [row for row in rows if row["result"] == "miss"]
         print(f"validate {corner_name}: {len(rows) - len(missed)} of {len(rows)} rows pass; "
               f"rows {target}")
