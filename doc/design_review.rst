@@ -21,22 +21,22 @@ One review round read the requirements and the first plan of the architecture be
      - The constraint sensitivity divided the delay change at the nominal setup by the nominal slope and ignored that the 10% pushout threshold moves with the shifted reference delay (-6.7 ps by bisection against 0.8 ps by the shortcut).
      - serious
      - The pushout criterion always uses the shifted cell's own reference delay, measured in the same deck.
-     - The nominal bisection deck ``vela/decks/search.sp.j2`` measures its reference delay in the same deck as the search. The constraint sensitivity is not built, ``spec:lvf:constraint``.
+     - The nominal bisection deck ``vela/decks/search.sp.j2`` and each run of ``vela/decks/constraint_sensitivity.sp.j2`` measure the reference delay in the same deck as the search. ``tests/test_constraint_sigma.py::test_slope_and_estimate`` and ``test_path_equals_a_full_bisection``.
    * - R3
      - One transient at the nominal constraint cannot follow a shifted device, because the capture cliff lies about 3 ps past the 10% pushout point and one sigma moves it about 6 ps.
      - serious
      - Re-bisect every shifted parameter from a secant start within a bracket that widens until it holds, to 0.5 ps, with recorded screening bounds.
-     - Not built. ``spec:lvf:constraint``.
+     - ``tests/test_constraint_sigma.py::test_path_equals_a_full_bisection`` compares the path with full bisections for the clock inverter's and the data input's nfet at setup_rise (0, 0).
    * - R4
      - Plain Monte Carlo semi-deviations have a standard error of 15.5% at 50 samples and 7.8% at 200, too wide for the 20% bound.
      - serious
      - Record each sample's drawn shifts and use the sensitivity path's quadratic response as a control variate.
-     - ``tests/test_montecarlo.py::test_estimator_recovers_a_known_answer``; reports/validation/tt_025C_1v80.md gives both estimates with their bootstrap errors. The constraint part is not built, ``spec:montecarlo:constraints``.
+     - ``tests/test_montecarlo.py::test_estimator_recovers_a_known_answer``; reports/validation/tt_025C_1v80.md gives both estimates with their bootstrap errors, for the delays and the constraints.
    * - R5
      - A pure 2 ps bound on constraint sigma cannot be judged where sigma is large (about 80 ps at a 1.5 ns clock slew).
      - serious
      - The constraint bound is 20% or 2 ps, whichever is larger.
-     - Not built. ``spec:lvf:constraint``.
+     - ``tests/test_constraint_sigma.py::test_gate_uses_the_constraint_floor``; the setup and hold rows of reports/validation/tt_025C_1v80.csv.
    * - R6
      - Early and late of dfxtp_1 differ by 1 to 5% at tt, never resolved at 200 samples, so the order check and the planted swap had nothing to judge.
      - serious
@@ -86,7 +86,7 @@ One review round read the requirements and the first plan of the architecture be
      - A screen on the delay changes skips the transistors that set glitch-limited constraints, where no output edge exists at the nominal point (dlclkp_2 GATE hold, dfrtp_4 removal).
      - serious
      - The delay screen applies only where pushout sets the nominal constraint; elsewhere every shifted parameter is re-bisected.
-     - Not built. ``spec:lvf:glitch-limited-rebisect``.
+     - ``tests/test_constraint_sigma.py::test_classify_pushout_and_glitch``. No characterised cell has a glitch-limited point, so the branch has not run on a cell, ``spec:lvf:glitch-limited-rebisect``.
    * - R16
      - Nominal dfxtp_1 at tt cost 28 core-minutes, 95% of it in bisections of 13.3 steps from a bracket of several nanoseconds.
      - serious
@@ -96,7 +96,7 @@ One review round read the requirements and the first plan of the architecture be
      - A 0.05 ps screen on the two delay changes passes almost every parameter of dfxtp_1 setup.
      - serious
      - Screen on the bound of the constraint change itself, below 0.25 ps, while the screened bounds together move the sigma by less than 1%.
-     - Not built. ``spec:lvf:constraint-screening``.
+     - ``tests/test_constraint_sigma.py::test_screen_candidates_just_past_the_bound``, ``test_sigma_move_just_past_the_limit`` and ``test_largest_bound_goes_back_first_in_either_order``; reports/sigma_dfxtp_1_tt_025C_1v80.md lists the screened parameters with their bounds.
    * - R18
      - Arrays of 10,000 instances cannot run in one deck (241 s and 4 GB at 4,000).
      - serious
@@ -106,7 +106,7 @@ One review round read the requirements and the first plan of the architecture be
      - A bracket of plus or minus 16 ps around the neighbouring point rarely holds on dfxtp_1's constraint tables.
      - serious
      - Predict a grid point by linear extrapolation of the two previous points of its row, and a Monte Carlo sample from the response at its recorded shifts.
-     - The predicted bisection of the nominal tables, bench/nominal.py. The Monte Carlo part is not built, ``spec:montecarlo:constraints``.
+     - The predicted bisection of the nominal tables, bench/nominal.py. The constraint Monte Carlo predicts each sample inside its deck, and reports/sigma_dfxtp_1_tt_025C_1v80.md gives the prediction error and the transients of each bisection.
    * - R20
      - A chi-square check at 0.1% for each of 612 parameters fails a correct run by chance 46% of the time, and fixed seeds make such a failure permanent.
      - serious
@@ -116,7 +116,7 @@ One review round read the requirements and the first plan of the architecture be
      - OpenSTA 3.1.0 looks constraint sigmas up under a misspelt name and drops correctly named tables without a warning.
      - serious
      - Keep the correct tables; the manual states the limit; the POCV test stands as a listed miss.
-     - ``spec:pocv-constraint-sigma``.
+     - ``tests/test_constraint_sigma.py::test_opensta_reads_the_tables_with_no_warning``; ``test_constraint_sigma_moves_a_pocv_slack``, a listed miss, and ``spec:pocv-constraint-sigma``.
    * - R22
      - Predictions chosen by completion order make a bisection's answer depend on the number of jobs.
      - minor

@@ -216,6 +216,22 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 "-0.0113039, 0.00352278, 0.0213495, 0.0406762, 0.0615029, 0.0823296, 0.103156, 0.121982, 0.136308", \
                 "-0.00769332, 0.0066366, 0.0239665, 0.0427964, 0.0636263, 0.0839561, 0.103786, 0.122116, 0.135946");
                 }
+                                ocv_sigma_rise_constraint ("vela_constraint") {
+                                    sigma_type : "early";
+                                    index_1 ("0.005, 0.309878, 1.5");
+                                    index_2 ("0.005, 0.309878, 1.5");
+                                    values ("0.005524865, 0.01790599, 0.07446847", \
+                                    "0.0180138, 0.02448287, 0.07618852", \
+                                    "0.07771065, 0.08017438, 0.1088464");
+                                }
+                                ocv_sigma_rise_constraint ("vela_constraint") {
+                                    sigma_type : "late";
+                                    index_1 ("0.005, 0.309878, 1.5");
+                                    index_2 ("0.005, 0.309878, 1.5");
+                                    values ("0.005427767, 0.01778304, 0.07719222", \
+                                    "0.0174676, 0.02444414, 0.07876893", \
+                                    "0.07299895, 0.07576527, 0.106757");
+                                }
 
                                 fall_constraint ("vela_constraint") {
                     index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
@@ -230,6 +246,22 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 "-0.0423498, -0.0240974, 0.004155, 0.0439074, 0.0971598, 0.166412, 0.254664, 0.364416, 0.500168", \
                 "-0.0639395, -0.0457562, -0.0175729, 0.0221104, 0.0752937, 0.143977, 0.23166, 0.340843, 0.476026");
                 }
+                                ocv_sigma_fall_constraint ("vela_constraint") {
+                                    sigma_type : "early";
+                                    index_1 ("0.005, 0.309878, 1.5");
+                                    index_2 ("0.005, 0.309878, 1.5");
+                                    values ("0.008800435, 0.0101515, 0.02489877", \
+                                    "0.01925745, 0.02008314, 0.03048566", \
+                                    "0.0780345, 0.07868003, 0.08280441");
+                                }
+                                ocv_sigma_fall_constraint ("vela_constraint") {
+                                    sigma_type : "late";
+                                    index_1 ("0.005, 0.309878, 1.5");
+                                    index_2 ("0.005, 0.309878, 1.5");
+                                    values ("0.009276247, 0.009893667, 0.02632246", \
+                                    "0.01889228, 0.01944991, 0.03113565", \
+                                    "0.07478158, 0.07488497, 0.07922072");
+                                }
 
             }
             timing () {
@@ -248,6 +280,22 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 "0.0331952, 0.0187797, 0.0023642, -0.0165513, -0.0354668, -0.0538823, -0.0712978, -0.0852132, -0.0936287", \
                 "0.0271549, 0.0131469, -0.0033611, -0.0213691, -0.0403771, -0.0593851, -0.0763931, -0.090401, -0.098909");
                 }
+                                ocv_sigma_rise_constraint ("vela_constraint") {
+                                    sigma_type : "early";
+                                    index_1 ("0.005, 0.309878, 1.5");
+                                    index_2 ("0.005, 0.309878, 1.5");
+                                    values ("0.003313011, 0.01719582, 0.0764306", \
+                                    "0.0166104, 0.02445286, 0.07798942", \
+                                    "0.06913106, 0.0719275, 0.1025555");
+                                }
+                                ocv_sigma_rise_constraint ("vela_constraint") {
+                                    sigma_type : "late";
+                                    index_1 ("0.005, 0.309878, 1.5");
+                                    index_2 ("0.005, 0.309878, 1.5");
+                                    values ("0.003540497, 0.01705083, 0.07210106", \
+                                    "0.01741187, 0.0232081, 0.07432954", \
+                                    "0.07350476, 0.07524524, 0.1026434");
+                                }
 
                                 fall_constraint ("vela_constraint") {
                     index_1 ("0.005, 0.04758956, 0.1074541, 0.1916005, 0.309878, 0.4761306, 0.7098178, 1.038292, 1.5");
@@ -262,6 +310,22 @@ library ("vela_sky130_fd_sc_hd__tt_025C_1v80") {
                 "0.112622, 0.0940119, 0.0659018, 0.0267917, -0.0243184, -0.0889285, -0.167539, -0.26465, -0.384761", \
                 "0.130783, 0.112663, 0.085043, 0.046423, -0.004197, -0.068817, -0.147937, -0.245057, -0.365677");
                 }
+                                ocv_sigma_fall_constraint ("vela_constraint") {
+                                    sigma_type : "early";
+                                    index_1 ("0.005, 0.309878, 1.5");
+                                    index_2 ("0.005, 0.309878, 1.5");
+                                    values ("0.004434219, 0.006466306, 0.02535196", \
+                                    "0.0158737, 0.0163906, 0.02882126", \
+                                    "0.0680565, 0.06739167, 0.06770076");
+                                }
+                                ocv_sigma_fall_constraint ("vela_constraint") {
+                                    sigma_type : "late";
+                                    index_1 ("0.005, 0.309878, 1.5");
+                                    index_2 ("0.005, 0.309878, 1.5");
+                                    values ("0.004440203, 0.006574313, 0.02366047", \
+                                    "0.01698168, 0.01750179, 0.02746885", \
+                                    "0.07270802, 0.07265113, 0.07380172");
+                                }
 
             }
         }

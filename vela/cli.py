@@ -4,7 +4,8 @@ import time
 from pathlib import Path
 
 from vela import kit as kits
-from vela import compare, liberty, montecarlo, nominal, pelgrom, readback, sensitivity, validation
+from vela import (compare, constraint_sigma, liberty, montecarlo, nominal, pelgrom, readback, rebuilt,
+                  sensitivity, validation)
 from vela.arcs import NotBuilt, cell_arcs
 from vela.cells import read_cell_list
 from vela.header import read_header
@@ -224,7 +225,13 @@ def main(argv=None):
             ("check-sigma", validation.command_check, validation.check_arguments,
              "every sigma table of a library has a passing row for exactly its values"),
             ("compare", compare.command_compare, compare.add_arguments,
-             "histograms of the sigma error against Monte Carlo")):
+             "histograms of the sigma error against Monte Carlo"),
+            ("rebuilt", rebuilt.command_rebuilt, rebuilt.add_arguments,
+             "the committed library against the one just built, Liberty figures within 1% or 0.5 ps"),
+            ("constraint-sigma", constraint_sigma.command_constraint_sigma, constraint_sigma.add_arguments,
+             "setup and hold sigma by re-bisection of each shifted parameter"),
+            ("constraint-validate", constraint_sigma.command_constraint_validate,
+             constraint_sigma.add_arguments, "setup and hold sigma against Monte Carlo bisections")):
         sub = commands.add_parser(name, help=helptext)
         arguments_of(sub)
         sub.set_defaults(run=handler)

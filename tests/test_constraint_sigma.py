@@ -1,0 +1,395 @@
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vela import constraint_sigma as cs
+from vela import liberty, nominal, sensitivity, spice, validation
+from vela.extract import extract
+from vela.header import read_header
+from vela.kit import Kit, corner, trimmed_models
+
+CASES = Path(__file__).parent / "cases"
+FIT = CASES / "sensitivity_fit_synthetic.json"
+RESULT = CASES / "dfxtp_1_result.json"
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+CORNER = "tt_025C_1v80"
+PS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="module")
+def header(kit):
+    return read_header(kit.liberty(CORNER), [CELL])
+
+
+@pytest.fixture(scope="module")
+def result():
+    return json.loads(RESULT.read_text())
+
+
+# points
+
+
+def test_subgrid_first_middle_last():
+    assert cs.subgrid(9) == [0, 4, 8]
+    assert cs.subgrid(3) == [0, 1, 2]
+    with pytest.raises(cs.ConstraintError):
+        cs.subgrid(2)
+
+
+def test_validation_targets_are_opposite_corners(result):
+    found = cs.targets(result, "validation")
+    assert [target.key for target in found[:2]] == ["setup_rise_00", "setup_rise_22"]
+    assert len(found) == 8
+    last = np.asarray(result["constraint"]["hold_fall"])[-1, -1]
+    assert found[-1].value == last and found[-1].position == (2, 2)
+    assert len(cs.targets(result, "subgrid")) == 36
+    with pytest.raises(cs.ConstraintError):
+        cs.targets(result, "corners")
+
+
+def test_targets_reject_a_garbled_table(result):
+    broken = copy.deepcopy(result)
+    broken["constraint"]["hold_rise"] = broken["constraint"]["hold_rise"][:2]
+    with pytest.raises(cs.ConstraintError, match="hold_rise"):
+        cs.targets(broken, "validation")
+
+
+# screening
+
+
+def test_screen_candidates_just_past_the_bound():
+    changes = {0: (10 * PS, -10 * PS), 1: (0.2499 * PS, -0.2499 * PS), 2: (0.2501 * PS, 0.0)}
+    bounds = {index: (abs(plus), abs(minus)) for index, (plus, minus) in changes.items()}
+    candidates = [index for index, pair in bounds.items() if max(pair) < cs.SCREEN]
+    assert candidates == [1]
+    assert cs.screened_set(changes, bounds, candidates) == [1]
+
+
+def move_case(bound_first, bound_second):
+    """One large unscreened parameter and two screened ones."""
+    changes = {0: (5 * PS, -5 * PS), 1: (0.0, 0.0), 2: (0.0, 0.0)}
+    bounds = {1: (bound_first, bound_first), 2: (bound_second, bound_second)}
+    return changes, bounds
+
+
+def test_sigma_move_just_past_the_limit():
+    # unscreened variance 25 ps^2; each screened bound b adds at most 2 b^2
+    limit = math.sqrt(((1 + cs.SIGMA_MOVE) ** 2 - 1) * 25 / 2) * PS
+    changes, bounds = move_case(limit * 0.999, 0.0)
+    assert cs.screened_set(changes, bounds, [1, 2]) == [1, 2]
+    changes, bounds = move_case(limit * 1.001, 0.0)
+    assert cs.screened_set(changes, bounds, [1, 2]) == [2]
+
+
+@pytest.mark.parametrize("first, second, kept", [(0.24, 0.1, [2]), (0.1, 0.24, [1])])
+def test_largest_bound_goes_back_first_in_either_order(first, second, kept):
+    changes = {0: (1 * PS, -1 * PS), 1: (0.0, 0.0), 2: (0.0, 0.0)}
+    bounds = {1: (first * PS, 0.0), 2: (second * PS, 0.0)}
+    assert cs.screened_set(changes, bounds, [1, 2]) == kept
+
+
+def test_nothing_stays_screened_without_an_unscreened_spread():
+    changes = {0: (0.0, 0.0), 1: (0.0, 0.0)}
+    assert cs.screened_set(changes, {0: (0.1 * PS, 0.1 * PS), 1: (0.0, 0.0)}, [0, 1]) == [1]
+    assert cs.sigma_move(0.0, 0.0) == 0.0
+    assert cs.sigma_move(0.0, 1.0) == math.inf
+
+
+@pytest.mark.parametrize("plus, minus", [(0.2, 0.05), (0.05, 0.2)])
+def test_bound_variance_takes_the_worst_signs(plus, minus):
+    worst = max(float(cs.parameter_variance(a * plus, b * minus)) for a in (-1, 1) for b in (-1, 1))
+    assert cs.bound_variance(plus, minus) == pytest.approx(worst)
+    assert worst == pytest.approx((plus + minus) ** 2 / 2 + ((plus - minus) / 2) ** 2)
+
+
+def nominal_record(**changes):
+    record = {"n_passes": 1.0, "n_below_limit": 0.0, "n_below_final": 1.0, "n_below_glitch": 1.0,
+              "n_reference_delay": 300 * PS, "n_delay": 330 * PS, "n_delay_captured": 1.0,
+              "n_slope_delay": 329 * PS, "n_slope_delay_captured": 1.0}
+    record.update(changes)
+    return record
+
+
+def test_classify_pushout_and_glitch():
+    target = cs.Target("hold_rise", (0, 0), (0, 0), 5 * PS, 5 * PS, -30 * PS)
+    assert cs.classify(nominal_record(), target) == "pushout"
+    assert cs.classify(nominal_record(n_below_limit=1.0, n_below_glitch=0.0), target) != "pushout"
+    assert cs.classify(nominal_record(n_below_final=0.0), target) != "pushout"
+    with pytest.raises(cs.ConstraintError, match="fails the pass test"):
+        cs.classify(nominal_record(n_passes=0.0), target)
+    with pytest.raises(cs.ConstraintError, match="still passes"):
+        cs.classify(nominal_record(n_below_limit=1.0), target)
+
+
+def test_slope_and_estimate():
+    target = cs.Target("setup_rise", (0, 0), (0, 0), 5 * PS, 5 * PS, 70 * PS)
+    record = nominal_record()
+    slope = cs.nominal_slope(record, target)
+    assert slope == pytest.approx(1.0)
+
+    # a delay 3 ps later and a reference 1 ps later move the constraint by 1.9 ps
+    screen = {"k0p_reference_delay": 301 * PS, "k0p_delay": 333 * PS, "k0p_delay_captured": 1.0}
+    change, bound = cs.estimate(record, screen, "k0p", slope)
+    assert change == pytest.approx(1.9 * PS) and bound == pytest.approx(1.9 * PS)
+    screen["k0p_delay_captured"] = 0.0
+    assert cs.estimate(record, screen, "k0p", slope) == (None, math.inf)
+    with pytest.raises(cs.ConstraintError, match="does not fall"):
+        cs.nominal_slope(nominal_record(n_slope_delay=331 * PS), target)
+    with pytest.raises(cs.ConstraintError, match="does not capture"):
+        cs.nominal_slope(nominal_record(n_slope_delay_captured=0.0), target)
+
+
+# against a full bisection
+
+
+@pytest.fixture(scope="module")
+def simulated(kit, header, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("constraint_sigma")
+    netlist = extract(kit, [CELL], out=folder / "extracted")[CELL]
+    context = nominal.Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=netlist,
+                              models=trimmed_models(kit, CORNER, build=folder), header=header,
+                              build=folder, workers=3)
+    fit = sensitivity.read_fit(FIT, CORNER)
+    parameters = sensitivity.cell_parameters(kit, CORNER, netlist, CELL, fit)
+    parameters, _ = sensitivity.threshold_gains(kit, CORNER, context.models, folder, parameters)
+    slew = nominal.SLEW_RANGE[0]
+    value = nominal.constraint_point(context, "setup", "rise", slew, slew)
+    target = cs.Target("setup_rise", (0, 0), (0, 0), slew, slew, value)
+
+    # X23 is the clock inverter's nfet, X22 the data input's nfet
+    chosen = [parameter for parameter in parameters if parameter.device in ("X22", "X23")]
+    counts = {}
+    record = cs.run_point(context, target, chosen, counts)
+    runs = [cs.shift_run(parameter, sign, "search", None) for parameter in chosen for sign in (1, -1)]
+    full = {}
+    for part, job in cs.shift_jobs(context, target, chosen, runs, "full"):
+        found = spice.run_jobs([job], folder, 1)[0]
+        for run in part:
+            full[(run["parameter"], run["sign"])] = cs.search_values(found, run, target)["value"]
+    return dict(context=context, target=target, parameters=chosen, record=record, full=full,
+                counts=counts)
+
+
+def test_path_equals_a_full_bisection(simulated):
+    record, full, target = simulated["record"], simulated["full"], simulated["target"]
+    assert record["kind"] == "pushout"
+    for parameter in simulated["parameters"]:
+        entry = record["parameters"][str(parameter.index)]
+        assert not entry["screened"], parameter.name
+        for sign, side in ((1, "plus"), (-1, "minus")):
+            path = target.value + entry[side]["change"]
+            assert abs(path - full[(parameter.index, sign)]) <= nominal.RESOLUTION, (parameter.name, side)
+
+            # the shift must move the constraint, or the comparison says nothing
+            assert abs(full[(parameter.index, sign)] - target.value) > 1 * PS, (parameter.name, side)
+
+
+def test_clock_and_data_shifts_move_setup_opposite_ways(simulated):
+    record = simulated["record"]
+    changes = {parameter.device: record["parameters"][str(parameter.index)]["plus"]["change"]
+               for parameter in simulated["parameters"]}
+    assert changes["X23"] < 0 < changes["X22"]
+
+
+def test_path_counts(simulated):
+    counts = simulated["counts"]
+    assert counts["nominal_transients"] == 5
+    assert counts["screening_transients"] == 2 * 2 * len(simulated["parameters"])
+    assert counts["rebisection_transients"] >= 4 * 3
+
+
+# Liberty
+
+
+def tables_3x3():
+    tables = {}
+    for offset, table in enumerate(cs.TABLES):
+        base = np.arange(9, dtype=float).reshape(3, 3) * PS + (offset + 1) * PS
+        tables[table] = {"early": base, "late": base * 1.1}
+    return tables
+
+
+def cell_text(result, header, kit):
+    area = liberty.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), CELL)
+    return liberty.cell_group(result, header, area)
+
+
+def wrapped(result, header, text, path):
+    counts = (len(result["slews"]), len(result["loads"]), len(result["constraint_slews"]))
+    path.write_text(liberty.library("vela_test", header, [text.rstrip("\n")], result["slews"],
+                                    "test", counts, keep_sigma=True))
+    return path
+
+
+def test_tables_read_back(result, header, kit, tmp_path):
+    axis = np.asarray(result["constraint_slews"])
+    tables = tables_3x3()
+    text = cs.insert_tables(cell_text(result, header, kit), "D", "CLK", tables, axis, header)
+    path = wrapped(result, header, text, tmp_path / "cell.lib")
+    assert cs.check_read_back(validation.read_library(path), result, tables, axis, header) == []
+    assert text.count("ocv_sigma_rise_constraint") == 4
+    assert text.count("sigma_type :") == 8
+
+
+def test_read_back_catches_an_edited_value(result, header, kit, tmp_path):
+    axis = np.asarray(result["constraint_slews"])
+    tables = tables_3x3()
+    text = cs.insert_tables(cell_text(result, header, kit), "D", "CLK", tables, axis, header)
+    path = wrapped(result, header, text, tmp_path / "cell.lib")
+    edited = copy.deepcopy(tables)
+    edited["hold_fall"]["late"][2, 2] *= 1.01
+    problems = cs.check_read_back(validation.read_library(path), result, edited, axis, header)
+    assert len(problems) == 1 and "hold_fall late" in problems[0]
+
+
+def test_insert_fails_on_a_missing_group(result, header, kit):
+    text = cell_text(result, header, kit).replace('timing_type : "hold_rising";',
+                                                  'timing_type : "nothing";')
+    with pytest.raises(cs.ConstraintError, match="hold_fall, hold_rise"):
+        cs.insert_tables(text, "D", "CLK", tables_3x3(), np.asarray(result["constraint_slews"]), header)
+    with pytest.raises(cs.ConstraintError, match="no pin"):
+        cs.insert_tables(text, "E", "CLK", tables_3x3(), np.asarray(result["constraint_slews"]), header)
+
+
+def test_opensta_reads_the_tables_with_no_warning(result, header, kit, tmp_path):
+    axis = np.asarray(result["constraint_slews"])
+    text = cs.insert_tables(cell_text(result, header, kit), "D", "CLK", tables_3x3(), axis, header)
+    path = wrapped(result, header, text, tmp_path / "cell.lib")
+    assert cs.sta_read(path, tmp_path) == []
+
+
+def test_opensta_warning_is_caught(result, header, kit, tmp_path):
+    axis = np.asarray(result["constraint_slews"])
+    text = cs.insert_tables(cell_text(result, header, kit), "D", "CLK", tables_3x3(), axis, header)
+
+    # one value short in the first setup row; OpenSTA 3.1.0 skips the sigma groups unread
+    start = text.index('values ("', text.index("rise_constraint")) + len('values ("')
+    text = text[:start] + text[text.index(", ", start) + 2:]
+    path = wrapped(result, header, text, tmp_path / "short.lib")
+    warnings = cs.sta_read(path, tmp_path)
+    assert len(warnings) == 1 and "row has 2 columns" in warnings[0]
+
+
+@pytest.mark.xfail(strict=False, reason="OpenSTA 3.1.0 looks constraint sigmas up as "
+                   "ocv_sigma_*_constraiint and drops ocv_sigma_rise_constraint and _fall_constraint "
+                   "without a warning: the setup slack at flop/D was -6.078 ps with both sigma tables, "
+                   "one 50 times the other")
+def test_constraint_sigma_moves_a_pocv_slack(result, header, kit, tmp_path):
+    axis = np.asarray(result["constraint_slews"])
+    small, large = tables_3x3(), tables_3x3()
+    for table in cs.TABLES:
+        for sigma_type in ("early", "late"):
+            large[table][sigma_type] = small[table][sigma_type] * 50
+    slacks = []
+    for name, tables in (("small", small), ("large", large)):
+        text = cs.insert_tables(cell_text(result, header, kit), "D", "CLK", tables, axis, header)
+        path = wrapped(result, header, text, tmp_path / f"{name}.lib")
+        slacks.append(pocv_setup_slack(path, tmp_path / name))
+    assert slacks[0] != slacks[1]
+
+
+def pocv_setup_slack(library, folder):
+    import re
+    import subprocess
+
+    folder.mkdir()
+    (folder / "top.v").write_text(
+        "module top (clk, d, q);\n input clk, d;\n output q;\n"
+        f" {CELL} flop (.CLK(clk), .D(d), .Q(q));\nendmodule\n")
+    (folder / "run.tcl").write_text(
+        f"read_liberty {library}\nread_verilog {folder / 'top.v'}\nlink_design top\n"
+        "sta::set_pocv_mode normal\nsta::set_pocv_quantile 3\ncreate_clock -name clk -period 1 [get_ports clk]\n"
+        "set_input_delay 0.9 -clock clk [get_ports d]\n"
+        "report_checks -path_delay max -to flop/D -format end -digits 6\nexit\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(folder / "run.tcl")],
+                          capture_output=True, text=True, timeout=300)
+    match = re.search(r"flop/D \(\S+\)\s+\S+\s+\S+\s+(-?[\d.]+)", done.stdout)
+    assert match, done.stdout + done.stderr
+    return float(match.group(1))
+
+
+# rebuilt tolerance and rows
+
+
+def sigma_with(value):
+    return {"points": [{"target": {"table": "setup_rise", "subgrid": [0, 0]}, "early": value,
+                        "late": value}]}
+
+
+def committed(value):
+    values = np.zeros((3, 3))
+    values[0, 0] = value
+    return {("setup_rise", kind): {"values": values} for kind in ("early", "late")}
+
+
+def test_rebuilt_tolerance_just_past(header):
+    scale = header.time_scale
+    base = 10 * PS
+    limit = max(validation.REBUILT_RELATIVE * base, validation.REBUILT_ABSOLUTE)
+    assert cs.rebuilt_differences(sigma_with(base + 0.99 * limit), committed(base / scale), header) == []
+    found = cs.rebuilt_differences(sigma_with(base + 1.01 * limit), committed(base / scale), header)
+    assert len(found) == 2
+    missing = cs.rebuilt_differences(sigma_with(base), {}, header)
+    assert missing and "no committed table" in missing[0]
+
+
+def test_gate_uses_the_constraint_floor():
+    reference = 5 * PS
+    assert validation.gate(reference + 1.99 * PS, reference, floor=validation.CONSTRAINT_FLOOR)[1]
+    assert not validation.gate(reference + 2.01 * PS, reference, floor=validation.CONSTRAINT_FLOOR)[1]
+    large = 50 * PS
+    assert validation.gate(large * 1.199, large, floor=validation.CONSTRAINT_FLOOR)[1]
+    assert not validation.gate(large * 0.799, large, floor=validation.CONSTRAINT_FLOOR)[1]
+
+
+def row(sigma_type, value, digest="0123456789abcdef"):
+    return {"cell": CELL, "pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+            "table": "ocv_sigma_rise_constraint", "sigma_type": sigma_type, "slew_index": 0,
+            "load_index": 0, "index_1": "0.005", "index_2": "0.005", "samples": 50,
+            "sensitivity": value, "reference": value, "reference_error": 0.1 * PS, "plain": value,
+            "plain_error": 0.2 * PS, "bound": 2 * PS, "error": 0.0, "result": "pass", "reason": "",
+            "table_hash": digest}
+
+
+def test_merge_rows_replaces_the_same_key(tmp_path):
+    path = tmp_path / "rows.csv"
+    other = dict(row("early", 5 * PS), table="ocv_sigma_cell_rise", pin="Q", timing_type="rising_edge")
+    validation.write_rows(path, [other, row("early", 5 * PS)])
+    cs.merge_rows(path, [row("early", 6 * PS), row("late", 7 * PS)])
+    rows = validation.read_rows(path)
+    assert len(rows) == 3
+    key = validation.row_key(row("early", 0.0))
+    assert rows[key]["sensitivity_ps"] == "6.0000"
+
+
+def test_same_draws_catches_other_shifts():
+    samples = {"samples": 2, "sample_seeds": [1, 2], "shifts": [[0.1], [0.2]],
+               "delays": {"cell_rise": [[1.0], [2.0]]}}
+    delays = {"samples": 3, "sample_seeds": [1, 2, 3], "shifts": [[0.1], [0.2], [0.3]],
+              "measured": {"cell_rise": [[1.0], [2.0], [3.0]]}}
+    assert cs.same_draws(samples, delays) == 2
+    assert cs.same_draws(samples, None) is None
+    with pytest.raises(cs.ConstraintError, match="other shifts"):
+        cs.same_draws(samples, dict(delays, shifts=[[0.1], [0.25], [0.3]]))
+    with pytest.raises(cs.ConstraintError, match="other seeds"):
+        cs.same_draws(samples, dict(delays, sample_seeds=[1, 5, 3]))
+    with pytest.raises(cs.ConstraintError, match="other delays"):
+        cs.same_draws(samples, dict(delays, measured={"cell_rise": [[1.0], [2.5], [3.0]]}))
+
+
+def test_report_section_replaced_not_repeated(tmp_path):
+    path = tmp_path / "sigma.md"
+    cs.write_section(path, "## Constraint sigma\n\nfirst\n")
+    assert path.read_text() == "## Constraint sigma\n\nfirst\n"
+    path.write_text("# Delay sigma\n\ntext\n\n## Constraint sigma\n\nold\n")
+    cs.write_section(path, "## Constraint sigma\n\nnew\n")
+    assert path.read_text() == "# Delay sigma\n\ntext\n\n## Constraint sigma\n\nnew\n"

@@ -1,6 +1,6 @@
 # VELA
 
-VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of its delays and transitions. The constraint sigma tables, the other five cells and the other two corners are not built yet and stand in `signoff/pending`.
+VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of its delays, transitions, setups and holds. The other five cells and the other two corners are not built yet and stand in `signoff/pending`.
 
 ## Set-up
 
@@ -8,8 +8,8 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 | Command | What it does |
 |---|---|
-| `make lib` | extracts the six cells, characterises dfxtp_1 at tt_025C_1v80 into `out/`, runs `vela pelgrom` on the full grid, the sensitivity path, the Monte Carlo reference and the validation, and merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed |
-| `make test` | extracts the six cells, runs pytest, characterises dfxtp_1 afresh into `build/out/`, checks constraints off the grid and the second simulations, runs `vela pelgrom` on a reduced grid with the held-out check, the sensitivity path, the Monte Carlo reference and its gate, checks the committed validation rows against fresh ones, runs `signoff run signoff/vela.toml` with the planted faults and prints `signoff/pending` |
+| `make lib` | extracts the six cells, characterises dfxtp_1 at tt_025C_1v80 into `out/`, runs `vela pelgrom` on the full grid, the sensitivity path of the delays and of the constraints on their 3 x 3 subgrid, the Monte Carlo reference and the validation, and merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed |
+| `make test` | extracts the six cells, runs pytest, characterises dfxtp_1 afresh into `build/out/`, checks constraints off the grid and the second simulations, runs `vela pelgrom` on a reduced grid with the held-out check, the sensitivity path, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults and prints `signoff/pending` |
 
 ## Tools
 
@@ -34,7 +34,10 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela sensitivity --cells cells/seq6.txt -i out --fit reports/pelgrom/tt_025C_1v80/fit.json` | early and late sigma tables of every delay and transition table in out/CORNER/CELL.lib, and reports/sigma_CELL_CORNER.md |
 | `vela montecarlo --cells cells/seq6.txt -i out --samples 200 --seed 1` | kit mismatch Monte Carlo at the validation points, with each sample's drawn shifts |
 | `vela validate --cells cells/seq6.txt -i out` | sensitivity sigma against the Monte Carlo reference, the shift check and the early and late order, as rows in reports/validation/CORNER.csv |
+| `vela constraint-sigma --cells cells/seq6.txt -i out --fit reports/pelgrom/tt_025C_1v80/fit.json --points subgrid` | early and late setup and hold sigma tables on the 3 x 3 subgrid in out/CORNER/CELL.lib, by re-bisection of each shifted parameter |
+| `vela constraint-validate --cells cells/seq6.txt -i out` | constraint sigma against 50 Monte Carlo samples at two opposite corners of each table, as rows in reports/validation/CORNER.csv, and the constraint section of reports/sigma_CELL_CORNER.md |
 | `vela check-sigma lib` | fails when a sigma table of the library lacks a passing validation row for exactly its values |
+| `vela rebuilt lib/LIB build/lib/LIB --absent-in-built GROUP` | the committed library against a fresh one, figures within 1% or 0.5 ps, with the named groups allowed to be missing from the fresh one |
 | `vela compare out --against mc` | histogram of the sigma error against Monte Carlo, and the misses |
 | `vela offgrid -i out` | direct bisections at two off-grid points of each constraint table against the table's interpolation |
 | `vela crosscheck -i out` | pin capacitance, leakage and internal energy against second simulations |
