@@ -29,7 +29,7 @@ Simulation
 
 Every deck includes the trimmed models of the corner, the extracted netlist and sources for VPWR, VPB, VGND and VNB. Inputs are driven by the library's straight ramp, whose full swing lasts slew x slew_derate_from_library / 0.6 for the kit's 20% and 80% thresholds. Delays are taken between the 50% points and transitions between 20% and 80%. Transients use a 5 ps maximum step with ``method=gear reltol=1e-3 abstol=1.8e-9 chgtol=1e-16 trtol=0.15``. The default current tolerance lets the last step before tstop shrink to nothing on some bisection trials, and ngspice then stops with "timestep too small". Operating points keep the default options.
 
-A job's cache key is the SHA-256 of its deck with every included file written out in place, the .spiceinit and the ngspice version. Any ngspice error, failed measurement or missing result raises, and a failed run is never cached.
+A job's cache key is the SHA-256 of its deck with every included file written out in place, the .spiceinit and the ngspice version. The included files are marked by name without their folder, so a copy of the project in another place, such as signoff's copy for a planted fault, finds the results of the same decks. Any ngspice error, failed measurement or missing result raises, and a failed run is never cached.
 
 Measurements
 ------------

@@ -48,6 +48,15 @@ def test_cache_key_follows_included_file(tmp_path):
     assert cache_key(deck) != first
 
 
+def test_cache_key_same_in_another_folder(tmp_path):
+    keys = []
+    for name in ("first", "second"):
+        folder = tmp_path / name
+        folder.mkdir()
+        keys.append(cache_key(divider_job(write_divider(folder)).deck))
+    assert keys[0] == keys[1]
+
+
 def test_cache_key_follows_spiceinit(tmp_path, monkeypatch):
     deck = divider_job(write_divider(tmp_path)).deck
     first = cache_key(deck)

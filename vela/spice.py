@@ -67,11 +67,14 @@ def expand(text, base, seen=None):
         if not path.exists():
             raise SpiceError(f"included file missing: {path}")
         path = path.resolve()
-        out.append(f"* begin {path} {section or ''}")
+
+        # the markers name the file without its folder, so that a copy of the
+        # project in another place keys the same decks the same way
+        out.append(f"* begin {path.name} {section or ''}")
         if path not in seen:
             seen.add(path)
             out.append(expand(path.read_text(errors="replace"), path.parent, seen))
-        out.append(f"* end {path}")
+        out.append(f"* end {path.name}")
     return "\n".join(out)
 
 
