@@ -393,3 +393,58 @@ def test_report_section_replaced_not_repeated(tmp_path):
     path.write_text("# Delay sigma\n\ntext\n\n## Constraint sigma\n\nold\n")
     cs.write_section(path, "## Constraint sigma\n\nnew\n")
     assert path.read_text() == "# Delay sigma\n\ntext\n\n## Constraint sigma\n\nnew\n"
+
+
+# early and late order in the gate
+
+
+def gate_case(reference_early, reference_late, library_early, library_late, error=0.5 * PS):
+    sigma = {"constraint_slews": list(np.geomspace(5e-12, 1.5e-9, 9)), "subgrid": [0, 4, 8]}
+    record = {"target": {"table": "hold_fall", "subgrid": [2, 2]}, "early": library_early,
+              "late": library_late}
+    estimate = {"early": np.array([reference_early]), "late": np.array([reference_late]),
+                "difference_error": np.array([error])}
+    for sigma_type in ("early", "late"):
+        value = estimate[sigma_type]
+        estimate.update({f"{sigma_type}_error": value * 0.01, f"plain_{sigma_type}": value,
+                         f"plain_{sigma_type}_error": value * 0.1, f"first_{sigma_type}": value})
+    estimate["correlation"] = np.array([0.99])
+    outcome = {"records": [record], "estimate": estimate}
+    result = {"cell": CELL, "data": "D", "clock": "CLK"}
+    return sigma, {"samples": 50}, outcome, result
+
+
+THRESHOLD = 4.0
+
+
+@pytest.mark.parametrize("reference, library, reason", [
+    ((70 * PS, 76 * PS), (68 * PS, 74 * PS), ""),
+    ((70 * PS, 76 * PS), (74 * PS, 68 * PS), "order"),
+    ((76 * PS, 70 * PS), (74 * PS, 68 * PS), ""),
+    ((76 * PS, 70 * PS), (68 * PS, 74 * PS), "order"),
+])
+def test_gate_order_in_both_senses(header, reference, library, reason):
+    rows = cs.gate_rows(*gate_case(*reference, *library), header, THRESHOLD)
+    assert [row["reason"] for row in rows] == [reason, reason]
+    assert [row["result"] for row in rows] == ["miss" if reason else "pass"] * 2
+
+
+def test_gate_order_just_past_the_threshold(header):
+    error = 0.5 * PS
+    swapped = (74 * PS, 68 * PS)
+    inside = cs.gate_rows(*gate_case(70 * PS, 70 * PS + (THRESHOLD - 0.01) * error, *swapped, error),
+                          header, THRESHOLD)
+    assert [row["reason"] for row in inside] == ["", ""]
+    past = cs.gate_rows(*gate_case(70 * PS, 70 * PS + (THRESHOLD + 0.01) * error, *swapped, error),
+                        header, THRESHOLD)
+    assert [row["reason"] for row in past] == ["order", "order"]
+
+
+def test_gate_bound_and_order_together(header):
+    rows = cs.gate_rows(*gate_case(70 * PS, 76 * PS, 90 * PS, 62 * PS), header, THRESHOLD)
+    assert [row["reason"] for row in rows] == ["bound order", "order"]
+
+
+def test_gate_order_fails_on_a_zero_error(header):
+    with pytest.raises(validation.ValidationError, match="standard error"):
+        cs.gate_rows(*gate_case(70 * PS, 76 * PS, 68 * PS, 74 * PS, error=0.0), header, THRESHOLD)

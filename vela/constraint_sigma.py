@@ -710,11 +710,13 @@ def reference(sigma, samples, kit_sigmas, tests, level=montecarlo.LEVEL):
             "prediction_error": (np.asarray(samples["predictions"]) - values).tolist()}
 
 
-def gate_rows(sigma, samples, outcome, result, header, written=None):
+def gate_rows(sigma, samples, outcome, result, header, threshold, written=None):
     """One row a point and sigma type, as the delay validation rows, with the constraint floor.
 
     written, if given, maps (table, sigma_type) to the parsed library record, whose
     values are judged and hashed; otherwise the fresh sensitivity values are judged.
+    Where the reference resolves early and late at threshold standard errors, the
+    judged values must have the same order.
     """
     time_scale = header.time_scale
     axis = np.asarray(sigma["constraint_slews"])[sigma["subgrid"]] / time_scale
@@ -724,15 +726,26 @@ def gate_rows(sigma, samples, outcome, result, header, written=None):
         target = record["target"]
         row, place = target["subgrid"]
         kind, edge = target["table"].split("_")
+        values, digests = {}, {}
         for sigma_type in ("early", "late"):
             if written is not None:
                 library = written[(target["table"], sigma_type)]
-                value = float(library["values"][row, place]) * time_scale
-                digest = library["hash"]
+                values[sigma_type] = float(library["values"][row, place]) * time_scale
+                digests[sigma_type] = library["hash"]
             else:
-                value, digest = record[sigma_type], ""
+                values[sigma_type], digests[sigma_type] = record[sigma_type], ""
+
+        # early and late order
+        difference = float(found["early"][column] - found["late"][column])
+        difference_error = float(found["difference_error"][column])
+        resolved, agrees = validation.order_agrees(difference, difference_error,
+                                                   values["early"] - values["late"], threshold)
+
+        for sigma_type in ("early", "late"):
+            value = values[sigma_type]
             estimate_value = float(found[sigma_type][column])
             limit, inside = validation.gate(value, estimate_value, floor=validation.CONSTRAINT_FLOOR)
+            reasons = ([] if inside else ["bound"]) + ([] if agrees else ["order"])
             rows.append({
                 "cell": result["cell"], "pin": result["data"], "related_pin": result["clock"],
                 "timing_type": TIMING_TYPES[kind], "table": SIGMA_GROUPS[edge],
@@ -744,9 +757,10 @@ def gate_rows(sigma, samples, outcome, result, header, written=None):
                 "plain_error": float(found[f"plain_{sigma_type}_error"][column]),
                 "first": float(found[f"first_{sigma_type}"][column]),
                 "correlation": float(found["correlation"][column]), "bound": limit,
-                "error": value - estimate_value, "result": "pass" if inside else "miss",
-                "reason": "" if inside else "bound", "table_hash": digest,
-                "constraint": target["table"]})
+                "error": value - estimate_value, "result": "miss" if reasons else "pass",
+                "reason": " ".join(reasons), "table_hash": digests[sigma_type],
+                "constraint": target["table"], "difference": difference,
+                "difference_error": difference_error, "resolved": resolved})
     return rows
 
 
@@ -858,7 +872,7 @@ def gate_lines(rows):
     return lines
 
 
-def report_section(sigma, command, commit, samples=None, rows=None, shift_rows=None):
+def report_section(sigma, command, commit, samples=None, rows=None, shift_rows=None, threshold=None):
     counts = transient_counts(sigma)
     total = sum(counts.values())
     first = sigma["points"][0]
@@ -911,8 +925,32 @@ def report_section(sigma, command, commit, samples=None, rows=None, shift_rows=N
                       f"kit's sigmas from {min(ratios):.3f} to {max(ratios):.3f}, each inside its bounds "
                       f"at 0.1% for the whole run (from {min(row['low'] for row in shift_rows):.3f} to "
                       f"{max(row['high'] for row in shift_rows):.3f}).", ""]
-        lines += gate_lines(rows) + [""]
+        lines += gate_lines(rows) + [""] + order_lines(rows, threshold)
     return "\n".join(lines)
+
+
+def order_lines(rows, threshold):
+    points = {}
+    for row in rows:
+        points[(row["constraint"], row["slew_index"], row["load_index"])] = row
+    resolved = [row for row in points.values() if row["resolved"]]
+    disagree = [row for row in resolved if "order" in row["reason"].split()]
+    if not resolved:
+        verdict = "the order check judges none of them"
+    elif disagree:
+        verdict = (f"the judged tables disagree with its order at {len(disagree)} of them: "
+                   + ", ".join(f"{row['constraint']} ({row['slew_index']}, {row['load_index']})"
+                               for row in disagree))
+    else:
+        verdict = "the judged tables agree with its order at each"
+    lines = [f"The reference resolves early and late at {threshold:.2f} standard errors of their "
+             f"difference at {len(resolved)} of the {len(points)} points, and {verdict}.", ""]
+    lines += ["| Table | Point | Early - late (ps) | Standard errors | Resolved |", "|---|---|---|---|---|"]
+    for row in points.values():
+        lines.append(f"| {row['constraint']} | ({row['slew_index']}, {row['load_index']}) | "
+                     f"{row['difference'] * 1e12:+.2f} | {row['difference'] / row['difference_error']:+.2f} | "
+                     f"{'yes' if row['resolved'] else 'no'} |")
+    return lines + [""]
 
 
 def write_section(path, section):
@@ -1038,6 +1076,7 @@ def command_constraint_validate(arguments):
     run_cells = read_cell_list(arguments.run_cells)
     tests = montecarlo.tests_in_run(run_cells, lambda cell: Path(arguments.extracted) / f"{cell}.spice",
                                     kits.CORNERS)
+    threshold = validation.order_threshold(validation.order_tests(run_cells, kits.CORNERS))
     problems = []
     for corner_name in arguments.corner:
         folder = Path(arguments.input) / corner_name
@@ -1074,20 +1113,20 @@ def command_constraint_validate(arguments):
                 found = read_tables(validation.read_library(library, wrap=not arguments.library), cell,
                                     result["data"], result["clock"])
                 written = found or None
-            rows = gate_rows(sampled, samples, outcome, result, context.header, written)
+            rows = gate_rows(sampled, samples, outcome, result, context.header, threshold, written)
             for row in rows:
                 print(f"{row['timing_type']:<13} {row['table']:<26} {row['sigma_type']:<5} "
                       f"({row['slew_index']}, {row['load_index']})  sensitivity "
                       f"{row['sensitivity'] * 1e12:8.3f} ps  reference {row['reference'] * 1e12:8.3f} +- "
                       f"{row['reference_error'] * 1e12:6.3f} ps  bound {row['bound'] * 1e12:6.3f} ps  "
-                      f"{row['result']}")
+                      f"{row['result']} {row['reason']}")
             if written is not None:
                 merge_rows(Path(arguments.rows) / f"{corner_name}.csv", rows)
             else:
                 print("no constraint sigma tables in the cell's library; rows not written")
             report = Path(arguments.report) / f"sigma_{cell.split('__')[-1]}_{corner_name}.md"
             write_section(report, report_section(sigma, command, revision.working_tree(), samples, rows,
-                                                 outcome["shift_rows"]))
+                                                 outcome["shift_rows"], threshold))
             transients = int(np.sum(samples["transients"])) + samples["delay_transients"]
             print(f"constraint montecarlo {cell} at {corner_name}: {samples['samples']} samples, "
                   f"{transients} transients in {samples['seconds']:.0f} s wall"
@@ -1096,14 +1135,14 @@ def command_constraint_validate(arguments):
             missed = [row for row in rows if row["result"] == "miss"]
             for row in missed:
                 print(f"pending: spec:lvf:{cell.split('__')[-1]}/{corner_name}/{row['timing_type']}/"
-                      f"{row['table']}/{row['sigma_type']}  left out of lib/: bound at "
+                      f"{row['table']}/{row['sigma_type']}  left out of lib/: {row['reason']} at "
                       f"({row['slew_index']}, {row['load_index']}), sensitivity "
                       f"{row['sensitivity'] * 1e12:.2f} ps against the Monte Carlo "
                       f"{row['reference'] * 1e12:.2f} +- {row['reference_error'] * 1e12:.2f} ps")
             if missed and not arguments.allow_misses:
                 problems.append(f"{len(missed)} constraint rows miss at {corner_name}: " + "; ".join(
                     f"{row['timing_type']} {row['table']} {row['sigma_type']} ({row['slew_index']}, "
-                    f"{row['load_index']}) {row['sensitivity'] * 1e12:.2f} ps against "
+                    f"{row['load_index']}) {row['reason']}, {row['sensitivity'] * 1e12:.2f} ps against "
                     f"{row['reference'] * 1e12:.2f} +- {row['reference_error'] * 1e12:.2f} ps"
                     for row in missed))
     if problems:

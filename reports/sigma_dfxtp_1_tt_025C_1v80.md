@@ -109,7 +109,7 @@ The drawn spread of each parameter over the samples, divided by its shift, lies 
 
 ## Constraint sigma
 
-Written by `vela constraint-validate --cells cells/seq6.txt -i out --corner tt_025C_1v80 --samples 50 --seed 1 --rows reports/validation --report reports --allow-misses --jobs 8` at commit b6eabe5 with uncommitted changes. Each shifted parameter is re-bisected against the shifted cell's own reference delay, measured in the same deck, from the nominal constraint with a secant step and a bracket of plus or minus 12 ps that widens until it holds, to 0.5 ps. Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) bound the change by abs(delta_delay - 1.1 delta_reference) / slope, with the slope taken over the 1 ps after the nominal constraint. A parameter whose bounds at plus and minus sigma are both below 0.25 ps is not re-bisected and counts as unchanged, as long as the screened bounds together move the sigma by less than 1%; otherwise the largest go back to re-bisection. Where the glitch limit or the final state sets the nominal constraint, every parameter is re-bisected from the nominal.
+Written by `vela constraint-validate --cells cells/seq6.txt -i out --corner tt_025C_1v80 --samples 50 --seed 1 --rows reports/validation --report reports --allow-misses --jobs 6` at commit 45f0a01 with uncommitted changes. Each shifted parameter is re-bisected against the shifted cell's own reference delay, measured in the same deck, from the nominal constraint with a secant step and a bracket of plus or minus 12 ps that widens until it holds, to 0.5 ps. Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) bound the change by abs(delta_delay - 1.1 delta_reference) / slope, with the slope taken over the 1 ps after the nominal constraint. A parameter whose bounds at plus and minus sigma are both below 0.25 ps is not re-bisected and counts as unchanged, as long as the screened bounds together move the sigma by less than 1%; otherwise the largest go back to re-bisection. Where the glitch limit or the final state sets the nominal constraint, every parameter is re-bisected from the nominal.
 
 | Step | Transients |
 |---|---|
@@ -199,7 +199,7 @@ Written by `vela constraint-validate --cells cells/seq6.txt -i out --corner tt_0
 
 ### Against Monte Carlo
 
-50 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 16 ps. 3801 transients in 308 s wall with 0 of the 50 sample decks from the result cache, 9.00 transients a bisection, 0 of 400 bisections widened. The prediction from q lay 1.00 ps from the bisected value in the median, 12.50 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
+50 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 16 ps. 3801 transients in 2 s wall with 50 of the 50 sample decks from the result cache, 9.00 transients a bisection, 0 of 400 bisections widened. The prediction from q lay 1.00 ps from the bisected value in the median, 12.50 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
 
 The drawn shifts of the 32 parameters have variance ratios to the kit's sigmas from 0.618 to 1.335, each inside its bounds at 0.1% for the whole run (from 0.313 to 2.273).
 
@@ -221,3 +221,16 @@ The drawn shifts of the 32 parameters have variance ratios to the kit's sigmas f
 | hold_rising fall_constraint | late | 0.005 | 0.005 | 4.440 | 4.853 | 0.216 | 4.271 | 0.631 | 0.994 | 2.000 | -8.5% | pass |
 | hold_rising fall_constraint | early | 1.5 | 1.5 | 67.701 | 69.651 | 0.865 | 49.827 | 6.698 | 1.000 | 13.930 | -2.8% | pass |
 | hold_rising fall_constraint | late | 1.5 | 1.5 | 73.802 | 75.469 | 0.932 | 62.303 | 7.605 | 1.000 | 15.094 | -2.2% | pass |
+
+The reference resolves early and late at 4.79 standard errors of their difference at 0 of the 8 points, and the order check judges none of them.
+
+| Table | Point | Early - late (ps) | Standard errors | Resolved |
+|---|---|---|---|---|
+| setup_rise | (0, 0) | +0.46 | +1.11 | no |
+| setup_rise | (2, 2) | +6.46 | +1.76 | no |
+| setup_fall | (0, 0) | -1.26 | -1.95 | no |
+| setup_fall | (2, 2) | +3.76 | +1.32 | no |
+| hold_rise | (0, 0) | -0.10 | -0.10 | no |
+| hold_rise | (2, 2) | -2.12 | -1.56 | no |
+| hold_fall | (0, 0) | -0.31 | -0.78 | no |
+| hold_fall | (2, 2) | -5.82 | -3.59 | no |
