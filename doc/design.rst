@@ -175,7 +175,7 @@ CI's build/lib therefore has no constraint sigma tables, and signoff's [[rebuilt
 Constraint Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``vela constraint-validate`` runs 50 samples of the kit's mismatch with the seeds of the delay samples. The delay sample deck holds no bisection, so each constraint sample is its own deck: it reads the drawn parameters, measures the delays at the four corners of the delay tables, and bisects each validation point with the nominal pass test from the response q at the sample's drawn shifts, computed inside the deck, with a bracket of plus or minus 16 ps that widens until it holds. Where a delay sample set of the same seeds exists, each sample's drawn shifts and delays must equal it. The shift check, the control-variate estimate and its bootstrap errors are those of the delay validation. The bound is 20% of the reference or 2 ps, whichever is larger, early and late, at every validation point, and a miss fails the command. The early and late order is checked as for the delays, with the same threshold for the whole run. At 50 samples the standard error of the difference is 0.4 to 3.7 ps, so no point of dfxtp_1 at tt_025C_1v80 is resolved and the check judges nothing there. The rows go into reports/validation/CORNER.csv beside the delay rows, replacing rows of the same key, and are hashed over the table as written in the library.
+``vela constraint-validate`` runs 50 samples of the kit's mismatch with the seeds of the delay samples. The delay sample deck holds no bisection, so each constraint sample is its own deck: it reads the drawn parameters, measures the delays at the four corners of the delay tables, and bisects each validation point with the nominal pass test from the response q at the sample's drawn shifts, computed inside the deck, with a bracket of plus or minus 16 ps that widens until it holds. Where a delay sample set of the same seeds exists, each sample's drawn shifts and delays must equal it. The shift check, the control-variate estimate and its bootstrap errors are those of the delay validation. The bound is 20% of the reference or 2 ps, whichever is larger, early and late, at every validation point, and a miss fails the command. The early and late order is checked as for the delays, with the same threshold for the whole run. In the 50-sample run of reports/sigma_dfxtp_1_tt_025C_1v80.md the standard error of the difference is 0.4 to 3.7 ps, so no point of dfxtp_1 at tt_025C_1v80 is resolved and the check judges nothing there. The rows go into reports/validation/CORNER.csv beside the delay rows, replacing rows of the same key, and are hashed over the table as written in the library.
 
 Planted faults
 --------------
