@@ -1,6 +1,6 @@
 # dfxtp_1 at tt_025C_1v80
 
-Made by `.ci/run` (which runs `make test`) on a clean clone of commit d29caf5, with an empty HOME, pinned with taskset to 6 of the 8 cores of an AMD EPYC machine. For most of the run a second clean clone, of commit 45f0a01, ran `.ci/run` on the other 2 cores. The figures below are copied from the run's log, from signoff's build/signoff/vela/report.json and from the usage record that vela.spice keeps in each run folder.
+Made by two runs of `.ci/run` (which runs `make test`) on clean clones of commit 356f036, each with an empty HOME, one after the other on an idle machine with 8 cores of an Intel Xeon at 2.60 GHz and 23 GiB of memory. The first ran on all 8 cores. The second was pinned with taskset to 2 of them while the other 6 stayed idle. Every figure of the two runs' checks was equal. The figures below are copied from the runs' logs, from signoff's build/signoff/vela/report.json and from the usage record that vela.spice keeps in each run folder.
 
 ## Sign-off
 
@@ -51,24 +51,26 @@ The planted fault constraint_early_late_swapped swaps early and late of every se
 
 ## Step times and simulation cost
 
-ngspice CPU is the user and system time of the ngspice processes of each step, summed from the run folders. The second clone's run shared the machine's memory and caches, which raises both figures above what an idle machine gives.
+ngspice CPU is the user and system time of the ngspice processes of each step, summed from the run folders of the 2-core run. The 8-core run's sum is 71.7 core-minutes.
 
-| Step | Wall time (s) | ngspice runs | Transients | ngspice CPU (core-min) |
-|---|---|---|---|---|
-| extract | 4 | | | |
-| pytest (524 tests) | 251 | | | |
-| characterise afresh | 323 | 60 | | 30.2 |
-| constraints off the grid | 97 | 16 | | 2.0 |
-| second simulations | 11 | 5 | | 0.2 |
-| device variation, reduced grid | 283 | 247 | | 8.8 |
-| sensitivity, with its 100-sample second simulation | 584 | 108 | 3234 | 41.6 |
-| Monte Carlo, 200 samples | 211 | 201 | 800 | 19.9 |
-| constraint sensitivity, 8 validation points | 491 | 102 | 2942 | 29.1 |
-| constraint Monte Carlo, 50 samples | 388 | 50 | 3801 | 35.2 |
-| validation, compare, merge, rebuilt, sigma rows | 16 | | | |
-| signoff with the six faults | 77 | | | |
-| make test in all | 2798 | 789 | | 166.8 |
+| Step | Wall time on 8 cores (s) | Wall time on 2 cores (s) | ngspice runs | Transients | ngspice CPU (core-min) |
+|---|---|---|---|---|---|
+| extract | 2 | 2 | | | |
+| pytest (524 tests) | 105 | 112 | | | |
+| characterise afresh | 104 | 405 | 60 | 3877 | 13.3 |
+| constraints off the grid | 48 | 49 | 16 | | 1.0 |
+| second simulations | 5 | 5 | 5 | | 0.1 |
+| device variation, reduced grid | 121 | 125 | 247 | | 3.8 |
+| sensitivity, with its 100-sample second simulation | 222 | 590 | 108 | 3234 | 19.0 |
+| Monte Carlo, 200 samples | 57 | 234 | 201 | 800 | 7.6 |
+| constraint sensitivity, 8 validation points | 192 | 449 | 102 | 2942 | 13.4 |
+| constraint Monte Carlo, 50 samples | 142 | 523 | 50 | 3801 | 16.7 |
+| validation, compare, merge, rebuilt, sigma rows | 10 | 7 | | | |
+| signoff with the six faults | 34 | 58 | | | |
+| make test in all | 1067 | 2587 | 789 | | 75.0 |
 
 ## CI on 2 cores
 
-The clean clone of commit 45f0a01, whose simulations are those of d29caf5 but for the swapped constraint fault, ran `.ci/run` pinned to the other 2 cores with taskset and passed in 5290 s. That is 28 minutes over the 60-minute bound. The two constraint steps took 1004 s and 1204 s of it, and its ngspice runs 153.7 core-minutes, of which the constraint sensitivity 30.0 and the constraint Monte Carlo 38.5 against 9 and 17 in the architecture's plan. Without the two constraint steps the run would have taken about 51 minutes. No machine with exactly 2 cores was used, so the row spec:ci-budget stays on the pending list.
+Pinned to 2 cores, `.ci/run` took 2587 s, 17 minutes within the 60-minute bound. The two constraint steps took 972 s of it. Their ngspice runs took 13.4 and 16.7 core-minutes against 9 and 17 in the architecture's plan, and the delay sensitivity and Monte Carlo 19.0 and 7.6 against 15 and 4.
+
+An earlier run, of commit 45f0a01 on an AMD EPYC machine, was pinned to 2 of 8 cores while a second clean clone ran on the other 6. It passed in 5290 s, and its ngspice runs took 153.7 core-minutes. Pinning leaves the cache and memory of the whole machine to the 2 cores, and a loaded machine takes them away, so neither run is a 2-core machine. No machine with exactly 2 cores was used, and the row spec:ci-budget stays on the pending list.
