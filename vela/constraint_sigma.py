@@ -734,33 +734,19 @@ def gate_rows(sigma, samples, outcome, result, header, threshold, written=None):
                 digests[sigma_type] = library["hash"]
             else:
                 values[sigma_type], digests[sigma_type] = record[sigma_type], ""
-
-        # early and late order
-        difference = float(found["early"][column] - found["late"][column])
-        difference_error = float(found["difference_error"][column])
-        resolved, agrees = validation.order_agrees(difference, difference_error,
-                                                   values["early"] - values["late"], threshold)
-
-        for sigma_type in ("early", "late"):
-            value = values[sigma_type]
-            estimate_value = float(found[sigma_type][column])
-            limit, inside = validation.gate(value, estimate_value, floor=validation.CONSTRAINT_FLOOR)
-            reasons = ([] if inside else ["bound"]) + ([] if agrees else ["order"])
+        order_row, judged = validation.judge_point(values, found, column, threshold,
+                                                   floor=validation.CONSTRAINT_FLOOR)
+        for part in judged:
             rows.append({
                 "cell": result["cell"], "pin": result["data"], "related_pin": result["clock"],
                 "timing_type": TIMING_TYPES[kind], "table": SIGMA_GROUPS[edge],
-                "sigma_type": sigma_type, "slew_index": row, "load_index": place,
+                "slew_index": row, "load_index": place,
                 "index_1": writer.figure(axis[row]), "index_2": writer.figure(axis[place]),
-                "samples": int(samples["samples"]), "sensitivity": value, "reference": estimate_value,
-                "reference_error": float(found[f"{sigma_type}_error"][column]),
-                "plain": float(found[f"plain_{sigma_type}"][column]),
-                "plain_error": float(found[f"plain_{sigma_type}_error"][column]),
-                "first": float(found[f"first_{sigma_type}"][column]),
-                "correlation": float(found["correlation"][column]), "bound": limit,
-                "error": value - estimate_value, "result": "miss" if reasons else "pass",
-                "reason": " ".join(reasons), "table_hash": digests[sigma_type],
-                "constraint": target["table"], "difference": difference,
-                "difference_error": difference_error, "resolved": resolved})
+                "samples": int(samples["samples"]), **part,
+                "table_hash": digests[part["sigma_type"]], "constraint": target["table"],
+                "difference": order_row["difference"],
+                "difference_error": order_row["difference_error"],
+                "resolved": order_row["resolved"]})
     return rows
 
 

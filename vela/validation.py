@@ -162,6 +162,39 @@ def order_agrees(difference, error, library_difference, threshold):
     return True, bool(np.sign(library_difference) == np.sign(difference))
 
 
+def judge_point(sensitivity, estimate, column, threshold, floor=FLOOR):
+    """Order row and the judged part of the early and late rows at one point.
+
+    sensitivity maps early and late to the judged values, estimate holds the
+    reference estimates with the point in the given column.
+    """
+    difference = float(estimate["early"][column] - estimate["late"][column])
+    difference_error = float(estimate["difference_error"][column])
+    resolved, agrees = order_agrees(difference, difference_error,
+                                    sensitivity["early"] - sensitivity["late"], threshold)
+    order_row = {"reference_early": float(estimate["early"][column]),
+                 "reference_late": float(estimate["late"][column]),
+                 "difference": difference, "difference_error": difference_error,
+                 "spread": difference / difference_error,
+                 "sensitivity_early": sensitivity["early"], "sensitivity_late": sensitivity["late"],
+                 "resolved": resolved, "agrees": agrees}
+    judged = []
+    for sigma_type in ("early", "late"):
+        reference = float(estimate[sigma_type][column])
+        limit, inside = gate(sensitivity[sigma_type], reference, floor=floor)
+        reasons = ([] if inside else ["bound"]) + ([] if agrees else ["order"])
+        judged.append({
+            "sigma_type": sigma_type, "sensitivity": sensitivity[sigma_type], "reference": reference,
+            "reference_error": float(estimate[f"{sigma_type}_error"][column]),
+            "plain": float(estimate[f"plain_{sigma_type}"][column]),
+            "plain_error": float(estimate[f"plain_{sigma_type}_error"][column]),
+            "first": float(estimate[f"first_{sigma_type}"][column]),
+            "correlation": float(estimate["correlation"][column]),
+            "bound": limit, "error": sensitivity[sigma_type] - reference,
+            "result": "miss" if reasons else "pass", "reason": " ".join(reasons)})
+    return order_row, judged
+
+
 def matched_parameters(samples, sigma):
     """The sensitivity path's parameter order for each drawn parameter, checked for geometry."""
     drawn = [Drawn(**record) for record in samples["parameters"]]
@@ -280,37 +313,17 @@ def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, or
         for column, (row, load) in enumerate(positions):
             sensitivity = {sigma_type: float(written[sigma_type]["values"][row, load]) * time_scale
                            for sigma_type in ("early", "late")}
-            difference = float(estimate["early"][column] - estimate["late"][column])
-            resolved, agrees = order_agrees(difference, float(estimate["difference_error"][column]),
-                                            sensitivity["early"] - sensitivity["late"], threshold)
-            order_rows.append({"table": kind, "slew_index": row, "load_index": load,
-                               "reference_early": float(estimate["early"][column]),
-                               "reference_late": float(estimate["late"][column]),
-                               "difference": difference,
-                               "difference_error": float(estimate["difference_error"][column]),
-                               "spread": difference / float(estimate["difference_error"][column]),
-                               "sensitivity_early": sensitivity["early"],
-                               "sensitivity_late": sensitivity["late"],
-                               "resolved": resolved, "agrees": agrees})
-            for sigma_type in ("early", "late"):
-                reference = float(estimate[sigma_type][column])
-                limit, inside = gate(sensitivity[sigma_type], reference)
-                reasons = ([] if inside else ["bound"]) + ([] if agrees else ["order"])
+            order_row, judged = judge_point(sensitivity, estimate, column, threshold)
+            order_rows.append({"table": kind, "slew_index": row, "load_index": load, **order_row})
+            for part in judged:
+                sigma_type = part["sigma_type"]
                 rows.append({
                     "cell": cell, "pin": result["output"], "related_pin": result["clock"],
                     "timing_type": written[sigma_type]["timing_type"], "table": kind,
-                    "sigma_type": sigma_type, "slew_index": row, "load_index": load,
+                    "slew_index": row, "load_index": load,
                     "index_1": writer.figure(library_slews[row]),
                     "index_2": writer.figure(library_loads[load]),
-                    "samples": int(samples["samples"]),
-                    "sensitivity": sensitivity[sigma_type], "reference": reference,
-                    "reference_error": float(estimate[f"{sigma_type}_error"][column]),
-                    "plain": float(estimate[f"plain_{sigma_type}"][column]),
-                    "plain_error": float(estimate[f"plain_{sigma_type}_error"][column]),
-                    "first": float(estimate[f"first_{sigma_type}"][column]),
-                    "correlation": float(estimate["correlation"][column]),
-                    "bound": limit, "error": sensitivity[sigma_type] - reference,
-                    "result": "miss" if reasons else "pass", "reason": " ".join(reasons),
+                    "samples": int(samples["samples"]), **part,
                     "table_hash": written[sigma_type]["hash"]})
     outcome["rows"], outcome["order_rows"] = rows, order_rows
     return outcome
