@@ -212,9 +212,9 @@ def main(argv=None):
         command = [str(PYTHON), "-m", "vela.cli", "--build", str(build)] + char
     env = dict(os.environ, PATH=f"{scratch / 'bin'}{os.pathsep}{os.environ['PATH']}",
                PYTHONPATH=str(code), VELA_BENCH_NGSPICE=real, VELA_BENCH_LEDGER=str(ledger))
-    where = subprocess.run([str(PYTHON), "-c", "import vela.nominal; print(vela.nominal.__file__)"],
+    where = subprocess.run([str(PYTHON), "-c", "import vela.measure; print(vela.measure.__file__)"],
                            cwd=workdir, env=env, capture_output=True, text=True).stdout.strip()
-    if Path(where).resolve() != (code / "vela" / "nominal.py").resolve():
+    if Path(where).resolve() != (code / "vela" / "measure" / "__init__.py").resolve():
         raise BenchError(f"vela imports from {where or 'nowhere'}, not from {code}")
 
     # characterise

@@ -1,10 +1,11 @@
 import numpy as np
 import pytest
 
-from vela import nominal
-from vela.header import read_header
+from vela import measure, spice
+from vela.context import STEP, CharacterisationError, Context
+from vela.liberty.header import read_header
 from vela.kit import Kit, corner, trimmed_models
-from vela.nominal import CharacterisationError, RESOLUTION
+from vela.measure.common import RESOLUTION
 
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -13,10 +14,10 @@ COARSE_STEP = 20e-12
 ROW_TABLES = ("setup_rise", "hold_fall")
 
 
-def make_context(folder, workers=1, step=nominal.STEP):
+def make_context(folder, workers=1, step=STEP):
     """A context on the kit's schematic netlist, which simulates faster than the layout."""
     kit = Kit()
-    return nominal.Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=kit.cell_netlist,
+    return Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=kit.cell_netlist,
                            models=trimmed_models(kit, CORNER, build=folder),
                            header=read_header(kit.liberty(CORNER), [CELL]), build=folder,
                            workers=workers, step=step)
@@ -29,24 +30,24 @@ def context(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def slews():
-    return nominal.constraint_grid(nominal.CONSTRAINT_POINTS)
+    return measure.common.constraint_grid(measure.common.CONSTRAINT_POINTS)
 
 
 def setup_point(context, slews, failing=None):
-    settings = nominal.constraint_settings(context, "setup", "rise", slews[0], slews[0])
+    settings = measure.constraint.constraint_settings(context, "setup", "rise", slews[0], slews[0])
     if failing is not None:
         settings["failing"] = failing
     return settings
 
 
 def single_row(context, settings, prediction):
-    return nominal.search_row(context, "setup_rise", "direct", [settings], [(0, 0)], [prediction])
+    return measure.constraint.search_row(context, "setup_rise", "direct", [settings], [(0, 0)], [prediction])
 
 
 @pytest.fixture(scope="module")
 def full(context, slews):
     row = single_row(context, setup_point(context, slews), None)
-    return nominal.run_rows(context, [row])[0][0]
+    return measure.constraint.run_rows(context, [row])[0][0]
 
 
 def check_counts(point):
@@ -59,7 +60,7 @@ def check_counts(point):
 def test_far_prediction_converges_from_both_sides(context, slews, full):
     rows = [single_row(context, setup_point(context, slews), full["value"] + sign * FAR)
             for sign in (1, -1)]
-    above, below = (points[0] for points in nominal.run_rows(context, rows))
+    above, below = (points[0] for points in measure.constraint.run_rows(context, rows))
     print(f"full bracket {full['value'] * 1e12:.3f} ps in {full['transients']} transients; "
           f"from above {above['value'] * 1e12:.3f} ps in {above['transients']}, "
           f"from below {below['value'] * 1e12:.3f} ps in {below['transients']}")
@@ -78,8 +79,8 @@ def test_bracket_end_just_past_the_value(context, slews, full):
                    for offset in (1e-12, -1e-12))
     with pytest.raises(CharacterisationError,
                        match=r"setup_rise direct point 0 \(related slew 5\.0 ps.*failing end passes"):
-        nominal.run_rows(context, [past])
-    held = nominal.run_rows(context, [short])[0][0]
+        measure.constraint.run_rows(context, [past])
+    held = measure.constraint.run_rows(context, [short])[0][0]
     assert abs(held["value"] - full["value"]) <= RESOLUTION
 
 
@@ -92,9 +93,9 @@ def test_rows_equal_with_one_and_four_jobs(tmp_path, slews):
     for workers in (1, 4):
         folder = tmp_path / f"jobs{workers}"
         context = make_context(folder, workers, COARSE_STEP)
-        rows = [nominal.constraint_row(context, *name.split("_"), slews[0], slews[:3], 0)
+        rows = [measure.constraint.constraint_row(context, *name.split("_"), slews[0], slews[:3], 0)
                 for name in ROW_TABLES]
-        points = nominal.run_rows(context, rows)
+        points = measure.constraint.run_rows(context, rows)
         values[workers] = np.array([[point["value"] for point in row] for row in points])
         for row in points:
             assert [point["predicted"] for point in row] == [False, False, True]
@@ -108,21 +109,21 @@ def test_rows_equal_with_one_and_four_jobs(tmp_path, slews):
 
 
 def garbled_row():
-    job = nominal.Job("row", "", [])
-    return nominal.Row(table="setup_rise", name="row 3", places=["a", "b"], positions=[(3, 0), (3, 1)],
+    job = spice.Job("row", "", [])
+    return measure.constraint.Row(table="setup_rise", name="row 3", places=["a", "b"], positions=[(3, 0), (3, 1)],
                        predicted=[False, False], cost=1.0, job=job)
 
 
 def point_results(count):
     results = {"failed_point": -1.0, "failed_end": 0.0}
     for index in range(count):
-        for field in nominal.POINT_FIELDS:
+        for field in measure.constraint.POINT_FIELDS:
             results[f"p{index}_{field}"] = 1.0
     return results
 
 
 def test_row_values_complete():
-    points = nominal.row_values(garbled_row(), point_results(2))
+    points = measure.constraint.row_values(garbled_row(), point_results(2))
     assert [point["steps"] for point in points] == [1, 1]
 
 
@@ -135,18 +136,18 @@ def test_row_values_complete():
 def test_row_values_failed_point(failed, end, message):
     results = dict(point_results(2), failed_point=failed, failed_end=end)
     with pytest.raises(CharacterisationError, match=message):
-        nominal.row_values(garbled_row(), results)
+        measure.constraint.row_values(garbled_row(), results)
 
 
 def test_row_values_missing_point():
     results = point_results(2)
     del results["p1_transients"]
     with pytest.raises(CharacterisationError, match="missing: p1_transients"):
-        nominal.row_values(garbled_row(), results)
+        measure.constraint.row_values(garbled_row(), results)
 
 
 def test_row_extrapolation_needs_two_points(context, slews):
     settings = setup_point(context, slews)
     with pytest.raises(CharacterisationError, match="two points before"):
-        nominal.search_row(context, "setup_rise", "row 0", [settings, settings], [(0, 0), (0, 1)],
+        measure.constraint.search_row(context, "setup_rise", "row 0", [settings, settings], [(0, 0), (0, 1)],
                            [None, "row"])

@@ -3,8 +3,9 @@ import json
 import numpy as np
 import pytest
 
-from vela import compare
-from vela.compare import CompareError
+from vela import cli
+from vela.checks import compare
+from vela.checks.compare import CompareError
 
 CORNER = "tt_025C_1v80"
 
@@ -42,7 +43,7 @@ def test_compare_prints_histogram_misses_and_writes_png(tmp_path, capsys, order)
     rows = [row(10e-12, 10e-12), row(11e-12, 10e-12), row(13e-12, 10e-12, "miss", "bound"),
             row(6.5e-12, 10e-12, "miss", "bound")][::order]
     write_outcome(tmp_path / "out", rows)
-    compare.command_compare(arguments(tmp_path / "out", tmp_path / "png"))
+    cli.command_compare(arguments(tmp_path / "out", tmp_path / "png"))
     printed = capsys.readouterr().out
     assert "4 rows from 1 cells" in printed and "largest -35.0%" in printed
     assert "2 misses:" in printed
@@ -55,7 +56,7 @@ def test_compare_prints_histogram_misses_and_writes_png(tmp_path, capsys, order)
 
 def test_compare_without_results_fails(tmp_path):
     with pytest.raises(CompareError, match="run vela validate"):
-        compare.command_compare(arguments(tmp_path / "out", tmp_path / "png"))
+        cli.command_compare(arguments(tmp_path / "out", tmp_path / "png"))
 
 
 @pytest.mark.parametrize("content, message", [
@@ -70,4 +71,4 @@ def test_compare_refuses_garbled_results(tmp_path, content, message):
     target.mkdir(parents=True)
     (target / "x.validation.json").write_text(content)
     with pytest.raises(CompareError, match=message):
-        compare.command_compare(arguments(tmp_path / "out", tmp_path / "png"))
+        cli.command_compare(arguments(tmp_path / "out", tmp_path / "png"))

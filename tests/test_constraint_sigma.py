@@ -6,10 +6,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vela import constraint_sigma as cs
-from vela import liberty, nominal, sensitivity, spice, validation
+from vela import measure, spice
+from vela.checks import rebuilt, validation
+from vela.context import Context
+from vela.liberty import sigma as sigma_groups
+from vela.liberty import writer
+from vela.variation import transistors
+from vela.variation.montecarlo import constraint as constraint_samples
+from vela.variation.sensitivity import constraint as constraint_sensitivity
 from vela.extract import extract
-from vela.header import read_header
+from vela.liberty.header import read_header
 from vela.kit import Kit, corner, trimmed_models
 
 CASES = Path(__file__).parent / "cases"
@@ -39,28 +45,28 @@ def result():
 
 
 def test_subgrid_first_middle_last():
-    assert cs.subgrid(9) == [0, 4, 8]
-    assert cs.subgrid(3) == [0, 1, 2]
-    with pytest.raises(cs.ConstraintError):
-        cs.subgrid(2)
+    assert constraint_sensitivity.subgrid(9) == [0, 4, 8]
+    assert constraint_sensitivity.subgrid(3) == [0, 1, 2]
+    with pytest.raises(constraint_sensitivity.ConstraintError):
+        constraint_sensitivity.subgrid(2)
 
 
 def test_validation_targets_are_opposite_corners(result):
-    found = cs.targets(result, "validation")
+    found = constraint_sensitivity.targets(result, "validation")
     assert [target.key for target in found[:2]] == ["setup_rise_00", "setup_rise_22"]
     assert len(found) == 8
     last = np.asarray(result["constraint"]["hold_fall"])[-1, -1]
     assert found[-1].value == last and found[-1].position == (2, 2)
-    assert len(cs.targets(result, "subgrid")) == 36
-    with pytest.raises(cs.ConstraintError):
-        cs.targets(result, "corners")
+    assert len(constraint_sensitivity.targets(result, "subgrid")) == 36
+    with pytest.raises(constraint_sensitivity.ConstraintError):
+        constraint_sensitivity.targets(result, "corners")
 
 
 def test_targets_reject_a_garbled_table(result):
     broken = copy.deepcopy(result)
     broken["constraint"]["hold_rise"] = broken["constraint"]["hold_rise"][:2]
-    with pytest.raises(cs.ConstraintError, match="hold_rise"):
-        cs.targets(broken, "validation")
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="hold_rise"):
+        constraint_sensitivity.targets(broken, "validation")
 
 
 # screening
@@ -69,9 +75,9 @@ def test_targets_reject_a_garbled_table(result):
 def test_screen_candidates_just_past_the_bound():
     changes = {0: (10 * PS, -10 * PS), 1: (0.2499 * PS, -0.2499 * PS), 2: (0.2501 * PS, 0.0)}
     bounds = {index: (abs(plus), abs(minus)) for index, (plus, minus) in changes.items()}
-    candidates = [index for index, pair in bounds.items() if max(pair) < cs.SCREEN]
+    candidates = [index for index, pair in bounds.items() if max(pair) < constraint_sensitivity.SCREEN]
     assert candidates == [1]
-    assert cs.screened_set(changes, bounds, candidates) == [1]
+    assert constraint_sensitivity.screened_set(changes, bounds, candidates) == [1]
 
 
 def move_case(bound_first, bound_second):
@@ -83,31 +89,31 @@ def move_case(bound_first, bound_second):
 
 def test_sigma_move_just_past_the_limit():
     # unscreened variance 25 ps^2; each screened bound b adds at most 2 b^2
-    limit = math.sqrt(((1 + cs.SIGMA_MOVE) ** 2 - 1) * 25 / 2) * PS
+    limit = math.sqrt(((1 + constraint_sensitivity.SIGMA_MOVE) ** 2 - 1) * 25 / 2) * PS
     changes, bounds = move_case(limit * 0.999, 0.0)
-    assert cs.screened_set(changes, bounds, [1, 2]) == [1, 2]
+    assert constraint_sensitivity.screened_set(changes, bounds, [1, 2]) == [1, 2]
     changes, bounds = move_case(limit * 1.001, 0.0)
-    assert cs.screened_set(changes, bounds, [1, 2]) == [2]
+    assert constraint_sensitivity.screened_set(changes, bounds, [1, 2]) == [2]
 
 
 @pytest.mark.parametrize("first, second, kept", [(0.24, 0.1, [2]), (0.1, 0.24, [1])])
 def test_largest_bound_goes_back_first_in_either_order(first, second, kept):
     changes = {0: (1 * PS, -1 * PS), 1: (0.0, 0.0), 2: (0.0, 0.0)}
     bounds = {1: (first * PS, 0.0), 2: (second * PS, 0.0)}
-    assert cs.screened_set(changes, bounds, [1, 2]) == kept
+    assert constraint_sensitivity.screened_set(changes, bounds, [1, 2]) == kept
 
 
 def test_nothing_stays_screened_without_an_unscreened_spread():
     changes = {0: (0.0, 0.0), 1: (0.0, 0.0)}
-    assert cs.screened_set(changes, {0: (0.1 * PS, 0.1 * PS), 1: (0.0, 0.0)}, [0, 1]) == [1]
-    assert cs.sigma_move(0.0, 0.0) == 0.0
-    assert cs.sigma_move(0.0, 1.0) == math.inf
+    assert constraint_sensitivity.screened_set(changes, {0: (0.1 * PS, 0.1 * PS), 1: (0.0, 0.0)}, [0, 1]) == [1]
+    assert constraint_sensitivity.sigma_move(0.0, 0.0) == 0.0
+    assert constraint_sensitivity.sigma_move(0.0, 1.0) == math.inf
 
 
 @pytest.mark.parametrize("plus, minus", [(0.2, 0.05), (0.05, 0.2)])
 def test_bound_variance_takes_the_worst_signs(plus, minus):
-    worst = max(float(cs.parameter_variance(a * plus, b * minus)) for a in (-1, 1) for b in (-1, 1))
-    assert cs.bound_variance(plus, minus) == pytest.approx(worst)
+    worst = max(float(constraint_sensitivity.parameter_variance(a * plus, b * minus)) for a in (-1, 1) for b in (-1, 1))
+    assert constraint_sensitivity.bound_variance(plus, minus) == pytest.approx(worst)
     assert worst == pytest.approx((plus + minus) ** 2 / 2 + ((plus - minus) / 2) ** 2)
 
 
@@ -120,32 +126,32 @@ def nominal_record(**changes):
 
 
 def test_classify_pushout_and_glitch():
-    target = cs.Target("hold_rise", (0, 0), (0, 0), 5 * PS, 5 * PS, -30 * PS)
-    assert cs.classify(nominal_record(), target) == "pushout"
-    assert cs.classify(nominal_record(n_below_limit=1.0, n_below_glitch=0.0), target) != "pushout"
-    assert cs.classify(nominal_record(n_below_final=0.0), target) != "pushout"
-    with pytest.raises(cs.ConstraintError, match="fails the pass test"):
-        cs.classify(nominal_record(n_passes=0.0), target)
-    with pytest.raises(cs.ConstraintError, match="still passes"):
-        cs.classify(nominal_record(n_below_limit=1.0), target)
+    target = constraint_sensitivity.Target("hold_rise", (0, 0), (0, 0), 5 * PS, 5 * PS, -30 * PS)
+    assert constraint_sensitivity.classify(nominal_record(), target) == "pushout"
+    assert constraint_sensitivity.classify(nominal_record(n_below_limit=1.0, n_below_glitch=0.0), target) != "pushout"
+    assert constraint_sensitivity.classify(nominal_record(n_below_final=0.0), target) != "pushout"
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="fails the pass test"):
+        constraint_sensitivity.classify(nominal_record(n_passes=0.0), target)
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="still passes"):
+        constraint_sensitivity.classify(nominal_record(n_below_limit=1.0), target)
 
 
 def test_slope_and_estimate():
-    target = cs.Target("setup_rise", (0, 0), (0, 0), 5 * PS, 5 * PS, 70 * PS)
+    target = constraint_sensitivity.Target("setup_rise", (0, 0), (0, 0), 5 * PS, 5 * PS, 70 * PS)
     record = nominal_record()
-    slope = cs.nominal_slope(record, target)
+    slope = constraint_sensitivity.nominal_slope(record, target)
     assert slope == pytest.approx(1.0)
 
     # a delay 3 ps later and a reference 1 ps later move the constraint by 1.9 ps
     screen = {"k0p_reference_delay": 301 * PS, "k0p_delay": 333 * PS, "k0p_delay_captured": 1.0}
-    change, bound = cs.estimate(record, screen, "k0p", slope)
+    change, bound = constraint_sensitivity.estimate(record, screen, "k0p", slope)
     assert change == pytest.approx(1.9 * PS) and bound == pytest.approx(1.9 * PS)
     screen["k0p_delay_captured"] = 0.0
-    assert cs.estimate(record, screen, "k0p", slope) == (None, math.inf)
-    with pytest.raises(cs.ConstraintError, match="does not fall"):
-        cs.nominal_slope(nominal_record(n_slope_delay=331 * PS), target)
-    with pytest.raises(cs.ConstraintError, match="does not capture"):
-        cs.nominal_slope(nominal_record(n_slope_delay_captured=0.0), target)
+    assert constraint_sensitivity.estimate(record, screen, "k0p", slope) == (None, math.inf)
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="does not fall"):
+        constraint_sensitivity.nominal_slope(nominal_record(n_slope_delay=331 * PS), target)
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="does not capture"):
+        constraint_sensitivity.nominal_slope(nominal_record(n_slope_delay_captured=0.0), target)
 
 
 # against a full bisection
@@ -155,26 +161,26 @@ def test_slope_and_estimate():
 def simulated(kit, header, tmp_path_factory):
     folder = tmp_path_factory.mktemp("constraint_sigma")
     netlist = extract(kit, [CELL], out=folder / "extracted")[CELL]
-    context = nominal.Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=netlist,
+    context = Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=netlist,
                               models=trimmed_models(kit, CORNER, build=folder), header=header,
                               build=folder, workers=3)
-    fit = sensitivity.read_fit(FIT, CORNER)
-    parameters = sensitivity.cell_parameters(kit, CORNER, netlist, CELL, fit)
-    parameters, _ = sensitivity.threshold_gains(kit, CORNER, context.models, folder, parameters)
-    slew = nominal.SLEW_RANGE[0]
-    value = nominal.constraint_point(context, "setup", "rise", slew, slew)
-    target = cs.Target("setup_rise", (0, 0), (0, 0), slew, slew, value)
+    fit = transistors.read_fit(FIT, CORNER)
+    parameters = transistors.cell_parameters(kit, CORNER, netlist, CELL, fit)
+    parameters, _ = transistors.threshold_gains(kit, CORNER, context.models, folder, parameters)
+    slew = measure.common.SLEW_RANGE[0]
+    value = measure.constraint.constraint_point(context, "setup", "rise", slew, slew)
+    target = constraint_sensitivity.Target("setup_rise", (0, 0), (0, 0), slew, slew, value)
 
     # X23 is the clock inverter's nfet, X22 the data input's nfet
     chosen = [parameter for parameter in parameters if parameter.device in ("X22", "X23")]
     counts = {}
-    record = cs.run_point(context, target, chosen, counts)
-    runs = [cs.shift_run(parameter, sign, "search", None) for parameter in chosen for sign in (1, -1)]
+    record = constraint_sensitivity.run_point(context, target, chosen, counts)
+    runs = [constraint_sensitivity.shift_run(parameter, sign, "search", None) for parameter in chosen for sign in (1, -1)]
     full = {}
-    for part, job in cs.shift_jobs(context, target, chosen, runs, "full"):
+    for part, job in constraint_sensitivity.shift_jobs(context, target, chosen, runs, "full"):
         found = spice.run_jobs([job], folder, 1)[0]
         for run in part:
-            full[(run["parameter"], run["sign"])] = cs.search_values(found, run, target)["value"]
+            full[(run["parameter"], run["sign"])] = constraint_sensitivity.search_values(found, run, target)["value"]
     return dict(context=context, target=target, parameters=chosen, record=record, full=full,
                 counts=counts)
 
@@ -187,7 +193,7 @@ def test_path_equals_a_full_bisection(simulated):
         assert not entry["screened"], parameter.name
         for sign, side in ((1, "plus"), (-1, "minus")):
             path = target.value + entry[side]["change"]
-            assert abs(path - full[(parameter.index, sign)]) <= nominal.RESOLUTION, (parameter.name, side)
+            assert abs(path - full[(parameter.index, sign)]) <= measure.common.RESOLUTION, (parameter.name, side)
 
             # the shift must move the constraint, or the comparison says nothing
             assert abs(full[(parameter.index, sign)] - target.value) > 1 * PS, (parameter.name, side)
@@ -212,20 +218,20 @@ def test_path_counts(simulated):
 
 def tables_3x3():
     tables = {}
-    for offset, table in enumerate(cs.TABLES):
+    for offset, table in enumerate(constraint_sensitivity.TABLES):
         base = np.arange(9, dtype=float).reshape(3, 3) * PS + (offset + 1) * PS
         tables[table] = {"early": base, "late": base * 1.1}
     return tables
 
 
 def cell_text(result, header, kit):
-    area = liberty.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), CELL)
-    return liberty.cell_group(result, header, area)
+    area = writer.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), CELL)
+    return writer.cell_group(result, header, area)
 
 
 def wrapped(result, header, text, path):
     counts = (len(result["slews"]), len(result["loads"]), len(result["constraint_slews"]))
-    path.write_text(liberty.library("vela_test", header, [text.rstrip("\n")], result["slews"],
+    path.write_text(writer.library("vela_test", header, [text.rstrip("\n")], result["slews"],
                                     "test", counts, keep_sigma=True))
     return path
 
@@ -233,9 +239,9 @@ def wrapped(result, header, text, path):
 def test_tables_read_back(result, header, kit, tmp_path):
     axis = np.asarray(result["constraint_slews"])
     tables = tables_3x3()
-    text = cs.insert_tables(cell_text(result, header, kit), "D", "CLK", tables, axis, header)
+    text = sigma_groups.insert_tables(cell_text(result, header, kit), "D", "CLK", tables, axis, header)
     path = wrapped(result, header, text, tmp_path / "cell.lib")
-    assert cs.check_read_back(validation.read_library(path), result, tables, axis, header) == []
+    assert sigma_groups.check_read_back(validation.read_library(path), result, tables, axis, header) == []
     assert text.count("ocv_sigma_rise_constraint") == 4
     assert text.count("sigma_type :") == 8
 
@@ -243,39 +249,39 @@ def test_tables_read_back(result, header, kit, tmp_path):
 def test_read_back_catches_an_edited_value(result, header, kit, tmp_path):
     axis = np.asarray(result["constraint_slews"])
     tables = tables_3x3()
-    text = cs.insert_tables(cell_text(result, header, kit), "D", "CLK", tables, axis, header)
+    text = sigma_groups.insert_tables(cell_text(result, header, kit), "D", "CLK", tables, axis, header)
     path = wrapped(result, header, text, tmp_path / "cell.lib")
     edited = copy.deepcopy(tables)
     edited["hold_fall"]["late"][2, 2] *= 1.01
-    problems = cs.check_read_back(validation.read_library(path), result, edited, axis, header)
+    problems = sigma_groups.check_read_back(validation.read_library(path), result, edited, axis, header)
     assert len(problems) == 1 and "hold_fall late" in problems[0]
 
 
 def test_insert_fails_on_a_missing_group(result, header, kit):
     text = cell_text(result, header, kit).replace('timing_type : "hold_rising";',
                                                   'timing_type : "nothing";')
-    with pytest.raises(cs.ConstraintError, match="hold_fall, hold_rise"):
-        cs.insert_tables(text, "D", "CLK", tables_3x3(), np.asarray(result["constraint_slews"]), header)
-    with pytest.raises(cs.ConstraintError, match="no pin"):
-        cs.insert_tables(text, "E", "CLK", tables_3x3(), np.asarray(result["constraint_slews"]), header)
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="hold_fall, hold_rise"):
+        sigma_groups.insert_tables(text, "D", "CLK", tables_3x3(), np.asarray(result["constraint_slews"]), header)
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="no pin"):
+        sigma_groups.insert_tables(text, "E", "CLK", tables_3x3(), np.asarray(result["constraint_slews"]), header)
 
 
 def test_opensta_reads_the_tables_with_no_warning(result, header, kit, tmp_path):
     axis = np.asarray(result["constraint_slews"])
-    text = cs.insert_tables(cell_text(result, header, kit), "D", "CLK", tables_3x3(), axis, header)
+    text = sigma_groups.insert_tables(cell_text(result, header, kit), "D", "CLK", tables_3x3(), axis, header)
     path = wrapped(result, header, text, tmp_path / "cell.lib")
-    assert cs.sta_read(path, tmp_path) == []
+    assert sigma_groups.sta_read(path, tmp_path) == []
 
 
 def test_opensta_warning_is_caught(result, header, kit, tmp_path):
     axis = np.asarray(result["constraint_slews"])
-    text = cs.insert_tables(cell_text(result, header, kit), "D", "CLK", tables_3x3(), axis, header)
+    text = sigma_groups.insert_tables(cell_text(result, header, kit), "D", "CLK", tables_3x3(), axis, header)
 
     # one value short in the first setup row; OpenSTA 3.1.0 skips the sigma groups unread
     start = text.index('values ("', text.index("rise_constraint")) + len('values ("')
     text = text[:start] + text[text.index(", ", start) + 2:]
     path = wrapped(result, header, text, tmp_path / "short.lib")
-    warnings = cs.sta_read(path, tmp_path)
+    warnings = sigma_groups.sta_read(path, tmp_path)
     assert len(warnings) == 1 and "row has 2 columns" in warnings[0]
 
 
@@ -286,12 +292,12 @@ def test_opensta_warning_is_caught(result, header, kit, tmp_path):
 def test_constraint_sigma_moves_a_pocv_slack(result, header, kit, tmp_path):
     axis = np.asarray(result["constraint_slews"])
     small, large = tables_3x3(), tables_3x3()
-    for table in cs.TABLES:
+    for table in constraint_sensitivity.TABLES:
         for sigma_type in ("early", "late"):
             large[table][sigma_type] = small[table][sigma_type] * 50
     slacks = []
     for name, tables in (("small", small), ("large", large)):
-        text = cs.insert_tables(cell_text(result, header, kit), "D", "CLK", tables, axis, header)
+        text = sigma_groups.insert_tables(cell_text(result, header, kit), "D", "CLK", tables, axis, header)
         path = wrapped(result, header, text, tmp_path / f"{name}.lib")
         slacks.append(pocv_setup_slack(path, tmp_path / name))
     assert slacks[0] != slacks[1]
@@ -335,10 +341,10 @@ def test_rebuilt_tolerance_just_past(header):
     scale = header.time_scale
     base = 10 * PS
     limit = max(validation.REBUILT_RELATIVE * base, validation.REBUILT_ABSOLUTE)
-    assert cs.rebuilt_differences(sigma_with(base + 0.99 * limit), committed(base / scale), header) == []
-    found = cs.rebuilt_differences(sigma_with(base + 1.01 * limit), committed(base / scale), header)
+    assert rebuilt.rebuilt_differences(sigma_with(base + 0.99 * limit), committed(base / scale), header) == []
+    found = rebuilt.rebuilt_differences(sigma_with(base + 1.01 * limit), committed(base / scale), header)
     assert len(found) == 2
-    missing = cs.rebuilt_differences(sigma_with(base), {}, header)
+    missing = rebuilt.rebuilt_differences(sigma_with(base), {}, header)
     assert missing and "no committed table" in missing[0]
 
 
@@ -364,7 +370,7 @@ def test_merge_rows_replaces_the_same_key(tmp_path):
     path = tmp_path / "rows.csv"
     other = dict(row("early", 5 * PS), table="ocv_sigma_cell_rise", pin="Q", timing_type="rising_edge")
     validation.write_rows(path, [other, row("early", 5 * PS)])
-    cs.merge_rows(path, [row("early", 6 * PS), row("late", 7 * PS)])
+    validation.merge_rows(path, [row("early", 6 * PS), row("late", 7 * PS)])
     rows = validation.read_rows(path)
     assert len(rows) == 3
     key = validation.row_key(row("early", 0.0))
@@ -376,22 +382,22 @@ def test_same_draws_catches_other_shifts():
                "delays": {"cell_rise": [[1.0], [2.0]]}}
     delays = {"samples": 3, "sample_seeds": [1, 2, 3], "shifts": [[0.1], [0.2], [0.3]],
               "measured": {"cell_rise": [[1.0], [2.0], [3.0]]}}
-    assert cs.same_draws(samples, delays) == 2
-    assert cs.same_draws(samples, None) is None
-    with pytest.raises(cs.ConstraintError, match="other shifts"):
-        cs.same_draws(samples, dict(delays, shifts=[[0.1], [0.25], [0.3]]))
-    with pytest.raises(cs.ConstraintError, match="other seeds"):
-        cs.same_draws(samples, dict(delays, sample_seeds=[1, 5, 3]))
-    with pytest.raises(cs.ConstraintError, match="other delays"):
-        cs.same_draws(samples, dict(delays, measured={"cell_rise": [[1.0], [2.5], [3.0]]}))
+    assert constraint_samples.same_draws(samples, delays) == 2
+    assert constraint_samples.same_draws(samples, None) is None
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="other shifts"):
+        constraint_samples.same_draws(samples, dict(delays, shifts=[[0.1], [0.25], [0.3]]))
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="other seeds"):
+        constraint_samples.same_draws(samples, dict(delays, sample_seeds=[1, 5, 3]))
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="other delays"):
+        constraint_samples.same_draws(samples, dict(delays, measured={"cell_rise": [[1.0], [2.5], [3.0]]}))
 
 
 def test_report_section_replaced_not_repeated(tmp_path):
     path = tmp_path / "sigma.md"
-    cs.write_section(path, "## Constraint sigma\n\nfirst\n")
+    constraint_sensitivity.write_section(path, "## Constraint sigma\n\nfirst\n")
     assert path.read_text() == "## Constraint sigma\n\nfirst\n"
     path.write_text("# Delay sigma\n\ntext\n\n## Constraint sigma\n\nold\n")
-    cs.write_section(path, "## Constraint sigma\n\nnew\n")
+    constraint_sensitivity.write_section(path, "## Constraint sigma\n\nnew\n")
     assert path.read_text() == "# Delay sigma\n\ntext\n\n## Constraint sigma\n\nnew\n"
 
 
@@ -424,7 +430,7 @@ THRESHOLD = 4.0
     ((76 * PS, 70 * PS), (68 * PS, 74 * PS), "order"),
 ])
 def test_gate_order_in_both_senses(header, reference, library, reason):
-    rows = cs.gate_rows(*gate_case(*reference, *library), header, THRESHOLD)
+    rows = validation.gate_rows(*gate_case(*reference, *library), header, THRESHOLD)
     assert [row["reason"] for row in rows] == [reason, reason]
     assert [row["result"] for row in rows] == ["miss" if reason else "pass"] * 2
 
@@ -432,19 +438,19 @@ def test_gate_order_in_both_senses(header, reference, library, reason):
 def test_gate_order_just_past_the_threshold(header):
     error = 0.5 * PS
     swapped = (74 * PS, 68 * PS)
-    inside = cs.gate_rows(*gate_case(70 * PS, 70 * PS + (THRESHOLD - 0.01) * error, *swapped, error),
+    inside = validation.gate_rows(*gate_case(70 * PS, 70 * PS + (THRESHOLD - 0.01) * error, *swapped, error),
                           header, THRESHOLD)
     assert [row["reason"] for row in inside] == ["", ""]
-    past = cs.gate_rows(*gate_case(70 * PS, 70 * PS + (THRESHOLD + 0.01) * error, *swapped, error),
+    past = validation.gate_rows(*gate_case(70 * PS, 70 * PS + (THRESHOLD + 0.01) * error, *swapped, error),
                         header, THRESHOLD)
     assert [row["reason"] for row in past] == ["order", "order"]
 
 
 def test_gate_bound_and_order_together(header):
-    rows = cs.gate_rows(*gate_case(70 * PS, 76 * PS, 90 * PS, 62 * PS), header, THRESHOLD)
+    rows = validation.gate_rows(*gate_case(70 * PS, 76 * PS, 90 * PS, 62 * PS), header, THRESHOLD)
     assert [row["reason"] for row in rows] == ["bound order", "order"]
 
 
 def test_gate_order_fails_on_a_zero_error(header):
     with pytest.raises(validation.ValidationError, match="standard error"):
-        cs.gate_rows(*gate_case(70 * PS, 76 * PS, 68 * PS, 74 * PS, error=0.0), header, THRESHOLD)
+        validation.gate_rows(*gate_case(70 * PS, 76 * PS, 68 * PS, 74 * PS, error=0.0), header, THRESHOLD)

@@ -8,11 +8,13 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from vela import crosscheck, nominal, spice
-from vela.arcs import cell_arcs, when
-from vela.crosscheck import CrosscheckError
+from vela import measure, spice
+from vela.checks import crosscheck
+from vela.context import Context
+from vela.cells import describe, when
+from vela.checks.crosscheck import CrosscheckError
 from vela.extract import extract
-from vela.header import read_header
+from vela.liberty.header import read_header
 from vela.kit import Kit, corner, trimmed_models
 
 CASES = Path(__file__).parent / "cases"
@@ -105,7 +107,7 @@ def test_report_marks_misses():
 
 
 def bare_context():
-    return SimpleNamespace(cell=CELL, vdd=VDD, arcs=cell_arcs(CELL))
+    return SimpleNamespace(cell=CELL, vdd=VDD, arcs=describe(CELL))
 
 
 def test_stored_result_reads(result):
@@ -144,7 +146,7 @@ def test_garbled_result_raises(result, garble):
 def kit_context():
     """A context on the kit's netlist; the decks are rendered but never run."""
     kit = Kit()
-    return nominal.Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=kit.cell_netlist,
+    return Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=kit.cell_netlist,
                            models=Path("unused.spice"), header=read_header(kit.liberty(CORNER), [CELL]),
                            build=Path("unused"))
 
@@ -160,7 +162,7 @@ class Fake:
         self.garble = None
 
     def job(self, job):
-        arcs = cell_arcs(CELL)
+        arcs = describe(CELL)
         values = {}
         if job.name.endswith("-hold"):
             for index, state in enumerate(arcs.leakage_states()):
@@ -324,7 +326,7 @@ def extracted_context(tmp_path_factory):
     kit = Kit()
     folder = tmp_path_factory.mktemp("crosscheck")
     netlist = extract(kit, [CELL], out=folder / "extracted")[CELL]
-    return nominal.Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=netlist,
+    return Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=netlist,
                            models=trimmed_models(kit, CORNER, build=folder),
                            header=read_header(kit.liberty(CORNER), [CELL]), build=folder,
                            workers=crosscheck.WORKERS)
@@ -338,7 +340,7 @@ def test_hold_leakage_against_operating_point(extracted_context, monkeypatch):
     monkeypatch.setattr(type(arcs), "leakage_states", lambda self: [dict(state) for state in states])
     held = crosscheck.run(extracted_context, [crosscheck.hold_job(extracted_context)])[0]
     powers = crosscheck.hold_figures(extracted_context, held)
-    product = {item["when"]: item["power"] for item in nominal.leakage(extracted_context)}
+    product = {item["when"]: item["power"] for item in measure.leakage.leakage(extracted_context)}
     for name in names:
         print(f"{name}: operating point {product[name] * 1e12:.4f} pW, hold {powers[name] * 1e12:.4f} pW")
         assert crosscheck.within(product[name], powers[name], crosscheck.LEAKAGE_BOUND)
@@ -357,7 +359,7 @@ def test_clock_capacitance_against_transient_charge(extracted_context):
     low = {arcs.clock: 0, arcs.data: 0, arcs.output: 0}
     nodeset = crosscheck.held_nodes(extracted_context, held, low)
     sweep_job = crosscheck.capacitance_job(extracted_context, arcs.clock, nodeset)
-    charge_job = nominal.input_job(extracted_context, arcs.clock, [nominal.CAPACITANCE_SLEW])
+    charge_job = measure.capacitance.input_job(extracted_context, arcs.clock, [measure.common.CAPACITANCE_SLEW])
     sweep, charge = crosscheck.run(extracted_context, [sweep_job, charge_job])
     second = crosscheck.bias_average(extracted_context, sweep)
     for edge in ("rise", "fall"):

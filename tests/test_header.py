@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from vela.header import HeaderError, read_header, unit_scale
+from vela.liberty.header import HeaderError, read_header, unit_scale
 from vela.kit import Kit
 
 CORNER = "tt_025C_1v80"

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from vela.interpolate import InterpolationError, bilinear, linear
+from vela.checks.interpolate import InterpolationError, bilinear, linear
 
 AXIS_1 = [1.0, 2.0, 4.0]
 AXIS_2 = [10.0, 20.0, 50.0]

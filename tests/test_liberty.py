@@ -7,10 +7,10 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from vela import liberty, readback
-from vela.header import read_header
+from vela.liberty import readback, writer
+from vela.liberty.header import read_header
 from vela.kit import Kit
-from vela.readback import ReadbackError, text
+from vela.liberty.readback import ReadbackError, text
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_025C_1v80"
@@ -38,10 +38,10 @@ def result():
 
 @pytest.fixture(scope="module")
 def written(result, header, lef, tmp_path_factory):
-    area = liberty.cell_area(lef, result["cell"])
-    cell = liberty.cell_group(result, header, area)
+    area = writer.cell_area(lef, result["cell"])
+    cell = writer.cell_group(result, header, area)
     name = f"vela_sky130_fd_sc_hd__{CORNER}"
-    text = liberty.library(name, header, [cell.rstrip("\n")], result["slews"], "test library")
+    text = writer.library(name, header, [cell.rstrip("\n")], result["slews"], "test library")
     path = tmp_path_factory.mktemp("liberty") / f"{name}.lib"
     path.write_text(text)
     return path
@@ -217,9 +217,9 @@ def test_yosys_reads(written):
 
 
 def test_cell_area(lef):
-    assert liberty.cell_area(lef, "sky130_fd_sc_hd__dfxtp_1") == pytest.approx(7.36 * 2.72)
+    assert writer.cell_area(lef, "sky130_fd_sc_hd__dfxtp_1") == pytest.approx(7.36 * 2.72)
 
 
 def test_unknown_cell_area(lef):
-    with pytest.raises(liberty.LibertyError):
-        liberty.cell_area(lef, "sky130_fd_sc_hd__nocell_1")
+    with pytest.raises(writer.LibertyError):
+        writer.cell_area(lef, "sky130_fd_sc_hd__nocell_1")

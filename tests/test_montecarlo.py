@@ -7,12 +7,16 @@ import numpy as np
 import pytest
 from scipy import integrate, optimize, stats
 
-from vela import montecarlo, nominal, spice, statistics
+from vela import measure, spice
+from vela.context import Context
+from vela.variation import statistics
+from vela.variation.montecarlo import delay as delay_samples
+from vela.variation.montecarlo import estimator
 from vela.cells import read_cell_list
 from vela.extract import extract
-from vela.header import read_header
+from vela.liberty.header import read_header
 from vela.kit import Kit, trimmed_models
-from vela.montecarlo import MonteCarloError
+from vela.variation.montecarlo.estimator import MonteCarloError
 from vela.netlist import read_subcircuit
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -36,14 +40,14 @@ def extracted(kit, tmp_path_factory):
 @pytest.fixture(scope="module")
 def context(kit, extracted, tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    return nominal.Context(kit=kit, corner=montecarlo.kits.corner(CORNER), cell=CELL,
+    return Context(kit=kit, corner=delay_samples.kits.corner(CORNER), cell=CELL,
                            netlist=extracted, models=trimmed_models(kit, CORNER, build),
                            header=read_header(kit.liberty(CORNER), [CELL]), build=build, workers=2)
 
 
 @pytest.fixture(scope="module")
 def parameters(kit, extracted):
-    return montecarlo.drawn_parameters(kit, CORNER, extracted, CELL)
+    return estimator.drawn_parameters(kit, CORNER, extracted, CELL)
 
 
 def with_models(context, mode):
@@ -67,23 +71,23 @@ def test_unknown_model_refused(kit, extracted):
     table = read_subcircuit(extracted, CELL).devices.copy()
     table.loc[0, "model"] = "sky130_fd_pr__nfet_nokit"
     with pytest.raises(MonteCarloError, match="no mismatch parameter"):
-        montecarlo.drawn_parameters(kit, CORNER, extracted, CELL, table)
+        estimator.drawn_parameters(kit, CORNER, extracted, CELL, table)
 
 
 def test_plain_mosfet_refused(kit, extracted):
     table = read_subcircuit(extracted, CELL).devices.copy()
     table.loc[0, "name"] = "M0"
     with pytest.raises(MonteCarloError, match="not kit subcircuit instances"):
-        montecarlo.drawn_parameters(kit, CORNER, extracted, CELL, table)
+        estimator.drawn_parameters(kit, CORNER, extracted, CELL, table)
 
 
 def test_tests_in_run(kit, tmp_path):
     cells = read_cell_list("cells/seq6.txt")
     folder = tmp_path / "extracted"
     extract(kit, cells, out=folder)
-    assert montecarlo.tests_in_run(cells, lambda cell: folder / f"{cell}.spice", range(3)) == 612
+    assert estimator.tests_in_run(cells, lambda cell: folder / f"{cell}.spice", range(3)) == 612
     with pytest.raises(Exception, match="missing"):
-        montecarlo.tests_in_run(cells, lambda cell: tmp_path / "none" / f"{cell}.spice", range(3))
+        estimator.tests_in_run(cells, lambda cell: tmp_path / "none" / f"{cell}.spice", range(3))
 
 
 # stimulus and decks
@@ -101,47 +105,47 @@ def measure_lines(deck):
 
 
 def test_points_match_delay_row(context):
-    result_slews = nominal.slew_grid(nominal.DELAY_POINTS)
-    loads = nominal.load_grid(1.62058e-13)
-    for row, column in montecarlo.validation_positions(result_slews, loads):
-        table = nominal.delay_row(context, result_slews[row], [loads[column]], row)
-        listed = montecarlo.points(context, result_slews, loads, [(row, column)])
-        ours = montecarlo.render(context, "check", [], listed)
+    result_slews = measure.common.slew_grid(measure.common.DELAY_POINTS)
+    loads = measure.common.load_grid(1.62058e-13)
+    for row, column in delay_samples.validation_positions(result_slews, loads):
+        table = measure.delay.delay_row(context, result_slews[row], [loads[column]], row)
+        listed = delay_samples.points(context, result_slews, loads, [(row, column)])
+        ours = delay_samples.render(context, "check", [], listed)
         assert measure_lines(ours) == measure_lines(table.deck)
         assert len(measure_lines(ours)) == 8
 
 
 def test_validation_positions():
-    assert montecarlo.validation_positions(range(7), range(7)) == [(0, 0), (0, 6), (6, 0), (6, 6)]
+    assert delay_samples.validation_positions(range(7), range(7)) == [(0, 0), (0, 6), (6, 0), (6, 6)]
     with pytest.raises(MonteCarloError):
-        montecarlo.validation_positions(range(1), range(7))
+        delay_samples.validation_positions(range(1), range(7))
 
 
 def test_sample_seeds_fixed_and_distinct(context, parameters):
-    seeds = [montecarlo.sample_seed(1, CELL, index) for index in range(200)]
+    seeds = [estimator.sample_seed(1, CELL, index) for index in range(200)]
     assert len(set(seeds)) == 200
-    assert seeds == [montecarlo.sample_seed(1, CELL, index) for index in range(200)]
-    assert montecarlo.sample_seed(2, CELL, 0) != seeds[0]
-    assert montecarlo.sample_seed(1, "sky130_fd_sc_hd__dfrtp_4", 0) != seeds[0]
+    assert seeds == [estimator.sample_seed(1, CELL, index) for index in range(200)]
+    assert estimator.sample_seed(2, CELL, 0) != seeds[0]
+    assert estimator.sample_seed(1, "sky130_fd_sc_hd__dfrtp_4", 0) != seeds[0]
 
     # a sample's deck does not depend on what else runs
-    listed = montecarlo.points(context, SLEWS, LOADS, montecarlo.validation_positions(SLEWS, LOADS))
-    alone = montecarlo.sample_job(context, parameters, listed, 1, 17)
-    batch = [montecarlo.sample_job(context, parameters, listed, 1, index) for index in range(20)]
+    listed = delay_samples.points(context, SLEWS, LOADS, delay_samples.validation_positions(SLEWS, LOADS))
+    alone = delay_samples.sample_job(context, parameters, listed, 1, 17)
+    batch = [delay_samples.sample_job(context, parameters, listed, 1, index) for index in range(20)]
     assert batch[17].deck == alone.deck
     assert f".option seed={seeds[17]}" in alone.deck
 
 
 def test_mismatch_holds_through_the_loop(context, parameters):
     mismatch = with_models(context, "mismatch")
-    first = montecarlo.point(mismatch, SLEWS[0], LOADS[0], "a")
-    other = montecarlo.point(mismatch, SLEWS[1], LOADS[1], "b")
+    first = delay_samples.point(mismatch, SLEWS[0], LOADS[0], "a")
+    other = delay_samples.point(mismatch, SLEWS[1], LOADS[1], "b")
     again = dict(first, key="c")
     listed = [first, other, again]
-    keys = montecarlo.measurement_keys(listed)
+    keys = delay_samples.measurement_keys(listed)
     outcomes = []
     for seed in (11, 12):
-        deck = montecarlo.render(mismatch, "loop check", parameters, listed, seed=seed)
+        deck = delay_samples.render(mismatch, "loop check", parameters, listed, seed=seed)
         outcomes.append(spice.run_job(spice.Job(f"loop-{seed}", deck, keys), context.build))
     for result in outcomes:
         for parameter in parameters:
@@ -157,7 +161,7 @@ def test_mismatch_holds_through_the_loop(context, parameters):
 
 def test_runs_and_records_shifts(context, parameters):
     counts = {}
-    samples = montecarlo.run_samples(context, parameters, SLEWS, LOADS, 10, 1, counts)
+    samples = delay_samples.run_samples(context, parameters, SLEWS, LOADS, 10, 1, counts)
     shifts = np.array(samples["shifts"])
     assert shifts.shape == (10, 32)
     assert np.all(shifts.std(axis=0) > 0)
@@ -169,14 +173,14 @@ def test_runs_and_records_shifts(context, parameters):
     assert abs(shifts[:, hvt.index].mean()) < 3 * shifts[:, hvt.index].std() / math.sqrt(10) + 1e-3
 
     # the same samples come back whatever the worker count
-    again = montecarlo.run_samples(dataclasses.replace(context, workers=1), parameters, SLEWS,
+    again = delay_samples.run_samples(dataclasses.replace(context, workers=1), parameters, SLEWS,
                                    LOADS, 10, 1)
     assert again["shifts"] == samples["shifts"] and again["measured"] == samples["measured"]
 
 
 def test_no_mismatch_fails_after_the_first_samples(context, parameters, monkeypatch):
-    real = montecarlo.kits.trimmed_models
-    monkeypatch.setattr(montecarlo.kits, "trimmed_models",
+    real = delay_samples.kits.trimmed_models
+    monkeypatch.setattr(delay_samples.kits, "trimmed_models",
                         lambda kit, corner, build, mode="nominal": real(kit, corner, build, "nominal"))
     started = []
     run = spice.run_jobs
@@ -185,9 +189,9 @@ def test_no_mismatch_fails_after_the_first_samples(context, parameters, monkeypa
         started.extend(job.name for job in jobs)
         return run(jobs, build, workers)
 
-    monkeypatch.setattr(montecarlo.spice, "run_jobs", counted)
+    monkeypatch.setattr(delay_samples.spice, "run_jobs", counted)
     with pytest.raises(MonteCarloError, match="zero spread over the first 5"):
-        montecarlo.run_samples(context, parameters, SLEWS, LOADS, 200, 1)
+        delay_samples.run_samples(context, parameters, SLEWS, LOADS, 200, 1)
     assert len([name for name in started if "montecarlo-nominal" not in name]) == 5
 
 
@@ -195,13 +199,13 @@ def test_one_device_without_mismatch_fails(parameters):
     listed = [{"key": "p0_0"}]
     shifts = np.random.default_rng(1).normal(size=(5, 32))
     shifts[:, 7] = 0.0
-    measured = {name: np.random.default_rng(2).normal(size=(5, 1)) for name in montecarlo.TABLES}
+    measured = {name: np.random.default_rng(2).normal(size=(5, 1)) for name in delay_samples.TABLES}
     with pytest.raises(MonteCarloError, match=parameters[7].name):
-        montecarlo.check_spread(shifts, measured, parameters, listed)
+        delay_samples.check_spread(shifts, measured, parameters, listed)
 
 
 def test_failed_run_is_an_error(context, parameters, monkeypatch):
-    made = montecarlo.sample_job
+    made = delay_samples.sample_job
 
     def broken(context, parameters, listed, seed, index):
         job = made(context, parameters, listed, seed, index)
@@ -209,9 +213,9 @@ def test_failed_run_is_an_error(context, parameters, monkeypatch):
             job.deck = job.deck.replace("tran ", "tran 0 ", 1)
         return job
 
-    monkeypatch.setattr(montecarlo, "sample_job", broken)
+    monkeypatch.setattr(delay_samples, "sample_job", broken)
     with pytest.raises(spice.SpiceError):
-        montecarlo.run_samples(context, parameters, SLEWS, LOADS, 10, 1)
+        delay_samples.run_samples(context, parameters, SLEWS, LOADS, 10, 1)
 
 
 def test_moved_draw_refused(parameters):
@@ -219,12 +223,12 @@ def test_moved_draw_refused(parameters):
     result.update({f"after_{parameter.key}": 0.0 for parameter in parameters})
     result["after_3"] = 1e-12
     with pytest.raises(MonteCarloError, match="after it"):
-        montecarlo.collect([result], parameters, [], np.zeros(len(parameters)), 1.0)
+        delay_samples.collect([result], parameters, [], np.zeros(len(parameters)), 1.0)
 
 
 def test_too_few_samples_refused(context, parameters):
     with pytest.raises(MonteCarloError, match="more than the 5 checked first"):
-        montecarlo.run_samples(context, parameters, SLEWS, LOADS, 5, 1)
+        delay_samples.run_samples(context, parameters, SLEWS, LOADS, 5, 1)
 
 
 # the kit sigmas
@@ -249,8 +253,8 @@ def write(path, data):
 
 
 def test_kit_sigmas_read(tmp_path, parameters):
-    table = montecarlo.read_kit_sigmas(write(tmp_path / "kit.json", kit_rows(parameters)), CORNER)
-    sigmas, errors, counts = montecarlo.first_term_sigmas(parameters, table)
+    table = estimator.read_kit_sigmas(write(tmp_path / "kit.json", kit_rows(parameters)), CORNER)
+    sigmas, errors, counts = estimator.first_term_sigmas(parameters, table)
     assert sigmas.shape == (32,) and np.all(sigmas > 0) and np.all(counts == 10000)
 
 
@@ -265,23 +269,23 @@ def test_garbled_kit_sigmas_refused(tmp_path, parameters, change, message):
     data = kit_rows(parameters)
     change(data)
     with pytest.raises(MonteCarloError, match=message):
-        montecarlo.read_kit_sigmas(write(tmp_path / "kit.json", data), CORNER)
+        estimator.read_kit_sigmas(write(tmp_path / "kit.json", data), CORNER)
 
 
 def test_missing_kit_sigmas_refused(tmp_path):
     with pytest.raises(MonteCarloError, match="run vela pelgrom"):
-        montecarlo.read_kit_sigmas(tmp_path / "none.json", CORNER)
+        estimator.read_kit_sigmas(tmp_path / "none.json", CORNER)
     (tmp_path / "bad.json").write_text("{")
     with pytest.raises(MonteCarloError, match="not JSON"):
-        montecarlo.read_kit_sigmas(tmp_path / "bad.json", CORNER)
+        estimator.read_kit_sigmas(tmp_path / "bad.json", CORNER)
 
 
 def test_geometry_without_kit_sigma_refused(tmp_path, parameters):
-    table = montecarlo.read_kit_sigmas(write(tmp_path / "kit.json", kit_rows(parameters)), CORNER)
+    table = estimator.read_kit_sigmas(write(tmp_path / "kit.json", kit_rows(parameters)), CORNER)
     moved = [dataclasses.replace(parameter, w=parameter.w * 2) if parameter.index == 4 else parameter
              for parameter in parameters]
     with pytest.raises(MonteCarloError, match="no kit sigma"):
-        montecarlo.first_term_sigmas(moved, table)
+        estimator.first_term_sigmas(moved, table)
 
 
 # the check of the recorded shifts
@@ -295,9 +299,9 @@ def exact_ratio_shifts(parameters, sigmas, ratios, samples=200, seed=5):
 
 
 def test_variance_bounds_for_the_whole_run():
-    low, high = montecarlo.variance_bounds(200, 10000, 612)
+    low, high = estimator.variance_bounds(200, 10000, 612)
     assert 0.58 < low < 0.60 and 1.55 < high < 1.57
-    narrow = montecarlo.variance_bounds(200, 10000, 32)
+    narrow = estimator.variance_bounds(200, 10000, 32)
     assert narrow[0] > low and narrow[1] < high
 
 
@@ -306,10 +310,10 @@ def test_shift_check_ratio_two_fails_and_one_passes(parameters):
     counts = np.full(len(parameters), 10000)
     generator = np.random.default_rng(7)
     right = generator.normal(0, 0.02, (200, len(parameters)))
-    assert all(row["passed"] for row in montecarlo.shift_check(right, parameters, sigmas, counts, 612))
+    assert all(row["passed"] for row in estimator.shift_check(right, parameters, sigmas, counts, 612))
     wrong = right.copy()
     wrong[:, 5] *= math.sqrt(2)
-    rows = montecarlo.shift_check(wrong, parameters, sigmas, counts, 612)
+    rows = estimator.shift_check(wrong, parameters, sigmas, counts, 612)
     assert [row["parameter"] for row in rows if not row["passed"]] == [parameters[5].name]
 
 
@@ -317,14 +321,14 @@ def test_shift_check_ratio_two_fails_and_one_passes(parameters):
 def test_shift_check_just_past_each_limit(parameters, side):
     sigmas = np.full(len(parameters), 0.02)
     counts = np.full(len(parameters), 10000)
-    low, high = montecarlo.variance_bounds(200, 10000, 612)
+    low, high = estimator.variance_bounds(200, 10000, 612)
     limit = low if side == "low" else high
     outward = 1 - 1e-4 if side == "low" else 1 + 1e-4
     inward = 1 + 1e-4 if side == "low" else 1 - 1e-4
     ratios = np.ones(len(parameters))
     ratios[3] = limit * outward
     ratios[9] = limit * inward
-    rows = montecarlo.shift_check(exact_ratio_shifts(parameters, sigmas, ratios), parameters,
+    rows = estimator.shift_check(exact_ratio_shifts(parameters, sigmas, ratios), parameters,
                                   sigmas, counts, 612)
     assert not rows[3]["passed"] and rows[9]["passed"]
     assert rows[3]["ratio"] == pytest.approx(ratios[3], rel=1e-9)
@@ -335,7 +339,7 @@ def test_shift_check_zero_spread_fails(parameters):
     counts = np.full(len(parameters), 10000)
     shifts = np.random.default_rng(3).normal(0, 0.02, (200, len(parameters)))
     shifts[:, 0] = 0
-    rows = montecarlo.shift_check(shifts, parameters, sigmas, counts, 612)
+    rows = estimator.shift_check(shifts, parameters, sigmas, counts, 612)
     assert not rows[0]["passed"] and rows[0]["ratio"] == 0
 
 
@@ -346,10 +350,10 @@ def test_doubled_width_in_the_geometry_table_fails(tmp_path, parameters):
     true one over sqrt(2); the samples drew the true mismatch.
     """
     data = kit_rows(parameters)
-    table = montecarlo.read_kit_sigmas(write(tmp_path / "kit.json", data), CORNER)
-    sigmas, _, counts = montecarlo.first_term_sigmas(parameters, table)
+    table = estimator.read_kit_sigmas(write(tmp_path / "kit.json", data), CORNER)
+    sigmas, _, counts = estimator.first_term_sigmas(parameters, table)
     shifts = np.random.default_rng(11).normal(0, 1, (200, len(parameters))) * sigmas
-    assert all(row["passed"] for row in montecarlo.shift_check(shifts, parameters, sigmas, counts, 612))
+    assert all(row["passed"] for row in estimator.shift_check(shifts, parameters, sigmas, counts, 612))
 
     target = next(parameter for parameter in parameters if parameter.model.endswith("pfet_01v8_hvt"))
     misread = [dataclasses.replace(parameter, w=parameter.w * 2) if parameter.device == target.device
@@ -358,9 +362,9 @@ def test_doubled_width_in_the_geometry_table_fails(tmp_path, parameters):
     data["rows"].append({"device": model, "w": round(2 * w, 6), "l": l, "nf": nf, "count": 10000,
                          "sigma_delvto": sigmas[target.index] / math.sqrt(2),
                          "sigma_delvto_error": 1e-5})
-    table = montecarlo.read_kit_sigmas(write(tmp_path / "kit2.json", data), CORNER)
-    wrong, _, counts = montecarlo.first_term_sigmas(misread, table)
-    rows = montecarlo.shift_check(shifts, misread, wrong, counts, 612)
+    table = estimator.read_kit_sigmas(write(tmp_path / "kit2.json", data), CORNER)
+    wrong, _, counts = estimator.first_term_sigmas(misread, table)
+    rows = estimator.shift_check(shifts, misread, wrong, counts, 612)
     assert [row["parameter"] for row in rows if not row["passed"]] == [target.name]
     assert rows[target.index]["ratio"] == pytest.approx(2, rel=0.3)
 
@@ -420,7 +424,7 @@ def test_estimator_recovers_a_known_answer():
         x = generator.standard_normal(samples)
         y = x + curvature * x ** 2 / 2 + generator.standard_normal(samples) * tau
         q = slope_model * x + curvature_model * x ** 2 / 2
-        result = montecarlo.estimate(y[:, None], q[:, None], first, count=400)
+        result = estimator.estimate(y[:, None], q[:, None], first, count=400)
         estimates.append([result["early"][0], result["late"][0]])
         errors.append([result["early_error"][0], result["late_error"][0]])
         plains.append([result["plain_early"][0], result["plain_late"][0]])
@@ -438,7 +442,7 @@ def test_estimator_recovers_a_known_answer():
 def test_estimator_with_an_exact_control_has_no_spread_but_the_first_term():
     x = np.random.default_rng(4).standard_normal(200)
     q = 2 * x + 0.1 * x ** 2
-    result = montecarlo.estimate(q[:, None], q[:, None], (np.array([2.5]), np.array([1.5])))
+    result = estimator.estimate(q[:, None], q[:, None], (np.array([2.5]), np.array([1.5])))
     assert result["early"][0] == pytest.approx(2.5) and result["late"][0] == pytest.approx(1.5)
     assert result["early_error"][0] == 0 and result["late_error"][0] == 0
 
@@ -454,18 +458,18 @@ def test_quadrature_skew_matches_the_draws():
 def test_estimator_refuses_flat_or_garbled_samples():
     x = np.random.default_rng(4).standard_normal(200)
     with pytest.raises(MonteCarloError, match="zero spread"):
-        montecarlo.estimate(np.ones((200, 1)), x[:, None], (np.array([1.0]), np.array([1.0])))
+        estimator.estimate(np.ones((200, 1)), x[:, None], (np.array([1.0]), np.array([1.0])))
     with pytest.raises(statistics.StatisticsError, match="not finite"):
-        montecarlo.estimate(np.full((200, 1), np.nan), x[:, None], (np.array([1.0]), np.array([1.0])))
+        estimator.estimate(np.full((200, 1), np.nan), x[:, None], (np.array([1.0]), np.array([1.0])))
     with pytest.raises(MonteCarloError, match="differ"):
-        montecarlo.estimate(x[:, None], x[:100, None], (np.array([1.0]), np.array([1.0])))
+        estimator.estimate(x[:, None], x[:100, None], (np.array([1.0]), np.array([1.0])))
 
 
 def test_first_term_error_weights_the_kit_sigma_errors():
     slopes = np.array([[1.0], [0.0]])
     curvatures = np.zeros((2, 1))
     sigmas = np.array([0.01, 0.01])
-    early, late, early_error, late_error = montecarlo.first_term(
+    early, late, early_error, late_error = estimator.first_term(
         slopes, curvatures, sigmas, np.array([1e-4, 5e-4]))
     assert early[0] == pytest.approx(0.01, rel=1e-6)
 
@@ -478,30 +482,30 @@ def test_first_term_error_weights_the_kit_sigma_errors():
 
 def test_samples_file_refused_when_garbled(tmp_path):
     with pytest.raises(MonteCarloError, match="run vela montecarlo"):
-        montecarlo.read_samples(tmp_path / "none.json")
+        delay_samples.read_samples(tmp_path / "none.json")
     good = {"cell": CELL, "corner": CORNER, "samples": 2, "slews": [1, 2], "loads": [1, 2],
             "positions": [[0, 0]], "parameters": [{}], "parsed": [0], "shifts": [[0.1], [0.2]],
-            "measured": {name: [[1.0], [2.0]] for name in montecarlo.TABLES}}
-    assert montecarlo.read_samples(write(tmp_path / "good.json", good))["samples"] == 2
+            "measured": {name: [[1.0], [2.0]] for name in delay_samples.TABLES}}
+    assert delay_samples.read_samples(write(tmp_path / "good.json", good))["samples"] == 2
     short = dict(good, shifts=[[0.1]])
     with pytest.raises(MonteCarloError, match="shape"):
-        montecarlo.read_samples(write(tmp_path / "short.json", short))
+        delay_samples.read_samples(write(tmp_path / "short.json", short))
     bad = dict(good, measured=dict(good["measured"], cell_rise=[[1.0], [float("nan")]]))
     with pytest.raises(MonteCarloError, match="not finite"):
-        montecarlo.read_samples(write(tmp_path / "bad.json", bad))
+        delay_samples.read_samples(write(tmp_path / "bad.json", bad))
     missing = {key: value for key, value in good.items() if key != "shifts"}
     with pytest.raises(MonteCarloError, match="no shifts"):
-        montecarlo.read_samples(write(tmp_path / "missing.json", missing))
+        delay_samples.read_samples(write(tmp_path / "missing.json", missing))
 
 
 def test_nominal_deck_gives_the_nominal_table_value(context, parameters):
     """With the nominal models the sample deck measures what vela char measures."""
     plain = with_models(context, "nominal")
-    listed = montecarlo.points(plain, SLEWS, LOADS, [(1, 1)])
-    deck = montecarlo.render(plain, "nominal check", parameters, listed)
-    ours = spice.run_job(spice.Job("nominal-check", deck, montecarlo.measurement_keys(listed)),
+    listed = delay_samples.points(plain, SLEWS, LOADS, [(1, 1)])
+    deck = delay_samples.render(plain, "nominal check", parameters, listed)
+    ours = spice.run_job(spice.Job("nominal-check", deck, delay_samples.measurement_keys(listed)),
                          context.build)
-    table = nominal.delay_row(plain, SLEWS[1], [LOADS[1]], 1)
+    table = measure.delay.delay_row(plain, SLEWS[1], [LOADS[1]], 1)
     theirs = spice.run_job(table, context.build)
     for edge in ("rise", "fall"):
         for kind in ("delay", "transition"):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from vela import offgrid
+from vela.checks import offgrid
 
 def test_bound_relative_and_absolute():
     # 5% of 100 ps is 5 ps

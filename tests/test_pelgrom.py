@@ -6,13 +6,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vela import devices as devs
-from vela import pelgrom, spice
-from vela.devices import DeviceError, Geometry
+from vela.variation import devices as devs
+from vela import spice
+from vela.variation import pelgrom
+from vela.variation.devices import DeviceError, Geometry
 from vela.cells import read_cell_list
 from vela.kit import Kit, SPECIAL_DEVICE, corner, full_models
 from vela.netlist import read_subcircuit
-from vela.pelgrom import PelgromError
+from vela.variation.pelgrom import PelgromError
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"

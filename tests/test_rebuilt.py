@@ -4,7 +4,8 @@ from string import Template
 
 import pytest
 
-from vela import cli, rebuilt
+from vela import cli
+from vela.checks import rebuilt
 
 LIBRARY = Path(__file__).parent.parent / "lib" / "vela_sky130_fd_sc_hd__tt_025C_1v80.lib"
 ABSENT = ("ocv_sigma_rise_constraint",)

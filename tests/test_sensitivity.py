@@ -9,12 +9,16 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from vela import liberty, nominal, readback, sensitivity, spice
+from vela import cli, measure, spice
+from vela.context import CharacterisationError, Context
+from vela.liberty import readback, writer
+from vela.variation import transistors
+from vela.variation.sensitivity import delay as delay_sensitivity
 from vela.extract import extract
-from vela.header import read_header
+from vela.liberty.header import read_header
 from vela.kit import Kit, corner, trimmed_models
 from vela.netlist import read_subcircuit
-from vela.sensitivity import SensitivityError
+from vela.variation.transistors import SensitivityError
 from vela.spice import Job
 
 CASES = Path(__file__).parent / "cases"
@@ -32,7 +36,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def fit():
-    return sensitivity.read_fit(FIT, "tt_025C_1v80")
+    return transistors.read_fit(FIT, "tt_025C_1v80")
 
 
 @pytest.fixture(scope="module")
@@ -61,7 +65,7 @@ def test_fit_layouts(tmp_path):
     nested = write_fit(tmp_path / "nested.json", {"corners": {"tt_025C_1v80": {
         "devices": {"sky130_fd_pr__pfet_01v8_hvt": terms}}}})
     for path in (flat, nested):
-        read = sensitivity.read_fit(path, "tt_025C_1v80")
+        read = transistors.read_fit(path, "tt_025C_1v80")
         assert read["models"]["sky130_fd_pr__pfet_01v8_hvt"]["a_vt"] == 5e-3
         assert read["synthetic"] is False
 
@@ -76,15 +80,15 @@ def test_pelgrom_layout(tmp_path):
             "sky130_fd_pr__special_nfet_01v8": {"threshold": {"names": ["A"], "values": [6e-3]},
                                                 "delvto": None}}
     path = write_fit(folder / "fit.json", data)
-    read = sensitivity.read_fit(path, "tt_025C_1v80")
+    read = transistors.read_fit(path, "tt_025C_1v80")
     assert read["models"]["sky130_fd_pr__nfet_01v8"] == {"a_vt": 3.2e-3, "a": 0.05, "b": 0.25, "c": 0.07}
     assert read["models"]["sky130_fd_pr__pfet_01v8_hvt"] == {"a_vt": 5.8e-3, "a": 0.0, "b": 0.0, "c": 0.0}
     assert read["delvto"] == {"sky130_fd_pr__nfet_01v8": {"a_vt": 3.1e-3, "a": 0.05, "b": 0.25, "c": 0.06}}
     with pytest.raises(SensitivityError, match="folder"):
-        sensitivity.read_fit(path, "ss_100C_1v60")
+        transistors.read_fit(path, "ss_100C_1v60")
     data["sky130_fd_pr__nfet_01v8"]["delvto"]["values"] = [3.2e-3, 0.05]
     with pytest.raises(SensitivityError, match="2 values"):
-        sensitivity.read_fit(write_fit(folder / "fit.json", data), "tt_025C_1v80")
+        transistors.read_fit(write_fit(folder / "fit.json", data), "tt_025C_1v80")
 
 
 @pytest.mark.parametrize("difference, passes", [(0.029, True), (-0.029, True), (0.031, False),
@@ -92,16 +96,16 @@ def test_pelgrom_layout(tmp_path):
 def test_delvto_check_limits(difference, passes):
     terms = {"a_vt": 5e-3, "a": 0.0, "b": 0.0, "c": 0.0}
     fit = {"delvto": {"sky130_fd_pr__pfet_01v8_hvt": terms}}
-    drawn = sensitivity.fitted_sigma(terms, 0.42, 0.15)
+    drawn = transistors.fitted_sigma(terms, 0.42, 0.15)
     gain = 0.9
-    parameter = sensitivity.Parameter(0, "X0", "sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.15, 1, "delvto",
+    parameter = transistors.Parameter(0, "X0", "sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.15, 1, "delvto",
                                       sigma=drawn * (1 + difference) * gain, gain=gain)
     if passes:
-        (row,) = sensitivity.delvto_check([parameter], fit).values()
+        (row,) = transistors.delvto_check([parameter], fit).values()
         assert row["difference"] == pytest.approx(difference)
     else:
         with pytest.raises(SensitivityError, match="delvto fit"):
-            sensitivity.delvto_check([parameter], fit)
+            transistors.delvto_check([parameter], fit)
 
 
 def test_synthetic_fit_flagged(fit):
@@ -137,7 +141,7 @@ def test_garbled_fit_refused(tmp_path, change, message):
     elif change == "missing file":
         path = tmp_path / "none.json"
     with pytest.raises(SensitivityError, match=message):
-        sensitivity.read_fit(path, "tt_025C_1v80")
+        transistors.read_fit(path, "tt_025C_1v80")
 
 
 # device sigmas
@@ -146,13 +150,13 @@ def test_garbled_fit_refused(tmp_path, change, message):
 def test_fitted_sigma_by_hand(fit):
     terms = fit["models"]["sky130_fd_pr__nfet_01v8"]
     for w, l in ((0.42, 0.15), (0.65, 0.15), (1.0, 0.5)):
-        assert sensitivity.fitted_sigma(terms, w, l) == pytest.approx(kit_nfet_sigma(w, l), rel=1e-4)
+        assert transistors.fitted_sigma(terms, w, l) == pytest.approx(kit_nfet_sigma(w, l), rel=1e-4)
 
 
 def test_device_sigmas_of_table(kit, extracted, fit):
     table = read_subcircuit(extracted, CELL).devices
     table = table[table["model"] != "sky130_fd_pr__special_nfet_01v8"]
-    sigmas = sensitivity.device_sigmas(table, fit)
+    sigmas = transistors.device_sigmas(table, fit)
     first = table.iloc[0]
     assert first["name"] == "X0" and first["w"] == 0.65
     assert sigmas[0] == pytest.approx(kit_nfet_sigma(0.65, 0.15), rel=1e-4)
@@ -164,29 +168,29 @@ def test_device_sigmas_of_table(kit, extracted, fit):
 @pytest.mark.parametrize("scale, passes", [(0.98, False), (1.02, True)])
 def test_plausible_sigma_limit(tmp_path, scale, passes):
     """A sigma just below the lower limit fails and one just above it passes."""
-    low = sensitivity.PLAUSIBLE_SIGMA[0]
+    low = transistors.PLAUSIBLE_SIGMA[0]
     w, l = 1.0, 1.0
     path = write_fit(tmp_path / "fit.json", {"corner": "tt_025C_1v80", "devices": {
         "sky130_fd_pr__nfet_01v8": {"a_vt": low * scale, "a": 0, "b": 0, "c": 0}}})
     table = pd.DataFrame([{"name": "X0", "model": "sky130_fd_pr__nfet_01v8", "w": w, "l": l}])
-    fit = sensitivity.read_fit(path, "tt_025C_1v80")
+    fit = transistors.read_fit(path, "tt_025C_1v80")
     if passes:
-        assert sensitivity.device_sigmas(table, fit)[0] == pytest.approx(low * scale)
+        assert transistors.device_sigmas(table, fit)[0] == pytest.approx(low * scale)
     else:
         with pytest.raises(SensitivityError, match="units"):
-            sensitivity.device_sigmas(table, fit)
+            transistors.device_sigmas(table, fit)
 
 
 def test_fit_in_millivolts_refused(tmp_path, kit, extracted):
     path = write_fit(tmp_path / "fit.json", {"corner": "tt_025C_1v80", "devices": {
-        model: {"a_vt": 5.5, "a": 0, "b": 0, "c": 0} for model in sensitivity.DELVTO_MODELS}})
+        model: {"a_vt": 5.5, "a": 0, "b": 0, "c": 0} for model in transistors.DELVTO_MODELS}})
     with pytest.raises(SensitivityError, match="units"):
-        sensitivity.cell_parameters(kit, "tt_025C_1v80", extracted, CELL,
-                                    sensitivity.read_fit(path, "tt_025C_1v80"))
+        transistors.cell_parameters(kit, "tt_025C_1v80", extracted, CELL,
+                                    transistors.read_fit(path, "tt_025C_1v80"))
 
 
 def test_special_sigmas_by_hand(kit):
-    card, terms = sensitivity.special_sigmas(kit, "tt_025C_1v80", 0.36, 0.15)
+    card, terms = transistors.special_sigmas(kit, "tt_025C_1v80", 0.36, 0.15)
     area = math.sqrt(0.36 * 0.15)
     assert card == "sky130_fd_pr__special_nfet_01v8__model.1"
     assert terms["vth0"] == pytest.approx(3.356e-3 / area)
@@ -195,24 +199,24 @@ def test_special_sigmas_by_hand(kit):
 
 
 def test_special_sigmas_other_bin(kit):
-    card, terms = sensitivity.special_sigmas(kit, "ss_100C_1v60", 0.39, 0.15)
+    card, terms = transistors.special_sigmas(kit, "ss_100C_1v60", 0.39, 0.15)
     assert card == "sky130_fd_pr__special_nfet_01v8__model.0"
     assert terms["vth0"] == pytest.approx(3.356e-3 / math.sqrt(0.39 * 0.15))
 
 
 def test_special_outside_bins_refused(kit):
     with pytest.raises(SensitivityError, match="outside its model bins"):
-        sensitivity.special_sigmas(kit, "tt_025C_1v80", 0.5, 0.15)
+        transistors.special_sigmas(kit, "tt_025C_1v80", 0.5, 0.15)
 
 
 @pytest.mark.parametrize("expression", ["__import__('os')", "l.real", "lw * 2", "w ** 2"])
 def test_kit_expression_refused(expression):
     with pytest.raises(SensitivityError):
-        sensitivity.evaluate(expression, {"l": 0.15, "w": 0.36}, "test")
+        transistors.evaluate(expression, {"l": 0.15, "w": 0.36}, "test")
 
 
 def test_cell_parameters(kit, extracted, fit):
-    parameters = sensitivity.cell_parameters(kit, "tt_025C_1v80", extracted, CELL, fit)
+    parameters = transistors.cell_parameters(kit, "tt_025C_1v80", extracted, CELL, fit)
     terms = [parameter.term for parameter in parameters]
     assert len(parameters) == 32
     assert terms.count("delvto") == 20
@@ -225,7 +229,7 @@ def test_cell_parameters(kit, extracted, fit):
 
 
 def test_shift_reads_then_adds(kit, extracted, fit):
-    parameters = sensitivity.cell_parameters(kit, "tt_025C_1v80", extracted, CELL, fit)
+    parameters = transistors.cell_parameters(kit, "tt_025C_1v80", extracted, CELL, fit)
     delvto, vth0 = parameters[0], parameters[1]
     assert delvto.shift_lines(-1) == [
         f"alter @m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto] = vela_nominal_0 + "
@@ -244,15 +248,15 @@ def test_netlist_without_parameters_refused(kit, fit, case, message):
     cell = {"sensitivity_unknown_model.spice": "sensitivity_unknown",
             "sensitivity_plain_mosfet.spice": "sensitivity_plain"}[case]
     with pytest.raises(SensitivityError, match=message):
-        sensitivity.cell_parameters(kit, "tt_025C_1v80", CASES / case, cell, fit)
+        transistors.cell_parameters(kit, "tt_025C_1v80", CASES / case, cell, fit)
 
 
 def test_model_without_fit_refused(kit, extracted, tmp_path):
     path = write_fit(tmp_path / "fit.json", {"corner": "tt_025C_1v80", "devices": {
         "sky130_fd_pr__nfet_01v8": {"a_vt": 3.2e-3, "a": 0, "b": 0, "c": 0}}})
     with pytest.raises(SensitivityError, match="pfet_01v8_hvt"):
-        sensitivity.cell_parameters(kit, "tt_025C_1v80", extracted, CELL,
-                                    sensitivity.read_fit(path, "tt_025C_1v80"))
+        transistors.cell_parameters(kit, "tt_025C_1v80", extracted, CELL,
+                                    transistors.read_fit(path, "tt_025C_1v80"))
 
 
 # checks of the runs
@@ -267,19 +271,19 @@ def split_of(closing_change=0.0):
 
 
 def test_restored_run_accepted():
-    sensitivity.check_restored(split_of())
+    delay_sensitivity.check_restored(split_of())
 
 
 @pytest.mark.parametrize("change", [1e-16, -1e-16])
 def test_unrestored_run_refused(change):
     with pytest.raises(SensitivityError, match=r"\[1, 2\]"):
-        sensitivity.check_restored(split_of(change))
+        delay_sensitivity.check_restored(split_of(change))
 
 
 @pytest.mark.parametrize("sensitivity_sigma, passes", [
     (1.349, True), (1.351, False), (0.651, True), (0.649, False), (2.0, False), (4.0, False)])
 def test_second_simulation_bound(sensitivity_sigma, passes):
-    error, passed = sensitivity.second_check(sensitivity_sigma, 1.0)
+    error, passed = delay_sensitivity.second_check(sensitivity_sigma, 1.0)
     assert passed is passes
     assert error == pytest.approx(sensitivity_sigma - 1)
 
@@ -287,14 +291,14 @@ def test_second_simulation_bound(sensitivity_sigma, passes):
 @pytest.mark.parametrize("monte_carlo", [0.0, float("nan"), -1.0])
 def test_second_simulation_without_spread_refused(monte_carlo):
     with pytest.raises(SensitivityError):
-        sensitivity.second_check(1.0, monte_carlo)
+        delay_sensitivity.second_check(1.0, monte_carlo)
 
 
 def test_sample_seeds_fixed_and_distinct():
-    seeds = [sensitivity.sample_seed(1, CELL, index) for index in range(100)]
-    assert seeds == [sensitivity.sample_seed(1, CELL, index) for index in range(100)]
+    seeds = [delay_sensitivity.sample_seed(1, CELL, index) for index in range(100)]
+    assert seeds == [delay_sensitivity.sample_seed(1, CELL, index) for index in range(100)]
     assert len(set(seeds)) == 100
-    assert sensitivity.sample_seed(2, CELL, 0) != seeds[0]
+    assert delay_sensitivity.sample_seed(2, CELL, 0) != seeds[0]
 
 
 # Liberty
@@ -316,13 +320,13 @@ def sigma(result):
     rows, columns = np.meshgrid(np.arange(7), np.arange(7), indexing="ij")
     base = (3 + rows + 0.37 * columns) * 1e-12
     return {name: {"early": base * (1 + 0.1 * index), "late": base * (1.2 + 0.1 * index)}
-            for index, name in enumerate(sensitivity.TABLES)}
+            for index, name in enumerate(delay_sensitivity.TABLES)}
 
 
 def written(path, kit, result, header, sigma, keep_sigma=True):
-    area = liberty.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), CELL)
-    cell = liberty.cell_group(result, header, area, sigma)
-    text = liberty.library("vela_test", header, [cell.rstrip("\n")], result["slews"], "test library",
+    area = writer.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), CELL)
+    cell = writer.cell_group(result, header, area, sigma)
+    text = writer.library("vela_test", header, [cell.rstrip("\n")], result["slews"], "test library",
                            keep_sigma=keep_sigma)
     path.write_text(text)
     return path
@@ -380,7 +384,7 @@ def test_opensta_reads_sigma(tmp_path, kit, result, header, sigma):
 
 def arguments(tmp_path, fit_path):
     parser = argparse.ArgumentParser()
-    sensitivity.add_arguments(parser)
+    cli.sensitivity_arguments(parser)
     parsed = parser.parse_args(["--cells", str(Path(__file__).parents[1] / "cells" / "seq6.txt"),
                                 "-i", str(tmp_path / "out"), "--fit", str(fit_path),
                                 "--reports", str(tmp_path / "reports"), "--corner", "tt_025C_1v80"])
@@ -390,15 +394,15 @@ def arguments(tmp_path, fit_path):
 
 def test_command_refuses_synthetic_fit(tmp_path):
     with pytest.raises(SystemExit, match="synthetic"):
-        sensitivity.command_sensitivity(arguments(tmp_path, FIT))
+        cli.command_sensitivity(arguments(tmp_path, FIT))
     assert not (tmp_path / "out").exists()
 
 
 def test_command_needs_nominal_result(tmp_path):
     path = write_fit(tmp_path / "fit.json", {"corner": "tt_025C_1v80", "devices": {
         "sky130_fd_pr__nfet_01v8": {"a_vt": 3.2e-3, "a": 0, "b": 0, "c": 0}}})
-    with pytest.raises(SystemExit, match="run vela char first"):
-        sensitivity.command_sensitivity(arguments(tmp_path, path))
+    with pytest.raises(CharacterisationError, match="run vela char first"):
+        cli.command_sensitivity(arguments(tmp_path, path))
 
 
 # report
@@ -406,7 +410,7 @@ def test_command_needs_nominal_result(tmp_path):
 
 def test_report_sections(tmp_path):
     point = json.loads((CASES / "sensitivity_point.json").read_text())
-    text = sensitivity.report(point, "vela sensitivity --cells x", "abc1234")
+    text = delay_sensitivity.report(point, "vela sensitivity --cells x", "abc1234")
     for heading in ("## Method", "## Runs", "## Early and late at the table corners",
                     "## Largest contributors", "## Second simulation"):
         assert heading in text
@@ -465,10 +469,10 @@ def probe(request, kit, tmp_path_factory):
     """Thresholds of each probe parameter as parsed, at plus and minus sigma, and restored."""
     corner_name = request.param
     folder = tmp_path_factory.mktemp(f"probe-{corner_name}")
-    fit = sensitivity.read_fit(FIT, corner_name)
+    fit = transistors.read_fit(FIT, corner_name)
     models = trimmed_models(kit, corner_name, build=folder)
-    parameters = sensitivity.cell_parameters(kit, corner_name, PROBE, "sensitivity_probe", fit)
-    parameters, gains = sensitivity.threshold_gains(kit, corner_name, models, folder, parameters)
+    parameters = transistors.cell_parameters(kit, corner_name, PROBE, "sensitivity_probe", fit)
+    parameters, gains = transistors.threshold_gains(kit, corner_name, models, folder, parameters)
     cases = [(f"{device.lower()}_parsed", device, [], []) for device in PROBE_PINS]
     for parameter in parameters:
         for sign, name in ((1, "plus"), (-1, "minus")):
@@ -585,32 +589,32 @@ def cell_runs(request, kit, extracted, tmp_path_factory):
     corner_name = request.param
     folder = tmp_path_factory.mktemp(f"cell-{corner_name}")
     header = read_header(kit.liberty(corner_name), [CELL])
-    context = nominal.Context(kit=kit, corner=corner(corner_name), cell=CELL, netlist=extracted,
+    context = Context(kit=kit, corner=corner(corner_name), cell=CELL, netlist=extracted,
                               models=trimmed_models(kit, corner_name, build=folder), header=header,
                               build=folder, workers=1)
-    slews = nominal.slew_grid(nominal.DELAY_POINTS)[[2]]
-    loads = nominal.load_grid(header.max_capacitance[CELL] * header.capacitance_scale)[[0, 4]]
-    fit = sensitivity.read_fit(FIT, corner_name)
+    slews = measure.common.slew_grid(measure.common.DELAY_POINTS)[[2]]
+    loads = measure.common.load_grid(header.max_capacitance[CELL] * header.capacitance_scale)[[0, 4]]
+    fit = transistors.read_fit(FIT, corner_name)
     parameters = [parameter for parameter in
-                  sensitivity.cell_parameters(kit, corner_name, extracted, CELL, fit)
+                  transistors.cell_parameters(kit, corner_name, extracted, CELL, fit)
                   if parameter.device in ("X0", "X1", "X4")]
-    tables = nominal.delay_tables(context, slews, loads)
+    tables = measure.delay.delay_tables(context, slews, loads)
     counts = {}
-    keys, runs, parsed = sensitivity.run_rows(context, parameters, slews, loads, counts)
-    return tables, sensitivity.split_runs(keys, runs, parameters), parameters, counts
+    keys, runs, parsed = delay_sensitivity.run_rows(context, parameters, slews, loads, counts)
+    return tables, delay_sensitivity.split_runs(keys, runs, parameters), parameters, counts
 
 
 def test_unshifted_run_reproduces_nominal(cell_runs):
     tables, split, _, _ = cell_runs
-    for name in sensitivity.TABLES:
+    for name in delay_sensitivity.TABLES:
         assert np.array_equal(split[name]["nominal"], tables[name]), name
 
 
 def test_restored_runs_give_nominal(cell_runs):
     _, split, _, _ = cell_runs
-    for name in sensitivity.TABLES:
+    for name in delay_sensitivity.TABLES:
         assert np.array_equal(split[name]["closing"], split[name]["nominal"]), name
-    sensitivity.check_restored(split)
+    delay_sensitivity.check_restored(split)
 
 
 def test_shifts_move_the_fall_delay(cell_runs):

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 from scipy import integrate, stats
 
-from vela import statistics
-from vela.statistics import StatisticsError
+from vela.variation import statistics
+from vela.variation.statistics import StatisticsError
 
 SIGMAS = np.array([0.02, 0.055, 0.0144, 0.03])
 

@@ -2,16 +2,17 @@ from pathlib import Path
 
 import pytest
 
-from vela import nominal, spice
+from vela import measure, spice
+from vela.context import STEP, Context
 from vela.extract import extract
-from vela.header import read_header
+from vela.liberty.header import read_header
 from vela.kit import Kit, corner, trimmed_models
 
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 FINE_STEP = 1e-12
 TOLERANCE = 0.2e-12
-ROWS = (0, nominal.DELAY_POINTS - 1)
+ROWS = (0, measure.common.DELAY_POINTS - 1)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -23,18 +24,18 @@ def grid_corners(tmp_path_factory):
     netlist = extract(kit, [CELL], out=folder / "extracted")[CELL]
     header = read_header(kit.liberty(CORNER), [CELL])
     models = trimmed_models(kit, CORNER, build=folder)
-    slews = nominal.slew_grid(nominal.DELAY_POINTS)
-    loads = nominal.load_grid(header.max_capacitance[CELL] * header.capacitance_scale)
+    slews = measure.common.slew_grid(measure.common.DELAY_POINTS)
+    loads = measure.common.load_grid(header.max_capacitance[CELL] * header.capacitance_scale)
     ends = [loads[0], loads[-1]]
     derate = header.number("slew_derate_from_library")
 
     # rows 0 and 6 at both steps
     jobs, places = [], []
-    for step in (nominal.STEP, FINE_STEP):
-        context = nominal.Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=netlist,
+    for step in (STEP, FINE_STEP):
+        context = Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=netlist,
                                   models=models, header=header, build=folder, step=step)
         for row in ROWS:
-            jobs.append(nominal.delay_row(context, slews[row], ends, row))
+            jobs.append(measure.delay.delay_row(context, slews[row], ends, row))
             places.append((step, row))
     results = spice.run_jobs(jobs, folder, workers=len(jobs))
 
@@ -52,7 +53,7 @@ def grid_corners(tmp_path_factory):
 @pytest.mark.parametrize("table", TABLES)
 @pytest.mark.parametrize("row, column", [(0, 0), (0, 6), (6, 0), (6, 6)])
 def test_step_converged(grid_corners, table, row, column):
-    coarse = grid_corners[nominal.STEP, table, row, column]
+    coarse = grid_corners[STEP, table, row, column]
     fine = grid_corners[FINE_STEP, table, row, column]
     print(f"{table}[{row},{column}] 5 ps {coarse * 1e12:.4f} ps, 1 ps {fine * 1e12:.4f} ps, "
           f"difference {(coarse - fine) * 1e12:+.4f} ps")
@@ -60,7 +61,7 @@ def test_step_converged(grid_corners, table, row, column):
 
 
 def test_worst_step_difference(grid_corners):
-    worst = max(((abs(grid_corners[nominal.STEP, table, row, column]
+    worst = max(((abs(grid_corners[STEP, table, row, column]
                       - grid_corners[FINE_STEP, table, row, column]), table, row, column)
                  for table in TABLES for row in ROWS for column in (0, 6)))
     difference, table, row, column = worst

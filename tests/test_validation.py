@@ -2,16 +2,23 @@ import copy
 import json
 import math
 import re
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import stats
 
-from vela import liberty, montecarlo, statistics, validation
-from vela.header import read_header
+from vela import cli
+from vela.checks import validation
+from vela.liberty import writer
+from vela.variation import statistics
+from vela.variation.montecarlo import delay as delay_samples
+from vela.variation.montecarlo import estimator
+from vela.liberty.header import read_header
 from vela.kit import Kit
-from vela.montecarlo import MonteCarloError
-from vela.validation import ValidationError
+from vela.variation.montecarlo.estimator import MonteCarloError
+from vela.checks.validation import ValidationError
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
@@ -74,22 +81,22 @@ def synthetic(result):
     """Sensitivity result, samples and true sigma tables of the synthetic cell."""
     slopes, curvatures = response_tables()
     early, late, _ = statistics.early_late(slopes, curvatures, SIGMAS)
-    positions = montecarlo.validation_positions(result["slews"], result["loads"])
+    positions = delay_samples.validation_positions(result["slews"], result["loads"])
     generator = np.random.default_rng(31)
     shifts = generator.standard_normal((SAMPLES, len(SIGMAS))) * SIGMAS
     measured = {}
     at = tuple(np.array(positions).T)
-    for index, name in enumerate(montecarlo.TABLES):
+    for index, name in enumerate(delay_samples.TABLES):
         point_slopes = slopes[(slice(None),) + at] * (1 + 0.1 * index)
         point_curvatures = curvatures[(slice(None),) + at] * (1 + 0.1 * index)
-        values = montecarlo.response(point_slopes, point_curvatures, shifts)
+        values = estimator.response(point_slopes, point_curvatures, shifts)
 
         # what q does not explain
         values = values + generator.standard_normal(values.shape) * 0.05 * values.std(axis=0)
         measured[name] = (3e-10 + values).tolist()
     tables = {name: {"slopes": (slopes * (1 + 0.1 * index)).tolist(),
                      "curvatures": (curvatures * (1 + 0.1 * index)).tolist()}
-              for index, name in enumerate(montecarlo.TABLES)}
+              for index, name in enumerate(delay_samples.TABLES)}
     sigma = {"cell": CELL, "corner": CORNER, "slews": result["slews"], "loads": result["loads"],
              "parameters": [dict(record, sigma=0.0, shift=0.0) for record in parameter_records()],
              "parsed": {str(index): -0.01 * index for index in range(len(DEVICES))}, "tables": tables}
@@ -98,14 +105,14 @@ def synthetic(result):
                "parameters": parameter_records(), "parsed": [-0.01 * index for index in range(len(DEVICES))],
                "shifts": shifts.tolist(), "measured": measured}
     written = {name: {"early": early * (1 + 0.1 * index), "late": late * (1 + 0.1 * index)}
-               for index, name in enumerate(montecarlo.TABLES)}
+               for index, name in enumerate(delay_samples.TABLES)}
     return sigma, samples, written
 
 
 def write_library(path, kit, result, header, written):
-    area = liberty.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), CELL)
-    cell = liberty.cell_group(result, header, area, written)
-    text = liberty.library(f"vela_sky130_fd_sc_hd__{CORNER}", header, [cell.rstrip("\n")],
+    area = writer.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), CELL)
+    cell = writer.cell_group(result, header, area, written)
+    text = writer.library(f"vela_sky130_fd_sc_hd__{CORNER}", header, [cell.rstrip("\n")],
                            result["slews"], "test library", keep_sigma=True)
     path.write_text(text)
     return path
@@ -351,17 +358,17 @@ def test_command_check_fails_on_an_edited_copy(tmp_path, passing):
     target.write_text(library.read_text())
     arguments = type("Arguments", (), {"libraries": [str(folder)], "rows": str(rows.parent),
                                        "fresh": None})
-    validation.command_check(arguments)
+    cli.command_check_sigma(arguments)
     target.write_text(target.read_text().replace('sigma_type : "late";', 'sigma_type : "early";', 1))
     with pytest.raises(SystemExit, match="lack a passing validation row"):
-        validation.command_check(arguments)
+        cli.command_check_sigma(arguments)
     arguments.libraries = [str(tmp_path / "none")]
     with pytest.raises(SystemExit, match="missing"):
-        validation.command_check(arguments)
+        cli.command_check_sigma(arguments)
     (tmp_path / "empty").mkdir()
     arguments.libraries = [str(tmp_path / "empty")]
     with pytest.raises(SystemExit, match="no libraries"):
-        validation.command_check(arguments)
+        cli.command_check_sigma(arguments)
 
 
 def test_table_hash():
@@ -391,7 +398,7 @@ def test_admit_keeps_only_covered_tables(passing):
 
     # nothing else changes
     assert validation.read_library(admitted).get_groups("cell")[0].get("area") is not None
-    assert liberty.without_sigma(text) == liberty.without_sigma(library.read_text())
+    assert writer.without_sigma(text) == writer.without_sigma(library.read_text())
 
 
 def test_scanner_reads_what_the_parser_reads(passing):
@@ -438,6 +445,7 @@ def test_fresh_rows_within_tolerance(passing, tmp_path):
 
 def validate_arguments(tmp_path, extracted):
     (tmp_path / "cells.txt").write_text(f"{CELL}\n")
+    shutil.copy(Path(__file__).parents[1] / "cells" / f"{CELL}.toml", tmp_path)
     kit_path = tmp_path / "kit_sigma.json"
     rows = [{"device": model, "w": w, "l": 0.15, "nf": 1, "count": 10000,
              "sigma_delvto": float(sigma), "sigma_delvto_error": 1e-4}
@@ -460,23 +468,23 @@ def extracted_folder(kit, tmp_path_factory):
 def test_command_refuses_missing_inputs(tmp_path, extracted_folder, result):
     arguments = validate_arguments(tmp_path, extracted_folder)
     with pytest.raises(ValidationError, match="characterised result missing"):
-        validation.command_validate(arguments)
+        cli.command_validate(arguments)
     folder = tmp_path / "out" / CORNER
     folder.mkdir(parents=True)
     (folder / f"{CELL}.json").write_text(json.dumps(result))
     with pytest.raises(ValidationError, match="sensitivity result missing"):
-        validation.command_validate(arguments)
+        cli.command_validate(arguments)
     (folder / f"{CELL}.sigma.json").write_text("{}")
     with pytest.raises(MonteCarloError, match="run vela montecarlo"):
-        validation.command_validate(arguments)
+        cli.command_validate(arguments)
     arguments.kit_sigma = str(tmp_path / "none.json")
     with pytest.raises(MonteCarloError, match="run vela pelgrom"):
-        validation.command_validate(arguments)
+        cli.command_validate(arguments)
 
 
 def test_command_line_names_every_argument(tmp_path, extracted_folder):
     arguments = validate_arguments(tmp_path, extracted_folder)
-    line = validation.command_line(arguments)
+    line = cli.command_line(arguments)
     assert line.startswith("vela validate --cells ") and f"--corner {CORNER}" in line
     assert "--allow-misses" not in line
 

@@ -1,10 +1,32 @@
+import itertools
 import re
+import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 NAME = re.compile(r"^sky130_fd_sc_hd__[a-z0-9]+_[0-9]+$")
+FOLDER = Path("cells")
+
+DIRECTIONS = ("input", "output", "internal")
+EDGES = ("rise", "fall")
+CRITERIA = ("pushout", "glitch")
+DELAY_TYPES = ("rising_edge", "falling_edge", "combinational", "clear", "preset")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling",
+                    "recovery_rising", "removal_rising")
+PULSE_TYPES = ("min_pulse_width",)
+SENSES = ("positive_unate", "negative_unate", "non_unate", "")
+STORAGE_GROUPS = ("ff", "latch", "statetable", "clock_gating")
 
 
 class CellListError(Exception):
+    pass
+
+
+class NotBuilt(Exception):
+    pass
+
+
+class DescriptionError(Exception):
     pass
 
 
@@ -12,8 +34,14 @@ def read_cell_list(path):
     path = Path(path)
     if not path.exists():
         raise CellListError(f"cell list missing: {path}")
+    if not path.is_file():
+        raise CellListError(f"cell list is not a file: {path}")
     cells = []
-    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError:
+        raise CellListError(f"{path}: not a text file") from None
+    for number, raw in enumerate(lines, start=1):
         line = raw.split("#", 1)[0].strip()
         if not line:
             continue
@@ -29,3 +57,202 @@ def read_cell_list(path):
 
 def short_name(cell):
     return cell.split("__", 1)[1]
+
+
+def when(state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One measured edge of an arc with its side-input levels and, for a constraint, its criterion."""
+    edge: str
+    side: dict = field(default_factory=dict)
+    criterion: str = ""
+    output_edge: str = ""
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str = ""
+    when: str = ""
+    sdf_cond: str = ""
+    edges: tuple = ()
+
+    @property
+    def kind(self):
+        if self.timing_type in DELAY_TYPES:
+            return "delay"
+        if self.timing_type in PULSE_TYPES:
+            return "pulse"
+        return "constraint"
+
+
+@dataclass(frozen=True)
+class Description:
+    cell: str
+    ports: tuple
+    pins: dict
+    storage: dict
+    arcs: tuple
+    leakage_pins: tuple
+    path: Path = None
+
+    def pins_of(self, direction):
+        return tuple(name for name, pin in self.pins.items() if pin["direction"] == direction)
+
+    @property
+    def inputs(self):
+        return self.pins_of("input")
+
+    @property
+    def outputs(self):
+        return self.pins_of("output")
+
+    def arcs_of(self, kind):
+        return tuple(arc for arc in self.arcs if arc.kind == kind)
+
+    def function(self, pin):
+        return self.pins[pin].get("function", "")
+
+    def leakage_states(self):
+        """Every level combination of the leakage pins, high before low, in the order written."""
+        return [dict(zip(self.leakage_pins, levels))
+                for levels in itertools.product((1, 0), repeat=len(self.leakage_pins))]
+
+    # The measurement code below the commands asks for roles, never for pin names:
+    # the clock is the related pin of the first delay arc, the output its pin and the
+    # data pin the constrained pin of the first setup arc.
+    @property
+    def clock(self):
+        return self.arcs_of("delay")[0].related_pin
+
+    @property
+    def output(self):
+        return self.arcs_of("delay")[0].pin
+
+    @property
+    def data(self):
+        return next(arc.pin for arc in self.arcs_of("constraint") if arc.timing_type.startswith("setup"))
+
+
+def fail(path, message):
+    raise DescriptionError(f"{path}: {message}")
+
+
+def text_field(path, record, key, where, choices=None, required=True):
+    value = record.get(key, "")
+    if not isinstance(value, str) or (required and not value):
+        fail(path, f"{where}: {key} must be a non-empty string")
+    if choices is not None and value not in choices:
+        fail(path, f"{where}: {key} {value!r} is not one of {', '.join(filter(None, choices))}")
+    return value
+
+
+def levels(path, record, where, pins):
+    side = record.get("side", {})
+    if not isinstance(side, dict):
+        fail(path, f"{where}: side must be a table of pin levels")
+    for pin, level in side.items():
+        if pin not in pins or pins[pin]["direction"] != "input":
+            fail(path, f"{where}: side pin {pin} is not an input of the cell")
+        if level not in (0, 1):
+            fail(path, f"{where}: side level of {pin} must be 0 or 1, not {level!r}")
+    return dict(side)
+
+
+def read_edge(path, record, where, pins, constraint):
+    if not isinstance(record, dict):
+        fail(path, f"{where}: an edge must be a table")
+    edge = text_field(path, record, "edge", where, EDGES)
+    where = f"{where} {edge}"
+    side = levels(path, record, where, pins)
+    criterion = record.get("criterion", "")
+    output_edge = record.get("output_edge", "")
+    if constraint:
+        text_field(path, record, "criterion", where, CRITERIA)
+        if criterion == "pushout":
+            text_field(path, record, "output_edge", where, EDGES)
+        elif output_edge:
+            fail(path, f"{where}: a glitch criterion has no output edge")
+    elif criterion or output_edge:
+        fail(path, f"{where}: only a constraint or pulse edge carries a criterion")
+    unknown = set(record) - {"edge", "side", "criterion", "output_edge"}
+    if unknown:
+        fail(path, f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    return Edge(edge=edge, side=side, criterion=criterion, output_edge=output_edge)
+
+
+def read_arc(path, record, index, pins):
+    where = f"arc {index + 1}"
+    if not isinstance(record, dict):
+        fail(path, f"{where}: an arc must be a table")
+    pin = text_field(path, record, "pin", where)
+    related = text_field(path, record, "related_pin", where)
+    for name in (pin, related):
+        if name not in pins:
+            fail(path, f"{where}: {name} is not a pin of the cell")
+    timing_type = text_field(path, record, "timing_type", where,
+                             DELAY_TYPES + CONSTRAINT_TYPES + PULSE_TYPES)
+    where = f"{where} ({pin} {timing_type} {related})"
+    sense = record.get("timing_sense", "")
+    if sense not in SENSES:
+        fail(path, f"{where}: timing_sense {sense!r} is not one of {', '.join(filter(None, SENSES))}")
+    edges = record.get("edge", [])
+    if not isinstance(edges, list) or not edges:
+        fail(path, f"{where}: no measured edge")
+    constraint = timing_type not in DELAY_TYPES
+    read = tuple(read_edge(path, edge, where, pins, constraint) for edge in edges)
+    unknown = set(record) - {"pin", "related_pin", "timing_type", "timing_sense", "when", "sdf_cond", "edge"}
+    if unknown:
+        fail(path, f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    return Arc(pin=pin, related_pin=related, timing_type=timing_type, timing_sense=sense,
+               when=record.get("when", ""), sdf_cond=record.get("sdf_cond", ""), edges=read)
+
+
+def read_description(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        fail(path, f"not a TOML description: {error}")
+    cell = text_field(path, data, "cell", "cell")
+    if path.stem != cell:
+        fail(path, f"describes {cell}, not {path.stem}")
+    ports = data.get("ports")
+    if not isinstance(ports, list) or not ports or not all(isinstance(port, str) for port in ports):
+        fail(path, "ports must be a list of names in the netlist's order")
+    pins = data.get("pins")
+    if not isinstance(pins, dict) or not pins:
+        fail(path, "no pins")
+    for name, pin in pins.items():
+        if not isinstance(pin, dict):
+            fail(path, f"pin {name} must be a table")
+        text_field(path, pin, "direction", f"pin {name}", DIRECTIONS)
+        if pin["direction"] != "internal" and name not in ports:
+            fail(path, f"pin {name} is not a port")
+    storage = data.get("storage")
+    if not isinstance(storage, dict):
+        fail(path, "no storage group")
+    text_field(path, storage, "group", "storage", STORAGE_GROUPS)
+    arcs = data.get("arc")
+    if not isinstance(arcs, list) or not arcs:
+        fail(path, "no arcs")
+    arcs = tuple(read_arc(path, record, index, pins) for index, record in enumerate(arcs))
+    leakage_pins = tuple(data.get("leakage", {}).get("pins", ()))
+    if not leakage_pins or any(pin not in pins for pin in leakage_pins):
+        fail(path, "leakage pins must name pins of the cell")
+    return Description(cell=cell, ports=tuple(ports), pins=dict(pins), storage=dict(storage),
+                       arcs=arcs, leakage_pins=leakage_pins, path=path)
+
+
+def describe(cell, folder=FOLDER):
+    """The description of a cell from FOLDER/CELL.toml; NotBuilt where no file describes it."""
+    path = Path(folder) / f"{cell}.toml"
+    if not path.is_file():
+        raise NotBuilt(f"{cell} has no description {path}; it is not characterised and stands in "
+                       f"signoff/pending")
+    return read_description(path)

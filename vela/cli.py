@@ -3,35 +3,37 @@ import sys
 import time
 from pathlib import Path
 
+import json
+
+import numpy as np
+
 from vela import kit as kits
-from vela import (compare, constraint_sigma, liberty, montecarlo, nominal, pelgrom, readback, rebuilt,
-                  sensitivity, validation)
-from vela.arcs import NotBuilt, cell_arcs
-from vela.cells import read_cell_list
-from vela.header import read_header
+from vela import measure, revision, spice
+from vela.cells import NotBuilt, describe, read_cell_list
+from vela.checks import compare, rebuilt, validation
+from vela.context import EXTRACTED, CharacterisationError
+from vela.context import characterised as stored_results
+from vela.context import context as make_context
+from vela.liberty import readback, writer
+from vela.liberty import sigma as sigma_groups
+from vela.liberty.header import read_header
+from vela.variation import pelgrom, statistics, transistors
+from vela.variation.montecarlo import constraint as constraint_samples
+from vela.variation.montecarlo import delay as delay_samples
+from vela.variation.montecarlo import estimator
+from vela.variation.sensitivity import constraint as constraint_sensitivity
+from vela.variation.sensitivity import delay as delay_sensitivity
 
 BUILD = Path("build")
-EXTRACTED = Path("build") / "extracted"
-
-
-def netlist_path(kit, choice, cell):
-    if choice == "extracted":
-        path = EXTRACTED / f"{cell}.spice"
-        if not path.exists():
-            raise SystemExit(f"vela: {path} missing; run `vela extract` first")
-        return path
-    if choice == "kit":
-        return kit.cell_netlist
-    raise SystemExit(f"vela: --netlist takes extracted or kit, not {choice!r}")
 
 
 def context(kit, corner_name, cell, netlist, jobs):
-    corner = kits.corner(corner_name)
-    header = read_header(kit.liberty(corner_name), [cell])
-    return nominal.Context(kit=kit, corner=corner, cell=cell,
-                           netlist=netlist_path(kit, netlist, cell),
-                           models=kits.trimmed_models(kit, corner_name, BUILD),
-                           header=header, build=BUILD.resolve(), workers=jobs)
+    return make_context(kit, corner_name, cell, netlist, jobs, BUILD)
+
+
+def characterised(kit, arguments, corner_name, command):
+    return stored_results(kit, arguments.cells, Path(arguments.input) / corner_name, arguments.netlist,
+                          arguments.jobs, BUILD)
 
 
 def command_extract(arguments):
@@ -41,30 +43,6 @@ def command_extract(arguments):
     written = extract(kit, cells, out=arguments.out)
     for cell, path in written.items():
         print(f"extracted {cell}: {path}")
-
-
-def characterised(kit, arguments, corner_name, command):
-    """Each built cell of the list with its stored nominal result and its context.
-
-    A result characterised on another netlist is refused, because the shifted or
-    sampled decks would then simulate a different circuit from the tables.
-    """
-    folder = Path(arguments.input) / corner_name
-    for cell in read_cell_list(arguments.cells):
-        try:
-            cell_arcs(cell)
-        except NotBuilt as reason:
-            print(f"skipped {cell} at {corner_name}: {reason}")
-            continue
-        stored = folder / f"{cell}.json"
-        if not stored.is_file():
-            raise SystemExit(f"vela {command}: {stored} missing; run vela char first")
-        result = nominal.json.loads(stored.read_text())
-        ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs)
-        if Path(result["netlist"]).resolve() != Path(ctx.netlist).resolve():
-            raise SystemExit(f"vela {command}: {stored} was characterised on {result['netlist']}, "
-                             f"not {ctx.netlist}")
-        yield cell, result, ctx
 
 
 def read_back(path, results, header):
@@ -82,7 +60,7 @@ def single_cell_library(target, cell_text, header, result):
     """The per-cell group wrapped in the corner's header, so that it can be parsed."""
     slews = result["slews"]
     counts = (len(result["slews"]), len(result["loads"]), len(result["constraint_slews"]))
-    text = liberty.library(f"vela_{result['cell']}", header, [cell_text.rstrip("\n")], slews,
+    text = writer.library(f"vela_{result['cell']}", header, [cell_text.rstrip("\n")], slews,
                            "read-back copy written by vela char", counts)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
@@ -96,22 +74,22 @@ def command_char(arguments):
         out = Path(arguments.out) / corner_name
         for cell in cells:
             try:
-                cell_arcs(cell)
+                describe(cell, Path(arguments.cells).parent)
             except NotBuilt as reason:
                 print(f"skipped {cell} at {corner_name}: {reason}")
                 continue
             started = time.time()
             ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs)
-            result = nominal.characterise(ctx)
+            result = measure.characterise(ctx)
             counts = result["counts"]
             print(f"{cell} transients: delay {counts['delay_transients']}, constraint "
                   f"{counts['constraint_transients']}, input {counts['input_transients']}, "
                   f"state {counts['state_transients']}; operating points {counts['operating_points']}; "
                   f"{counts['bisections']} bisections ({counts['predicted_bisections']} predicted, "
                   f"{counts['widenings']} widenings); {counts['ngspice_runs']} ngspice runs")
-            nominal.save(result, out / f"{cell}.json")
-            area = liberty.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), cell)
-            cell_text = liberty.cell_group(result, ctx.header, area)
+            measure.save(result, out / f"{cell}.json")
+            area = writer.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), cell)
+            cell_text = writer.cell_group(result, ctx.header, area)
             (out / f"{cell}.lib").write_text(cell_text)
 
             # read back through a parsed copy with the header
@@ -129,12 +107,12 @@ def command_lib(arguments):
         if not cells:
             raise SystemExit(f"vela: no characterised cells in {folder}")
         header = read_header(kit.liberty(corner_name))
-        slews = nominal.slew_grid(nominal.DELAY_POINTS)
+        slews = measure.common.slew_grid(measure.common.DELAY_POINTS)
         name = f"vela_{kit.library}__{corner_name}"
         comment = (f"written by vela lib from {', '.join(path.stem for path in cells)}; "
                    f"header attributes from the kit's {header.name}")
-        counts = (nominal.DELAY_POINTS, nominal.DELAY_POINTS, nominal.CONSTRAINT_POINTS)
-        text = liberty.library(name, header, [path.read_text().rstrip("\n") for path in cells],
+        counts = (measure.common.DELAY_POINTS, measure.common.DELAY_POINTS, measure.common.CONSTRAINT_POINTS)
+        text = writer.library(name, header, [path.read_text().rstrip("\n") for path in cells],
                                slews, comment, counts, keep_sigma=True)
 
         # a sigma table goes in only with passing validation rows for exactly its values
@@ -148,7 +126,7 @@ def command_lib(arguments):
         target.write_text(text)
 
         # every cell's tables against its stored result
-        results = [nominal.json.loads(path.with_suffix(".json").read_text()) for path in cells]
+        results = [json.loads(path.with_suffix(".json").read_text()) for path in cells]
         read_back(target, results, header)
         print(f"wrote {target} with {len(cells)} cells, read back equal to their results")
 
@@ -159,7 +137,7 @@ def command_offgrid(arguments):
     failed = 0
     for corner_name in arguments.corner:
         for path in sorted((Path(arguments.input) / corner_name).glob("*.json")):
-            result = nominal.json.loads(path.read_text())
+            result = json.loads(path.read_text())
             ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
             rows = offgrid.check(ctx, result)
             print(offgrid.report(rows))
@@ -174,13 +152,427 @@ def command_crosscheck(arguments):
     failed = 0
     for corner_name in arguments.corner:
         for path in sorted((Path(arguments.input) / corner_name).glob("*.json")):
-            result = nominal.json.loads(path.read_text())
+            result = json.loads(path.read_text())
             ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
             rows = crosscheck.check(ctx, result)
             print(crosscheck.report(rows))
             failed += sum(not row["passed"] for row in rows)
     if failed:
         raise SystemExit(f"vela crosscheck: {failed} figures outside the bound")
+
+
+def sensitivity_arguments(parser):
+    parser.add_argument("--cells", required=True, help="cell list")
+    parser.add_argument("-i", "--input", default="out", help="folder of vela char results")
+    parser.add_argument("--netlist", default="extracted")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--jobs", type=int, default=0)
+    parser.add_argument("--fit", required=True, help="JSON file of the fitted device mismatch")
+    parser.add_argument("--samples", type=int, default=delay_sensitivity.SAMPLES,
+                        help="kit mismatch samples of the second simulation")
+    parser.add_argument("--seed", type=int, default=delay_sensitivity.SEED)
+    parser.add_argument("--reports", default="reports", help="folder for the report")
+
+
+def command_sensitivity(arguments):
+
+    kit = kits.Kit(arguments.kit)
+    command = "vela " + " ".join(sys.argv[1:])
+    commit = revision.working_tree()
+    for corner_name in arguments.corner:
+        fit = transistors.read_fit(arguments.fit, corner_name)
+        if fit["synthetic"]:
+            raise SystemExit(f"vela sensitivity: {arguments.fit} is marked synthetic; "
+                             f"no library is written from it")
+        folder = Path(arguments.input) / corner_name
+        for cell, result, context in characterised(kit, arguments, corner_name, "sensitivity"):
+            slews, loads = np.array(result["slews"]), np.array(result["loads"])
+            try:
+                sigma = delay_sensitivity.characterise(context, fit, slews, loads, arguments.samples, arguments.seed)
+                delay_sensitivity.check_nominal(sigma, result)
+            except (statistics.StatisticsError, spice.SpiceError) as error:
+                raise SystemExit(f"vela sensitivity: {cell} at {corner_name}: {error}") from None
+            (folder / f"{cell}.sigma.json").write_text(json.dumps(sigma, indent=1))
+            short = cell.split("__", 1)[-1]
+            target = Path(arguments.reports) / f"sigma_{short}_{corner_name}.md"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(delay_sensitivity.report(sigma, command, commit))
+            counts = sigma["counts"]["sensitivity"]
+            print(f"sensitivity {cell} at {corner_name}: {counts['transients']} transients in "
+                  f"{counts['ngspice_runs']} ngspice runs, {sigma['seconds']['sensitivity']:.0f} s wall; "
+                  f"second simulation {sigma['seconds']['total'] - sigma['seconds']['sensitivity']:.0f} s")
+            failed = [row for row in sigma["second_simulation"]["rows"] if not row["passed"]]
+            if failed:
+                shown = ", ".join(f"{row['table']} {100 * row['error']:+.1f}%" for row in failed)
+                raise SystemExit(f"vela sensitivity: {cell} at {corner_name}: the kit mismatch Monte "
+                                 f"Carlo differs from the sensitivity sigma by more than 35%: {shown}; "
+                                 f"no sigma table written")
+            delay_sensitivity.write_library(kit, context, result, sigma, folder / f"{cell}.lib",
+                          Path(context.build) / "readback" / corner_name / f"{cell}.sigma.lib")
+            print(f"wrote the ocv_sigma tables of {cell} into {folder / f'{cell}.lib'}, read back "
+                  f"equal to {cell}.sigma.json; report {target}")
+
+
+def montecarlo_arguments(parser):
+    parser.add_argument("--cells", required=True, help="cell list")
+    parser.add_argument("-i", "--input", default="out", help="folder of vela char results")
+    parser.add_argument("--netlist", default="extracted")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--jobs", type=int, default=0)
+    parser.add_argument("--samples", type=int, default=delay_samples.SAMPLES)
+    parser.add_argument("--seed", type=int, default=delay_samples.SEED)
+
+
+def command_montecarlo(arguments):
+
+    kit = kits.Kit(arguments.kit)
+    for corner_name in arguments.corner:
+        folder = Path(arguments.input) / corner_name
+        for cell, result, context in characterised(kit, arguments, corner_name, "montecarlo"):
+            parameters = estimator.drawn_parameters(kit, corner_name, context.netlist, cell)
+            counts = {}
+            try:
+                samples = delay_samples.run_samples(context, parameters, np.array(result["slews"]),
+                                      np.array(result["loads"]), arguments.samples, arguments.seed,
+                                      counts)
+            except spice.SpiceError as error:
+                raise SystemExit(f"vela montecarlo: {cell} at {corner_name}: a sample failed: "
+                                 f"{error}") from None
+            target = folder / f"{cell}.mc.json"
+            target.write_text(json.dumps(samples))
+            print(f"montecarlo {cell} at {corner_name}: {arguments.samples} samples, "
+                  f"{samples['transients']} transients in {samples['seconds']:.0f} s wall: {target}")
+
+
+def constraint_arguments(parser):
+    parser.add_argument("--cells", required=True, help="cell list")
+    parser.add_argument("-i", "--input", default="out", help="folder of vela char results")
+    parser.add_argument("--netlist", default="extracted")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--jobs", type=int, default=0)
+    parser.add_argument("--fit", default="build/pelgrom/{corner}/fit.json",
+                        help="fitted device mismatch; {corner} is replaced")
+    parser.add_argument("--points", choices=("validation", "subgrid"), default="validation",
+                        help="the validation points alone, or the whole 3 x 3 subgrid into the cell's .lib")
+    parser.add_argument("--against", help="library whose constraint sigma the fresh values must equal "
+                                          "within the rebuilt tolerance")
+    parser.add_argument("--samples", type=int, default=constraint_samples.SAMPLES)
+    parser.add_argument("--seed", type=int, default=constraint_samples.SEED)
+    parser.add_argument("--kit-sigma", default="build/pelgrom/{corner}/kit_sigma.json")
+    parser.add_argument("--run-cells", default="cells/seq6.txt")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--rows", default="reports/validation", help="folder of CORNER.csv")
+    parser.add_argument("--library", help="library whose constraint sigma tables are judged; "
+                                          "the cell's .lib in the input folder if not given")
+    parser.add_argument("--report", default="reports",
+                        help="folder of sigma_CELL_CORNER.md, whose constraint section is replaced")
+    parser.add_argument("--allow-misses", action="store_true",
+                        help="write the rows and exit 0 when only the bound misses")
+
+
+def command_constraint_sigma(arguments):
+
+    kit = kits.Kit(arguments.kit)
+    for corner_name in arguments.corner:
+        fit = transistors.read_fit(arguments.fit.format(corner=corner_name), corner_name)
+        if fit["synthetic"]:
+            raise SystemExit(f"vela constraint-sigma: {arguments.fit} is marked synthetic")
+        folder = Path(arguments.input) / corner_name
+        for cell, result, context in characterised(kit, arguments, corner_name, "constraint-sigma"):
+            try:
+                sigma = constraint_sensitivity.characterise(context, fit, result, arguments.points)
+            except (spice.SpiceError, statistics.StatisticsError) as error:
+                raise SystemExit(f"vela constraint-sigma: {cell} at {corner_name}: {error}") from None
+            (folder / f"{cell}.constraint_sigma.json").write_text(json.dumps(sigma, indent=1))
+            counts = constraint_sensitivity.transient_counts(sigma)
+            print(f"constraint sigma {cell} at {corner_name}: {len(sigma['points'])} points, "
+                  f"{sum(counts.values())} transients (nominal {counts['nominal']}, screening "
+                  f"{counts['screening']}, re-bisection {counts['rebisection']}), "
+                  f"{sigma['seconds']:.0f} s wall")
+            if arguments.against:
+                library = validation.read_library(arguments.against)
+                written = sigma_groups.read_tables(library, cell, result["data"], result["clock"])
+                differences = rebuilt.rebuilt_differences(sigma, written, context.header)
+                if differences:
+                    raise SystemExit(f"vela constraint-sigma: {cell} at {corner_name}: fresh constraint "
+                                     f"sigma differs from {arguments.against}:\n  "
+                                     + "\n  ".join(differences))
+                print(f"fresh constraint sigma of {cell} equals {arguments.against} within the rebuilt "
+                      f"tolerance at {len(sigma['points'])} points")
+            if arguments.points == "subgrid":
+                copy = sigma_groups.write_tables(context, result, sigma, folder / f"{cell}.lib")
+                print(f"wrote the constraint sigma tables into {folder / f'{cell}.lib'}, read back and "
+                      f"read by OpenSTA with no warning ({copy})")
+
+
+def command_constraint_validate(arguments):
+
+    kit = kits.Kit(arguments.kit)
+    command = "vela " + " ".join(sys.argv[1:])
+    run_cells = read_cell_list(arguments.run_cells)
+    tests = estimator.tests_in_run(run_cells, lambda cell: Path(arguments.extracted) / f"{cell}.spice",
+                                    kits.CORNERS)
+    threshold = validation.order_threshold(validation.order_tests(run_cells, kits.CORNERS))
+    problems = []
+    for corner_name in arguments.corner:
+        folder = Path(arguments.input) / corner_name
+        kit_sigmas = estimator.read_kit_sigmas(arguments.kit_sigma.format(corner=corner_name),
+                                                corner_name)
+        for cell, result, context in characterised(kit, arguments, corner_name, "constraint-validate"):
+            sigma_path = folder / f"{cell}.constraint_sigma.json"
+            if not sigma_path.is_file():
+                raise SystemExit(f"vela constraint-validate: {sigma_path} missing; run vela "
+                                 f"constraint-sigma first")
+            sigma = json.loads(sigma_path.read_text())
+            validation_only = {"points": [record for record in sigma["points"]
+                                          if tuple(record["target"]["subgrid"]) in constraint_sensitivity.validation_subgrid()]}
+            sampled = dict(sigma, **validation_only)
+            try:
+                samples = constraint_samples.run_samples(context, sampled, result, arguments.samples, arguments.seed)
+            except spice.SpiceError as error:
+                raise SystemExit(f"vela constraint-validate: {cell} at {corner_name}: a sample failed: "
+                                 f"{error}") from None
+            delay_path = folder / f"{cell}.mc.json"
+            matched_count = constraint_samples.same_draws(samples, delay_samples.read_samples(delay_path)
+                                       if delay_path.is_file() else None)
+            (folder / f"{cell}.constraint_mc.json").write_text(json.dumps(samples))
+            outcome = constraint_samples.reference(sampled, samples, kit_sigmas, tests)
+            if outcome.get("failed"):
+                shown = ", ".join(f"{row['parameter']} ratio {row['ratio']:.3f}"
+                                  for row in outcome["shift_rows"] if not row["passed"])
+                problems.append(f"{cell} at {corner_name}: the recorded shifts do not have the kit "
+                                f"sigmas: {shown}")
+                continue
+            written = None
+            library = Path(arguments.library) if arguments.library else folder / f"{cell}.lib"
+            if library.is_file():
+                found = sigma_groups.read_tables(validation.read_library(library, wrap=not arguments.library), cell,
+                                    result["data"], result["clock"])
+                written = found or None
+            rows = validation.gate_rows(sampled, samples, outcome, result, context.header, threshold, written)
+            for row in rows:
+                print(f"{row['timing_type']:<13} {row['table']:<26} {row['sigma_type']:<5} "
+                      f"({row['slew_index']}, {row['load_index']})  sensitivity "
+                      f"{row['sensitivity'] * 1e12:8.3f} ps  reference {row['reference'] * 1e12:8.3f} +- "
+                      f"{row['reference_error'] * 1e12:6.3f} ps  bound {row['bound'] * 1e12:6.3f} ps  "
+                      f"{row['result']} {row['reason']}")
+            if written is not None:
+                validation.merge_rows(Path(arguments.rows) / f"{corner_name}.csv", rows)
+            else:
+                print("no constraint sigma tables in the cell's library; rows not written")
+            report = Path(arguments.report) / f"sigma_{cell.split('__')[-1]}_{corner_name}.md"
+            constraint_sensitivity.write_section(report, constraint_sensitivity.report_section(sigma, command, revision.working_tree(), samples, rows,
+                                                 outcome["shift_rows"], threshold))
+            transients = int(np.sum(samples["transients"])) + samples["delay_transients"]
+            print(f"constraint montecarlo {cell} at {corner_name}: {samples['samples']} samples, "
+                  f"{transients} transients in {samples['seconds']:.0f} s wall"
+                  + (f", {matched_count} samples equal to the delay samples of their seeds"
+                     if matched_count else "") + f"; report {report}")
+            missed = [row for row in rows if row["result"] == "miss"]
+            for row in missed:
+                print(f"pending: spec:lvf:{cell.split('__')[-1]}/{corner_name}/{row['timing_type']}/"
+                      f"{row['table']}/{row['sigma_type']}  left out of lib/: {row['reason']} at "
+                      f"({row['slew_index']}, {row['load_index']}), sensitivity "
+                      f"{row['sensitivity'] * 1e12:.2f} ps against the Monte Carlo "
+                      f"{row['reference'] * 1e12:.2f} +- {row['reference_error'] * 1e12:.2f} ps")
+            if missed and not arguments.allow_misses:
+                problems.append(f"{len(missed)} constraint rows miss at {corner_name}: " + "; ".join(
+                    f"{row['timing_type']} {row['table']} {row['sigma_type']} ({row['slew_index']}, "
+                    f"{row['load_index']}) {row['reason']}, {row['sensitivity'] * 1e12:.2f} ps against "
+                    f"{row['reference'] * 1e12:.2f} +- {row['reference_error'] * 1e12:.2f} ps"
+                    for row in missed))
+    if problems:
+        raise SystemExit("vela constraint-validate: " + "\n  ".join(problems))
+
+
+def validate_arguments(parser):
+    parser.add_argument("--cells", required=True, help="cell list")
+    parser.add_argument("-i", "--input", default="out", help="folder of results and samples")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--kit-sigma", default="build/pelgrom/{corner}/kit_sigma.json",
+                        help="kit sigmas from vela pelgrom; {corner} is replaced")
+    parser.add_argument("--run-cells", default="cells/seq6.txt",
+                        help="cells of the whole run, over which the levels are divided")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--rows", default="reports/validation", help="folder for CORNER.csv and CORNER.md")
+    parser.add_argument("--allow-misses", action="store_true",
+                        help="write the rows and exit 0 when only the bound or order misses")
+
+
+def command_line(arguments):
+    """The vela validate command that the arguments spell, whatever called it."""
+    words = ["vela", "validate", "--cells", arguments.cells, "-i", arguments.input]
+    for corner_name in arguments.corner:
+        words += ["--corner", corner_name]
+    words += ["--kit-sigma", arguments.kit_sigma, "--run-cells", arguments.run_cells,
+              "--extracted", arguments.extracted, "--rows", arguments.rows]
+    if arguments.allow_misses:
+        words.append("--allow-misses")
+    return " ".join(words)
+
+
+def load_json(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise validation.ValidationError(f"{what} missing: {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise validation.ValidationError(f"{path}: not JSON: {error}") from None
+
+
+def command_validate(arguments):
+
+    kit = kits.Kit(arguments.kit)
+    cells = read_cell_list(arguments.cells)
+    run_cells = read_cell_list(arguments.run_cells)
+    tests = estimator.tests_in_run(run_cells, lambda cell: Path(arguments.extracted) / f"{cell}.spice",
+                                    kits.CORNERS)
+    order_count = validation.order_tests(run_cells, kits.CORNERS)
+    command = command_line(arguments)
+    problems = []
+    for corner_name in arguments.corner:
+        folder = Path(arguments.input) / corner_name
+        header = read_header(kit.liberty(corner_name))
+        kit_path = arguments.kit_sigma.format(corner=corner_name)
+        kit_sigmas = estimator.read_kit_sigmas(kit_path, corner_name)
+        outcomes = []
+        for cell in cells:
+            try:
+                describe(cell, Path(arguments.cells).parent)
+            except NotBuilt as reason:
+                print(f"skipped {cell} at {corner_name}: {reason}")
+                continue
+            result = load_json(folder / f"{cell}.json", "characterised result")
+            sigma = load_json(folder / f"{cell}.sigma.json", "sensitivity result")
+            samples = delay_samples.read_samples(folder / f"{cell}.mc.json")
+            library = validation.read_library(folder / f"{cell}.lib", wrap=True)
+            outcome = validation.validate_cell(result, sigma, samples, library, kit_sigmas, header, tests,
+                                    order_count)
+            outcomes.append(outcome)
+            (folder / f"{cell}.validation.json").write_text(json.dumps(outcome, indent=1, default=float))
+            if outcome.get("failed"):
+                shown = ", ".join(f"{row['parameter']} ratio {row['ratio']:.3f} outside "
+                                  f"{row['low']:.3f} to {row['high']:.3f}"
+                                  for row in outcome["shift_rows"] if not row["passed"])
+                problems.append(f"{cell} at {corner_name}: the recorded shifts do not have the kit "
+                                f"sigmas: {shown}")
+                continue
+            print(validation.printed(outcome))
+            for row in outcome["order_rows"]:
+                if row["resolved"]:
+                    print(f"{cell} {row['table']} ({row['slew_index']}, {row['load_index']}): early - late "
+                          f"{row['difference'] * 1e12:+.3f} ps at {row['spread']:+.2f} standard errors; "
+                          f"the library {'agrees' if row['agrees'] else 'disagrees'}")
+            for line in validation.pending_lines(outcome):
+                print(f"pending: {line}")
+        rows = [row for outcome in outcomes for row in outcome["rows"]]
+        target = Path(arguments.rows) / f"{corner_name}.csv"
+        if rows:
+            validation.write_rows(target, rows)
+        (Path(arguments.rows) / f"{corner_name}.md").write_text(
+            validation.report(outcomes, command, revision.working_tree(), corner_name, kit_path))
+        missed = [row for row in rows if row["result"] == "miss"]
+        print(f"validate {corner_name}: {len(rows) - len(missed)} of {len(rows)} rows pass; "
+              f"rows {target}")
+        if missed and not arguments.allow_misses:
+            shown = "; ".join(f"{row['cell'].split('__')[-1]} {row['table']} {row['sigma_type']} "
+                              f"({row['slew_index']}, {row['load_index']}) {row['reason']}: "
+                              f"{row['sensitivity'] * 1e12:.2f} ps against "
+                              f"{row['reference'] * 1e12:.2f} +- {row['reference_error'] * 1e12:.2f} ps"
+                              for row in missed[:12])
+            problems.append(f"{len(missed)} rows miss at {corner_name}: {shown}")
+    if problems:
+        raise SystemExit("vela validate: " + "\n  ".join(problems))
+
+
+def check_sigma_arguments(parser):
+    parser.add_argument("libraries", nargs="*", default=["lib"],
+                        help="library files or folders of *.lib")
+    parser.add_argument("--rows", default="reports/validation", help="folder of CORNER.csv")
+    parser.add_argument("--fresh", help="folder of freshly made CORNER.csv to hold against the rows")
+
+
+def command_check_sigma(arguments):
+    paths = []
+    for item in arguments.libraries:
+        item = Path(item)
+        if not item.exists():
+            raise SystemExit(f"vela check-sigma: {item} missing")
+        paths += sorted(item.glob("*.lib")) if item.is_dir() else [item]
+    if not paths:
+        raise SystemExit(f"vela check-sigma: no libraries in {' '.join(arguments.libraries)}")
+    failures, checked = [], 0
+    for path in paths:
+        library = validation.read_library(path)
+        corner_name = validation.library_corner(path)
+        if getattr(arguments, "fresh", None):
+            failures += [f"fresh rows: {line}" for line in validation.same_rows(
+                validation.read_rows(Path(arguments.rows) / f"{corner_name}.csv"),
+                validation.read_rows(Path(arguments.fresh) / f"{corner_name}.csv"))]
+        if not validation.sigma_groups(library) and not validation.stray_sigma(library):
+            print(f"{path}: no sigma tables")
+            continue
+        rows = validation.read_rows(Path(arguments.rows) / f"{corner_name}.csv")
+        records, found = validation.check_library(path, rows)
+        checked += len(records)
+        failures += found
+    if failures:
+        shown = "\n  ".join(failures[:20])
+        raise SystemExit(f"vela check-sigma: {len(failures)} sigma tables lack a passing validation "
+                         f"row for exactly their values:\n  {shown}")
+    print(f"check-sigma: {checked} sigma tables in {len(paths)} libraries, each with passing rows "
+          f"for exactly its values")
+
+
+def compare_arguments(parser):
+    parser.add_argument("input", nargs="?", default="out", help="folder of vela validate results")
+    parser.add_argument("--against", required=True, choices=["mc"],
+                        help="mc: the Monte Carlo reference of vela validate")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--png", default="build/compare", help="folder for the histogram PNG")
+
+
+def command_compare(arguments):
+    for corner_name in arguments.corner:
+        outcomes = compare.read_outcomes(arguments.input, corner_name)
+        rows = [row for outcome in outcomes for row in outcome["rows"]]
+        errors = compare.relative_errors(rows)
+        misses = compare.miss_lines(outcomes)
+        print(f"sensitivity sigma against Monte Carlo at {corner_name}: {len(rows)} rows from "
+              f"{len(outcomes)} cells, median |error| {np.median(np.abs(errors)):.1f}%, "
+              f"largest {errors[np.argmax(np.abs(errors))]:+.1f}%")
+        print("\n".join(compare.text_histogram(errors)))
+        print(f"{len(misses)} misses" + (":" if misses else ""))
+        for line in misses:
+            print(f"  {line}")
+        path = compare.plot(Path(arguments.png) / f"mc_{corner_name}.png", errors, corner_name, len(rows))
+        print(f"histogram {path}")
+
+
+def rebuilt_arguments(parser):
+    parser.add_argument("committed", help="the committed library")
+    parser.add_argument("built", help="the library just built")
+    parser.add_argument("--absent-in-built", action="append", default=[], metavar="GROUP",
+                        help="a group of this name in a timing group of the committed library may be "
+                             "absent from the built one; repeat for each name")
+
+
+def command_rebuilt(arguments):
+    outcome = rebuilt.compare_files(arguments.committed, arguments.built, arguments.absent_in_built)
+    left = ", ".join(f"{name} {count}" for name, count in outcome.absent.items())
+    print(f"rebuilt: {arguments.committed} against {arguments.built}: {outcome.figures} figures in "
+          f"{outcome.groups} groups, {outcome.table_figures} of them timing table figures within "
+          f"{rebuilt.RELATIVE:.0%} or {rebuilt.ABSOLUTE * 1e12:g} ps (time_unit {outcome.time_unit or 'not read'}), "
+          f"the rest within {rebuilt.RELATIVE:.0%}; {sum(outcome.absent.values())} committed groups left absent"
+          + (f" ({left})" if left else ""))
+    if outcome.differences:
+        shown = outcome.differences[:rebuilt.SHOWN]
+        more = len(outcome.differences) - len(shown)
+        raise SystemExit(f"vela rebuilt: {len(outcome.differences)} differences between "
+                         f"{arguments.committed} and {arguments.built}:\n  " + "\n  ".join(shown)
+                         + (f"\n  and {more} more" if more else ""))
+    print(f"rebuilt: {arguments.built} equals {arguments.committed}")
 
 
 def main(argv=None):
@@ -214,24 +606,24 @@ def main(argv=None):
     pelgrom.add_arguments(commands.add_parser("pelgrom", help="mismatch arrays, Pelgrom fit and held-out check"))
 
     sigma = commands.add_parser("sensitivity", help="delay and transition sigma tables by sensitivity")
-    sensitivity.add_arguments(sigma)
-    sigma.set_defaults(run=sensitivity.command_sensitivity)
+    sensitivity_arguments(sigma)
+    sigma.set_defaults(run=command_sensitivity)
 
     for name, handler, arguments_of, helptext in (
-            ("montecarlo", montecarlo.command_montecarlo, montecarlo.add_arguments,
+            ("montecarlo", command_montecarlo, montecarlo_arguments,
              "kit mismatch Monte Carlo at the validation points"),
-            ("validate", validation.command_validate, validation.add_arguments,
+            ("validate", command_validate, validate_arguments,
              "sigma tables against the Monte Carlo reference; rows in reports/validation"),
-            ("check-sigma", validation.command_check, validation.check_arguments,
+            ("check-sigma", command_check_sigma, check_sigma_arguments,
              "every sigma table of a library has a passing row for exactly its values"),
-            ("compare", compare.command_compare, compare.add_arguments,
+            ("compare", command_compare, compare_arguments,
              "histograms of the sigma error against Monte Carlo"),
-            ("rebuilt", rebuilt.command_rebuilt, rebuilt.add_arguments,
-             "the committed library against the one just built, Liberty figures within 1% or 0.5 ps"),
-            ("constraint-sigma", constraint_sigma.command_constraint_sigma, constraint_sigma.add_arguments,
+            ("rebuilt", command_rebuilt, rebuilt_arguments,
+             "the committed library against the one just built, Liberty figures within 1%% or 0.5 ps"),
+            ("constraint-sigma", command_constraint_sigma, constraint_arguments,
              "setup and hold sigma by re-bisection of each shifted parameter"),
-            ("constraint-validate", constraint_sigma.command_constraint_validate,
-             constraint_sigma.add_arguments, "setup and hold sigma against Monte Carlo bisections")):
+            ("constraint-validate", command_constraint_validate,
+             constraint_arguments, "setup and hold sigma against Monte Carlo bisections")):
         sub = commands.add_parser(name, help=helptext)
         arguments_of(sub)
         sub.set_defaults(run=handler)
@@ -250,7 +642,7 @@ def main(argv=None):
         arguments.corner = ["tt_025C_1v80"]
     try:
         arguments.run(arguments)
-    except (kits.KitError, nominal.CharacterisationError) as error:
+    except (kits.KitError, CharacterisationError) as error:
         print(f"vela: {error}", file=sys.stderr)
         return 1
     return 0

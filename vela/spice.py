@@ -8,6 +8,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import jinja2
 from joblib import Parallel, delayed
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -176,3 +177,12 @@ def run_jobs(jobs, build="build", workers=None):
 def number(value):
     """A value as ngspice reads it, in plain exponent form."""
     return f"{value:.9g}"
+
+
+DECKS = jinja2.Environment(
+    loader=jinja2.PackageLoader("vela", "decks"),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)

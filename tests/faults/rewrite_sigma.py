@@ -2,8 +2,9 @@ import json
 import sys
 from pathlib import Path
 
-from vela import cli, sensitivity
 from vela import kit as kits
+from vela.context import context as make_context
+from vela.variation.sensitivity import delay as delay_sensitivity
 
 
 # A planted fault between the stored sigma results and the Liberty writer takes
@@ -17,9 +18,9 @@ def main(folder, corner_name):
         sigma = json.loads(path.read_text())
         cell = sigma["cell"]
         result = json.loads((path.parent / f"{cell}.json").read_text())
-        context = cli.context(kit, corner_name, cell, "extracted", 1)
-        sensitivity.write_library(kit, context, result, sigma, path.parent / f"{cell}.lib",
-                                  Path(context.build) / "readback" / corner_name / f"{cell}.sigma.lib")
+        context = make_context(kit, corner_name, cell, "extracted", 1)
+        delay_sensitivity.write_library(kit, context, result, sigma, path.parent / f"{cell}.lib",
+                                        Path(context.build) / "readback" / corner_name / f"{cell}.sigma.lib")
         print(f"rewrote {path.parent / f'{cell}.lib'} from {path.name}")
 
 

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from vela import validation
+from vela.checks import validation
+
 
 EDGES = np.arange(-50, 55, 5)
 BAR = 50
@@ -97,28 +98,3 @@ def plot(path, errors, corner_name, count):
     figure.savefig(path, dpi=120)
     plt.close(figure)
     return path
-
-
-def add_arguments(parser):
-    parser.add_argument("input", nargs="?", default="out", help="folder of vela validate results")
-    parser.add_argument("--against", required=True, choices=["mc"],
-                        help="mc: the Monte Carlo reference of vela validate")
-    parser.add_argument("--corner", action="append")
-    parser.add_argument("--png", default="build/compare", help="folder for the histogram PNG")
-
-
-def command_compare(arguments):
-    for corner_name in arguments.corner:
-        outcomes = read_outcomes(arguments.input, corner_name)
-        rows = [row for outcome in outcomes for row in outcome["rows"]]
-        errors = relative_errors(rows)
-        misses = miss_lines(outcomes)
-        print(f"sensitivity sigma against Monte Carlo at {corner_name}: {len(rows)} rows from "
-              f"{len(outcomes)} cells, median |error| {np.median(np.abs(errors)):.1f}%, "
-              f"largest {errors[np.argmax(np.abs(errors))]:+.1f}%")
-        print("\n".join(text_histogram(errors)))
-        print(f"{len(misses)} misses" + (":" if misses else ""))
-        for line in misses:
-            print(f"  {line}")
-        path = plot(Path(arguments.png) / f"mc_{corner_name}.png", errors, corner_name, len(rows))
-        print(f"histogram {path}")

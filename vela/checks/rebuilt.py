@@ -4,14 +4,15 @@ from dataclasses import dataclass, field
 from difflib import SequenceMatcher
 from pathlib import Path
 
-from vela import header, validation
+from vela.checks import validation
+from vela.liberty import header
+
 
 RELATIVE = validation.REBUILT_RELATIVE
 ABSOLUTE = validation.REBUILT_ABSOLUTE
 TABLE_ATTRIBUTES = ("index_1", "index_2", "values")
 NAMING_ATTRIBUTES = ("related_pin", "timing_type", "when", "sigma_type")
 SHOWN = 40
-
 TOKEN = re.compile(r"""
     (?P<continuation>\\[ \t]*\r?\n)
   | (?P<newline>\n)
@@ -78,9 +79,6 @@ class Outcome:
 
 def unquoted(text):
     return text[1:-1] if text.startswith('"') else text
-
-
-# reading
 
 
 def tokens(text):
@@ -209,9 +207,6 @@ def read(path, role):
     return library, scale
 
 
-# groups left absent
-
-
 def group_names(statement):
     names = set()
     for child in statement.children:
@@ -234,9 +229,6 @@ def without_groups(statement, names, counts):
                               without_groups(child, names, counts).children)
         kept.append(child)
     return Statement(statement.kind, statement.name, statement.line, statement.values, kept)
-
-
-# figures
 
 
 def item(text):
@@ -359,31 +351,21 @@ def compare_files(committed, built, absent=()):
 def differences(committed, built, absent=()):
     """Differences between a committed and a built library; empty when they agree."""
     return compare_files(committed, built, absent).differences
-
-
-# command
-
-
-def add_arguments(parser):
-    parser.add_argument("committed", help="the committed library")
-    parser.add_argument("built", help="the library just built")
-    parser.add_argument("--absent-in-built", action="append", default=[], metavar="GROUP",
-                        help="a group of this name in a timing group of the committed library may be "
-                             "absent from the built one; repeat for each name")
-
-
-def command_rebuilt(arguments):
-    outcome = compare_files(arguments.committed, arguments.built, arguments.absent_in_built)
-    left = ", ".join(f"{name} {count}" for name, count in outcome.absent.items())
-    print(f"rebuilt: {arguments.committed} against {arguments.built}: {outcome.figures} figures in "
-          f"{outcome.groups} groups, {outcome.table_figures} of them timing table figures within "
-          f"{RELATIVE:.0%} or {ABSOLUTE * 1e12:g} ps (time_unit {outcome.time_unit or 'not read'}), "
-          f"the rest within {RELATIVE:.0%}; {sum(outcome.absent.values())} committed groups left absent"
-          + (f" ({left})" if left else ""))
-    if outcome.differences:
-        shown = outcome.differences[:SHOWN]
-        more = len(outcome.differences) - len(shown)
-        raise SystemExit(f"vela rebuilt: {len(outcome.differences)} differences between "
-                         f"{arguments.committed} and {arguments.built}:\n  " + "\n  ".join(shown)
-                         + (f"\n  and {more} more" if more else ""))
-    print(f"rebuilt: {arguments.built} equals {arguments.committed}")
+def rebuilt_differences(sigma, written, header, relative=validation.REBUILT_RELATIVE,
+                        absolute=validation.REBUILT_ABSOLUTE):
+    """Fresh sigma at each built point against the committed table, within [[rebuilt]]'s tolerance."""
+    differences = []
+    for record in sigma["points"]:
+        target = record["target"]
+        row, column = target["subgrid"]
+        for sigma_type in ("early", "late"):
+            library = written.get((target["table"], sigma_type))
+            if library is None:
+                differences.append(f"{target['table']} {sigma_type}: no committed table")
+                continue
+            committed = float(library["values"][row, column]) * header.time_scale
+            fresh = record[sigma_type]
+            if abs(fresh - committed) > max(relative * abs(committed), absolute):
+                differences.append(f"{target['table']} {sigma_type} ({row}, {column}): committed "
+                                   f"{committed * 1e12:.3f} ps, fresh {fresh * 1e12:.3f} ps")
+    return differences

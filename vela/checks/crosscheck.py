@@ -4,10 +4,11 @@ import math
 import numpy as np
 
 from vela import spice
-from vela.arcs import when
+from vela.cells import when
 from vela.netlist import read_subcircuit
-from vela.nominal import CONSTRAINT_LOAD, DECKS, TRANSIENT_OPTIONS, CharacterisationError, pwl
-from vela.spice import Job, number
+from vela.context import TRANSIENT_OPTIONS, CharacterisationError
+from vela.measure.common import CONSTRAINT_LOAD, pwl
+from vela.spice import DECKS, Job, number
 
 WORKERS = 2
 

@@ -1,6 +1,5 @@
 import csv
 import hashlib
-import json
 import math
 import re
 from pathlib import Path
@@ -10,19 +9,25 @@ from liberty.parser import parse_liberty
 from scipy import stats
 
 from vela import kit as kits
-from vela import liberty as writer
-from vela import montecarlo, revision
-from vela.montecarlo import Drawn, MonteCarloError
+from vela.liberty import writer
+from vela.variation.montecarlo import delay as delay_samples
+from vela.variation.montecarlo import estimator
+from vela.variation.montecarlo.estimator import Drawn, MonteCarloError
 
+
+TIMING_TYPES = {"setup": "setup_rising", "hold": "hold_rising"}
+SIGMA_GROUPS = {"rise": "ocv_sigma_rise_constraint", "fall": "ocv_sigma_fall_constraint"}
 BOUND = 0.20
 FLOOR = 1e-12
 CONSTRAINT_FLOOR = 2e-12
 ORDER_SPREAD = 3.0
 PARSED_TOLERANCE = 1e-9
 
+
 # the tolerance of signoff's [[rebuilt]] on Liberty figures
 REBUILT_RELATIVE = 0.01
 REBUILT_ABSOLUTE = 0.5e-12
+
 
 # the sigma tables of each cell, (delay and transition, constraint); every one is
 # written early and late, validated at four corners or two opposite corners
@@ -35,6 +40,7 @@ SIGMA_TABLES = {
     "sky130_fd_sc_hd__dlclkp_2": (4, 4),
 }
 
+
 COLUMNS = ("cell", "pin", "related_pin", "timing_type", "table", "sigma_type", "slew_index",
            "load_index", "index_1", "index_2", "samples", "sensitivity_ps", "reference_ps",
            "reference_error_ps", "plain_ps", "plain_error_ps", "bound_ps", "error_ps", "result",
@@ -44,9 +50,6 @@ KEY = ("cell", "pin", "related_pin", "timing_type", "table", "sigma_type", "slew
 
 class ValidationError(MonteCarloError):
     pass
-
-
-# tables as written
 
 
 def table_hash(values):
@@ -124,10 +127,7 @@ def read_library(path, wrap=False):
         raise ValidationError(f"{path}: does not parse as Liberty: {error}") from None
 
 
-# the validation of one cell
-
-
-def order_threshold(tests, level=montecarlo.LEVEL):
+def order_threshold(tests, level=estimator.LEVEL):
     """Standard errors at which early and late count as resolved over the whole run."""
     if tests < 1:
         raise ValidationError(f"{tests} order tests in the run")
@@ -253,7 +253,7 @@ def check_axes(record, slews, loads):
 
 
 def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, order_count,
-                  level=montecarlo.LEVEL):
+                  level=estimator.LEVEL):
     """Shift check, reference estimates, gate rows and order rows of one cell."""
     cell, corner_name = result["cell"], result["corner"]
     for name, data in (("sensitivity result", sigma), ("Monte Carlo samples", samples)):
@@ -265,14 +265,14 @@ def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, or
                 raise ValidationError(f"the {name} has other {axis} than {cell}.json")
     slews, loads = np.asarray(result["slews"]), np.asarray(result["loads"])
     positions = [tuple(position) for position in samples["positions"]]
-    if positions != montecarlo.validation_positions(slews, loads):
+    if positions != delay_samples.validation_positions(slews, loads):
         raise ValidationError(f"the samples were measured at {positions}, not the table corners")
 
     # recorded shifts against the first term's sigmas
     parameters, order = matched_parameters(samples, sigma)
     shifts = np.asarray(samples["shifts"], dtype=float)
-    sigmas, errors, counts = montecarlo.first_term_sigmas(parameters, kit_sigmas)
-    shift_rows = montecarlo.shift_check(shifts, parameters, sigmas, counts, tests, level)
+    sigmas, errors, counts = estimator.first_term_sigmas(parameters, kit_sigmas)
+    shift_rows = estimator.shift_check(shifts, parameters, sigmas, counts, tests, level)
     failed = [row for row in shift_rows if not row["passed"]]
     outcome = {"cell": cell, "corner": corner_name, "samples": int(samples["samples"]),
                "seed": samples.get("seed"), "transients": samples.get("transients"),
@@ -291,7 +291,7 @@ def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, or
     threshold = order_threshold(order_count, level)
     outcome["order_threshold"] = threshold
     rows, order_rows = [], []
-    for name in montecarlo.TABLES:
+    for name in delay_samples.TABLES:
         kind = f"ocv_sigma_{name}"
         written = {}
         for sigma_type in ("early", "late"):
@@ -304,11 +304,11 @@ def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, or
         at = tuple(np.array(positions).T)
         point_slopes = slopes[(slice(None),) + at]
         point_curvatures = curvatures[(slice(None),) + at]
-        predicted = montecarlo.response(point_slopes, point_curvatures, shifts)
-        first_early, first_late, early_error, late_error = montecarlo.first_term(
+        predicted = estimator.response(point_slopes, point_curvatures, shifts)
+        first_early, first_late, early_error, late_error = estimator.first_term(
             point_slopes, point_curvatures, sigmas, errors)
         measured = np.asarray(samples["measured"][name], dtype=float)
-        estimate = montecarlo.estimate(measured, predicted, (first_early, first_late),
+        estimate = estimator.estimate(measured, predicted, (first_early, first_late),
                                        (early_error, late_error))
         for column, (row, load) in enumerate(positions):
             sensitivity = {sigma_type: float(written[sigma_type]["values"][row, load]) * time_scale
@@ -327,9 +327,6 @@ def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, or
                     "table_hash": written[sigma_type]["hash"]})
     outcome["rows"], outcome["order_rows"] = rows, order_rows
     return outcome
-
-
-# rows
 
 
 def picoseconds(value):
@@ -420,9 +417,6 @@ def check_library(path, rows):
     return records, failures
 
 
-# admission of sigma tables into a library
-
-
 GROUP_OPEN = re.compile(r'^\s*(\w+)\s*\((.*)\)\s*\{\s*$')
 ATTRIBUTE = re.compile(r'^\s*(\w+)\s*:\s*"?([^";]*)"?\s*;\s*$')
 QUOTED = re.compile(r'"([^"]*)"')
@@ -501,9 +495,6 @@ def admit(content, rows):
     return "".join(line for number, line in enumerate(lines) if number not in drop), left_out
 
 
-# report
-
-
 def pending_lines(outcome):
     """Pending-list lines for each missed table, with its measured error."""
     lines = []
@@ -577,7 +568,7 @@ def report(outcomes, command, commit, corner_name, kit_sigma_path):
              f"({kit_sigma_path}, sha256 {digest}) "
              "plus the plain semi-deviation of the samples less that of q at their "
              "recorded shifts. Standard errors are bootstrap over the samples "
-             f"({montecarlo.BOOTSTRAP} resamples, seed {montecarlo.BOOTSTRAP_SEED}), with the kit sigmas' "
+             f"({estimator.BOOTSTRAP} resamples, seed {estimator.BOOTSTRAP_SEED}), with the kit sigmas' "
              "own error added. The correlation of q at the recorded shifts with the measured values "
              "shows how much of the sampling error the control removes. The bound is 20% of the "
              "reference or 1 ps, whichever is larger.", ""]
@@ -617,120 +608,6 @@ def printed(outcome):
     return "\n".join(lines)
 
 
-# commands
-
-
-def add_arguments(parser):
-    parser.add_argument("--cells", required=True, help="cell list")
-    parser.add_argument("-i", "--input", default="out", help="folder of results and samples")
-    parser.add_argument("--corner", action="append")
-    parser.add_argument("--kit-sigma", default="build/pelgrom/{corner}/kit_sigma.json",
-                        help="kit sigmas from vela pelgrom; {corner} is replaced")
-    parser.add_argument("--run-cells", default="cells/seq6.txt",
-                        help="cells of the whole run, over which the levels are divided")
-    parser.add_argument("--extracted", default="build/extracted")
-    parser.add_argument("--rows", default="reports/validation", help="folder for CORNER.csv and CORNER.md")
-    parser.add_argument("--allow-misses", action="store_true",
-                        help="write the rows and exit 0 when only the bound or order misses")
-
-
-def command_line(arguments):
-    """The vela validate command that the arguments spell, whatever called it."""
-    words = ["vela", "validate", "--cells", arguments.cells, "-i", arguments.input]
-    for corner_name in arguments.corner:
-        words += ["--corner", corner_name]
-    words += ["--kit-sigma", arguments.kit_sigma, "--run-cells", arguments.run_cells,
-              "--extracted", arguments.extracted, "--rows", arguments.rows]
-    if arguments.allow_misses:
-        words.append("--allow-misses")
-    return " ".join(words)
-
-
-def load_json(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise ValidationError(f"{what} missing: {path}")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ValidationError(f"{path}: not JSON: {error}") from None
-
-
-def command_validate(arguments):
-    from vela.arcs import NotBuilt, cell_arcs
-    from vela.cells import read_cell_list
-    from vela.header import read_header
-
-    kit = kits.Kit(arguments.kit)
-    cells = read_cell_list(arguments.cells)
-    run_cells = read_cell_list(arguments.run_cells)
-    tests = montecarlo.tests_in_run(run_cells, lambda cell: Path(arguments.extracted) / f"{cell}.spice",
-                                    kits.CORNERS)
-    order_count = order_tests(run_cells, kits.CORNERS)
-    command = command_line(arguments)
-    problems = []
-    for corner_name in arguments.corner:
-        folder = Path(arguments.input) / corner_name
-        header = read_header(kit.liberty(corner_name))
-        kit_path = arguments.kit_sigma.format(corner=corner_name)
-        kit_sigmas = montecarlo.read_kit_sigmas(kit_path, corner_name)
-        outcomes = []
-        for cell in cells:
-            try:
-                cell_arcs(cell)
-            except NotBuilt as reason:
-                print(f"skipped {cell} at {corner_name}: {reason}")
-                continue
-            result = load_json(folder / f"{cell}.json", "characterised result")
-            sigma = load_json(folder / f"{cell}.sigma.json", "sensitivity result")
-            samples = montecarlo.read_samples(folder / f"{cell}.mc.json")
-            library = read_library(folder / f"{cell}.lib", wrap=True)
-            outcome = validate_cell(result, sigma, samples, library, kit_sigmas, header, tests,
-                                    order_count)
-            outcomes.append(outcome)
-            (folder / f"{cell}.validation.json").write_text(json.dumps(outcome, indent=1, default=float))
-            if outcome.get("failed"):
-                shown = ", ".join(f"{row['parameter']} ratio {row['ratio']:.3f} outside "
-                                  f"{row['low']:.3f} to {row['high']:.3f}"
-                                  for row in outcome["shift_rows"] if not row["passed"])
-                problems.append(f"{cell} at {corner_name}: the recorded shifts do not have the kit "
-                                f"sigmas: {shown}")
-                continue
-            print(printed(outcome))
-            for row in outcome["order_rows"]:
-                if row["resolved"]:
-                    print(f"{cell} {row['table']} ({row['slew_index']}, {row['load_index']}): early - late "
-                          f"{row['difference'] * 1e12:+.3f} ps at {row['spread']:+.2f} standard errors; "
-                          f"the library {'agrees' if row['agrees'] else 'disagrees'}")
-            for line in pending_lines(outcome):
-                print(f"pending: {line}")
-        rows = [row for outcome in outcomes for row in outcome["rows"]]
-        target = Path(arguments.rows) / f"{corner_name}.csv"
-        if rows:
-            write_rows(target, rows)
-        (Path(arguments.rows) / f"{corner_name}.md").write_text(
-            report(outcomes, command, revision.working_tree(), corner_name, kit_path))
-        missed = [row for row in rows if row["result"] == "miss"]
-        print(f"validate {corner_name}: {len(rows) - len(missed)} of {len(rows)} rows pass; "
-              f"rows {target}")
-        if missed and not arguments.allow_misses:
-            shown = "; ".join(f"{row['cell'].split('__')[-1]} {row['table']} {row['sigma_type']} "
-                              f"({row['slew_index']}, {row['load_index']}) {row['reason']}: "
-                              f"{row['sensitivity'] * 1e12:.2f} ps against "
-                              f"{row['reference'] * 1e12:.2f} +- {row['reference_error'] * 1e12:.2f} ps"
-                              for row in missed[:12])
-            problems.append(f"{len(missed)} rows miss at {corner_name}: {shown}")
-    if problems:
-        raise SystemExit("vela validate: " + "\n  ".join(problems))
-
-
-def check_arguments(parser):
-    parser.add_argument("libraries", nargs="*", default=["lib"],
-                        help="library files or folders of *.lib")
-    parser.add_argument("--rows", default="reports/validation", help="folder of CORNER.csv")
-    parser.add_argument("--fresh", help="folder of freshly made CORNER.csv to hold against the rows")
-
-
 def same_rows(committed, fresh, relative=REBUILT_RELATIVE, absolute=REBUILT_ABSOLUTE):
     """Differences between committed and fresh rows: keys, results and values within tolerance."""
     differences = []
@@ -757,35 +634,56 @@ def library_corner(path):
         if Path(path).stem.endswith(name):
             return name
     raise ValidationError(f"{path}: the file name names no corner")
+def gate_rows(sigma, samples, outcome, result, header, threshold, written=None):
+    """One row a point and sigma type, as the delay validation rows, with the constraint floor.
+
+    written, if given, maps (table, sigma_type) to the parsed library record, whose
+    values are judged and hashed; otherwise the fresh sensitivity values are judged.
+    Where the reference resolves early and late at threshold standard errors, the
+    judged values must have the same order.
+    """
+    time_scale = header.time_scale
+    axis = np.asarray(sigma["constraint_slews"])[sigma["subgrid"]] / time_scale
+    found = outcome["estimate"]
+    rows = []
+    for column, record in enumerate(outcome["records"]):
+        target = record["target"]
+        row, place = target["subgrid"]
+        kind, edge = target["table"].split("_")
+        values, digests = {}, {}
+        for sigma_type in ("early", "late"):
+            if written is not None:
+                library = written[(target["table"], sigma_type)]
+                values[sigma_type] = float(library["values"][row, place]) * time_scale
+                digests[sigma_type] = library["hash"]
+            else:
+                values[sigma_type], digests[sigma_type] = record[sigma_type], ""
+        order_row, judged = judge_point(values, found, column, threshold,
+                                                   floor=CONSTRAINT_FLOOR)
+        for part in judged:
+            rows.append({
+                "cell": result["cell"], "pin": result["data"], "related_pin": result["clock"],
+                "timing_type": TIMING_TYPES[kind], "table": SIGMA_GROUPS[edge],
+                "slew_index": row, "load_index": place,
+                "index_1": writer.figure(axis[row]), "index_2": writer.figure(axis[place]),
+                "samples": int(samples["samples"]), **part,
+                "table_hash": digests[part["sigma_type"]], "constraint": target["table"],
+                "difference": order_row["difference"],
+                "difference_error": order_row["difference_error"],
+                "resolved": order_row["resolved"]})
+    return rows
 
 
-def command_check(arguments):
-    paths = []
-    for item in arguments.libraries:
-        item = Path(item)
-        if not item.exists():
-            raise SystemExit(f"vela check-sigma: {item} missing")
-        paths += sorted(item.glob("*.lib")) if item.is_dir() else [item]
-    if not paths:
-        raise SystemExit(f"vela check-sigma: no libraries in {' '.join(arguments.libraries)}")
-    failures, checked = [], 0
-    for path in paths:
-        library = read_library(path)
-        corner_name = library_corner(path)
-        if getattr(arguments, "fresh", None):
-            failures += [f"fresh rows: {line}" for line in same_rows(
-                read_rows(Path(arguments.rows) / f"{corner_name}.csv"),
-                read_rows(Path(arguments.fresh) / f"{corner_name}.csv"))]
-        if not sigma_groups(library) and not stray_sigma(library):
-            print(f"{path}: no sigma tables")
-            continue
-        rows = read_rows(Path(arguments.rows) / f"{corner_name}.csv")
-        records, found = check_library(path, rows)
-        checked += len(records)
-        failures += found
-    if failures:
-        shown = "\n  ".join(failures[:20])
-        raise SystemExit(f"vela check-sigma: {len(failures)} sigma tables lack a passing validation "
-                         f"row for exactly their values:\n  {shown}")
-    print(f"check-sigma: {checked} sigma tables in {len(paths)} libraries, each with passing rows "
-          f"for exactly its values")
+def merge_rows(path, rows):
+    """The rows file with these rows in place of any committed row of the same key."""
+    path = Path(path)
+    kept = read_rows(path) if path.is_file() else {}
+    fresh = {row_key(row): csv_row(row) for row in rows}
+    merged = [row for key, row in kept.items() if key not in fresh] + list(fresh.values())
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        table = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
+        table.writeheader()
+        for row in merged:
+            table.writerow({key: row[key] for key in COLUMNS})
+    return path

@@ -1,7 +1,7 @@
 import math
 
-from vela import nominal
-from vela.interpolate import bilinear, linear
+from vela import measure
+from vela.checks.interpolate import bilinear, linear
 
 RELATIVE = 0.05
 ABSOLUTE = 2e-12
@@ -28,9 +28,9 @@ def points(slews):
 
 def direct_value(context, name, related, constrained):
     if name.startswith("pulse"):
-        return nominal.pulse_point(context, name.split("_")[1], related)
+        return measure.pulse.pulse_point(context, name.split("_")[1], related)
     kind, edge = name.split("_")
-    return nominal.constraint_point(context, kind, edge, related, constrained)
+    return measure.constraint.constraint_point(context, kind, edge, related, constrained)
 
 
 def check(context, result):

@@ -1,0 +1,126 @@
+import json
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from vela import kit as kits
+from vela.cells import NotBuilt, describe, read_cell_list
+from vela.liberty.header import read_header
+from vela.netlist import read_subcircuit
+from vela.spice import number
+
+BUILD = Path("build")
+EXTRACTED = BUILD / "extracted"
+
+STEP = 5e-12
+
+# The default current tolerance lets the last step before tstop shrink to nothing
+# on some bisection trials ("timestep too small" at tstop), so transients use a
+# current tolerance of about 1 nA. Operating points keep the defaults.
+TRANSIENT_OPTIONS = "method=gear reltol=1e-3 abstol=1.8e-9 chgtol=1e-16 trtol=0.15"
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+@dataclass
+class Context:
+    kit: object
+    corner: object
+    cell: str
+    netlist: Path
+    models: Path
+    header: object
+    build: Path
+    workers: int = 0
+    step: float = STEP
+    description: object = None
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    @property
+    def arcs(self):
+        if self.description is None:
+            self.description = describe(self.cell)
+        return self.description
+
+    def level(self, percent):
+        return self.vdd * percent / 100.0
+
+    @property
+    def half(self):
+        return self.level(self.header.number("output_threshold_pct_rise"))
+
+    @property
+    def input_half(self):
+        return self.level(self.header.number("input_threshold_pct_rise"))
+
+    def ramp(self, slew):
+        """Full-swing duration of the library's straight ramp for a table slew."""
+        lower = self.header.number("slew_lower_threshold_pct_rise")
+        upper = self.header.number("slew_upper_threshold_pct_rise")
+        return slew * self.header.number("slew_derate_from_library") / ((upper - lower) / 100.0)
+
+    def transition_levels(self, rising):
+        lower = self.level(self.header.number("slew_lower_threshold_pct_rise"))
+        upper = self.level(self.header.number("slew_upper_threshold_pct_rise"))
+        return (lower, upper) if rising else (upper, lower)
+
+    def common(self, title, sources, loads, options=TRANSIENT_OPTIONS):
+        ports = read_subcircuit(self.netlist, self.cell).ports
+        if tuple(ports) != self.arcs.ports:
+            raise CharacterisationError(f"{self.netlist}: ports {ports} are not {self.arcs.ports}")
+        return dict(cell=self.cell, corner=self.corner.name, title=title, models=self.models,
+                    netlist=Path(self.netlist).resolve(), temp=number(self.corner.temp), options=options,
+                    vdd=number(self.vdd), sources=sources, loads=loads, ports=ports,
+                    step=number(self.step))
+
+
+def netlist_path(kit, choice, cell, extracted=EXTRACTED):
+    if choice == "extracted":
+        path = Path(extracted) / f"{cell}.spice"
+        if not path.exists():
+            raise CharacterisationError(f"{path} missing; run `vela extract` first")
+        return path
+    if choice == "kit":
+        return kit.cell_netlist
+    raise CharacterisationError(f"--netlist takes extracted or kit, not {choice!r}")
+
+
+def context(kit, corner_name, cell, netlist, jobs, build=BUILD, description=None):
+    corner = kits.corner(corner_name)
+    header = read_header(kit.liberty(corner_name), [cell])
+    return Context(kit=kit, corner=corner, cell=cell, netlist=netlist_path(kit, netlist, cell),
+                   models=kits.trimmed_models(kit, corner_name, build), header=header,
+                   build=Path(build).resolve(), workers=jobs,
+                   description=description or describe(cell))
+
+
+def characterised(kit, cells_path, folder, netlist, jobs, build=BUILD):
+    """Each described cell of the list with its stored nominal result and its context.
+
+    A result characterised on another netlist is refused, because the shifted or
+    sampled decks would then simulate a different circuit from the tables.
+    """
+    cells_folder = Path(cells_path).parent
+    for cell in read_cell_list(cells_path):
+        try:
+            description = describe(cell, cells_folder)
+        except NotBuilt as reason:
+            print(f"skipped {cell}: {reason}", file=sys.stderr)
+            continue
+        stored = Path(folder) / f"{cell}.json"
+        if not stored.is_file():
+            raise CharacterisationError(f"{stored} missing; run vela char first")
+        try:
+            result = json.loads(stored.read_text())
+        except json.JSONDecodeError as error:
+            raise CharacterisationError(f"{stored}: not JSON: {error}") from None
+        run = context(kit, Path(folder).name, cell, netlist, jobs, build, description)
+        if Path(result["netlist"]).resolve() != Path(run.netlist).resolve():
+            raise CharacterisationError(f"{stored} was characterised on {result['netlist']}, "
+                                        f"not {run.netlist}")
+        yield cell, result, run

@@ -1,0 +1,68 @@
+import numpy as np
+
+from vela import spice
+from vela.context import CharacterisationError
+from vela.measure.common import (CAPACITANCE_SLEW, CONSTRAINT_LOAD, GLITCH, MEASURE_MARGIN, STARTUP, add_counts,
+                                 analyses, pwl, settle)
+from vela.spice import DECKS, Job, number
+
+
+def input_job(context, pin, slews):
+    """Both edges of one input at each slew, with the output stored low and held."""
+    arcs = context.arcs
+    vdd = context.vdd
+    points = []
+    for index, slew in enumerate(slews):
+        ramp = context.ramp(slew)
+        span = settle(ramp, CONSTRAINT_LOAD)
+        start = ramp / 2 + STARTUP
+
+        # The operating point at time zero leaves Q at an arbitrary level, so a clock
+        # pulse with D low stores Q low first. Otherwise the first clock rise captures
+        # and its energy is a clock to Q event.
+        store = [(start, 1, ramp), (start + span, 0, ramp)]
+        first = start + 2 * span
+        edges = [(first, 1, ramp), (first + span, 0, ramp)]
+        stop = first + 2 * span
+        sources = {arcs.clock: pwl(0, store, vdd), arcs.data: pwl(0, [], vdd)}
+        sources[pin] = pwl(0, store + edges if pin == arcs.clock else edges, vdd)
+        windows = [dict(name="rise", start=number(first - ramp / 2),
+                        end=number(first + span - ramp / 2)),
+                   dict(name="fall", start=number(first + span - ramp / 2),
+                        end=number(stop))]
+        points.append(dict(key=f"p{index}", stop=number(stop), end=number(stop - MEASURE_MARGIN),
+                           sources=sources, windows=windows))
+    deck = DECKS.get_template("input.sp.j2").render(
+        **context.common(f"{pin} input charge", points[0]["sources"],
+                         {arcs.output: number(CONSTRAINT_LOAD)}),
+        pin=pin, points=points, output=arcs.output)
+    expect = [f"{point['key']}_{window['name']}_{kind}" for point in points
+              for window in point["windows"] for kind in ("pin", "supply")]
+    expect += [f"{point['key']}_output" for point in points]
+    return Job(f"{context.cell}-input-{pin}", deck, expect)
+
+
+def input_tables(context, slews, counts=None):
+    arcs = context.arcs
+    pins = list(arcs.inputs)
+    capacitance_slews = [CAPACITANCE_SLEW]
+    jobs = [input_job(context, pin, list(slews)) for pin in pins]
+    jobs += [input_job(context, pin, capacitance_slews) for pin in pins]
+    results = spice.run_jobs(jobs, context.build, context.workers)
+    add_counts(counts, ngspice_runs=len(jobs), input_transients=analyses(jobs, "tran"))
+
+    # the output must stay low through every measured edge
+    for job, result in zip(jobs, results):
+        for key, value in result.items():
+            if key.endswith("_output") and value > GLITCH * context.vdd:
+                raise CharacterisationError(f"{job.name}: {arcs.output} ends at {value:.3g} V, "
+                                            f"not held low")
+    energy, capacitance = {}, {}
+    for pin, result in zip(pins, results[:len(pins)]):
+        for edge in ("rise", "fall"):
+            energy[f"{pin}_{edge}"] = np.array(
+                [result[f"p{index}_{edge}_supply"] for index in range(len(slews))])
+    for pin, result in zip(pins, results[len(pins):]):
+        for edge in ("rise", "fall"):
+            capacitance[f"{pin}_{edge}"] = abs(result[f"p0_{edge}_pin"]) / context.vdd
+    return energy, capacitance

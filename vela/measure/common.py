@@ -1,0 +1,66 @@
+import numpy as np
+
+from vela.context import CharacterisationError
+from vela.spice import number
+
+
+PUSHOUT = 0.10
+GLITCH = 0.10
+RESOLUTION = 0.5e-12
+DATA_SLEW = 50e-12
+CAPACITANCE_SLEW = 50e-12
+SLEW_RANGE = (5e-12, 1.5e-9)
+MIN_LOAD = 0.5e-15
+CONSTRAINT_LOAD = MIN_LOAD
+DELAY_POINTS = 7
+CONSTRAINT_POINTS = 9
+CONSTRAINT_OFFSET = 100e-12
+STARTUP = 0.1e-9
+LEAKAGE_HOLD = 20e-9
+MEASURE_MARGIN = 2e-12
+
+
+def slew_grid(points):
+    return np.geomspace(SLEW_RANGE[0], SLEW_RANGE[1], points)
+
+
+def constraint_grid(points):
+    """Slews spaced evenly in log(slew + 100 ps).
+
+    Setup and hold bend most at large clock slews, where a purely geometric grid
+    leaves its widest intervals, so the spacing narrows toward the top.
+    """
+    low, high = SLEW_RANGE
+    return np.geomspace(low + CONSTRAINT_OFFSET, high + CONSTRAINT_OFFSET, points) - CONSTRAINT_OFFSET
+
+
+def load_grid(max_capacitance):
+    return np.geomspace(MIN_LOAD, max_capacitance, DELAY_POINTS)
+
+
+def pwl(start, edges, vdd):
+    """PWL points from a start level and (50% time, new level, full ramp) edges."""
+    points = [(0.0, start * vdd)]
+    level = start
+    for middle, new, ramp in edges:
+        first, last = middle - ramp / 2, middle + ramp / 2
+        if first <= points[-1][0]:
+            raise CharacterisationError(f"edges overlap at {middle:.4g} s")
+        points += [(first, level * vdd), (last, new * vdd)]
+        level = new
+    return " ".join(f"{number(t)} {number(v)}" for t, v in points)
+
+
+def settle(ramp, load):
+    return ramp + 0.6e-9 + 40e3 * load
+
+
+def add_counts(counts, **values):
+    if counts is not None:
+        for key, value in values.items():
+            counts[key] = counts.get(key, 0) + value
+
+
+def analyses(jobs, command):
+    """Analyses of one kind in decks whose points are written out, with no loop."""
+    return sum(line.split()[:1] == [command] for job in jobs for line in job.deck.splitlines())

@@ -1,0 +1,217 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from vela import spice
+from vela.context import CharacterisationError
+from vela.measure.common import (CONSTRAINT_LOAD, GLITCH, MEASURE_MARGIN, PUSHOUT, RESOLUTION, STARTUP,
+                                 add_counts, pwl, settle)
+from vela.spice import DECKS, Job, number
+
+
+BRACKET = 16e-12
+POINT_FIELDS = ("value", "steps", "widenings", "transients", "reference_delay",
+                "reference_transition")
+
+
+def moving_edge(pin, prefix, anchor, sign, before, after, ramp, vdd):
+    """Control lines that place an edge at anchor + sign * x for the variable $x."""
+    offset = "+" if sign > 0 else "-"
+    return [
+        f"let ta = {number(anchor)} {offset} ($x) - {number(ramp / 2)}",
+        f"let tb = {number(anchor)} {offset} ($x) + {number(ramp / 2)}",
+        'set ta = "$&ta"',
+        'set tb = "$&tb"',
+        f"alter @v{pin.lower()}[pwl] = [ {prefix} $ta {number(before * vdd)} $tb {number(after * vdd)} ]",
+    ]
+
+
+@dataclass
+class Row:
+    """One search deck and the table places of its points, in the order it walks them."""
+    table: str
+    name: str
+    places: list
+    positions: list
+    predicted: list
+    cost: float
+    job: Job
+
+
+def search_point(context, settings, prediction):
+    rising = settings["output_edge"] == "rise"
+    first, second = context.transition_levels(rising)
+    final = context.level(100 * (1 - GLITCH)) if rising else context.level(100 * GLITCH)
+    passing, failing = settings["passing"], settings["failing"]
+    if passing - failing <= 2 * (BRACKET + RESOLUTION):
+        raise CharacterisationError(f"{settings['place']}: full bracket narrower than a predicted one")
+    if prediction is None:
+        bracket, guess = "full", ""
+    elif prediction == "row":
+        bracket, guess = "row", ""
+    else:
+        bracket, guess = "given", number(prediction)
+    fixed = [f"alter @v{pin.lower()}[pwl] = [ {pwl} ]" for pin, pwl in settings["sources"].items()
+             if pin != settings["moving_pin"]]
+    return dict(
+        place=settings["place"], fixed=fixed, moving=settings["moving"], rise=rising,
+        output_edge=settings["output_edge"], related_edge=settings["related_edge"],
+        first=number(first), second=number(second), final=number(final),
+        glitch=number(final) if settings["glitch"] else "",
+        output_anchor=number(settings["output_anchor"]), follows=settings["follows"],
+        reference_after=number(settings["reference_after"]), stop=number(settings["stop"]),
+        end=number(settings["stop"] - MEASURE_MARGIN), passing=number(passing), failing=number(failing),
+        passing_limit=number(passing - RESOLUTION), failing_limit=number(failing + RESOLUTION),
+        highest=number(passing - BRACKET), lowest=number(failing + BRACKET),
+        bracket=bracket, prediction=guess)
+
+
+def search_job(context, name, points, predictions):
+    """One deck that bisects its points in order, each from its own reference transient.
+
+    A prediction is None for the full bracket, "row" for the linear extrapolation of
+    the two points before it, or a value.
+    """
+    if len(predictions) != len(points):
+        raise CharacterisationError(f"{name}: {len(predictions)} predictions for {len(points)} points")
+    if "row" in predictions[:2]:
+        raise CharacterisationError(f"{name}: extrapolation needs the two points before it")
+    arcs = context.arcs
+    deck = DECKS.get_template("search.sp.j2").render(
+        **context.common(name, points[0]["sources"], {arcs.output: number(CONSTRAINT_LOAD)}),
+        related=arcs.clock, output=arcs.output, half=number(context.half), pushout=PUSHOUT,
+        resolution=number(RESOLUTION), width=number(BRACKET),
+        points=[search_point(context, settings, prediction)
+                for settings, prediction in zip(points, predictions)])
+    return Job(f"{context.cell}-{name.replace(' ', '-')}", deck, ["failed_point", "failed_end"])
+
+
+def search_row(context, table, name, points, positions, predictions=None):
+    """A row whose first two points take the full bracket and the rest a prediction."""
+    if predictions is None:
+        predictions = [None if index < 2 else "row" for index in range(len(points))]
+    job = search_job(context, f"{table.replace('_', ' ')} {name}", points, predictions)
+    return Row(table=table, name=name, places=[point["place"] for point in points],
+               positions=positions, predicted=[prediction is not None for prediction in predictions],
+               cost=sum(point["stop"] for point in points), job=job)
+
+
+def constraint_settings(context, kind, data_edge, related_slew, constrained_slew):
+    """Stimulus and pass test of setup or hold of the data pin against the rising clock."""
+    arcs = context.arcs
+    vdd = context.vdd
+    clock_ramp = context.ramp(related_slew)
+    data_ramp = context.ramp(constrained_slew)
+    span = settle(clock_ramp, CONSTRAINT_LOAD)
+    start = clock_ramp / 2 + STARTUP
+    passing = clock_ramp / 2 + data_ramp / 2 + 1.5e-9
+    failing = -(clock_ramp / 2 + data_ramp / 2 + 1.0e-9)
+    new = 1 if data_edge == "rise" else 0
+    if kind == "setup":
+        initial = 1 - new
+        earliest = start + span + data_ramp
+        capture = max(start + 2 * span, earliest + passing + data_ramp)
+        fixed = []
+        sign = -1
+        output_edge = data_edge
+        stop = max(capture + 1.5 * span, capture - failing + data_ramp / 2 + 0.2e-9)
+    else:
+        initial = new
+        change = max(start + 1.5 * span, start + clock_ramp / 2 + data_ramp / 2 + 0.5e-9)
+        fixed = [(change, 1 - new, data_ramp)]
+        earliest = change + data_ramp + 0.05e-9
+        capture = max(start + 2 * span, earliest + data_ramp - failing)
+        sign = 1
+        output_edge = "fall" if data_edge == "rise" else "rise"
+        stop = capture + passing + span
+    clock = [(start, 1, clock_ramp), (start + span, 0, clock_ramp), (capture, 1, clock_ramp)]
+    before = initial if not fixed else fixed[-1][1]
+    prefix = pwl(initial, fixed, vdd)
+    moving = moving_edge(arcs.data, prefix, capture, sign, before, new, data_ramp, vdd)
+    reference = sign * passing
+    sources = {arcs.clock: pwl(0, clock, vdd),
+               arcs.data: pwl(initial, fixed + [(capture + reference, new, data_ramp)], vdd)}
+    place = (f"related slew {related_slew * 1e12:.1f} ps, "
+             f"constrained slew {constrained_slew * 1e12:.1f} ps")
+    return dict(sources=sources, moving_pin=arcs.data, moving=moving, output_edge=output_edge,
+                related_edge="rise", output_anchor=capture, follows="0",
+                reference_after=capture - clock_ramp, passing=passing, failing=failing,
+                stop=stop, glitch=kind == "hold", place=place)
+
+
+def constraint_row(context, kind, edge, related_slew, constrained_slews, row):
+    """Setup or hold along the constrained slews at one related slew, as one deck."""
+    points = [constraint_settings(context, kind, edge, related_slew, constrained)
+              for constrained in constrained_slews]
+    positions = [(row, column) for column in range(len(points))]
+    return search_row(context, f"{kind}_{edge}", f"row {row}", points, positions)
+
+
+def row_values(row, result):
+    """Each point's value and counts, or an error naming the point whose bracket never held."""
+    failed = result["failed_point"]
+    if failed != -1:
+        index = int(failed)
+        if index != failed or not 0 <= index < len(row.places):
+            raise CharacterisationError(f"{row.job.name}: garbled failed point {failed}")
+        end = "passing end fails" if result["failed_end"] > 0.5 else "failing end passes"
+        raise CharacterisationError(f"{row.table} {row.name} point {index} ({row.places[index]}): "
+                                    f"the {end} at the full bracket")
+    points = []
+    for index in range(len(row.places)):
+        keys = {field: f"p{index}_{field}" for field in POINT_FIELDS}
+        missing = [key for key in keys.values() if key not in result]
+        if missing:
+            raise CharacterisationError(f"{row.job.name}: results missing: {', '.join(missing)}")
+        point = {field: result[key] for field, key in keys.items()}
+        for field in ("steps", "widenings", "transients"):
+            point[field] = int(round(point[field]))
+        point["predicted"] = row.predicted[index]
+        points.append(point)
+    return points
+
+
+def run_rows(context, rows, workers=None):
+    """Point values of each row; the costliest decks start first to shorten the tail."""
+    workers = context.workers if workers is None else workers
+    order = sorted(range(len(rows)), key=lambda index: -rows[index].cost)
+    results = spice.run_jobs([rows[index].job for index in order], context.build, workers)
+    values = [None] * len(rows)
+    for index, result in zip(order, results):
+        values[index] = row_values(rows[index], result)
+    return values
+
+
+def count_searches(counts, rows, values):
+    points = [point for row_points in values for point in row_points]
+    predicted = [point for point in points if point["predicted"]]
+    add_counts(counts, ngspice_runs=len(rows), bisections=len(points),
+               predicted_bisections=len(predicted),
+               constraint_transients=sum(point["transients"] for point in points),
+               predicted_transients=sum(point["transients"] for point in predicted),
+               bisection_steps=sum(point["steps"] for point in points),
+               widenings=sum(point["widenings"] for point in points))
+
+
+def constraint_rows(context, slews):
+    """Setup and hold rows, one deck for each related slew."""
+    return [constraint_row(context, kind, edge, related, slews, index)
+            for kind in ("setup", "hold") for edge in ("rise", "fall")
+            for index, related in enumerate(slews)]
+
+
+def row_tables(rows, values, size):
+    """Each row's point values placed in its table."""
+    tables = {}
+    for row, points in zip(rows, values):
+        table = tables.setdefault(row.table, np.zeros((size, size)))
+        for position, point in zip(row.positions, points):
+            table[position] = point["value"]
+    return tables
+
+
+def constraint_point(context, kind, edge, related_slew, constrained_slew):
+    """One direct bisection from the full bracket at any slew pair, for the off-grid check."""
+    settings = constraint_settings(context, kind, edge, related_slew, constrained_slew)
+    row = search_row(context, f"{kind}_{edge}", "direct", [settings], [(0, 0)], [None])
+    return run_rows(context, [row], 1)[0][0]["value"]
