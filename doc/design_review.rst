@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-One review round read the requirements and the first plan of the architecture before any design work (R1 to R11). A second reading of the plan, without simulation, gave R12 to R15, and measuring the first code built gave R16. A further reviewer of the revised plan gave R17 to R22. Each finding below was checked against the plan, and the architecture was changed accordingly. The last column names the test or run of this repository that covers the finding, or the row of ``signoff/pending`` under which it waits while its part is not built.
+One review round read the requirements and the first plan of the architecture before any design work (R1 to R11). A second reading of the plan, without simulation, gave R12 to R15, and measuring the first code built gave R16. A further reviewer of the revised plan gave R17 to R22. The third revision of the plan (cells described as data, the commands as users type them, the timed paths and the fixed CI sample) had one reviewer, who ran Yosys and OpenSTA on small inputs and read the kit's Liberty, Verilog and netlists, and gave R23 to R27. Each finding below was checked against the plan, and the architecture was changed accordingly. The last column names the test or run of this repository that covers the finding, or the row of ``signoff/pending`` under which it waits while its part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,28 @@ One review round read the requirements and the first plan of the architecture be
      - minor
      - Neighbours are chosen by index, and a row is one chain of runs in one deck.
      - ``tests/test_bisection.py``, one row with 1 and with 4 jobs.
+   * - R23
+     - Yosys cannot map both edfxtp_1 and dlclkp_2 in the planned order. clockgate first maps no edfxtp_1, and dfflibmap first maps no dlclkp_2, so a check that all six cells appear fails on every landing.
+     - serious
+     - ``clockgate -liberty -min_net_size 2`` first, on a wide enable bank, with a separate one-bit enable register that stays edfxtp_1. The check requires the cells that the library holds.
+     - Not built. It waits under ``spec:yosys-mapping``.
+   * - R24
+     - The POCV path check fails a correct library. One arc a path puts the arc's own LVF sigma, admitted at 20% or 1 ps, under a 10% bound, and a 50-sample path sigma has a standard error of 10%. OpenSTA 3.1.0 has no top-level ``set_pocv_mode``, and ``sta::set_pocv_mode`` accepts an unknown mode and stays scalar.
+     - serious
+     - Paths through at least two arcs, the arcs' own bound of 20% or 1 ps, a control-variate path Monte Carlo with a standard error at most a third of the bound, and ``sta::pocv_mode`` read back.
+     - Not built. It waits under ``spec:pocv-timed-paths``.
+   * - R25
+     - The no-output-edge criterion was given per arc. On dlclkp_2 a rising GATE that meets setup gives a GCLK rise, and a falling GATE at hold lets GCLK rise and stay high, so an arc-wide glitch limit fails the correct setup and passes a violated one. The holds of dlxtp_1 have no delay to push out.
+     - serious
+     - Each constrained edge and side state carries its own criterion in cells/CELL.toml.
+     - ``tests/test_descriptions.py`` simulates the correct result of every constrained edge and side state once and fails where a pushout criterion finds no output edge or a glitch criterion sees one, and a record with the criterion flipped must fail.
+   * - R26
+     - The CI tally for the five other cells was low. An isolated validation point takes the full bracket of about 16 transients, so the fixed sample comes to about 104 ngspice core-minutes, 58 minutes on 2 cores.
+     - serious
+     - One validation point a table for the other cells, screening in the delay sensitivity, and ``make test`` counting its planned transients from the cell descriptions before it starts, within 80 core-minutes for VELA's own runs.
+     - Not built. It waits under ``spec:ci-budget``.
+   * - R27
+     - ``vela compare out/ --against shipped`` read signoff's reference file, which describes the libraries of signoff/vela.toml, not out/, and is missing on a fresh checkout.
+     - serious
+     - Each corner's library path is a [vars] entry, ``make compare`` merges out/ into build/compare/ and runs ``signoff run --only reference`` on it, and ``vela compare`` refuses a reference file made from any other library with exit status 2.
+     - Not built. It waits under ``spec:compare:shipped``.

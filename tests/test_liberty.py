@@ -8,6 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from vela.liberty import readback, writer
+from vela.liberty import sigma as sigma_groups
 from vela.liberty.header import read_header
 from vela.kit import Kit
 from vela.liberty.readback import ReadbackError, text
@@ -223,3 +224,61 @@ def test_cell_area(lef):
 def test_unknown_cell_area(lef):
     with pytest.raises(writer.LibertyError):
         writer.cell_area(lef, "sky130_fd_sc_hd__nocell_1")
+
+
+# indentation
+
+
+def check_indentation(text):
+    """Every line four spaces a group level deep, continued values rows under the first quote."""
+    depth, align = 0, None
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        assert stripped, f"line {number} is blank"
+        if align is not None:
+            assert line == " " * align + stripped, f"line {number} not under the first row: {line!r}"
+        else:
+            level = depth - 1 if stripped.startswith("}") else depth
+            assert line == "    " * level + stripped, f"line {number} not at depth {level}: {line!r}"
+            align = len(line) - len(stripped) + stripped.index('"') if stripped.endswith("\\") else None
+            depth += writer.braces(stripped)
+            continue
+        if not stripped.endswith("\\"):
+            align = None
+    assert depth == 0
+
+
+def test_written_cell_indented_by_depth(written):
+    text = written.read_text()
+    check_indentation(text)
+    lines = text.splitlines()
+    start = lines.index('    cell ("sky130_fd_sc_hd__dfxtp_1") {')
+    values = next(index for index in range(start, len(lines))
+                  if lines[index].startswith("                    values (") and lines[index].endswith("\\"))
+    assert lines[values + 1].startswith(" " * len('                    values (') + '"')
+
+
+def test_constraint_sigma_groups_at_their_depth(result, header, lef):
+    cell = writer.cell_group(result, header, writer.cell_area(lef, result["cell"]))
+    values = {"early": np.full((3, 3), 5e-12), "late": np.full((3, 3), 6e-12)}
+    tables = {name: values for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")}
+    axis = np.asarray(result["constraint_slews"])
+    cell = sigma_groups.insert_tables(cell, result["data"], result["clock"], tables, axis, header)
+    check_indentation("library (x) {\n" + cell + "}\n")
+    text = writer.library("vela_test", header, [cell.rstrip("\n")], result["slews"], "test library",
+                          keep_sigma=True)
+    check_indentation(text)
+    lines = text.splitlines()
+    sigma = [line for line in lines if line.strip().startswith("ocv_sigma_")]
+    constraint = [line for line in lines if line.strip().startswith(("rise_constraint (", "fall_constraint ("))]
+    assert len(sigma) == 8
+    for line in sigma + constraint:
+        assert line.startswith(" " * 16) and line[16] != " "
+
+
+def test_indentation_of_a_garbled_text():
+    assert writer.indented('a () {\n  b : "x { y";\n      }\n') == 'a () {\n    b : "x { y";\n}\n'
+    with pytest.raises(writer.LibertyError, match="unbalanced"):
+        writer.indented("a () {\n}\n}\n")
+    with pytest.raises(writer.LibertyError, match="1 groups left open"):
+        writer.indented("a () {\n b () {\n}\n")

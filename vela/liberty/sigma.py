@@ -66,7 +66,7 @@ def insert_tables(cell_text, data_pin, related_pin, tables, axis, header):
     missing = sorted(set(tables) - written)
     if missing:
         raise ConstraintError(f"no constraint group for {', '.join(missing)} in pin {data_pin}")
-    return cell_text[:start] + body + cell_text[end:]
+    return writer.indented(cell_text[:start] + body + cell_text[end:], depth=1)
 
 
 def read_tables(library, cell, data_pin, related_pin):

@@ -18,6 +18,7 @@ PULSE_TEMPLATE = "vela_pulse"
 OUTPUT_POWER_TEMPLATE = "vela_power_output"
 INPUT_POWER_TEMPLATE = "vela_power_input"
 DRIVER_TEMPLATE = "vela_driver_waveform"
+INDENT = "    "
 
 PG_PINS = (
     {"name": "VGND", "type": "primary_ground", "bias": "VNB"},
@@ -204,4 +205,48 @@ def library(name, header, cells, slews, comment, counts=(7, 7, 7), keep_sigma=Fa
         numbers=numbers, operating_conditions=conditions, voltage_map=header.voltage_map,
         max_transition=figure(max(slews) / header.time_scale),
         templates=templates(*counts), driver=driver, cells=cells)
-    return text
+    return indented(text)
+
+
+def braces(line):
+    """Opening less closing braces outside quoted strings."""
+    count, quoted = 0, False
+    for character in line:
+        if character == '"':
+            quoted = not quoted
+        elif not quoted and character == "{":
+            count += 1
+        elif not quoted and character == "}":
+            count -= 1
+    return count
+
+
+def indented(text, depth=0):
+    """Liberty text indented four spaces a group level, with continued values rows
+    aligned under the first row's opening quote."""
+    lines = []
+    align = None
+    start = depth
+    for raw in text.splitlines():
+        line = raw.strip()
+
+        # blank lines inside groups are dropped
+        if not line:
+            continue
+        if align is not None:
+            lines.append(" " * align + line)
+        else:
+            level = depth - 1 if line.startswith("}") else depth
+            if level < start:
+                raise LibertyError(f"unbalanced braces at: {line[:60]}")
+            pad = INDENT * level
+            lines.append(pad + line)
+            quote = line.find('"')
+            align = len(pad) + quote if line.endswith("\\") and quote >= 0 else None
+            depth += braces(line)
+            continue
+        if not line.endswith("\\"):
+            align = None
+    if depth != start:
+        raise LibertyError(f"{depth - start} groups left open")
+    return "\n".join(lines) + "\n"
