@@ -499,3 +499,21 @@ def test_pending_line_takes_the_worst_point(order):
     rows = [row(2.5e-12, 2e-12, "0.005"), row(-3e-12, 2e-12, "1.5")][::order]
     lines = validation.pending_lines({"cell": CELL, "corner": CORNER, "rows": rows})
     assert len(lines) == 1 and "at slew 1.5 ns" in lines[0] and "2 of 4 points" in lines[0]
+
+
+def test_fresh_rows_of_another_sample_count(passing):
+    _, rows = passing
+    committed = validation.read_rows(rows)
+    key = sorted(committed)[0]
+    for first, second in ((200, 50), (50, 200)):
+        old, fresh = copy.deepcopy(committed), copy.deepcopy(committed)
+        old[key]["samples"], fresh[key]["samples"] = str(first), str(second)
+        fresh[key]["reference_ps"] = str(float(fresh[key]["reference_ps"]) * 1.3)
+        assert validation.same_rows(old, fresh) == []
+        sensitivity = float(fresh[key]["sensitivity_ps"])
+        fresh[key]["sensitivity_ps"] = str(sensitivity + max(0.02 * sensitivity, 0.6))
+        assert len(validation.same_rows(old, fresh)) == 1
+        fresh = copy.deepcopy(committed)
+        fresh[key]["samples"] = str(second)
+        fresh[key]["result"] = "miss"
+        assert "committed pass, fresh miss" in validation.same_rows(old, fresh)[0]

@@ -609,7 +609,11 @@ def printed(outcome):
 
 
 def same_rows(committed, fresh, relative=REBUILT_RELATIVE, absolute=REBUILT_ABSOLUTE):
-    """Differences between committed and fresh rows: keys, results and values within tolerance."""
+    """Differences between committed and fresh rows: keys, results and values within tolerance.
+
+    The reference estimates are compared only where both rows come from the same
+    sample count.
+    """
     differences = []
     for key in sorted(set(committed) | set(fresh)):
         place = " ".join(key)
@@ -622,7 +626,9 @@ def same_rows(committed, fresh, relative=REBUILT_RELATIVE, absolute=REBUILT_ABSO
         old, new = committed[key], fresh[key]
         if old["result"] != new["result"]:
             differences.append(f"{place}: committed {old['result']}, fresh {new['result']}")
-        for column in ("sensitivity_ps", "reference_ps"):
+        # a reference from another sample count is its own estimate, judged by its own gate
+        columns = ("sensitivity_ps", "reference_ps") if old["samples"] == new["samples"] else ("sensitivity_ps",)
+        for column in columns:
             before, after = float(old[column]), float(new[column])
             if abs(after - before) > max(relative * abs(before), absolute * 1e12):
                 differences.append(f"{place}: {column} committed {before}, fresh {after}")
