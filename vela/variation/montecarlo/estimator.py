@@ -11,10 +11,9 @@ from vela import kit as kits
 from vela.context import CharacterisationError
 from vela.netlist import read_subcircuit
 from vela.variation import devices, statistics
+from vela.variation.transistors import DELVTO_MODELS, SPECIAL_TERMS
 
 
-DELVTO_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
-SPECIAL_TERMS = ("vth0", "voff", "toxe")
 KIT_TERMS = {"delvto": "sigma_delvto", "vth0": "sigma_vth0", "voff": "sigma_voff",
              "toxe": "sigma_toxe"}
 FIRST_SAMPLES = 5
