@@ -34,7 +34,8 @@ def slews():
 
 
 def setup_point(context, slews, failing=None):
-    settings = measure.constraint.constraint_settings(context, "setup", "rise", slews[0], slews[0])
+    arc, edge = measure.constraint.find_record(context.description, "setup_rise")
+    settings = measure.constraint.constraint_settings(context, arc, edge, slews[0], slews[0])
     if failing is not None:
         settings["failing"] = failing
     return settings
@@ -93,8 +94,8 @@ def test_rows_equal_with_one_and_four_jobs(tmp_path, slews):
     for workers in (1, 4):
         folder = tmp_path / f"jobs{workers}"
         context = make_context(folder, workers, COARSE_STEP)
-        rows = [measure.constraint.constraint_row(context, *name.split("_"), slews[0], slews[:3], 0)
-                for name in ROW_TABLES]
+        rows = [measure.constraint.constraint_row(context, name, *measure.constraint.find_record(
+                    context.description, name), slews[0], slews[:3], 0) for name in ROW_TABLES]
         points = measure.constraint.run_rows(context, rows)
         values[workers] = np.array([[point["value"] for point in row] for row in points])
         for row in points:

@@ -168,7 +168,7 @@ def simulated(kit, header, tmp_path_factory):
     parameters = transistors.cell_parameters(kit, CORNER, netlist, CELL, fit)
     parameters, _ = transistors.threshold_gains(kit, CORNER, context.models, folder, parameters)
     slew = measure.common.SLEW_RANGE[0]
-    value = measure.constraint.constraint_point(context, "setup", "rise", slew, slew)
+    value = measure.constraint.constraint_point(context, "setup_rise", slew, slew)
     target = constraint_sensitivity.Target("setup_rise", (0, 0), (0, 0), slew, slew, value)
 
     # X23 is the clock inverter's nfet, X22 the data input's nfet

@@ -162,14 +162,15 @@ class Fake:
         self.garble = None
 
     def job(self, job):
-        arcs = describe(CELL)
+        description = describe(CELL)
+        output = description.outputs[0]
         values = {}
         if job.name.endswith("-hold"):
-            for index, state in enumerate(arcs.leakage_states()):
+            for index, state in enumerate(description.leakage_states()):
                 power = {item["when"]: item["power"] for item in self.result["leakage"]}[when(state)]
                 for name in ("previous", "last"):
                     values[f"s{index}_{name}_supply"] = power * crosscheck.HOLD_WINDOW / VDD
-                    values[f"s{index}_{name}_output"] = state[arcs.output] * VDD
+                    values[f"s{index}_{name}_output"] = state[output] * VDD
         elif job.name.endswith("-output-energy"):
             load = float(re.search(r"^cload load 0 (\S+)", job.deck, re.MULTILINE).group(1))
             column = int(np.argmin(np.abs(np.array(self.loads) - load)))
@@ -182,7 +183,7 @@ class Fake:
                 values[f"{edge}_{edge}_initial"] = 0.0 if edge == "rise" else VDD
                 values[f"{edge}_{edge}_output"] = VDD if edge == "rise" else 0.0
         elif job.name.endswith("-input-energy"):
-            for pin in arcs.inputs:
+            for pin in description.inputs:
                 for edge in ("rise", "fall"):
                     energy = self.result["input_energy"][f"{pin}_{edge}"][self.row]
                     values[f"{pin.lower()}_{edge}_supply"] = energy / VDD
@@ -334,10 +335,10 @@ def extracted_context(tmp_path_factory):
 
 def test_hold_leakage_against_operating_point(extracted_context, monkeypatch):
     # three states keep the product's settling transients short; two of them are 0.2% apart
-    arcs = extracted_context.arcs
+    description = extracted_context.description
     names = ("CLK&!D&!Q", "!CLK&!D&Q", "CLK&D&!Q")
-    states = [state for state in arcs.leakage_states() if when(state) in names]
-    monkeypatch.setattr(type(arcs), "leakage_states", lambda self: [dict(state) for state in states])
+    states = [state for state in description.leakage_states() if when(state) in names]
+    monkeypatch.setattr(type(description), "leakage_states", lambda self: [dict(state) for state in states])
     held = crosscheck.run(extracted_context, [crosscheck.hold_job(extracted_context)])[0]
     powers = crosscheck.hold_figures(extracted_context, held)
     product = {item["when"]: item["power"] for item in measure.leakage.leakage(extracted_context)}
@@ -354,12 +355,12 @@ def test_hold_leakage_against_operating_point(extracted_context, monkeypatch):
 
 
 def test_clock_capacitance_against_transient_charge(extracted_context):
-    arcs = extracted_context.arcs
+    clock = extracted_context.description.storage_clock
     held = crosscheck.run(extracted_context, [crosscheck.hold_job(extracted_context)])[0]
-    low = {arcs.clock: 0, arcs.data: 0, arcs.output: 0}
+    low = crosscheck.quiet_state(extracted_context)
     nodeset = crosscheck.held_nodes(extracted_context, held, low)
-    sweep_job = crosscheck.capacitance_job(extracted_context, arcs.clock, nodeset)
-    charge_job = measure.capacitance.input_job(extracted_context, arcs.clock, [measure.common.CAPACITANCE_SLEW])
+    sweep_job = crosscheck.capacitance_job(extracted_context, clock, nodeset)
+    charge_job = measure.capacitance.input_job(extracted_context, clock, [measure.common.CAPACITANCE_SLEW])
     sweep, charge = crosscheck.run(extracted_context, [sweep_job, charge_job])
     second = crosscheck.bias_average(extracted_context, sweep)
     for edge in ("rise", "fall"):

@@ -71,7 +71,7 @@ def test_trimmed_delay_matches_full(kit, netlist, models, tmp_path):
     for name in ("trimmed", "full"):
         context = Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=netlist,
                                   models=models[name], header=header, build=tmp_path, workers=2)
-        jobs.append(measure.delay.delay_row(context, slew, [loads[0], loads[-1]], 0))
+        jobs.append(measure.delay.delay_row(context, context.description.arcs_of("delay")[0], slew, [loads[0], loads[-1]], 0))
     trimmed, full = spice.run_jobs(jobs, tmp_path, workers=2)
     for key in jobs[0].expect:
         if key.endswith("_delay"):

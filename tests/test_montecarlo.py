@@ -108,7 +108,7 @@ def test_points_match_delay_row(context):
     result_slews = measure.common.slew_grid(measure.common.DELAY_POINTS)
     loads = measure.common.load_grid(1.62058e-13)
     for row, column in delay_samples.validation_positions(result_slews, loads):
-        table = measure.delay.delay_row(context, result_slews[row], [loads[column]], row)
+        table = measure.delay.delay_row(context, context.description.arcs_of("delay")[0], result_slews[row], [loads[column]], row)
         listed = delay_samples.points(context, result_slews, loads, [(row, column)])
         ours = delay_samples.render(context, "check", [], listed)
         assert measure_lines(ours) == measure_lines(table.deck)
@@ -505,7 +505,7 @@ def test_nominal_deck_gives_the_nominal_table_value(context, parameters):
     deck = delay_samples.render(plain, "nominal check", parameters, listed)
     ours = spice.run_job(spice.Job("nominal-check", deck, delay_samples.measurement_keys(listed)),
                          context.build)
-    table = measure.delay.delay_row(plain, SLEWS[1], [LOADS[1]], 1)
+    table = measure.delay.delay_row(plain, plain.description.arcs_of("delay")[0], SLEWS[1], [LOADS[1]], 1)
     theirs = spice.run_job(table, context.build)
     for edge in ("rise", "fall"):
         for kind in ("delay", "transition"):

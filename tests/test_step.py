@@ -35,7 +35,7 @@ def grid_corners(tmp_path_factory):
         context = Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=netlist,
                                   models=models, header=header, build=folder, step=step)
         for row in ROWS:
-            jobs.append(measure.delay.delay_row(context, slews[row], ends, row))
+            jobs.append(measure.delay.delay_row(context, context.description.arcs_of("delay")[0], slews[row], ends, row))
             places.append((step, row))
     results = spice.run_jobs(jobs, folder, workers=len(jobs))
 

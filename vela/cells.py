@@ -123,20 +123,129 @@ class Description:
         return [dict(zip(self.leakage_pins, levels))
                 for levels in itertools.product((1, 0), repeat=len(self.leakage_pins))]
 
-    # The measurement code below the commands asks for roles, never for pin names:
-    # the clock is the related pin of the first delay arc, the output its pin and the
-    # data pin the constrained pin of the first setup arc.
-    @property
-    def clock(self):
-        return self.arcs_of("delay")[0].related_pin
+    def clocks(self):
+        return tuple(name for name, pin in self.pins.items() if pin.get("clock"))
 
     @property
-    def output(self):
-        return self.arcs_of("delay")[0].pin
+    def storage_clock(self):
+        """The pin that stores a value: clocked_on of a flip-flop, enable of a latch."""
+        attributes = self.storage.get("attributes", {})
+        for key in ("clocked_on", "enable"):
+            if key in attributes:
+                return attributes[key]
+        raise DescriptionError(f"{self.path}: storage group {self.storage['group']} names no clock")
 
     @property
-    def data(self):
-        return next(arc.pin for arc in self.arcs_of("constraint") if arc.timing_type.startswith("setup"))
+    def storage_inputs(self):
+        """The inputs that next_state or data_in reads."""
+        attributes = self.storage.get("attributes", {})
+        read = attributes.get("next_state", attributes.get("data_in", ""))
+        return tuple(pin for pin in self.inputs if pin in TOKEN.findall(read))
+
+    def observed(self, related_pin):
+        """The output whose delay from related_pin decides a constraint or pulse."""
+        for arc in self.arcs_of("delay"):
+            if arc.related_pin == related_pin:
+                return arc.pin
+        if len(self.outputs) == 1:
+            return self.outputs[0]
+        raise DescriptionError(f"{self.path}: no delay arc from {related_pin} names the output to watch")
+
+    def stored_output(self, output, value):
+        """The level of output when the storage holds value."""
+        function = self.function(output)
+        variables = self.storage.get("variables", [])
+        if variables and function == variables[0]:
+            return value
+        if len(variables) > 1 and function == variables[1]:
+            return 1 - value
+        raise DescriptionError(f"{self.path}: {output} is not a storage variable")
+
+    def capture_levels(self, value, held=None):
+        """Levels of the unclocked inputs under which the storage takes value.
+
+        Pins in held keep their levels; the others take the first combination, low
+        before high in the order of the pins, that sets next_state to value for any
+        stored state and leaves clear and preset inactive.
+        """
+        held = dict(held or {})
+        attributes = self.storage.get("attributes", {})
+        clock = self.storage_clock
+        free = [pin for pin in self.inputs if pin != clock and pin not in held]
+        variables = self.storage.get("variables", [])
+        for levels in itertools.product((0, 1), repeat=len(free)):
+            state = dict(held, **dict(zip(free, levels)))
+            taken = set()
+            for stored in (0, 1):
+                known = dict(state, **{name: (stored if index == 0 else 1 - stored)
+                                       for index, name in enumerate(variables)})
+                taken.add(evaluate(attributes.get("next_state", attributes.get("data_in", "")), known))
+                for key in ("clear", "preset"):
+                    if key in attributes and evaluate(attributes[key], known):
+                        taken.add(None)
+            if taken == {value}:
+                return {pin: state[pin] for pin in self.inputs if pin in state}
+        raise DescriptionError(f"{self.path}: no input levels store {value} with {when(held) or 'no pin held'}")
+
+
+TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!&*|+^()'])")
+
+
+def evaluate(expression, levels):
+    """The value of a Liberty function (!, &, |, ^ and parentheses) at the given levels."""
+    tokens = TOKEN.findall(expression)
+    if "".join(tokens) != "".join(expression.split()) or not tokens:
+        raise DescriptionError(f"cannot read the function {expression!r}")
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else ""
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def operand():
+        token = take() if position < len(tokens) else ""
+        if token == "!":
+            return 1 - operand()
+        if token == "(":
+            value = either()
+            if take() != ")":
+                raise DescriptionError(f"unbalanced parentheses in {expression!r}")
+            return value
+        if token in ("0", "1"):
+            return int(token)
+        if token in levels:
+            return int(levels[token])
+        raise DescriptionError(f"{expression!r}: no level for {token or 'an operand'}")
+
+    def both():
+        value = operand()
+        while peek() in ("&", "*"):
+            take()
+            value &= operand()
+        return value
+
+    def exclusive():
+        value = both()
+        while peek() == "^":
+            take()
+            value ^= both()
+        return value
+
+    def either():
+        value = exclusive()
+        while peek() in ("|", "+"):
+            take()
+            value |= exclusive()
+        return value
+
+    value = either()
+    if position != len(tokens):
+        raise DescriptionError(f"cannot read the function {expression!r}")
+    return value
 
 
 def fail(path, message):

@@ -37,15 +37,13 @@ class Context:
     step: float = STEP
     description: object = None
 
+    def __post_init__(self):
+        if self.description is None:
+            self.description = describe(self.cell)
+
     @property
     def vdd(self):
         return self.corner.vdd
-
-    @property
-    def arcs(self):
-        if self.description is None:
-            self.description = describe(self.cell)
-        return self.description
 
     def level(self, percent):
         return self.vdd * percent / 100.0
@@ -71,8 +69,8 @@ class Context:
 
     def common(self, title, sources, loads, options=TRANSIENT_OPTIONS):
         ports = read_subcircuit(self.netlist, self.cell).ports
-        if tuple(ports) != self.arcs.ports:
-            raise CharacterisationError(f"{self.netlist}: ports {ports} are not {self.arcs.ports}")
+        if tuple(ports) != self.description.ports:
+            raise CharacterisationError(f"{self.netlist}: ports {ports} are not {self.description.ports}")
         return dict(cell=self.cell, corner=self.corner.name, title=title, models=self.models,
                     netlist=Path(self.netlist).resolve(), temp=number(self.corner.temp), options=options,
                     vdd=number(self.vdd), sources=sources, loads=loads, ports=ports,

@@ -8,6 +8,7 @@ from vela.cells import when
 from vela.netlist import read_subcircuit
 from vela.context import TRANSIENT_OPTIONS, CharacterisationError
 from vela.measure.common import CONSTRAINT_LOAD, pwl
+from vela.measure.leakage import leakage_output
 from vela.spice import DECKS, Job, number
 
 WORKERS = 2
@@ -133,7 +134,7 @@ def axis(result, key):
 
 def read_result(context, result):
     """The figures to check, with every key present and every value finite."""
-    arcs = context.arcs
+    description = context.description
     cell = entry(result, "cell")
     if cell != context.cell:
         raise CrosscheckError(f"result is for {cell}, not {context.cell}")
@@ -144,7 +145,7 @@ def read_result(context, result):
     loads = axis(result, "loads")
 
     capacitance, input_energy = {}, {}
-    for pin in arcs.inputs:
+    for pin in description.inputs:
         for edge in ("rise", "fall"):
             key = f"{pin}_{edge}"
             capacitance[key] = finite(entry(entry(result, "capacitance"), key, "capacitance "),
@@ -164,7 +165,7 @@ def read_result(context, result):
         if name in leakage:
             raise CrosscheckError(f"leakage state {name} appears twice")
         leakage[name] = finite(entry(item, "power", f"leakage {name} "), f"leakage {name}")
-    expected = [when(state) for state in arcs.leakage_states()]
+    expected = [when(state) for state in description.leakage_states()]
     if sorted(leakage) != sorted(expected):
         raise CrosscheckError(f"leakage states {sorted(leakage)} are not {sorted(expected)}")
     return dict(slews=slews, loads=loads, capacitance=capacitance, input_energy=input_energy,
@@ -198,7 +199,7 @@ def state_nodes(context):
 def transient_job(context, name, points, nodes=(), options=TRANSIENT_OPTIONS):
     values = context.common(name, points[0]["sources"], {}, options=options)
     deck = DECKS.get_template("crosscheck_transient.sp.j2").render(
-        **values, output=context.arcs.output, load=points[0]["load"], points=points,
+        **values, output=output_of(context), load=points[0]["load"], points=points,
         nodes=list(enumerate(nodes)))
     expect = []
     for point in points:
@@ -221,6 +222,23 @@ def capture(value, start, ramp):
     return [(start + gap, 1, ramp), (start + 2 * gap, 0, ramp)], start + 3 * gap
 
 
+def output_of(context):
+    return leakage_output(context.description)
+
+
+def stored_levels(context, output_level, held=None):
+    """The storing clock and the input levels that store output_level."""
+    description = context.description
+    stored = description.stored_output(output_of(context), output_level)
+    return description.storage_clock, description.capture_levels(stored, held)
+
+
+def quiet_state(context):
+    """Every input low but those that must be high to store the output low, and the output low."""
+    clock, levels = stored_levels(context, 0)
+    return {clock: 0, **levels, output_of(context): 0}
+
+
 def hold_point(context, index, state):
     """Store the state's output, set its inputs, then hold until the slow nodes settle.
 
@@ -228,26 +246,27 @@ def hold_point(context, index, state):
     1 nA still flows 20 ns after the last edge, so the hold lasts a second. The
     maximum step grows with it and the hold costs a few hundred steps.
     """
-    arcs = context.arcs
     ramp = context.ramp(EDGE_SLEW)
-    stored = state[arcs.output]
+    stored = state[output_of(context)]
+    clock_pin, levels = stored_levels(context, stored)
     clock, after = capture(stored, ramp / 2 + STARTUP, ramp)
-    if state[arcs.clock]:
+    if state.get(clock_pin, 0):
         clock.append((after, 1, ramp))
         after += ramp + EDGE_GAP
-    data = [(after, state[arcs.data], ramp)] if state[arcs.data] != stored else []
+    sources = {clock_pin: pwl(0, clock, context.vdd)}
+    for pin, level in levels.items():
+        final = state.get(pin, level)
+        sources[pin] = pwl(level, [(after, final, ramp)] if final != level else [], context.vdd)
     end = after + HOLD
     windows = [window("previous", end - 2 * HOLD_WINDOW, end - HOLD_WINDOW),
                window("last", end - HOLD_WINDOW, end)]
     return dict(key=f"s{index}", stop=number(end + MARGIN), limit=number(HOLD_STEP),
-                load=number(QUIET_LOAD), windows=windows,
-                sources={arcs.clock: pwl(0, clock, context.vdd),
-                         arcs.data: pwl(stored, data, context.vdd)})
+                load=number(QUIET_LOAD), windows=windows, sources=sources)
 
 
 def hold_job(context):
     points = [hold_point(context, index, state)
-              for index, state in enumerate(context.arcs.leakage_states())]
+              for index, state in enumerate(context.description.leakage_states())]
     return transient_job(context, "hold", points, nodes=state_nodes(context), options=HOLD_OPTIONS)
 
 
@@ -258,22 +277,21 @@ def hold_power(context, results, index, state, name):
 
     # input pins held high draw gate leakage from their sources
     energy += sum(state[pin] * context.vdd * measured(results, f"{prefix}_{pin.lower()}")
-                  for pin in context.arcs.inputs)
+                  for pin in context.description.inputs)
     return energy / HOLD_WINDOW
 
 
 def check_level(context, value, high, what):
     if abs(value / context.vdd - high) > HELD:
-        raise CrosscheckError(f"{context.cell}: {what} left {context.arcs.output} at {value:.3f} V")
+        raise CrosscheckError(f"{context.cell}: {what} left {output_of(context)} at {value:.3f} V")
 
 
 def hold_figures(context, results):
     """Leakage of each state at the end of its hold, checked for state and settling."""
-    arcs = context.arcs
     powers = {}
-    for index, state in enumerate(arcs.leakage_states()):
+    for index, state in enumerate(context.description.leakage_states()):
         name = when(state)
-        check_level(context, measured(results, f"s{index}_last_output"), state[arcs.output],
+        check_level(context, measured(results, f"s{index}_last_output"), state[output_of(context)],
                     f"hold of {name}")
         previous = hold_power(context, results, index, state, "previous")
         last = hold_power(context, results, index, state, "last")
@@ -287,7 +305,7 @@ def hold_figures(context, results):
 
 
 def held_nodes(context, results, state):
-    index = context.arcs.leakage_states().index(state)
+    index = context.description.leakage_states().index(state)
     return {f"xdut.{node}": number(measured(results, f"s{index}_n{position}"))
             for position, node in enumerate(state_nodes(context))}
 
@@ -300,40 +318,45 @@ def edge_window(name, edge_time, ramp, load, final, load_share=False):
 
 def output_energy_job(context, slew, load):
     """One rising clock edge at the grid point for each output edge, after its own set-up."""
-    arcs = context.arcs
     ramp = context.ramp(slew)
     data_ramp = context.ramp(EDGE_SLEW)
+    output = output_of(context)
     points = []
     for edge in ("rise", "fall"):
         new = 1 if edge == "rise" else 0
+        clock_pin, before = stored_levels(context, 1 - new)
+        _, levels = stored_levels(context, new)
         clock, after = capture(1 - new, ramp / 2 + STARTUP, ramp)
-        data = [(after, new, data_ramp)]
+        sources = {pin: pwl(level, [(after, levels[pin], data_ramp)] if levels[pin] != level else [],
+                            context.vdd) for pin, level in before.items()}
         edge_time = after + data_ramp + ramp + EDGE_GAP
         clock.append((edge_time, 1, ramp))
-        final = {arcs.clock: 1, arcs.data: new, arcs.output: new}
+        sources = {clock_pin: pwl(0, clock, context.vdd), **sources}
+        final = {clock_pin: 1, **levels, output: new}
         measure, end = edge_window(edge, edge_time, ramp, load, final, load_share=new == 1)
         points.append(dict(key=edge, stop=number(end + MARGIN), limit=number(FINE_STEP),
-                           load=number(load), windows=[measure], edge=edge,
-                           sources={arcs.clock: pwl(0, clock, context.vdd),
-                                    arcs.data: pwl(1 - new, data, context.vdd)}))
+                           load=number(load), windows=[measure], edge=edge, sources=sources))
     return points, transient_job(context, "output energy", points)
 
 
 def input_energy_job(context, slew):
     """Both edges of each input with the other input low and the output stored low."""
-    arcs = context.arcs
     ramp = context.ramp(slew)
     points = []
-    for pin in arcs.inputs:
+    clock_pin, levels = stored_levels(context, 0)
+    low = quiet_state(context)
+    for pin in context.description.inputs:
         clock, after = capture(0, ramp / 2 + STARTUP, ramp)
         first = after + ramp + EDGE_GAP
-        low = {name: 0 for name in (arcs.clock, arcs.data, arcs.output)}
-        rise, middle = edge_window("rise", first, ramp, QUIET_LOAD, dict(low, **{pin: 1}))
+        quiet = low[pin]
+        names = ("rise", "fall") if quiet == 0 else ("fall", "rise")
+        rise, middle = edge_window(names[0], first, ramp, QUIET_LOAD, dict(low, **{pin: 1 - quiet}))
         second = middle + LEAD + ramp / 2
-        fall, end = edge_window("fall", second, ramp, QUIET_LOAD, low)
-        edges = [(first, 1, ramp), (second, 0, ramp)]
-        sources = {arcs.clock: pwl(0, clock + edges if pin == arcs.clock else clock, context.vdd),
-                   arcs.data: pwl(0, edges if pin == arcs.data else [], context.vdd)}
+        fall, end = edge_window(names[1], second, ramp, QUIET_LOAD, low)
+        edges = [(first, 1 - quiet, ramp), (second, quiet, ramp)]
+        sources = {clock_pin: pwl(0, clock + edges if pin == clock_pin else clock, context.vdd)}
+        sources.update({name: pwl(level, edges if pin == name else [], context.vdd)
+                        for name, level in levels.items()})
         points.append(dict(key=pin.lower(), pin=pin, stop=number(end + MARGIN),
                            limit=number(FINE_STEP), load=number(QUIET_LOAD),
                            windows=[rise, fall], sources=sources))
@@ -374,10 +397,10 @@ def check_quiet(context, results, prefix):
 
 
 def capacitance_job(context, pin, nodeset):
-    levels = {name: number(0.0) for name in context.arcs.inputs}
+    levels = {name: number(0.0) for name in context.description.inputs}
     values = context.common(f"{pin} small-signal capacitance against bias", {}, {}, options="")
     deck = DECKS.get_template("crosscheck_capacitance.sp.j2").render(
-        **values, pin=pin, levels=levels, nodeset=nodeset, output=context.arcs.output,
+        **values, pin=pin, levels=levels, nodeset=nodeset, output=output_of(context),
         points=BIAS_POINTS, bias_step=number(context.vdd / (BIAS_POINTS - 1)),
         frequency=number(FREQUENCY))
     expect = [f"{kind}{index}" for index in range(BIAS_POINTS) for kind in ("output", "capacitance")]
@@ -408,7 +431,7 @@ def picoseconds(value):
 
 
 def check(context, result):
-    arcs = context.arcs
+    description = context.description
     cell = context.cell
     vdd = context.vdd
     figures = read_result(context, result)
@@ -424,15 +447,15 @@ def check(context, result):
     powers = hold_figures(context, held)
 
     # sweeps from the nodes of the all-low hold
-    low = {name: 0 for name in (arcs.clock, arcs.data, arcs.output)}
+    low = {pin: level for pin, level in quiet_state(context).items() if pin in description.leakage_pins}
     nodeset = held_nodes(context, held, low)
-    sweeps = run(context, [capacitance_job(context, pin, nodeset) for pin in arcs.inputs])
+    sweeps = run(context, [capacitance_job(context, pin, nodeset) for pin in description.inputs])
 
     # capacitance
     capacitance = []
-    for pin, sweep in zip(arcs.inputs, sweeps):
+    for pin, sweep in zip(description.inputs, sweeps):
         second = bias_average(context, sweep)
-        others = ", ".join(f"{name} low" for name in (arcs.clock, arcs.data, arcs.output)
+        others = ", ".join(f"{name} {'high' if level else 'low'}" for name, level in quiet_state(context).items()
                            if name != pin)
         for edge in ("rise", "fall"):
             capacitance.append(make_row(
@@ -453,7 +476,7 @@ def check(context, result):
         check_swing(context, output_results, prefix, load, edge == "rise")
         second = window_energy(context, output_results, prefix, measure, powers)
         output_energy.append(make_row(
-            cell, "energy", f"output {edge}", f"{arcs.clock} slew {picoseconds(slew)}, "
+            cell, "energy", f"output {edge}", f"{description.storage_clock} slew {picoseconds(slew)}, "
             f"load {load * 1e15:.4g} fF", figures["output_energy"][edge][row, column],
             second, ENERGY_BOUND))
 

@@ -28,9 +28,8 @@ def points(slews):
 
 def direct_value(context, name, related, constrained):
     if name.startswith("pulse"):
-        return measure.pulse.pulse_point(context, name.split("_")[1], related)
-    kind, edge = name.split("_")
-    return measure.constraint.constraint_point(context, kind, edge, related, constrained)
+        return measure.pulse.pulse_point(context, name, related)
+    return measure.constraint.constraint_point(context, name, related, constrained)
 
 
 def check(context, result):

@@ -5,6 +5,11 @@
 {{ line }}
 {% endfor %}
 tran {{ step }} {{ point.stop }}
+{% if point.criterion == "glitch" %}
+meas tran qhigh max v({{ output }}) from={{ point.settled }} to={{ point.end }}
+meas tran qlow min v({{ output }}) from={{ point.settled }} to={{ point.end }}
+if (qhigh < {{ point.low }}) | (qlow > {{ point.high }})
+{% else %}
 let tlim = {{ point.output_anchor }} + {{ point.follows }}*($x) + {{ 1 + pushout }}*$dref
 set tlim = "$&tlim"
 let tsettle = $tlim + 2*$tref
@@ -19,6 +24,7 @@ if (qlim > {{ half }}) & (qend > {{ point.final }}){% if point.glitch %} & (qwor
 meas tran qworst max v({{ output }}) from=$tsettle to={{ point.end }}
 if (qlim < {{ half }}) & (qend < {{ point.final }}){% if point.glitch %} & (qworst < {{ point.glitch }}){% endif %}
 
+{% endif %}
 {% endif %}
   set ok = 1
 else
@@ -64,6 +70,11 @@ if $held > 0.5
   {{ line }}
 {% endfor %}
 
+{% if point.criterion == "glitch" %}
+  * no reference delay where the correct result has no output edge
+  set runs = 0
+  set widenings = 0
+{% else %}
   * reference with the edge at the passing end of the full bracket
   set x = {{ point.passing }}
 {% for line in point.moving %}
@@ -80,6 +91,7 @@ if $held > 0.5
   destroy all
   set runs = 1
   set widenings = 0
+{% endif %}
 
   * bracket
 {% if point.bracket == "full" %}

@@ -62,6 +62,12 @@
 {% if timing.sense %}
                 timing_sense : "{{ timing.sense }}";
 {% endif %}
+{% if timing.when %}
+                when : "{{ timing.when }}";
+{% endif %}
+{% if timing.sdf_cond %}
+                sdf_cond : "{{ timing.sdf_cond }}";
+{% endif %}
 {% for table_item in timing.tables %}
                 {{ table(table_item.kind, table_item.template, table_item.axes, table_item.rows, table_item.sigma_type)|indent(16, true) }}
 {% endfor %}

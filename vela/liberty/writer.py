@@ -4,6 +4,9 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from vela.cells import describe
+from vela.measure.common import arc_prefix, family
+
 TEMPLATES = jinja2.Environment(
     loader=jinja2.PackageLoader("vela", "liberty"),
     undefined=jinja2.StrictUndefined,
@@ -68,11 +71,12 @@ def without_sigma(text):
     return SIGMA_GROUP.sub("", text)
 
 
-def cell_group(result, header, area, sigma=None):
+def cell_group(result, header, area, sigma=None, description=None):
     """The cell group of one characterised cell, in the header's units.
 
     sigma, if given, holds early and late tables in seconds for each delay and
-    transition table, written after its nominal table on the same axes.
+    transition table, written after its nominal table on the same axes. Pins, their
+    timing groups and the storage group come from the cell's description.
     """
     time = header.time_scale
     capacitance = header.capacitance_scale
@@ -81,21 +85,18 @@ def cell_group(result, header, area, sigma=None):
     slews = axis(result["slews"], time)
     loads = axis(result["loads"], capacitance)
     constraint_slews = axis(result["constraint_slews"], time)
-    clock, data, output = result["clock"], result["data"], result["output"]
+    if description is None:
+        description = describe(result["cell"])
     delay = result["delay"]
     constraint = result["constraint"]
 
-    def delay_tables(kind):
-        tables = [table(kind, DELAY_TEMPLATE, [slews, loads], rows(delay[kind], time))]
+    def delay_tables(prefix, kind):
+        tables = [table(kind, DELAY_TEMPLATE, [slews, loads], rows(delay[prefix + kind], time))]
         if sigma is not None:
             tables += [table(f"ocv_sigma_{kind}", DELAY_TEMPLATE, [slews, loads],
-                             rows(sigma[kind][sigma_type], time), sigma_type)
+                             rows(sigma[prefix + kind][sigma_type], time), sigma_type)
                        for sigma_type in SIGMA_TYPES]
         return tables
-
-    def constraint_table(kind, name):
-        return table(kind, CONSTRAINT_TEMPLATE, [constraint_slews, constraint_slews],
-                     rows(constraint[name], time))
 
     def input_power(pin):
         return {"related": "", "tables": [
@@ -112,42 +113,55 @@ def cell_group(result, header, area, sigma=None):
                 "fall_capacitance": figure(fall / capacitance),
                 "max_transition": figure(max(result["slews"]) / time)}
 
-    pulse = [table(f"{edge}_constraint", PULSE_TEMPLATE, [constraint_slews],
-                   rows(np.asarray(constraint[f"pulse_{level}"]).ravel(), time))
-             for edge, level in (("rise", "high"), ("fall", "low"))]
-    clock_pin = {"name": clock, "direction": "input", "attributes": input_attributes(clock, True),
-                 "power": [input_power(clock)],
-                 "timings": [{"related": clock, "type": "min_pulse_width", "sense": "",
-                              "tables": pulse}]}
-    data_timings = [
-        {"related": clock, "type": f"{kind}_rising", "sense": "",
-         "tables": [constraint_table(f"{edge}_constraint", f"{kind}_{edge}")
-                    for edge in ("rise", "fall")]}
-        for kind in ("setup", "hold")]
-    data_pin = {"name": data, "direction": "input", "attributes": input_attributes(data, False),
-                "power": [input_power(data)], "timings": data_timings}
-    transitions = np.array([delay["rise_transition"], delay["fall_transition"]])
-    output_pin = {
-        "name": output, "direction": "output",
-        "attributes": {"function": f'"{result["function"]}"',
-                       "max_capacitance": figure(result["max_capacitance"] / capacitance),
-                       "max_transition": figure(transitions.max() / time)},
-        "power": [{"related": clock, "tables": [
-            table(f"{edge}_power", OUTPUT_POWER_TEMPLATE, [slews, loads],
-                  rows(result["output_energy"][edge], energy)) for edge in ("rise", "fall")]}],
-        "timings": [{"related": clock, "type": "rising_edge", "sense": "non_unate",
-                     "tables": [item for kind in
-                                ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-                                for item in delay_tables(kind)]}],
-    }
+    def arc_tables(arc):
+        prefix = arc_prefix(description, arc)
+        edges = list(dict.fromkeys(edge.edge for edge in arc.edges))
+        if arc.kind == "delay":
+            return [item for edge in edges for kind in (f"cell_{edge}", f"{edge}_transition")
+                    for item in delay_tables(prefix, kind)]
+        if arc.kind == "pulse":
+            return [table(f"{edge}_constraint", PULSE_TEMPLATE, [constraint_slews],
+                          rows(np.asarray(constraint[f"{prefix}pulse_{'high' if edge == 'rise' else 'low'}"]).ravel(),
+                               time))
+                    for edge in edges]
+        return [table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, [constraint_slews, constraint_slews],
+                      rows(constraint[f"{prefix}{family(arc)}_{edge}"], time)) for edge in edges]
+
+    def timing(arc):
+        return {"related": arc.related_pin, "type": arc.timing_type, "sense": arc.timing_sense,
+                "when": arc.when, "sdf_cond": arc.sdf_cond, "tables": arc_tables(arc)}
+
+    pins = []
+    for name, pin in description.pins.items():
+        timings = [timing(arc) for arc in description.arcs if arc.pin == name]
+        if pin["direction"] == "input":
+            pins.append({"name": name, "direction": "input",
+                         "attributes": input_attributes(name, bool(pin.get("clock"))),
+                         "power": [input_power(name)], "timings": timings})
+        elif pin["direction"] == "output":
+            arcs = [arc for arc in description.arcs_of("delay") if arc.pin == name]
+            prefixes = [arc_prefix(description, arc) for arc in arcs]
+            transitions = np.array([delay[f"{prefix}{edge}_transition"] for prefix in prefixes
+                                    for edge in ("rise", "fall") if f"{prefix}{edge}_transition" in delay])
+            pins.append({
+                "name": name, "direction": "output",
+                "attributes": {"function": f'"{description.function(name)}"',
+                               "max_capacitance": figure(result["max_capacitance"] / capacitance),
+                               "max_transition": figure(transitions.max() / time)},
+                "power": [{"related": arcs[0].related_pin, "tables": [
+                    table(f"{edge}_power", OUTPUT_POWER_TEMPLATE, [slews, loads],
+                          rows(result["output_energy"][edge], energy)) for edge in ("rise", "fall")]}],
+                "timings": timings})
+        else:
+            pins.append({"name": name, "direction": "internal", "attributes": {}, "power": [],
+                         "timings": timings})
     leakage = [{"when": state["when"], "value": figure(state["power"] / power)}
                for state in result["leakage"]]
     mean = np.mean([state["power"] for state in result["leakage"]])
     return TEMPLATES.get_template("cell.lib.j2").render(
         cell=result["cell"], area=figure(area),
         footprint=result["cell"].rsplit("_", 1)[0], cell_leakage=figure(mean / power),
-        driver="ramp", leakage=leakage, storage=result["storage"], pg_pins=PG_PINS,
-        pins=[clock_pin, data_pin, output_pin])
+        driver="ramp", leakage=leakage, storage=description.storage, pg_pins=PG_PINS, pins=pins)
 
 
 def templates(slew_count, load_count, constraint_count):

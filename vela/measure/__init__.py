@@ -19,24 +19,29 @@ def characterise(context):
     rows = constraint.constraint_rows(context, constraint_slews) + pulse.pulse_rows(context, constraint_slews)
     values = constraint.run_rows(context, rows)
     constraint.count_searches(counts, rows, values)
-    constraints = pulse.widest(constraint.row_tables(rows, values, len(constraint_slews)))
+    tables = constraint.row_tables(rows, values, len(constraint_slews))
+    constraints = pulse.widest(constraint.worst(tables, context.description), context.description)
 
     charges, pin_capacitance = capacitance.input_tables(context, slews, counts)
     leak = leakage.leakage(context, counts)
     mean_leakage = float(np.mean([state["power"] for state in leak]))
     output_energy = power.output_energy(context, delays, slews, loads, mean_leakage)
     input_energy = power.input_energy(context, charges, slews, mean_leakage)
-    description = context.arcs
+    description = context.description
+    first = description.arcs_of("delay")[0]
+    setup = [arc for arc in description.arcs_of("constraint") if arc.related_pin == first.related_pin]
     return {
         "cell": context.cell,
         "corner": context.corner.name,
         "netlist": str(context.netlist),
         "vdd": context.vdd,
         "storage": description.storage,
-        "function": description.function(description.output),
-        "clock": description.clock,
-        "data": description.data,
-        "output": description.output,
+        "function": description.function(first.pin),
+
+        # readback, validation and the constraint sigma still address one arc of each family
+        "clock": first.related_pin,
+        "data": setup[0].pin if setup else "",
+        "output": first.pin,
         "slews": list(slews),
         "loads": list(loads),
         "constraint_slews": list(constraint_slews),

@@ -7,9 +7,17 @@ from vela.measure.common import (CAPACITANCE_SLEW, CONSTRAINT_LOAD, GLITCH, MEAS
 from vela.spice import DECKS, Job, number
 
 
+def quiet_levels(description, output):
+    """The storing clock and the level of every other input that store output low."""
+    clock = description.storage_clock
+    return clock, description.capture_levels(description.stored_output(output, 0))
+
+
 def input_job(context, pin, slews):
     """Both edges of one input at each slew, with the output stored low and held."""
-    arcs = context.arcs
+    description = context.description
+    output = description.outputs[0]
+    clock, levels = quiet_levels(description, output)
     vdd = context.vdd
     points = []
     for index, slew in enumerate(slews):
@@ -17,25 +25,28 @@ def input_job(context, pin, slews):
         span = settle(ramp, CONSTRAINT_LOAD)
         start = ramp / 2 + STARTUP
 
-        # The operating point at time zero leaves Q at an arbitrary level, so a clock
-        # pulse with D low stores Q low first. Otherwise the first clock rise captures
-        # and its energy is a clock to Q event.
+        # The operating point at time zero leaves the output at an arbitrary level, so a
+        # clock pulse stores it low first. Otherwise the first clock edge captures and
+        # its energy is a clock to output event.
         store = [(start, 1, ramp), (start + span, 0, ramp)]
         first = start + 2 * span
-        edges = [(first, 1, ramp), (first + span, 0, ramp)]
+        quiet = 0 if pin == clock else levels[pin]
+        edges = [(first, 1 - quiet, ramp), (first + span, quiet, ramp)]
         stop = first + 2 * span
-        sources = {arcs.clock: pwl(0, store, vdd), arcs.data: pwl(0, [], vdd)}
-        sources[pin] = pwl(0, store + edges if pin == arcs.clock else edges, vdd)
-        windows = [dict(name="rise", start=number(first - ramp / 2),
+        sources = {clock: pwl(0, store, vdd)}
+        sources.update({name: pwl(level, [], vdd) for name, level in levels.items()})
+        sources[pin] = pwl(quiet, store + edges if pin == clock else edges, vdd)
+        names = ("rise", "fall") if quiet == 0 else ("fall", "rise")
+        windows = [dict(name=names[0], start=number(first - ramp / 2),
                         end=number(first + span - ramp / 2)),
-                   dict(name="fall", start=number(first + span - ramp / 2),
+                   dict(name=names[1], start=number(first + span - ramp / 2),
                         end=number(stop))]
         points.append(dict(key=f"p{index}", stop=number(stop), end=number(stop - MEASURE_MARGIN),
                            sources=sources, windows=windows))
     deck = DECKS.get_template("input.sp.j2").render(
         **context.common(f"{pin} input charge", points[0]["sources"],
-                         {arcs.output: number(CONSTRAINT_LOAD)}),
-        pin=pin, points=points, output=arcs.output)
+                         {output: number(CONSTRAINT_LOAD)}),
+        pin=pin, points=points, output=output)
     expect = [f"{point['key']}_{window['name']}_{kind}" for point in points
               for window in point["windows"] for kind in ("pin", "supply")]
     expect += [f"{point['key']}_output" for point in points]
@@ -43,8 +54,8 @@ def input_job(context, pin, slews):
 
 
 def input_tables(context, slews, counts=None):
-    arcs = context.arcs
-    pins = list(arcs.inputs)
+    description = context.description
+    pins = list(description.inputs)
     capacitance_slews = [CAPACITANCE_SLEW]
     jobs = [input_job(context, pin, list(slews)) for pin in pins]
     jobs += [input_job(context, pin, capacitance_slews) for pin in pins]
@@ -55,7 +66,7 @@ def input_tables(context, slews, counts=None):
     for job, result in zip(jobs, results):
         for key, value in result.items():
             if key.endswith("_output") and value > GLITCH * context.vdd:
-                raise CharacterisationError(f"{job.name}: {arcs.output} ends at {value:.3g} V, "
+                raise CharacterisationError(f"{job.name}: {description.outputs[0]} ends at {value:.3g} V, "
                                             f"not held low")
     energy, capacitance = {}, {}
     for pin, result in zip(pins, results[:len(pins)]):

@@ -64,3 +64,33 @@ def add_counts(counts, **values):
 def analyses(jobs, command):
     """Analyses of one kind in decks whose points are written out, with no loop."""
     return sum(line.split()[:1] == [command] for job in jobs for line in job.deck.splitlines())
+
+
+def family(arc):
+    if arc.kind == "constraint":
+        return arc.timing_type.split("_")[0]
+    return arc.kind
+
+
+def arc_prefix(description, arc):
+    """Empty for the only arc of its family, else the pins that tell it from the others."""
+    same = [other for other in description.arcs if family(other) == family(arc)]
+    if len(same) == 1:
+        return ""
+    named = [other for other in same if (other.pin, other.related_pin) == (arc.pin, arc.related_pin)]
+    if len(named) == 1:
+        return f"{arc.pin}_{arc.related_pin}_"
+    return f"{arc.pin}_{arc.related_pin}_{named.index(arc)}_"
+
+
+def side_label(side):
+    return "_".join(f"{pin}{level}" for pin, level in side.items())
+
+
+def edge_names(arc):
+    """rise or fall, with the side levels where an arc measures one edge in more than one side state."""
+    names = []
+    for edge in arc.edges:
+        repeated = sum(other.edge == edge.edge for other in arc.edges) > 1
+        names.append(f"{edge.edge}_{side_label(edge.side)}" if repeated else edge.edge)
+    return names

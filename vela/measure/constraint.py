@@ -5,13 +5,14 @@ import numpy as np
 from vela import spice
 from vela.context import CharacterisationError
 from vela.measure.common import (CONSTRAINT_LOAD, GLITCH, MEASURE_MARGIN, PUSHOUT, RESOLUTION, STARTUP,
-                                 add_counts, pwl, settle)
+                                 add_counts, arc_prefix, edge_names, family, pwl, settle)
 from vela.spice import DECKS, Job, number
 
 
 BRACKET = 16e-12
 POINT_FIELDS = ("value", "steps", "widenings", "transients", "reference_delay",
                 "reference_transition")
+GLITCH_FIELDS = ("value", "steps", "widenings", "transients")
 
 
 def moving_edge(pin, prefix, anchor, sign, before, after, ramp, vdd):
@@ -36,12 +37,10 @@ class Row:
     predicted: list
     cost: float
     job: Job
+    fields: list
 
 
 def search_point(context, settings, prediction):
-    rising = settings["output_edge"] == "rise"
-    first, second = context.transition_levels(rising)
-    final = context.level(100 * (1 - GLITCH)) if rising else context.level(100 * GLITCH)
     passing, failing = settings["passing"], settings["failing"]
     if passing - failing <= 2 * (BRACKET + RESOLUTION):
         raise CharacterisationError(f"{settings['place']}: full bracket narrower than a predicted one")
@@ -53,17 +52,26 @@ def search_point(context, settings, prediction):
         bracket, guess = "given", number(prediction)
     fixed = [f"alter @v{pin.lower()}[pwl] = [ {pwl} ]" for pin, pwl in settings["sources"].items()
              if pin != settings["moving_pin"]]
-    return dict(
-        place=settings["place"], fixed=fixed, moving=settings["moving"], rise=rising,
-        output_edge=settings["output_edge"], related_edge=settings["related_edge"],
-        first=number(first), second=number(second), final=number(final),
-        glitch=number(final) if settings["glitch"] else "",
-        output_anchor=number(settings["output_anchor"]), follows=settings["follows"],
-        reference_after=number(settings["reference_after"]), stop=number(settings["stop"]),
-        end=number(settings["stop"] - MEASURE_MARGIN), passing=number(passing), failing=number(failing),
+    point = dict(
+        place=settings["place"], fixed=fixed, moving=settings["moving"],
+        related_edge=settings["related_edge"], output_anchor=number(settings["output_anchor"]),
+        follows=settings["follows"], reference_after=number(settings["reference_after"]),
+        stop=number(settings["stop"]), end=number(settings["stop"] - MEASURE_MARGIN),
+        passing=number(passing), failing=number(failing),
         passing_limit=number(passing - RESOLUTION), failing_limit=number(failing + RESOLUTION),
         highest=number(passing - BRACKET), lowest=number(failing + BRACKET),
-        bracket=bracket, prediction=guess)
+        bracket=bracket, prediction=guess, criterion=settings["criterion"])
+    if settings["criterion"] == "glitch":
+
+        # no output edge to time, so the output must stay near one rail from the stored state on
+        return dict(point, rise=False, output_edge="", settled=number(settings["settled"]),
+                    low=number(context.level(100 * GLITCH)), high=number(context.level(100 * (1 - GLITCH))))
+    rising = settings["output_edge"] == "rise"
+    first, second = context.transition_levels(rising)
+    final = context.level(100 * (1 - GLITCH)) if rising else context.level(100 * GLITCH)
+    return dict(point, rise=rising, output_edge=settings["output_edge"], first=number(first),
+                second=number(second), final=number(final),
+                glitch=number(final) if settings["glitch"] else "")
 
 
 def search_job(context, name, points, predictions):
@@ -76,10 +84,10 @@ def search_job(context, name, points, predictions):
         raise CharacterisationError(f"{name}: {len(predictions)} predictions for {len(points)} points")
     if "row" in predictions[:2]:
         raise CharacterisationError(f"{name}: extrapolation needs the two points before it")
-    arcs = context.arcs
+    output, related = points[0]["output"], points[0]["related"]
     deck = DECKS.get_template("search.sp.j2").render(
-        **context.common(name, points[0]["sources"], {arcs.output: number(CONSTRAINT_LOAD)}),
-        related=arcs.clock, output=arcs.output, half=number(context.half), pushout=PUSHOUT,
+        **context.common(name, points[0]["sources"], {output: number(CONSTRAINT_LOAD)}),
+        related=related, output=output, half=number(context.half), pushout=PUSHOUT,
         resolution=number(RESOLUTION), width=number(BRACKET),
         points=[search_point(context, settings, prediction)
                 for settings, prediction in zip(points, predictions)])
@@ -93,58 +101,92 @@ def search_row(context, table, name, points, positions, predictions=None):
     job = search_job(context, f"{table.replace('_', ' ')} {name}", points, predictions)
     return Row(table=table, name=name, places=[point["place"] for point in points],
                positions=positions, predicted=[prediction is not None for prediction in predictions],
-               cost=sum(point["stop"] for point in points), job=job)
+               cost=sum(point["stop"] for point in points), job=job,
+               fields=[GLITCH_FIELDS if point["criterion"] == "glitch" else POINT_FIELDS for point in points])
 
 
-def constraint_settings(context, kind, data_edge, related_slew, constrained_slew):
-    """Stimulus and pass test of setup or hold of the data pin against the rising clock."""
-    arcs = context.arcs
+def held_sources(context, sources, side, where):
+    """Constant sources for the side pins; every input must then have a source."""
+    for pin, level in side.items():
+        sources[pin] = pwl(level, [], context.vdd)
+    missing = [pin for pin in context.description.inputs if pin not in sources]
+    if missing:
+        raise CharacterisationError(f"{context.description.path}: {where} leaves {', '.join(missing)} "
+                                    f"with no level")
+    return sources
+
+
+def constraint_settings(context, arc, edge, related_slew, constrained_slew):
+    """Stimulus and pass test of one constrained edge of a setup, hold, recovery or removal arc."""
     vdd = context.vdd
-    clock_ramp = context.ramp(related_slew)
-    data_ramp = context.ramp(constrained_slew)
-    span = settle(clock_ramp, CONSTRAINT_LOAD)
-    start = clock_ramp / 2 + STARTUP
-    passing = clock_ramp / 2 + data_ramp / 2 + 1.5e-9
-    failing = -(clock_ramp / 2 + data_ramp / 2 + 1.0e-9)
-    new = 1 if data_edge == "rise" else 0
+    kind = "setup" if family(arc) in ("setup", "recovery") else "hold"
+    active = 1 if arc.timing_type.endswith("_rising") else 0
+    related_ramp = context.ramp(related_slew)
+    constrained_ramp = context.ramp(constrained_slew)
+    span = settle(related_ramp, CONSTRAINT_LOAD)
+    start = related_ramp / 2 + STARTUP
+    passing = related_ramp / 2 + constrained_ramp / 2 + 1.5e-9
+    failing = -(related_ramp / 2 + constrained_ramp / 2 + 1.0e-9)
+    new = 1 if edge.edge == "rise" else 0
     if kind == "setup":
         initial = 1 - new
-        earliest = start + span + data_ramp
-        capture = max(start + 2 * span, earliest + passing + data_ramp)
+        earliest = start + span + constrained_ramp
+        capture = max(start + 2 * span, earliest + passing + constrained_ramp)
         fixed = []
         sign = -1
-        output_edge = data_edge
-        stop = max(capture + 1.5 * span, capture - failing + data_ramp / 2 + 0.2e-9)
+        stop = max(capture + 1.5 * span, capture - failing + constrained_ramp / 2 + 0.2e-9)
     else:
         initial = new
-        change = max(start + 1.5 * span, start + clock_ramp / 2 + data_ramp / 2 + 0.5e-9)
-        fixed = [(change, 1 - new, data_ramp)]
-        earliest = change + data_ramp + 0.05e-9
-        capture = max(start + 2 * span, earliest + data_ramp - failing)
+        change = max(start + 1.5 * span, start + related_ramp / 2 + constrained_ramp / 2 + 0.5e-9)
+        fixed = [(change, 1 - new, constrained_ramp)]
+        earliest = change + constrained_ramp + 0.05e-9
+        capture = max(start + 2 * span, earliest + constrained_ramp - failing)
         sign = 1
-        output_edge = "fall" if data_edge == "rise" else "rise"
         stop = capture + passing + span
-    clock = [(start, 1, clock_ramp), (start + span, 0, clock_ramp), (capture, 1, clock_ramp)]
+    related = [(start, active, related_ramp), (start + span, 1 - active, related_ramp),
+               (capture, active, related_ramp)]
     before = initial if not fixed else fixed[-1][1]
     prefix = pwl(initial, fixed, vdd)
-    moving = moving_edge(arcs.data, prefix, capture, sign, before, new, data_ramp, vdd)
+    moving = moving_edge(arc.pin, prefix, capture, sign, before, new, constrained_ramp, vdd)
     reference = sign * passing
-    sources = {arcs.clock: pwl(0, clock, vdd),
-               arcs.data: pwl(initial, fixed + [(capture + reference, new, data_ramp)], vdd)}
+    sources = {arc.related_pin: pwl(1 - active, related, vdd),
+               arc.pin: pwl(initial, fixed + [(capture + reference, new, constrained_ramp)], vdd)}
+    held_sources(context, sources, edge.side, f"{arc.timing_type} of {arc.pin}")
     place = (f"related slew {related_slew * 1e12:.1f} ps, "
              f"constrained slew {constrained_slew * 1e12:.1f} ps")
-    return dict(sources=sources, moving_pin=arcs.data, moving=moving, output_edge=output_edge,
-                related_edge="rise", output_anchor=capture, follows="0",
-                reference_after=capture - clock_ramp, passing=passing, failing=failing,
-                stop=stop, glitch=kind == "hold", place=place)
+    return dict(sources=sources, moving_pin=arc.pin, moving=moving, output_edge=edge.output_edge,
+                related_edge="rise" if active else "fall", output_anchor=capture, follows="0",
+                reference_after=capture - related_ramp, passing=passing, failing=failing,
+                stop=stop, glitch=kind == "hold", place=place, criterion=edge.criterion,
+                settled=start + span, related=arc.related_pin,
+                output=context.description.observed(arc.related_pin))
 
 
-def constraint_row(context, kind, edge, related_slew, constrained_slews, row):
-    """Setup or hold along the constrained slews at one related slew, as one deck."""
-    points = [constraint_settings(context, kind, edge, related_slew, constrained)
+def constraint_records(description, families=("setup", "hold", "recovery", "removal")):
+    """(table, arc, edge) of every constrained edge and side state, in the order of the description."""
+    records = []
+    for arc in description.arcs_of("constraint"):
+        if family(arc) not in families:
+            continue
+        prefix = arc_prefix(description, arc)
+        for edge, name in zip(arc.edges, edge_names(arc)):
+            records.append((f"{prefix}{family(arc)}_{name}", arc, edge))
+    return records
+
+
+def find_record(description, table):
+    for name, arc, edge in constraint_records(description):
+        if name == table:
+            return arc, edge
+    raise CharacterisationError(f"{description.path}: no constrained edge makes the table {table}")
+
+
+def constraint_row(context, table, arc, edge, related_slew, constrained_slews, row):
+    """One constrained edge along the constrained slews at one related slew, as one deck."""
+    points = [constraint_settings(context, arc, edge, related_slew, constrained)
               for constrained in constrained_slews]
     positions = [(row, column) for column in range(len(points))]
-    return search_row(context, f"{kind}_{edge}", f"row {row}", points, positions)
+    return search_row(context, table, f"row {row}", points, positions)
 
 
 def row_values(row, result):
@@ -159,7 +201,7 @@ def row_values(row, result):
                                     f"the {end} at the full bracket")
     points = []
     for index in range(len(row.places)):
-        keys = {field: f"p{index}_{field}" for field in POINT_FIELDS}
+        keys = {field: f"p{index}_{field}" for field in row.fields[index]}
         missing = [key for key in keys.values() if key not in result]
         if missing:
             raise CharacterisationError(f"{row.job.name}: results missing: {', '.join(missing)}")
@@ -194,9 +236,9 @@ def count_searches(counts, rows, values):
 
 
 def constraint_rows(context, slews):
-    """Setup and hold rows, one deck for each related slew."""
-    return [constraint_row(context, kind, edge, related, slews, index)
-            for kind in ("setup", "hold") for edge in ("rise", "fall")
+    """Rows of every constrained edge, one deck for each related slew."""
+    return [constraint_row(context, table, arc, edge, related, slews, index)
+            for table, arc, edge in constraint_records(context.description)
             for index, related in enumerate(slews)]
 
 
@@ -210,8 +252,21 @@ def row_tables(rows, values, size):
     return tables
 
 
-def constraint_point(context, kind, edge, related_slew, constrained_slew):
+def constraint_point(context, table, related_slew, constrained_slew):
     """One direct bisection from the full bracket at any slew pair, for the off-grid check."""
-    settings = constraint_settings(context, kind, edge, related_slew, constrained_slew)
-    row = search_row(context, f"{kind}_{edge}", "direct", [settings], [(0, 0)], [None])
+    arc, edge = find_record(context.description, table)
+    settings = constraint_settings(context, arc, edge, related_slew, constrained_slew)
+    row = search_row(context, table, "direct", [settings], [(0, 0)], [None])
     return run_rows(context, [row], 1)[0][0]["value"]
+
+
+def worst(tables, description):
+    """Where an edge is measured in more than one side state, the table holds the largest value."""
+    for arc in description.arcs_of("constraint"):
+        prefix = arc_prefix(description, arc)
+        for edge in dict.fromkeys(edge.edge for edge in arc.edges):
+            names = [f"{prefix}{family(arc)}_{name}" for record, name in zip(arc.edges, edge_names(arc))
+                     if record.edge == edge]
+            if len(names) > 1:
+                tables[f"{prefix}{family(arc)}_{edge}"] = np.max([tables[name] for name in names], axis=0)
+    return tables

@@ -1,5 +1,6 @@
-from vela.measure.common import CONSTRAINT_LOAD, DATA_SLEW, STARTUP, pwl, settle
-from vela.measure.constraint import run_rows, search_row
+from vela.context import CharacterisationError
+from vela.measure.common import CONSTRAINT_LOAD, DATA_SLEW, STARTUP, arc_prefix, pwl, settle
+from vela.measure.constraint import held_sources, run_rows, search_row
 from vela.spice import number
 
 
@@ -36,9 +37,13 @@ def moving_pulse(pin, prefix, anchor, high, ramp, vdd):
     ]
 
 
-def pulse_settings(context, level, value, slew):
-    """Stimulus and pass test of a high or low clock pulse that must capture the data value."""
-    arcs = context.arcs
+def pulse_settings(context, arc, edge, slew):
+    """Stimulus and pass test of a pulse on the related pin that must store the record's side state.
+
+    A high pulse is an arc's rise edge and a low pulse its fall edge. The side pins that
+    the storage reads start at the other level, so that the pulse must store a change.
+    """
+    description = context.description
     vdd = context.vdd
     ramp = context.ramp(slew)
     data_ramp = context.ramp(DATA_SLEW)
@@ -46,53 +51,76 @@ def pulse_settings(context, level, value, slew):
     start = ramp / 2 + STARTUP
     passing = ramp + span
     failing = 1e-12
-    initial = 1 - value
-    if level == "high":
-        data = [(start + 1.5 * span, value, data_ramp)]
+    high = edge.edge == "rise"
+    if high:
+        change = start + 1.5 * span
         anchor = start + 2 * span + ramp
         fixed = [(start, 1, ramp), (start + span, 0, ramp)]
         follows, after = "0", anchor - ramp
         clock = fixed + [(anchor, 1, ramp), (anchor + passing, 0, ramp)]
     else:
-        data = [(start + 0.5 * span, value, data_ramp)]
+        change = start + 0.5 * span
         anchor = start + span + ramp
         fixed = [(start, 1, ramp)]
         follows, after = "1", anchor + ramp
         clock = fixed + [(anchor, 0, ramp), (anchor + passing, 1, ramp)]
     prefix = pwl(0, fixed, vdd)
-    moving = moving_pulse(arcs.clock, prefix, anchor, level == "high", ramp, vdd)
+    moving = moving_pulse(arc.related_pin, prefix, anchor, high, ramp, vdd)
     stop = anchor + passing + 1.5 * span
-    sources = {arcs.clock: pwl(0, clock, vdd), arcs.data: pwl(initial, data, vdd)}
-    return dict(sources=sources, moving_pin=arcs.clock, moving=moving,
-                output_edge="rise" if value else "fall", related_edge="rise",
-                output_anchor=anchor, follows=follows, reference_after=after, passing=passing,
-                failing=failing, stop=stop, glitch=False,
-                place=f"slew {slew * 1e12:.1f} ps, data {value}")
+    read = description.storage_inputs
+    sources = {arc.related_pin: pwl(0, clock, vdd)}
+    for pin, level in edge.side.items():
+        sources[pin] = pwl(1 - level, [(change, level, data_ramp)], vdd) if pin in read else pwl(level, [], vdd)
+    held_sources(context, sources, {}, f"min_pulse_width of {arc.related_pin}")
+    state = " ".join(str(level) for level in edge.side.values())
+    return dict(sources=sources, moving_pin=arc.related_pin, moving=moving,
+                output_edge=edge.output_edge, related_edge="rise", output_anchor=anchor,
+                follows=follows, reference_after=after, passing=passing, failing=failing, stop=stop,
+                glitch=False, place=f"slew {slew * 1e12:.1f} ps, data {state}",
+                criterion=edge.criterion, settled=start + span, related=arc.related_pin,
+                output=description.observed(arc.related_pin), state=state)
 
 
-def pulse_row(context, level, value, slews):
-    """Minimum high or low clock pulse for one data value along the slews, as one deck."""
-    points = [pulse_settings(context, level, value, slew) for slew in slews]
-    positions = [(row, value) for row in range(len(points))]
-    return search_row(context, f"pulse_{level}", f"data {value}", points, positions)
+def pulse_records(description):
+    """(table, column, arc, edge) of every pulse edge and side state."""
+    records = []
+    for arc in description.arcs_of("pulse"):
+        prefix = arc_prefix(description, arc)
+        for edge in arc.edges:
+            level = "high" if edge.edge == "rise" else "low"
+            column = sum(other.edge == edge.edge for other in arc.edges[:arc.edges.index(edge)])
+            records.append((f"{prefix}pulse_{level}", column, arc, edge))
+    return records
 
 
-def pulse_point(context, level, slew):
-    """One direct pulse width from the full bracket at any slew, the wider of the two data values."""
-    rows = [search_row(context, f"pulse_{level}", f"direct data {value}",
-                       [pulse_settings(context, level, value, slew)], [(0, value)], [None])
-            for value in (1, 0)]
+def pulse_row(context, table, column, arc, edge, slews):
+    """Minimum pulse for one side state along the slews, as one deck."""
+    points = [pulse_settings(context, arc, edge, slew) for slew in slews]
+    positions = [(row, column) for row in range(len(points))]
+    return search_row(context, table, f"data {points[0]['state']}", points, positions)
+
+
+def pulse_point(context, table, slew):
+    """One direct pulse width from the full bracket at any slew, the widest over the side states."""
+    rows = [search_row(context, table, f"direct data {settings['state']}", [settings], [(0, column)], [None])
+            for name, column, arc, edge in pulse_records(context.description) if name == table
+            for settings in [pulse_settings(context, arc, edge, slew)]]
+    if not rows:
+        raise CharacterisationError(f"{context.description.path}: no pulse edge makes the table {table}")
     return max(points[0]["value"] for points in run_rows(context, rows))
 
 
 def pulse_rows(context, slews):
-    return [pulse_row(context, level, value, slews) for level in ("high", "low") for value in (1, 0)]
+    return [pulse_row(context, table, column, arc, edge, slews)
+            for table, column, arc, edge in pulse_records(context.description)]
 
 
-def widest(tables):
-    """A pulse must serve both data values, so the wider one is written."""
-    for level in ("high", "low"):
-        name = f"pulse_{level}"
-        tables[f"{name}_each"] = tables[name][:, :2].copy()
-        tables[name] = tables[name][:, :2].max(axis=1, keepdims=True)
+def widest(tables, description):
+    """A pulse must serve every side state, so the widest is written."""
+    names = {table: 0 for table, _, _, _ in pulse_records(description)}
+    for table, column, _, _ in pulse_records(description):
+        names[table] = max(names[table], column + 1)
+    for name, count in names.items():
+        tables[f"{name}_each"] = tables[name][:, :count].copy()
+        tables[name] = tables[name][:, :count].max(axis=1, keepdims=True)
     return tables

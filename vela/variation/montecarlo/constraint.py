@@ -48,12 +48,12 @@ SAMPLE_FIELDS = ("prediction", "reference_delay", "held", "value", "steps", "wid
 
 
 def sample_job(context, parameters, delays, listed, seed, index):
-    arcs = context.arcs
+    arc = delay_sensitivity.delay_arc(context)
     first = delays[0]
     deck = spice.DECKS.get_template("montecarlo_constraint.sp.j2").render(
-        **context.common(f"sample {index}", first["sources"], {arcs.output: first["load"]}),
+        **context.common(f"sample {index}", first["sources"], {arc.pin: first["load"]}),
         seed=estimator.sample_seed(seed, context.cell, index), parameters=parameters,
-        delays=delays, targets=listed, related=arcs.clock, output=arcs.output,
+        delays=delays, targets=listed, related=arc.related_pin, output=arc.pin,
         half=number(context.half), pushout=measure.common.PUSHOUT, resolution=number(measure.common.RESOLUTION),
         width=number(measure.constraint.BRACKET), constraint_load=number(measure.common.CONSTRAINT_LOAD),
         points=[], point=listed[0]["point"], runs=[], nominal_value="0", below="0", slope_point="0")

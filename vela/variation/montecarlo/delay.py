@@ -8,6 +8,7 @@ import numpy as np
 from vela import kit as kits
 from vela import measure, spice
 from vela.spice import Job, number
+from vela.variation.sensitivity.delay import delay_arc
 from vela.variation.montecarlo.estimator import FIRST_SAMPLES, MonteCarloError, sample_seed
 
 
@@ -26,22 +27,7 @@ def validation_positions(slews, loads):
 
 def point(context, slew, load, key):
     """The stimulus and measurements of measure.delay.delay_row at one slew and load."""
-    arcs = context.arcs
-    vdd = context.vdd
-    clock_ramp = context.ramp(slew)
-    data_ramp = context.ramp(measure.common.DATA_SLEW)
-    span = measure.common.settle(clock_ramp, load)
-    start = clock_ramp / 2 + measure.common.STARTUP
-    clock = [(start + index * span, 1 - index % 2, clock_ramp) for index in range(5)]
-    data = [(start + 1.5 * span, 1, data_ramp), (start + 3.5 * span, 0, data_ramp)]
-    edges = []
-    for name, after in (("rise", start + 1.5 * span), ("fall", start + 3.5 * span)):
-        first, second = context.transition_levels(name == "rise")
-        edges.append(dict(name=name, related="rise", output=name, after=number(after),
-                          first=number(first), second=number(second)))
-    return dict(key=key, slew=number(slew), load=number(load), stop=number(start + 5 * span),
-                edges=edges, sources={arcs.clock: measure.common.pwl(0, clock, vdd),
-                                      arcs.data: measure.common.pwl(0, data, vdd)})
+    return measure.delay.delay_point(context, delay_arc(context), slew, load, key)
 
 
 def position_key(position):
@@ -55,11 +41,11 @@ def points(context, slews, loads, positions):
 
 def render(context, title, parameters, listed, seed=None, analyse=True):
     """A deck that reads the drawn values and, if analyse is set, measures every point."""
-    arcs = context.arcs
+    arc = delay_arc(context)
     first = listed[0]
     return spice.DECKS.get_template("montecarlo.sp.j2").render(
-        **context.common(title, first["sources"], {arcs.output: first["load"]}),
-        title_detail=title, related=arcs.clock, output=arcs.output, half=number(context.half),
+        **context.common(title, first["sources"], {arc.pin: first["load"]}),
+        title_detail=title, related=arc.related_pin, output=arc.pin, half=number(context.half),
         parameters=parameters, points=listed if analyse else [], seed=seed)
 
 

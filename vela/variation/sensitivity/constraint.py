@@ -92,17 +92,19 @@ def targets(result, which="validation", tables=TABLES):
 
 
 def point_fields(context, target):
-    settings = measure.constraint.constraint_settings(context, target.kind, target.edge, target.related,
-                                           target.constrained)
+    arc, edge = measure.constraint.find_record(context.description, target.table)
+    if edge.criterion == "glitch":
+        raise ConstraintError(f"{target.place}: the glitch limit has no reference delay, and the "
+                              f"constraint sensitivity path measures only pushout edges")
+    settings = measure.constraint.constraint_settings(context, arc, edge, target.related, target.constrained)
     return settings, measure.constraint.search_point(context, settings, target.value)
 
 
 def render(context, target, title, parameters, runs):
-    arcs = context.arcs
     settings, point = point_fields(context, target)
     return spice.DECKS.get_template("constraint_sensitivity.sp.j2").render(
-        **context.common(title, settings["sources"], {arcs.output: number(measure.common.CONSTRAINT_LOAD)}),
-        related=arcs.clock, output=arcs.output, half=number(context.half), pushout=measure.common.PUSHOUT,
+        **context.common(title, settings["sources"], {settings["output"]: number(measure.common.CONSTRAINT_LOAD)}),
+        related=settings["related"], output=settings["output"], half=number(context.half), pushout=measure.common.PUSHOUT,
         resolution=number(measure.common.RESOLUTION), width=number(WIDTH), points=[], point=point,
         parameters=parameters, runs=runs, nominal_value=number(target.value),
         below=number(target.value - measure.common.RESOLUTION),

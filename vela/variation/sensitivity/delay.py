@@ -23,27 +23,18 @@ CONTRIBUTORS = 5
 
 def delay_points(context, slew, loads, row):
     """The stimulus of measure.delay.delay_row, one point a load."""
-    arcs = context.arcs
-    vdd = context.vdd
-    clock_ramp = context.ramp(slew)
-    data_ramp = context.ramp(measure.common.DATA_SLEW)
-    points = []
-    for column, load in enumerate(loads):
-        span = measure.common.settle(clock_ramp, load)
-        start = clock_ramp / 2 + measure.common.STARTUP
-        clock = [(start + k * span, 1 - k % 2, clock_ramp) for k in range(5)]
-        data = [(start + 1.5 * span, 1, data_ramp), (start + 3.5 * span, 0, data_ramp)]
-        stop = start + 5 * span
-        edges = []
-        for name, after in (("rise", start + 1.5 * span), ("fall", start + 3.5 * span)):
-            first, second = context.transition_levels(name == "rise")
-            edges.append(dict(name=name, related="rise", output=name, after=number(after),
-                              first=number(first), second=number(second)))
-        points.append(dict(key=f"p{row}_{column}", slew=number(slew), load=number(load),
-                           stop=number(stop), edges=edges,
-                           sources={arcs.clock: measure.common.pwl(0, clock, vdd),
-                                    arcs.data: measure.common.pwl(0, data, vdd)}))
-    return points
+    arc = delay_arc(context)
+    return [measure.delay.delay_point(context, arc, slew, load, f"p{row}_{column}")
+            for column, load in enumerate(loads)]
+
+
+def delay_arc(context):
+    """The one delay arc whose tables this path shifts."""
+    arcs = context.description.arcs_of("delay")
+    if len(arcs) != 1:
+        raise SensitivityError(f"{context.description.path}: the sensitivity path takes one delay arc, "
+                               f"not {len(arcs)}")
+    return arcs[0]
 
 
 def runs(parameters):
@@ -59,11 +50,11 @@ def runs(parameters):
 
 
 def render(context, title, points, parameters, run_list, seed=None, readouts=()):
-    arcs = context.arcs
+    arc = delay_arc(context)
     first = points[0]
     return spice.DECKS.get_template("sensitivity.sp.j2").render(
-        **context.common(title, first["sources"], {arcs.output: first["load"]}),
-        title_detail=title, related=arcs.clock, output=arcs.output, half=number(context.half),
+        **context.common(title, first["sources"], {arc.pin: first["load"]}),
+        title_detail=title, related=arc.related_pin, output=arc.pin, half=number(context.half),
         points=points, parameters=parameters, runs=run_list, seed=seed, readouts=list(readouts))
 
 
