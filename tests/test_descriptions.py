@@ -1,0 +1,136 @@
+import dataclasses
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from vela import cells, specify
+from vela.checks import criteria
+from vela.context import context as make_context
+from vela.kit import Kit
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+DESCRIPTIONS = sorted(CELLS.glob("sky130_fd_sc_hd__*.toml"))
+CORNER = "tt_025C_1v80"
+SLEW = 100e-12
+
+
+@pytest.fixture(scope="module")
+def verilog():
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / specify.VERILOG
+
+
+def copy(path, folder, text):
+    target = Path(folder) / path.name
+    target.write_text(text)
+    return target
+
+
+# specify block
+
+
+@pytest.mark.parametrize("path", DESCRIPTIONS, ids=lambda path: path.stem)
+def test_arcs_agree_with_specify(path, verilog):
+    missing, extra = specify.compare(cells.read_description(path), verilog)
+    assert not missing, f"in the kit's specify block, not in {path.name}: {missing}"
+    assert not extra, f"in {path.name}, not in the kit's specify block: {extra}"
+
+
+@pytest.mark.parametrize("path", DESCRIPTIONS, ids=lambda path: path.stem)
+def test_removed_arc_fails(path, verilog, tmp_path):
+    text = path.read_text()
+    parts = text.split("[[arc]]")
+    shorter = copy(path, tmp_path, "[[arc]]".join(parts[:-1]).rstrip() + "\n")
+    missing, extra = specify.compare(cells.read_description(shorter), verilog)
+    assert missing and not extra
+
+
+@pytest.mark.parametrize("path", DESCRIPTIONS, ids=lambda path: path.stem)
+def test_extra_arc_fails(path, verilog, tmp_path):
+    description = cells.read_description(path)
+    arc = description.arcs_of("delay")[0]
+    longer = copy(path, tmp_path, path.read_text() + f'''
+[[arc]]
+pin = "{arc.pin}"
+related_pin = "{arc.related_pin}"
+timing_type = "{'falling_edge' if arc.timing_type == 'rising_edge' else 'rising_edge'}"
+timing_sense = "non_unate"
+edge = [{{ edge = "rise" }}]
+''')
+    missing, extra = specify.compare(cells.read_description(longer), verilog)
+    assert extra and not missing
+
+
+def test_garbled_or_missing_verilog_fails(tmp_path):
+    cell = DESCRIPTIONS[0].stem
+    garbled = tmp_path / "garbled.v"
+    garbled.write_text(f"module {cell} (Q, CLK, D);\nspecify\n( posedge CLK =>> Q ) = 0 ;\nendspecify\nendmodule\n")
+    with pytest.raises(specify.SpecifyError, match="cannot read"):
+        specify.read_specify(garbled, cell)
+    other = tmp_path / "other.v"
+    other.write_text("module nokit_cell (Q);\nendmodule\n")
+    with pytest.raises(specify.SpecifyError, match=f"no module {cell}"):
+        specify.read_specify(other, cell)
+    empty = tmp_path / "empty.v"
+    empty.write_text(f"module {cell} (Q);\nendmodule\n")
+    with pytest.raises(specify.SpecifyError, match="no specify block"):
+        specify.read_specify(empty, cell)
+    with pytest.raises(specify.SpecifyError, match="no Verilog file"):
+        specify.read_specify(tmp_path / "missing.v", cell)
+
+
+# reader
+
+
+def reads_wrong(path, folder, text, message):
+    target = copy(path, folder, text)
+    with pytest.raises(cells.DescriptionError, match=message) as error:
+        cells.read_description(target)
+    assert str(target) in str(error.value)
+
+
+@pytest.mark.parametrize("path", DESCRIPTIONS[:1], ids=lambda path: path.stem)
+def test_reader_refuses_bad_records(path, tmp_path):
+    text = path.read_text()
+    reads_wrong(path, tmp_path, re.sub(r'^timing_type = .*\n', "", text, count=1, flags=re.MULTILINE),
+                "timing_type must be a non-empty string")
+    reads_wrong(path, tmp_path, text.replace("[storage]", '[pins.NOPORT]\ndirection = "input"\n\n[storage]'),
+                "pin NOPORT is not a port")
+    reads_wrong(path, tmp_path, text.replace('criterion = "pushout"', 'criterion = "sideways"', 1),
+                "criterion 'sideways' is not one of")
+    reads_wrong(path, tmp_path, text.replace('criterion = "pushout"', 'criterion = "glitch"', 1),
+                "a glitch criterion has no output edge")
+
+
+# correct results
+
+
+@pytest.fixture(scope="module")
+def simulated(request):
+    kit = Kit()
+    results = {}
+    for path in DESCRIPTIONS:
+        run = make_context(kit, CORNER, path.stem, "extracted", 1,
+                           description=cells.read_description(path))
+        results[path.stem] = (run, criteria.simulate(run, SLEW))
+    return results
+
+
+@pytest.mark.parametrize("path", DESCRIPTIONS, ids=lambda path: path.stem)
+def test_correct_results_match_criteria(path, simulated):
+    run, points = simulated[path.stem]
+    wrong = [(name, criteria.judge(run, edge, values)) for name, edge, values in points
+             if criteria.judge(run, edge, values)]
+    assert not wrong
+
+
+@pytest.mark.parametrize("path", DESCRIPTIONS, ids=lambda path: path.stem)
+def test_flipped_criterion_fails(path, simulated):
+    run, points = simulated[path.stem]
+    for name, edge, values in points:
+        if edge.criterion == "pushout":
+            flipped = dataclasses.replace(edge, criterion="glitch", output_edge="")
+        else:
+            flipped = dataclasses.replace(edge, criterion="pushout", output_edge="rise")
+        assert criteria.judge(run, flipped, values), f"{name} {edge} passes with its criterion flipped"
