@@ -112,7 +112,8 @@ def test_rows_equal_with_one_and_four_jobs(tmp_path, slews):
 def garbled_row():
     job = spice.Job("row", "", [])
     return measure.constraint.Row(table="setup_rise", name="row 3", places=["a", "b"], positions=[(3, 0), (3, 1)],
-                       predicted=[False, False], cost=1.0, job=job)
+                       predicted=[False, False], cost=1.0, job=job,
+                       fields=[measure.constraint.POINT_FIELDS] * 2)
 
 
 def point_results(count):

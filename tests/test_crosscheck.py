@@ -107,7 +107,7 @@ def test_report_marks_misses():
 
 
 def bare_context():
-    return SimpleNamespace(cell=CELL, vdd=VDD, arcs=describe(CELL))
+    return SimpleNamespace(cell=CELL, vdd=VDD, description=describe(CELL))
 
 
 def test_stored_result_reads(result):
