@@ -159,10 +159,11 @@ def cell_group(result, header, area, sigma=None, description=None):
     leakage = [{"when": state["when"], "value": figure(state["power"] / power)}
                for state in result["leakage"]]
     mean = np.mean([state["power"] for state in result["leakage"]])
-    return TEMPLATES.get_template("cell.lib.j2").render(
+    text = TEMPLATES.get_template("cell.lib.j2").render(
         cell=result["cell"], area=figure(area),
         footprint=result["cell"].rsplit("_", 1)[0], cell_leakage=figure(mean / power),
         driver="ramp", leakage=leakage, storage=description.storage, pg_pins=PG_PINS, pins=pins)
+    return indented(text, depth=1)
 
 
 def templates(slew_count, load_count, constraint_count):
