@@ -23,14 +23,9 @@ extract: $(VELA)
 	$(call timed,extract,$(VELA) extract --cells $(CELLS))
 
 lib: extract
-	$(call timed,characterise,$(VELA) char --cells $(CELLS) --netlist extracted --corner $(CORNER) -o out)
 	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --jobs $(JOBS))
 	mkdir -p reports/pelgrom/$(CORNER) && cp build/pelgrom/$(CORNER)/fit.json $(FIT)
-	$(call timed,sensitivity,$(VELA) sensitivity --cells $(CELLS) -i out --corner $(CORNER) --fit $(FIT))
-	$(call timed,constraint sensitivity,$(VELA) constraint-sigma --cells $(CELLS) -i out --corner $(CORNER) --fit $(FIT) --points subgrid --jobs $(JOBS))
-	$(call timed,monte carlo,$(VELA) montecarlo --cells $(CELLS) -i out --corner $(CORNER) --samples 200 --seed 1)
-	$(call timed,sigma against monte carlo,$(VELA) validate --cells $(CELLS) -i out --corner $(CORNER) --rows reports/validation --allow-misses)
-	$(call timed,constraint sigma against monte carlo,$(VELA) constraint-validate --cells $(CELLS) -i out --corner $(CORNER) --samples 50 --seed 1 --rows reports/validation --report reports --allow-misses --jobs $(JOBS))
+	$(call timed,characterise,$(VELA) char --cells $(CELLS) --netlist extracted --sigma sens --sigma mc --mc 200 --seed 1 --corner $(CORNER) -o out --fit $(FIT) --rows reports/validation --reports reports --jobs $(JOBS))
 	$(call timed,merge,$(VELA) lib -i out -o lib --corner $(CORNER) --rows reports/validation)
 	$(call timed,sigma rows,$(VELA) check-sigma lib --rows reports/validation)
 

@@ -1,23 +1,25 @@
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
-
-import json
 
 import numpy as np
 
 from vela import kit as kits
 from vela import measure, revision, spice
-from vela.cells import NotBuilt, describe, read_cell_list
+from vela.cells import CellListError, DescriptionError, NotBuilt, describe, read_cell_list
 from vela.checks import compare, rebuilt, validation
 from vela.context import EXTRACTED, CharacterisationError
 from vela.context import characterised as stored_results
 from vela.context import context as make_context
 from vela.liberty import readback, writer
 from vela.liberty import sigma as sigma_groups
-from vela.liberty.header import read_header
+from vela.extract import ExtractError, extract
+from vela.liberty.header import HeaderError, read_header
+from vela.netlist import NetlistError
 from vela.variation import pelgrom, statistics, transistors
+from vela.variation.devices import DeviceError
 from vela.variation.montecarlo import constraint as constraint_samples
 from vela.variation.montecarlo import delay as delay_samples
 from vela.variation.montecarlo import estimator
@@ -25,10 +27,48 @@ from vela.variation.sensitivity import constraint as constraint_sensitivity
 from vela.variation.sensitivity import delay as delay_sensitivity
 
 BUILD = Path("build")
+DEFAULT_CORNER = "tt_025C_1v80"
+FIT = "reports/pelgrom/{corner}/fit.json"
+KIT_SIGMA = "build/pelgrom/{corner}/kit_sigma.json"
 
 
-def context(kit, corner_name, cell, netlist, jobs):
-    return make_context(kit, corner_name, cell, netlist, jobs, BUILD)
+class UserError(SystemExit):
+    """A mistake in the command line or its inputs, reported in one line with exit status 2."""
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UserError(f"{message}; see {self.prog} --help")
+
+
+def existing(path, hint=""):
+    path = Path(path)
+    if not path.exists():
+        raise UserError(f"{path} missing" + (f"; {hint}" if hint else ""))
+    return path
+
+
+def described(cells_path):
+    """The cells of a list that have a description, in the order listed."""
+    folder = Path(cells_path).parent
+    found = []
+    for cell in read_cell_list(cells_path):
+        try:
+            describe(cell, folder)
+        except NotBuilt:
+            continue
+        found.append(cell)
+    return found
+
+
+def netlists(cells, choice):
+    if choice == "extracted":
+        for cell in cells:
+            existing(EXTRACTED / f"{cell}.spice", "run vela extract first")
+
+
+def context(kit, corner_name, cell, netlist, jobs, description=None):
+    return make_context(kit, corner_name, cell, netlist, jobs, BUILD, description)
 
 
 def characterised(kit, arguments, corner_name, command):
@@ -37,7 +77,6 @@ def characterised(kit, arguments, corner_name, command):
 
 
 def command_extract(arguments):
-    from vela.extract import extract
     kit = kits.Kit(arguments.kit)
     cells = read_cell_list(arguments.cells)
     written = extract(kit, cells, out=arguments.out)
@@ -67,36 +106,27 @@ def single_cell_library(target, cell_text, header, result):
     return target
 
 
-def command_char(arguments):
-    kit = kits.Kit(arguments.kit)
-    cells = read_cell_list(arguments.cells)
-    for corner_name in arguments.corner:
-        out = Path(arguments.out) / corner_name
-        for cell in cells:
-            try:
-                describe(cell, Path(arguments.cells).parent)
-            except NotBuilt as reason:
-                print(f"skipped {cell} at {corner_name}: {reason}")
-                continue
-            started = time.time()
-            ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs)
-            result = measure.characterise(ctx)
-            counts = result["counts"]
-            print(f"{cell} transients: delay {counts['delay_transients']}, constraint "
-                  f"{counts['constraint_transients']}, input {counts['input_transients']}, "
-                  f"state {counts['state_transients']}; operating points {counts['operating_points']}; "
-                  f"{counts['bisections']} bisections ({counts['predicted_bisections']} predicted, "
-                  f"{counts['widenings']} widenings); {counts['ngspice_runs']} ngspice runs")
-            measure.save(result, out / f"{cell}.json")
-            area = writer.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), cell)
-            cell_text = writer.cell_group(result, ctx.header, area)
-            (out / f"{cell}.lib").write_text(cell_text)
+def nominal_step(kit, ctx, out):
+    """Nominal tables of one cell into out/CELL.json and out/CELL.lib, read back through the header."""
+    started = time.time()
+    result = measure.characterise(ctx)
+    counts = result["counts"]
+    print(f"{ctx.cell} transients: delay {counts['delay_transients']}, constraint "
+          f"{counts['constraint_transients']}, input {counts['input_transients']}, "
+          f"state {counts['state_transients']}; operating points {counts['operating_points']}; "
+          f"{counts['bisections']} bisections ({counts['predicted_bisections']} predicted, "
+          f"{counts['widenings']} widenings); {counts['ngspice_runs']} ngspice runs")
+    measure.save(result, out / f"{ctx.cell}.json")
+    area = writer.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), ctx.cell)
+    cell_text = writer.cell_group(result, ctx.header, area)
+    (out / f"{ctx.cell}.lib").write_text(cell_text)
 
-            # read back through a parsed copy with the header
-            copy = single_cell_library(BUILD / "readback" / corner_name / f"{cell}.lib",
-                                       cell_text, ctx.header, result)
-            read_back(copy, [result], ctx.header)
-            print(f"characterised {cell} at {corner_name} in {time.time() - started:.1f} s: {out}")
+    # read back through a parsed copy with the header
+    copy = single_cell_library(BUILD / "readback" / ctx.corner.name / f"{ctx.cell}.lib",
+                               cell_text, ctx.header, result)
+    read_back(copy, [result], ctx.header)
+    print(f"characterised {ctx.cell} at {ctx.corner.name} in {time.time() - started:.1f} s: {out}")
+    return result
 
 
 def command_lib(arguments):
@@ -105,7 +135,7 @@ def command_lib(arguments):
         folder = Path(arguments.input) / corner_name
         cells = sorted(folder.glob("*.lib"))
         if not cells:
-            raise SystemExit(f"vela: no characterised cells in {folder}")
+            raise UserError(f"no characterised cells in {folder}; run vela char first")
         header = read_header(kit.liberty(corner_name))
         slews = measure.common.slew_grid(measure.common.DELAY_POINTS)
         name = f"vela_{kit.library}__{corner_name}"
@@ -131,12 +161,20 @@ def command_lib(arguments):
         print(f"wrote {target} with {len(cells)} cells, read back equal to their results")
 
 
+def results_in(folder):
+    """The nominal results of a folder; an empty folder is refused, since no check would run."""
+    paths = [path for path in sorted(Path(folder).glob("*.json")) if path.stem.count(".") == 0]
+    if not paths:
+        raise UserError(f"no characterised results in {folder}; run vela char first")
+    return paths
+
+
 def command_offgrid(arguments):
-    from vela import offgrid
+    from vela.checks import offgrid
     kit = kits.Kit(arguments.kit)
     failed = 0
     for corner_name in arguments.corner:
-        for path in sorted((Path(arguments.input) / corner_name).glob("*.json")):
+        for path in results_in(Path(arguments.input) / corner_name):
             result = json.loads(path.read_text())
             ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
             rows = offgrid.check(ctx, result)
@@ -147,11 +185,11 @@ def command_offgrid(arguments):
 
 
 def command_crosscheck(arguments):
-    from vela import crosscheck
+    from vela.checks import crosscheck
     kit = kits.Kit(arguments.kit)
     failed = 0
     for corner_name in arguments.corner:
-        for path in sorted((Path(arguments.input) / corner_name).glob("*.json")):
+        for path in results_in(Path(arguments.input) / corner_name):
             result = json.loads(path.read_text())
             ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
             rows = crosscheck.check(ctx, result)
@@ -164,7 +202,7 @@ def command_crosscheck(arguments):
 def sensitivity_arguments(parser):
     parser.add_argument("--cells", required=True, help="cell list")
     parser.add_argument("-i", "--input", default="out", help="folder of vela char results")
-    parser.add_argument("--netlist", default="extracted")
+    parser.add_argument("--netlist", default="extracted", choices=("extracted", "kit"))
     parser.add_argument("--corner", action="append")
     parser.add_argument("--jobs", type=int, default=0)
     parser.add_argument("--fit", required=True, help="JSON file of the fitted device mismatch")
@@ -174,80 +212,92 @@ def sensitivity_arguments(parser):
     parser.add_argument("--reports", default="reports", help="folder for the report")
 
 
-def command_sensitivity(arguments):
+def read_fit(path, corner_name):
+    fit = transistors.read_fit(path, corner_name)
+    if fit["synthetic"]:
+        raise UserError(f"{path} is marked synthetic; no library is written from it")
+    return fit
 
+
+def sensitivity_step(kit, ctx, result, fit, folder, reports, samples, seed, command):
+    """Delay and transition sigma of one cell over the full grid, written into folder/CELL.lib."""
+    cell, corner_name = ctx.cell, ctx.corner.name
+    slews, loads = np.array(result["slews"]), np.array(result["loads"])
+    try:
+        sigma = delay_sensitivity.characterise(ctx, fit, slews, loads, samples, seed)
+        delay_sensitivity.check_nominal(sigma, result)
+    except (statistics.StatisticsError, spice.SpiceError) as error:
+        raise SystemExit(f"vela sensitivity: {cell} at {corner_name}: {error}") from None
+    (folder / f"{cell}.sigma.json").write_text(json.dumps(sigma, indent=1))
+    short = cell.split("__", 1)[-1]
+    target = Path(reports) / f"sigma_{short}_{corner_name}.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(delay_sensitivity.report(sigma, command, revision.working_tree()))
+    counts = sigma["counts"]["sensitivity"]
+    print(f"sensitivity {cell} at {corner_name}: {counts['transients']} transients in "
+          f"{counts['ngspice_runs']} ngspice runs, {sigma['seconds']['sensitivity']:.0f} s wall; "
+          f"second simulation {sigma['seconds']['total'] - sigma['seconds']['sensitivity']:.0f} s")
+    failed = [row for row in sigma["second_simulation"]["rows"] if not row["passed"]]
+    if failed:
+        shown = ", ".join(f"{row['table']} {100 * row['error']:+.1f}%" for row in failed)
+        raise SystemExit(f"vela sensitivity: {cell} at {corner_name}: the kit mismatch Monte "
+                         f"Carlo differs from the sensitivity sigma by more than 35%: {shown}; "
+                         f"no sigma table written")
+    delay_sensitivity.write_library(kit, ctx, result, sigma, folder / f"{cell}.lib",
+                                    Path(ctx.build) / "readback" / corner_name / f"{cell}.sigma.lib")
+    print(f"wrote the ocv_sigma tables of {cell} into {folder / f'{cell}.lib'}, read back "
+          f"equal to {cell}.sigma.json; report {target}")
+    return sigma
+
+
+def command_sensitivity(arguments):
     kit = kits.Kit(arguments.kit)
     command = "vela " + " ".join(sys.argv[1:])
-    commit = revision.working_tree()
     for corner_name in arguments.corner:
-        fit = transistors.read_fit(arguments.fit, corner_name)
-        if fit["synthetic"]:
-            raise SystemExit(f"vela sensitivity: {arguments.fit} is marked synthetic; "
-                             f"no library is written from it")
+        fit = read_fit(arguments.fit, corner_name)
         folder = Path(arguments.input) / corner_name
-        for cell, result, context in characterised(kit, arguments, corner_name, "sensitivity"):
-            slews, loads = np.array(result["slews"]), np.array(result["loads"])
-            try:
-                sigma = delay_sensitivity.characterise(context, fit, slews, loads, arguments.samples, arguments.seed)
-                delay_sensitivity.check_nominal(sigma, result)
-            except (statistics.StatisticsError, spice.SpiceError) as error:
-                raise SystemExit(f"vela sensitivity: {cell} at {corner_name}: {error}") from None
-            (folder / f"{cell}.sigma.json").write_text(json.dumps(sigma, indent=1))
-            short = cell.split("__", 1)[-1]
-            target = Path(arguments.reports) / f"sigma_{short}_{corner_name}.md"
-            target.parent.mkdir(parents=True, exist_ok=True)
-            target.write_text(delay_sensitivity.report(sigma, command, commit))
-            counts = sigma["counts"]["sensitivity"]
-            print(f"sensitivity {cell} at {corner_name}: {counts['transients']} transients in "
-                  f"{counts['ngspice_runs']} ngspice runs, {sigma['seconds']['sensitivity']:.0f} s wall; "
-                  f"second simulation {sigma['seconds']['total'] - sigma['seconds']['sensitivity']:.0f} s")
-            failed = [row for row in sigma["second_simulation"]["rows"] if not row["passed"]]
-            if failed:
-                shown = ", ".join(f"{row['table']} {100 * row['error']:+.1f}%" for row in failed)
-                raise SystemExit(f"vela sensitivity: {cell} at {corner_name}: the kit mismatch Monte "
-                                 f"Carlo differs from the sensitivity sigma by more than 35%: {shown}; "
-                                 f"no sigma table written")
-            delay_sensitivity.write_library(kit, context, result, sigma, folder / f"{cell}.lib",
-                          Path(context.build) / "readback" / corner_name / f"{cell}.sigma.lib")
-            print(f"wrote the ocv_sigma tables of {cell} into {folder / f'{cell}.lib'}, read back "
-                  f"equal to {cell}.sigma.json; report {target}")
+        for cell, result, ctx in characterised(kit, arguments, corner_name, "sensitivity"):
+            sensitivity_step(kit, ctx, result, fit, folder, arguments.reports, arguments.samples,
+                             arguments.seed, command)
 
 
 def montecarlo_arguments(parser):
     parser.add_argument("--cells", required=True, help="cell list")
     parser.add_argument("-i", "--input", default="out", help="folder of vela char results")
-    parser.add_argument("--netlist", default="extracted")
+    parser.add_argument("--netlist", default="extracted", choices=("extracted", "kit"))
     parser.add_argument("--corner", action="append")
     parser.add_argument("--jobs", type=int, default=0)
     parser.add_argument("--samples", type=int, default=delay_samples.SAMPLES)
     parser.add_argument("--seed", type=int, default=delay_samples.SEED)
 
 
-def command_montecarlo(arguments):
+def montecarlo_step(kit, ctx, result, folder, samples, seed):
+    """Kit mismatch samples of one cell at the delay validation points, into folder/CELL.mc.json."""
+    cell, corner_name = ctx.cell, ctx.corner.name
+    parameters = estimator.drawn_parameters(kit, corner_name, ctx.netlist, cell)
+    try:
+        drawn = delay_samples.run_samples(ctx, parameters, np.array(result["slews"]),
+                                          np.array(result["loads"]), samples, seed, {})
+    except spice.SpiceError as error:
+        raise SystemExit(f"vela montecarlo: {cell} at {corner_name}: a sample failed: {error}") from None
+    target = folder / f"{cell}.mc.json"
+    target.write_text(json.dumps(drawn))
+    print(f"montecarlo {cell} at {corner_name}: {samples} samples, "
+          f"{drawn['transients']} transients in {drawn['seconds']:.0f} s wall: {target}")
 
+
+def command_montecarlo(arguments):
     kit = kits.Kit(arguments.kit)
     for corner_name in arguments.corner:
         folder = Path(arguments.input) / corner_name
-        for cell, result, context in characterised(kit, arguments, corner_name, "montecarlo"):
-            parameters = estimator.drawn_parameters(kit, corner_name, context.netlist, cell)
-            counts = {}
-            try:
-                samples = delay_samples.run_samples(context, parameters, np.array(result["slews"]),
-                                      np.array(result["loads"]), arguments.samples, arguments.seed,
-                                      counts)
-            except spice.SpiceError as error:
-                raise SystemExit(f"vela montecarlo: {cell} at {corner_name}: a sample failed: "
-                                 f"{error}") from None
-            target = folder / f"{cell}.mc.json"
-            target.write_text(json.dumps(samples))
-            print(f"montecarlo {cell} at {corner_name}: {arguments.samples} samples, "
-                  f"{samples['transients']} transients in {samples['seconds']:.0f} s wall: {target}")
+        for cell, result, ctx in characterised(kit, arguments, corner_name, "montecarlo"):
+            montecarlo_step(kit, ctx, result, folder, arguments.samples, arguments.seed)
 
 
 def constraint_arguments(parser):
     parser.add_argument("--cells", required=True, help="cell list")
     parser.add_argument("-i", "--input", default="out", help="folder of vela char results")
-    parser.add_argument("--netlist", default="extracted")
+    parser.add_argument("--netlist", default="extracted", choices=("extracted", "kit"))
     parser.add_argument("--corner", action="append")
     parser.add_argument("--jobs", type=int, default=0)
     parser.add_argument("--fit", default="build/pelgrom/{corner}/fit.json",
@@ -258,9 +308,9 @@ def constraint_arguments(parser):
                                           "within the rebuilt tolerance")
     parser.add_argument("--samples", type=int, default=constraint_samples.SAMPLES)
     parser.add_argument("--seed", type=int, default=constraint_samples.SEED)
-    parser.add_argument("--kit-sigma", default="build/pelgrom/{corner}/kit_sigma.json")
+    parser.add_argument("--kit-sigma", default=KIT_SIGMA)
     parser.add_argument("--run-cells", default="cells/seq6.txt")
-    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--extracted", default=str(EXTRACTED))
     parser.add_argument("--rows", default="reports/validation", help="folder of CORNER.csv")
     parser.add_argument("--library", help="library whose constraint sigma tables are judged; "
                                           "the cell's .lib in the input folder if not given")
@@ -270,117 +320,135 @@ def constraint_arguments(parser):
                         help="write the rows and exit 0 when only the bound misses")
 
 
-def command_constraint_sigma(arguments):
+def constraint_sigma_step(ctx, result, fit, folder, points, against=None):
+    """Constraint sigma of one cell at the validation points or over the subgrid into folder/CELL.lib."""
+    cell, corner_name = ctx.cell, ctx.corner.name
+    try:
+        sigma = constraint_sensitivity.characterise(ctx, fit, result, points)
+    except (spice.SpiceError, statistics.StatisticsError) as error:
+        raise SystemExit(f"vela constraint-sigma: {cell} at {corner_name}: {error}") from None
+    (folder / f"{cell}.constraint_sigma.json").write_text(json.dumps(sigma, indent=1))
+    counts = constraint_sensitivity.transient_counts(sigma)
+    print(f"constraint sigma {cell} at {corner_name}: {len(sigma['points'])} points, "
+          f"{sum(counts.values())} transients (nominal {counts['nominal']}, screening "
+          f"{counts['screening']}, re-bisection {counts['rebisection']}), "
+          f"{sigma['seconds']:.0f} s wall")
+    if against:
+        library = validation.read_library(against)
+        written = sigma_groups.read_tables(library, cell, result["data"], result["clock"])
+        differences = rebuilt.rebuilt_differences(sigma, written, ctx.header)
+        if differences:
+            raise SystemExit(f"vela constraint-sigma: {cell} at {corner_name}: fresh constraint "
+                             f"sigma differs from {against}:\n  " + "\n  ".join(differences))
+        print(f"fresh constraint sigma of {cell} equals {against} within the rebuilt "
+              f"tolerance at {len(sigma['points'])} points")
+    if points == "subgrid":
+        copy = sigma_groups.write_tables(ctx, result, sigma, folder / f"{cell}.lib")
+        print(f"wrote the constraint sigma tables into {folder / f'{cell}.lib'}, read back and "
+              f"read by OpenSTA with no warning ({copy})")
 
+
+def command_constraint_sigma(arguments):
     kit = kits.Kit(arguments.kit)
     for corner_name in arguments.corner:
-        fit = transistors.read_fit(arguments.fit.format(corner=corner_name), corner_name)
-        if fit["synthetic"]:
-            raise SystemExit(f"vela constraint-sigma: {arguments.fit} is marked synthetic")
+        fit = read_fit(arguments.fit.format(corner=corner_name), corner_name)
         folder = Path(arguments.input) / corner_name
-        for cell, result, context in characterised(kit, arguments, corner_name, "constraint-sigma"):
-            try:
-                sigma = constraint_sensitivity.characterise(context, fit, result, arguments.points)
-            except (spice.SpiceError, statistics.StatisticsError) as error:
-                raise SystemExit(f"vela constraint-sigma: {cell} at {corner_name}: {error}") from None
-            (folder / f"{cell}.constraint_sigma.json").write_text(json.dumps(sigma, indent=1))
-            counts = constraint_sensitivity.transient_counts(sigma)
-            print(f"constraint sigma {cell} at {corner_name}: {len(sigma['points'])} points, "
-                  f"{sum(counts.values())} transients (nominal {counts['nominal']}, screening "
-                  f"{counts['screening']}, re-bisection {counts['rebisection']}), "
-                  f"{sigma['seconds']:.0f} s wall")
-            if arguments.against:
-                library = validation.read_library(arguments.against)
-                written = sigma_groups.read_tables(library, cell, result["data"], result["clock"])
-                differences = rebuilt.rebuilt_differences(sigma, written, context.header)
-                if differences:
-                    raise SystemExit(f"vela constraint-sigma: {cell} at {corner_name}: fresh constraint "
-                                     f"sigma differs from {arguments.against}:\n  "
-                                     + "\n  ".join(differences))
-                print(f"fresh constraint sigma of {cell} equals {arguments.against} within the rebuilt "
-                      f"tolerance at {len(sigma['points'])} points")
-            if arguments.points == "subgrid":
-                copy = sigma_groups.write_tables(context, result, sigma, folder / f"{cell}.lib")
-                print(f"wrote the constraint sigma tables into {folder / f'{cell}.lib'}, read back and "
-                      f"read by OpenSTA with no warning ({copy})")
+        for cell, result, ctx in characterised(kit, arguments, corner_name, "constraint-sigma"):
+            constraint_sigma_step(ctx, result, fit, folder, arguments.points, arguments.against)
+
+
+def run_tests(run_cells, extracted):
+    """Drawn parameters tested over the whole run and the early and late order threshold."""
+    cells = read_cell_list(run_cells) if not isinstance(run_cells, list) else run_cells
+    tests = estimator.tests_in_run(cells, lambda cell: Path(extracted) / f"{cell}.spice", kits.CORNERS)
+    return tests, validation.order_tests(cells, kits.CORNERS)
+
+
+def constraint_validate_step(ctx, result, folder, kit_sigmas, tests, threshold, samples_count, seed,
+                             library, rows_folder, report_folder, command):
+    """Constraint rows of one cell against Monte Carlo bisections: (rows, shift failure or None)."""
+    cell, corner_name = ctx.cell, ctx.corner.name
+    sigma_path = existing(folder / f"{cell}.constraint_sigma.json", "run vela constraint-sigma first")
+    sigma = json.loads(sigma_path.read_text())
+    validation_only = {"points": [record for record in sigma["points"]
+                                  if tuple(record["target"]["subgrid"])
+                                  in constraint_sensitivity.validation_subgrid()]}
+    sampled = dict(sigma, **validation_only)
+    try:
+        samples = constraint_samples.run_samples(ctx, sampled, result, samples_count, seed)
+    except spice.SpiceError as error:
+        raise SystemExit(f"vela constraint-validate: {cell} at {corner_name}: a sample failed: "
+                         f"{error}") from None
+    delay_path = folder / f"{cell}.mc.json"
+    matched_count = constraint_samples.same_draws(samples, delay_samples.read_samples(delay_path)
+                                                  if delay_path.is_file() else None)
+    (folder / f"{cell}.constraint_mc.json").write_text(json.dumps(samples))
+    outcome = constraint_samples.reference(sampled, samples, kit_sigmas, tests)
+    if outcome.get("failed"):
+        shown = ", ".join(f"{row['parameter']} ratio {row['ratio']:.3f}"
+                          for row in outcome["shift_rows"] if not row["passed"])
+        return [], f"{cell} at {corner_name}: the recorded shifts do not have the kit sigmas: {shown}"
+    written = None
+    path = Path(library) if library else folder / f"{cell}.lib"
+    if path.is_file():
+        found = sigma_groups.read_tables(validation.read_library(path, wrap=not library), cell,
+                                         result["data"], result["clock"])
+        written = found or None
+    rows = validation.gate_rows(sampled, samples, outcome, result, ctx.header, threshold, written)
+    for row in rows:
+        print(f"{row['timing_type']:<13} {row['table']:<26} {row['sigma_type']:<5} "
+              f"({row['slew_index']}, {row['load_index']})  sensitivity "
+              f"{row['sensitivity'] * 1e12:8.3f} ps  reference {row['reference'] * 1e12:8.3f} +- "
+              f"{row['reference_error'] * 1e12:6.3f} ps  bound {row['bound'] * 1e12:6.3f} ps  "
+              f"{row['result']} {row['reason']}")
+    if written is not None:
+        validation.merge_rows(Path(rows_folder) / f"{corner_name}.csv", rows)
+    else:
+        print("no constraint sigma tables in the cell's library; rows not written")
+    report = Path(report_folder) / f"sigma_{cell.split('__')[-1]}_{corner_name}.md"
+    constraint_sensitivity.write_section(report, constraint_sensitivity.report_section(
+        sigma, command, revision.working_tree(), samples, rows, outcome["shift_rows"], threshold))
+    transients = int(np.sum(samples["transients"])) + samples["delay_transients"]
+    print(f"constraint montecarlo {cell} at {corner_name}: {samples['samples']} samples, "
+          f"{transients} transients in {samples['seconds']:.0f} s wall"
+          + (f", {matched_count} samples equal to the delay samples of their seeds"
+             if matched_count else "") + f"; report {report}")
+    for row in rows:
+        if row["result"] == "miss":
+            print(f"pending: spec:lvf:{cell.split('__')[-1]}/{corner_name}/{row['timing_type']}/"
+                  f"{row['table']}/{row['sigma_type']}  left out of lib/: {row['reason']} at "
+                  f"({row['slew_index']}, {row['load_index']}), sensitivity "
+                  f"{row['sensitivity'] * 1e12:.2f} ps against the Monte Carlo "
+                  f"{row['reference'] * 1e12:.2f} +- {row['reference_error'] * 1e12:.2f} ps")
+    return rows, None
+
+
+def constraint_misses(missed, corner_name):
+    return f"{len(missed)} constraint rows miss at {corner_name}: " + "; ".join(
+        f"{row['timing_type']} {row['table']} {row['sigma_type']} ({row['slew_index']}, "
+        f"{row['load_index']}) {row['reason']}, {row['sensitivity'] * 1e12:.2f} ps against "
+        f"{row['reference'] * 1e12:.2f} +- {row['reference_error'] * 1e12:.2f} ps" for row in missed)
 
 
 def command_constraint_validate(arguments):
-
     kit = kits.Kit(arguments.kit)
     command = "vela " + " ".join(sys.argv[1:])
-    run_cells = read_cell_list(arguments.run_cells)
-    tests = estimator.tests_in_run(run_cells, lambda cell: Path(arguments.extracted) / f"{cell}.spice",
-                                    kits.CORNERS)
-    threshold = validation.order_threshold(validation.order_tests(run_cells, kits.CORNERS))
+    tests, order_count = run_tests(arguments.run_cells, arguments.extracted)
+    threshold = validation.order_threshold(order_count)
     problems = []
     for corner_name in arguments.corner:
         folder = Path(arguments.input) / corner_name
         kit_sigmas = estimator.read_kit_sigmas(arguments.kit_sigma.format(corner=corner_name),
-                                                corner_name)
-        for cell, result, context in characterised(kit, arguments, corner_name, "constraint-validate"):
-            sigma_path = folder / f"{cell}.constraint_sigma.json"
-            if not sigma_path.is_file():
-                raise SystemExit(f"vela constraint-validate: {sigma_path} missing; run vela "
-                                 f"constraint-sigma first")
-            sigma = json.loads(sigma_path.read_text())
-            validation_only = {"points": [record for record in sigma["points"]
-                                          if tuple(record["target"]["subgrid"]) in constraint_sensitivity.validation_subgrid()]}
-            sampled = dict(sigma, **validation_only)
-            try:
-                samples = constraint_samples.run_samples(context, sampled, result, arguments.samples, arguments.seed)
-            except spice.SpiceError as error:
-                raise SystemExit(f"vela constraint-validate: {cell} at {corner_name}: a sample failed: "
-                                 f"{error}") from None
-            delay_path = folder / f"{cell}.mc.json"
-            matched_count = constraint_samples.same_draws(samples, delay_samples.read_samples(delay_path)
-                                       if delay_path.is_file() else None)
-            (folder / f"{cell}.constraint_mc.json").write_text(json.dumps(samples))
-            outcome = constraint_samples.reference(sampled, samples, kit_sigmas, tests)
-            if outcome.get("failed"):
-                shown = ", ".join(f"{row['parameter']} ratio {row['ratio']:.3f}"
-                                  for row in outcome["shift_rows"] if not row["passed"])
-                problems.append(f"{cell} at {corner_name}: the recorded shifts do not have the kit "
-                                f"sigmas: {shown}")
-                continue
-            written = None
-            library = Path(arguments.library) if arguments.library else folder / f"{cell}.lib"
-            if library.is_file():
-                found = sigma_groups.read_tables(validation.read_library(library, wrap=not arguments.library), cell,
-                                    result["data"], result["clock"])
-                written = found or None
-            rows = validation.gate_rows(sampled, samples, outcome, result, context.header, threshold, written)
-            for row in rows:
-                print(f"{row['timing_type']:<13} {row['table']:<26} {row['sigma_type']:<5} "
-                      f"({row['slew_index']}, {row['load_index']})  sensitivity "
-                      f"{row['sensitivity'] * 1e12:8.3f} ps  reference {row['reference'] * 1e12:8.3f} +- "
-                      f"{row['reference_error'] * 1e12:6.3f} ps  bound {row['bound'] * 1e12:6.3f} ps  "
-                      f"{row['result']} {row['reason']}")
-            if written is not None:
-                validation.merge_rows(Path(arguments.rows) / f"{corner_name}.csv", rows)
-            else:
-                print("no constraint sigma tables in the cell's library; rows not written")
-            report = Path(arguments.report) / f"sigma_{cell.split('__')[-1]}_{corner_name}.md"
-            constraint_sensitivity.write_section(report, constraint_sensitivity.report_section(sigma, command, revision.working_tree(), samples, rows,
-                                                 outcome["shift_rows"], threshold))
-            transients = int(np.sum(samples["transients"])) + samples["delay_transients"]
-            print(f"constraint montecarlo {cell} at {corner_name}: {samples['samples']} samples, "
-                  f"{transients} transients in {samples['seconds']:.0f} s wall"
-                  + (f", {matched_count} samples equal to the delay samples of their seeds"
-                     if matched_count else "") + f"; report {report}")
+                                               corner_name)
+        for cell, result, ctx in characterised(kit, arguments, corner_name, "constraint-validate"):
+            rows, failure = constraint_validate_step(
+                ctx, result, folder, kit_sigmas, tests, threshold, arguments.samples, arguments.seed,
+                arguments.library, arguments.rows, arguments.report, command)
+            if failure:
+                problems.append(failure)
             missed = [row for row in rows if row["result"] == "miss"]
-            for row in missed:
-                print(f"pending: spec:lvf:{cell.split('__')[-1]}/{corner_name}/{row['timing_type']}/"
-                      f"{row['table']}/{row['sigma_type']}  left out of lib/: {row['reason']} at "
-                      f"({row['slew_index']}, {row['load_index']}), sensitivity "
-                      f"{row['sensitivity'] * 1e12:.2f} ps against the Monte Carlo "
-                      f"{row['reference'] * 1e12:.2f} +- {row['reference_error'] * 1e12:.2f} ps")
             if missed and not arguments.allow_misses:
-                problems.append(f"{len(missed)} constraint rows miss at {corner_name}: " + "; ".join(
-                    f"{row['timing_type']} {row['table']} {row['sigma_type']} ({row['slew_index']}, "
-                    f"{row['load_index']}) {row['reason']}, {row['sensitivity'] * 1e12:.2f} ps against "
-                    f"{row['reference'] * 1e12:.2f} +- {row['reference_error'] * 1e12:.2f} ps"
-                    for row in missed))
+                problems.append(constraint_misses(missed, corner_name))
     if problems:
         raise SystemExit("vela constraint-validate: " + "\n  ".join(problems))
 
@@ -389,11 +457,11 @@ def validate_arguments(parser):
     parser.add_argument("--cells", required=True, help="cell list")
     parser.add_argument("-i", "--input", default="out", help="folder of results and samples")
     parser.add_argument("--corner", action="append")
-    parser.add_argument("--kit-sigma", default="build/pelgrom/{corner}/kit_sigma.json",
+    parser.add_argument("--kit-sigma", default=KIT_SIGMA,
                         help="kit sigmas from vela pelgrom; {corner} is replaced")
     parser.add_argument("--run-cells", default="cells/seq6.txt",
                         help="cells of the whole run, over which the levels are divided")
-    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--extracted", default=str(EXTRACTED))
     parser.add_argument("--rows", default="reports/validation", help="folder for CORNER.csv and CORNER.md")
     parser.add_argument("--allow-misses", action="store_true",
                         help="write the rows and exit 0 when only the bound or order misses")
@@ -421,60 +489,68 @@ def load_json(path, what):
         raise validation.ValidationError(f"{path}: not JSON: {error}") from None
 
 
-def command_validate(arguments):
+def validate_corner(kit, corner_name, cells, cells_folder, folder, kit_path, tests, order_count,
+                    rows_folder, command):
+    """Delay and transition rows of the described cells at one corner, written to rows_folder.
 
+    Returns the missed rows and the cells whose recorded shifts failed their check.
+    """
+    header = read_header(kit.liberty(corner_name))
+    kit_sigmas = estimator.read_kit_sigmas(kit_path, corner_name)
+    outcomes, problems = [], []
+    for cell in cells:
+        try:
+            describe(cell, cells_folder)
+        except NotBuilt as reason:
+            print(f"skipped {cell} at {corner_name}: {reason}")
+            continue
+        result = load_json(folder / f"{cell}.json", "characterised result")
+        sigma = load_json(folder / f"{cell}.sigma.json", "sensitivity result")
+        samples = delay_samples.read_samples(folder / f"{cell}.mc.json")
+        library = validation.read_library(folder / f"{cell}.lib", wrap=True)
+        outcome = validation.validate_cell(result, sigma, samples, library, kit_sigmas, header, tests,
+                                           order_count)
+        outcomes.append(outcome)
+        (folder / f"{cell}.validation.json").write_text(json.dumps(outcome, indent=1, default=float))
+        if outcome.get("failed"):
+            shown = ", ".join(f"{row['parameter']} ratio {row['ratio']:.3f} outside "
+                              f"{row['low']:.3f} to {row['high']:.3f}"
+                              for row in outcome["shift_rows"] if not row["passed"])
+            problems.append(f"{cell} at {corner_name}: the recorded shifts do not have the kit "
+                            f"sigmas: {shown}")
+            continue
+        print(validation.printed(outcome))
+        for row in outcome["order_rows"]:
+            if row["resolved"]:
+                print(f"{cell} {row['table']} ({row['slew_index']}, {row['load_index']}): early - late "
+                      f"{row['difference'] * 1e12:+.3f} ps at {row['spread']:+.2f} standard errors; "
+                      f"the library {'agrees' if row['agrees'] else 'disagrees'}")
+        for line in validation.pending_lines(outcome):
+            print(f"pending: {line}")
+    rows = [row for outcome in outcomes for row in outcome["rows"]]
+    target = Path(rows_folder) / f"{corner_name}.csv"
+    if rows:
+        validation.write_rows(target, rows)
+    Path(rows_folder).mkdir(parents=True, exist_ok=True)
+    (Path(rows_folder) / f"{corner_name}.md").write_text(
+        validation.report(outcomes, command, revision.working_tree(), corner_name, kit_path))
+    missed = [row for row in rows if row["result"] == "miss"]
+    print(f"validate {corner_name}: {len(rows) - len(missed)} of {len(rows)} rows pass; "
+          f"rows {target}")
+    return missed, problems
+
+
+def command_validate(arguments):
     kit = kits.Kit(arguments.kit)
     cells = read_cell_list(arguments.cells)
-    run_cells = read_cell_list(arguments.run_cells)
-    tests = estimator.tests_in_run(run_cells, lambda cell: Path(arguments.extracted) / f"{cell}.spice",
-                                    kits.CORNERS)
-    order_count = validation.order_tests(run_cells, kits.CORNERS)
+    tests, order_count = run_tests(arguments.run_cells, arguments.extracted)
     command = command_line(arguments)
     problems = []
     for corner_name in arguments.corner:
-        folder = Path(arguments.input) / corner_name
-        header = read_header(kit.liberty(corner_name))
-        kit_path = arguments.kit_sigma.format(corner=corner_name)
-        kit_sigmas = estimator.read_kit_sigmas(kit_path, corner_name)
-        outcomes = []
-        for cell in cells:
-            try:
-                describe(cell, Path(arguments.cells).parent)
-            except NotBuilt as reason:
-                print(f"skipped {cell} at {corner_name}: {reason}")
-                continue
-            result = load_json(folder / f"{cell}.json", "characterised result")
-            sigma = load_json(folder / f"{cell}.sigma.json", "sensitivity result")
-            samples = delay_samples.read_samples(folder / f"{cell}.mc.json")
-            library = validation.read_library(folder / f"{cell}.lib", wrap=True)
-            outcome = validation.validate_cell(result, sigma, samples, library, kit_sigmas, header, tests,
-                                    order_count)
-            outcomes.append(outcome)
-            (folder / f"{cell}.validation.json").write_text(json.dumps(outcome, indent=1, default=float))
-            if outcome.get("failed"):
-                shown = ", ".join(f"{row['parameter']} ratio {row['ratio']:.3f} outside "
-                                  f"{row['low']:.3f} to {row['high']:.3f}"
-                                  for row in outcome["shift_rows"] if not row["passed"])
-                problems.append(f"{cell} at {corner_name}: the recorded shifts do not have the kit "
-                                f"sigmas: {shown}")
-                continue
-            print(validation.printed(outcome))
-            for row in outcome["order_rows"]:
-                if row["resolved"]:
-                    print(f"{cell} {row['table']} ({row['slew_index']}, {row['load_index']}): early - late "
-                          f"{row['difference'] * 1e12:+.3f} ps at {row['spread']:+.2f} standard errors; "
-                          f"the library {'agrees' if row['agrees'] else 'disagrees'}")
-            for line in validation.pending_lines(outcome):
-                print(f"pending: {line}")
-        rows = [row for outcome in outcomes for row in outcome["rows"]]
-        target = Path(arguments.rows) / f"{corner_name}.csv"
-        if rows:
-            validation.write_rows(target, rows)
-        (Path(arguments.rows) / f"{corner_name}.md").write_text(
-            validation.report(outcomes, command, revision.working_tree(), corner_name, kit_path))
-        missed = [row for row in rows if row["result"] == "miss"]
-        print(f"validate {corner_name}: {len(rows) - len(missed)} of {len(rows)} rows pass; "
-              f"rows {target}")
+        missed, failed = validate_corner(
+            kit, corner_name, cells, Path(arguments.cells).parent, Path(arguments.input) / corner_name,
+            arguments.kit_sigma.format(corner=corner_name), tests, order_count, arguments.rows, command)
+        problems += failed
         if missed and not arguments.allow_misses:
             shown = "; ".join(f"{row['cell'].split('__')[-1]} {row['table']} {row['sigma_type']} "
                               f"({row['slew_index']}, {row['load_index']}) {row['reason']}: "
@@ -484,6 +560,122 @@ def command_validate(arguments):
             problems.append(f"{len(missed)} rows miss at {corner_name}: {shown}")
     if problems:
         raise SystemExit("vela validate: " + "\n  ".join(problems))
+
+
+def char_arguments(parser):
+    parser.add_argument("--cells", required=True, help="cell list; descriptions are read beside it")
+    parser.add_argument("-o", "--out", default="out", help="folder of CORNER/CELL.lib and the results")
+    parser.add_argument("--netlist", default="extracted", choices=("extracted", "kit"))
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--jobs", type=int, default=0)
+    parser.add_argument("--sigma", action="append", choices=("sens", "mc"), default=[],
+                        help="sens: sensitivity sigma of every table; mc: the Monte Carlo reference, "
+                             "the validation rows and admission; give both to write sigma tables")
+    parser.add_argument("--mc", type=int, default=delay_samples.SAMPLES,
+                        help="Monte Carlo samples for the delay and transition validation points")
+    parser.add_argument("--constraint-mc", type=int,
+                        help="Monte Carlo samples for the constraint validation points; --mc if not given")
+    parser.add_argument("--seed", type=int, default=delay_samples.SEED, help="Monte Carlo seed")
+    parser.add_argument("--fit", default=FIT, help="fitted device mismatch; {corner} is replaced")
+    parser.add_argument("--kit-sigma", default=KIT_SIGMA,
+                        help="kit sigmas from vela pelgrom; {corner} is replaced")
+    parser.add_argument("--rows", help="folder for the validation rows CORNER.csv and CORNER.md; "
+                                       "OUT/validation if not given")
+    parser.add_argument("--reports", help="folder for sigma_CELL_CORNER.md; OUT/reports if not given")
+
+
+def char_inputs(arguments):
+    if "mc" in arguments.sigma and "sens" not in arguments.sigma:
+        raise UserError("--sigma mc validates the sensitivity sigma; give --sigma sens as well")
+    for corner_name in arguments.corner:
+        if "sens" in arguments.sigma:
+            existing(arguments.fit.format(corner=corner_name), "run vela pelgrom first or give --fit")
+        if "mc" in arguments.sigma:
+            existing(arguments.kit_sigma.format(corner=corner_name),
+                     "run vela pelgrom first or give --kit-sigma")
+    cells = described(arguments.cells)
+    if not cells:
+        raise UserError(f"no cell of {arguments.cells} has a description in {Path(arguments.cells).parent}, "
+                        f"so none is characterised")
+    netlists(cells, arguments.netlist)
+
+    # the levels of the Monte Carlo checks are divided over every listed cell
+    if "mc" in arguments.sigma:
+        netlists(read_cell_list(arguments.cells), "extracted")
+
+
+def admit_cells(folders, rows):
+    """Each cell's .lib with only the sigma tables that have passing rows; the places left out."""
+    left_out = []
+    for path in folders:
+        text, dropped = validation.admit(path.read_text(), rows)
+        path.write_text(text)
+        left_out += [(path, place, reason) for place, reason in dropped]
+    return left_out
+
+
+def command_char(arguments):
+    kit = kits.Kit(arguments.kit)
+    cells_folder = Path(arguments.cells).parent
+    cells = []
+    for cell in read_cell_list(arguments.cells):
+        try:
+            cells.append((cell, describe(cell, cells_folder)))
+        except NotBuilt as reason:
+            print(f"vela char: {reason}", file=sys.stderr)
+    sigma = set(arguments.sigma)
+    rows_folder = Path(arguments.rows or Path(arguments.out) / "validation")
+    reports = Path(arguments.reports or Path(arguments.out) / "reports")
+    constraint_count = arguments.constraint_mc or arguments.mc
+    command = "vela " + " ".join(sys.argv[1:])
+    fits = {corner_name: read_fit(arguments.fit.format(corner=corner_name), corner_name)
+            for corner_name in arguments.corner if "sens" in sigma}
+    if "mc" in sigma:
+        tests, order_count = run_tests(arguments.cells, EXTRACTED)
+        threshold = validation.order_threshold(order_count)
+    problems = []
+    for corner_name in arguments.corner:
+        out = Path(arguments.out) / corner_name
+        runs = []
+        for cell, description in cells:
+            ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs, description)
+            runs.append((ctx, nominal_step(kit, ctx, out)))
+
+        # sensitivity sigma of every delay table and of the constraint subgrid
+        if "sens" in sigma:
+            fit = fits[corner_name]
+            for ctx, result in runs:
+                sensitivity_step(kit, ctx, result, fit, out, reports, delay_sensitivity.SAMPLES,
+                                 delay_sensitivity.SEED, command)
+                constraint_sigma_step(ctx, result, fit, out, "subgrid")
+
+        # the Monte Carlo reference, the validation rows and admission
+        libraries = [out / f"{ctx.cell}.lib" for ctx, _ in runs]
+        if "mc" in sigma:
+            kit_path = arguments.kit_sigma.format(corner=corner_name)
+            for ctx, result in runs:
+                montecarlo_step(kit, ctx, result, out, arguments.mc, arguments.seed)
+            _, failed = validate_corner(kit, corner_name, [cell for cell, _ in cells], cells_folder, out,
+                                        kit_path, tests, order_count, rows_folder, command)
+            problems += failed
+            kit_sigmas = estimator.read_kit_sigmas(kit_path, corner_name)
+            for ctx, result in runs:
+                _, failure = constraint_validate_step(
+                    ctx, result, out, kit_sigmas, tests, threshold, constraint_count, arguments.seed,
+                    None, rows_folder, reports, command)
+                if failure:
+                    problems.append(failure)
+            left_out = admit_cells(libraries, validation.read_rows(rows_folder / f"{corner_name}.csv"))
+            for path, place, reason in left_out:
+                print(f"left out of {path}: {place}: {reason}")
+        elif "sens" in sigma:
+            left_out = admit_cells(libraries, {})
+            print(f"no sigma table written at {corner_name}: {len(left_out)} sigma tables need "
+                  f"passing validation rows, which only --sigma mc makes")
+        for path in libraries:
+            print(f"wrote {path}")
+    if problems:
+        raise SystemExit("vela char: " + "\n  ".join(problems))
 
 
 def check_sigma_arguments(parser):
@@ -498,10 +690,10 @@ def command_check_sigma(arguments):
     for item in arguments.libraries:
         item = Path(item)
         if not item.exists():
-            raise SystemExit(f"vela check-sigma: {item} missing")
+            raise UserError(f"{item} missing")
         paths += sorted(item.glob("*.lib")) if item.is_dir() else [item]
     if not paths:
-        raise SystemExit(f"vela check-sigma: no libraries in {' '.join(arguments.libraries)}")
+        raise UserError(f"no libraries in {' '.join(arguments.libraries)}")
     failures, checked = [], 0
     for path in paths:
         library = validation.read_library(path)
@@ -575,75 +767,195 @@ def command_rebuilt(arguments):
     print(f"rebuilt: {arguments.built} equals {arguments.committed}")
 
 
-def main(argv=None):
-    global BUILD
-    parser = argparse.ArgumentParser(prog="vela", description="Liberty with LVF from ngspice")
+def stored_inputs(arguments, names):
+    """The stored files that a step command reads for each described cell and corner."""
+    cells = described(arguments.cells)
+    netlists(cells, getattr(arguments, "netlist", "extracted"))
+    for corner_name in arguments.corner:
+        folder = Path(arguments.input) / corner_name
+        for cell in cells:
+            for name, hint in names:
+                existing(folder / f"{cell}{name}", hint)
+
+
+CHAR_FIRST = [(".json", "run vela char first")]
+
+
+def sensitivity_inputs(arguments):
+    for corner_name in arguments.corner:
+        existing(arguments.fit.format(corner=corner_name), "run vela pelgrom first")
+    stored_inputs(arguments, CHAR_FIRST)
+
+
+def montecarlo_inputs(arguments):
+    stored_inputs(arguments, CHAR_FIRST)
+
+
+def validate_inputs(arguments):
+    for corner_name in arguments.corner:
+        existing(arguments.kit_sigma.format(corner=corner_name), "run vela pelgrom first")
+    netlists(read_cell_list(arguments.run_cells), "extracted")
+    stored_inputs(arguments, CHAR_FIRST + [(".sigma.json", "run vela sensitivity first"),
+                                           (".mc.json", "run vela montecarlo first")])
+
+
+def constraint_sigma_inputs(arguments):
+    sensitivity_inputs(arguments)
+    if arguments.against:
+        existing(arguments.against)
+
+
+def constraint_validate_inputs(arguments):
+    for corner_name in arguments.corner:
+        existing(arguments.kit_sigma.format(corner=corner_name), "run vela pelgrom first")
+    netlists(read_cell_list(arguments.run_cells), "extracted")
+    if arguments.library:
+        existing(arguments.library)
+    stored_inputs(arguments, CHAR_FIRST + [(".constraint_sigma.json", "run vela constraint-sigma first")])
+
+
+def folder_inputs(arguments):
+    for corner_name in arguments.corner:
+        existing(Path(arguments.input) / corner_name, "run vela char first")
+
+
+def compare_inputs(arguments):
+    for corner_name in arguments.corner:
+        folder = Path(arguments.input) / corner_name
+        if not any(folder.glob("*.validation.json")):
+            raise UserError(f"no validation results in {folder}; run vela validate first")
+
+
+def rebuilt_inputs(arguments):
+    existing(arguments.committed)
+    existing(arguments.built)
+
+
+def pelgrom_inputs(arguments):
+    existing(arguments.grid_file)
+    existing(arguments.holdout_file)
+    for cell in arguments.cell or read_cell_list(arguments.cells):
+        existing(Path(arguments.extracted) / f"{cell}.spice", "run vela extract first")
+
+
+def known_cells(kit, arguments):
+    """Every cell that the command names must be one of the kit's."""
+    for option in ("cells", "run_cells"):
+        path = getattr(arguments, option, None)
+        if path:
+            for cell in read_cell_list(path):
+                if not kit.has_cell(cell):
+                    raise UserError(f"{path}: unknown cell {cell}; {kit.name} has no layout of it")
+    for cell in getattr(arguments, "cell", None) or []:
+        if not kit.has_cell(cell):
+            raise UserError(f"unknown cell {cell}; {kit.name} has no layout of it")
+
+
+def check_arguments(arguments):
+    """User errors found before any run: the kit, corners, cell lists and input files."""
+    corners = getattr(arguments, "corner", None)
+    if corners is not None:
+        for name in [corners] if isinstance(corners, str) else corners:
+            kits.corner(name)
+    if any(hasattr(arguments, option) for option in ("cells", "run_cells", "cell", "corner")):
+        known_cells(kits.Kit(arguments.kit), arguments)
+    if arguments.inputs:
+        arguments.inputs(arguments)
+
+
+# user errors exit with status 2, failed runs and checks with 1
+USER_ERRORS = (kits.KitError, CellListError, DescriptionError, OSError)
+RUN_ERRORS = (CharacterisationError, spice.SpiceError, statistics.StatisticsError, writer.LibertyError,
+              readback.ReadbackError, HeaderError, rebuilt.RebuiltError, NetlistError, ExtractError,
+              pelgrom.PelgromError, DeviceError)
+
+
+def parser_of_commands():
+    parser = Parser(prog="vela", description="Liberty with LVF from ngspice")
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--build", default=str(BUILD),
                         help="folder for trimmed models, run folders and the result cache")
-    commands = parser.add_subparsers(dest="command", required=True)
+    commands = parser.add_subparsers(dest="command", required=True, metavar="command")
 
-    extract = commands.add_parser("extract", help="extract the cells' layouts with Magic")
+    def command(name, handler, helptext, arguments_of=None, inputs=None):
+        sub = commands.add_parser(name, help=helptext, description=helptext)
+        if arguments_of:
+            arguments_of(sub)
+        sub.set_defaults(run=handler, inputs=inputs)
+        return sub
+
+    extract = command("extract", command_extract, "extract the cells' layouts with Magic")
     extract.add_argument("--cells", required=True)
     extract.add_argument("--out", default=str(EXTRACTED))
-    extract.set_defaults(run=command_extract)
+
+    command("char", command_char, "characterise cells into out/CORNER/CELL.lib, with sigma tables "
+            "admitted by their validation rows", char_arguments, char_inputs)
 
     for name, handler, helptext in (
-            ("char", command_char, "characterise cells into out/CORNER/"),
             ("offgrid", command_offgrid, "bisect constraints off the grid against the tables"),
             ("crosscheck", command_crosscheck, "second simulations of capacitance, leakage, energy")):
-        sub = commands.add_parser(name, help=helptext)
-        if name == "char":
-            sub.add_argument("--cells", required=True)
-            sub.add_argument("-o", "--out", default="out")
-        else:
-            sub.add_argument("-i", "--input", default="out")
-        sub.add_argument("--netlist", default="extracted")
+        sub = command(name, handler, helptext, inputs=folder_inputs)
+        sub.add_argument("-i", "--input", default="out")
+        sub.add_argument("--netlist", default="extracted", choices=("extracted", "kit"))
         sub.add_argument("--corner", action="append")
         sub.add_argument("--jobs", type=int, default=0)
-        sub.set_defaults(run=handler)
 
-    pelgrom.add_arguments(commands.add_parser("pelgrom", help="mismatch arrays, Pelgrom fit and held-out check"))
-
-    sigma = commands.add_parser("sensitivity", help="delay and transition sigma tables by sensitivity")
-    sensitivity_arguments(sigma)
-    sigma.set_defaults(run=command_sensitivity)
-
-    for name, handler, arguments_of, helptext in (
-            ("montecarlo", command_montecarlo, montecarlo_arguments,
+    command("pelgrom", pelgrom.command_pelgrom, "mismatch arrays, Pelgrom fit and held-out check",
+                  pelgrom.add_arguments, pelgrom_inputs)
+    for name, handler, arguments_of, inputs, helptext in (
+            ("sensitivity", command_sensitivity, sensitivity_arguments, sensitivity_inputs,
+             "delay and transition sigma tables by sensitivity"),
+            ("montecarlo", command_montecarlo, montecarlo_arguments, montecarlo_inputs,
              "kit mismatch Monte Carlo at the validation points"),
-            ("validate", command_validate, validate_arguments,
+            ("validate", command_validate, validate_arguments, validate_inputs,
              "sigma tables against the Monte Carlo reference; rows in reports/validation"),
-            ("check-sigma", command_check_sigma, check_sigma_arguments,
-             "every sigma table of a library has a passing row for exactly its values"),
-            ("compare", command_compare, compare_arguments,
-             "histograms of the sigma error against Monte Carlo"),
-            ("rebuilt", command_rebuilt, rebuilt_arguments,
-             "the committed library against the one just built, Liberty figures within 1%% or 0.5 ps"),
-            ("constraint-sigma", command_constraint_sigma, constraint_arguments,
+            ("constraint-sigma", command_constraint_sigma, constraint_arguments, constraint_sigma_inputs,
              "setup and hold sigma by re-bisection of each shifted parameter"),
-            ("constraint-validate", command_constraint_validate,
-             constraint_arguments, "setup and hold sigma against Monte Carlo bisections")):
-        sub = commands.add_parser(name, help=helptext)
-        arguments_of(sub)
-        sub.set_defaults(run=handler)
+            ("constraint-validate", command_constraint_validate, constraint_arguments,
+             constraint_validate_inputs, "setup and hold sigma against Monte Carlo bisections"),
+            ("check-sigma", command_check_sigma, check_sigma_arguments, None,
+             "every sigma table of a library has a passing row for exactly its values"),
+            ("compare", command_compare, compare_arguments, compare_inputs,
+             "histograms of the sigma error against Monte Carlo"),
+            ("rebuilt", command_rebuilt, rebuilt_arguments, rebuilt_inputs,
+             "the committed library against the one just built, Liberty figures within 1%% or 0.5 ps")):
+        command(name, handler, helptext, arguments_of, inputs)
 
-    merge = commands.add_parser("lib", help="merge out/CORNER/*.lib into one library a corner")
+    merge = command("lib", command_lib, "merge out/CORNER/*.lib into one library a corner",
+                    inputs=folder_inputs)
     merge.add_argument("-i", "--input", default="out")
     merge.add_argument("-o", "--out", default="lib")
     merge.add_argument("--corner", action="append")
     merge.add_argument("--rows", default="reports/validation",
                        help="folder of the validation rows that admit sigma tables")
-    merge.set_defaults(run=command_lib)
+    return parser
 
-    arguments = parser.parse_args(argv)
-    BUILD = Path(arguments.build)
-    if hasattr(arguments, "corner") and not arguments.corner:
-        arguments.corner = ["tt_025C_1v80"]
+
+def one_line(error):
+    return " ".join(str(error).split())
+
+
+def main(argv=None):
+    global BUILD
+    where = "vela"
     try:
+        arguments = parser_of_commands().parse_args(argv)
+        where = f"vela {arguments.command}"
+        BUILD = Path(arguments.build)
+        if getattr(arguments, "corner", "") is None:
+            arguments.corner = [DEFAULT_CORNER]
+        check_arguments(arguments)
         arguments.run(arguments)
-    except (kits.KitError, CharacterisationError) as error:
-        print(f"vela: {error}", file=sys.stderr)
+    except UserError as error:
+        print(f"{where}: {one_line(error)}", file=sys.stderr)
+        return 2
+    except USER_ERRORS as error:
+        if isinstance(error, OSError) and error.filename:
+            error = f"{error.filename}: {error.strerror}"
+        print(f"{where}: {one_line(error)}", file=sys.stderr)
+        return 2
+    except RUN_ERRORS as error:
+        print(f"{where}: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -74,6 +74,9 @@ class Kit:
     def layout(self, cell):
         return self.path(f"libs.ref/{self.library}/mag/{cell}.mag")
 
+    def has_cell(self, cell):
+        return (self.root / f"libs.ref/{self.library}/mag/{cell}.mag").is_file()
+
     @property
     def cell_netlist(self):
         return self.path(f"libs.ref/{self.library}/spice/{self.library}.spice")

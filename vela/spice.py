@@ -1,10 +1,12 @@
 import functools
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -152,10 +154,14 @@ def run_job(job, build="build"):
         "user_seconds": usage.ru_utime, "system_seconds": usage.ru_stime,
         "max_rss_kb": usage.ru_maxrss, "exit": returncode}))
     output = (folder / "ngspice.out").read_text(errors="replace")
+    where = f"deck {folder / 'deck.sp'}, run folder {folder}"
     if returncode != 0:
-        tail = "\n".join(output.strip().splitlines()[-5:])
-        raise SpiceError(f"{job.name}: ngspice exit {returncode} in {folder}:\n{tail}")
-    results = parse_results(output, job.expect, job.name)
+        last = (output.strip().splitlines() or ["no output"])[-1].strip()
+        raise SpiceError(f"{job.name}: ngspice exit {returncode} ({where}); last output line: {last}")
+    try:
+        results = parse_results(output, job.expect, job.name)
+    except SpiceError as error:
+        raise SpiceError(f"{error} ({where})") from None
     cached.parent.mkdir(parents=True, exist_ok=True)
     partial = cached.with_suffix(f".{os.getpid()}.tmp")
     partial.write_text(json.dumps(results))
@@ -167,11 +173,49 @@ def default_jobs():
     return os.cpu_count() or 1
 
 
+# a batch of this many runs or more reports its progress at each quarter
+PROGRESS_RUNS = 4
+PROGRESS_PARTS = 4
+
+
+def progress_counts(planned):
+    """The completion counts at which a batch reports, fixed before it starts."""
+    if planned < PROGRESS_RUNS:
+        return set()
+    return {math.ceil(planned * part / PROGRESS_PARTS) for part in range(1, PROGRESS_PARTS + 1)}
+
+
+def batch_name(jobs):
+    """The job names' common part up to a hyphen, which names the step on the progress line."""
+    names = [job.name for job in jobs]
+    stem = os.path.commonprefix(names)
+    if any(name != stem for name in names) and "-" in stem:
+        stem = stem[:stem.rindex("-")]
+    return stem or "ngspice"
+
+
+def indexed_run(index, job, build):
+    return index, run_job(job, build)
+
+
 def run_jobs(jobs, build="build", workers=None):
+    """Results in the order of jobs; a large batch prints runs done of runs planned on stderr."""
     workers = workers or default_jobs()
     if workers == 1 or len(jobs) == 1:
-        return [run_job(job, build) for job in jobs]
-    return Parallel(n_jobs=workers, backend="loky")(delayed(run_job)(job, build) for job in jobs)
+        finished = ((index, run_job(job, build)) for index, job in enumerate(jobs))
+    else:
+        finished = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")(
+            delayed(indexed_run)(index, job, build) for index, job in enumerate(jobs))
+
+    # count completions as they arrive, and put each result back in its place
+    reports = progress_counts(len(jobs))
+    name = batch_name(jobs) if reports else ""
+    results = [None] * len(jobs)
+    for done, (index, result) in enumerate(finished, start=1):
+        results[index] = result
+        if done in reports:
+            print(f"{name}: {done} of {len(jobs)} ngspice runs done", file=sys.stderr, flush=True)
+    return results
 
 
 def number(value):

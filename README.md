@@ -8,7 +8,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 | Command | What it does |
 |---|---|
-| `make lib` | extracts the six cells, characterises dfxtp_1 at tt_025C_1v80 into `out/`, runs `vela pelgrom` on the full grid, the sensitivity path of the delays and of the constraints on their 3 x 3 subgrid, the Monte Carlo reference and the validation, and merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed |
+| `make lib` | extracts the six cells, runs `vela pelgrom` on the full grid, then `vela char` with `--sigma sens --sigma mc --mc 200 --seed 1` on dfxtp_1 at tt_025C_1v80 into `out/` (nominal tables, the sensitivity path of the delays and of the constraints on their 3 x 3 subgrid, the Monte Carlo reference with 200 samples for delays and constraints, the validation rows in `reports/validation/` and the reports in `reports/`), merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed and checks every one of them against its rows |
 | `make test` | extracts the six cells, runs pytest, characterises dfxtp_1 afresh into `build/out/`, checks constraints off the grid and the second simulations, runs `vela pelgrom` on a reduced grid with the held-out check, the sensitivity path, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults and prints `signoff/pending` |
 
 ## Tools
@@ -28,7 +28,7 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | Command | Result |
 |---|---|
 | `vela extract --cells cells/seq6.txt` | build/extracted/CELL.spice for each cell, with the kit netlist's port order, junction areas and parasitic capacitors |
-| `vela char --cells cells/seq6.txt --netlist extracted -o out/` | out/CORNER/CELL.json and out/CORNER/CELL.lib for each characterised cell |
+| `vela char --cells cells/seq6.txt --netlist extracted --sigma sens --sigma mc --mc 200 --seed 7 -o out/` | nominal tables, sensitivity sigma of every table, the Monte Carlo reference and the validation rows, and out/CORNER/CELL.lib of each described cell with its admitted sigma tables |
 | `vela lib -i out -o lib` | lib/vela_sky130_fd_sc_hd__CORNER.lib, the header attributes of the kit's Liberty of that corner with the cell groups |
 | `vela pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200` | mismatch arrays of each device, the Pelgrom fit with geometry factors, the held-out check, the split into nominal, correlated and uncorrelated parts, and the kit's own sigma at every geometry of the cells, in reports/pelgrom.md |
 | `vela sensitivity --cells cells/seq6.txt -i out --fit reports/pelgrom/tt_025C_1v80/fit.json` | early and late sigma tables of every delay and transition table in out/CORNER/CELL.lib, and reports/sigma_CELL_CORNER.md |
@@ -41,6 +41,10 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela compare out --against mc` | histogram of the sigma error against Monte Carlo, and the misses |
 | `vela offgrid -i out` | direct bisections at two off-grid points of each constraint table against the table's interpolation |
 | `vela crosscheck -i out` | pin capacitance, leakage and internal energy against second simulations |
+
+`vela char` runs the nominal tables of each described cell alone when `--sigma` is not given. `--sigma sens` adds the sensitivity sigma of every delay and transition table and of every constraint table on its 3 x 3 subgrid. `--sigma mc` adds the Monte Carlo reference at the validation points, with `--mc` samples for delays and `--constraint-mc` samples for constraints (the `--mc` count if not given), the validation gates and admission. A sigma table stays in out/CORNER/CELL.lib only with passing validation rows for exactly its values, so `--sigma sens` alone writes none and says so. The fit is read from reports/pelgrom/CORNER/fit.json (`--fit`) and the kit sigmas from build/pelgrom/CORNER/kit_sigma.json (`--kit-sigma`). The validation rows go to `--rows` and the reports to `--reports`, by default out/validation and out/reports. A listed cell without a description in cells/CELL.toml is named on standard error as not characterised, and the other cells are written. The step commands below it run one part each, for make targets and debugging.
+
+A user error (a missing file, an unknown cell or corner, a garbled cell list or option) is one line on standard error with exit status 2. A check that ran and failed exits with status 1, and a failed ngspice run names its deck and run folder. A batch of four or more ngspice runs prints runs done of runs planned on standard error at each quarter of the batch.
 
 `--corner` selects the corner (default tt_025C_1v80) and `--jobs` the number of parallel ngspice runs (default: all cores). The global option `--build DIR` moves the trimmed models, run folders and result cache out of build/, while the extracted netlists stay in build/extracted.
 
