@@ -1,10 +1,12 @@
 import numpy as np
 import pytest
 
-from vela import measure, spice
+from vela import spice
 from vela.context import STEP, CharacterisationError, Context
-from vela.liberty.header import read_header
 from vela.kit import Kit, corner, trimmed_models
+from vela.liberty.header import read_header
+from vela.measure import common
+from vela.measure import constraint
 from vela.measure.common import RESOLUTION
 
 CORNER = "tt_025C_1v80"
@@ -30,25 +32,25 @@ def context(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def slews():
-    return measure.common.constraint_grid(measure.common.CONSTRAINT_POINTS)
+    return common.constraint_grid(common.CONSTRAINT_POINTS)
 
 
 def setup_point(context, slews, failing=None):
-    arc, edge = measure.constraint.find_record(context.description, "setup_rise")
-    settings = measure.constraint.constraint_settings(context, arc, edge, slews[0], slews[0])
+    arc, edge = constraint.find_record(context.description, "setup_rise")
+    settings = constraint.constraint_settings(context, arc, edge, slews[0], slews[0])
     if failing is not None:
         settings["failing"] = failing
     return settings
 
 
 def single_row(context, settings, prediction):
-    return measure.constraint.search_row(context, "setup_rise", "direct", [settings], [(0, 0)], [prediction])
+    return constraint.search_row(context, "setup_rise", "direct", [settings], [(0, 0)], [prediction])
 
 
 @pytest.fixture(scope="module")
 def full(context, slews):
     row = single_row(context, setup_point(context, slews), None)
-    return measure.constraint.run_rows(context, [row])[0][0]
+    return constraint.run_rows(context, [row])[0][0]
 
 
 def check_counts(point):
@@ -61,7 +63,7 @@ def check_counts(point):
 def test_far_prediction_converges_from_both_sides(context, slews, full):
     rows = [single_row(context, setup_point(context, slews), full["value"] + sign * FAR)
             for sign in (1, -1)]
-    above, below = (points[0] for points in measure.constraint.run_rows(context, rows))
+    above, below = (points[0] for points in constraint.run_rows(context, rows))
     print(f"full bracket {full['value'] * 1e12:.3f} ps in {full['transients']} transients; "
           f"from above {above['value'] * 1e12:.3f} ps in {above['transients']}, "
           f"from below {below['value'] * 1e12:.3f} ps in {below['transients']}")
@@ -80,8 +82,8 @@ def test_bracket_end_just_past_the_value(context, slews, full):
                    for offset in (1e-12, -1e-12))
     with pytest.raises(CharacterisationError,
                        match=r"setup_rise direct point 0 \(related slew 5\.0 ps.*failing end passes"):
-        measure.constraint.run_rows(context, [past])
-    held = measure.constraint.run_rows(context, [short])[0][0]
+        constraint.run_rows(context, [past])
+    held = constraint.run_rows(context, [short])[0][0]
     assert abs(held["value"] - full["value"]) <= RESOLUTION
 
 
@@ -94,9 +96,9 @@ def test_rows_equal_with_one_and_four_jobs(tmp_path, slews):
     for workers in (1, 4):
         folder = tmp_path / f"jobs{workers}"
         context = make_context(folder, workers, COARSE_STEP)
-        rows = [measure.constraint.constraint_row(context, name, *measure.constraint.find_record(
+        rows = [constraint.constraint_row(context, name, *constraint.find_record(
                     context.description, name), slews[0], slews[:3], 0) for name in ROW_TABLES]
-        points = measure.constraint.run_rows(context, rows)
+        points = constraint.run_rows(context, rows)
         values[workers] = np.array([[point["value"] for point in row] for row in points])
         for row in points:
             assert [point["predicted"] for point in row] == [False, False, True]
@@ -111,21 +113,21 @@ def test_rows_equal_with_one_and_four_jobs(tmp_path, slews):
 
 def garbled_row():
     job = spice.Job("row", "", [])
-    return measure.constraint.Row(table="setup_rise", name="row 3", places=["a", "b"], positions=[(3, 0), (3, 1)],
+    return constraint.Row(table="setup_rise", name="row 3", places=["a", "b"], positions=[(3, 0), (3, 1)],
                        predicted=[False, False], cost=1.0, job=job,
-                       fields=[measure.constraint.POINT_FIELDS] * 2)
+                       fields=[constraint.POINT_FIELDS] * 2)
 
 
 def point_results(count):
     results = {"failed_point": -1.0, "failed_end": 0.0}
     for index in range(count):
-        for field in measure.constraint.POINT_FIELDS:
+        for field in constraint.POINT_FIELDS:
             results[f"p{index}_{field}"] = 1.0
     return results
 
 
 def test_row_values_complete():
-    points = measure.constraint.row_values(garbled_row(), point_results(2))
+    points = constraint.row_values(garbled_row(), point_results(2))
     assert [point["steps"] for point in points] == [1, 1]
 
 
@@ -138,18 +140,18 @@ def test_row_values_complete():
 def test_row_values_failed_point(failed, end, message):
     results = dict(point_results(2), failed_point=failed, failed_end=end)
     with pytest.raises(CharacterisationError, match=message):
-        measure.constraint.row_values(garbled_row(), results)
+        constraint.row_values(garbled_row(), results)
 
 
 def test_row_values_missing_point():
     results = point_results(2)
     del results["p1_transients"]
     with pytest.raises(CharacterisationError, match="missing: p1_transients"):
-        measure.constraint.row_values(garbled_row(), results)
+        constraint.row_values(garbled_row(), results)
 
 
 def test_row_extrapolation_needs_two_points(context, slews):
     settings = setup_point(context, slews)
     with pytest.raises(CharacterisationError, match="two points before"):
-        measure.constraint.search_row(context, "setup_rise", "row 0", [settings, settings], [(0, 0), (0, 1)],
+        constraint.search_row(context, "setup_rise", "row 0", [settings, settings], [(0, 0), (0, 1)],
                            [None, "row"])

@@ -6,17 +6,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vela import measure, spice
+from vela import spice
 from vela.checks import rebuilt, validation
 from vela.context import Context
+from vela.extract import extract
+from vela.kit import Kit, corner, trimmed_models
 from vela.liberty import sigma as sigma_groups
 from vela.liberty import writer
+from vela.liberty.header import read_header
+from vela.measure import common
+from vela.measure import constraint
 from vela.variation import transistors
 from vela.variation.montecarlo import constraint as constraint_samples
 from vela.variation.sensitivity import constraint as constraint_sensitivity
-from vela.extract import extract
-from vela.liberty.header import read_header
-from vela.kit import Kit, corner, trimmed_models
 
 CASES = Path(__file__).parent / "cases"
 FIT = CASES / "sensitivity_fit_synthetic.json"
@@ -167,8 +169,8 @@ def simulated(kit, header, tmp_path_factory):
     fit = transistors.read_fit(FIT, CORNER)
     parameters = transistors.cell_parameters(kit, CORNER, netlist, CELL, fit)
     parameters, _ = transistors.threshold_gains(kit, CORNER, context.models, folder, parameters)
-    slew = measure.common.SLEW_RANGE[0]
-    value = measure.constraint.constraint_point(context, "setup_rise", slew, slew)
+    slew = common.SLEW_RANGE[0]
+    value = constraint.constraint_point(context, "setup_rise", slew, slew)
     target = constraint_sensitivity.Target("setup_rise", (0, 0), (0, 0), slew, slew, value)
 
     # X23 is the clock inverter's nfet, X22 the data input's nfet
@@ -193,7 +195,7 @@ def test_path_equals_a_full_bisection(simulated):
         assert not entry["screened"], parameter.name
         for sign, side in ((1, "plus"), (-1, "minus")):
             path = target.value + entry[side]["change"]
-            assert abs(path - full[(parameter.index, sign)]) <= measure.common.RESOLUTION, (parameter.name, side)
+            assert abs(path - full[(parameter.index, sign)]) <= common.RESOLUTION, (parameter.name, side)
 
             # the shift must move the constraint, or the comparison says nothing
             assert abs(full[(parameter.index, sign)] - target.value) > 1 * PS, (parameter.name, side)

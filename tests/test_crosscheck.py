@@ -8,14 +8,17 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from vela import measure, spice
-from vela.checks import crosscheck
-from vela.context import Context
+from vela import spice
 from vela.cells import describe, when
+from vela.checks import crosscheck
 from vela.checks.crosscheck import CrosscheckError
+from vela.context import Context
 from vela.extract import extract
-from vela.liberty.header import read_header
 from vela.kit import Kit, corner, trimmed_models
+from vela.liberty.header import read_header
+from vela.measure import capacitance as capacitance_measurement
+from vela.measure import common
+from vela.measure import leakage
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_025C_1v80"
@@ -341,7 +344,7 @@ def test_hold_leakage_against_operating_point(extracted_context, monkeypatch):
     monkeypatch.setattr(type(description), "leakage_states", lambda self: [dict(state) for state in states])
     held = crosscheck.run(extracted_context, [crosscheck.hold_job(extracted_context)])[0]
     powers = crosscheck.hold_figures(extracted_context, held)
-    product = {item["when"]: item["power"] for item in measure.leakage.leakage(extracted_context)}
+    product = {item["when"]: item["power"] for item in leakage.leakage(extracted_context)}
     for name in names:
         print(f"{name}: operating point {product[name] * 1e12:.4f} pW, hold {powers[name] * 1e12:.4f} pW")
         assert crosscheck.within(product[name], powers[name], crosscheck.LEAKAGE_BOUND)
@@ -360,7 +363,7 @@ def test_clock_capacitance_against_transient_charge(extracted_context):
     low = crosscheck.quiet_state(extracted_context)
     nodeset = crosscheck.held_nodes(extracted_context, held, low)
     sweep_job = crosscheck.capacitance_job(extracted_context, clock, nodeset)
-    charge_job = measure.capacitance.input_job(extracted_context, clock, [measure.common.CAPACITANCE_SLEW])
+    charge_job = capacitance_measurement.input_job(extracted_context, clock, [common.CAPACITANCE_SLEW])
     sweep, charge = crosscheck.run(extracted_context, [sweep_job, charge_job])
     second = crosscheck.bias_average(extracted_context, sweep)
     for edge in ("rise", "fall"):

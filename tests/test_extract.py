@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-import vela.extract
 from vela.cells import CellListError, read_cell_list
 from vela.extract import ExtractError, extract, order_ports, sort_capacitors
+import vela.extract
 from vela.kit import Kit, KitError
 from vela.netlist import read_subcircuit
 

@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from vela.liberty.header import HeaderError, read_header, unit_scale
 from vela.kit import Kit
+from vela.liberty.header import HeaderError, read_header, unit_scale
 
 CORNER = "tt_025C_1v80"
 

@@ -5,11 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from vela import measure, spice
+from vela import spice
 from vela.context import Context
 from vela.extract import extract
-from vela.liberty.header import read_header
 from vela.kit import Kit, KitError, corner, full_models, trimmed_models
+from vela.liberty.header import read_header
+from vela.measure import common
+from vela.measure import delay
 from vela.spice import Job, number
 
 ROOT = Path(__file__).parent.parent
@@ -65,13 +67,13 @@ def test_missing_kit_file(tmp_path):
 
 def test_trimmed_delay_matches_full(kit, netlist, models, tmp_path):
     header = read_header(kit.liberty(CORNER), [CELL])
-    slew = measure.common.slew_grid(measure.common.DELAY_POINTS)[3]
-    loads = measure.common.load_grid(header.max_capacitance[CELL] * header.capacitance_scale)
+    slew = common.slew_grid(common.DELAY_POINTS)[3]
+    loads = common.load_grid(header.max_capacitance[CELL] * header.capacitance_scale)
     jobs = []
     for name in ("trimmed", "full"):
         context = Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=netlist,
                                   models=models[name], header=header, build=tmp_path, workers=2)
-        jobs.append(measure.delay.delay_row(context, context.description.arcs_of("delay")[0], slew, [loads[0], loads[-1]], 0))
+        jobs.append(delay.delay_row(context, context.description.arcs_of("delay")[0], slew, [loads[0], loads[-1]], 0))
     trimmed, full = spice.run_jobs(jobs, tmp_path, workers=2)
     for key in jobs[0].expect:
         if key.endswith("_delay"):

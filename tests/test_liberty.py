@@ -7,10 +7,10 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from vela.kit import Kit
 from vela.liberty import readback, writer
 from vela.liberty import sigma as sigma_groups
 from vela.liberty.header import read_header
-from vela.kit import Kit
 from vela.liberty.readback import ReadbackError, text
 
 CASES = Path(__file__).parent / "cases"

@@ -7,17 +7,19 @@ import numpy as np
 import pytest
 from scipy import integrate, optimize, stats
 
-from vela import measure, spice
+from vela import spice
+from vela.cells import read_cell_list
 from vela.context import Context
+from vela.extract import extract
+from vela.kit import Kit, trimmed_models
+from vela.liberty.header import read_header
+from vela.measure import common
+from vela.measure import delay
+from vela.netlist import read_subcircuit
 from vela.variation import statistics
 from vela.variation.montecarlo import delay as delay_samples
 from vela.variation.montecarlo import estimator
-from vela.cells import read_cell_list
-from vela.extract import extract
-from vela.liberty.header import read_header
-from vela.kit import Kit, trimmed_models
 from vela.variation.montecarlo.estimator import MonteCarloError
-from vela.netlist import read_subcircuit
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
@@ -105,10 +107,10 @@ def measure_lines(deck):
 
 
 def test_points_match_delay_row(context):
-    result_slews = measure.common.slew_grid(measure.common.DELAY_POINTS)
-    loads = measure.common.load_grid(1.62058e-13)
+    result_slews = common.slew_grid(common.DELAY_POINTS)
+    loads = common.load_grid(1.62058e-13)
     for row, column in delay_samples.validation_positions(result_slews, loads):
-        table = measure.delay.delay_row(context, context.description.arcs_of("delay")[0], result_slews[row], [loads[column]], row)
+        table = delay.delay_row(context, context.description.arcs_of("delay")[0], result_slews[row], [loads[column]], row)
         listed = delay_samples.points(context, result_slews, loads, [(row, column)])
         ours = delay_samples.render(context, "check", [], listed)
         assert measure_lines(ours) == measure_lines(table.deck)
@@ -505,7 +507,7 @@ def test_nominal_deck_gives_the_nominal_table_value(context, parameters):
     deck = delay_samples.render(plain, "nominal check", parameters, listed)
     ours = spice.run_job(spice.Job("nominal-check", deck, delay_samples.measurement_keys(listed)),
                          context.build)
-    table = measure.delay.delay_row(plain, plain.description.arcs_of("delay")[0], SLEWS[1], [LOADS[1]], 1)
+    table = delay.delay_row(plain, plain.description.arcs_of("delay")[0], SLEWS[1], [LOADS[1]], 1)
     theirs = spice.run_job(table, context.build)
     for edge in ("rise", "fall"):
         for kind in ("delay", "transition"):

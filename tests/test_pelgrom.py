@@ -6,13 +6,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vela.variation import devices as devs
 from vela import spice
-from vela.variation import pelgrom
-from vela.variation.devices import DeviceError, Geometry
 from vela.cells import read_cell_list
 from vela.kit import Kit, SPECIAL_DEVICE, corner, full_models
 from vela.netlist import read_subcircuit
+from vela.variation import devices as devs
+from vela.variation import pelgrom
+from vela.variation.devices import DeviceError, Geometry
 from vela.variation.pelgrom import PelgromError
 
 ROOT = Path(__file__).parent.parent

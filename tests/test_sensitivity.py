@@ -9,17 +9,19 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from vela import cli, measure, spice
+from vela import cli, spice
 from vela.context import CharacterisationError, Context
+from vela.extract import extract
+from vela.kit import Kit, corner, trimmed_models
 from vela.liberty import readback, writer
+from vela.liberty.header import read_header
+from vela.measure import common
+from vela.measure import delay
+from vela.netlist import read_subcircuit
+from vela.spice import Job
 from vela.variation import transistors
 from vela.variation.sensitivity import delay as delay_sensitivity
-from vela.extract import extract
-from vela.liberty.header import read_header
-from vela.kit import Kit, corner, trimmed_models
-from vela.netlist import read_subcircuit
 from vela.variation.transistors import SensitivityError
-from vela.spice import Job
 
 CASES = Path(__file__).parent / "cases"
 FIT = CASES / "sensitivity_fit_synthetic.json"
@@ -592,13 +594,13 @@ def cell_runs(request, kit, extracted, tmp_path_factory):
     context = Context(kit=kit, corner=corner(corner_name), cell=CELL, netlist=extracted,
                               models=trimmed_models(kit, corner_name, build=folder), header=header,
                               build=folder, workers=1)
-    slews = measure.common.slew_grid(measure.common.DELAY_POINTS)[[2]]
-    loads = measure.common.load_grid(header.max_capacitance[CELL] * header.capacitance_scale)[[0, 4]]
+    slews = common.slew_grid(common.DELAY_POINTS)[[2]]
+    loads = common.load_grid(header.max_capacitance[CELL] * header.capacitance_scale)[[0, 4]]
     fit = transistors.read_fit(FIT, corner_name)
     parameters = [parameter for parameter in
                   transistors.cell_parameters(kit, corner_name, extracted, CELL, fit)
                   if parameter.device in ("X0", "X1", "X4")]
-    tables = measure.delay.delay_tables(context, slews, loads)
+    tables = delay.delay_tables(context, slews, loads)
     counts = {}
     keys, runs, parsed = delay_sensitivity.run_rows(context, parameters, slews, loads, counts)
     return tables, delay_sensitivity.split_runs(keys, runs, parameters), parameters, counts

@@ -2,17 +2,19 @@ from pathlib import Path
 
 import pytest
 
-from vela import measure, spice
+from vela import spice
 from vela.context import STEP, Context
 from vela.extract import extract
-from vela.liberty.header import read_header
 from vela.kit import Kit, corner, trimmed_models
+from vela.liberty.header import read_header
+from vela.measure import common
+from vela.measure import delay
 
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 FINE_STEP = 1e-12
 TOLERANCE = 0.2e-12
-ROWS = (0, measure.common.DELAY_POINTS - 1)
+ROWS = (0, common.DELAY_POINTS - 1)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -24,8 +26,8 @@ def grid_corners(tmp_path_factory):
     netlist = extract(kit, [CELL], out=folder / "extracted")[CELL]
     header = read_header(kit.liberty(CORNER), [CELL])
     models = trimmed_models(kit, CORNER, build=folder)
-    slews = measure.common.slew_grid(measure.common.DELAY_POINTS)
-    loads = measure.common.load_grid(header.max_capacitance[CELL] * header.capacitance_scale)
+    slews = common.slew_grid(common.DELAY_POINTS)
+    loads = common.load_grid(header.max_capacitance[CELL] * header.capacitance_scale)
     ends = [loads[0], loads[-1]]
     derate = header.number("slew_derate_from_library")
 
@@ -35,7 +37,7 @@ def grid_corners(tmp_path_factory):
         context = Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=netlist,
                                   models=models, header=header, build=folder, step=step)
         for row in ROWS:
-            jobs.append(measure.delay.delay_row(context, context.description.arcs_of("delay")[0], slews[row], ends, row))
+            jobs.append(delay.delay_row(context, context.description.arcs_of("delay")[0], slews[row], ends, row))
             places.append((step, row))
     results = spice.run_jobs(jobs, folder, workers=len(jobs))
 

@@ -11,14 +11,14 @@ from scipy import stats
 
 from vela import cli
 from vela.checks import validation
+from vela.checks.validation import ValidationError
+from vela.kit import Kit
 from vela.liberty import writer
+from vela.liberty.header import read_header
 from vela.variation import statistics
 from vela.variation.montecarlo import delay as delay_samples
 from vela.variation.montecarlo import estimator
-from vela.liberty.header import read_header
-from vela.kit import Kit
 from vela.variation.montecarlo.estimator import MonteCarloError
-from vela.checks.validation import ValidationError
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"

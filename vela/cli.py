@@ -7,16 +7,18 @@ from pathlib import Path
 import numpy as np
 
 from vela import kit as kits
-from vela import measure, revision, spice
+from vela import revision, spice
 from vela.cells import CellListError, DescriptionError, NotBuilt, describe, read_cell_list
 from vela.checks import compare, rebuilt, validation
 from vela.context import EXTRACTED, CharacterisationError
 from vela.context import characterised as stored_results
 from vela.context import context as make_context
+from vela.extract import ExtractError, extract
 from vela.liberty import readback, writer
 from vela.liberty import sigma as sigma_groups
-from vela.extract import ExtractError, extract
 from vela.liberty.header import HeaderError, read_header
+from vela.measure import cell as cell_measurement
+from vela.measure import common
 from vela.netlist import NetlistError
 from vela.variation import pelgrom, statistics, transistors
 from vela.variation.devices import DeviceError
@@ -109,14 +111,14 @@ def single_cell_library(target, cell_text, header, result):
 def nominal_step(kit, ctx, out):
     """Nominal tables of one cell into out/CELL.json and out/CELL.lib, read back through the header."""
     started = time.time()
-    result = measure.characterise(ctx)
+    result = cell_measurement.characterise(ctx)
     counts = result["counts"]
     print(f"{ctx.cell} transients: delay {counts['delay_transients']}, constraint "
           f"{counts['constraint_transients']}, input {counts['input_transients']}, "
           f"state {counts['state_transients']}; operating points {counts['operating_points']}; "
           f"{counts['bisections']} bisections ({counts['predicted_bisections']} predicted, "
           f"{counts['widenings']} widenings); {counts['ngspice_runs']} ngspice runs")
-    measure.save(result, out / f"{ctx.cell}.json")
+    cell_measurement.save(result, out / f"{ctx.cell}.json")
     area = writer.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), ctx.cell)
     cell_text = writer.cell_group(result, ctx.header, area)
     (out / f"{ctx.cell}.lib").write_text(cell_text)
@@ -137,11 +139,11 @@ def command_lib(arguments):
         if not cells:
             raise UserError(f"no characterised cells in {folder}; run vela char first")
         header = read_header(kit.liberty(corner_name))
-        slews = measure.common.slew_grid(measure.common.DELAY_POINTS)
+        slews = common.slew_grid(common.DELAY_POINTS)
         name = f"vela_{kit.library}__{corner_name}"
         comment = (f"written by vela lib from {', '.join(path.stem for path in cells)}; "
                    f"header attributes from the kit's {header.name}")
-        counts = (measure.common.DELAY_POINTS, measure.common.DELAY_POINTS, measure.common.CONSTRAINT_POINTS)
+        counts = (common.DELAY_POINTS, common.DELAY_POINTS, common.CONSTRAINT_POINTS)
         text = writer.library(name, header, [path.read_text().rstrip("\n") for path in cells],
                                slews, comment, counts, keep_sigma=True)
 

@@ -5,10 +5,10 @@ import numpy as np
 
 from vela import spice
 from vela.cells import when
-from vela.netlist import read_subcircuit
 from vela.context import TRANSIENT_OPTIONS, CharacterisationError
 from vela.measure.common import CONSTRAINT_LOAD, pwl
 from vela.measure.leakage import leakage_output
+from vela.netlist import read_subcircuit
 from vela.spice import DECKS, Job, number
 
 WORKERS = 2

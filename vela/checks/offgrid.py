@@ -1,7 +1,8 @@
 import math
 
-from vela import measure
 from vela.checks.interpolate import bilinear, linear
+from vela.measure import constraint
+from vela.measure import pulse
 
 RELATIVE = 0.05
 ABSOLUTE = 2e-12
@@ -28,8 +29,8 @@ def points(slews):
 
 def direct_value(context, name, related, constrained):
     if name.startswith("pulse"):
-        return measure.pulse.pulse_point(context, name, related)
-    return measure.constraint.constraint_point(context, name, related, constrained)
+        return pulse.pulse_point(context, name, related)
+    return constraint.constraint_point(context, name, related, constrained)
 
 
 def check(context, result):

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from vela.checks import validation
-from vela.liberty import writer
 from vela.checks.validation import SIGMA_GROUPS, TIMING_TYPES
+from vela.liberty import writer
 from vela.variation.sensitivity.constraint import TABLES, ConstraintError, sigma_tables
 
 

@@ -8,12 +8,12 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, stats
 
-from vela.variation import devices as devs
 from vela import kit as kits
 from vela import revision, spice
 from vela.cells import CellListError, read_cell_list
 from vela.netlist import NetlistError, read_subcircuit
 from vela.spice import DECKS, Job, SpiceError, number
+from vela.variation import devices as devs
 
 DRAIN = 0.05
 CURRENT = 100e-9

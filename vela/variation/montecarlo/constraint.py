@@ -4,8 +4,10 @@ import time
 import numpy as np
 
 from vela import kit as kits
-from vela import measure, spice
+from vela import spice
 from vela.checks import validation
+from vela.measure import common
+from vela.measure import constraint
 from vela.spice import Job, number
 from vela.variation.montecarlo import delay as delay_samples
 from vela.variation.montecarlo import estimator
@@ -54,8 +56,8 @@ def sample_job(context, parameters, delays, listed, seed, index):
         **context.common(f"sample {index}", first["sources"], {arc.pin: first["load"]}),
         seed=estimator.sample_seed(seed, context.cell, index), parameters=parameters,
         delays=delays, targets=listed, related=arc.related_pin, output=arc.pin,
-        half=number(context.half), pushout=measure.common.PUSHOUT, resolution=number(measure.common.RESOLUTION),
-        width=number(measure.constraint.BRACKET), constraint_load=number(measure.common.CONSTRAINT_LOAD),
+        half=number(context.half), pushout=common.PUSHOUT, resolution=number(common.RESOLUTION),
+        width=number(constraint.BRACKET), constraint_load=number(common.CONSTRAINT_LOAD),
         points=[], point=listed[0]["point"], runs=[], nominal_value="0", below="0", slope_point="0")
     expect = ([f"before_{parameter.key}" for parameter in parameters]
               + [f"after_{parameter.key}" for parameter in parameters]

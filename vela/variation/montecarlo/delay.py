@@ -6,10 +6,12 @@ from pathlib import Path
 import numpy as np
 
 from vela import kit as kits
-from vela import measure, spice
+from vela import spice
+from vela.measure import common
+from vela.measure import delay
 from vela.spice import Job, number
-from vela.variation.sensitivity.delay import delay_arc
 from vela.variation.montecarlo.estimator import FIRST_SAMPLES, MonteCarloError, sample_seed
+from vela.variation.sensitivity.delay import delay_arc
 
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -26,8 +28,8 @@ def validation_positions(slews, loads):
 
 
 def point(context, slew, load, key):
-    """The stimulus and measurements of measure.delay.delay_row at one slew and load."""
-    return measure.delay.delay_point(context, delay_arc(context), slew, load, key)
+    """The stimulus and measurements of delay.delay_row at one slew and load."""
+    return delay.delay_point(context, delay_arc(context), slew, load, key)
 
 
 def position_key(position):
@@ -140,7 +142,7 @@ def run_samples(context, parameters, slews, loads, samples, seed, counts=None, f
     shifts = np.concatenate([head_shifts, tail_shifts])
     measured = {name: np.concatenate([head_measured[name], tail_measured[name]]) for name in TABLES}
     check_spread(shifts, measured, parameters, listed)
-    measure.common.add_counts(counts, ngspice_runs=len(jobs) + 1, transients=samples * len(listed))
+    common.add_counts(counts, ngspice_runs=len(jobs) + 1, transients=samples * len(listed))
     return {
         "cell": context.cell, "corner": context.corner.name, "netlist": str(context.netlist),
         "models": str(mismatch.models), "seed": seed, "samples": samples,

@@ -6,9 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from vela import measure, spice
+from vela import spice
 from vela.checks import validation
 from vela.context import CharacterisationError
+from vela.measure import common
+from vela.measure import constraint
 from vela.spice import Job, number
 from vela.variation import statistics, transistors
 
@@ -92,22 +94,22 @@ def targets(result, which="validation", tables=TABLES):
 
 
 def point_fields(context, target):
-    arc, edge = measure.constraint.find_record(context.description, target.table)
+    arc, edge = constraint.find_record(context.description, target.table)
     if edge.criterion == "glitch":
         raise ConstraintError(f"{target.place}: the glitch limit has no reference delay, and the "
                               f"constraint sensitivity path measures only pushout edges")
-    settings = measure.constraint.constraint_settings(context, arc, edge, target.related, target.constrained)
-    return settings, measure.constraint.search_point(context, settings, target.value)
+    settings = constraint.constraint_settings(context, arc, edge, target.related, target.constrained)
+    return settings, constraint.search_point(context, settings, target.value)
 
 
 def render(context, target, title, parameters, runs):
     settings, point = point_fields(context, target)
     return spice.DECKS.get_template("constraint_sensitivity.sp.j2").render(
-        **context.common(title, settings["sources"], {settings["output"]: number(measure.common.CONSTRAINT_LOAD)}),
-        related=settings["related"], output=settings["output"], half=number(context.half), pushout=measure.common.PUSHOUT,
-        resolution=number(measure.common.RESOLUTION), width=number(WIDTH), points=[], point=point,
+        **context.common(title, settings["sources"], {settings["output"]: number(common.CONSTRAINT_LOAD)}),
+        related=settings["related"], output=settings["output"], half=number(context.half), pushout=common.PUSHOUT,
+        resolution=number(common.RESOLUTION), width=number(WIDTH), points=[], point=point,
         parameters=parameters, runs=runs, nominal_value=number(target.value),
-        below=number(target.value - measure.common.RESOLUTION),
+        below=number(target.value - common.RESOLUTION),
         slope_point=number(target.value + SLOPE_STEP))
 
 
@@ -198,7 +200,7 @@ def classify(nominal_result, target):
     limit, final, glitch = (nominal_result[f"n_below_{name}"] > 0.5
                             for name in ("limit", "final", "glitch"))
     if limit and final and glitch:
-        raise ConstraintError(f"{target.place}: {measure.common.RESOLUTION * 1e12:g} ps below the nominal "
+        raise ConstraintError(f"{target.place}: {common.RESOLUTION * 1e12:g} ps below the nominal "
                               f"constraint the trial still passes")
     return "pushout" if (not limit and final and glitch) else "glitch or final state"
 
@@ -221,7 +223,7 @@ def estimate(nominal_result, screen_result, key, slope):
         return None, math.inf
     reference = screen_result[f"{key}_reference_delay"] - nominal_result["n_reference_delay"]
     delay = screen_result[f"{key}_delay"] - nominal_result["n_delay"]
-    change = (delay - (1 + measure.common.PUSHOUT) * reference) / slope
+    change = (delay - (1 + common.PUSHOUT) * reference) / slope
     return change, abs(change)
 
 
@@ -314,7 +316,7 @@ def run_point(context, target, parameters, counts):
 
 
 def count(counts, key, value):
-    measure.common.add_counts(counts, **{f"{key}_transients": int(round(value))})
+    common.add_counts(counts, **{f"{key}_transients": int(round(value))})
 
 
 def point_response(record, parameters):
@@ -472,7 +474,7 @@ def report_section(sigma, command, commit, samples=None, rows=None, shift_rows=N
         f"Written by `{command}` at commit {commit}. Each shifted parameter is re-bisected against the "
         "shifted cell's own reference delay, measured in the same deck, from the nominal constraint with "
         f"a secant step and a bracket of plus or minus {WIDTH * 1e12:g} ps that widens until it holds, to "
-        f"{measure.common.RESOLUTION * 1e12:g} ps. Where the pushout sets the nominal constraint, two transients "
+        f"{common.RESOLUTION * 1e12:g} ps. Where the pushout sets the nominal constraint, two transients "
         "a shift (the reference and the delay at the nominal constraint) bound the change by "
         "abs(delta_delay - 1.1 delta_reference) / slope, with the slope taken over the "
         f"{SLOPE_STEP * 1e12:g} ps after the nominal constraint. A parameter whose bounds at plus and "
@@ -501,7 +503,7 @@ def report_section(sigma, command, commit, samples=None, rows=None, shift_rows=N
             f"{samples['samples']} samples of the kit's mismatch, seeds from --seed {samples['seed']}, the "
             "cell and the sample index as for the delay samples. Each sample deck measures the delays "
             "at the four delay table corners and bisects every validation point from q at the "
-            f"sample's drawn shifts with a bracket of plus or minus {measure.constraint.BRACKET * 1e12:g} ps. "
+            f"sample's drawn shifts with a bracket of plus or minus {constraint.BRACKET * 1e12:g} ps. "
             f"{int(transients.sum()) + samples['delay_transients']} transients in "
             f"{samples['seconds']:.0f} s wall with {samples['cached_decks']} of the {samples['samples']} "
             f"sample decks from the result cache, {transients.mean():.2f} transients a bisection, "

@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from vela import kit as kits
-from vela import measure, spice
+from vela import spice
 from vela.liberty import readback, writer
+from vela.measure import common
+from vela.measure import delay
 from vela.spice import Job, number
 from vela.variation import statistics
 from vela.variation.transistors import SensitivityError, cell_parameters, delvto_check, threshold_gains
@@ -22,9 +24,9 @@ CONTRIBUTORS = 5
 
 
 def delay_points(context, slew, loads, row):
-    """The stimulus of measure.delay.delay_row, one point a load."""
+    """The stimulus of delay.delay_row, one point a load."""
     arc = delay_arc(context)
-    return [measure.delay.delay_point(context, arc, slew, load, f"p{row}_{column}")
+    return [delay.delay_point(context, arc, slew, load, f"p{row}_{column}")
             for column, load in enumerate(loads)]
 
 
@@ -80,7 +82,7 @@ def run_rows(context, parameters, slews, loads, counts=None):
     results = [None] * len(jobs)
     for index, result in zip(order, finished):
         results[index] = result
-    measure.common.add_counts(counts, ngspice_runs=len(jobs), transients=measure.common.analyses(jobs, "tran"))
+    common.add_counts(counts, ngspice_runs=len(jobs), transients=common.analyses(jobs, "tran"))
 
     derate = context.header.number("slew_derate_from_library")
     keys = [run["key"] for run in runs(parameters)]
@@ -175,7 +177,7 @@ def second_simulation(context, parameters, parsed, response, slews, loads, posit
     jobs = monte_carlo_jobs(context, parameters, slews[row], loads[column], samples, seed)
     cached = cached_count(jobs, context.build)
     results = spice.run_jobs(jobs, context.build, context.workers)
-    measure.common.add_counts(counts, ngspice_runs=len(jobs), transients=measure.common.analyses(jobs, "tran"))
+    common.add_counts(counts, ngspice_runs=len(jobs), transients=common.analyses(jobs, "tran"))
     derate = context.header.number("slew_derate_from_library")
     measured = {name: [] for name in TABLES}
     for result in results:

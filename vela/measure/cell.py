@@ -1,0 +1,64 @@
+import json
+from pathlib import Path
+
+import numpy as np
+
+from vela.measure import capacitance, constraint, delay, leakage, power, pulse
+from vela.measure.common import CONSTRAINT_LOAD, CONSTRAINT_POINTS, DELAY_POINTS, constraint_grid, load_grid, slew_grid
+
+
+def characterise(context):
+    max_capacitance = context.header.max_capacitance[context.cell] * context.header.capacitance_scale
+    slews = slew_grid(DELAY_POINTS)
+    loads = load_grid(max_capacitance)
+    constraint_slews = constraint_grid(CONSTRAINT_POINTS)
+    counts = {}
+    delays = delay.delay_tables(context, slews, loads, counts)
+
+    # setup, hold and pulse rows share one pool, costliest first
+    rows = constraint.constraint_rows(context, constraint_slews) + pulse.pulse_rows(context, constraint_slews)
+    values = constraint.run_rows(context, rows)
+    constraint.count_searches(counts, rows, values)
+    tables = constraint.row_tables(rows, values, len(constraint_slews))
+    constraints = pulse.widest(constraint.worst(tables, context.description), context.description)
+
+    charges, pin_capacitance = capacitance.input_tables(context, slews, counts)
+    leak = leakage.leakage(context, counts)
+    mean_leakage = float(np.mean([state["power"] for state in leak]))
+    output_energy = power.output_energy(context, delays, slews, loads, mean_leakage)
+    input_energy = power.input_energy(context, charges, slews, mean_leakage)
+    description = context.description
+    first = description.arcs_of("delay")[0]
+    setup = [arc for arc in description.arcs_of("constraint") if arc.related_pin == first.related_pin]
+    return {
+        "cell": context.cell,
+        "corner": context.corner.name,
+        "netlist": str(context.netlist),
+        "vdd": context.vdd,
+        "storage": description.storage,
+        "function": description.function(first.pin),
+
+        # readback, validation and the constraint sigma still address one arc of each family
+        "clock": first.related_pin,
+        "data": setup[0].pin if setup else "",
+        "output": first.pin,
+        "slews": list(slews),
+        "loads": list(loads),
+        "constraint_slews": list(constraint_slews),
+        "constraint_load": CONSTRAINT_LOAD,
+        "max_capacitance": max_capacitance,
+        "delay": {key: value.tolist() for key, value in delays.items()
+                  if not key.startswith("charge")},
+        "constraint": {key: value.tolist() for key, value in constraints.items()},
+        "capacitance": pin_capacitance,
+        "output_energy": {key: value.tolist() for key, value in output_energy.items()},
+        "input_energy": {key: value.tolist() for key, value in input_energy.items()},
+        "leakage": leak,
+        "counts": counts,
+    }
+
+
+def save(result, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1))
