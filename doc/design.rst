@@ -11,18 +11,51 @@ VELA reads the kit's Magic layouts, SPICE netlists, LEF, device models and the h
 
    * - Module
      - Role
+   * - ``vela.cli``
+     - argument parsing and one function per command; nothing imports it
+   * - ``vela.context``
+     - what a run needs: kit, corner, cell description, netlist, trimmed models, header, build folder, jobs
    * - ``vela.kit``
      - kit paths from ``$PDK_ROOT``, corners, and the trimmed model copy in build/models/CORNER/
    * - ``vela.extract``, ``vela.netlist``
      - Magic extraction and the device table of a subcircuit
    * - ``vela.spice``
-     - ngspice jobs, one process and one thread each, in their own run folder, with the result cache
-   * - ``vela.nominal``
-     - stimuli and measurements of the nominal tables
-   * - ``vela.liberty``, ``vela.header``, ``vela.readback``
-     - Liberty writer, header reader and read-back comparison
-   * - ``vela.offgrid``, ``vela.crosscheck``
-     - the project's own accuracy checks
+     - deck templates, ngspice jobs, one process and one thread each, in their own run folder, with the result cache
+   * - ``vela.cells``, ``vela.specify``
+     - cell lists, the reader of cells/CELL.toml, and the reader of the kit's Verilog specify blocks
+   * - ``vela.measure``
+     - one module for each measurement family (delay, constraint, pulse, capacitance, leakage, power) and ``vela.measure.cell`` for a whole cell
+   * - ``vela.variation``
+     - device arrays and the Pelgrom fit, per-transistor parameters, the sensitivity path and the Monte Carlo path, each with a module for delays and one for constraints, and the statistics
+   * - ``vela.checks``
+     - validation against Monte Carlo, the correct results of each criterion, off-grid constraints, second simulations, rebuilt comparison and compare
+   * - ``vela.liberty``
+     - header reader, writer and its templates, constraint sigma groups and read-back
+
+Cell descriptions
+-----------------
+
+Each cell is described as data in cells/CELL.toml beside the cell list, and the measurement code reads only these records. A listed cell without a description is reported as not characterised and stays in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Content
+   * - ``cell``, ``ports``
+     - the cell's name and its ports in the netlist's order
+   * - ``[pins.NAME]``
+     - ``direction`` (input, output or internal), ``clock`` for a clock pin, ``function`` for an output
+   * - ``[storage]``
+     - the Liberty group (ff, latch, statetable, clock_gating), its ``variables`` and its ``attributes`` such as clocked_on and next_state
+   * - ``[leakage]``
+     - the pins whose level combinations are the leakage states, high before low
+   * - ``[[arc]]``
+     - ``pin``, ``related_pin``, ``timing_type``, ``timing_sense``, ``when``, ``sdf_cond`` and a list ``edge`` of the measured edges
+
+Each edge names the constrained or output ``edge``, its side-input levels in ``side``, and for a constraint or pulse its ``criterion``. With ``pushout`` the correct result has an output edge, named by ``output_edge``, and the related pin to output delay may grow by at most 10%. With ``glitch`` the correct result has no output edge, and the output must stay within 10% of its rail. The criterion belongs to the edge, because one arc can have both (R25 of the design review).
+
+Two tests cover every description. One reads the specify block of the cell's module in the kit's Verilog and fails when an arc of it is missing from the description or the description holds an arc that it does not have. The other simulates the correct result of every constrained edge and side state once, far from the constraint, and fails where a pushout criterion finds no output edge or a glitch criterion sees one.
 
 Simulation
 ----------

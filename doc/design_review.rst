@@ -136,7 +136,7 @@ One review round read the requirements and the first plan of the architecture be
      - The no-output-edge criterion was given per arc. On dlclkp_2 a rising GATE that meets setup gives a GCLK rise, and a falling GATE at hold lets GCLK rise and stay high, so an arc-wide glitch limit fails the correct setup and passes a violated one. The holds of dlxtp_1 have no delay to push out.
      - serious
      - Each constrained edge and side state carries its own criterion in cells/CELL.toml.
-     - ``tests/test_descriptions.py`` simulates the correct result of every constrained edge and side state once and fails where a pushout criterion finds no output edge or a glitch criterion sees one, and a record with the criterion flipped must fail.
+     - ``tests/test_descriptions.py::test_correct_results_match_criteria`` simulates the correct result of every constrained edge and side state once and fails where a pushout criterion finds no output edge or a glitch criterion sees one, and ``test_flipped_criterion_fails`` requires a record with the criterion flipped to fail.
    * - R26
      - The CI tally for the five other cells was low. An isolated validation point takes the full bracket of about 16 transients, so the fixed sample comes to about 104 ngspice core-minutes, 58 minutes on 2 cores.
      - serious
