@@ -1,12 +1,12 @@
 # Sigma against Monte Carlo at tt_025C_1v80
 
-Written by `vela validate --cells cells/seq6.txt -i out --corner tt_025C_1v80 --kit-sigma build/pelgrom/{corner}/kit_sigma.json --run-cells cells/seq6.txt --extracted build/extracted --rows reports/validation --allow-misses` at commit 8cb8cf8 with uncommitted changes. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
+Written by `vela char --cells cells/seq6.txt --netlist extracted --sigma sens --sigma mc --mc 200 --seed 1 --corner tt_025C_1v80 -o out --fit reports/pelgrom/tt_025C_1v80/fit.json --rows reports/validation --reports reports --jobs 8` at commit 90c44d2 with uncommitted changes. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
 
 The reference is the sensitivity path's quadratic response q under the kit's own sigmas (build/pelgrom/tt_025C_1v80/kit_sigma.json, sha256 8ce32c993ee9) plus the plain semi-deviation of the samples less that of q at their recorded shifts. Standard errors are bootstrap over the samples (2000 resamples, seed 20261223), with the kit sigmas' own error added. The correlation of q at the recorded shifts with the measured values shows how much of the sampling error the control removes. The bound is 20% of the reference or 1 ps, whichever is larger.
 
 ## dfxtp_1
 
-200 samples, --seed 1, 800 transients in 175 s wall (vela montecarlo).
+200 samples, --seed 1, 800 transients in 1 s wall (vela montecarlo).
 
 ### Recorded shifts
 
