@@ -2,16 +2,25 @@ PYTHON ?= python3
 VENV := .venv
 VELA := $(VENV)/bin/vela
 CELLS := cells/seq6.txt
+SAMPLE := cells/sample.txt
+SAMPLE_CELL := sky130_fd_sc_hd__dfxtp_1
 CORNER := tt_025C_1v80
 LIBRARY := vela_sky130_fd_sc_hd__$(CORNER).lib
 FIT := reports/pelgrom/$(CORNER)/fit.json
 JOBS := $(shell nproc)
+COSTS := build/costs
+BUDGET := 80
 
-# each step prints its wall time
-timed = @start=$$(date +%s); echo "== $(1)"; $(2); status=$$?; \
-	echo "== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+# one constraint point of each criterion that dfxtp_1 lacks
+CRITERIA := --point sky130_fd_sc_hd__dfrtp_4:removal_rising:0,0 \
+	--point sky130_fd_sc_hd__dlclkp_2:setup_fall:0,0 \
+	--point sky130_fd_sc_hd__dlxtp_1:setup_falling:0,0
 
-.PHONY: lib test extract pending clean
+# each step prints its wall time, ngspice runs, transients and core-minutes
+timed = @$(VELA) step --costs $(COSTS) "$(1)" -- $(2)
+apart = @$(VELA) step --costs $(COSTS) --apart "$(1)" -- $(2)
+
+.PHONY: lib test extract pending clean fresh-costs
 
 $(VELA): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,23 +38,28 @@ lib: extract
 	$(call timed,merge,$(VELA) lib -i out -o lib --corner $(CORNER) --rows reports/validation)
 	$(call timed,sigma rows,$(VELA) check-sigma lib --rows reports/validation)
 
-test: extract
+fresh-costs:
+	rm -rf $(COSTS)
+
+test: fresh-costs extract
 	$(call timed,pytest,$(VENV)/bin/python -m pytest -q tests)
-	$(call timed,characterise afresh,$(VELA) char --cells $(CELLS) --netlist extracted --corner $(CORNER) -o build/out)
+	$(call timed,characterise afresh,$(VELA) char --cells $(SAMPLE) --netlist extracted --corner $(CORNER) -o build/out)
+	$(call timed,spot check of the other cells,$(VELA) spot --cells $(CELLS) --skip $(SAMPLE_CELL) --against lib/$(LIBRARY) --corner $(CORNER) --jobs $(JOBS))
 	$(call timed,constraints off the grid,$(VELA) offgrid -i build/out --corner $(CORNER))
 	$(call timed,second simulations,$(VELA) crosscheck -i build/out --corner $(CORNER))
-	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --dies 20 --grid reduced --cell sky130_fd_sc_hd__dfxtp_1 --report build/pelgrom/reduced.md)
-	$(call timed,sensitivity,$(VELA) sensitivity --cells $(CELLS) -i build/out --corner $(CORNER) --fit $(FIT) --reports build/reports)
-	$(call timed,monte carlo,$(VELA) montecarlo --cells $(CELLS) -i build/out --corner $(CORNER) --samples 200 --seed 1)
-	$(call timed,sigma against monte carlo,$(VELA) validate --cells $(CELLS) -i build/out --corner $(CORNER) --rows build/validation)
-	$(call timed,constraint sensitivity,$(VELA) constraint-sigma --cells $(CELLS) -i build/out --corner $(CORNER) --fit $(FIT) --points validation --against lib/$(LIBRARY) --jobs $(JOBS))
-	$(call timed,constraint sigma against monte carlo,$(VELA) constraint-validate --cells $(CELLS) -i build/out --corner $(CORNER) --samples 50 --seed 1 --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
+	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --dies 20 --grid reduced --cell $(SAMPLE_CELL) --report build/pelgrom/reduced.md)
+	$(call timed,sensitivity,$(VELA) sensitivity --cells $(SAMPLE) -i build/out --corner $(CORNER) --fit $(FIT) --reports build/reports)
+	$(call timed,monte carlo,$(VELA) montecarlo --cells $(SAMPLE) -i build/out --corner $(CORNER) --samples 200 --seed 1)
+	$(call timed,sigma against monte carlo,$(VELA) validate --cells $(SAMPLE) --run-cells $(CELLS) -i build/out --corner $(CORNER) --rows build/validation)
+	$(call timed,constraint sensitivity,$(VELA) constraint-sigma --cells $(SAMPLE) $(CRITERIA) -i build/out --corner $(CORNER) --fit $(FIT) --points validation --against lib/$(LIBRARY) --jobs $(JOBS))
+	$(call timed,constraint sigma against monte carlo,$(VELA) constraint-validate --cells $(SAMPLE) $(CRITERIA) --run-cells $(CELLS) -i build/out --corner $(CORNER) --samples 50 --seed 1 --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
 	$(call timed,compare against monte carlo,$(VELA) compare build/out --against mc --corner $(CORNER))
 	$(call timed,merge,$(VELA) lib -i build/out -o build/lib --corner $(CORNER) --rows build/validation)
 	$(call timed,library rebuilt,$(VELA) rebuilt lib/$(LIBRARY) build/lib/$(LIBRARY) --absent-in-built ocv_sigma_rise_constraint --absent-in-built ocv_sigma_fall_constraint)
 	$(call timed,sigma rows,$(VELA) check-sigma lib --rows reports/validation --fresh build/validation)
-	$(call timed,signoff,signoff run signoff/vela.toml)
+	$(call apart,signoff,signoff run signoff/vela.toml)
 	$(call timed,pending,cat signoff/pending)
+	@$(VELA) budget --costs $(COSTS) --budget $(BUDGET)
 
 pending:
 	@cat signoff/pending

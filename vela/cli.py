@@ -9,7 +9,8 @@ import numpy as np
 from vela import kit as kits
 from vela import revision, spice
 from vela.cells import CellListError, DescriptionError, NotBuilt, describe, read_cell_list
-from vela.checks import compare, rebuilt, validation
+from vela import usage
+from vela.checks import compare, rebuilt, spot, validation
 from vela.context import EXTRACTED, CharacterisationError
 from vela.context import characterised as stored_results
 from vela.context import context as make_context
@@ -19,6 +20,7 @@ from vela.liberty import sigma as sigma_groups
 from vela.liberty.header import HeaderError, read_header
 from vela.measure import cell as cell_measurement
 from vela.measure import common
+from vela.measure import constraint as constraint_measurement
 from vela.netlist import NetlistError
 from vela.variation import pelgrom, statistics, transistors
 from vela.variation.devices import DeviceError
@@ -320,13 +322,118 @@ def constraint_arguments(parser):
                         help="folder of sigma_CELL_CORNER.md, whose constraint section is replaced")
     parser.add_argument("--allow-misses", action="store_true",
                         help="write the rows and exit 0 when only the bound misses")
+    parser.add_argument("--point", action="append", default=[], type=point_option,
+                        metavar="CELL:TABLE:ROW,COLUMN",
+                        help="run this validation point alone for CELL, which joins the run if the "
+                             "cell list lacks it; TABLE is a constraint table such as setup_rise or "
+                             "a timing_type such as removal_rising; repeat for each point")
 
 
-def constraint_sigma_step(ctx, result, fit, folder, points, against=None):
-    """Constraint sigma of one cell at the validation points or over the subgrid into folder/CELL.lib."""
+def point_option(text):
+    """CELL, TABLE and (ROW, COLUMN) of a --point."""
+    parts = text.split(":")
+    place = parts[-1].split(",")
+    if len(parts) != 3 or len(place) != 2 or not all(part.strip().isdigit() for part in place):
+        raise argparse.ArgumentTypeError(f"{text!r} is not CELL:TABLE:ROW,COLUMN")
+    return parts[0], parts[1], (int(place[0]), int(place[1]))
+
+
+def point_tables(description, name):
+    """The constraint tables that a --point's TABLE names in a cell's description."""
+    records = constraint_measurement.constraint_records(description)
+    written = {}
+    for table, arc, edge in records:
+        prefix = common.arc_prefix(description, arc)
+        written.setdefault(arc.timing_type, []).append(f"{prefix}{common.family(arc)}_{edge.edge}")
+    if name in written:
+        return list(dict.fromkeys(written[name]))
+    if name in {table for table, _, _ in records} | {table for tables in written.values() for table in tables}:
+        return [name]
+    raise UserError(f"--point: {description.cell} has no constraint table or timing_type {name}")
+
+
+def chosen_points(arguments):
+    """The --point selections by cell: (table, subgrid place) pairs; undescribed cells are named and left out."""
+    folder = Path(arguments.cells).parent
+    chosen = {}
+    for cell, name, place in arguments.point:
+        if place not in constraint_sensitivity.validation_subgrid():
+            raise UserError(f"--point {cell}:{name}:{place[0]},{place[1]}: not a validation point; "
+                            f"they are {', '.join(f'{row},{column}' for row, column in constraint_sensitivity.validation_subgrid())}")
+        try:
+            description = describe(cell, folder)
+        except NotBuilt:
+            print(f"skipped {cell} {name} ({place[0]}, {place[1]}): {cell} is not described, so it is "
+                  f"not built and signoff/pending lists it")
+            continue
+        chosen.setdefault(cell, [])
+        chosen[cell] += [(table, place) for table in point_tables(description, name)
+                         if (table, place) not in chosen[cell]]
+    return chosen
+
+
+def point_cells(kit, arguments, corner_name, chosen):
+    """Stored results and contexts of the cells that --point adds to the cell list."""
+    listed = set(read_cell_list(arguments.cells))
+    folder = Path(arguments.input) / corner_name
+    for cell in chosen:
+        if cell in listed:
+            continue
+        stored = folder / f"{cell}.json"
+        if not stored.is_file():
+            raise CharacterisationError(f"{stored} missing; run vela char first")
+        try:
+            result = json.loads(stored.read_text())
+        except json.JSONDecodeError as error:
+            raise CharacterisationError(f"{stored}: not JSON: {error}") from None
+        ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs,
+                      describe(cell, Path(arguments.cells).parent))
+        if Path(result["netlist"]).resolve() != Path(ctx.netlist).resolve():
+            raise CharacterisationError(f"{stored} was characterised on {result['netlist']}, "
+                                        f"not {ctx.netlist}")
+        yield cell, result, ctx
+
+
+def selected_sigma(ctx, fit, result, chosen):
+    """Constraint sigma at the chosen points alone, in the form of constraint_sensitivity.characterise."""
+    started = time.time()
+    tables = list(dict.fromkeys(table for table, _ in chosen))
+    found = [target for target in constraint_sensitivity.targets(result, "validation", tables)
+             if (target.table, target.subgrid) in chosen]
+    parameters = transistors.cell_parameters(ctx.kit, ctx.corner.name, ctx.netlist, ctx.cell, fit)
+    parameters, gains = transistors.threshold_gains(ctx.kit, ctx.corner.name, ctx.models, ctx.build,
+                                                    parameters)
+    transistors.delvto_check(parameters, fit)
+    counts, points = {}, []
+    for target in found:
+        point_started = time.time()
+        record = constraint_sensitivity.run_point(ctx, target, parameters, counts)
+        record.update(constraint_sensitivity.point_sigma(record, parameters))
+        record["seconds"] = time.time() - point_started
+        points.append(record)
+    return {
+        "cell": ctx.cell, "corner": ctx.corner.name, "netlist": str(ctx.netlist),
+        "fit": {key: fit[key] for key in ("path", "sha256", "synthetic")}, "which": "points",
+        "constraint_slews": list(map(float, result["constraint_slews"])),
+        "subgrid": constraint_sensitivity.subgrid(len(result["constraint_slews"])),
+        "parameters": [parameter.record() for parameter in parameters], "threshold_gains": gains,
+        "parsed": constraint_sensitivity.parsed_values(ctx, found[0], parameters), "points": points,
+        "counts": counts, "seconds": time.time() - started, "screen": constraint_sensitivity.SCREEN,
+        "sigma_move_limit": constraint_sensitivity.SIGMA_MOVE, "width": constraint_sensitivity.WIDTH,
+    }
+
+
+def constraint_sigma_step(ctx, result, fit, folder, points, against=None, chosen=None):
+    """Constraint sigma of one cell at the validation points or over the subgrid into folder/CELL.lib.
+
+    chosen, if given, holds the (table, subgrid place) pairs that run alone.
+    """
     cell, corner_name = ctx.cell, ctx.corner.name
     try:
-        sigma = constraint_sensitivity.characterise(ctx, fit, result, points)
+        if chosen:
+            sigma = selected_sigma(ctx, fit, result, chosen)
+        else:
+            sigma = constraint_sensitivity.characterise(ctx, fit, result, points)
     except (spice.SpiceError, statistics.StatisticsError) as error:
         raise SystemExit(f"vela constraint-sigma: {cell} at {corner_name}: {error}") from None
     (folder / f"{cell}.constraint_sigma.json").write_text(json.dumps(sigma, indent=1))
@@ -344,7 +451,7 @@ def constraint_sigma_step(ctx, result, fit, folder, points, against=None):
                              f"sigma differs from {against}:\n  " + "\n  ".join(differences))
         print(f"fresh constraint sigma of {cell} equals {against} within the rebuilt "
               f"tolerance at {len(sigma['points'])} points")
-    if points == "subgrid":
+    if points == "subgrid" and not chosen:
         copy = sigma_groups.write_tables(ctx, result, sigma, folder / f"{cell}.lib")
         print(f"wrote the constraint sigma tables into {folder / f'{cell}.lib'}, read back and "
               f"read by OpenSTA with no warning ({copy})")
@@ -352,11 +459,14 @@ def constraint_sigma_step(ctx, result, fit, folder, points, against=None):
 
 def command_constraint_sigma(arguments):
     kit = kits.Kit(arguments.kit)
+    chosen = chosen_points(arguments)
     for corner_name in arguments.corner:
         fit = read_fit(arguments.fit.format(corner=corner_name), corner_name)
         folder = Path(arguments.input) / corner_name
-        for cell, result, ctx in characterised(kit, arguments, corner_name, "constraint-sigma"):
-            constraint_sigma_step(ctx, result, fit, folder, arguments.points, arguments.against)
+        runs = list(characterised(kit, arguments, corner_name, "constraint-sigma"))
+        for cell, result, ctx in runs + list(point_cells(kit, arguments, corner_name, chosen)):
+            constraint_sigma_step(ctx, result, fit, folder, arguments.points, arguments.against,
+                                  chosen.get(cell))
 
 
 def run_tests(run_cells, extracted):
@@ -367,14 +477,22 @@ def run_tests(run_cells, extracted):
 
 
 def constraint_validate_step(ctx, result, folder, kit_sigmas, tests, threshold, samples_count, seed,
-                             library, rows_folder, report_folder, command):
-    """Constraint rows of one cell against Monte Carlo bisections: (rows, shift failure or None)."""
+                             library, rows_folder, report_folder, command, chosen=None):
+    """Constraint rows of one cell against Monte Carlo bisections: (rows, shift failure or None).
+
+    chosen, if given, holds the (table, subgrid place) pairs that are sampled alone.
+    """
     cell, corner_name = ctx.cell, ctx.corner.name
     sigma_path = existing(folder / f"{cell}.constraint_sigma.json", "run vela constraint-sigma first")
     sigma = json.loads(sigma_path.read_text())
     validation_only = {"points": [record for record in sigma["points"]
                                   if tuple(record["target"]["subgrid"])
-                                  in constraint_sensitivity.validation_subgrid()]}
+                                  in constraint_sensitivity.validation_subgrid()
+                                  and (not chosen or (record["target"]["table"],
+                                                      tuple(record["target"]["subgrid"])) in chosen)]}
+    if not validation_only["points"]:
+        raise SystemExit(f"vela constraint-validate: {cell} at {corner_name}: {sigma_path} holds none "
+                         f"of the chosen points; run vela constraint-sigma with the same --point")
     sampled = dict(sigma, **validation_only)
     try:
         samples = constraint_samples.run_samples(ctx, sampled, result, samples_count, seed)
@@ -437,15 +555,17 @@ def command_constraint_validate(arguments):
     command = "vela " + " ".join(sys.argv[1:])
     tests, order_count = run_tests(arguments.run_cells, arguments.extracted)
     threshold = validation.order_threshold(order_count)
+    chosen = chosen_points(arguments)
     problems = []
     for corner_name in arguments.corner:
         folder = Path(arguments.input) / corner_name
         kit_sigmas = estimator.read_kit_sigmas(arguments.kit_sigma.format(corner=corner_name),
                                                corner_name)
-        for cell, result, ctx in characterised(kit, arguments, corner_name, "constraint-validate"):
+        runs = list(characterised(kit, arguments, corner_name, "constraint-validate"))
+        for cell, result, ctx in runs + list(point_cells(kit, arguments, corner_name, chosen)):
             rows, failure = constraint_validate_step(
                 ctx, result, folder, kit_sigmas, tests, threshold, arguments.samples, arguments.seed,
-                arguments.library, arguments.rows, arguments.report, command)
+                arguments.library, arguments.rows, arguments.report, command, chosen.get(cell))
             if failure:
                 problems.append(failure)
             missed = [row for row in rows if row["result"] == "miss"]
@@ -769,6 +889,97 @@ def command_rebuilt(arguments):
     print(f"rebuilt: {arguments.built} equals {arguments.committed}")
 
 
+def spot_arguments(parser):
+    parser.add_argument("--cells", required=True, help="cell list; descriptions are read beside it")
+    parser.add_argument("--skip", action="append", default=[], metavar="CELL",
+                        help="a described cell that is re-run in full elsewhere; repeat for each")
+    parser.add_argument("--against", required=True, help="the committed library of the corner")
+    parser.add_argument("--netlist", default="extracted", choices=("extracted", "kit"))
+    parser.add_argument("--corner", default=DEFAULT_CORNER)
+    parser.add_argument("--jobs", type=int, default=0)
+
+
+def spot_cells(arguments):
+    """The described cells of the list that are not skipped, and the undescribed ones."""
+    cells = read_cell_list(arguments.cells)
+    unknown = [cell for cell in arguments.skip if cell not in cells]
+    if unknown:
+        raise UserError(f"--skip {unknown[0]}: not in {arguments.cells}")
+    found = described(arguments.cells)
+    return ([cell for cell in found if cell not in arguments.skip],
+            [cell for cell in cells if cell not in found])
+
+
+def spot_inputs(arguments):
+    existing(arguments.against)
+    netlists(spot_cells(arguments)[0], arguments.netlist)
+
+
+def command_spot(arguments):
+    kit = kits.Kit(arguments.kit)
+    checked, undescribed = spot_cells(arguments)
+    for cell in undescribed:
+        print(f"skipped {cell}: not described, so not built; signoff/pending lists it")
+    if not checked:
+        skipped = f" besides {', '.join(arguments.skip)}" if arguments.skip else ""
+        print(f"spot: no described cell of {arguments.cells}{skipped}, so no table to check")
+        return
+    folder = Path(arguments.cells).parent
+    rows, transients = [], 0
+    for cell in checked:
+        ctx = context(kit, arguments.corner, cell, arguments.netlist, arguments.jobs,
+                      describe(cell, folder))
+        try:
+            found, count = spot.check(ctx, arguments.against)
+        except spot.SpotError as error:
+            raise SystemExit(f"vela spot: {error}") from None
+        rows += found
+        transients += count
+    print(spot.report(rows))
+    missed = [row for row in rows if not row["passed"]]
+    print(f"spot: {len(rows) - len(missed)} of {len(rows)} tables of {len(checked)} cells equal "
+          f"{arguments.against} at their first point within {spot.RELATIVE:.0%} or "
+          f"{spot.ABSOLUTE * 1e12:g} ps; {transients} transients")
+    if missed:
+        raise SystemExit(f"vela spot: {len(missed)} tables differ from {arguments.against}: "
+                         + "; ".join(row["place"] for row in missed))
+
+
+def step_arguments(parser):
+    parser.add_argument("--costs", default="build/costs", help="folder of the step records")
+    parser.add_argument("--apart", action="store_true",
+                        help="report the step's ngspice runs apart from VELA's budget, with every "
+                             "ngspice it starts measured")
+    parser.add_argument("name", help="the step's name as printed; options go before it")
+    parser.add_argument("words", nargs=argparse.REMAINDER, metavar="-- COMMAND",
+                        help="the command to run")
+
+
+def command_step(arguments):
+    command = arguments.words[1:] if arguments.words[:1] == ["--"] else arguments.words
+    if not command:
+        raise UserError("no command to run; give it after --")
+    print(f"== {arguments.name}", flush=True)
+    status, step = usage.run_step(arguments.name, command, arguments.costs, arguments.apart)
+    print(usage.step_line(step), flush=True)
+    if status:
+        raise SystemExit(status)
+
+
+def budget_arguments(parser):
+    parser.add_argument("--costs", default="build/costs", help="folder of the step records")
+    parser.add_argument("--budget", type=float, required=True,
+                        help="ngspice core-minutes allowed for VELA's own runs")
+
+
+def command_budget(arguments):
+    table, total = usage.budget_table(usage.read_steps(arguments.costs), arguments.budget)
+    print(table)
+    if total > arguments.budget:
+        raise SystemExit(f"vela budget: VELA's own runs took {total:.2f} ngspice core-minutes, "
+                         f"over the budget of {arguments.budget:g}")
+
+
 def stored_inputs(arguments, names):
     """The stored files that a step command reads for each described cell and corner."""
     cells = described(arguments.cells)
@@ -869,7 +1080,7 @@ def check_arguments(arguments):
 USER_ERRORS = (kits.KitError, CellListError, DescriptionError, OSError)
 RUN_ERRORS = (CharacterisationError, spice.SpiceError, statistics.StatisticsError, writer.LibertyError,
               readback.ReadbackError, HeaderError, rebuilt.RebuiltError, NetlistError, ExtractError,
-              pelgrom.PelgromError, DeviceError)
+              pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError)
 
 
 def parser_of_commands():
@@ -920,7 +1131,13 @@ def parser_of_commands():
             ("compare", command_compare, compare_arguments, compare_inputs,
              "histograms of the sigma error against Monte Carlo"),
             ("rebuilt", command_rebuilt, rebuilt_arguments, rebuilt_inputs,
-             "the committed library against the one just built, Liberty figures within 1%% or 0.5 ps")):
+             "the committed library against the one just built, Liberty figures within 1%% or 0.5 ps"),
+            ("spot", command_spot, spot_arguments, spot_inputs,
+             "each table's first point of the described cells, run alone, against the committed library"),
+            ("step", command_step, step_arguments, None,
+             "run one step of make test and print its wall time, ngspice runs, transients and core-minutes"),
+            ("budget", command_budget, budget_arguments, None,
+             "the steps' ngspice core-minutes against the budget")):
         command(name, handler, helptext, arguments_of, inputs)
 
     merge = command("lib", command_lib, "merge out/CORNER/*.lib into one library a corner",

@@ -1,3 +1,4 @@
+import fcntl
 import functools
 import hashlib
 import json
@@ -47,6 +48,9 @@ def ngspice_version():
 
 
 USAGE = "usage.json"
+
+# vela step names a ledger in this variable, and every job started under it adds a line
+LEDGER = "VELA_LEDGER"
 
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+\"?([^\"\s]+)\"?(?:\s+(\S+))?", re.IGNORECASE)
 
@@ -133,6 +137,16 @@ def run_ngspice(folder, env):
     return process.returncode, usage
 
 
+def record(entry):
+    """One job's line in the step's ledger, when a step is being accounted."""
+    path = os.environ.get(LEDGER)
+    if not path:
+        return
+    with open(path, "a") as ledger:
+        fcntl.flock(ledger, fcntl.LOCK_EX)
+        ledger.write(json.dumps(entry) + "\n")
+
+
 def run_job(job, build="build"):
     build = Path(build).resolve()
     key = cache_key(job.deck)
@@ -141,6 +155,7 @@ def run_job(job, build="build"):
         results = json.loads(cached.read_text())
         missing = [name for name in job.expect if name not in results]
         if not missing:
+            record({"job": job.name, "cached": True})
             return results
     folder = build / "runs" / f"{job.name}-{key[:12]}"
     if folder.exists():
@@ -153,6 +168,7 @@ def run_job(job, build="build"):
     (folder / USAGE).write_text(json.dumps({
         "user_seconds": usage.ru_utime, "system_seconds": usage.ru_stime,
         "max_rss_kb": usage.ru_maxrss, "exit": returncode}))
+    record({"job": job.name, "cached": False, "folder": str(folder)})
     output = (folder / "ngspice.out").read_text(errors="replace")
     where = f"deck {folder / 'deck.sp'}, run folder {folder}"
     if returncode != 0:

@@ -1,0 +1,220 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from vela import spice
+
+# ngspice prints this once for every transient analysis it starts
+TRANSIENT = "Initial Transient Solution"
+TRAN_COMMAND = re.compile(r"^\s*tran\s", re.MULTILINE)
+
+# The shim stands first on the PATH of a step reported apart. It reaps the real
+# ngspice with wait4 and passes its output through, so runs that VELA does not
+# start are measured the same way as VELA's own.
+SHIM = """#!{python} -S
+import fcntl, json, os, signal, subprocess, sys
+real = os.environ["VELA_NGSPICE"]
+child = subprocess.Popen([real] + sys.argv[1:], stdout=subprocess.PIPE)
+signal.signal(signal.SIGTERM, lambda number, frame: child.terminate())
+transients = 0
+for line in child.stdout:
+    transients += {marker!r}.encode() in line
+    sys.stdout.buffer.write(line)
+    sys.stdout.buffer.flush()
+_, status, usage = os.wait4(child.pid, 0)
+code = os.waitstatus_to_exitcode(status)
+line = json.dumps({{"arguments": sys.argv[1:], "folder": os.getcwd(), "exit": code,
+                   "transients": transients, "user_seconds": usage.ru_utime,
+                   "system_seconds": usage.ru_stime}})
+with open(os.environ["VELA_NGSPICE_LEDGER"], "a") as ledger:
+    fcntl.flock(ledger, fcntl.LOCK_EX)
+    ledger.write(line + "\\n")
+sys.exit(code if code >= 0 else 128 - code)
+"""
+
+
+class UsageError(Exception):
+    pass
+
+
+def transients(output):
+    return sum(TRANSIENT in line for line in output.splitlines())
+
+
+def run_usage(folder):
+    """CPU seconds and transients of one run folder, from its usage.json and ngspice output."""
+    folder = Path(folder)
+    path = folder / spice.USAGE
+    if not path.is_file():
+        raise UsageError(f"{path} missing")
+    try:
+        usage = json.loads(path.read_text())
+        seconds = float(usage["user_seconds"]) + float(usage["system_seconds"])
+    except (ValueError, KeyError, TypeError):
+        raise UsageError(f"{path}: garbled, no user_seconds and system_seconds") from None
+    if not math.isfinite(seconds) or seconds < 0:
+        raise UsageError(f"{path}: {seconds} CPU seconds")
+    output = folder / "ngspice.out"
+    if not output.is_file():
+        raise UsageError(f"{output} missing")
+    count = transients(output.read_text(errors="replace"))
+    deck = folder / "deck.sp"
+    if count == 0 and deck.is_file() and TRAN_COMMAND.search(deck.read_text(errors="replace")):
+        raise UsageError(f"{output}: the deck runs transients and the output shows none")
+    return seconds, count
+
+
+def read_ledger(path):
+    path = Path(path)
+    if not path.is_file():
+        raise UsageError(f"ledger {path} missing")
+    entries = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        try:
+            entry = json.loads(line)
+            if not isinstance(entry, dict) or not isinstance(entry["cached"], bool):
+                raise ValueError
+            if not entry["cached"]:
+                entry["folder"] = str(entry["folder"])
+        except (ValueError, KeyError, TypeError):
+            raise UsageError(f"{path}: garbled line {number}: {line[:100]}") from None
+        entries.append(entry)
+    return entries
+
+
+def account(ledger):
+    """Runs, cached jobs, transients and ngspice CPU seconds of the jobs in a step's ledger."""
+    runs = cached = count = 0
+    seconds = 0.0
+    for entry in read_ledger(ledger):
+        if entry["cached"]:
+            cached += 1
+            continue
+        used, found = run_usage(entry["folder"])
+        runs += 1
+        seconds += used
+        count += found
+    return {"runs": runs, "cached": cached, "transients": count, "seconds": seconds}
+
+
+def account_shim(ledger):
+    """Runs, transients and CPU seconds of every ngspice that the shim reaped."""
+    path = Path(ledger)
+    if not path.is_file():
+        raise UsageError(f"ledger {path} missing")
+    runs = count = 0
+    seconds = 0.0
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        try:
+            entry = json.loads(line)
+            used = float(entry["user_seconds"]) + float(entry["system_seconds"])
+            found = int(entry["transients"])
+        except (ValueError, KeyError, TypeError):
+            raise UsageError(f"{path}: garbled line {number}: {line[:100]}") from None
+        if "-b" not in entry.get("arguments", []):
+            continue
+        runs += 1
+        seconds += used
+        count += found
+    return {"runs": runs, "cached": 0, "transients": count, "seconds": seconds}
+
+
+def slug(name):
+    return re.sub(r"[^a-z0-9]+", "-", name.lower()).strip("-")
+
+
+def install_shim(folder):
+    """A folder holding the ngspice shim, and the environment that puts it first."""
+    real = shutil.which("ngspice")
+    if not real:
+        raise UsageError("ngspice is not on the PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    shim = folder / "ngspice"
+    shim.write_text(SHIM.format(python=sys.executable, marker=TRANSIENT))
+    shim.chmod(0o755)
+    return {"PATH": f"{folder.resolve()}{os.pathsep}{os.environ.get('PATH', '')}", "VELA_NGSPICE": real}
+
+
+def run_step(name, command, costs, apart=False):
+    """Run one step's command with its jobs accounted; the command's exit status and the step record."""
+    costs = Path(costs)
+    costs.mkdir(parents=True, exist_ok=True)
+    order = len(list(costs.glob("*.json"))) + 1
+    stem = f"{order:02d}-{slug(name)}"
+    ledger = (costs / f"{stem}.jsonl").resolve()
+    ledger.write_text("")
+    env = dict(os.environ, **{spice.LEDGER: str(ledger)})
+    shim_ledger = None
+    if apart:
+        shim_ledger = (costs / f"{stem}.ngspice.jsonl").resolve()
+        shim_ledger.write_text("")
+        env.update(install_shim(costs / "bin"), VELA_NGSPICE_LEDGER=str(shim_ledger))
+    started = time.time()
+    try:
+        status = subprocess.run(command, env=env).returncode
+    except OSError as error:
+        raise UsageError(f"{name}: cannot run {command[0]}: {error.strerror}") from None
+    wall = time.time() - started
+    step = dict(name=name, wall=wall, apart=apart, exit=status, **account(ledger))
+    if apart:
+        step["vela"] = dict(step)
+        step.update(account_shim(shim_ledger))
+    (costs / f"{stem}.json").write_text(json.dumps(step, indent=1))
+    return status, step
+
+
+def minutes(seconds):
+    return seconds / 60
+
+
+def step_line(step):
+    line = (f"== {step['name']}: {step['wall']:.0f} s wall, {step['runs']} ngspice runs "
+            f"({step['cached']} jobs cached), {step['transients']} transients, "
+            f"{minutes(step['seconds']):.2f} ngspice core-minutes")
+    if step["apart"]:
+        vela = step["vela"]
+        line += (f"; reported apart, not counted in the budget; of them VELA's {vela['runs']} runs, "
+                 f"{minutes(vela['seconds']):.2f} core-minutes")
+    return line
+
+
+def read_steps(costs):
+    costs = Path(costs)
+    paths = sorted(costs.glob("*.json")) if costs.is_dir() else []
+    if not paths:
+        raise UsageError(f"no step records in {costs}")
+    steps = []
+    for path in paths:
+        try:
+            step = json.loads(path.read_text())
+            for key in ("name", "wall", "runs", "cached", "transients", "seconds", "apart"):
+                step[key]
+        except (ValueError, KeyError, TypeError):
+            raise UsageError(f"{path}: garbled step record") from None
+        steps.append(step)
+    return steps
+
+
+def budget_table(steps, budget):
+    """The steps as a table and the total of VELA's own core-minutes against the budget."""
+    lines = ["| step | wall (s) | ngspice runs | cached jobs | transients | core-minutes | counted |",
+             "|---|---|---|---|---|---|---|"]
+    for step in steps:
+        lines.append(f"| {step['name']} | {step['wall']:.0f} | {step['runs']} | {step['cached']} | "
+                     f"{step['transients']} | {minutes(step['seconds']):.2f} | "
+                     f"{'apart' if step['apart'] else 'yes'} |")
+    counted = [step for step in steps if not step["apart"]]
+    total = minutes(sum(step["seconds"] for step in counted))
+    apart = minutes(sum(step["seconds"] for step in steps if step["apart"]))
+    lines.append("")
+    lines.append(f"VELA's own runs: {sum(step['runs'] for step in counted)} ngspice runs, "
+                 f"{sum(step['transients'] for step in counted)} transients, {total:.2f} ngspice "
+                 f"core-minutes of the budget of {budget:g}")
+    lines.append(f"reported apart: {apart:.2f} ngspice core-minutes")
+    return "\n".join(lines), total
