@@ -948,8 +948,8 @@ def command_spot(arguments):
 def step_arguments(parser):
     parser.add_argument("--costs", default="build/costs", help="folder of the step records")
     parser.add_argument("--apart", action="store_true",
-                        help="report the step's ngspice runs apart from VELA's budget, with every "
-                             "ngspice it starts measured")
+                        help="report the step's VELA runs apart from the budget, for a tool such as "
+                             "signoff whose own ngspice runs are not measured")
     parser.add_argument("name", help="the step's name as printed; options go before it")
     parser.add_argument("words", nargs=argparse.REMAINDER, metavar="-- COMMAND",
                         help="the command to run")

@@ -2,9 +2,7 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -13,31 +11,6 @@ from vela import spice
 # ngspice prints this once for every transient analysis it starts
 TRANSIENT = "Initial Transient Solution"
 TRAN_COMMAND = re.compile(r"^\s*tran\s", re.MULTILINE)
-
-# The shim stands first on the PATH of a step reported apart. It reaps the real
-# ngspice with wait4 and passes its output through, so runs that VELA does not
-# start are measured the same way as VELA's own.
-SHIM = """#!{python} -S
-import fcntl, json, os, signal, subprocess, sys
-real = os.environ["VELA_NGSPICE"]
-child = subprocess.Popen([real] + sys.argv[1:], stdout=subprocess.PIPE)
-signal.signal(signal.SIGTERM, lambda number, frame: child.terminate())
-transients = 0
-for line in child.stdout:
-    transients += {marker!r}.encode() in line
-    sys.stdout.buffer.write(line)
-    sys.stdout.buffer.flush()
-_, status, usage = os.wait4(child.pid, 0)
-code = os.waitstatus_to_exitcode(status)
-line = json.dumps({{"arguments": sys.argv[1:], "folder": os.getcwd(), "exit": code,
-                   "transients": transients, "user_seconds": usage.ru_utime,
-                   "system_seconds": usage.ru_stime}})
-with open(os.environ["VELA_NGSPICE_LEDGER"], "a") as ledger:
-    fcntl.flock(ledger, fcntl.LOCK_EX)
-    ledger.write(line + "\\n")
-sys.exit(code if code >= 0 else 128 - code)
-"""
-
 
 class UsageError(Exception):
     pass
@@ -103,42 +76,8 @@ def account(ledger):
     return {"runs": runs, "cached": cached, "transients": count, "seconds": seconds}
 
 
-def account_shim(ledger):
-    """Runs, transients and CPU seconds of every ngspice that the shim reaped."""
-    path = Path(ledger)
-    if not path.is_file():
-        raise UsageError(f"ledger {path} missing")
-    runs = count = 0
-    seconds = 0.0
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        try:
-            entry = json.loads(line)
-            used = float(entry["user_seconds"]) + float(entry["system_seconds"])
-            found = int(entry["transients"])
-        except (ValueError, KeyError, TypeError):
-            raise UsageError(f"{path}: garbled line {number}: {line[:100]}") from None
-        if "-b" not in entry.get("arguments", []):
-            continue
-        runs += 1
-        seconds += used
-        count += found
-    return {"runs": runs, "cached": 0, "transients": count, "seconds": seconds}
-
-
 def slug(name):
     return re.sub(r"[^a-z0-9]+", "-", name.lower()).strip("-")
-
-
-def install_shim(folder):
-    """A folder holding the ngspice shim, and the environment that puts it first."""
-    real = shutil.which("ngspice")
-    if not real:
-        raise UsageError("ngspice is not on the PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    shim = folder / "ngspice"
-    shim.write_text(SHIM.format(python=sys.executable, marker=TRANSIENT))
-    shim.chmod(0o755)
-    return {"PATH": f"{folder.resolve()}{os.pathsep}{os.environ.get('PATH', '')}", "VELA_NGSPICE": real}
 
 
 def run_step(name, command, costs, apart=False):
@@ -150,11 +89,6 @@ def run_step(name, command, costs, apart=False):
     ledger = (costs / f"{stem}.jsonl").resolve()
     ledger.write_text("")
     env = dict(os.environ, **{spice.LEDGER: str(ledger)})
-    shim_ledger = None
-    if apart:
-        shim_ledger = (costs / f"{stem}.ngspice.jsonl").resolve()
-        shim_ledger.write_text("")
-        env.update(install_shim(costs / "bin"), VELA_NGSPICE_LEDGER=str(shim_ledger))
     started = time.time()
     try:
         status = subprocess.run(command, env=env).returncode
@@ -162,9 +96,6 @@ def run_step(name, command, costs, apart=False):
         raise UsageError(f"{name}: cannot run {command[0]}: {error.strerror}") from None
     wall = time.time() - started
     step = dict(name=name, wall=wall, apart=apart, exit=status, **account(ledger))
-    if apart:
-        step["vela"] = dict(step)
-        step.update(account_shim(shim_ledger))
     (costs / f"{stem}.json").write_text(json.dumps(step, indent=1))
     return status, step
 
@@ -178,9 +109,8 @@ def step_line(step):
             f"({step['cached']} jobs cached), {step['transients']} transients, "
             f"{minutes(step['seconds']):.2f} ngspice core-minutes")
     if step["apart"]:
-        vela = step["vela"]
-        line += (f"; reported apart, not counted in the budget; of them VELA's {vela['runs']} runs, "
-                 f"{minutes(vela['seconds']):.2f} core-minutes")
+        line += ("; reported apart and not counted in the budget. These are the VELA commands that the "
+                 "step started, and the step's own ngspice runs are not measured")
     return line
 
 
@@ -216,5 +146,5 @@ def budget_table(steps, budget):
     lines.append(f"VELA's own runs: {sum(step['runs'] for step in counted)} ngspice runs, "
                  f"{sum(step['transients'] for step in counted)} transients, {total:.2f} ngspice "
                  f"core-minutes of the budget of {budget:g}")
-    lines.append(f"reported apart: {apart:.2f} ngspice core-minutes")
+    lines.append(f"reported apart: {apart:.2f} ngspice core-minutes of VELA commands that signoff started; signoff's own ngspice runs are not measured")
     return "\n".join(lines), total
