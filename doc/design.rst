@@ -149,12 +149,14 @@ Sensitivity path
 
 The gain is measured once per geometry in a small DC deck before the run, at |Vds| = 50 mV and 100 nA x W/L. It is 1.01 to 1.02 for nfet_01v8 and about 0.90 for pfet_01v8_hvt at L = 0.15 um, because the mobility of BSIM4 follows the threshold. A plain shift of delvto by the threshold sigma would give the pfet about 10% too little. The run fails when this gain and the delvto fit of ``vela pelgrom`` disagree by more than 3%.
 
+Every delay arc of the description has its own row decks. The tables of an arc other than the first of its family carry the prefix of ``vela.measure.common.arc_prefix`` in the result, and are written, read back and validated in the arc's own timing group. A clear or preset arc starts from the opposite stored value, which one pulse of the storage clock stores, and then the related pin takes its active level. It has only the output edge that the clear or preset gives.
+
 The plus and minus runs of each parameter give a diagonal quadratic response, and early and late sigma are its lower and upper semi-deviations about the median, sampled with 100,000 normal draws at a fixed seed. For a linear response they equal the root sum of squares of s_k sigma_k. The tables go to out/CORNER/CELL.lib, read back after writing. reports/sigma_dfxtp_1_tt_025C_1v80.md lists the largest contributors, early and late at the table corners, the run's transients and its time, and a 100-sample kit Monte Carlo at one point against the sensitivity sigma.
 
 Monte Carlo reference
 ---------------------
 
-``vela montecarlo`` runs one deck per sample with all of the cell's delay and transition measurements at the validation points, the four corners of each table. The corner's ``_mm`` switch draws every instance's mismatch once when the deck is parsed, with a seed fixed by --seed, the cell and the sample index. The deck reads each instance's drawn delvto and the special_nfet_01v8 terms before and after its loop, and they must agree. A set whose first five samples show no spread, or in which any run failed, is an error.
+``vela montecarlo`` runs one deck per sample with all of the cell's delay and transition measurements at the validation points, the four corners of each table of every delay arc. The corner's ``_mm`` switch draws every instance's mismatch once when the deck is parsed, with a seed fixed by --seed, the cell and the sample index. The deck reads each instance's drawn delvto and the special_nfet_01v8 terms before and after its loop, and they must agree. A set whose first five samples show no spread, or in which any run failed, is an error.
 
 ``vela validate`` compares the sensitivity sigma with the reference estimate at each validation point. The reference uses the sensitivity path's quadratic response as a control variate over the recorded shifts, with the kit's own sigma at each geometry (the ten 1000-instance decks of ``vela pelgrom``) for its exact term. Its standard error and that of the plain estimate come from a bootstrap over the samples.
 
@@ -170,12 +172,12 @@ Monte Carlo reference
    * - early and late order
      - where the reference resolves early and late at max(3, z) standard errors with the level held for the whole run, the library's order must agree
 
-Every result goes into reports/validation/CORNER.csv, one row per sigma table, point and sigma type, with a hash of the table's values. ``vela lib`` writes a sigma table into lib/ only with passing rows for exactly its values, and ``vela check-sigma`` fails when a sigma table in a library lacks one. ``vela compare --against mc`` prints the error histogram and the misses and writes the histogram as PNG.
+Every result goes into reports/validation/CORNER.csv, one row per sigma table, point and sigma type, with a hash of the table's values. A row's key holds the pin, related pin and timing_type of its timing group, so the cell_fall tables of a clock arc and a clear arc on one pin are admitted apart. ``vela lib`` writes a sigma table into lib/ only with passing rows for exactly its values, and ``vela check-sigma`` fails when a sigma table in a library lacks one. ``vela compare --against mc`` prints the error histogram and the misses and writes the histogram as PNG.
 
 Constraint sigma
 ----------------
 
-``vela constraint-sigma`` gives the setup and hold sigma of the D pin at the points of a 3 x 3 subgrid of the nominal constraint axes, the first, middle and last index of each. Every shifted parameter of the sensitivity path (each delvto, and vth0, voff and toxe of each special_nfet_01v8) is taken to plus and minus its sigma, and the constraint is found again with the nominal pass test. Each point is one table place, and its decks hold one run a shift. A run measures the shifted cell's own reference delay first, so that the 10% pushout threshold moves with the shift.
+``vela constraint-sigma`` gives the sigma of every setup, hold, recovery and removal table, each constrained edge and side state of the cell's description, at the points of a 3 x 3 subgrid of the nominal constraint axes, the first, middle and last index of each. Every shifted parameter of the sensitivity path (each delvto, and vth0, voff and toxe of each special_nfet_01v8) is taken to plus and minus its sigma, and the constraint is found again with the nominal pass test. Each point is one table place, and its decks hold one run a shift. A run measures the shifted cell's own reference delay first, so that the 10% pushout threshold moves with the shift.
 
 .. list-table:: Runs of one point
    :header-rows: 1
@@ -195,11 +197,11 @@ Constraint sigma
 
 The nominal run decides what sets the constraint. If, 0.5 ps below the nominal constraint, only the pushout condition fails while Q still reaches its final state and stays within the glitch limit, the pushout sets it and the parameters are screened. The change of the constraint under a shift is then estimated as (delta_delay - 1.1 delta_reference) / slope, with the slope of the delay against the data edge over the 1 ps after the nominal constraint. The slope there is shallower than at the crossing, so the estimate is larger than the change. A parameter whose estimate at plus and at minus sigma is below 0.25 ps is not re-bisected and counts as unchanged, as long as the most variance that the screened parameters could add within their bounds moves the sigma by less than 1%. Otherwise the screened parameter with the largest bound is re-bisected, and the move is checked again with the re-bisected changes. A shifted cell that does not capture at the nominal constraint has no bound and is re-bisected from the nominal plus 12 ps.
 
-Where the glitch limit or the final state sets the constraint, nothing is screened and every shift is re-bisected from the nominal constraint.
+Where the glitch limit or the final state sets the constraint, nothing is screened and every shift is re-bisected from the nominal constraint. The edge's criterion decides this before any run. A glitch-limited point has no reference delay, so its nominal run is two trials, at the nominal constraint and 0.5 ps below it, and the report gives its screened count as zero.
 
 The re-bisection uses the trial and the bracket ends of the nominal search deck, imported from it, so the pass test is the same. Its start is the nominal constraint plus the screening estimate. Early and late sigma come from the changes as for the delays, by the diagonal quadratic response and its semi-deviations.
 
-The tables are written into the D pin's setup_rising and hold_rising groups after each rise_constraint and fall_constraint, as ocv_sigma_rise_constraint and ocv_sigma_fall_constraint with sigma_type early and late, on the template vela_constraint with their own index_1 and index_2 of three slews. The written library is read back and must equal the stored values and axes, and OpenSTA must read it with no warning. OpenSTA 3.1.0 looks constraint sigmas up under the name ocv_sigma_rise_constraiint and skips the correctly named groups unread, so its reading checks nothing inside them and a constraint sigma does not reach a POCV slack.
+The tables are written into the timing group of their own arc, found by pin, related pin and timing_type, after each rise_constraint and fall_constraint, as ocv_sigma_rise_constraint and ocv_sigma_fall_constraint with sigma_type early and late, on the template vela_constraint with their own index_1 and index_2 of three slews. The written library is read back and must equal the stored values and axes, and OpenSTA must read it with no warning. OpenSTA 3.1.0 looks constraint sigmas up under the name ocv_sigma_rise_constraiint and skips the correctly named groups unread, so its reading checks nothing inside them and a constraint sigma does not reach a POCV slack.
 
 ``--points subgrid`` builds all nine points and writes the tables into the cell's .lib, which ``make lib`` does. ``--points validation`` builds only the two opposite corners of each table, (0, 0) and (2, 2). CI uses it with ``--against`` to compare the fresh values with the committed tables within the tolerance of signoff's [[rebuilt]], 1% or 0.5 ps.
 

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from vela import spice
+from vela.cells import describe
 from vela.checks import rebuilt, validation
 from vela.context import Context
 from vela.extract import extract
@@ -24,6 +25,7 @@ CASES = Path(__file__).parent / "cases"
 FIT = CASES / "sensitivity_fit_synthetic.json"
 RESULT = CASES / "dfxtp_1_result.json"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
+DESCRIPTION = describe(CELL)
 CORNER = "tt_025C_1v80"
 PS = 1e-12
 
@@ -241,7 +243,7 @@ def wrapped(result, header, text, path):
 def test_tables_read_back(result, header, kit, tmp_path):
     axis = np.asarray(result["constraint_slews"])
     tables = tables_3x3()
-    text = sigma_groups.insert_tables(cell_text(result, header, kit), "D", "CLK", tables, axis, header)
+    text = sigma_groups.insert_tables(cell_text(result, header, kit), DESCRIPTION, tables, axis, header)
     path = wrapped(result, header, text, tmp_path / "cell.lib")
     assert sigma_groups.check_read_back(validation.read_library(path), result, tables, axis, header) == []
     assert text.count("ocv_sigma_rise_constraint") == 4
@@ -251,7 +253,7 @@ def test_tables_read_back(result, header, kit, tmp_path):
 def test_read_back_catches_an_edited_value(result, header, kit, tmp_path):
     axis = np.asarray(result["constraint_slews"])
     tables = tables_3x3()
-    text = sigma_groups.insert_tables(cell_text(result, header, kit), "D", "CLK", tables, axis, header)
+    text = sigma_groups.insert_tables(cell_text(result, header, kit), DESCRIPTION, tables, axis, header)
     path = wrapped(result, header, text, tmp_path / "cell.lib")
     edited = copy.deepcopy(tables)
     edited["hold_fall"]["late"][2, 2] *= 1.01
@@ -263,21 +265,22 @@ def test_insert_fails_on_a_missing_group(result, header, kit):
     text = cell_text(result, header, kit).replace('timing_type : "hold_rising";',
                                                   'timing_type : "nothing";')
     with pytest.raises(constraint_sensitivity.ConstraintError, match="hold_fall, hold_rise"):
-        sigma_groups.insert_tables(text, "D", "CLK", tables_3x3(), np.asarray(result["constraint_slews"]), header)
+        sigma_groups.insert_tables(text, DESCRIPTION, tables_3x3(), np.asarray(result["constraint_slews"]), header)
     with pytest.raises(constraint_sensitivity.ConstraintError, match="no pin"):
-        sigma_groups.insert_tables(text, "E", "CLK", tables_3x3(), np.asarray(result["constraint_slews"]), header)
+        sigma_groups.insert_tables(text.replace('pin ("D")', 'pin ("E")'), DESCRIPTION, tables_3x3(),
+                                   np.asarray(result["constraint_slews"]), header)
 
 
 def test_opensta_reads_the_tables_with_no_warning(result, header, kit, tmp_path):
     axis = np.asarray(result["constraint_slews"])
-    text = sigma_groups.insert_tables(cell_text(result, header, kit), "D", "CLK", tables_3x3(), axis, header)
+    text = sigma_groups.insert_tables(cell_text(result, header, kit), DESCRIPTION, tables_3x3(), axis, header)
     path = wrapped(result, header, text, tmp_path / "cell.lib")
     assert sigma_groups.sta_read(path, tmp_path) == []
 
 
 def test_opensta_warning_is_caught(result, header, kit, tmp_path):
     axis = np.asarray(result["constraint_slews"])
-    text = sigma_groups.insert_tables(cell_text(result, header, kit), "D", "CLK", tables_3x3(), axis, header)
+    text = sigma_groups.insert_tables(cell_text(result, header, kit), DESCRIPTION, tables_3x3(), axis, header)
 
     # one value short in the first setup row; OpenSTA 3.1.0 skips the sigma groups unread
     start = text.index('values ("', text.index("rise_constraint")) + len('values ("')
@@ -299,7 +302,7 @@ def test_constraint_sigma_moves_a_pocv_slack(result, header, kit, tmp_path):
             large[table][sigma_type] = small[table][sigma_type] * 50
     slacks = []
     for name, tables in (("small", small), ("large", large)):
-        text = sigma_groups.insert_tables(cell_text(result, header, kit), "D", "CLK", tables, axis, header)
+        text = sigma_groups.insert_tables(cell_text(result, header, kit), DESCRIPTION, tables, axis, header)
         path = wrapped(result, header, text, tmp_path / f"{name}.lib")
         slacks.append(pocv_setup_slack(path, tmp_path / name))
     assert slacks[0] != slacks[1]

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from vela.cells import describe
 from vela.kit import Kit
 from vela.liberty import readback, writer
 from vela.liberty import sigma as sigma_groups
@@ -263,7 +264,7 @@ def test_constraint_sigma_groups_at_their_depth(result, header, lef):
     values = {"early": np.full((3, 3), 5e-12), "late": np.full((3, 3), 6e-12)}
     tables = {name: values for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")}
     axis = np.asarray(result["constraint_slews"])
-    cell = sigma_groups.insert_tables(cell, result["data"], result["clock"], tables, axis, header)
+    cell = sigma_groups.insert_tables(cell, describe(result["cell"]), tables, axis, header)
     check_indentation("library (x) {\n" + cell + "}\n")
     text = writer.library("vela_test", header, [cell.rstrip("\n")], result["slews"], "test library",
                           keep_sigma=True)

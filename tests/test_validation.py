@@ -492,7 +492,8 @@ def test_command_line_names_every_argument(tmp_path, extracted_folder):
 @pytest.mark.parametrize("order", [1, -1])
 def test_pending_line_takes_the_worst_point(order):
     def row(error, bound, slew):
-        return {"table": "ocv_sigma_cell_rise", "sigma_type": "early", "result": "miss",
+        return {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+                "table": "ocv_sigma_cell_rise", "sigma_type": "early", "result": "miss",
                 "reason": "bound", "error": error, "bound": bound, "index_1": slew,
                 "index_2": "0.0005", "sensitivity": 10e-12 + error, "reference": 10e-12,
                 "reference_error": 0.1e-12}

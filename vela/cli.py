@@ -337,7 +337,7 @@ def constraint_sigma_step(ctx, result, fit, folder, points, against=None):
           f"{sigma['seconds']:.0f} s wall")
     if against:
         library = validation.read_library(against)
-        written = sigma_groups.read_tables(library, cell, result["data"], result["clock"])
+        written = sigma_groups.read_tables(library, cell, ctx.description)
         differences = rebuilt.rebuilt_differences(sigma, written, ctx.header)
         if differences:
             raise SystemExit(f"vela constraint-sigma: {cell} at {corner_name}: fresh constraint "
@@ -394,9 +394,10 @@ def constraint_validate_step(ctx, result, folder, kit_sigmas, tests, threshold, 
     path = Path(library) if library else folder / f"{cell}.lib"
     if path.is_file():
         found = sigma_groups.read_tables(validation.read_library(path, wrap=not library), cell,
-                                         result["data"], result["clock"])
+                                         ctx.description)
         written = found or None
-    rows = validation.gate_rows(sampled, samples, outcome, result, ctx.header, threshold, written)
+    rows = validation.gate_rows(sampled, samples, outcome, result, ctx.header, threshold, written,
+                                ctx.description)
     for row in rows:
         print(f"{row['timing_type']:<13} {row['table']:<26} {row['sigma_type']:<5} "
               f"({row['slew_index']}, {row['load_index']})  sensitivity "
@@ -502,7 +503,7 @@ def validate_corner(kit, corner_name, cells, cells_folder, folder, kit_path, tes
     outcomes, problems = [], []
     for cell in cells:
         try:
-            describe(cell, cells_folder)
+            description = describe(cell, cells_folder)
         except NotBuilt as reason:
             print(f"skipped {cell} at {corner_name}: {reason}")
             continue
@@ -511,7 +512,7 @@ def validate_corner(kit, corner_name, cells, cells_folder, folder, kit_path, tes
         samples = delay_samples.read_samples(folder / f"{cell}.mc.json")
         library = validation.read_library(folder / f"{cell}.lib", wrap=True)
         outcome = validation.validate_cell(result, sigma, samples, library, kit_sigmas, header, tests,
-                                           order_count)
+                                           order_count, description=description)
         outcomes.append(outcome)
         (folder / f"{cell}.validation.json").write_text(json.dumps(outcome, indent=1, default=float))
         if outcome.get("failed"):

@@ -9,13 +9,15 @@ from liberty.parser import parse_liberty
 from scipy import stats
 
 from vela import kit as kits
+from vela.cells import describe
 from vela.liberty import writer
+from vela.measure import delay
+from vela.measure.constraint import find_record
 from vela.variation.montecarlo import delay as delay_samples
 from vela.variation.montecarlo import estimator
 from vela.variation.montecarlo.estimator import Drawn, MonteCarloError
 
 
-TIMING_TYPES = {"setup": "setup_rising", "hold": "hold_rising"}
 SIGMA_GROUPS = {"rise": "ocv_sigma_rise_constraint", "fall": "ocv_sigma_fall_constraint"}
 BOUND = 0.20
 FLOOR = 1e-12
@@ -223,16 +225,20 @@ def matched_parameters(samples, sigma):
     return drawn, order
 
 
-def written_tables(library, cell, output, clock):
-    """Early and late sigma tables of the output arc by (table, sigma_type)."""
+def arc_key(arc):
+    return (arc.pin, arc.related_pin, arc.timing_type)
+
+
+def written_tables(library, cell, arc):
+    """Early and late sigma tables of one timing group by (table, sigma_type)."""
     tables = {}
     for record in sigma_groups(library):
-        if (record["cell"], record["pin"], record["related_pin"]) != (cell, output, clock):
+        if (record["cell"], record["pin"], record["related_pin"], record["timing_type"]) != (cell, *arc_key(arc)):
             continue
         key = (record["table"], record["sigma_type"])
         if key in tables:
-            raise ValidationError(f"{cell} {output}: {record['table']} {record['sigma_type']} "
-                                  f"written twice")
+            raise ValidationError(f"{cell} {arc.pin} ({arc.related_pin} {arc.timing_type}): "
+                                  f"{record['table']} {record['sigma_type']} written twice")
         tables[key] = record
     return tables
 
@@ -253,9 +259,10 @@ def check_axes(record, slews, loads):
 
 
 def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, order_count,
-                  level=estimator.LEVEL):
-    """Shift check, reference estimates, gate rows and order rows of one cell."""
+                  level=estimator.LEVEL, description=None):
+    """Shift check, reference estimates, gate rows and order rows of every delay arc of one cell."""
     cell, corner_name = result["cell"], result["corner"]
+    description = description or describe(cell)
     for name, data in (("sensitivity result", sigma), ("Monte Carlo samples", samples)):
         if data["cell"] != cell or data["corner"] != corner_name:
             raise ValidationError(f"the {name} is for {data['cell']} at {data['corner']}, "
@@ -287,44 +294,50 @@ def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, or
     time_scale = header.time_scale
     library_slews = slews / time_scale
     library_loads = loads / header.capacitance_scale
-    tables = written_tables(library, cell, result["output"], result["clock"])
     threshold = order_threshold(order_count, level)
     outcome["order_threshold"] = threshold
     rows, order_rows = [], []
-    for name in delay_samples.TABLES:
-        kind = f"ocv_sigma_{name}"
-        written = {}
-        for sigma_type in ("early", "late"):
-            if (kind, sigma_type) not in tables:
-                raise ValidationError(f"{cell} {result['output']}: no {kind} {sigma_type} in the library")
-            written[sigma_type] = tables[(kind, sigma_type)]
-            check_axes(written[sigma_type], library_slews, library_loads)
-        slopes = np.asarray(sigma["tables"][name]["slopes"], dtype=float)[order]
-        curvatures = np.asarray(sigma["tables"][name]["curvatures"], dtype=float)[order]
-        at = tuple(np.array(positions).T)
-        point_slopes = slopes[(slice(None),) + at]
-        point_curvatures = curvatures[(slice(None),) + at]
-        predicted = estimator.response(point_slopes, point_curvatures, shifts)
-        first_early, first_late, early_error, late_error = estimator.first_term(
-            point_slopes, point_curvatures, sigmas, errors)
-        measured = np.asarray(samples["measured"][name], dtype=float)
-        estimate = estimator.estimate(measured, predicted, (first_early, first_late),
-                                       (early_error, late_error))
-        for column, (row, load) in enumerate(positions):
-            sensitivity = {sigma_type: float(written[sigma_type]["values"][row, load]) * time_scale
-                           for sigma_type in ("early", "late")}
-            order_row, judged = judge_point(sensitivity, estimate, column, threshold)
-            order_rows.append({"table": kind, "slew_index": row, "load_index": load, **order_row})
-            for part in judged:
-                sigma_type = part["sigma_type"]
-                rows.append({
-                    "cell": cell, "pin": result["output"], "related_pin": result["clock"],
-                    "timing_type": written[sigma_type]["timing_type"], "table": kind,
-                    "slew_index": row, "load_index": load,
-                    "index_1": writer.figure(library_slews[row]),
-                    "index_2": writer.figure(library_loads[load]),
-                    "samples": int(samples["samples"]), **part,
-                    "table_hash": written[sigma_type]["hash"]})
+    at = tuple(np.array(positions).T)
+    for arc in description.arcs_of("delay"):
+        tables = written_tables(library, cell, arc)
+        place = f"{cell} {arc.pin} ({arc.related_pin} {arc.timing_type})"
+        for name, kind in delay.table_names(description, arc):
+            group = f"ocv_sigma_{kind}"
+            written = {}
+            for sigma_type in ("early", "late"):
+                if (group, sigma_type) not in tables:
+                    raise ValidationError(f"{place}: no {group} {sigma_type} in the library")
+                written[sigma_type] = tables[(group, sigma_type)]
+                check_axes(written[sigma_type], library_slews, library_loads)
+            if name not in sigma["tables"] or name not in samples["measured"]:
+                raise ValidationError(f"{place}: {name} is missing from the sensitivity result or the samples")
+            slopes = np.asarray(sigma["tables"][name]["slopes"], dtype=float)[order]
+            curvatures = np.asarray(sigma["tables"][name]["curvatures"], dtype=float)[order]
+            point_slopes = slopes[(slice(None),) + at]
+            point_curvatures = curvatures[(slice(None),) + at]
+            predicted = estimator.response(point_slopes, point_curvatures, shifts)
+            first_early, first_late, early_error, late_error = estimator.first_term(
+                point_slopes, point_curvatures, sigmas, errors)
+            measured = np.asarray(samples["measured"][name], dtype=float)
+            estimate = estimator.estimate(measured, predicted, (first_early, first_late),
+                                           (early_error, late_error))
+            for column, (row, load) in enumerate(positions):
+                sensitivity = {sigma_type: float(written[sigma_type]["values"][row, load]) * time_scale
+                               for sigma_type in ("early", "late")}
+                order_row, judged = judge_point(sensitivity, estimate, column, threshold)
+                order_rows.append({"table": group, "pin": arc.pin, "related_pin": arc.related_pin,
+                                   "timing_type": arc.timing_type, "slew_index": row, "load_index": load,
+                                   **order_row})
+                for part in judged:
+                    sigma_type = part["sigma_type"]
+                    rows.append({
+                        "cell": cell, "pin": arc.pin, "related_pin": arc.related_pin,
+                        "timing_type": arc.timing_type, "table": group,
+                        "slew_index": row, "load_index": load,
+                        "index_1": writer.figure(library_slews[row]),
+                        "index_2": writer.figure(library_loads[load]),
+                        "samples": int(samples["samples"]), **part,
+                        "table_hash": written[sigma_type]["hash"]})
     outcome["rows"], outcome["order_rows"] = rows, order_rows
     return outcome
 
@@ -501,11 +514,16 @@ def pending_lines(outcome):
     missed = {}
     for row in outcome["rows"]:
         if row["result"] == "miss":
-            missed.setdefault((row["table"], row["sigma_type"]), []).append(row)
+            missed.setdefault((row["pin"], row["related_pin"], row["timing_type"], row["table"],
+                               row["sigma_type"]), []).append(row)
     short = outcome["cell"].split("__", 1)[-1]
-    for (table, sigma_type), rows in missed.items():
+    groups = {(row["pin"], row["related_pin"], row["timing_type"]) for row in outcome["rows"]}
+    for (pin, related_pin, timing_type, table, sigma_type), rows in missed.items():
         worst = max(rows, key=lambda row: abs(row["error"]) / row["bound"])
-        lines.append(f"spec:lvf:{short}/{outcome['corner']}/{table}/{sigma_type}  left out of lib/: "
+
+        # a second timing group names its arc
+        name = table if len(groups) == 1 else f"{pin}_{related_pin}_{timing_type}/{table}"
+        lines.append(f"spec:lvf:{short}/{outcome['corner']}/{name}/{sigma_type}  left out of lib/: "
                      f"{worst['reason']} at slew {worst['index_1']} ns and load {worst['index_2']} pF, "
                      f"sensitivity {worst['sensitivity'] * 1e12:.2f} ps against the Monte Carlo "
                      f"{worst['reference'] * 1e12:.2f} +- {worst['reference_error'] * 1e12:.2f} ps, "
@@ -514,13 +532,20 @@ def pending_lines(outcome):
     return lines
 
 
+def arc_label(row):
+    """The related pin and timing type, for tables of a timing group other than a clock edge's."""
+    if row.get("timing_type", "rising_edge") in ("rising_edge", "falling_edge"):
+        return ""
+    return f"{row['related_pin']} {row['timing_type']} "
+
+
 def gate_table(outcome):
     lines = ["| Table | Sigma | Slew (ns) | Load (pF) | Sensitivity (ps) | Reference (ps) | "
              "Standard error (ps) | Plain (ps) | Plain error (ps) | Correlation of q | Bound (ps) | "
              "Error | Result |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in outcome["rows"]:
-        lines.append(f"| {row['table'].removeprefix('ocv_sigma_')} | {row['sigma_type']} | "
+        lines.append(f"| {arc_label(row)}{row['table'].removeprefix('ocv_sigma_')} | {row['sigma_type']} | "
                      f"{row['index_1']} | {row['index_2']} | {row['sensitivity'] * 1e12:.3f} | "
                      f"{row['reference'] * 1e12:.3f} | {row['reference_error'] * 1e12:.3f} | "
                      f"{row['plain'] * 1e12:.3f} | {row['plain_error'] * 1e12:.3f} | "
@@ -535,7 +560,7 @@ def order_table(outcome):
              "Standard errors | Sensitivity early - late (ps) | Resolved | Order |",
              "|---|---|---|---|---|---|---|---|---|"]
     for row in outcome["order_rows"]:
-        lines.append(f"| {row['table'].removeprefix('ocv_sigma_')} | {row['slew_index']} | "
+        lines.append(f"| {arc_label(row)}{row['table'].removeprefix('ocv_sigma_')} | {row['slew_index']} | "
                      f"{row['load_index']} | {row['difference'] * 1e12:+.3f} | "
                      f"{row['difference_error'] * 1e12:.3f} | {row['spread']:+.2f} | "
                      f"{(row['sensitivity_early'] - row['sensitivity_late']) * 1e12:+.3f} | "
@@ -640,7 +665,7 @@ def library_corner(path):
         if Path(path).stem.endswith(name):
             return name
     raise ValidationError(f"{path}: the file name names no corner")
-def gate_rows(sigma, samples, outcome, result, header, threshold, written=None):
+def gate_rows(sigma, samples, outcome, result, header, threshold, written=None, description=None):
     """One row a point and sigma type, as the delay validation rows, with the constraint floor.
 
     written, if given, maps (table, sigma_type) to the parsed library record, whose
@@ -648,6 +673,7 @@ def gate_rows(sigma, samples, outcome, result, header, threshold, written=None):
     Where the reference resolves early and late at threshold standard errors, the
     judged values must have the same order.
     """
+    description = description or describe(result["cell"])
     time_scale = header.time_scale
     axis = np.asarray(sigma["constraint_slews"])[sigma["subgrid"]] / time_scale
     found = outcome["estimate"]
@@ -655,7 +681,8 @@ def gate_rows(sigma, samples, outcome, result, header, threshold, written=None):
     for column, record in enumerate(outcome["records"]):
         target = record["target"]
         row, place = target["subgrid"]
-        kind, edge = target["table"].split("_")
+        arc, constrained = find_record(description, target["table"])
+        edge = constrained.edge
         values, digests = {}, {}
         for sigma_type in ("early", "late"):
             if written is not None:
@@ -668,8 +695,8 @@ def gate_rows(sigma, samples, outcome, result, header, threshold, written=None):
                                                    floor=CONSTRAINT_FLOOR)
         for part in judged:
             rows.append({
-                "cell": result["cell"], "pin": result["data"], "related_pin": result["clock"],
-                "timing_type": TIMING_TYPES[kind], "table": SIGMA_GROUPS[edge],
+                "cell": result["cell"], "pin": arc.pin, "related_pin": arc.related_pin,
+                "timing_type": arc.timing_type, "table": SIGMA_GROUPS[edge],
                 "slew_index": row, "load_index": place,
                 "index_1": writer.figure(axis[row]), "index_2": writer.figure(axis[place]),
                 "samples": int(samples["samples"]), **part,

@@ -173,8 +173,21 @@ print vela_nominal_{{ parameter.index }}
 {% for line in run.set %}
 {{ line }}
 {% endfor %}
+{% if point.criterion == "glitch" %}
+set runs = 0
+{% else %}
 {{ reference(point, run.key) }}
-{% if run.kind == "nominal" %}
+{% endif %}
+{% if run.kind == "nominal" and point.criterion == "glitch" %}
+set x = {{ nominal_value }}
+{{ search.trial(point) }}
+let vela_{{ run.key }}_passes = $ok
+set x = {{ below }}
+{{ search.trial(point) }}
+let vela_{{ run.key }}_below_passes = $ok
+let vela_{{ run.key }}_transients = $runs
+print vela_{{ run.key }}_passes vela_{{ run.key }}_below_passes vela_{{ run.key }}_transients
+{% elif run.kind == "nominal" %}
 set x = {{ nominal_value }}
 {{ search.trial(point) }}
 let vela_{{ run.key }}_passes = $ok

@@ -17,11 +17,11 @@ print vela_before_{{ parameter.key }}
 {% for pin, pwl in point.sources.items() %}
 alter @v{{ pin|lower }}[pwl] = [ {{ pwl }} ]
 {% endfor %}
-alter cload_{{ output|lower }} {{ point.load }}
+alter cload_{{ point.output|lower }} {{ point.load }}
 tran {{ step }} {{ point.stop }}
 {% for edge in point.edges %}
-meas tran edge_delay trig v({{ related }}) val={{ half }} {{ edge.related }}=1 td={{ edge.after }} targ v({{ output }}) val={{ half }} {{ edge.output }}=1 td={{ edge.after }}
-meas tran edge_transition trig v({{ output }}) val={{ edge.first }} {{ edge.output }}=1 td={{ edge.after }} targ v({{ output }}) val={{ edge.second }} {{ edge.output }}=1 td={{ edge.after }}
+meas tran edge_delay trig v({{ point.related }}) val={{ half }} {{ edge.related }}=1 td={{ edge.after }} targ v({{ point.output }}) val={{ half }} {{ edge.output }}=1 td={{ edge.after }}
+meas tran edge_transition trig v({{ point.output }}) val={{ edge.first }} {{ edge.output }}=1 td={{ edge.after }} targ v({{ point.output }}) val={{ edge.second }} {{ edge.output }}=1 td={{ edge.after }}
 let vela_{{ point.key }}_{{ edge.name }}_delay = edge_delay
 let vela_{{ point.key }}_{{ edge.name }}_transition = edge_transition
 print vela_{{ point.key }}_{{ edge.name }}_delay vela_{{ point.key }}_{{ edge.name }}_transition

@@ -17,11 +17,11 @@ print vela_before_{{ parameter.key }}
 {% for pin, pwl in item.sources.items() %}
 alter @v{{ pin|lower }}[pwl] = [ {{ pwl }} ]
 {% endfor %}
-alter cload_{{ output|lower }} {{ item.load }}
+alter cload_{{ item.output|lower }} {{ item.load }}
 tran {{ step }} {{ item.stop }}
 {% for edge in item.edges %}
-meas tran edge_delay trig v({{ related }}) val={{ half }} {{ edge.related }}=1 td={{ edge.after }} targ v({{ output }}) val={{ half }} {{ edge.output }}=1 td={{ edge.after }}
-meas tran edge_transition trig v({{ output }}) val={{ edge.first }} {{ edge.output }}=1 td={{ edge.after }} targ v({{ output }}) val={{ edge.second }} {{ edge.output }}=1 td={{ edge.after }}
+meas tran edge_delay trig v({{ item.related }}) val={{ half }} {{ edge.related }}=1 td={{ edge.after }} targ v({{ item.output }}) val={{ half }} {{ edge.output }}=1 td={{ edge.after }}
+meas tran edge_transition trig v({{ item.output }}) val={{ edge.first }} {{ edge.output }}=1 td={{ edge.after }} targ v({{ item.output }}) val={{ edge.second }} {{ edge.output }}=1 td={{ edge.after }}
 let vela_{{ item.key }}_{{ edge.name }}_delay = edge_delay
 let vela_{{ item.key }}_{{ edge.name }}_transition = edge_transition
 print vela_{{ item.key }}_{{ edge.name }}_delay vela_{{ item.key }}_{{ edge.name }}_transition
@@ -35,7 +35,11 @@ alter cload_{{ output|lower }} {{ constraint_load }}
 {% for pin, pwl in target.sources.items() %}
 alter @v{{ pin|lower }}[pwl] = [ {{ pwl }} ]
 {% endfor %}
+{% if target.point.criterion == "glitch" %}
+set runs = 0
+{% else %}
 {{ sensitivity.reference(target.point, target.key) }}
+{% endif %}
 
 * prediction from the response at the drawn shifts
 let pred = {{ target.value }}

@@ -4,6 +4,10 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from vela.cells import describe
+from vela.measure import delay
+from vela.measure.common import arc_prefix, family
+
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 PULSE_VARIABLES = ("related_pin_transition",)
@@ -45,41 +49,49 @@ def text(value):
     return str(getattr(value, "value", value))
 
 
-def expected_tables(result, header):
+def expected_tables(result, header, description=None):
     """The nominal tables of one characterised result, converted to the header's units."""
+    description = description or describe(result["cell"])
     time = header.time_scale
     capacitance = header.capacitance_scale
     energy = header.energy_scale
     slews = np.asarray(result["slews"]) / time
     loads = np.asarray(result["loads"]) / capacitance
     constraint_slews = np.asarray(result["constraint_slews"]) / time
-    clock, data, output = result["clock"], result["data"], result["output"]
     tables = []
+    for arc in description.arcs:
+        prefix = arc_prefix(description, arc)
+        edges = list(dict.fromkeys(edge.edge for edge in arc.edges))
 
-    # output arc
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        tables.append(Table(output, "timing", clock, "rising_edge", kind, DELAY_VARIABLES,
-                            (slews, loads), np.asarray(result["delay"][kind]) / time))
+        # delay arcs
+        if arc.kind == "delay":
+            for table, kind in delay.table_names(description, arc):
+                tables.append(Table(arc.pin, "timing", arc.related_pin, arc.timing_type, kind,
+                                    DELAY_VARIABLES, (slews, loads), np.asarray(result["delay"][table]) / time))
 
-    # setup and hold
-    for check in ("setup", "hold"):
-        for edge in ("rise", "fall"):
-            tables.append(Table(data, "timing", clock, f"{check}_rising", f"{edge}_constraint",
-                                CONSTRAINT_VARIABLES, (constraint_slews, constraint_slews),
-                                np.asarray(result["constraint"][f"{check}_{edge}"]) / time))
+        # pulse widths
+        elif arc.kind == "pulse":
+            for edge in edges:
+                level = "high" if edge == "rise" else "low"
+                values = np.ravel(result["constraint"][f"{prefix}pulse_{level}"]) / time
+                tables.append(Table(arc.pin, "timing", arc.related_pin, arc.timing_type, f"{edge}_constraint",
+                                    PULSE_VARIABLES, (constraint_slews,), values))
 
-    # pulse widths
-    for edge, level in (("rise", "high"), ("fall", "low")):
-        values = np.ravel(result["constraint"][f"pulse_{level}"]) / time
-        tables.append(Table(clock, "timing", clock, "min_pulse_width", f"{edge}_constraint",
-                            PULSE_VARIABLES, (constraint_slews,), values))
+        # setup, hold, recovery and removal
+        else:
+            for edge in edges:
+                values = np.asarray(result["constraint"][f"{prefix}{family(arc)}_{edge}"]) / time
+                tables.append(Table(arc.pin, "timing", arc.related_pin, arc.timing_type, f"{edge}_constraint",
+                                    CONSTRAINT_VARIABLES, (constraint_slews, constraint_slews), values))
 
     # internal energy
-    for edge in ("rise", "fall"):
-        tables.append(Table(output, "internal_power", clock, "", f"{edge}_power",
-                            OUTPUT_POWER_VARIABLES, (slews, loads),
-                            np.asarray(result["output_energy"][edge]) / energy))
-    for pin in (clock, data):
+    for output in description.outputs:
+        arcs = [arc for arc in description.arcs_of("delay") if arc.pin == output]
+        for edge in ("rise", "fall"):
+            tables.append(Table(output, "internal_power", arcs[0].related_pin, "", f"{edge}_power",
+                                OUTPUT_POWER_VARIABLES, (slews, loads),
+                                np.asarray(result["output_energy"][edge]) / energy))
+    for pin in description.inputs:
         for edge in ("rise", "fall"):
             tables.append(Table(pin, "internal_power", "", "", f"{edge}_power",
                                 INPUT_POWER_VARIABLES, (slews,),
@@ -87,21 +99,23 @@ def expected_tables(result, header):
     return tables
 
 
-def sigma_tables(result, sigma, header):
-    """The early and late ocv_sigma tables of the output arc, in the header's units.
+def sigma_tables(result, sigma, header, description=None):
+    """The early and late ocv_sigma tables of every delay arc, in the header's units.
 
-    sigma holds, for each delay and transition table, early and late values in
-    seconds on the result's slew and load axes.
+    sigma holds, for each delay and transition table named as in the result, early
+    and late values in seconds on the result's slew and load axes.
     """
+    description = description or describe(result["cell"])
     time = header.time_scale
     slews = np.asarray(result["slews"]) / time
     loads = np.asarray(result["loads"]) / header.capacitance_scale
     tables = []
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        for sigma_type in ("early", "late"):
-            tables.append(Table(result["output"], "timing", result["clock"], "rising_edge",
-                                f"ocv_sigma_{kind}", DELAY_VARIABLES, (slews, loads),
-                                np.asarray(sigma[kind][sigma_type]) / time, sigma_type))
+    for arc in description.arcs_of("delay"):
+        for table, kind in delay.table_names(description, arc):
+            for sigma_type in ("early", "late"):
+                tables.append(Table(arc.pin, "timing", arc.related_pin, arc.timing_type,
+                                    f"ocv_sigma_{kind}", DELAY_VARIABLES, (slews, loads),
+                                    np.asarray(sigma[table][sigma_type]) / time, sigma_type))
     return tables
 
 
@@ -202,7 +216,7 @@ def check_leakage(cell, result, header):
     return mismatches
 
 
-def compare(library_path, result, header, extra=()):
+def compare(library_path, result, header, extra=(), description=None):
     """Mismatches between a written library and the result it was written from.
 
     The result's nominal tables are always checked. Further tables, such as sigma
@@ -216,7 +230,7 @@ def compare(library_path, result, header, extra=()):
     cell = cells[0]
     known = templates(library)
     mismatches = check_units(library, header)
-    for table in expected_tables(result, header) + list(extra):
+    for table in expected_tables(result, header, description) + list(extra):
         found = find(cell, table)
         if len(found) > 1:
             mismatches.append(f"{table.place}: written {len(found)} times")

@@ -4,10 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
+from vela.cells import describe
 from vela.checks import validation
-from vela.checks.validation import SIGMA_GROUPS, TIMING_TYPES
+from vela.checks.validation import SIGMA_GROUPS
 from vela.liberty import writer
-from vela.variation.sensitivity.constraint import TABLES, ConstraintError, sigma_tables
+from vela.measure.constraint import constraint_records, find_record
+from vela.variation.sensitivity.constraint import ConstraintError, sigma_tables
 
 
 def sigma_group(kind, axes, values, sigma_type, indent):
@@ -27,73 +29,93 @@ CONSTRAINT_GROUP = re.compile(r'^(?P<pad>[ \t]*)(?P<edge>rise|fall)_constraint \
                               re.MULTILINE | re.DOTALL)
 
 
-def insert_tables(cell_text, data_pin, related_pin, tables, axis, header):
+def table_arcs(description, tables):
+    """The arc and constrained edge of each constraint sigma table, by table name."""
+    found = {}
+    for table in tables:
+        arc, edge = find_record(description, table)
+        found[table] = (arc, edge.edge)
+    return found
+
+
+def insert_tables(cell_text, description, tables, axis, header):
     """Cell text with the early and late constraint sigma tables after each constraint table.
 
     tables holds early and late 3 x 3 values in seconds by table name, axis the
-    three slews in seconds; the groups carry their own index_1 and index_2.
+    three slews in seconds; the groups carry their own index_1 and index_2. Each
+    table goes into the timing group of its own arc, found by pin, related pin and
+    timing_type.
     """
     time_scale = header.time_scale
     axes = [writer.axis(axis, time_scale)] * 2
-    pin = re.search(rf'^([ \t]*)pin \("{re.escape(data_pin)}"\) \{{\n', cell_text, re.MULTILINE)
-    if not pin:
-        raise ConstraintError(f"no pin {data_pin} in the cell text")
-    closing = re.compile(rf"^{pin.group(1)}\}}\n", re.MULTILINE).search(cell_text, pin.end())
-    start, end = pin.end(), closing.start()
-    body = cell_text[start:end]
+    arcs = table_arcs(description, tables)
     written = set()
+    for pin_name in dict.fromkeys(arc.pin for arc, _ in arcs.values()):
+        pin = re.search(rf'^([ \t]*)pin \("{re.escape(pin_name)}"\) \{{\n', cell_text, re.MULTILINE)
+        if not pin:
+            raise ConstraintError(f"no pin {pin_name} in the cell text")
+        closing = re.compile(rf"^{pin.group(1)}\}}\n", re.MULTILINE).search(cell_text, pin.end())
+        start, end = pin.end(), closing.start()
+        mine = {table: place for table, place in arcs.items() if place[0].pin == pin_name}
 
-    def timing(match):
-        text = match.group(0)
-        kind = next((name for name, timing_type in TIMING_TYPES.items()
-                     if f'timing_type : "{timing_type}";' in text), None)
-        if kind is None or f'related_pin : "{related_pin}";' not in text:
-            return text
-        if "ocv_sigma_" in text:
-            raise ConstraintError(f"{data_pin} {TIMING_TYPES[kind]} already holds sigma tables")
+        def timing(match):
+            text = match.group(0)
+            owned = {table: edge for table, (arc, edge) in mine.items()
+                     if f'timing_type : "{arc.timing_type}";' in text
+                     and f'related_pin : "{arc.related_pin}";' in text}
+            if not owned:
+                return text
+            if "ocv_sigma_" in text:
+                raise ConstraintError(f"{pin_name} {next(iter(mine.values()))[0].timing_type} already "
+                                      f"holds sigma tables")
 
-        def group(found):
-            table = f"{kind}_{found.group('edge')}"
-            written.add(table)
-            indent = len(found.group("pad").expandtabs())
-            return found.group(0) + "".join(
-                sigma_group(SIGMA_GROUPS[found.group("edge")], axes,
-                            np.asarray(tables[table][sigma_type]) / time_scale, sigma_type, indent)
-                for sigma_type in ("early", "late"))
-        return CONSTRAINT_GROUP.sub(group, text)
+            def group(found):
+                table = next((name for name, edge in owned.items() if edge == found.group("edge")), None)
+                if table is None:
+                    return found.group(0)
+                written.add(table)
+                indent = len(found.group("pad").expandtabs())
+                return found.group(0) + "".join(
+                    sigma_group(SIGMA_GROUPS[found.group("edge")], axes,
+                                np.asarray(tables[table][sigma_type]) / time_scale, sigma_type, indent)
+                    for sigma_type in ("early", "late"))
+            return CONSTRAINT_GROUP.sub(group, text)
 
-    body = TIMING.sub(timing, body)
+        cell_text = cell_text[:start] + TIMING.sub(timing, cell_text[start:end]) + cell_text[end:]
     missing = sorted(set(tables) - written)
     if missing:
-        raise ConstraintError(f"no constraint group for {', '.join(missing)} in pin {data_pin}")
-    return writer.indented(cell_text[:start] + body + cell_text[end:], depth=1)
+        raise ConstraintError(f"no constraint group for {', '.join(missing)}")
+    return writer.indented(cell_text, depth=1)
 
 
-def read_tables(library, cell, data_pin, related_pin):
-    """Constraint sigma records of a parsed library by (table, sigma_type)."""
+def read_tables(library, cell, description):
+    """Constraint sigma records of a parsed library by (table, sigma_type), tables named by arc."""
+    arcs = {}
+    for table, arc, edge in constraint_records(description):
+        arcs.setdefault((arc.pin, arc.related_pin, arc.timing_type, edge.edge), table)
     found = {}
     for record in validation.sigma_groups(library):
-        if (record["cell"], record["pin"], record["related_pin"]) != (cell, data_pin, related_pin):
+        if record["cell"] != cell or "constraint" not in record["table"]:
             continue
-        if "constraint" not in record["table"]:
-            continue
-        kind = next(name for name, timing_type in TIMING_TYPES.items()
-                    if timing_type == record["timing_type"])
         edge = "rise" if "rise" in record["table"] else "fall"
-        key = (f"{kind}_{edge}", record["sigma_type"])
+        table = arcs.get((record["pin"], record["related_pin"], record["timing_type"], edge))
+        if table is None:
+            continue
+        key = (table, record["sigma_type"])
         if key in found:
-            raise ConstraintError(f"{cell} {data_pin}: {record['table']} {record['sigma_type']} "
+            raise ConstraintError(f"{cell} {record['pin']}: {record['table']} {record['sigma_type']} "
                                   f"written twice in {record['timing_type']}")
         found[key] = record
     return found
 
 
-def check_read_back(library, result, tables, axis, header):
+def check_read_back(library, result, tables, axis, header, description=None):
     """Every written constraint sigma table must read back with its axes and values."""
-    found = read_tables(library, result["cell"], result["data"], result["clock"])
+    description = description or describe(result["cell"])
+    found = read_tables(library, result["cell"], description)
     expected_axis = np.asarray(axis) / header.time_scale
     problems = []
-    for table in TABLES:
+    for table in tables:
         for sigma_type in ("early", "late"):
             record = found.get((table, sigma_type))
             if record is None:
@@ -107,7 +129,7 @@ def check_read_back(library, result, tables, axis, header):
                                                                            rtol=1e-6, atol=0):
                 problems.append(f"{table} {sigma_type}: values {record['values'].tolist()} against "
                                 f"{written.tolist()}")
-    extra = sorted(set(found) - {(table, kind) for table in TABLES for kind in ("early", "late")})
+    extra = sorted(set(found) - {(table, kind) for table in tables for kind in ("early", "late")})
     problems += [f"{table} {kind}: not expected" for table, kind in extra]
     return problems
 
@@ -147,11 +169,12 @@ def write_tables(context, result, sigma, lib_path):
     """Insert the 3 x 3 tables into the cell's .lib, read them back and have OpenSTA read them."""
     tables = sigma_tables(sigma)
     axis = np.asarray(sigma["constraint_slews"])[sigma["subgrid"]]
-    cell_text = insert_tables(liberty_without_constraint_sigma(lib_path.read_text()), result["data"],
-                              result["clock"], tables, axis, context.header)
+    cell_text = insert_tables(liberty_without_constraint_sigma(lib_path.read_text()), context.description,
+                              tables, axis, context.header)
     copy = wrapped_library(context, cell_text, result, Path(context.build) / "readback" /
                            context.corner.name / f"{result['cell']}.constraint_sigma.lib")
-    problems = check_read_back(validation.read_library(copy), result, tables, axis, context.header)
+    problems = check_read_back(validation.read_library(copy), result, tables, axis, context.header,
+                               context.description)
     if problems:
         raise ConstraintError(f"{copy} does not read back as written:\n  " + "\n  ".join(problems[:10]))
     warnings = sta_read(copy, context.build)

@@ -2,10 +2,23 @@ import numpy as np
 
 from vela import spice
 from vela.context import CharacterisationError
+from vela.cells import evaluate
 from vela.measure.common import DATA_SLEW, STARTUP, add_counts, analyses, arc_prefix, edge_names, pwl, settle
 from vela.spice import DECKS, Job, number
 
 CLOCKED = ("rising_edge", "falling_edge")
+ASYNCHRONOUS = ("clear", "preset")
+
+
+def table_names(description, arc):
+    """(table, kind) of each delay and transition table of an arc, kind without the arc's prefix."""
+    prefix = arc_prefix(description, arc)
+    kinds = [f"cell_{name}" for name in edge_names(arc)] + [f"{name}_transition" for name in edge_names(arc)]
+    return [(prefix + kind, kind) for kind in kinds]
+
+
+def delay_table_names(description):
+    return [table for arc in description.arcs_of("delay") for table, _ in table_names(description, arc)]
 
 
 def input_levels(context, arc):
@@ -30,6 +43,8 @@ def delay_point(context, arc, slew, load, key):
     Each input takes the level of the last measured edge at first, so that the first
     capture stores the opposite of the first measured edge.
     """
+    if arc.timing_type in ASYNCHRONOUS:
+        return asynchronous_point(context, arc, slew, load, key)
     if arc.timing_type not in CLOCKED:
         raise CharacterisationError(f"{context.description.path}: no stimulus for {arc.timing_type} arcs")
     vdd = context.vdd
@@ -65,7 +80,66 @@ def delay_point(context, arc, slew, load, key):
                           window=(number(window_start - related_ramp / 2),
                                   number(window_end - related_ramp / 2))))
     return dict(key=key, slew=number(slew), load=number(load), stop=number(stop), edges=edges,
-                sources=sources)
+                sources=sources, related=arc.related_pin, output=arc.pin)
+
+
+def active_level(description, expression, pin, levels):
+    """The level of pin at which a storage attribute such as clear or clocked_on holds."""
+    states = [evaluate(expression, dict(levels, **{pin: level})) for level in (0, 1)]
+    if states[0] == states[1]:
+        raise CharacterisationError(f"{description.path}: {expression!r} does not follow {pin}")
+    return 1 if states[1] else 0
+
+
+def asynchronous_point(context, arc, slew, load, key):
+    """A clear or preset edge from the opposite stored value.
+
+    The storage clock pulses once with the levels that store the opposite of the
+    measured output edge, then the related pin takes its active level.
+    """
+    description = context.description
+    if len(arc.edges) != 1:
+        raise CharacterisationError(f"{description.path}: {arc.timing_type} of {arc.pin} measures one "
+                                    f"edge, not {len(arc.edges)}")
+    edge = arc.edges[0]
+    attributes = description.storage.get("attributes", {})
+    if arc.timing_type not in attributes:
+        raise CharacterisationError(f"{description.path}: the storage group has no {arc.timing_type}")
+    vdd = context.vdd
+    stored = description.stored_output(arc.pin, 0 if edge.edge == "rise" else 1)
+    levels = description.capture_levels(stored, edge.side)
+    clock = description.storage_clock
+    variables = description.storage.get("variables", [])
+    known = dict(levels, **{name: (stored if index == 0 else 1 - stored) for index, name in enumerate(variables)})
+    active = active_level(description, attributes[arc.timing_type], arc.related_pin, known)
+    if levels.get(arc.related_pin, 1 - active) == active:
+        raise CharacterisationError(f"{description.path}: {arc.related_pin} stores no value at its "
+                                    f"inactive level")
+    clocked = attributes.get("clocked_on", attributes.get("enable", clock))
+    clock_on = active_level(description, clocked, clock, known)
+
+    # store, then act
+    clock_ramp = context.ramp(DATA_SLEW)
+    related_ramp = context.ramp(slew)
+    span = settle(clock_ramp, load)
+    store = clock_ramp / 2 + STARTUP
+    close = store + span
+    act = close + span + related_ramp / 2
+    stop = act + settle(related_ramp, load)
+    sources = {clock: pwl(1 - clock_on, [(store, clock_on, clock_ramp), (close, 1 - clock_on, clock_ramp)], vdd),
+               arc.related_pin: pwl(1 - active, [(act, active, related_ramp)], vdd)}
+    for pin in description.inputs:
+        if pin not in sources:
+            if pin not in levels:
+                raise CharacterisationError(f"{description.path}: {arc.related_pin} to {arc.pin} leaves "
+                                            f"{pin} with no level")
+            sources[pin] = pwl(levels[pin], [], vdd)
+    first, second = context.transition_levels(edge.edge == "rise")
+    edges = [dict(name=edge_names(arc)[0], related="rise" if active else "fall", output=edge.edge,
+                  after=number(close + span / 2), first=number(first), second=number(second),
+                  window=(number(act - related_ramp / 2), number(stop)))]
+    return dict(key=key, slew=number(slew), load=number(load), stop=number(stop), edges=edges,
+                sources=sources, related=arc.related_pin, output=arc.pin)
 
 
 def delay_row(context, arc, slew, loads, row):

@@ -42,6 +42,7 @@ def sample_targets(context, sigma, order, parsed):
                            for key, value in record["target"].items()})
         settings, point = point_fields(context, target)
         found.append(dict(key=target.key, target=target, point=point, sources=settings["sources"],
+                          related=settings["related"], output=settings["output"],
                           value=number(target.value), terms=point_terms(record, order, parsed)))
     return found
 
@@ -49,20 +50,31 @@ def sample_targets(context, sigma, order, parsed):
 SAMPLE_FIELDS = ("prediction", "reference_delay", "held", "value", "steps", "widenings", "transients")
 
 
+def sample_fields(item):
+    """The glitch limit has no reference delay to record."""
+    if item["point"]["criterion"] == "glitch":
+        return tuple(field for field in SAMPLE_FIELDS if field != "reference_delay")
+    return SAMPLE_FIELDS
+
+
 def sample_job(context, parameters, delays, listed, seed, index):
-    arc = delay_sensitivity.delay_arc(context)
     first = delays[0]
+    watched = {(item["related"], item["output"]) for item in listed}
+    if len(watched) != 1:
+        raise ConstraintError(f"{context.cell}: the constraint points watch {sorted(watched)}; one sample "
+                              f"deck watches one related pin and output")
+    related, output = watched.pop()
     deck = spice.DECKS.get_template("montecarlo_constraint.sp.j2").render(
-        **context.common(f"sample {index}", first["sources"], {arc.pin: first["load"]}),
+        **context.common(f"sample {index}", first["sources"], {first["output"]: first["load"]}),
         seed=estimator.sample_seed(seed, context.cell, index), parameters=parameters,
-        delays=delays, targets=listed, related=arc.related_pin, output=arc.pin,
+        delays=delays, targets=listed, related=related, output=output,
         half=number(context.half), pushout=common.PUSHOUT, resolution=number(common.RESOLUTION),
         width=number(constraint.BRACKET), constraint_load=number(common.CONSTRAINT_LOAD),
         points=[], point=listed[0]["point"], runs=[], nominal_value="0", below="0", slope_point="0")
     expect = ([f"before_{parameter.key}" for parameter in parameters]
               + [f"after_{parameter.key}" for parameter in parameters]
               + delay_samples.measurement_keys(delays)
-              + [f"{item['key']}_{field}" for item in listed for field in SAMPLE_FIELDS])
+              + [f"{item['key']}_{field}" for item in listed for field in sample_fields(item)])
     return Job(f"{context.cell}-montecarlo-constraint-{index}", deck, expect)
 
 

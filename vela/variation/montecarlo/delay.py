@@ -11,7 +11,7 @@ from vela.measure import common
 from vela.measure import delay
 from vela.spice import Job, number
 from vela.variation.montecarlo.estimator import FIRST_SAMPLES, MonteCarloError, sample_seed
-from vela.variation.sensitivity.delay import delay_arc
+from vela.variation.sensitivity.delay import delay_arcs
 
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -27,27 +27,44 @@ def validation_positions(slews, loads):
     return [(0, 0), (0, columns - 1), (rows - 1, 0), (rows - 1, columns - 1)]
 
 
-def point(context, slew, load, key):
-    """The stimulus and measurements of delay.delay_row at one slew and load."""
-    return delay.delay_point(context, delay_arc(context), slew, load, key)
+def point(context, slew, load, key, arc=None):
+    """The stimulus and measurements of delay.delay_row at one slew and load, of one arc."""
+    arc, names = next((found, names) for found, _, names in delay_arcs(context) if arc in (None, found))
+    item = delay.delay_point(context, arc, slew, load, key)
+    item["tables"] = names
+    item["column"] = 0
+    return item
+
+
+def points(context, slews, loads, positions):
+    """Every delay arc's points at the positions, each with its tables and its column among them."""
+    listed = []
+    for arc, prefix, names in delay_arcs(context):
+        for column, (row, load) in enumerate(positions):
+            item = delay.delay_point(context, arc, slews[row], loads[load],
+                                     prefix.lower() + position_key((row, load)))
+            item["tables"] = names
+            item["column"] = column
+            listed.append(item)
+    return listed
 
 
 def position_key(position):
     return f"p{position[0]}_{position[1]}"
 
 
-def points(context, slews, loads, positions):
-    return [point(context, slews[row], loads[column], position_key((row, column)))
-            for row, column in positions]
+def table_columns(listed):
+    """Table names in the order of the listed points, each once."""
+    return list(dict.fromkeys(table for item in listed for table, _ in item["tables"]))
 
 
 def render(context, title, parameters, listed, seed=None, analyse=True):
     """A deck that reads the drawn values and, if analyse is set, measures every point."""
-    arc = delay_arc(context)
     first = listed[0]
+    related = " and ".join(dict.fromkeys(item["related"] for item in listed))
     return spice.DECKS.get_template("montecarlo.sp.j2").render(
-        **context.common(title, first["sources"], {arc.pin: first["load"]}),
-        title_detail=title, related=arc.related_pin, output=arc.pin, half=number(context.half),
+        **context.common(title, first["sources"], {first["output"]: first["load"]}),
+        title_detail=title, related=related, output=first["output"], half=number(context.half),
         parameters=parameters, points=listed if analyse else [], seed=seed)
 
 
@@ -74,7 +91,8 @@ def nominal_job(context, parameters, listed):
 def collect(results, parameters, listed, parsed, derate, first_index=0):
     """Recorded shifts (samples, parameters) and measured values by table (samples, points)."""
     shifts = np.zeros((len(results), len(parameters)))
-    measured = {name: np.zeros((len(results), len(listed))) for name in TABLES}
+    columns = max((item["column"] for item in listed), default=-1) + 1
+    measured = {name: np.zeros((len(results), columns)) for name in table_columns(listed)}
     for sample, result in enumerate(results):
         for parameter in parameters:
             before, after = result[f"before_{parameter.key}"], result[f"after_{parameter.key}"]
@@ -82,11 +100,14 @@ def collect(results, parameters, listed, parsed, derate, first_index=0):
                 raise MonteCarloError(f"sample {first_index + sample}: {parameter.name} read "
                                       f"{before!r} before the loop and {after!r} after it")
             shifts[sample, parameter.index] = before - parsed[parameter.index]
-        for column, item in enumerate(listed):
-            for edge in ("rise", "fall"):
-                prefix = f"{item['key']}_{edge}"
-                measured[f"cell_{edge}"][sample, column] = result[f"{prefix}_delay"]
-                measured[f"{edge}_transition"][sample, column] = result[f"{prefix}_transition"] / derate
+        for item in listed:
+            for table, kind in item["tables"]:
+                edge = kind.removeprefix("cell_").removesuffix("_transition")
+                found = f"{item['key']}_{edge}"
+                if kind.startswith("cell_"):
+                    measured[table][sample, item["column"]] = result[f"{found}_delay"]
+                else:
+                    measured[table][sample, item["column"]] = result[f"{found}_transition"] / derate
     return shifts, measured
 
 
@@ -94,13 +115,14 @@ def check_spread(shifts, measured, parameters, listed):
     """A set in which a measurement or a drawn parameter does not vary is an error."""
     count = len(shifts)
     flat = []
-    for name in TABLES:
-        for column, item in enumerate(listed):
-            values = measured[name][:, column]
+    for name, table in measured.items():
+        for column in range(table.shape[1]):
+            values = table[:, column]
+            place = f"{name} at point {column}"
             if not np.all(np.isfinite(values)):
-                raise MonteCarloError(f"{name} at {item['key']}: a sample gave no value")
+                raise MonteCarloError(f"{place}: a sample gave no value")
             if np.ptp(values) == 0:
-                flat.append(f"{name} at {item['key']}")
+                flat.append(place)
     dead = [parameter.name for parameter in parameters if np.ptp(shifts[:, parameter.index]) == 0]
     if flat or dead:
         shown = ", ".join((flat + dead)[:8])
@@ -140,7 +162,7 @@ def run_samples(context, parameters, slews, loads, samples, seed, counts=None, f
     tail = spice.run_jobs(jobs[first:], context.build, context.workers)
     tail_shifts, tail_measured = collect(tail, parameters, listed, parsed, derate, first)
     shifts = np.concatenate([head_shifts, tail_shifts])
-    measured = {name: np.concatenate([head_measured[name], tail_measured[name]]) for name in TABLES}
+    measured = {name: np.concatenate([head_measured[name], tail_measured[name]]) for name in head_measured}
     check_spread(shifts, measured, parameters, listed)
     common.add_counts(counts, ngspice_runs=len(jobs) + 1, transients=samples * len(listed))
     return {
@@ -151,6 +173,8 @@ def run_samples(context, parameters, slews, loads, samples, seed, counts=None, f
         "positions": [list(position) for position in positions],
         "parameters": [parameter.record() for parameter in parameters],
         "parsed": parsed.tolist(), "shifts": shifts.tolist(),
+        "arcs": [{"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                  "tables": dict(names)} for arc, _, names in delay_arcs(context)],
         "measured": {name: values.tolist() for name, values in measured.items()},
         "transients": samples * len(listed), "seconds": time.time() - started,
     }
@@ -174,8 +198,10 @@ def read_samples(path):
     if shifts.shape != (count, len(data["parameters"])):
         raise MonteCarloError(f"{path}: shifts have shape {shifts.shape}, expected "
                               f"({count}, {len(data['parameters'])})")
-    for name in TABLES:
-        values = np.asarray(data["measured"].get(name, []), dtype=float)
+    if not data["measured"]:
+        raise MonteCarloError(f"{path}: no measured tables")
+    for name in data["measured"]:
+        values = np.asarray(data["measured"][name], dtype=float)
         if values.shape != (count, len(data["positions"])):
             raise MonteCarloError(f"{path}: {name} has shape {values.shape}, expected "
                                   f"({count}, {len(data['positions'])})")

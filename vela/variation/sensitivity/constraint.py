@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from vela import spice
+from vela.cells import describe
 from vela.checks import validation
 from vela.context import CharacterisationError
 from vela.measure import common
@@ -39,14 +40,6 @@ class Target:
     value: float
 
     @property
-    def kind(self):
-        return self.table.split("_")[0]
-
-    @property
-    def edge(self):
-        return self.table.split("_")[1]
-
-    @property
     def key(self):
         return f"{self.table}_{self.subgrid[0]}{self.subgrid[1]}"
 
@@ -72,7 +65,14 @@ def validation_subgrid():
     return validation.table_positions("ocv_sigma_rise_constraint", (3, 3))
 
 
-def targets(result, which="validation", tables=TABLES):
+def constraint_tables(description):
+    """Tables of every constrained edge and side state of setup, hold, recovery and removal arcs."""
+    return [table for table, _, _ in constraint.constraint_records(description)]
+
+
+def targets(result, which="validation", tables=None, description=None):
+    if tables is None:
+        tables = constraint_tables(description or describe(result["cell"]))
     slews = np.asarray(result["constraint_slews"], dtype=float)
     indices = subgrid(len(slews))
     if which == "validation":
@@ -95,9 +95,6 @@ def targets(result, which="validation", tables=TABLES):
 
 def point_fields(context, target):
     arc, edge = constraint.find_record(context.description, target.table)
-    if edge.criterion == "glitch":
-        raise ConstraintError(f"{target.place}: the glitch limit has no reference delay, and the "
-                              f"constraint sensitivity path measures only pushout edges")
     settings = constraint.constraint_settings(context, arc, edge, target.related, target.constrained)
     return settings, constraint.search_point(context, settings, target.value)
 
@@ -120,6 +117,23 @@ RUN_FIELDS = {
     "search": ("reference_delay", "held", "value", "steps", "widenings", "transients"),
 }
 
+# the glitch limit has no output edge, so no reference delay and nothing to screen
+GLITCH_FIELDS = {
+    "nominal": ("passes", "below_passes", "transients"),
+    "search": ("held", "value", "steps", "widenings", "transients"),
+}
+
+
+def criterion(context, target):
+    return constraint.find_record(context.description, target.table)[1].criterion
+
+
+def run_fields(context, target, kind):
+    fields = GLITCH_FIELDS if criterion(context, target) == "glitch" else RUN_FIELDS
+    if kind not in fields:
+        raise ConstraintError(f"{target.place}: no {kind} run where the glitch limit decides")
+    return fields[kind]
+
 
 def shift_run(parameter, sign, kind, prediction=None):
     tag = "p" if sign > 0 else "m"
@@ -131,7 +145,7 @@ def shift_run(parameter, sign, kind, prediction=None):
 
 def job(context, target, name, parameters, runs):
     deck = render(context, target, f"{target.table} constraint sensitivity {name}", parameters, runs)
-    expect = [f"{run['key']}_{field}" for run in runs for field in RUN_FIELDS[run["kind"]]]
+    expect = [f"{run['key']}_{field}" for run in runs for field in run_fields(context, target, run["kind"])]
     expect += [f"nominal_{parameter.index}" for parameter in parameters]
     return Job(f"{context.cell}-constraint-{target.key}-{name}", deck, expect)
 
@@ -192,11 +206,16 @@ def screened_set(changes, bounds, candidates, move=SIGMA_MOVE):
     return sorted(screened)
 
 
-def classify(nominal_result, target):
+def classify(nominal_result, target, criterion="pushout"):
     """What sets the nominal constraint: the pushout or the glitch limit and final state."""
     if nominal_result["n_passes"] < 0.5:
         raise ConstraintError(f"{target.place}: the nominal constraint {target.value * 1e12:.2f} ps "
                               f"fails the pass test in the sensitivity deck")
+    if criterion == "glitch":
+        if nominal_result["n_below_passes"] > 0.5:
+            raise ConstraintError(f"{target.place}: {common.RESOLUTION * 1e12:g} ps below the nominal "
+                                  f"constraint the trial still passes")
+        return "glitch or final state"
     limit, final, glitch = (nominal_result[f"n_below_{name}"] > 0.5
                             for name in ("limit", "final", "glitch"))
     if limit and final and glitch:
@@ -227,21 +246,22 @@ def estimate(nominal_result, screen_result, key, slope):
     return change, abs(change)
 
 
-def search_values(results, run, target):
+def search_values(results, run, target, fields=RUN_FIELDS["search"]):
     if results[f"{run['key']}_held"] < 0.5:
         raise ConstraintError(f"{target.place}: {run['label']}: the bracket never held up to the "
                               f"full bracket")
-    return {field: results[f"{run['key']}_{field}"] for field in RUN_FIELDS["search"]}
+    return {field: results[f"{run['key']}_{field}"] for field in fields}
 
 
 def run_point(context, target, parameters, counts):
     """Constraint changes of every shifted parameter at one point, with the screening record."""
     nominal_result = spice.run_jobs([nominal_job(context, target)], context.build, 1)[0]
     count(counts, "nominal", nominal_result["n_transients"])
-    kind = classify(nominal_result, target)
+    kind = classify(nominal_result, target, criterion(context, target))
     record = {"target": target.record(), "kind": kind,
-              "reference_delay": nominal_result["n_reference_delay"],
-              "delay": nominal_result["n_delay"], "parameters": {}}
+              "reference_delay": nominal_result.get("n_reference_delay"),
+              "delay": nominal_result.get("n_delay"), "parameters": {},
+              "nominal_transients": int(round(nominal_result["n_transients"]))}
     entries = {parameter.index: {"plus": {}, "minus": {}} for parameter in parameters}
     predictions = {}
     candidates, bounds = [], {}
@@ -290,11 +310,11 @@ def run_point(context, target, parameters, counts):
         finished = spice.run_jobs([item for _, item in pairs], context.build, context.workers)
         for (part, _), result in zip(pairs, finished):
             for run in part:
-                values = search_values(result, run, target)
+                values = search_values(result, run, target, run_fields(context, target, "search"))
                 side = "plus" if run["sign"] > 0 else "minus"
                 entries[run["parameter"]][side].update(
                     value=values["value"], change=values["value"] - target.value,
-                    search_reference_delay=values["reference_delay"],
+                    search_reference_delay=values.get("reference_delay"),
                     steps=int(values["steps"]), widenings=int(values["widenings"]),
                     transients=int(values["transients"]))
                 count(counts, "rebisection", values["transients"])
@@ -337,7 +357,7 @@ def point_sigma(record, parameters):
             "slopes": slopes.tolist(), "curvatures": curvatures.tolist(), "shares": shares.tolist()}
 
 
-def characterise(context, fit, result, which="validation", tables=TABLES):
+def characterise(context, fit, result, which="validation", tables=None):
     """Constraint sigma at the chosen points of one cell."""
     started = time.time()
     parameters = transistors.cell_parameters(context.kit, context.corner.name, context.netlist,
@@ -347,13 +367,14 @@ def characterise(context, fit, result, which="validation", tables=TABLES):
     transistors.delvto_check(parameters, fit)
     counts = {}
     points = []
-    for target in targets(result, which, tables):
+    chosen = targets(result, which, tables, context.description)
+    for target in chosen:
         point_started = time.time()
         record = run_point(context, target, parameters, counts)
         record.update(point_sigma(record, parameters))
         record["seconds"] = time.time() - point_started
         points.append(record)
-    parsed = parsed_values(context, targets(result, which, tables)[0], parameters)
+    parsed = parsed_values(context, chosen[0], parameters)
     return {
         "cell": context.cell, "corner": context.corner.name, "netlist": str(context.netlist),
         "fit": {key: fit[key] for key in ("path", "sha256", "synthetic")}, "which": which,
@@ -381,7 +402,7 @@ def find_point(sigma, table, place):
 def sigma_tables(sigma):
     """Early and late 3 x 3 tables in seconds, by table; a point not built raises."""
     tables = {}
-    for table in TABLES:
+    for table in dict.fromkeys(record["target"]["table"] for record in sigma["points"]):
         out = {"early": np.zeros((3, 3)), "late": np.zeros((3, 3))}
         for row in range(3):
             for column in range(3):
@@ -412,13 +433,15 @@ def point_rows(sigma):
         target = record["target"]
         transients = sum(int(entry[side].get("transients", 0)) for entry in record["parameters"].values()
                          for side in ("plus", "minus"))
-        screening = 2 * 2 * len(record["parameters"]) if record["kind"] == "pushout" else 0
+        screening = sum(2 for entry in record["parameters"].values() for side in ("plus", "minus")
+                        if entry[side].get("bound") is not None)
+        nominal = record.get("nominal_transients", 5)
         lines.append(f"| {target['table']} | ({target['subgrid'][0]}, {target['subgrid'][1]}) | "
                      f"{picoseconds(target['related'])} | {picoseconds(target['constrained'])} | "
                      f"{picoseconds(target['value'])} | {record['kind']} | {len(record['screened'])} | "
                      f"{len(record['parameters']) - len(record['screened'])} | "
                      f"{100 * record['sigma_move']:.2f}% | {picoseconds(record['early'])} | "
-                     f"{picoseconds(record['late'])} | {5 + screening + transients} | "
+                     f"{picoseconds(record['late'])} | {nominal + screening + transients} | "
                      f"{record['seconds']:.0f} |")
     return lines
 
@@ -465,6 +488,17 @@ def gate_lines(rows):
     return lines
 
 
+def glitch_lines(sigma):
+    """Where the glitch limit or the final state sets a point, nothing is screened there."""
+    glitch = [record for record in sigma["points"] if record["kind"] != "pushout"]
+    if not glitch:
+        return []
+    screened = sum(len(record["screened"]) for record in glitch)
+    return [f"At {len(glitch)} of the {len(sigma['points'])} points the glitch limit or the final state "
+            f"sets the nominal constraint. No output edge exists there, so no parameter is screened "
+            f"({screened} screened) and every shift is re-bisected.", ""]
+
+
 def report_section(sigma, command, commit, samples=None, rows=None, shift_rows=None, threshold=None):
     counts = transient_counts(sigma)
     total = sum(counts.values())
@@ -487,7 +521,7 @@ def report_section(sigma, command, commit, samples=None, rows=None, shift_rows=N
         f"| screening, 2 a shift | {counts['screening']} |",
         f"| re-bisection | {counts['rebisection']} |",
         f"| all, {len(sigma['points'])} points, {sigma['seconds']:.0f} s wall | {total} |", "",
-    ] + point_rows(sigma) + [
+    ] + glitch_lines(sigma) + point_rows(sigma) + [
         "", f"### Largest contributors, {first['target']['table']} at "
         f"({first['target']['subgrid'][0]}, {first['target']['subgrid'][1]})", "",
     ] + contributor_rows(sigma, first) + [

@@ -23,20 +23,24 @@ SEED = 1
 CONTRIBUTORS = 5
 
 
-def delay_points(context, slew, loads, row):
+def delay_arcs(context):
+    """Every delay arc of the cell with its prefix and (table, kind) pairs."""
+    description = context.description
+    arcs = description.arcs_of("delay")
+    if not arcs:
+        raise SensitivityError(f"{description.path}: no delay arc to shift")
+    return [(arc, common.arc_prefix(description, arc), delay.table_names(description, arc)) for arc in arcs]
+
+
+def first_arc(context):
+    return context.description.arcs_of("delay")[0]
+
+
+def delay_points(context, slew, loads, row, arc=None):
     """The stimulus of delay.delay_row, one point a load."""
-    arc = delay_arc(context)
+    arc = arc or first_arc(context)
     return [delay.delay_point(context, arc, slew, load, f"p{row}_{column}")
             for column, load in enumerate(loads)]
-
-
-def delay_arc(context):
-    """The one delay arc whose tables this path shifts."""
-    arcs = context.description.arcs_of("delay")
-    if len(arcs) != 1:
-        raise SensitivityError(f"{context.description.path}: the sensitivity path takes one delay arc, "
-                               f"not {len(arcs)}")
-    return arcs[0]
 
 
 def runs(parameters):
@@ -52,11 +56,11 @@ def runs(parameters):
 
 
 def render(context, title, points, parameters, run_list, seed=None, readouts=()):
-    arc = delay_arc(context)
     first = points[0]
+    related = " and ".join(dict.fromkeys(point["related"] for point in points))
     return spice.DECKS.get_template("sensitivity.sp.j2").render(
-        **context.common(title, first["sources"], {arc.pin: first["load"]}),
-        title_detail=title, related=arc.related_pin, output=arc.pin, half=number(context.half),
+        **context.common(title, first["sources"], {first["output"]: first["load"]}),
+        title_detail=title, related=related, output=first["output"], half=number(context.half),
         points=points, parameters=parameters, runs=run_list, seed=seed, readouts=list(readouts))
 
 
@@ -65,19 +69,24 @@ def result_keys(run_list, points):
             for point in points for edge in point["edges"] for kind in ("delay", "transition")]
 
 
-def row_job(context, parameters, slew, loads, row):
-    """One deck for a delay table row: every run over every load, models loaded once."""
-    points = delay_points(context, slew, loads, row)
+def row_job(context, parameters, slew, loads, row, arc=None):
+    """One deck for a delay table row of one arc: every run over every load, models loaded once."""
+    arc = arc or first_arc(context)
+    prefix = common.arc_prefix(context.description, arc)
+    points = delay_points(context, slew, loads, row, arc)
     run_list = runs(parameters)
-    deck = render(context, f"sensitivity row {row}", points, parameters, run_list)
+    title = f"sensitivity row {row}" if not prefix else f"sensitivity {arc.related_pin} to {arc.pin} row {row}"
+    deck = render(context, title, points, parameters, run_list)
     expect = result_keys(run_list, points) + [f"nominal_{parameter.index}" for parameter in parameters]
-    return Job(f"{context.cell}-sensitivity-{row}", deck, expect)
+    return Job(f"{context.cell}-sensitivity-{prefix}{row}", deck, expect)
 
 
 def run_rows(context, parameters, slews, loads, counts=None):
-    """Every run's four tables, as arrays shaped (runs, slews, loads) by table name."""
-    jobs = [row_job(context, parameters, slew, loads, row) for row, slew in enumerate(slews)]
-    order = sorted(range(len(jobs)), key=lambda index: -slews[index])
+    """Every run's tables of every delay arc, as arrays shaped (runs, slews, loads) by table name."""
+    arcs = delay_arcs(context)
+    jobs = [row_job(context, parameters, slew, loads, row, arc) for arc, _, _ in arcs
+            for row, slew in enumerate(slews)]
+    order = sorted(range(len(jobs)), key=lambda index: -slews[index % len(slews)])
     finished = spice.run_jobs([jobs[index] for index in order], context.build, context.workers)
     results = [None] * len(jobs)
     for index, result in zip(order, finished):
@@ -86,14 +95,21 @@ def run_rows(context, parameters, slews, loads, counts=None):
 
     derate = context.header.number("slew_derate_from_library")
     keys = [run["key"] for run in runs(parameters)]
-    tables = {name: np.zeros((len(keys), len(slews), len(loads))) for name in TABLES}
-    for row, result in enumerate(results):
-        for column in range(len(loads)):
-            for index, key in enumerate(keys):
-                for edge in ("rise", "fall"):
-                    prefix = f"{key}_p{row}_{column}_{edge}"
-                    tables[f"cell_{edge}"][index, row, column] = result[f"{prefix}_delay"]
-                    tables[f"{edge}_transition"][index, row, column] = result[f"{prefix}_transition"] / derate
+    tables = {}
+    for number_, (arc, prefix, names) in enumerate(arcs):
+        for table, kind in names:
+            tables[table] = np.zeros((len(keys), len(slews), len(loads)))
+        for row in range(len(slews)):
+            result = results[number_ * len(slews) + row]
+            for column in range(len(loads)):
+                for index, key in enumerate(keys):
+                    for table, kind in names:
+                        edge = kind.removeprefix("cell_").removesuffix("_transition")
+                        found = f"{key}_p{row}_{column}_{edge}"
+                        if kind.startswith("cell_"):
+                            tables[table][index, row, column] = result[f"{found}_delay"]
+                        else:
+                            tables[table][index, row, column] = result[f"{found}_transition"] / derate
     parsed = np.array([[result[f"nominal_{parameter.index}"] for parameter in parameters]
                        for result in results])
     return keys, tables, parsed
@@ -147,10 +163,13 @@ def sample_seed(seed, cell, index):
 
 
 def monte_carlo_jobs(context, parameters, slew, load, samples, seed):
-    """One deck a sample: the kit's mismatch drawn at parse with its own seed."""
+    """One deck a sample with one point of every delay arc: the kit's mismatch drawn at parse."""
     mismatch = kits.trimmed_models(context.kit, context.corner.name, context.build, "mismatch")
     sampled = dataclasses.replace(context, models=mismatch)
-    points = delay_points(sampled, slew, [load], 0)
+    points = []
+    for arc, prefix, _ in delay_arcs(context):
+        point = delay.delay_point(sampled, arc, slew, load, f"{prefix.lower()}p0_0")
+        points.append(point)
     run_list = [dict(key="mc", label="kit mismatch as drawn", set=[], restore=[])]
     readouts = [(str(parameter.index), parameter.query) for parameter in parameters]
     expect = result_keys(run_list, points) + [f"drawn_{name}" for name, _ in readouts]
@@ -179,11 +198,15 @@ def second_simulation(context, parameters, parsed, response, slews, loads, posit
     results = spice.run_jobs(jobs, context.build, context.workers)
     common.add_counts(counts, ngspice_runs=len(jobs), transients=common.analyses(jobs, "tran"))
     derate = context.header.number("slew_derate_from_library")
-    measured = {name: [] for name in TABLES}
-    for result in results:
-        for edge in ("rise", "fall"):
-            measured[f"cell_{edge}"].append(result[f"mc_p0_0_{edge}_delay"])
-            measured[f"{edge}_transition"].append(result[f"mc_p0_0_{edge}_transition"] / derate)
+    measured = {}
+    for arc, prefix, names in delay_arcs(context):
+        for table, kind in names:
+            edge = kind.removeprefix("cell_").removesuffix("_transition")
+            found = f"mc_{prefix.lower()}p0_0_{edge}"
+            if kind.startswith("cell_"):
+                measured[table] = [result[f"{found}_delay"] for result in results]
+            else:
+                measured[table] = [result[f"{found}_transition"] / derate for result in results]
     shifts = np.array([[result[f"drawn_{parameter.index}"] - parsed[parameter.index]
                         for parameter in parameters] for result in results])
     spread = shifts.std(axis=0, ddof=1)
@@ -191,8 +214,8 @@ def second_simulation(context, parameters, parsed, response, slews, loads, posit
         dead = [parameters[index].name for index in np.flatnonzero(spread == 0)]
         raise SensitivityError(f"mismatch samples drew no spread for {', '.join(dead)}")
     rows = []
-    for name in TABLES:
-        values = np.array(measured[name])
+    for name, values in measured.items():
+        values = np.array(values)
         if np.ptp(values) == 0:
             raise SensitivityError(f"{name}: the {samples} mismatch samples all gave {values[0]:g} s")
         table = response[name]
@@ -244,6 +267,8 @@ def characterise(context, fit, slews, loads, samples=SAMPLES, seed=SEED, positio
         "delvto_shifts": shifts,
         "cached_decks": cached,
         "parsed": {str(key): value for key, value in parsed.items()},
+        "arcs": [{"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                  "tables": dict(names)} for arc, _, names in delay_arcs(context)],
         "tables": {name: {key: np.asarray(value).tolist() for key, value in table.items()}
                    for name, table in response.items()},
         "second_simulation": second,
@@ -256,8 +281,7 @@ def characterise(context, fit, slews, loads, samples=SAMPLES, seed=SEED, positio
 
 def liberty_sigma(sigma):
     """The early and late tables in seconds, as writer.cell_group takes them."""
-    return {name: {"early": sigma["tables"][name]["early"], "late": sigma["tables"][name]["late"]}
-            for name in TABLES}
+    return {name: {"early": table["early"], "late": table["late"]} for name, table in sigma["tables"].items()}
 
 
 def picoseconds(value):
@@ -268,8 +292,7 @@ def corner_rows(sigma):
     slews, loads = sigma["slews"], sigma["loads"]
     lines = ["| Table | Slew (ps) | Load (fF) | Nominal (ps) | Early (ps) | Late (ps) |",
              "|---|---|---|---|---|---|"]
-    for name in TABLES:
-        table = sigma["tables"][name]
+    for name, table in sigma["tables"].items():
         for row in sorted({0, len(slews) - 1}):
             for column in sorted({0, len(loads) - 1}):
                 lines.append(f"| {name} | {picoseconds(slews[row])} | {loads[column] * 1e15:.2f} | "
@@ -282,7 +305,7 @@ def corner_rows(sigma):
 def contributor_rows(sigma):
     lines = []
     parameters = sigma["parameters"]
-    for name in TABLES:
+    for name in sigma["tables"]:
         shares = np.asarray(sigma["tables"][name]["shares"])
         mean = shares.reshape(len(parameters), -1).mean(axis=1)
         low = shares.reshape(len(parameters), -1).min(axis=1)
@@ -404,7 +427,7 @@ def cached_decks(context, parameters, slews, loads):
 
 def check_nominal(sigma, result):
     """The unshifted runs must reproduce the characterised nominal tables exactly."""
-    for name in TABLES:
+    for name in sigma["tables"]:
         read = np.asarray(sigma["tables"][name]["nominal"])
         stored = np.asarray(result["delay"][name])
         if read.shape != stored.shape or not np.array_equal(read, stored):
@@ -414,15 +437,15 @@ def check_nominal(sigma, result):
 
 def write_library(kit, context, result, sigma, target, readback_copy):
     area = writer.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), result["cell"])
-    cell_text = writer.cell_group(result, context.header, area, liberty_sigma(sigma))
+    cell_text = writer.cell_group(result, context.header, area, liberty_sigma(sigma), context.description)
     counts = (len(result["slews"]), len(result["loads"]), len(result["constraint_slews"]))
     text = writer.library(f"vela_{result['cell']}", context.header, [cell_text.rstrip("\n")],
                            result["slews"], "read-back copy written by vela sensitivity", counts,
                            keep_sigma=True)
     readback_copy.parent.mkdir(parents=True, exist_ok=True)
     readback_copy.write_text(text)
-    extra = readback.sigma_tables(result, liberty_sigma(sigma), context.header)
-    mismatches = readback.compare(readback_copy, result, context.header, extra)
+    extra = readback.sigma_tables(result, liberty_sigma(sigma), context.header, context.description)
+    mismatches = readback.compare(readback_copy, result, context.header, extra, context.description)
     if mismatches:
         shown = "\n  ".join(mismatches[:10])
         raise SensitivityError(f"{readback_copy} does not read back as written "

@@ -1,0 +1,440 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vela import spice
+from vela.cells import describe
+from vela.checks import validation
+from vela.context import Context
+from vela.extract import extract
+from vela.kit import Kit, corner, trimmed_models
+from vela.liberty import readback, writer
+from vela.liberty import sigma as sigma_groups
+from vela.liberty.header import read_header
+from vela.measure import common, constraint, delay
+from vela.variation import transistors
+from vela.variation.montecarlo import delay as delay_samples
+from vela.variation.sensitivity import constraint as constraint_sensitivity
+from vela.variation.sensitivity import delay as delay_sensitivity
+
+CASES = Path(__file__).parent / "cases"
+FIT = CASES / "sensitivity_fit_synthetic.json"
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+CORNER = "tt_025C_1v80"
+PS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="module")
+def header(kit):
+    return read_header(kit.liberty(CORNER), [CELL])
+
+
+@pytest.fixture(scope="module")
+def description():
+    return describe(CELL, CASES)
+
+
+@pytest.fixture(scope="module")
+def context(kit, header, description, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("arcs")
+    netlist = extract(kit, [CELL], out=folder / "extracted")[CELL]
+    return Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=netlist,
+                   models=trimmed_models(kit, CORNER, build=folder), header=header, build=folder,
+                   workers=3, description=description)
+
+
+def clear_arc(description):
+    return next(arc for arc in description.arcs_of("delay") if arc.timing_type == "clear")
+
+
+def clock_arc(description):
+    return next(arc for arc in description.arcs_of("delay") if arc.timing_type == "rising_edge")
+
+
+# delay family
+
+
+def test_two_delay_arcs_have_their_own_tables(description):
+    clock, clear = clock_arc(description), clear_arc(description)
+    clock_tables = [kind for _, kind in delay.table_names(description, clock)]
+    clear_tables = delay.table_names(description, clear)
+    assert clock_tables == ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+    assert [kind for _, kind in clear_tables] == ["cell_fall", "fall_transition"]
+    prefix = common.arc_prefix(description, clear)
+    assert prefix and all(table == prefix + kind for table, kind in clear_tables)
+    names = delay.delay_table_names(description)
+    assert len(names) == len(set(names)) == 6
+
+
+def test_clear_stores_a_one_then_acts(context, description):
+    point = delay.delay_point(context, clear_arc(description), 50 * PS, 1e-15, "p0_0")
+    assert (point["related"], point["output"]) == ("RESET_B", "Q")
+    assert [edge["related"] for edge in point["edges"]] == ["fall"]
+    assert [edge["output"] for edge in point["edges"]] == ["fall"]
+    assert point["sources"]["D"] == "0 1.8"
+
+    # the clock pulses once before RESET_B falls, and RESET_B starts high
+    clock = [float(value) for value in point["sources"]["CLK"].split()]
+    reset = [float(value) for value in point["sources"]["RESET_B"].split()]
+    assert clock[1] == 0 and max(clock[1::2]) == 1.8 and clock[-1] == 0
+    assert reset[1] == 1.8 and reset[-1] == 0
+    assert clock[-2] < reset[-4] < float(point["stop"])
+
+
+def test_clear_delay_in_ngspice(context, description):
+    loads = [0.5e-15, 50e-15]
+    job = delay.delay_row(context, clear_arc(description), 20 * PS, loads, 0)
+    found = spice.run_jobs([job], context.build, 1)[0]
+    small, large = found["p0_0_fall_delay"], found["p0_1_fall_delay"]
+    assert 50 * PS < small < large < 2e-9
+    assert found["p0_0_fall_transition"] < found["p0_1_fall_transition"]
+
+
+def test_only_clocked_and_asynchronous_arcs_have_a_stimulus(context, description):
+    arc = constraint.find_record(description, "setup_rise")[0]
+    with pytest.raises(Exception, match="no stimulus"):
+        delay.delay_point(context, arc, 50 * PS, 1e-15, "p0_0")
+
+
+# sensitivity and Monte Carlo over both arcs, ngspice stubbed
+
+
+def stubbed(jobs, build, workers=None):
+    """Each measurement is 1 ps in the clock arc's decks and 7 ps in the clear arc's."""
+    results = []
+    for job in jobs:
+        value = 7 * PS if "RESET_B to Q" in job.deck.splitlines()[0] else 1 * PS
+        results.append({key: 0.0 if key.startswith("nominal_") else value for key in job.expect})
+    return results
+
+
+def test_sensitivity_rows_of_both_arcs(context, monkeypatch):
+    monkeypatch.setattr(spice, "run_jobs", stubbed)
+    parameters = transistors.cell_parameters(context.kit, CORNER, context.netlist, CELL,
+                                             transistors.read_fit(FIT, CORNER))[:2]
+    slews, loads = np.array([10 * PS, 100 * PS]), np.array([1e-15, 2e-15])
+    keys, tables, _ = delay_sensitivity.run_rows(context, parameters, slews, loads)
+    assert set(tables) == set(delay.delay_table_names(context.description))
+    derate = context.header.number("slew_derate_from_library")
+    for arc, value in ((clock_arc(context.description), 1 * PS), (clear_arc(context.description), 7 * PS)):
+        for name, kind in delay.table_names(context.description, arc):
+            expected = value if kind.startswith("cell_") else value / derate
+            assert tables[name].shape == (len(keys), 2, 2)
+            assert np.all(tables[name] == expected), name
+
+
+def test_montecarlo_points_of_both_arcs(context):
+    slews, loads = np.array([10 * PS, 100 * PS]), np.array([1e-15, 2e-15])
+    positions = delay_samples.validation_positions(slews, loads)
+    listed = delay_samples.points(context, slews, loads, positions)
+    assert len(listed) == 2 * len(positions)
+    assert len({item["key"] for item in listed}) == len(listed)
+    assert {(item["related"], item["output"]) for item in listed} == {("CLK", "Q"), ("RESET_B", "Q")}
+    assert delay_samples.table_columns(listed) == delay.delay_table_names(context.description)
+
+    # each table takes its own arc's measurement at its own column
+    results = []
+    for sample in range(3):
+        result = {}
+        for item in listed:
+            for edge in item["edges"]:
+                scale = 7 if item["related"] == "RESET_B" else 1
+                result[f"{item['key']}_{edge['name']}_delay"] = scale * (item["column"] + 1) * PS + sample * PS
+                result[f"{item['key']}_{edge['name']}_transition"] = scale * PS
+        results.append(result)
+    _, measured = delay_samples.collect(results, [], listed, np.zeros(0), 1.0)
+    clear = common.arc_prefix(context.description, clear_arc(context.description))
+    assert np.allclose(measured[f"{clear}cell_fall"][0], [7 * PS, 14 * PS, 21 * PS, 28 * PS])
+    plain = common.arc_prefix(context.description, clock_arc(context.description))
+    assert np.allclose(measured[f"{plain}cell_fall"][2], [3 * PS, 4 * PS, 5 * PS, 6 * PS])
+
+
+# Liberty of two delay arcs on one pin
+
+
+def synthetic_result(description, header):
+    """Nominal tables of every arc with distinct values, in the shape the writer reads."""
+    slews = list(common.slew_grid(3))
+    loads = list(np.geomspace(0.5e-15, 0.1e-12, 3))
+    constraint_slews = list(common.constraint_grid(3))
+    delays, constraints = {}, {}
+    for number_, name in enumerate(delay.delay_table_names(description)):
+        delays[name] = (np.arange(9).reshape(3, 3) * PS + (number_ + 1) * 10 * PS).tolist()
+    for arc in description.arcs:
+        prefix = common.arc_prefix(description, arc)
+        for edge in dict.fromkeys(edge.edge for edge in arc.edges):
+            if arc.kind == "pulse":
+                level = "high" if edge == "rise" else "low"
+                constraints[f"{prefix}pulse_{level}"] = [100 * PS, 110 * PS, 120 * PS]
+            elif arc.kind == "constraint":
+                constraints[f"{prefix}{common.family(arc)}_{edge}"] = (np.arange(9).reshape(3, 3) * PS).tolist()
+    return {"cell": CELL, "corner": CORNER, "slews": slews, "loads": loads,
+            "constraint_slews": constraint_slews, "max_capacitance": loads[-1],
+            "delay": delays, "constraint": constraints,
+            "capacitance": {f"{pin}_{edge}": 2e-15 for pin in description.inputs for edge in ("rise", "fall")},
+            "output_energy": {edge: np.full((3, 3), 1e-14).tolist() for edge in ("rise", "fall")},
+            "input_energy": {f"{pin}_{edge}": [1e-15] * 3 for pin in description.inputs
+                             for edge in ("rise", "fall")},
+            "leakage": [{"when": "CLK", "power": 1e-9}]}
+
+
+def delay_sigma(description):
+    sigma = {}
+    for number_, name in enumerate(delay.delay_table_names(description)):
+        base = np.arange(9, dtype=float).reshape(3, 3) * 0.1 * PS + (number_ + 1) * PS
+        sigma[name] = {"early": base, "late": base * 1.2}
+    return sigma
+
+
+def written_library(tmp_path, kit, header, description, result, sigma):
+    area = writer.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), CELL)
+    text = writer.cell_group(result, header, area, sigma, description)
+    path = tmp_path / "cell.lib"
+    counts = (len(result["slews"]), len(result["loads"]), len(result["constraint_slews"]))
+    path.write_text(writer.library("vela_test", header, [text.rstrip("\n")], result["slews"], "test",
+                                   counts, keep_sigma=True))
+    return path
+
+
+def test_two_delay_arcs_read_back(tmp_path, kit, header, description):
+    result = synthetic_result(description, header)
+    sigma = delay_sigma(description)
+    path = written_library(tmp_path, kit, header, description, result, sigma)
+    extra = readback.sigma_tables(result, sigma, header, description)
+    assert {(table.related, table.timing_type) for table in extra} == {("CLK", "rising_edge"),
+                                                                       ("RESET_B", "clear")}
+    assert readback.compare(path, result, header, extra, description) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_read_back_tells_the_two_cell_fall_tables_apart(tmp_path, kit, header, description, order):
+    result = synthetic_result(description, header)
+    sigma = delay_sigma(description)
+    path = written_library(tmp_path, kit, header, description, result, sigma)
+    names = [common.arc_prefix(description, arc) + "cell_fall"
+             for arc in (clock_arc(description), clear_arc(description))][::order]
+    swapped = dict(sigma, **{names[0]: sigma[names[1]], names[1]: sigma[names[0]]})
+    assert not np.array_equal(sigma[names[0]]["early"], sigma[names[1]]["early"])
+    mismatches = readback.compare(path, result, header, readback.sigma_tables(result, swapped, header, description),
+                                  description)
+    assert any("RESET_B clear" in line for line in mismatches)
+    assert any("CLK rising_edge" in line for line in mismatches)
+
+
+# admission keyed by arc
+
+
+def passing_rows(records):
+    rows = {}
+    for record in records:
+        for row, column in validation.table_positions(record["table"], record["values"].shape):
+            key = tuple(str(record[name]) for name in validation.KEY[:6]) + (str(row), str(column))
+            rows[key] = {"table_hash": record["hash"], "result": "pass", "reason": ""}
+    return rows
+
+
+@pytest.mark.parametrize("kept", ["rising_edge", "clear"])
+def test_admission_keyed_by_arc(tmp_path, kit, header, description, kept):
+    result = synthetic_result(description, header)
+    path = written_library(tmp_path, kit, header, description, result, delay_sigma(description))
+    records = validation.sigma_groups(validation.read_library(path))
+    falls = [record for record in records if record["table"] == "ocv_sigma_cell_fall"]
+    assert {record["timing_type"] for record in falls} == {"rising_edge", "clear"}
+    assert len({record["hash"] for record in falls}) == 4
+    rows = passing_rows([record for record in records if record["timing_type"] == kept])
+    text, left_out = validation.admit(path.read_text(), rows)
+    assert left_out and all(kept not in place for place, _ in left_out)
+    admitted = validation.sigma_groups(validation.parse_liberty(text))
+    assert {record["timing_type"] for record in admitted} == {kept}
+
+
+def test_written_tables_keep_the_timing_groups_apart(tmp_path, kit, header, description):
+    result = synthetic_result(description, header)
+    sigma = delay_sigma(description)
+    library = validation.read_library(written_library(tmp_path, kit, header, description, result, sigma))
+    clock = validation.written_tables(library, CELL, clock_arc(description))
+    clear = validation.written_tables(library, CELL, clear_arc(description))
+    assert len(clock) == 8 and len(clear) == 4
+    name = common.arc_prefix(description, clear_arc(description)) + "cell_fall"
+    read = clear[("ocv_sigma_cell_fall", "early")]["values"] * header.time_scale
+    assert np.allclose(read, sigma[name]["early"], rtol=1e-6)
+
+
+# constraint sigma of every constraint arc
+
+
+def constraint_tables(description):
+    tables = {}
+    for offset, table in enumerate(constraint_sensitivity.constraint_tables(description)):
+        base = np.arange(9, dtype=float).reshape(3, 3) * PS + (offset + 1) * PS
+        tables[table] = {"early": base, "late": base * 1.1}
+    return tables
+
+
+def test_constraint_tables_of_every_arc(description):
+    names = constraint_sensitivity.constraint_tables(description)
+    assert names == ["setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery_rise", "removal_rise"]
+
+
+def test_constraint_sigma_into_each_timing_group(tmp_path, kit, header, description):
+    result = synthetic_result(description, header)
+    area = writer.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), CELL)
+    text = writer.cell_group(result, header, area, None, description)
+    tables = constraint_tables(description)
+    axis = np.asarray(result["constraint_slews"])
+    inserted = sigma_groups.insert_tables(text, description, tables, axis, header)
+    path = sigma_groups.wrapped_library(type("C", (), {"header": header})(), inserted, result,
+                                        tmp_path / "cell.lib")
+    library = validation.read_library(path)
+    assert sigma_groups.check_read_back(library, result, tables, axis, header, description) == []
+    found = sigma_groups.read_tables(library, CELL, description)
+    assert found[("removal_rise", "early")]["timing_type"] == "removal_rising"
+    assert found[("removal_rise", "early")]["pin"] == "RESET_B"
+    assert found[("recovery_rise", "late")]["timing_type"] == "recovery_rising"
+    assert sigma_groups.sta_read(path, tmp_path) == []
+
+
+@pytest.mark.parametrize("edited", ["recovery_rise", "removal_rise"])
+def test_constraint_read_back_names_the_edited_arc(tmp_path, kit, header, description, edited):
+    result = synthetic_result(description, header)
+    area = writer.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), CELL)
+    tables = constraint_tables(description)
+    axis = np.asarray(result["constraint_slews"])
+    inserted = sigma_groups.insert_tables(writer.cell_group(result, header, area, None, description),
+                                          description, tables, axis, header)
+    path = sigma_groups.wrapped_library(type("C", (), {"header": header})(), inserted, result,
+                                        tmp_path / "cell.lib")
+    changed = {name: dict(value) for name, value in tables.items()}
+    changed[edited]["early"] = tables[edited]["early"] * 1.01
+    problems = sigma_groups.check_read_back(validation.read_library(path), result, changed, axis, header,
+                                            description)
+    assert len(problems) == 1 and problems[0].startswith(f"{edited} early")
+
+
+def test_glitch_nominal_classified_and_below_checked():
+    target = constraint_sensitivity.Target("removal_rise", (0, 0), (0, 0), PS, PS, -20 * PS)
+    assert constraint_sensitivity.classify({"n_passes": 1.0, "n_below_passes": 0.0}, target,
+                                           "glitch") == "glitch or final state"
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="still passes"):
+        constraint_sensitivity.classify({"n_passes": 1.0, "n_below_passes": 1.0}, target, "glitch")
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="fails the pass test"):
+        constraint_sensitivity.classify({"n_passes": 0.0, "n_below_passes": 0.0}, target, "glitch")
+
+
+def test_gate_rows_carry_each_arc(header, description):
+    targets = [{"table": table, "subgrid": [0, 0], "position": [0, 0], "related": PS, "constrained": PS,
+                "value": 0.0} for table in ("setup_rise", "removal_rise")]
+    estimate = {key: np.array([10 * PS, 12 * PS]) for key in (
+        "early", "late", "plain_early", "plain_late", "first_early", "first_late")}
+    estimate.update({key: np.array([0.1 * PS, 0.1 * PS]) for key in (
+        "early_error", "late_error", "plain_early_error", "plain_late_error", "difference_error")})
+    estimate["correlation"] = np.array([0.9, 0.9])
+    records = [{"target": target, "early": 10 * PS, "late": 10 * PS} for target in targets]
+    sigma = {"constraint_slews": list(common.constraint_grid(9)), "subgrid": [0, 4, 8]}
+    rows = validation.gate_rows(sigma, {"samples": 50}, {"records": records, "estimate": estimate},
+                                {"cell": CELL}, header, 3.0, None, description)
+    arcs = {(row["pin"], row["related_pin"], row["timing_type"]) for row in rows}
+    assert arcs == {("D", "CLK", "setup_rising"), ("RESET_B", "CLK", "removal_rising")}
+
+
+# removal of dfrtp_4: the glitch limit sets it, so every shift is re-bisected
+
+
+def cleared_first(settings_of):
+    """The removal stimulus with the clear settled before the glitch window and the moving edge.
+
+    The stimulus on main opens the window one clock span after the start, before
+    RESET_B falls, and lets the moving edge come so soon after the fall that a short
+    low pulse may not clear Q. This stands in for it until the nominal stimulus of
+    dfrtp_4 lands.
+    """
+    def settings(context, arc, edge, related_slew, constrained_slew):
+        if arc.timing_type != "removal_rising":
+            return settings_of(context, arc, edge, related_slew, constrained_slew)
+        vdd = context.vdd
+        related_ramp, constrained_ramp = context.ramp(related_slew), context.ramp(constrained_slew)
+        span = common.settle(related_ramp, common.CONSTRAINT_LOAD)
+        start = related_ramp / 2 + common.STARTUP
+        passing = related_ramp / 2 + constrained_ramp / 2 + 1.5e-9
+        failing = -(related_ramp / 2 + constrained_ramp / 2 + 1.0e-9)
+
+        # RESET_B falls, Q clears and settles, then RESET_B rises around the clock edge
+        change = max(start + 1.5 * span, start + related_ramp / 2 + constrained_ramp / 2 + 0.5e-9)
+        settled = change + constrained_ramp / 2 + span
+        capture = max(start + 2 * span, settled + constrained_ramp / 2 + constrained_ramp - failing)
+        stop = capture + passing + span
+        fixed = [(change, 0, constrained_ramp)]
+        related = [(start, 1, related_ramp), (start + span, 0, related_ramp), (capture, 1, related_ramp)]
+        prefix = common.pwl(1, fixed, vdd)
+        moving = constraint.moving_edge(arc.pin, prefix, capture, 1, 0, 1, constrained_ramp, vdd)
+        sources = {arc.related_pin: common.pwl(0, related, vdd),
+                   arc.pin: common.pwl(1, fixed + [(capture + passing, 1, constrained_ramp)], vdd)}
+        constraint.held_sources(context, sources, edge.side, "removal")
+        place = (f"related slew {related_slew * 1e12:.1f} ps, "
+                 f"constrained slew {constrained_slew * 1e12:.1f} ps")
+        return dict(sources=sources, moving_pin=arc.pin, moving=moving, output_edge=edge.output_edge,
+                    related_edge="rise", output_anchor=capture, follows="0",
+                    reference_after=capture - related_ramp, passing=passing, failing=failing,
+                    stop=stop, glitch=True, place=place, criterion=edge.criterion, settled=settled,
+                    related=arc.related_pin, output=context.description.observed(arc.related_pin))
+    return settings
+
+
+@pytest.fixture(scope="module")
+def removal(context):
+    patch = pytest.MonkeyPatch()
+    patch.setattr(constraint, "constraint_settings", cleared_first(constraint.constraint_settings))
+    try:
+        fit = transistors.read_fit(FIT, CORNER)
+        parameters = transistors.cell_parameters(context.kit, CORNER, context.netlist, CELL, fit)
+        parameters, _ = transistors.threshold_gains(context.kit, CORNER, context.models, context.build,
+                                                    parameters)
+        slew = common.SLEW_RANGE[0]
+        value = constraint.constraint_point(context, "removal_rise", slew, slew)
+        target = constraint_sensitivity.Target("removal_rise", (0, 0), (0, 0), slew, slew, value)
+
+        # X5, X15, X24 and X30 take RESET_B at their gates; X17 drives Q
+        chosen = [parameter for parameter in parameters if parameter.device in ("X5", "X15", "X24", "X30")]
+        counts = {}
+        record = constraint_sensitivity.run_point(context, target, chosen, counts)
+    finally:
+        patch.undo()
+    return dict(target=target, parameters=chosen, record=record, counts=counts)
+
+
+def test_removal_is_set_by_the_glitch_limit(removal):
+    record = removal["record"]
+    assert record["kind"] == "glitch or final state"
+    assert record["screened"] == []
+    assert "screening_transients" not in removal["counts"]
+    assert removal["counts"]["nominal_transients"] == 2
+    assert record["reference_delay"] is None
+
+
+def test_removal_keeps_a_reset_stage_change(removal):
+    record = removal["record"]
+    changes = {}
+    for parameter in removal["parameters"]:
+        entry = record["parameters"][str(parameter.index)]
+        assert not entry["screened"]
+        changes[parameter.device] = (entry["plus"]["change"], entry["minus"]["change"])
+    moved = [device for device, pair in changes.items() if max(map(abs, pair)) > common.RESOLUTION]
+    assert moved, changes
+    sigma = constraint_sensitivity.point_sigma(record, removal["parameters"])
+    assert sigma["early"] > 0 and sigma["late"] > 0
+
+
+def test_removal_report_says_nothing_was_screened(removal):
+    record = dict(removal["record"], early=1 * PS, late=1 * PS, seconds=1.0, shares=[0.25] * 4)
+    sigma = {"points": [record], "counts": removal["counts"], "seconds": 1.0,
+             "parameters": [parameter.record() for parameter in removal["parameters"]]}
+    section = constraint_sensitivity.report_section(sigma, "vela constraint-sigma", "0000000")
+    assert "| glitch or final state | 0 | 4 |" in section
+    assert "no parameter is screened" in section
