@@ -134,3 +134,24 @@ def test_flipped_criterion_fails(path, simulated):
         else:
             flipped = dataclasses.replace(edge, criterion="pushout", output_edge="rise")
         assert criteria.judge(run, flipped, values), f"{name} {edge} passes with its criterion flipped"
+
+
+def records_of(simulated, family):
+    run, points = simulated["sky130_fd_sc_hd__dfrtp_4"]
+    found = [(edge, values) for name, edge, values in points if name.startswith(family)]
+    assert found, f"dfrtp_4 has no {family} record"
+    return run, found
+
+
+def test_removal_marked_pushout_fails(simulated):
+    run, found = records_of(simulated, "removal")
+    for edge, values in found:
+        for output_edge in ("rise", "fall"):
+            marked = dataclasses.replace(edge, criterion="pushout", output_edge=output_edge)
+            assert criteria.judge(run, marked, values)
+
+
+def test_recovery_marked_glitch_fails(simulated):
+    run, found = records_of(simulated, "recovery")
+    for edge, values in found:
+        assert criteria.judge(run, dataclasses.replace(edge, criterion="glitch", output_edge=""), values)

@@ -119,9 +119,40 @@ class Description:
         return self.pins[pin].get("function", "")
 
     def leakage_states(self):
-        """Every level combination of the leakage pins, high before low, in the order written."""
-        return [dict(zip(self.leakage_pins, levels))
-                for levels in itertools.product((1, 0), repeat=len(self.leakage_pins))]
+        """Every level combination of the leakage pins that the cell can hold, high before low.
+
+        An active clear or preset forces the stored value, so a state whose output
+        disagrees with it is left out.
+        """
+        states = []
+        for levels in itertools.product((1, 0), repeat=len(self.leakage_pins)):
+            state = dict(zip(self.leakage_pins, levels))
+            forced = self.forced(state)
+            outputs = [pin for pin in state if pin in self.outputs]
+            if forced is None or all(state[pin] == self.stored_output(pin, forced) for pin in outputs):
+                states.append(state)
+        return states
+
+    def asynchronous_pins(self):
+        """Each input that the storage's clear or preset reads, with that attribute's name."""
+        attributes = self.storage.get("attributes", {})
+        found = {}
+        for key in ("clear", "preset"):
+            for token in TOKEN.findall(attributes.get(key, "")):
+                if token in self.inputs:
+                    found[token] = key
+        return found
+
+    def forced(self, levels):
+        """The value that an active clear or preset stores at the given levels, else None."""
+        attributes = self.storage.get("attributes", {})
+        clear = "clear" in attributes and evaluate(attributes["clear"], levels)
+        preset = "preset" in attributes and evaluate(attributes["preset"], levels)
+        if clear and preset:
+            raise DescriptionError(f"{self.path}: clear and preset both active at {when(levels)}")
+        if clear:
+            return 0
+        return 1 if preset else None
 
     def clocks(self):
         return tuple(name for name, pin in self.pins.items() if pin.get("clock"))

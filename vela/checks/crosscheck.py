@@ -46,7 +46,8 @@ FREQUENCY = 1e6
 # transient setting of 1.8 nA is far above a leakage current of 30 pA.
 HOLD_OPTIONS = "method=gear"
 
-UNITS = {"capacitance": ("fF", 1e15), "leakage": ("pW", 1e12), "energy": ("fJ", 1e15)}
+UNITS = {"capacitance": ("fF", 1e15), "leakage": ("pW", 1e12), "energy": ("fJ", 1e15),
+         "removal": ("ps", 1e12)}
 
 
 class CrosscheckError(CharacterisationError):
@@ -496,6 +497,11 @@ def check(context, result):
     rows = []
     for family in (capacitance, leakage, output_energy, input_energy):
         rows += mark_alike(family)
+
+    # removal by a bisection of its own, where the cell has one
+    from vela.checks import removal
+    if removal.removal_arcs(description):
+        rows += removal.check(context, result)
     return rows
 
 
@@ -507,9 +513,12 @@ def report(rows):
         unit, scale = UNITS[row["kind"]]
         difference = (row["product"] - row["second"]) / abs(row["second"])
         alike = ", ".join(row["alike"]) or "none"
+        limit = f"{row['relative'] * 100:g}%"
+        if row["kind"] == "removal":
+            limit = f"{row['bound'] * scale:.3g} {unit}"
         lines.append(
             f"| {row['cell']} | {row['kind']} {row['figure']} | {row['point']} | "
             f"{row['product'] * scale:.5g} {unit} | {row['second'] * scale:.5g} {unit} | "
-            f"{difference * 100:+.3f}% | {row['relative'] * 100:g}% | {alike} | "
+            f"{difference * 100:+.3f}% | {limit} | {alike} | "
             f"{'pass' if row['passed'] else 'MISS'} |")
     return "\n".join(lines)

@@ -132,9 +132,13 @@ def cell_group(result, header, area, sigma=None, description=None):
         return {"related": arc.related_pin, "type": arc.timing_type, "sense": arc.timing_sense,
                 "when": arc.when, "sdf_cond": arc.sdf_cond, "tables": arc_tables(arc)}
 
+    # an arc that the result lists as unmeasured has no tables and no timing group
+    unmeasured = set(result.get("unmeasured", ()))
+    written = [arc for arc in description.arcs
+               if f"{arc.pin} {arc.timing_type} {arc.related_pin}" not in unmeasured]
     pins = []
     for name, pin in description.pins.items():
-        timings = [timing(arc) for arc in description.arcs if arc.pin == name]
+        timings = [timing(arc) for arc in written if arc.pin == name]
         if pin["direction"] == "input":
             pins.append({"name": name, "direction": "input",
                          "attributes": input_attributes(name, bool(pin.get("clock"))),

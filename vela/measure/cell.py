@@ -1,8 +1,11 @@
+import dataclasses
 import json
+import sys
 from pathlib import Path
 
 import numpy as np
 
+from vela.context import CharacterisationError
 from vela.measure import capacitance, constraint, delay, leakage, power, pulse
 from vela.measure.common import CONSTRAINT_LOAD, CONSTRAINT_POINTS, DELAY_POINTS, constraint_grid, load_grid, slew_grid
 
@@ -13,7 +16,7 @@ def characterise(context):
     loads = load_grid(max_capacitance)
     constraint_slews = constraint_grid(CONSTRAINT_POINTS)
     counts = {}
-    delays = delay.delay_tables(context, slews, loads, counts)
+    delays, unmeasured = delay_tables(context, slews, loads, counts)
 
     # setup, hold and pulse rows share one pool, costliest first
     rows = constraint.constraint_rows(context, constraint_slews) + pulse.pulse_rows(context, constraint_slews)
@@ -54,8 +57,28 @@ def characterise(context):
         "output_energy": {key: value.tolist() for key, value in output_energy.items()},
         "input_energy": {key: value.tolist() for key, value in input_energy.items()},
         "leakage": leak,
+        "unmeasured": unmeasured,
         "counts": counts,
     }
+
+
+def delay_tables(context, slews, loads, counts):
+    """Tables of the delay arcs that vela.measure.delay has a stimulus for, and the arcs left out.
+
+    The first delay arc keeps the plain table names, so leaving a later arc out does
+    not rename the tables of the others.
+    """
+    description = context.description
+    arcs = description.arcs_of("delay")
+    kept = tuple(arc for arc in description.arcs if arc.kind != "delay" or arc.timing_type in delay.CLOCKED)
+    unmeasured = [f"{arc.pin} {arc.timing_type} {arc.related_pin}" for arc in arcs
+                  if arc.timing_type not in delay.CLOCKED]
+    if not arcs or arcs[0].timing_type not in delay.CLOCKED:
+        raise CharacterisationError(f"{description.path}: no stimulus for the first delay arc")
+    for name in unmeasured:
+        print(f"{context.cell}: {name} not measured, no stimulus for it", file=sys.stderr)
+    reduced = dataclasses.replace(context, description=dataclasses.replace(description, arcs=kept))
+    return delay.delay_tables(reduced, slews, loads, counts), unmeasured
 
 
 def save(result, path):

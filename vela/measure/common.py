@@ -73,9 +73,13 @@ def family(arc):
 
 
 def arc_prefix(description, arc):
-    """Empty for the only arc of its family, else the pins that tell it from the others."""
+    """Empty for the first arc of its family, else the pins that tell it from the others.
+
+    The first arc keeps the plain names, which the read-back, the validation and the
+    constraint sigma address.
+    """
     same = [other for other in description.arcs if family(other) == family(arc)]
-    if len(same) == 1:
+    if same[0] == arc:
         return ""
     named = [other for other in same if (other.pin, other.related_pin) == (arc.pin, arc.related_pin)]
     if len(named) == 1:

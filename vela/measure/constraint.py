@@ -128,6 +128,7 @@ def constraint_settings(context, arc, edge, related_slew, constrained_slew):
     passing = related_ramp / 2 + constrained_ramp / 2 + 1.5e-9
     failing = -(related_ramp / 2 + constrained_ramp / 2 + 1.0e-9)
     new = 1 if edge.edge == "rise" else 0
+    settled = start + span
     if kind == "setup":
         initial = 1 - new
         earliest = start + span + constrained_ramp
@@ -140,6 +141,12 @@ def constraint_settings(context, arc, edge, related_slew, constrained_slew):
         change = max(start + 1.5 * span, start + related_ramp / 2 + constrained_ramp / 2 + 0.5e-9)
         fixed = [(change, 1 - new, constrained_ramp)]
         earliest = change + constrained_ramp + 0.05e-9
+        if arc.pin in context.description.asynchronous_pins():
+
+            # The clear or preset before the clock edge sets the stored state, so the
+            # glitch window opens once it has settled and the moving edge comes later.
+            settled = change + constrained_ramp / 2 + span
+            earliest = settled + constrained_ramp / 2
         capture = max(start + 2 * span, earliest + constrained_ramp - failing)
         sign = 1
         stop = capture + passing + span
@@ -158,7 +165,7 @@ def constraint_settings(context, arc, edge, related_slew, constrained_slew):
                 related_edge="rise" if active else "fall", output_anchor=capture, follows="0",
                 reference_after=capture - related_ramp, passing=passing, failing=failing,
                 stop=stop, glitch=kind == "hold", place=place, criterion=edge.criterion,
-                settled=start + span, related=arc.related_pin,
+                settled=settled, related=arc.related_pin,
                 output=context.description.observed(arc.related_pin))
 
 

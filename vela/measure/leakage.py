@@ -13,15 +13,22 @@ def leakage_output(description):
 
 
 def state_sources(context, state, start, span, ramp):
-    """Store the state's output through the storing clock, then set the other inputs to the state."""
+    """Store the state's output through the storing clock, then set the other inputs to the state.
+
+    A clear or preset pin is inactive while the clock stores, and takes its level with
+    the other inputs afterwards, so that a state with the clear active is reached by
+    clearing.
+    """
     description = context.description
     vdd = context.vdd
     clock = description.storage_clock
     output = leakage_output(description)
     stored = description.stored_output(output, state[output]) if output in state else 0
+    asynchronous = description.asynchronous_pins()
     stores = description.capture_levels(stored, {pin: state[pin] for pin in state
                                                  if pin in description.inputs
                                                  and pin not in description.storage_inputs
+                                                 and pin not in asynchronous
                                                  and pin != clock})
     edges = [(start + span, 1, ramp)]
     if not state.get(clock, 0):

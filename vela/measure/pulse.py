@@ -44,6 +44,8 @@ def pulse_settings(context, arc, edge, slew):
     the storage reads start at the other level, so that the pulse must store a change.
     """
     description = context.description
+    if arc.related_pin in description.asynchronous_pins():
+        return clearing_pulse_settings(context, arc, edge, slew)
     vdd = context.vdd
     ramp = context.ramp(slew)
     data_ramp = context.ramp(DATA_SLEW)
@@ -78,6 +80,43 @@ def pulse_settings(context, arc, edge, slew):
                 follows=follows, reference_after=after, passing=passing, failing=failing, stop=stop,
                 glitch=False, place=f"slew {slew * 1e12:.1f} ps, data {state}",
                 criterion=edge.criterion, settled=start + span, related=arc.related_pin,
+                output=description.observed(arc.related_pin), state=state)
+
+
+def clearing_pulse_settings(context, arc, edge, slew):
+    """Stimulus and pass test of a pulse on a clear or preset pin, which must change a stored value.
+
+    The pin starts active and turns inactive, the storage clock then stores the
+    other value from the side levels, and the pulse to the active level follows. The
+    output edge follows the pulse's first edge, so that edge's delay is pushed out.
+    """
+    description = context.description
+    vdd = context.vdd
+    ramp = context.ramp(slew)
+    clock_ramp = context.ramp(DATA_SLEW)
+    span = settle(ramp, CONSTRAINT_LOAD)
+    start = ramp / 2 + STARTUP
+    passing = ramp + span
+    failing = 1e-12
+    high = edge.edge == "rise"
+    inactive = 0 if high else 1
+    fixed = [(start, inactive, ramp)]
+    clock = description.storage_clock
+    stores = [(start + span, 1, clock_ramp), (start + 2 * span, 0, clock_ramp)]
+    anchor = start + 3 * span + ramp
+    prefix = pwl(1 - inactive, fixed, vdd)
+    moving = moving_pulse(arc.related_pin, prefix, anchor, high, ramp, vdd)
+    stop = anchor + passing + 1.5 * span
+    sources = {arc.related_pin: pwl(1 - inactive, fixed + [(anchor, 1 - inactive, ramp),
+                                                           (anchor + passing, inactive, ramp)], vdd),
+               clock: pwl(0, stores, vdd)}
+    held_sources(context, sources, edge.side, f"min_pulse_width of {arc.related_pin}")
+    state = " ".join(str(level) for level in edge.side.values())
+    return dict(sources=sources, moving_pin=arc.related_pin, moving=moving,
+                output_edge=edge.output_edge, related_edge=edge.edge, output_anchor=anchor,
+                follows="0", reference_after=anchor - ramp, passing=passing, failing=failing,
+                stop=stop, glitch=False, place=f"slew {slew * 1e12:.1f} ps, data {state}",
+                criterion=edge.criterion, settled=start + 2.5 * span, related=arc.related_pin,
                 output=description.observed(arc.related_pin), state=state)
 
 
