@@ -53,6 +53,8 @@ Each cell is described as data in cells/CELL.toml beside the cell list, and the 
    * - ``[[arc]]``
      - ``pin``, ``related_pin``, ``timing_type``, ``timing_sense``, ``when``, ``sdf_cond`` and a list ``edge`` of the measured edges
 
+The tables of the first arc of each family (delay, setup, hold, recovery, removal, pulse) take plain names such as cell_rise, setup_rise and pulse_high. Every later arc of a family adds its pin and related pin in front, as Q_RESET_B_cell_fall and RESET_B_RESET_B_pulse_low on dfrtp_4.
+
 Each edge names the constrained or output ``edge``, its side-input levels in ``side``, and for a constraint or pulse its ``criterion``. With ``pushout`` the correct result has an output edge, named by ``output_edge``, and the related pin to output delay may grow by at most 10%. With ``glitch`` the correct result has no output edge, and the output must stay within 10% of its rail. The criterion belongs to the edge, because one arc can have both (R25 of the design review).
 
 Two tests cover every description. One reads the specify block of the cell's module in the kit's Verilog and fails when an arc of it is missing from the description or the description holds an arc that it does not have. The other simulates the correct result of every constrained edge and side state once, far from the constraint, and fails where a pushout criterion finds no output edge or a glitch criterion sees one.
@@ -79,6 +81,12 @@ Measurements
    * - setup_rising, hold_rising of D
      - 9 x 9 over related and constrained slew, spaced evenly in log(slew + 100 ps), load 0.5 fF
      - bisection in the deck's own control loop to 0.5 ps, one deck a table row (see Predicted bisection). A trial passes when Q crosses 50% before the clock edge plus 1.1 times the reference delay, measured in the same deck with the data far from the edge, and Q ends within 10% of its new rail. Hold also requires that Q stays within 10% of the rail after it settles. Where the correct result has no output edge (GATE setup and hold on dlclkp_2, DE setup and hold on edfxtp_1 while DE keeps the stored value, removal on dfrtp_4), there is no delay to push out, so the 10% glitch limit alone decides, for setup and recovery as for hold and removal. The setup of dlxtp_1 pushes out the D to Q delay, because Q follows D while GATE is open. These cells are not characterised yet.
+   * - recovery_rising, removal_rising of a clear pin
+     - as setup and hold
+     - the setup and hold stimuli with the clear pin as the moving edge and D = 1. Recovery starts with the clear active, so the cell holds 0, and pushes out the clock to Q rise. Removal first stores 1 with the clock, clears it, and then releases the clear around the clock edge. Its correct result has no output edge, so the glitch limit alone decides. The glitch window opens one settling span after the clear, and the released edge can come no earlier, so a late clock edge that captures D = 1 is a rising Q inside the window.
+   * - min_pulse_width of a clear pin
+     - the 9 constraint slews
+     - the clock stores 1, then a pulse to the clear's active level must clear it. The clear pin to Q delay is pushed out from the pulse's first edge.
    * - min_pulse_width of CLK, high and low
      - the 9 constraint slews
      - the same bisection on the pulse width at the 50% points, one deck for each level and data value along the slews, for both data values, writing the wider. A pulse narrower than its ramp is a triangle that turns before the far rail.
@@ -92,8 +100,10 @@ Measurements
      - the delay grid
      - supply charge over the clock edge that switches Q times Vdd, less the load's C Vdd^2 on the rise and mean leakage. The clock edge's own energy is inside this figure.
    * - leakage_power
-     - the eight states of CLK, D and Q
-     - a transient sets the state, and its last node voltages seed ``.nodeset`` for an operating point. Power is the sum of V x I over VPWR, VPB and the inputs at Vdd.
+     - every state of the leakage pins that the storage can hold: 8 for dfxtp_1, 12 for dfrtp_4, whose active clear forbids Q high
+     - a transient sets the state, with a clear pin inactive while the clock stores and set to its level afterwards, and its last node voltages seed ``.nodeset`` for an operating point. Power is the sum of V x I over VPWR, VPB and the inputs at Vdd.
+
+A delay arc with no stimulus in ``vela.measure.delay`` is listed under ``unmeasured`` in the result, and its timing group is not written. The clear arc of dfrtp_4 stands there until its stimulus exists.
 
 Device variation
 ----------------
@@ -245,7 +255,7 @@ Checks
 
 ``vela offgrid`` bisects each constraint table directly at two points off the grid in both axes, each axis having one point in its last interval, and compares the result with the table's bilinear interpolation, linear in the index values as STA reads it. The bound is 5% or 2 ps, whichever is larger. It exits non-zero on a miss.
 
-``vela crosscheck`` compares the pin capacitances, the leakage of every state and the internal energy at one grid point with a second simulation by another method, at most two ngspice jobs at a time.
+``vela crosscheck`` compares the pin capacitances, the leakage of every state, the internal energy at one grid point and, where a cell has one, the removal at one grid point with a second simulation by another method, at most two ngspice jobs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +272,9 @@ Checks
    * - output internal energy, rise and fall
      - one clock edge at the middle slew and the smallest load whose C Vdd^2 reaches the rise energy, over a longer window, less Vdd times the charge measured into the load on a rise and less the end state's hold leakage
      - 1%
+   * - removal of each clear or preset pin
+     - a deck of its own at grid point (4, 4): the clock stores 1, the pin clears it, and the release is bisected to 0.1 ps around the third clock edge from 1 ns before to 2 ns after, with the output required to stay within 10% of its cleared rail
+     - 2 ps or 5%, whichever is larger
    * - input internal energy, each pin and edge
      - the edge at the middle slew with the other input and the output stored low, less the end state's hold leakage
      - 1%
