@@ -49,7 +49,7 @@ Each cell is described as data in cells/CELL.toml beside the cell list, and the 
    * - ``[storage]``
      - the Liberty group (ff, latch, statetable, clock_gating), its ``variables`` and its ``attributes`` such as clocked_on and next_state
    * - ``[leakage]``
-     - the pins whose level combinations are the leakage states, high before low
+     - the pins whose level combinations are the leakage states, high before low, less those in which an active clear or preset forbids the output level
    * - ``[[arc]]``
      - ``pin``, ``related_pin``, ``timing_type``, ``timing_sense``, ``when``, ``sdf_cond`` and a list ``edge`` of the measured edges
 
