@@ -1,11 +1,10 @@
-import dataclasses
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from vela import cells, spice
-from vela.checks import criteria, removal
+from vela.checks import criteria, crosscheck, removal
 from vela.context import context as make_context
 from vela.kit import Kit
 from vela.measure import constraint
@@ -58,6 +57,12 @@ def test_three_picoseconds_off_a_small_removal_fails():
 # ngspice
 
 
+def simulated(run, settings):
+    job = criteria.correct_job(run, [("early removal", None, settings)])
+    result = spice.run_jobs([job], run.build, 1)[0]
+    return {field: result[f"p0_{field}"] for field in criteria.FIELDS}
+
+
 def test_glitch_bisection_rejects_a_rising_output(run, product):
     """The release 20 ps early lets the clock capture D = 1; the search must reject that end."""
     arc, edge = constraint.find_record(run.description, TABLE)
@@ -77,12 +82,6 @@ def test_glitch_bisection_rejects_a_rising_output(run, product):
     assert abs(point["value"] - product) <= RESOLUTION
 
 
-def simulated(run, settings):
-    job = criteria.correct_job(run, [("early removal", None, settings)])
-    result = spice.run_jobs([job], run.build, 1)[0]
-    return {field: result[f"p0_{field}"] for field in criteria.FIELDS}
-
-
 def test_second_removal_agrees_with_the_product(run, product):
     rows = removal.check(run, result_with(product))
     assert len(rows) == 1 and rows[0]["passed"], rows
@@ -98,6 +97,5 @@ def test_product_three_picoseconds_off_fails(run, product, sign):
 
 
 def test_removal_row_in_the_report(run, product):
-    from vela.checks import crosscheck
     text = crosscheck.report(removal.check(run, result_with(product)))
     assert "removal RESET_B removal_rise" in text and "pass" in text
