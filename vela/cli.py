@@ -10,7 +10,7 @@ from vela import kit as kits
 from vela import revision, spice
 from vela.cells import CellListError, DescriptionError, NotBuilt, describe, read_cell_list
 from vela import usage
-from vela.checks import compare, rebuilt, spot, validation
+from vela.checks import compare, crosscheck, offgrid, rebuilt, removal, spot, validation
 from vela.context import EXTRACTED, CharacterisationError
 from vela.context import characterised as stored_results
 from vela.context import context as make_context
@@ -174,7 +174,6 @@ def results_in(folder):
 
 
 def command_offgrid(arguments):
-    from vela.checks import offgrid
     kit = kits.Kit(arguments.kit)
     failed = 0
     for corner_name in arguments.corner:
@@ -189,7 +188,6 @@ def command_offgrid(arguments):
 
 
 def command_crosscheck(arguments):
-    from vela.checks import crosscheck
     kit = kits.Kit(arguments.kit)
     failed = 0
     for corner_name in arguments.corner:
@@ -197,6 +195,10 @@ def command_crosscheck(arguments):
             result = json.loads(path.read_text())
             ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
             rows = crosscheck.check(ctx, result)
+
+            # removal by a bisection of its own, where the cell has one
+            if removal.removal_arcs(ctx.description):
+                rows += removal.check(ctx, result)
             print(crosscheck.report(rows))
             failed += sum(not row["passed"] for row in rows)
     if failed:

@@ -497,11 +497,6 @@ def check(context, result):
     rows = []
     for family in (capacitance, leakage, output_energy, input_energy):
         rows += mark_alike(family)
-
-    # removal by a bisection of its own, where the cell has one
-    from vela.checks import removal
-    if removal.removal_arcs(description):
-        rows += removal.check(context, result)
     return rows
 
 

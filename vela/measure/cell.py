@@ -70,10 +70,11 @@ def delay_tables(context, slews, loads, counts):
     """
     description = context.description
     arcs = description.arcs_of("delay")
-    kept = tuple(arc for arc in description.arcs if arc.kind != "delay" or arc.timing_type in delay.CLOCKED)
+    built = delay.CLOCKED + delay.ASYNCHRONOUS
+    kept = tuple(arc for arc in description.arcs if arc.kind != "delay" or arc.timing_type in built)
     unmeasured = [f"{arc.pin} {arc.timing_type} {arc.related_pin}" for arc in arcs
-                  if arc.timing_type not in delay.CLOCKED]
-    if not arcs or arcs[0].timing_type not in delay.CLOCKED:
+                  if arc.timing_type not in built]
+    if not arcs or arcs[0].timing_type not in built:
         raise CharacterisationError(f"{description.path}: no stimulus for the first delay arc")
     for name in unmeasured:
         print(f"{context.cell}: {name} not measured, no stimulus for it", file=sys.stderr)
