@@ -11,11 +11,6 @@ JOBS := $(shell nproc)
 COSTS := build/costs
 BUDGET := 80
 
-# one constraint point of each criterion that dfxtp_1 lacks
-CRITERIA := --point sky130_fd_sc_hd__dfrtp_4:removal_rising:0,0 \
-	--point sky130_fd_sc_hd__dlclkp_2:setup_fall:0,0 \
-	--point sky130_fd_sc_hd__dlxtp_1:setup_falling:0,0
-
 # each step prints its wall time, ngspice runs, transients and core-minutes
 timed = @$(VELA) step --costs $(COSTS) "$(1)" -- $(2)
 apart = @$(VELA) step --costs $(COSTS) --apart "$(1)" -- $(2)
@@ -51,8 +46,8 @@ test: fresh-costs extract
 	$(call timed,sensitivity,$(VELA) sensitivity --cells $(SAMPLE) -i build/out --corner $(CORNER) --fit $(FIT) --reports build/reports)
 	$(call timed,monte carlo,$(VELA) montecarlo --cells $(SAMPLE) -i build/out --corner $(CORNER) --samples 200 --seed 1)
 	$(call timed,sigma against monte carlo,$(VELA) validate --cells $(SAMPLE) --run-cells $(CELLS) -i build/out --corner $(CORNER) --rows build/validation)
-	$(call timed,constraint sensitivity,$(VELA) constraint-sigma --cells $(SAMPLE) $(CRITERIA) -i build/out --corner $(CORNER) --fit $(FIT) --points validation --against lib/$(LIBRARY) --jobs $(JOBS))
-	$(call timed,constraint sigma against monte carlo,$(VELA) constraint-validate --cells $(SAMPLE) $(CRITERIA) --run-cells $(CELLS) -i build/out --corner $(CORNER) --samples 50 --seed 1 --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
+	$(call timed,constraint sensitivity,$(VELA) constraint-sigma --cells $(SAMPLE) -i build/out --corner $(CORNER) --fit $(FIT) --points validation --against lib/$(LIBRARY) --jobs $(JOBS))
+	$(call timed,constraint sigma against monte carlo,$(VELA) constraint-validate --cells $(SAMPLE) --run-cells $(CELLS) -i build/out --corner $(CORNER) --samples 50 --seed 1 --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
 	$(call timed,compare against monte carlo,$(VELA) compare build/out --against mc --corner $(CORNER))
 	$(call timed,merge,$(VELA) lib -i build/out -o build/lib --corner $(CORNER) --rows build/validation)
 	$(call timed,library rebuilt,$(VELA) rebuilt lib/$(LIBRARY) build/lib/$(LIBRARY) --absent-in-built ocv_sigma_rise_constraint --absent-in-built ocv_sigma_fall_constraint)
