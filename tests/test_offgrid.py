@@ -28,3 +28,14 @@ def test_report_marks_misses():
     rows = [dict(cell="c", table_name="setup_rise", related=1e-11, constrained=2e-11,
                  table=1.1e-10, direct=1e-10, bound=5e-12, passed=False)]
     assert "MISS" in offgrid.report(rows)
+
+
+def test_tables_of_every_constraint_and_pulse_arc():
+    from vela.cells import describe
+    assert offgrid.tables(describe("sky130_fd_sc_hd__dfxtp_1")) == (
+        ["setup_rise", "setup_fall", "hold_rise", "hold_fall"], ["pulse_high", "pulse_low"])
+    constraints, pulses = offgrid.tables(describe("sky130_fd_sc_hd__dfrtp_4"))
+    assert constraints[:4] == ["setup_rise", "setup_fall", "hold_rise", "hold_fall"]
+    assert len(constraints) == 6 and any("recovery" in name for name in constraints)
+    assert any("removal" in name for name in constraints)
+    assert len(pulses) == 3 and pulses[:2] == ["pulse_high", "pulse_low"]

@@ -6,7 +6,6 @@ from vela.measure import pulse
 
 RELATIVE = 0.05
 ABSOLUTE = 2e-12
-CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 
 
 def bound(direct):
@@ -33,17 +32,25 @@ def direct_value(context, name, related, constrained):
     return constraint.constraint_point(context, name, related, constrained)
 
 
+def tables(description):
+    """Every constraint table and every pulse table of a description, in its order."""
+    constraints = dict.fromkeys(table for table, _, _ in constraint.constraint_records(description))
+    pulses = dict.fromkeys(table for table, _, _, _ in pulse.pulse_records(description))
+    return list(constraints), list(pulses)
+
+
 def check(context, result):
     slews = result["constraint_slews"]
+    constraints, pulses = tables(context.description)
     rows = []
-    for name in CONSTRAINTS:
+    for name in constraints:
         for related, constrained in points(slews):
             table = bilinear(slews, slews, result["constraint"][name], related, constrained)
             direct = direct_value(context, name, related, constrained)
             rows.append(dict(cell=result["cell"], table_name=name, related=related,
                              constrained=constrained, table=table, direct=direct,
                              bound=bound(direct), passed=within(table, direct)))
-    for name in ("pulse_high", "pulse_low"):
+    for name in pulses:
         for related, _ in points(slews):
             table = linear(slews, result["constraint"][name], related)
             direct = direct_value(context, name, related, None)
