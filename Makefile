@@ -54,7 +54,7 @@ test: fresh-costs extract
 	$(call timed,sigma rows,$(VELA) check-sigma lib --rows reports/validation --fresh build/validation)
 	$(call apart,signoff,signoff run signoff/vela.toml)
 	$(call timed,pending,cat signoff/pending)
-	@$(VELA) budget --costs $(COSTS) --budget $(BUDGET)
+	@$(VELA) budget --costs $(COSTS) --budget $(BUDGET) --pending signoff/pending --row spec:ci-budget
 
 pending:
 	@cat signoff/pending

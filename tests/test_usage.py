@@ -127,6 +127,22 @@ def test_budget_counts_vela_runs_and_reports_signoff_apart(tmp_path, capsys):
     assert status(["budget", "--costs", str(costs), "--budget", "29"]) == 1
 
 
+def test_budget_miss_open_only_under_its_pending_row(tmp_path, capsys):
+    costs = tmp_path / "costs"
+    step_record(costs, 1, "char", 30 * 60)
+    pending = tmp_path / "pending"
+    pending.write_text("spec:other    another reason\nspec:ci-budget    over the budget for now\n")
+    arguments = ["budget", "--costs", str(costs), "--budget", "29.9", "--pending", str(pending)]
+    assert status(arguments + ["--row", "spec:ci-budget"]) == 0
+    assert "open: VELA's own runs took 30.00" in capsys.readouterr().out
+    assert status(arguments + ["--row", "spec:ci-budget-2"]) == 1
+    assert status(arguments[:-2] + ["--row", "spec:ci-budget"]) == 1
+    pending.write_text("spec:ci-budget\n")
+    assert status(arguments + ["--row", "spec:ci-budget"]) != 0
+    assert status(["budget", "--costs", str(costs), "--budget", "29.9", "--pending",
+                   str(tmp_path / "none"), "--row", "spec:ci-budget"]) != 0
+
+
 def test_budget_without_records_or_with_a_garbled_one_fails(tmp_path):
     assert status(["budget", "--costs", str(tmp_path / "none"), "--budget", "80"]) == 1
     costs = tmp_path / "costs"

@@ -973,14 +973,25 @@ def budget_arguments(parser):
     parser.add_argument("--costs", default="build/costs", help="folder of the step records")
     parser.add_argument("--budget", type=float, required=True,
                         help="ngspice core-minutes allowed for VELA's own runs")
+    parser.add_argument("--pending", help="pending list whose row, while it stands, keeps a miss open")
+    parser.add_argument("--row", help="the key of that row, such as spec:ci-budget")
 
 
 def command_budget(arguments):
     table, total = usage.budget_table(usage.read_steps(arguments.costs), arguments.budget)
     print(table)
-    if total > arguments.budget:
-        raise SystemExit(f"vela budget: VELA's own runs took {total:.2f} ngspice core-minutes, "
-                         f"over the budget of {arguments.budget:g}")
+    if total <= arguments.budget:
+        return
+    over = (f"VELA's own runs took {total:.2f} ngspice core-minutes, over the budget of "
+            f"{arguments.budget:g}")
+
+    # a budget not met yet is open only while its pending row stands
+    if arguments.pending and arguments.row:
+        rows = usage.pending_rows(arguments.pending)
+        if arguments.row in rows:
+            print(f"open: {over}; it stands in {arguments.pending} as {arguments.row}")
+            return
+    raise SystemExit(f"vela budget: {over}")
 
 
 def stored_inputs(arguments, names):

@@ -148,3 +148,19 @@ def budget_table(steps, budget):
                  f"core-minutes of the budget of {budget:g}")
     lines.append(f"reported apart: {apart:.2f} ngspice core-minutes of VELA commands that signoff started; signoff's own ngspice runs are not measured")
     return "\n".join(lines), total
+
+
+def pending_rows(path):
+    """The keys of a pending list, one row a line with its reason after the key."""
+    path = Path(path)
+    if not path.is_file():
+        raise UsageError(f"pending list {path} missing")
+    keys = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        key = line.split()[0]
+        if len(line.split(None, 1)) < 2:
+            raise UsageError(f"{path}:{number}: row {key} has no reason")
+        keys.append(key)
+    return keys
