@@ -39,3 +39,13 @@ def test_tables_of_every_constraint_and_pulse_arc():
     assert len(constraints) == 6 and any("recovery" in name for name in constraints)
     assert any("removal" in name for name in constraints)
     assert len(pulses) == 3 and pulses[:2] == ["pulse_high", "pulse_low"]
+
+
+def test_prefixed_pulse_table_goes_to_the_pulse_search(monkeypatch):
+    called = []
+    monkeypatch.setattr(offgrid.pulse, "pulse_point", lambda context, name, slew: called.append(("pulse", name)) or 1e-10)
+    monkeypatch.setattr(offgrid.constraint, "constraint_point",
+                        lambda context, name, related, constrained: called.append(("constraint", name)) or 2e-10)
+    assert offgrid.direct_value(None, "RESET_B_RESET_B_pulse_low", 1e-10, None) == 1e-10
+    assert offgrid.direct_value(None, "RESET_B_CLK_removal_rise", 1e-10, 2e-10) == 2e-10
+    assert called == [("pulse", "RESET_B_RESET_B_pulse_low"), ("constraint", "RESET_B_CLK_removal_rise")]

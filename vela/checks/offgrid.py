@@ -27,7 +27,7 @@ def points(slews):
 
 
 def direct_value(context, name, related, constrained):
-    if name.startswith("pulse"):
+    if constrained is None:
         return pulse.pulse_point(context, name, related)
     return constraint.constraint_point(context, name, related, constrained)
 
