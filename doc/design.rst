@@ -103,7 +103,7 @@ Measurements
      - every state of the leakage pins that the storage can hold: 8 for dfxtp_1, 12 for dfrtp_4, whose active clear forbids Q high
      - a transient sets the state, with a clear pin inactive while the clock stores and set to its level afterwards, and its last node voltages seed ``.nodeset`` for an operating point. Power is the sum of V x I over VPWR, VPB and the inputs at Vdd.
 
-A delay arc with no stimulus in ``vela.measure.delay`` is listed under ``unmeasured`` in the result, and its timing group is not written. The clear arc of dfrtp_4 stands there until its stimulus exists.
+A delay arc with no stimulus in ``vela.measure.delay`` is listed under ``unmeasured`` in the result, and its timing group is not written.
 
 Device variation
 ----------------

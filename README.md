@@ -1,6 +1,6 @@
 # VELA
 
-VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of its delays, transitions, setups and holds. The other five cells and the other two corners are not built yet and stand in `signoff/pending`.
+VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of their delays, transitions and constraints. Each cell is described as data in cells/CELL.toml. The other four cells and the other two corners are not built yet and stand in `signoff/pending`.
 
 ## Set-up
 
@@ -8,8 +8,8 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 | Command | What it does |
 |---|---|
-| `make lib` | extracts the six cells, runs `vela pelgrom` on the full grid, then `vela char` with `--sigma sens --sigma mc --mc 200 --seed 1` on dfxtp_1 at tt_025C_1v80 into `out/` (nominal tables, the sensitivity path of the delays and of the constraints on their 3 x 3 subgrid, the Monte Carlo reference with 200 samples for delays and constraints, the validation rows in `reports/validation/` and the reports in `reports/`), merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed and checks every one of them against its rows |
-| `make test` | extracts the six cells, runs pytest, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library, checks constraints off the grid and the second simulations, runs `vela pelgrom` on a reduced grid with the held-out check, the sensitivity path, the constraint sensitivity at its validation points against the committed tables and at the criterion points of the other cells, the Monte Carlo reference and its gates, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
+| `make lib` | extracts the six cells, runs `vela pelgrom` on the full grid, then `vela char` with `--sigma sens --sigma mc --mc 200 --seed 1` on every described cell at tt_025C_1v80 into `out/` (nominal tables, the sensitivity path of the delays and of the constraints on their 3 x 3 subgrid, the Monte Carlo reference with 200 samples for delays and constraints, the validation rows in `reports/validation/` and the reports in `reports/`), merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed and checks every one of them against its rows |
+| `make test` | extracts the six cells, runs pytest, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library, checks constraints off the grid and the second simulations, runs `vela pelgrom` on a reduced grid with the held-out check, the sensitivity path, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
 
 ## Tools
 
