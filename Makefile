@@ -41,7 +41,7 @@ test: fresh-costs extract
 	$(call timed,characterise afresh,$(VELA) char --cells $(SAMPLE) --netlist extracted --corner $(CORNER) -o build/out)
 	$(call timed,spot check of the other cells,$(VELA) spot --cells $(CELLS) --skip $(SAMPLE_CELL) --against lib/$(LIBRARY) --corner $(CORNER) --jobs $(JOBS))
 	$(call timed,constraints off the grid,$(VELA) offgrid -i build/out --corner $(CORNER))
-	$(call timed,second simulations,$(VELA) crosscheck -i build/out --corner $(CORNER))
+	$(call timed,second simulations,$(VELA) crosscheck -i build/out --cells $(CELLS) --library lib/$(LIBRARY) --corner $(CORNER))
 	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --dies 20 --grid reduced --cell $(SAMPLE_CELL) --report build/pelgrom/reduced.md)
 	$(call timed,sensitivity,$(VELA) sensitivity --cells $(SAMPLE) -i build/out --corner $(CORNER) --fit $(FIT) --reports build/reports)
 	$(call timed,monte carlo,$(VELA) montecarlo --cells $(SAMPLE) -i build/out --corner $(CORNER) --samples 200 --seed 1)

@@ -257,7 +257,7 @@ Checks
 
 ``vela offgrid`` bisects each constraint table directly at two points off the grid in both axes, each axis having one point in its last interval, and compares the result with the table's bilinear interpolation, linear in the index values as STA reads it. The bound is 5% or 2 ps, whichever is larger. It exits non-zero on a miss.
 
-``vela crosscheck`` compares the pin capacitances, the leakage of every state, the internal energy at one grid point and, where a cell has one, the removal at one grid point with a second simulation by another method, at most two ngspice jobs at a time.
+``vela crosscheck`` compares the pin capacitances, the leakage of every state, the internal energy at one grid point and, where a cell has them, the clear or preset delay and the removal at one grid point with a second simulation by another method, at most two ngspice jobs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -277,10 +277,17 @@ Checks
    * - removal of each clear or preset pin
      - a deck of its own at grid point (4, 4): the clock stores 1, the pin clears it, and the release is bisected to 0.1 ps around the third clock edge from 1 ns before to 2 ns after, with the output required to stay within 10% of its cleared rail
      - 2 ps or 5%, whichever is larger
+   * - clear or preset delay and transition of each clear or preset arc
+     - a deck of its own at grid point (3, 3) of the delay tables: one clock pulse stores the opposite of the output edge, then a straight ramp of the table slew on the related pin drives the output into the load capacitor, with the delay and transition taken by plain ``meas`` lines at the library's thresholds. The output must hold the stored value before the ramp and reach the forced one at the end
+     - 0.5 ps or 1%, whichever is larger
    * - input internal energy, each pin and edge
      - the edge at the middle slew with the other input and the output stored low, less the end state's hold leakage
      - 1%
 
 Each bound is relative to the second value, so a factor of 2 fails it by at least 50 times. A swap of two figures fails when they differ by more than the sum of their bounds, and each row of the report names the figures it cannot tell apart. Rise and fall capacitance are the same charge and are never told apart. Nodes held only by off transistors settle as 1/t, so the hold lasts a second, and the check fails unless its last two windows agree within a tenth of the bound. The leakage term of the internal energy is about 1e-5 of the figure and is not checked. A missing or non-finite figure, a state not reached, an unsettled hold, an incomplete output edge or a failed ngspice run is an error.
 
-``make test`` runs both on the fresh characterisation.
+The clear deck shares only the models, the netlist, the transient options and the step with the product's delay deck, so a wrong edge, threshold, ramp or load in either shows as a difference. The product's value comes from the same models and netlist, and the two agree within 0.01 ps, so the bound of 0.5 ps or 1% is far above their noise and far below a factor of 2. At (3, 3) of dfrtp_4 the delay and the transition differ by about 280 ps, so a delay written as the transition, or the other way round, fails in both orders.
+
+With ``--cells`` and ``--library``, every described cell of the list that has a clear, preset or removal arc and no result in the input folder runs these two second simulations against the library. Its tables are found by cell, pin, related pin, timing_type and when, with the timing_sense of the description and the variables of the table's template, and converted with the library's time and capacitance units. A missing group or table, a second group of the same arc, another timing_sense, another corner or a library that does not parse fails the check.
+
+``make test`` runs both on the fresh characterisation, and the second simulations of dfrtp_4 against the committed library.

@@ -78,6 +78,8 @@ def user_error_cases(folder):
         "missing committed library": ("rebuilt", folder / "a.lib", folder / "b.lib"),
         "missing grid file": ("pelgrom", "--seed", 1, "--grid-file", folder / "grid.txt"),
         "missing validation results": ("compare", folder / "out", "--against", "mc"),
+        "missing library of crosscheck": ("crosscheck", "-i", folder / "crosscheck", "--cells", CELLS,
+                                          "--library", folder / "nokit.lib"),
         "mc without sens": ("char", "--cells", CELLS, "--sigma", "mc"),
         "unknown sigma": ("char", "--cells", CELLS, "--sigma", "nokit"),
         "unknown command": ("nokit",),
@@ -91,6 +93,7 @@ def user_errors(tmp_path_factory):
     write(folder / "garbled.txt", f"{CELL}\nnot a cell name\n")
     write(folder / "unknown.txt", "sky130_fd_sc_hd__nokit_1\n")
     write(folder / "undescribed.txt", f"{UNDESCRIBED}\n")
+    (folder / "crosscheck" / CORNER).mkdir(parents=True)
     started = {case: subprocess.Popen([sys.executable, "-m", "vela.cli", *map(str, words)], cwd=ROOT,
                                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
                for case, words in user_error_cases(folder).items()}
@@ -120,6 +123,10 @@ def test_unknown_corner_is_named(user_errors):
 
 def test_missing_file_is_named(user_errors):
     assert "nokit.json missing" in user_errors["missing fit"][1]
+
+
+def test_missing_library_of_crosscheck_is_named(user_errors):
+    assert "nokit.lib missing" in user_errors["missing library of crosscheck"][1]
 
 
 def test_list_without_described_cell_is_named(user_errors):

@@ -5,6 +5,7 @@ import pytest
 
 from vela import cells, spice
 from vela.checks import criteria, crosscheck, removal
+from vela.checks.product import ResultTables
 from vela.context import context as make_context
 from vela.kit import Kit
 from vela.measure import constraint
@@ -31,10 +32,11 @@ def product(run):
     return constraint.constraint_point(run, TABLE, SLEWS[row], SLEWS[column])
 
 
-def result_with(value):
-    table = np.full((CONSTRAINT_POINTS, CONSTRAINT_POINTS), np.nan)
-    table[removal.POINT] = value
-    return {"constraint_slews": list(SLEWS), "constraint": {TABLE: table.tolist()}}
+def result_with(run, value):
+    """The product's tables with the value at every point."""
+    table = np.full((CONSTRAINT_POINTS, CONSTRAINT_POINTS), value)
+    return ResultTables({"constraint_slews": list(SLEWS), "constraint": {TABLE: table.tolist()}},
+                                run.description)
 
 
 # comparison
@@ -83,7 +85,7 @@ def test_glitch_bisection_rejects_a_rising_output(run, product):
 
 
 def test_second_removal_agrees_with_the_product(run, product):
-    rows = removal.check(run, result_with(product))
+    rows = removal.check(run, result_with(run, product))
     assert len(rows) == 1 and rows[0]["passed"], rows
     assert abs(rows[0]["second"] - product) <= RESOLUTION + removal.RESOLUTION
 
@@ -92,10 +94,10 @@ def test_second_removal_agrees_with_the_product(run, product):
                                        "about 23 ps, so 3 ps lies inside the bound")
 @pytest.mark.parametrize("sign", [1, -1])
 def test_product_three_picoseconds_off_fails(run, product, sign):
-    rows = removal.check(run, result_with(product + sign * 3e-12))
+    rows = removal.check(run, result_with(run, product + sign * 3e-12))
     assert not rows[0]["passed"], rows
 
 
 def test_removal_row_in_the_report(run, product):
-    text = crosscheck.report(removal.check(run, result_with(product)))
+    text = crosscheck.report(removal.check(run, result_with(run, product)))
     assert "removal RESET_B removal_rise" in text and "pass" in text

@@ -10,7 +10,7 @@ from vela import kit as kits
 from vela import revision, spice
 from vela.cells import CellListError, DescriptionError, NotBuilt, describe, read_cell_list
 from vela import usage
-from vela.checks import compare, crosscheck, offgrid, rebuilt, removal, spot, validation
+from vela.checks import clear, compare, crosscheck, offgrid, product, rebuilt, removal, spot, validation
 from vela.context import EXTRACTED, CharacterisationError
 from vela.context import characterised as stored_results
 from vela.context import context as make_context
@@ -165,10 +165,10 @@ def command_lib(arguments):
         print(f"wrote {target} with {len(cells)} cells, read back equal to their results")
 
 
-def results_in(folder):
+def results_in(folder, empty=False):
     """The nominal results of a folder; an empty folder is refused, since no check would run."""
     paths = [path for path in sorted(Path(folder).glob("*.json")) if path.stem.count(".") == 0]
-    if not paths:
+    if not paths and not empty:
         raise UserError(f"no characterised results in {folder}; run vela char first")
     return paths
 
@@ -187,20 +187,58 @@ def command_offgrid(arguments):
         raise SystemExit(f"vela offgrid: {failed} points outside the bound")
 
 
+def second_simulations(ctx, tables):
+    """The clear or preset delay and the removal, each by a deck of its own, where the cell has them."""
+    rows = []
+    if clear.clear_arcs(ctx.description):
+        rows += clear.check(ctx, tables)
+    if removal.removal_arcs(ctx.description):
+        rows += removal.check(ctx, tables)
+    return rows
+
+
+def crosscheck_inputs(arguments):
+    folder_inputs(arguments)
+    if arguments.library:
+        existing(arguments.library)
+
+
 def command_crosscheck(arguments):
     kit = kits.Kit(arguments.kit)
-    failed = 0
+    failed = checked = 0
     for corner_name in arguments.corner:
-        for path in results_in(Path(arguments.input) / corner_name):
+        found = set()
+        for path in results_in(Path(arguments.input) / corner_name, empty=bool(arguments.cells)):
             result = json.loads(path.read_text())
             ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
             rows = crosscheck.check(ctx, result)
-
-            # removal by a bisection of its own, where the cell has one
-            if removal.removal_arcs(ctx.description):
-                rows += removal.check(ctx, result)
+            rows += second_simulations(ctx, product.ResultTables(result, ctx.description))
             print(crosscheck.report(rows))
             failed += sum(not row["passed"] for row in rows)
+            checked += 1
+            found.add(result["cell"])
+        if not arguments.cells:
+            continue
+
+        # listed cells with no result take the product's values from the library
+        folder = Path(arguments.cells).parent
+        for cell in described(arguments.cells):
+            description = describe(cell, folder)
+            if cell in found:
+                continue
+            if not clear.clear_arcs(description) and not removal.removal_arcs(description):
+                print(f"skipped {cell}: no result in {arguments.input} and no clear, preset or "
+                      f"removal arc", file=sys.stderr)
+                continue
+            if not arguments.library:
+                raise UserError(f"{cell} has no result in {arguments.input}; give --library")
+            ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs, description)
+            rows = second_simulations(ctx, product.LibraryTables(arguments.library, cell, corner_name))
+            print(crosscheck.report(rows))
+            failed += sum(not row["passed"] for row in rows)
+            checked += 1
+    if not checked:
+        raise SystemExit("vela crosscheck: no cell to check")
     if failed:
         raise SystemExit(f"vela crosscheck: {failed} figures outside the bound")
 
@@ -1107,14 +1145,19 @@ def parser_of_commands():
     command("char", command_char, "characterise cells into out/CORNER/CELL.lib, with sigma tables "
             "admitted by their validation rows", char_arguments, char_inputs)
 
-    for name, handler, helptext in (
-            ("offgrid", command_offgrid, "bisect constraints off the grid against the tables"),
-            ("crosscheck", command_crosscheck, "second simulations of capacitance, leakage, energy")):
-        sub = command(name, handler, helptext, inputs=folder_inputs)
+    for name, handler, helptext, inputs in (
+            ("offgrid", command_offgrid, "bisect constraints off the grid against the tables", folder_inputs),
+            ("crosscheck", command_crosscheck, "second simulations of capacitance, leakage, energy, "
+             "clear and preset delay and removal", crosscheck_inputs)):
+        sub = command(name, handler, helptext, inputs=inputs)
         sub.add_argument("-i", "--input", default="out")
         sub.add_argument("--netlist", default="extracted", choices=("extracted", "kit"))
         sub.add_argument("--corner", action="append")
         sub.add_argument("--jobs", type=int, default=0)
+        if name == "crosscheck":
+            sub.add_argument("--cells", help="cell list; its described cells with a clear, preset or "
+                             "removal arc and no result in the input folder are checked against --library")
+            sub.add_argument("--library", help="the committed library of the corner")
 
     command("pelgrom", pelgrom.command_pelgrom, "mismatch arrays, Pelgrom fit and held-out check",
                   pelgrom.add_arguments, pelgrom_inputs)

@@ -47,7 +47,10 @@ FREQUENCY = 1e6
 HOLD_OPTIONS = "method=gear"
 
 UNITS = {"capacitance": ("fF", 1e15), "leakage": ("pW", 1e12), "energy": ("fJ", 1e15),
-         "removal": ("ps", 1e12)}
+         "removal": ("ps", 1e12), "clear": ("ps", 1e12), "preset": ("ps", 1e12)}
+
+# kinds whose bound has an absolute floor
+FLOORED = ("removal", "clear", "preset")
 
 
 class CrosscheckError(CharacterisationError):
@@ -509,7 +512,7 @@ def report(rows):
         difference = (row["product"] - row["second"]) / abs(row["second"])
         alike = ", ".join(row["alike"]) or "none"
         limit = f"{row['relative'] * 100:g}%"
-        if row["kind"] == "removal":
+        if row["kind"] in FLOORED:
             limit = f"{row['bound'] * scale:.3g} {unit}"
         lines.append(
             f"| {row['cell']} | {row['kind']} {row['figure']} | {row['point']} | "

@@ -1,5 +1,3 @@
-import numpy as np
-
 from vela import spice
 from vela.checks.crosscheck import CrosscheckError, finite, measured
 from vela.measure.common import CONSTRAINT_LOAD, GLITCH, MEASURE_MARGIN, STARTUP, pwl, settle
@@ -91,26 +89,33 @@ def second_value(context, results, job):
     return measured(results, "value")
 
 
-def check(context, result, point=POINT):
-    """Rows comparing each removal table at one grid point with the direct bisection."""
-    slews = result["constraint_slews"]
+def check(context, product, point=POINT):
+    """Rows comparing each removal table at one grid point with the direct bisection.
+
+    product gives the tables, from a vela char result or from a written library.
+    """
     row, column = point
     records = removal_arcs(context.description)
-    jobs = [removal_job(context, arc, edge, slews[row], slews[column]) for _, arc, edge in records]
+    points = []
+    for table, arc, edge in records:
+        (related_slews, constrained_slews), values = product.constraint(table, arc, edge)
+        if row >= values.shape[0] or column >= values.shape[1]:
+            raise CrosscheckError(f"{product.source}: {table} has no point {point}")
+        points.append((float(related_slews[row]), float(constrained_slews[column]),
+                       finite(float(values[row, column]), f"{table} {point}")))
+    jobs = [removal_job(context, arc, edge, related, constrained)
+            for (_, arc, edge), (related, constrained, _) in zip(records, points)]
     try:
         results = spice.run_jobs(jobs, context.build, WORKERS)
     except spice.SpiceError as error:
         raise CrosscheckError(str(error)) from error
     rows = []
-    for (table, arc, edge), job, results_of_job in zip(records, jobs, results):
-        if table not in result["constraint"]:
-            raise CrosscheckError(f"result has no constraint table {table}")
-        product = finite(np.asarray(result["constraint"][table], dtype=float)[row, column],
-                         f"{table} {point}")
+    for (table, arc, edge), (related, constrained, value), job, results_of_job in zip(
+            records, points, jobs, results):
         second = second_value(context, results_of_job, job)
         rows.append(dict(cell=context.cell, kind="removal", figure=f"{arc.pin} {table}",
-                         point=f"related slew {slews[row] * 1e12:.4g} ps, constrained slew "
-                               f"{slews[column] * 1e12:.4g} ps",
-                         product=product, second=second, bound=bound(second),
-                         relative=RELATIVE_BOUND, passed=within(product, second), alike=[]))
+                         point=f"related slew {related * 1e12:.4g} ps, constrained slew "
+                               f"{constrained * 1e12:.4g} ps",
+                         product=value, second=second, bound=bound(second),
+                         relative=RELATIVE_BOUND, passed=within(value, second), alike=[]))
     return rows

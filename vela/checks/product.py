@@ -1,0 +1,129 @@
+from pathlib import Path
+
+import numpy as np
+
+from vela.checks import validation
+from vela.checks.crosscheck import CrosscheckError, finite
+from vela.liberty import header as headers
+from vela.liberty import readback
+from vela.measure.common import arc_prefix
+
+
+def grid_table(axes, values, name):
+    """Axes and values as float arrays, each value finite and the shape that of the axes."""
+    axes = tuple(np.asarray(axis, dtype=float) for axis in axes)
+    values = np.asarray(values, dtype=float)
+    if values.shape != tuple(len(axis) for axis in axes):
+        raise CrosscheckError(f"{name} has shape {values.shape}, its axes "
+                              f"{tuple(len(axis) for axis in axes)}")
+    for value in [*values.flat, *(value for axis in axes for value in axis)]:
+        finite(float(value), f"a figure of {name}")
+    return axes, values
+
+
+class ResultTables:
+    """The product's tables of one cell from its vela char result, named as the result names them."""
+
+    def __init__(self, result, description):
+        self.result = result
+        self.description = description
+        self.source = f"the result of {description.cell}"
+
+    def entry(self, key, inner=None):
+        container = self.result.get(key) if isinstance(self.result, dict) else None
+        if container is None or (inner is not None and inner not in container):
+            raise CrosscheckError(f"{self.source} has no {key} {inner or ''}".rstrip())
+        return container if inner is None else container[inner]
+
+    def delay(self, arc, kind):
+        name = arc_prefix(self.description, arc) + kind
+        return grid_table((self.entry("slews"), self.entry("loads")), self.entry("delay", name), name)
+
+    def constraint(self, table, arc, edge):
+        slews = self.entry("constraint_slews")
+        return grid_table((slews, slews), self.entry("constraint", table), table)
+
+
+class LibraryTables:
+    """The product's tables of one cell from a written library, found by pin, related pin and timing_type."""
+
+    def __init__(self, path, cell, corner_name):
+        self.path = Path(path)
+        self.cell_name = cell
+        self.source = str(path)
+        try:
+            library = validation.read_library(self.path)
+            named = validation.library_corner(self.path)
+        except validation.ValidationError as error:
+            raise CrosscheckError(str(error)) from None
+        if named != corner_name:
+            raise CrosscheckError(f"{path} is the library of {named}, not {corner_name}")
+        cells = library.get_groups("cell", cell)
+        if len(cells) != 1:
+            raise CrosscheckError(f"{path}: {len(cells)} cell groups {cell}")
+        self.cell = cells[0]
+        self.templates = readback.templates(library)
+        self.time = self.unit(library, "time_unit", "s")
+        self.capacitance = self.unit(library, "capacitive_load_unit", "F")
+
+    def unit(self, library, name, base):
+        value = library.get(name)
+        if isinstance(value, list) and len(value) == 2:
+            value = f"{float(value[0]):g}{readback.text(value[1])}"
+        try:
+            return headers.unit_scale(readback.text(value), base)
+        except headers.HeaderError as error:
+            raise CrosscheckError(f"{self.path}: {name}: {error}") from None
+
+    def timing(self, arc):
+        place = f"{self.cell_name} pin {arc.pin} ({arc.related_pin} {arc.timing_type})"
+        pins = self.cell.get_groups("pin", arc.pin)
+        if len(pins) != 1:
+            raise CrosscheckError(f"{self.path}: {len(pins)} pin groups {arc.pin} in {self.cell_name}")
+        found = [group for group in pins[0].get_groups("timing")
+                 if readback.text(group.get("related_pin")) == arc.related_pin
+                 and readback.text(group.get("timing_type")) == arc.timing_type
+                 and readback.text(group.get("when")) == arc.when]
+        if len(found) != 1:
+            raise CrosscheckError(f"{self.path}: {place}: {len(found)} timing groups")
+        sense = readback.text(found[0].get("timing_sense"))
+        if sense != arc.timing_sense:
+            raise CrosscheckError(f"{self.path}: {place}: timing_sense {sense or 'none'}, "
+                                  f"the description {arc.timing_sense or 'none'}")
+        return found[0], place
+
+    def table(self, arc, kind, variables, scales):
+        timing, place = self.timing(arc)
+        place = f"{place} {kind}"
+        groups = [group for group in timing.get_groups(kind) if group.get("sigma_type") is None]
+        if len(groups) != 1:
+            raise CrosscheckError(f"{self.path}: {place}: " + ("missing" if not groups else
+                                                               f"written {len(groups)} times"))
+        group = groups[0]
+
+        # the template names what each index holds
+        name = readback.text(group.args[0]) if group.args else ""
+        template = self.templates.get(name)
+        if template is None:
+            raise CrosscheckError(f"{self.path}: {place}: template {name!r} is not defined")
+        read = tuple(readback.text(template.get(f"variable_{index}"))
+                     for index in range(1, len(variables) + 1))
+        if read != variables:
+            raise CrosscheckError(f"{self.path}: {place}: template {name} has variables {read}, "
+                                  f"not {variables}")
+        axes = []
+        for index, scale in enumerate(scales, start=1):
+            key = f"index_{index}"
+            source = group if group.get(key) is not None else template
+            if source.get(key) is None:
+                raise CrosscheckError(f"{self.path}: {place}: no {key}")
+            axes.append(np.ravel(source.get_array(key)) * scale)
+        values = np.asarray(group.get_array("values"), dtype=float) * self.time
+        return grid_table(axes, values, place)
+
+    def delay(self, arc, kind):
+        return self.table(arc, kind, readback.DELAY_VARIABLES, (self.time, self.capacitance))
+
+    def constraint(self, table, arc, edge):
+        return self.table(arc, f"{edge.edge}_constraint", readback.CONSTRAINT_VARIABLES,
+                          (self.time, self.time))

@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | Command | What it does |
 |---|---|
 | `make lib` | extracts the six cells, runs `vela pelgrom` on the full grid, then `vela char` with `--sigma sens --sigma mc --mc 200 --seed 1` on dfxtp_1 at tt_025C_1v80 into `out/` (nominal tables, the sensitivity path of the delays and of the constraints on their 3 x 3 subgrid, the Monte Carlo reference with 200 samples for delays and constraints, the validation rows in `reports/validation/` and the reports in `reports/`), merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed and checks every one of them against its rows |
-| `make test` | extracts the six cells, runs pytest, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library, checks constraints off the grid and the second simulations, runs `vela pelgrom` on a reduced grid with the held-out check, the sensitivity path, the constraint sensitivity at its validation points against the committed tables and at the criterion points of the other cells, the Monte Carlo reference and its gates, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
+| `make test` | extracts the six cells, runs pytest, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library, checks constraints off the grid, runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, and the clear delay and removal of dfrtp_4 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check, the sensitivity path, the constraint sensitivity at its validation points against the committed tables and at the criterion points of the other cells, the Monte Carlo reference and its gates, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
 
 ## Tools
 
@@ -40,7 +40,8 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela rebuilt lib/LIB build/lib/LIB --absent-in-built GROUP` | the committed library against a fresh one, figures within 1% or 0.5 ps, with the named groups allowed to be missing from the fresh one |
 | `vela compare out --against mc` | histogram of the sigma error against Monte Carlo, and the misses |
 | `vela offgrid -i out` | direct bisections at two off-grid points of each constraint table against the table's interpolation |
-| `vela crosscheck -i out` | pin capacitance, leakage and internal energy against second simulations |
+| `vela crosscheck -i out` | pin capacitance, leakage and internal energy against second simulations, and the clear or preset delay and the removal of each cell that has them, each against a deck of its own |
+| `vela crosscheck -i out --cells cells/seq6.txt --library lib/LIB` | as above, and the clear or preset delay and the removal of every described cell with no result in the input folder, against the tables of the library |
 | `vela spot --cells cells/seq6.txt --skip sky130_fd_sc_hd__dfxtp_1 --against lib/LIB` | the first point of every delay, transition, constraint and pulse table of each described cell, each run alone, against the committed library within 1% or 0.5 ps, one row a table |
 | `vela step NAME -- COMMAND` | runs one step of `make test` and prints its wall time, ngspice runs, transients and ngspice core-minutes |
 | `vela budget --budget MINUTES` | the table of the recorded steps and the total of VELA's own ngspice core-minutes, failing above the budget |
@@ -50,6 +51,8 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 A user error (a missing file, an unknown cell or corner, a garbled cell list or option) is one line on standard error with exit status 2. A check that ran and failed exits with status 1, and a failed ngspice run names its deck and run folder. A batch of four or more ngspice runs prints runs done of runs planned on standard error at each quarter of the batch.
 
 `vela constraint-sigma` and `vela constraint-validate` take `--point CELL:TABLE:ROW,COLUMN`, repeated for each point. The named cell then runs that validation point of the 3 x 3 subgrid alone, and joins the run if the cell list lacks it, while every other listed cell keeps all its validation points. TABLE is a table such as `setup_fall` or a timing_type such as `removal_rising`, which names every table of that type. A point of an undescribed cell is named as skipped, since the cell is not built and stands in `signoff/pending`.
+
+`vela crosscheck` compares the clear or preset delay and transition and the removal at one grid point each, within the bounds of doc/design.rst. With `--cells`, a listed cell that has no result in the input folder takes the product's values from `--library`, read by pin, related pin and timing_type, and a missing table or a library that does not parse fails the check. A listed cell with neither a result nor such an arc is named as skipped.
 
 `vela spot` reads the slews and loads of the first point from the grids of `vela char` and fails where the committed table starts at another index. A constraint or pulse value is an isolated bisection from the full bracket for each edge and side state, and the table's worst of them is compared. A table missing from the library, or a library that does not parse, fails the check. With no described cell left to check it says so and exits 0.
 
