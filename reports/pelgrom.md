@@ -2,7 +2,7 @@
 
 Command: `vela pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --jobs 8`
 
-Commit: ad9eb0a. Corner tt_025C_1v80, seed 11, 8 parallel ngspice runs, full geometry grid, 200 instances a fit deck, 200 die samples.
+Commit: 8cb8cf8 with uncommitted changes. Corner tt_025C_1v80, seed 11, 8 parallel ngspice runs, full geometry grid, 200 instances a fit deck, 200 die samples.
 
 ## Method
 
@@ -227,11 +227,11 @@ Wall times with 8 parallel ngspice runs on a machine shared with other runs; a c
 
 | Stage | decks | cached | wall (s) | core-s a deck |
 |---|---|---|---|---|
-| nominal | 4 | 4 | 0.4 |  |
-| die draws | 200 | 200 | 0.4 |  |
-| die decks | 800 | 800 | 1.3 |  |
-| fit decks | 84 | 84 | 0.1 |  |
-| process section as shipped | 4 | 4 | 0.0 |  |
-| held-out checks | 28 | 28 | 0.1 |  |
-| kit sigmas | 100 | 100 | 0.2 |  |
-| total | 1220 | 1220 | 23.2 |  |
+| nominal | 4 | 0 | 1.4 | 2.76 |
+| die draws | 200 | 0 | 3.7 | 0.15 |
+| die decks | 800 | 0 | 39.0 | 0.39 |
+| fit decks | 84 | 0 | 18.5 | 1.76 |
+| process section as shipped | 4 | 0 | 0.7 | 1.47 |
+| held-out checks | 28 | 0 | 33.9 | 9.69 |
+| kit sigmas | 100 | 0 | 116.6 | 9.33 |
+| total | 1220 | 0 | 241.7 |  |

@@ -1,6 +1,6 @@
 # Delay and transition sigma of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Written by `vela char --cells cells/seq6.txt --netlist extracted --sigma sens --sigma mc --mc 200 --seed 1 --corner tt_025C_1v80 -o out --fit reports/pelgrom/tt_025C_1v80/fit.json --rows reports/validation --reports reports --jobs 8` at commit ad9eb0a with uncommitted changes, from the netlist build/extracted/sky130_fd_sc_hd__dfxtp_1.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 b345d01c5567).
+Written by `vela char --cells cells/seq6.txt --netlist extracted --sigma sens --sigma mc --mc 200 --seed 1 --corner tt_025C_1v80 -o out --fit reports/pelgrom/tt_025C_1v80/fit.json --rows reports/validation --reports reports --jobs 8` at commit 90c44d2 with uncommitted changes, from the netlist build/extracted/sky130_fd_sc_hd__dfxtp_1.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 a201d301d47c).
 
 ## Method
 
@@ -24,8 +24,8 @@ A run with every parameter restored closes each deck and must repeat the opening
 
 | Step | ngspice runs | Transients | Wall time (s) |
 |---|---|---|---|
-| sensitivity, 7 x 7 grid | 7 | 3234 | 2 |
-| kit mismatch Monte Carlo, one point | 100 | 100 | 1 |
+| sensitivity, 7 x 7 grid | 7 | 3234 | 3 |
+| kit mismatch Monte Carlo, one point | 100 | 100 | 2 |
 
 7 of the 7 sensitivity decks and 100 of the 100 Monte Carlo decks came from the result cache.
 
@@ -106,3 +106,131 @@ Share of the response variance, s_k^2 x_k^2 + c_k^2 x_k^4 / 2 over the sum with 
 | fall_transition | 1.69 | 1.65 | 1.52 | 1.77 | -2.0% | yes | 1.69 | 1.000 |
 
 The drawn spread of each parameter over the samples, divided by its shift, lies between 0.82 and 1.18 (median 1.01).
+
+## Constraint sigma
+
+Written by `vela char --cells cells/seq6.txt --netlist extracted --sigma sens --sigma mc --mc 200 --seed 1 --corner tt_025C_1v80 -o out --fit reports/pelgrom/tt_025C_1v80/fit.json --rows reports/validation --reports reports --jobs 8` at commit 90c44d2 with uncommitted changes. Each shifted parameter is re-bisected against the shifted cell's own reference delay, measured in the same deck, from the nominal constraint with a secant step and a bracket of plus or minus 12 ps that widens until it holds, to 0.5 ps. Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) bound the change by abs(delta_delay - 1.1 delta_reference) / slope, with the slope taken over the 1 ps after the nominal constraint. A parameter whose bounds at plus and minus sigma are both below 0.25 ps is not re-bisected and counts as unchanged, as long as the screened bounds together move the sigma by less than 1%; otherwise the largest go back to re-bisection. Where the glitch limit or the final state sets the nominal constraint, every parameter is re-bisected from the nominal.
+
+| Step | Transients |
+|---|---|
+| nominal reference, pass check and slope, 5 a point | 180 |
+| screening, 2 a shift | 4608 |
+| re-bisection | 8284 |
+| all, 36 points, 12 s wall | 13072 |
+
+| Table | Subgrid place | Related slew (ps) | Constrained slew (ps) | Nominal (ps) | Set by | Screened | Re-bisected | Screened move of sigma | Early (ps) | Late (ps) | Transients | Wall (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| setup_rise | (0, 0) | 5.00 | 5.00 | 73.66 | pushout | 25 | 7 | 0.42% | 5.52 | 5.43 | 259 | 0 |
+| setup_rise | (0, 1) | 5.00 | 309.88 | 156.13 | pushout | 25 | 7 | 0.04% | 17.91 | 17.78 | 259 | 0 |
+| setup_rise | (0, 2) | 5.00 | 1500.00 | 257.11 | pushout | 23 | 9 | 0.00% | 74.47 | 77.19 | 301 | 0 |
+| setup_rise | (1, 0) | 309.88 | 5.00 | 9.63 | pushout | 25 | 7 | 0.04% | 18.01 | 17.47 | 259 | 0 |
+| setup_rise | (1, 1) | 309.88 | 309.88 | 86.71 | pushout | 25 | 7 | 0.03% | 24.48 | 24.44 | 259 | 0 |
+| setup_rise | (1, 2) | 309.88 | 1500.00 | 171.80 | pushout | 22 | 10 | 0.00% | 76.19 | 78.77 | 321 | 0 |
+| setup_rise | (2, 0) | 1500.00 | 5.00 | -7.69 | pushout | 16 | 16 | 0.00% | 77.71 | 73.00 | 427 | 0 |
+| setup_rise | (2, 1) | 1500.00 | 309.88 | 63.63 | pushout | 17 | 15 | 0.00% | 80.17 | 75.77 | 409 | 0 |
+| setup_rise | (2, 2) | 1500.00 | 1500.00 | 135.95 | pushout | 14 | 18 | 0.00% | 108.85 | 106.76 | 469 | 0 |
+| setup_fall | (0, 0) | 5.00 | 5.00 | 114.52 | pushout | 19 | 13 | 0.17% | 8.80 | 9.28 | 367 | 0 |
+| setup_fall | (0, 1) | 5.00 | 309.88 | 254.39 | pushout | 18 | 14 | 0.13% | 10.15 | 9.89 | 385 | 0 |
+| setup_fall | (0, 2) | 5.00 | 1500.00 | 668.76 | pushout | 16 | 16 | 0.01% | 24.90 | 26.32 | 421 | 0 |
+| setup_fall | (1, 0) | 309.88 | 5.00 | 34.73 | pushout | 20 | 12 | 0.05% | 19.26 | 18.89 | 349 | 0 |
+| setup_fall | (1, 1) | 309.88 | 309.88 | 173.20 | pushout | 19 | 13 | 0.04% | 20.08 | 19.45 | 367 | 0 |
+| setup_fall | (1, 2) | 309.88 | 1500.00 | 582.17 | pushout | 20 | 12 | 0.02% | 30.49 | 31.14 | 349 | 0 |
+| setup_fall | (2, 0) | 1500.00 | 5.00 | -63.94 | pushout | 20 | 12 | 0.00% | 78.03 | 74.78 | 357 | 0 |
+| setup_fall | (2, 1) | 1500.00 | 309.88 | 75.29 | pushout | 18 | 14 | 0.00% | 78.68 | 74.88 | 393 | 0 |
+| setup_fall | (2, 2) | 1500.00 | 1500.00 | 476.03 | pushout | 20 | 12 | 0.00% | 82.80 | 79.22 | 357 | 0 |
+| hold_rise | (0, 0) | 5.00 | 5.00 | -31.40 | pushout | 23 | 9 | 0.71% | 3.31 | 3.54 | 295 | 0 |
+| hold_rise | (0, 1) | 5.00 | 309.88 | -105.71 | pushout | 23 | 9 | 0.04% | 17.20 | 17.05 | 295 | 0 |
+| hold_rise | (0, 2) | 5.00 | 1500.00 | -166.02 | pushout | 19 | 13 | 0.00% | 76.43 | 72.10 | 375 | 0 |
+| hold_rise | (1, 0) | 309.88 | 5.00 | 16.64 | pushout | 20 | 12 | 0.03% | 16.61 | 17.41 | 349 | 0 |
+| hold_rise | (1, 1) | 309.88 | 309.88 | -54.05 | pushout | 21 | 11 | 0.02% | 24.45 | 23.21 | 331 | 0 |
+| hold_rise | (1, 2) | 309.88 | 1500.00 | -112.74 | pushout | 20 | 12 | 0.00% | 77.99 | 74.33 | 357 | 0 |
+| hold_rise | (2, 0) | 1500.00 | 5.00 | 27.15 | pushout | 18 | 14 | 0.00% | 69.13 | 73.50 | 393 | 0 |
+| hold_rise | (2, 1) | 1500.00 | 309.88 | -40.38 | pushout | 18 | 14 | 0.00% | 71.93 | 75.25 | 393 | 0 |
+| hold_rise | (2, 2) | 1500.00 | 1500.00 | -98.91 | pushout | 17 | 15 | 0.00% | 102.56 | 102.64 | 419 | 0 |
+| hold_fall | (0, 0) | 5.00 | 5.00 | -33.55 | pushout | 21 | 11 | 0.69% | 4.43 | 4.44 | 331 | 0 |
+| hold_fall | (0, 1) | 5.00 | 309.88 | -168.19 | pushout | 21 | 11 | 0.36% | 6.47 | 6.57 | 331 | 0 |
+| hold_fall | (0, 2) | 5.00 | 1500.00 | -500.32 | pushout | 16 | 16 | 0.02% | 25.35 | 23.66 | 421 | 0 |
+| hold_fall | (1, 0) | 309.88 | 5.00 | 41.38 | pushout | 19 | 13 | 0.06% | 15.87 | 16.98 | 367 | 0 |
+| hold_fall | (1, 1) | 309.88 | 309.88 | -94.11 | pushout | 20 | 12 | 0.06% | 16.39 | 17.50 | 349 | 0 |
+| hold_fall | (1, 2) | 309.88 | 1500.00 | -448.09 | pushout | 17 | 15 | 0.01% | 28.82 | 27.47 | 403 | 0 |
+| hold_fall | (2, 0) | 1500.00 | 5.00 | 130.78 | pushout | 14 | 18 | 0.00% | 68.06 | 72.71 | 465 | 0 |
+| hold_fall | (2, 1) | 1500.00 | 309.88 | -4.20 | pushout | 15 | 17 | 0.00% | 67.39 | 72.65 | 445 | 0 |
+| hold_fall | (2, 2) | 1500.00 | 1500.00 | -365.68 | pushout | 15 | 17 | 0.00% | 67.70 | 73.80 | 445 | 0 |
+
+### Largest contributors, setup_rise at (0, 0)
+
+| Parameter | Model | W/L (um) | Change at +sigma (ps) | Change at -sigma (ps) | Share of variance |
+|---|---|---|---|---|---|
+| X23 delvto | nfet_01v8 | 0.42/0.15 | -4.008 | +3.441 | 46.8% |
+| X22 delvto | nfet_01v8 | 0.42/0.15 | +3.458 | -2.927 | 34.5% |
+| X11 delvto | pfet_01v8_hvt | 0.75/0.15 | -1.643 | +1.782 | 9.8% |
+| X20 toxe | special_nfet_01v8 | 0.36/0.15 | +1.218 | -1.124 | 4.6% |
+| X20 vth0 | special_nfet_01v8 | 0.36/0.15 | +0.994 | -0.926 | 3.1% |
+
+### Screened parameters, setup_rise at (0, 0)
+
+| Parameter | Bound at +sigma (ps) | Bound at -sigma (ps) | Estimate at +sigma (ps) | Estimate at -sigma (ps) |
+|---|---|---|---|---|
+| X0 delvto | 0.001 | 0.003 | -0.001 | -0.003 |
+| X1 vth0 | 0.024 | 0.034 | +0.024 | -0.034 |
+| X1 voff | 0.023 | 0.047 | +0.023 | -0.047 |
+| X1 toxe | 0.033 | 0.046 | +0.033 | -0.046 |
+| X2 delvto | 0.118 | 0.127 | +0.118 | -0.127 |
+| X3 delvto | 0.052 | 0.049 | -0.052 | +0.049 |
+| X4 delvto | 0.055 | 0.064 | +0.055 | -0.064 |
+| X5 delvto | 0.014 | 0.021 | +0.014 | -0.021 |
+| X6 delvto | 0.003 | 0.014 | -0.003 | +0.014 |
+| X7 delvto | 0.023 | 0.016 | -0.023 | +0.016 |
+| X8 delvto | 0.073 | 0.073 | -0.073 | +0.073 |
+| X9 delvto | 0.099 | 0.104 | +0.099 | -0.104 |
+| X10 delvto | 0.009 | 0.006 | +0.009 | -0.006 |
+| X12 delvto | 0.002 | 0.080 | +0.002 | -0.080 |
+| X13 delvto | 0.095 | 0.005 | -0.095 | +0.005 |
+| X14 delvto | 0.176 | 0.178 | +0.176 | -0.178 |
+| X16 vth0 | 0.056 | 0.077 | +0.056 | -0.077 |
+| X16 voff | 0.003 | 0.005 | +0.003 | -0.005 |
+| X16 toxe | 0.063 | 0.068 | +0.063 | -0.068 |
+| X17 delvto | 0.083 | 0.005 | -0.083 | +0.005 |
+| X18 vth0 | 0.034 | 0.020 | -0.034 | +0.020 |
+| X18 voff | 0.088 | 0.003 | -0.088 | -0.003 |
+| X18 toxe | 0.081 | 0.005 | -0.081 | -0.005 |
+| X19 delvto | 0.189 | 0.152 | -0.189 | +0.152 |
+| X20 voff | 0.046 | 0.033 | +0.046 | -0.033 |
+
+### Against Monte Carlo
+
+200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 16 ps. 15203 transients in 4 s wall with 200 of the 200 sample decks from the result cache, 9.00 transients a bisection, 0 of 1600 bisections widened. The prediction from q lay 1.00 ps from the bisected value in the median, 15.00 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
+
+The drawn shifts of the 32 parameters have variance ratios to the kit's sigmas from 0.802 to 1.310, each inside its bounds at 0.1% for the whole run (from 0.589 to 1.563).
+
+| Table | Sigma | Related slew (ns) | Constrained slew (ns) | Sensitivity (ps) | Reference (ps) | Standard error (ps) | Plain (ps) | Plain error (ps) | Correlation of q | Bound (ps) | Error | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| setup_rising rise_constraint | early | 0.005 | 0.005 | 5.525 | 5.775 | 0.142 | 5.667 | 0.443 | 0.997 | 2.000 | -4.3% | pass |
+| setup_rising rise_constraint | late | 0.005 | 0.005 | 5.428 | 5.686 | 0.143 | 5.814 | 0.384 | 0.997 | 2.000 | -4.5% | pass |
+| setup_rising rise_constraint | early | 1.5 | 1.5 | 108.846 | 110.749 | 1.567 | 109.963 | 9.739 | 1.000 | 22.150 | -1.7% | pass |
+| setup_rising rise_constraint | late | 1.5 | 1.5 | 106.757 | 109.448 | 1.622 | 101.529 | 8.342 | 1.000 | 21.890 | -2.5% | pass |
+| setup_rising fall_constraint | early | 0.005 | 0.005 | 8.800 | 8.697 | 0.183 | 9.622 | 0.734 | 0.998 | 2.000 | +1.2% | pass |
+| setup_rising fall_constraint | late | 0.005 | 0.005 | 9.276 | 9.852 | 0.185 | 8.035 | 0.760 | 0.998 | 2.000 | -5.8% | pass |
+| setup_rising fall_constraint | early | 1.5 | 1.5 | 82.804 | 84.369 | 1.120 | 78.042 | 6.998 | 1.000 | 16.874 | -1.9% | pass |
+| setup_rising fall_constraint | late | 1.5 | 1.5 | 79.221 | 82.090 | 1.173 | 72.084 | 5.799 | 1.000 | 16.418 | -3.5% | pass |
+| hold_rising rise_constraint | early | 0.005 | 0.005 | 3.313 | 3.380 | 0.256 | 3.531 | 0.253 | 0.963 | 2.000 | -2.0% | pass |
+| hold_rising rise_constraint | late | 0.005 | 0.005 | 3.540 | 3.250 | 0.231 | 3.136 | 0.270 | 0.963 | 2.000 | +9.0% | pass |
+| hold_rising rise_constraint | early | 1.5 | 1.5 | 102.556 | 104.609 | 0.822 | 94.460 | 8.957 | 1.000 | 20.922 | -2.0% | pass |
+| hold_rising rise_constraint | late | 1.5 | 1.5 | 102.643 | 105.260 | 0.793 | 106.675 | 10.084 | 1.000 | 21.052 | -2.5% | pass |
+| hold_rising fall_constraint | early | 0.005 | 0.005 | 4.434 | 4.794 | 0.155 | 4.079 | 0.301 | 0.993 | 2.000 | -7.5% | pass |
+| hold_rising fall_constraint | late | 0.005 | 0.005 | 4.440 | 4.674 | 0.157 | 4.316 | 0.366 | 0.993 | 2.000 | -5.0% | pass |
+| hold_rising fall_constraint | early | 1.5 | 1.5 | 67.701 | 70.211 | 0.780 | 60.466 | 4.809 | 1.000 | 14.042 | -3.6% | pass |
+| hold_rising fall_constraint | late | 1.5 | 1.5 | 73.802 | 74.618 | 0.805 | 69.952 | 6.287 | 1.000 | 14.924 | -1.1% | pass |
+
+The reference resolves early and late at 4.79 standard errors of their difference at 0 of the 8 points, and the order check judges none of them.
+
+| Table | Point | Early - late (ps) | Standard errors | Resolved |
+|---|---|---|---|---|
+| setup_rise | (0, 0) | +0.09 | +0.32 | no |
+| setup_rise | (2, 2) | +1.30 | +0.42 | no |
+| setup_fall | (0, 0) | -1.15 | -3.29 | no |
+| setup_fall | (2, 2) | +2.28 | +1.06 | no |
+| hold_rise | (0, 0) | +0.13 | +0.28 | no |
+| hold_rise | (2, 2) | -0.65 | -0.46 | no |
+| hold_fall | (0, 0) | +0.12 | +0.40 | no |
+| hold_fall | (2, 2) | -4.41 | -3.10 | no |
