@@ -518,3 +518,15 @@ def test_fresh_rows_of_another_sample_count(passing):
         fresh[key]["samples"] = str(second)
         fresh[key]["result"] = "miss"
         assert "committed pass, fresh miss" in validation.same_rows(old, fresh)[0]
+
+
+def test_fresh_rows_compare_only_the_cells_they_hold(passing):
+    _, rows = passing
+    committed = validation.read_rows(rows)
+    other = {("sky130_fd_sc_hd__other_1",) + key[1:]: dict(row, cell="sky130_fd_sc_hd__other_1")
+             for key, row in committed.items()}
+    assert validation.same_rows({**committed, **other}, copy.deepcopy(committed)) == []
+    fresh = copy.deepcopy(committed)
+    del fresh[sorted(fresh)[0]]
+    assert any("no fresh row" in line for line in validation.same_rows({**committed, **other}, fresh))
+    assert validation.same_rows(committed, {}) == ["no fresh rows to compare"]

@@ -637,10 +637,15 @@ def same_rows(committed, fresh, relative=REBUILT_RELATIVE, absolute=REBUILT_ABSO
     """Differences between committed and fresh rows: keys, results and values within tolerance.
 
     The reference estimates are compared only where both rows come from the same
-    sample count.
+    sample count, and only the cells of the fresh sample are compared.
     """
+    if not fresh:
+        return ["no fresh rows to compare"]
+
+    # cells outside the fresh sample are held to their committed rows by the table hash alone
+    sampled = {row["cell"] for row in fresh.values()}
     differences = []
-    for key in sorted(set(committed) | set(fresh)):
+    for key in sorted(key for key in set(committed) | set(fresh) if key[0] in sampled):
         place = " ".join(key)
         if key not in fresh:
             differences.append(f"{place}: no fresh row")
