@@ -165,7 +165,8 @@ def test_committed_library(tmp_path):
 
     # the first cell_rise figure of Q moved by 2%
     text = LIBRARY.read_text()
-    found = re.search(r'cell_rise \("vela_delay"\) \{.*?values \("([0-9.e+-]+),', text, re.DOTALL)
+    start = text.index('cell ("sky130_fd_sc_hd__dfxtp_1")')
+    found = re.compile(r'cell_rise \("vela_delay"\) \{.*?values \("([0-9.e+-]+),', re.DOTALL).search(text, start)
     figure = float(found.group(1))
     moved = tmp_path / LIBRARY.name
     moved.write_text(text[:found.start(1)] + f"{figure * 1.02:.7g}" + text[found.end(1):])
@@ -174,3 +175,22 @@ def test_committed_library(tmp_path):
     assert differences[0].startswith("cell sky130_fd_sc_hd__dfxtp_1 / pin Q / timing (related_pin CLK, "
                                      "timing_type rising_edge) / cell_rise vela_delay: values (0, 0): ")
     assert "off by 2.00%" in differences[0]
+
+
+def test_sample_leaves_out_the_cells_the_build_lacks(tmp_path):
+    text = LIBRARY.read_text()
+    assert 'cell ("sky130_fd_sc_hd__dfrtp_4")' in text and 'cell ("sky130_fd_sc_hd__dfxtp_1")' in text
+    start = text.index('    cell ("sky130_fd_sc_hd__dfrtp_4")')
+    end = text.index('    cell ("sky130_fd_sc_hd__dfxtp_1")')
+    built = tmp_path / LIBRARY.name
+    built.write_text(text[:start] + text[end:])
+    assert any("missing from the built library" in line for line in rebuilt.differences(LIBRARY, built))
+    outcome = rebuilt.compare_files(LIBRARY, built, sample=True)
+    assert outcome.differences == [] and outcome.outside == ["cell sky130_fd_sc_hd__dfrtp_4"]
+    assert outcome.figures > 0
+
+    # a built library without a cell compares nothing
+    empty = tmp_path / "empty.lib"
+    start = text.index('    cell (')
+    empty.write_text(text[:start] + "}\n")
+    assert rebuilt.compare_files(LIBRARY, empty, sample=True).differences

@@ -61,9 +61,11 @@ def test_committed_values_read_in_seconds():
 
 def test_table_missing_from_the_library_fails(tmp_path):
     text = LIBRARY.read_text()
-    assert text.count('timing_type : "hold_rising";') == 1
+    start = text.index('cell ("sky130_fd_sc_hd__dfxtp_1")')
+    cell = text[start:]
+    assert cell.count('timing_type : "hold_rising";') == 1
     path = tmp_path / LIBRARY.name
-    path.write_text(text.replace('timing_type : "hold_rising";', 'timing_type : "hold_falling";'))
+    path.write_text(text[:start] + cell.replace('timing_type : "hold_rising";', 'timing_type : "hold_falling";'))
     library, units = spot.read_library(path)
     with pytest.raises(spot.SpotError, match="missing from the library"):
         spot.committed(library, units, spot_named("rise_constraint", "hold_rising"))

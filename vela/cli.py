@@ -911,10 +911,17 @@ def rebuilt_arguments(parser):
     parser.add_argument("--absent-in-built", action="append", default=[], metavar="GROUP",
                         help="a group of this name in a timing group of the committed library may be "
                              "absent from the built one; repeat for each name")
+    parser.add_argument("--sample", action="store_true",
+                        help="the built library holds a sample of the cells; the committed cells outside "
+                             "it are left out and named")
 
 
 def command_rebuilt(arguments):
-    outcome = rebuilt.compare_files(arguments.committed, arguments.built, arguments.absent_in_built)
+    outcome = rebuilt.compare_files(arguments.committed, arguments.built, arguments.absent_in_built,
+                                    arguments.sample)
+    if outcome.outside:
+        print(f"rebuilt: committed cells outside the built sample, not compared here: "
+              f"{', '.join(outcome.outside)}")
     left = ", ".join(f"{name} {count}" for name, count in outcome.absent.items())
     print(f"rebuilt: {arguments.committed} against {arguments.built}: {outcome.figures} figures in "
           f"{outcome.groups} groups, {outcome.table_figures} of them timing table figures within "

@@ -75,6 +75,7 @@ class Outcome:
     groups: int = 0
     absent: dict = field(default_factory=dict)
     time_unit: str = ""
+    outside: list = field(default_factory=list)
 
 
 def unquoted(text):
@@ -319,12 +320,25 @@ def describe(statement):
     return f"attribute {statement.name}"
 
 
-def compare_files(committed, built, absent=()):
+def cell_names(library):
+    return [child.label() for child in library.children if child.kind == "group" and child.name == "cell"]
+
+
+def without_cells(library, kept):
+    """The library with the cell groups outside kept removed."""
+    children = [child for child in library.children
+                if not (child.kind == "group" and child.name == "cell" and child.label() not in kept)]
+    return Statement(library.kind, library.name, library.line, library.values, children)
+
+
+def compare_files(committed, built, absent=(), sample=False):
     """Everything compared between a committed and a built library, and every difference.
 
     A group named in absent that the built library holds nowhere is removed from the
     committed library where it sits in a timing group; where the built library holds
-    groups of that name, they are compared like the rest.
+    groups of that name, they are compared like the rest. With sample, the built
+    library holds a sample of the cells, and the committed cells outside it are left
+    out and listed in the outcome.
     """
     outcome = Outcome(absent={name: 0 for name in absent})
     libraries = []
@@ -337,6 +351,15 @@ def compare_files(committed, built, absent=()):
         return outcome
     (old, time_scale), (new, _) = libraries
     outcome.time_unit = old.attribute("time_unit")
+
+    # cells outside the built sample
+    if sample:
+        built_cells = cell_names(new)
+        if not built_cells:
+            outcome.differences.append(f"{built}: no cell group")
+            return outcome
+        outcome.outside = [name for name in cell_names(old) if name not in built_cells]
+        old = without_cells(old, built_cells)
 
     # drop groups the build does not make
     left_out = set(absent) - group_names(new)

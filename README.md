@@ -1,6 +1,6 @@
 # VELA
 
-VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of dfxtp_1's delays, transitions, setups and holds. The sigma tables of dfrtp_4 are not written yet. Each cell is described as data in cells/CELL.toml. The other four cells and the other two corners are not built yet and stand in `signoff/pending`.
+VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of dfxtp_1's delays, transitions, setups and holds and of dfrtp_4's delays and transitions. The constraint sigma tables of dfrtp_4 are not written yet. Each cell is described as data in cells/CELL.toml. The other four cells and the other two corners are not built yet and stand in `signoff/pending`.
 
 ## Set-up
 
@@ -37,7 +37,7 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela constraint-sigma --cells cells/seq6.txt -i out --fit reports/pelgrom/tt_025C_1v80/fit.json --points subgrid` | early and late setup and hold sigma tables on the 3 x 3 subgrid in out/CORNER/CELL.lib, by re-bisection of each shifted parameter |
 | `vela constraint-validate --cells cells/seq6.txt -i out` | constraint sigma against 50 Monte Carlo samples at two opposite corners of each table, as rows in reports/validation/CORNER.csv, and the constraint section of reports/sigma_CELL_CORNER.md |
 | `vela check-sigma lib` | fails when a sigma table of the library lacks a passing validation row for exactly its values |
-| `vela rebuilt lib/LIB build/lib/LIB --absent-in-built GROUP` | the committed library against a fresh one, figures within 1% or 0.5 ps, with the named groups allowed to be missing from the fresh one |
+| `vela rebuilt lib/LIB build/lib/LIB --sample --absent-in-built GROUP` | the committed library against a fresh one, figures within 1% or 0.5 ps, with the named groups allowed to be missing from the fresh one; with `--sample` only the cells that the fresh library holds are compared and the others are named |
 | `vela compare out --against mc` | histogram of the sigma error against Monte Carlo, and the misses |
 | `vela offgrid -i out` | direct bisections at two off-grid points of each constraint table against the table's interpolation |
 | `vela crosscheck -i out` | pin capacitance, leakage and internal energy against second simulations, and the clear or preset delay and the removal of each cell that has them, each against a deck of its own |
