@@ -13,6 +13,7 @@ from vela import usage
 from vela.checks import clear, compare, crosscheck, offgrid, product, rebuilt, removal, spot, validation
 from vela.context import EXTRACTED, CharacterisationError
 from vela.context import characterised as stored_results
+from vela.context import stored_result
 from vela.context import context as make_context
 from vela.extract import ExtractError, extract
 from vela.liberty import readback, writer
@@ -419,18 +420,9 @@ def point_cells(kit, arguments, corner_name, chosen):
     for cell in chosen:
         if cell in listed:
             continue
-        stored = folder / f"{cell}.json"
-        if not stored.is_file():
-            raise CharacterisationError(f"{stored} missing; run vela char first")
-        try:
-            result = json.loads(stored.read_text())
-        except json.JSONDecodeError as error:
-            raise CharacterisationError(f"{stored}: not JSON: {error}") from None
         ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs,
                       describe(cell, Path(arguments.cells).parent))
-        if Path(result["netlist"]).resolve() != Path(ctx.netlist).resolve():
-            raise CharacterisationError(f"{stored} was characterised on {result['netlist']}, "
-                                        f"not {ctx.netlist}")
+        result = stored_result(folder, ctx)
         yield cell, result, ctx
 
 

@@ -110,15 +110,20 @@ def characterised(kit, cells_path, folder, netlist, jobs, build=BUILD):
         except NotBuilt as reason:
             print(f"skipped {cell}: {reason}", file=sys.stderr)
             continue
-        stored = Path(folder) / f"{cell}.json"
-        if not stored.is_file():
-            raise CharacterisationError(f"{stored} missing; run vela char first")
-        try:
-            result = json.loads(stored.read_text())
-        except json.JSONDecodeError as error:
-            raise CharacterisationError(f"{stored}: not JSON: {error}") from None
         run = context(kit, Path(folder).name, cell, netlist, jobs, build, description)
-        if Path(result["netlist"]).resolve() != Path(run.netlist).resolve():
-            raise CharacterisationError(f"{stored} was characterised on {result['netlist']}, "
-                                        f"not {run.netlist}")
-        yield cell, result, run
+        yield cell, stored_result(folder, run), run
+
+
+def stored_result(folder, run):
+    """The stored nominal result of the run's cell, refused when it comes from another netlist."""
+    stored = Path(folder) / f"{run.cell}.json"
+    if not stored.is_file():
+        raise CharacterisationError(f"{stored} missing; run vela char first")
+    try:
+        result = json.loads(stored.read_text())
+    except json.JSONDecodeError as error:
+        raise CharacterisationError(f"{stored}: not JSON: {error}") from None
+    if Path(result["netlist"]).resolve() != Path(run.netlist).resolve():
+        raise CharacterisationError(f"{stored} was characterised on {result['netlist']}, "
+                                    f"not {run.netlist}")
+    return result
