@@ -38,7 +38,7 @@ def header(kit):
 
 @pytest.fixture(scope="module")
 def description():
-    return describe(CELL, CASES)
+    return describe(CELL, Path(__file__).parents[1] / "cells")
 
 
 @pytest.fixture(scope="module")
@@ -347,65 +347,20 @@ def test_gate_rows_carry_each_arc(header, description):
 # removal of dfrtp_4: the glitch limit sets it, so every shift is re-bisected
 
 
-def cleared_first(settings_of):
-    """The removal stimulus with the clear settled before the glitch window and the moving edge.
-
-    The stimulus on main opens the window one clock span after the start, before
-    RESET_B falls, and lets the moving edge come so soon after the fall that a short
-    low pulse may not clear Q. This stands in for it until the nominal stimulus of
-    dfrtp_4 lands.
-    """
-    def settings(context, arc, edge, related_slew, constrained_slew):
-        if arc.timing_type != "removal_rising":
-            return settings_of(context, arc, edge, related_slew, constrained_slew)
-        vdd = context.vdd
-        related_ramp, constrained_ramp = context.ramp(related_slew), context.ramp(constrained_slew)
-        span = common.settle(related_ramp, common.CONSTRAINT_LOAD)
-        start = related_ramp / 2 + common.STARTUP
-        passing = related_ramp / 2 + constrained_ramp / 2 + 1.5e-9
-        failing = -(related_ramp / 2 + constrained_ramp / 2 + 1.0e-9)
-
-        # RESET_B falls, Q clears and settles, then RESET_B rises around the clock edge
-        change = max(start + 1.5 * span, start + related_ramp / 2 + constrained_ramp / 2 + 0.5e-9)
-        settled = change + constrained_ramp / 2 + span
-        capture = max(start + 2 * span, settled + constrained_ramp / 2 + constrained_ramp - failing)
-        stop = capture + passing + span
-        fixed = [(change, 0, constrained_ramp)]
-        related = [(start, 1, related_ramp), (start + span, 0, related_ramp), (capture, 1, related_ramp)]
-        prefix = common.pwl(1, fixed, vdd)
-        moving = constraint.moving_edge(arc.pin, prefix, capture, 1, 0, 1, constrained_ramp, vdd)
-        sources = {arc.related_pin: common.pwl(0, related, vdd),
-                   arc.pin: common.pwl(1, fixed + [(capture + passing, 1, constrained_ramp)], vdd)}
-        constraint.held_sources(context, sources, edge.side, "removal")
-        place = (f"related slew {related_slew * 1e12:.1f} ps, "
-                 f"constrained slew {constrained_slew * 1e12:.1f} ps")
-        return dict(sources=sources, moving_pin=arc.pin, moving=moving, output_edge=edge.output_edge,
-                    related_edge="rise", output_anchor=capture, follows="0",
-                    reference_after=capture - related_ramp, passing=passing, failing=failing,
-                    stop=stop, glitch=True, place=place, criterion=edge.criterion, settled=settled,
-                    related=arc.related_pin, output=context.description.observed(arc.related_pin))
-    return settings
-
-
 @pytest.fixture(scope="module")
 def removal(context):
-    patch = pytest.MonkeyPatch()
-    patch.setattr(constraint, "constraint_settings", cleared_first(constraint.constraint_settings))
-    try:
-        fit = transistors.read_fit(FIT, CORNER)
-        parameters = transistors.cell_parameters(context.kit, CORNER, context.netlist, CELL, fit)
-        parameters, _ = transistors.threshold_gains(context.kit, CORNER, context.models, context.build,
-                                                    parameters)
-        slew = common.SLEW_RANGE[0]
-        value = constraint.constraint_point(context, "removal_rise", slew, slew)
-        target = constraint_sensitivity.Target("removal_rise", (0, 0), (0, 0), slew, slew, value)
+    fit = transistors.read_fit(FIT, CORNER)
+    parameters = transistors.cell_parameters(context.kit, CORNER, context.netlist, CELL, fit)
+    parameters, _ = transistors.threshold_gains(context.kit, CORNER, context.models, context.build,
+                                                parameters)
+    slew = common.SLEW_RANGE[0]
+    value = constraint.constraint_point(context, "removal_rise", slew, slew)
+    target = constraint_sensitivity.Target("removal_rise", (0, 0), (0, 0), slew, slew, value)
 
-        # X5, X15, X24 and X30 take RESET_B at their gates; X17 drives Q
-        chosen = [parameter for parameter in parameters if parameter.device in ("X5", "X15", "X24", "X30")]
-        counts = {}
-        record = constraint_sensitivity.run_point(context, target, chosen, counts)
-    finally:
-        patch.undo()
+    # X5, X15, X24 and X30 take RESET_B at their gates; X17 drives Q
+    chosen = [parameter for parameter in parameters if parameter.device in ("X5", "X15", "X24", "X30")]
+    counts = {}
+    record = constraint_sensitivity.run_point(context, target, chosen, counts)
     return dict(target=target, parameters=chosen, record=record, counts=counts)
 
 
