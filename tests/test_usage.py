@@ -105,6 +105,14 @@ def test_step_command_records_its_runs(tmp_path, capsys):
     assert len(records) == 1 and json.loads(records[0].read_text())["runs"] == 0
 
 
+def test_step_apart_runs_without_a_ledger(tmp_path, capsys):
+    costs = tmp_path / "costs"
+    command = ["sh", "-c", f'test -z "${spice.LEDGER}"']
+    assert cli.main(["step", "--costs", str(costs), "--apart", "apart", "--", *command]) == 0
+    assert "runs not measured" in capsys.readouterr().out
+    assert status(["step", "--costs", str(costs), "counted", "--", *command]) == 1
+
+
 def test_failed_command_keeps_its_status(tmp_path):
     assert status(["step", "--costs", str(tmp_path / "costs"), "failing", "--", "false"]) == 1
 
@@ -119,11 +127,11 @@ def step_record(costs, order, name, seconds, apart=False):
 def test_budget_counts_vela_runs_and_reports_signoff_apart(tmp_path, capsys):
     costs = tmp_path / "costs"
     step_record(costs, 1, "char", 30 * 60)
-    step_record(costs, 2, "signoff", 60 * 60, apart=True)
+    step_record(costs, 2, "signoff", 0, apart=True)
     assert status(["budget", "--costs", str(costs), "--budget", "31"]) == 0
     printed = capsys.readouterr().out
     assert "30.00 ngspice core-minutes of the budget of 31" in printed
-    assert "reported apart: 60.00" in printed
+    assert "reported apart: signoff, 1 s wall" in printed
     assert status(["budget", "--costs", str(costs), "--budget", "29"]) == 1
 
 

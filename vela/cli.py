@@ -144,8 +144,7 @@ def command_lib(arguments):
         header = read_header(kit.liberty(corner_name))
         slews = common.slew_grid(common.DELAY_POINTS)
         name = f"vela_{kit.library}__{corner_name}"
-        comment = (f"written by vela lib from {', '.join(path.stem for path in cells)}; "
-                   f"header attributes from the kit's {header.name}")
+        comment = f"written by vela lib; header attributes from the kit's {header.name}"
         counts = (common.DELAY_POINTS, common.DELAY_POINTS, common.CONSTRAINT_POINTS)
         text = writer.library(name, header, [path.read_text().rstrip("\n") for path in cells],
                                slews, comment, counts, keep_sigma=True)
@@ -988,8 +987,8 @@ def command_spot(arguments):
 def step_arguments(parser):
     parser.add_argument("--costs", default="build/costs", help="folder of the step records")
     parser.add_argument("--apart", action="store_true",
-                        help="report the step's VELA runs apart from the budget, for a tool such as "
-                             "signoff whose own ngspice runs are not measured")
+                        help="time the step apart from the budget without measuring its ngspice runs, "
+                             "for a tool such as signoff that runs VELA in a copy of its own")
     parser.add_argument("name", help="the step's name as printed; options go before it")
     parser.add_argument("words", nargs=argparse.REMAINDER, metavar="-- COMMAND",
                         help="the command to run")

@@ -88,7 +88,13 @@ def run_step(name, command, costs, apart=False):
     stem = f"{order:02d}-{slug(name)}"
     ledger = (costs / f"{stem}.jsonl").resolve()
     ledger.write_text("")
-    env = dict(os.environ, **{spice.LEDGER: str(ledger)})
+
+    # a step apart gets no ledger, since a tool such as signoff runs VELA in a copy that it
+    # removes before the run folders could be read
+    env = dict(os.environ)
+    env.pop(spice.LEDGER, None)
+    if not apart:
+        env[spice.LEDGER] = str(ledger)
     started = time.time()
     try:
         status = subprocess.run(command, env=env).returncode
@@ -109,8 +115,7 @@ def step_line(step):
             f"({step['cached']} jobs cached), {step['transients']} transients, "
             f"{minutes(step['seconds']):.2f} ngspice core-minutes")
     if step["apart"]:
-        line += ("; reported apart and not counted in the budget. These are the VELA commands that the "
-                 "step started, and the step's own ngspice runs are not measured")
+        line += "; reported apart, its ngspice runs not measured and not counted in the budget"
     return line
 
 
@@ -141,12 +146,15 @@ def budget_table(steps, budget):
                      f"{'apart' if step['apart'] else 'yes'} |")
     counted = [step for step in steps if not step["apart"]]
     total = minutes(sum(step["seconds"] for step in counted))
-    apart = minutes(sum(step["seconds"] for step in steps if step["apart"]))
+    apart = [step for step in steps if step["apart"]]
     lines.append("")
     lines.append(f"VELA's own runs: {sum(step['runs'] for step in counted)} ngspice runs, "
                  f"{sum(step['transients'] for step in counted)} transients, {total:.2f} ngspice "
                  f"core-minutes of the budget of {budget:g}")
-    lines.append(f"reported apart: {apart:.2f} ngspice core-minutes of VELA commands that signoff started; signoff's own ngspice runs are not measured")
+    if apart:
+        names = ", ".join(step["name"] for step in apart)
+        wall = sum(step["wall"] for step in apart)
+        lines.append(f"reported apart: {names}, {wall:.0f} s wall; their ngspice runs are not measured")
     return "\n".join(lines), total
 
 

@@ -66,7 +66,7 @@ Each step of `make test` runs under `vela step`, which names a ledger in `VELA_L
 == spot check of the other cells: 15 s wall, 9 ngspice runs (0 jobs cached), 121 transients, 0.41 ngspice core-minutes
 ```
 
-The signoff step is reported apart and does not count against the budget. Its figure holds the VELA commands that signoff's fault checks start; signoff's own ngspice runs are not measured. At the end `vela budget` prints every step in a table, with the total of VELA's own runs against `BUDGET` in the Makefile, and fails when the total exceeds it. The records stay in build/costs/.
+The signoff step is timed apart and does not count against the budget. Its ngspice runs are not measured, neither the VELA commands that its fault checks start in a copy of the repository nor its own. At the end `vela budget` prints every step in a table, with the total of VELA's own runs against `BUDGET` in the Makefile, and fails when the total exceeds it. The records stay in build/costs/.
 
 `bench/nominal.py` characterises one cell at one corner from an empty cache and appends its cost (wall time, ngspice CPU, transients, transients per bisection) to reports/bench.md. It is not part of the tests.
 
