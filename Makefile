@@ -4,6 +4,8 @@ VELA := $(VENV)/bin/vela
 CELLS := cells/seq6.txt
 SAMPLE := cells/sample.txt
 SAMPLE_CELL := sky130_fd_sc_hd__dfxtp_1
+REMOVAL_CELL := sky130_fd_sc_hd__dfrtp_4
+REMOVAL_POINT := $(REMOVAL_CELL):removal_rising:0,0
 CORNER := tt_025C_1v80
 LIBRARY := vela_sky130_fd_sc_hd__$(CORNER).lib
 FIT := reports/pelgrom/$(CORNER)/fit.json
@@ -39,15 +41,17 @@ fresh-costs:
 test: fresh-costs extract
 	$(call timed,pytest,$(VENV)/bin/python -m pytest -q tests)
 	$(call timed,characterise afresh,$(VELA) char --cells $(SAMPLE) --netlist extracted --corner $(CORNER) -o build/out)
-	$(call timed,spot check of the other cells,$(VELA) spot --cells $(CELLS) --skip $(SAMPLE_CELL) --against lib/$(LIBRARY) --corner $(CORNER) --jobs $(JOBS))
+	$(call timed,spot check of the other cells,$(VELA) spot --cells $(CELLS) --skip $(SAMPLE_CELL) --against lib/$(LIBRARY) --corner $(CORNER) --results build/out --jobs $(JOBS))
 	$(call timed,constraints off the grid,$(VELA) offgrid -i build/out --corner $(CORNER))
 	$(call timed,second simulations,$(VELA) crosscheck -i build/out --cells $(CELLS) --library lib/$(LIBRARY) --corner $(CORNER))
-	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --dies 20 --grid reduced --cell $(SAMPLE_CELL) --report build/pelgrom/reduced.md)
+	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --dies 20 --grid reduced --cell $(SAMPLE_CELL) --cell $(REMOVAL_CELL) --report build/pelgrom/reduced.md)
 	$(call timed,sensitivity,$(VELA) sensitivity --cells $(SAMPLE) -i build/out --corner $(CORNER) --fit $(FIT) --reports build/reports)
 	$(call timed,monte carlo,$(VELA) montecarlo --cells $(SAMPLE) -i build/out --corner $(CORNER) --samples 200 --seed 1)
 	$(call timed,sigma against monte carlo,$(VELA) validate --cells $(SAMPLE) --run-cells $(CELLS) -i build/out --corner $(CORNER) --rows build/validation)
 	$(call timed,constraint sensitivity,$(VELA) constraint-sigma --cells $(SAMPLE) -i build/out --corner $(CORNER) --fit $(FIT) --points validation --against lib/$(LIBRARY) --jobs $(JOBS))
 	$(call timed,constraint sigma against monte carlo,$(VELA) constraint-validate --cells $(SAMPLE) --run-cells $(CELLS) -i build/out --corner $(CORNER) --samples 50 --seed 1 --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
+	$(call timed,removal sensitivity at one point,$(VELA) constraint-sigma --point $(REMOVAL_POINT) -i build/out --corner $(CORNER) --fit $(FIT) --jobs $(JOBS))
+	$(call timed,removal sigma against monte carlo,$(VELA) constraint-validate --point $(REMOVAL_POINT) --run-cells $(CELLS) -i build/out --corner $(CORNER) --samples 50 --seed 1 --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
 	$(call timed,compare against monte carlo,$(VELA) compare build/out --against mc --corner $(CORNER))
 	$(call timed,merge,$(VELA) lib -i build/out -o build/lib --corner $(CORNER) --rows build/validation)
 	$(call timed,library rebuilt,$(VELA) rebuilt lib/$(LIBRARY) build/lib/$(LIBRARY) --sample --absent-in-built ocv_sigma_rise_constraint --absent-in-built ocv_sigma_fall_constraint)

@@ -86,7 +86,7 @@ One review round read the requirements and the first plan of the architecture be
      - A screen on the delay changes skips the transistors that set glitch-limited constraints, where no output edge exists at the nominal point (dlclkp_2 GATE hold, dfrtp_4 removal).
      - serious
      - The delay screen applies only where pushout sets the nominal constraint; elsewhere every shifted parameter is re-bisected.
-     - ``tests/test_constraint_sigma.py::test_classify_pushout_and_glitch``. ``tests/test_arcs.py::test_removal_is_set_by_the_glitch_limit`` and ``test_removal_keeps_a_reset_stage_change`` run the branch in ngspice on the removal of dfrtp_4, with nothing screened and a RESET_B input transistor's re-bisected change kept. No removal sigma table of the library comes from it yet, ``spec:lvf:glitch-limited-rebisect``.
+     - ``tests/test_constraint_sigma.py::test_classify_pushout_and_glitch``. ``tests/test_arcs.py::test_removal_is_set_by_the_glitch_limit`` and ``test_removal_keeps_a_reset_stage_change`` run the branch in ngspice on the removal of dfrtp_4, with nothing screened and a RESET_B input transistor's re-bisected change kept. ``make test`` runs it at the removal's validation point (0, 0) from the spot check's fresh nominal and holds it against 50 Monte Carlo samples. No removal sigma table of the library comes from it yet, ``spec:lvf:glitch-limited-rebisect``.
    * - R16
      - Nominal dfxtp_1 at tt cost 28 core-minutes, 95% of it in bisections of 13.3 steps from a bracket of several nanoseconds.
      - serious

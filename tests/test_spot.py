@@ -6,7 +6,7 @@ import pytest
 from vela import cli
 from vela.cells import describe
 from vela.checks import spot
-from vela.context import Context
+from vela.context import Context, partial_problem
 from vela.extract import extract
 from vela.kit import Kit, corner, trimmed_models
 from vela.liberty.header import read_header
@@ -103,6 +103,11 @@ def extracted_context(tmp_path_factory):
 
 def test_fresh_runs_equal_the_committed_library(extracted_context):
     chosen = [spot_named("cell_rise", "rising_edge"), spot_named("fall_constraint", "setup_rising")]
-    rows, transients = spot.check(extracted_context, LIBRARY, chosen)
+    rows, transients, partial = spot.check(extracted_context, LIBRARY, chosen)
     assert [row["passed"] for row in rows] == [True, True], spot.report(rows)
     assert transients > 2
+
+    # the bisected table goes into the partial result, which reads back for this cell
+    assert partial["measured"] == {"setup_fall": [{"position": [0, 0], "value": rows[1]["fresh"]}]}
+    assert partial["constraint_slews"][0] == spot.first_point(extracted_context)[2]
+    assert partial_problem(partial, extracted_context) is None

@@ -8,12 +8,13 @@ import numpy as np
 
 from vela import kit as kits
 from vela import revision, spice
+from vela.cells import FOLDER as CELLS_FOLDER
 from vela.cells import CellListError, DescriptionError, NotBuilt, describe, read_cell_list
 from vela import usage
 from vela.checks import clear, compare, crosscheck, offgrid, product, rebuilt, removal, spot, validation
-from vela.context import EXTRACTED, CharacterisationError
+from vela.context import EXTRACTED, PARTIAL, CharacterisationError, PartialResultError
 from vela.context import characterised as stored_results
-from vela.context import stored_result
+from vela.context import measured_places, partial_result, stored_result
 from vela.context import context as make_context
 from vela.extract import ExtractError, extract
 from vela.liberty import readback, writer
@@ -77,6 +78,8 @@ def context(kit, corner_name, cell, netlist, jobs, description=None):
 
 
 def characterised(kit, arguments, corner_name, command):
+    if not arguments.cells:
+        return []
     return stored_results(kit, arguments.cells, Path(arguments.input) / corner_name, arguments.netlist,
                           arguments.jobs, BUILD)
 
@@ -339,7 +342,7 @@ def command_montecarlo(arguments):
 
 
 def constraint_arguments(parser):
-    parser.add_argument("--cells", required=True, help="cell list")
+    parser.add_argument("--cells", help="cell list; may be left out when --point names the cells")
     parser.add_argument("-i", "--input", default="out", help="folder of vela char results")
     parser.add_argument("--netlist", default="extracted", choices=("extracted", "kit"))
     parser.add_argument("--corner", action="append")
@@ -392,9 +395,18 @@ def point_tables(description, name):
     raise UserError(f"--point: {description.cell} has no constraint table or timing_type {name}")
 
 
+def descriptions_folder(arguments):
+    """The folder of the cell descriptions: beside the cell list, or cells/ without one."""
+    return Path(arguments.cells).parent if arguments.cells else CELLS_FOLDER
+
+
+def listed_cells(arguments):
+    return read_cell_list(arguments.cells) if arguments.cells else []
+
+
 def chosen_points(arguments):
     """The --point selections by cell: (table, subgrid place) pairs; undescribed cells are named and left out."""
-    folder = Path(arguments.cells).parent
+    folder = descriptions_folder(arguments)
     chosen = {}
     for cell, name, place in arguments.point:
         if place not in constraint_sensitivity.validation_subgrid():
@@ -413,24 +425,43 @@ def chosen_points(arguments):
 
 
 def point_cells(kit, arguments, corner_name, chosen):
-    """Stored results and contexts of the cells that --point adds to the cell list."""
-    listed = set(read_cell_list(arguments.cells))
+    """Nominal results and contexts of the cells that --point adds to the cell list.
+
+    A cell with no full result in the input folder takes its partial result from
+    vela spot --results, which serves only the points measured into it.
+    """
+    listed = set(listed_cells(arguments))
     folder = Path(arguments.input) / corner_name
     for cell in chosen:
         if cell in listed:
             continue
         ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs,
-                      describe(cell, Path(arguments.cells).parent))
-        result = stored_result(folder, ctx)
+                      describe(cell, descriptions_folder(arguments)))
+        if (folder / f"{cell}.json").is_file():
+            yield cell, stored_result(folder, ctx), ctx
+            continue
+        result = partial_result(folder, ctx)
+        unmeasured(result, chosen[cell], folder / f"{cell}{PARTIAL}")
+        print(f"{cell}: nominal constraints from the fresh values of {folder / f'{cell}{PARTIAL}'}")
         yield cell, result, ctx
+
+
+def unmeasured(result, chosen, path):
+    """Refuse any chosen point that the partial result did not measure."""
+    measured = measured_places(result)
+    indices = constraint_sensitivity.subgrid(len(result["constraint_slews"]))
+    for table, (row, column) in chosen:
+        if (table, (indices[row], indices[column])) not in measured:
+            held = ", ".join(f"{name} ({position[0]}, {position[1]})" for name, position in sorted(measured))
+            raise UserError(f"--point {result['cell']}:{table}:{row},{column}: {path} holds fresh values at "
+                            f"{held} of the constraint grid alone; run vela char for the full result")
 
 
 def selected_sigma(ctx, fit, result, chosen):
     """Constraint sigma at the chosen points alone, in the form of constraint_sensitivity.characterise."""
     started = time.time()
     tables = list(dict.fromkeys(table for table, _ in chosen))
-    found = [target for target in constraint_sensitivity.targets(result, "validation", tables)
-             if (target.table, target.subgrid) in chosen]
+    found = constraint_sensitivity.targets(result, "validation", tables, ctx.description, chosen)
     parameters = transistors.cell_parameters(ctx.kit, ctx.corner.name, ctx.netlist, ctx.cell, fit)
     parameters, gains = transistors.threshold_gains(ctx.kit, ctx.corner.name, ctx.models, ctx.build,
                                                     parameters)
@@ -936,6 +967,8 @@ def spot_arguments(parser):
     parser.add_argument("--netlist", default="extracted", choices=("extracted", "kit"))
     parser.add_argument("--corner", default=DEFAULT_CORNER)
     parser.add_argument("--jobs", type=int, default=0)
+    parser.add_argument("--results", help="folder for CORNER/CELL.partial.json, the fresh first value of "
+                                          "each constraint table with the grids, for constraint-sigma --point")
 
 
 def spot_cells(arguments):
@@ -969,11 +1002,19 @@ def command_spot(arguments):
         ctx = context(kit, arguments.corner, cell, arguments.netlist, arguments.jobs,
                       describe(cell, folder))
         try:
-            found, count = spot.check(ctx, arguments.against)
+            found, count, partial = spot.check(ctx, arguments.against)
         except spot.SpotError as error:
             raise SystemExit(f"vela spot: {error}") from None
         rows += found
         transients += count
+
+        # the fresh values stand whatever the library holds, so they are kept before judging
+        if arguments.results and partial["measured"]:
+            target = Path(arguments.results) / arguments.corner / f"{cell}{PARTIAL}"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(json.dumps(partial, indent=1))
+            print(f"wrote the fresh first value of {len(partial['measured'])} constraint tables of "
+                  f"{cell}: {target}")
     print(spot.report(rows))
     missed = [row for row in rows if not row["passed"]]
     print(f"spot: {len(rows) - len(missed)} of {len(rows)} tables of {len(checked)} cells equal "
@@ -1032,7 +1073,7 @@ def command_budget(arguments):
 
 def stored_inputs(arguments, names):
     """The stored files that a step command reads for each described cell and corner."""
-    cells = described(arguments.cells)
+    cells = described(arguments.cells) if arguments.cells else []
     netlists(cells, getattr(arguments, "netlist", "extracted"))
     for corner_name in arguments.corner:
         folder = Path(arguments.input) / corner_name
@@ -1062,13 +1103,20 @@ def validate_inputs(arguments):
                                            (".mc.json", "run vela montecarlo first")])
 
 
+def cells_or_points(arguments):
+    if not arguments.cells and not arguments.point:
+        raise UserError("give --cells, --point or both")
+
+
 def constraint_sigma_inputs(arguments):
+    cells_or_points(arguments)
     sensitivity_inputs(arguments)
     if arguments.against:
         existing(arguments.against)
 
 
 def constraint_validate_inputs(arguments):
+    cells_or_points(arguments)
     for corner_name in arguments.corner:
         existing(arguments.kit_sigma.format(corner=corner_name), "run vela pelgrom first")
     netlists(read_cell_list(arguments.run_cells), "extracted")
@@ -1127,7 +1175,7 @@ def check_arguments(arguments):
 
 
 # user errors exit with status 2, failed runs and checks with 1
-USER_ERRORS = (kits.KitError, CellListError, DescriptionError, OSError)
+USER_ERRORS = (kits.KitError, CellListError, DescriptionError, PartialResultError, OSError)
 RUN_ERRORS = (CharacterisationError, spice.SpiceError, statistics.StatisticsError, writer.LibertyError,
               readback.ReadbackError, HeaderError, rebuilt.RebuiltError, NetlistError, ExtractError,
               pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError)

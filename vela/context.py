@@ -1,4 +1,5 @@
 import json
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +12,7 @@ from vela.spice import number
 
 BUILD = Path("build")
 EXTRACTED = BUILD / "extracted"
+PARTIAL = ".partial.json"
 
 STEP = 5e-12
 
@@ -21,6 +23,10 @@ TRANSIENT_OPTIONS = "method=gear reltol=1e-3 abstol=1.8e-9 chgtol=1e-16 trtol=0.
 
 
 class CharacterisationError(Exception):
+    pass
+
+
+class PartialResultError(Exception):
     pass
 
 
@@ -127,3 +133,70 @@ def stored_result(folder, run):
         raise CharacterisationError(f"{stored} was characterised on {result['netlist']}, "
                                     f"not {run.netlist}")
     return result
+
+
+def partial_result(folder, run):
+    """The fresh nominal values of the run's cell at a few constraint points, from vela spot --results.
+
+    It holds the grids and the measured points alone, and readers refuse any other
+    point of it rather than take a value from elsewhere.
+    """
+    stored = Path(folder) / f"{run.cell}{PARTIAL}"
+    if not stored.is_file():
+        raise PartialResultError(f"{stored} missing; run vela spot --results {Path(folder).parent}, "
+                                 f"or vela char for the full result")
+    try:
+        result = json.loads(stored.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise PartialResultError(f"{stored}: not JSON: {error}") from None
+    problem = partial_problem(result, run)
+    if problem:
+        raise PartialResultError(f"{stored}: {problem}")
+    return result
+
+
+def positive_numbers(values):
+    return (isinstance(values, list) and bool(values)
+            and all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                    and math.isfinite(value) and value > 0 for value in values))
+
+
+def partial_problem(result, run):
+    """What makes a partial result unusable for the run, or None."""
+    if not isinstance(result, dict):
+        return "not an object"
+    if result.get("cell") != run.cell or result.get("corner") != run.corner.name:
+        return f"holds {result.get('cell')!r} at {result.get('corner')!r}, not {run.cell} at {run.corner.name}"
+    if not isinstance(result.get("netlist"), str):
+        return "no netlist"
+    if Path(result["netlist"]).resolve() != Path(run.netlist).resolve():
+        return f"measured on {result['netlist']}, not {run.netlist}"
+    for grid in ("slews", "loads", "constraint_slews"):
+        if not positive_numbers(result.get(grid)):
+            return f"{grid} is not a list of positive numbers"
+    size = len(result["constraint_slews"])
+    measured = result.get("measured")
+    if not isinstance(measured, dict) or not measured:
+        return "no measured constraint points"
+    for table, points in measured.items():
+        if not isinstance(points, list) or not points:
+            return f"{table}: no measured points"
+        places = []
+        for point in points:
+            position = point.get("position") if isinstance(point, dict) else None
+            if (not isinstance(position, list) or len(position) != 2
+                    or not all(isinstance(index, int) and 0 <= index < size for index in position)):
+                return f"{table}: {point!r} has no position on the {size}-slew constraint grid"
+            value = point.get("value")
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                return f"{table} at {tuple(position)}: value {value!r} is not a number"
+            places.append(tuple(position))
+        if len(set(places)) != len(places):
+            return f"{table}: a position measured twice"
+    return None
+
+
+def measured_places(result):
+    """(table, grid position) of every point that a partial result holds."""
+    return {(table, tuple(point["position"])) for table, points in result["measured"].items()
+            for point in points}

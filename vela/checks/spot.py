@@ -65,13 +65,17 @@ def spots(description):
     return found
 
 
-def first_point(context):
-    """The first slew, load and constraint slew of the cell's grids, as vela char builds them."""
+def grids(context):
+    """The slews, loads and constraint slews of the cell, as vela char builds them."""
     header = context.header
     max_capacitance = header.max_capacitance[context.cell] * header.capacitance_scale
-    return (float(common.slew_grid(common.DELAY_POINTS)[0]),
-            float(common.load_grid(max_capacitance)[0]),
-            float(common.constraint_grid(common.CONSTRAINT_POINTS)[0]))
+    return (common.slew_grid(common.DELAY_POINTS), common.load_grid(max_capacitance),
+            common.constraint_grid(common.CONSTRAINT_POINTS))
+
+
+def first_point(context):
+    """The first slew, load and constraint slew of the cell's grids."""
+    return tuple(float(grid[0]) for grid in grids(context))
 
 
 # committed tables
@@ -197,7 +201,7 @@ def batch(context, chosen):
 
 
 def measure(context, chosen):
-    """Fresh first-corner values of the chosen spots, and the transients they took.
+    """Fresh first-corner values of the chosen spots, each bisected table's value, and the transients.
 
     Every value is its own run: a delay deck at the first slew and load, and each
     constraint or pulse edge and side state an isolated bisection from the full bracket.
@@ -225,7 +229,7 @@ def measure(context, chosen):
             fresh.append(result[f"p0_0_{slowest}_delay"])
         else:
             fresh.append(result[f"p0_0_{slowest}_transition"] / derate)
-    return fresh, transients
+    return fresh, searched, transients
 
 
 # judgement
@@ -249,18 +253,33 @@ def judge(spot, committed_value, fresh, axes, fresh_axes):
 
 
 def check(context, library_path, chosen=None):
-    """Rows of every spot of one cell, and the transients of its fresh runs."""
+    """Rows of every spot of one cell, the transients of its fresh runs and its partial result."""
     chosen = spots(context.description) if chosen is None else chosen
     library, units = read_library(library_path)
     written = [committed(library, units, spot) for spot in chosen]
-    fresh, transients = measure(context, chosen)
+    fresh, searched, transients = measure(context, chosen)
     slew, load, constraint_slew = first_point(context)
     rows = []
     for spot, (value, axes), measured in zip(chosen, written, fresh):
         fresh_axes = {"delay": [slew, load], "constraint": [constraint_slew, constraint_slew],
                       "pulse": [constraint_slew]}[spot.family]
         rows.append(judge(spot, value, measured, axes, fresh_axes))
-    return rows, transients
+    return rows, transients, partial(context, searched)
+
+
+def partial(context, searched):
+    """The fresh first value of each bisected constraint table with the grids, for constraint-sigma --point.
+
+    It holds the value of each constrained edge and side state, as the tables of
+    vela char's result are named, and no worst of several side states.
+    """
+    slews, loads, constraint_slews = grids(context)
+    measured = {table: [{"position": [0, 0], "value": float(searched[table])}]
+                for table, _, _ in constraint.constraint_records(context.description) if table in searched}
+    return {"cell": context.cell, "corner": context.corner.name, "netlist": str(context.netlist),
+            "written_by": "vela spot", "slews": [float(value) for value in slews],
+            "loads": [float(value) for value in loads],
+            "constraint_slews": [float(value) for value in constraint_slews], "measured": measured}
 
 
 def report(rows):

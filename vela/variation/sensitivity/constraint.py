@@ -70,7 +70,8 @@ def constraint_tables(description):
     return [table for table, _, _ in constraint.constraint_records(description)]
 
 
-def targets(result, which="validation", tables=None, description=None):
+def targets(result, which="validation", tables=None, description=None, chosen=None):
+    """The points of each table; chosen, if given, keeps only its (table, subgrid place) pairs."""
     if tables is None:
         tables = constraint_tables(description or describe(result["cell"]))
     slews = np.asarray(result["constraint_slews"], dtype=float)
@@ -83,14 +84,28 @@ def targets(result, which="validation", tables=None, description=None):
         raise ConstraintError(f"points are validation or subgrid, not {which!r}")
     found = []
     for table in tables:
-        values = np.asarray(result["constraint"][table], dtype=float)
-        if values.shape != (len(slews), len(slews)):
-            raise ConstraintError(f"{table} has shape {values.shape}, not {len(slews)} x {len(slews)}")
         for row, column in places:
+            if chosen is not None and (table, (row, column)) not in chosen:
+                continue
             position = (indices[row], indices[column])
             found.append(Target(table, (row, column), position, float(slews[position[0]]),
-                                float(slews[position[1]]), float(values[position])))
+                                float(slews[position[1]]), nominal_value(result, table, position)))
     return found
+
+
+def nominal_value(result, table, position):
+    """The nominal constraint at a grid position of a full result, or of a partial one where it was measured."""
+    if "measured" in result:
+        for point in result["measured"].get(table, []):
+            if tuple(point["position"]) == tuple(position):
+                return float(point["value"])
+        raise ConstraintError(f"{result['cell']} {table} at {tuple(position)}: not measured in the partial "
+                              f"result, which holds fresh values at its measured points alone")
+    size = len(result["constraint_slews"])
+    values = np.asarray(result["constraint"][table], dtype=float)
+    if values.shape != (size, size):
+        raise ConstraintError(f"{table} has shape {values.shape}, not {size} x {size}")
+    return float(values[position])
 
 
 def point_fields(context, target):

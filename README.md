@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | Command | What it does |
 |---|---|
 | `make lib` | extracts the six cells, runs `vela pelgrom` on the full grid, then `vela char` with `--sigma sens --sigma mc --mc 200 --seed 1` on every described cell at tt_025C_1v80 into `out/` (nominal tables, the sensitivity path of the delays and of the constraints on their 3 x 3 subgrid, the Monte Carlo reference with 200 samples for delays and constraints, the validation rows in `reports/validation/` and the reports in `reports/`), merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed and checks every one of them against its rows |
-| `make test` | extracts the six cells, runs pytest, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library, checks constraints off the grid, runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, and the clear delay and removal of dfrtp_4 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check, the sensitivity path, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
+| `make test` | extracts the six cells, runs pytest, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid, runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, and the clear delay and removal of dfrtp_4 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1 and dfrtp_4, the sensitivity path, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate of dfrtp_4's removal at the subgrid point (0, 0) from the spot check's fresh value, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
 
 ## Tools
 
@@ -43,6 +43,8 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela crosscheck -i out` | pin capacitance, leakage and internal energy against second simulations, and the clear or preset delay and the removal of each cell that has them, each against a deck of its own |
 | `vela crosscheck -i out --cells cells/seq6.txt --library lib/LIB` | as above, and the clear or preset delay and the removal of every described cell with no result in the input folder, against the tables of the library |
 | `vela spot --cells cells/seq6.txt --skip sky130_fd_sc_hd__dfxtp_1 --against lib/LIB` | the first point of every delay, transition, constraint and pulse table of each described cell, each run alone, against the committed library within 1% or 0.5 ps, one row a table |
+| `vela spot ... --results build/out` | as above, and build/out/CORNER/CELL.partial.json for each cell, the fresh first value of each constraint table with the grids |
+| `vela constraint-sigma --point sky130_fd_sc_hd__dfrtp_4:removal_rising:0,0 -i build/out --fit FIT` | the constraint sigma of that point alone, from the full result of the cell or else its partial result |
 | `vela step NAME -- COMMAND` | runs one step of `make test` and prints its wall time, ngspice runs, transients and ngspice core-minutes |
 | `vela budget --budget MINUTES` | the table of the recorded steps and the total of VELA's own ngspice core-minutes, failing above the budget |
 
@@ -50,7 +52,9 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 
 A user error (a missing file, an unknown cell or corner, a garbled cell list or option) is one line on standard error with exit status 2. A check that ran and failed exits with status 1, and a failed ngspice run names its deck and run folder. A batch of four or more ngspice runs prints runs done of runs planned on standard error at each quarter of the batch.
 
-`vela constraint-sigma` and `vela constraint-validate` take `--point CELL:TABLE:ROW,COLUMN`, repeated for each point. The named cell then runs that validation point of the 3 x 3 subgrid alone, and joins the run if the cell list lacks it, while every other listed cell keeps all its validation points. TABLE is a table such as `setup_fall` or a timing_type such as `removal_rising`, which names every table of that type. A point of an undescribed cell is named as skipped, since the cell is not built and stands in `signoff/pending`.
+`vela constraint-sigma` and `vela constraint-validate` take `--point CELL:TABLE:ROW,COLUMN`, repeated for each point. The named cell then runs that validation point of the 3 x 3 subgrid alone, and joins the run if the cell list lacks it, while every other listed cell keeps all its validation points. TABLE is a table such as `setup_fall` or a timing_type such as `removal_rising`, which names every table of that type. A point of an undescribed cell is named as skipped, since the cell is not built and stands in `signoff/pending`. With `--point`, `--cells` may be left out, and the descriptions are then read from cells/.
+
+A cell that `--point` adds takes its nominal constraints from INPUT/CORNER/CELL.json, the full result of `vela char`. Where that is missing it takes CELL.partial.json, which `vela spot --results` writes with the fresh isolated bisection at the first grid point of each constrained edge and side state. That point is the subgrid point (0, 0). A chosen point that the partial result does not hold is refused before any run, and so is a missing or garbled partial result, each as a user error. `vela offgrid`, `vela crosscheck`, `vela validate` and `vela lib` read only CELL.json, and the partial result holds no tables for them.
 
 `vela crosscheck` compares the clear or preset delay and transition and the removal at one grid point each, within the bounds of doc/design.rst. With `--cells`, a listed cell that has no result in the input folder takes the product's values from `--library`, read by pin, related pin and timing_type, and a missing table or a library that does not parse fails the check. A listed cell with neither a result nor such an arc is named as skipped.
 
