@@ -19,6 +19,7 @@ from vela.measure import common
 from vela.measure import constraint
 from vela.variation import transistors
 from vela.variation.montecarlo import constraint as constraint_samples
+from vela.variation.montecarlo import delay as delay_samples
 from vela.variation.sensitivity import constraint as constraint_sensitivity
 
 CASES = Path(__file__).parent / "cases"
@@ -208,6 +209,27 @@ def test_clock_and_data_shifts_move_setup_opposite_ways(simulated):
     changes = {parameter.device: record["parameters"][str(parameter.index)]["plus"]["change"]
                for parameter in simulated["parameters"]}
     assert changes["X23"] < 0 < changes["X22"]
+
+
+def sample_deck(simulated, with_delays):
+    context, target = simulated["context"], simulated["target"]
+    settings, point = constraint_sensitivity.point_fields(context, target)
+    listed = [dict(key=target.key, target=target, point=point, sources=settings["sources"],
+                   related=settings["related"], output=settings["output"],
+                   value=spice.number(target.value), terms=[])]
+    slews = np.array(common.slew_grid(common.DELAY_POINTS))
+    loads = np.array([1e-15, 2e-15, 4e-15])
+    corners = delay_samples.points(context, slews, loads, delay_samples.validation_positions(slews, loads))
+    delays = corners if with_delays else []
+    return constraint_samples.sample_job(context, [], delays, listed, 1, 0).deck
+
+
+def test_sample_deck_measures_delays_only_when_asked(simulated):
+    with_delays = sample_deck(simulated, True)
+    alone = sample_deck(simulated, False)
+    assert with_delays.count("meas tran edge_delay") == 4 * 2
+    assert "meas tran edge_delay" not in alone
+    assert alone.count("\ntran ") == with_delays.count("\ntran ") - 4
 
 
 def test_path_counts(simulated):

@@ -209,10 +209,11 @@ def test_validate_samples_only_the_chosen_points(tmp_path, monkeypatch):
     records = [{"target": {"table": table, "subgrid": place}} for table in ("setup_rise", "hold_rise")
                for place in ([0, 0], [2, 2])]
     (folder / f"{CELL}.constraint_sigma.json").write_text(json.dumps({"points": records}))
-    sampled = []
+    sampled, asked = [], []
 
-    def run_samples(ctx, sigma, result, count, seed):
+    def run_samples(ctx, sigma, result, count, seed, delays):
         sampled.extend(sigma["points"])
+        asked.append(delays)
         raise spice.SpiceError("stop after the selection")
 
     monkeypatch.setattr(cli.constraint_samples, "run_samples", run_samples)
@@ -221,3 +222,6 @@ def test_validate_samples_only_the_chosen_points(tmp_path, monkeypatch):
         cli.constraint_validate_step(ctx, {}, folder, {}, {}, 3.0, 50, 1, None, tmp_path, tmp_path,
                                      "vela", [("hold_rise", (2, 2))])
     assert sampled == [{"target": {"table": "hold_rise", "subgrid": [2, 2]}}]
+
+    # no delay samples of the same seeds, so no corner delays
+    assert asked == [False]

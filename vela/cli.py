@@ -556,14 +556,17 @@ def constraint_validate_step(ctx, result, folder, kit_sigmas, tests, threshold, 
         raise SystemExit(f"vela constraint-validate: {cell} at {corner_name}: {sigma_path} holds none "
                          f"of the chosen points; run vela constraint-sigma with the same --point")
     sampled = dict(sigma, **validation_only)
+
+    # corner delays only where delay samples of the same seeds exist to hold them against
+    delay_path = folder / f"{cell}.mc.json"
+    drawn = delay_samples.read_samples(delay_path) if delay_path.is_file() else None
     try:
-        samples = constraint_samples.run_samples(ctx, sampled, result, samples_count, seed)
+        samples = constraint_samples.run_samples(ctx, sampled, result, samples_count, seed,
+                                                 delays=drawn is not None)
     except spice.SpiceError as error:
         raise SystemExit(f"vela constraint-validate: {cell} at {corner_name}: a sample failed: "
                          f"{error}") from None
-    delay_path = folder / f"{cell}.mc.json"
-    matched_count = constraint_samples.same_draws(samples, delay_samples.read_samples(delay_path)
-                                                  if delay_path.is_file() else None)
+    matched_count = constraint_samples.same_draws(samples, drawn)
     (folder / f"{cell}.constraint_mc.json").write_text(json.dumps(samples))
     outcome = constraint_samples.reference(sampled, samples, kit_sigmas, tests)
     if outcome.get("failed"):

@@ -58,14 +58,18 @@ def sample_fields(item):
 
 
 def sample_job(context, parameters, delays, listed, seed, index):
-    first = delays[0]
     watched = {(item["related"], item["output"]) for item in listed}
     if len(watched) != 1:
         raise ConstraintError(f"{context.cell}: the constraint points watch {sorted(watched)}; one sample "
                               f"deck watches one related pin and output")
     related, output = watched.pop()
+    if delays:
+        first = delays[0]
+        opening = (first["sources"], {first["output"]: first["load"]})
+    else:
+        opening = (listed[0]["sources"], {output: number(common.CONSTRAINT_LOAD)})
     deck = spice.DECKS.get_template("montecarlo_constraint.sp.j2").render(
-        **context.common(f"sample {index}", first["sources"], {first["output"]: first["load"]}),
+        **context.common(f"sample {index}", *opening),
         seed=estimator.sample_seed(seed, context.cell, index), parameters=parameters,
         delays=delays, targets=listed, related=related, output=output,
         half=number(context.half), pushout=common.PUSHOUT, resolution=number(common.RESOLUTION),
@@ -111,8 +115,12 @@ def check_spread(shifts, values, parameters, listed):
                               f"{', '.join((flat + dead)[:8])}); the deck draws no mismatch for these")
 
 
-def run_samples(context, sigma, result, samples, seed, first=estimator.FIRST_SAMPLES):
-    """Constraint bisections and corner delays of each sample, with the recorded shifts."""
+def run_samples(context, sigma, result, samples, seed, first=estimator.FIRST_SAMPLES, delays=True):
+    """Constraint bisections of each sample, with the recorded shifts.
+
+    delays adds the corner delays of every delay arc to each sample, to be held against
+    the delay samples of the same seeds; without those samples they would serve nothing.
+    """
     if samples <= first:
         raise ConstraintError(f"{samples} samples; more than the {first} checked first are needed")
     mismatch = dataclasses.replace(context, models=kits.trimmed_models(
@@ -122,8 +130,9 @@ def run_samples(context, sigma, result, samples, seed, first=estimator.FIRST_SAM
     parameters = estimator.drawn_parameters(context.kit, context.corner.name, context.netlist,
                                              context.cell)
     slews, loads = np.asarray(result["slews"]), np.asarray(result["loads"])
-    delays = delay_samples.points(mismatch, slews, loads, delay_samples.validation_positions(slews, loads))
-    read = spice.run_jobs([delay_samples.nominal_job(plain, parameters, delays)], context.build, 1)[0]
+    corners = delay_samples.points(mismatch, slews, loads, delay_samples.validation_positions(slews, loads))
+    read = spice.run_jobs([delay_samples.nominal_job(plain, parameters, corners)], context.build, 1)[0]
+    delays = corners if delays else []
     parsed = np.array([read[f"before_{parameter.key}"] for parameter in parameters])
     order = matched(sigma, parameters, parsed)
     listed = sample_targets(mismatch, sigma, order, parsed)
