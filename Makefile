@@ -13,11 +13,17 @@ JOBS := $(shell nproc)
 COSTS := build/costs
 BUDGET := 80
 
-# each step prints its wall time, ngspice runs, transients and core-minutes
+# each step prints its wall time, ngspice runs, transients and core-minutes; with PLAN set
+# the same lines print the transients that each step will run, counted before any runs
+ifdef PLAN
+timed = @$(VELA) plan --costs $(COSTS) "$(1)" -- $(2)
+apart = @$(VELA) plan --costs $(COSTS) --apart "$(1)" -- $(2)
+else
 timed = @$(VELA) step --costs $(COSTS) "$(1)" -- $(2)
 apart = @$(VELA) step --costs $(COSTS) --apart "$(1)" -- $(2)
+endif
 
-.PHONY: lib test extract pending clean fresh-costs
+.PHONY: lib test steps extract pending clean fresh-costs
 
 $(VELA): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -39,6 +45,11 @@ fresh-costs:
 	rm -rf $(COSTS)
 
 test: fresh-costs extract
+	@$(MAKE) --no-print-directory PLAN=1 steps
+	@$(MAKE) --no-print-directory steps
+	@$(VELA) budget --costs $(COSTS) --budget $(BUDGET) --pending signoff/pending --row spec:ci-budget --planned
+
+steps:
 	$(call timed,pytest,$(VENV)/bin/python -m pytest -q tests)
 	$(call timed,characterise afresh,$(VELA) char --cells $(SAMPLE) --netlist extracted --corner $(CORNER) -o build/out)
 	$(call timed,spot check of the other cells,$(VELA) spot --cells $(CELLS) --skip $(SAMPLE_CELL) --against lib/$(LIBRARY) --corner $(CORNER) --results build/out --jobs $(JOBS))
@@ -58,7 +69,6 @@ test: fresh-costs extract
 	$(call timed,sigma rows,$(VELA) check-sigma lib --rows reports/validation --fresh build/validation)
 	$(call apart,signoff,signoff run signoff/vela.toml)
 	$(call timed,pending,cat signoff/pending)
-	@$(VELA) budget --costs $(COSTS) --budget $(BUDGET) --pending signoff/pending --row spec:ci-budget
 
 pending:
 	@cat signoff/pending

@@ -115,7 +115,7 @@ def garbled_row():
     job = spice.Job("row", "", [])
     return constraint.Row(table="setup_rise", name="row 3", places=["a", "b"], positions=[(3, 0), (3, 1)],
                        predicted=[False, False], cost=1.0, job=job,
-                       fields=[constraint.POINT_FIELDS] * 2)
+                       fields=[constraint.POINT_FIELDS] * 2, settings=[{}, {}])
 
 
 def point_results(count):

@@ -10,6 +10,7 @@ from vela import kit as kits
 from vela import revision, spice
 from vela.cells import FOLDER as CELLS_FOLDER
 from vela.cells import CellListError, DescriptionError, NotBuilt, describe, read_cell_list
+from vela import plan as plans
 from vela import usage
 from vela.checks import clear, compare, crosscheck, offgrid, product, rebuilt, removal, spot, validation
 from vela.context import EXTRACTED, PARTIAL, CharacterisationError, PartialResultError
@@ -1049,16 +1050,141 @@ def command_step(arguments):
         raise SystemExit(status)
 
 
+def plan_arguments(parser):
+    parser.add_argument("--costs", default="build/costs", help="folder of the step records")
+    parser.add_argument("--apart", action="store_true", help="a step timed apart, whose runs are not planned")
+    parser.add_argument("name", help="the step's name, as vela step gets it")
+    parser.add_argument("words", nargs=argparse.REMAINDER, metavar="-- COMMAND",
+                        help="the command that the step will run")
+
+
+# commands that start no ngspice run
+NO_RUNS = ("validate", "compare", "lib", "rebuilt", "check-sigma", "budget", "plan")
+
+
+def plan_cells(kit, arguments, corner_name, cells, state):
+    folder = Path(arguments.cells).parent if getattr(arguments, "cells", None) else CELLS_FOLDER
+    return [(cell, context(kit, corner_name, cell, arguments.netlist, 1, describe(cell, folder)))
+            for cell in cells]
+
+
+def parameter_count(kit, corner_name, ctx, fit):
+    return len(transistors.cell_parameters(kit, corner_name, ctx.netlist, ctx.cell, fit))
+
+
+def planned_step(arguments, state):
+    """The planned transients of a VELA command line, before it runs."""
+    planned = plans.Planned()
+    name = arguments.command
+    if name in NO_RUNS:
+        return planned
+    kit = kits.Kit(arguments.kit)
+    corners = arguments.corner if isinstance(arguments.corner, list) else [arguments.corner]
+    if name == "pelgrom":
+
+        # the device arrays run DC sweeps and operating points, no transient
+        return planned
+    for corner_name in corners:
+        if name in ("char", "spot"):
+            cells = spot_cells(arguments)[0] if name == "spot" else described(arguments.cells)
+            for cell, ctx in plan_cells(kit, arguments, corner_name, cells, state):
+                if name == "spot":
+                    plans.spot(ctx, planned)
+                    continue
+                plans.nominal(ctx, planned)
+                state.setdefault(str(Path(arguments.out) / corner_name), set()).add(cell)
+                if "sens" in arguments.sigma:
+                    fit = transistors.read_fit(arguments.fit.format(corner=corner_name), corner_name)
+                    count = parameter_count(kit, corner_name, ctx, fit)
+                    plans.sensitivity(ctx, count, delay_sensitivity.SAMPLES, planned)
+                    tables = constraint_sensitivity.constraint_tables(ctx.description)
+                    plans.constraint_sigma(ctx, tables, 9, count, planned)
+                if "mc" in arguments.sigma:
+                    plans.montecarlo(ctx, arguments.mc, planned)
+                    tables = constraint_sensitivity.constraint_tables(ctx.description)
+                    plans.constraint_validate(ctx, tables, 2, arguments.constraint_mc or arguments.mc,
+                                              True, planned)
+            continue
+        folder = str(Path(arguments.input) / corner_name)
+        if name == "offgrid":
+            for cell, ctx in plan_cells(kit, arguments, corner_name, sorted(state.get(folder, [])), state):
+                plans.offgrid(ctx, planned)
+            continue
+        if name == "crosscheck":
+            fresh = state.get(folder, set())
+            listed = described(arguments.cells) if arguments.cells else []
+            for cell, ctx in plan_cells(kit, arguments, corner_name, sorted(fresh | set(listed)), state):
+                plans.crosscheck(ctx, cell in fresh, planned)
+            continue
+        chosen = chosen_points(arguments) if hasattr(arguments, "point") else {}
+        cells = described(arguments.cells) if getattr(arguments, "cells", None) else []
+        cells += [cell for cell in chosen if cell not in cells]
+        for cell, ctx in plan_cells(kit, arguments, corner_name, cells, state):
+            if name == "sensitivity":
+                fit = transistors.read_fit(arguments.fit, corner_name)
+                plans.sensitivity(ctx, parameter_count(kit, corner_name, ctx, fit), arguments.samples, planned)
+            elif name == "montecarlo":
+                plans.montecarlo(ctx, arguments.samples, planned)
+                state.setdefault(folder + ":mc", set()).add(cell)
+            elif name in ("constraint-sigma", "constraint-validate"):
+                if cell in chosen:
+                    groups = {}
+                    for table, _ in chosen[cell]:
+                        groups[table] = groups.get(table, 0) + 1
+                else:
+                    count = 9 if getattr(arguments, "points", "validation") == "subgrid" else 2
+                    groups = {table: count for table in constraint_sensitivity.constraint_tables(ctx.description)}
+                for table, count in groups.items():
+                    if name == "constraint-sigma":
+                        fit = transistors.read_fit(arguments.fit.format(corner=corner_name), corner_name)
+                        plans.constraint_sigma(ctx, [table], count, parameter_count(kit, corner_name, ctx, fit),
+                                               planned)
+                    else:
+                        plans.constraint_validate(ctx, [table], count, arguments.samples, False, planned)
+                if name == "constraint-validate" and cell in state.get(folder + ":mc", set()):
+                    plans.montecarlo(ctx, arguments.samples, planned)
+            else:
+                return plans.Planned(reason=f"vela {name} has no plan")
+    return planned
+
+
+def command_plan(arguments):
+    command = arguments.words[1:] if arguments.words[:1] == ["--"] else arguments.words
+    if not command:
+        raise UserError("no command to plan; give it after --")
+    state_path = Path(arguments.costs) / "plan" / "state.json"
+    state = ({key: set(value) for key, value in json.loads(state_path.read_text()).items()}
+             if state_path.is_file() else {})
+    if arguments.apart:
+        planned = plans.Planned(reason="timed apart, its runs are not measured")
+    elif Path(command[0]).name != "vela":
+        planned = plans.Planned(reason=f"{Path(command[0]).name} is not a VELA command")
+    else:
+        words = command[1:]
+        inner = parser_of_commands().parse_args(words)
+        if getattr(inner, "corner", "") is None:
+            inner.corner = [DEFAULT_CORNER]
+        planned = planned_step(inner, state)
+    usage.write_plan(arguments.costs, arguments.name, planned.parts, planned.reason)
+    state_path.parent.mkdir(parents=True, exist_ok=True)
+    state_path.write_text(json.dumps({key: sorted(value) for key, value in state.items()}))
+    print(plans.line(arguments.name, planned), flush=True)
+
+
 def budget_arguments(parser):
     parser.add_argument("--costs", default="build/costs", help="folder of the step records")
     parser.add_argument("--budget", type=float, required=True,
                         help="ngspice core-minutes allowed for VELA's own runs")
     parser.add_argument("--pending", help="pending list whose row, while it stands, keeps a miss open")
     parser.add_argument("--row", help="the key of that row, such as spec:ci-budget")
+    parser.add_argument("--planned", action="store_true",
+                        help="set each step beside its plan from vela plan; a missing plan fails")
 
 
 def command_budget(arguments):
-    table, total = usage.budget_table(usage.read_steps(arguments.costs), arguments.budget)
+    steps = usage.read_steps(arguments.costs)
+    plans = usage.read_plans(arguments.costs) if arguments.planned else None
+    table, total = usage.budget_table(steps, arguments.budget, plans)
     print(table)
     if total <= arguments.budget:
         return
@@ -1181,7 +1307,7 @@ def check_arguments(arguments):
 USER_ERRORS = (kits.KitError, CellListError, DescriptionError, PartialResultError, OSError)
 RUN_ERRORS = (CharacterisationError, spice.SpiceError, statistics.StatisticsError, writer.LibertyError,
               readback.ReadbackError, HeaderError, rebuilt.RebuiltError, NetlistError, ExtractError,
-              pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError)
+              pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError, plans.PlanError)
 
 
 def parser_of_commands():
@@ -1242,6 +1368,8 @@ def parser_of_commands():
              "each table's first point of the described cells, run alone, against the committed library"),
             ("step", command_step, step_arguments, None,
              "run one step of make test and print its wall time, ngspice runs, transients and core-minutes"),
+            ("plan", command_plan, plan_arguments, None,
+             "count the transients that one step of make test will run, from the cell descriptions"),
             ("budget", command_budget, budget_arguments, None,
              "the steps' ngspice core-minutes against the budget")):
         command(name, handler, helptext, arguments_of, inputs)

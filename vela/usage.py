@@ -136,18 +136,77 @@ def read_steps(costs):
     return steps
 
 
-def budget_table(steps, budget):
+def plan_folder(costs):
+    return Path(costs) / "plan"
+
+
+def write_plan(costs, name, parts, reason=""):
+    """One step's planned transients by part, or the reason that none are planned."""
+    folder = plan_folder(costs)
+    folder.mkdir(parents=True, exist_ok=True)
+    order = len(list(folder.glob("[0-9]*.json"))) + 1
+    record = {"name": name, "parts": parts, "reason": reason}
+    (folder / f"{order:02d}-{slug(name)}.json").write_text(json.dumps(record, indent=1))
+    return record
+
+
+def read_plans(costs):
+    paths = sorted(plan_folder(costs).glob("[0-9]*.json"))
+    if not paths:
+        raise UsageError(f"no planned steps in {plan_folder(costs)}")
+    plans = []
+    for path in paths:
+        try:
+            record = json.loads(path.read_text())
+            counts = list(record["parts"].values())
+            if not isinstance(record["name"], str) or not isinstance(record["reason"], str):
+                raise ValueError
+            if any(not isinstance(count, int) or isinstance(count, bool) or count < 0 for count in counts):
+                raise ValueError
+        except (ValueError, KeyError, TypeError, AttributeError):
+            raise UsageError(f"{path}: garbled plan record") from None
+        plans.append(record)
+    return plans
+
+
+def planned_transients(plan):
+    return None if plan["reason"] else sum(plan["parts"].values())
+
+
+def matched_plans(steps, plans):
+    """The plan of each step, in order; a step that was not planned, or planned under another name, fails."""
+    if len(plans) != len(steps):
+        raise UsageError(f"{len(plans)} planned steps for {len(steps)} run")
+    for step, plan in zip(steps, plans):
+        if plan["name"] != step["name"]:
+            raise UsageError(f"step {step['name']!r} was planned as {plan['name']!r}")
+    return plans
+
+
+def budget_table(steps, budget, plans=None):
     """The steps as a table and the total of VELA's own core-minutes against the budget."""
-    lines = ["| step | wall (s) | ngspice runs | cached jobs | transients | core-minutes | counted |",
-             "|---|---|---|---|---|---|---|"]
-    for step in steps:
+    plans = matched_plans(steps, plans) if plans is not None else [None] * len(steps)
+    lines = ["| step | wall (s) | ngspice runs | cached jobs | planned transients | transients | "
+             "core-minutes | counted |",
+             "|---|---|---|---|---|---|---|---|"]
+    for step, plan in zip(steps, plans):
+        planned = "no plan" if plan is None else planned_transients(plan)
+        if planned is None:
+            planned = f"none counted, {plan['reason']}"
         lines.append(f"| {step['name']} | {step['wall']:.0f} | {step['runs']} | {step['cached']} | "
-                     f"{step['transients']} | {minutes(step['seconds']):.2f} | "
+                     f"{planned} | {step['transients']} | {minutes(step['seconds']):.2f} | "
                      f"{'apart' if step['apart'] else 'yes'} |")
     counted = [step for step in steps if not step["apart"]]
     total = minutes(sum(step["seconds"] for step in counted))
     apart = [step for step in steps if step["apart"]]
     lines.append("")
+    counted_plans = [plan for step, plan in zip(steps, plans) if plan is not None and not step["apart"]]
+    if counted_plans:
+        total_planned = sum(planned_transients(plan) or 0 for plan in counted_plans)
+        unplanned = [plan["name"] for plan in counted_plans if plan["reason"]]
+        lines.append("")
+        lines.append(f"planned: {total_planned} transients"
+                     + (f", with none counted for {', '.join(unplanned)}" if unplanned else ""))
     lines.append(f"VELA's own runs: {sum(step['runs'] for step in counted)} ngspice runs, "
                  f"{sum(step['transients'] for step in counted)} transients, {total:.2f} ngspice "
                  f"core-minutes of the budget of {budget:g}")

@@ -53,12 +53,17 @@ def input_job(context, pin, slews):
     return Job(f"{context.cell}-input-{pin}", deck, expect)
 
 
+def input_jobs(context, slews):
+    """Every input pin's edges at the table slews, then at the capacitance slew."""
+    pins = list(context.description.inputs)
+    jobs = [input_job(context, pin, list(slews)) for pin in pins]
+    return jobs + [input_job(context, pin, [CAPACITANCE_SLEW]) for pin in pins]
+
+
 def input_tables(context, slews, counts=None):
     description = context.description
     pins = list(description.inputs)
-    capacitance_slews = [CAPACITANCE_SLEW]
-    jobs = [input_job(context, pin, list(slews)) for pin in pins]
-    jobs += [input_job(context, pin, capacitance_slews) for pin in pins]
+    jobs = input_jobs(context, slews)
     results = spice.run_jobs(jobs, context.build, context.workers)
     add_counts(counts, ngspice_runs=len(jobs), input_transients=analyses(jobs, "tran"))
 

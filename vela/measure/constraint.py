@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -38,6 +39,7 @@ class Row:
     cost: float
     job: Job
     fields: list
+    settings: list
 
 
 def search_point(context, settings, prediction):
@@ -102,7 +104,23 @@ def search_row(context, table, name, points, positions, predictions=None):
     return Row(table=table, name=name, places=[point["place"] for point in points],
                positions=positions, predicted=[prediction is not None for prediction in predictions],
                cost=sum(point["stop"] for point in points), job=job,
-               fields=[GLITCH_FIELDS if point["criterion"] == "glitch" else POINT_FIELDS for point in points])
+               fields=[GLITCH_FIELDS if point["criterion"] == "glitch" else POINT_FIELDS for point in points],
+               settings=points)
+
+
+def bisection_transients(criterion, width, resolution=RESOLUTION):
+    """Transients of one bisection that never widens: the reference where a delay is pushed
+    out, the two bracket ends and the halvings of the bracket down to the resolution."""
+    if not width > 0 or not resolution > 0:
+        raise CharacterisationError(f"a bracket of {width!r} s at a resolution of {resolution!r} s")
+    halvings = max(math.ceil(math.log2(width / resolution) - 1e-9), 0)
+    return (0 if criterion == "glitch" else 1) + 2 + halvings
+
+
+def planned_transients(rows):
+    """Every point of the rows bisected alone from its full bracket, as if no prediction held."""
+    return sum(bisection_transients(settings["criterion"], settings["passing"] - settings["failing"])
+               for row in rows for settings in row.settings)
 
 
 def held_sources(context, sources, side, where):

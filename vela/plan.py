@@ -1,0 +1,142 @@
+from dataclasses import dataclass, field
+
+from vela.checks import clear as clear_check
+from vela.checks import crosscheck as crosscheck_check
+from vela.checks import offgrid as offgrid_check
+from vela.checks import removal as removal_check
+from vela.checks import spot as spot_check
+from vela.measure import capacitance, constraint, delay, leakage, pulse
+from vela.measure.common import analyses
+from vela.variation.montecarlo import delay as delay_samples
+from vela.variation.sensitivity import constraint as constraint_sensitivity
+from vela.variation.sensitivity import delay as delay_sensitivity
+
+
+class PlanError(Exception):
+    pass
+
+
+@dataclass
+class Planned:
+    """Planned transients of one step, by part, or the reason that none are planned."""
+    parts: dict = field(default_factory=dict)
+    reason: str = ""
+
+    @property
+    def transients(self):
+        return sum(self.parts.values()) if not self.reason else None
+
+    def add(self, name, count):
+        if not isinstance(count, int) or isinstance(count, bool) or count < 0:
+            raise PlanError(f"{name}: {count!r} planned transients")
+        self.parts[name] = self.parts.get(name, 0) + count
+
+
+def nominal(context, plan):
+    """vela char without sigma: delay rows, every constraint and pulse point bisected alone,
+    input edges and the settling of the leakage states."""
+    slews, loads, constraint_slews = spot_check.grids(context)
+    arcs = [arc for arc in context.description.arcs_of("delay")
+            if arc.timing_type in delay.CLOCKED + delay.ASYNCHRONOUS]
+    plan.add("delay", analyses([delay.delay_row(context, arc, slew, loads, row) for arc in arcs
+                                for row, slew in enumerate(slews)], "tran"))
+    rows = constraint.constraint_rows(context, constraint_slews) + pulse.pulse_rows(context, constraint_slews)
+    plan.add("bisections", constraint.planned_transients(rows))
+    plan.add("input", analyses(capacitance.input_jobs(context, slews), "tran"))
+    _, _, job = leakage.leakage_jobs(context)
+    plan.add("state", analyses([job], "tran"))
+
+
+def offgrid(context, plan):
+    """Two direct bisections off the grid for every constraint table and every pulse table."""
+    _, _, slews = spot_check.grids(context)
+    constraints, pulses = offgrid_check.tables(context.description)
+    for name in constraints:
+        arc, edge = constraint.find_record(context.description, name)
+        for related, constrained in offgrid_check.points(slews):
+            settings = constraint.constraint_settings(context, arc, edge, related, constrained)
+            plan.add("bisections", bisection(settings))
+    for name in pulses:
+        for related, _ in offgrid_check.points(slews):
+            for table, _, arc, edge in pulse.pulse_records(context.description):
+                if table == name:
+                    plan.add("bisections", bisection(pulse.pulse_settings(context, arc, edge, related)))
+
+
+def spot(context, plan):
+    """The first point of every table: one delay deck an arc and an isolated bisection an edge."""
+    found = spot_check.batch(context, spot_check.spots(context.description))
+    plan.add("delay", analyses(list(found.delay_jobs.values()), "tran"))
+    plan.add("bisections", sum(constraint.planned_transients(rows) for rows in found.search_rows.values()))
+
+
+def crosscheck(context, with_result, plan):
+    """The hold, energy and capacitance decks of a cell with a fresh result, and the clear
+    delay and removal decks of its own; the removal is bisected from its whole window."""
+    slews, loads, _ = spot_check.grids(context)
+    if with_result:
+        _, output_job = crosscheck_check.output_energy_job(context, slews[0], loads[0])
+        _, input_job = crosscheck_check.input_energy_job(context, slews[0])
+        plan.add("second simulations", analyses([crosscheck_check.hold_job(context), output_job, input_job],
+                                                "tran"))
+    jobs = [clear_check.clear_job(context, arc, slews[0], loads[0])[0]
+            for arc in clear_check.clear_arcs(context.description)]
+    plan.add("clear", analyses(jobs, "tran"))
+    width = removal_check.LATE - removal_check.EARLY
+    plan.add("removal", len(removal_check.removal_arcs(context.description))
+             * constraint.bisection_transients("glitch", width, removal_check.RESOLUTION))
+
+
+def bisection(settings):
+    return constraint.bisection_transients(settings["criterion"], settings["passing"] - settings["failing"])
+
+
+def sensitivity(context, parameter_count, samples, plan):
+    """Every parameter at plus and minus sigma between two nominal runs, at every point of
+    every delay row, and the kit mismatch samples of the second simulation."""
+    slews, loads, _ = spot_check.grids(context)
+    arcs = delay_sensitivity.delay_arcs(context)
+    plan.add("sensitivity", len(arcs) * len(slews) * len(loads) * (2 * parameter_count + 2))
+    plan.add("second simulation", samples * len(arcs))
+
+
+def montecarlo(context, samples, plan):
+    """The four corners of every delay arc in each sample."""
+    slews, loads, _ = spot_check.grids(context)
+    corners = len(delay_samples.validation_positions(slews, loads))
+    plan.add("delay samples", samples * corners * len(delay_sensitivity.delay_arcs(context)))
+
+
+def criterion(context, table):
+    return constraint.find_record(context.description, table)[1].criterion
+
+
+def constraint_sigma(context, tables, point_count, parameter_count, plan):
+    """At each point the nominal runs, two screening transients a shift where a delay is pushed
+    out, and every shift re-bisected from its bracket, as if none were screened or predicted."""
+    width = 2 * constraint_sensitivity.WIDTH
+    for table in tables:
+        kind = criterion(context, table)
+        shifts = 2 * parameter_count
+        plan.add("nominal", point_count * (2 if kind == "glitch" else 5))
+        if kind != "glitch":
+            plan.add("screening", point_count * 2 * shifts)
+        plan.add("rebisection", point_count * shifts * constraint.bisection_transients(kind, width))
+
+
+def constraint_validate(context, tables, point_count, samples, with_delays, plan):
+    """Each sample bisects every point from its bracket, and measures the corner delays where
+    delay samples of the same seeds exist."""
+    width = 2 * constraint.BRACKET
+    for table in tables:
+        plan.add("constraint samples", samples * point_count
+                 * constraint.bisection_transients(criterion(context, table), width))
+    if with_delays:
+        montecarlo(context, samples, plan)
+
+
+def line(name, planned):
+    if planned.reason:
+        return f"planned {name}: none counted, {planned.reason}"
+    parts = ", ".join(f"{part} {count}" for part, count in planned.parts.items())
+    return f"planned {name}: {planned.transients} transients" + (f" ({parts})" if parts else "")

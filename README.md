@@ -46,6 +46,7 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela spot ... --results build/out` | as above, and build/out/CORNER/CELL.partial.json for each cell, the fresh first value of each constraint table with the grids |
 | `vela constraint-sigma --point sky130_fd_sc_hd__dfrtp_4:removal_rising:0,0 -i build/out --fit FIT` | the constraint sigma of that point alone, from the full result of the cell or else its partial result |
 | `vela step NAME -- COMMAND` | runs one step of `make test` and prints its wall time, ngspice runs, transients and ngspice core-minutes |
+| `vela plan NAME -- COMMAND` | counts the transients that a step of `make test` will run, before it runs |
 | `vela budget --budget MINUTES` | the table of the recorded steps and the total of VELA's own ngspice core-minutes, failing above the budget |
 
 `vela char` runs the nominal tables of each described cell alone when `--sigma` is not given. `--sigma sens` adds the sensitivity sigma of every delay and transition table and of every constraint table on its 3 x 3 subgrid. `--sigma mc` adds the Monte Carlo reference at the validation points, with `--mc` samples for delays and `--constraint-mc` samples for constraints (the `--mc` count if not given), the validation gates and admission. A sigma table stays in out/CORNER/CELL.lib only with passing validation rows for exactly its values, so `--sigma sens` alone writes none and says so. The fit is read from reports/pelgrom/CORNER/fit.json (`--fit`) and the kit sigmas from build/pelgrom/CORNER/kit_sigma.json (`--kit-sigma`). The validation rows go to `--rows` and the reports to `--reports`, by default out/validation and out/reports. A listed cell without a description in cells/CELL.toml is named on standard error as not characterised, and the other cells are written. The step commands below it run one part each, for make targets and debugging.
@@ -64,13 +65,15 @@ A cell that `--point` adds takes its nominal constraints from INPUT/CORNER/CELL.
 
 ## Costs
 
-Each step of `make test` runs under `vela step`, which names a ledger in `VELA_LEDGER`. Every ngspice job that VELA starts adds a line to it, a run with its run folder and a cached job with no cost. After the step, the ngspice core-minutes are the user plus system CPU in each run folder's usage.json, and the transients are counted in each run's ngspice output. A missing or garbled ledger, usage.json or output fails the step. The step then prints one line:
+Before any step runs, `make test` goes through its steps once with `PLAN=1`, and `vela plan` counts the transients that each will run from the cell descriptions, the grids and the transistors of the extracted netlists. A bisection is counted as if it ran alone from its full bracket, with the reference transient where a delay is pushed out, the two bracket ends and the halvings down to the resolution. So a prediction that holds and a cached deck make the measured count lower, and only a widening makes it higher. A constraint sensitivity is counted with every shift re-bisected, as if none were screened. pytest, `cat` and the signoff step are not counted, and the plan says so.
+
+Each step of `make test` then runs under `vela step`, which names a ledger in `VELA_LEDGER`. Every ngspice job that VELA starts adds a line to it, a run with its run folder and a cached job with no cost. After the step, the ngspice core-minutes are the user plus system CPU in each run folder's usage.json, and the transients are counted in each run's ngspice output. A missing or garbled ledger, usage.json or output fails the step. The step then prints one line:
 
 ```
 == spot check of the other cells: 15 s wall, 9 ngspice runs (0 jobs cached), 121 transients, 0.41 ngspice core-minutes
 ```
 
-The signoff step is timed apart and does not count against the budget. Its ngspice runs are not measured, neither the VELA commands that its fault checks start in a copy of the repository nor its own. At the end `vela budget` prints every step in a table, with the total of VELA's own runs against `BUDGET` in the Makefile, and fails when the total exceeds it. The records stay in build/costs/.
+The signoff step is timed apart and does not count against the budget. Its ngspice runs are not measured, neither the VELA commands that its fault checks start in a copy of the repository nor its own. At the end `vela budget --planned` prints every step in a table, its planned transients beside the measured ones, with the total of VELA's own runs against `BUDGET` in the Makefile, and fails when the total exceeds it or a step has no plan. The records stay in build/costs/.
 
 `bench/nominal.py` characterises one cell at one corner from an empty cache and appends its cost (wall time, ngspice CPU, transients, transients per bisection) to reports/bench.md. It is not part of the tests.
 
