@@ -66,7 +66,7 @@ steps:
 	$(call timed,compare against monte carlo,$(VELA) compare build/out --against mc --corner $(CORNER))
 	$(call timed,merge,$(VELA) lib -i build/out -o build/lib --corner $(CORNER) --rows build/validation)
 	$(call timed,library rebuilt,$(VELA) rebuilt lib/$(LIBRARY) build/lib/$(LIBRARY) --sample --absent-in-built ocv_sigma_rise_constraint --absent-in-built ocv_sigma_fall_constraint)
-	$(call timed,sigma rows,$(VELA) check-sigma lib --rows reports/validation --fresh build/validation)
+	$(call timed,sigma rows,$(VELA) check-sigma lib --rows reports/validation --fresh build/validation --whole $(SAMPLE))
 	$(call apart,signoff,signoff run signoff/vela.toml)
 	$(call timed,pending,cat signoff/pending)
 

@@ -530,3 +530,16 @@ def test_fresh_rows_compare_only_the_cells_they_hold(passing):
     del fresh[sorted(fresh)[0]]
     assert any("no fresh row" in line for line in validation.same_rows({**committed, **other}, fresh))
     assert validation.same_rows(committed, {}) == ["no fresh rows to compare"]
+
+
+def test_fresh_rows_of_a_point_sample(passing):
+    _, rows = passing
+    committed = validation.read_rows(rows)
+    cell = sorted(committed)[0][0]
+    fresh = {key: copy.deepcopy(row) for key, row in sorted(committed.items())[:1]}
+    assert any("no fresh row" in line for line in validation.same_rows(committed, fresh, whole={cell}))
+    assert validation.same_rows(committed, fresh, whole=set()) == []
+    key = sorted(fresh)[0]
+    sensitivity = float(fresh[key]["sensitivity_ps"])
+    fresh[key]["sensitivity_ps"] = str(sensitivity + max(0.02 * sensitivity, 0.6))
+    assert len(validation.same_rows(committed, fresh, whole=set())) == 1

@@ -872,6 +872,8 @@ def check_sigma_arguments(parser):
                         help="library files or folders of *.lib")
     parser.add_argument("--rows", default="reports/validation", help="folder of CORNER.csv")
     parser.add_argument("--fresh", help="folder of freshly made CORNER.csv to hold against the rows")
+    parser.add_argument("--whole", help="cell list sampled at every point, whose every committed row "
+                                        "needs a fresh one; other fresh cells are compared where sampled")
 
 
 def command_check_sigma(arguments):
@@ -890,7 +892,8 @@ def command_check_sigma(arguments):
         if getattr(arguments, "fresh", None):
             failures += [f"fresh rows: {line}" for line in validation.same_rows(
                 validation.read_rows(Path(arguments.rows) / f"{corner_name}.csv"),
-                validation.read_rows(Path(arguments.fresh) / f"{corner_name}.csv"))]
+                validation.read_rows(Path(arguments.fresh) / f"{corner_name}.csv"),
+                whole=set(read_cell_list(arguments.whole)) if arguments.whole else None)]
         if not validation.sigma_groups(library) and not validation.stray_sigma(library):
             print(f"{path}: no sigma tables")
             continue

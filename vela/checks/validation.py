@@ -633,11 +633,13 @@ def printed(outcome):
     return "\n".join(lines)
 
 
-def same_rows(committed, fresh, relative=REBUILT_RELATIVE, absolute=REBUILT_ABSOLUTE):
+def same_rows(committed, fresh, relative=REBUILT_RELATIVE, absolute=REBUILT_ABSOLUTE, whole=None):
     """Differences between committed and fresh rows: keys, results and values within tolerance.
 
     The reference estimates are compared only where both rows come from the same
-    sample count, and only the cells of the fresh sample are compared.
+    sample count, and only the cells of the fresh sample are compared. whole, if
+    given, names the cells sampled at every point; the other fresh cells are sampled
+    at a few points, and only those points are compared.
     """
     if not fresh:
         return ["no fresh rows to compare"]
@@ -647,6 +649,8 @@ def same_rows(committed, fresh, relative=REBUILT_RELATIVE, absolute=REBUILT_ABSO
     differences = []
     for key in sorted(key for key in set(committed) | set(fresh) if key[0] in sampled):
         place = " ".join(key)
+        if key not in fresh and whole is not None and key[0] not in whole:
+            continue
         if key not in fresh:
             differences.append(f"{place}: no fresh row")
             continue
