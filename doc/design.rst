@@ -142,7 +142,7 @@ Every entry of the four constraint tables and the two pulse tables of dfxtp_1 at
 Sensitivity path
 ----------------
 
-``vela sensitivity`` gives every transistor of the extracted netlist its own sigma from the fitted device model at its W and L (reports/pelgrom/CORNER/fit.json, committed, written by ``make lib``). One ngspice process runs one row of the delay table: its ``.control`` loop walks the shifted parameters and the seven loads, so the models load once. A row's deck opens and closes with a run in which every parameter holds its nominal value, and both must equal the nominal tables of ``vela char`` exactly.
+``vela sensitivity`` gives every transistor of the extracted netlist its own sigma from the fitted device model at its W and L (reports/pelgrom/CORNER/fit.json, committed, written by ``make lib``). One ngspice process runs points of one row of the delay table: its ``.control`` loop walks the shifted parameters and the row's loads, so the models load once. A deck opens and closes with a run in which every parameter holds its nominal value, and both must equal the nominal tables of ``vela char`` exactly. Every deck reads the parsed value of every parameter, and all decks must read the same.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,34 @@ The gain is measured once per geometry in a small DC deck before the run, at |Vd
 
 Every delay arc of the description has its own row decks. The tables of an arc other than the first of its family carry the prefix of ``vela.measure.common.arc_prefix`` in the result, and are written, read back and validated in the arc's own timing group. A clear or preset arc starts from the opposite stored value, which one pulse of the storage clock stores, and then the related pin takes its active level. It has only the output edge that the clear or preset gives.
 
-The plus and minus runs of each parameter give a diagonal quadratic response, and early and late sigma are its lower and upper semi-deviations about the median, sampled with 100,000 normal draws at a fixed seed. For a linear response they equal the root sum of squares of s_k sigma_k. The tables go to out/CORNER/CELL.lib, read back after writing. reports/sigma_dfxtp_1_tt_025C_1v80.md lists the largest contributors, early and late at the table corners, the run's transients and its time, and a 100-sample kit Monte Carlo at one point against the sensitivity sigma.
+The plus and minus runs of each parameter give a diagonal quadratic response, and early and late sigma are its lower and upper semi-deviations about the median, sampled with 100,000 normal draws at a fixed seed. For a linear response they equal the root sum of squares of s_k sigma_k. The tables go to out/CORNER/CELL.lib, read back after writing. reports/sigma_dfxtp_1_tt_025C_1v80.md lists the largest contributors, the screening, early and late at the table corners, the run's transients and its time, and a 100-sample kit Monte Carlo at one point against the sensitivity sigma.
+
+Screening
+~~~~~~~~~
+
+Every parameter runs at the four corners and the centre of each table, (0, 0), (0, 6), (6, 0), (6, 6) and (3, 3) of the 7 x 7 grid. A parameter whose share of the response variance, s_k^2 x_k^2 + c_k^2 x_k^4 / 2 over the sum with x_k the shift, is below 0.05% at all five points in every table of the cell is dropped at the other points. This holds only while the dropped shares add to less than 0.5% at each of the five points of every table. Otherwise every parameter is kept everywhere, rather than putting the largest back one by one, so that the sum limit never decides which parameter runs. A dropped parameter's plus and minus runs are not simulated at the other points, and its slope and curvature there are zero.
+
+The check point (2, 4) runs every parameter as well. There the early and late sigma of every table with the dropped parameters at zero must agree with those of every parameter within 1%, both from the same draws, or the command fails before the screened runs and writes no sigma table. The table holds the screened value at the check point, as at every other point off the five.
+
+The full points fall in rows 0, 2, 3 and 6. Each of these rows has a deck with every parameter at its full points, and these decks run first. After the screening every row has one deck with the kept parameters at its other loads, so no point runs twice.
+
+The run of dfxtp_1 at tt_025C_1v80 drops none of its 32 parameters. At (0, 0) of rise_transition, where the sigma is 0.39 ps, every parameter's share is at least 0.059%, so the screened run simulates the same transients as the full one, and its tables equal those of the committed library. Both runs below used ``--jobs 3`` on a shared 8-core machine, where the same decks take about twice the ngspice CPU time that CI records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sensitivity decks of dfxtp_1
+     - Decks
+     - Transients
+     - ngspice core-minutes
+   * - one deck a row, every parameter at every point
+     - 7
+     - 3234
+     - 39.41
+   * - screened
+     - 11
+     - 3234
+     - 38.87
 
 Monte Carlo reference
 ---------------------

@@ -120,7 +120,7 @@ def test_sensitivity_rows_of_both_arcs(context, monkeypatch):
     parameters = transistors.cell_parameters(context.kit, CORNER, context.netlist, CELL,
                                              transistors.read_fit(FIT, CORNER))[:2]
     slews, loads = np.array([10 * PS, 100 * PS]), np.array([1e-15, 2e-15])
-    keys, tables, _ = delay_sensitivity.run_rows(context, parameters, slews, loads)
+    keys, tables, _, _ = delay_sensitivity.screened_runs(context, parameters, slews, loads)
     assert set(tables) == set(delay.delay_table_names(context.description))
     derate = context.header.number("slew_derate_from_library")
     for arc, value in ((clock_arc(context.description), 1 * PS), (clear_arc(context.description), 7 * PS)):
@@ -128,6 +128,66 @@ def test_sensitivity_rows_of_both_arcs(context, monkeypatch):
             expected = value if kind.startswith("cell_") else value / derate
             assert tables[name].shape == (len(keys), 2, 2)
             assert np.all(tables[name] == expected), name
+
+
+def linear_runs(check_shift):
+    """Parameter 0 moves every measurement by 10 ps and parameter 1 by 0.1 ps, or check_shift at (2, 4)."""
+    batches = []
+
+    def run(jobs, build, workers=None):
+        batches.append(jobs)
+        results = []
+        for job in jobs:
+            result = {}
+            for key in job.expect:
+                if key.startswith("nominal_"):
+                    result[key] = 0.0
+                    continue
+                run_key, row, column = key.split("_")[:3]
+                shift = 0.0
+                if run_key.startswith("k"):
+                    index, sign = int(run_key[1:-1]), 1 if run_key.endswith("p") else -1
+                    small = check_shift if (row, column) == ("p2", "4") else 0.1 * PS
+                    shift = sign * (10 * PS if index == 0 else small)
+                result[key] = 100 * PS + shift
+            results.append(result)
+        return results
+
+    return run, batches
+
+
+def test_screening_of_both_arcs(context, monkeypatch):
+    run, batches = linear_runs(0.1 * PS)
+    monkeypatch.setattr(spice, "run_jobs", run)
+    parameters = transistors.cell_parameters(context.kit, CORNER, context.netlist, CELL,
+                                             transistors.read_fit(FIT, CORNER))[:2]
+    slews, loads = np.linspace(10, 70, 7) * PS, np.linspace(1, 7, 7) * 1e-15
+    counts = {}
+    keys, tables, _, record = delay_sensitivity.screened_runs(context, parameters, slews, loads, counts)
+    assert record["dropped"] == [1]
+
+    # 6 points with both parameters and 43 with one, in each arc
+    assert counts["transients"] == 2 * (6 * 6 + 43 * 4)
+    assert record["transients_without_screening"] == 2 * 49 * 6
+    screened = [job for job in batches[1] if job.name.endswith("-screened")]
+    assert len(screened) == len(batches[1]) == 2 * 7
+    assert not any(key.startswith("k1") for job in screened for key in job.expect)
+
+    # the dropped parameter keeps its runs at the anchors and nothing elsewhere
+    table = tables["cell_fall"]
+    assert table[keys.index("k1p"), 0, 6] == pytest.approx(100.1 * PS)
+    assert table[keys.index("k1p"), 2, 4] == table[keys.index("k1m"), 3, 2] == 100 * PS
+
+
+def test_screening_check_point_miss(context, monkeypatch):
+    run, batches = linear_runs(2 * PS)
+    monkeypatch.setattr(spice, "run_jobs", run)
+    parameters = transistors.cell_parameters(context.kit, CORNER, context.netlist, CELL,
+                                             transistors.read_fit(FIT, CORNER))[:2]
+    slews, loads = np.linspace(10, 70, 7) * PS, np.linspace(1, 7, 7) * 1e-15
+    with pytest.raises(delay_sensitivity.ScreeningError, match=r"at \(2, 4\): screened early sigma 10 ps"):
+        delay_sensitivity.screened_runs(context, parameters, slews, loads)
+    assert len(batches) == 1
 
 
 def test_montecarlo_points_of_both_arcs(context):

@@ -413,11 +413,96 @@ def test_command_needs_nominal_result(tmp_path):
 def test_report_sections(tmp_path):
     point = json.loads((CASES / "sensitivity_point.json").read_text())
     text = delay_sensitivity.report(point, "vela sensitivity --cells x", "abc1234")
-    for heading in ("## Method", "## Runs", "## Early and late at the table corners",
+    for heading in ("## Method", "## Runs", "## Screening", "## Early and late at the table corners",
                     "## Largest contributors", "## Second simulation"):
         assert heading in text
     assert "abc1234" in text
     assert text.count("### ") == 4
+    assert "nothing is screened" in text
+
+
+def test_report_lists_dropped_parameters():
+    point = json.loads((CASES / "sensitivity_point.json").read_text())
+    largest = [0.01] * 32
+    largest[3], largest[11] = 2e-4, 3e-5
+    point["screening"].update(check_point=[2, 4], largest=largest, candidates=[3, 11], dropped=[3, 11],
+                              dropped_share=2.3e-4, check=[
+                                  {"table": "cell_rise", "full": {"early": 9e-12, "late": 1.1e-11},
+                                   "screened": {"early": 8.99e-12, "late": 1.1e-11}}])
+    text = delay_sensitivity.report(point, "vela sensitivity --cells x", "abc1234")
+    assert "| X1 | special_nfet_01v8 | toxe | 0.0200% |" in text
+    assert "| X9 | pfet_01v8_hvt | delvto | 0.0030% |" in text
+    assert "| cell_rise | 9.0000 | 8.9900 | 11.0000 | 11.0000 | 0.111% |" in text
+    assert "| every parameter at every point | 66 |" in text
+
+
+def test_report_names_the_nearest_parameter():
+    point = json.loads((CASES / "sensitivity_point.json").read_text())
+    largest = [0.01] * 32
+    largest[19] = 6e-4
+    point["screening"].update(check_point=[2, 4], largest=largest)
+    text = delay_sensitivity.report(point, "vela sensitivity --cells x", "abc1234")
+    assert "The nearest is X16 voff, whose share reaches 0.0600% in cell_fall at (0, 0)." in text
+
+
+# screening
+
+
+def shares_of(small, count=20, changes=()):
+    """Shares at five anchors in four tables: the small ones as given, the others even."""
+    rest = (1 - sum(small)) / (count - len(small))
+    column = np.array(list(small) + [rest] * (count - len(small)))
+    shares = {name: np.tile(column[:, None], (1, 5)) for name in delay_sensitivity.TABLES}
+    for name, parameter, anchor, value in changes:
+        shares[name][-1, anchor] += shares[name][parameter, anchor] - value
+        shares[name][parameter, anchor] = value
+    return shares
+
+
+@pytest.mark.parametrize("small, changes, dropped", [
+    ([0.000499, 0.000501], (), [0]),
+    ([0.000499, 0.000499], [("fall_transition", 1, 3, 0.000501)], [0]),
+])
+def test_share_limit(small, changes, dropped):
+    assert delay_sensitivity.screen(shares_of(small, changes=changes), 20)["dropped"] == dropped
+
+
+@pytest.mark.parametrize("count, dropped", [(12, list(range(12))), (15, [])])
+def test_dropped_total_limit(count, dropped):
+    """12 shares of 0.04% add to 0.48% and are dropped; 15 add to 0.6% and are all kept."""
+    screened = delay_sensitivity.screen(shares_of([0.0004] * count), 20)
+    assert screened["candidates"] == list(range(count))
+    assert screened["dropped"] == dropped
+
+
+@pytest.mark.parametrize("garble", ["nan", "negative", "missing row", "missing value"])
+def test_garbled_shares_fail(garble):
+    shares = shares_of([0.0001])
+    table = shares["cell_fall"]
+    if garble == "nan":
+        table[0, 2] = np.nan
+    elif garble == "negative":
+        table[0, 2] = -0.0001
+    elif garble == "missing row":
+        shares["cell_fall"] = table[1:]
+    else:
+        shares["cell_fall"] = [list(row) for row in table]
+        shares["cell_fall"][0][2] = None
+    with pytest.raises(SensitivityError, match="cell_fall"):
+        delay_sensitivity.screen(shares, 20)
+
+
+@pytest.mark.parametrize("full", [{"early": 9e-12, "late": 11e-12}, {"early": 11e-12, "late": 9e-12}])
+@pytest.mark.parametrize("kind", ["early", "late"])
+@pytest.mark.parametrize("ratio, passes", [(0.9901, True), (0.9899, False), (1.0099, True), (1.0101, False)])
+def test_check_point_bound(full, kind, ratio, passes):
+    other = "late" if kind == "early" else "early"
+    screened = {kind: full[kind] * ratio, other: full[other] * 0.995}
+    if passes:
+        delay_sensitivity.check_agreement("cell_rise", (2, 4), full, screened)
+    else:
+        with pytest.raises(delay_sensitivity.ScreeningError, match=rf"cell_rise at \(2, 4\): screened {kind}"):
+            delay_sensitivity.check_agreement("cell_rise", (2, 4), full, screened)
 
 
 # ngspice: shifts of single transistors
@@ -602,7 +687,7 @@ def cell_runs(request, kit, extracted, tmp_path_factory):
                   if parameter.device in ("X0", "X1", "X4")]
     tables = delay.delay_tables(context, slews, loads)
     counts = {}
-    keys, runs, parsed = delay_sensitivity.run_rows(context, parameters, slews, loads, counts)
+    keys, runs, parsed, _ = delay_sensitivity.screened_runs(context, parameters, slews, loads, counts)
     return tables, delay_sensitivity.split_runs(keys, runs, parameters), parameters, counts
 
 

@@ -273,6 +273,9 @@ def sensitivity_step(kit, ctx, result, fit, folder, reports, samples, seed, comm
     try:
         sigma = delay_sensitivity.characterise(ctx, fit, slews, loads, samples, seed)
         delay_sensitivity.check_nominal(sigma, result)
+    except delay_sensitivity.ScreeningError as error:
+        raise SystemExit(f"vela sensitivity: {cell} at {corner_name}: {error}; "
+                         f"no sigma table written") from None
     except (statistics.StatisticsError, spice.SpiceError) as error:
         raise SystemExit(f"vela sensitivity: {cell} at {corner_name}: {error}") from None
     (folder / f"{cell}.sigma.json").write_text(json.dumps(sigma, indent=1))
@@ -281,8 +284,11 @@ def sensitivity_step(kit, ctx, result, fit, folder, reports, samples, seed, comm
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(delay_sensitivity.report(sigma, command, revision.working_tree()))
     counts = sigma["counts"]["sensitivity"]
+    screening = sigma["screening"]
     print(f"sensitivity {cell} at {corner_name}: {counts['transients']} transients in "
-          f"{counts['ngspice_runs']} ngspice runs, {sigma['seconds']['sensitivity']:.0f} s wall; "
+          f"{counts['ngspice_runs']} ngspice runs ({screening['transients_without_screening']} without "
+          f"screening, {len(screening['dropped'])} of {len(sigma['parameters'])} parameters dropped), "
+          f"{sigma['seconds']['sensitivity']:.0f} s wall; "
           f"second simulation {sigma['seconds']['total'] - sigma['seconds']['sensitivity']:.0f} s")
     failed = [row for row in sigma["second_simulation"]["rows"] if not row["passed"]]
     if failed:

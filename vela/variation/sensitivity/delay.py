@@ -21,6 +21,14 @@ SAMPLES = 100
 SECOND_BOUND = 0.35
 SEED = 1
 CONTRIBUTORS = 5
+SHARE_LIMIT = 0.0005
+DROPPED_LIMIT = 0.005
+CHECK_POINT = (2, 4)
+CHECK_BOUND = 0.01
+
+
+class ScreeningError(SensitivityError):
+    pass
 
 
 def delay_arcs(context):
@@ -36,11 +44,11 @@ def first_arc(context):
     return context.description.arcs_of("delay")[0]
 
 
-def delay_points(context, slew, loads, row, arc=None):
-    """The stimulus of delay.delay_row, one point a load."""
+def delay_points(context, slew, loads, row, arc=None, columns=None):
+    """The stimulus of delay.delay_row, one point a chosen load."""
     arc = arc or first_arc(context)
-    return [delay.delay_point(context, arc, slew, load, f"p{row}_{column}")
-            for column, load in enumerate(loads)]
+    columns = range(len(loads)) if columns is None else columns
+    return [delay.delay_point(context, arc, slew, loads[column], f"p{row}_{column}") for column in columns]
 
 
 def runs(parameters):
@@ -69,24 +77,70 @@ def result_keys(run_list, points):
             for point in points for edge in point["edges"] for kind in ("delay", "transition")]
 
 
-def row_job(context, parameters, slew, loads, row, arc=None):
-    """One deck for a delay table row of one arc: every run over every load, models loaded once."""
+def row_job(context, parameters, slew, loads, row, arc=None, columns=None, shifted=None):
+    """One deck for chosen points of a delay table row of one arc: every run at each, models loaded once.
+
+    shifted holds the parameters that run in a screened deck, and without it every parameter
+    runs. The deck reads the parsed value of every parameter, so that decks of either kind
+    can be held against each other.
+    """
     arc = arc or first_arc(context)
+    screened = shifted is not None
+    shifted = shifted if screened else parameters
     prefix = common.arc_prefix(context.description, arc)
-    points = delay_points(context, slew, loads, row, arc)
-    run_list = runs(parameters)
+    points = delay_points(context, slew, loads, row, arc, columns)
+    run_list = runs(shifted)
     title = f"sensitivity row {row}" if not prefix else f"sensitivity {arc.related_pin} to {arc.pin} row {row}"
+    if screened:
+        title += f", {len(shifted)} of {len(parameters)} parameters"
     deck = render(context, title, points, parameters, run_list)
     expect = result_keys(run_list, points) + [f"nominal_{parameter.index}" for parameter in parameters]
-    return Job(f"{context.cell}-sensitivity-{prefix}{row}", deck, expect)
+    return Job(f"{context.cell}-sensitivity-{prefix}{row}{'-screened' if screened else ''}", deck, expect)
 
 
-def run_rows(context, parameters, slews, loads, counts=None):
-    """Every run's tables of every delay arc, as arrays shaped (runs, slews, loads) by table name."""
+def anchors(rows, columns):
+    """The four corners and the centre of a table, where every parameter runs."""
+    listed = [(0, 0), (0, columns - 1), (rows - 1, 0), (rows - 1, columns - 1), (rows // 2, columns // 2)]
+    return list(dict.fromkeys(listed))
+
+
+def layout(rows, columns):
+    """The anchors, the check point and the screened points of a grid.
+
+    A grid that the anchors cover has no screened point and no check point.
+    """
+    full = anchors(rows, columns)
+    rest = [(row, column) for row in range(rows) for column in range(columns) if (row, column) not in full]
+    if not rest:
+        return full, None, []
+    if CHECK_POINT not in rest:
+        raise SensitivityError(f"the check point {CHECK_POINT} is not off the anchors of a "
+                               f"{rows} x {columns} grid")
+    return full, CHECK_POINT, [point for point in rest if point != CHECK_POINT]
+
+
+def empty_tables(context, keys, slews, loads):
+    return {table: np.full((len(keys), len(slews), len(loads)), np.nan)
+            for _, _, names in delay_arcs(context) for table, _ in names}
+
+
+def run_points(context, parameters, slews, loads, points, tables, counts=None, shifted=None):
+    """Runs at the given points of every delay arc, into tables, as row_job takes shifted.
+
+    One deck a row of each arc. Returns the parsed values of each deck and how many
+    decks the result cache held.
+    """
     arcs = delay_arcs(context)
-    jobs = [row_job(context, parameters, slew, loads, row, arc) for arc, _, _ in arcs
-            for row, slew in enumerate(slews)]
-    order = sorted(range(len(jobs)), key=lambda index: -slews[index % len(slews)])
+    rows = {}
+    for row, column in sorted(points):
+        rows.setdefault(row, []).append(column)
+    places = [(number_, row, columns) for number_ in range(len(arcs)) for row, columns in rows.items()]
+    jobs = [row_job(context, parameters, slews[row], loads, row, arcs[number_][0], columns, shifted)
+            for number_, row, columns in places]
+
+    # the slowest rows first
+    order = sorted(range(len(jobs)), key=lambda index: -slews[places[index][1]])
+    cached = cached_count(jobs, context.build)
     finished = spice.run_jobs([jobs[index] for index in order], context.build, context.workers)
     results = [None] * len(jobs)
     for index, result in zip(order, finished):
@@ -95,24 +149,138 @@ def run_rows(context, parameters, slews, loads, counts=None):
 
     derate = context.header.number("slew_derate_from_library")
     keys = [run["key"] for run in runs(parameters)]
-    tables = {}
-    for number_, (arc, prefix, names) in enumerate(arcs):
-        for table, kind in names:
-            tables[table] = np.zeros((len(keys), len(slews), len(loads)))
-        for row in range(len(slews)):
-            result = results[number_ * len(slews) + row]
-            for column in range(len(loads)):
-                for index, key in enumerate(keys):
-                    for table, kind in names:
-                        edge = kind.removeprefix("cell_").removesuffix("_transition")
-                        found = f"{key}_p{row}_{column}_{edge}"
-                        if kind.startswith("cell_"):
-                            tables[table][index, row, column] = result[f"{found}_delay"]
-                        else:
-                            tables[table][index, row, column] = result[f"{found}_transition"] / derate
-    parsed = np.array([[result[f"nominal_{parameter.index}"] for parameter in parameters]
-                       for result in results])
-    return keys, tables, parsed
+    where = {key: index for index, key in enumerate(keys)}
+    ran = [run["key"] for run in runs(parameters if shifted is None else shifted)]
+    for (number_, row, columns), result in zip(places, results):
+        names = arcs[number_][2]
+        for column in columns:
+            for key in ran:
+                for table, kind in names:
+                    edge = kind.removeprefix("cell_").removesuffix("_transition")
+                    found = f"{key}_p{row}_{column}_{edge}"
+                    if kind.startswith("cell_"):
+                        tables[table][where[key], row, column] = result[f"{found}_delay"]
+                    else:
+                        tables[table][where[key], row, column] = result[f"{found}_transition"] / derate
+    parsed = [[result[f"nominal_{parameter.index}"] for parameter in parameters] for result in results]
+    return parsed, cached
+
+
+def screen(shares, count):
+    """The parameters dropped off the anchors, from each table's variance shares at the anchors.
+
+    shares maps each table to an array of one row for each of the count parameters and one
+    column an anchor. A parameter is dropped when its share is below SHARE_LIMIT at every
+    anchor of every table. When the dropped shares would add to DROPPED_LIMIT or more at any
+    anchor of any table, every parameter is kept.
+    """
+    if not shares:
+        raise SensitivityError("no variance shares to screen")
+    checked = {}
+    for name, values in shares.items():
+        values = np.asarray(values, dtype=float)
+        first = next(iter(checked.values()), values)
+        if values.ndim != 2 or values.shape[0] != count or values.shape != first.shape or not values.size:
+            raise SensitivityError(f"{name}: variance shares of shape {values.shape}, expected one "
+                                   f"row for each of {count} parameters and one column an anchor")
+        garbled = ~(np.isfinite(values) & (values >= 0))
+        if np.any(garbled):
+            raise SensitivityError(f"{name}: garbled variance share {float(values[garbled][0])!r} "
+                                   f"where a share from 0 to 1 belongs")
+        if not np.allclose(values.sum(axis=0), 1, rtol=0, atol=1e-9):
+            raise SensitivityError(f"{name}: variance shares that add to "
+                                   f"{', '.join(f'{total:.6g}' for total in values.sum(axis=0))}, not 1")
+        checked[name] = values
+    stacked = np.stack(list(checked.values()))
+    largest = stacked.max(axis=(0, 2))
+    candidates = np.flatnonzero(largest < SHARE_LIMIT)
+    total = float(stacked[:, candidates].sum(axis=1).max()) if len(candidates) else 0.0
+    dropped = candidates if total < DROPPED_LIMIT else candidates[:0]
+    return {"largest": largest.tolist(), "candidates": candidates.tolist(), "dropped": dropped.tolist(),
+            "dropped_share": total}
+
+
+def check_agreement(name, position, full, screened):
+    """Screened early and late sigma at the check point against the full ones."""
+    for kind in ("early", "late"):
+        if not abs(screened[kind] - full[kind]) <= CHECK_BOUND * full[kind]:
+            raise ScreeningError(
+                f"{name} at {tuple(position)}: screened {kind} sigma {screened[kind] * 1e12:.4g} ps "
+                f"against {full[kind] * 1e12:.4g} ps with every parameter, "
+                f"{100 * (screened[kind] / full[kind] - 1):+.2f}%, outside {CHECK_BOUND:.0%}")
+
+
+def point_sigma(runs_of, sigmas, position, dropped):
+    """Early and late sigma at one point with every parameter and with the dropped ones at zero."""
+    at = (slice(None),) + tuple(position)
+    slopes, curvatures = statistics.quadratic_response(runs_of["nominal"][at[1:]], runs_of["plus"][at],
+                                                       runs_of["minus"][at], sigmas)
+    kept = np.ones(len(sigmas))
+    kept[dropped] = 0
+    values = {}
+    for label, scale in (("full", np.ones(len(sigmas))), ("screened", kept)):
+        early, late, _ = statistics.early_late((slopes * scale)[:, None], (curvatures * scale)[:, None],
+                                               sigmas)
+        values[label] = {"early": float(early[0]), "late": float(late[0])}
+    return values
+
+
+def screened_runs(context, parameters, slews, loads, counts=None):
+    """Every run's tables of every delay arc, with the dropped parameters screened off the anchors.
+
+    The tables are arrays shaped (runs, slews, loads) by table name. A dropped parameter's
+    plus and minus runs off the anchors hold the nominal value, so that it contributes nothing
+    there, and this holds at the check point too, whose full runs serve the check alone.
+    """
+    keys = [run["key"] for run in runs(parameters)]
+    tables = empty_tables(context, keys, slews, loads)
+    full, check, rest = layout(len(slews), len(loads))
+    record = {"anchors": [list(point) for point in full], "check_point": list(check) if check else None,
+              "share_limit": SHARE_LIMIT, "dropped_limit": DROPPED_LIMIT, "check_bound": CHECK_BOUND,
+              "largest": [], "candidates": [], "dropped": [], "dropped_share": 0.0, "check": []}
+
+    # every parameter at the anchors and the check point
+    parsed, cached = run_points(context, parameters, slews, loads, full + ([check] if check else []),
+                                tables, counts)
+    if check:
+        sigmas = np.array([parameter.shift for parameter in parameters])
+        at = (slice(None),) + tuple(np.array(full).T)
+        split = split_runs(keys, {name: values[at] for name, values in tables.items()}, parameters)
+        shares = {}
+        for name, runs_of in split.items():
+            slopes, curvatures = statistics.quadratic_response(runs_of["nominal"], runs_of["plus"],
+                                                               runs_of["minus"], sigmas)
+            shares[name] = statistics.variance_shares(slopes, curvatures, sigmas)
+        record.update(screen(shares, len(parameters)))
+
+        # the check fails before any screened run
+        split = split_runs(keys, tables, parameters)
+        for name, runs_of in split.items():
+            values = point_sigma(runs_of, sigmas, check, record["dropped"])
+            record["check"].append({"table": name, **values})
+        for row in record["check"]:
+            check_agreement(row["table"], check, row["full"], row["screened"])
+
+        # the kept parameters everywhere else
+        dropped = [parameters[position] for position in record["dropped"]]
+        shifted = [parameter for parameter in parameters if parameter not in dropped]
+        more, more_cached = run_points(context, parameters, slews, loads, rest, tables, counts, shifted)
+        parsed += more
+        cached += more_cached
+
+        # dropped parameters stay at the nominal off the anchors
+        where = {key: index for index, key in enumerate(keys)}
+        for parameter in dropped:
+            for point in [check] + rest:
+                for values in tables.values():
+                    for tag in ("p", "m"):
+                        values[(where[f"k{parameter.index}{tag}"],) + point] = values[(where["n0"],) + point]
+    if any(np.isnan(values).any() for values in tables.values()):
+        raise SensitivityError("a run of the sensitivity tables was neither simulated nor screened")
+    record["cached_decks"] = cached
+    record["transients_without_screening"] = (len(delay_arcs(context)) * len(slews) * len(loads)
+                                              * (2 * len(parameters) + 2))
+    return keys, tables, np.array(parsed), record
 
 
 def split_runs(keys, tables, parameters):
@@ -246,8 +414,8 @@ def characterise(context, fit, slews, loads, samples=SAMPLES, seed=SEED, positio
     parameters, gains = threshold_gains(context.kit, context.corner.name, context.models,
                                         context.build, parameters)
     shifts = delvto_check(parameters, fit)
-    cached = cached_decks(context, parameters, slews, loads)
-    keys, tables, parsed_rows = run_rows(context, parameters, slews, loads, counts)
+    keys, tables, parsed_rows, screening = screened_runs(context, parameters, slews, loads, counts)
+    cached = screening.pop("cached_decks")
     parsed = check_parsed(parsed_rows, parameters)
     split = split_runs(keys, tables, parameters)
     check_restored(split)
@@ -266,6 +434,7 @@ def characterise(context, fit, slews, loads, samples=SAMPLES, seed=SEED, positio
         "threshold_gains": gains,
         "delvto_shifts": shifts,
         "cached_decks": cached,
+        "screening": screening,
         "parsed": {str(key): value for key, value in parsed.items()},
         "arcs": [{"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                   "tables": dict(names)} for arc, _, names in delay_arcs(context)],
@@ -322,6 +491,66 @@ def contributor_rows(sigma):
                          f"{parameter['term']} | {parameter['sigma'] * scale:.4g} {unit} | "
                          f"{parameter['shift'] * scale:.4g} {unit} | {100 * mean[index]:.1f}% | {100 * low[index]:.1f} to {100 * high[index]:.1f}% |")
         lines.append("")
+    return lines
+
+
+def peak(sigma, index):
+    """The table and anchor where a parameter's share is largest."""
+    found = max((np.asarray(table["shares"])[(index,) + tuple(point)], name, point)
+                for name, table in sigma["tables"].items() for point in sigma["screening"]["anchors"])
+    return found[1], found[2]
+
+
+def screening_rows(sigma):
+    screening = sigma["screening"]
+    parameters = sigma["parameters"]
+    counts = sigma["counts"]["sensitivity"]
+    anchors_text = ", ".join(f"({row}, {column})" for row, column in screening["anchors"])
+    lines = [f"Every parameter runs at {anchors_text}, the four corners and the centre of each table."]
+    if screening["check_point"] is None:
+        return lines + ["The grid has no other point, so nothing is screened.", ""]
+    row, column = screening["check_point"]
+    dropped = screening["dropped"]
+    lines[0] += (f" A parameter whose share of the variance is below {100 * screening['share_limit']:g}% "
+                 f"at all of them in every table is dropped at every other point, as long as the dropped "
+                 f"shares add to less than {100 * screening['dropped_limit']:g}% at each of them in "
+                 "every table. Otherwise every parameter is kept. A dropped parameter's plus and minus "
+                 "runs are not simulated off these points, and it contributes nothing there.")
+    if dropped:
+        lines[0] += (f" {len(dropped)} of the {len(parameters)} parameters are dropped, and their "
+                     f"shares add to at most {100 * screening['dropped_share']:.3f}%.")
+    elif screening["candidates"]:
+        lines[0] += (f" The {len(screening['candidates'])} parameters below the limit add to "
+                     f"{100 * screening['dropped_share']:.3f}% at one point, so every parameter is kept.")
+    else:
+        nearest = int(np.argmin(screening["largest"]))
+        table, point = peak(sigma, nearest)
+        lines[0] += (" No parameter is below the limit, so every parameter is kept. The nearest is "
+                     f"{parameters[nearest]['device']} {parameters[nearest]['term']}, whose share reaches "
+                     f"{100 * screening['largest'][nearest]:.4f}% in {table} at ({point[0]}, {point[1]}).")
+    lines.append("")
+    if dropped:
+        lines += ["| Device | Model | Term | Largest share at the five points |", "|---|---|---|---|"]
+        for index in dropped:
+            parameter = parameters[index]
+            lines.append(f"| {parameter['device']} | {parameter['model'].split('__')[1]} | "
+                         f"{parameter['term']} | {100 * screening['largest'][index]:.4f}% |")
+        lines.append("")
+    lines += [f"The check point ({row}, {column}) runs every parameter as well. Its screened early and "
+              f"late sigma must agree with those of every parameter within "
+              f"{100 * screening['check_bound']:g}%, or the command fails before the screened runs. "
+              "The table holds the screened value there.", "",
+              "| Table | Early, every parameter (ps) | Early, screened (ps) | Late, every parameter (ps) | "
+              "Late, screened (ps) | Largest difference |", "|---|---|---|---|---|---|"]
+    for item in screening["check"]:
+        full, screened = item["full"], item["screened"]
+        difference = max(abs(screened[kind] / full[kind] - 1) for kind in ("early", "late"))
+        lines.append(f"| {item['table']} | {full['early'] * 1e12:.4f} | {screened['early'] * 1e12:.4f} | "
+                     f"{full['late'] * 1e12:.4f} | {screened['late'] * 1e12:.4f} | "
+                     f"{100 * difference:.3f}% |")
+    lines += ["", "| Runs | Transients |", "|---|---|",
+              f"| screened | {counts.get('transients', 0)} |",
+              f"| every parameter at every point | {screening['transients_without_screening']} |", ""]
     return lines
 
 
@@ -393,6 +622,8 @@ def report(sigma, command, commit):
         f"{sigma['cached_decks']} of the {counts['sensitivity'].get('ngspice_runs', 0)} sensitivity decks "
         f"and {second['cached_decks']} of the {counts['second_simulation'].get('ngspice_runs', 0)} Monte "
         "Carlo decks came from the result cache.", "",
+        "## Screening", "",
+    ] + screening_rows(sigma) + [
         "## Early and late at the table corners", "",
     ] + corner_rows(sigma) + ["", "## Largest contributors", "",
                               "Share of the response variance, s_k^2 x_k^2 + c_k^2 x_k^4 / 2 over the sum "
@@ -418,11 +649,6 @@ def report(sigma, command, commit):
 def cached_count(jobs, build):
     """How many jobs the result cache already holds, for the report's wall times."""
     return sum((Path(build) / "cache" / f"{spice.cache_key(job.deck)}.json").exists() for job in jobs)
-
-
-def cached_decks(context, parameters, slews, loads):
-    jobs = [row_job(context, parameters, slew, loads, row) for row, slew in enumerate(slews)]
-    return cached_count(jobs, context.build)
 
 
 def check_nominal(sigma, result):

@@ -31,7 +31,7 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela char --cells cells/seq6.txt --netlist extracted --sigma sens --sigma mc --mc 200 --seed 7 -o out/` | nominal tables, sensitivity sigma of every table, the Monte Carlo reference and the validation rows, and out/CORNER/CELL.lib of each described cell with its admitted sigma tables |
 | `vela lib -i out -o lib` | lib/vela_sky130_fd_sc_hd__CORNER.lib, the header attributes of the kit's Liberty of that corner with the cell groups |
 | `vela pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200` | mismatch arrays of each device, the Pelgrom fit with geometry factors, the held-out check, the split into nominal, correlated and uncorrelated parts, and the kit's own sigma at every geometry of the cells, in reports/pelgrom.md |
-| `vela sensitivity --cells cells/seq6.txt -i out --fit reports/pelgrom/tt_025C_1v80/fit.json` | early and late sigma tables of every delay and transition table in out/CORNER/CELL.lib, and reports/sigma_CELL_CORNER.md |
+| `vela sensitivity --cells cells/seq6.txt -i out --fit reports/pelgrom/tt_025C_1v80/fit.json` | early and late sigma tables of every delay and transition table in out/CORNER/CELL.lib, with the parameters of negligible share screened off the corners and centre of each table, and reports/sigma_CELL_CORNER.md |
 | `vela montecarlo --cells cells/seq6.txt -i out --samples 200 --seed 1` | kit mismatch Monte Carlo at the validation points, with each sample's drawn shifts |
 | `vela validate --cells cells/seq6.txt -i out` | sensitivity sigma against the Monte Carlo reference, the shift check and the early and late order, as rows in reports/validation/CORNER.csv |
 | `vela constraint-sigma --cells cells/seq6.txt -i out --fit reports/pelgrom/tt_025C_1v80/fit.json --points subgrid` | early and late setup and hold sigma tables on the 3 x 3 subgrid in out/CORNER/CELL.lib, by re-bisection of each shifted parameter |
