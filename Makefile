@@ -45,7 +45,7 @@ fresh-costs:
 	rm -rf $(COSTS)
 
 test: fresh-costs extract
-	@$(MAKE) --no-print-directory PLAN=1 steps
+	@$(MAKE) --no-print-directory PLAN=1 extract steps
 	@$(MAKE) --no-print-directory steps
 	@$(VELA) budget --costs $(COSTS) --budget $(BUDGET) --pending signoff/pending --row spec:ci-budget --planned
 

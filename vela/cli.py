@@ -1068,7 +1068,7 @@ def plan_arguments(parser):
 
 
 # commands that start no ngspice run
-NO_RUNS = ("validate", "compare", "lib", "rebuilt", "check-sigma", "budget", "plan")
+NO_RUNS = ("extract", "validate", "compare", "lib", "rebuilt", "check-sigma", "budget", "plan")
 
 
 def plan_cells(kit, arguments, corner_name, cells, state):

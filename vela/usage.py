@@ -204,7 +204,6 @@ def budget_table(steps, budget, plans=None):
     if counted_plans:
         total_planned = sum(planned_transients(plan) or 0 for plan in counted_plans)
         unplanned = [plan["name"] for plan in counted_plans if plan["reason"]]
-        lines.append("")
         lines.append(f"planned: {total_planned} transients"
                      + (f", with none counted for {', '.join(unplanned)}" if unplanned else ""))
     lines.append(f"VELA's own runs: {sum(step['runs'] for step in counted)} ngspice runs, "
