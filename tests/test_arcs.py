@@ -156,12 +156,16 @@ def linear_runs(check_shift):
     return run, batches
 
 
+def two_parameters_on_a_grid(context):
+    parameters = transistors.cell_parameters(context.kit, CORNER, context.netlist, CELL,
+                                             transistors.read_fit(FIT, CORNER))[:2]
+    return parameters, np.linspace(10, 70, 7) * PS, np.linspace(1, 7, 7) * 1e-15
+
+
 def test_screening_of_both_arcs(context, monkeypatch):
     run, batches = linear_runs(0.1 * PS)
     monkeypatch.setattr(spice, "run_jobs", run)
-    parameters = transistors.cell_parameters(context.kit, CORNER, context.netlist, CELL,
-                                             transistors.read_fit(FIT, CORNER))[:2]
-    slews, loads = np.linspace(10, 70, 7) * PS, np.linspace(1, 7, 7) * 1e-15
+    parameters, slews, loads = two_parameters_on_a_grid(context)
     counts = {}
     keys, tables, _, record = delay_sensitivity.screened_runs(context, parameters, slews, loads, counts)
     assert record["dropped"] == [1]
@@ -182,9 +186,7 @@ def test_screening_of_both_arcs(context, monkeypatch):
 def test_screening_check_point_miss(context, monkeypatch):
     run, batches = linear_runs(2 * PS)
     monkeypatch.setattr(spice, "run_jobs", run)
-    parameters = transistors.cell_parameters(context.kit, CORNER, context.netlist, CELL,
-                                             transistors.read_fit(FIT, CORNER))[:2]
-    slews, loads = np.linspace(10, 70, 7) * PS, np.linspace(1, 7, 7) * 1e-15
+    parameters, slews, loads = two_parameters_on_a_grid(context)
     with pytest.raises(delay_sensitivity.ScreeningError, match=r"at \(2, 4\): screened early sigma 10 ps"):
         delay_sensitivity.screened_runs(context, parameters, slews, loads)
     assert len(batches) == 1

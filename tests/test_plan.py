@@ -23,10 +23,10 @@ def status(words):
         return error.code if isinstance(error.code, int) else 1
 
 
-# one bisection by hand
+# one bisection counted from its bracket
 
 
-def test_bisection_of_a_hand_counted_bracket():
+def test_bisection_of_a_counted_bracket():
 
     # 3 ns at 0.5 ps is 6000 resolutions, 13 halvings
     assert constraint.bisection_transients("pushout", 3000 * PS, 0.5 * PS) == 1 + 2 + 13

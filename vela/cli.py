@@ -1071,7 +1071,7 @@ def plan_arguments(parser):
 NO_RUNS = ("extract", "validate", "compare", "lib", "rebuilt", "check-sigma", "budget", "plan")
 
 
-def plan_cells(kit, arguments, corner_name, cells, state):
+def plan_cells(kit, arguments, corner_name, cells):
     folder = Path(arguments.cells).parent if getattr(arguments, "cells", None) else CELLS_FOLDER
     return [(cell, context(kit, corner_name, cell, arguments.netlist, 1, describe(cell, folder)))
             for cell in cells]
@@ -1096,7 +1096,7 @@ def planned_step(arguments, state):
     for corner_name in corners:
         if name in ("char", "spot"):
             cells = spot_cells(arguments)[0] if name == "spot" else described(arguments.cells)
-            for cell, ctx in plan_cells(kit, arguments, corner_name, cells, state):
+            for cell, ctx in plan_cells(kit, arguments, corner_name, cells):
                 if name == "spot":
                     plans.spot(ctx, planned)
                     continue
@@ -1116,19 +1116,19 @@ def planned_step(arguments, state):
             continue
         folder = str(Path(arguments.input) / corner_name)
         if name == "offgrid":
-            for cell, ctx in plan_cells(kit, arguments, corner_name, sorted(state.get(folder, [])), state):
+            for cell, ctx in plan_cells(kit, arguments, corner_name, sorted(state.get(folder, []))):
                 plans.offgrid(ctx, planned)
             continue
         if name == "crosscheck":
             fresh = state.get(folder, set())
             listed = described(arguments.cells) if arguments.cells else []
-            for cell, ctx in plan_cells(kit, arguments, corner_name, sorted(fresh | set(listed)), state):
+            for cell, ctx in plan_cells(kit, arguments, corner_name, sorted(fresh | set(listed))):
                 plans.crosscheck(ctx, cell in fresh, planned)
             continue
         chosen = chosen_points(arguments) if hasattr(arguments, "point") else {}
         cells = described(arguments.cells) if getattr(arguments, "cells", None) else []
         cells += [cell for cell in chosen if cell not in cells]
-        for cell, ctx in plan_cells(kit, arguments, corner_name, cells, state):
+        for cell, ctx in plan_cells(kit, arguments, corner_name, cells):
             if name == "sensitivity":
                 fit = transistors.read_fit(arguments.fit, corner_name)
                 plans.sensitivity(ctx, parameter_count(kit, corner_name, ctx, fit), arguments.samples, planned)
