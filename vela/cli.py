@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from vela import kit as kits
-from vela import revision, spice
+from vela import provenance, revision, spice
 from vela.cells import FOLDER as CELLS_FOLDER
 from vela.cells import CellListError, DescriptionError, NotBuilt, describe, read_cell_list
 from vela import plan as plans
@@ -37,6 +37,7 @@ BUILD = Path("build")
 DEFAULT_CORNER = "tt_025C_1v80"
 FIT = "reports/pelgrom/{corner}/fit.json"
 KIT_SIGMA = "build/pelgrom/{corner}/kit_sigma.json"
+COMMITTED_KIT_SIGMA = "reports/pelgrom/{corner}/kit_sigma.json"
 
 
 class UserError(SystemExit):
@@ -1068,7 +1069,7 @@ def plan_arguments(parser):
 
 
 # commands that start no ngspice run
-NO_RUNS = ("extract", "validate", "compare", "lib", "rebuilt", "check-sigma", "budget", "plan")
+NO_RUNS = ("extract", "validate", "compare", "lib", "rebuilt", "check-sigma", "budget", "plan", "builds")
 
 
 def plan_cells(kit, arguments, corner_name, cells):
@@ -1207,6 +1208,27 @@ def command_budget(arguments):
             print(f"open: {over}; it stands in {arguments.pending} as {arguments.row}")
             return
     raise SystemExit(f"vela budget: {over}")
+
+
+def builds_arguments(parser):
+    parser.add_argument("--check", action="store_true",
+                        help="fail when a recorded description, netlist, fit or kit sigma has changed")
+    parser.add_argument("--builds", default="reports/builds.csv", help="the table of recorded builds")
+
+
+def command_builds(arguments):
+    kit = kits.Kit(arguments.kit)
+    try:
+        lines, failures = provenance.check(arguments.builds, kit, CELLS_FOLDER, EXTRACTED,
+                                           lambda name: FIT.format(corner=name),
+                                           lambda name: COMMITTED_KIT_SIGMA.format(corner=name))
+    except provenance.ProvenanceError as error:
+        raise UserError(str(error)) from None
+    for line in lines:
+        print(line, flush=True)
+    if failures and arguments.check:
+        raise SystemExit(f"vela builds: {provenance.counted(len(failures), 'cell-corner')} built from another "
+                         f"description, netlist, fit or kit sigma: {', '.join(failures)}")
 
 
 def stored_inputs(arguments, names):
@@ -1380,7 +1402,9 @@ def parser_of_commands():
             ("plan", command_plan, plan_arguments, None,
              "count the transients that one step of make test will run, from the cell descriptions"),
             ("budget", command_budget, budget_arguments, None,
-             "the steps' ngspice core-minutes against the budget")):
+             "the steps' ngspice core-minutes against the budget"),
+            ("builds", command_builds, builds_arguments, None,
+             "each recorded cell-corner of reports/builds.csv against its current inputs")):
         command(name, handler, helptext, arguments_of, inputs)
 
     merge = command("lib", command_lib, "merge out/CORNER/*.lib into one library a corner",

@@ -140,13 +140,19 @@ SWITCHES = {
 }
 
 
+def model_files(kit, process):
+    """The kit files that the trimmed models of a process are made from, in the order hashed."""
+    sources = kit.model_sources(process)
+    return sources["parameters"] + [sources["global"], sources["fet"]] + sources["special"]
+
+
 def trimmed_models(kit, corner_name, build="build", mode="nominal"):
     """Write build/models/CORNER/ and return the include for the mode."""
     process = corner(corner_name).process
     if mode not in SWITCHES:
         raise KitError(f"unknown model mode {mode!r}")
     sources = kit.model_sources(process)
-    files = sources["parameters"] + [sources["global"], sources["fet"]] + sources["special"]
+    files = model_files(kit, process)
     digest = _digest(files)
     folder = Path(build).resolve() / "models" / corner_name
     manifest = folder / "manifest.json"
