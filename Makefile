@@ -51,6 +51,7 @@ test: fresh-costs extract
 
 steps:
 	$(call timed,pytest,$(VENV)/bin/python -m pytest -q tests)
+	$(call timed,recorded builds,$(VELA) builds --check)
 	$(call timed,characterise afresh,$(VELA) char --cells $(SAMPLE) --netlist extracted --corner $(CORNER) -o build/out)
 	$(call timed,spot check of the other cells,$(VELA) spot --cells $(CELLS) --skip $(SAMPLE_CELL) --against lib/$(LIBRARY) --corner $(CORNER) --results build/out --jobs $(JOBS))
 	$(call timed,constraints off the grid,$(VELA) offgrid -i build/out --corner $(CORNER))

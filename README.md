@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | Command | What it does |
 |---|---|
 | `make lib` | extracts the six cells, runs `vela pelgrom` on the full grid, then `vela char` with `--sigma sens --sigma mc --mc 200 --seed 1` on every described cell at tt_025C_1v80 into `out/` (nominal tables, the sensitivity path of the delays and of the constraints on their 3 x 3 subgrid, the Monte Carlo reference with 200 samples for delays and constraints, the validation rows in `reports/validation/` and the reports in `reports/`), merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed and checks every one of them against its rows |
-| `make test` | extracts the six cells, runs pytest, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid, runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, and the clear delay and removal of dfrtp_4 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1 and dfrtp_4, the sensitivity path, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate of dfrtp_4's removal at the subgrid point (0, 0) from the spot check's fresh value, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
+| `make test` | extracts the six cells, runs pytest, checks reports/builds.csv against the current inputs, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid, runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, and the clear delay and removal of dfrtp_4 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1 and dfrtp_4, the sensitivity path, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate of dfrtp_4's removal at the subgrid point (0, 0) from the spot check's fresh value, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
 
 ## Tools
 
@@ -48,6 +48,7 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela step NAME -- COMMAND` | runs one step of `make test` and prints its wall time, ngspice runs, transients and ngspice core-minutes |
 | `vela plan NAME -- COMMAND` | counts the transients that a step of `make test` will run, before it runs |
 | `vela budget --budget MINUTES` | the table of the recorded steps and the total of VELA's own ngspice core-minutes, failing above the budget |
+| `vela builds --check` | every cell-corner of reports/builds.csv whose recorded inputs differ from the current ones, failing when a description, netlist, fit or kit sigma differs |
 
 `vela char` runs the nominal tables of each described cell alone when `--sigma` is not given. `--sigma sens` adds the sensitivity sigma of every delay and transition table and of every constraint table on its 3 x 3 subgrid. `--sigma mc` adds the Monte Carlo reference at the validation points, with `--mc` samples for delays and `--constraint-mc` samples for constraints (the `--mc` count if not given), the validation gates and admission. A sigma table stays in out/CORNER/CELL.lib only with passing validation rows for exactly its values, so `--sigma sens` alone writes none and says so. The fit is read from reports/pelgrom/CORNER/fit.json (`--fit`) and the kit sigmas from build/pelgrom/CORNER/kit_sigma.json (`--kit-sigma`). The validation rows go to `--rows` and the reports to `--reports`, by default out/validation and out/reports. A listed cell without a description in cells/CELL.toml is named on standard error as not characterised, and the other cells are written. The step commands below it run one part each, for make targets and debugging.
 
@@ -76,6 +77,26 @@ Each step of `make test` then runs under `vela step`, which names a ledger in `V
 The signoff step is timed apart and does not count against the budget. Its ngspice runs are not measured, neither the VELA commands that its fault checks start in a copy of the repository nor its own. At the end `vela budget --planned` prints every step in a table, its planned transients beside the measured ones, with the total of VELA's own runs against `BUDGET` in the Makefile, and fails when the total exceeds it or a step has no plan. The records stay in build/costs/.
 
 `bench/nominal.py` characterises one cell at one corner from an empty cache and appends its cost (wall time, ngspice CPU, transients, transients per bisection) to reports/bench.md. It is not part of the tests.
+
+## Provenance
+
+reports/builds.csv records how each cell-corner of the library was built, one row for each step, in the order of cells/seq6.txt and then of the corners.
+
+| Column | Content |
+|---|---|
+| cell, corner, step | the step of the cell-corner |
+| commit | the commit that the build ran from |
+| command | the command that started the build |
+| wall_s, core_minutes, transients | the cost of the step |
+| vela | the .py and .j2 files of vela/, with their paths |
+| description | cells/CELL.toml |
+| netlist | build/extracted/CELL.spice |
+| fit, kit_sigma | reports/pelgrom/CORNER/fit.json and kit_sigma.json |
+| models | the kit's model files that the trimmed models of the corner are made from, with their paths in the kit |
+
+Each hash is the first 16 hex digits of a SHA-256. A build refuses to start while tracked files other than its own outputs differ from HEAD, so that the commit recorded holds the code that made the numbers. Recording a cell-corner replaces all its rows and leaves every other line as it was.
+
+`vela builds --check` prints each recorded cell-corner whose hashes differ from the current inputs and names the inputs. It fails with status 1 when a description, netlist, fit or kit sigma differs, since the tables then describe another cell. A change of vela/ or of the models alone is printed and passes, because the fresh sample and the spot checks of `make test` show its effect. A missing table, a garbled or repeated row is a user error. A table with its header alone passes and says that nothing is recorded.
 
 ## Sign-off
 
