@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 VELA := $(VENV)/bin/vela
-CELLS := cells/seq6.txt
+CELL_LIST := cells/seq6.txt
 SAMPLE := cells/sample.txt
 SAMPLE_CELL := sky130_fd_sc_hd__dfxtp_1
 REMOVAL_CELL := sky130_fd_sc_hd__dfrtp_4
@@ -12,6 +12,11 @@ FIT := reports/pelgrom/$(CORNER)/fit.json
 JOBS := $(shell nproc)
 COSTS := build/costs
 BUDGET := 80
+
+# make lib CELLS="dfrtp_4 dlxtp_1" CORNERS=tt_025C_1v80 builds only those cell-corners
+CELLS ?= $(CELL_LIST)
+CORNERS ?= tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+CACHE ?= build/cache
 
 # each step prints its wall time, ngspice runs, transients and core-minutes; with PLAN set
 # the same lines print the transients that each step will run, counted before any runs
@@ -32,14 +37,10 @@ $(VELA): pyproject.toml
 	touch $(VELA)
 
 extract: $(VELA)
-	$(call timed,extract,$(VELA) extract --cells $(CELLS))
+	$(call timed,extract,$(VELA) extract --cells $(CELL_LIST))
 
 lib: extract
-	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --jobs $(JOBS))
-	mkdir -p reports/pelgrom/$(CORNER) && cp build/pelgrom/$(CORNER)/fit.json $(FIT)
-	$(call timed,characterise,$(VELA) char --cells $(CELLS) --netlist extracted --sigma sens --sigma mc --mc 200 --seed 1 --corner $(CORNER) -o out --fit $(FIT) --rows reports/validation --reports reports --jobs $(JOBS))
-	$(call timed,merge,$(VELA) lib -i out -o lib --corner $(CORNER) --rows reports/validation)
-	$(call timed,sigma rows,$(VELA) check-sigma lib --rows reports/validation)
+	$(VELA) --cache $(CACHE) build --cells "$(CELLS)" --corners "$(CORNERS)" --mc 200 --seed 1 --jobs $(JOBS)
 
 fresh-costs:
 	rm -rf $(COSTS)
@@ -53,17 +54,17 @@ steps:
 	$(call timed,pytest,$(VENV)/bin/python -m pytest -q tests)
 	$(call timed,recorded builds,$(VELA) builds --check)
 	$(call timed,characterise afresh,$(VELA) char --cells $(SAMPLE) --netlist extracted --corner $(CORNER) -o build/out)
-	$(call timed,spot check of the other cells,$(VELA) spot --cells $(CELLS) --skip $(SAMPLE_CELL) --against lib/$(LIBRARY) --corner $(CORNER) --results build/out --jobs $(JOBS))
+	$(call timed,spot check of the other cells,$(VELA) spot --cells $(CELL_LIST) --skip $(SAMPLE_CELL) --against lib/$(LIBRARY) --corner $(CORNER) --results build/out --jobs $(JOBS))
 	$(call timed,constraints off the grid,$(VELA) offgrid -i build/out --corner $(CORNER))
-	$(call timed,second simulations,$(VELA) crosscheck -i build/out --cells $(CELLS) --library lib/$(LIBRARY) --corner $(CORNER))
+	$(call timed,second simulations,$(VELA) crosscheck -i build/out --cells $(CELL_LIST) --library lib/$(LIBRARY) --corner $(CORNER))
 	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --dies 20 --grid reduced --cell $(SAMPLE_CELL) --cell $(REMOVAL_CELL) --report build/pelgrom/reduced.md)
 	$(call timed,sensitivity,$(VELA) sensitivity --cells $(SAMPLE) -i build/out --corner $(CORNER) --fit $(FIT) --reports build/reports)
 	$(call timed,monte carlo,$(VELA) montecarlo --cells $(SAMPLE) -i build/out --corner $(CORNER) --samples 200 --seed 1)
-	$(call timed,sigma against monte carlo,$(VELA) validate --cells $(SAMPLE) --run-cells $(CELLS) -i build/out --corner $(CORNER) --rows build/validation)
+	$(call timed,sigma against monte carlo,$(VELA) validate --cells $(SAMPLE) --run-cells $(CELL_LIST) -i build/out --corner $(CORNER) --rows build/validation)
 	$(call timed,constraint sensitivity,$(VELA) constraint-sigma --cells $(SAMPLE) -i build/out --corner $(CORNER) --fit $(FIT) --points validation --against lib/$(LIBRARY) --jobs $(JOBS))
-	$(call timed,constraint sigma against monte carlo,$(VELA) constraint-validate --cells $(SAMPLE) --run-cells $(CELLS) -i build/out --corner $(CORNER) --samples 50 --seed 1 --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
+	$(call timed,constraint sigma against monte carlo,$(VELA) constraint-validate --cells $(SAMPLE) --run-cells $(CELL_LIST) -i build/out --corner $(CORNER) --samples 50 --seed 1 --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
 	$(call timed,removal sensitivity at one point,$(VELA) constraint-sigma --point $(REMOVAL_POINT) -i build/out --corner $(CORNER) --fit $(FIT) --jobs $(JOBS))
-	$(call timed,removal sigma against monte carlo,$(VELA) constraint-validate --point $(REMOVAL_POINT) --run-cells $(CELLS) -i build/out --corner $(CORNER) --samples 50 --seed 1 --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
+	$(call timed,removal sigma against monte carlo,$(VELA) constraint-validate --point $(REMOVAL_POINT) --run-cells $(CELL_LIST) -i build/out --corner $(CORNER) --samples 50 --seed 1 --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
 	$(call timed,compare against monte carlo,$(VELA) compare build/out --against mc --corner $(CORNER))
 	$(call timed,merge,$(VELA) lib -i build/out -o build/lib --corner $(CORNER) --rows build/validation)
 	$(call timed,library rebuilt,$(VELA) rebuilt lib/$(LIBRARY) build/lib/$(LIBRARY) --sample --absent-in-built ocv_sigma_rise_constraint --absent-in-built ocv_sigma_fall_constraint)

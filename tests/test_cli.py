@@ -17,7 +17,7 @@ CORNER = "tt_025C_1v80"
 LIBRARY = ROOT / "lib" / f"vela_sky130_fd_sc_hd__{CORNER}.lib"
 COMMANDS = ("extract", "char", "offgrid", "crosscheck", "pelgrom", "sensitivity", "montecarlo",
             "validate", "constraint-sigma", "constraint-validate", "check-sigma", "compare", "rebuilt",
-            "lib", "spot", "step", "budget", "builds")
+            "lib", "spot", "step", "budget", "builds", "build")
 
 
 def vela(*words):

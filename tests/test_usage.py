@@ -1,4 +1,5 @@
 import json
+import os
 import shutil
 from pathlib import Path
 
@@ -225,3 +226,38 @@ def test_validate_samples_only_the_chosen_points(tmp_path, monkeypatch):
 
     # no delay samples of the same seeds, so no corner delays
     assert asked == [False]
+
+
+def test_stage_writes_a_record_and_feeds_the_enclosing_ledger(tmp_path, monkeypatch):
+    outer = tmp_path / "outer.jsonl"
+    outer.write_text("")
+    monkeypatch.setenv(spice.LEDGER, str(outer))
+    with usage.stage(tmp_path / "costs", "nominal") as ledger:
+        assert os.environ[spice.LEDGER] == str(ledger)
+        spice.record({"job": "cached-one", "cached": True})
+    assert os.environ[spice.LEDGER] == str(outer)
+    step = json.loads((tmp_path / "costs" / "01-nominal.json").read_text())
+    assert (step["runs"], step["cached"], step["transients"]) == (0, 1, 0)
+    assert json.loads(outer.read_text())["job"] == "cached-one"
+
+
+def test_stage_without_costs_records_nothing(tmp_path, monkeypatch):
+    monkeypatch.delenv(spice.LEDGER, raising=False)
+    with usage.stage(None, "nominal") as ledger:
+        assert ledger is None and spice.LEDGER not in os.environ
+
+
+def test_failed_stage_leaves_no_record(tmp_path):
+    with pytest.raises(RuntimeError):
+        with usage.stage(tmp_path / "costs", "nominal"):
+            raise RuntimeError("stopped")
+    assert not list((tmp_path / "costs").glob("*.json"))
+
+
+def test_worker_takes_the_ledger_of_its_batch(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(spice, "run_job", lambda job, build: seen.append(os.environ.get(spice.LEDGER)))
+    monkeypatch.setenv(spice.LEDGER, "stale.jsonl")
+    spice.indexed_run(0, None, "build", str(tmp_path / "step.jsonl"))
+    spice.indexed_run(1, None, "build", None)
+    assert seen == [str(tmp_path / "step.jsonl"), None]

@@ -1,5 +1,7 @@
 import argparse
 import json
+import os
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -18,7 +20,7 @@ from vela.context import characterised as stored_results
 from vela.context import measured_places, partial_result, stored_result
 from vela.context import context as make_context
 from vela.extract import ExtractError, extract
-from vela.liberty import readback, writer
+from vela.liberty import readback, update, writer
 from vela.liberty import sigma as sigma_groups
 from vela.liberty.header import HeaderError, read_header
 from vela.measure import cell as cell_measurement
@@ -658,7 +660,7 @@ def validate_arguments(parser):
     parser.add_argument("--run-cells", default="cells/seq6.txt",
                         help="cells of the whole run, over which the levels are divided")
     parser.add_argument("--extracted", default=str(EXTRACTED))
-    parser.add_argument("--rows", default="reports/validation", help="folder for CORNER.csv and CORNER.md")
+    parser.add_argument("--rows", default="reports/validation", help="folder for CORNER.csv and CELL_CORNER.md")
     parser.add_argument("--allow-misses", action="store_true",
                         help="write the rows and exit 0 when only the bound or order misses")
 
@@ -728,8 +730,12 @@ def validate_corner(kit, corner_name, cells, cells_folder, folder, kit_path, tes
     if rows:
         validation.write_rows(target, rows)
     Path(rows_folder).mkdir(parents=True, exist_ok=True)
-    (Path(rows_folder) / f"{corner_name}.md").write_text(
-        validation.report(outcomes, command, revision.working_tree(), corner_name, kit_path))
+
+    # one report a cell, so that a cell-corner build replaces its own
+    for outcome in outcomes:
+        short = outcome["cell"].split("__", 1)[-1]
+        (Path(rows_folder) / f"{short}_{corner_name}.md").write_text(
+            validation.report([outcome], command, revision.working_tree(), corner_name, kit_path))
     missed = [row for row in rows if row["result"] == "miss"]
     print(f"validate {corner_name}: {len(rows) - len(missed)} of {len(rows)} rows pass; "
           f"rows {target}")
@@ -775,7 +781,7 @@ def char_arguments(parser):
     parser.add_argument("--fit", default=FIT, help="fitted device mismatch; {corner} is replaced")
     parser.add_argument("--kit-sigma", default=KIT_SIGMA,
                         help="kit sigmas from vela pelgrom; {corner} is replaced")
-    parser.add_argument("--rows", help="folder for the validation rows CORNER.csv and CORNER.md; "
+    parser.add_argument("--rows", help="folder for the validation rows CORNER.csv and CELL_CORNER.md; "
                                        "OUT/validation if not given")
     parser.add_argument("--reports", help="folder for sigma_CELL_CORNER.md; OUT/reports if not given")
 
@@ -810,8 +816,11 @@ def admit_cells(folders, rows):
     return left_out
 
 
+class GateFailure(SystemExit):
+    """A cell-corner whose runs finished but whose checks failed; its library is not updated."""
+
+
 def command_char(arguments):
-    kit = kits.Kit(arguments.kit)
     cells_folder = Path(arguments.cells).parent
     cells = []
     for cell in read_cell_list(arguments.cells):
@@ -819,59 +828,234 @@ def command_char(arguments):
             cells.append((cell, describe(cell, cells_folder)))
         except NotBuilt as reason:
             print(f"vela char: {reason}", file=sys.stderr)
+    problems = []
+    for corner_name in arguments.corner:
+        problems += characterise_corner(arguments, corner_name, cells, cells_folder)
+    if problems:
+        raise GateFailure("vela char: " + "\n  ".join(problems))
+
+
+def characterise_corner(arguments, corner_name, cells, cells_folder, costs=None):
+    """Every stage of vela char for the described cells at one corner; the failed checks.
+
+    With costs, each stage's ngspice jobs are accounted as a step record in that folder.
+    """
+    kit = kits.Kit(arguments.kit)
     sigma = set(arguments.sigma)
     rows_folder = Path(arguments.rows or Path(arguments.out) / "validation")
     reports = Path(arguments.reports or Path(arguments.out) / "reports")
     constraint_count = arguments.constraint_mc or arguments.mc
-    command = "vela " + " ".join(sys.argv[1:])
-    fits = {corner_name: read_fit(arguments.fit.format(corner=corner_name), corner_name)
-            for corner_name in arguments.corner if "sens" in sigma}
+    command = getattr(arguments, "command", None) or "vela " + " ".join(sys.argv[1:])
+    fit = read_fit(arguments.fit.format(corner=corner_name), corner_name) if "sens" in sigma else None
     if "mc" in sigma:
         tests, order_count = run_tests(arguments.cells, EXTRACTED)
         threshold = validation.order_threshold(order_count)
     problems = []
-    for corner_name in arguments.corner:
-        out = Path(arguments.out) / corner_name
-        runs = []
+    out = Path(arguments.out) / corner_name
+    runs = []
+    with usage.stage(costs, "nominal"):
         for cell, description in cells:
             ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs, description)
             runs.append((ctx, nominal_step(kit, ctx, out)))
 
-        # sensitivity sigma of every delay table and of the constraint subgrid
-        if "sens" in sigma:
-            fit = fits[corner_name]
+    # sensitivity sigma of every delay table and of the constraint subgrid
+    if "sens" in sigma:
+        with usage.stage(costs, "delay sensitivity"):
             for ctx, result in runs:
                 sensitivity_step(kit, ctx, result, fit, out, reports, delay_sensitivity.SAMPLES,
                                  delay_sensitivity.SEED, command)
+        with usage.stage(costs, "constraint sensitivity"):
+            for ctx, result in runs:
                 constraint_sigma_step(ctx, result, fit, out, "subgrid")
 
-        # the Monte Carlo reference, the validation rows and admission
-        libraries = [out / f"{ctx.cell}.lib" for ctx, _ in runs]
-        if "mc" in sigma:
-            kit_path = arguments.kit_sigma.format(corner=corner_name)
+    # the Monte Carlo reference, the validation rows and admission
+    libraries = [out / f"{ctx.cell}.lib" for ctx, _ in runs]
+    if "mc" in sigma:
+        kit_path = arguments.kit_sigma.format(corner=corner_name)
+        with usage.stage(costs, "monte carlo"):
             for ctx, result in runs:
                 montecarlo_step(kit, ctx, result, out, arguments.mc, arguments.seed)
+        with usage.stage(costs, "sigma against monte carlo"):
             _, failed = validate_corner(kit, corner_name, [cell for cell, _ in cells], cells_folder, out,
                                         kit_path, tests, order_count, rows_folder, command)
-            problems += failed
-            kit_sigmas = estimator.read_kit_sigmas(kit_path, corner_name)
+        problems += failed
+        kit_sigmas = estimator.read_kit_sigmas(kit_path, corner_name)
+        with usage.stage(costs, "constraint monte carlo"):
             for ctx, result in runs:
                 _, failure = constraint_validate_step(
                     ctx, result, out, kit_sigmas, tests, threshold, constraint_count, arguments.seed,
                     None, rows_folder, reports, command)
                 if failure:
                     problems.append(failure)
-            left_out = admit_cells(libraries, validation.read_rows(rows_folder / f"{corner_name}.csv"))
-            for path, place, reason in left_out:
-                print(f"left out of {path}: {place}: {reason}")
-        elif "sens" in sigma:
-            left_out = admit_cells(libraries, {})
-            print(f"no sigma table written at {corner_name}: {len(left_out)} sigma tables need "
-                  f"passing validation rows, which only --sigma mc makes")
-        for path in libraries:
-            print(f"wrote {path}")
+        left_out = admit_cells(libraries, validation.read_rows(rows_folder / f"{corner_name}.csv"))
+        for path, place, reason in left_out:
+            print(f"left out of {path}: {place}: {reason}")
+    elif "sens" in sigma:
+        left_out = admit_cells(libraries, {})
+        print(f"no sigma table written at {corner_name}: {len(left_out)} sigma tables need "
+              f"passing validation rows, which only --sigma mc makes")
+    for path in libraries:
+        print(f"wrote {path}")
+    return problems
+
+
+BUILD_OUTPUTS = ["lib", "reports/validation", "reports/builds.csv", "signoff/pending", "signoff/vela.toml"]
+LOCKED_CELLS = "cells/seq6.txt"
+
+
+def build_arguments(parser):
+    parser.add_argument("--cells", dest="cell_text", default=LOCKED_CELLS, metavar="CELLS",
+                        help="a cell list, or cell names separated by spaces or commas, with or without "
+                             "the library prefix; every described cell of cells/seq6.txt if not given")
+    parser.add_argument("--corners", default=" ".join(kits.CORNERS),
+                        help="corner names separated by spaces or commas; the three locked corners if "
+                             "not given")
+    parser.add_argument("-o", "--out", default="out", help="folder of the characterised results")
+    parser.add_argument("--mc", type=int, default=200, help="Monte Carlo samples for delays")
+    parser.add_argument("--constraint-mc", type=int,
+                        help="Monte Carlo samples for constraints; --mc if not given")
+    parser.add_argument("--seed", type=int, default=1, help="Monte Carlo seed")
+    parser.add_argument("--jobs", type=int, default=0)
+    parser.add_argument("--fit", default=FIT, help="fitted device mismatch; {corner} is replaced")
+    parser.add_argument("--kit-sigma", default="reports/pelgrom/{corner}/kit_sigma.json",
+                        help="kit sigmas; {corner} is replaced")
+    parser.add_argument("--builds", default="reports/builds.csv", help="the table of recorded builds")
+
+
+def named_cells(text, kit):
+    """Cells of a list file or of names given on the command line, each checked against the locked list."""
+    locked = read_cell_list(LOCKED_CELLS)
+    if Path(text).is_file():
+        names = read_cell_list(text)
+    else:
+        names = [name for name in text.replace(",", " ").split()]
+        if not names:
+            raise UserError("--cells names no cell")
+    cells = []
+    for name in names:
+        full = name if name.startswith(f"{kit.library}__") else f"{kit.library}__{name}"
+        if full not in locked:
+            raise UserError(f"{name} is not a cell of {LOCKED_CELLS}")
+        if full not in cells:
+            cells.append(full)
+    return cells
+
+
+def build_inputs(arguments):
+    kit = kits.Kit(arguments.kit)
+    arguments.cell_names = named_cells(arguments.cell_text, kit)
+    arguments.corner_names = []
+    for name in arguments.corners.replace(",", " ").split():
+        try:
+            kits.corner(name)
+        except kits.KitError as error:
+            raise UserError(str(error)) from None
+        if name not in arguments.corner_names:
+            arguments.corner_names.append(name)
+    if not arguments.corner_names:
+        raise UserError("--corners names no corner")
+    for corner_name in arguments.corner_names:
+        existing(arguments.fit.format(corner=corner_name), "run make pelgrom for this corner")
+        existing(arguments.kit_sigma.format(corner=corner_name), "run make pelgrom for this corner")
+    if arguments.mc < 10 or (arguments.constraint_mc or arguments.mc) < 10:
+        raise UserError("give at least 10 Monte Carlo samples")
+    netlists(read_cell_list(LOCKED_CELLS), "extracted")
+
+
+def build_options(arguments, command):
+    """The options of vela char for one cell-corner of a build."""
+    return argparse.Namespace(
+        kit=arguments.kit, cells=LOCKED_CELLS, sigma=["sens", "mc"], out=arguments.out, rows=None,
+        reports=None, mc=arguments.mc, constraint_mc=arguments.constraint_mc, seed=arguments.seed,
+        fit=arguments.fit, kit_sigma=arguments.kit_sigma, netlist="extracted", jobs=arguments.jobs,
+        command=command)
+
+
+def build_rows(cell, corner_name, commit, command, costs, hashes):
+    """The rows of reports/builds.csv for one cell-corner: each step and the total."""
+    steps = usage.read_steps(costs)
+    total = {"name": "total", "wall": sum(step["wall"] for step in steps),
+             "seconds": sum(step["seconds"] for step in steps),
+             "transients": sum(step["transients"] for step in steps)}
+    return [dict(cell=cell, corner=corner_name, commit=commit, command=command, step=step["name"],
+                 wall_s=step["wall"], core_minutes=usage.minutes(step["seconds"]),
+                 transients=step["transients"], **hashes)
+            for step in steps + [total]]
+
+
+def command_build(arguments):
+    kit = kits.Kit(arguments.kit)
+    command = "vela " + " ".join(sys.argv[1:])
+    cells = []
+    for cell in arguments.cell_names:
+        try:
+            cells.append((cell, describe(cell, CELLS_FOLDER)))
+        except NotBuilt as reason:
+            print(f"vela build: {reason}; not built")
+    if not cells:
+        raise UserError("no listed cell has a description, so none is built")
+    order = read_cell_list(LOCKED_CELLS)
+    corners = list(kits.CORNERS)
+    failures = []
+    with update.BuildLock(BUILD / "lib.lock"):
+        outputs = BUILD_OUTPUTS + [str(path) for path in Path("reports").glob("sigma_*.md")]
+        changes = provenance.tracked_changes(outputs)
+        if changes:
+            raise UserError(f"tracked files differ from the commit ({changes[0]}"
+                            + (f" and {len(changes) - 1} more" if len(changes) > 1 else "")
+                            + "); commit them first, so that reports/builds.csv names the code that "
+                              "made the numbers")
+        commit = provenance.git(["rev-parse", "HEAD"], Path(".")).decode().strip()
+        for corner_name in arguments.corner_names:
+            header = read_header(kit.liberty(corner_name))
+            library = {"header": header, "name": f"vela_{kit.library}__{corner_name}",
+                       "slews": common.slew_grid(common.DELAY_POINTS),
+                       "counts": (common.DELAY_POINTS, common.DELAY_POINTS, common.CONSTRAINT_POINTS),
+                       "comment": f"written by vela lib; header attributes from the kit's {header.name}"}
+            for cell, description in cells:
+                failure = build_one(arguments, kit, cell, description, corner_name, library, order,
+                                    corners, commit, command)
+                if failure:
+                    failures.append(failure)
+    if failures:
+        raise SystemExit("vela build: " + "\n  ".join(failures))
+
+
+def build_one(arguments, kit, cell, description, corner_name, library, order, corners, commit, command):
+    """Characterise one cell-corner and put it in the committed files; the failure, or None."""
+    short = cell.split("__", 1)[-1]
+    costs = BUILD / "costs" / "lib" / f"{short}_{corner_name}"
+    if costs.exists():
+        shutil.rmtree(costs)
+    print(f"vela build: {short} at {corner_name}", flush=True)
+    hashes = provenance.input_hashes(kit, cell, corner_name, CELLS_FOLDER, EXTRACTED,
+                                     arguments.fit.format(corner=corner_name),
+                                     arguments.kit_sigma.format(corner=corner_name))
+    try:
+        problems = characterise_corner(build_options(arguments, command), corner_name,
+                                       [(cell, description)], CELLS_FOLDER, costs)
+    except UserError:
+        raise
+    except SystemExit as error:
+        problems = [one_line(error.code)]
+    except RUN_ERRORS as error:
+        problems = [one_line(error)]
+    pending = Path("signoff/pending")
     if problems:
-        raise SystemExit("vela char: " + "\n  ".join(problems))
+        reason = f"the build at {commit[:7]} failed its checks and changed nothing else: {problems[0]}"
+        update.replace_file(pending, update.failed_pending(pending.read_text(), cell, corner_name, reason))
+        return problems[0]
+
+    # the committed files, then the record of the build
+    result = load_json(Path(arguments.out) / corner_name / f"{cell}.json", "characterised result")
+    left_out = update.install(cell, corner_name, Path(arguments.out), Path("."), library, order, corners,
+                              lambda path: read_back(path, [result], library["header"]))
+    provenance.record(arguments.builds, build_rows(cell, corner_name, commit, command, costs, hashes))
+    for place, reason in left_out:
+        print(f"left out of lib/{library['name']}.lib: {place}: {reason}")
+    print(f"vela build: {short} at {corner_name} is in lib/{library['name']}.lib with "
+          f"{len(left_out)} sigma tables left out; recorded in {arguments.builds}", flush=True)
+    return None
 
 
 def check_sigma_arguments(parser):
@@ -1335,7 +1519,8 @@ def check_arguments(arguments):
 
 
 # user errors exit with status 2, failed runs and checks with 1
-USER_ERRORS = (kits.KitError, CellListError, DescriptionError, PartialResultError, OSError)
+USER_ERRORS = (kits.KitError, CellListError, DescriptionError, PartialResultError, OSError,
+               update.UpdateError, provenance.ProvenanceError)
 RUN_ERRORS = (CharacterisationError, spice.SpiceError, statistics.StatisticsError, writer.LibertyError,
               readback.ReadbackError, HeaderError, rebuilt.RebuiltError, NetlistError, ExtractError,
               pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError, plans.PlanError)
@@ -1346,6 +1531,8 @@ def parser_of_commands():
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--build", default=str(BUILD),
                         help="folder for trimmed models, run folders and the result cache")
+    parser.add_argument("--cache", help="folder of the result cache, BUILD/cache if not given; it may "
+                                        "lie outside the work tree, so that a stopped build resumes")
     commands = parser.add_subparsers(dest="command", required=True, metavar="command")
 
     def command(name, handler, helptext, arguments_of=None, inputs=None):
@@ -1358,6 +1545,9 @@ def parser_of_commands():
     extract = command("extract", command_extract, "extract the cells' layouts with Magic")
     extract.add_argument("--cells", required=True)
     extract.add_argument("--out", default=str(EXTRACTED))
+
+    command("build", command_build, "characterise the listed cell-corners and put each into lib/, "
+            "reports/ and signoff/ as it passes", build_arguments, build_inputs)
 
     command("char", command_char, "characterise cells into out/CORNER/CELL.lib, with sigma tables "
             "admitted by their validation rows", char_arguments, char_inputs)
@@ -1428,6 +1618,8 @@ def main(argv=None):
         arguments = parser_of_commands().parse_args(argv)
         where = f"vela {arguments.command}"
         BUILD = Path(arguments.build)
+        if arguments.cache:
+            os.environ[spice.CACHE] = str(Path(arguments.cache).resolve())
         if getattr(arguments, "corner", "") is None:
             arguments.corner = [DEFAULT_CORNER]
         check_arguments(arguments)

@@ -51,6 +51,7 @@ USAGE = "usage.json"
 
 # vela step names a ledger in this variable, and every job started under it adds a line
 LEDGER = "VELA_LEDGER"
+CACHE = "VELA_CACHE"
 
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+\"?([^\"\s]+)\"?(?:\s+(\S+))?", re.IGNORECASE)
 
@@ -147,10 +148,15 @@ def record(entry):
         ledger.write(json.dumps(entry) + "\n")
 
 
+def cache_folder(build):
+    """The result cache: VELA_CACHE when set, so that it can outlive a work tree, else BUILD/cache."""
+    return Path(os.environ.get(CACHE) or Path(build) / "cache").resolve()
+
+
 def run_job(job, build="build"):
     build = Path(build).resolve()
     key = cache_key(job.deck)
-    cached = build / "cache" / f"{key}.json"
+    cached = cache_folder(build) / f"{key}.json"
     if cached.exists():
         results = json.loads(cached.read_text())
         missing = [name for name in job.expect if name not in results]
@@ -210,7 +216,12 @@ def batch_name(jobs):
     return stem or "ngspice"
 
 
-def indexed_run(index, job, build):
+def indexed_run(index, job, build, ledger):
+    # a reused worker keeps the environment it started with, so the step's ledger comes along
+    if ledger:
+        os.environ[LEDGER] = ledger
+    else:
+        os.environ.pop(LEDGER, None)
     return index, run_job(job, build)
 
 
@@ -221,7 +232,7 @@ def run_jobs(jobs, build="build", workers=None):
         finished = ((index, run_job(job, build)) for index, job in enumerate(jobs))
     else:
         finished = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")(
-            delayed(indexed_run)(index, job, build) for index, job in enumerate(jobs))
+            delayed(indexed_run)(index, job, build, os.environ.get(LEDGER)) for index, job in enumerate(jobs))
 
     # count completions as they arrive, and put each result back in its place
     reports = progress_counts(len(jobs))

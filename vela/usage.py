@@ -1,9 +1,11 @@
+import fcntl
 import json
 import math
 import os
 import re
 import subprocess
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 from vela import spice
@@ -83,9 +85,7 @@ def slug(name):
 def run_step(name, command, costs, apart=False):
     """Run one step's command with its jobs accounted; the command's exit status and the step record."""
     costs = Path(costs)
-    costs.mkdir(parents=True, exist_ok=True)
-    order = len(list(costs.glob("*.json"))) + 1
-    stem = f"{order:02d}-{slug(name)}"
+    stem = next_stem(costs, name)
     ledger = (costs / f"{stem}.jsonl").resolve()
     ledger.write_text("")
 
@@ -104,6 +104,43 @@ def run_step(name, command, costs, apart=False):
     step = dict(name=name, wall=wall, apart=apart, exit=status, **account(ledger))
     (costs / f"{stem}.json").write_text(json.dumps(step, indent=1))
     return status, step
+
+
+def next_stem(costs, name):
+    costs = Path(costs)
+    costs.mkdir(parents=True, exist_ok=True)
+    return f"{len(list(costs.glob('*.json'))) + 1:02d}-{slug(name)}"
+
+
+@contextmanager
+def stage(costs, name):
+    """Account the ngspice jobs started inside the block as one step of costs; nothing without costs.
+
+    The record is written only when the block ends normally, so a stage that failed leaves none.
+    """
+    if costs is None:
+        yield None
+        return
+    stem = next_stem(costs, name)
+    ledger = (Path(costs) / f"{stem}.jsonl").resolve()
+    ledger.write_text("")
+    before = os.environ.get(spice.LEDGER)
+    os.environ[spice.LEDGER] = str(ledger)
+    started = time.time()
+    try:
+        yield ledger
+    finally:
+        if before is None:
+            os.environ.pop(spice.LEDGER, None)
+        else:
+            os.environ[spice.LEDGER] = before
+
+            # an enclosing step counts the same jobs
+            with open(before, "a") as outer:
+                fcntl.flock(outer, fcntl.LOCK_EX)
+                outer.write(ledger.read_text())
+    step = dict(name=name, wall=time.time() - started, apart=False, exit=0, **account(ledger))
+    (Path(costs) / f"{stem}.json").write_text(json.dumps(step, indent=1))
 
 
 def minutes(seconds):

@@ -54,6 +54,25 @@ class ValidationError(MonteCarloError):
     pass
 
 
+class Rows(dict):
+    """Validation rows by key, with the rows that a library update writes beside them.
+
+    While a cell-corner is updated, its new rows stand beside the old ones of the same
+    key and another table hash, until the new library is in place and the old rows go.
+    """
+
+    def __init__(self):
+        super().__init__()
+        self.beside = {}
+
+    def matching(self, key, table_hash):
+        """The row of this key for exactly these table values, or None."""
+        for row in [self.get(key)] + self.beside.get(key, []):
+            if row is not None and row["table_hash"] == table_hash:
+                return row
+        return None
+
+
 def table_hash(values):
     """A short hash of a table's values as the library writes them."""
     values = np.atleast_2d(np.asarray(values, dtype=float))
@@ -378,7 +397,7 @@ def read_rows(path):
         table = csv.DictReader(handle)
         if table.fieldnames is None or tuple(table.fieldnames) != COLUMNS:
             raise ValidationError(f"{path}: columns are {table.fieldnames}, expected {list(COLUMNS)}")
-        rows = {}
+        rows = Rows()
         for number, row in enumerate(table, start=2):
             if None in row or any(value is None for value in row.values()):
                 raise ValidationError(f"{path}:{number}: wrong number of fields")
@@ -391,7 +410,10 @@ def read_rows(path):
                     raise ValidationError(f"{path}:{number}: {key} {row[key]!r} is not an index")
             key = row_key(row)
             if key in rows:
-                raise ValidationError(f"{path}:{number}: a second row for {' '.join(key)}")
+                if rows.matching(key, row["table_hash"]) is not None:
+                    raise ValidationError(f"{path}:{number}: a second row for {' '.join(key)}")
+                rows.beside.setdefault(key, []).append(row)
+                continue
             rows[key] = row
     return rows
 
@@ -407,6 +429,8 @@ def uncovered(record, rows):
     for row, column in table_positions(record["table"], record["values"].shape):
         key = tuple(str(record[name]) for name in KEY[:6]) + (str(row), str(column))
         found = rows.get(key)
+        if found is not None and found["table_hash"] != record["hash"] and hasattr(rows, "matching"):
+            found = rows.matching(key, record["hash"]) or found
         if found is None:
             reasons.append(f"no row at ({row}, {column})")
         elif found["table_hash"] != record["hash"]:
