@@ -1133,8 +1133,10 @@ def pelgrom(arguments):
 
     # outputs
     out.mkdir(parents=True, exist_ok=True)
+    # the note names the generator, since the file is also committed
     (out / "kit_sigma.json").write_text(json.dumps(
-        {"corner": corner.name, "seed": arguments.seed, "decks": KIT_DECKS,
+        {"note": f"written by {command_line(arguments)} at commit {revision.working_tree()}",
+         "corner": corner.name, "seed": arguments.seed, "decks": KIT_DECKS,
          "instances": KIT_COUNT, "rows": kits_table}, indent=1))
     def stored(fit):
         if fit is None:
@@ -1142,7 +1144,6 @@ def pelgrom(arguments):
         return {"names": list(fit.names), "values": fit.values.tolist(),
                 "covariance": fit.covariance.tolist(), "chi2": fit.chi2, "points": fit.points}
 
-    # the note names the generator, since the file is also committed
     fitted = {"note": f"written by {command_line(arguments)} at commit {revision.working_tree()}"}
     fitted.update({name: {"threshold": stored(item["fit"]), "delvto": stored(item["delvto_fit"])}
                    for name, item in analysis.items()})
