@@ -46,7 +46,7 @@ def hashes_of(kit, inputs, corner_name=CORNER):
 
 def row(cell, corner_name, step, hashes, wall=12.0):
     return dict(cell=cell, corner=corner_name, commit=COMMIT, command="make lib", step=step, wall_s=wall,
-                core_minutes=1.25, transients=300, **hashes)
+                core_minutes=1.25, transients=300, cached_runs=0, **hashes)
 
 
 def check(kit, inputs):
@@ -145,8 +145,10 @@ def garbled(line):
     return {
         "missing table": (None, "missing"),
         "header of other columns": ("cell,corner\n", "header"),
-        "column missing": (HEADER + ",".join(fields[:-1]) + "\n", "13 columns"),
-        "column too many": (HEADER + line + ",0123456789abcdef\n", "15 columns"),
+        "column missing": (HEADER + ",".join(fields[:-1]) + "\n", "14 columns"),
+        "column too many": (HEADER + line + ",0123456789abcdef\n", "16 columns"),
+        "cached runs not whole": (HEADER + ",".join(fields[:8] + ["1.5"] + fields[9:]) + "\n",
+                                  "cached_runs"),
         "hash of 15 digits": (HEADER + line[:-1] + "\n", "16 hex digits"),
         "hash of 17 digits": (HEADER + line + "0\n", "16 hex digits"),
         "hash in capitals": (HEADER + ",".join(fields[:-1] + ["ABCDEF0123456789"]) + "\n", "16 hex digits"),

@@ -44,8 +44,10 @@ def test_step_counts_runs_transients_and_cached_jobs(tmp_path):
     found = usage.account(ledger(tmp_path / "step.jsonl",
                                  {"job": "a", "cached": False, "folder": str(first)},
                                  {"job": "b", "cached": False, "folder": str(second)},
-                                 {"job": "c", "cached": True}))
-    assert found == {"runs": 2, "cached": 1, "transients": 19, "seconds": 4.0}
+                                 {"job": "c", "cached": True},
+                                 {"job": "a", "cached": True, "folder": str(first)}))
+    assert found == {"runs": 2, "cached": 2, "transients": 19, "seconds": 4.0,
+                     "reused_transients": 3, "reused_seconds": 2.0}
 
 
 @pytest.mark.parametrize("usage_text", [False, "{not json", '{"user_seconds": 1}',
@@ -96,6 +98,13 @@ def test_run_job_writes_the_ledger_and_a_cached_job_costs_nothing(tmp_path, monk
     found = usage.account(path)
     assert found["runs"] == 1 and found["cached"] == 1 and found["transients"] == 1
     assert found["seconds"] > 0
+
+    # the cached job keeps the cost of the run that made it, apart from the step's own
+    assert found["reused_transients"] == 1 and found["reused_seconds"] == found["seconds"]
+    shutil.rmtree(tmp_path / "build" / "runs")
+    path.write_text("")
+    run_job(job, tmp_path / "build")
+    assert usage.account(path)["reused_transients"] == 0
 
 
 def test_step_command_records_its_runs(tmp_path, capsys):

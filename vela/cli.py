@@ -974,12 +974,16 @@ def build_options(arguments, command):
 def build_rows(cell, corner_name, commit, command, costs, hashes):
     """The rows of reports/builds.csv for one cell-corner: each step and the total."""
     steps = usage.read_steps(costs)
-    total = {"name": "total", "wall": sum(step["wall"] for step in steps),
-             "seconds": sum(step["seconds"] for step in steps),
-             "transients": sum(step["transients"] for step in steps)}
+    total = {key: sum(step.get(key, 0) for step in steps)
+             for key in ("wall", "seconds", "transients", "cached", "reused_seconds", "reused_transients")}
+    total["name"] = "total"
+
+    # a run read from the cache counts at the cost recorded in its run folder
     return [dict(cell=cell, corner=corner_name, commit=commit, command=command, step=step["name"],
-                 wall_s=step["wall"], core_minutes=usage.minutes(step["seconds"]),
-                 transients=step["transients"], **hashes)
+                 wall_s=step["wall"],
+                 core_minutes=usage.minutes(step["seconds"] + step.get("reused_seconds", 0)),
+                 transients=step["transients"] + step.get("reused_transients", 0),
+                 cached_runs=step["cached"], **hashes)
             for step in steps + [total]]
 
 

@@ -14,8 +14,8 @@ from vela.cells import FOLDER as CELLS_FOLDER
 from vela.cells import CellListError, read_cell_list
 
 COLUMNS = ("cell", "corner", "commit", "command", "step", "wall_s", "core_minutes", "transients",
-           "vela", "description", "netlist", "fit", "kit_sigma", "models")
-HASHES = COLUMNS[8:]
+           "cached_runs", "vela", "description", "netlist", "fit", "kit_sigma", "models")
+HASHES = COLUMNS[9:]
 
 # a change of these means that the recorded tables describe another cell
 CELL_INPUTS = ("description", "netlist", "fit", "kit_sigma")
@@ -178,8 +178,8 @@ def parse_line(line, cells):
     for column in ("command", "step"):
         if not row[column].strip():
             return None, f"{column} is empty"
-    for column in ("wall_s", "core_minutes", "transients"):
-        whole = column == "transients"
+    for column in ("wall_s", "core_minutes", "transients", "cached_runs"):
+        whole = column in ("transients", "cached_runs")
         if number(row[column], whole) is None:
             return None, f"{column} {row[column]!r} is not a {'whole ' if whole else ''}number of zero or more"
     for column in HASHES:
@@ -233,6 +233,7 @@ def format_row(row):
         values["wall_s"] = f"{float(row['wall_s']):.1f}"
         values["core_minutes"] = f"{float(row['core_minutes']):.2f}"
         values["transients"] = str(int(transients))
+        values["cached_runs"] = str(int(row["cached_runs"]))
     except (TypeError, ValueError) as error:
         raise ProvenanceError(f"row of {row['cell']} {row['corner']}: {error}") from None
     fields = [str(values[column]) for column in COLUMNS]

@@ -157,13 +157,17 @@ def run_job(job, build="build"):
     build = Path(build).resolve()
     key = cache_key(job.deck)
     cached = cache_folder(build) / f"{key}.json"
+    folder = build / "runs" / f"{job.name}-{key[:12]}"
     if cached.exists():
         results = json.loads(cached.read_text())
         missing = [name for name in job.expect if name not in results]
         if not missing:
-            record({"job": job.name, "cached": True})
+            # the run folder that made the result, where it is still there, gives its cost
+            entry = {"job": job.name, "cached": True}
+            if (folder / USAGE).is_file():
+                entry["folder"] = str(folder)
+            record(entry)
             return results
-    folder = build / "runs" / f"{job.name}-{key[:12]}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)

@@ -55,7 +55,7 @@ def read_ledger(path):
             entry = json.loads(line)
             if not isinstance(entry, dict) or not isinstance(entry["cached"], bool):
                 raise ValueError
-            if not entry["cached"]:
+            if not entry["cached"] or "folder" in entry:
                 entry["folder"] = str(entry["folder"])
         except (ValueError, KeyError, TypeError):
             raise UsageError(f"{path}: garbled line {number}: {line[:100]}") from None
@@ -65,17 +65,22 @@ def read_ledger(path):
 
 def account(ledger):
     """Runs, cached jobs, transients and ngspice CPU seconds of the jobs in a step's ledger."""
-    runs = cached = count = 0
-    seconds = 0.0
+    runs = cached = count = reused_count = 0
+    seconds = reused_seconds = 0.0
     for entry in read_ledger(ledger):
         if entry["cached"]:
             cached += 1
+            if entry.get("folder"):
+                used, found = run_usage(entry["folder"])
+                reused_seconds += used
+                reused_count += found
             continue
         used, found = run_usage(entry["folder"])
         runs += 1
         seconds += used
         count += found
-    return {"runs": runs, "cached": cached, "transients": count, "seconds": seconds}
+    return {"runs": runs, "cached": cached, "transients": count, "seconds": seconds,
+            "reused_transients": reused_count, "reused_seconds": reused_seconds}
 
 
 def slug(name):

@@ -8,7 +8,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 | Command | What it does |
 |---|---|
-| `make lib` | extracts the six cells, runs `vela pelgrom` on the full grid, then `vela char` with `--sigma sens --sigma mc --mc 200 --seed 1` on every described cell at tt_025C_1v80 into `out/` (nominal tables, the sensitivity path of the delays and of the constraints on their 3 x 3 subgrid, the Monte Carlo reference with 200 samples for delays and constraints, the validation rows in `reports/validation/` and the reports in `reports/`), merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed and checks every one of them against its rows |
+| `make lib` | extracts the six cells and builds every described cell at every corner, one cell-corner at a time, with `vela build` (`vela char` with `--sigma sens --sigma mc --mc 200 --seed 1`), putting each into `lib/`, `reports/` and `signoff/` as it passes; a corner without a committed Pelgrom fit gets `make pelgrom` first |
 | `make test` | extracts the six cells, runs pytest, checks reports/builds.csv against the current inputs, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid, runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, and the clear delay and removal of dfrtp_4 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1 and dfrtp_4, the sensitivity path, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate of dfrtp_4's removal at the subgrid point (0, 0) from the spot check's fresh value, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
 
 ## Tools
@@ -48,6 +48,7 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela step NAME -- COMMAND` | runs one step of `make test` and prints its wall time, ngspice runs, transients and ngspice core-minutes |
 | `vela plan NAME -- COMMAND` | counts the transients that a step of `make test` will run, before it runs |
 | `vela budget --budget MINUTES` | the table of the recorded steps and the total of VELA's own ngspice core-minutes, failing above the budget |
+| `vela build --cells "dfrtp_4" --corners tt_025C_1v80` | the listed cell-corners characterised with sigma and put one at a time into lib/, reports/ and signoff/, as `make lib` runs it |
 | `vela builds --check` | every cell-corner of reports/builds.csv whose recorded inputs differ from the current ones, failing when a description, netlist, fit or kit sigma differs |
 
 `vela char` runs the nominal tables of each described cell alone when `--sigma` is not given. `--sigma sens` adds the sensitivity sigma of every delay and transition table and of every constraint table on its 3 x 3 subgrid. `--sigma mc` adds the Monte Carlo reference at the validation points, with `--mc` samples for delays and `--constraint-mc` samples for constraints (the `--mc` count if not given), the validation gates and admission. A sigma table stays in out/CORNER/CELL.lib only with passing validation rows for exactly its values, so `--sigma sens` alone writes none and says so. The fit is read from reports/pelgrom/CORNER/fit.json (`--fit`) and the kit sigmas from build/pelgrom/CORNER/kit_sigma.json (`--kit-sigma`). The validation rows go to `--rows` and the reports to `--reports`, by default out/validation and out/reports. A listed cell without a description in cells/CELL.toml is named on standard error as not characterised, and the other cells are written. The step commands below it run one part each, for make targets and debugging.
@@ -78,6 +79,23 @@ The signoff step is timed apart and does not count against the budget. Its ngspi
 
 `bench/nominal.py` characterises one cell at one corner from an empty cache and appends its cost (wall time, ngspice CPU, transients, transients per bisection) to reports/bench.md. It is not part of the tests.
 
+## Building the library
+
+The library is built one cell-corner at a time. `make lib CELLS="dfrtp_4 dlxtp_1" CORNERS=tt_025C_1v80` builds only those cell-corners; cell names may carry the library prefix or not, and `CELLS` may also name a cell list. With no arguments every described cell of cells/seq6.txt is built at the three corners. `vela build` does the work that `make lib` starts.
+
+For each cell-corner the build runs the stages of `vela char` into `out/` (nominal tables, the delay sensitivity over the full grids, the constraint sensitivity on the 3 x 3 subgrids, the 200-sample Monte Carlo references and their validation rows) and then updates exactly that cell-corner's part of the committed files.
+
+| File | What changes |
+|---|---|
+| lib/vela_sky130_fd_sc_hd__CORNER.lib | the cell's group, with the sigma tables that have passing rows; the other groups stay byte for byte, in the order of cells/seq6.txt |
+| reports/validation/CORNER.csv | the cell's rows |
+| reports/sigma_CELL_CORNER.md, reports/validation/CELL_CORNER.md | the cell's reports |
+| signoff/pending | the cell-corner's rows: `present`, `spec:cells`, `spec:lvf` and one row for each missed sigma table with its measured error |
+| signoff/vela.toml | the corner's [[corner]] entry, when the corner gets its first library |
+| reports/builds.csv | the cost and provenance of each stage |
+
+The build holds build/lib.lock for its whole run, so a second build in the same work tree stops with one line. The update writes the new rows beside the old ones, renames the new library into place, and only then prunes the old rows and the pending lines, so that a stop at any point leaves every sigma table of the library with a passing row. A cell-corner whose checks fail changes only its `spec:build` line in signoff/pending, and the build goes on with the next. The fit and the kit sigmas of each corner are read from reports/pelgrom/CORNER/ and every device of the locked cells must have a kit sigma before the first run. The result cache may lie outside the work tree (`make lib CACHE=DIR`, `vela --cache DIR`), so that a stopped build resumes from the decks already run. The statistical levels of the Monte Carlo checks are divided over the six cells and three corners of the locked set, whatever a build lists, so that a cell-corner passes or fails the same way in any build.
+
 ## Provenance
 
 reports/builds.csv records how each cell-corner of the library was built, one row for each step, in the order of cells/seq6.txt and then of the corners.
@@ -87,7 +105,8 @@ reports/builds.csv records how each cell-corner of the library was built, one ro
 | cell, corner, step | the step of the cell-corner |
 | commit | the commit that the build ran from |
 | command | the command that started the build |
-| wall_s, core_minutes, transients | the cost of the step |
+| wall_s, core_minutes, transients | the cost of the step; a run read from the result cache counts at the cost recorded in its run folder, where that folder is still in the build folder |
+| cached_runs | the runs of the step read from the result cache |
 | vela | the .py and .j2 files of vela/, with their paths |
 | description | cells/CELL.toml |
 | netlist | build/extracted/CELL.spice |
