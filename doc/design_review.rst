@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-One review round read the requirements and the first plan of the architecture before any design work (R1 to R11). A second reading of the plan, without simulation, gave R12 to R15, and measuring the first code built gave R16. A further reviewer of the revised plan gave R17 to R22. The third revision of the plan (cells described as data, the commands as users type them, the timed paths and the fixed CI sample) had one reviewer, who ran Yosys and OpenSTA on small inputs and read the kit's Liberty, Verilog and netlists, and gave R23 to R27. Each finding below was checked against the plan, and the architecture was changed accordingly. The last column names the test or run of this repository that covers the finding, or the row of ``signoff/pending`` under which it waits while its part is not built.
+One review round read the requirements and the first plan of the architecture before any design work (R1 to R11). A second reading of the plan, without simulation, gave R12 to R15, and measuring the first code built gave R16. A further reviewer of the revised plan gave R17 to R22. The third revision of the plan (cells described as data, the commands as users type them, the timed paths and the fixed CI sample) had one reviewer, who ran Yosys and OpenSTA on small inputs and read the kit's Liberty, Verilog and netlists, and gave R23 to R27. The fourth revision (the library built one cell-corner at a time, and a regula falsi step inside the bracket of a shifted parameter's constraint search) had one reviewer, who read the plan, the measured facts and the code, extracted dlclkp_2 with Magic and computed the statistical bounds, and gave R28 to R36. Each finding below was checked against the plan, and the architecture was changed accordingly. The last column names the test or run of this repository that covers the finding, or the row of ``signoff/pending`` under which it waits while its part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,48 @@ One review round read the requirements and the first plan of the architecture be
      - serious
      - Each corner's library path is a [vars] entry, ``make compare`` merges out/ into build/compare/ and runs ``signoff run --only reference`` on it, and ``vela compare`` refuses a reference file made from any other library with exit status 2.
      - Not built. It waits under ``spec:compare:shipped``.
+   * - R28
+     - The kit sigmas were not reused with the fit. On a clean tree a one-cell build found fit.json, skipped the Pelgrom run and stopped with "kit sigmas missing", and after ``make test`` build/ held only the geometries of dfxtp_1 and dfrtp_4.
+     - serious
+     - kit_sigma.json committed beside fit.json for every geometry of every described cell, and a build that checks the coverage before its first run.
+     - reports/pelgrom/tt_025C_1v80/kit_sigma.json covers the 10 geometries of the six extracted cells. ``tests/test_kit_sigma.py::test_missing_device_fails_before_any_run`` and ``test_missing_geometry_names_the_first_cell_device_and_the_others``, and ``tests/test_build.py::test_missing_kit_sigma_is_named``.
+   * - R29
+     - A cell-corner build left signoff/pending and signoff/vela.toml alone, so a built cell kept a ``present`` row with nothing failing under it, and a corner's first library was named in no configuration.
+     - serious
+     - The build updates the cell-corner's pending rows and the corner's library entry in the same step as the library.
+     - ``tests/test_update.py::test_update_keeps_the_other_cell_byte_for_byte``, ``test_first_library_of_a_corner_adds_its_entry_and_lines``, ``test_missed_table_is_left_out_and_listed`` and ``test_cell_lines_give_way_to_one_a_corner``.
+   * - R30
+     - A revision and command written into each cell group break CI's rebuild comparison, because a commit cannot hold its own hash.
+     - serious
+     - The Liberty text is a function of the inputs alone, and the provenance goes into reports/builds.csv.
+     - ``make test``'s ``vela rebuilt`` of the sample against the committed library on a clean clone, and ``tests/test_provenance.py``.
+   * - R31
+     - The recorded revision did not name the run that made the figures, and nothing flagged a group whose description, netlist or fit had changed since its build.
+     - serious
+     - A build refuses to start with tracked changes outside its own outputs, builds.csv records the commit and the input hashes, and ``make test`` fails when a description, netlist, fit or kit sigma differs from its record.
+     - ``tests/test_provenance.py::test_edited_cell_input_fails``, ``test_edited_vela_file_is_printed_and_passes`` and ``tests/test_build.py::test_tracked_changes_stop_the_build``. ``make test`` runs ``vela builds --check``.
+   * - R32
+     - CI did not fit its budget. With the four more cells' spot checks, two criterion points and the timed paths the tally is about 112 core-minutes of VELA's own runs.
+     - serious
+     - The delay sensitivity of CI's sample runs at the six points of each table where screening is decided and checked, and Monte Carlo bisections start from a bracket around the sample's prediction.
+     - ``make test``'s planned and measured table. It waits under ``spec:ci-budget``.
+   * - R33
+     - A shifted value found by regula falsi less a nominal found by bisection carries the same bias for every parameter and tilts early against late.
+     - minor
+     - Changes are taken against a nominal found by the same search in the same deck.
+     - Not built. Every shifted parameter and the nominal are found by bisection today, so the bias does not arise. The regula falsi waits under ``spec:constraint-search``.
+   * - R34
+     - The update renamed several files one by one with no lock, so a stop between renames left tables and rows that disagree, and two builds in one tree dropped each other's group.
+     - minor
+     - A lock file, new rows written beside the old, the library renamed, then the old rows and pending lines pruned.
+     - ``tests/test_update.py::test_stop_after_each_rename_keeps_every_table_covered``, ``test_second_build_while_the_lock_is_held_fails`` and ``tests/test_build.py::test_second_build_while_the_lock_is_held_fails_in_one_line``.
+   * - R35
+     - A cell-corner takes an hour or more, and build/cache was lost with the work tree.
+     - minor
+     - The result cache may live outside the work tree (``--cache DIR``), so that a stopped build resumes.
+     - ``tests/test_usage.py::test_run_job_writes_the_ledger_and_a_cached_job_costs_nothing``. The builds of dfrtp_4 and dfxtp_1 in reports/builds.csv resumed from the decks that an earlier run of the same decks had put in a cache outside their work tree, and count those runs in ``cached_runs``.
+   * - R36
+     - The statistical levels were divided over the listed cells only, so a cell-corner could pass in one build and fail in another.
+     - minor
+     - The level is divided over the locked six cells and three corners whatever a build lists.
+     - ``tests/test_kit_sigma.py::test_one_cell_build_has_the_levels_of_a_six_cell_build`` and ``test_step_commands_divide_over_the_locked_cells``.
