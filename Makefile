@@ -7,11 +7,15 @@ SAMPLE_CELL := sky130_fd_sc_hd__dfxtp_1
 REMOVAL_CELL := sky130_fd_sc_hd__dfrtp_4
 REMOVAL_POINT := $(REMOVAL_CELL):removal_rising:0,0
 CORNER := tt_025C_1v80
+CORNERS := $(CORNER)
 LIBRARY := vela_sky130_fd_sc_hd__$(CORNER).lib
 FIT := reports/pelgrom/$(CORNER)/fit.json
 JOBS := $(shell nproc)
 COSTS := build/costs
 BUDGET := 80
+
+# make test's reduced device variation writes its own kit sigmas, apart from the committed ones
+REDUCED_KIT_SIGMA := build/pelgrom/{corner}/kit_sigma.json
 
 # each step prints its wall time, ngspice runs, transients and core-minutes; with PLAN set
 # the same lines print the transients that each step will run, counted before any runs
@@ -23,7 +27,7 @@ timed = @$(VELA) step --costs $(COSTS) "$(1)" -- $(2)
 apart = @$(VELA) step --costs $(COSTS) --apart "$(1)" -- $(2)
 endif
 
-.PHONY: lib test steps extract pending clean fresh-costs
+.PHONY: lib pelgrom test steps extract pending clean fresh-costs
 
 $(VELA): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -34,9 +38,18 @@ $(VELA): pyproject.toml
 extract: $(VELA)
 	$(call timed,extract,$(VELA) extract --cells $(CELLS))
 
+# full device variation of a corner
+define pelgrom_corner
+$(call timed,device variation at $(1),$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --corner $(1) --jobs $(JOBS))
+mkdir -p reports/pelgrom/$(1)
+cp build/pelgrom/$(1)/fit.json build/pelgrom/$(1)/kit_sigma.json reports/pelgrom/$(1)/
+
+endef
+
+pelgrom: extract
+	$(foreach corner,$(CORNERS),$(call pelgrom_corner,$(corner)))
+
 lib: extract
-	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --jobs $(JOBS))
-	mkdir -p reports/pelgrom/$(CORNER) && cp build/pelgrom/$(CORNER)/fit.json $(FIT)
 	$(call timed,characterise,$(VELA) char --cells $(CELLS) --netlist extracted --sigma sens --sigma mc --mc 200 --seed 1 --corner $(CORNER) -o out --fit $(FIT) --rows reports/validation --reports reports --jobs $(JOBS))
 	$(call timed,merge,$(VELA) lib -i out -o lib --corner $(CORNER) --rows reports/validation)
 	$(call timed,sigma rows,$(VELA) check-sigma lib --rows reports/validation)
@@ -57,12 +70,12 @@ steps:
 	$(call timed,second simulations,$(VELA) crosscheck -i build/out --cells $(CELLS) --library lib/$(LIBRARY) --corner $(CORNER))
 	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --dies 20 --grid reduced --cell $(SAMPLE_CELL) --cell $(REMOVAL_CELL) --report build/pelgrom/reduced.md)
 	$(call timed,sensitivity,$(VELA) sensitivity --cells $(SAMPLE) -i build/out --corner $(CORNER) --fit $(FIT) --reports build/reports)
-	$(call timed,monte carlo,$(VELA) montecarlo --cells $(SAMPLE) -i build/out --corner $(CORNER) --samples 200 --seed 1)
-	$(call timed,sigma against monte carlo,$(VELA) validate --cells $(SAMPLE) --run-cells $(CELLS) -i build/out --corner $(CORNER) --rows build/validation)
+	$(call timed,monte carlo,$(VELA) montecarlo --cells $(SAMPLE) -i build/out --corner $(CORNER) --samples 200 --seed 1 --kit-sigma $(REDUCED_KIT_SIGMA))
+	$(call timed,sigma against monte carlo,$(VELA) validate --cells $(SAMPLE) --run-cells $(CELLS) -i build/out --corner $(CORNER) --kit-sigma $(REDUCED_KIT_SIGMA) --rows build/validation)
 	$(call timed,constraint sensitivity,$(VELA) constraint-sigma --cells $(SAMPLE) -i build/out --corner $(CORNER) --fit $(FIT) --points validation --against lib/$(LIBRARY) --jobs $(JOBS))
-	$(call timed,constraint sigma against monte carlo,$(VELA) constraint-validate --cells $(SAMPLE) --run-cells $(CELLS) -i build/out --corner $(CORNER) --samples 50 --seed 1 --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
+	$(call timed,constraint sigma against monte carlo,$(VELA) constraint-validate --cells $(SAMPLE) --run-cells $(CELLS) -i build/out --corner $(CORNER) --samples 50 --seed 1 --kit-sigma $(REDUCED_KIT_SIGMA) --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
 	$(call timed,removal sensitivity at one point,$(VELA) constraint-sigma --point $(REMOVAL_POINT) -i build/out --corner $(CORNER) --fit $(FIT) --jobs $(JOBS))
-	$(call timed,removal sigma against monte carlo,$(VELA) constraint-validate --point $(REMOVAL_POINT) --run-cells $(CELLS) -i build/out --corner $(CORNER) --samples 50 --seed 1 --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
+	$(call timed,removal sigma against monte carlo,$(VELA) constraint-validate --point $(REMOVAL_POINT) --run-cells $(CELLS) -i build/out --corner $(CORNER) --samples 50 --seed 1 --kit-sigma $(REDUCED_KIT_SIGMA) --library lib/$(LIBRARY) --rows build/validation --report build/reports --jobs $(JOBS))
 	$(call timed,compare against monte carlo,$(VELA) compare build/out --against mc --corner $(CORNER))
 	$(call timed,merge,$(VELA) lib -i build/out -o build/lib --corner $(CORNER) --rows build/validation)
 	$(call timed,library rebuilt,$(VELA) rebuilt lib/$(LIBRARY) build/lib/$(LIBRARY) --sample --absent-in-built ocv_sigma_rise_constraint --absent-in-built ocv_sigma_fall_constraint)

@@ -128,7 +128,7 @@ Device variation
 
 ngspice evaluates a ``.param`` that holds AGAUSS anew wherever it is used, so section mc as shipped gives every instance its own process sample. Each die is therefore drawn once in a separate deck, and its values are written as numbers into that die's copy of the parameter files.
 
-The fit is sigma(Vth) = A_vt / sqrt(W L) x (1 + a/L)(1 + b/W)(1 + c/(W L)) on sigma, weighted by each sample sigma's standard error, with a second pass whose errors are scaled to the first pass's prediction. The same form is fitted to the sigma of each instance's drawn delvto, which is what the sensitivity path shifts, because a pfet threshold follows its delvto with a slope of about 0.91 at L = 0.15 um. special_nfet_01v8 is fitted with its area term only, since its bins cannot separate three geometry factors. At each held-out geometry a fresh array of 1000 instances must give sigma(Vth) within 10% of the prediction, and a playback array with the fitted include must agree with the prediction within 10%. The kit's own sigma at every distinct geometry of the extracted cells comes from ten decks of 1000 instances with their own seeds and is stored in build/pelgrom/CORNER/kit_sigma.json.
+The fit is sigma(Vth) = A_vt / sqrt(W L) x (1 + a/L)(1 + b/W)(1 + c/(W L)) on sigma, weighted by each sample sigma's standard error, with a second pass whose errors are scaled to the first pass's prediction. The same form is fitted to the sigma of each instance's drawn delvto, which is what the sensitivity path shifts, because a pfet threshold follows its delvto with a slope of about 0.91 at L = 0.15 um. special_nfet_01v8 is fitted with its area term only, since its bins cannot separate three geometry factors. At each held-out geometry a fresh array of 1000 instances must give sigma(Vth) within 10% of the prediction, and a playback array with the fitted include must agree with the prediction within 10%. The kit's own sigma at every distinct geometry of the extracted cells comes from ten decks of 1000 instances with their own seeds and is stored in build/pelgrom/CORNER/kit_sigma.json. ``make pelgrom`` runs the full grid at each corner and copies fit.json and kit_sigma.json into reports/pelgrom/CORNER/, where they are committed and where every command reads them by default.
 
 ``make test`` runs a reduced grid on dfxtp_1's geometries with every held-out geometry checked. reports/pelgrom.md holds the full run.
 
@@ -196,6 +196,8 @@ Monte Carlo reference
 ``vela montecarlo`` runs one deck per sample with all of the cell's delay and transition measurements at the validation points, the four corners of each table of every delay arc. The corner's ``_mm`` switch draws every instance's mismatch once when the deck is parsed, with a seed fixed by --seed, the cell and the sample index. The deck reads each instance's drawn delvto and the special_nfet_01v8 terms before and after its loop, and they must agree. A set whose first five samples show no spread, or in which any run failed, is an error.
 
 ``vela validate`` compares the sensitivity sigma with the reference estimate at each validation point. The reference uses the sensitivity path's quadratic response as a control variate over the recorded shifts, with the kit's own sigma at each geometry (the ten 1000-instance decks of ``vela pelgrom``) for its exact term. Its standard error and that of the plain estimate come from a bootstrap over the samples.
+
+A build may list a cell whose geometries the kit sigmas lack, and it would then stop in that cell's Monte Carlo after hours of nominal and sensitivity runs. ``vela char --sigma mc``, ``vela montecarlo``, ``vela validate`` and ``vela constraint-validate`` therefore read the kit sigmas of every corner before their first run and look up each transistor of the cells they run by model, W, L and nf. A missing or garbled file, or a transistor without an entry for each of its drawn terms, is a user error that names the first such cell, transistor and geometry and counts the others.
 
 .. list-table::
    :header-rows: 1

@@ -15,6 +15,7 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 UNDESCRIBED = "sky130_fd_sc_hd__dfrtp_4"
 CORNER = "tt_025C_1v80"
 LIBRARY = ROOT / "lib" / f"vela_sky130_fd_sc_hd__{CORNER}.lib"
+KIT_SIGMA = ROOT / "tests" / "cases" / f"kit_sigma_{CORNER}.json"
 COMMANDS = ("extract", "char", "offgrid", "crosscheck", "pelgrom", "sensitivity", "montecarlo",
             "validate", "constraint-sigma", "constraint-validate", "check-sigma", "compare", "rebuilt",
             "lib", "spot", "step", "budget")
@@ -72,7 +73,8 @@ def user_error_cases(folder):
         "missing kit sigmas": ("char", "--cells", CELLS, "--sigma", "sens", "--sigma", "mc",
                                "--fit", garbled, "--kit-sigma", folder / "nokit.json"),
         "missing fit of sensitivity": ("sensitivity", "--cells", CELLS, "--fit", folder / "nokit.json"),
-        "missing results": ("montecarlo", "--cells", CELLS, "-i", folder / "out"),
+        "missing results": ("montecarlo", "--cells", CELLS, "-i", folder / "out", "--kit-sigma", KIT_SIGMA),
+        "garbled kit sigmas": ("validate", "--cells", CELLS, "--kit-sigma", garbled),
         "missing input folder": ("lib", "-i", folder / "out"),
         "missing library": ("check-sigma", folder / "nokit.lib"),
         "missing committed library": ("rebuilt", folder / "a.lib", folder / "b.lib"),
@@ -127,6 +129,14 @@ def test_missing_file_is_named(user_errors):
 
 def test_missing_library_of_crosscheck_is_named(user_errors):
     assert "nokit.lib missing" in user_errors["missing library of crosscheck"][1]
+
+
+def test_results_are_checked_after_the_kit_sigmas(user_errors):
+    assert "run vela char first" in user_errors["missing results"][1]
+
+
+def test_garbled_kit_sigmas_are_named(user_errors):
+    assert "garbled.txt: not JSON" in user_errors["garbled kit sigmas"][1]
 
 
 def test_list_without_described_cell_is_named(user_errors):

@@ -36,7 +36,7 @@ from vela.variation.sensitivity import delay as delay_sensitivity
 BUILD = Path("build")
 DEFAULT_CORNER = "tt_025C_1v80"
 FIT = "reports/pelgrom/{corner}/fit.json"
-KIT_SIGMA = "build/pelgrom/{corner}/kit_sigma.json"
+KIT_SIGMA = "reports/pelgrom/{corner}/kit_sigma.json"
 
 
 class UserError(SystemExit):
@@ -72,6 +72,22 @@ def netlists(cells, choice):
     if choice == "extracted":
         for cell in cells:
             existing(EXTRACTED / f"{cell}.spice", "run vela extract first")
+
+
+def kit_sigma_coverage(arguments, cells):
+    """Refuse, before any run, kit sigmas that lack a transistor of the cells to run."""
+    kit = kits.Kit(arguments.kit)
+    choice = getattr(arguments, "netlist", "extracted")
+    netlists(cells, choice)
+    paths = {cell: kit.cell_netlist if choice == "kit" else EXTRACTED / f"{cell}.spice" for cell in cells}
+    for corner_name in arguments.corner:
+        path = existing(arguments.kit_sigma.format(corner=corner_name),
+                        "run make pelgrom or give --kit-sigma")
+        kit_sigmas = estimator.read_kit_sigmas(path, corner_name)
+        try:
+            estimator.check_coverage(kit_sigmas, paths)
+        except estimator.KitSigmaError as error:
+            raise UserError(f"{path}: {error}") from None
 
 
 def context(kit, corner_name, cell, netlist, jobs, description=None):
@@ -323,6 +339,9 @@ def montecarlo_arguments(parser):
     parser.add_argument("--jobs", type=int, default=0)
     parser.add_argument("--samples", type=int, default=delay_samples.SAMPLES)
     parser.add_argument("--seed", type=int, default=delay_samples.SEED)
+    parser.add_argument("--kit-sigma", default=KIT_SIGMA,
+                        help="kit sigmas that must cover every transistor before any sample runs; "
+                             "{corner} is replaced")
 
 
 def montecarlo_step(kit, ctx, result, folder, samples, seed):
@@ -362,7 +381,8 @@ def constraint_arguments(parser):
                                           "within the rebuilt tolerance")
     parser.add_argument("--samples", type=int, default=constraint_samples.SAMPLES)
     parser.add_argument("--seed", type=int, default=constraint_samples.SEED)
-    parser.add_argument("--kit-sigma", default=KIT_SIGMA)
+    parser.add_argument("--kit-sigma", default=KIT_SIGMA,
+                        help="kit sigmas from vela pelgrom; {corner} is replaced")
     parser.add_argument("--run-cells", default="cells/seq6.txt")
     parser.add_argument("--extracted", default=str(EXTRACTED))
     parser.add_argument("--rows", default="reports/validation", help="folder of CORNER.csv")
@@ -785,9 +805,6 @@ def char_inputs(arguments):
     for corner_name in arguments.corner:
         if "sens" in arguments.sigma:
             existing(arguments.fit.format(corner=corner_name), "run vela pelgrom first or give --fit")
-        if "mc" in arguments.sigma:
-            existing(arguments.kit_sigma.format(corner=corner_name),
-                     "run vela pelgrom first or give --kit-sigma")
     cells = described(arguments.cells)
     if not cells:
         raise UserError(f"no cell of {arguments.cells} has a description in {Path(arguments.cells).parent}, "
@@ -797,6 +814,7 @@ def char_inputs(arguments):
     # the levels of the Monte Carlo checks are divided over every listed cell
     if "mc" in arguments.sigma:
         netlists(read_cell_list(arguments.cells), "extracted")
+        kit_sigma_coverage(arguments, cells)
 
 
 def admit_cells(folders, rows):
@@ -1230,13 +1248,13 @@ def sensitivity_inputs(arguments):
 
 
 def montecarlo_inputs(arguments):
+    kit_sigma_coverage(arguments, described(arguments.cells))
     stored_inputs(arguments, CHAR_FIRST)
 
 
 def validate_inputs(arguments):
-    for corner_name in arguments.corner:
-        existing(arguments.kit_sigma.format(corner=corner_name), "run vela pelgrom first")
     netlists(read_cell_list(arguments.run_cells), "extracted")
+    kit_sigma_coverage(arguments, described(arguments.cells))
     stored_inputs(arguments, CHAR_FIRST + [(".sigma.json", "run vela sensitivity first"),
                                            (".mc.json", "run vela montecarlo first")])
 
@@ -1255,12 +1273,26 @@ def constraint_sigma_inputs(arguments):
 
 def constraint_validate_inputs(arguments):
     cells_or_points(arguments)
-    for corner_name in arguments.corner:
-        existing(arguments.kit_sigma.format(corner=corner_name), "run vela pelgrom first")
     netlists(read_cell_list(arguments.run_cells), "extracted")
+    kit_sigma_coverage(arguments, cells_to_run(arguments))
     if arguments.library:
         existing(arguments.library)
     stored_inputs(arguments, CHAR_FIRST + [(".constraint_sigma.json", "run vela constraint-sigma first")])
+
+
+def cells_to_run(arguments):
+    """The described cells of --cells and then those that --point adds, each once."""
+    cells = described(arguments.cells) if arguments.cells else []
+    folder = descriptions_folder(arguments)
+    for cell, _, _ in arguments.point:
+        if cell in cells:
+            continue
+        try:
+            describe(cell, folder)
+        except NotBuilt:
+            continue
+        cells.append(cell)
+    return cells
 
 
 def folder_inputs(arguments):
@@ -1313,7 +1345,8 @@ def check_arguments(arguments):
 
 
 # user errors exit with status 2, failed runs and checks with 1
-USER_ERRORS = (kits.KitError, CellListError, DescriptionError, PartialResultError, OSError)
+USER_ERRORS = (kits.KitError, CellListError, DescriptionError, PartialResultError, estimator.KitSigmaError,
+               OSError)
 RUN_ERRORS = (CharacterisationError, spice.SpiceError, statistics.StatisticsError, writer.LibertyError,
               readback.ReadbackError, HeaderError, rebuilt.RebuiltError, NetlistError, ExtractError,
               pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError, plans.PlanError)

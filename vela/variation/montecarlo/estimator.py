@@ -27,6 +27,10 @@ class MonteCarloError(CharacterisationError):
     pass
 
 
+class KitSigmaError(MonteCarloError):
+    """A kit-sigma file that is missing or unreadable, or that lacks a device of the cells run."""
+
+
 @dataclass(frozen=True)
 class Drawn:
     """One drawn mismatch parameter of one transistor of the cell instance xdut."""
@@ -121,25 +125,28 @@ def read_kit_sigmas(path, corner_name, instances=KIT_INSTANCES):
     """The kit's sigma of each drawn term by (model, W, L, nf), from vela pelgrom."""
     path = Path(path)
     if not path.is_file():
-        raise MonteCarloError(f"kit sigmas missing: {path}; run vela pelgrom first")
+        raise KitSigmaError(f"kit sigmas missing: {path}; run vela pelgrom first")
     try:
         data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise MonteCarloError(f"{path}: not JSON: {error}") from None
+    except ValueError as error:
+        raise KitSigmaError(f"{path}: not JSON: {error}") from None
     if not isinstance(data, dict):
-        raise MonteCarloError(f"{path}: expected an object at the top")
+        raise KitSigmaError(f"{path}: expected an object at the top")
     if data.get("corner") != corner_name:
-        raise MonteCarloError(f"{path}: kit sigmas are for {data.get('corner')!r}, not {corner_name}")
+        raise KitSigmaError(f"{path}: kit sigmas are for {data.get('corner')!r}, not {corner_name}")
+    rows = data.get("rows", [])
+    if not isinstance(rows, list):
+        raise KitSigmaError(f"{path}: rows is not a list")
     table = {}
-    for row in data.get("rows", []):
+    for row in rows:
         try:
             key = (row["device"], round(float(row["w"]), 6), round(float(row["l"]), 6), int(row["nf"]))
             count = int(row["count"])
         except (KeyError, TypeError, ValueError):
-            raise MonteCarloError(f"{path}: unreadable row {row!r}") from None
+            raise KitSigmaError(f"{path}: unreadable row {row!r}") from None
         if count < instances:
-            raise MonteCarloError(f"{path}: {key[0]} {key[1]:g}/{key[2]:g} has {count} instances, "
-                                  f"fewer than {instances}")
+            raise KitSigmaError(f"{path}: {key[0]} {key[1]:g}/{key[2]:g} has {count} instances, "
+                                f"fewer than {instances}")
         terms = {}
         for term, column in KIT_TERMS.items():
             if column not in row:
@@ -147,12 +154,42 @@ def read_kit_sigmas(path, corner_name, instances=KIT_INSTANCES):
             value, error = row[column], row.get(f"{column}_error")
             if not (isinstance(value, (int, float)) and isinstance(error, (int, float))
                     and math.isfinite(value) and math.isfinite(error)):
-                raise MonteCarloError(f"{path}: {key[0]} {key[1]:g}/{key[2]:g} {column} is not a number")
+                raise KitSigmaError(f"{path}: {key[0]} {key[1]:g}/{key[2]:g} {column} is not a number")
             terms[term] = (float(value), float(error), count)
         table[key] = terms
     if not table:
-        raise MonteCarloError(f"{path}: no kit sigma rows")
+        raise KitSigmaError(f"{path}: no kit sigma rows")
     return table
+
+
+def check_coverage(kit_sigmas, netlists):
+    """Refuse kit sigmas that lack a drawn term of any transistor of the cells.
+
+    netlists maps each cell to the netlist that it runs on. Returns the number of
+    transistors checked.
+    """
+    missing, checked = [], 0
+    for cell, path in netlists.items():
+        table = read_subcircuit(path, cell).devices
+        if table.empty:
+            raise MonteCarloError(f"{path}: {cell} has no transistors")
+        for row in table.itertuples(index=False):
+            geometry = (row.model, round(float(row.w), 6), round(float(row.l), 6), int(row.nf))
+            terms = kit_sigmas.get(geometry)
+            lacking = [term for term in terms_of(row.model) if terms is None or term not in terms]
+            if lacking:
+                missing.append((cell, str(row.name), geometry, terms is None, lacking))
+            checked += 1
+    if missing:
+        cell, device, (model, w, l, nf), absent, lacking = missing[0]
+        what = "no kit sigma" if absent else f"no kit sigma of {', '.join(lacking)}"
+        others = len(missing) - 1
+        geometries = len({entry[2] for entry in missing})
+        plural = "geometry" if geometries == 1 else "geometries"
+        raise KitSigmaError(f"{what} for {cell} {device}, {model} at {w:g}/{l:g} nf={nf}"
+                            + (f", nor for {others} more transistors ({geometries} {plural} in all)"
+                               if others else ""))
+    return checked
 
 
 def first_term_sigmas(parameters, kit_sigmas):

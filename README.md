@@ -4,12 +4,13 @@ VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sk
 
 ## Set-up
 
-Two commands do all the set-up on a fresh machine. Each creates the virtual environment `.venv` from `pyproject.toml` when it is missing.
+Three commands do all the set-up on a fresh machine. Each creates the virtual environment `.venv` from `pyproject.toml` when it is missing. `make pelgrom` is needed only when the kit's models or a cell's layout change, since its results are committed.
 
 | Command | What it does |
 |---|---|
-| `make lib` | extracts the six cells, runs `vela pelgrom` on the full grid, then `vela char` with `--sigma sens --sigma mc --mc 200 --seed 1` on every described cell at tt_025C_1v80 into `out/` (nominal tables, the sensitivity path of the delays and of the constraints on their 3 x 3 subgrid, the Monte Carlo reference with 200 samples for delays and constraints, the validation rows in `reports/validation/` and the reports in `reports/`), merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed and checks every one of them against its rows |
-| `make test` | extracts the six cells, runs pytest, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid, runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, and the clear delay and removal of dfrtp_4 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1 and dfrtp_4, the sensitivity path, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate of dfrtp_4's removal at the subgrid point (0, 0) from the spot check's fresh value, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
+| `make pelgrom` | extracts the six cells, runs `vela pelgrom` on the full grid at each corner of `CORNERS` (by default `CORNER`, tt_025C_1v80) and copies build/pelgrom/CORNER/fit.json and kit_sigma.json into reports/pelgrom/CORNER/, where they are committed |
+| `make lib` | extracts the six cells, then runs `vela char` with `--sigma sens --sigma mc --mc 200 --seed 1` on every described cell at tt_025C_1v80 into `out/` (nominal tables, the sensitivity path of the delays and of the constraints on their 3 x 3 subgrid, the Monte Carlo reference with 200 samples for delays and constraints, the validation rows in `reports/validation/` and the reports in `reports/`), merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed and checks every one of them against its rows |
+| `make test` | extracts the six cells, runs pytest, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid, runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, and the clear delay and removal of dfrtp_4 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1 and dfrtp_4 into build/pelgrom/, which its Monte Carlo steps read in place of the committed ones, the sensitivity path, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate of dfrtp_4's removal at the subgrid point (0, 0) from the spot check's fresh value, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
 
 ## Tools
 
@@ -49,9 +50,11 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela plan NAME -- COMMAND` | counts the transients that a step of `make test` will run, before it runs |
 | `vela budget --budget MINUTES` | the table of the recorded steps and the total of VELA's own ngspice core-minutes, failing above the budget |
 
-`vela char` runs the nominal tables of each described cell alone when `--sigma` is not given. `--sigma sens` adds the sensitivity sigma of every delay and transition table and of every constraint table on its 3 x 3 subgrid. `--sigma mc` adds the Monte Carlo reference at the validation points, with `--mc` samples for delays and `--constraint-mc` samples for constraints (the `--mc` count if not given), the validation gates and admission. A sigma table stays in out/CORNER/CELL.lib only with passing validation rows for exactly its values, so `--sigma sens` alone writes none and says so. The fit is read from reports/pelgrom/CORNER/fit.json (`--fit`) and the kit sigmas from build/pelgrom/CORNER/kit_sigma.json (`--kit-sigma`). The validation rows go to `--rows` and the reports to `--reports`, by default out/validation and out/reports. A listed cell without a description in cells/CELL.toml is named on standard error as not characterised, and the other cells are written. The step commands below it run one part each, for make targets and debugging.
+`vela char` runs the nominal tables of each described cell alone when `--sigma` is not given. `--sigma sens` adds the sensitivity sigma of every delay and transition table and of every constraint table on its 3 x 3 subgrid. `--sigma mc` adds the Monte Carlo reference at the validation points, with `--mc` samples for delays and `--constraint-mc` samples for constraints (the `--mc` count if not given), the validation gates and admission. A sigma table stays in out/CORNER/CELL.lib only with passing validation rows for exactly its values, so `--sigma sens` alone writes none and says so. The fit is read from reports/pelgrom/CORNER/fit.json (`--fit`) and the kit sigmas from reports/pelgrom/CORNER/kit_sigma.json (`--kit-sigma`). The validation rows go to `--rows` and the reports to `--reports`, by default out/validation and out/reports. A listed cell without a description in cells/CELL.toml is named on standard error as not characterised, and the other cells are written. The step commands below it run one part each, for make targets and debugging.
 
-A user error (a missing file, an unknown cell or corner, a garbled cell list or option) is one line on standard error with exit status 2. A check that ran and failed exits with status 1, and a failed ngspice run names its deck and run folder. A batch of four or more ngspice runs prints runs done of runs planned on standard error at each quarter of the batch.
+Before its first run, `vela char --sigma mc` checks that the kit sigmas of every corner hold an entry for each transistor (model, W, L and nf) of the cells that it characterises, and `vela montecarlo`, `vela validate` and `vela constraint-validate` do the same for their cells.
+
+A user error (a missing file, an unknown cell or corner, a garbled cell list or option, kit sigmas that are garbled or lack a transistor of the cells run) is one line on standard error with exit status 2. A check that ran and failed exits with status 1, and a failed ngspice run names its deck and run folder. A batch of four or more ngspice runs prints runs done of runs planned on standard error at each quarter of the batch.
 
 `vela constraint-sigma` and `vela constraint-validate` take `--point CELL:TABLE:ROW,COLUMN`, repeated for each point. The named cell then runs that validation point of the 3 x 3 subgrid alone, and joins the run if the cell list lacks it, while every other listed cell keeps all its validation points. TABLE is a table such as `setup_fall` or a timing_type such as `removal_rising`, which names every table of that type. A point of an undescribed cell is named as skipped, since the cell is not built and stands in `signoff/pending`. With `--point`, `--cells` may be left out, and the descriptions are then read from cells/.
 
