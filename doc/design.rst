@@ -199,6 +199,8 @@ Monte Carlo reference
 
 A build may list a cell whose geometries the kit sigmas lack, and it would then stop in that cell's Monte Carlo after hours of nominal and sensitivity runs. ``vela char --sigma mc``, ``vela montecarlo``, ``vela validate`` and ``vela constraint-validate`` therefore read the kit sigmas of every corner before their first run and look up each transistor of the cells they run by model, W, L and nf. A missing or garbled file, or a transistor without an entry for each of its drawn terms, is a user error that names the first such cell, transistor and geometry and counts the others.
 
+The levels of the shift check and of the early and late order are divided over the six cells of cells/seq6.txt at the three locked corners, whatever cells a build lists, so that a cell and corner pass or fail them the same way in any build. The step commands take ``--run-cells`` for that list, and ``vela char`` always uses the locked one.
+
 .. list-table::
    :header-rows: 1
 

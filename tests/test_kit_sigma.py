@@ -7,6 +7,7 @@ import pytest
 
 from vela import cli, spice
 from vela.cells import read_cell_list
+from vela.checks import validation
 from vela.extract import extract
 from vela.kit import Kit
 from vela.netlist import read_subcircuit
@@ -209,3 +210,66 @@ def test_covering_file_lets_the_step_commands_go_on(commands, capsys):
         status, stderr = run(commands.words[name], COVERING, capsys)
         assert status == 2 and "run vela char first" in stderr, stderr
     assert commands.started == []
+
+
+# levels over the locked set
+
+
+@pytest.fixture
+def stubbed_char(commands, monkeypatch):
+    """vela char with every simulation replaced, recording the levels handed to the checks."""
+    levels = []
+
+    def nominal_step(kit, ctx, out):
+        out.mkdir(parents=True, exist_ok=True)
+        (out / f"{ctx.cell}.lib").write_text(f'cell ("{ctx.cell}") {{\n}}\n')
+        return {"cell": ctx.cell}
+
+    def validate_corner(kit, corner_name, cells, cells_folder, folder, kit_path, tests, order_count, *rest):
+        levels.append(("delays", tests, validation.order_threshold(order_count)))
+        return [], []
+
+    def constraint_validate_step(ctx, result, folder, kit_sigmas, tests, threshold, *rest):
+        levels.append(("constraints", tests, threshold))
+        return [], None
+
+    monkeypatch.setattr(cli, "context", lambda kit, corner_name, cell, *rest: SimpleNamespace(cell=cell))
+    monkeypatch.setattr(cli, "read_fit", lambda path, corner_name: {"synthetic": False})
+    monkeypatch.setattr(cli, "nominal_step", nominal_step)
+    monkeypatch.setattr(cli, "sensitivity_step", lambda *words: None)
+    monkeypatch.setattr(cli, "constraint_sigma_step", lambda *words: None)
+    monkeypatch.setattr(cli, "montecarlo_step", lambda *words: None)
+    monkeypatch.setattr(cli, "validate_corner", validate_corner)
+    monkeypatch.setattr(cli, "constraint_validate_step", constraint_validate_step)
+    monkeypatch.setattr(validation, "read_rows", lambda path: {})
+    return SimpleNamespace(levels=levels, commands=commands)
+
+
+def levels_of(stubbed, cells_path, capsys):
+    stubbed.levels.clear()
+    words = list(stubbed.commands.words["char"])
+    words[words.index("--cells") + 1] = cells_path
+    status, stderr = run(words, COVERING, capsys)
+    assert status == 0, stderr
+    return list(stubbed.levels)
+
+
+def test_one_cell_build_has_the_levels_of_a_six_cell_build(stubbed_char, extracted, capsys):
+    one = stubbed_char.commands.folder / "cells" / "one.txt"
+    six = write(one.parent / "six.txt", "\n".join(SIX) + "\n")
+    shutil.copy(ROOT / "cells" / f"{RESET_CELL}.toml", one.parent)
+    single, whole = levels_of(stubbed_char, one, capsys), levels_of(stubbed_char, six, capsys)
+    assert len(single) == 2 and len(whole) == 3
+
+    # every check of both builds divides the level over the locked cells at the locked corners
+    tests, order_count = cli.run_tests(str(ROOT / "cells" / "seq6.txt"), extracted)
+    expected = (tests, validation.order_threshold(order_count))
+    assert {levels[1:] for levels in single + whole} == {expected}
+    assert estimator.variance_bounds(200, 10000, single[0][1]) == estimator.variance_bounds(200, 10000, tests)
+    assert stubbed_char.commands.started == []
+
+
+@pytest.mark.parametrize("name", ["validate", "constraint-validate"])
+def test_step_commands_divide_over_the_locked_cells(name):
+    arguments = cli.parser_of_commands().parse_args([name, "--cells", "cells/sample.txt"])
+    assert arguments.run_cells == cli.RUN_CELLS == "cells/seq6.txt"

@@ -38,6 +38,10 @@ DEFAULT_CORNER = "tt_025C_1v80"
 FIT = "reports/pelgrom/{corner}/fit.json"
 KIT_SIGMA = "reports/pelgrom/{corner}/kit_sigma.json"
 
+# the statistical levels are divided over these cells at every locked corner, whatever a build
+# lists, so that a cell-corner passes or fails the same way in any build
+RUN_CELLS = "cells/seq6.txt"
+
 
 class UserError(SystemExit):
     """A mistake in the command line or its inputs, reported in one line with exit status 2."""
@@ -383,7 +387,8 @@ def constraint_arguments(parser):
     parser.add_argument("--seed", type=int, default=constraint_samples.SEED)
     parser.add_argument("--kit-sigma", default=KIT_SIGMA,
                         help="kit sigmas from vela pelgrom; {corner} is replaced")
-    parser.add_argument("--run-cells", default="cells/seq6.txt")
+    parser.add_argument("--run-cells", default=RUN_CELLS,
+                        help="cells over which the levels are divided, the locked six if not given")
     parser.add_argument("--extracted", default=str(EXTRACTED))
     parser.add_argument("--rows", default="reports/validation", help="folder of CORNER.csv")
     parser.add_argument("--library", help="library whose constraint sigma tables are judged; "
@@ -559,7 +564,7 @@ def command_constraint_sigma(arguments):
 
 
 def run_tests(run_cells, extracted):
-    """Drawn parameters tested over the whole run and the early and late order threshold."""
+    """Drawn parameters and early and late order tests over the run cells at the locked corners."""
     cells = read_cell_list(run_cells) if not isinstance(run_cells, list) else run_cells
     tests = estimator.tests_in_run(cells, lambda cell: Path(extracted) / f"{cell}.spice", kits.CORNERS)
     return tests, validation.order_tests(cells, kits.CORNERS)
@@ -674,8 +679,8 @@ def validate_arguments(parser):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--kit-sigma", default=KIT_SIGMA,
                         help="kit sigmas from vela pelgrom; {corner} is replaced")
-    parser.add_argument("--run-cells", default="cells/seq6.txt",
-                        help="cells of the whole run, over which the levels are divided")
+    parser.add_argument("--run-cells", default=RUN_CELLS,
+                        help="cells over which the levels are divided, the locked six if not given")
     parser.add_argument("--extracted", default=str(EXTRACTED))
     parser.add_argument("--rows", default="reports/validation", help="folder for CORNER.csv and CORNER.md")
     parser.add_argument("--allow-misses", action="store_true",
@@ -811,9 +816,10 @@ def char_inputs(arguments):
                         f"so none is characterised")
     netlists(cells, arguments.netlist)
 
-    # the levels of the Monte Carlo checks are divided over every listed cell
+    # the levels of the Monte Carlo checks are divided over the locked cells, whose
+    # netlists are counted, and every transistor that runs needs its kit sigma
     if "mc" in arguments.sigma:
-        netlists(read_cell_list(arguments.cells), "extracted")
+        netlists(read_cell_list(RUN_CELLS), "extracted")
         kit_sigma_coverage(arguments, cells)
 
 
@@ -844,7 +850,7 @@ def command_char(arguments):
     fits = {corner_name: read_fit(arguments.fit.format(corner=corner_name), corner_name)
             for corner_name in arguments.corner if "sens" in sigma}
     if "mc" in sigma:
-        tests, order_count = run_tests(arguments.cells, EXTRACTED)
+        tests, order_count = run_tests(RUN_CELLS, EXTRACTED)
         threshold = validation.order_threshold(order_count)
     problems = []
     for corner_name in arguments.corner:

@@ -52,7 +52,7 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 
 `vela char` runs the nominal tables of each described cell alone when `--sigma` is not given. `--sigma sens` adds the sensitivity sigma of every delay and transition table and of every constraint table on its 3 x 3 subgrid. `--sigma mc` adds the Monte Carlo reference at the validation points, with `--mc` samples for delays and `--constraint-mc` samples for constraints (the `--mc` count if not given), the validation gates and admission. A sigma table stays in out/CORNER/CELL.lib only with passing validation rows for exactly its values, so `--sigma sens` alone writes none and says so. The fit is read from reports/pelgrom/CORNER/fit.json (`--fit`) and the kit sigmas from reports/pelgrom/CORNER/kit_sigma.json (`--kit-sigma`). The validation rows go to `--rows` and the reports to `--reports`, by default out/validation and out/reports. A listed cell without a description in cells/CELL.toml is named on standard error as not characterised, and the other cells are written. The step commands below it run one part each, for make targets and debugging.
 
-Before its first run, `vela char --sigma mc` checks that the kit sigmas of every corner hold an entry for each transistor (model, W, L and nf) of the cells that it characterises, and `vela montecarlo`, `vela validate` and `vela constraint-validate` do the same for their cells.
+Before its first run, `vela char --sigma mc` checks that the kit sigmas of every corner hold an entry for each transistor (model, W, L and nf) of the cells that it characterises, and `vela montecarlo`, `vela validate` and `vela constraint-validate` do the same for their cells. The shift check and the early and late order divide their level over the six cells of cells/seq6.txt at the three corners, whatever cells a build lists. `vela validate` and `vela constraint-validate` take another list with `--run-cells`.
 
 A user error (a missing file, an unknown cell or corner, a garbled cell list or option, kit sigmas that are garbled or lack a transistor of the cells run) is one line on standard error with exit status 2. A check that ran and failed exits with status 1, and a failed ngspice run names its deck and run folder. A batch of four or more ngspice runs prints runs done of runs planned on standard error at each quarter of the batch.
 
