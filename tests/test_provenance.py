@@ -58,7 +58,7 @@ def run_builds(inputs, monkeypatch, *words):
     monkeypatch.setattr(cli, "CELLS_FOLDER", inputs.cells)
     monkeypatch.setattr(cli, "EXTRACTED", inputs.extracted)
     monkeypatch.setattr(cli, "FIT", str(inputs.fit))
-    monkeypatch.setattr(cli, "COMMITTED_KIT_SIGMA", str(inputs.kit_sigma))
+    monkeypatch.setattr(cli, "KIT_SIGMA", str(inputs.kit_sigma))
     return cli.main(["builds", "--builds", str(inputs.builds), *words])
 
 

@@ -38,8 +38,11 @@ from vela.variation.sensitivity import delay as delay_sensitivity
 BUILD = Path("build")
 DEFAULT_CORNER = "tt_025C_1v80"
 FIT = "reports/pelgrom/{corner}/fit.json"
-KIT_SIGMA = "build/pelgrom/{corner}/kit_sigma.json"
-COMMITTED_KIT_SIGMA = "reports/pelgrom/{corner}/kit_sigma.json"
+KIT_SIGMA = "reports/pelgrom/{corner}/kit_sigma.json"
+
+# the statistical levels are divided over these cells at every locked corner, whatever a build
+# lists, so that a cell-corner passes or fails the same way in any build
+RUN_CELLS = "cells/seq6.txt"
 
 
 class UserError(SystemExit):
@@ -75,6 +78,22 @@ def netlists(cells, choice):
     if choice == "extracted":
         for cell in cells:
             existing(EXTRACTED / f"{cell}.spice", "run vela extract first")
+
+
+def kit_sigma_coverage(arguments, cells):
+    """Refuse, before any run, kit sigmas that lack a transistor of the cells to run."""
+    kit = kits.Kit(arguments.kit)
+    choice = getattr(arguments, "netlist", "extracted")
+    netlists(cells, choice)
+    paths = {cell: kit.cell_netlist if choice == "kit" else EXTRACTED / f"{cell}.spice" for cell in cells}
+    for corner_name in arguments.corner:
+        path = existing(arguments.kit_sigma.format(corner=corner_name),
+                        "run make pelgrom or give --kit-sigma")
+        kit_sigmas = estimator.read_kit_sigmas(path, corner_name)
+        try:
+            estimator.check_coverage(kit_sigmas, paths)
+        except estimator.KitSigmaError as error:
+            raise UserError(f"{path}: {error}") from None
 
 
 def context(kit, corner_name, cell, netlist, jobs, description=None):
@@ -326,6 +345,9 @@ def montecarlo_arguments(parser):
     parser.add_argument("--jobs", type=int, default=0)
     parser.add_argument("--samples", type=int, default=delay_samples.SAMPLES)
     parser.add_argument("--seed", type=int, default=delay_samples.SEED)
+    parser.add_argument("--kit-sigma", default=KIT_SIGMA,
+                        help="kit sigmas that must cover every transistor before any sample runs; "
+                             "{corner} is replaced")
 
 
 def montecarlo_step(kit, ctx, result, folder, samples, seed):
@@ -365,8 +387,10 @@ def constraint_arguments(parser):
                                           "within the rebuilt tolerance")
     parser.add_argument("--samples", type=int, default=constraint_samples.SAMPLES)
     parser.add_argument("--seed", type=int, default=constraint_samples.SEED)
-    parser.add_argument("--kit-sigma", default=KIT_SIGMA)
-    parser.add_argument("--run-cells", default="cells/seq6.txt")
+    parser.add_argument("--kit-sigma", default=KIT_SIGMA,
+                        help="kit sigmas from vela pelgrom; {corner} is replaced")
+    parser.add_argument("--run-cells", default=RUN_CELLS,
+                        help="cells over which the levels are divided, the locked six if not given")
     parser.add_argument("--extracted", default=str(EXTRACTED))
     parser.add_argument("--rows", default="reports/validation", help="folder of CORNER.csv")
     parser.add_argument("--library", help="library whose constraint sigma tables are judged; "
@@ -542,7 +566,7 @@ def command_constraint_sigma(arguments):
 
 
 def run_tests(run_cells, extracted):
-    """Drawn parameters tested over the whole run and the early and late order threshold."""
+    """Drawn parameters and early and late order tests over the run cells at the locked corners."""
     cells = read_cell_list(run_cells) if not isinstance(run_cells, list) else run_cells
     tests = estimator.tests_in_run(cells, lambda cell: Path(extracted) / f"{cell}.spice", kits.CORNERS)
     return tests, validation.order_tests(cells, kits.CORNERS)
@@ -657,8 +681,8 @@ def validate_arguments(parser):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--kit-sigma", default=KIT_SIGMA,
                         help="kit sigmas from vela pelgrom; {corner} is replaced")
-    parser.add_argument("--run-cells", default="cells/seq6.txt",
-                        help="cells of the whole run, over which the levels are divided")
+    parser.add_argument("--run-cells", default=RUN_CELLS,
+                        help="cells over which the levels are divided, the locked six if not given")
     parser.add_argument("--extracted", default=str(EXTRACTED))
     parser.add_argument("--rows", default="reports/validation", help="folder for CORNER.csv and CELL_CORNER.md")
     parser.add_argument("--allow-misses", action="store_true",
@@ -792,18 +816,17 @@ def char_inputs(arguments):
     for corner_name in arguments.corner:
         if "sens" in arguments.sigma:
             existing(arguments.fit.format(corner=corner_name), "run vela pelgrom first or give --fit")
-        if "mc" in arguments.sigma:
-            existing(arguments.kit_sigma.format(corner=corner_name),
-                     "run vela pelgrom first or give --kit-sigma")
     cells = described(arguments.cells)
     if not cells:
         raise UserError(f"no cell of {arguments.cells} has a description in {Path(arguments.cells).parent}, "
                         f"so none is characterised")
     netlists(cells, arguments.netlist)
 
-    # the levels of the Monte Carlo checks are divided over every listed cell
+    # the levels of the Monte Carlo checks are divided over the locked cells, whose
+    # netlists are counted, and every transistor that runs needs its kit sigma
     if "mc" in arguments.sigma:
-        netlists(read_cell_list(arguments.cells), "extracted")
+        netlists(read_cell_list(RUN_CELLS), "extracted")
+        kit_sigma_coverage(arguments, cells)
 
 
 def admit_cells(folders, rows):
@@ -848,7 +871,7 @@ def characterise_corner(arguments, corner_name, cells, cells_folder, costs=None)
     command = getattr(arguments, "command", None) or "vela " + " ".join(sys.argv[1:])
     fit = read_fit(arguments.fit.format(corner=corner_name), corner_name) if "sens" in sigma else None
     if "mc" in sigma:
-        tests, order_count = run_tests(arguments.cells, EXTRACTED)
+        tests, order_count = run_tests(RUN_CELLS, EXTRACTED)
         threshold = validation.order_threshold(order_count)
     problems = []
     out = Path(arguments.out) / corner_name
@@ -900,11 +923,10 @@ def characterise_corner(arguments, corner_name, cells, cells_folder, costs=None)
 
 
 BUILD_OUTPUTS = ["lib", "reports/validation", "reports/builds.csv", "signoff/pending", "signoff/vela.toml"]
-LOCKED_CELLS = "cells/seq6.txt"
 
 
 def build_arguments(parser):
-    parser.add_argument("--cells", dest="cell_text", default=LOCKED_CELLS, metavar="CELLS",
+    parser.add_argument("--cells", dest="cell_text", default=RUN_CELLS, metavar="CELLS",
                         help="a cell list, or cell names separated by spaces or commas, with or without "
                              "the library prefix; every described cell of cells/seq6.txt if not given")
     parser.add_argument("--corners", default=" ".join(kits.CORNERS),
@@ -924,7 +946,7 @@ def build_arguments(parser):
 
 def named_cells(text, kit):
     """Cells of a list file or of names given on the command line, each checked against the locked list."""
-    locked = read_cell_list(LOCKED_CELLS)
+    locked = read_cell_list(RUN_CELLS)
     if Path(text).is_file():
         names = read_cell_list(text)
     else:
@@ -935,7 +957,7 @@ def named_cells(text, kit):
     for name in names:
         full = name if name.startswith(f"{kit.library}__") else f"{kit.library}__{name}"
         if full not in locked:
-            raise UserError(f"{name} is not a cell of {LOCKED_CELLS}")
+            raise UserError(f"{name} is not a cell of {RUN_CELLS}")
         if full not in cells:
             cells.append(full)
     return cells
@@ -959,13 +981,15 @@ def build_inputs(arguments):
         existing(arguments.kit_sigma.format(corner=corner_name), "run make pelgrom for this corner")
     if arguments.mc < 10 or (arguments.constraint_mc or arguments.mc) < 10:
         raise UserError("give at least 10 Monte Carlo samples")
-    netlists(read_cell_list(LOCKED_CELLS), "extracted")
+    netlists(read_cell_list(RUN_CELLS), "extracted")
+    arguments.corner, arguments.netlist = arguments.corner_names, "extracted"
+    kit_sigma_coverage(arguments, arguments.cell_names)
 
 
 def build_options(arguments, command):
     """The options of vela char for one cell-corner of a build."""
     return argparse.Namespace(
-        kit=arguments.kit, cells=LOCKED_CELLS, sigma=["sens", "mc"], out=arguments.out, rows=None,
+        kit=arguments.kit, cells=RUN_CELLS, sigma=["sens", "mc"], out=arguments.out, rows=None,
         reports=None, mc=arguments.mc, constraint_mc=arguments.constraint_mc, seed=arguments.seed,
         fit=arguments.fit, kit_sigma=arguments.kit_sigma, netlist="extracted", jobs=arguments.jobs,
         command=command)
@@ -998,7 +1022,7 @@ def command_build(arguments):
             print(f"vela build: {reason}; not built")
     if not cells:
         raise UserError("no listed cell has a description, so none is built")
-    order = read_cell_list(LOCKED_CELLS)
+    order = read_cell_list(RUN_CELLS)
     corners = list(kits.CORNERS)
     failures = []
     with update.BuildLock(BUILD / "lib.lock"):
@@ -1409,7 +1433,7 @@ def command_builds(arguments):
     try:
         lines, failures = provenance.check(arguments.builds, kit, CELLS_FOLDER, EXTRACTED,
                                            lambda name: FIT.format(corner=name),
-                                           lambda name: COMMITTED_KIT_SIGMA.format(corner=name))
+                                           lambda name: KIT_SIGMA.format(corner=name))
     except provenance.ProvenanceError as error:
         raise UserError(str(error)) from None
     for line in lines:
@@ -1440,13 +1464,13 @@ def sensitivity_inputs(arguments):
 
 
 def montecarlo_inputs(arguments):
+    kit_sigma_coverage(arguments, described(arguments.cells))
     stored_inputs(arguments, CHAR_FIRST)
 
 
 def validate_inputs(arguments):
-    for corner_name in arguments.corner:
-        existing(arguments.kit_sigma.format(corner=corner_name), "run vela pelgrom first")
     netlists(read_cell_list(arguments.run_cells), "extracted")
+    kit_sigma_coverage(arguments, described(arguments.cells))
     stored_inputs(arguments, CHAR_FIRST + [(".sigma.json", "run vela sensitivity first"),
                                            (".mc.json", "run vela montecarlo first")])
 
@@ -1465,12 +1489,26 @@ def constraint_sigma_inputs(arguments):
 
 def constraint_validate_inputs(arguments):
     cells_or_points(arguments)
-    for corner_name in arguments.corner:
-        existing(arguments.kit_sigma.format(corner=corner_name), "run vela pelgrom first")
     netlists(read_cell_list(arguments.run_cells), "extracted")
+    kit_sigma_coverage(arguments, cells_to_run(arguments))
     if arguments.library:
         existing(arguments.library)
     stored_inputs(arguments, CHAR_FIRST + [(".constraint_sigma.json", "run vela constraint-sigma first")])
+
+
+def cells_to_run(arguments):
+    """The described cells of --cells and then those that --point adds, each once."""
+    cells = described(arguments.cells) if arguments.cells else []
+    folder = descriptions_folder(arguments)
+    for cell, _, _ in arguments.point:
+        if cell in cells:
+            continue
+        try:
+            describe(cell, folder)
+        except NotBuilt:
+            continue
+        cells.append(cell)
+    return cells
 
 
 def folder_inputs(arguments):
@@ -1523,8 +1561,8 @@ def check_arguments(arguments):
 
 
 # user errors exit with status 2, failed runs and checks with 1
-USER_ERRORS = (kits.KitError, CellListError, DescriptionError, PartialResultError, OSError,
-               update.UpdateError, provenance.ProvenanceError)
+USER_ERRORS = (kits.KitError, CellListError, DescriptionError, PartialResultError, estimator.KitSigmaError,
+               OSError, update.UpdateError, provenance.ProvenanceError)
 RUN_ERRORS = (CharacterisationError, spice.SpiceError, statistics.StatisticsError, writer.LibertyError,
               readback.ReadbackError, HeaderError, rebuilt.RebuiltError, NetlistError, ExtractError,
               pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError, plans.PlanError)
