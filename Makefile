@@ -55,7 +55,7 @@ steps:
 	$(call timed,recorded builds,$(VELA) builds --check)
 	$(call timed,characterise afresh,$(VELA) char --cells $(SAMPLE) --netlist extracted --corner $(CORNER) -o build/out)
 	$(call timed,spot check of the other cells,$(VELA) spot --cells $(CELL_LIST) --skip $(SAMPLE_CELL) --against lib/$(LIBRARY) --corner $(CORNER) --results build/out --jobs $(JOBS))
-	$(call timed,constraints off the grid,$(VELA) offgrid -i build/out --corner $(CORNER))
+	$(call timed,constraints off the grid,$(VELA) offgrid -i build/out --cells $(CELL_LIST) --library lib/$(LIBRARY) --corner $(CORNER))
 	$(call timed,second simulations,$(VELA) crosscheck -i build/out --cells $(CELL_LIST) --library lib/$(LIBRARY) --corner $(CORNER))
 	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --dies 20 --grid reduced --cell $(SAMPLE_CELL) --cell $(REMOVAL_CELL) --report build/pelgrom/reduced.md)
 	$(call timed,sensitivity,$(VELA) sensitivity --cells $(SAMPLE) -i build/out --corner $(CORNER) --fit $(FIT) --reports build/reports)

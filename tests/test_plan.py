@@ -5,6 +5,7 @@ import pytest
 
 from vela import cli, plan, usage
 from vela.cells import describe
+from vela.checks import offgrid, product
 from vela.context import Context
 from vela.extract import extract
 from vela.kit import Kit, corner, trimmed_models
@@ -134,3 +135,30 @@ def test_plan_of_other_commands_and_garbled_lines(tmp_path, capsys):
     assert "none counted, cat is not a VELA command" in capsys.readouterr().out
     assert status(["plan", "--costs", costs, "empty", "--"]) == 2
     assert status(["plan", "--costs", costs, "garbled", "--", "vela", "char", "--nokit-option"]) == 2
+
+
+# the off-grid step, from the committed library
+
+
+def test_offgrid_plan_counts_the_bisections_of_the_library_check(tmp_path, monkeypatch, capsys):
+    cell = "sky130_fd_sc_hd__dfrtp_4"
+    cells = tmp_path / "cells" / "list.txt"
+    cells.parent.mkdir()
+    cells.write_text(f"{cell}\nsky130_fd_sc_hd__dlxtp_1\n")
+    (cells.parent / f"{cell}.toml").write_text(describe(cell).path.read_text())
+    (tmp_path / "out" / CORNER).mkdir(parents=True)
+    library = f"lib/vela_sky130_fd_sc_hd__{CORNER}.lib"
+    costs = tmp_path / "costs"
+    assert status(["plan", "--costs", str(costs), "off the grid", "--", "vela", "offgrid", "-i",
+                   str(tmp_path / "out"), "--cells", str(cells), "--library", library]) == 0
+    planned = json.loads(next((costs / "plan").glob("01-*.json")).read_text())["parts"]
+    capsys.readouterr()
+
+    # the rows that the check would run, each from its full bracket
+    ran = []
+    monkeypatch.setattr(offgrid.constraint, "run_rows",
+                        lambda context, rows, workers=None: ran.extend(rows) or [[{"value": 0.0}]] * len(rows))
+    ctx = cli.context(Kit(), CORNER, cell, "extracted", 1, describe(cell, cells.parent))
+    rows = offgrid.check_library(ctx, product.LibraryTables(library, cell, CORNER))
+    assert len(rows) == 18 and len(ran) == 22
+    assert planned == {"bisections": constraint.planned_transients(ran)}

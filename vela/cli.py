@@ -182,14 +182,43 @@ def results_in(folder, empty=False):
 
 def command_offgrid(arguments):
     kit = kits.Kit(arguments.kit)
-    failed = 0
+    failed = checked = 0
     for corner_name in arguments.corner:
-        for path in results_in(Path(arguments.input) / corner_name):
-            result = json.loads(path.read_text())
+        results = [json.loads(path.read_text())
+                   for path in results_in(Path(arguments.input) / corner_name, empty=bool(arguments.cells))]
+        found = {result["cell"] for result in results}
+
+        # listed cells with no result take the tables of the library, all read before any run
+        from_library = []
+        if arguments.cells:
+            listed = described(arguments.cells)
+            for cell in read_cell_list(arguments.cells):
+                if cell not in listed and cell not in found:
+                    print(f"skipped {cell}: no result in {arguments.input} and not described, so not "
+                          f"built; signoff/pending lists it", file=sys.stderr)
+            folder = Path(arguments.cells).parent
+            for cell in listed:
+                if cell in found:
+                    continue
+                if not arguments.library:
+                    raise UserError(f"{cell} has no result in {arguments.input}; give --library")
+                ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs, describe(cell, folder))
+                tables = product.LibraryTables(arguments.library, cell, corner_name)
+                from_library.append((ctx, offgrid.library_points(ctx, tables)))
+
+        for result in results:
             ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
             rows = offgrid.check(ctx, result)
             print(offgrid.report(rows))
             failed += sum(not row["passed"] for row in rows)
+            checked += 1
+        for ctx, points in from_library:
+            rows = offgrid.check_points(ctx, points)
+            print(offgrid.report(rows))
+            failed += sum(not row["passed"] for row in rows)
+            checked += 1
+    if not checked:
+        raise SystemExit("vela offgrid: no cell to check")
     if failed:
         raise SystemExit(f"vela offgrid: {failed} points outside the bound")
 
@@ -204,7 +233,7 @@ def second_simulations(ctx, tables):
     return rows
 
 
-def crosscheck_inputs(arguments):
+def library_inputs(arguments):
     folder_inputs(arguments)
     if arguments.library:
         existing(arguments.library)
@@ -1300,15 +1329,14 @@ def planned_step(arguments, state):
                                               True, planned)
             continue
         folder = str(Path(arguments.input) / corner_name)
-        if name == "offgrid":
-            for cell, ctx in plan_cells(kit, arguments, corner_name, sorted(state.get(folder, []))):
-                plans.offgrid(ctx, planned)
-            continue
-        if name == "crosscheck":
+        if name in ("offgrid", "crosscheck"):
             fresh = state.get(folder, set())
             listed = described(arguments.cells) if arguments.cells else []
             for cell, ctx in plan_cells(kit, arguments, corner_name, sorted(fresh | set(listed))):
-                plans.crosscheck(ctx, cell in fresh, planned)
+                if name == "offgrid":
+                    plans.offgrid(ctx, cell in fresh, planned)
+                else:
+                    plans.crosscheck(ctx, cell in fresh, planned)
             continue
         chosen = chosen_points(arguments) if hasattr(arguments, "point") else {}
         cells = described(arguments.cells) if getattr(arguments, "cells", None) else []
@@ -1553,9 +1581,9 @@ def parser_of_commands():
             "admitted by their validation rows", char_arguments, char_inputs)
 
     for name, handler, helptext, inputs in (
-            ("offgrid", command_offgrid, "bisect constraints off the grid against the tables", folder_inputs),
+            ("offgrid", command_offgrid, "bisect constraints off the grid against the tables", library_inputs),
             ("crosscheck", command_crosscheck, "second simulations of capacitance, leakage, energy, "
-             "clear and preset delay and removal", crosscheck_inputs)):
+             "clear and preset delay and removal", library_inputs)):
         sub = command(name, handler, helptext, inputs=inputs)
         sub.add_argument("-i", "--input", default="out")
         sub.add_argument("--netlist", default="extracted", choices=("extracted", "kit"))
@@ -1564,7 +1592,10 @@ def parser_of_commands():
         if name == "crosscheck":
             sub.add_argument("--cells", help="cell list; its described cells with a clear, preset or "
                              "removal arc and no result in the input folder are checked against --library")
-            sub.add_argument("--library", help="the committed library of the corner")
+        else:
+            sub.add_argument("--cells", help="cell list; its described cells with no result in the input "
+                             "folder are checked against the constraint and pulse tables of --library")
+        sub.add_argument("--library", help="the committed library of the corner")
 
     command("pelgrom", pelgrom.command_pelgrom, "mismatch arrays, Pelgrom fit and held-out check",
                   pelgrom.add_arguments, pelgrom_inputs)

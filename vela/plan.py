@@ -47,20 +47,14 @@ def nominal(context, plan):
     plan.add("state", analyses([job], "tran"))
 
 
-def offgrid(context, plan):
-    """Two direct bisections off the grid for every constraint table and every pulse table."""
+def offgrid(context, with_result, plan):
+    """Two points off the grid of every constraint and pulse table, each edge and side state
+    bisected alone from its full bracket, from the cell's result or else from the library."""
     _, _, slews = spot_check.grids(context)
-    constraints, pulses = offgrid_check.tables(context.description)
-    for name in constraints:
-        arc, edge = constraint.find_record(context.description, name)
-        for related, constrained in offgrid_check.points(slews):
-            settings = constraint.constraint_settings(context, arc, edge, related, constrained)
-            plan.add("bisections", bisection(settings))
-    for name in pulses:
-        for related, _ in offgrid_check.points(slews):
-            for table, _, arc, edge in pulse.pulse_records(context.description):
-                if table == name:
-                    plan.add("bisections", bisection(pulse.pulse_settings(context, arc, edge, related)))
+    targets = (offgrid_check.result_targets if with_result else offgrid_check.library_targets)(
+        context.description, slews)
+    rows = [row for target in targets for row in offgrid_check.target_rows(context, target)]
+    plan.add("bisections", constraint.planned_transients(rows))
 
 
 def spot(context, plan):
@@ -85,10 +79,6 @@ def crosscheck(context, with_result, plan):
     width = removal_check.LATE - removal_check.EARLY
     plan.add("removal", len(removal_check.removal_arcs(context.description))
              * constraint.bisection_transients("glitch", width, removal_check.RESOLUTION))
-
-
-def bisection(settings):
-    return constraint.bisection_transients(settings["criterion"], settings["passing"] - settings["failing"])
 
 
 def sensitivity(context, parameter_count, samples, plan):

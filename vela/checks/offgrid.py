@@ -1,11 +1,20 @@
 import math
+from dataclasses import dataclass
 
-from vela.checks.interpolate import bilinear, linear
+import numpy as np
+
+from vela.checks import spot
+from vela.checks.interpolate import InterpolationError, bilinear, linear
+from vela.context import CharacterisationError
 from vela.measure import constraint
 from vela.measure import pulse
 
 RELATIVE = 0.05
 ABSOLUTE = 2e-12
+
+
+class OffgridError(CharacterisationError):
+    pass
 
 
 def bound(direct):
@@ -26,10 +35,17 @@ def points(slews):
     return [(midpoint(slews, 0), midpoint(slews, last)), (midpoint(slews, last), midpoint(slews, 0))]
 
 
-def direct_value(context, name, related, constrained):
-    if constrained is None:
-        return pulse.pulse_point(context, name, related)
-    return constraint.constraint_point(context, name, related, constrained)
+@dataclass
+class Target:
+    """One table at one off-grid point and the tables of vela char whose worst it holds there."""
+    table_name: str
+    measured: list
+    related: float
+    constrained: float = None
+
+    @property
+    def pulse(self):
+        return self.constrained is None
 
 
 def tables(description):
@@ -39,25 +55,109 @@ def tables(description):
     return list(constraints), list(pulses)
 
 
+def result_targets(description, slews):
+    """The points of every table of a vela char result, one table for each edge and side state."""
+    constraints, pulses = tables(description)
+    found = [Target(name, [name], related, constrained)
+             for name in constraints for related, constrained in points(slews)]
+    return found + [Target(name, [name], related) for name in pulses for related, _ in points(slews)]
+
+
+def library_spots(description):
+    """The constraint and pulse tables that a library holds, one for each edge of an arc."""
+    return [found for found in spot.spots(description) if found.family in ("constraint", "pulse")]
+
+
+def spot_targets(table, slews):
+    """The points of one table of the library, which holds the worst of its side states."""
+    return [Target(table.label, table.measured, related, None if table.family == "pulse" else constrained)
+            for related, constrained in points(slews)]
+
+
+def library_targets(description, slews):
+    return [target for table in library_spots(description) for target in spot_targets(table, slews)]
+
+
+def target_rows(context, target):
+    """The isolated bisections of one target from the full bracket, a deck each."""
+    if target.pulse:
+        return [row for name in target.measured for row in pulse.point_rows(context, name, target.related)]
+    return [constraint.point_row(context, name, target.related, target.constrained) for name in target.measured]
+
+
+def direct_values(context, targets):
+    """The worst direct value of each target, from one batch of every bisection of the cell."""
+    groups = [target_rows(context, target) for target in targets]
+    values = constraint.run_rows(context, [row for group in groups for row in group])
+    direct, start = [], 0
+    for group in groups:
+        direct.append(max(points[0]["value"] for points in values[start:start + len(group)]))
+        start += len(group)
+    return direct
+
+
+def interpolated(axes, values, target, place):
+    try:
+        if target.pulse:
+            return linear(axes[0], values, target.related)
+        return bilinear(axes[0], axes[1], values, target.related, target.constrained)
+    except InterpolationError as error:
+        raise OffgridError(f"{place}: {error}") from None
+
+
+def judged(cell, targets, table_values, direct):
+    return [dict(cell=cell, table_name=target.table_name, related=target.related,
+                 constrained=target.constrained, table=table, direct=float(value), bound=bound(value),
+                 passed=bool(within(table, value)))
+            for target, table, value in zip(targets, table_values, direct)]
+
+
 def check(context, result):
+    """Rows of every constraint and pulse table of a vela char result against direct bisections."""
     slews = result["constraint_slews"]
-    constraints, pulses = tables(context.description)
-    rows = []
-    for name in constraints:
-        for related, constrained in points(slews):
-            table = bilinear(slews, slews, result["constraint"][name], related, constrained)
-            direct = direct_value(context, name, related, constrained)
-            rows.append(dict(cell=result["cell"], table_name=name, related=related,
-                             constrained=constrained, table=table, direct=direct,
-                             bound=bound(direct), passed=within(table, direct)))
-    for name in pulses:
-        for related, _ in points(slews):
-            table = linear(slews, result["constraint"][name], related)
-            direct = direct_value(context, name, related, None)
-            rows.append(dict(cell=result["cell"], table_name=name, related=related,
-                             constrained=None, table=table, direct=direct,
-                             bound=bound(direct), passed=within(table, direct)))
-    return rows
+    stored = result.get("constraint", {})
+    targets = result_targets(context.description, slews)
+    table_values = []
+    for target in targets:
+        place = f"the result of {result['cell']}: {target.table_name}"
+        if target.table_name not in stored:
+            raise OffgridError(f"{place}: missing")
+        table_values.append(interpolated((slews, slews), stored[target.table_name], target, place))
+    return judged(result["cell"], targets, table_values, direct_values(context, targets))
+
+
+def library_table(library, table, slews):
+    """One table of the library, whose axes must be the constraint grid that the points are taken from."""
+    axes, values = library.table_of(table.arc, table.kind)
+    slews = np.asarray(slews, dtype=float)
+    for index, axis in enumerate(axes, start=1):
+        if len(axis) != len(slews) or np.any(np.abs(axis - slews) > spot.AXIS_TOLERANCE * slews):
+            raise OffgridError(f"{library.source}: {table.place}: index_{index} is not the constraint "
+                               f"grid of vela char")
+    return axes, values
+
+
+def library_points(context, library):
+    """Each point of every constraint and pulse table of the cell, with the library's value there."""
+    _, _, slews = spot.grids(context)
+    found = []
+    for table in library_spots(context.description):
+        axes, values = library_table(library, table, slews)
+        found += [(target, interpolated(axes, values, target, f"{library.source}: {table.place}"))
+                  for target in spot_targets(table, slews)]
+    return found
+
+
+def check_points(context, found):
+    """Rows of the points that library_points read, against direct bisections."""
+    targets = [target for target, _ in found]
+    return judged(context.cell, targets, [value for _, value in found], direct_values(context, targets))
+
+
+def check_library(context, library):
+    """Rows of every constraint and pulse table of a cell without a fresh result, against its
+    tables in a library; every table is read before any run."""
+    return check_points(context, library_points(context, library))
 
 
 def report(rows):

@@ -119,6 +119,10 @@ class LibraryTables:
                 raise CrosscheckError(f"{self.path}: {place}: no {key}")
             axes.append(np.ravel(source.get_array(key)) * scale)
         values = np.asarray(group.get_array("values"), dtype=float) * self.time
+
+        # a one-dimensional table parses as a single row
+        if len(variables) == 1 and values.ndim == 2 and values.shape[0] == 1:
+            values = values[0]
         return grid_table(axes, values, place)
 
     def delay(self, arc, kind):
@@ -127,3 +131,11 @@ class LibraryTables:
     def constraint(self, table, arc, edge):
         return self.table(arc, f"{edge.edge}_constraint", readback.CONSTRAINT_VARIABLES,
                           (self.time, self.time))
+
+    def table_of(self, arc, kind):
+        """The table of that kind in the arc's timing group, with the variables of the arc's family."""
+        if arc.kind == "delay":
+            return self.delay(arc, kind)
+        if arc.kind == "pulse":
+            return self.table(arc, kind, readback.PULSE_VARIABLES, (self.time,))
+        return self.table(arc, kind, readback.CONSTRAINT_VARIABLES, (self.time, self.time))

@@ -32,10 +32,13 @@ class Spot:
         return self.arc.kind
 
     @property
-    def place(self):
+    def label(self):
         when = f" when {self.arc.when}" if self.arc.when else ""
-        return (f"{self.cell} pin {self.arc.pin} ({self.arc.related_pin} {self.arc.timing_type}"
-                f"{when}) {self.kind}")
+        return f"pin {self.arc.pin} ({self.arc.related_pin} {self.arc.timing_type}{when}) {self.kind}"
+
+    @property
+    def place(self):
+        return f"{self.cell} {self.label}"
 
 
 def spots(description):

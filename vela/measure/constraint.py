@@ -277,12 +277,16 @@ def row_tables(rows, values, size):
     return tables
 
 
-def constraint_point(context, table, related_slew, constrained_slew):
-    """One direct bisection from the full bracket at any slew pair, for the off-grid check."""
+def point_row(context, table, related_slew, constrained_slew):
+    """One bisection from the full bracket at any slew pair, as a deck of its own."""
     arc, edge = find_record(context.description, table)
     settings = constraint_settings(context, arc, edge, related_slew, constrained_slew)
-    row = search_row(context, table, "direct", [settings], [(0, 0)], [None])
-    return run_rows(context, [row], 1)[0][0]["value"]
+    return search_row(context, table, "direct", [settings], [(0, 0)], [None])
+
+
+def constraint_point(context, table, related_slew, constrained_slew):
+    """One direct bisection from the full bracket at any slew pair."""
+    return run_rows(context, [point_row(context, table, related_slew, constrained_slew)], 1)[0][0]["value"]
 
 
 def worst(tables, description):

@@ -1,6 +1,6 @@
 from vela.context import CharacterisationError
 from vela.measure.common import CONSTRAINT_LOAD, DATA_SLEW, STARTUP, arc_prefix, pwl, settle
-from vela.measure.constraint import held_sources, run_rows, search_row
+from vela.measure.constraint import held_sources, search_row
 from vela.spice import number
 
 
@@ -139,14 +139,14 @@ def pulse_row(context, table, column, arc, edge, slews):
     return search_row(context, table, f"data {points[0]['state']}", points, positions)
 
 
-def pulse_point(context, table, slew):
-    """One direct pulse width from the full bracket at any slew, the widest over the side states."""
+def point_rows(context, table, slew):
+    """One bisection from the full bracket at any slew for each side state of the table."""
     rows = [search_row(context, table, f"direct data {settings['state']}", [settings], [(0, column)], [None])
             for name, column, arc, edge in pulse_records(context.description) if name == table
             for settings in [pulse_settings(context, arc, edge, slew)]]
     if not rows:
         raise CharacterisationError(f"{context.description.path}: no pulse edge makes the table {table}")
-    return max(points[0]["value"] for points in run_rows(context, rows))
+    return rows
 
 
 def pulse_rows(context, slews):
