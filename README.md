@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | Command | What it does |
 |---|---|
 | `make lib` | extracts the six cells, runs `vela pelgrom` on the full grid, then `vela char` with `--sigma sens --sigma mc --mc 200 --seed 1` on every described cell at tt_025C_1v80 into `out/` (nominal tables, the sensitivity path of the delays and of the constraints on their 3 x 3 subgrid, the Monte Carlo reference with 200 samples for delays and constraints, the validation rows in `reports/validation/` and the reports in `reports/`), merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed and checks every one of them against its rows |
-| `make test` | extracts the six cells, runs pytest, checks reports/builds.csv against the current inputs, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid, runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, and the clear delay and removal of dfrtp_4 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1 and dfrtp_4, the sensitivity path, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate of dfrtp_4's removal at the subgrid point (0, 0) from the spot check's fresh value, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
+| `make test` | extracts the six cells, runs pytest, checks reports/builds.csv against the current inputs, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid (dfxtp_1 against its fresh tables and dfrtp_4 against the committed library), runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, and the clear delay and removal of dfrtp_4 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1 and dfrtp_4, the sensitivity path, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate of dfrtp_4's removal at the subgrid point (0, 0) from the spot check's fresh value, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
 
 ## Tools
 
@@ -39,7 +39,8 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela check-sigma lib` | fails when a sigma table of the library lacks a passing validation row for exactly its values |
 | `vela rebuilt lib/LIB build/lib/LIB --sample --absent-in-built GROUP` | the committed library against a fresh one, figures within 1% or 0.5 ps, with the named groups allowed to be missing from the fresh one; with `--sample` only the cells that the fresh library holds are compared and the others are named |
 | `vela compare out --against mc` | histogram of the sigma error against Monte Carlo, and the misses |
-| `vela offgrid -i out` | direct bisections at two off-grid points of each constraint table against the table's interpolation |
+| `vela offgrid -i out` | direct bisections at two off-grid points of each constraint and pulse table against the table's interpolation |
+| `vela offgrid -i out --cells cells/seq6.txt --library lib/LIB` | as above, and every constraint and pulse table of each described cell with no result in the input folder, against the interpolation of the library's table |
 | `vela crosscheck -i out` | pin capacitance, leakage and internal energy against second simulations, and the clear or preset delay and the removal of each cell that has them, each against a deck of its own |
 | `vela crosscheck -i out --cells cells/seq6.txt --library lib/LIB` | as above, and the clear or preset delay and the removal of every described cell with no result in the input folder, against the tables of the library |
 | `vela spot --cells cells/seq6.txt --skip sky130_fd_sc_hd__dfxtp_1 --against lib/LIB` | the first point of every delay, transition, constraint and pulse table of each described cell, each run alone, against the committed library within 1% or 0.5 ps, one row a table |
@@ -59,6 +60,8 @@ A user error (a missing file, an unknown cell or corner, a garbled cell list or 
 A cell that `--point` adds takes its nominal constraints from INPUT/CORNER/CELL.json, the full result of `vela char`. Where that is missing it takes CELL.partial.json, which `vela spot --results` writes with the fresh isolated bisection at the first grid point of each constrained edge and side state. That point is the subgrid point (0, 0). A chosen point that the partial result does not hold is refused before any run, and so is a missing or garbled partial result, each as a user error. `vela offgrid`, `vela crosscheck`, `vela validate` and `vela lib` read only CELL.json, and the partial result holds no tables for them.
 
 `vela crosscheck` compares the clear or preset delay and transition and the removal at one grid point each, within the bounds of doc/design.rst. With `--cells`, a listed cell that has no result in the input folder takes the product's values from `--library`, read by pin, related pin and timing_type, and a missing table or a library that does not parse fails the check. A listed cell with neither a result nor such an arc is named as skipped.
+
+`vela offgrid` bisects each edge and side state of a table alone from its full bracket at each off-grid point, and compares the worst of them with the table's interpolation within the bound of doc/design.rst. With `--cells`, a listed cell that has no result in the input folder takes its tables from `--library`, read by pin, related pin, timing_type and when. Every such table is read before any run, and a missing table, a table whose axes are not the constraint grid, a cell missing from the library or a library that does not parse fails the check. A listed cell with neither a result nor a description is named as skipped.
 
 `vela spot` reads the slews and loads of the first point from the grids of `vela char` and fails where the committed table starts at another index. A constraint or pulse value is an isolated bisection from the full bracket for each edge and side state, and the table's worst of them is compared. A table missing from the library, or a library that does not parse, fails the check. With no described cell left to check it says so and exits 0.
 
