@@ -36,6 +36,7 @@ def tree(tmp_path, monkeypatch, library):  # noqa: F811
     monkeypatch.setattr(provenance, "git", lambda words, folder: b"0123456789abcdef0123456789abcdef01234567\n")
     monkeypatch.setattr(provenance, "input_hashes", lambda *arguments: {
         name: "0123456789abcdef" for name in provenance.HASHES})
+    monkeypatch.setattr(cli, "offgrid_gate", lambda *arguments: ([], set()))
     return tmp_path
 
 
@@ -70,13 +71,13 @@ def fake_characterise(library, problems=()):  # noqa: F811
 
 def test_build_puts_the_cell_in_and_records_it(tree, library, monkeypatch, capsys):  # noqa: F811
     monkeypatch.setattr(cli, "characterise_corner", fake_characterise(library))
-    monkeypatch.setattr(cli, "read_back", lambda path, results, header: None)
+    monkeypatch.setattr(cli, "read_back", lambda path, results, header, omitted=(): None)
     assert build() == 0
     group_text = dict(update.split_library((tree / "lib" / f"{NAME}.lib").read_text())[1])[REBUILT]
     assert "0.0141" in group_text
     lines = (tree / "reports" / "builds.csv").read_text().splitlines()
     assert lines[0] == ",".join(provenance.COLUMNS)
-    assert [line.split(",")[4] for line in lines[1:]] == ["nominal", "total"]
+    assert [line.split(",")[4] for line in lines[1:]] == ["nominal", "off the grid", "total"]
     assert "is in lib/" in capsys.readouterr().out
 
 
@@ -138,3 +139,57 @@ def test_short_and_full_names_and_list_files(tree):
     assert cli.named_cells("dfrtp_4, sky130_fd_sc_hd__dfxtp_1 dfrtp_4", kit) == [
         REBUILT, "sky130_fd_sc_hd__dfxtp_1"]
     assert cli.named_cells("cells/sample.txt", kit) == ["sky130_fd_sc_hd__dfxtp_1"]
+
+
+def test_table_that_misses_off_the_grid_is_left_out_and_listed(tmp_path, monkeypatch):
+    description = cli.describe(REBUILT, ROOT / "cells")
+    label = next(found.label for found in cli.offgrid.library_spots(description)
+                 if found.arc.timing_type == "setup_rising" and found.kind == "fall_constraint")
+
+    def rows(context, found):
+        row = dict(cell=REBUILT, related=1.248e-9, constrained=15.4e-12, bound=2.37e-12)
+        return [dict(row, table_name=label, table=-45.03e-12, direct=-47.41e-12, passed=False),
+                dict(row, table_name=label, table=-40.0e-12, direct=-40.5e-12, passed=True),
+                dict(row, table_name="another", table=1e-12, direct=1e-12, passed=True)]
+
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(cli.product, "LibraryTables", lambda *arguments: None)
+    monkeypatch.setattr(cli.offgrid, "library_points", lambda context, tables: [])
+    monkeypatch.setattr(cli.offgrid, "check_points", rows)
+    monkeypatch.setattr(cli, "single_cell_library", lambda *arguments: None)
+    group_path = tmp_path / "group.lib"
+    group_path.write_text((CASES / "setup.group").read_text())
+    context = cli.context(cli.kits.Kit("sky130A"), CORNER, REBUILT, "extracted", 1, description)
+
+    lines, omitted = cli.offgrid_gate(context, {}, group_path, None)
+
+    assert omitted == {("D", "CLK", "setup_rising", "fall_constraint")}
+    assert "fall_constraint" not in group_path.read_text()
+    assert len(lines) == 1 and lines[0].startswith(
+        "spec:offgrid:dfrtp_4/tt_025C_1v80/D_CLK_setup_rising_when_RESET_B/fall_constraint ")
+    assert "error +2.38 ps, bound 2.37 ps (1 of 2 points missed)" in lines[0]
+
+
+def test_left_out_tables_are_read_from_the_pending_list(tmp_path, monkeypatch):
+    description = cli.describe(REBUILT, ROOT / "cells")
+    found = next(found for found in cli.spot.spots(description)
+                 if found.arc.timing_type == "setup_rising" and found.kind == "fall_constraint")
+    pending = tmp_path / "pending"
+    pending.write_text(update.pending_line(update.left_out_key(REBUILT, CORNER, found.arc, found.kind), "miss"))
+    monkeypatch.setattr(cli, "PENDING", pending)
+    assert cli.left_out_tables(description, CORNER) == {found.label}
+    assert cli.left_out_tables(description, "ss_100C_1v60") == set()
+
+
+def test_table_listed_as_left_out_must_be_absent():
+    def missing():
+        raise cli.spot.SpotError("pin D: missing from the library")
+
+    def broken():
+        raise cli.spot.SpotError("the library does not parse")
+
+    cli.absent(missing, cli.spot.SpotError, "pin D")
+    with pytest.raises(SystemExit, match="listed in signoff/pending as left out of the library, but"):
+        cli.absent(lambda: (1, 2), cli.spot.SpotError, "pin D")
+    with pytest.raises(cli.spot.SpotError, match="does not parse"):
+        cli.absent(broken, cli.spot.SpotError, "pin D")

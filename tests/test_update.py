@@ -285,3 +285,39 @@ def test_corner_entry_in_corner_order():
     assert update.configured_corners(second) == corners
     assert update.with_corner(second, "ss_100C_1v60", "lib/ss.lib", corners) == second
     assert "\n\n\n" not in second
+
+
+class Arc:
+    def __init__(self, timing_type, when="RESET_B"):
+        self.pin, self.related_pin, self.timing_type, self.when = "D", "CLK", timing_type, when
+
+
+def test_table_left_out_with_its_sigma_tables():
+    text = group("setup")
+    after = update.without_table(text, Arc("setup_rising"), "fall_constraint")
+    assert "fall_constraint" not in after and "ocv_sigma_fall_constraint" not in after
+    assert after.count("rise_constraint") == 2 and "setup_rising" in after and "hold_rising" in after
+    remaining = iter(text.splitlines())
+    assert all(line in remaining for line in after.splitlines())
+    assert len(text.splitlines()) - len(after.splitlines()) == 14
+
+
+def test_last_table_takes_its_timing_group_along():
+    after = update.without_table(group("setup"), Arc("hold_rising"), "rise_constraint")
+    assert "hold_rising" not in after and "setup_rising" in after
+    assert after.rstrip().endswith("}") and after.count("{") == after.count("}")
+
+
+def test_table_to_leave_out_must_be_there():
+    with pytest.raises(update.UpdateError, match="no fall_constraint table"):
+        update.without_table(group("setup"), Arc("hold_rising"), "fall_constraint")
+    with pytest.raises(update.UpdateError, match="no timing group"):
+        update.without_table(group("setup"), Arc("setup_rising", when="!RESET_B"), "rise_constraint")
+
+
+def test_left_out_key_names_the_arc_and_its_condition():
+    key = update.left_out_key(REBUILT, CORNER, Arc("setup_rising", when="RESET_B&!SCE"), "fall_constraint")
+    assert key == "spec:offgrid:dfrtp_4/tt_025C_1v80/D_CLK_setup_rising_when_RESET_B_SCE/fall_constraint"
+    text = update.pending_line(key, "left out") + "spec:lvf:dfrtp_4/tt_025C_1v80  other\n"
+    assert update.left_out_keys(text) == {key}
+    assert update.own_keys(REBUILT, CORNER)(key)

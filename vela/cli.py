@@ -115,11 +115,11 @@ def command_extract(arguments):
         print(f"extracted {cell}: {path}")
 
 
-def read_back(path, results, header):
+def read_back(path, results, header, omitted=()):
     """Fail when any table of the written library differs from its stored result."""
     mismatches = []
     for result in results:
-        mismatches += readback.compare(path, result, header)
+        mismatches += readback.compare(path, result, header, omitted=omitted)
     if mismatches:
         shown = "\n  ".join(mismatches[:10])
         raise SystemExit(f"vela: {path} does not read back as written ({len(mismatches)} "
@@ -223,7 +223,14 @@ def command_offgrid(arguments):
                     raise UserError(f"{cell} has no result in {arguments.input}; give --library")
                 ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs, describe(cell, folder))
                 tables = product.LibraryTables(arguments.library, cell, corner_name)
-                from_library.append((ctx, offgrid.library_points(ctx, tables)))
+                left_out = left_out_tables(ctx.description, corner_name)
+                for found in offgrid.library_spots(ctx.description):
+                    if found.label in left_out:
+                        absent(lambda: tables.table_of(found.arc, found.kind), crosscheck.CrosscheckError,
+                               found.place)
+                        print(f"skipped {found.place}: left out of the library; signoff/pending gives "
+                              f"its error")
+                from_library.append((ctx, offgrid.library_points(ctx, tables, left_out)))
 
         for result in results:
             ctx = context(kit, corner_name, result["cell"], arguments.netlist, arguments.jobs)
@@ -1078,6 +1085,43 @@ def command_build(arguments):
         raise SystemExit("vela build: " + "\n  ".join(failures))
 
 
+def offgrid_gate(ctx, result, group_path, header):
+    """Check a built cell group off the grid and leave out each table that misses.
+
+    Returns the pending lines of the tables left out and their (pin, related pin,
+    timing_type, kind), and rewrites the group without them and their sigma tables.
+    """
+    cell, corner_name = ctx.cell, ctx.corner.name
+    copy = single_cell_library(BUILD / "offgrid" / f"{cell}__{corner_name}.lib", group_path.read_text(),
+                               header, result)
+    try:
+        rows = offgrid.check_points(ctx, offgrid.library_points(ctx, product.LibraryTables(copy, cell,
+                                                                                             corner_name)))
+    except (offgrid.OffgridError, crosscheck.CrosscheckError) as error:
+        raise SystemExit(f"vela build: {cell} at {corner_name}: {error}") from None
+    print(offgrid.report(rows))
+    spots = {found.label: found for found in offgrid.library_spots(ctx.description)}
+    group, lines, omitted = group_path.read_text(), [], set()
+    for label in dict.fromkeys(row["table_name"] for row in rows if not row["passed"]):
+        found = spots[label]
+        missed = [row for row in rows if row["table_name"] == label and not row["passed"]]
+        worst = max(missed, key=lambda row: abs(row["table"] - row["direct"]) / row["bound"])
+        group = update.without_table(group, found.arc, found.kind)
+        omitted.add((found.arc.pin, found.arc.related_pin, found.arc.timing_type, found.kind))
+        constrained = "" if worst["constrained"] is None else \
+            f" and constrained slew {worst['constrained'] * 1e12:.1f} ps"
+        lines.append(update.pending_line(
+            update.left_out_key(cell, corner_name, found.arc, found.kind),
+            f"left out of lib/ with its sigma tables: off the grid at related slew "
+            f"{worst['related'] * 1e12:.1f} ps{constrained} the table gives {worst['table'] * 1e12:.2f} ps "
+            f"against a direct bisection of {worst['direct'] * 1e12:.2f} ps, error "
+            f"{(worst['table'] - worst['direct']) * 1e12:+.2f} ps, bound {worst['bound'] * 1e12:.2f} ps "
+            f"({len(missed)} of {sum(row['table_name'] == label for row in rows)} points missed)"))
+        print(f"left out of lib/: {found.place}: missed off the grid")
+    group_path.write_text(group)
+    return lines, omitted
+
+
 def build_one(arguments, kit, cell, description, corner_name, library, order, corners, commit, command):
     """Characterise one cell-corner and put it in the committed files; the failure, or None."""
     short = cell.split("__", 1)[-1]
@@ -1103,10 +1147,16 @@ def build_one(arguments, kit, cell, description, corner_name, library, order, co
         update.replace_file(pending, update.failed_pending(pending.read_text(), cell, corner_name, reason))
         return problems[0]
 
-    # the committed files, then the record of the build
+    # tables that miss between the grid points are left out, with their error
     result = load_json(Path(arguments.out) / corner_name / f"{cell}.json", "characterised result")
+    ctx = context(kit, corner_name, cell, "extracted", arguments.jobs, description)
+    with usage.stage(costs, "off the grid"):
+        lines, omitted = offgrid_gate(ctx, result, Path(arguments.out) / corner_name / f"{cell}.lib",
+                                      library["header"])
+
+    # the committed files, then the record of the build
     left_out = update.install(cell, corner_name, Path(arguments.out), Path("."), library, order, corners,
-                              lambda path: read_back(path, [result], library["header"]))
+                              lambda path: read_back(path, [result], library["header"], omitted), lines)
     provenance.record(arguments.builds, build_rows(cell, corner_name, commit, command, costs, hashes))
     for place, reason in left_out:
         print(f"left out of lib/{library['name']}.lib: {place}: {reason}")
@@ -1242,6 +1292,27 @@ def spot_inputs(arguments):
     netlists(spot_cells(arguments)[0], arguments.netlist)
 
 
+PENDING = Path("signoff/pending")
+
+
+def left_out_tables(description, corner_name):
+    """Labels of the tables that a build left out of the library for missing off the grid."""
+    keys = update.left_out_keys(PENDING.read_text()) if PENDING.is_file() else set()
+    return {found.label for found in spot.spots(description)
+            if update.left_out_key(description.cell, corner_name, found.arc, found.kind) in keys}
+
+
+def absent(read, error_type, place):
+    """A table listed as left out must be missing from the library, or its pending row is stale."""
+    try:
+        read()
+    except error_type as error:
+        if "missing" in str(error) or " 0 timing groups" in str(error):
+            return
+        raise
+    raise SystemExit(f"{place}: listed in {PENDING} as left out of the library, but the library holds it")
+
+
 def command_spot(arguments):
     kit = kits.Kit(arguments.kit)
     checked, undescribed = spot_cells(arguments)
@@ -1257,7 +1328,15 @@ def command_spot(arguments):
         ctx = context(kit, arguments.corner, cell, arguments.netlist, arguments.jobs,
                       describe(cell, folder))
         try:
-            found, count, partial = spot.check(ctx, arguments.against)
+            library, units = spot.read_library(arguments.against)
+            chosen = []
+            for found in spot.spots(ctx.description):
+                if found.label not in left_out_tables(ctx.description, arguments.corner):
+                    chosen.append(found)
+                    continue
+                absent(lambda: spot.committed(library, units, found), spot.SpotError, found.place)
+                print(f"skipped {found.place}: left out of the library; signoff/pending gives its error")
+            found, count, partial = spot.check(ctx, arguments.against, chosen)
         except spot.SpotError as error:
             raise SystemExit(f"vela spot: {error}") from None
         rows += found

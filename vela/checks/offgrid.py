@@ -137,11 +137,16 @@ def library_table(library, table, slews):
     return axes, values
 
 
-def library_points(context, library):
-    """Each point of every constraint and pulse table of the cell, with the library's value there."""
+def library_points(context, library, left_out=()):
+    """Each point of every constraint and pulse table of the cell, with the library's value there.
+
+    left_out names the labels of tables that a build left out of the library.
+    """
     _, _, slews = spot.grids(context)
     found = []
     for table in library_spots(context.description):
+        if table.label in left_out:
+            continue
         axes, values = library_table(library, table, slews)
         found += [(target, interpolated(axes, values, target, f"{library.source}: {table.place}"))
                   for target in spot_targets(table, slews)]

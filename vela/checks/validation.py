@@ -698,6 +698,8 @@ def library_corner(path):
         if Path(path).stem.endswith(name):
             return name
     raise ValidationError(f"{path}: the file name names no corner")
+
+
 def gate_rows(sigma, samples, outcome, result, header, threshold, written=None, description=None):
     """One row a point and sigma type, as the delay validation rows, with the constraint floor.
 

@@ -216,12 +216,13 @@ def check_leakage(cell, result, header):
     return mismatches
 
 
-def compare(library_path, result, header, extra=(), description=None):
+def compare(library_path, result, header, extra=(), description=None, omitted=()):
     """Mismatches between a written library and the result it was written from.
 
     The result's nominal tables are always checked. Further tables, such as sigma
     tables, are passed as Table records in extra. A table the result holds but the
-    library lacks raises ReadbackError.
+    library lacks raises ReadbackError, unless omitted names its (pin, related pin,
+    timing_type, kind), for a table left out of the library with its sigma tables.
     """
     library = parse_liberty(Path(library_path).read_text())
     cells = library.get_groups("cell", result["cell"])
@@ -231,6 +232,8 @@ def compare(library_path, result, header, extra=(), description=None):
     known = templates(library)
     mismatches = check_units(library, header)
     for table in expected_tables(result, header, description) + list(extra):
+        if (table.pin, table.related, table.timing_type, table.kind.removeprefix("ocv_sigma_")) in omitted:
+            continue
         found = find(cell, table)
         if len(found) > 1:
             mismatches.append(f"{table.place}: written {len(found)} times")

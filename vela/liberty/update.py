@@ -185,7 +185,78 @@ def own_keys(cell, corner):
     name = short(cell)
     exact = {f"vela:liberty:{cell}/{corner}/present", f"spec:cells:{name}/{corner}",
              f"spec:lvf:{name}/{corner}", f"spec:build:{name}/{corner}"}
-    return lambda key: key in exact or key.startswith(f"spec:lvf:{name}/{corner}/")
+    prefixes = (f"spec:lvf:{name}/{corner}/", f"spec:offgrid:{name}/{corner}/")
+    return lambda key: key in exact or key.startswith(prefixes)
+
+
+def left_out_key(cell, corner, arc, kind):
+    """The pending key of a table left out of the library because it missed off the grid."""
+    when = f"_when_{re.sub(r'[^A-Za-z0-9]+', '_', arc.when).strip('_')}" if arc.when else ""
+    return f"spec:offgrid:{short(cell)}/{corner}/{arc.pin}_{arc.related_pin}_{arc.timing_type}{when}/{kind}"
+
+
+def left_out_keys(text):
+    """The pending keys of tables left out of the library because they missed off the grid."""
+    return {pending_key(line) for line in text.splitlines() if pending_key(line).startswith("spec:offgrid:")}
+
+
+GROUP_LINE = re.compile(r'^\s*(\w+)\s*\((.*)\)\s*\{\s*$')
+
+
+def block_end(lines, first):
+    depth = 0
+    for index in range(first, len(lines)):
+        depth += lines[index].count("{") - lines[index].count("}")
+        if depth == 0:
+            return index
+    raise UpdateError(f"line {first + 1}: the group is never closed")
+
+
+def without_table(group, arc, kind):
+    """The cell group without one table of an arc and its ocv_sigma tables.
+
+    A timing group left with no rise or fall table goes as a whole.
+    """
+    lines = group.splitlines(keepends=True)
+    pin, index, found = None, 0, None
+    while index < len(lines):
+        opened = GROUP_LINE.match(lines[index])
+        if opened and opened.group(1) == "pin":
+            pin = opened.group(2).strip().strip('"')
+        elif opened and opened.group(1) == "timing" and pin == arc.pin:
+            last = block_end(lines, index)
+            body = "".join(lines[index:last + 1])
+            attributes = dict(re.findall(r'^\s*(related_pin|timing_type|when)\s*:\s*"([^"]*)"\s*;', body, re.M))
+            if (attributes.get("related_pin"), attributes.get("timing_type"), attributes.get("when", "")) \
+                    == (arc.related_pin, arc.timing_type, arc.when or ""):
+                if found is not None:
+                    raise UpdateError(f"pin {arc.pin}: two timing groups of {arc.related_pin} {arc.timing_type}")
+                found = (index, last)
+            index = last + 1
+            continue
+        index += 1
+    if found is None:
+        raise UpdateError(f"pin {arc.pin}: no timing group of {arc.related_pin} {arc.timing_type}")
+    first, last = found
+    drop, names, kept_tables = set(), {kind, f"ocv_sigma_{kind}"}, 0
+    index = first + 1
+    while index < last:
+        opened = GROUP_LINE.match(lines[index])
+        if opened:
+            end = block_end(lines, index)
+            if opened.group(1) in names:
+                drop.update(range(index, end + 1))
+            elif opened.group(1) in ("rise_constraint", "fall_constraint", "cell_rise", "cell_fall"):
+                kept_tables += 1
+            index = end + 1
+            continue
+        index += 1
+    if not any(GROUP_LINE.match(lines[number]) and GROUP_LINE.match(lines[number]).group(1) == kind
+               for number in drop):
+        raise UpdateError(f"pin {arc.pin} ({arc.related_pin} {arc.timing_type}): no {kind} table")
+    if not kept_tables:
+        drop = set(range(first, last + 1))
+    return "".join(line for number, line in enumerate(lines) if number not in drop)
 
 
 def pending_line(key, reason):
@@ -313,7 +384,7 @@ def same_table(line, others):
                and row["table_hash"] == other["table_hash"] for other in others)
 
 
-def install(cell, corner, out, repo, library, order, corners, read_back):
+def install(cell, corner, out, repo, library, order, corners, read_back, extra_pending=()):
     """Put one built cell-corner into the committed library, rows, reports, pending list and configuration.
 
     library holds the header, name, slews, counts and comment of the corner's library.
@@ -381,7 +452,8 @@ def install(cell, corner, out, repo, library, order, corners, read_back):
     if before is None:
         pending = new_corner_pending(pending, corner, order, {cell})
     built_at = [name for name in corners if name == corner or built_in(repo, library, name, cell)]
-    pending = built_pending(pending, cell, corner, missed_lines(cell, corner, fresh_rows), corners, built_at)
+    pending = built_pending(pending, cell, corner, missed_lines(cell, corner, fresh_rows) + list(extra_pending),
+                            corners, built_at)
     replace_file(pending_path, pending)
     config_path = repo / "signoff" / "vela.toml"
     config = config_path.read_text()

@@ -98,7 +98,9 @@ For each cell-corner the build runs the stages of `vela char` into `out/` (nomin
 | reports/sigma_CELL_CORNER.md, reports/validation/CELL_CORNER.md | the cell's reports |
 | signoff/pending | the cell-corner's rows: `present`, `spec:cells`, `spec:lvf` and one row for each missed sigma table with its measured error |
 | signoff/vela.toml | the corner's [[corner]] entry, when the corner gets its first library |
-| reports/builds.csv | the cost and provenance of each stage |
+| reports/builds.csv | the cost and provenance of each stage, the off-grid check among them |
+
+Before the update, each constraint and pulse table of the new group is checked off the grid as `vela offgrid --library` checks it in `make test`. A table that misses its bound of 5% or 2 ps is left out of the library with its sigma tables, and a `spec:offgrid` row in signoff/pending gives its measured error; `vela offgrid` and `vela spot` then skip that table and fail if the library still holds it.
 
 The build holds build/lib.lock for its whole run, so a second build in the same work tree stops with one line. The update writes the new rows beside the old ones, renames the new library into place, and only then prunes the old rows and the pending lines, so that a stop at any point leaves every sigma table of the library with a passing row. A cell-corner whose checks fail changes only its `spec:build` line in signoff/pending, and the build goes on with the next. The fit and the kit sigmas of each corner are read from reports/pelgrom/CORNER/ and every device of the locked cells must have a kit sigma before the first run. The result cache may lie outside the work tree (`make lib CACHE=DIR`, `vela --cache DIR`), so that a stopped build resumes from the decks already run. The statistical levels of the Monte Carlo checks are divided over the six cells and three corners of the locked set, whatever a build lists, so that a cell-corner passes or fails the same way in any build.
 
