@@ -255,6 +255,19 @@ Constraint Monte Carlo
 
 CI characterises dfxtp_1 alone, so the removal of dfrtp_4, which the glitch limit sets, runs at one validation point only, (0, 0). Its nominal comes from ``vela spot --results``, whose isolated bisection from the full bracket at the first grid point is the one that ``vela char`` makes there. The spot check writes it with the grids into build/out/CORNER/CELL.partial.json, and ``--point`` reads that file when the cell has no full result. The sensitivity deck's own nominal run then checks it again, passing at the value and failing 0.5 ps below. A point that the partial result does not hold is refused rather than taken from the library. The Monte Carlo gate needs the kit's sigma at every geometry of dfrtp_4, one of which (pfet_01v8_hvt 0.84/0.15) dfxtp_1 lacks, so CI's reduced ``vela pelgrom`` takes both cells. The committed library holds no constraint sigma of dfrtp_4, so the gate judges the fresh sensitivity values and writes no row.
 
+Library build
+-------------
+
+``vela build``, which ``make lib`` runs, builds the library one cell-corner at a time. For each cell-corner it runs the stages of ``vela char --sigma sens --sigma mc`` into out/, checks every constraint and pulse table of the new cell group off the grid, and then updates the committed files of that cell-corner alone. Every other cell group, validation row and pending line stays byte for byte. The library is written again by the same writer and compared with the committed one before it goes in, so the header, the templates and the other groups must come out unchanged. The cell groups follow the order of cells/seq6.txt.
+
+The update keeps every sigma table of the library covered by a passing row after a stop at any point. The new rows are first written beside the old ones, since the rows file may hold two rows of one key for different table values. The library is then renamed into place, the reports are copied, the old rows of the cell are pruned and the pending lines and the signoff configuration are rewritten, each file written beside its target and renamed. A corner's first library gets its [[corner]] entry and a ``present`` line for every locked cell not in it. A cell built at one corner replaces its ``spec:cells`` line for all corners by one line for each corner still to build.
+
+A table that misses the off-grid bound of 5% or 2 ps is left out of the cell group with its ocv_sigma tables, and a ``spec:offgrid`` row gives the measured error at its worst point. A timing group with no table left goes as a whole. The read-back of the new group skips the tables left out. ``vela offgrid --library`` and ``vela spot`` skip a table that such a row names and fail while the library still holds it, so the row cannot stay after a build that passes.
+
+A cell-corner whose checks fail, such as the shift check of its Monte Carlo samples, changes only its ``spec:build`` line, and the build goes on with the next cell-corner and exits with status 1. A failed ngspice run counts as such a failure. build/lib.lock is held with ``flock`` for the whole build, so a second build in the same work tree stops with one line, and a stopped build leaves no lock behind.
+
+reports/builds.csv records for each stage the wall time, the ngspice core-minutes and the transients, with the commit and the hashes of the inputs. A run read from the result cache counts at the cost that its run folder records, where the folder is still in the build folder, and ``cached_runs`` counts those runs. The build refuses to start while tracked files other than its outputs differ from the commit.
+
 Planted faults
 --------------
 

@@ -31,7 +31,7 @@ One review round read the requirements and the first plan of the architecture be
      - Plain Monte Carlo semi-deviations have a standard error of 15.5% at 50 samples and 7.8% at 200, too wide for the 20% bound.
      - serious
      - Record each sample's drawn shifts and use the sensitivity path's quadratic response as a control variate.
-     - ``tests/test_montecarlo.py::test_estimator_recovers_a_known_answer``; reports/validation/tt_025C_1v80.md gives both estimates with their bootstrap errors, for the delays and the constraints.
+     - ``tests/test_montecarlo.py::test_estimator_recovers_a_known_answer``; reports/validation/dfxtp_1_tt_025C_1v80.md and dfrtp_4_tt_025C_1v80.md give both estimates with their bootstrap errors, for the delays and the constraints.
    * - R5
      - A pure 2 ps bound on constraint sigma cannot be judged where sigma is large (about 80 ps at a 1.5 ns clock slew).
      - serious
