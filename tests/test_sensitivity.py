@@ -13,6 +13,8 @@ from vela import cli, spice
 from vela.context import CharacterisationError, Context
 from vela.extract import extract
 from vela.kit import Kit, corner, trimmed_models
+from vela.cells import describe
+from vela.liberty import points as sigma_points
 from vela.liberty import readback, writer
 from vela.liberty.header import read_header
 from vela.measure import common
@@ -503,6 +505,154 @@ def test_check_point_bound(full, kind, ratio, passes):
     else:
         with pytest.raises(delay_sensitivity.ScreeningError, match=rf"cell_rise at \(2, 4\): screened {kind}"):
             delay_sensitivity.check_agreement("cell_rise", (2, 4), full, screened)
+
+
+# the screening points alone
+
+
+@pytest.mark.parametrize("rows, columns, expected", [
+    (7, 7, [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3), (2, 4)]),
+    (6, 8, [(0, 0), (0, 7), (5, 0), (5, 7), (3, 4), (2, 4)]),
+])
+def test_screening_points(rows, columns, expected):
+    assert delay_sensitivity.chosen_points("screening", rows, columns) == expected
+    assert len(delay_sensitivity.chosen_points("grid", rows, columns)) == rows * columns
+    with pytest.raises(SensitivityError, match="neither grid nor screening"):
+        delay_sensitivity.chosen_points("corners", rows, columns)
+
+
+def fake_parameters(count=3):
+    return [argparse.Namespace(index=index, name=f"X{index} delvto", shift=0.01 * (index + 1),
+                               shift_lines=lambda sign: [], restore_lines=lambda: [])
+            for index in range(count)]
+
+
+def fake_run_points(requested):
+    """run_points with a response whose every point and run differ, recording the points asked for."""
+    def run(context, parameters, slews, loads, points, tables, counts=None, shifted=None):
+        requested.extend(points)
+        keys = [item["key"] for item in delay_sensitivity.runs(parameters)]
+        ran = [item["key"] for item in delay_sensitivity.runs(parameters if shifted is None else shifted)]
+        for number, values in enumerate(tables.values()):
+            for row, column in points:
+                nominal = (300 + 7 * row + column + 11 * number) * 1e-12
+                for key in ran:
+                    value = nominal
+                    if key.startswith("k"):
+                        index, sign = int(key[1:-1]), 1 if key.endswith("p") else -0.8
+                        value += sign * (index + 1) * (1 + 0.1 * row + 0.03 * column) * 1e-12
+                    values[keys.index(key), row, column] = value
+        return [[0.0] * len(parameters)], 0
+    return run
+
+
+@pytest.fixture()
+def description_only():
+    return argparse.Namespace(description=describe(CELL))
+
+
+def test_screening_run_simulates_its_six_points_alone(monkeypatch, description_only):
+    requested = []
+    monkeypatch.setattr(delay_sensitivity, "run_points", fake_run_points(requested))
+    parameters = fake_parameters()
+    slews, loads = np.arange(7) * 1e-10, np.arange(7) * 1e-15
+    keys, tables, _, record = delay_sensitivity.screened_runs(description_only, parameters, slews, loads,
+                                                              points="screening")
+    six = [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3), (2, 4)]
+    assert sorted(requested) == sorted(six)
+    assert record["run"] == [list(point) for point in six]
+    for values in tables.values():
+        assert np.isfinite(values[:, 0, 6]).all() and np.isfinite(values[:, 2, 4]).all()
+        assert np.isnan(values[:, 0, 1]).all() and np.isnan(values[:, 4, 2]).all()
+
+    # each point run gives the sigma that a run over the grid gives there
+    partial = delay_sensitivity.response_of(keys, tables, parameters, "screening", six)
+    requested.clear()
+    keys, grid_tables, _, _ = delay_sensitivity.screened_runs(description_only, parameters, slews, loads)
+    assert len(set(requested)) == 49
+    grid = delay_sensitivity.response_of(keys, grid_tables, parameters, "grid", None)
+    at = tuple(np.array(six).T)
+    for name, table in partial.items():
+        for key in ("nominal", "early", "late", "sigma"):
+            assert np.allclose(table[key][at], grid[name][key][at], rtol=1e-12, atol=0), (name, key)
+            assert np.isnan(table[key][0, 1]) and np.isnan(table[key][6, 5])
+        assert table["early"][0, 6] != table["early"][6, 0]
+
+
+def partial_sigma(sigma, run):
+    """Stored early and late tables with the values at the points run alone."""
+    return {name: {kind: delay_sensitivity.stored(delay_sensitivity.spread(
+        np.asarray(table[kind])[tuple(np.array(run).T)], (7, 7), run)) for kind in ("early", "late")}
+        for name, table in sigma.items()}
+
+
+SIX = [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3), (2, 4)]
+
+
+def test_figures_keep_each_point_in_its_place(result, header, sigma):
+    tables = delay_sensitivity.readable({"tables": partial_sigma(sigma, SIX)})["tables"]
+    record = sigma_points.figures(result, tables, header, describe(CELL), SIX)
+    assert len(record["tables"]) == 8
+    rise = next(table for table in record["tables"]
+                if table["group"] == "ocv_sigma_cell_rise" and table["sigma_type"] == "early")
+    expected = np.asarray(sigma["cell_rise"]["early"]) / header.time_scale
+    assert rise["values"] == [float(writer.figure(expected[point])) for point in SIX]
+    assert rise["values"][1] != rise["values"][2]
+    assert (0, 1) in sigma_points.skipped(record) and len(sigma_points.skipped(record)) == 43
+    assert np.isnan(sigma_points.grid(record, rise)[0, 1])
+
+    # a transposed table moves the corners and leaves the check point without a value
+    tables["cell_rise"]["early"] = tables["cell_rise"]["early"].T
+    moved = sigma_points.figures(result, tables, header, describe(CELL), SIX)["tables"][0]
+    assert moved["values"][1] == rise["values"][2] and moved["values"][5] is None
+
+
+def test_library_of_a_screening_run(tmp_path, kit, result, header, sigma):
+    context = argparse.Namespace(header=header, description=describe(CELL))
+    stored = {"cell": CELL, "corner": "tt_025C_1v80", "slews": result["slews"], "loads": result["loads"],
+              "points": "screening", "run": [list(point) for point in SIX],
+              "tables": partial_sigma(sigma, SIX)}
+    target, copy_path = tmp_path / f"{CELL}.lib", tmp_path / "copy.lib"
+    beside = delay_sensitivity.write_library(kit, context, result, stored, target, copy_path)
+    assert beside == tmp_path / f"{CELL}.sigma_points.json"
+    assert "ocv_sigma" not in target.read_text() and "cell_rise" in target.read_text()
+    record = sigma_points.read(beside)
+    assert [tuple(point) for point in record["points"]] == SIX
+
+    # a run over the grid writes its tables and drops the figures of the earlier one
+    stored.update(points="grid", run=[[row, column] for row in range(7) for column in range(7)],
+                  tables={name: {kind: np.asarray(value).tolist() for kind, value in table.items()}
+                          for name, table in sigma.items()})
+    assert delay_sensitivity.write_library(kit, context, result, stored, target, copy_path) is None
+    assert target.read_text().count("ocv_sigma_") == 8 and not beside.exists()
+
+    # a result whose points are garbled writes nothing
+    stored.update(points="screening")
+    with pytest.raises(SensitivityError, match="not the screening points"):
+        delay_sensitivity.write_library(kit, context, result, stored, target, copy_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: record.pop("points"), "garbled points"),
+    (lambda record: record["points"].append([7, 0]), "garbled point"),
+    (lambda record: record["points"].append([0, 0]), "one given twice"),
+    (lambda record: record["tables"][0]["values"].pop(), "garbled values"),
+    (lambda record: record["tables"][0]["values"].__setitem__(0, "0.01"), "garbled values"),
+    (lambda record: record["tables"].append(record["tables"][0]), "given twice"),
+    (lambda record: record.__setitem__("index_1", [0.01]), "garbled index_1"),
+])
+def test_garbled_points_refused(tmp_path, result, header, sigma, change, message):
+    tables = delay_sensitivity.readable({"tables": partial_sigma(sigma, SIX)})["tables"]
+    record = sigma_points.figures(result, tables, header, describe(CELL), SIX)
+    change(record)
+    path = sigma_points.write(tmp_path / "points.json", record)
+    with pytest.raises(sigma_points.PointsError, match=message):
+        sigma_points.read(path)
+    with pytest.raises(sigma_points.PointsError, match="missing"):
+        sigma_points.read(tmp_path / "none.json")
+    path.write_text("{")
+    with pytest.raises(sigma_points.PointsError, match="not JSON"):
+        sigma_points.read(path)
 
 
 # ngspice: shifts of single transistors

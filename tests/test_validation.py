@@ -12,13 +12,16 @@ from scipy import stats
 from vela import cli
 from vela.checks import validation
 from vela.checks.validation import ValidationError
+from vela.cells import describe
 from vela.kit import Kit
+from vela.liberty import points as sigma_points
 from vela.liberty import writer
 from vela.liberty.header import read_header
 from vela.variation import statistics
 from vela.variation.montecarlo import delay as delay_samples
 from vela.variation.montecarlo import estimator
 from vela.variation.montecarlo.estimator import MonteCarloError
+from vela.variation.sensitivity import delay as delay_sensitivity
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
@@ -277,6 +280,65 @@ def test_garbled_library_refused(tmp_path):
         validation.read_library(path)
     with pytest.raises(ValidationError, match="missing"):
         validation.read_library(tmp_path / "none.lib")
+
+
+# the figures of a run at the screening points
+
+
+SIX = [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3), (2, 4)]
+
+
+def six_point_records(result, header, written):
+    at = tuple(np.array(SIX).T)
+    tables = {name: {kind: delay_sensitivity.spread(np.asarray(table[kind])[at], (7, 7), SIX)
+                     for kind in ("early", "late")} for name, table in written.items()}
+    record = sigma_points.figures(result, tables, header, describe(CELL), SIX)
+    return record, validation.point_records(record)
+
+
+def test_points_judged_as_the_library(result, header, synthetic, clean):
+    sigma, samples, written = synthetic
+    _, records = six_point_records(result, header, written)
+    outcome = validation.validate_cell(result, sigma, samples, records, kit_sigmas(), header, TESTS,
+                                       ORDER_TESTS)
+    keys = ("table", "sigma_type", "slew_index", "load_index", "sensitivity", "reference", "result")
+    assert [tuple(row[key] for key in keys) for row in outcome["rows"]] == \
+        [tuple(row[key] for key in keys) for row in clean[0]["rows"]]
+
+    # the transposed fault moves the corners off the diagonal
+    moved = copy.deepcopy(written)
+    moved["cell_rise"]["early"] = np.asarray(moved["cell_rise"]["early"]).T
+    _, records = six_point_records(result, header, moved)
+    outcome = validation.validate_cell(result, sigma, samples, records, kit_sigmas(), header, TESTS,
+                                       ORDER_TESTS)
+    assert sorted(missed(outcome)) == [("ocv_sigma_cell_rise", "early", 0, 6, "bound"),
+                                       ("ocv_sigma_cell_rise", "early", 6, 0, "bound")]
+
+
+def test_points_without_a_corner_refused(result, header, synthetic):
+    sigma, samples, written = synthetic
+    record, _ = six_point_records(result, header, written)
+    record["tables"][2]["values"][1] = None
+    with pytest.raises(ValidationError, match=r"has no written value at \(0, 6\)"):
+        validation.validate_cell(result, sigma, samples, validation.point_records(record), kit_sigmas(),
+                                 header, TESTS, ORDER_TESTS)
+
+
+def test_command_reads_the_points_of_a_screening_run(tmp_path, result, header, synthetic):
+    _, _, written = synthetic
+    sigma = {"cell": CELL, "corner": CORNER, "slews": result["slews"], "loads": result["loads"],
+             "points": "screening", "run": [list(point) for point in SIX]}
+    with pytest.raises(ValidationError, match="sigma points missing"):
+        cli.written_sigma(tmp_path, CELL, sigma)
+    record, _ = six_point_records(result, header, written)
+    path = sigma_points.write(sigma_points.path_of(tmp_path, CELL), record)
+    assert len(cli.written_sigma(tmp_path, CELL, sigma)) == 8
+    record["points"][5] = [4, 2]
+    sigma_points.write(path, record)
+    with pytest.raises(ValidationError, match="at other points"):
+        cli.written_sigma(tmp_path, CELL, sigma)
+    with pytest.raises(ValidationError, match="names no points run"):
+        cli.written_sigma(tmp_path, CELL, dict(sigma, points=None))
 
 
 # rows and the library check

@@ -20,6 +20,7 @@ from vela.context import characterised as stored_results
 from vela.context import measured_places, partial_result, stored_result
 from vela.context import context as make_context
 from vela.extract import ExtractError, extract
+from vela.liberty import points as sigma_points
 from vela.liberty import readback, update, writer
 from vela.liberty import sigma as sigma_groups
 from vela.liberty.header import HeaderError, read_header
@@ -162,6 +163,10 @@ def command_lib(arguments):
         text, left_out = validation.admit(text, rows)
         for place, reason in left_out:
             print(f"left out of {name}: {place}: {reason}")
+        for path in sorted(folder.glob(f"*{sigma_points.SUFFIX}")):
+            cell = path.name.removesuffix(sigma_points.SUFFIX)
+            print(f"left out of {name}: the delay sigma tables of {cell}, whose sensitivity ran at some "
+                  f"points alone ({path})")
         target = Path(arguments.out) / f"{name}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text)
@@ -261,6 +266,10 @@ def sensitivity_arguments(parser):
                         help="kit mismatch samples of the second simulation")
     parser.add_argument("--seed", type=int, default=delay_sensitivity.SEED)
     parser.add_argument("--reports", default="reports", help="folder for the report")
+    parser.add_argument("--points", choices=delay_sensitivity.POINTS, default=delay_sensitivity.GRID,
+                        help="grid: every point of each table, written into the cell's .lib; screening: "
+                             "the four corners, the centre and the check point alone, whose figures go "
+                             "to CELL.sigma_points.json while the .lib takes no delay sigma table")
 
 
 def read_fit(path, corner_name):
@@ -270,12 +279,14 @@ def read_fit(path, corner_name):
     return fit
 
 
-def sensitivity_step(kit, ctx, result, fit, folder, reports, samples, seed, command):
-    """Delay and transition sigma of one cell over the full grid, written into folder/CELL.lib."""
+def sensitivity_step(kit, ctx, result, fit, folder, reports, samples, seed, command,
+                     points=delay_sensitivity.GRID):
+    """Delay and transition sigma of one cell over the full grid, written into folder/CELL.lib,
+    or at the screening points alone, written to folder/CELL.sigma_points.json."""
     cell, corner_name = ctx.cell, ctx.corner.name
     slews, loads = np.array(result["slews"]), np.array(result["loads"])
     try:
-        sigma = delay_sensitivity.characterise(ctx, fit, slews, loads, samples, seed)
+        sigma = delay_sensitivity.characterise(ctx, fit, slews, loads, samples, seed, points=points)
         delay_sensitivity.check_nominal(sigma, result)
     except delay_sensitivity.ScreeningError as error:
         raise SystemExit(f"vela sensitivity: {cell} at {corner_name}: {error}; "
@@ -300,8 +311,13 @@ def sensitivity_step(kit, ctx, result, fit, folder, reports, samples, seed, comm
         raise SystemExit(f"vela sensitivity: {cell} at {corner_name}: the kit mismatch Monte "
                          f"Carlo differs from the sensitivity sigma by more than 35%: {shown}; "
                          f"no sigma table written")
-    delay_sensitivity.write_library(kit, ctx, result, sigma, folder / f"{cell}.lib",
-                                    Path(ctx.build) / "readback" / corner_name / f"{cell}.sigma.lib")
+    beside = delay_sensitivity.write_library(kit, ctx, result, sigma, folder / f"{cell}.lib",
+                                             Path(ctx.build) / "readback" / corner_name / f"{cell}.sigma.lib")
+    if beside:
+        print(f"wrote the ocv_sigma figures of {cell} at {len(sigma['run'])} of {len(slews) * len(loads)} "
+              f"points into {beside}, read back equal to {cell}.sigma.json; {folder / f'{cell}.lib'} "
+              f"holds no delay sigma table; report {target}")
+        return sigma
     print(f"wrote the ocv_sigma tables of {cell} into {folder / f'{cell}.lib'}, read back "
           f"equal to {cell}.sigma.json; report {target}")
     return sigma
@@ -315,7 +331,7 @@ def command_sensitivity(arguments):
         folder = Path(arguments.input) / corner_name
         for cell, result, ctx in characterised(kit, arguments, corner_name, "sensitivity"):
             sensitivity_step(kit, ctx, result, fit, folder, arguments.reports, arguments.samples,
-                             arguments.seed, command)
+                             arguments.seed, command, arguments.points)
 
 
 def montecarlo_arguments(parser):
@@ -687,6 +703,27 @@ def load_json(path, what):
         raise validation.ValidationError(f"{path}: not JSON: {error}") from None
 
 
+def written_sigma(folder, cell, sigma):
+    """The delay sigma tables as written: the cell's .lib after a run over the grid, the
+    figures at the points run after a run at the screening points."""
+    try:
+        which, run = delay_sensitivity.points_run(sigma)
+    except transistors.SensitivityError as error:
+        raise validation.ValidationError(str(error)) from None
+    if which == delay_sensitivity.GRID:
+        return validation.read_library(folder / f"{cell}.lib", wrap=True)
+    path = sigma_points.path_of(folder, cell)
+    try:
+        record = sigma_points.read(path)
+    except sigma_points.PointsError as error:
+        raise validation.ValidationError(f"{error}; run vela sensitivity again") from None
+    if (record["cell"], record["corner"]) != (cell, sigma["corner"]) \
+            or [tuple(point) for point in record["points"]] != run:
+        raise validation.ValidationError(f"{path} holds {record['cell']} at {record['corner']} at other "
+                                         f"points than {cell}.sigma.json; run vela sensitivity again")
+    return validation.point_records(record)
+
+
 def validate_corner(kit, corner_name, cells, cells_folder, folder, kit_path, tests, order_count,
                     rows_folder, command):
     """Delay and transition rows of the described cells at one corner, written to rows_folder.
@@ -705,7 +742,7 @@ def validate_corner(kit, corner_name, cells, cells_folder, folder, kit_path, tes
         result = load_json(folder / f"{cell}.json", "characterised result")
         sigma = load_json(folder / f"{cell}.sigma.json", "sensitivity result")
         samples = delay_samples.read_samples(folder / f"{cell}.mc.json")
-        library = validation.read_library(folder / f"{cell}.lib", wrap=True)
+        library = written_sigma(folder, cell, sigma)
         outcome = validation.validate_cell(result, sigma, samples, library, kit_sigmas, header, tests,
                                            order_count, description=description)
         outcomes.append(outcome)
@@ -1523,7 +1560,8 @@ USER_ERRORS = (kits.KitError, CellListError, DescriptionError, PartialResultErro
                update.UpdateError, provenance.ProvenanceError)
 RUN_ERRORS = (CharacterisationError, spice.SpiceError, statistics.StatisticsError, writer.LibertyError,
               readback.ReadbackError, HeaderError, rebuilt.RebuiltError, NetlistError, ExtractError,
-              pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError, plans.PlanError)
+              pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError, plans.PlanError,
+              sigma_points.PointsError)
 
 
 def parser_of_commands():

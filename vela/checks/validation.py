@@ -10,6 +10,7 @@ from scipy import stats
 
 from vela import kit as kits
 from vela.cells import describe
+from vela.liberty import points as sigma_points
 from vela.liberty import writer
 from vela.measure import delay
 from vela.measure.constraint import find_record
@@ -117,6 +118,19 @@ def sigma_groups(library):
                                   "sigma_type": text(group.get("sigma_type")),
                                   "index_1": axes[0], "index_2": axes[1], "values": values,
                                   "hash": table_hash(values)})
+    return found
+
+
+def point_records(record):
+    """The tables of a sigma points record as sigma_groups gives them, NaN at every point not run."""
+    found = []
+    for table in record["tables"]:
+        values = sigma_points.grid(record, table)
+        found.append({"cell": record["cell"], "pin": table["pin"], "related_pin": table["related_pin"],
+                      "timing_type": table["timing_type"], "table": table["group"],
+                      "sigma_type": table["sigma_type"], "index_1": np.asarray(record["index_1"]),
+                      "index_2": np.asarray(record["index_2"]), "values": values,
+                      "hash": table_hash(values)})
     return found
 
 
@@ -248,10 +262,10 @@ def arc_key(arc):
     return (arc.pin, arc.related_pin, arc.timing_type)
 
 
-def written_tables(library, cell, arc):
+def written_tables(records, cell, arc):
     """Early and late sigma tables of one timing group by (table, sigma_type)."""
     tables = {}
-    for record in sigma_groups(library):
+    for record in records:
         if (record["cell"], record["pin"], record["related_pin"], record["timing_type"]) != (cell, *arc_key(arc)):
             continue
         key = (record["table"], record["sigma_type"])
@@ -279,8 +293,12 @@ def check_axes(record, slews, loads):
 
 def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, order_count,
                   level=estimator.LEVEL, description=None):
-    """Shift check, reference estimates, gate rows and order rows of every delay arc of one cell."""
+    """Shift check, reference estimates, gate rows and order rows of every delay arc of one cell.
+
+    library is a parsed library or the records of point_records.
+    """
     cell, corner_name = result["cell"], result["corner"]
+    records = library if isinstance(library, list) else sigma_groups(library)
     description = description or describe(cell)
     for name, data in (("sensitivity result", sigma), ("Monte Carlo samples", samples)):
         if data["cell"] != cell or data["corner"] != corner_name:
@@ -318,7 +336,7 @@ def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, or
     rows, order_rows = [], []
     at = tuple(np.array(positions).T)
     for arc in description.arcs_of("delay"):
-        tables = written_tables(library, cell, arc)
+        tables = written_tables(records, cell, arc)
         place = f"{cell} {arc.pin} ({arc.related_pin} {arc.timing_type})"
         for name, kind in delay.table_names(description, arc):
             group = f"ocv_sigma_{kind}"
@@ -343,6 +361,8 @@ def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, or
             for column, (row, load) in enumerate(positions):
                 sensitivity = {sigma_type: float(written[sigma_type]["values"][row, load]) * time_scale
                                for sigma_type in ("early", "late")}
+                if not all(math.isfinite(value) for value in sensitivity.values()):
+                    raise ValidationError(f"{place}: {group} has no written value at ({row}, {load})")
                 order_row, judged = judge_point(sensitivity, estimate, column, threshold)
                 order_rows.append({"table": group, "pin": arc.pin, "related_pin": arc.related_pin,
                                    "timing_type": arc.timing_type, "slew_index": row, "load_index": load,

@@ -8,6 +8,7 @@ import numpy as np
 
 from vela import kit as kits
 from vela import spice
+from vela.liberty import points as sigma_points
 from vela.liberty import readback, writer
 from vela.measure import common
 from vela.measure import delay
@@ -25,6 +26,9 @@ SHARE_LIMIT = 0.0005
 DROPPED_LIMIT = 0.005
 CHECK_POINT = (2, 4)
 CHECK_BOUND = 0.01
+GRID = "grid"
+SCREENING = "screening"
+POINTS = (GRID, SCREENING)
 
 
 class ScreeningError(SensitivityError):
@@ -119,9 +123,47 @@ def layout(rows, columns):
     return full, CHECK_POINT, [point for point in rest if point != CHECK_POINT]
 
 
+def chosen_points(which, rows, columns):
+    """The points that a run simulates: every point of the grid, or the anchors and the
+    check point alone, where the screening is decided and checked."""
+    if which == GRID:
+        return [(row, column) for row in range(rows) for column in range(columns)]
+    if which == SCREENING:
+        full, check, _ = layout(rows, columns)
+        return full + ([check] if check else [])
+    raise SensitivityError(f"points {which!r}, neither {GRID} nor {SCREENING}")
+
+
+def points_run(sigma):
+    """The choice of points and the points run of a stored sensitivity result."""
+    which, run = sigma.get("points"), sigma.get("run")
+    if which not in POINTS or not isinstance(run, list) or not run:
+        raise SensitivityError(f"the sensitivity result of {sigma.get('cell', 'a cell')} names no points "
+                               f"run; run vela sensitivity again")
+    shape = (len(sigma["slews"]), len(sigma["loads"]))
+    run = [tuple(point) for point in run]
+    if run != chosen_points(which, *shape):
+        raise SensitivityError(f"the sensitivity result of {sigma['cell']} ran at {run}, not the "
+                               f"{which} points of its {shape[0]} x {shape[1]} grid")
+    return which, run
+
+
 def empty_tables(context, keys, slews, loads):
     return {table: np.full((len(keys), len(slews), len(loads)), np.nan)
             for _, _, names in delay_arcs(context) for table, _ in names}
+
+
+def point_jobs(context, parameters, slews, loads, points, shifted=None):
+    """One deck a row of each delay arc with the given points of that row: (arc number, row,
+    columns) of each deck and the decks, as row_job takes shifted."""
+    arcs = delay_arcs(context)
+    rows = {}
+    for row, column in sorted(points):
+        rows.setdefault(row, []).append(column)
+    places = [(number_, row, columns) for number_ in range(len(arcs)) for row, columns in rows.items()]
+    jobs = [row_job(context, parameters, slews[row], loads, row, arcs[number_][0], columns, shifted)
+            for number_, row, columns in places]
+    return places, jobs
 
 
 def run_points(context, parameters, slews, loads, points, tables, counts=None, shifted=None):
@@ -131,12 +173,7 @@ def run_points(context, parameters, slews, loads, points, tables, counts=None, s
     decks the result cache held.
     """
     arcs = delay_arcs(context)
-    rows = {}
-    for row, column in sorted(points):
-        rows.setdefault(row, []).append(column)
-    places = [(number_, row, columns) for number_ in range(len(arcs)) for row, columns in rows.items()]
-    jobs = [row_job(context, parameters, slews[row], loads, row, arcs[number_][0], columns, shifted)
-            for number_, row, columns in places]
+    places, jobs = point_jobs(context, parameters, slews, loads, points, shifted)
 
     # the slowest rows first
     order = sorted(range(len(jobs)), key=lambda index: -slews[places[index][1]])
@@ -225,17 +262,23 @@ def point_sigma(runs_of, sigmas, position, dropped):
     return values
 
 
-def screened_runs(context, parameters, slews, loads, counts=None):
+def screened_runs(context, parameters, slews, loads, counts=None, points=GRID):
     """Every run's tables of every delay arc, with the dropped parameters screened off the anchors.
 
     The tables are arrays shaped (runs, slews, loads) by table name. A dropped parameter's
     plus and minus runs off the anchors hold the nominal value, so that it contributes nothing
     there, and this holds at the check point too, whose full runs serve the check alone.
+    With points SCREENING only the anchors and the check point run, and the tables hold
+    NaN at every other point.
     """
     keys = [run["key"] for run in runs(parameters)]
     tables = empty_tables(context, keys, slews, loads)
     full, check, rest = layout(len(slews), len(loads))
-    record = {"anchors": [list(point) for point in full], "check_point": list(check) if check else None,
+    ran = chosen_points(points, len(slews), len(loads))
+    if points == SCREENING:
+        rest = []
+    record = {"run": [list(point) for point in ran], "anchors": [list(point) for point in full],
+              "check_point": list(check) if check else None,
               "share_limit": SHARE_LIMIT, "dropped_limit": DROPPED_LIMIT, "check_bound": CHECK_BOUND,
               "largest": [], "candidates": [], "dropped": [], "dropped_share": 0.0, "check": []}
 
@@ -264,9 +307,10 @@ def screened_runs(context, parameters, slews, loads, counts=None):
         # the kept parameters everywhere else
         dropped = [parameters[position] for position in record["dropped"]]
         shifted = [parameter for parameter in parameters if parameter not in dropped]
-        more, more_cached = run_points(context, parameters, slews, loads, rest, tables, counts, shifted)
-        parsed += more
-        cached += more_cached
+        if rest:
+            more, more_cached = run_points(context, parameters, slews, loads, rest, tables, counts, shifted)
+            parsed += more
+            cached += more_cached
 
         # dropped parameters stay at the nominal off the anchors
         where = {key: index for index, key in enumerate(keys)}
@@ -275,7 +319,8 @@ def screened_runs(context, parameters, slews, loads, counts=None):
                 for values in tables.values():
                     for tag in ("p", "m"):
                         values[(where[f"k{parameter.index}{tag}"],) + point] = values[(where["n0"],) + point]
-    if any(np.isnan(values).any() for values in tables.values()):
+    at = (slice(None),) + tuple(np.array(ran).T)
+    if any(np.isnan(values[at]).any() for values in tables.values()):
         raise SensitivityError("a run of the sensitivity tables was neither simulated nor screened")
     record["cached_decks"] = cached
     record["transients_without_screening"] = (len(delay_arcs(context)) * len(slews) * len(loads)
@@ -406,7 +451,41 @@ def second_simulation(context, parameters, parsed, response, slews, loads, posit
             "seed": seed, "rows": rows, "shift_ratios": ratios, "cached_decks": cached}
 
 
-def characterise(context, fit, slews, loads, samples=SAMPLES, seed=SEED, position=None):
+def spread(values, shape, run):
+    """Values with one point run a column of the last axis, in a grid of the given shape
+    that holds NaN at every point not run."""
+    values = np.asarray(values, dtype=float)
+    grid = np.full(values.shape[:-1] + tuple(shape), np.nan)
+    rows, columns = np.array(run).T
+    grid[..., rows, columns] = values
+    return grid
+
+
+def stored(values):
+    """Nested lists of a table for JSON, with None at a point not run."""
+    values = np.asarray(values, dtype=float)
+    return np.where(np.isnan(values), None, values).tolist()
+
+
+def response_of(keys, tables, parameters, points, run):
+    """Sigma tables from every run's tables, with NaN at the points not run.
+
+    Each point's sigma depends on its own runs and the shared draws alone, so the points
+    run are taken out as one row and their values equal those of a run over the grid.
+    """
+    if points == GRID:
+        split = split_runs(keys, tables, parameters)
+        check_restored(split)
+        return sigma_tables(split, parameters)
+    at = (slice(None),) + tuple(np.array(run).T)
+    split = split_runs(keys, {name: values[at] for name, values in tables.items()}, parameters)
+    check_restored(split)
+    shape = next(iter(tables.values())).shape[1:]
+    return {name: {key: spread(value, shape, run) for key, value in table.items()}
+            for name, table in sigma_tables(split, parameters).items()}
+
+
+def characterise(context, fit, slews, loads, samples=SAMPLES, seed=SEED, position=None, points=GRID):
     """Sigma tables of one cell, with the second simulation at one point."""
     started = time.time()
     counts = {}
@@ -414,15 +493,16 @@ def characterise(context, fit, slews, loads, samples=SAMPLES, seed=SEED, positio
     parameters, gains = threshold_gains(context.kit, context.corner.name, context.models,
                                         context.build, parameters)
     shifts = delvto_check(parameters, fit)
-    keys, tables, parsed_rows, screening = screened_runs(context, parameters, slews, loads, counts)
+    keys, tables, parsed_rows, screening = screened_runs(context, parameters, slews, loads, counts, points)
     cached = screening.pop("cached_decks")
+    run = [tuple(point) for point in screening.pop("run")]
     parsed = check_parsed(parsed_rows, parameters)
-    split = split_runs(keys, tables, parameters)
-    check_restored(split)
-    response = sigma_tables(split, parameters)
+    response = response_of(keys, tables, parameters, points, run)
     sensitivity_seconds = time.time() - started
     sensitivity_counts = dict(counts)
-    position = position or (len(slews) // 2, len(loads) // 2)
+    position = tuple(position or (len(slews) // 2, len(loads) // 2))
+    if position not in run:
+        raise SensitivityError(f"the second simulation at {position} is not a point run")
     second = second_simulation(context, parameters, parsed, response, slews, loads, position,
                                samples, seed, counts)
     return {
@@ -434,11 +514,13 @@ def characterise(context, fit, slews, loads, samples=SAMPLES, seed=SEED, positio
         "threshold_gains": gains,
         "delvto_shifts": shifts,
         "cached_decks": cached,
+        "points": points,
+        "run": [list(point) for point in run],
         "screening": screening,
         "parsed": {str(key): value for key, value in parsed.items()},
         "arcs": [{"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                   "tables": dict(names)} for arc, _, names in delay_arcs(context)],
-        "tables": {name: {key: np.asarray(value).tolist() for key, value in table.items()}
+        "tables": {name: {key: stored(value) for key, value in table.items()}
                    for name, table in response.items()},
         "second_simulation": second,
         "counts": {"sensitivity": sensitivity_counts,
@@ -474,11 +556,13 @@ def corner_rows(sigma):
 def contributor_rows(sigma):
     lines = []
     parameters = sigma["parameters"]
+    _, run = points_run(sigma)
+    at = (slice(None),) + tuple(np.array(run).T)
     for name in sigma["tables"]:
-        shares = np.asarray(sigma["tables"][name]["shares"])
-        mean = shares.reshape(len(parameters), -1).mean(axis=1)
-        low = shares.reshape(len(parameters), -1).min(axis=1)
-        high = shares.reshape(len(parameters), -1).max(axis=1)
+        shares = np.asarray(sigma["tables"][name]["shares"], dtype=float)[at]
+        mean = shares.mean(axis=1)
+        low = shares.min(axis=1)
+        high = shares.max(axis=1)
         lines += [f"### {name}", "",
                   "| Device | Model | W/L (um) | Term | sigma_k | Shift | Share of variance, mean over the table | Range over the table |",
                   "|---|---|---|---|---|---|---|---|"]
@@ -505,10 +589,17 @@ def screening_rows(sigma):
     screening = sigma["screening"]
     parameters = sigma["parameters"]
     counts = sigma["counts"]["sensitivity"]
+    which, run = points_run(sigma)
     anchors_text = ", ".join(f"({row}, {column})" for row, column in screening["anchors"])
     lines = [f"Every parameter runs at {anchors_text}, the four corners and the centre of each table."]
     if screening["check_point"] is None:
         return lines + ["The grid has no other point, so nothing is screened.", ""]
+    if which == SCREENING:
+        skipped = len(sigma["slews"]) * len(sigma["loads"]) - len(run)
+        lines += ["", f"This run, with `--points screening`, simulates these points and the check point "
+                      f"({screening['check_point'][0]}, {screening['check_point'][1]}) alone. The {skipped} "
+                      "other points of each table are not run and hold no value, so the cell's .lib takes "
+                      "no delay sigma table from it."]
     row, column = screening["check_point"]
     dropped = screening["dropped"]
     lines[0] += (f" A parameter whose share of the variance is below {100 * screening['share_limit']:g}% "
@@ -613,7 +704,8 @@ def report(sigma, command, commit):
         "## Runs", "",
         "| Step | ngspice runs | Transients | Wall time (s) |",
         "|---|---|---|---|",
-        f"| sensitivity, {len(sigma['slews'])} x {len(sigma['loads'])} grid | "
+        f"| sensitivity, {len(points_run(sigma)[1])} points of the {len(sigma['slews'])} x "
+        f"{len(sigma['loads'])} grid | "
         f"{counts['sensitivity'].get('ngspice_runs', 0)} | {counts['sensitivity'].get('transients', 0)} | "
         f"{sigma['seconds']['sensitivity']:.0f} |",
         f"| kit mismatch Monte Carlo, one point | {counts['second_simulation'].get('ngspice_runs', 0)} | "
@@ -628,7 +720,7 @@ def report(sigma, command, commit):
     ] + corner_rows(sigma) + ["", "## Largest contributors", "",
                               "Share of the response variance, s_k^2 x_k^2 + c_k^2 x_k^4 / 2 over the sum "
                               "with x_k the shift, of the five largest parameters of each table: the mean "
-                              f"over the {len(sigma['slews']) * len(sigma['loads'])} points and the range.",
+                              f"over the {len(points_run(sigma)[1])} points run and the range.",
                               ""]
     lines += contributor_rows(sigma)
     lines += [
@@ -652,28 +744,75 @@ def cached_count(jobs, build):
 
 
 def check_nominal(sigma, result):
-    """The unshifted runs must reproduce the characterised nominal tables exactly."""
+    """The unshifted runs must reproduce the characterised nominal tables exactly at every point run."""
+    _, run = points_run(sigma)
+    at = tuple(np.array(run).T)
     for name in sigma["tables"]:
-        read = np.asarray(sigma["tables"][name]["nominal"])
-        stored = np.asarray(result["delay"][name])
-        if read.shape != stored.shape or not np.array_equal(read, stored):
+        read = np.asarray(sigma["tables"][name]["nominal"], dtype=float)
+        stored = np.asarray(result["delay"][name], dtype=float)
+        if read.shape != stored.shape or not np.array_equal(read[at], stored[at]):
             raise SensitivityError(f"{name}: the unshifted runs differ from {result['cell']}.json; "
                                    f"run vela char again on the same netlist and models")
 
 
+def readable(sigma):
+    """The stored result with its early and late tables as arrays, NaN at a point not run."""
+    tables = {name: dict(table, early=np.asarray(table["early"], dtype=float),
+                         late=np.asarray(table["late"], dtype=float))
+              for name, table in sigma["tables"].items()}
+    return dict(sigma, tables=tables)
+
+
 def write_library(kit, context, result, sigma, target, readback_copy):
+    """The cell group into target with the sigma tables of a run over the grid, each read back.
+
+    A run at the screening points alone leaves the delay sigma tables out of target and
+    writes their figures at those points to CELL.sigma_points.json beside it, since a
+    Liberty table cannot leave a point out. Returns the path of that file or None.
+    """
+    which, run = points_run(sigma)
+    handed = liberty_sigma(readable(sigma))
+    beside = sigma_points.path_of(Path(target).parent, result["cell"])
     area = writer.cell_area(kit.path(f"libs.ref/{kit.library}/lef/{kit.library}.lef"), result["cell"])
-    cell_text = writer.cell_group(result, context.header, area, liberty_sigma(sigma), context.description)
+    cell_text = writer.cell_group(result, context.header, area, handed if which == GRID else None,
+                                  context.description)
     counts = (len(result["slews"]), len(result["loads"]), len(result["constraint_slews"]))
     text = writer.library(f"vela_{result['cell']}", context.header, [cell_text.rstrip("\n")],
                            result["slews"], "read-back copy written by vela sensitivity", counts,
                            keep_sigma=True)
     readback_copy.parent.mkdir(parents=True, exist_ok=True)
     readback_copy.write_text(text)
-    extra = readback.sigma_tables(result, liberty_sigma(sigma), context.header, context.description)
+    extra = (readback.sigma_tables(result, handed, context.header, context.description)
+             if which == GRID else [])
     mismatches = readback.compare(readback_copy, result, context.header, extra, context.description)
+
+    # the figures at the points run, read back as the library is
+    if which == SCREENING:
+        record = sigma_points.figures(result, handed, context.header, context.description, run)
+        written = sigma_points.read(sigma_points.write(beside, record))
+        mismatches += point_mismatches(written, handed, context)
     if mismatches:
         shown = "\n  ".join(mismatches[:10])
-        raise SensitivityError(f"{readback_copy} does not read back as written "
-                               f"({len(mismatches)} mismatches):\n  {shown}")
+        raise SensitivityError(f"{readback_copy if which == GRID else beside} does not read back as "
+                               f"written ({len(mismatches)} mismatches):\n  {shown}")
     target.write_text(cell_text)
+    if which == GRID:
+        beside.unlink(missing_ok=True)
+        return None
+    return beside
+
+
+def point_mismatches(written, handed, context):
+    """Figures of a points record that differ from the tables handed to the writer."""
+    mismatches = []
+    tables = {(arc.pin, arc.related_pin, arc.timing_type, f"ocv_sigma_{kind}"): table
+              for arc in context.description.arcs_of("delay")
+              for table, kind in delay.table_names(context.description, arc)}
+    at = tuple(np.array(written["points"]).T)
+    for record in written["tables"]:
+        name = tables[tuple(record[key] for key in sigma_points.NAMING[:4])]
+        expected = np.asarray(handed[name][record["sigma_type"]], dtype=float)[at] / context.header.time_scale
+        read = np.array([np.nan if value is None else value for value in record["values"]])
+        mismatches += [f"{record['group']} {record['sigma_type']}: {line}"
+                       for line in readback.differences("values", read, expected)]
+    return mismatches
