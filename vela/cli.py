@@ -1171,14 +1171,26 @@ def rebuilt_arguments(parser):
     parser.add_argument("--sample", action="store_true",
                         help="the built library holds a sample of the cells; the committed cells outside "
                              "it are left out and named")
+    parser.add_argument("--points-of", action="append", default=[], metavar="FILE",
+                        help="CELL.sigma_points.json of vela sensitivity --points screening: the committed "
+                             "sigma tables it covers are compared at its points alone and the others named; "
+                             "repeat for each file")
+
+
+def point_list(points):
+    return ", ".join(f"({row}, {column})" for row, column in points)
 
 
 def command_rebuilt(arguments):
     outcome = rebuilt.compare_files(arguments.committed, arguments.built, arguments.absent_in_built,
-                                    arguments.sample)
+                                    arguments.sample, arguments.points_of)
     if outcome.outside:
         print(f"rebuilt: committed cells outside the built sample, not compared here: "
               f"{', '.join(outcome.outside)}")
+    for item in outcome.partial:
+        print(f"rebuilt: {item['tables']} sigma tables of {item['cell']} compared with {item['path']} at "
+              f"{len(item['points'])} points, {point_list(item['points'])}; skipped at the "
+              f"{len(item['skipped'])} points not run, {point_list(item['skipped'])}")
     left = ", ".join(f"{name} {count}" for name, count in outcome.absent.items())
     print(f"rebuilt: {arguments.committed} against {arguments.built}: {outcome.figures} figures in "
           f"{outcome.groups} groups, {outcome.table_figures} of them timing table figures within "
@@ -1521,6 +1533,8 @@ def compare_inputs(arguments):
 def rebuilt_inputs(arguments):
     existing(arguments.committed)
     existing(arguments.built)
+    for path in arguments.points_of:
+        existing(path, "run vela sensitivity --points screening first")
 
 
 def pelgrom_inputs(arguments):

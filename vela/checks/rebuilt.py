@@ -6,6 +6,7 @@ from pathlib import Path
 
 from vela.checks import validation
 from vela.liberty import header
+from vela.liberty import points as sigma_points
 
 
 RELATIVE = validation.REBUILT_RELATIVE
@@ -76,6 +77,7 @@ class Outcome:
     absent: dict = field(default_factory=dict)
     time_unit: str = ""
     outside: list = field(default_factory=list)
+    partial: list = field(default_factory=list)
 
 
 def unquoted(text):
@@ -331,14 +333,143 @@ def without_cells(library, kept):
     return Statement(library.kind, library.name, library.line, library.values, children)
 
 
-def compare_files(committed, built, absent=(), sample=False):
+def children(statement, name):
+    return [child for child in statement.children if child.kind == "group" and child.name == name]
+
+
+def timing_groups(library, cell, names):
+    """The groups of the given names in the timing groups of one cell, by pin, related pin,
+    timing_type, name and sigma_type, each with its labelled place."""
+    found = {}
+    for group in children(library, "cell"):
+        if unquoted(group.values[0]) != cell:
+            continue
+        for pin in children(group, "pin"):
+            for timing in children(pin, "timing"):
+                for child in timing.children:
+                    if child.kind != "group" or child.name not in names:
+                        continue
+                    key = (unquoted(pin.values[0]), timing.attribute("related_pin") or "",
+                           timing.attribute("timing_type") or "", child.name,
+                           child.attribute("sigma_type") or "")
+                    place = " / ".join(item.label() for item in (group, pin, timing, child))
+                    found.setdefault(key, []).append((place, child))
+    return found
+
+
+def without_statements(statement, dropped):
+    """The statement with the given statements removed wherever they sit."""
+    kept = []
+    for child in statement.children:
+        if any(child is item for item in dropped):
+            continue
+        if child.kind == "group":
+            child = Statement(child.kind, child.name, child.line, child.values,
+                              without_statements(child, dropped).children)
+        kept.append(child)
+    return Statement(statement.kind, statement.name, statement.line, statement.values, kept)
+
+
+def table_figures(group, name):
+    """The rows of figures of a table attribute, or None where it is missing or not figures."""
+    found = [child for child in group.children if child.kind == "complex" and child.name == name]
+    if len(found) != 1:
+        return None
+    rows = [item(value) for value in found[0].values]
+    if not rows or any(kind != "figures" for kind, _ in rows):
+        return None
+    return [figures for _, figures in rows]
+
+
+def load_unit(library):
+    found = [child for child in library.children
+             if child.kind == "complex" and child.name == "capacitive_load_unit"]
+    if len(found) != 1 or len(found[0].values) != 2 or item(found[0].values[0])[0] != "figure":
+        return None
+    return item(found[0].values[0])[1][0], unquoted(found[0].values[1]).lower()
+
+
+def compare_points(old, new, path, time_scale, outcome):
+    """The committed sigma tables that a points record covers, compared at its points alone.
+
+    Returns the committed library without those tables, so that the rest is compared with
+    the built library as usual.
+    """
+    try:
+        record = sigma_points.read(path)
+        scale = header.unit_scale(record["time_unit"], "s") / time_scale
+    except (sigma_points.PointsError, header.HeaderError) as error:
+        outcome.differences.append(f"{path}: {error}")
+        return old
+    value, unit = record["capacitive_load_unit"]
+    if load_unit(old) != (value, unit.lower()):
+        outcome.differences.append(f"{path}: capacitive_load_unit {value:g} {unit}, the committed library "
+                                   f"{load_unit(old) or 'none readable'}")
+        return old
+    names = {table["group"] for table in record["tables"]}
+    committed = timing_groups(old, record["cell"], names)
+    built = timing_groups(new, record["cell"], names)
+    shape = (len(record["index_1"]), len(record["index_2"]))
+    dropped = []
+    for table in record["tables"]:
+        key = tuple(table[name] for name in sigma_points.NAMING)
+        label = f"{record['cell']} pin {key[0]} ({key[1]} {key[2]}) {key[3]} {key[4]}"
+        if key in built:
+            outcome.differences.append(f"{label}: in the built library, while {path} holds its figures "
+                                       f"at some points alone")
+        found = committed.get(key, [])
+        if len(found) != 1:
+            outcome.differences.append(f"{label}: {len(found)} committed tables for the figures of {path}")
+            continue
+        place, group = found[0]
+        dropped.append(group)
+
+        # the axes of the committed table, then its values at the points run
+        for name, axis, factor in (("index_1", record["index_1"], scale), ("index_2", record["index_2"], 1)):
+            read = table_figures(group, name)
+            if read is None or len(read) != 1 or len(read[0]) != len(axis):
+                outcome.differences.append(f"{place}: {name} is not {len(axis)} figures")
+                continue
+            for position, (before, after) in enumerate(zip(read[0], axis)):
+                point_difference(f"{place}: {name} ({position})", before, after * factor, time_scale, outcome)
+        values = table_figures(group, "values")
+        if values is None or len(values) != shape[0] or any(len(row) != shape[1] for row in values):
+            outcome.differences.append(f"{place}: values are not {shape[0]} x {shape[1]} figures")
+            continue
+        for (row, column), after in zip(record["points"], table["values"]):
+            where = f"{place}: values ({row}, {column})"
+            if after is None:
+                outcome.differences.append(f"{where}: {path} holds no figure there")
+                continue
+            point_difference(where, values[row][column], after * scale, time_scale, outcome)
+    outcome.partial.append({"path": str(path), "cell": record["cell"], "tables": len(record["tables"]),
+                            "points": [tuple(point) for point in record["points"]],
+                            "skipped": sigma_points.skipped(record)})
+    return without_statements(old, dropped)
+
+
+def point_difference(place, before, after, time_scale, outcome):
+    """One committed figure against a fresh one, as compare_values holds timing table figures."""
+    outcome.figures += 1
+    outcome.table_figures += 1
+    if abs(after - before) <= limit(before, True, time_scale):
+        return
+    off = f"{abs(after - before) / abs(before) * 100:.2f}%" if before else "from zero"
+    outcome.differences.append(f"{place}: committed {before:g}, fresh {after:g}, off by {off} and "
+                               f"{abs(after - before) * time_scale * 1e12:.3f} ps, beyond {RELATIVE:.0%} "
+                               f"or {ABSOLUTE * 1e12:g} ps")
+
+
+def compare_files(committed, built, absent=(), sample=False, points=()):
     """Everything compared between a committed and a built library, and every difference.
 
     A group named in absent that the built library holds nowhere is removed from the
     committed library where it sits in a timing group; where the built library holds
     groups of that name, they are compared like the rest. With sample, the built
     library holds a sample of the cells, and the committed cells outside it are left
-    out and listed in the outcome.
+    out and listed in the outcome. Each file of points holds the figures of a sensitivity
+    run at some points alone, and the committed tables that it covers are compared at
+    those points and with nothing else.
     """
     outcome = Outcome(absent={name: 0 for name in absent})
     libraries = []
@@ -351,6 +482,10 @@ def compare_files(committed, built, absent=(), sample=False):
         return outcome
     (old, time_scale), (new, _) = libraries
     outcome.time_unit = old.attribute("time_unit")
+
+    # sigma tables run at some points alone
+    for path in points:
+        old = compare_points(old, new, path, time_scale, outcome)
 
     # cells outside the built sample
     if sample:
