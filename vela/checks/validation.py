@@ -262,9 +262,13 @@ def arc_key(arc):
     return (arc.pin, arc.related_pin, arc.timing_type)
 
 
-def written_tables(records, cell, arc):
-    """Early and late sigma tables of one timing group by (table, sigma_type)."""
+def written_tables(library, cell, arc):
+    """Early and late sigma tables of one timing group by (table, sigma_type).
+
+    library is a parsed library or the records of sigma_groups or point_records.
+    """
     tables = {}
+    records = library if isinstance(library, list) else sigma_groups(library)
     for record in records:
         if (record["cell"], record["pin"], record["related_pin"], record["timing_type"]) != (cell, *arc_key(arc)):
             continue
@@ -298,7 +302,6 @@ def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, or
     library is a parsed library or the records of point_records.
     """
     cell, corner_name = result["cell"], result["corner"]
-    records = library if isinstance(library, list) else sigma_groups(library)
     description = description or describe(cell)
     for name, data in (("sensitivity result", sigma), ("Monte Carlo samples", samples)):
         if data["cell"] != cell or data["corner"] != corner_name:
@@ -336,7 +339,7 @@ def validate_cell(result, sigma, samples, library, kit_sigmas, header, tests, or
     rows, order_rows = [], []
     at = tuple(np.array(positions).T)
     for arc in description.arcs_of("delay"):
-        tables = written_tables(records, cell, arc)
+        tables = written_tables(library, cell, arc)
         place = f"{cell} {arc.pin} ({arc.related_pin} {arc.timing_type})"
         for name, kind in delay.table_names(description, arc):
             group = f"ocv_sigma_{kind}"
