@@ -172,6 +172,8 @@ The check point (2, 4) runs every parameter as well. There the early and late si
 
 The full points fall in rows 0, 2, 3 and 6. Each of these rows has a deck with every parameter at its full points, and these decks run first. After the screening every row has one deck with the kept parameters at its other loads, so no point runs twice.
 
+``--points screening`` stops after the decks of the full points and the check, so it runs only the six points where the screening is decided and checked, 396 transients of dfxtp_1 against 3234 over the grid, and the second simulation adds its 100 at (3, 3) to either. Each point's sigma comes from its own runs and the shared draws, so the six values equal those of a run over the grid. CI uses it. No Liberty table can leave a point out, so the cell's .lib then holds no delay sigma table, and the figures that the writer would print at the six points go to CELL.sigma_points.json, where ``vela validate`` reads the four corners and ``vela rebuilt --points-of`` compares all six with the committed library.
+
 The run of dfxtp_1 at tt_025C_1v80 drops none of its 32 parameters. At (0, 0) of rise_transition, where the sigma is 0.39 ps, every parameter's share is at least 0.059%, so the screened run simulates the same transients as the full one, and its tables equal those of the committed library. Both runs below used ``--jobs 3`` on a shared 8-core machine, where the same decks take about twice the ngspice CPU time that CI records.
 
 .. list-table::
@@ -242,7 +244,7 @@ The tables are written into the timing group of their own arc, found by pin, rel
 
 ``--points subgrid`` builds all nine points and writes the tables into the cell's .lib, which ``make lib`` does. ``--points validation`` builds only the two opposite corners of each table, (0, 0) and (2, 2). CI uses it with ``--against`` to compare the fresh values with the committed tables within the tolerance of signoff's [[rebuilt]], 1% or 0.5 ps.
 
-CI's build/lib therefore has no constraint sigma tables, and signoff's [[rebuilt]], which compares whole libraries, fails on their absence. That item stands on signoff/pending with a reason starting 'tool:'. ``vela rebuilt`` stands in for it. It removes the ocv_sigma_rise_constraint and ocv_sigma_fall_constraint groups from the committed library and compares every other group, attribute and figure with build/lib, within 1%, or 0.5 ps for the indices and values of timing groups.
+CI's build/lib therefore has no constraint sigma tables, nor delay sigma tables of dfxtp_1, and signoff's [[rebuilt]], which compares whole libraries, fails on their absence. That item stands on signoff/pending with a reason starting 'tool:'. ``vela rebuilt`` stands in for it. It removes the ocv_sigma_rise_constraint and ocv_sigma_fall_constraint groups from the committed library, compares the delay sigma tables with CELL.sigma_points.json at its six points and names the 43 others, and compares every other group, attribute and figure with build/lib, within 1%, or 0.5 ps for the indices and values of timing groups.
 
 Constraint Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~~

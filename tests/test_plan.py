@@ -9,10 +9,14 @@ from vela.context import Context
 from vela.extract import extract
 from vela.kit import Kit, corner, trimmed_models
 from vela.liberty.header import read_header
+from vela.checks import spot
 from vela.measure import common, constraint
+from vela.variation import transistors
+from vela.variation.sensitivity import delay as delay_sensitivity
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
+FIT = f"reports/pelgrom/{CORNER}/fit.json"
 PS = 1e-12
 
 
@@ -85,6 +89,26 @@ def test_nominal_plan_equals_the_full_bracket_run_of_the_bench(context):
     planned = plan.Planned()
     plan.nominal(context, planned)
     assert planned.transients == 5953
+
+
+def test_screening_plan_counts_every_transient_of_its_decks(context):
+    fit = transistors.read_fit(FIT, CORNER)
+    parameters = transistors.cell_parameters(context.kit, CORNER, context.netlist, CELL, fit)
+    slews, loads, _ = spot.grids(context)
+    planned = plan.Planned()
+    plan.sensitivity(context, len(parameters), delay_sensitivity.SAMPLES, planned, "screening")
+    chosen = delay_sensitivity.chosen_points("screening", len(slews), len(loads))
+    _, jobs = delay_sensitivity.point_jobs(context, parameters, slews, loads, chosen)
+    centre = (slews[len(slews) // 2], loads[len(loads) // 2])
+    samples = delay_sensitivity.monte_carlo_jobs(context, parameters, *centre, delay_sensitivity.SAMPLES,
+                                                 delay_sensitivity.SEED)
+    assert planned.parts == {"sensitivity": common.analyses(jobs, "tran"),
+                             "second simulation": common.analyses(samples, "tran")}
+
+    # the grid runs the same decks at every point
+    grid = plan.Planned()
+    plan.sensitivity(context, len(parameters), delay_sensitivity.SAMPLES, grid)
+    assert grid.parts["sensitivity"] * len(chosen) == planned.parts["sensitivity"] * len(slews) * len(loads)
 
 
 # plans beside the steps

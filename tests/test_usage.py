@@ -136,6 +136,23 @@ def test_budget_counts_vela_runs_and_reports_signoff_apart(tmp_path, capsys):
     assert status(["budget", "--costs", str(costs), "--budget", "29"]) == 1
 
 
+def makefile_budget():
+    found = [line.split(":=")[1].strip() for line in (ROOT / "Makefile").read_text().splitlines()
+             if line.startswith("BUDGET :=")]
+    assert len(found) == 1
+    return float(found[0])
+
+
+@pytest.mark.parametrize("over, passes", [(-0.01, True), (0.0, True), (0.01, False)])
+def test_budget_of_the_makefile_just_past_its_limit(tmp_path, over, passes):
+    budget = makefile_budget()
+    costs = tmp_path / "costs"
+    step_record(costs, 1, "char", (budget + over) * 60 * 0.75)
+    step_record(costs, 2, "sensitivity", (budget + over) * 60 * 0.25)
+    step_record(costs, 3, "signoff", 600, apart=True)
+    assert status(["budget", "--costs", str(costs), "--budget", f"{budget:g}"]) == (0 if passes else 1)
+
+
 def test_budget_miss_open_only_under_its_pending_row(tmp_path, capsys):
     costs = tmp_path / "costs"
     step_record(costs, 1, "char", 30 * 60)

@@ -1365,7 +1365,8 @@ def planned_step(arguments, state):
         for cell, ctx in plan_cells(kit, arguments, corner_name, cells):
             if name == "sensitivity":
                 fit = transistors.read_fit(arguments.fit, corner_name)
-                plans.sensitivity(ctx, parameter_count(kit, corner_name, ctx, fit), arguments.samples, planned)
+                count = parameter_count(kit, corner_name, ctx, fit)
+                plans.sensitivity(ctx, count, arguments.samples, planned, arguments.points)
             elif name == "montecarlo":
                 plans.montecarlo(ctx, arguments.samples, planned)
                 state.setdefault(folder + ":mc", set()).add(cell)

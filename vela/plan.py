@@ -91,12 +91,14 @@ def bisection(settings):
     return constraint.bisection_transients(settings["criterion"], settings["passing"] - settings["failing"])
 
 
-def sensitivity(context, parameter_count, samples, plan):
+def sensitivity(context, parameter_count, samples, plan, points=delay_sensitivity.GRID):
     """Every parameter at plus and minus sigma between two nominal runs, at every point of
-    every delay row, and the kit mismatch samples of the second simulation."""
+    every delay row or at the screening points alone, and the kit mismatch samples of the
+    second simulation."""
     slews, loads, _ = spot_check.grids(context)
     arcs = delay_sensitivity.delay_arcs(context)
-    plan.add("sensitivity", len(arcs) * len(slews) * len(loads) * (2 * parameter_count + 2))
+    chosen = delay_sensitivity.chosen_points(points, len(slews), len(loads))
+    plan.add("sensitivity", len(arcs) * len(chosen) * (2 * parameter_count + 2))
     plan.add("second simulation", samples * len(arcs))
 
 

@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | Command | What it does |
 |---|---|
 | `make lib` | extracts the six cells, runs `vela pelgrom` on the full grid, then `vela char` with `--sigma sens --sigma mc --mc 200 --seed 1` on every described cell at tt_025C_1v80 into `out/` (nominal tables, the sensitivity path of the delays and of the constraints on their 3 x 3 subgrid, the Monte Carlo reference with 200 samples for delays and constraints, the validation rows in `reports/validation/` and the reports in `reports/`), merges `lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib` with the sigma tables that passed and checks every one of them against its rows |
-| `make test` | extracts the six cells, runs pytest, checks reports/builds.csv against the current inputs, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid, runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, and the clear delay and removal of dfrtp_4 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1 and dfrtp_4, the sensitivity path, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate of dfrtp_4's removal at the subgrid point (0, 0) from the spot check's fresh value, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
+| `make test` | extracts the six cells, runs pytest, checks reports/builds.csv against the current inputs, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid, runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, and the clear delay and removal of dfrtp_4 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1 and dfrtp_4, the delay sensitivity at the six points of each table where its screening is decided and checked, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate of dfrtp_4's removal at the subgrid point (0, 0) from the spot check's fresh value, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
 
 ## Tools
 
@@ -32,12 +32,14 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela lib -i out -o lib` | lib/vela_sky130_fd_sc_hd__CORNER.lib, the header attributes of the kit's Liberty of that corner with the cell groups |
 | `vela pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200` | mismatch arrays of each device, the Pelgrom fit with geometry factors, the held-out check, the split into nominal, correlated and uncorrelated parts, and the kit's own sigma at every geometry of the cells, in reports/pelgrom.md |
 | `vela sensitivity --cells cells/seq6.txt -i out --fit reports/pelgrom/tt_025C_1v80/fit.json` | early and late sigma tables of every delay and transition table in out/CORNER/CELL.lib, with the parameters of negligible share screened off the corners and centre of each table, and reports/sigma_CELL_CORNER.md |
+| `vela sensitivity ... --points screening` | the same at the four corners, the centre and the check point (2, 4) of each table alone, into out/CORNER/CELL.sigma_points.json, with no delay sigma table in out/CORNER/CELL.lib |
 | `vela montecarlo --cells cells/seq6.txt -i out --samples 200 --seed 1` | kit mismatch Monte Carlo at the validation points, with each sample's drawn shifts |
 | `vela validate --cells cells/seq6.txt -i out` | sensitivity sigma against the Monte Carlo reference, the shift check and the early and late order, as rows in reports/validation/CORNER.csv |
 | `vela constraint-sigma --cells cells/seq6.txt -i out --fit reports/pelgrom/tt_025C_1v80/fit.json --points subgrid` | early and late setup and hold sigma tables on the 3 x 3 subgrid in out/CORNER/CELL.lib, by re-bisection of each shifted parameter |
 | `vela constraint-validate --cells cells/seq6.txt -i out` | constraint sigma against 50 Monte Carlo samples at two opposite corners of each table, as rows in reports/validation/CORNER.csv, and the constraint section of reports/sigma_CELL_CORNER.md |
 | `vela check-sigma lib` | fails when a sigma table of the library lacks a passing validation row for exactly its values |
 | `vela rebuilt lib/LIB build/lib/LIB --sample --absent-in-built GROUP` | the committed library against a fresh one, figures within 1% or 0.5 ps, with the named groups allowed to be missing from the fresh one; with `--sample` only the cells that the fresh library holds are compared and the others are named |
+| `vela rebuilt ... --points-of build/out/CORNER/CELL.sigma_points.json` | as above, and the committed sigma tables that the file covers compared with it at its points alone, naming the points skipped |
 | `vela compare out --against mc` | histogram of the sigma error against Monte Carlo, and the misses |
 | `vela offgrid -i out` | direct bisections at two off-grid points of each constraint table against the table's interpolation |
 | `vela crosscheck -i out` | pin capacitance, leakage and internal energy against second simulations, and the clear or preset delay and the removal of each cell that has them, each against a deck of its own |
@@ -54,6 +56,8 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 
 A user error (a missing file, an unknown cell or corner, a garbled cell list or option) is one line on standard error with exit status 2. A check that ran and failed exits with status 1, and a failed ngspice run names its deck and run folder. A batch of four or more ngspice runs prints runs done of runs planned on standard error at each quarter of the batch.
 
+`vela sensitivity --points screening` runs every parameter at the four corners and the centre of each delay and transition table, decides the screening there and checks it at (2, 4), as a run over the grid does, and runs no other point. The sigma at each of these six points equals that of a run over the grid. A Liberty table cannot leave a point out, so out/CORNER/CELL.lib then holds no delay sigma table, and out/CORNER/CELL.sigma_points.json holds the figures that the Liberty writer would print at the six points, read back after writing. `vela validate` reads the figures at the four corners from that file, `vela lib` names the cell's delay sigma tables as left out, and `vela rebuilt --points-of` compares the committed tables with the file at its six points, names the 43 points of each table not run, and leaves the tables out of the comparison with the fresh library. A point run without a figure, or a file that is missing or garbled, fails. A later run over the grid removes the file.
+
 `vela constraint-sigma` and `vela constraint-validate` take `--point CELL:TABLE:ROW,COLUMN`, repeated for each point. The named cell then runs that validation point of the 3 x 3 subgrid alone, and joins the run if the cell list lacks it, while every other listed cell keeps all its validation points. TABLE is a table such as `setup_fall` or a timing_type such as `removal_rising`, which names every table of that type. A point of an undescribed cell is named as skipped, since the cell is not built and stands in `signoff/pending`. With `--point`, `--cells` may be left out, and the descriptions are then read from cells/.
 
 A cell that `--point` adds takes its nominal constraints from INPUT/CORNER/CELL.json, the full result of `vela char`. Where that is missing it takes CELL.partial.json, which `vela spot --results` writes with the fresh isolated bisection at the first grid point of each constrained edge and side state. That point is the subgrid point (0, 0). A chosen point that the partial result does not hold is refused before any run, and so is a missing or garbled partial result, each as a user error. `vela offgrid`, `vela crosscheck`, `vela validate` and `vela lib` read only CELL.json, and the partial result holds no tables for them.
@@ -66,7 +70,7 @@ A cell that `--point` adds takes its nominal constraints from INPUT/CORNER/CELL.
 
 ## Costs
 
-Before any step runs, `make test` goes through its steps once with `PLAN=1`, and `vela plan` counts the transients that each will run from the cell descriptions, the grids and the transistors of the extracted netlists. A bisection is counted as if it ran alone from its full bracket, with the reference transient where a delay is pushed out, the two bracket ends and the halvings down to the resolution. So a prediction that holds and a cached deck make the measured count lower, and only a widening makes it higher. A constraint sensitivity is counted with every shift re-bisected, as if none were screened. pytest, `cat` and the signoff step are not counted, and the plan says so.
+Before any step runs, `make test` goes through its steps once with `PLAN=1`, and `vela plan` counts the transients that each will run from the cell descriptions, the grids and the transistors of the extracted netlists. A bisection is counted as if it ran alone from its full bracket, with the reference transient where a delay is pushed out, the two bracket ends and the halvings down to the resolution. So a prediction that holds and a cached deck make the measured count lower, and only a widening makes it higher. A delay sensitivity is counted with every parameter at each point that it runs, as if none were screened, and the 100 samples of its second simulation. At the six screening points every parameter runs, so there the count is exact when no deck is cached, 496 transients for dfxtp_1 against 3,334 over the grid. A constraint sensitivity is counted with every shift re-bisected, as if none were screened. pytest, `cat` and the signoff step are not counted, and the plan says so.
 
 Each step of `make test` then runs under `vela step`, which names a ledger in `VELA_LEDGER`. Every ngspice job that VELA starts adds a line to it, a run with its run folder and a cached job with no cost. After the step, the ngspice core-minutes are the user plus system CPU in each run folder's usage.json, and the transients are counted in each run's ngspice output. A missing or garbled ledger, usage.json or output fails the step. The step then prints one line:
 
