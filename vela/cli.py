@@ -20,6 +20,7 @@ from vela.context import characterised as stored_results
 from vela.context import measured_places, partial_result, stored_result
 from vela.context import context as make_context
 from vela.extract import ExtractError, extract
+from vela.liberty import points as sigma_points
 from vela.liberty import readback, update, writer
 from vela.liberty import sigma as sigma_groups
 from vela.liberty.header import HeaderError, read_header
@@ -181,6 +182,10 @@ def command_lib(arguments):
         text, left_out = validation.admit(text, rows)
         for place, reason in left_out:
             print(f"left out of {name}: {place}: {reason}")
+        for path in sorted(folder.glob(f"*{sigma_points.SUFFIX}")):
+            cell = path.name.removesuffix(sigma_points.SUFFIX)
+            print(f"left out of {name}: the delay sigma tables of {cell}, whose sensitivity ran at some "
+                  f"points alone ({path})")
         target = Path(arguments.out) / f"{name}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text)
@@ -316,6 +321,10 @@ def sensitivity_arguments(parser):
                         help="kit mismatch samples of the second simulation")
     parser.add_argument("--seed", type=int, default=delay_sensitivity.SEED)
     parser.add_argument("--reports", default="reports", help="folder for the report")
+    parser.add_argument("--points", choices=delay_sensitivity.POINTS, default=delay_sensitivity.GRID,
+                        help="grid: every point of each table, written into the cell's .lib; screening: "
+                             "the four corners, the centre and the check point alone, whose figures go "
+                             "to CELL.sigma_points.json while the .lib takes no delay sigma table")
 
 
 def read_fit(path, corner_name):
@@ -325,12 +334,14 @@ def read_fit(path, corner_name):
     return fit
 
 
-def sensitivity_step(kit, ctx, result, fit, folder, reports, samples, seed, command):
-    """Delay and transition sigma of one cell over the full grid, written into folder/CELL.lib."""
+def sensitivity_step(kit, ctx, result, fit, folder, reports, samples, seed, command,
+                     points=delay_sensitivity.GRID):
+    """Delay and transition sigma of one cell over the full grid, written into folder/CELL.lib,
+    or at the screening points alone, written to folder/CELL.sigma_points.json."""
     cell, corner_name = ctx.cell, ctx.corner.name
     slews, loads = np.array(result["slews"]), np.array(result["loads"])
     try:
-        sigma = delay_sensitivity.characterise(ctx, fit, slews, loads, samples, seed)
+        sigma = delay_sensitivity.characterise(ctx, fit, slews, loads, samples, seed, points=points)
         delay_sensitivity.check_nominal(sigma, result)
     except delay_sensitivity.ScreeningError as error:
         raise SystemExit(f"vela sensitivity: {cell} at {corner_name}: {error}; "
@@ -355,8 +366,13 @@ def sensitivity_step(kit, ctx, result, fit, folder, reports, samples, seed, comm
         raise SystemExit(f"vela sensitivity: {cell} at {corner_name}: the kit mismatch Monte "
                          f"Carlo differs from the sensitivity sigma by more than 35%: {shown}; "
                          f"no sigma table written")
-    delay_sensitivity.write_library(kit, ctx, result, sigma, folder / f"{cell}.lib",
-                                    Path(ctx.build) / "readback" / corner_name / f"{cell}.sigma.lib")
+    beside = delay_sensitivity.write_library(kit, ctx, result, sigma, folder / f"{cell}.lib",
+                                             Path(ctx.build) / "readback" / corner_name / f"{cell}.sigma.lib")
+    if beside:
+        print(f"wrote the ocv_sigma figures of {cell} at {len(sigma['run'])} of {len(slews) * len(loads)} "
+              f"points into {beside}, read back equal to {cell}.sigma.json; {folder / f'{cell}.lib'} "
+              f"holds no delay sigma table; report {target}")
+        return sigma
     print(f"wrote the ocv_sigma tables of {cell} into {folder / f'{cell}.lib'}, read back "
           f"equal to {cell}.sigma.json; report {target}")
     return sigma
@@ -370,7 +386,7 @@ def command_sensitivity(arguments):
         folder = Path(arguments.input) / corner_name
         for cell, result, ctx in characterised(kit, arguments, corner_name, "sensitivity"):
             sensitivity_step(kit, ctx, result, fit, folder, arguments.reports, arguments.samples,
-                             arguments.seed, command)
+                             arguments.seed, command, arguments.points)
 
 
 def montecarlo_arguments(parser):
@@ -747,6 +763,27 @@ def load_json(path, what):
         raise validation.ValidationError(f"{path}: not JSON: {error}") from None
 
 
+def written_sigma(folder, cell, sigma):
+    """The delay sigma tables as written: the cell's .lib after a run over the grid, the
+    figures at the points run after a run at the screening points."""
+    try:
+        which, run = delay_sensitivity.points_run(sigma)
+    except transistors.SensitivityError as error:
+        raise validation.ValidationError(str(error)) from None
+    if which == delay_sensitivity.GRID:
+        return validation.read_library(folder / f"{cell}.lib", wrap=True)
+    path = sigma_points.path_of(folder, cell)
+    try:
+        record = sigma_points.read(path)
+    except sigma_points.PointsError as error:
+        raise validation.ValidationError(f"{error}; run vela sensitivity again") from None
+    if (record["cell"], record["corner"]) != (cell, sigma["corner"]) \
+            or [tuple(point) for point in record["points"]] != run:
+        raise validation.ValidationError(f"{path} holds {record['cell']} at {record['corner']} at other "
+                                         f"points than {cell}.sigma.json; run vela sensitivity again")
+    return validation.point_records(record)
+
+
 def validate_corner(kit, corner_name, cells, cells_folder, folder, kit_path, tests, order_count,
                     rows_folder, command):
     """Delay and transition rows of the described cells at one corner, written to rows_folder.
@@ -765,7 +802,7 @@ def validate_corner(kit, corner_name, cells, cells_folder, folder, kit_path, tes
         result = load_json(folder / f"{cell}.json", "characterised result")
         sigma = load_json(folder / f"{cell}.sigma.json", "sensitivity result")
         samples = delay_samples.read_samples(folder / f"{cell}.mc.json")
-        library = validation.read_library(folder / f"{cell}.lib", wrap=True)
+        library = written_sigma(folder, cell, sigma)
         outcome = validation.validate_cell(result, sigma, samples, library, kit_sigmas, header, tests,
                                            order_count, description=description)
         outcomes.append(outcome)
@@ -1241,14 +1278,26 @@ def rebuilt_arguments(parser):
     parser.add_argument("--sample", action="store_true",
                         help="the built library holds a sample of the cells; the committed cells outside "
                              "it are left out and named")
+    parser.add_argument("--points-of", action="append", default=[], metavar="FILE",
+                        help="CELL.sigma_points.json of vela sensitivity --points screening: the committed "
+                             "sigma tables it covers are compared at its points alone and the others named; "
+                             "repeat for each file")
+
+
+def point_list(points):
+    return ", ".join(f"({row}, {column})" for row, column in points)
 
 
 def command_rebuilt(arguments):
     outcome = rebuilt.compare_files(arguments.committed, arguments.built, arguments.absent_in_built,
-                                    arguments.sample)
+                                    arguments.sample, arguments.points_of)
     if outcome.outside:
         print(f"rebuilt: committed cells outside the built sample, not compared here: "
               f"{', '.join(outcome.outside)}")
+    for item in outcome.partial:
+        print(f"rebuilt: {item['tables']} sigma tables of {item['cell']} compared with {item['path']} at "
+              f"{len(item['points'])} points, {point_list(item['points'])}; skipped at the "
+              f"{len(item['skipped'])} points not run, {point_list(item['skipped'])}")
     left = ", ".join(f"{name} {count}" for name, count in outcome.absent.items())
     print(f"rebuilt: {arguments.committed} against {arguments.built}: {outcome.figures} figures in "
           f"{outcome.groups} groups, {outcome.table_figures} of them timing table figures within "
@@ -1451,7 +1500,8 @@ def planned_step(arguments, state):
         for cell, ctx in plan_cells(kit, arguments, corner_name, cells):
             if name == "sensitivity":
                 fit = transistors.read_fit(arguments.fit, corner_name)
-                plans.sensitivity(ctx, parameter_count(kit, corner_name, ctx, fit), arguments.samples, planned)
+                count = parameter_count(kit, corner_name, ctx, fit)
+                plans.sensitivity(ctx, count, arguments.samples, planned, arguments.points)
             elif name == "montecarlo":
                 plans.montecarlo(ctx, arguments.samples, planned)
                 state.setdefault(folder + ":mc", set()).add(cell)
@@ -1633,6 +1683,8 @@ def compare_inputs(arguments):
 def rebuilt_inputs(arguments):
     existing(arguments.committed)
     existing(arguments.built)
+    for path in arguments.points_of:
+        existing(path, "run vela sensitivity --points screening first")
 
 
 def pelgrom_inputs(arguments):
@@ -1672,7 +1724,8 @@ USER_ERRORS = (kits.KitError, CellListError, DescriptionError, PartialResultErro
                OSError, update.UpdateError, provenance.ProvenanceError)
 RUN_ERRORS = (CharacterisationError, spice.SpiceError, statistics.StatisticsError, writer.LibertyError,
               readback.ReadbackError, HeaderError, rebuilt.RebuiltError, NetlistError, ExtractError,
-              pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError, plans.PlanError)
+              pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError, plans.PlanError,
+              sigma_points.PointsError)
 
 
 def parser_of_commands():
