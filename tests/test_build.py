@@ -193,3 +193,11 @@ def test_table_listed_as_left_out_must_be_absent():
         cli.absent(lambda: (1, 2), cli.spot.SpotError, "pin D")
     with pytest.raises(cli.spot.SpotError, match="does not parse"):
         cli.absent(broken, cli.spot.SpotError, "pin D")
+
+
+def test_garbled_record_stops_the_build_before_its_runs(tree, monkeypatch, capsys):
+    Path("reports/builds.csv").write_text("cell,corner\n")
+    called = []
+    monkeypatch.setattr(cli, "characterise_corner", lambda *arguments, **options: called.append(1))
+    assert build() == 2
+    assert "reports/builds.csv:1: the header is not" in capsys.readouterr().err and not called

@@ -1058,6 +1058,10 @@ def build_inputs(arguments):
     arguments.corner, arguments.netlist = arguments.corner_names, "extracted"
     kit_sigma_coverage(arguments, arguments.cell_names)
 
+    # the record is read now, so that a garbled one stops the build before its runs
+    if Path(arguments.builds).exists():
+        provenance.read(arguments.builds)
+
 
 def build_options(arguments, command):
     """The options of vela char for one cell-corner of a build."""
