@@ -1,6 +1,6 @@
 # Delay and transition sigma of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Written by `vela char --cells cells/seq6.txt --netlist extracted --sigma sens --sigma mc --mc 200 --seed 1 --corner tt_025C_1v80 -o out --fit reports/pelgrom/tt_025C_1v80/fit.json --rows reports/validation --reports reports --jobs 8` at commit 90c44d2 with uncommitted changes, from the netlist build/extracted/sky130_fd_sc_hd__dfxtp_1.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 a201d301d47c).
+Written by `vela --build /work/wt-lib/build build --cells dfxtp_1 --corners tt_025C_1v80 --jobs 4` at commit f9473ac, from the netlist build/extracted/sky130_fd_sc_hd__dfxtp_1.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
 
 ## Method
 
@@ -24,10 +24,28 @@ A run with every parameter restored closes each deck and must repeat the opening
 
 | Step | ngspice runs | Transients | Wall time (s) |
 |---|---|---|---|
-| sensitivity, 7 x 7 grid | 7 | 3234 | 3 |
-| kit mismatch Monte Carlo, one point | 100 | 100 | 2 |
+| sensitivity, 49 points of the 7 x 7 grid | 11 | 3234 | 3 |
+| kit mismatch Monte Carlo, one point | 100 | 100 | 1 |
 
-7 of the 7 sensitivity decks and 100 of the 100 Monte Carlo decks came from the result cache.
+11 of the 11 sensitivity decks and 100 of the 100 Monte Carlo decks came from the result cache.
+
+## Screening
+
+Every parameter runs at (0, 0), (0, 6), (6, 0), (6, 6), (3, 3), the four corners and the centre of each table. A parameter whose share of the variance is below 0.05% at all of them in every table is dropped at every other point, as long as the dropped shares add to less than 0.5% at each of them in every table. Otherwise every parameter is kept. A dropped parameter's plus and minus runs are not simulated off these points, and it contributes nothing there. No parameter is below the limit, so every parameter is kept. The nearest is X16 vth0, whose share reaches 0.0594% in rise_transition at (0, 0).
+
+The check point (2, 4) runs every parameter as well. Its screened early and late sigma must agree with those of every parameter within 1%, or the command fails before the screened runs. The table holds the screened value there.
+
+| Table | Early, every parameter (ps) | Early, screened (ps) | Late, every parameter (ps) | Late, screened (ps) | Largest difference |
+|---|---|---|---|---|---|
+| cell_rise | 9.3669 | 9.3669 | 10.1733 | 10.1733 | 0.000% |
+| cell_fall | 7.7988 | 7.7988 | 8.4243 | 8.4243 | 0.000% |
+| rise_transition | 5.6410 | 5.6410 | 6.0493 | 6.0493 | 0.000% |
+| fall_transition | 4.0151 | 4.0151 | 4.5693 | 4.5693 | 0.000% |
+
+| Runs | Transients |
+|---|---|
+| screened | 3234 |
+| every parameter at every point | 3234 |
 
 ## Early and late at the table corners
 
@@ -52,7 +70,7 @@ A run with every parameter restored closes each deck and must repeat the opening
 
 ## Largest contributors
 
-Share of the response variance, s_k^2 x_k^2 + c_k^2 x_k^4 / 2 over the sum with x_k the shift, of the five largest parameters of each table: the mean over the 49 points and the range.
+Share of the response variance, s_k^2 x_k^2 + c_k^2 x_k^4 / 2 over the sum with x_k the shift, of the five largest parameters of each table: the mean over the 49 points run and the range.
 
 ### cell_rise
 
@@ -109,14 +127,14 @@ The drawn spread of each parameter over the samples, divided by its shift, lies 
 
 ## Constraint sigma
 
-Written by `vela char --cells cells/seq6.txt --netlist extracted --sigma sens --sigma mc --mc 200 --seed 1 --corner tt_025C_1v80 -o out --fit reports/pelgrom/tt_025C_1v80/fit.json --rows reports/validation --reports reports --jobs 8` at commit 90c44d2 with uncommitted changes. Each shifted parameter is re-bisected against the shifted cell's own reference delay, measured in the same deck, from the nominal constraint with a secant step and a bracket of plus or minus 12 ps that widens until it holds, to 0.5 ps. Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) bound the change by abs(delta_delay - 1.1 delta_reference) / slope, with the slope taken over the 1 ps after the nominal constraint. A parameter whose bounds at plus and minus sigma are both below 0.25 ps is not re-bisected and counts as unchanged, as long as the screened bounds together move the sigma by less than 1%; otherwise the largest go back to re-bisection. Where the glitch limit or the final state sets the nominal constraint, every parameter is re-bisected from the nominal.
+Written by `vela --build /work/wt-lib/build build --cells dfxtp_1 --corners tt_025C_1v80 --jobs 4` at commit f9473ac. Each shifted parameter is re-bisected against the shifted cell's own reference delay, measured in the same deck, from the nominal constraint with a secant step and a bracket of plus or minus 12 ps that widens until it holds, to 0.5 ps. Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) bound the change by abs(delta_delay - 1.1 delta_reference) / slope, with the slope taken over the 1 ps after the nominal constraint. A parameter whose bounds at plus and minus sigma are both below 0.25 ps is not re-bisected and counts as unchanged, as long as the screened bounds together move the sigma by less than 1%; otherwise the largest go back to re-bisection. Where the glitch limit or the final state sets the nominal constraint, every parameter is re-bisected from the nominal.
 
 | Step | Transients |
 |---|---|
 | nominal reference, pass check and slope, 5 a point | 180 |
 | screening, 2 a shift | 4608 |
 | re-bisection | 8284 |
-| all, 36 points, 12 s wall | 13072 |
+| all, 36 points, 11 s wall | 13072 |
 
 | Table | Subgrid place | Related slew (ps) | Constrained slew (ps) | Nominal (ps) | Set by | Screened | Re-bisected | Screened move of sigma | Early (ps) | Late (ps) | Transients | Wall (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -199,7 +217,7 @@ Written by `vela char --cells cells/seq6.txt --netlist extracted --sigma sens --
 
 ### Against Monte Carlo
 
-200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 16 ps. 15203 transients in 4 s wall with 200 of the 200 sample decks from the result cache, 9.00 transients a bisection, 0 of 1600 bisections widened. The prediction from q lay 1.00 ps from the bisected value in the median, 15.00 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
+200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 16 ps. 15203 transients in 3 s wall with 200 of the 200 sample decks from the result cache, 9.00 transients a bisection, 0 of 1600 bisections widened. The prediction from q lay 1.00 ps from the bisected value in the median, 15.00 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
 
 The drawn shifts of the 32 parameters have variance ratios to the kit's sigmas from 0.802 to 1.310, each inside its bounds at 0.1% for the whole run (from 0.589 to 1.563).
 
