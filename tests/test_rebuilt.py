@@ -7,7 +7,7 @@ import pytest
 
 from vela import cli
 from vela.checks import rebuilt, validation
-from vela.liberty import writer
+from vela.liberty import update, writer
 
 LIBRARY = Path(__file__).parent.parent / "lib" / "vela_sky130_fd_sc_hd__tt_025C_1v80.lib"
 ABSENT = ("ocv_sigma_rise_constraint",)
@@ -182,10 +182,9 @@ def test_committed_library(tmp_path):
 def test_sample_leaves_out_the_cells_the_build_lacks(tmp_path):
     text = LIBRARY.read_text()
     assert 'cell ("sky130_fd_sc_hd__dfrtp_4")' in text and 'cell ("sky130_fd_sc_hd__dfxtp_1")' in text
-    start = text.index('    cell ("sky130_fd_sc_hd__dfrtp_4")')
-    end = text.index('    cell ("sky130_fd_sc_hd__dfxtp_1")')
+    head, groups, tail = update.split_library(text)
     built = tmp_path / LIBRARY.name
-    built.write_text(text[:start] + text[end:])
+    built.write_text(head + "".join(group for cell, group in groups if cell != "sky130_fd_sc_hd__dfrtp_4") + tail)
     assert any("missing from the built library" in line for line in rebuilt.differences(LIBRARY, built))
     outcome = rebuilt.compare_files(LIBRARY, built, sample=True)
     assert outcome.differences == [] and outcome.outside == ["cell sky130_fd_sc_hd__dfrtp_4"]
