@@ -9,6 +9,7 @@ from vela.checks import spot
 from vela.context import Context, partial_problem
 from vela.extract import extract
 from vela.kit import Kit, corner, trimmed_models
+from vela.liberty import update
 from vela.liberty.header import read_header
 
 ROOT = Path(__file__).parents[1]
@@ -62,10 +63,11 @@ def test_committed_values_read_in_seconds():
 def test_table_missing_from_the_library_fails(tmp_path):
     text = LIBRARY.read_text()
     start = text.index('cell ("sky130_fd_sc_hd__dfxtp_1")')
-    cell = text[start:]
+    cell = dict(update.split_library(text)[1])["sky130_fd_sc_hd__dfxtp_1"]
     assert cell.count('timing_type : "hold_rising";') == 1
     path = tmp_path / LIBRARY.name
-    path.write_text(text[:start] + cell.replace('timing_type : "hold_rising";', 'timing_type : "hold_falling";'))
+    path.write_text(text[:start] + text[start:].replace(
+        cell.strip(), cell.strip().replace('timing_type : "hold_rising";', 'timing_type : "hold_falling";'), 1))
     library, units = spot.read_library(path)
     with pytest.raises(spot.SpotError, match="missing from the library"):
         spot.committed(library, units, spot_named("rise_constraint", "hold_rising"))
@@ -73,7 +75,8 @@ def test_table_missing_from_the_library_fails(tmp_path):
 
 def test_garbled_library_fails(tmp_path):
     path = tmp_path / LIBRARY.name
-    path.write_text(LIBRARY.read_text()[:20000])
+    text = LIBRARY.read_text()
+    path.write_text(text[:text.rindex("\n", 0, 20000) + 1])
     with pytest.raises(spot.SpotError, match="never closed|ends inside"):
         spot.read_library(path)
 
