@@ -93,6 +93,8 @@ The signoff step is timed apart and does not count against the budget. Its ngspi
 
 The library is built one cell-corner at a time. `make lib CELLS="dfrtp_4 dlxtp_1" CORNERS=tt_025C_1v80` builds only those cell-corners; cell names may carry the library prefix or not, and `CELLS` may also name a cell list. With no arguments every described cell of cells/seq6.txt is built at the three corners. `vela build` does the work that `make lib` starts.
 
+A cell-corner takes hours of ngspice CPU, most of it in the constraint sensitivity and the constraint Monte Carlo. reports/builds.csv gives the measured cost of each stage of every cell-corner built, and reports/bench.md projects the whole library from it.
+
 For each cell-corner the build runs the stages of `vela char` into `out/` (nominal tables, the delay sensitivity over the full grids, the constraint sensitivity on the 3 x 3 subgrids, the 200-sample Monte Carlo references and their validation rows) and then updates exactly that cell-corner's part of the committed files.
 
 | File | What changes |

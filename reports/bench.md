@@ -19,3 +19,14 @@ average at the start of each run is given.
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | before | `bench/nominal.py --label before --revision HEAD --jobs 4` | 30108e5 | 8 cores, AMD EPYC | 4 | 9.8 | 988 | 50.4 | 380 | 5953 | 0.508 | 360 | 16.33 | no record |
 | after | `bench/nominal.py --label after --jobs 4` | 54da9d6 with uncommitted changes | 8 cores, AMD EPYC | 4 | 10.7 | 668 | 32.8 | 60 | 3877 | 0.508 | 360 | 10.57 | 9.01 |
+
+## Library projection
+
+reports/builds.csv records the cost of each cell-corner that `vela build` put into the library. Its total rows give the two built so far.
+
+| cell-corner | build commit | sigma tables | transients | ngspice core-minutes |
+|---|---|---|---|---|
+| dfxtp_1 at tt_025C_1v80 | f9473ac | 8 | 36,546 | 162.65 |
+| dfrtp_4 at tt_025C_1v80 | faafb2f | 12 | 61,214 | 443.30 |
+
+Both cost about 4,900 transients for each sigma table (delay, transition and constraint tables alike, as listed in `vela.checks.validation.SIGMA_TABLES`) and 0.37 s of ngspice CPU for each transient. The six cells have 68 sigma tables a corner, so the three corners come to about 1.0 million transients and 6,200 ngspice core-minutes, about 13 hours on 8 cores. The runs behind both rows shared the machine with other ngspice work at a load average of 7 to 18 on 8 cores, which raises the CPU time of a transient, so the hours are an upper estimate. The projection takes no account of the side states of sdfxtp_1 or of a slower transient at ss_100C_1v60.
