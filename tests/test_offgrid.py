@@ -355,3 +355,9 @@ def test_library_is_read_before_a_fresh_result_runs(listed, library, bisections,
     path = library(left_out=["pin RESET_B (CLK removal_rising) rise_constraint"])
     assert status(listed + ["--library", str(path)]) == (1, "")
     assert bisections.runs == []
+
+
+@pytest.fixture(autouse=True)
+def no_table_left_out(tmp_path, monkeypatch):
+    """The checks here judge their own libraries, whatever the project's pending list leaves out."""
+    monkeypatch.setattr(cli, "PENDING", tmp_path / "pending")

@@ -183,6 +183,7 @@ def test_offgrid_plan_counts_the_bisections_of_the_library_check(tmp_path, monke
     monkeypatch.setattr(offgrid.constraint, "run_rows",
                         lambda context, rows, workers=None: ran.extend(rows) or [[{"value": 0.0}]] * len(rows))
     ctx = cli.context(Kit(), CORNER, cell, "extracted", 1, describe(cell, cells.parent))
-    rows = offgrid.check_library(ctx, product.LibraryTables(library, cell, CORNER))
-    assert len(rows) == 18 and len(ran) == 22
+    left_out = cli.left_out_tables(ctx.description, CORNER)
+    rows = offgrid.check_library(ctx, product.LibraryTables(library, cell, CORNER), left_out)
+    assert len(rows) == 18 - 2 * len(left_out) and len(ran) == 22 - 2 * len(left_out)
     assert planned == {"bisections": constraint.planned_transients(ran)}

@@ -1350,9 +1350,7 @@ PENDING = Path("signoff/pending")
 
 def left_out_tables(description, corner_name):
     """Labels of the tables that a build left out of the library for missing off the grid."""
-    keys = update.left_out_keys(PENDING.read_text()) if PENDING.is_file() else set()
-    return {found.label for found in spot.spots(description)
-            if update.left_out_key(description.cell, corner_name, found.arc, found.kind) in keys}
+    return offgrid.left_out_labels(description, corner_name, PENDING.read_text() if PENDING.is_file() else "")
 
 
 def absent(read, error_type, place):

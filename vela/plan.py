@@ -1,4 +1,5 @@
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from vela.checks import clear as clear_check
 from vela.checks import crosscheck as crosscheck_check
@@ -10,6 +11,8 @@ from vela.measure.common import analyses
 from vela.variation.montecarlo import delay as delay_samples
 from vela.variation.sensitivity import constraint as constraint_sensitivity
 from vela.variation.sensitivity import delay as delay_sensitivity
+
+PENDING = "signoff/pending"
 
 
 class PlanError(Exception):
@@ -47,19 +50,30 @@ def nominal(context, plan):
     plan.add("state", analyses([job], "tran"))
 
 
+def left_out(context):
+    """Labels of the cell's tables that a build left out of the library."""
+    pending = Path(PENDING).read_text() if Path(PENDING).is_file() else ""
+    return offgrid_check.left_out_labels(context.description, context.corner.name, pending)
+
+
 def offgrid(context, with_result, plan):
     """Two points off the grid of every constraint and pulse table, each edge and side state
     bisected alone from its full bracket, from the cell's result or else from the library."""
     _, _, slews = spot_check.grids(context)
     targets = (offgrid_check.result_targets if with_result else offgrid_check.library_targets)(
         context.description, slews)
+
+    # a table that a build left out of the library is not checked
+    if not with_result:
+        targets = [target for target in targets if target.table_name not in left_out(context)]
     rows = [row for target in targets for row in offgrid_check.target_rows(context, target)]
     plan.add("bisections", constraint.planned_transients(rows))
 
 
 def spot(context, plan):
     """The first point of every table: one delay deck an arc and an isolated bisection an edge."""
-    found = spot_check.batch(context, spot_check.spots(context.description))
+    found = spot_check.batch(context, [found for found in spot_check.spots(context.description)
+                                       if found.label not in left_out(context)])
     plan.add("delay", analyses(list(found.delay_jobs.values()), "tran"))
     plan.add("bisections", sum(constraint.planned_transients(rows) for rows in found.search_rows.values()))
 

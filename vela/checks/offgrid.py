@@ -6,6 +6,7 @@ import numpy as np
 from vela.checks import spot
 from vela.checks.interpolate import InterpolationError, bilinear, linear
 from vela.context import CharacterisationError
+from vela.liberty import update
 from vela.measure import constraint
 from vela.measure import pulse
 
@@ -159,10 +160,17 @@ def check_points(context, found):
     return judged(context.cell, targets, [value for _, value in found], direct_values(context, targets))
 
 
-def check_library(context, library):
+def check_library(context, library, left_out=()):
     """Rows of every constraint and pulse table of a cell without a fresh result, against its
     tables in a library; every table is read before any run."""
-    return check_points(context, library_points(context, library))
+    return check_points(context, library_points(context, library, left_out))
+
+
+def left_out_labels(description, corner_name, pending_text):
+    """Labels of the tables that a build left out of the library for missing off the grid."""
+    keys = update.left_out_keys(pending_text)
+    return {found.label for found in spot.spots(description)
+            if update.left_out_key(description.cell, corner_name, found.arc, found.kind) in keys}
 
 
 def report(rows):

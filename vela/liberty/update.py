@@ -11,7 +11,6 @@ from vela.liberty import writer
 
 CELL_OPEN = re.compile(r'^    cell \("([^"]+)"\) \{$')
 GROUP_CLOSE = "    }"
-LIBRARY_NAME = "vela_{library}__{corner}"
 PENDING_GAP = 2
 
 
