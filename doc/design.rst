@@ -228,21 +228,27 @@ Constraint sigma
    * - Run
      - Transients
      - Purpose
-   * - nominal
-     - 5
-     - reference, pass test at the nominal constraint, the three conditions 0.5 ps below it, the delay at the nominal constraint and 1 ps later
-   * - screening, each shift
+   * - nominal search
+     - about 12
+     - the reference, the search from a 24 ps bracket around the table's value to 0.5 ps, the pass test at its failing end, and the delays at both final ends
+   * - screen, each shift
      - 2
-     - the reference and the delay at the nominal constraint
-   * - re-bisection, each shift
+     - the reference and the delay at the nominal search's value
+   * - search, each shift
      - about 9
-     - the reference, the two ends of a 12 ps bracket around the secant start, widenings, and 6 steps to 0.5 ps
+     - the reference, the two ends of a 24 ps bracket around the predicted start, widenings, and the steps to 0.5 ps
 
-The nominal run decides what sets the constraint. If, 0.5 ps below the nominal constraint, only the pushout condition fails while Q still reaches its final state and stays within the glitch limit, the pushout sets it and the parameters are screened. The change of the constraint under a shift is then estimated as (delta_delay - 1.1 delta_reference) / slope, with the slope of the delay against the data edge over the 1 ps after the nominal constraint. The slope there is shallower than at the crossing, so the estimate is larger than the change. A parameter whose estimate at plus and at minus sigma is below 0.25 ps is not re-bisected and counts as unchanged, as long as the most variance that the screened parameters could add within their bounds moves the sigma by less than 1%. Otherwise the screened parameter with the largest bound is re-bisected, and the move is checked again with the re-bisected changes. A shifted cell that does not capture at the nominal constraint has no bound and is re-bisected from the nominal plus 12 ps.
+The nominal search decides what sets the constraint. It runs in the deck of the shifted searches with the same method, regula falsi where a delay is pushed out and bisection where the glitch limit decides, so that every change is taken against a value with the same bias. It must hold and land within 1 ps of the table's value. Where, at its failing end, only the pushout condition fails while Q still reaches its final state and stays within the glitch limit, the pushout sets the constraint. The slope of the delay against the data edge is taken across the boundary, between the delays at the two final ends, or 0.25 ps below the passing end where the ends are closer than that.
 
-Where the glitch limit or the final state sets the constraint, nothing is screened and every shift is re-bisected from the nominal constraint. The edge's criterion decides this before any run. A glitch-limited point has no reference delay, so its nominal run is two trials, at the nominal constraint and 0.5 ps below it, and the report gives its screened count as zero.
+Where the pushout sets the constraint, the screen's two transients of a shift give the signed change (delta_delay - 1.1 delta_reference) / slope. Its absolute value is the shift's bound. A parameter whose bounds at plus and minus sigma are below 0.25 ps is dropped and counts as unchanged, as long as the most variance that the dropped parameters could add within their bounds moves the sigma by less than 1%. Otherwise the dropped parameter with the largest bound is searched, and the move is checked again. A kept parameter takes its signed changes in place of a search where both are below a tenth of the point's screened sigma, the root sum of the signed changes, and agree in size within 25% or 0.1 ps. Near the capture cliff the linear change overshoots, so a larger or lopsided one is searched. A shifted cell that does not capture at the nominal value has no estimate and is searched.
 
-The re-bisection uses the trial and the bracket ends of the nominal search deck, imported from it, so the pass test is the same. Its start is the nominal constraint plus the screening estimate. Early and late sigma come from the changes as for the delays, by the diagonal quadratic response and its semi-deviations.
+Each table runs the four corners and the centre of its subgrid first, every one with the screen. At the other points the screen runs only where that is cheaper. Without it, the parameters dropped at all five points count as unchanged, provided their bounds move the sigma by less than 1% at each of the five, and every other parameter is searched. The cost of each mode comes from the five points' mean transients, and the report names the mode chosen and both costs.
+
+A searched shift starts from the nominal plus that parameter's change at the previous subgrid point of the row, or else plus the screen's signed change, with a bracket of plus or minus 12 ps that widens until it holds. Where the pushout decides, each trial is placed by the Illinois step on the output voltage at the pushout limit time, which is continuous in the data edge time on both sides of the boundary. The secant point is used only between a passing and a failing end whose voltages have opposite signs, and a point within a quarter of the bracket from either end becomes the midpoint. Every trial checks the other conditions of the pass test, and a trial that fails is the failing end whatever its voltage. Where the glitch limit decides, the peak excursion is a step in the data edge time, so the search is a bisection. Both stop when the ends lie within 0.5 ps, in the ngspice control script. The nominal tables and the Monte Carlo samples keep the plain bisection.
+
+Where the glitch limit or the final state sets the constraint, nothing is screened and every shift is searched. The edge's criterion decides this before any run. A glitch-limited point has no reference delay, and the report gives its screened count as zero.
+
+The pushout point of each table with the steepest slope runs again with every parameter that was dropped or stood in searched. Its early and late sigma must agree with those built within 1% of the searched sigma or 0.25 ps, or the command fails and writes no sigma table. The searches use the trial and the bracket ends of the nominal search deck, imported from it, so the pass test is the same. Early and late sigma come from the changes as for the delays, by the diagonal quadratic response and its semi-deviations.
 
 The tables are written into the timing group of their own arc, found by pin, related pin and timing_type, after each rise_constraint and fall_constraint, as ocv_sigma_rise_constraint and ocv_sigma_fall_constraint with sigma_type early and late, on the template vela_constraint with their own index_1 and index_2 of three slews. The written library is read back and must equal the stored values and axes, and OpenSTA must read it with no warning. OpenSTA 3.1.0 looks constraint sigmas up under the name ocv_sigma_rise_constraiint and skips the correctly named groups unread, so its reading checks nothing inside them and a constraint sigma does not reach a POCV slack.
 
@@ -253,7 +259,7 @@ CI's build/lib therefore has no constraint sigma tables, nor delay sigma tables 
 Constraint Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``vela constraint-validate`` runs 50 samples of the kit's mismatch with the seeds of the delay samples. The delay sample deck holds no bisection, so each constraint sample is its own deck: it reads the drawn parameters and bisects each validation point with the nominal pass test from the response q at the sample's drawn shifts, computed inside the deck, with a bracket of plus or minus 16 ps that widens until it holds. Where a delay sample set of the same seeds exists, each sample also measures the delays at the four corners of the delay tables, and its drawn shifts and delays must equal those of the delay sample of its seed. Without such a set, as for the removal point of dfrtp_4 in CI, the delays would be compared with nothing and are not measured. The shift check, the control-variate estimate and its bootstrap errors are those of the delay validation. The bound is 20% of the reference or 2 ps, whichever is larger, early and late, at every validation point, and a miss fails the command. The early and late order is checked as for the delays, with the same threshold for the whole run. In the 50-sample run of reports/sigma_dfxtp_1_tt_025C_1v80.md the standard error of the difference is 0.4 to 3.7 ps, so no point of dfxtp_1 at tt_025C_1v80 is resolved and the check judges nothing there. The rows go into reports/validation/CORNER.csv beside the delay rows, replacing rows of the same key, and are hashed over the table as written in the library.
+``vela constraint-validate`` runs 50 samples of the kit's mismatch with the seeds of the delay samples. The delay sample deck holds no bisection, so each constraint sample is its own deck: it reads the drawn parameters and bisects each validation point with the nominal pass test from the response q at the sample's drawn shifts, computed inside the deck. The first bracket is that prediction plus or minus a tenth of the point's sigma from the sensitivity result, or 4 ps where that is larger, and widens until it holds. Both ends are simulated and checked, so the bracket sets the transients and not the value. A point whose sigma is missing, not finite or not positive is refused, and the samples result records each point's half-width. Where a delay sample set of the same seeds exists, each sample also measures the delays at the four corners of the delay tables, and its drawn shifts and delays must equal those of the delay sample of its seed. Without such a set, as for the removal point of dfrtp_4 in CI, the delays would be compared with nothing and are not measured. The shift check, the control-variate estimate and its bootstrap errors are those of the delay validation. The bound is 20% of the reference or 2 ps, whichever is larger, early and late, at every validation point, and a miss fails the command. The early and late order is checked as for the delays, with the same threshold for the whole run. In the 50-sample run of reports/sigma_dfxtp_1_tt_025C_1v80.md the standard error of the difference is 0.4 to 3.7 ps, so no point of dfxtp_1 at tt_025C_1v80 is resolved and the check judges nothing there. The rows go into reports/validation/CORNER.csv beside the delay rows, replacing rows of the same key, and are hashed over the table as written in the library.
 
 CI characterises dfxtp_1 alone, so the removal of dfrtp_4, which the glitch limit sets, runs at one validation point only, (0, 0). Its nominal comes from ``vela spot --results``, whose isolated bisection from the full bracket at the first grid point is the one that ``vela char`` makes there. The spot check writes it with the grids into build/out/CORNER/CELL.partial.json, and ``--point`` reads that file when the cell has no full result. The sensitivity deck's own nominal run then checks it again, passing at the value and failing 0.5 ps below. A point that the partial result does not hold is refused rather than taken from the library. The Monte Carlo gate needs the kit's sigma at every geometry of dfrtp_4, one of which (pfet_01v8_hvt 0.84/0.15) dfxtp_1 lacks, so CI's reduced ``vela pelgrom`` takes both cells. The committed library holds no constraint sigma of dfrtp_4, so the gate judges the fresh sensitivity values and writes no row.
 

@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -380,14 +381,14 @@ def test_constraint_read_back_names_the_edited_arc(tmp_path, kit, header, descri
     assert len(problems) == 1 and problems[0].startswith(f"{edited} early")
 
 
-def test_glitch_nominal_classified_and_below_checked():
+def test_glitch_nominal_classified_and_search_checked():
     target = constraint_sensitivity.Target("removal_rise", (0, 0), (0, 0), PS, PS, -20 * PS)
-    assert constraint_sensitivity.classify({"n_passes": 1.0, "n_below_passes": 0.0}, target,
-                                           "glitch") == "glitch or final state"
-    with pytest.raises(constraint_sensitivity.ConstraintError, match="still passes"):
-        constraint_sensitivity.classify({"n_passes": 1.0, "n_below_passes": 1.0}, target, "glitch")
-    with pytest.raises(constraint_sensitivity.ConstraintError, match="fails the pass test"):
-        constraint_sensitivity.classify({"n_passes": 0.0, "n_below_passes": 0.0}, target, "glitch")
+    found = {"n_search_held": 1.0, "n_search_value": -20.3 * PS}
+    assert constraint_sensitivity.classify(found, target, "glitch") == "glitch or final state"
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="never held"):
+        constraint_sensitivity.classify(dict(found, n_search_held=0.0), target, "glitch")
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="more than 1 ps apart"):
+        constraint_sensitivity.classify(dict(found, n_search_value=-21.2 * PS), target, "glitch")
 
 
 def test_gate_rows_carry_each_arc(header, description):
@@ -423,7 +424,17 @@ def removal(context):
     chosen = [parameter for parameter in parameters if parameter.device in ("X5", "X15", "X24", "X30")]
     counts = {}
     record = constraint_sensitivity.run_point(context, target, chosen, counts)
-    return dict(target=target, parameters=chosen, record=record, counts=counts)
+
+    # each shift again from the full bracket, and the nominal by the search deck's own bisection
+    runs = [constraint_sensitivity.shift_run(parameter, sign, "search", None, "bisection")
+            for parameter in chosen for sign in (1, -1)]
+    full = {}
+    for part, job in constraint_sensitivity.shift_jobs(context, target, chosen, runs, "full"):
+        found = spice.run_jobs([job], context.build, 1)[0]
+        for run in part:
+            full[(run["parameter"], run["sign"])] = constraint_sensitivity.search_values(
+                found, run, target, constraint_sensitivity.GLITCH_FIELDS["search"])
+    return dict(target=target, parameters=chosen, record=record, counts=counts, full=full)
 
 
 def test_removal_is_set_by_the_glitch_limit(removal):
@@ -431,8 +442,27 @@ def test_removal_is_set_by_the_glitch_limit(removal):
     assert record["kind"] == "glitch or final state"
     assert record["screened"] == []
     assert "screening_transients" not in removal["counts"]
-    assert removal["counts"]["nominal_transients"] == 2
+    assert record["method"] == "bisection"
     assert record["reference_delay"] is None
+
+
+def test_removal_search_equals_a_full_bracket_bisection(removal):
+    record = removal["record"]
+    for parameter in removal["parameters"]:
+        entry = record["parameters"][str(parameter.index)]
+        for sign, side in ((1, "plus"), (-1, "minus")):
+            path = record["nominal_search"] + entry[side]["change"]
+            assert abs(path - removal["full"][(parameter.index, sign)]["value"]) <= common.RESOLUTION
+
+
+def test_removal_search_takes_no_more_trials_than_its_bisection(removal):
+    # the glitch limit is a step, so the search there is the bisection itself
+    record = removal["record"]
+    for parameter in removal["parameters"]:
+        entry = record["parameters"][str(parameter.index)]
+        for side in ("plus", "minus"):
+            bracket = 2 * constraint_sensitivity.WIDTH * 2 ** entry[side]["widenings"]
+            assert entry[side]["steps"] <= math.ceil(math.log2(bracket / common.RESOLUTION))
 
 
 def test_removal_keeps_a_reset_stage_change(removal):
@@ -453,5 +483,5 @@ def test_removal_report_says_nothing_was_screened(removal):
     sigma = {"points": [record], "counts": removal["counts"], "seconds": 1.0,
              "parameters": [parameter.record() for parameter in removal["parameters"]]}
     section = constraint_sensitivity.report_section(sigma, "vela constraint-sigma", "0000000")
-    assert "| glitch or final state | 0 | 4 |" in section
+    assert "| glitch or final state | no | 0 | 0 | 4 | none |" in section
     assert "no parameter is screened" in section

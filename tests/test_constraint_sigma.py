@@ -123,22 +123,37 @@ def test_bound_variance_takes_the_worst_signs(plus, minus):
 
 
 def nominal_record(**changes):
-    record = {"n_passes": 1.0, "n_below_limit": 0.0, "n_below_final": 1.0, "n_below_glitch": 1.0,
+    record = {"n_search_held": 1.0, "n_search_value": 70 * PS, "n_search_failing": 69.6 * PS,
+              "n_failing_limit": 0.0, "n_failing_final": 1.0, "n_failing_glitch": 1.0,
               "n_reference_delay": 300 * PS, "n_delay": 330 * PS, "n_delay_captured": 1.0,
-              "n_slope_delay": 329 * PS, "n_slope_delay_captured": 1.0}
+              "n_slope_value": 69 * PS, "n_slope_delay": 331 * PS, "n_slope_delay_captured": 1.0}
     record.update(changes)
     return record
 
 
 def test_classify_pushout_and_glitch():
-    target = constraint_sensitivity.Target("hold_rise", (0, 0), (0, 0), 5 * PS, 5 * PS, -30 * PS)
+    target = constraint_sensitivity.Target("hold_rise", (0, 0), (0, 0), 5 * PS, 5 * PS, 70 * PS)
     assert constraint_sensitivity.classify(nominal_record(), target) == "pushout"
-    assert constraint_sensitivity.classify(nominal_record(n_below_limit=1.0, n_below_glitch=0.0), target) != "pushout"
-    assert constraint_sensitivity.classify(nominal_record(n_below_final=0.0), target) != "pushout"
-    with pytest.raises(constraint_sensitivity.ConstraintError, match="fails the pass test"):
-        constraint_sensitivity.classify(nominal_record(n_passes=0.0), target)
-    with pytest.raises(constraint_sensitivity.ConstraintError, match="still passes"):
-        constraint_sensitivity.classify(nominal_record(n_below_limit=1.0), target)
+    assert constraint_sensitivity.classify(nominal_record(n_failing_limit=1.0, n_failing_glitch=0.0), target) != "pushout"
+    assert constraint_sensitivity.classify(nominal_record(n_failing_final=0.0), target) != "pushout"
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="never held"):
+        constraint_sensitivity.classify(nominal_record(n_search_held=0.0), target)
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="failing end of the nominal search passes"):
+        constraint_sensitivity.classify(nominal_record(n_failing_limit=1.0), target)
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="printed no failing_final"):
+        constraint_sensitivity.classify({key: value for key, value in nominal_record().items()
+                                         if key != "n_failing_final"}, target)
+
+
+@pytest.mark.parametrize("found, passes", [(70.999, True), (71.001, False), (69.001, True), (68.999, False)])
+def test_nominal_search_just_past_the_table_value(found, passes):
+    target = constraint_sensitivity.Target("hold_rise", (0, 0), (0, 0), 5 * PS, 5 * PS, 70 * PS)
+    record = nominal_record(n_search_value=found * PS)
+    if passes:
+        assert constraint_sensitivity.classify(record, target) == "pushout"
+    else:
+        with pytest.raises(constraint_sensitivity.ConstraintError, match="more than 1 ps apart"):
+            constraint_sensitivity.classify(record, target)
 
 
 def test_slope_and_estimate():
@@ -151,12 +166,26 @@ def test_slope_and_estimate():
     screen = {"k0p_reference_delay": 301 * PS, "k0p_delay": 333 * PS, "k0p_delay_captured": 1.0}
     change, bound = constraint_sensitivity.estimate(record, screen, "k0p", slope)
     assert change == pytest.approx(1.9 * PS) and bound == pytest.approx(1.9 * PS)
+
+    # a reference 4 ps later moves it the other way
+    screen["k0p_reference_delay"] = 304 * PS
+    change, bound = constraint_sensitivity.estimate(record, screen, "k0p", slope)
+    assert change == pytest.approx(-1.4 * PS) and bound == pytest.approx(1.4 * PS)
     screen["k0p_delay_captured"] = 0.0
     assert constraint_sensitivity.estimate(record, screen, "k0p", slope) == (None, math.inf)
     with pytest.raises(constraint_sensitivity.ConstraintError, match="does not fall"):
-        constraint_sensitivity.nominal_slope(nominal_record(n_slope_delay=331 * PS), target)
+        constraint_sensitivity.nominal_slope(nominal_record(n_slope_delay=329 * PS), target)
     with pytest.raises(constraint_sensitivity.ConstraintError, match="does not capture"):
         constraint_sensitivity.nominal_slope(nominal_record(n_slope_delay_captured=0.0), target)
+    with pytest.raises(constraint_sensitivity.ConstraintError, match="from the passing end"):
+        constraint_sensitivity.nominal_slope(nominal_record(n_slope_value=70 * PS), target)
+
+
+def test_slope_taken_across_the_final_ends():
+    # the delay rises 0.6 ps over the 0.3 ps from the passing to the failing end
+    record = nominal_record(n_slope_value=69.7 * PS, n_slope_delay=330.6 * PS)
+    target = constraint_sensitivity.Target("setup_rise", (0, 0), (0, 0), 5 * PS, 5 * PS, 70 * PS)
+    assert constraint_sensitivity.nominal_slope(record, target) == pytest.approx(2.0)
 
 
 # against a full bisection
@@ -195,9 +224,9 @@ def test_path_equals_a_full_bisection(simulated):
     assert record["kind"] == "pushout"
     for parameter in simulated["parameters"]:
         entry = record["parameters"][str(parameter.index)]
-        assert not entry["screened"], parameter.name
+        assert entry["how"] == "searched", parameter.name
         for sign, side in ((1, "plus"), (-1, "minus")):
-            path = target.value + entry[side]["change"]
+            path = record["nominal_search"] + entry[side]["change"]
             assert abs(path - full[(parameter.index, sign)]) <= common.RESOLUTION, (parameter.name, side)
 
             # the shift must move the constraint, or the comparison says nothing
@@ -216,7 +245,8 @@ def sample_deck(simulated, with_delays):
     settings, point = constraint_sensitivity.point_fields(context, target)
     listed = [dict(key=target.key, target=target, point=point, sources=settings["sources"],
                    related=settings["related"], output=settings["output"],
-                   value=spice.number(target.value), terms=[])]
+                   value=spice.number(target.value), terms=[],
+                   width=spice.number(constraint_samples.BRACKET_FLOOR))]
     slews = np.array(common.slew_grid(common.DELAY_POINTS))
     loads = np.array([1e-15, 2e-15, 4e-15])
     corners = delay_samples.points(context, slews, loads, delay_samples.validation_positions(slews, loads))
@@ -234,9 +264,14 @@ def test_sample_deck_measures_delays_only_when_asked(simulated):
 
 def test_path_counts(simulated):
     counts = simulated["counts"]
-    assert counts["nominal_transients"] == 5
+    record = simulated["record"]
+
+    # reference, two ends and the steps of the nominal search, the failing end's pass test and two delays
+    assert counts["nominal_transients"] == record["nominal_transients"] >= 1 + 2 + 1 + 2
     assert counts["screening_transients"] == 2 * 2 * len(simulated["parameters"])
-    assert counts["rebisection_transients"] >= 4 * 3
+    searched = [entry for entry in record["parameters"].values() if entry["how"] == "searched"]
+    assert counts.get("rebisection_transients", 0) == sum(entry[side]["transients"] for entry in searched
+                                                          for side in ("plus", "minus"))
 
 
 # Liberty

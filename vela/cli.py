@@ -552,13 +552,8 @@ def selected_sigma(ctx, fit, result, chosen):
     parameters, gains = transistors.threshold_gains(ctx.kit, ctx.corner.name, ctx.models, ctx.build,
                                                     parameters)
     transistors.delvto_check(parameters, fit)
-    counts, points = {}, []
-    for target in found:
-        point_started = time.time()
-        record = constraint_sensitivity.run_point(ctx, target, parameters, counts)
-        record.update(constraint_sensitivity.point_sigma(record, parameters))
-        record["seconds"] = time.time() - point_started
-        points.append(record)
+    counts = {}
+    points, summaries = constraint_sensitivity.run_targets(ctx, found, parameters, counts)
     return {
         "cell": ctx.cell, "corner": ctx.corner.name, "netlist": str(ctx.netlist),
         "fit": {key: fit[key] for key in ("path", "sha256", "synthetic")}, "which": "points",
@@ -566,7 +561,7 @@ def selected_sigma(ctx, fit, result, chosen):
         "subgrid": constraint_sensitivity.subgrid(len(result["constraint_slews"])),
         "parameters": [parameter.record() for parameter in parameters], "threshold_gains": gains,
         "parsed": constraint_sensitivity.parsed_values(ctx, found[0], parameters), "points": points,
-        "counts": counts, "seconds": time.time() - started, "screen": constraint_sensitivity.SCREEN,
+        "tables": summaries, "counts": counts, "seconds": time.time() - started, "screen": constraint_sensitivity.SCREEN,
         "sigma_move_limit": constraint_sensitivity.SIGMA_MOVE, "width": constraint_sensitivity.WIDTH,
     }
 
@@ -588,7 +583,7 @@ def constraint_sigma_step(ctx, result, fit, folder, points, against=None, chosen
     counts = constraint_sensitivity.transient_counts(sigma)
     print(f"constraint sigma {cell} at {corner_name}: {len(sigma['points'])} points, "
           f"{sum(counts.values())} transients (nominal {counts['nominal']}, screening "
-          f"{counts['screening']}, re-bisection {counts['rebisection']}), "
+          f"{counts['screening']}, search {counts['rebisection']}, check {counts['check']}), "
           f"{sigma['seconds']:.0f} s wall")
     if against:
         library = validation.read_library(against)

@@ -8,6 +8,7 @@ from vela.checks import removal as removal_check
 from vela.checks import spot as spot_check
 from vela.measure import capacitance, constraint, delay, leakage, pulse
 from vela.measure.common import analyses
+from vela.variation.montecarlo import constraint as constraint_samples
 from vela.variation.montecarlo import delay as delay_samples
 from vela.variation.sensitivity import constraint as constraint_sensitivity
 from vela.variation.sensitivity import delay as delay_sensitivity
@@ -118,13 +119,16 @@ def criterion(context, table):
 
 
 def constraint_sigma(context, tables, point_count, parameter_count, plan):
-    """At each point the nominal runs, two screening transients a shift where a delay is pushed
-    out, and every shift re-bisected from its bracket, as if none were screened or predicted."""
+    """At each point the nominal search from its bracket, with the pass test at its failing end
+    and the delays at both ends where a delay is pushed out, two screening transients a shift,
+    and every shift re-bisected from its bracket, as if none were screened or predicted. A
+    regula falsi is counted as the bisection of the same bracket."""
     width = 2 * constraint_sensitivity.WIDTH
     for table in tables:
         kind = criterion(context, table)
         shifts = 2 * parameter_count
-        plan.add("nominal", point_count * (2 if kind == "glitch" else 5))
+        ends = 0 if kind == "glitch" else 3
+        plan.add("nominal", point_count * (constraint.bisection_transients(kind, width) + ends))
         if kind != "glitch":
             plan.add("screening", point_count * 2 * shifts)
         plan.add("rebisection", point_count * shifts * constraint.bisection_transients(kind, width))
@@ -132,8 +136,10 @@ def constraint_sigma(context, tables, point_count, parameter_count, plan):
 
 def constraint_validate(context, tables, point_count, samples, with_delays, plan):
     """Each sample bisects every point from its bracket, and measures the corner delays where
-    delay samples of the same seeds exist."""
-    width = 2 * constraint.BRACKET
+    delay samples of the same seeds exist. The sigma that sets a point's bracket is not known
+    when planning, so each bracket is planned at the floor of its half-width, plus or minus 4 ps,
+    and as never widening."""
+    width = 2 * constraint_samples.BRACKET_FLOOR
     for table in tables:
         plan.add("constraint samples", samples * point_count
                  * constraint.bisection_transients(criterion(context, table), width))

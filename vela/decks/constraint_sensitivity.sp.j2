@@ -65,10 +65,11 @@ destroy all
 let count = $runs + 1
 set runs = "$&count"
 {% endmacro %}
-{% macro bisection(point, key, width) %}
-{# pred holds the start; the ends are simulated, widened until they hold and bisected #}
+{% macro bracket(point, width) %}
+{# pred holds the start; the ends are simulated and widened until they hold #}
 set held = 1
 set widenings = 0
+set fq = 0
 if pred > {{ point.highest }}
   let pred = {{ point.highest }}
 end
@@ -83,9 +84,11 @@ set wlo = {{ width }}
 set x = "$hi"
 {{ search.trial(point) }}
 set okhi = $ok
+set fhi = "$fq"
 set x = "$lo"
 {{ search.trial(point) }}
 set oklo = $ok
+set flo = "$fq"
 
 * widen the passing side until it passes; a failing passing end becomes the failing end
 while $okhi < 0.5
@@ -95,6 +98,7 @@ while $okhi < 0.5
   end
   if $oklo < 0.5
     set lo = "$hi"
+    set flo = "$fhi"
   end
   let width = 2*$whi
   set whi = "$&width"
@@ -102,6 +106,7 @@ while $okhi < 0.5
   set x = "$hi"
 {{ search.trial(point) | indent(2, true) }}
   set okhi = $ok
+  set fhi = "$fq"
   let count = $widenings + 1
   set widenings = "$&count"
 end
@@ -114,16 +119,30 @@ if $held > 0.5
       break
     end
     set hi = "$lo"
+    set fhi = "$flo"
     let width = 2*$wlo
     set wlo = "$&width"
 {{ search.failing_end(point) | indent(4, true) }}
     set x = "$lo"
 {{ search.trial(point) | indent(4, true) }}
     set oklo = $ok
+    set flo = "$fq"
     let count = $widenings + 1
     set widenings = "$&count"
   end
 end
+{% endmacro %}
+{% macro outcome(key) %}
+let vela_{{ key }}_held = $held
+let vela_{{ key }}_value = $hi
+let vela_{{ key }}_failing = $lo
+let vela_{{ key }}_steps = $steps
+let vela_{{ key }}_widenings = $widenings
+let vela_{{ key }}_transients = $runs
+print vela_{{ key }}_held vela_{{ key }}_value vela_{{ key }}_failing vela_{{ key }}_steps vela_{{ key }}_widenings vela_{{ key }}_transients
+{% endmacro %}
+{% macro bisection(point, key, width) %}
+{{ bracket(point, width) }}
 
 * bisection
 set steps = 0
@@ -145,12 +164,57 @@ if $held > 0.5
     set steps = "$&count"
   end
 end
-let vela_{{ key }}_held = $held
-let vela_{{ key }}_value = $hi
-let vela_{{ key }}_steps = $steps
-let vela_{{ key }}_widenings = $widenings
-let vela_{{ key }}_transients = $runs
-print vela_{{ key }}_held vela_{{ key }}_value vela_{{ key }}_steps vela_{{ key }}_widenings vela_{{ key }}_transients
+{{ outcome(key) }}
+{% endmacro %}
+{% macro falsi_steps(trial, point) %}
+{# Illinois steps on fq between the ends; a secant point within a quarter of the bracket of an end, or ends whose fq do not straddle zero, take the midpoint #}
+set steps = 0
+set last = 0
+if $held > 0.5
+  let gap = $hi - ($lo)
+  set gap = "$&gap"
+  while $gap > {{ resolution }}
+    let next = ($hi + ($lo))/2
+    if ($fhi > 0) & ($flo < 0)
+      let secant = $hi - ($fhi)*($gap)/(($fhi) - ($flo))
+      if (secant > $lo + $gap/4) & (secant < $hi - $gap/4)
+        let next = secant
+      end
+    end
+    set x = "$&next"
+{{ trial(point) | indent(4, true) }}
+
+    * a failing trial is the failing end whatever its fq; a twice-kept end has its fq halved
+    if $ok > 0.5
+      set hi = "$x"
+      set fhi = "$fq"
+      if $last > 0.5
+        let halved = ($flo)/2
+        set flo = "$&halved"
+      end
+      set last = 1
+    else
+      set lo = "$x"
+      set flo = "$fq"
+      if $last < -0.5
+        let halved = ($fhi)/2
+        set fhi = "$&halved"
+      end
+      set last = -1
+    end
+    let gap = $hi - ($lo)
+    set gap = "$&gap"
+    let count = $steps + 1
+    set steps = "$&count"
+  end
+end
+{% endmacro %}
+{% macro falsi(point, key, width) %}
+{{ bracket(point, width) }}
+
+* regula falsi
+{{ falsi_steps(search.trial, point) }}
+{{ outcome(key) }}
 {% endmacro %}
 .control
 set numdgt=12
@@ -178,31 +242,42 @@ set runs = 0
 {% else %}
 {{ reference(point, run.key) }}
 {% endif %}
-{% if run.kind == "nominal" and point.criterion == "glitch" %}
-set x = {{ nominal_value }}
-{{ search.trial(point) }}
-let vela_{{ run.key }}_passes = $ok
-set x = {{ below }}
-{{ search.trial(point) }}
-let vela_{{ run.key }}_below_passes = $ok
-let vela_{{ run.key }}_transients = $runs
-print vela_{{ run.key }}_passes vela_{{ run.key }}_below_passes vela_{{ run.key }}_transients
-{% elif run.kind == "nominal" %}
-set x = {{ nominal_value }}
-{{ search.trial(point) }}
-let vela_{{ run.key }}_passes = $ok
-print vela_{{ run.key }}_passes
-{{ conditions(point, run.key ~ "_below", below) }}
-{{ delay_at(point, run.key ~ "_delay", nominal_value) }}
-{{ delay_at(point, run.key ~ "_slope_delay", slope_point) }}
+{% if run.kind == "nominal" %}
+let pred = {{ nominal_value }}
+{% if run.method == "falsi" %}
+{{ falsi(point, run.key ~ "_search", width) }}
+{% else %}
+{{ bisection(point, run.key ~ "_search", width) }}
+{% endif %}
+{% if point.criterion != "glitch" %}
+
+* pass test at the failing end, and the delays at both ends for the slope across the boundary
+if $held > 0.5
+  set passing = "$hi"
+  set failing = "$lo"
+  let across = $passing - ($failing)
+  if across < {{ half_resolution }}
+    let slopex = $passing - {{ half_resolution }}
+  else
+    let slopex = $failing
+  end
+  set slopex = "$&slopex"
+{{ conditions(point, run.key ~ "_failing", "$failing") | indent(2, true) }}
+{{ delay_at(point, run.key ~ "_delay", "$passing") | indent(2, true) }}
+{{ delay_at(point, run.key ~ "_slope_delay", "$slopex") | indent(2, true) }}
+  let vela_{{ run.key }}_slope_value = $slopex
+else
+  let vela_{{ run.key }}_slope_value = 0
+end
+print vela_{{ run.key }}_slope_value
+{% endif %}
 let vela_{{ run.key }}_transients = $runs
 print vela_{{ run.key }}_transients
 {% elif run.kind == "screen" %}
 {{ delay_at(point, run.key ~ "_delay", nominal_value) }}
 let vela_{{ run.key }}_transients = $runs
 print vela_{{ run.key }}_transients
-{% else %}
-{% if run.prediction is none %}
+{% elif run.prediction is none %}
 set hi = {{ point.passing }}
 set lo = {{ point.failing }}
 set held = 1
@@ -238,14 +313,12 @@ if $held > 0.5
     set steps = "$&count"
   end
 end
-let vela_{{ run.key }}_held = $held
-let vela_{{ run.key }}_value = $hi
-let vela_{{ run.key }}_steps = $steps
-let vela_{{ run.key }}_widenings = $widenings
-let vela_{{ run.key }}_transients = $runs
-print vela_{{ run.key }}_held vela_{{ run.key }}_value vela_{{ run.key }}_steps vela_{{ run.key }}_widenings vela_{{ run.key }}_transients
+{{ outcome(run.key) }}
 {% else %}
 let pred = {{ run.prediction }}
+{% if run.method == "falsi" %}
+{{ falsi(point, run.key, width) }}
+{% else %}
 {{ bisection(point, run.key, width) }}
 {% endif %}
 {% endif %}

@@ -49,7 +49,7 @@ let pred = pred + ({{ term.slope }})*dx + ({{ term.half_curvature }})*dx*dx
 {% endfor %}
 let vela_{{ target.key }}_prediction = pred
 print vela_{{ target.key }}_prediction
-{{ sensitivity.bisection(target.point, target.key, width) }}
+{{ sensitivity.bisection(target.point, target.key, target.width) }}
 {% endfor %}
 
 * drawn values after the loop

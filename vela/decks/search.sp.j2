@@ -30,6 +30,11 @@ if (qlim < {{ half }}) & (qend < {{ point.final }}){% if point.glitch %} & (qwor
 else
   set ok = 0
 end
+{% if point.criterion != "glitch" %}
+{# signed distance of the output at the limit time from half the supply, positive on the passing side #}
+let fq = {{ "qlim - " ~ half if point.rise else half ~ " - qlim" }}
+set fq = "$&fq"
+{% endif %}
 destroy all
 let count = $runs + 1
 set runs = "$&count"

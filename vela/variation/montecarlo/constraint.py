@@ -1,4 +1,6 @@
 import dataclasses
+import math
+import numbers
 import time
 
 import numpy as np
@@ -7,7 +9,6 @@ from vela import kit as kits
 from vela import spice
 from vela.checks import validation
 from vela.measure import common
-from vela.measure import constraint
 from vela.spice import Job, number
 from vela.variation.montecarlo import delay as delay_samples
 from vela.variation.montecarlo import estimator
@@ -17,6 +18,17 @@ from vela.variation.sensitivity.constraint import ConstraintError, Target, find_
 
 SAMPLES = 50
 SEED = 1
+BRACKET_FLOOR = 4e-12
+SIGMA_FRACTION = 0.1
+
+
+def half_width(sigma):
+    """Half-width of a sample's first bracket around its prediction, for the point's plain sigma
+    in seconds."""
+    real = isinstance(sigma, numbers.Real) and not isinstance(sigma, bool)
+    if not real or not math.isfinite(sigma) or sigma <= 0:
+        raise ConstraintError(f"a point sigma of {sigma!r} s sets no bracket")
+    return max(BRACKET_FLOOR, SIGMA_FRACTION * float(sigma))
 
 
 def matched(sigma, drawn, parsed):
@@ -40,10 +52,15 @@ def sample_targets(context, sigma, order, parsed):
     for record in sigma["points"]:
         target = Target(**{key: tuple(value) if isinstance(value, list) else value
                            for key, value in record["target"].items()})
+        try:
+            width = half_width(record.get("sigma"))
+        except ConstraintError as error:
+            raise ConstraintError(f"{target.place}: {error}") from None
         settings, point = point_fields(context, target)
         found.append(dict(key=target.key, target=target, point=point, sources=settings["sources"],
                           related=settings["related"], output=settings["output"],
-                          value=number(target.value), terms=point_terms(record, order, parsed)))
+                          value=number(target.value), terms=point_terms(record, order, parsed),
+                          width=number(width), half_width=width))
     return found
 
 
@@ -73,7 +90,7 @@ def sample_job(context, parameters, delays, listed, seed, index):
         seed=estimator.sample_seed(seed, context.cell, index), parameters=parameters,
         delays=delays, targets=listed, related=related, output=output,
         half=number(context.half), pushout=common.PUSHOUT, resolution=number(common.RESOLUTION),
-        width=number(constraint.BRACKET), constraint_load=number(common.CONSTRAINT_LOAD),
+        constraint_load=number(common.CONSTRAINT_LOAD),
         points=[], point=listed[0]["point"], runs=[], nominal_value="0", below="0", slope_point="0")
     expect = ([f"before_{parameter.key}" for parameter in parameters]
               + [f"after_{parameter.key}" for parameter in parameters]
@@ -155,6 +172,7 @@ def run_samples(context, sigma, result, samples, seed, first=estimator.FIRST_SAM
         "sample_seeds": [estimator.sample_seed(seed, context.cell, index) for index in range(samples)],
         "parameters": [parameter.record() for parameter in parameters], "parsed": parsed.tolist(),
         "order": order, "targets": [item["target"].record() for item in listed],
+        "half_widths": [item["half_width"] for item in listed],
         "shifts": shifts.tolist(), "values": values.tolist(), "predictions": predictions.tolist(),
         "transients": transients.tolist(), "widenings": widenings.tolist(),
         "delays": {name: table.tolist() for name, table in measured.items()},

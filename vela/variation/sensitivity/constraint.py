@@ -1,3 +1,4 @@
+import copy
 import math
 import re
 import time
@@ -20,9 +21,14 @@ TABLES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 SCREEN = 0.25e-12
 SIGMA_MOVE = 0.01
 WIDTH = 12e-12
-SLOPE_STEP = 1e-12
 CHUNK = 8
 CONTRIBUTORS = 5
+SCREENING_PLACES = ((0, 0), (0, 2), (2, 0), (2, 2), (1, 1))
+STAND_IN_FRACTION = 0.1
+STAND_IN_AGREEMENT = 0.25
+STAND_IN_FLOOR = 0.1e-12
+CHECK_FRACTION = 0.01
+CHECK_FLOOR = 0.25e-12
 
 
 class ConstraintError(CharacterisationError):
@@ -114,33 +120,43 @@ def point_fields(context, target):
     return settings, constraint.search_point(context, settings, target.value)
 
 
-def render(context, target, title, parameters, runs):
+def render(context, target, title, parameters, runs, nominal_value=None):
     settings, point = point_fields(context, target)
+    start = target.value if nominal_value is None else nominal_value
     return spice.DECKS.get_template("constraint_sensitivity.sp.j2").render(
         **context.common(title, settings["sources"], {settings["output"]: number(common.CONSTRAINT_LOAD)}),
         related=settings["related"], output=settings["output"], half=number(context.half), pushout=common.PUSHOUT,
-        resolution=number(common.RESOLUTION), width=number(WIDTH), points=[], point=point,
-        parameters=parameters, runs=runs, nominal_value=number(target.value),
-        below=number(target.value - common.RESOLUTION),
-        slope_point=number(target.value + SLOPE_STEP))
+        resolution=number(common.RESOLUTION), half_resolution=number(common.RESOLUTION / 2),
+        width=number(WIDTH), points=[], point=point, parameters=parameters, runs=runs,
+        nominal_value=number(start))
 
 
+SEARCH_FIELDS = ("held", "value", "failing", "steps", "widenings", "transients")
 RUN_FIELDS = {
-    "nominal": ("reference_delay", "passes", "below_limit", "below_final", "below_glitch", "delay",
-                "delay_captured", "slope_delay", "slope_delay_captured", "transients"),
+    "nominal": ("reference_delay",) + tuple(f"search_{field}" for field in SEARCH_FIELDS)
+    + ("slope_value", "transients"),
     "screen": ("reference_delay", "delay", "delay_captured", "transients"),
-    "search": ("reference_delay", "held", "value", "steps", "widenings", "transients"),
+    "search": ("reference_delay",) + SEARCH_FIELDS,
 }
 
 # the glitch limit has no output edge, so no reference delay and nothing to screen
 GLITCH_FIELDS = {
-    "nominal": ("passes", "below_passes", "transients"),
-    "search": ("held", "value", "steps", "widenings", "transients"),
+    "nominal": tuple(f"search_{field}" for field in SEARCH_FIELDS) + ("transients",),
+    "search": SEARCH_FIELDS,
 }
+
+# printed only once the nominal search has held
+NOMINAL_ENDS = ("failing_limit", "failing_final", "failing_glitch", "delay", "delay_captured",
+                "slope_delay", "slope_delay_captured")
 
 
 def criterion(context, target):
     return constraint.find_record(context.description, target.table)[1].criterion
+
+
+def method(context, target):
+    """Regula falsi where a delay is pushed out; the glitch limit is a step and keeps the bisection."""
+    return "bisection" if criterion(context, target) == "glitch" else "falsi"
 
 
 def run_fields(context, target, kind):
@@ -150,38 +166,41 @@ def run_fields(context, target, kind):
     return fields[kind]
 
 
-def shift_run(parameter, sign, kind, prediction=None):
+def shift_run(parameter, sign, kind, prediction=None, search="falsi"):
     tag = "p" if sign > 0 else "m"
-    return dict(key=f"k{parameter.index}{tag}", kind=kind, prediction=prediction,
+    return dict(key=f"k{parameter.index}{tag}", kind=kind, prediction=prediction, method=search,
                 label=f"{parameter.name} {'+' if sign > 0 else '-'}{number(parameter.shift)}",
                 set=parameter.shift_lines(sign), restore=parameter.restore_lines(),
                 parameter=parameter.index, sign=sign)
 
 
-def job(context, target, name, parameters, runs):
-    deck = render(context, target, f"{target.table} constraint sensitivity {name}", parameters, runs)
+def job(context, target, name, parameters, runs, nominal_value=None):
+    deck = render(context, target, f"{target.table} constraint sensitivity {name}", parameters, runs,
+                  nominal_value)
     expect = [f"{run['key']}_{field}" for run in runs for field in run_fields(context, target, run["kind"])]
     expect += [f"nominal_{parameter.index}" for parameter in parameters]
     return Job(f"{context.cell}-constraint-{target.key}-{name}", deck, expect)
 
 
-def nominal_job(context, target):
-    run = dict(key="n", kind="nominal", label="as parsed", set=[], restore=[], prediction=None)
-    return job(context, target, "nominal", [], [run])
+def nominal_job(context, target, search=None):
+    """The nominal searched from the table's value by the same search as the shifted runs."""
+    run = dict(key="n", kind="nominal", label="as parsed", set=[], restore=[], prediction=None,
+               method=search or method(context, target))
+    return job(context, target, f"nominal-{run['method']}", [], [run])
 
 
 def chunks(items, size):
     return [items[start:start + size] for start in range(0, len(items), size)]
 
 
-def shift_jobs(context, target, parameters, runs, name):
+def shift_jobs(context, target, parameters, runs, name, nominal_value=None):
     """Decks of at most CHUNK shifted runs, each reading the parameters it shifts."""
     by_index = {parameter.index: parameter for parameter in parameters}
     jobs = []
     for number_, part in enumerate(chunks(runs, CHUNK)):
         used = sorted({run["parameter"] for run in part})
         jobs.append((part, job(context, target, f"{name}-{number_}", [by_index[index] for index in used],
-                               part)))
+                               part, nominal_value)))
     return jobs
 
 
@@ -205,9 +224,9 @@ def sigma_move(unscreened_variance, screened_variance):
 
 
 def screened_set(changes, bounds, candidates, move=SIGMA_MOVE):
-    """Candidates left screened: the largest bounds go back to re-bisection until the move holds.
+    """Candidates left screened: the largest bounds go back to the search until the move holds.
 
-    changes maps each parameter to (plus, minus), the re-bisected changes or, before
+    changes maps each parameter to (plus, minus), the searched changes or, before
     those exist, the estimates; bounds maps each candidate to (plus bound, minus bound).
     """
     screened = sorted(candidates, key=lambda index: (-max(bounds[index]), index))
@@ -222,29 +241,41 @@ def screened_set(changes, bounds, candidates, move=SIGMA_MOVE):
 
 
 def classify(nominal_result, target, criterion="pushout"):
-    """What sets the nominal constraint: the pushout or the glitch limit and final state."""
-    if nominal_result["n_passes"] < 0.5:
-        raise ConstraintError(f"{target.place}: the nominal constraint {target.value * 1e12:.2f} ps "
-                              f"fails the pass test in the sensitivity deck")
+    """What sets the nominal constraint: the pushout, or the glitch limit and final state.
+
+    The pass test at the failing end of the nominal search decides: where the output
+    there reaches its state with no glitch, only the pushout failed.
+    """
+    if nominal_result["n_search_held"] < 0.5:
+        raise ConstraintError(f"{target.place}: the nominal search from {target.value * 1e12:.2f} ps "
+                              f"never held up to the full bracket")
+    found = nominal_result["n_search_value"]
+    if abs(found - target.value) > 2 * common.RESOLUTION:
+        raise ConstraintError(f"{target.place}: the nominal search found {found * 1e12:.2f} ps against "
+                              f"{target.value * 1e12:.2f} ps in the table, more than "
+                              f"{2 * common.RESOLUTION * 1e12:g} ps apart")
     if criterion == "glitch":
-        if nominal_result["n_below_passes"] > 0.5:
-            raise ConstraintError(f"{target.place}: {common.RESOLUTION * 1e12:g} ps below the nominal "
-                                  f"constraint the trial still passes")
         return "glitch or final state"
-    limit, final, glitch = (nominal_result[f"n_below_{name}"] > 0.5
-                            for name in ("limit", "final", "glitch"))
+    missing = [name for name in NOMINAL_ENDS if f"n_{name}" not in nominal_result]
+    if missing:
+        raise ConstraintError(f"{target.place}: the nominal deck printed no {', '.join(missing)}")
+    limit, final, glitch = (nominal_result[f"n_failing_{name}"] > 0.5 for name in ("limit", "final", "glitch"))
     if limit and final and glitch:
-        raise ConstraintError(f"{target.place}: {common.RESOLUTION * 1e12:g} ps below the nominal "
-                              f"constraint the trial still passes")
+        raise ConstraintError(f"{target.place}: the failing end of the nominal search passes")
     return "pushout" if (not limit and final and glitch) else "glitch or final state"
 
 
 def nominal_slope(nominal_result, target):
+    """Slope of the delay against the data edge time across the boundary, from the final ends."""
     for key in ("n_delay_captured", "n_slope_delay_captured"):
         if nominal_result[key] < 0.5:
-            raise ConstraintError(f"{target.place}: the nominal cell does not capture at the nominal "
-                                  f"constraint")
-    slope = (nominal_result["n_delay"] - nominal_result["n_slope_delay"]) / SLOPE_STEP
+            raise ConstraintError(f"{target.place}: the nominal cell does not capture at the ends of "
+                                  f"its search")
+    step = nominal_result["n_search_value"] - nominal_result["n_slope_value"]
+    if not step > 0:
+        raise ConstraintError(f"{target.place}: the slope's failing point {step * 1e12:g} ps from the "
+                              f"passing end")
+    slope = (nominal_result["n_slope_delay"] - nominal_result["n_delay"]) / step
     if not slope > 0:
         raise ConstraintError(f"{target.place}: the delay does not fall as the data edge moves "
                               f"away from the clock (slope {slope:g})")
@@ -252,13 +283,29 @@ def nominal_slope(nominal_result, target):
 
 
 def estimate(nominal_result, screen_result, key, slope):
-    """(estimated change, bound) of the constraint from the two screening transients."""
+    """(signed change, bound) of the constraint from the two screening transients."""
     if screen_result[f"{key}_delay_captured"] < 0.5:
         return None, math.inf
     reference = screen_result[f"{key}_reference_delay"] - nominal_result["n_reference_delay"]
     delay = screen_result[f"{key}_delay"] - nominal_result["n_delay"]
     change = (delay - (1 + common.PUSHOUT) * reference) / slope
     return change, abs(change)
+
+
+def screened_sigma(estimates):
+    """Sigma of the linear estimates of the parameters that have both."""
+    return math.sqrt(sum(float(parameter_variance(plus, minus)) for plus, minus in estimates
+                         if plus is not None and minus is not None))
+
+
+def stands_in(plus, minus, sigma):
+    """The signed estimates stand in for the search only where both are small and agree in size."""
+    if plus is None or minus is None or not sigma > 0:
+        return False
+    larger, smaller = max(abs(plus), abs(minus)), min(abs(plus), abs(minus))
+    if not larger < STAND_IN_FRACTION * sigma:
+        return False
+    return larger - smaller <= max(STAND_IN_AGREEMENT * larger, STAND_IN_FLOOR)
 
 
 def search_values(results, run, target, fields=RUN_FIELDS["search"]):
@@ -268,85 +315,134 @@ def search_values(results, run, target, fields=RUN_FIELDS["search"]):
     return {field: results[f"{run['key']}_{field}"] for field in fields}
 
 
-def run_point(context, target, parameters, counts):
-    """Constraint changes of every shifted parameter at one point, with the screening record."""
+def prediction(nominal, previous, estimated, index, sign):
+    """Start of a shifted search: the change at the previous point of the row, else the estimate."""
+    if previous is not None and (index, sign) in previous:
+        return nominal + previous[(index, sign)]
+    if estimated is not None:
+        return nominal + estimated
+    return nominal
+
+
+def search_shifts(context, target, parameters, wanted, starts, nominal_value, counts, name,
+                  key="rebisection"):
+    """Searched changes of the wanted parameters at both signs, by (index, sign)."""
+    by_index = {parameter.index: parameter for parameter in parameters}
+    runs = [shift_run(by_index[index], sign, "search", number(starts[(index, sign)]),
+                      method(context, target))
+            for index in wanted for sign in (1, -1)]
+    pairs = shift_jobs(context, target, parameters, runs, name)
+    finished = spice.run_jobs([item for _, item in pairs], context.build, context.workers)
+    found = {}
+    for (part, _), result in zip(pairs, finished):
+        for run in part:
+            values = search_values(result, run, target, run_fields(context, target, "search"))
+            found[(run["parameter"], run["sign"])] = dict(
+                value=values["value"], change=values["value"] - nominal_value,
+                search_reference_delay=values.get("reference_delay"), steps=int(values["steps"]),
+                widenings=int(values["widenings"]), transients=int(values["transients"]))
+            count(counts, key, values["transients"])
+    return found
+
+
+def side_name(sign):
+    return "plus" if sign > 0 else "minus"
+
+
+def run_point(context, target, parameters, counts, screen=True, previous=None, dropped=()):
+    """Constraint changes of every shifted parameter at one point.
+
+    With screen, each shift's two screening transients give its bound and signed estimate
+    where a delay is pushed out; without, the parameters in dropped count as unchanged and
+    the rest are searched. previous maps (index, sign) to the change at the previous point
+    of the row, where the searches start.
+    """
     nominal_result = spice.run_jobs([nominal_job(context, target)], context.build, 1)[0]
     count(counts, "nominal", nominal_result["n_transients"])
     kind = classify(nominal_result, target, criterion(context, target))
-    record = {"target": target.record(), "kind": kind,
+    nominal_value = nominal_result["n_search_value"]
+    record = {"target": target.record(), "kind": kind, "nominal_search": nominal_value,
+              "nominal_failing": nominal_result["n_search_failing"], "method": method(context, target),
               "reference_delay": nominal_result.get("n_reference_delay"),
-              "delay": nominal_result.get("n_delay"), "parameters": {},
+              "delay": nominal_result.get("n_delay"), "parameters": {}, "screen": False,
               "nominal_transients": int(round(nominal_result["n_transients"]))}
     entries = {parameter.index: {"plus": {}, "minus": {}} for parameter in parameters}
-    predictions = {}
+    estimates = {parameter.index: (None, None) for parameter in parameters}
     candidates, bounds = [], {}
+    screening = screen and kind == "pushout"
     if kind == "pushout":
-        slope = nominal_slope(nominal_result, target)
-        record["slope"] = slope
+        record["slope"] = nominal_slope(nominal_result, target)
+    if screening:
+        record["screen"] = True
+        slope = record["slope"]
         runs = [shift_run(parameter, sign, "screen") for parameter in parameters for sign in (1, -1)]
-        pairs = shift_jobs(context, target, parameters, runs, "screen")
+        pairs = shift_jobs(context, target, parameters, runs, "screen", nominal_value)
         finished = spice.run_jobs([item for _, item in pairs], context.build, context.workers)
+        signed = {}
         for (part, _), result in zip(pairs, finished):
             for run in part:
                 change, bound = estimate(nominal_result, result, run["key"], slope)
-                side = "plus" if run["sign"] > 0 else "minus"
-                entries[run["parameter"]][side].update(
+                signed[(run["parameter"], run["sign"])] = change
+                entries[run["parameter"]][side_name(run["sign"])].update(
                     estimate=change, bound=bound,
                     reference_delay=result[f"{run['key']}_reference_delay"],
                     screen_delay=result[f"{run['key']}_delay"] if change is not None else None)
-                predictions[(run["parameter"], run["sign"])] = (
-                    target.value + change if change is not None else target.value + WIDTH)
                 count(counts, "screening", result[f"{run['key']}_transients"])
         for index, entry in entries.items():
+            estimates[index] = (signed[(index, 1)], signed[(index, -1)])
             bounds[index] = (entry["plus"]["bound"], entry["minus"]["bound"])
             if max(bounds[index]) < SCREEN:
                 candidates.append(index)
-    else:
-        for parameter in parameters:
-            for sign in (1, -1):
-                predictions[(parameter.index, sign)] = target.value
+        record["screened_sigma"] = screened_sigma(estimates.values())
 
-    # re-bisect, then recheck the move with the re-bisected changes
-    changes = {index: tuple(entry[side].get("estimate") if entry[side].get("estimate") is not None
-                            else WIDTH for side in ("plus", "minus"))
-               for index, entry in entries.items()}
-    screened = screened_set(changes, bounds, candidates)
-    bisected = set()
-    by_index = {parameter.index: parameter for parameter in parameters}
+    # drop, stand in or search, then recheck the move with the new changes
+    changes = {index: tuple(value if value is not None else WIDTH for value in pair)
+               for index, pair in estimates.items()}
+    if screening:
+        screened = screened_set(changes, bounds, candidates)
+    else:
+        screened = sorted(index for index in dropped if index in entries)
+    done = set()
+    how = {}
     rounds = 0
     while True:
-        wanted = sorted(set(by_index) - set(screened) - bisected)
+        wanted = sorted(set(entries) - set(screened) - done)
         if not wanted:
             break
         rounds += 1
-        runs = [shift_run(by_index[index], sign, "search", number(predictions[(index, sign)]))
-                for index in wanted for sign in (1, -1)]
-        pairs = shift_jobs(context, target, parameters, runs, f"search{rounds}")
-        finished = spice.run_jobs([item for _, item in pairs], context.build, context.workers)
-        for (part, _), result in zip(pairs, finished):
-            for run in part:
-                values = search_values(result, run, target, run_fields(context, target, "search"))
-                side = "plus" if run["sign"] > 0 else "minus"
-                entries[run["parameter"]][side].update(
-                    value=values["value"], change=values["value"] - target.value,
-                    search_reference_delay=values.get("reference_delay"),
-                    steps=int(values["steps"]), widenings=int(values["widenings"]),
-                    transients=int(values["transients"]))
-                count(counts, "rebisection", values["transients"])
-        bisected.update(wanted)
+        searched = []
+        for index in wanted:
+            plus, minus = estimates[index]
+            if screening and stands_in(plus, minus, record["screened_sigma"]):
+                how[index] = "stand-in"
+                for sign, value in ((1, plus), (-1, minus)):
+                    entries[index][side_name(sign)]["change"] = value
+            else:
+                searched.append(index)
+        starts = {(index, sign): prediction(nominal_value, previous, estimates[index][0 if sign > 0 else 1],
+                                            index, sign)
+                  for index in searched for sign in (1, -1)}
+        found = search_shifts(context, target, parameters, searched, starts, nominal_value, counts,
+                              f"search{rounds}") if searched else {}
+        for (index, sign), values in found.items():
+            how[index] = "searched"
+            entries[index][side_name(sign)].update(values)
+        done.update(wanted)
         for index in wanted:
             changes[index] = (entries[index]["plus"]["change"], entries[index]["minus"]["change"])
-        screened = screened_set(changes, bounds, [index for index in screened])
+        if screening:
+            screened = screened_set(changes, bounds, screened)
     unscreened = sum(float(parameter_variance(*changes[index])) for index in changes
                      if index not in screened)
-    added = sum(bound_variance(*bounds[index]) for index in screened)
+    added = sum(bound_variance(*bounds[index]) for index in screened if index in bounds)
     for index, entry in entries.items():
         entry["screened"] = index in screened
+        entry["how"] = "dropped" if index in screened else how[index]
         if index in screened:
             entry["plus"]["change"] = entry["minus"]["change"] = 0.0
     record.update(parameters={str(index): entry for index, entry in entries.items()},
                   screened=sorted(screened), rounds=rounds,
-                  sigma_move=sigma_move(unscreened, added))
+                  sigma_move=sigma_move(unscreened, added) if screening else None)
     return record
 
 
@@ -372,7 +468,142 @@ def point_sigma(record, parameters):
             "slopes": slopes.tolist(), "curvatures": curvatures.tolist(), "shares": shares.tolist()}
 
 
-def characterise(context, fit, result, which="validation", tables=None):
+def previous_changes(records, target):
+    """Changes at the nearest earlier point of the target's row already run, by index."""
+    row, column = target.subgrid
+    earlier = [record for record in records
+               if record["target"]["table"] == target.table and record["target"]["subgrid"][0] == row
+               and record["target"]["subgrid"][1] < column]
+    if not earlier:
+        return None
+    nearest = max(earlier, key=lambda record: record["target"]["subgrid"][1])
+    return {(int(index), sign): entry[side_name(sign)]["change"]
+            for index, entry in nearest["parameters"].items() for sign in (1, -1)}
+
+
+def dropped_everywhere(records):
+    """Parameters dropped at every screened point, kept only if their bounds move no sigma by 1%."""
+    screened = [record for record in records if record["screen"]]
+    if not screened:
+        return []
+    common_set = set.intersection(*(set(record["screened"]) for record in screened))
+    for record in screened:
+        entries = record["parameters"]
+        unscreened = sum(float(parameter_variance(entries[index]["plus"]["change"],
+                                                  entries[index]["minus"]["change"]))
+                         for index in entries if int(index) not in common_set)
+        added = sum(bound_variance(entries[str(index)]["plus"]["bound"], entries[str(index)]["minus"]["bound"])
+                    for index in common_set)
+        if sigma_move(unscreened, added) >= SIGMA_MOVE:
+            return []
+    return sorted(common_set)
+
+
+def searched_transients(records):
+    """Mean transients of one searched shift over the records."""
+    counts = [entry[side]["transients"] for record in records for entry in record["parameters"].values()
+              for side in ("plus", "minus") if entry["how"] == "searched"]
+    return float(np.mean(counts)) if counts else float(constraint.bisection_transients("pushout", 2 * WIDTH))
+
+
+def mode_costs(records, parameter_count, dropped):
+    """Transients a point of each mode would take, from the points run with the screen."""
+    screened = [record for record in records if record["screen"]]
+    if not screened:
+        return None
+    search = searched_transients(screened)
+    nominal = float(np.mean([record["nominal_transients"] for record in screened]))
+    searched = float(np.mean([sum(entry["how"] == "searched" for entry in record["parameters"].values())
+                              for record in screened]))
+    return {"screen": nominal + 4 * parameter_count + 2 * searched * search,
+            "skip": nominal + 2 * (parameter_count - len(dropped)) * search}
+
+
+def steepest(records):
+    """The pushout point with the steepest slope; the first by index among equals."""
+    pushout = [record for record in records if record["kind"] == "pushout"]
+    if not pushout:
+        return None
+    return max(pushout, key=lambda item: (item["slope"], [-place for place in item["target"]["subgrid"]]))
+
+
+def check_point(context, table_records, parameters, counts):
+    """Every parameter searched at the point of steepest slope; its sigma must match the table's."""
+    record = steepest(table_records)
+    if record is None:
+        return None
+    target = Target(**{key: tuple(value) if isinstance(value, list) else value
+                       for key, value in record["target"].items()})
+    full = copy.deepcopy(record)
+    wanted = sorted(int(index) for index, entry in record["parameters"].items() if entry["how"] != "searched")
+    nominal_value = record["nominal_search"]
+    starts = {(index, sign): nominal_value + record["parameters"][str(index)][side_name(sign)]["change"]
+              for index in wanted for sign in (1, -1)}
+    found = search_shifts(context, target, parameters, wanted, starts, nominal_value, counts, "check",
+                          "check") if wanted else {}
+    for (index, sign), values in found.items():
+        full["parameters"][str(index)][side_name(sign)].update(values)
+    built, searched = point_sigma(record, parameters), point_sigma(full, parameters)
+    return check_result(record, built, searched, len(wanted))
+
+
+def check_result(record, built, searched, count_searched):
+    limit = max(CHECK_FRACTION * searched["sigma"], CHECK_FLOOR)
+    errors = {name: built[name] - searched[name] for name in ("early", "late")}
+    passed = all(abs(error) <= limit for error in errors.values())
+    return {"subgrid": record["target"]["subgrid"], "slope": record["slope"], "added": count_searched,
+            "built": {name: built[name] for name in ("early", "late", "sigma")},
+            "searched": {name: searched[name] for name in ("early", "late", "sigma")},
+            "errors": errors, "limit": limit, "passed": passed}
+
+
+def table_points(context, table_targets, parameters, counts):
+    """The points of one table: the screening places first, then the rest by the cheaper mode."""
+    first = [target for target in table_targets if target.subgrid in SCREENING_PLACES]
+    rest = [target for target in table_targets if target.subgrid not in SCREENING_PLACES]
+    records = []
+    for target in first:
+        records.append(timed_point(context, target, parameters, counts, records, screen=True))
+    dropped = dropped_everywhere(records)
+    costs = mode_costs(records, len(parameters), dropped)
+    screen = costs is None or costs["screen"] <= costs["skip"]
+    for target in rest:
+        records.append(timed_point(context, target, parameters, counts, records, screen=screen,
+                                   dropped=dropped))
+    check = check_point(context, records, parameters, counts)
+    summary = {"table": table_targets[0].table, "rest": "screen" if screen else "skip",
+               "rest_points": len(rest), "dropped": dropped, "costs": costs, "check": check}
+    if check is not None and not check["passed"]:
+        place = check["subgrid"]
+        raise ConstraintError(
+            f"{summary['table']} ({place[0]}, {place[1]}): with every parameter searched early and late "
+            f"are {check['searched']['early'] * 1e12:.3f} and {check['searched']['late'] * 1e12:.3f} ps "
+            f"against {check['built']['early'] * 1e12:.3f} and {check['built']['late'] * 1e12:.3f} ps, "
+            f"past {check['limit'] * 1e12:.3f} ps")
+    return records, summary
+
+
+def timed_point(context, target, parameters, counts, records, **options):
+    started = time.time()
+    record = run_point(context, target, parameters, counts, previous=previous_changes(records, target),
+                       **options)
+    record.update(point_sigma(record, parameters))
+    record["seconds"] = time.time() - started
+    return record
+
+
+def run_targets(context, chosen, parameters, counts):
+    """Every chosen point, table by table, with each table's summary."""
+    points, tables = [], []
+    for table in dict.fromkeys(target.table for target in chosen):
+        records, summary = table_points(context, [target for target in chosen if target.table == table],
+                                        parameters, counts)
+        points += records
+        tables.append(summary)
+    return points, tables
+
+
+def characterise(context, fit, result, which="validation", tables=None, chosen=None):
     """Constraint sigma at the chosen points of one cell."""
     started = time.time()
     parameters = transistors.cell_parameters(context.kit, context.corner.name, context.netlist,
@@ -381,23 +612,18 @@ def characterise(context, fit, result, which="validation", tables=None):
                                                     context.build, parameters)
     transistors.delvto_check(parameters, fit)
     counts = {}
-    points = []
-    chosen = targets(result, which, tables, context.description)
-    for target in chosen:
-        point_started = time.time()
-        record = run_point(context, target, parameters, counts)
-        record.update(point_sigma(record, parameters))
-        record["seconds"] = time.time() - point_started
-        points.append(record)
-    parsed = parsed_values(context, chosen[0], parameters)
+    found = targets(result, which, tables, context.description, chosen)
+    points, summaries = run_targets(context, found, parameters, counts)
+    parsed = parsed_values(context, found[0], parameters)
     return {
         "cell": context.cell, "corner": context.corner.name, "netlist": str(context.netlist),
-        "fit": {key: fit[key] for key in ("path", "sha256", "synthetic")}, "which": which,
+        "fit": {key: fit[key] for key in ("path", "sha256", "synthetic")},
+        "which": which if chosen is None else "points",
         "constraint_slews": list(map(float, result["constraint_slews"])),
         "subgrid": subgrid(len(result["constraint_slews"])),
         "parameters": [parameter.record() for parameter in parameters], "threshold_gains": gains,
-        "parsed": parsed, "points": points, "counts": counts, "seconds": time.time() - started,
-        "screen": SCREEN, "sigma_move_limit": SIGMA_MOVE, "width": WIDTH,
+        "parsed": parsed, "points": points, "tables": summaries, "counts": counts,
+        "seconds": time.time() - started, "screen": SCREEN, "sigma_move_limit": SIGMA_MOVE, "width": WIDTH,
     }
 
 
@@ -437,27 +663,28 @@ def picoseconds(value):
 
 def transient_counts(sigma):
     counts = sigma["counts"]
-    return {key: int(counts.get(f"{key}_transients", 0)) for key in ("nominal", "screening", "rebisection")}
+    return {key: int(counts.get(f"{key}_transients", 0))
+            for key in ("nominal", "screening", "rebisection", "check")}
 
 
 def point_rows(sigma):
     lines = ["| Table | Subgrid place | Related slew (ps) | Constrained slew (ps) | Nominal (ps) | Set by | "
-             "Screened | Re-bisected | Screened move of sigma | Early (ps) | Late (ps) | Transients | "
-             "Wall (s) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "Screen | Dropped | Stand-in | Searched | Dropped move of sigma | Early (ps) | Late (ps) | "
+             "Transients | Wall (s) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for record in sigma["points"]:
         target = record["target"]
-        transients = sum(int(entry[side].get("transients", 0)) for entry in record["parameters"].values()
-                         for side in ("plus", "minus"))
-        screening = sum(2 for entry in record["parameters"].values() for side in ("plus", "minus")
-                        if entry[side].get("bound") is not None)
-        nominal = record.get("nominal_transients", 5)
+        entries = record["parameters"].values()
+        transients = sum(int(entry[side].get("transients", 0)) for entry in entries for side in ("plus", "minus"))
+        screening = sum(2 for entry in entries for side in ("plus", "minus") if entry[side].get("bound") is not None)
+        how = [entry["how"] for entry in entries]
+        move = "none" if record["sigma_move"] is None else f"{100 * record['sigma_move']:.2f}%"
         lines.append(f"| {target['table']} | ({target['subgrid'][0]}, {target['subgrid'][1]}) | "
                      f"{picoseconds(target['related'])} | {picoseconds(target['constrained'])} | "
-                     f"{picoseconds(target['value'])} | {record['kind']} | {len(record['screened'])} | "
-                     f"{len(record['parameters']) - len(record['screened'])} | "
-                     f"{100 * record['sigma_move']:.2f}% | {picoseconds(record['early'])} | "
-                     f"{picoseconds(record['late'])} | {nominal + screening + transients} | "
-                     f"{record['seconds']:.0f} |")
+                     f"{picoseconds(target['value'])} | {record['kind']} | "
+                     f"{'yes' if record['screen'] else 'no'} | {how.count('dropped')} | "
+                     f"{how.count('stand-in')} | {how.count('searched')} | {move} | "
+                     f"{picoseconds(record['early'])} | {picoseconds(record['late'])} | "
+                     f"{record['nominal_transients'] + screening + transients} | {record['seconds']:.0f} |")
     return lines
 
 
@@ -503,6 +730,26 @@ def gate_lines(rows):
     return lines
 
 
+def table_lines(sigma):
+    """Each table's mode off the screening places and its check point."""
+    lines = ["| Table | Other points | Mode | Transients a point, screen | Transients a point, search "
+             "| Dropped everywhere | Check point | Early, built / searched (ps) | Late, built / searched (ps) "
+             "| Limit (ps) | Result |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for summary in sigma.get("tables", []):
+        costs, check = summary["costs"], summary["check"]
+        cost = (f"{costs['screen']:.0f} | {costs['skip']:.0f}" if costs else "none | none")
+        if check is None:
+            checked = "none, every parameter searched | | | | "
+        else:
+            checked = (f"({check['subgrid'][0]}, {check['subgrid'][1]}) | "
+                       f"{check['built']['early'] * 1e12:.3f} / {check['searched']['early'] * 1e12:.3f} | "
+                       f"{check['built']['late'] * 1e12:.3f} / {check['searched']['late'] * 1e12:.3f} | "
+                       f"{check['limit'] * 1e12:.3f} | {'pass' if check['passed'] else 'fail'}")
+        lines.append(f"| {summary['table']} | {summary['rest_points']} | {summary['rest']} | {cost} | "
+                     f"{len(summary['dropped'])} | {checked} |")
+    return lines + [""]
+
+
 def glitch_lines(sigma):
     """Where the glitch limit or the final state sets a point, nothing is screened there."""
     glitch = [record for record in sigma["points"] if record["kind"] != "pushout"]
@@ -511,7 +758,7 @@ def glitch_lines(sigma):
     screened = sum(len(record["screened"]) for record in glitch)
     return [f"At {len(glitch)} of the {len(sigma['points'])} points the glitch limit or the final state "
             f"sets the nominal constraint. No output edge exists there, so no parameter is screened "
-            f"({screened} screened) and every shift is re-bisected.", ""]
+            f"({screened} screened) and every shift is searched by bisection.", ""]
 
 
 def report_section(sigma, command, commit, samples=None, rows=None, shift_rows=None, threshold=None):
@@ -520,23 +767,35 @@ def report_section(sigma, command, commit, samples=None, rows=None, shift_rows=N
     first = sigma["points"][0]
     lines = [
         "## Constraint sigma", "",
-        f"Written by `{command}` at commit {commit}. Each shifted parameter is re-bisected against the "
-        "shifted cell's own reference delay, measured in the same deck, from the nominal constraint with "
-        f"a secant step and a bracket of plus or minus {WIDTH * 1e12:g} ps that widens until it holds, to "
-        f"{common.RESOLUTION * 1e12:g} ps. Where the pushout sets the nominal constraint, two transients "
-        "a shift (the reference and the delay at the nominal constraint) bound the change by "
-        "abs(delta_delay - 1.1 delta_reference) / slope, with the slope taken over the "
-        f"{SLOPE_STEP * 1e12:g} ps after the nominal constraint. A parameter whose bounds at plus and "
-        f"minus sigma are both below {SCREEN * 1e12:g} ps is not re-bisected and counts as unchanged, "
-        f"as long as the screened bounds together move the sigma by less than {100 * SIGMA_MOVE:g}%; "
-        "otherwise the largest go back to re-bisection. Where the glitch limit or the final state sets "
-        "the nominal constraint, every parameter is re-bisected from the nominal.", "",
+        f"Written by `{command}` at commit {commit}. At each point the nominal constraint is searched "
+        "again in the sensitivity deck from the table's value, and each shifted parameter is searched "
+        "against the shifted cell's own reference delay, measured in the same deck, by the same search, "
+        "so that every change is taken against a nominal found the same way. Where the pushout decides, "
+        "the search is a regula falsi (Illinois) on the output voltage at the pushout limit time, with a "
+        "secant point within a quarter of the bracket of either end replaced by the midpoint; where the "
+        "glitch limit decides, it is a bisection. Each search starts from the nominal plus the "
+        "parameter's change at the previous point of the row, or else its screening estimate, with a "
+        f"bracket of plus or minus {WIDTH * 1e12:g} ps that widens until it holds, and stops when its "
+        f"ends lie within {common.RESOLUTION * 1e12:g} ps.", "",
+        "Where the pushout sets the nominal constraint, two transients a shift (the reference and the "
+        "delay at the nominal constraint) give the signed linear change (delta_delay - 1.1 "
+        "delta_reference) / slope, with the slope taken across the boundary from the final ends of the "
+        f"nominal search. A parameter whose changes are both below {SCREEN * 1e12:g} ps in size counts "
+        f"as unchanged, as long as the dropped bounds together move the sigma by less than "
+        f"{100 * SIGMA_MOVE:g}%. The signed changes stand in for the search where both are below "
+        f"{STAND_IN_FRACTION:g} of the point's screened sigma and agree in size within "
+        f"{100 * STAND_IN_AGREEMENT:g}% or {STAND_IN_FLOOR * 1e12:g} ps. The screen runs at the corners and "
+        "the centre of each subgrid; the other points either screen too or search every parameter that "
+        "one of those five kept, whichever the five points' counts make cheaper. At the point of each "
+        "table with the steepest slope every parameter is also searched, and early and late must agree "
+        f"within {100 * CHECK_FRACTION:g}% of sigma or {CHECK_FLOOR * 1e12:g} ps.", "",
         "| Step | Transients |", "|---|---|",
-        f"| nominal reference, pass check and slope, 5 a point | {counts['nominal']} |",
+        f"| nominal search, reference and slope | {counts['nominal']} |",
         f"| screening, 2 a shift | {counts['screening']} |",
-        f"| re-bisection | {counts['rebisection']} |",
+        f"| search | {counts['rebisection']} |",
+        f"| every parameter searched at the check point | {counts['check']} |",
         f"| all, {len(sigma['points'])} points, {sigma['seconds']:.0f} s wall | {total} |", "",
-    ] + glitch_lines(sigma) + point_rows(sigma) + [
+    ] + table_lines(sigma) + glitch_lines(sigma) + point_rows(sigma) + [
         "", f"### Largest contributors, {first['target']['table']} at "
         f"({first['target']['subgrid'][0]}, {first['target']['subgrid'][1]})", "",
     ] + contributor_rows(sigma, first) + [
@@ -552,7 +811,8 @@ def report_section(sigma, command, commit, samples=None, rows=None, shift_rows=N
             f"{samples['samples']} samples of the kit's mismatch, seeds from --seed {samples['seed']}, the "
             "cell and the sample index as for the delay samples. Each sample deck measures the delays "
             "at the four delay table corners and bisects every validation point from q at the "
-            f"sample's drawn shifts with a bracket of plus or minus {constraint.BRACKET * 1e12:g} ps. "
+            "sample's drawn shifts with a bracket of plus or minus 4 ps or a tenth of the point's sigma, "
+            f"whichever is larger ({half_widths(samples)}), that widens until it holds. "
             f"{int(transients.sum()) + samples['delay_transients']} transients in "
             f"{samples['seconds']:.0f} s wall with {samples['cached_decks']} of the {samples['samples']} "
             f"sample decks from the result cache, {transients.mean():.2f} transients a bisection, "
@@ -569,6 +829,14 @@ def report_section(sigma, command, commit, samples=None, rows=None, shift_rows=N
                       f"{max(row['high'] for row in shift_rows):.3f}).", ""]
         lines += gate_lines(rows) + [""] + order_lines(rows, threshold)
     return "\n".join(lines)
+
+
+def half_widths(samples):
+    widths = samples.get("half_widths")
+    if not widths:
+        raise ConstraintError("the samples record no bracket half-widths")
+    low, high = min(widths) * 1e12, max(widths) * 1e12
+    return f"{low:.1f} ps" if round(low, 1) == round(high, 1) else f"{low:.1f} to {high:.1f} ps"
 
 
 def order_lines(rows, threshold):
