@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-One review round read the requirements and the first plan of the architecture before any design work (R1 to R11). A second reading of the plan, without simulation, gave R12 to R15, and measuring the first code built gave R16. A further reviewer of the revised plan gave R17 to R22. The third revision of the plan (cells described as data, the commands as users type them, the timed paths and the fixed CI sample) had one reviewer, who ran Yosys and OpenSTA on small inputs and read the kit's Liberty, Verilog and netlists, and gave R23 to R27. The fourth revision (the library built one cell-corner at a time, and a regula falsi step inside the bracket of a shifted parameter's constraint search) had one reviewer, who read the plan, the measured facts and the code, extracted dlclkp_2 with Magic and computed the statistical bounds, and gave R28 to R36. Each finding below was checked against the plan, and the architecture was changed accordingly. The last column names the test or run of this repository that covers the finding, or the row of ``signoff/pending`` under which it waits while its part is not built.
+One review round read the requirements and the first plan of the architecture before any design work (R1 to R11). A second reading of the plan, without simulation, gave R12 to R15, and measuring the first code built gave R16. A further reviewer of the revised plan gave R17 to R22. The third revision of the plan (cells described as data, the commands as users type them, the timed paths and the fixed CI sample) had one reviewer, who ran Yosys and OpenSTA on small inputs and read the kit's Liberty, Verilog and netlists, and gave R23 to R27. The fourth revision (the library built one cell-corner at a time, and a regula falsi step inside the bracket of a shifted parameter's constraint search) had one reviewer, who read the plan, the measured facts and the code, extracted dlclkp_2 with Magic and computed the statistical bounds, and gave R28 to R36. The refined search inside the bracket (regula falsi on the output voltage at the limit time, the screen's linear change standing in for small parameters) had one more reviewer, who swept the constrained edge in ngspice at four points of dfxtp_1 and dfrtp_4 with the project's decks and ran both searches on the measured curves, and gave R37 to R39. Each finding below was checked against the plan, and the architecture was changed accordingly. The last column names the test or run of this repository that covers the finding, or the row of ``signoff/pending`` under which it waits while its part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ One review round read the requirements and the first plan of the architecture be
    * - R3
      - One transient at the nominal constraint cannot follow a shifted device, because the capture cliff lies about 3 ps past the 10% pushout point and one sigma moves it about 6 ps.
      - serious
-     - Re-bisect every shifted parameter from a secant start within a bracket that widens until it holds, to 0.5 ps, with recorded screening bounds.
-     - ``tests/test_constraint_sigma.py::test_path_equals_a_full_bisection`` compares the path with full bisections for the clock inverter's and the data input's nfet at setup_rise (0, 0).
+     - Search every kept shifted parameter from a predicted start within a bracket that widens until it holds, to 0.5 ps, with recorded screening bounds.
+     - ``tests/test_constraint_sigma.py::test_path_equals_a_full_bisection`` compares the regula falsi path with full-bracket bisections for the clock inverter's and the data input's nfet at setup_rise (0, 0), within 0.5 ps.
    * - R4
      - Plain Monte Carlo semi-deviations have a standard error of 15.5% at 50 samples and 7.8% at 200, too wide for the 20% bound.
      - serious
@@ -170,13 +170,13 @@ One review round read the requirements and the first plan of the architecture be
    * - R32
      - CI did not fit its budget. With the four more cells' spot checks, two criterion points and the timed paths the tally is about 112 core-minutes of VELA's own runs.
      - serious
-     - The delay sensitivity of CI's sample runs at the six points of each table where screening is decided and checked, and Monte Carlo bisections start from a bracket around the sample's prediction.
-     - ``make test``'s planned and measured table. It waits under ``spec:ci-budget``.
+     - The delay sensitivity of CI's sample runs at the six points of each table where screening is decided and checked, and Monte Carlo bisections start from a bracket of plus or minus 4 ps or a tenth of the point's sigma around the sample's prediction.
+     - ``tests/test_montecarlo_brackets.py::test_a_missed_prediction_widens_to_the_full_bracket_answer`` and ``test_half_width_takes_the_larger_either_side_of_40_ps``, and ``make test``'s planned and measured table. The 65 core-minutes that leave room for the four cells wait under ``spec:ci-budget``.
    * - R33
      - A shifted value found by regula falsi less a nominal found by bisection carries the same bias for every parameter and tilts early against late.
      - minor
      - Changes are taken against a nominal found by the same search in the same deck.
-     - Not built. Every shifted parameter and the nominal are found by bisection today, so the bias does not arise. The regula falsi waits under ``spec:constraint-search``.
+     - ``tests/test_constraint_search.py::test_same_deck_nominals_give_one_sigma`` compares, at dfxtp_1 hold_rise (0, 0) with the data and clock nfets shifted, the sigma of the regula falsi against its same-deck nominal with that of bisections against theirs. It is a listed miss under ``spec:same-deck-sigma``, 5.8% apart against the 1% asked.
    * - R34
      - The update renamed several files one by one with no lock, so a stop between renames left tables and rows that disagree, and two builds in one tree dropped each other's group.
      - minor
@@ -192,3 +192,18 @@ One review round read the requirements and the first plan of the architecture be
      - minor
      - The level is divided over the locked six cells and three corners whatever a build lists.
      - ``tests/test_kit_sigma.py::test_one_cell_build_has_the_levels_of_a_six_cell_build`` and ``test_step_commands_divide_over_the_locked_cells``.
+   * - R37
+     - The glitch criterion's function is a step, so a secant point lands near the passing end and Illinois needs 10 to 11 trials where bisection needs 6.
+     - serious
+     - Glitch-limited searches keep the bisection, and a pushout secant point within a quarter of the bracket from either end is replaced by the midpoint.
+     - ``tests/test_arcs.py::test_removal_search_takes_no_more_trials_than_its_bisection`` and ``test_removal_search_equals_a_full_bracket_bisection`` at dfrtp_4 removal_rise (0, 0), and ``tests/test_constraint_search.py::test_secant_point_near_an_end_becomes_the_midpoint`` and ``test_secant_point_inside_the_quarters_is_kept``.
+   * - R38
+     - The linear change overshoots near the capture cliff (X23 at +sigma 3.90 ps against a searched 1.72 ps at dfxtp_1 hold_rise (0, 0)), so a loose stand-in limit moves early and late past the check, and a check at an edge midpoint can pass a limit that breaks a corner.
+     - serious
+     - A stand-in only where both signed changes are below a tenth of the point's screened sigma and agree in size within 25% or 0.1 ps, the slope across the boundary from the final ends of the nominal search, and the check with every parameter searched at the point of steepest slope.
+     - ``tests/test_constraint_search.py::test_stand_in_just_past_each_limit``, ``test_steepest_point_in_either_order`` and ``test_check_point_just_past_its_limit``, and ``tests/test_constraint_sigma.py::test_slope_taken_across_the_final_ends``. ``make lib`` runs the check at every constraint table, and the report of each cell gives its result.
+   * - R39
+     - The linear change as the screen's bound is positive at both signs and puts every stand-in in the late tail.
+     - minor
+     - The stand-in is the signed change at each sign, and the absolute value only screens.
+     - ``tests/test_constraint_search.py::test_opposite_signs_keep_both_signs``.

@@ -325,7 +325,7 @@ def searched_record(context, target, parameters, search):
     return record, steps
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: with X22 and X23 alone at hold_rise (0, 0) the early sigma "
+@pytest.mark.xfail(strict=False, reason="listed miss spec:same-deck-sigma: with X22 and X23 alone at hold_rise (0, 0) the early sigma "
                    "is 2.914 ps by regula falsi and 3.093 ps by bisection, 5.8% apart, because each bisected "
                    "change carries up to 0.5 ps of its resolution")
 def test_same_deck_nominals_give_one_sigma(cell):
