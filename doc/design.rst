@@ -229,14 +229,14 @@ Constraint sigma
      - Transients
      - Purpose
    * - nominal search
-     - about 12
-     - the reference, the search from a 24 ps bracket around the table's value to 0.5 ps, the pass test at its failing end, and the delays at both final ends
+     - about 7
+     - the reference, the search from a bracket of plus or minus 0.5 ps around the table's value, the pass test at its failing end, and the delays at both final ends
    * - screen, each shift
      - 2
      - the reference and the delay at the nominal search's value
    * - search, each shift
-     - about 9
-     - the reference, the two ends of a 24 ps bracket around the predicted start, widenings, and the steps to 0.5 ps
+     - about 5
+     - the reference, the two ends of a bracket of plus or minus 0.5 ps around the predicted start, widenings, and the steps to 0.5 ps
 
 The nominal search decides what sets the constraint. It runs in the deck of the shifted searches with the same method, regula falsi where a delay is pushed out and bisection where the glitch limit decides, so that every change is taken against a value with the same bias. It must hold and land within 1 ps of the table's value. Where, at its failing end, only the pushout condition fails while Q still reaches its final state and stays within the glitch limit, the pushout sets the constraint. The slope of the delay against the data edge is taken across the boundary, between the delays at the two final ends, or 0.25 ps below the passing end where the ends are closer than that.
 
@@ -244,11 +244,13 @@ Where the pushout sets the constraint, the screen's two transients of a shift gi
 
 Each table runs the four corners and the centre of its subgrid first, every one with the screen. At the other points the screen runs only where that is cheaper. Without it, the parameters dropped at all five points count as unchanged, provided their bounds move the sigma by less than 1% at each of the five, and every other parameter is searched. The cost of each mode comes from the five points' mean transients, and the report names the mode chosen and both costs.
 
-A searched shift starts from the nominal plus that parameter's change at the previous subgrid point of the row, or else plus the screen's signed change, with a bracket of plus or minus 12 ps that widens until it holds. Where the pushout decides, each trial is placed by the Illinois step on the output voltage at the pushout limit time, which is continuous in the data edge time on both sides of the boundary. The secant point is used only between a passing and a failing end whose voltages have opposite signs, and a point within a quarter of the bracket from either end becomes the midpoint. Every trial checks the other conditions of the pass test, and a trial that fails is the failing end whatever its voltage. Where the glitch limit decides, the peak excursion is a step in the data edge time, so the search is a bisection. Both stop when the ends lie within 0.5 ps, in the ngspice control script. The nominal tables and the Monte Carlo samples keep the plain bisection.
+A searched shift starts from the nominal plus that parameter's change at the previous subgrid point of the row, or else plus the screen's signed change, with a bracket of plus or minus 0.5 ps that widens until it holds. In a build of dfxtp_1 at tt_025C_1v80 at fbf52cd, whose searches started from plus or minus 12 ps, half the starts lay within 0.3 ps of the value found and three quarters within 1 ps, so a narrow first bracket that doubles its side until it holds takes fewer transients than a wide one halved (reports/bench.md). Where the pushout decides, each trial is placed by the Illinois step on the output voltage at the pushout limit time, which is continuous in the data edge time on both sides of the boundary. The secant point is used only between a passing and a failing end whose voltages have opposite signs, and a point within a quarter of the bracket from either end becomes the midpoint. Every trial checks the other conditions of the pass test, and a trial that fails is the failing end whatever its voltage. Where the glitch limit decides, the peak excursion is a step in the data edge time, so the search is a bisection. Both stop when the ends lie within 0.5 ps, in the ngspice control script. The nominal tables and the Monte Carlo samples keep the plain bisection.
 
 Where the glitch limit or the final state sets the constraint, nothing is screened and every shift is searched. The edge's criterion decides this before any run. A glitch-limited point has no reference delay, and the report gives its screened count as zero.
 
 The pushout point of each table with the steepest slope runs again with every parameter that was dropped or stood in searched. Its early and late sigma must agree with those built within 1% of the searched sigma or 0.25 ps, or the command fails and writes no sigma table. The searches use the trial and the bracket ends of the nominal search deck, imported from it, so the pass test is the same. Early and late sigma come from the changes as for the delays, by the diagonal quadratic response and its semi-deviations.
+
+The points of a table run one after another, because each search starts from the point before it in its row. The tables of a cell therefore run side by side, each with an equal share of ``--jobs``, rounded up. A deck holds at most eight shifted runs and runs them in turn, so where a batch has fewer than eight shifts a worker, its shifts are spread evenly over the workers.
 
 The tables are written into the timing group of their own arc, found by pin, related pin and timing_type, after each rise_constraint and fall_constraint, as ocv_sigma_rise_constraint and ocv_sigma_fall_constraint with sigma_type early and late, on the template vela_constraint with their own index_1 and index_2 of three slews. The written library is read back and must equal the stored values and axes, and OpenSTA must read it with no warning. OpenSTA 3.1.0 looks constraint sigmas up under the name ocv_sigma_rise_constraiint and skips the correctly named groups unread, so its reading checks nothing inside them and a constraint sigma does not reach a POCV slack.
 

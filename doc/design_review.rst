@@ -176,7 +176,7 @@ One review round read the requirements and the first plan of the architecture be
      - A shifted value found by regula falsi less a nominal found by bisection carries the same bias for every parameter and tilts early against late.
      - minor
      - Changes are taken against a nominal found by the same search in the same deck.
-     - ``tests/test_constraint_search.py::test_same_deck_nominals_give_one_sigma`` compares, at dfxtp_1 hold_rise (0, 0) with the data and clock nfets shifted, the sigma of the regula falsi against its same-deck nominal with that of bisections against theirs. It is a listed miss under ``spec:same-deck-sigma``, 5.8% apart against the 1% asked.
+     - ``tests/test_constraint_search.py::test_same_deck_nominals_give_one_sigma`` compares, at dfxtp_1 hold_rise (0, 0) with the data and clock nfets shifted, the sigma of the regula falsi against its same-deck nominal with that of bisections against theirs. It is a listed miss under ``spec:same-deck-sigma``, 6.0% apart against the 1% asked.
    * - R34
      - The update renamed several files one by one with no lock, so a stop between renames left tables and rows that disagree, and two builds in one tree dropped each other's group.
      - minor

@@ -2,7 +2,9 @@ import json
 import math
 import re
 import subprocess
+import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import jinja2
 import numpy as np
@@ -325,9 +327,9 @@ def searched_record(context, target, parameters, search):
     return record, steps
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss spec:same-deck-sigma: with X22 and X23 alone at hold_rise (0, 0) the early sigma "
-                   "is 2.914 ps by regula falsi and 3.093 ps by bisection, 5.8% apart, because each bisected "
-                   "change carries up to 0.5 ps of its resolution")
+@pytest.mark.xfail(strict=False, reason="listed miss spec:same-deck-sigma: with X22 and X23 alone at hold_rise (0, 0) "
+                   "the early sigma is 3.119 ps by regula falsi and 2.941 ps by bisection, 6.0% apart, because each "
+                   "searched change carries up to 0.5 ps of its resolution")
 def test_same_deck_nominals_give_one_sigma(cell):
     context, target, parameters = cell["context"], cell["target"], cell["parameters"]
     falsi, falsi_steps = searched_record(context, target, parameters, "falsi")
@@ -345,17 +347,54 @@ def test_same_deck_nominals_give_one_sigma(cell):
 
 
 @pytest.mark.parametrize("cell_name, table, nominal, screening", [
-    (CELL, "setup_rise", 1 + 2 + 6 + 3, 2 * 2 * 3),
-    ("sky130_fd_sc_hd__dfrtp_4", "removal_rise", 2 + 6, 0),
+    (CELL, "setup_rise", 1 + 2 + 1 + 3, 2 * 2 * 3),
+    ("sky130_fd_sc_hd__dfrtp_4", "removal_rise", 2 + 1, 0),
 ])
 def test_plan_counts_the_nominal_search(cell_name, table, nominal, screening):
     context = Context(kit=Kit(), corner=corner(CORNER), cell=cell_name, netlist=None, models=None, header=None,
                       build=None, workers=1)
 
-    # two points, three parameters, a 24 ps bracket halved six times down to 0.5 ps
+    # two points, three parameters, a 1 ps bracket halved once down to 0.5 ps
     planned = plan.Planned()
     plan.constraint_sigma(context, [table], 2, 3, planned)
     parts = {"nominal": 2 * nominal, "rebisection": 2 * 2 * 3 * (nominal - (3 if screening else 0))}
     if screening:
         parts["screening"] = 2 * screening
     assert planned.parts == parts
+
+
+# tables side by side
+
+
+def test_tables_side_by_side_keep_their_order_and_counts(monkeypatch):
+    shares = []
+
+    # the first table finishes last
+    def points(context, targets, parameters, counts):
+        shares.append(context.workers)
+        time.sleep(0.2 if targets[0].table == "setup_rise" else 0.0)
+        counts["search_transients"] = counts.get("search_transients", 0) + len(targets)
+        return [target.key for target in targets], {"table": targets[0].table}
+
+    monkeypatch.setattr(constraint_sensitivity, "table_points", points)
+    context = Context(kit=None, corner=None, cell=CELL, netlist=None, models=None, header=None, build=None,
+                      workers=7)
+    chosen = [constraint_sensitivity.Target(table, place, place, 0.0, 0.0, 0.0)
+              for table in ("setup_rise", "hold_fall") for place in ((0, 0), (2, 2))]
+    counts = {"search_transients": 1}
+    found, summaries = constraint_sensitivity.run_targets(context, chosen, [], counts)
+    assert found == ["setup_rise_00", "setup_rise_22", "hold_fall_00", "hold_fall_22"]
+    assert [summary["table"] for summary in summaries] == ["setup_rise", "hold_fall"]
+    assert counts == {"search_transients": 5}
+    assert shares == [4, 4]
+
+
+@pytest.mark.parametrize("runs, workers, sizes", [(4, 7, [1, 1, 1, 1]), (64, 7, [8] * 8), (20, 4, [5] * 4)])
+def test_few_shifts_spread_over_the_workers(monkeypatch, runs, workers, sizes):
+    monkeypatch.setattr(constraint_sensitivity, "job", lambda context, target, name, used, part, value: name)
+    context = Context(kit=None, corner=None, cell=CELL, netlist=None, models=None, header=None, build=None,
+                      workers=workers)
+    listed = [dict(parameter=0, key=f"k{index}") for index in range(runs)]
+    only = SimpleNamespace(index=0)
+    jobs = constraint_sensitivity.shift_jobs(context, None, [only], listed, "search")
+    assert [len(part) for part, _ in jobs] == sizes

@@ -1,7 +1,9 @@
 import json
 import os
 import shutil
+import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -280,10 +282,29 @@ def test_failed_stage_leaves_no_record(tmp_path):
     assert not list((tmp_path / "costs").glob("*.json"))
 
 
-def test_worker_takes_the_ledger_of_its_batch(tmp_path, monkeypatch):
+def test_parallel_batch_records_in_the_ledger_of_its_step(tmp_path, monkeypatch):
     seen = []
-    monkeypatch.setattr(spice, "run_job", lambda job, build: seen.append(os.environ.get(spice.LEDGER)))
-    monkeypatch.setenv(spice.LEDGER, "stale.jsonl")
-    spice.indexed_run(0, None, "build", str(tmp_path / "step.jsonl"))
-    spice.indexed_run(1, None, "build", None)
-    assert seen == [str(tmp_path / "step.jsonl"), None]
+    monkeypatch.setattr(spice, "run_job", lambda job, build: seen.append(os.environ.get(spice.LEDGER)) or job)
+    monkeypatch.setenv(spice.LEDGER, str(tmp_path / "step.jsonl"))
+    assert spice.run_jobs(["a", "b", "c"], "build", 3) == ["a", "b", "c"]
+    assert seen == [str(tmp_path / "step.jsonl")] * 3
+
+
+def test_parallel_batch_keeps_the_order_of_its_jobs(monkeypatch):
+    # the first job finishes last
+    def run(job, build):
+        time.sleep(0.2 if job.name == "slow" else 0.0)
+        return job.name
+    monkeypatch.setattr(spice, "run_job", run)
+    jobs = [SimpleNamespace(name=name) for name in ("slow", "b", "c", "d")]
+    assert spice.run_jobs(jobs, "build", 4) == ["slow", "b", "c", "d"]
+
+
+def test_failed_job_fails_its_batch(monkeypatch):
+    def run(job, build):
+        if job == "bad":
+            raise spice.SpiceError("bad: ngspice exit 1")
+        return job
+    monkeypatch.setattr(spice, "run_job", run)
+    with pytest.raises(spice.SpiceError, match="bad: ngspice exit 1"):
+        spice.run_jobs(["a", "bad", "c"], "build", 3)

@@ -8,11 +8,11 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
-from joblib import Parallel, delayed
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -220,32 +220,32 @@ def batch_name(jobs):
     return stem or "ngspice"
 
 
-def indexed_run(index, job, build, ledger):
-    # a reused worker keeps the environment it started with, so the step's ledger comes along
-    if ledger:
-        os.environ[LEDGER] = ledger
-    else:
-        os.environ.pop(LEDGER, None)
-    return index, run_job(job, build)
-
-
 def run_jobs(jobs, build="build", workers=None):
-    """Results in the order of jobs; a large batch prints runs done of runs planned on stderr."""
-    workers = workers or default_jobs()
-    if workers == 1 or len(jobs) == 1:
-        finished = ((index, run_job(job, build)) for index, job in enumerate(jobs))
-    else:
-        finished = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")(
-            delayed(indexed_run)(index, job, build, os.environ.get(LEDGER)) for index, job in enumerate(jobs))
+    """Results in the order of jobs; a large batch prints runs done of runs planned on stderr.
 
-    # count completions as they arrive, and put each result back in its place
+    Each job is an ngspice child process, so threads are enough to keep the cores busy,
+    and batches started from several threads at once share no executor.
+    """
+    workers = workers or default_jobs()
     reports = progress_counts(len(jobs))
     name = batch_name(jobs) if reports else ""
     results = [None] * len(jobs)
-    for done, (index, result) in enumerate(finished, start=1):
-        results[index] = result
-        if done in reports:
-            print(f"{name}: {done} of {len(jobs)} ngspice runs done", file=sys.stderr, flush=True)
+
+    def collect(finished):
+        for done, (index, result) in enumerate(finished, start=1):
+            results[index] = result
+            if done in reports:
+                print(f"{name}: {done} of {len(jobs)} ngspice runs done", file=sys.stderr, flush=True)
+
+    if workers == 1 or len(jobs) == 1:
+        collect((index, run_job(job, build)) for index, job in enumerate(jobs))
+        return results
+    pool = ThreadPoolExecutor(min(workers, len(jobs)))
+    try:
+        futures = {pool.submit(run_job, job, build): index for index, job in enumerate(jobs)}
+        collect((futures[future], future.result()) for future in as_completed(futures))
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     return results
 
 

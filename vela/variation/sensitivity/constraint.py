@@ -1,7 +1,9 @@
 import copy
+import dataclasses
 import math
 import re
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,7 +22,8 @@ from vela.variation import statistics, transistors
 TABLES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 SCREEN = 0.25e-12
 SIGMA_MOVE = 0.01
-WIDTH = 12e-12
+WIDTH = 0.5e-12
+NO_ESTIMATE = 12e-12
 CHUNK = 8
 CONTRIBUTORS = 5
 SCREENING_PLACES = ((0, 0), (0, 2), (2, 0), (2, 2), (1, 1))
@@ -194,10 +197,15 @@ def chunks(items, size):
 
 
 def shift_jobs(context, target, parameters, runs, name, nominal_value=None):
-    """Decks of at most CHUNK shifted runs, each reading the parameters it shifts."""
+    """Decks of at most CHUNK shifted runs, each reading the parameters it shifts.
+
+    A few runs are spread over the workers, one deck each, since a deck runs its searches
+    one after another.
+    """
     by_index = {parameter.index: parameter for parameter in parameters}
+    size = max(1, min(CHUNK, math.ceil(len(runs) / (context.workers or spice.default_jobs()))))
     jobs = []
-    for number_, part in enumerate(chunks(runs, CHUNK)):
+    for number_, part in enumerate(chunks(runs, size)):
         used = sorted({run["parameter"] for run in part})
         jobs.append((part, job(context, target, f"{name}-{number_}", [by_index[index] for index in used],
                                part, nominal_value)))
@@ -395,8 +403,9 @@ def run_point(context, target, parameters, counts, screen=True, previous=None, d
                 candidates.append(index)
         record["screened_sigma"] = screened_sigma(estimates.values())
 
-    # drop, stand in or search, then recheck the move with the new changes
-    changes = {index: tuple(value if value is not None else WIDTH for value in pair)
+    # drop, stand in or search, then recheck the move with the new changes; a shift with no
+    # estimate does not capture at the nominal and counts as a large change until searched
+    changes = {index: tuple(value if value is not None else NO_ESTIMATE for value in pair)
                for index, pair in estimates.items()}
     if screening:
         screened = screened_set(changes, bounds, candidates)
@@ -593,14 +602,24 @@ def timed_point(context, target, parameters, counts, records, **options):
 
 
 def run_targets(context, chosen, parameters, counts):
-    """Every chosen point, table by table, with each table's summary."""
-    points, tables = [], []
-    for table in dict.fromkeys(target.table for target in chosen):
-        records, summary = table_points(context, [target for target in chosen if target.table == table],
-                                        parameters, counts)
-        points += records
-        tables.append(summary)
-    return points, tables
+    """Every chosen point with each table's summary, in the order of the tables.
+
+    The points of a table run one after another, each starting from the one before, so the
+    tables run side by side, each with its share of the workers.
+    """
+    names = list(dict.fromkeys(target.table for target in chosen))
+    share = dataclasses.replace(context, workers=math.ceil((context.workers or spice.default_jobs())
+                                                           / len(names)))
+    table_counts = [{} for _ in names]
+    with ThreadPoolExecutor(len(names)) as pool:
+        futures = [pool.submit(table_points, share, [target for target in chosen if target.table == name],
+                               parameters, table_counts[index])
+                   for index, name in enumerate(names)]
+        finished = [future.result() for future in futures]
+    for found in table_counts:
+        common.add_counts(counts, **found)
+    points = [record for records, _ in finished for record in records]
+    return points, [summary for _, summary in finished]
 
 
 def characterise(context, fit, result, which="validation", tables=None, chosen=None):

@@ -36,7 +36,7 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela sensitivity ... --points screening` | the same at the four corners, the centre and the check point (2, 4) of each table alone, into out/CORNER/CELL.sigma_points.json, with no delay sigma table in out/CORNER/CELL.lib |
 | `vela montecarlo --cells cells/seq6.txt -i out --samples 200 --seed 1` | kit mismatch Monte Carlo at the validation points, with each sample's drawn shifts |
 | `vela validate --cells cells/seq6.txt -i out` | sensitivity sigma against the Monte Carlo reference, the shift check and the early and late order, as rows in reports/validation/CORNER.csv |
-| `vela constraint-sigma --cells cells/seq6.txt -i out --fit reports/pelgrom/tt_025C_1v80/fit.json --points subgrid` | early and late setup and hold sigma tables on the 3 x 3 subgrid in out/CORNER/CELL.lib, by re-bisection of each shifted parameter |
+| `vela constraint-sigma --cells cells/seq6.txt -i out --fit reports/pelgrom/tt_025C_1v80/fit.json --points subgrid` | early and late setup and hold sigma tables on the 3 x 3 subgrid in out/CORNER/CELL.lib, each shifted parameter screened, stood in by its linear change or searched again, as doc/design.rst gives |
 | `vela constraint-validate --cells cells/seq6.txt -i out` | constraint sigma against 50 Monte Carlo samples at two opposite corners of each table, as rows in reports/validation/CORNER.csv, and the constraint section of reports/sigma_CELL_CORNER.md |
 | `vela check-sigma lib` | fails when a sigma table of the library lacks a passing validation row for exactly its values |
 | `vela rebuilt lib/LIB build/lib/LIB --sample --absent-in-built GROUP` | the committed library against a fresh one, figures within 1% or 0.5 ps, with the named groups allowed to be missing from the fresh one; with `--sample` only the cells that the fresh library holds are compared and the others are named |
@@ -77,7 +77,7 @@ A cell that `--point` adds takes its nominal constraints from INPUT/CORNER/CELL.
 
 ## Costs
 
-Before any step runs, `make test` goes through its steps once with `PLAN=1`, and `vela plan` counts the transients that each will run from the cell descriptions, the grids and the transistors of the extracted netlists. A bisection is counted as if it ran alone from its full bracket, with the reference transient where a delay is pushed out, the two bracket ends and the halvings down to the resolution. So a prediction that holds and a cached deck make the measured count lower, and only a widening makes it higher. A constraint Monte Carlo bisection is counted from the narrowest first bracket that doc/design.rst gives it, because the point's sigma that sets the bracket is not known when planning. A delay sensitivity is counted with every parameter at each point that it runs, as if none were screened, and the 100 samples of its second simulation. At the six screening points every parameter runs, so there the count is exact when no deck is cached, 496 transients for dfxtp_1 against 3,334 over the grid. A constraint sensitivity is counted with every shift re-bisected, as if none were screened. pytest, `cat` and the signoff step are not counted, and the plan says so.
+Before any step runs, `make test` goes through its steps once with `PLAN=1`, and `vela plan` counts the transients that each will run from the cell descriptions, the grids and the transistors of the extracted netlists. A bisection is counted as if it ran alone from its full bracket, with the reference transient where a delay is pushed out, the two bracket ends and the halvings down to the resolution. So a prediction that holds and a cached deck make the measured count lower, and only a widening makes it higher. A constraint Monte Carlo bisection is counted from the narrowest first bracket that doc/design.rst gives it, because the point's sigma that sets the bracket is not known when planning. A delay sensitivity is counted with every parameter at each point that it runs, as if none were screened, and the 100 samples of its second simulation. At the six screening points every parameter runs, so there the count is exact when no deck is cached, 496 transients for dfxtp_1 against 3,334 over the grid. A constraint sensitivity is counted with the nominal search at every point and every shift searched, as if none were screened, dropped or stood in, and a regula falsi as the bisection of the same bracket, which it may exceed. pytest, `cat` and the signoff step are not counted, and the plan says so.
 
 Each step of `make test` then runs under `vela step`, which names a ledger in `VELA_LEDGER`. Every ngspice job that VELA starts adds a line to it, a run with its run folder and a cached job with no cost. After the step, the ngspice core-minutes are the user plus system CPU in each run folder's usage.json, and the transients are counted in each run's ngspice output. A missing or garbled ledger, usage.json or output fails the step. The step then prints one line:
 
