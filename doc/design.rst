@@ -263,7 +263,7 @@ Constraint Monte Carlo
 
 ``vela constraint-validate`` runs 50 samples of the kit's mismatch with the seeds of the delay samples. The delay sample deck holds no bisection, so each constraint sample is its own deck: it reads the drawn parameters and bisects each validation point with the nominal pass test from the response q at the sample's drawn shifts, computed inside the deck. The first bracket is that prediction plus or minus a tenth of the point's sigma from the sensitivity result, or 4 ps where that is larger, and widens until it holds. Both ends are simulated and checked, so the bracket sets the transients and not the value. A point whose sigma is missing, not finite or not positive is refused, and the samples result records each point's half-width. Where a delay sample set of the same seeds exists, each sample also measures the delays at the four corners of the delay tables, and its drawn shifts and delays must equal those of the delay sample of its seed. Without such a set, as for the removal point of dfrtp_4 in CI, the delays would be compared with nothing and are not measured. The shift check, the control-variate estimate and its bootstrap errors are those of the delay validation. The bound is 20% of the reference or 2 ps, whichever is larger, early and late, at every validation point, and a miss fails the command. The early and late order is checked as for the delays, with the same threshold for the whole run. In the 50-sample run of reports/sigma_dfxtp_1_tt_025C_1v80.md the standard error of the difference is 0.4 to 3.7 ps, so no point of dfxtp_1 at tt_025C_1v80 is resolved and the check judges nothing there. The rows go into reports/validation/CORNER.csv beside the delay rows, replacing rows of the same key, and are hashed over the table as written in the library.
 
-CI characterises dfxtp_1 alone, so the removal of dfrtp_4, which the glitch limit sets, runs at one validation point only, (0, 0). Its nominal comes from ``vela spot --results``, whose isolated bisection from the full bracket at the first grid point is the one that ``vela char`` makes there. The spot check writes it with the grids into build/out/CORNER/CELL.partial.json, and ``--point`` reads that file when the cell has no full result. The sensitivity deck's own nominal run then checks it again, passing at the value and failing 0.5 ps below. A point that the partial result does not hold is refused rather than taken from the library. The Monte Carlo gate needs the kit's sigma at every geometry of dfrtp_4, one of which (pfet_01v8_hvt 0.84/0.15) dfxtp_1 lacks, so CI's reduced ``vela pelgrom`` takes both cells. The committed library holds no constraint sigma of dfrtp_4, so the gate judges the fresh sensitivity values and writes no row.
+CI characterises dfxtp_1 alone, so the removal of dfrtp_4, which the glitch limit sets, runs at one validation point only, (0, 0). Its nominal comes from ``vela spot --results``, whose isolated bisection from the full bracket at the first grid point is the one that ``vela char`` makes there. The spot check writes it with the grids into build/out/CORNER/CELL.partial.json, and ``--point`` reads that file when the cell has no full result. The sensitivity deck's own nominal run then checks it again, passing at the value and failing 0.5 ps below. A point that the partial result does not hold is refused rather than taken from the library. The Monte Carlo gate needs the kit's sigma at every geometry of dfrtp_4, one of which (pfet_01v8_hvt 0.84/0.15) dfxtp_1 lacks, so CI's reduced ``vela pelgrom`` takes both cells. The gate judges the removal sigma of the committed library at that point against the 50 samples, and its rows go to build/validation.
 
 Library build
 -------------
