@@ -1,6 +1,6 @@
 # Delay and transition sigma of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Written by `vela --build /work/wt-lib/build build --cells dfxtp_1 --corners tt_025C_1v80 --jobs 4` at commit f9473ac, from the netlist build/extracted/sky130_fd_sc_hd__dfxtp_1.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
+Written by `vela --cache build/cache build --cells dfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit e0bddb0, from the netlist build/extracted/sky130_fd_sc_hd__dfxtp_1.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
 
 ## Method
 
@@ -24,10 +24,10 @@ A run with every parameter restored closes each deck and must repeat the opening
 
 | Step | ngspice runs | Transients | Wall time (s) |
 |---|---|---|---|
-| sensitivity, 49 points of the 7 x 7 grid | 11 | 3234 | 3 |
-| kit mismatch Monte Carlo, one point | 100 | 100 | 1 |
+| sensitivity, 49 points of the 7 x 7 grid | 11 | 3234 | 316 |
+| kit mismatch Monte Carlo, one point | 100 | 100 | 5 |
 
-11 of the 11 sensitivity decks and 100 of the 100 Monte Carlo decks came from the result cache.
+0 of the 11 sensitivity decks and 0 of the 100 Monte Carlo decks came from the result cache.
 
 ## Screening
 
@@ -127,128 +127,138 @@ The drawn spread of each parameter over the samples, divided by its shift, lies 
 
 ## Constraint sigma
 
-Written by `vela --build /work/wt-lib/build build --cells dfxtp_1 --corners tt_025C_1v80 --jobs 4` at commit f9473ac. Each shifted parameter is re-bisected against the shifted cell's own reference delay, measured in the same deck, from the nominal constraint with a secant step and a bracket of plus or minus 12 ps that widens until it holds, to 0.5 ps. Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) bound the change by abs(delta_delay - 1.1 delta_reference) / slope, with the slope taken over the 1 ps after the nominal constraint. A parameter whose bounds at plus and minus sigma are both below 0.25 ps is not re-bisected and counts as unchanged, as long as the screened bounds together move the sigma by less than 1%; otherwise the largest go back to re-bisection. Where the glitch limit or the final state sets the nominal constraint, every parameter is re-bisected from the nominal.
+Written by `vela --cache build/cache build --cells dfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit e0bddb0. At each point the nominal constraint is searched again in the sensitivity deck from the table's value, and each shifted parameter is searched against the shifted cell's own reference delay, measured in the same deck, by the same search, so that every change is taken against a nominal found the same way. Where the pushout decides, the search is a regula falsi (Illinois) on the output voltage at the pushout limit time, with a secant point within a quarter of the bracket of either end replaced by the midpoint; where the glitch limit decides, it is a bisection. Each search starts from the nominal plus the parameter's change at the previous point of the row, or else its screening estimate, with a bracket of plus or minus 0.5 ps that widens until it holds, and stops when its ends lie within 0.5 ps.
+
+Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) give the signed linear change (delta_delay - 1.1 delta_reference) / slope, with the slope taken across the boundary from the final ends of the nominal search. A parameter whose changes are both below 0.25 ps in size counts as unchanged, as long as the dropped bounds together move the sigma by less than 1%. The signed changes stand in for the search where both are below 0.1 of the point's screened sigma and agree in size within 25% or 0.1 ps. The screen runs at the corners and the centre of each subgrid; the other points either screen too or search every parameter that one of those five kept, whichever the five points' counts make cheaper. At the point of each table with the steepest slope every parameter is also searched, and early and late must agree within 1% of sigma or 0.25 ps.
 
 | Step | Transients |
 |---|---|
-| nominal reference, pass check and slope, 5 a point | 180 |
-| screening, 2 a shift | 4608 |
-| re-bisection | 8284 |
-| all, 36 points, 11 s wall | 13072 |
+| nominal search, reference and slope | 258 |
+| screening, 2 a shift | 4096 |
+| search | 3365 |
+| every parameter searched at the check point | 801 |
+| all, 36 points, 424 s wall | 8520 |
 
-| Table | Subgrid place | Related slew (ps) | Constrained slew (ps) | Nominal (ps) | Set by | Screened | Re-bisected | Screened move of sigma | Early (ps) | Late (ps) | Transients | Wall (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| setup_rise | (0, 0) | 5.00 | 5.00 | 73.66 | pushout | 25 | 7 | 0.42% | 5.52 | 5.43 | 259 | 0 |
-| setup_rise | (0, 1) | 5.00 | 309.88 | 156.13 | pushout | 25 | 7 | 0.04% | 17.91 | 17.78 | 259 | 0 |
-| setup_rise | (0, 2) | 5.00 | 1500.00 | 257.11 | pushout | 23 | 9 | 0.00% | 74.47 | 77.19 | 301 | 0 |
-| setup_rise | (1, 0) | 309.88 | 5.00 | 9.63 | pushout | 25 | 7 | 0.04% | 18.01 | 17.47 | 259 | 0 |
-| setup_rise | (1, 1) | 309.88 | 309.88 | 86.71 | pushout | 25 | 7 | 0.03% | 24.48 | 24.44 | 259 | 0 |
-| setup_rise | (1, 2) | 309.88 | 1500.00 | 171.80 | pushout | 22 | 10 | 0.00% | 76.19 | 78.77 | 321 | 0 |
-| setup_rise | (2, 0) | 1500.00 | 5.00 | -7.69 | pushout | 16 | 16 | 0.00% | 77.71 | 73.00 | 427 | 0 |
-| setup_rise | (2, 1) | 1500.00 | 309.88 | 63.63 | pushout | 17 | 15 | 0.00% | 80.17 | 75.77 | 409 | 0 |
-| setup_rise | (2, 2) | 1500.00 | 1500.00 | 135.95 | pushout | 14 | 18 | 0.00% | 108.85 | 106.76 | 469 | 0 |
-| setup_fall | (0, 0) | 5.00 | 5.00 | 114.52 | pushout | 19 | 13 | 0.17% | 8.80 | 9.28 | 367 | 0 |
-| setup_fall | (0, 1) | 5.00 | 309.88 | 254.39 | pushout | 18 | 14 | 0.13% | 10.15 | 9.89 | 385 | 0 |
-| setup_fall | (0, 2) | 5.00 | 1500.00 | 668.76 | pushout | 16 | 16 | 0.01% | 24.90 | 26.32 | 421 | 0 |
-| setup_fall | (1, 0) | 309.88 | 5.00 | 34.73 | pushout | 20 | 12 | 0.05% | 19.26 | 18.89 | 349 | 0 |
-| setup_fall | (1, 1) | 309.88 | 309.88 | 173.20 | pushout | 19 | 13 | 0.04% | 20.08 | 19.45 | 367 | 0 |
-| setup_fall | (1, 2) | 309.88 | 1500.00 | 582.17 | pushout | 20 | 12 | 0.02% | 30.49 | 31.14 | 349 | 0 |
-| setup_fall | (2, 0) | 1500.00 | 5.00 | -63.94 | pushout | 20 | 12 | 0.00% | 78.03 | 74.78 | 357 | 0 |
-| setup_fall | (2, 1) | 1500.00 | 309.88 | 75.29 | pushout | 18 | 14 | 0.00% | 78.68 | 74.88 | 393 | 0 |
-| setup_fall | (2, 2) | 1500.00 | 1500.00 | 476.03 | pushout | 20 | 12 | 0.00% | 82.80 | 79.22 | 357 | 0 |
-| hold_rise | (0, 0) | 5.00 | 5.00 | -31.40 | pushout | 23 | 9 | 0.71% | 3.31 | 3.54 | 295 | 0 |
-| hold_rise | (0, 1) | 5.00 | 309.88 | -105.71 | pushout | 23 | 9 | 0.04% | 17.20 | 17.05 | 295 | 0 |
-| hold_rise | (0, 2) | 5.00 | 1500.00 | -166.02 | pushout | 19 | 13 | 0.00% | 76.43 | 72.10 | 375 | 0 |
-| hold_rise | (1, 0) | 309.88 | 5.00 | 16.64 | pushout | 20 | 12 | 0.03% | 16.61 | 17.41 | 349 | 0 |
-| hold_rise | (1, 1) | 309.88 | 309.88 | -54.05 | pushout | 21 | 11 | 0.02% | 24.45 | 23.21 | 331 | 0 |
-| hold_rise | (1, 2) | 309.88 | 1500.00 | -112.74 | pushout | 20 | 12 | 0.00% | 77.99 | 74.33 | 357 | 0 |
-| hold_rise | (2, 0) | 1500.00 | 5.00 | 27.15 | pushout | 18 | 14 | 0.00% | 69.13 | 73.50 | 393 | 0 |
-| hold_rise | (2, 1) | 1500.00 | 309.88 | -40.38 | pushout | 18 | 14 | 0.00% | 71.93 | 75.25 | 393 | 0 |
-| hold_rise | (2, 2) | 1500.00 | 1500.00 | -98.91 | pushout | 17 | 15 | 0.00% | 102.56 | 102.64 | 419 | 0 |
-| hold_fall | (0, 0) | 5.00 | 5.00 | -33.55 | pushout | 21 | 11 | 0.69% | 4.43 | 4.44 | 331 | 0 |
-| hold_fall | (0, 1) | 5.00 | 309.88 | -168.19 | pushout | 21 | 11 | 0.36% | 6.47 | 6.57 | 331 | 0 |
-| hold_fall | (0, 2) | 5.00 | 1500.00 | -500.32 | pushout | 16 | 16 | 0.02% | 25.35 | 23.66 | 421 | 0 |
-| hold_fall | (1, 0) | 309.88 | 5.00 | 41.38 | pushout | 19 | 13 | 0.06% | 15.87 | 16.98 | 367 | 0 |
-| hold_fall | (1, 1) | 309.88 | 309.88 | -94.11 | pushout | 20 | 12 | 0.06% | 16.39 | 17.50 | 349 | 0 |
-| hold_fall | (1, 2) | 309.88 | 1500.00 | -448.09 | pushout | 17 | 15 | 0.01% | 28.82 | 27.47 | 403 | 0 |
-| hold_fall | (2, 0) | 1500.00 | 5.00 | 130.78 | pushout | 14 | 18 | 0.00% | 68.06 | 72.71 | 465 | 0 |
-| hold_fall | (2, 1) | 1500.00 | 309.88 | -4.20 | pushout | 15 | 17 | 0.00% | 67.39 | 72.65 | 445 | 0 |
-| hold_fall | (2, 2) | 1500.00 | 1500.00 | -365.68 | pushout | 15 | 17 | 0.00% | 67.70 | 73.80 | 445 | 0 |
+| Table | Other points | Mode | Transients a point, screen | Transients a point, search | Dropped everywhere | Check point | Early, built / searched (ps) | Late, built / searched (ps) | Limit (ps) | Result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| setup_rise | 4 | screen | 223 | 237 | 12 | (1, 0) | 17.575 / 17.589 | 17.587 / 17.591 | 0.250 | pass |
+| setup_fall | 4 | screen | 221 | 227 | 15 | (2, 0) | 78.110 / 78.116 | 74.827 / 74.854 | 0.765 | pass |
+| hold_rise | 4 | skip | 251 | 192 | 17 | (2, 0) | 69.179 / 69.187 | 73.509 / 73.503 | 0.714 | pass |
+| hold_fall | 4 | screen | 232 | 239 | 12 | (2, 0) | 67.995 / 67.974 | 72.549 / 72.577 | 0.703 | pass |
+
+| Table | Subgrid place | Related slew (ps) | Constrained slew (ps) | Nominal (ps) | Set by | Screen | Dropped | Stand-in | Searched | Dropped move of sigma | Early (ps) | Late (ps) | Transients | Wall (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| setup_rise | (0, 0) | 5.00 | 5.00 | 73.66 | pushout | yes | 25 | 1 | 6 | 0.36% | 6.00 | 5.43 | 184 | 24 |
+| setup_rise | (0, 2) | 5.00 | 1500.00 | 257.11 | pushout | yes | 23 | 2 | 7 | 0.00% | 74.86 | 76.67 | 224 | 52 |
+| setup_rise | (1, 1) | 309.88 | 309.88 | 86.71 | pushout | yes | 25 | 5 | 2 | 0.03% | 24.48 | 24.66 | 171 | 22 |
+| setup_rise | (2, 0) | 1500.00 | 5.00 | -7.69 | pushout | yes | 16 | 5 | 11 | 0.00% | 78.31 | 72.81 | 256 | 56 |
+| setup_rise | (2, 2) | 1500.00 | 1500.00 | 135.95 | pushout | yes | 14 | 6 | 12 | 0.00% | 108.76 | 106.70 | 278 | 75 |
+| setup_rise | (0, 1) | 5.00 | 309.88 | 156.13 | pushout | yes | 25 | 4 | 3 | 0.04% | 18.23 | 17.78 | 176 | 19 |
+| setup_rise | (1, 0) | 309.88 | 5.00 | 9.63 | pushout | yes | 25 | 5 | 2 | 0.04% | 17.58 | 17.59 | 166 | 17 |
+| setup_rise | (1, 2) | 309.88 | 1500.00 | 171.80 | pushout | yes | 22 | 6 | 4 | 0.00% | 76.16 | 78.48 | 195 | 40 |
+| setup_rise | (2, 1) | 1500.00 | 309.88 | 63.63 | pushout | yes | 17 | 4 | 11 | 0.00% | 80.56 | 75.35 | 246 | 50 |
+| setup_fall | (0, 0) | 5.00 | 5.00 | 114.52 | pushout | yes | 20 | 6 | 6 | 0.21% | 8.58 | 9.17 | 193 | 23 |
+| setup_fall | (0, 2) | 5.00 | 1500.00 | 668.76 | pushout | yes | 16 | 10 | 6 | 0.01% | 25.11 | 26.52 | 228 | 51 |
+| setup_fall | (1, 1) | 309.88 | 309.88 | 173.20 | pushout | yes | 21 | 5 | 6 | 0.06% | 20.43 | 19.16 | 214 | 25 |
+| setup_fall | (2, 0) | 1500.00 | 5.00 | -63.94 | pushout | yes | 22 | 3 | 7 | 0.01% | 78.11 | 74.83 | 222 | 46 |
+| setup_fall | (2, 2) | 1500.00 | 1500.00 | 476.03 | pushout | yes | 20 | 4 | 8 | 0.00% | 83.20 | 79.45 | 246 | 57 |
+| setup_fall | (0, 1) | 5.00 | 309.88 | 254.39 | pushout | yes | 20 | 7 | 5 | 0.17% | 9.99 | 10.01 | 181 | 18 |
+| setup_fall | (1, 0) | 309.88 | 5.00 | 34.73 | pushout | yes | 22 | 4 | 6 | 0.07% | 19.63 | 18.45 | 212 | 21 |
+| setup_fall | (1, 2) | 309.88 | 1500.00 | 582.17 | pushout | yes | 21 | 5 | 6 | 0.02% | 30.20 | 31.63 | 223 | 39 |
+| setup_fall | (2, 1) | 1500.00 | 309.88 | 75.29 | pushout | yes | 20 | 5 | 7 | 0.00% | 78.29 | 75.03 | 200 | 37 |
+| hold_rise | (0, 0) | 5.00 | 5.00 | -31.40 | pushout | yes | 25 | 2 | 5 | 0.95% | 3.38 | 3.15 | 185 | 27 |
+| hold_rise | (0, 2) | 5.00 | 1500.00 | -166.02 | pushout | yes | 20 | 1 | 11 | 0.00% | 76.50 | 71.95 | 276 | 69 |
+| hold_rise | (1, 1) | 309.88 | 309.88 | -54.05 | pushout | yes | 22 | 1 | 9 | 0.02% | 24.25 | 23.60 | 242 | 39 |
+| hold_rise | (2, 0) | 1500.00 | 5.00 | 27.15 | pushout | yes | 18 | 2 | 12 | 0.00% | 69.18 | 73.51 | 290 | 69 |
+| hold_rise | (2, 2) | 1500.00 | 1500.00 | -98.91 | pushout | yes | 17 | 5 | 10 | 0.00% | 102.88 | 102.17 | 261 | 76 |
+| hold_rise | (0, 1) | 5.00 | 309.88 | -105.71 | pushout | no | 17 | 0 | 15 | none | 17.37 | 17.04 | 153 | 18 |
+| hold_rise | (1, 0) | 309.88 | 5.00 | 16.64 | pushout | no | 17 | 0 | 15 | none | 16.22 | 17.28 | 175 | 23 |
+| hold_rise | (1, 2) | 309.88 | 1500.00 | -112.74 | pushout | no | 17 | 0 | 15 | none | 78.11 | 74.52 | 167 | 36 |
+| hold_rise | (2, 1) | 1500.00 | 309.88 | -40.38 | pushout | no | 17 | 0 | 15 | none | 72.08 | 75.03 | 147 | 31 |
+| hold_fall | (0, 0) | 5.00 | 5.00 | -33.55 | pushout | yes | 22 | 2 | 8 | 0.73% | 4.16 | 4.74 | 204 | 30 |
+| hold_fall | (0, 2) | 5.00 | 1500.00 | -500.32 | pushout | yes | 16 | 9 | 7 | 0.02% | 25.71 | 23.10 | 246 | 57 |
+| hold_fall | (1, 1) | 309.88 | 309.88 | -94.11 | pushout | yes | 20 | 8 | 4 | 0.05% | 16.50 | 17.09 | 181 | 31 |
+| hold_fall | (2, 0) | 1500.00 | 5.00 | 130.78 | pushout | yes | 16 | 2 | 14 | 0.00% | 67.99 | 72.55 | 274 | 58 |
+| hold_fall | (2, 2) | 1500.00 | 1500.00 | -365.68 | pushout | yes | 15 | 8 | 9 | 0.00% | 67.71 | 73.66 | 257 | 70 |
+| hold_fall | (0, 1) | 5.00 | 309.88 | -168.19 | pushout | yes | 21 | 2 | 9 | 0.31% | 6.85 | 6.60 | 218 | 24 |
+| hold_fall | (1, 0) | 309.88 | 5.00 | 41.38 | pushout | yes | 19 | 10 | 3 | 0.06% | 16.00 | 17.05 | 172 | 22 |
+| hold_fall | (1, 2) | 309.88 | 1500.00 | -448.09 | pushout | yes | 17 | 10 | 5 | 0.01% | 28.90 | 27.42 | 215 | 40 |
+| hold_fall | (2, 1) | 1500.00 | 309.88 | -4.20 | pushout | yes | 15 | 5 | 12 | 0.00% | 67.55 | 72.86 | 241 | 54 |
 
 ### Largest contributors, setup_rise at (0, 0)
 
 | Parameter | Model | W/L (um) | Change at +sigma (ps) | Change at -sigma (ps) | Share of variance |
 |---|---|---|---|---|---|
-| X23 delvto | nfet_01v8 | 0.42/0.15 | -4.008 | +3.441 | 46.8% |
-| X22 delvto | nfet_01v8 | 0.42/0.15 | +3.458 | -2.927 | 34.5% |
-| X11 delvto | pfet_01v8_hvt | 0.75/0.15 | -1.643 | +1.782 | 9.8% |
-| X20 toxe | special_nfet_01v8 | 0.36/0.15 | +1.218 | -1.124 | 4.6% |
-| X20 vth0 | special_nfet_01v8 | 0.36/0.15 | +0.994 | -0.926 | 3.1% |
+| X23 delvto | nfet_01v8 | 0.42/0.15 | -4.391 | +3.714 | 50.9% |
+| X22 delvto | nfet_01v8 | 0.42/0.15 | +3.221 | -3.331 | 32.8% |
+| X11 delvto | pfet_01v8_hvt | 0.75/0.15 | -1.590 | +1.742 | 8.5% |
+| X20 toxe | special_nfet_01v8 | 0.36/0.15 | +1.186 | -1.086 | 4.0% |
+| X20 vth0 | special_nfet_01v8 | 0.36/0.15 | +0.969 | -0.892 | 2.7% |
 
 ### Screened parameters, setup_rise at (0, 0)
 
 | Parameter | Bound at +sigma (ps) | Bound at -sigma (ps) | Estimate at +sigma (ps) | Estimate at -sigma (ps) |
 |---|---|---|---|---|
-| X0 delvto | 0.001 | 0.003 | -0.001 | -0.003 |
-| X1 vth0 | 0.024 | 0.034 | +0.024 | -0.034 |
-| X1 voff | 0.023 | 0.047 | +0.023 | -0.047 |
-| X1 toxe | 0.033 | 0.046 | +0.033 | -0.046 |
-| X2 delvto | 0.118 | 0.127 | +0.118 | -0.127 |
-| X3 delvto | 0.052 | 0.049 | -0.052 | +0.049 |
-| X4 delvto | 0.055 | 0.064 | +0.055 | -0.064 |
-| X5 delvto | 0.014 | 0.021 | +0.014 | -0.021 |
-| X6 delvto | 0.003 | 0.014 | -0.003 | +0.014 |
-| X7 delvto | 0.023 | 0.016 | -0.023 | +0.016 |
-| X8 delvto | 0.073 | 0.073 | -0.073 | +0.073 |
-| X9 delvto | 0.099 | 0.104 | +0.099 | -0.104 |
-| X10 delvto | 0.009 | 0.006 | +0.009 | -0.006 |
-| X12 delvto | 0.002 | 0.080 | +0.002 | -0.080 |
-| X13 delvto | 0.095 | 0.005 | -0.095 | +0.005 |
-| X14 delvto | 0.176 | 0.178 | +0.176 | -0.178 |
-| X16 vth0 | 0.056 | 0.077 | +0.056 | -0.077 |
-| X16 voff | 0.003 | 0.005 | +0.003 | -0.005 |
-| X16 toxe | 0.063 | 0.068 | +0.063 | -0.068 |
-| X17 delvto | 0.083 | 0.005 | -0.083 | +0.005 |
-| X18 vth0 | 0.034 | 0.020 | -0.034 | +0.020 |
-| X18 voff | 0.088 | 0.003 | -0.088 | -0.003 |
-| X18 toxe | 0.081 | 0.005 | -0.081 | -0.005 |
-| X19 delvto | 0.189 | 0.152 | -0.189 | +0.152 |
-| X20 voff | 0.046 | 0.033 | +0.046 | -0.033 |
+| X0 delvto | 0.008 | 0.012 | +0.008 | +0.012 |
+| X1 vth0 | 0.029 | 0.031 | +0.029 | -0.031 |
+| X1 voff | 0.036 | 0.039 | +0.036 | -0.039 |
+| X1 toxe | 0.029 | 0.032 | +0.029 | -0.032 |
+| X2 delvto | 0.120 | 0.108 | +0.120 | -0.108 |
+| X3 delvto | 0.042 | 0.054 | -0.042 | +0.054 |
+| X4 delvto | 0.062 | 0.062 | +0.062 | -0.062 |
+| X5 delvto | 0.025 | 0.022 | +0.025 | -0.022 |
+| X6 delvto | 0.008 | 0.017 | +0.008 | +0.017 |
+| X7 delvto | 0.015 | 0.025 | -0.015 | +0.025 |
+| X8 delvto | 0.058 | 0.074 | -0.058 | +0.074 |
+| X9 delvto | 0.096 | 0.098 | +0.096 | -0.098 |
+| X10 delvto | 0.019 | 0.001 | +0.019 | +0.001 |
+| X12 delvto | 0.007 | 0.074 | +0.007 | -0.074 |
+| X13 delvto | 0.090 | 0.012 | -0.090 | +0.012 |
+| X14 delvto | 0.182 | 0.166 | +0.182 | -0.166 |
+| X16 vth0 | 0.066 | 0.061 | +0.066 | -0.061 |
+| X16 voff | 0.003 | 0.007 | +0.003 | +0.007 |
+| X16 toxe | 0.066 | 0.061 | +0.066 | -0.061 |
+| X17 delvto | 0.079 | 0.006 | -0.079 | +0.006 |
+| X18 vth0 | 0.024 | 0.029 | -0.024 | +0.029 |
+| X18 voff | 0.085 | 0.012 | -0.085 | +0.012 |
+| X18 toxe | 0.079 | 0.003 | -0.079 | +0.003 |
+| X19 delvto | 0.175 | 0.152 | -0.175 | +0.152 |
+| X20 voff | 0.041 | 0.020 | +0.041 | -0.020 |
 
 ### Against Monte Carlo
 
-200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 16 ps. 15203 transients in 3 s wall with 200 of the 200 sample decks from the result cache, 9.00 transients a bisection, 0 of 1600 bisections widened. The prediction from q lay 1.00 ps from the bisected value in the median, 15.00 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
+200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 4 ps or a tenth of the point's sigma, whichever is larger (4.0 to 10.8 ps), that widens until it holds. 13400 transients in 683 s wall with 0 of the 200 sample decks from the result cache, 7.88 transients a bisection, 1 of 1600 bisections widened. The prediction from q lay 0.76 ps from the bisected value in the median, 11.78 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
 
 The drawn shifts of the 32 parameters have variance ratios to the kit's sigmas from 0.802 to 1.310, each inside its bounds at 0.1% for the whole run (from 0.589 to 1.563).
 
 | Table | Sigma | Related slew (ns) | Constrained slew (ns) | Sensitivity (ps) | Reference (ps) | Standard error (ps) | Plain (ps) | Plain error (ps) | Correlation of q | Bound (ps) | Error | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| setup_rising rise_constraint | early | 0.005 | 0.005 | 5.525 | 5.775 | 0.142 | 5.667 | 0.443 | 0.997 | 2.000 | -4.3% | pass |
-| setup_rising rise_constraint | late | 0.005 | 0.005 | 5.428 | 5.686 | 0.143 | 5.814 | 0.384 | 0.997 | 2.000 | -4.5% | pass |
-| setup_rising rise_constraint | early | 1.5 | 1.5 | 108.846 | 110.749 | 1.567 | 109.963 | 9.739 | 1.000 | 22.150 | -1.7% | pass |
-| setup_rising rise_constraint | late | 1.5 | 1.5 | 106.757 | 109.448 | 1.622 | 101.529 | 8.342 | 1.000 | 21.890 | -2.5% | pass |
-| setup_rising fall_constraint | early | 0.005 | 0.005 | 8.800 | 8.697 | 0.183 | 9.622 | 0.734 | 0.998 | 2.000 | +1.2% | pass |
-| setup_rising fall_constraint | late | 0.005 | 0.005 | 9.276 | 9.852 | 0.185 | 8.035 | 0.760 | 0.998 | 2.000 | -5.8% | pass |
-| setup_rising fall_constraint | early | 1.5 | 1.5 | 82.804 | 84.369 | 1.120 | 78.042 | 6.998 | 1.000 | 16.874 | -1.9% | pass |
-| setup_rising fall_constraint | late | 1.5 | 1.5 | 79.221 | 82.090 | 1.173 | 72.084 | 5.799 | 1.000 | 16.418 | -3.5% | pass |
-| hold_rising rise_constraint | early | 0.005 | 0.005 | 3.313 | 3.380 | 0.256 | 3.531 | 0.253 | 0.963 | 2.000 | -2.0% | pass |
-| hold_rising rise_constraint | late | 0.005 | 0.005 | 3.540 | 3.250 | 0.231 | 3.136 | 0.270 | 0.963 | 2.000 | +9.0% | pass |
-| hold_rising rise_constraint | early | 1.5 | 1.5 | 102.556 | 104.609 | 0.822 | 94.460 | 8.957 | 1.000 | 20.922 | -2.0% | pass |
-| hold_rising rise_constraint | late | 1.5 | 1.5 | 102.643 | 105.260 | 0.793 | 106.675 | 10.084 | 1.000 | 21.052 | -2.5% | pass |
-| hold_rising fall_constraint | early | 0.005 | 0.005 | 4.434 | 4.794 | 0.155 | 4.079 | 0.301 | 0.993 | 2.000 | -7.5% | pass |
-| hold_rising fall_constraint | late | 0.005 | 0.005 | 4.440 | 4.674 | 0.157 | 4.316 | 0.366 | 0.993 | 2.000 | -5.0% | pass |
-| hold_rising fall_constraint | early | 1.5 | 1.5 | 67.701 | 70.211 | 0.780 | 60.466 | 4.809 | 1.000 | 14.042 | -3.6% | pass |
-| hold_rising fall_constraint | late | 1.5 | 1.5 | 73.802 | 74.618 | 0.805 | 69.952 | 6.287 | 1.000 | 14.924 | -1.1% | pass |
+| setup_rising rise_constraint | early | 0.005 | 0.005 | 6.000 | 5.828 | 0.169 | 5.580 | 0.455 | 0.994 | 2.000 | +2.9% | pass |
+| setup_rising rise_constraint | late | 0.005 | 0.005 | 5.428 | 5.722 | 0.172 | 5.879 | 0.391 | 0.994 | 2.000 | -5.1% | pass |
+| setup_rising rise_constraint | early | 1.5 | 1.5 | 108.759 | 109.865 | 1.234 | 109.935 | 9.747 | 1.000 | 21.973 | -1.0% | pass |
+| setup_rising rise_constraint | late | 1.5 | 1.5 | 106.703 | 110.351 | 1.271 | 101.526 | 8.357 | 1.000 | 22.070 | -3.3% | pass |
+| setup_rising fall_constraint | early | 0.005 | 0.005 | 8.584 | 9.020 | 0.234 | 9.577 | 0.739 | 0.997 | 2.000 | -4.8% | pass |
+| setup_rising fall_constraint | late | 0.005 | 0.005 | 9.170 | 9.513 | 0.232 | 8.053 | 0.765 | 0.997 | 2.000 | -3.6% | pass |
+| setup_rising fall_constraint | early | 1.5 | 1.5 | 83.200 | 85.082 | 0.823 | 78.143 | 7.003 | 1.000 | 17.016 | -2.2% | pass |
+| setup_rising fall_constraint | late | 1.5 | 1.5 | 79.448 | 81.380 | 0.852 | 71.999 | 5.797 | 1.000 | 16.276 | -2.4% | pass |
+| hold_rising rise_constraint | early | 0.005 | 0.005 | 3.384 | 3.536 | 0.120 | 3.554 | 0.237 | 0.993 | 2.000 | -4.3% | pass |
+| hold_rising rise_constraint | late | 0.005 | 0.005 | 3.153 | 3.268 | 0.116 | 3.162 | 0.261 | 0.993 | 2.000 | -3.5% | pass |
+| hold_rising rise_constraint | early | 1.5 | 1.5 | 102.876 | 105.243 | 1.178 | 94.579 | 8.949 | 1.000 | 21.049 | -2.2% | pass |
+| hold_rising rise_constraint | late | 1.5 | 1.5 | 102.175 | 104.806 | 1.118 | 106.597 | 10.080 | 1.000 | 20.961 | -2.5% | pass |
+| hold_rising fall_constraint | early | 0.005 | 0.005 | 4.159 | 4.345 | 0.172 | 4.011 | 0.300 | 0.985 | 2.000 | -4.3% | pass |
+| hold_rising fall_constraint | late | 0.005 | 0.005 | 4.735 | 4.641 | 0.176 | 4.352 | 0.361 | 0.985 | 2.000 | +2.0% | pass |
+| hold_rising fall_constraint | early | 1.5 | 1.5 | 67.709 | 69.930 | 0.935 | 60.492 | 4.817 | 1.000 | 13.986 | -3.2% | pass |
+| hold_rising fall_constraint | late | 1.5 | 1.5 | 73.658 | 74.619 | 0.934 | 69.931 | 6.289 | 1.000 | 14.924 | -1.3% | pass |
 
 The reference resolves early and late at 4.79 standard errors of their difference at 0 of the 8 points, and the order check judges none of them.
 
 | Table | Point | Early - late (ps) | Standard errors | Resolved |
 |---|---|---|---|---|
-| setup_rise | (0, 0) | +0.09 | +0.32 | no |
-| setup_rise | (2, 2) | +1.30 | +0.42 | no |
-| setup_fall | (0, 0) | -1.15 | -3.29 | no |
-| setup_fall | (2, 2) | +2.28 | +1.06 | no |
-| hold_rise | (0, 0) | +0.13 | +0.28 | no |
-| hold_rise | (2, 2) | -0.65 | -0.46 | no |
-| hold_fall | (0, 0) | +0.12 | +0.40 | no |
-| hold_fall | (2, 2) | -4.41 | -3.10 | no |
+| setup_rise | (0, 0) | +0.11 | +0.33 | no |
+| setup_rise | (2, 2) | -0.49 | -0.21 | no |
+| setup_fall | (0, 0) | -0.49 | -1.09 | no |
+| setup_fall | (2, 2) | +3.70 | +2.51 | no |
+| hold_rise | (0, 0) | +0.27 | +1.17 | no |
+| hold_rise | (2, 2) | +0.44 | +0.20 | no |
+| hold_fall | (0, 0) | -0.30 | -0.92 | no |
+| hold_fall | (2, 2) | -4.69 | -2.71 | no |
