@@ -1,6 +1,6 @@
 # Delay and transition sigma of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80
 
-Written by `vela --build /work/wt-lib/build build --cells dfrtp_4 --corners tt_025C_1v80 --jobs 7` at commit faafb2f, from the netlist build/extracted/sky130_fd_sc_hd__dfrtp_4.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
+Written by `vela --cache build/cache build --cells dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 554959a, from the netlist build/extracted/sky130_fd_sc_hd__dfrtp_4.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
 
 ## Method
 
@@ -24,10 +24,10 @@ A run with every parameter restored closes each deck and must repeat the opening
 
 | Step | ngspice runs | Transients | Wall time (s) |
 |---|---|---|---|
-| sensitivity, 49 points of the 7 x 7 grid | 22 | 6708 | 4 |
-| kit mismatch Monte Carlo, one point | 100 | 200 | 1 |
+| sensitivity, 49 points of the 7 x 7 grid | 22 | 6708 | 1332 |
+| kit mismatch Monte Carlo, one point | 100 | 200 | 14 |
 
-22 of the 22 sensitivity decks and 100 of the 100 Monte Carlo decks came from the result cache.
+0 of the 22 sensitivity decks and 0 of the 100 Monte Carlo decks came from the result cache.
 
 ## Screening
 
@@ -172,169 +172,181 @@ The drawn spread of each parameter over the samples, divided by its shift, lies 
 
 ## Constraint sigma
 
-Written by `vela --build /work/wt-lib/build build --cells dfrtp_4 --corners tt_025C_1v80 --jobs 7` at commit faafb2f. Each shifted parameter is re-bisected against the shifted cell's own reference delay, measured in the same deck, from the nominal constraint with a secant step and a bracket of plus or minus 12 ps that widens until it holds, to 0.5 ps. Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) bound the change by abs(delta_delay - 1.1 delta_reference) / slope, with the slope taken over the 1 ps after the nominal constraint. A parameter whose bounds at plus and minus sigma are both below 0.25 ps is not re-bisected and counts as unchanged, as long as the screened bounds together move the sigma by less than 1%; otherwise the largest go back to re-bisection. Where the glitch limit or the final state sets the nominal constraint, every parameter is re-bisected from the nominal.
+Written by `vela --cache build/cache build --cells dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 554959a. At each point the nominal constraint is searched again in the sensitivity deck from the table's value, and each shifted parameter is searched against the shifted cell's own reference delay, measured in the same deck, by the same search, so that every change is taken against a nominal found the same way. Where the pushout decides, the search is a regula falsi (Illinois) on the output voltage at the pushout limit time, with a secant point within a quarter of the bracket of either end replaced by the midpoint; where the glitch limit decides, it is a bisection. Each search starts from the nominal plus the parameter's change at the previous point of the row, or else its screening estimate, with a bracket of plus or minus 0.5 ps that widens until it holds, and stops when its ends lie within 0.5 ps.
+
+Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) give the signed linear change (delta_delay - 1.1 delta_reference) / slope, with the slope taken across the boundary from the final ends of the nominal search. A parameter whose changes are both below 0.25 ps in size counts as unchanged, as long as the dropped bounds together move the sigma by less than 1%. The signed changes stand in for the search where both are below 0.1 of the point's screened sigma and agree in size within 25% or 0.1 ps. The screen runs at the corners and the centre of each subgrid; the other points either screen too or search every parameter that one of those five kept, whichever the five points' counts make cheaper. At the point of each table with the steepest slope every parameter is also searched, and early and late must agree within 1% of sigma or 0.25 ps.
 
 | Step | Transients |
 |---|---|
-| nominal reference, pass check and slope, 5 a point | 243 |
-| screening, 2 a shift | 7560 |
-| re-bisection | 16034 |
-| all, 54 points, 18 s wall | 23837 |
+| nominal search, reference and slope | 350 |
+| screening, 2 a shift | 6216 |
+| search | 7160 |
+| every parameter searched at the check point | 1417 |
+| all, 54 points, 1338 s wall | 15143 |
 
-At 9 of the 54 points the glitch limit or the final state sets the nominal constraint. No output edge exists there, so no parameter is screened (0 screened) and every shift is re-bisected.
+| Table | Other points | Mode | Transients a point, screen | Transients a point, search | Dropped everywhere | Check point | Early, built / searched (ps) | Late, built / searched (ps) | Limit (ps) | Result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| setup_rise | 4 | skip | 257 | 224 | 24 | (2, 0) | 76.163 / 76.187 | 71.387 / 71.375 | 0.738 | pass |
+| setup_fall | 4 | screen | 261 | 274 | 22 | (2, 0) | 77.400 / 77.379 | 74.140 / 74.166 | 0.758 | pass |
+| hold_rise | 4 | skip | 286 | 204 | 26 | (2, 0) | 69.428 / 69.416 | 73.876 / 73.891 | 0.717 | pass |
+| hold_fall | 4 | screen | 259 | 261 | 22 | (2, 0) | 69.375 / 69.398 | 74.114 / 74.123 | 0.718 | pass |
+| recovery_rise | 4 | screen | 258 | 321 | 20 | (2, 0) | 81.049 / 81.047 | 78.285 / 78.290 | 0.797 | pass |
+| removal_rise | 4 | screen | none | none | 0 | none, every parameter searched | | | |  |
 
-| Table | Subgrid place | Related slew (ps) | Constrained slew (ps) | Nominal (ps) | Set by | Screened | Re-bisected | Screened move of sigma | Early (ps) | Late (ps) | Transients | Wall (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| setup_rise | (0, 0) | 5.00 | 5.00 | 72.43 | pushout | 34 | 8 | 0.54% | 5.34 | 5.66 | 317 | 1 |
-| setup_rise | (0, 1) | 5.00 | 309.88 | 156.77 | pushout | 34 | 8 | 0.05% | 17.71 | 17.97 | 317 | 0 |
-| setup_rise | (0, 2) | 5.00 | 1500.00 | 264.60 | pushout | 30 | 12 | 0.00% | 74.59 | 77.60 | 395 | 0 |
-| setup_rise | (1, 0) | 309.88 | 5.00 | 10.73 | pushout | 37 | 5 | 0.08% | 18.04 | 17.30 | 263 | 0 |
-| setup_rise | (1, 1) | 309.88 | 309.88 | 90.91 | pushout | 36 | 6 | 0.04% | 24.82 | 24.01 | 283 | 0 |
-| setup_rise | (1, 2) | 309.88 | 1500.00 | 183.59 | pushout | 30 | 12 | 0.00% | 76.58 | 79.00 | 397 | 0 |
-| setup_rise | (2, 0) | 1500.00 | 5.00 | -7.39 | pushout | 29 | 13 | 0.00% | 76.14 | 71.89 | 415 | 0 |
-| setup_rise | (2, 1) | 1500.00 | 309.88 | 67.69 | pushout | 30 | 12 | 0.00% | 78.59 | 74.32 | 397 | 0 |
-| setup_rise | (2, 2) | 1500.00 | 1500.00 | 150.27 | pushout | 26 | 16 | 0.00% | 106.03 | 106.01 | 477 | 0 |
-| setup_fall | (0, 0) | 5.00 | 5.00 | 109.91 | pushout | 29 | 13 | 0.34% | 8.74 | 8.50 | 407 | 0 |
-| setup_fall | (0, 1) | 5.00 | 309.88 | 249.00 | pushout | 29 | 13 | 0.26% | 9.35 | 10.18 | 407 | 0 |
-| setup_fall | (0, 2) | 5.00 | 1500.00 | 666.08 | pushout | 26 | 16 | 0.04% | 25.28 | 26.19 | 461 | 0 |
-| setup_fall | (1, 0) | 309.88 | 5.00 | 33.26 | pushout | 30 | 12 | 0.09% | 19.15 | 18.56 | 389 | 0 |
-| setup_fall | (1, 1) | 309.88 | 309.88 | 170.58 | pushout | 29 | 13 | 0.07% | 20.12 | 19.11 | 407 | 1 |
-| setup_fall | (1, 2) | 309.88 | 1500.00 | 579.40 | pushout | 27 | 15 | 0.02% | 31.38 | 30.93 | 443 | 0 |
-| setup_fall | (2, 0) | 1500.00 | 5.00 | -60.27 | pushout | 29 | 13 | 0.01% | 77.61 | 73.96 | 415 | 0 |
-| setup_fall | (2, 1) | 1500.00 | 309.88 | 76.19 | pushout | 27 | 15 | 0.00% | 77.87 | 74.16 | 451 | 0 |
-| setup_fall | (2, 2) | 1500.00 | 1500.00 | 474.15 | pushout | 26 | 16 | 0.00% | 82.50 | 78.79 | 469 | 0 |
-| hold_rise | (0, 0) | 5.00 | 5.00 | -37.86 | pushout | 34 | 8 | 0.72% | 3.78 | 3.55 | 317 | 0 |
-| hold_rise | (0, 1) | 5.00 | 309.88 | -116.39 | pushout | 34 | 8 | 0.04% | 17.38 | 17.50 | 317 | 0 |
-| hold_rise | (0, 2) | 5.00 | 1500.00 | -192.43 | pushout | 30 | 12 | 0.00% | 76.21 | 73.52 | 397 | 0 |
-| hold_rise | (1, 0) | 309.88 | 5.00 | 11.47 | pushout | 33 | 9 | 0.06% | 16.44 | 17.48 | 335 | 0 |
-| hold_rise | (1, 1) | 309.88 | 309.88 | -63.71 | pushout | 32 | 10 | 0.02% | 24.10 | 23.74 | 353 | 0 |
-| hold_rise | (1, 2) | 309.88 | 1500.00 | -133.88 | pushout | 29 | 13 | 0.00% | 78.72 | 74.73 | 415 | 0 |
-| hold_rise | (2, 0) | 1500.00 | 5.00 | 26.54 | pushout | 27 | 15 | 0.00% | 69.60 | 73.87 | 451 | 0 |
-| hold_rise | (2, 1) | 1500.00 | 309.88 | -45.26 | pushout | 27 | 15 | 0.00% | 72.29 | 75.65 | 451 | 0 |
-| hold_rise | (2, 2) | 1500.00 | 1500.00 | -115.07 | pushout | 27 | 15 | 0.00% | 103.30 | 103.07 | 459 | 1 |
-| hold_fall | (0, 0) | 5.00 | 5.00 | -29.87 | pushout | 30 | 12 | 0.40% | 4.43 | 4.79 | 389 | 0 |
-| hold_fall | (0, 1) | 5.00 | 309.88 | -162.32 | pushout | 29 | 13 | 0.13% | 6.90 | 6.45 | 407 | 0 |
-| hold_fall | (0, 2) | 5.00 | 1500.00 | -484.77 | pushout | 27 | 15 | 0.02% | 26.28 | 23.53 | 443 | 0 |
-| hold_fall | (1, 0) | 309.88 | 5.00 | 48.40 | pushout | 28 | 14 | 0.05% | 16.95 | 16.98 | 425 | 0 |
-| hold_fall | (1, 1) | 309.88 | 309.88 | -84.44 | pushout | 29 | 13 | 0.05% | 17.85 | 17.14 | 407 | 0 |
-| hold_fall | (1, 2) | 309.88 | 1500.00 | -430.28 | pushout | 27 | 15 | 0.02% | 29.36 | 28.19 | 443 | 1 |
-| hold_fall | (2, 0) | 1500.00 | 5.00 | 137.81 | pushout | 25 | 17 | 0.00% | 69.32 | 73.81 | 487 | 0 |
-| hold_fall | (2, 1) | 1500.00 | 309.88 | 6.72 | pushout | 25 | 17 | 0.00% | 69.09 | 74.12 | 487 | 0 |
-| hold_fall | (2, 2) | 1500.00 | 1500.00 | -343.88 | pushout | 27 | 15 | 0.00% | 70.86 | 75.33 | 449 | 0 |
-| recovery_rise | (0, 0) | 5.00 | 5.00 | -175.48 | pushout | 33 | 9 | 0.29% | 6.70 | 5.96 | 335 | 0 |
-| recovery_rise | (0, 1) | 5.00 | 309.88 | -119.00 | pushout | 35 | 7 | 0.08% | 16.16 | 15.77 | 299 | 0 |
-| recovery_rise | (0, 2) | 5.00 | 1500.00 | 363.49 | pushout | 32 | 10 | 0.01% | 74.54 | 72.00 | 353 | 0 |
-| recovery_rise | (1, 0) | 309.88 | 5.00 | -275.06 | pushout | 32 | 10 | 0.02% | 19.01 | 19.13 | 353 | 0 |
-| recovery_rise | (1, 1) | 309.88 | 309.88 | -228.33 | pushout | 35 | 7 | 0.02% | 25.34 | 24.85 | 299 | 0 |
-| recovery_rise | (1, 2) | 309.88 | 1500.00 | 211.90 | pushout | 30 | 12 | 0.00% | 80.39 | 79.21 | 389 | 0 |
-| recovery_rise | (2, 0) | 1500.00 | 5.00 | -410.28 | pushout | 31 | 11 | 0.00% | 80.87 | 78.51 | 379 | 0 |
-| recovery_rise | (2, 1) | 1500.00 | 309.88 | -373.40 | pushout | 32 | 10 | 0.00% | 88.20 | 84.49 | 355 | 0 |
-| recovery_rise | (2, 2) | 1500.00 | 1500.00 | 22.99 | pushout | 27 | 15 | 0.00% | 131.40 | 131.79 | 443 | 0 |
-| removal_rise | (0, 0) | 5.00 | 5.00 | 289.63 | glitch or final state | 0 | 42 | 0.00% | 11.46 | 11.86 | 674 | 0 |
-| removal_rise | (0, 1) | 5.00 | 309.88 | 361.09 | glitch or final state | 0 | 42 | 0.00% | 11.59 | 11.38 | 674 | 0 |
-| removal_rise | (0, 2) | 5.00 | 1500.00 | 704.55 | glitch or final state | 0 | 42 | 0.00% | 27.29 | 30.31 | 674 | 0 |
-| removal_rise | (1, 0) | 309.88 | 5.00 | 382.19 | glitch or final state | 0 | 42 | 0.00% | 20.65 | 20.59 | 674 | 0 |
-| removal_rise | (1, 1) | 309.88 | 309.88 | 453.35 | glitch or final state | 0 | 42 | 0.00% | 20.58 | 20.60 | 674 | 0 |
-| removal_rise | (1, 2) | 309.88 | 1500.00 | 791.51 | glitch or final state | 0 | 42 | 0.00% | 32.62 | 34.95 | 674 | 0 |
-| removal_rise | (2, 0) | 1500.00 | 5.00 | 514.42 | glitch or final state | 0 | 42 | 0.00% | 75.24 | 78.81 | 682 | 0 |
-| removal_rise | (2, 1) | 1500.00 | 309.88 | 582.44 | glitch or final state | 0 | 42 | 0.00% | 74.80 | 78.93 | 682 | 0 |
-| removal_rise | (2, 2) | 1500.00 | 1500.00 | 907.46 | glitch or final state | 0 | 42 | 0.00% | 79.30 | 82.80 | 682 | 0 |
+At 9 of the 54 points the glitch limit or the final state sets the nominal constraint. No output edge exists there, so no parameter is screened (0 screened) and every shift is searched by bisection.
+
+| Table | Subgrid place | Related slew (ps) | Constrained slew (ps) | Nominal (ps) | Set by | Screen | Dropped | Stand-in | Searched | Dropped move of sigma | Early (ps) | Late (ps) | Transients | Wall (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| setup_rise | (0, 0) | 5.00 | 5.00 | 72.43 | pushout | yes | 34 | 2 | 6 | 0.50% | 5.10 | 5.80 | 226 | 58 |
+| setup_rise | (0, 2) | 5.00 | 1500.00 | 264.60 | pushout | yes | 30 | 5 | 7 | 0.00% | 74.63 | 77.38 | 267 | 154 |
+| setup_rise | (1, 1) | 309.88 | 309.88 | 90.91 | pushout | yes | 36 | 4 | 2 | 0.04% | 24.93 | 24.13 | 228 | 67 |
+| setup_rise | (2, 0) | 1500.00 | 5.00 | -7.39 | pushout | yes | 29 | 5 | 8 | 0.00% | 76.16 | 71.39 | 267 | 140 |
+| setup_rise | (2, 2) | 1500.00 | 1500.00 | 150.27 | pushout | yes | 26 | 5 | 11 | 0.00% | 106.35 | 105.91 | 298 | 203 |
+| setup_rise | (0, 1) | 5.00 | 309.88 | 156.77 | pushout | no | 24 | 0 | 18 | none | 17.56 | 18.62 | 185 | 78 |
+| setup_rise | (1, 0) | 309.88 | 5.00 | 10.73 | pushout | no | 24 | 0 | 18 | none | 18.36 | 17.37 | 196 | 61 |
+| setup_rise | (1, 2) | 309.88 | 1500.00 | 183.59 | pushout | no | 24 | 0 | 18 | none | 76.24 | 78.98 | 190 | 97 |
+| setup_rise | (2, 1) | 1500.00 | 309.88 | 67.69 | pushout | no | 24 | 0 | 18 | none | 78.42 | 73.98 | 172 | 84 |
+| setup_fall | (0, 0) | 5.00 | 5.00 | 109.91 | pushout | yes | 31 | 6 | 5 | 0.46% | 8.66 | 8.52 | 226 | 56 |
+| setup_fall | (0, 2) | 5.00 | 1500.00 | 666.08 | pushout | yes | 26 | 10 | 6 | 0.03% | 25.66 | 26.08 | 270 | 149 |
+| setup_fall | (1, 1) | 309.88 | 309.88 | 170.58 | pushout | yes | 32 | 5 | 5 | 0.10% | 20.31 | 18.94 | 248 | 75 |
+| setup_fall | (2, 0) | 1500.00 | 5.00 | -60.27 | pushout | yes | 30 | 4 | 8 | 0.01% | 77.40 | 74.14 | 274 | 128 |
+| setup_fall | (2, 2) | 1500.00 | 1500.00 | 474.15 | pushout | yes | 27 | 7 | 8 | 0.00% | 82.76 | 78.84 | 285 | 196 |
+| setup_fall | (0, 1) | 5.00 | 309.88 | 249.00 | pushout | yes | 30 | 7 | 5 | 0.28% | 9.45 | 10.34 | 222 | 70 |
+| setup_fall | (1, 0) | 309.88 | 5.00 | 33.26 | pushout | yes | 32 | 5 | 5 | 0.10% | 19.40 | 18.18 | 246 | 63 |
+| setup_fall | (1, 2) | 309.88 | 1500.00 | 579.40 | pushout | yes | 29 | 7 | 6 | 0.03% | 31.20 | 30.73 | 265 | 136 |
+| setup_fall | (2, 1) | 1500.00 | 309.88 | 76.19 | pushout | yes | 30 | 4 | 8 | 0.01% | 77.81 | 74.19 | 251 | 127 |
+| hold_rise | (0, 0) | 5.00 | 5.00 | -37.86 | pushout | yes | 36 | 1 | 5 | 0.96% | 3.73 | 3.78 | 228 | 68 |
+| hold_rise | (0, 2) | 5.00 | 1500.00 | -192.43 | pushout | yes | 30 | 2 | 10 | 0.00% | 76.62 | 73.40 | 299 | 161 |
+| hold_rise | (1, 1) | 309.88 | 309.88 | -63.71 | pushout | yes | 33 | 0 | 9 | 0.02% | 23.87 | 24.29 | 287 | 107 |
+| hold_rise | (2, 0) | 1500.00 | 5.00 | 26.54 | pushout | yes | 28 | 2 | 12 | 0.00% | 69.43 | 73.88 | 329 | 220 |
+| hold_rise | (2, 2) | 1500.00 | 1500.00 | -115.07 | pushout | yes | 28 | 5 | 9 | 0.00% | 103.49 | 103.31 | 286 | 218 |
+| hold_rise | (0, 1) | 5.00 | 309.88 | -116.39 | pushout | no | 26 | 0 | 16 | none | 17.31 | 17.35 | 162 | 55 |
+| hold_rise | (1, 0) | 309.88 | 5.00 | 11.47 | pushout | no | 26 | 0 | 16 | none | 16.87 | 17.60 | 185 | 56 |
+| hold_rise | (1, 2) | 309.88 | 1500.00 | -133.88 | pushout | no | 26 | 0 | 16 | none | 78.96 | 74.70 | 172 | 93 |
+| hold_rise | (2, 1) | 1500.00 | 309.88 | -45.26 | pushout | no | 26 | 0 | 16 | none | 72.23 | 75.57 | 151 | 104 |
+| hold_fall | (0, 0) | 5.00 | 5.00 | -29.87 | pushout | yes | 30 | 5 | 7 | 0.36% | 4.65 | 4.40 | 232 | 67 |
+| hold_fall | (0, 2) | 5.00 | 1500.00 | -484.77 | pushout | yes | 27 | 9 | 6 | 0.02% | 26.43 | 23.20 | 274 | 149 |
+| hold_fall | (1, 1) | 309.88 | 309.88 | -84.44 | pushout | yes | 30 | 9 | 3 | 0.06% | 17.77 | 16.85 | 218 | 75 |
+| hold_fall | (2, 0) | 1500.00 | 5.00 | 137.81 | pushout | yes | 26 | 5 | 11 | 0.00% | 69.37 | 74.11 | 295 | 201 |
+| hold_fall | (2, 2) | 1500.00 | 1500.00 | -343.88 | pushout | yes | 27 | 9 | 6 | 0.00% | 70.91 | 74.83 | 276 | 254 |
+| hold_fall | (0, 1) | 5.00 | 309.88 | -162.32 | pushout | yes | 29 | 7 | 6 | 0.11% | 7.19 | 6.21 | 233 | 76 |
+| hold_fall | (1, 0) | 309.88 | 5.00 | 48.40 | pushout | yes | 28 | 11 | 3 | 0.05% | 17.08 | 16.76 | 215 | 70 |
+| hold_fall | (1, 2) | 309.88 | 1500.00 | -430.28 | pushout | yes | 27 | 9 | 6 | 0.02% | 29.22 | 28.27 | 265 | 163 |
+| hold_fall | (2, 1) | 1500.00 | 309.88 | 6.72 | pushout | yes | 25 | 7 | 10 | 0.00% | 69.03 | 73.88 | 270 | 133 |
+| recovery_rise | (0, 0) | 5.00 | 5.00 | -175.48 | pushout | yes | 33 | 1 | 8 | 0.28% | 6.22 | 6.43 | 245 | 64 |
+| recovery_rise | (0, 2) | 5.00 | 1500.00 | 363.49 | pushout | yes | 32 | 5 | 5 | 0.01% | 74.37 | 71.89 | 277 | 149 |
+| recovery_rise | (1, 1) | 309.88 | 309.88 | -228.33 | pushout | yes | 35 | 3 | 4 | 0.02% | 25.20 | 24.67 | 221 | 66 |
+| recovery_rise | (2, 0) | 1500.00 | 5.00 | -410.28 | pushout | yes | 31 | 2 | 9 | 0.00% | 81.05 | 78.29 | 276 | 133 |
+| recovery_rise | (2, 2) | 1500.00 | 1500.00 | 22.99 | pushout | yes | 27 | 12 | 3 | 0.00% | 131.85 | 131.47 | 271 | 182 |
+| recovery_rise | (0, 1) | 5.00 | 309.88 | -119.00 | pushout | yes | 35 | 2 | 5 | 0.08% | 16.13 | 15.56 | 257 | 77 |
+| recovery_rise | (1, 0) | 309.88 | 5.00 | -275.06 | pushout | yes | 33 | 5 | 4 | 0.04% | 19.26 | 19.26 | 223 | 57 |
+| recovery_rise | (1, 2) | 309.88 | 1500.00 | 211.90 | pushout | yes | 30 | 7 | 5 | 0.00% | 80.91 | 78.75 | 271 | 132 |
+| recovery_rise | (2, 1) | 1500.00 | 309.88 | -373.40 | pushout | yes | 32 | 8 | 2 | 0.00% | 88.25 | 84.50 | 221 | 108 |
+| removal_rise | (0, 0) | 5.00 | 5.00 | 289.63 | glitch or final state | no | 0 | 0 | 42 | none | 11.35 | 11.95 | 311 | 95 |
+| removal_rise | (0, 2) | 5.00 | 1500.00 | 704.55 | glitch or final state | no | 0 | 0 | 42 | none | 27.06 | 30.51 | 309 | 167 |
+| removal_rise | (1, 1) | 309.88 | 309.88 | 453.35 | glitch or final state | no | 0 | 0 | 42 | none | 20.49 | 20.44 | 331 | 126 |
+| removal_rise | (2, 0) | 1500.00 | 5.00 | 514.42 | glitch or final state | no | 0 | 0 | 42 | none | 75.35 | 78.42 | 335 | 232 |
+| removal_rise | (2, 2) | 1500.00 | 1500.00 | 907.46 | glitch or final state | no | 0 | 0 | 42 | none | 79.66 | 82.80 | 309 | 263 |
+| removal_rise | (0, 1) | 5.00 | 309.88 | 361.09 | glitch or final state | no | 0 | 0 | 42 | none | 11.43 | 11.44 | 277 | 87 |
+| removal_rise | (1, 0) | 309.88 | 5.00 | 382.19 | glitch or final state | no | 0 | 0 | 42 | none | 20.48 | 20.97 | 323 | 128 |
+| removal_rise | (1, 2) | 309.88 | 1500.00 | 791.51 | glitch or final state | no | 0 | 0 | 42 | none | 32.63 | 34.76 | 301 | 121 |
+| removal_rise | (2, 1) | 1500.00 | 309.88 | 582.44 | glitch or final state | no | 0 | 0 | 42 | none | 74.74 | 78.63 | 275 | 121 |
 
 ### Largest contributors, setup_rise at (0, 0)
 
 | Parameter | Model | W/L (um) | Change at +sigma (ps) | Change at -sigma (ps) | Share of variance |
 |---|---|---|---|---|---|
-| X18 delvto | nfet_01v8 | 0.42/0.15 | +3.939 | -3.077 | 41.9% |
-| X31 delvto | nfet_01v8 | 0.42/0.15 | -3.635 | +3.238 | 39.3% |
-| X32 delvto | pfet_01v8_hvt | 0.84/0.15 | -1.424 | +1.570 | 7.4% |
-| X16 toxe | special_nfet_01v8 | 0.36/0.15 | +1.386 | -1.245 | 5.8% |
-| X16 vth0 | special_nfet_01v8 | 0.36/0.15 | +1.145 | -1.038 | 4.0% |
+| X18 delvto | nfet_01v8 | 0.42/0.15 | +4.104 | -2.917 | 43.7% |
+| X31 delvto | nfet_01v8 | 0.42/0.15 | -3.451 | +3.326 | 38.6% |
+| X32 delvto | pfet_01v8_hvt | 0.84/0.15 | -1.387 | +1.503 | 7.0% |
+| X16 toxe | special_nfet_01v8 | 0.36/0.15 | +1.293 | -1.249 | 5.4% |
+| X16 vth0 | special_nfet_01v8 | 0.36/0.15 | +1.087 | -1.038 | 3.8% |
 
 ### Screened parameters, setup_rise at (0, 0)
 
 | Parameter | Bound at +sigma (ps) | Bound at -sigma (ps) | Estimate at +sigma (ps) | Estimate at -sigma (ps) |
 |---|---|---|---|---|
-| X0 delvto | 0.022 | 0.020 | +0.022 | -0.020 |
-| X1 vth0 | 0.015 | 0.015 | -0.015 | +0.015 |
-| X1 voff | 0.007 | 0.000 | -0.007 | -0.000 |
-| X1 toxe | 0.006 | 0.004 | +0.006 | -0.004 |
-| X3 delvto | 0.228 | 0.224 | +0.228 | -0.224 |
-| X4 vth0 | 0.002 | 0.007 | -0.002 | -0.007 |
-| X4 voff | 0.001 | 0.007 | +0.001 | -0.007 |
-| X4 toxe | 0.001 | 0.005 | -0.001 | -0.005 |
-| X5 delvto | 0.048 | 0.036 | +0.048 | -0.036 |
-| X6 delvto | 0.023 | 0.018 | +0.023 | -0.018 |
-| X7 delvto | 0.055 | 0.052 | -0.055 | +0.052 |
-| X8 delvto | 0.015 | 0.023 | +0.015 | -0.023 |
-| X9 delvto | 0.022 | 0.020 | +0.022 | -0.020 |
-| X10 delvto | 0.021 | 0.025 | +0.021 | -0.025 |
-| X11 delvto | 0.018 | 0.030 | -0.018 | +0.030 |
-| X12 delvto | 0.008 | 0.011 | +0.008 | -0.011 |
-| X13 delvto | 0.147 | 0.134 | +0.147 | -0.134 |
-| X16 voff | 0.067 | 0.029 | +0.067 | -0.029 |
-| X17 delvto | 0.078 | 0.082 | -0.078 | +0.082 |
-| X19 delvto | 0.005 | 0.004 | -0.005 | +0.004 |
-| X20 delvto | 0.019 | 0.017 | -0.019 | +0.017 |
-| X21 delvto | 0.020 | 0.022 | +0.020 | -0.022 |
-| X22 delvto | 0.001 | 0.007 | -0.001 | +0.007 |
-| X23 delvto | 0.215 | 0.210 | -0.215 | +0.210 |
-| X24 delvto | 0.004 | 0.004 | -0.004 | -0.004 |
-| X25 delvto | 0.007 | 0.011 | +0.007 | -0.011 |
-| X26 delvto | 0.004 | 0.014 | +0.004 | -0.014 |
-| X27 delvto | 0.077 | 0.067 | +0.077 | -0.067 |
-| X28 vth0 | 0.112 | 0.110 | +0.112 | -0.110 |
-| X28 voff | 0.016 | 0.008 | +0.016 | -0.008 |
-| X28 toxe | 0.113 | 0.119 | +0.113 | -0.119 |
-| X29 delvto | 0.001 | 0.001 | -0.001 | +0.001 |
-| X30 delvto | 0.003 | 0.001 | -0.003 | +0.001 |
-| X33 delvto | 0.010 | 0.010 | +0.010 | -0.010 |
+| X0 delvto | 0.027 | 0.014 | +0.027 | -0.014 |
+| X1 vth0 | 0.013 | 0.014 | -0.013 | +0.014 |
+| X1 voff | 0.011 | 0.008 | -0.011 | +0.008 |
+| X1 toxe | 0.009 | 0.003 | +0.009 | -0.003 |
+| X3 delvto | 0.214 | 0.215 | +0.214 | -0.215 |
+| X4 vth0 | 0.012 | 0.000 | +0.012 | -0.000 |
+| X4 voff | 0.014 | 0.006 | +0.014 | +0.006 |
+| X4 toxe | 0.002 | 0.004 | +0.002 | -0.004 |
+| X5 delvto | 0.048 | 0.034 | +0.048 | -0.034 |
+| X6 delvto | 0.028 | 0.022 | +0.028 | -0.022 |
+| X7 delvto | 0.049 | 0.059 | -0.049 | +0.059 |
+| X8 delvto | 0.022 | 0.015 | +0.022 | -0.015 |
+| X9 delvto | 0.021 | 0.009 | +0.021 | -0.009 |
+| X10 delvto | 0.022 | 0.017 | +0.022 | -0.017 |
+| X11 delvto | 0.013 | 0.026 | -0.013 | +0.026 |
+| X12 delvto | 0.007 | 0.006 | +0.007 | -0.006 |
+| X13 delvto | 0.145 | 0.136 | +0.145 | -0.136 |
+| X16 voff | 0.063 | 0.036 | +0.063 | -0.036 |
+| X17 delvto | 0.070 | 0.081 | -0.070 | +0.081 |
+| X19 delvto | 0.007 | 0.013 | -0.007 | +0.013 |
+| X20 delvto | 0.012 | 0.024 | -0.012 | +0.024 |
+| X21 delvto | 0.029 | 0.014 | +0.029 | -0.014 |
+| X22 delvto | 0.005 | 0.006 | -0.005 | +0.006 |
+| X23 delvto | 0.194 | 0.203 | -0.194 | +0.203 |
+| X24 delvto | 0.001 | 0.000 | +0.001 | -0.000 |
+| X25 delvto | 0.017 | 0.005 | +0.017 | -0.005 |
+| X26 delvto | 0.019 | 0.005 | +0.019 | -0.005 |
+| X27 delvto | 0.080 | 0.067 | +0.080 | -0.067 |
+| X28 vth0 | 0.112 | 0.097 | +0.112 | -0.097 |
+| X28 voff | 0.021 | 0.001 | +0.021 | -0.001 |
+| X28 toxe | 0.104 | 0.110 | +0.104 | -0.110 |
+| X29 delvto | 0.006 | 0.002 | +0.006 | +0.002 |
+| X30 delvto | 0.000 | 0.000 | +0.000 | +0.000 |
+| X33 delvto | 0.016 | 0.005 | +0.016 | -0.005 |
 
 ### Against Monte Carlo
 
-200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 16 ps. 22805 transients in 3 s wall with 200 of the 200 sample decks from the result cache, 8.84 transients a bisection, 1 of 2400 bisections widened. The prediction from q lay 0.50 ps from the bisected value in the median, 20.50 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
+200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 4 ps or a tenth of the point's sigma, whichever is larger (4.0 to 13.2 ps), that widens until it holds. 20194 transients in 1745 s wall with 0 of the 200 sample decks from the result cache, 7.75 transients a bisection, 27 of 2400 bisections widened. The prediction from q lay 0.99 ps from the bisected value in the median, 19.75 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
 
 The drawn shifts of the 42 parameters have variance ratios to the kit's sigmas from 0.828 to 1.288, each inside its bounds at 0.1% for the whole run (from 0.589 to 1.563).
 
 | Table | Sigma | Related slew (ns) | Constrained slew (ns) | Sensitivity (ps) | Reference (ps) | Standard error (ps) | Plain (ps) | Plain error (ps) | Correlation of q | Bound (ps) | Error | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| setup_rising rise_constraint | early | 0.005 | 0.005 | 5.335 | 5.669 | 0.152 | 6.361 | 0.474 | 0.996 | 2.000 | -5.9% | pass |
-| setup_rising rise_constraint | late | 0.005 | 0.005 | 5.661 | 5.611 | 0.158 | 4.999 | 0.392 | 0.996 | 2.000 | +0.9% | pass |
-| setup_rising rise_constraint | early | 1.5 | 1.5 | 106.026 | 108.817 | 0.769 | 117.868 | 9.014 | 1.000 | 21.763 | -2.6% | pass |
-| setup_rising rise_constraint | late | 1.5 | 1.5 | 106.011 | 108.732 | 0.747 | 99.009 | 7.930 | 1.000 | 21.746 | -2.5% | pass |
-| setup_rising fall_constraint | early | 0.005 | 0.005 | 8.735 | 8.369 | 0.238 | 9.320 | 0.777 | 0.995 | 2.000 | +4.4% | pass |
-| setup_rising fall_constraint | late | 0.005 | 0.005 | 8.501 | 9.353 | 0.244 | 9.324 | 0.737 | 0.995 | 2.000 | -9.1% | pass |
-| setup_rising fall_constraint | early | 1.5 | 1.5 | 82.495 | 84.040 | 1.299 | 92.342 | 7.839 | 1.000 | 16.808 | -1.8% | pass |
-| setup_rising fall_constraint | late | 1.5 | 1.5 | 78.792 | 80.831 | 1.381 | 76.454 | 5.335 | 1.000 | 16.166 | -2.5% | pass |
-| hold_rising rise_constraint | early | 0.005 | 0.005 | 3.777 | 3.854 | 0.100 | 3.332 | 0.273 | 0.994 | 2.000 | -2.0% | pass |
-| hold_rising rise_constraint | late | 0.005 | 0.005 | 3.547 | 3.626 | 0.097 | 3.717 | 0.278 | 0.994 | 2.000 | -2.2% | pass |
-| hold_rising rise_constraint | early | 1.5 | 1.5 | 103.300 | 105.791 | 0.891 | 96.879 | 7.957 | 1.000 | 21.158 | -2.4% | pass |
-| hold_rising rise_constraint | late | 1.5 | 1.5 | 103.071 | 105.674 | 0.882 | 113.068 | 8.832 | 1.000 | 21.135 | -2.5% | pass |
-| hold_rising fall_constraint | early | 0.005 | 0.005 | 4.434 | 4.562 | 0.142 | 4.400 | 0.320 | 0.996 | 2.000 | -2.8% | pass |
-| hold_rising fall_constraint | late | 0.005 | 0.005 | 4.787 | 4.722 | 0.145 | 5.424 | 0.500 | 0.996 | 2.000 | +1.4% | pass |
-| hold_rising fall_constraint | early | 1.5 | 1.5 | 70.861 | 72.019 | 0.816 | 69.237 | 5.159 | 1.000 | 14.404 | -1.6% | pass |
-| hold_rising fall_constraint | late | 1.5 | 1.5 | 75.334 | 77.054 | 0.791 | 84.136 | 7.350 | 1.000 | 15.411 | -2.2% | pass |
-| recovery_rising rise_constraint | early | 0.005 | 0.005 | 6.701 | 7.197 | 0.187 | 7.896 | 0.623 | 0.996 | 2.000 | -6.9% | pass |
-| recovery_rising rise_constraint | late | 0.005 | 0.005 | 5.962 | 5.995 | 0.186 | 5.855 | 0.420 | 0.996 | 2.000 | -0.6% | pass |
-| recovery_rising rise_constraint | early | 1.5 | 1.5 | 131.400 | 134.522 | 1.079 | 146.503 | 11.088 | 1.000 | 26.904 | -2.3% | pass |
-| recovery_rising rise_constraint | late | 1.5 | 1.5 | 131.787 | 134.975 | 1.141 | 118.920 | 9.699 | 1.000 | 26.995 | -2.4% | pass |
-| removal_rising rise_constraint | early | 0.005 | 0.005 | 11.458 | 11.999 | 0.255 | 11.922 | 0.882 | 0.998 | 2.400 | -4.5% | pass |
-| removal_rising rise_constraint | late | 0.005 | 0.005 | 11.857 | 12.171 | 0.283 | 12.904 | 1.214 | 0.998 | 2.434 | -2.6% | pass |
-| removal_rising rise_constraint | early | 1.5 | 1.5 | 79.296 | 80.765 | 1.086 | 78.753 | 6.950 | 1.000 | 16.153 | -1.8% | pass |
-| removal_rising rise_constraint | late | 1.5 | 1.5 | 82.798 | 85.281 | 1.039 | 95.522 | 8.380 | 1.000 | 17.056 | -2.9% | pass |
+| setup_rising rise_constraint | early | 0.005 | 0.005 | 5.098 | 5.766 | 0.196 | 6.313 | 0.474 | 0.993 | 2.000 | -11.6% | pass |
+| setup_rising rise_constraint | late | 0.005 | 0.005 | 5.804 | 5.742 | 0.174 | 5.074 | 0.383 | 0.993 | 2.000 | +1.1% | pass |
+| setup_rising rise_constraint | early | 1.5 | 1.5 | 106.350 | 109.042 | 0.892 | 117.964 | 9.019 | 1.000 | 21.808 | -2.5% | pass |
+| setup_rising rise_constraint | late | 1.5 | 1.5 | 105.908 | 108.079 | 0.882 | 98.918 | 7.939 | 1.000 | 21.616 | -2.0% | pass |
+| setup_rising fall_constraint | early | 0.005 | 0.005 | 8.655 | 8.385 | 0.237 | 9.382 | 0.772 | 0.995 | 2.000 | +3.2% | pass |
+| setup_rising fall_constraint | late | 0.005 | 0.005 | 8.525 | 9.423 | 0.227 | 9.225 | 0.736 | 0.995 | 2.000 | -9.5% | pass |
+| setup_rising fall_constraint | early | 1.5 | 1.5 | 82.764 | 83.499 | 1.060 | 92.297 | 7.846 | 1.000 | 16.700 | -0.9% | pass |
+| setup_rising fall_constraint | late | 1.5 | 1.5 | 78.844 | 80.927 | 1.109 | 76.465 | 5.340 | 1.000 | 16.185 | -2.6% | pass |
+| hold_rising rise_constraint | early | 0.005 | 0.005 | 3.730 | 3.595 | 0.135 | 3.344 | 0.278 | 0.984 | 2.000 | +3.7% | pass |
+| hold_rising rise_constraint | late | 0.005 | 0.005 | 3.785 | 3.593 | 0.149 | 3.724 | 0.278 | 0.984 | 2.000 | +5.4% | pass |
+| hold_rising rise_constraint | early | 1.5 | 1.5 | 103.487 | 106.044 | 0.862 | 96.864 | 7.965 | 1.000 | 21.209 | -2.4% | pass |
+| hold_rising rise_constraint | late | 1.5 | 1.5 | 103.306 | 105.387 | 0.858 | 113.083 | 8.835 | 1.000 | 21.077 | -2.0% | pass |
+| hold_rising fall_constraint | early | 0.005 | 0.005 | 4.651 | 4.679 | 0.162 | 4.443 | 0.320 | 0.993 | 2.000 | -0.6% | pass |
+| hold_rising fall_constraint | late | 0.005 | 0.005 | 4.401 | 4.990 | 0.158 | 5.405 | 0.497 | 0.993 | 2.000 | -11.8% | pass |
+| hold_rising fall_constraint | early | 1.5 | 1.5 | 70.908 | 71.473 | 0.884 | 69.201 | 5.160 | 1.000 | 14.295 | -0.8% | pass |
+| hold_rising fall_constraint | late | 1.5 | 1.5 | 74.825 | 77.838 | 0.847 | 84.171 | 7.349 | 1.000 | 15.568 | -3.9% | pass |
+| recovery_rising rise_constraint | early | 0.005 | 0.005 | 6.223 | 7.313 | 0.268 | 7.828 | 0.625 | 0.990 | 2.000 | -14.9% | pass |
+| recovery_rising rise_constraint | late | 0.005 | 0.005 | 6.434 | 6.467 | 0.203 | 5.898 | 0.423 | 0.990 | 2.000 | -0.5% | pass |
+| recovery_rising rise_constraint | early | 1.5 | 1.5 | 131.851 | 134.659 | 1.018 | 146.577 | 11.092 | 1.000 | 26.932 | -2.1% | pass |
+| recovery_rising rise_constraint | late | 1.5 | 1.5 | 131.470 | 134.151 | 1.037 | 118.855 | 9.693 | 1.000 | 26.830 | -2.0% | pass |
+| removal_rising rise_constraint | early | 0.005 | 0.005 | 11.346 | 12.049 | 0.334 | 11.888 | 0.875 | 0.997 | 2.410 | -5.8% | pass |
+| removal_rising rise_constraint | late | 0.005 | 0.005 | 11.947 | 12.038 | 0.348 | 12.918 | 1.203 | 0.997 | 2.408 | -0.8% | pass |
+| removal_rising rise_constraint | early | 1.5 | 1.5 | 79.655 | 81.267 | 1.096 | 78.615 | 6.945 | 1.000 | 16.253 | -2.0% | pass |
+| removal_rising rise_constraint | late | 1.5 | 1.5 | 82.800 | 84.795 | 1.064 | 95.656 | 8.377 | 1.000 | 16.959 | -2.4% | pass |
 
 The reference resolves early and late at 4.79 standard errors of their difference at 0 of the 12 points, and the order check judges none of them.
 
 | Table | Point | Early - late (ps) | Standard errors | Resolved |
 |---|---|---|---|---|
-| setup_rise | (0, 0) | +0.06 | +0.20 | no |
-| setup_rise | (2, 2) | +0.09 | +0.07 | no |
-| setup_fall | (0, 0) | -0.98 | -2.19 | no |
-| setup_fall | (2, 2) | +3.21 | +1.26 | no |
-| hold_rise | (0, 0) | +0.23 | +1.22 | no |
-| hold_rise | (2, 2) | +0.12 | +0.07 | no |
-| hold_fall | (0, 0) | -0.16 | -0.58 | no |
-| hold_fall | (2, 2) | -5.03 | -3.48 | no |
-| recovery_rise | (0, 0) | +1.20 | +3.33 | no |
-| recovery_rise | (2, 2) | -0.45 | -0.23 | no |
-| removal_rise | (0, 0) | -0.17 | -0.33 | no |
-| removal_rise | (2, 2) | -4.52 | -2.28 | no |
+| setup_rise | (0, 0) | +0.02 | +0.07 | no |
+| setup_rise | (2, 2) | +0.96 | +0.61 | no |
+| setup_fall | (0, 0) | -1.04 | -2.38 | no |
+| setup_fall | (2, 2) | +2.57 | +1.28 | no |
+| hold_rise | (0, 0) | +0.00 | +0.01 | no |
+| hold_rise | (2, 2) | +0.66 | +0.43 | no |
+| hold_fall | (0, 0) | -0.31 | -1.03 | no |
+| hold_fall | (2, 2) | -6.37 | -4.03 | no |
+| recovery_rise | (0, 0) | +0.85 | +1.99 | no |
+| recovery_rise | (2, 2) | +0.51 | +0.29 | no |
+| removal_rise | (0, 0) | +0.01 | +0.02 | no |
+| removal_rise | (2, 2) | -3.53 | -1.75 | no |
