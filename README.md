@@ -1,6 +1,6 @@
 # VELA
 
-VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of dfxtp_1's delays, transitions, setups and holds and of dfrtp_4's delays and transitions. The constraint sigma tables of dfrtp_4 are not written yet. Each cell is described as data in cells/CELL.toml. The other four cells and the other two corners are not built yet and stand in `signoff/pending`.
+VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of their delays, transitions, setups, holds, recoveries and removals. dfrtp_4's setup of a falling D is left out with its sigma tables, because it misses the off-grid bound, and stands in `signoff/pending` with its error. Each cell is described as data in cells/CELL.toml. The other four cells and the other two corners are not built yet and stand in `signoff/pending`.
 
 ## Set-up
 
