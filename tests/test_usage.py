@@ -308,3 +308,9 @@ def test_failed_job_fails_its_batch(monkeypatch):
     monkeypatch.setattr(spice, "run_job", run)
     with pytest.raises(spice.SpiceError, match="bad: ngspice exit 1"):
         spice.run_jobs(["a", "bad", "c"], "build", 3)
+
+
+def test_default_jobs_keep_to_the_pinned_cores(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    assert spice.default_jobs() == 2

@@ -175,7 +175,7 @@ def extract(kit, cells, out="build/extracted", jobs=None, runs=None):
     environment = dict(os.environ, PDK_ROOT=str(kit.root.parent))
 
     # run the cells
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
     written = Parallel(n_jobs=min(jobs, len(cells)), prefer="threads")(
         delayed(extract_cell)(cell, layouts[cell], magicrc, ports[cell], out, runs, environment)
         for cell in cells)

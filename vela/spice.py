@@ -196,7 +196,8 @@ def run_job(job, build="build"):
 
 
 def default_jobs():
-    return os.cpu_count() or 1
+    """The cores this process may run on, so that a run pinned with taskset keeps to them."""
+    return len(os.sched_getaffinity(0)) or 1
 
 
 # a batch of this many runs or more reports its progress at each quarter

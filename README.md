@@ -73,7 +73,7 @@ A cell that `--point` adds takes its nominal constraints from INPUT/CORNER/CELL.
 
 `vela spot` reads the slews and loads of the first point from the grids of `vela char` and fails where the committed table starts at another index. A constraint or pulse value is an isolated bisection from the full bracket for each edge and side state, and the table's worst of them is compared. A table missing from the library, or a library that does not parse, fails the check. With no described cell left to check it says so and exits 0.
 
-`--corner` selects the corner (default tt_025C_1v80) and `--jobs` the number of parallel ngspice runs (default: all cores). The global option `--build DIR` moves the trimmed models, run folders and result cache out of build/, while the extracted netlists stay in build/extracted.
+`--corner` selects the corner (default tt_025C_1v80) and `--jobs` the number of parallel ngspice runs (default: the cores that the process may run on, so that `taskset` limits it). The global option `--build DIR` moves the trimmed models, run folders and result cache out of build/, while the extracted netlists stay in build/extracted.
 
 ## Costs
 
