@@ -44,3 +44,20 @@ The constraint sensitivity and the 200-sample constraint Monte Carlo of dfxtp_1 
 The constraint sensitivity fell to 65% of its transients, short of the half that was the aim. The screening at the five places of each subgrid alone is 2,560 transients, and the check point adds 801. The regula falsi saved no trials. A secant point that lands near the boundary is also near one end of the bracket, so the quarter rule replaces it by the midpoint, and the search stops only when both ends lie within 0.5 ps. In the fbf52cd build a shifted search took 9.4 transients on average from its bracket of plus or minus 12 ps. Half of the starts predicted from the previous point of the row or from the screen lay within 0.3 ps of the value found and three quarters within 1 ps, so the e0bddb0 build starts from plus or minus 0.5 ps and widens, at 5.7 transients a search. The Monte Carlo bisections take 7.88 transients each against about 9.5, short of the 7.5 aimed at, because the points whose sigma exceeds 40 ps start from a tenth of it (up to 10.8 ps) and need six halvings. Only 1 of the 1,600 bisections widened. For dfrtp_4 at tt_025C_1v80 the constraint sensitivity fell from 23,837 transients (faafb2f) to 15,143 (e0bddb0), and the constraint Monte Carlo from 22,805 to 20,194.
 
 The core-minutes of the three builds are not comparable, because 8 jobs on the 8 cores raise the CPU time of a transient (0.39 s against 0.27 s at 4 jobs in the constraint Monte Carlo). The f9473ac build read part of its decks from the result cache, so its wall time is low.
+
+## CI on 2 cores
+
+`.ci/run` on a clean clone of 30e315e with an empty HOME, pinned with `taskset -c 0,1` to 2 cores of the 8-core machine while nothing else ran on it, passed in 3,338 s. Its VELA steps ran 13,390 transients in 90.89 ngspice core-minutes. The clean clone of 640250d on 8 idle cores ran its steps in 70.18 core-minutes. The same 3,877 nominal transients of dfxtp_1 took 19.75 core-minutes pinned to 2 cores and 13.47 on 8, so a transient costs about 1.5 times as much CPU on the 2 pinned cores, and the budget of 80 is met on neither count of the pinned run.
+
+| step | transients | core-minutes, 2 cores at 30e315e |
+|---|---|---|
+| characterise afresh | 3,877 | 19.75 |
+| constraint sigma against Monte Carlo | 3,350 | 20.30 |
+| constraint sensitivity | 2,609 | 17.53 |
+| Monte Carlo | 800 | 9.78 |
+| pytest | 901 | 5.83 |
+| device variation | 0 | 5.56 |
+| constraints off the grid | 583 | 4.17 |
+| sensitivity | 496 | 4.07 |
+| removal point, sensitivity and Monte Carlo | 611 | 3.05 |
+| the rest | 163 | 0.85 |
