@@ -47,7 +47,7 @@ The core-minutes of the three builds are not comparable, because 8 jobs on the 8
 
 ## CI on 2 cores
 
-`.ci/run` on a clean clone of 30e315e with an empty HOME, pinned with `taskset -c 0,1` to 2 cores of the 8-core machine while nothing else ran on it, passed in 3,338 s. Its VELA steps ran 13,390 transients in 90.89 ngspice core-minutes. The clean clone of 640250d on 8 idle cores ran its steps in 70.18 core-minutes. The same 3,877 nominal transients of dfxtp_1 took 19.75 core-minutes pinned to 2 cores and 13.47 on 8, so a transient costs about 1.5 times as much CPU on the 2 pinned cores, and the budget of 80 is met on neither count of the pinned run.
+`.ci/run` on a clean clone of 30e315e with an empty HOME, pinned with `taskset -c 0,1` to 2 cores of the 8-core machine while nothing else ran on it, passed in 3,338 s. Its VELA steps ran 13,390 transients in 90.89 ngspice core-minutes. A clean clone of 2906dff, which differs from 30e315e only in signoff/pending and this file, passed on the 8 idle cores in 1,453 s with the same 13,390 transients in 87.50 core-minutes. The 3,877 nominal transients of dfxtp_1 took 19.75 core-minutes pinned to 2 cores and 17.26 on 8, against 13.47 on 8 cores at 640250d, so the same transients cost more CPU on this machine now than then. The budget of 80 is met by neither run.
 
 | step | transients | core-minutes, 2 cores at 30e315e |
 |---|---|---|
