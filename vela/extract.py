@@ -6,6 +6,7 @@ from pathlib import Path
 
 from joblib import Parallel, delayed
 
+from vela import spice
 from vela.cells import read_cell_list
 from vela.netlist import NetlistError, read_subcircuit
 
@@ -175,7 +176,7 @@ def extract(kit, cells, out="build/extracted", jobs=None, runs=None):
     environment = dict(os.environ, PDK_ROOT=str(kit.root.parent))
 
     # run the cells
-    jobs = jobs or len(os.sched_getaffinity(0)) or 1
+    jobs = spice.jobs_or_default(jobs)
     written = Parallel(n_jobs=min(jobs, len(cells)), prefer="threads")(
         delayed(extract_cell)(cell, layouts[cell], magicrc, ports[cell], out, runs, environment)
         for cell in cells)

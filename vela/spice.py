@@ -200,6 +200,10 @@ def default_jobs():
     return len(os.sched_getaffinity(0)) or 1
 
 
+def jobs_or_default(workers):
+    return workers or default_jobs()
+
+
 # a batch of this many runs or more reports its progress at each quarter
 PROGRESS_RUNS = 4
 PROGRESS_PARTS = 4
@@ -227,7 +231,7 @@ def run_jobs(jobs, build="build", workers=None):
     Each job is an ngspice child process, so threads are enough to keep the cores busy,
     and batches started from several threads at once share no executor.
     """
-    workers = workers or default_jobs()
+    workers = jobs_or_default(workers)
     reports = progress_counts(len(jobs))
     name = batch_name(jobs) if reports else ""
     results = [None] * len(jobs)

@@ -203,7 +203,7 @@ def shift_jobs(context, target, parameters, runs, name, nominal_value=None):
     one after another.
     """
     by_index = {parameter.index: parameter for parameter in parameters}
-    size = max(1, min(CHUNK, math.ceil(len(runs) / (context.workers or spice.default_jobs()))))
+    size = max(1, min(CHUNK, math.ceil(len(runs) / spice.jobs_or_default(context.workers))))
     jobs = []
     for number_, part in enumerate(chunks(runs, size)):
         used = sorted({run["parameter"] for run in part})
@@ -608,8 +608,7 @@ def run_targets(context, chosen, parameters, counts):
     tables run side by side, each with its share of the workers.
     """
     names = list(dict.fromkeys(target.table for target in chosen))
-    share = dataclasses.replace(context, workers=math.ceil((context.workers or spice.default_jobs())
-                                                           / len(names)))
+    share = dataclasses.replace(context, workers=math.ceil(spice.jobs_or_default(context.workers) / len(names)))
     table_counts = [{} for _ in names]
     with ThreadPoolExecutor(len(names)) as pool:
         futures = [pool.submit(table_points, share, [target for target in chosen if target.table == name],
