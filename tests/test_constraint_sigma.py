@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -7,7 +8,7 @@ import numpy as np
 import pytest
 
 from vela import spice
-from vela.cells import describe
+from vela.cells import Edge, describe
 from vela.checks import rebuilt, validation
 from vela.context import Context
 from vela.extract import extract
@@ -72,6 +73,25 @@ def test_targets_reject_a_garbled_table(result):
     broken["constraint"]["hold_rise"] = broken["constraint"]["hold_rise"][:2]
     with pytest.raises(constraint_sensitivity.ConstraintError, match="hold_rise"):
         constraint_sensitivity.targets(broken, "validation")
+
+
+@pytest.mark.parametrize("larger", ["setup_rise_S0", "setup_rise_S1"])
+def test_target_of_several_side_states_is_measured_in_the_one_that_sets_it(result, larger):
+    arc = DESCRIPTION.arcs_of("constraint")[0]
+    pins = dict(DESCRIPTION.pins, S={"direction": "input"})
+    edges = (Edge("rise", {"S": 0}, "pushout", "rise"),
+             Edge("rise", {"S": 1}, "pushout", "rise"))
+    two = dataclasses.replace(DESCRIPTION, pins=pins, arcs=(dataclasses.replace(arc, edges=edges),))
+    states = copy.deepcopy(result)
+    base = np.asarray(result["constraint"]["setup_rise"])
+    states["constraint"] = {"setup_rise_S0": base.tolist(), "setup_rise_S1": base.tolist()}
+    states["constraint"][larger] = (base + 3 * PS).tolist()
+    states["constraint"]["setup_rise"] = (base + 3 * PS).tolist()
+    found = constraint_sensitivity.targets(states, "validation", description=two)
+    assert [target.table for target in found] == ["setup_rise", "setup_rise"]
+    assert all(target.state == larger and target.measured == larger for target in found)
+    assert found[0].value == pytest.approx(base[0, 0] + 3 * PS)
+    assert f"set by {larger}" in found[0].place
 
 
 # screening

@@ -7,6 +7,7 @@ import pytest
 
 from vela import cells, specify
 from vela.checks import criteria
+from vela.measure import constraint
 from vela.context import context as make_context
 from vela.kit import Kit
 
@@ -155,3 +156,67 @@ def test_recovery_marked_glitch_fails(simulated):
     run, found = records_of(simulated, "recovery")
     for edge, values in found:
         assert criteria.judge(run, dataclasses.replace(edge, criterion="glitch", output_edge=""), values)
+
+
+# test view of a scan flip-flop
+
+
+SCAN = CELLS / "sky130_fd_sc_hd__sdfxtp_1.toml"
+
+
+def test_scan_cell_writes_its_test_view():
+    from vela.liberty import writer
+    view = writer.test_view(cells.read_description(SCAN))
+    assert view["storage"]["attributes"] == {"clocked_on": "CLK", "next_state": "D"}
+    kinds = {pin["name"]: pin["attributes"].get("signal_type") for pin in view["pins"]}
+    assert kinds == {"CLK": None, "D": None, "SCD": '"test_scan_in"', "SCE": '"test_scan_enable"',
+                     "Q": '"test_scan_out"'}
+    assert writer.test_view(cells.read_description(CELLS / "sky130_fd_sc_hd__dfxtp_1.toml")) is None
+
+
+@pytest.mark.parametrize("change, message", [
+    ('signal_type = { SCD = "test_scan_in", SCE = "test_scan_enable", Q = "test_scan_out" }',
+     "signal_type must name the scan pins"),
+    ('signal_type = { SCD = "scan_in", SCE = "test_scan_enable", Q = "test_scan_out" }',
+     "signal_type 'scan_in' of SCD"),
+    ('signal_type = { SCX = "test_scan_in", SCE = "test_scan_enable", Q = "test_scan_out" }',
+     "SCX is not a pin"),
+])
+def test_garbled_test_view_fails(tmp_path, change, message):
+    text = SCAN.read_text()
+    line = 'signal_type = { SCD = "test_scan_in", SCE = "test_scan_enable", Q = "test_scan_out" }'
+    replaced = text.replace(line, "signal_type = {}" if change == line else change)
+    with pytest.raises(cells.DescriptionError, match=message):
+        cells.read_description(copy(SCAN, tmp_path, replaced))
+
+
+# stored value before a constrained edge
+
+
+ENABLE = CELLS / "sky130_fd_sc_hd__edfxtp_1.toml"
+
+
+def source_levels(text, vdd):
+    """The levels of a PWL source in time order, as 0 and 1."""
+    values = [float(value) for value in text.split()[1::2]]
+    levels = [round(value / vdd) for value in values]
+    return [level for index, level in enumerate(levels) if index == 0 or level != levels[index - 1]]
+
+
+@pytest.mark.parametrize("table, d_levels, de_levels", [
+    ("DE_CLK_setup_fall_D1", [0, 1], [1, 0]),
+    ("DE_CLK_setup_rise_D0", [1, 0], [1, 0, 1]),
+    ("DE_CLK_hold_fall_D1", [0, 1], [1, 0, 1, 0]),
+])
+def test_enable_edges_store_their_value_first(simulated, table, d_levels, de_levels):
+    run, _ = simulated[ENABLE.stem]
+    arc, edge = constraint.find_record(run.description, table)
+    settings = constraint.constraint_settings(run, arc, edge, SLEW, SLEW)
+    assert source_levels(settings["sources"]["D"], run.vdd) == d_levels
+    assert source_levels(settings["sources"]["DE"], run.vdd) == de_levels
+
+
+def test_stored_value_must_be_a_level(tmp_path):
+    text = ENABLE.read_text().replace("stored = 0", "stored = 2", 1)
+    with pytest.raises(cells.DescriptionError, match="stored must be 0 or 1"):
+        cells.read_description(copy(ENABLE, tmp_path, text))

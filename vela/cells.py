@@ -70,6 +70,7 @@ class Edge:
     side: dict = field(default_factory=dict)
     criterion: str = ""
     output_edge: str = ""
+    stored: int = None
 
 
 @dataclass(frozen=True)
@@ -100,6 +101,7 @@ class Description:
     arcs: tuple
     leakage_pins: tuple
     path: Path = None
+    test_cell: dict = None
 
     def pins_of(self, direction):
         return tuple(name for name, pin in self.pins.items() if pin["direction"] == direction)
@@ -320,10 +322,13 @@ def read_edge(path, record, where, pins, constraint):
             fail(path, f"{where}: a glitch criterion has no output edge")
     elif criterion or output_edge:
         fail(path, f"{where}: only a constraint or pulse edge carries a criterion")
-    unknown = set(record) - {"edge", "side", "criterion", "output_edge"}
+    stored = record.get("stored")
+    if stored is not None and (not constraint or stored not in (0, 1)):
+        fail(path, f"{where}: stored must be 0 or 1, on a constraint edge")
+    unknown = set(record) - {"edge", "side", "criterion", "output_edge", "stored"}
     if unknown:
         fail(path, f"{where}: unknown keys {', '.join(sorted(unknown))}")
-    return Edge(edge=edge, side=side, criterion=criterion, output_edge=output_edge)
+    return Edge(edge=edge, side=side, criterion=criterion, output_edge=output_edge, stored=stored)
 
 
 def read_arc(path, record, index, pins):
@@ -386,7 +391,34 @@ def read_description(path):
     if not leakage_pins or any(pin not in pins for pin in leakage_pins):
         fail(path, "leakage pins must name pins of the cell")
     return Description(cell=cell, ports=tuple(ports), pins=dict(pins), storage=dict(storage),
-                       arcs=arcs, leakage_pins=leakage_pins, path=path)
+                       arcs=arcs, leakage_pins=leakage_pins, path=path,
+                       test_cell=read_test_cell(path, data.get("test_cell"), pins, storage))
+
+
+SIGNAL_TYPES = ("test_scan_in", "test_scan_enable", "test_scan_out")
+
+
+def read_test_cell(path, record, pins, storage):
+    """The scan cell's test view: its next_state in test mode and each scan pin's signal_type."""
+    if record is None:
+        return None
+    if not isinstance(record, dict):
+        fail(path, "test_cell must be a table")
+    if storage["group"] != "ff":
+        fail(path, "test_cell: only a flip-flop has a test view here")
+    text_field(path, record, "next_state", "test_cell")
+    types = record.get("signal_type", {})
+    if not isinstance(types, dict) or not types:
+        fail(path, "test_cell: signal_type must name the scan pins")
+    for pin, kind in types.items():
+        if pin not in pins:
+            fail(path, f"test_cell: {pin} is not a pin of the cell")
+        if kind not in SIGNAL_TYPES:
+            fail(path, f"test_cell: signal_type {kind!r} of {pin} is not one of {', '.join(SIGNAL_TYPES)}")
+    unknown = set(record) - {"next_state", "signal_type"}
+    if unknown:
+        fail(path, f"test_cell: unknown keys {', '.join(sorted(unknown))}")
+    return {"next_state": record["next_state"], "signal_type": dict(types)}
 
 
 def describe(cell, folder=FOLDER):

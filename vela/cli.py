@@ -469,14 +469,14 @@ def point_option(text):
 
 def point_tables(description, name):
     """The constraint tables that a --point's TABLE names in a cell's description."""
-    records = constraint_measurement.constraint_records(description)
-    written = {}
-    for table, arc, edge in records:
-        prefix = common.arc_prefix(description, arc)
-        written.setdefault(arc.timing_type, []).append(f"{prefix}{common.family(arc)}_{edge.edge}")
-    if name in written:
-        return list(dict.fromkeys(written[name]))
-    if name in {table for table, _, _ in records} | {table for tables in written.values() for table in tables}:
+    written = constraint_measurement.written_tables(description)
+    typed = {}
+    for table, _ in written:
+        arc, _ = constraint_measurement.find_record(description, table)
+        typed.setdefault(arc.timing_type, []).append(table)
+    if name in typed:
+        return typed[name]
+    if name in {table for table, _ in written}:
         return [name]
     raise UserError(f"--point: {description.cell} has no constraint table or timing_type {name}")
 

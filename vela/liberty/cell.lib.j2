@@ -75,4 +75,20 @@
 {% endfor %}
         }
 {% endfor %}
+{% if test_cell %}
+        test_cell () {
+            {{ test_cell.storage.group }} ("{{ test_cell.storage.variables|join('", "') }}") {
+{% for key, value in test_cell.storage.attributes.items() %}
+                {{ key }} : "{{ value }}";
+{% endfor %}
+            }
+{% for pin in test_cell.pins %}
+            pin ("{{ pin.name }}") {
+{% for key, value in pin.attributes.items() %}
+                {{ key }} : {{ value }};
+{% endfor %}
+            }
+{% endfor %}
+        }
+{% endif %}
     }

@@ -8,7 +8,7 @@ from vela.cells import describe
 from vela.checks import validation
 from vela.checks.validation import SIGMA_GROUPS
 from vela.liberty import writer
-from vela.measure.constraint import constraint_records, find_record
+from vela.measure.constraint import find_record, written_tables
 from vela.variation.sensitivity.constraint import ConstraintError, sigma_tables
 
 
@@ -91,8 +91,9 @@ def insert_tables(cell_text, description, tables, axis, header):
 def read_tables(library, cell, description):
     """Constraint sigma records of a parsed library by (table, sigma_type), tables named by arc."""
     arcs = {}
-    for table, arc, edge in constraint_records(description):
-        arcs.setdefault((arc.pin, arc.related_pin, arc.timing_type, edge.edge), table)
+    for table, _ in written_tables(description):
+        arc, edge = find_record(description, table)
+        arcs[(arc.pin, arc.related_pin, arc.timing_type, edge.edge)] = table
     found = {}
     for record in validation.sigma_groups(library):
         if record["cell"] != cell or "constraint" not in record["table"]:

@@ -166,8 +166,29 @@ def cell_group(result, header, area, sigma=None, description=None):
     text = TEMPLATES.get_template("cell.lib.j2").render(
         cell=result["cell"], area=figure(area),
         footprint=result["cell"].rsplit("_", 1)[0], cell_leakage=figure(mean / power),
-        driver="ramp", leakage=leakage, storage=description.storage, pg_pins=PG_PINS, pins=pins)
+        driver="ramp", leakage=leakage, storage=description.storage, pg_pins=PG_PINS, pins=pins,
+        test_cell=test_view(description))
     return indented(text, depth=1)
+
+
+def test_view(description):
+    """The test_cell group of a scan flip-flop: the storage in test mode and the scan pins."""
+    if not description.test_cell:
+        return None
+    attributes = dict(description.storage.get("attributes", {}))
+    attributes["next_state"] = description.test_cell["next_state"]
+    kinds = description.test_cell["signal_type"]
+    pins = []
+    for name, pin in description.pins.items():
+        if pin["direction"] == "internal":
+            continue
+        attributes_of_pin = {"direction": f'"{pin["direction"]}"'}
+        if pin["direction"] == "output":
+            attributes_of_pin["function"] = f'"{description.function(name)}"'
+        if name in kinds:
+            attributes_of_pin["signal_type"] = f'"{kinds[name]}"'
+        pins.append({"name": name, "attributes": attributes_of_pin})
+    return {"storage": dict(description.storage, attributes=attributes), "pins": pins}
 
 
 def templates(slew_count, load_count, constraint_count):

@@ -5,8 +5,8 @@ import numpy as np
 
 from vela import spice
 from vela.context import CharacterisationError
-from vela.measure.common import (CONSTRAINT_LOAD, GLITCH, MEASURE_MARGIN, PUSHOUT, RESOLUTION, STARTUP,
-                                 add_counts, arc_prefix, edge_names, family, pwl, settle)
+from vela.measure.common import (CONSTRAINT_LOAD, DATA_SLEW, GLITCH, MEASURE_MARGIN, PUSHOUT, RESOLUTION,
+                                 STARTUP, add_counts, arc_prefix, edge_names, family, pwl, settle)
 from vela.spice import DECKS, Job, number
 
 
@@ -171,12 +171,25 @@ def constraint_settings(context, arc, edge, related_slew, constrained_slew):
     related = [(start, active, related_ramp), (start + span, 1 - active, related_ramp),
                (capture, active, related_ramp)]
     before = initial if not fixed else fixed[-1][1]
-    prefix = pwl(initial, fixed, vdd)
+    first, preset = initial, {}
+    if edge.stored is not None:
+
+        # Where the first clock edge would keep an unknown value (an enable that is off),
+        # other levels store the record's value and the pins move to theirs after it.
+        preset = context.description.capture_levels(edge.stored)
+        switch = (start + span / 2, context.ramp(DATA_SLEW))
+        first = preset.get(arc.pin, initial)
+        if first != initial:
+            fixed = [(switch[0], initial, switch[1])] + fixed
+    prefix = pwl(first, fixed, vdd)
     moving = moving_edge(arc.pin, prefix, capture, sign, before, new, constrained_ramp, vdd)
     reference = sign * passing
     sources = {arc.related_pin: pwl(1 - active, related, vdd),
-               arc.pin: pwl(initial, fixed + [(capture + reference, new, constrained_ramp)], vdd)}
+               arc.pin: pwl(first, fixed + [(capture + reference, new, constrained_ramp)], vdd)}
     held_sources(context, sources, edge.side, f"{arc.timing_type} of {arc.pin}")
+    for pin, level in edge.side.items():
+        if pin in preset and preset[pin] != level:
+            sources[pin] = pwl(preset[pin], [(switch[0], level, switch[1])], vdd)
     place = (f"related slew {related_slew * 1e12:.1f} ps, "
              f"constrained slew {constrained_slew * 1e12:.1f} ps")
     return dict(sources=sources, moving_pin=arc.pin, moving=moving, output_edge=edge.output_edge,
@@ -199,11 +212,42 @@ def constraint_records(description, families=("setup", "hold", "recovery", "remo
     return records
 
 
+def written_tables(description, families=("setup", "hold", "recovery", "removal")):
+    """(table, records) of every constraint table that Liberty holds, in the order of the description.
+
+    An edge measured in one side state writes its record's table. An edge measured in
+    more than one writes the worst of them under the plain edge name.
+    """
+    written = {}
+    for table, arc, edge in constraint_records(description, families):
+        name = f"{arc_prefix(description, arc)}{family(arc)}_{edge.edge}"
+        written.setdefault(name, []).append(table)
+    return [(name if len(records) > 1 else records[0], records) for name, records in written.items()]
+
+
 def find_record(description, table):
+    """The arc and edge record of a table; a worst of several side states gives its first record."""
     for name, arc, edge in constraint_records(description):
         if name == table:
             return arc, edge
+    for name, records in written_tables(description):
+        if name == table:
+            return find_record(description, records[0])
     raise CharacterisationError(f"{description.path}: no constrained edge makes the table {table}")
+
+
+def setter(description, table, value_of):
+    """The side-state record whose value sets a written table at one point.
+
+    value_of gives a record's value there. The largest value sets the table, the
+    first record in the description's order on a tie.
+    """
+    for name, records in written_tables(description):
+        if name == table:
+            values = [value_of(record) for record in records]
+            return records[int(np.argmax(values))]
+    find_record(description, table)
+    return table
 
 
 def constraint_row(context, table, arc, edge, related_slew, constrained_slews, row):
@@ -291,11 +335,7 @@ def constraint_point(context, table, related_slew, constrained_slew):
 
 def worst(tables, description):
     """Where an edge is measured in more than one side state, the table holds the largest value."""
-    for arc in description.arcs_of("constraint"):
-        prefix = arc_prefix(description, arc)
-        for edge in dict.fromkeys(edge.edge for edge in arc.edges):
-            names = [f"{prefix}{family(arc)}_{name}" for record, name in zip(arc.edges, edge_names(arc))
-                     if record.edge == edge]
-            if len(names) > 1:
-                tables[f"{prefix}{family(arc)}_{edge}"] = np.max([tables[name] for name in names], axis=0)
+    for name, records in written_tables(description):
+        if len(records) > 1:
+            tables[name] = np.max([tables[record] for record in records], axis=0)
     return tables

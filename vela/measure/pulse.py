@@ -37,6 +37,22 @@ def moving_pulse(pin, prefix, anchor, high, ramp, vdd):
     ]
 
 
+def first_levels(description, arc, edge):
+    """Side levels before the pulse, which store the value opposite to the one the pulse must store.
+
+    The side pins that the storage reads take the first levels that store that value.
+    A scan multiplexer stores the same value with every select and data pin inverted,
+    so inverting the side levels alone is not enough.
+    """
+    output = description.observed(arc.related_pin)
+    rising = edge.output_edge == "rise"
+    after = next(value for value in (0, 1) if description.stored_output(output, value) == rising)
+    read = description.storage_inputs
+    held = {pin: level for pin, level in edge.side.items() if pin not in read}
+    levels = description.capture_levels(1 - after, held)
+    return {pin: level for pin, level in levels.items() if pin in edge.side}
+
+
 def pulse_settings(context, arc, edge, slew):
     """Stimulus and pass test of a pulse on the related pin that must store the record's side state.
 
@@ -69,10 +85,11 @@ def pulse_settings(context, arc, edge, slew):
     prefix = pwl(0, fixed, vdd)
     moving = moving_pulse(arc.related_pin, prefix, anchor, high, ramp, vdd)
     stop = anchor + passing + 1.5 * span
-    read = description.storage_inputs
     sources = {arc.related_pin: pwl(0, clock, vdd)}
-    for pin, level in edge.side.items():
-        sources[pin] = pwl(1 - level, [(change, level, data_ramp)], vdd) if pin in read else pwl(level, [], vdd)
+    for pin, start_level in first_levels(description, arc, edge).items():
+        level = edge.side.get(pin, start_level)
+        sources[pin] = (pwl(start_level, [(change, level, data_ramp)], vdd) if start_level != level
+                        else pwl(level, [], vdd))
     held_sources(context, sources, {}, f"min_pulse_width of {arc.related_pin}")
     state = " ".join(str(level) for level in edge.side.values())
     return dict(sources=sources, moving_pin=arc.related_pin, moving=moving,

@@ -47,19 +47,27 @@ class Target:
     related: float
     constrained: float
     value: float
+    state: str = ""
 
     @property
     def key(self):
         return f"{self.table}_{self.subgrid[0]}{self.subgrid[1]}"
 
     @property
+    def measured(self):
+        """The side-state record that is simulated: the one that sets the table here."""
+        return self.state or self.table
+
+    @property
     def place(self):
-        return (f"{self.table} ({self.subgrid[0]}, {self.subgrid[1]}), related slew "
+        state = f" set by {self.state}" if self.state and self.state != self.table else ""
+        return (f"{self.table} ({self.subgrid[0]}, {self.subgrid[1]}){state}, related slew "
                 f"{self.related * 1e12:.1f} ps, constrained slew {self.constrained * 1e12:.1f} ps")
 
     def record(self):
         return {"table": self.table, "subgrid": list(self.subgrid), "position": list(self.position),
-                "related": self.related, "constrained": self.constrained, "value": self.value}
+                "related": self.related, "constrained": self.constrained, "value": self.value,
+                "state": self.state}
 
 
 def subgrid(count):
@@ -75,14 +83,15 @@ def validation_subgrid():
 
 
 def constraint_tables(description):
-    """Tables of every constrained edge and side state of setup, hold, recovery and removal arcs."""
-    return [table for table, _, _ in constraint.constraint_records(description)]
+    """Tables of setup, hold, recovery and removal that Liberty holds, one for each constrained edge."""
+    return [table for table, _ in constraint.written_tables(description)]
 
 
 def targets(result, which="validation", tables=None, description=None, chosen=None):
     """The points of each table; chosen, if given, keeps only its (table, subgrid place) pairs."""
+    description = description or describe(result["cell"])
     if tables is None:
-        tables = constraint_tables(description or describe(result["cell"]))
+        tables = constraint_tables(description)
     slews = np.asarray(result["constraint_slews"], dtype=float)
     indices = subgrid(len(slews))
     if which == "validation":
@@ -97,8 +106,11 @@ def targets(result, which="validation", tables=None, description=None, chosen=No
             if chosen is not None and (table, (row, column)) not in chosen:
                 continue
             position = (indices[row], indices[column])
+            state = constraint.setter(description, table,
+                                      lambda record: nominal_value(result, record, position))
             found.append(Target(table, (row, column), position, float(slews[position[0]]),
-                                float(slews[position[1]]), nominal_value(result, table, position)))
+                                float(slews[position[1]]), nominal_value(result, state, position),
+                                state if state != table else ""))
     return found
 
 
@@ -118,7 +130,7 @@ def nominal_value(result, table, position):
 
 
 def point_fields(context, target):
-    arc, edge = constraint.find_record(context.description, target.table)
+    arc, edge = constraint.find_record(context.description, target.measured)
     settings = constraint.constraint_settings(context, arc, edge, target.related, target.constrained)
     return settings, constraint.search_point(context, settings, target.value)
 
@@ -154,7 +166,7 @@ NOMINAL_ENDS = ("failing_limit", "failing_final", "failing_glitch", "delay", "de
 
 
 def criterion(context, target):
-    return constraint.find_record(context.description, target.table)[1].criterion
+    return constraint.find_record(context.description, target.measured)[1].criterion
 
 
 def method(context, target):
@@ -696,7 +708,8 @@ def point_rows(sigma):
         screening = sum(2 for entry in entries for side in ("plus", "minus") if entry[side].get("bound") is not None)
         how = [entry["how"] for entry in entries]
         move = "none" if record["sigma_move"] is None else f"{100 * record['sigma_move']:.2f}%"
-        lines.append(f"| {target['table']} | ({target['subgrid'][0]}, {target['subgrid'][1]}) | "
+        state = f" in {target['state']}" if target.get("state") else ""
+        lines.append(f"| {target['table']}{state} | ({target['subgrid'][0]}, {target['subgrid'][1]}) | "
                      f"{picoseconds(target['related'])} | {picoseconds(target['constrained'])} | "
                      f"{picoseconds(target['value'])} | {record['kind']} | "
                      f"{'yes' if record['screen'] else 'no'} | {how.count('dropped')} | "
