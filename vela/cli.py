@@ -14,7 +14,7 @@ from vela.cells import FOLDER as CELLS_FOLDER
 from vela.cells import CellListError, DescriptionError, NotBuilt, describe, read_cell_list
 from vela import plan as plans
 from vela import usage
-from vela.checks import clear, compare, crosscheck, offgrid, product, rebuilt, removal, spot, validation
+from vela.checks import clear, compare, conditional, crosscheck, offgrid, product, rebuilt, removal, spot, validation
 from vela.context import EXTRACTED, PARTIAL, CharacterisationError, PartialResultError
 from vela.context import characterised as stored_results
 from vela.context import measured_places, partial_result, stored_result
@@ -255,12 +255,15 @@ def command_offgrid(arguments):
 
 
 def second_simulations(ctx, tables):
-    """The clear or preset delay and the removal, each by a deck of its own, where the cell has them."""
+    """The clear or preset delay, the removal and the conditional setup, each by a deck of its own,
+    where the cell has them."""
     rows = []
     if clear.clear_arcs(ctx.description):
         rows += clear.check(ctx, tables)
     if removal.removal_arcs(ctx.description):
         rows += removal.check(ctx, tables)
+    if conditional.conditional_setups(ctx.description):
+        rows += conditional.check(ctx, tables)
     return rows
 
 
@@ -293,9 +296,10 @@ def command_crosscheck(arguments):
             description = describe(cell, folder)
             if cell in found:
                 continue
-            if not clear.clear_arcs(description) and not removal.removal_arcs(description):
-                print(f"skipped {cell}: no result in {arguments.input} and no clear, preset or "
-                      f"removal arc", file=sys.stderr)
+            if not (clear.clear_arcs(description) or removal.removal_arcs(description)
+                    or conditional.conditional_setups(description)):
+                print(f"skipped {cell}: no result in {arguments.input} and no clear, preset, "
+                      f"removal or conditional setup arc", file=sys.stderr)
                 continue
             if not arguments.library:
                 raise UserError(f"{cell} has no result in {arguments.input}; give --library")
@@ -1754,15 +1758,16 @@ def parser_of_commands():
     for name, handler, helptext, inputs in (
             ("offgrid", command_offgrid, "bisect constraints off the grid against the tables", library_inputs),
             ("crosscheck", command_crosscheck, "second simulations of capacitance, leakage, energy, "
-             "clear and preset delay and removal", library_inputs)):
+             "clear and preset delay, removal and conditional setup", library_inputs)):
         sub = command(name, handler, helptext, inputs=inputs)
         sub.add_argument("-i", "--input", default="out")
         sub.add_argument("--netlist", default="extracted", choices=("extracted", "kit"))
         sub.add_argument("--corner", action="append")
         sub.add_argument("--jobs", type=int, default=0)
         if name == "crosscheck":
-            sub.add_argument("--cells", help="cell list; its described cells with a clear, preset or "
-                             "removal arc and no result in the input folder are checked against --library")
+            sub.add_argument("--cells", help="cell list; its described cells with a clear, preset, removal "
+                             "or conditional setup arc and no result in the input folder are checked "
+                             "against --library")
         else:
             sub.add_argument("--cells", help="cell list; its described cells with no result in the input "
                              "folder are checked against the constraint and pulse tables of --library")

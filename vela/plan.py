@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from vela.checks import clear as clear_check
+from vela.checks import conditional as conditional_check
 from vela.checks import crosscheck as crosscheck_check
 from vela.checks import offgrid as offgrid_check
 from vela.checks import removal as removal_check
@@ -81,7 +82,7 @@ def spot(context, plan):
 
 def crosscheck(context, with_result, plan):
     """The hold, energy and capacitance decks of a cell with a fresh result, and the clear
-    delay and removal decks of its own; the removal is bisected from its whole window."""
+    delay, removal and conditional setup decks of its own, each bisected from its whole window."""
     slews, loads, _ = spot_check.grids(context)
     if with_result:
         _, output_job = crosscheck_check.output_energy_job(context, slews[0], loads[0])
@@ -94,6 +95,9 @@ def crosscheck(context, with_result, plan):
     width = removal_check.LATE - removal_check.EARLY
     plan.add("removal", len(removal_check.removal_arcs(context.description))
              * constraint.bisection_transients("glitch", width, removal_check.RESOLUTION))
+    width = conditional_check.EARLY - conditional_check.LATE
+    plan.add("conditional setup", len(conditional_check.conditional_setups(context.description))
+             * constraint.bisection_transients("pushout", width, conditional_check.RESOLUTION))
 
 
 def sensitivity(context, parameter_count, samples, plan, points=delay_sensitivity.GRID):

@@ -47,10 +47,10 @@ FREQUENCY = 1e6
 HOLD_OPTIONS = "method=gear"
 
 UNITS = {"capacitance": ("fF", 1e15), "leakage": ("pW", 1e12), "energy": ("fJ", 1e15),
-         "removal": ("ps", 1e12), "clear": ("ps", 1e12), "preset": ("ps", 1e12)}
+         "removal": ("ps", 1e12), "clear": ("ps", 1e12), "preset": ("ps", 1e12), "setup": ("ps", 1e12)}
 
 # kinds whose bound has an absolute floor
-FLOORED = ("removal", "clear", "preset")
+FLOORED = ("removal", "clear", "preset", "setup")
 
 
 class CrosscheckError(CharacterisationError):
