@@ -48,6 +48,8 @@ Each cell is described as data in cells/CELL.toml beside the cell list, and the 
      - ``direction`` (input, output or internal), ``clock`` for a clock pin, ``function`` for an output
    * - ``[storage]``
      - the Liberty group (ff, latch, statetable, clock_gating), its ``variables`` and its ``attributes`` such as clocked_on and next_state
+   * - ``[test_cell]``
+     - a scan flip-flop's test view: its ``next_state`` in test mode and the ``signal_type`` of each scan pin, written as Liberty's test_cell group
    * - ``[leakage]``
      - the pins whose level combinations are the leakage states, high before low, less those in which an active clear or preset forbids the output level
    * - ``[[arc]]``
@@ -56,6 +58,10 @@ Each cell is described as data in cells/CELL.toml beside the cell list, and the 
 The tables of the first arc of each family (delay, setup, hold, recovery, removal, pulse) take plain names such as cell_rise, setup_rise and pulse_high. Every later arc of a family adds its pin and related pin in front, as Q_RESET_B_cell_fall and RESET_B_RESET_B_pulse_low on dfrtp_4.
 
 Each edge names the constrained or output ``edge``, its side-input levels in ``side``, and for a constraint or pulse its ``criterion``. With ``pushout`` the correct result has an output edge, named by ``output_edge``, and the related pin to output delay may grow by at most 10%. With ``glitch`` the correct result has no output edge, and the output must stay within 10% of its rail. The criterion belongs to the edge, because one arc can have both (R25 of the design review).
+
+The first clock edge of a constraint deck stores the value that the side levels and the constrained pin's first level give. Where that edge would keep an unknown value, as on edfxtp_1 while DE is low, the edge also names ``stored``. The first clock edge then sees the first levels, low before high, that store that value whatever the cell held, and the pins move to their own levels a half settling time after it, while the clock is still high. A pulse deck starts the side pins that the storage reads from the first levels that store the value opposite to the one the pulse must store, because on a scan multiplexer inverting every side level stores the same value again.
+
+An edge that is measured in more than one side state, such as the SCE setup of sdfxtp_1 with D = 0 and SCD = 1 or with D = 1 and SCD = 0, makes one table a state, named with the side levels (SCE_CLK_setup_rise_D0_SCD1), and the library holds the largest of them at each point under the plain name (SCE_CLK_setup_rise). Its sigma at each point of the 3 x 3 subgrid is taken in the state that sets the nominal there, the first in the description's order where two are equal, and the sensitivity report names that state beside the table.
 
 Two tests cover every description. One reads the specify block of the cell's module in the kit's Verilog and fails when an arc of it is missing from the description or the description holds an arc that it does not have. The other simulates the correct result of every constrained edge and side state once, far from the constraint, and fails where a pushout criterion finds no output edge or a glitch criterion sees one.
 
@@ -311,9 +317,9 @@ Each fault is a patch under tests/faults/ with a ``[[fault]]`` entry in signoff/
 Checks
 ------
 
-``vela offgrid`` bisects each constraint table directly at two points off the grid in both axes, each axis having one point in its last interval, and compares the result with the table's bilinear interpolation, linear in the index values as STA reads it. The bound is 5% or 2 ps, whichever is larger. It exits non-zero on a miss.
+``vela offgrid`` bisects each constraint table directly at two points off the grid in both axes, each axis having one point in its last interval, and compares the result with the table's bilinear interpolation, linear in the index values as STA reads it. Each bisection starts from plus or minus 16 ps around the interpolated value and widens as in the build until both ends hold, so a wrong table costs transients but does not move the result. Where the pass region has more than one boundary the search finds the one nearest the table's value. The bound is 5% or 2 ps, whichever is larger. It exits non-zero on a miss.
 
-``vela crosscheck`` compares the pin capacitances, the leakage of every state, the internal energy at one grid point and, where a cell has them, the clear or preset delay and the removal at one grid point with a second simulation by another method, at most two ngspice jobs at a time.
+``vela crosscheck`` compares the pin capacitances, the leakage of every state, the internal energy at one grid point and, where a cell has them, the clear or preset delay, the removal and the conditional setup at one grid point with a second simulation by another method, at most two ngspice jobs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +339,9 @@ Checks
    * - removal of each clear or preset pin
      - a deck of its own at grid point (4, 4): the clock stores 1, the pin clears it, and the release is bisected to 0.1 ps around the third clock edge from 1 ns before to 2 ns after, with the output required to stay within 10% of its cleared rail
      - 2 ps or 5%, whichever is larger
+   * - setup of the rising edge of each setup_rising arc with a ``when`` on a pin that is no clear or preset, measured in one side state
+     - a deck of its own at grid point (4, 4): the side levels are held, one clock edge stores the value opposite to the edge, the clock to output delay is measured with the edge 2 ns ahead of the capture edge, and the edge is bisected to 0.1 ps from 2 ns before to 1 ns after the capture edge with the product's pushout criterion
+     - 2 ps or 5%, whichever is larger
    * - clear or preset delay and transition of each clear or preset arc
      - a deck of its own at grid point (3, 3) of the delay tables: one clock pulse stores the opposite of the output edge, then a straight ramp of the table slew on the related pin drives the output into the load capacitor, with the delay and transition taken by plain ``meas`` lines at the library's thresholds. The output must hold the stored value before the ramp and reach the forced one at the end
      - 0.5 ps or 1%, whichever is larger
@@ -344,6 +353,8 @@ Each bound is relative to the second value, so a factor of 2 fails it by at leas
 
 The clear deck shares only the models, the netlist, the transient options and the step with the product's delay deck, so a wrong edge, threshold, ramp or load in either shows as a difference. The product's value comes from the same models and netlist, and the two agree within 0.01 ps, so the bound of 0.5 ps or 1% is far above their noise and far below a factor of 2. At (3, 3) of dfrtp_4 the delay and the transition differ by about 280 ps, so a delay written as the transition, or the other way round, fails in both orders.
 
-With ``--cells`` and ``--library``, every described cell of the list that has a clear, preset or removal arc and no result in the input folder runs these two second simulations against the library. Its tables are found by cell, pin, related pin, timing_type and when, with the timing_sense of the description and the variables of the table's template, and converted with the library's time and capacitance units. A missing group or table, a second group of the same arc, another timing_sense, another corner or a library that does not parse fails the check.
+The setup deck shares the criterion with the product's search but not its stimulus, bracket or resolution. On sdfxtp_1 at tt_025C_1v80 the setup of a rising SCD at (4, 4) is 176.25 ps by the product's search and 175.90 ps by this deck, and the falling SCD's 302.62 ps lies far outside the bound, so a swapped edge fails (tests/test_conditional.py).
+
+With ``--cells`` and ``--library``, every described cell of the list that has a clear, preset, removal or conditional setup arc and no result in the input folder runs these second simulations against the library. Its tables are found by cell, pin, related pin, timing_type and when, with the timing_sense of the description and the variables of the table's template, and converted with the library's time and capacitance units. A missing group or table, a second group of the same arc, another timing_sense, another corner or a library that does not parse fails the check.
 
 ``make test`` runs both on the fresh characterisation, and the second simulations of dfrtp_4 against the committed library.

@@ -145,9 +145,10 @@ def library(tmp_path):
 @pytest.fixture
 def bisections(monkeypatch):
     """Two side states a target, whose direct values a test sets; the bisections run are kept."""
-    stub = SimpleNamespace(runs=[], direct=None)
+    stub = SimpleNamespace(runs=[], direct=None, predictions=[])
 
-    def target_rows(context, target):
+    def target_rows(context, target, prediction=None):
+        stub.predictions.append((target, prediction))
         return [(target, state) for state in (0, 1)]
 
     def run_rows(context, rows, workers=None):
@@ -187,6 +188,11 @@ def test_library_tables_interpolated_off_the_grid_in_both_axes(run, library, bis
     for row in rows:
         assert row["table"] == pytest.approx(by_hand(values[row["table_name"]], row["related"],
                                                      row["constrained"]), abs=1e-16)
+
+    # each bisection starts around the table's value at its point
+    assert [(target.table_name, target.related) for target, _ in bisections.predictions] == \
+        [(row["table_name"], row["related"]) for row in rows]
+    assert [prediction for _, prediction in bisections.predictions] == [row["table"] for row in rows]
 
     # related slew along index_1: a transposed lookup would move the value
     setup = "pin D (CLK setup_rising when RESET_B) rise_constraint"
@@ -361,3 +367,18 @@ def test_library_is_read_before_a_fresh_result_runs(listed, library, bisections,
 def no_table_left_out(tmp_path, monkeypatch):
     """The checks here judge their own libraries, whatever the project's pending list leaves out."""
     monkeypatch.setattr(cli, "PENDING", tmp_path / "pending")
+
+
+def test_row_of_a_target_brackets_its_prediction(run):
+    setup = [target for target in offgrid.library_targets(run.description, SLEWS)
+             if not target.pulse][0]
+    row, = offgrid.target_rows(run, setup, 40 * PS)
+    assert "let pred = 4e-11" in row.job.deck
+    full, = offgrid.target_rows(run, setup)
+    assert "let pred" not in full.job.deck
+
+
+def test_unequal_counts_of_points_and_values_fail(run):
+    targets = offgrid.library_targets(run.description, SLEWS)[:2]
+    with pytest.raises(offgrid.OffgridError, match="1 table values for 2 points"):
+        offgrid.direct_values(run, targets, [1e-12])

@@ -79,16 +79,27 @@ def library_targets(description, slews):
     return [target for table in library_spots(description) for target in spot_targets(table, slews)]
 
 
-def target_rows(context, target):
-    """The isolated bisections of one target from the full bracket, a deck each."""
+def target_rows(context, target, prediction=None):
+    """The isolated bisections of one target, a deck each, from the full bracket or from a bracket
+    around the prediction."""
     if target.pulse:
-        return [row for name in target.measured for row in pulse.point_rows(context, name, target.related)]
-    return [constraint.point_row(context, name, target.related, target.constrained) for name in target.measured]
+        return [row for name in target.measured
+                for row in pulse.point_rows(context, name, target.related, prediction)]
+    return [constraint.point_row(context, name, target.related, target.constrained, prediction)
+            for name in target.measured]
 
 
-def direct_values(context, targets):
-    """The worst direct value of each target, from one batch of every bisection of the cell."""
-    groups = [target_rows(context, target) for target in targets]
+def direct_values(context, targets, predictions):
+    """The worst direct value of each target, from one batch of every bisection of the cell.
+
+    Each bisection starts from plus or minus 16 ps around the table's value at the
+    point, and widens until both ends hold, so that a table that is wrong costs
+    transients and not the result.
+    """
+    if len(predictions) != len(targets):
+        raise OffgridError(f"{len(predictions)} table values for {len(targets)} points")
+    groups = [target_rows(context, target, float(prediction))
+              for target, prediction in zip(targets, predictions)]
     values = constraint.run_rows(context, [row for group in groups for row in group])
     direct, start = [], 0
     for group in groups:
@@ -124,7 +135,7 @@ def check(context, result):
         if target.table_name not in stored:
             raise OffgridError(f"{place}: missing")
         table_values.append(interpolated((slews, slews), stored[target.table_name], target, place))
-    return judged(result["cell"], targets, table_values, direct_values(context, targets))
+    return judged(result["cell"], targets, table_values, direct_values(context, targets, table_values))
 
 
 def library_table(library, table, slews):
@@ -157,7 +168,8 @@ def library_points(context, library, left_out=()):
 def check_points(context, found):
     """Rows of the points that library_points read, against direct bisections."""
     targets = [target for target, _ in found]
-    return judged(context.cell, targets, [value for _, value in found], direct_values(context, targets))
+    values = [value for _, value in found]
+    return judged(context.cell, targets, values, direct_values(context, targets, values))
 
 
 def check_library(context, library, left_out=()):

@@ -321,11 +321,12 @@ def row_tables(rows, values, size):
     return tables
 
 
-def point_row(context, table, related_slew, constrained_slew):
-    """One bisection from the full bracket at any slew pair, as a deck of its own."""
+def point_row(context, table, related_slew, constrained_slew, prediction=None):
+    """One bisection at any slew pair, as a deck of its own, from the full bracket or from a
+    bracket around the prediction that widens until both ends hold."""
     arc, edge = find_record(context.description, table)
     settings = constraint_settings(context, arc, edge, related_slew, constrained_slew)
-    return search_row(context, table, "direct", [settings], [(0, 0)], [None])
+    return search_row(context, table, "direct", [settings], [(0, 0)], [prediction])
 
 
 def constraint_point(context, table, related_slew, constrained_slew):

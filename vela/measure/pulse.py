@@ -156,9 +156,11 @@ def pulse_row(context, table, column, arc, edge, slews):
     return search_row(context, table, f"data {points[0]['state']}", points, positions)
 
 
-def point_rows(context, table, slew):
-    """One bisection from the full bracket at any slew for each side state of the table."""
-    rows = [search_row(context, table, f"direct data {settings['state']}", [settings], [(0, column)], [None])
+def point_rows(context, table, slew, prediction=None):
+    """One bisection at any slew for each side state of the table, from the full bracket or from
+    a bracket around the prediction."""
+    rows = [search_row(context, table, f"direct data {settings['state']}", [settings], [(0, column)],
+                       [prediction])
             for name, column, arc, edge in pulse_records(context.description) if name == table
             for settings in [pulse_settings(context, arc, edge, slew)]]
     if not rows:

@@ -69,7 +69,7 @@ A cell that `--point` adds takes its nominal constraints from INPUT/CORNER/CELL.
 
 `vela crosscheck` compares the clear or preset delay and transition and the removal at one grid point each, within the bounds of doc/design.rst. With `--cells`, a listed cell that has no result in the input folder takes the product's values from `--library`, read by pin, related pin and timing_type, and a missing table or a library that does not parse fails the check. A listed cell with neither a result nor such an arc is named as skipped.
 
-`vela offgrid` bisects each edge and side state of a table alone from its full bracket at each off-grid point, and compares the worst of them with the table's interpolation within the bound of doc/design.rst. With `--cells`, a listed cell that has no result in the input folder takes its tables from `--library`, read by pin, related pin, timing_type and when. Every such table is read before any run, and a missing table, a table whose axes are not the constraint grid, a cell missing from the library or a library that does not parse fails the check. A listed cell with neither a result nor a description is named as skipped.
+`vela offgrid` bisects each edge and side state of a table alone at each off-grid point, from plus or minus 16 ps around the table's interpolated value, widening until both ends hold, and compares the worst of them with the table's interpolation within the bound of doc/design.rst. With `--cells`, a listed cell that has no result in the input folder takes its tables from `--library`, read by pin, related pin, timing_type and when. Every such table is read before any run, and a missing table, a table whose axes are not the constraint grid, a cell missing from the library or a library that does not parse fails the check. A listed cell with neither a result nor a description is named as skipped.
 
 `vela spot` reads the slews and loads of the first point from the grids of `vela char` and fails where the committed table starts at another index. A constraint or pulse value is an isolated bisection from the full bracket for each edge and side state, and the table's worst of them is compared. A table missing from the library, or a library that does not parse, fails the check. With no described cell left to check it says so and exits 0.
 
