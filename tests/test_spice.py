@@ -84,6 +84,12 @@ def test_run_job_and_cache(tmp_path, monkeypatch):
         assert run_job(job, build)["out"] == pytest.approx(1.2, rel=1e-9)
     assert run_folders(build) == folders
 
+    # an upper case key is found both in a fresh run and in the cache
+    upper = Job("divider", DIVIDER.format(netlist=netlist), ["OUT"])
+    with monkeypatch.context() as patch:
+        patch.setattr(spice.subprocess, "Popen", refuse)
+        assert run_job(upper, build)["OUT"] == pytest.approx(1.2, rel=1e-9)
+
     # an edited include is a cache miss
     write_divider(tmp_path, lower="1k")
     assert run_job(job, build)["out"] == pytest.approx(0.9, rel=1e-9)
@@ -156,6 +162,16 @@ def test_parse_results_faults(line):
 def test_parse_results_values():
     output = "Circuit: * text\nvela_x = 1.500000000000e-10\nvela_y = -2\n"
     assert parse_results(output, ["x", "y"], "text") == {"x": 1.5e-10, "y": -2.0}
+
+
+def test_parse_results_finds_upper_case_keys_that_ngspice_printed_in_lower_case():
+    output = "vela_scd_clk_setup_rise_00_value = 1.6e-10\n"
+    results = parse_results(output, ["SCD_CLK_setup_rise_00_value"], "text")
+    assert results["SCD_CLK_setup_rise_00_value"] == 1.6e-10
+    assert "SCD_CLK_setup_rise_00_value" in results
+    assert results.get("SCD_CLK_setup_rise_00_VALUE") == 1.6e-10
+    with pytest.raises(SpiceError, match="results missing: SCD_CLK_setup_rise_00_held"):
+        parse_results(output, ["SCD_CLK_setup_rise_00_held"], "text")
 
 
 # parallel runs

@@ -97,8 +97,33 @@ def cache_key(deck, base="."):
 RESULT_LINE = re.compile(r"^vela_(\S+)\s*=\s*(\S+)\s*$")
 
 
+class Results(dict):
+    """Results keyed without case.
+
+    ngspice prints every vector name in lower case, so a key such as SCD_CLK_setup_rise_00_value
+    comes back as scd_clk_setup_rise_00_value and is looked up that way.
+    """
+
+    def __init__(self, items=()):
+        super().__init__()
+        for key, value in dict(items).items():
+            self[key] = value
+
+    def __setitem__(self, key, value):
+        super().__setitem__(key.lower(), value)
+
+    def __getitem__(self, key):
+        return super().__getitem__(key.lower())
+
+    def __contains__(self, key):
+        return super().__contains__(key.lower())
+
+    def get(self, key, default=None):
+        return super().get(key.lower(), default)
+
+
 def parse_results(output, expect, name):
-    results = {}
+    results = Results()
     for number, line in enumerate(output.splitlines(), start=1):
         if FAULTS.match(line):
             raise SpiceError(f"{name}: ngspice reported at output line {number}: {line.strip()}")
@@ -159,7 +184,7 @@ def run_job(job, build="build"):
     cached = cache_folder(build) / f"{key}.json"
     folder = build / "runs" / f"{job.name}-{key[:12]}"
     if cached.exists():
-        results = json.loads(cached.read_text())
+        results = Results(json.loads(cached.read_text()))
         missing = [name for name in job.expect if name not in results]
         if not missing:
             # the run folder that made the result, where it is still there, gives its cost
