@@ -86,7 +86,7 @@ Measurements
      - one transient a grid point with three clock edges: the first sets Q low, the second captures D = 1, the third D = 0. One ngspice process runs a row of the table.
    * - setup_rising, hold_rising of D
      - 9 x 9 over related and constrained slew, spaced evenly in log(slew + 100 ps), load 0.5 fF
-     - bisection in the deck's own control loop to 0.5 ps, one deck a table row (see Predicted bisection). A trial passes when Q crosses 50% before the clock edge plus 1.1 times the reference delay, measured in the same deck with the data far from the edge, and Q ends within 10% of its new rail. Hold also requires that Q stays within 10% of the rail after it settles. Where the correct result has no output edge (GATE setup and hold on dlclkp_2, DE setup and hold on edfxtp_1 while DE keeps the stored value, removal on dfrtp_4), there is no delay to push out, so the 10% glitch limit alone decides, for setup and recovery as for hold and removal. The setup of dlxtp_1 pushes out the D to Q delay, because Q follows D while GATE is open. These cells are not characterised yet.
+     - bisection in the deck's own control loop to 0.5 ps, one deck a table row (see Predicted bisection). A trial passes when Q crosses 50% before the clock edge plus 1.1 times the reference delay, measured in the same deck with the data far from the edge, and Q ends within 10% of its new rail. Hold also requires that Q stays within 10% of the rail after it settles. Where the correct result has no output edge (GATE setup and hold on dlclkp_2, DE setup and hold on edfxtp_1 while DE keeps the stored value, removal on dfrtp_4), there is no delay to push out, so the 10% glitch limit alone decides, for setup and recovery as for hold and removal. The setup of dlxtp_1 pushes out the D to Q delay, because Q follows D while GATE is open. dlclkp_2 and dlxtp_1 are not characterised yet.
    * - recovery_rising, removal_rising of a clear pin
      - as setup and hold
      - the setup and hold stimuli with the clear pin as the moving edge and D = 1. Recovery starts with the clear active, so the cell holds 0, and pushes out the clock to Q rise. Removal first stores 1 with the clock, clears it, and then releases the clear around the clock edge. Its correct result has no output edge, so the glitch limit alone decides. The glitch window opens one settling span after the clear, and the released edge can come no earlier, so a late clock edge that captures D = 1 is a rising Q inside the window.

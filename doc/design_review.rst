@@ -71,7 +71,7 @@ One review round read the requirements and the first plan of the architecture be
      - The pushout criterion accepts a runt output pulse where the correct result has no output edge. On dlclkp_2, GATE falling just before CLK rises lets GCLK pulse and return low, so no delay is pushed out, the final state is right and the GATE setup is written too short. DE setup on edfxtp_1 while DE keeps the stored value has the same gap.
      - serious
      - Where the correct result has no output edge, the 10% glitch limit alone decides, for setup and recovery too. The setup of dlxtp_1 pushes out the D to Q delay.
-     - The removal of dfrtp_4 is decided by the glitch limit alone. ``tests/test_removal.py::test_glitch_bisection_rejects_a_rising_output`` bisects it in ngspice and rejects a point where Q rises, and ``tests/test_descriptions.py::test_correct_results_match_criteria`` shows the correct result of each criterion. dlclkp_2 and edfxtp_1 are not characterised yet and wait under ``spec:glitch-limited-setup``, dlxtp_1 under ``spec:dlxtp_1-setup-pushout``.
+     - The removal of dfrtp_4 is decided by the glitch limit alone. ``tests/test_removal.py::test_glitch_bisection_rejects_a_rising_output`` bisects it in ngspice and rejects a point where Q rises, and ``tests/test_descriptions.py::test_correct_results_match_criteria`` shows the correct result of each criterion. The DE setup of edfxtp_1 that keeps the stored value is built by the glitch limit alone. dlclkp_2 is not characterised yet and waits under ``spec:glitch-limited-setup``, dlxtp_1 under ``spec:dlxtp_1-setup-pushout``.
    * - R13
      - The control variate cancels a sigma error that both of its terms share. A device W read as twice its value makes each sigma 0.71 of the true one, and the reference then agrees with the wrong library value.
      - serious
