@@ -368,6 +368,11 @@ def test_missing_or_garbled_points_fail(tmp_path, partial):
         cli.main(arguments + [str(path)])
 
 
+def of_dfxtp_1(line):
+    """A difference outside the other cells, whose delay sigma the points file does not hold."""
+    return not line.startswith("cell ") or line.startswith("cell sky130_fd_sc_hd__dfxtp_1 ")
+
+
 def test_committed_library_at_the_screening_points(tmp_path):
     """The committed dfxtp_1 tables against figures taken from them at the six points."""
     six = [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3), (2, 4)]
@@ -389,7 +394,7 @@ def test_committed_library_at_the_screening_points(tmp_path):
     built.write_text(writer.without_sigma(text))
     absent = ("ocv_sigma_rise_constraint", "ocv_sigma_fall_constraint")
     outcome = rebuilt.compare_files(LIBRARY, built, absent, points=[path])
-    assert [line for line in outcome.differences if "dfrtp_4" not in line] == []
+    assert [line for line in outcome.differences if of_dfxtp_1(line)] == []
     assert len(outcome.partial[0]["skipped"]) == 43
 
     # one figure just past 0.5 ps at the check point
@@ -397,5 +402,5 @@ def test_committed_library_at_the_screening_points(tmp_path):
     item["values"][5] += 0.000501
     path.write_text(json.dumps(record))
     found = [line for line in rebuilt.compare_files(LIBRARY, built, absent, points=[path]).differences
-             if "dfrtp_4" not in line]
+             if of_dfxtp_1(line)]
     assert len(found) == 1 and "values (2, 4)" in found[0] and f"sigma_type {item['sigma_type']}" in found[0]
