@@ -146,7 +146,8 @@ class Description:
         return found
 
     def forced(self, levels):
-        """The value that an active clear or preset stores at the given levels, else None."""
+        """The value that an active clear or preset, or an open latch, stores at the given levels,
+        else None."""
         attributes = self.storage.get("attributes", {})
         clear = "clear" in attributes and evaluate(attributes["clear"], levels)
         preset = "preset" in attributes and evaluate(attributes["preset"], levels)
@@ -154,7 +155,16 @@ class Description:
             raise DescriptionError(f"{self.path}: clear and preset both active at {when(levels)}")
         if clear:
             return 0
-        return 1 if preset else None
+        if preset:
+            return 1
+        if self.transparent and evaluate(attributes["enable"], levels):
+            return evaluate(attributes["data_in"], levels)
+        return None
+
+    @property
+    def transparent(self):
+        """A latch, whose output follows data_in while enable holds."""
+        return self.storage["group"] == "latch"
 
     def clocks(self):
         return tuple(name for name, pin in self.pins.items() if pin.get("clock"))
@@ -383,6 +393,9 @@ def read_description(path):
     if not isinstance(storage, dict):
         fail(path, "no storage group")
     text_field(path, storage, "group", "storage", STORAGE_GROUPS)
+    if storage["group"] == "latch":
+        for key in ("enable", "data_in"):
+            text_field(path, storage.get("attributes", {}), key, "storage.attributes")
     arcs = data.get("arc")
     if not isinstance(arcs, list) or not arcs:
         fail(path, "no arcs")

@@ -42,7 +42,7 @@ def nominal(context, plan):
     input edges and the settling of the leakage states."""
     slews, loads, constraint_slews = spot_check.grids(context)
     arcs = [arc for arc in context.description.arcs_of("delay")
-            if arc.timing_type in delay.CLOCKED + delay.ASYNCHRONOUS]
+            if arc.timing_type in delay.BUILT]
     plan.add("delay", analyses([delay.delay_row(context, arc, slew, loads, row) for arc in arcs
                                 for row, slew in enumerate(slews)], "tran"))
     rows = constraint.constraint_rows(context, constraint_slews) + pulse.pulse_rows(context, constraint_slews)

@@ -8,7 +8,7 @@ set x = {{ point.passing }}
 {{ line }}
 {% endfor %}
 tran {{ step }} {{ point.stop }}
-meas tran dref trig v({{ related }}) val={{ half }} {{ point.related_edge }}=1 td={{ point.reference_after }} targ v({{ output }}) val={{ half }} {{ point.output_edge }}=1 td={{ point.reference_after }}
+meas tran dref trig v({{ point.reference_pin }}) val={{ half }} {{ point.reference_edge }}=1 td={{ point.reference_after }} targ v({{ output }}) val={{ half }} {{ point.output_edge }}=1 td={{ point.reference_after }}
 meas tran tref trig v({{ output }}) val={{ point.first }} {{ point.output_edge }}=1 td={{ point.reference_after }} targ v({{ output }}) val={{ point.second }} {{ point.output_edge }}=1 td={{ point.reference_after }}
 set dref = "$&dref"
 set tref = "$&tref"
@@ -25,7 +25,7 @@ set x = {{ at }}
 tran {{ step }} {{ point.stop }}
 meas tran qend find v({{ output }}) at={{ point.end }}
 if qend {{ ">" if point.rise else "<" }} {{ half }}
-  meas tran dat trig v({{ related }}) val={{ half }} {{ point.related_edge }}=1 td={{ point.reference_after }} targ v({{ output }}) val={{ half }} {{ point.output_edge }}=1 td={{ point.reference_after }}
+  meas tran dat trig v({{ point.reference_pin }}) val={{ half }} {{ point.reference_edge }}=1 td={{ point.reference_after }} targ v({{ output }}) val={{ half }} {{ point.output_edge }}=1 td={{ point.reference_after }}
   let vela_{{ key }} = dat
   let vela_{{ key }}_captured = 1
 else

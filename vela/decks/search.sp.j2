@@ -86,7 +86,7 @@ if $held > 0.5
   {{ line }}
 {% endfor %}
   tran {{ step }} {{ point.stop }}
-  meas tran dref trig v({{ related }}) val={{ half }} {{ point.related_edge }}=1 td={{ point.reference_after }} targ v({{ output }}) val={{ half }} {{ point.output_edge }}=1 td={{ point.reference_after }}
+  meas tran dref trig v({{ point.reference_pin }}) val={{ half }} {{ point.reference_edge }}=1 td={{ point.reference_after }} targ v({{ output }}) val={{ half }} {{ point.output_edge }}=1 td={{ point.reference_after }}
   meas tran tref trig v({{ output }}) val={{ point.first }} {{ point.output_edge }}=1 td={{ point.reference_after }} targ v({{ output }}) val={{ point.second }} {{ point.output_edge }}=1 td={{ point.reference_after }}
   set dref = "$&dref"
   set tref = "$&tref"

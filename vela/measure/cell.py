@@ -70,7 +70,7 @@ def delay_tables(context, slews, loads, counts):
     """
     description = context.description
     arcs = description.arcs_of("delay")
-    built = delay.CLOCKED + delay.ASYNCHRONOUS
+    built = delay.BUILT
     kept = tuple(arc for arc in description.arcs if arc.kind != "delay" or arc.timing_type in built)
     unmeasured = [f"{arc.pin} {arc.timing_type} {arc.related_pin}" for arc in arcs
                   if arc.timing_type not in built]

@@ -56,7 +56,8 @@ def search_point(context, settings, prediction):
              if pin != settings["moving_pin"]]
     point = dict(
         place=settings["place"], fixed=fixed, moving=settings["moving"],
-        related_edge=settings["related_edge"], output_anchor=number(settings["output_anchor"]),
+        related_edge=settings["related_edge"], reference_pin=settings["reference_pin"],
+        reference_edge=settings["reference_edge"], output_anchor=number(settings["output_anchor"]),
         follows=settings["follows"], reference_after=number(settings["reference_after"]),
         stop=number(settings["stop"]), end=number(settings["stop"] - MEASURE_MARGIN),
         passing=number(passing), failing=number(failing),
@@ -147,22 +148,34 @@ def constraint_settings(context, arc, edge, related_slew, constrained_slew):
     failing = -(related_ramp / 2 + constrained_ramp / 2 + 1.0e-9)
     new = 1 if edge.edge == "rise" else 0
     settled = start + span
+    description = context.description
+    passes = description.transparent and arc.pin in description.storage_inputs
     if kind == "setup":
         initial = 1 - new
         earliest = start + span + constrained_ramp
+        if passes:
+
+            # The output follows the moving edge while the related pin holds the latch
+            # open, so the edge comes once it has finished opening.
+            earliest += related_ramp / 2
         capture = max(start + 2 * span, earliest + passing + constrained_ramp)
         fixed = []
         sign = -1
         stop = max(capture + 1.5 * span, capture - failing + constrained_ramp / 2 + 0.2e-9)
+        if passes:
+
+            # the pushout limit follows the moving edge, out to the failing end
+            stop = max(stop, capture - failing + constrained_ramp / 2 + 1.5e-9)
     else:
         initial = new
         change = max(start + 1.5 * span, start + related_ramp / 2 + constrained_ramp / 2 + 0.5e-9)
         fixed = [(change, 1 - new, constrained_ramp)]
         earliest = change + constrained_ramp + 0.05e-9
-        if arc.pin in context.description.asynchronous_pins():
+        if arc.pin in description.asynchronous_pins() or passes:
 
-            # The clear or preset before the clock edge sets the stored state, so the
-            # glitch window opens once it has settled and the moving edge comes later.
+            # The clear or preset, or the open latch, passes the edge before the closing
+            # one to the output, so the glitch window opens once it has settled and the
+            # moving edge comes later.
             settled = change + constrained_ramp / 2 + span
             earliest = settled + constrained_ramp / 2
         capture = max(start + 2 * span, earliest + constrained_ramp - failing)
@@ -192,12 +205,19 @@ def constraint_settings(context, arc, edge, related_slew, constrained_slew):
             sources[pin] = pwl(preset[pin], [(switch[0], level, switch[1])], vdd)
     place = (f"related slew {related_slew * 1e12:.1f} ps, "
              f"constrained slew {constrained_slew * 1e12:.1f} ps")
+    related_edge = "rise" if active else "fall"
+    reference = dict(reference_pin=arc.related_pin, reference_edge=related_edge, follows="0",
+                     reference_after=capture - related_ramp)
+    if passes and kind == "setup":
+
+        # an open latch pushes out the delay from the moving edge itself
+        reference = dict(reference_pin=arc.pin, reference_edge=edge.edge, follows="-1",
+                         reference_after=capture - passing - constrained_ramp)
     return dict(sources=sources, moving_pin=arc.pin, moving=moving, output_edge=edge.output_edge,
-                related_edge="rise" if active else "fall", output_anchor=capture, follows="0",
-                reference_after=capture - related_ramp, passing=passing, failing=failing,
+                related_edge=related_edge, output_anchor=capture, passing=passing, failing=failing,
                 stop=stop, glitch=kind == "hold", place=place, criterion=edge.criterion,
                 settled=settled, related=arc.related_pin,
-                output=context.description.observed(arc.related_pin))
+                output=description.observed(arc.related_pin), **reference)
 
 
 def constraint_records(description, families=("setup", "hold", "recovery", "removal")):

@@ -8,6 +8,9 @@ from vela.spice import DECKS, Job, number
 
 CLOCKED = ("rising_edge", "falling_edge")
 ASYNCHRONOUS = ("clear", "preset")
+COMBINATIONAL = ("combinational",)
+BUILT = CLOCKED + ASYNCHRONOUS + COMBINATIONAL
+UNATE = ("positive_unate", "negative_unate")
 
 
 def table_names(description, arc):
@@ -45,6 +48,8 @@ def delay_point(context, arc, slew, load, key):
     """
     if arc.timing_type in ASYNCHRONOUS:
         return asynchronous_point(context, arc, slew, load, key)
+    if arc.timing_type in COMBINATIONAL:
+        return combinational_point(context, arc, slew, load, key)
     if arc.timing_type not in CLOCKED:
         raise CharacterisationError(f"{context.description.path}: no stimulus for {arc.timing_type} arcs")
     vdd = context.vdd
@@ -79,6 +84,60 @@ def delay_point(context, arc, slew, load, key):
                           first=number(first), second=number(second),
                           window=(number(window_start - related_ramp / 2),
                                   number(window_end - related_ramp / 2))))
+    return dict(key=key, slew=number(slew), load=number(load), stop=number(stop), edges=edges,
+                sources=sources, related=arc.related_pin, output=arc.pin)
+
+
+def combinational_point(context, arc, slew, load, key):
+    """Each measured edge follows one edge of the related pin, with the side pins held.
+
+    The first edge comes a span after the start, so that the output settles from the
+    operating point first. The related pin returns between two measured edges in the
+    same direction, and every edge is a span after the one before it.
+    """
+    description = context.description
+    if arc.timing_sense not in UNATE:
+        raise CharacterisationError(f"{description.path}: {arc.related_pin} to {arc.pin} is combinational, "
+                                    f"so its timing_sense must be one of {', '.join(UNATE)}")
+    sides = {tuple(sorted(edge.side.items())) for edge in arc.edges}
+    if len(sides) != 1:
+        raise CharacterisationError(f"{description.path}: {arc.related_pin} to {arc.pin} measures its "
+                                    f"edges in more than one side state")
+    side = arc.edges[0].side
+    missing = [pin for pin in description.inputs if pin != arc.related_pin and pin not in side]
+    if missing:
+        raise CharacterisationError(f"{description.path}: {arc.related_pin} to {arc.pin} leaves "
+                                    f"{', '.join(missing)} with no level")
+    vdd = context.vdd
+    ramp = context.ramp(slew)
+    span = settle(ramp, load)
+    start = ramp / 2 + STARTUP
+    inverting = arc.timing_sense == "negative_unate"
+    targets = [int((edge.edge == "rise") != inverting) for edge in arc.edges]
+
+    # related pin edges, a return edge where two measured edges go the same way
+    level = 1 - targets[0]
+    time = start + span
+    changes, measured = [], []
+    for target in targets:
+        if target == level:
+            changes.append((time, 1 - level, ramp))
+            time += span
+        changes.append((time, target, ramp))
+        measured.append(time)
+        level = target
+        time += span
+    stop = time
+    sources = {arc.related_pin: pwl(1 - targets[0], changes, vdd)}
+    for pin in description.inputs:
+        if pin != arc.related_pin:
+            sources[pin] = pwl(side[pin], [], vdd)
+    edges = []
+    for edge, name, target, middle in zip(arc.edges, edge_names(arc), targets, measured):
+        first, second = context.transition_levels(edge.edge == "rise")
+        edges.append(dict(name=name, related="rise" if target else "fall", output=edge.edge,
+                          after=number(middle - span / 2), first=number(first), second=number(second),
+                          window=(number(middle - ramp / 2), number(middle + span - ramp / 2))))
     return dict(key=key, slew=number(slew), load=number(load), stop=number(stop), edges=edges,
                 sources=sources, related=arc.related_pin, output=arc.pin)
 

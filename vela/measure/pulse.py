@@ -93,7 +93,8 @@ def pulse_settings(context, arc, edge, slew):
     held_sources(context, sources, {}, f"min_pulse_width of {arc.related_pin}")
     state = " ".join(str(level) for level in edge.side.values())
     return dict(sources=sources, moving_pin=arc.related_pin, moving=moving,
-                output_edge=edge.output_edge, related_edge="rise", output_anchor=anchor,
+                output_edge=edge.output_edge, related_edge="rise", reference_pin=arc.related_pin,
+                reference_edge="rise", output_anchor=anchor,
                 follows=follows, reference_after=after, passing=passing, failing=failing, stop=stop,
                 glitch=False, place=f"slew {slew * 1e12:.1f} ps, data {state}",
                 criterion=edge.criterion, settled=start + span, related=arc.related_pin,
@@ -130,7 +131,8 @@ def clearing_pulse_settings(context, arc, edge, slew):
     held_sources(context, sources, edge.side, f"min_pulse_width of {arc.related_pin}")
     state = " ".join(str(level) for level in edge.side.values())
     return dict(sources=sources, moving_pin=arc.related_pin, moving=moving,
-                output_edge=edge.output_edge, related_edge=edge.edge, output_anchor=anchor,
+                output_edge=edge.output_edge, related_edge=edge.edge, reference_pin=arc.related_pin,
+                reference_edge=edge.edge, output_anchor=anchor,
                 follows="0", reference_after=anchor - ramp, passing=passing, failing=failing,
                 stop=stop, glitch=False, place=f"slew {slew * 1e12:.1f} ps, data {state}",
                 criterion=edge.criterion, settled=start + 2.5 * span, related=arc.related_pin,
