@@ -15,7 +15,8 @@ CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_fallin
                     "recovery_rising", "removal_rising")
 PULSE_TYPES = ("min_pulse_width",)
 SENSES = ("positive_unate", "negative_unate", "non_unate", "")
-STORAGE_GROUPS = ("ff", "latch", "statetable", "clock_gating")
+STORAGE_GROUPS = ("ff", "latch", "statetable")
+CLOCK_GATING = ("latch_posedge", "")
 
 
 class CellListError(Exception):
@@ -102,6 +103,7 @@ class Description:
     leakage_pins: tuple
     path: Path = None
     test_cell: dict = None
+    clock_gating: str = ""
 
     def pins_of(self, direction):
         return tuple(name for name, pin in self.pins.items() if pin["direction"] == direction)
@@ -118,7 +120,37 @@ class Description:
         return tuple(arc for arc in self.arcs if arc.kind == kind)
 
     def function(self, pin):
-        return self.pins[pin].get("function", "")
+        return self.pins[pin].get("function", self.pins[pin].get("state_function", ""))
+
+    @property
+    def attributes(self):
+        """The storage's attributes; a statetable's are its enable and data_in."""
+        if self.storage["group"] == "statetable":
+            return statetable_attributes(self.path, self.storage)
+        return self.storage.get("attributes", {})
+
+    def variable_levels(self, value):
+        variables = self.storage.get("variables", [])
+        return {name: (value if index == 0 else 1 - value) for index, name in enumerate(variables)}
+
+    def open_level(self, open_):
+        """The storage clock's level at which a latch is open, or closed where open_ is false."""
+        clock = self.storage_clock
+        for level in (0, 1):
+            if evaluate(self.attributes["enable"], {clock: level}) == int(open_):
+                return level
+        raise DescriptionError(f"{self.path}: enable does not follow {clock}")
+
+    def output_level(self, output, value, levels):
+        """The level of output at the given input levels when the storage holds value."""
+        return evaluate(self.function(output), dict(levels, **self.variable_levels(value)))
+
+    def follows_while_open(self, output):
+        """Whether output follows the stored value while a latch is open."""
+        if not self.transparent:
+            return False
+        levels = {self.storage_clock: self.open_level(True)}
+        return self.output_level(output, 0, levels) != self.output_level(output, 1, levels)
 
     def leakage_states(self):
         """Every level combination of the leakage pins that the cell can hold, high before low.
@@ -131,13 +163,15 @@ class Description:
             state = dict(zip(self.leakage_pins, levels))
             forced = self.forced(state)
             outputs = [pin for pin in state if pin in self.outputs]
-            if forced is None or all(state[pin] == self.stored_output(pin, forced) for pin in outputs):
+            values = (0, 1) if forced is None else (forced,)
+            if any(all(state[pin] == self.output_level(pin, value, state) for pin in outputs)
+                   for value in values):
                 states.append(state)
         return states
 
     def asynchronous_pins(self):
         """Each input that the storage's clear or preset reads, with that attribute's name."""
-        attributes = self.storage.get("attributes", {})
+        attributes = self.attributes
         found = {}
         for key in ("clear", "preset"):
             for token in TOKEN.findall(attributes.get(key, "")):
@@ -148,7 +182,7 @@ class Description:
     def forced(self, levels):
         """The value that an active clear or preset, or an open latch, stores at the given levels,
         else None."""
-        attributes = self.storage.get("attributes", {})
+        attributes = self.attributes
         clear = "clear" in attributes and evaluate(attributes["clear"], levels)
         preset = "preset" in attributes and evaluate(attributes["preset"], levels)
         if clear and preset:
@@ -163,8 +197,8 @@ class Description:
 
     @property
     def transparent(self):
-        """A latch, whose output follows data_in while enable holds."""
-        return self.storage["group"] == "latch"
+        """A latch or a latch statetable, which takes data_in while enable holds."""
+        return self.storage["group"] in ("latch", "statetable")
 
     def clocks(self):
         return tuple(name for name, pin in self.pins.items() if pin.get("clock"))
@@ -172,16 +206,17 @@ class Description:
     @property
     def storage_clock(self):
         """The pin that stores a value: clocked_on of a flip-flop, enable of a latch."""
-        attributes = self.storage.get("attributes", {})
+        attributes = self.attributes
         for key in ("clocked_on", "enable"):
-            if key in attributes:
-                return attributes[key]
+            pins = [token for token in TOKEN.findall(attributes.get(key, "")) if token in self.inputs]
+            if len(set(pins)) == 1:
+                return pins[0]
         raise DescriptionError(f"{self.path}: storage group {self.storage['group']} names no clock")
 
     @property
     def storage_inputs(self):
         """The inputs that next_state or data_in reads."""
-        attributes = self.storage.get("attributes", {})
+        attributes = self.attributes
         read = attributes.get("next_state", attributes.get("data_in", ""))
         return tuple(pin for pin in self.inputs if pin in TOKEN.findall(read))
 
@@ -195,14 +230,13 @@ class Description:
         raise DescriptionError(f"{self.path}: no delay arc from {related_pin} names the output to watch")
 
     def stored_output(self, output, value):
-        """The level of output when the storage holds value."""
-        function = self.function(output)
-        variables = self.storage.get("variables", [])
-        if variables and function == variables[0]:
-            return value
-        if len(variables) > 1 and function == variables[1]:
-            return 1 - value
-        raise DescriptionError(f"{self.path}: {output} is not a storage variable")
+        """The level of output when the storage holds value, with a latch closed."""
+        levels = {self.storage_clock: self.open_level(False)} if self.transparent else {}
+        try:
+            return self.output_level(output, value, levels)
+        except DescriptionError:
+            raise DescriptionError(f"{self.path}: {output} is not a function of the storage "
+                                   f"variables") from None
 
     def capture_levels(self, value, held=None):
         """Levels of the unclocked inputs under which the storage takes value.
@@ -212,16 +246,14 @@ class Description:
         stored state and leaves clear and preset inactive.
         """
         held = dict(held or {})
-        attributes = self.storage.get("attributes", {})
+        attributes = self.attributes
         clock = self.storage_clock
         free = [pin for pin in self.inputs if pin != clock and pin not in held]
-        variables = self.storage.get("variables", [])
         for levels in itertools.product((0, 1), repeat=len(free)):
             state = dict(held, **dict(zip(free, levels)))
             taken = set()
             for stored in (0, 1):
-                known = dict(state, **{name: (stored if index == 0 else 1 - stored)
-                                       for index, name in enumerate(variables)})
+                known = dict(state, **self.variable_levels(stored))
                 taken.add(evaluate(attributes.get("next_state", attributes.get("data_in", "")), known))
                 for key in ("clear", "preset"):
                     if key in attributes and evaluate(attributes[key], known):
@@ -232,6 +264,55 @@ class Description:
 
 
 TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!&*|+^()'])")
+TABLE_LEVELS = {"L": 0, "H": 1}
+
+
+def statetable_rows(path, storage):
+    """(input levels, next state) of each row of a one-variable statetable; None holds."""
+    inputs = storage.get("inputs")
+    variables = storage.get("variables")
+    if not isinstance(inputs, list) or not inputs or not isinstance(variables, list) or len(variables) != 1:
+        fail(path, "statetable: inputs must list pins and variables must name one internal pin")
+    text = storage.get("table")
+    if not isinstance(text, str) or not text.strip():
+        fail(path, "statetable: table must be a non-empty string")
+    rows = []
+    for row in text.split(","):
+        fields = [field.split() for field in row.split(":")]
+        if len(fields) != 3 or len(fields[0]) != len(inputs) or len(fields[2]) != 1:
+            fail(path, f"statetable: cannot read the row {row.strip()!r}")
+        levels = {pin: TABLE_LEVELS[level] for pin, level in zip(inputs, fields[0]) if level in TABLE_LEVELS}
+        if any(level not in ("L", "H", "-") for level in fields[0]) or fields[2][0] not in ("L", "H", "N"):
+            fail(path, f"statetable: cannot read the row {row.strip()!r}")
+        rows.append((levels, TABLE_LEVELS.get(fields[2][0])))
+    return inputs, rows
+
+
+def statetable_attributes(path, storage):
+    """enable and data_in of a statetable whose rows either take one input's level or hold.
+
+    Every combination of the inputs must match exactly one row, and the rows that do
+    not hold must take the level of one and the same input.
+    """
+    inputs, rows = statetable_rows(path, storage)
+    taking = [(levels, value) for levels, value in rows if value is not None]
+    data = [pin for pin in inputs
+            if taking and all(pin in levels and levels[pin] == value for levels, value in taking)]
+    if len(data) != 1:
+        fail(path, "statetable: the rows that do not hold must take the level of one input")
+    terms = dict.fromkeys(when({pin: level for pin, level in levels.items() if pin != data[0]}) or "1"
+                          for levels, _ in taking)
+    enable = "|".join(f"({term})" if "&" in term and len(terms) > 1 else term for term in terms)
+    for combination in itertools.product((0, 1), repeat=len(inputs)):
+        state = dict(zip(inputs, combination))
+        matched = [value for levels, value in rows
+                   if all(state[pin] == level for pin, level in levels.items())]
+        if len(matched) != 1:
+            fail(path, f"statetable: {when(state)} matches {len(matched)} rows, not one")
+        expected = state[data[0]] if evaluate(enable, state) else None
+        if matched[0] != expected:
+            fail(path, f"statetable: {when(state)} is neither taken from {data[0]} nor held")
+    return {"enable": enable, "data_in": data[0]}
 
 
 def evaluate(expression, levels):
@@ -396,6 +477,20 @@ def read_description(path):
     if storage["group"] == "latch":
         for key in ("enable", "data_in"):
             text_field(path, storage.get("attributes", {}), key, "storage.attributes")
+    if storage["group"] == "statetable":
+        statetable_attributes(path, storage)
+        for name in storage["inputs"]:
+            if name not in pins or pins[name]["direction"] != "input":
+                fail(path, f"statetable: {name} is not an input of the cell")
+        internal = storage["variables"][0]
+        if internal not in pins or pins[internal]["direction"] != "internal":
+            fail(path, f"statetable: {internal} is not an internal pin of the cell")
+    clock_gating = data.get("clock_gating_integrated_cell", "")
+    if clock_gating not in CLOCK_GATING:
+        fail(path, f"clock_gating_integrated_cell {clock_gating!r} is not one of "
+                   f"{', '.join(filter(None, CLOCK_GATING))}")
+    if clock_gating and storage["group"] != "statetable":
+        fail(path, "a clock gate's storage must be a statetable")
     arcs = data.get("arc")
     if not isinstance(arcs, list) or not arcs:
         fail(path, "no arcs")
@@ -405,7 +500,8 @@ def read_description(path):
         fail(path, "leakage pins must name pins of the cell")
     return Description(cell=cell, ports=tuple(ports), pins=dict(pins), storage=dict(storage),
                        arcs=arcs, leakage_pins=leakage_pins, path=path,
-                       test_cell=read_test_cell(path, data.get("test_cell"), pins, storage))
+                       test_cell=read_test_cell(path, data.get("test_cell"), pins, storage),
+                       clock_gating=clock_gating)
 
 
 SIGNAL_TYPES = ("test_scan_in", "test_scan_enable", "test_scan_out")

@@ -13,6 +13,9 @@
         area : {{ area }};
         cell_footprint : "{{ footprint }}";
         cell_leakage_power : {{ cell_leakage }};
+{% if clock_gating %}
+        clock_gating_integrated_cell : "{{ clock_gating }}";
+{% endif %}
         driver_waveform_rise : "{{ driver }}";
         driver_waveform_fall : "{{ driver }}";
 {% for state in leakage %}
@@ -21,11 +24,17 @@
             value : {{ state.value }};
         }
 {% endfor %}
+{% if storage.group == "statetable" %}
+        statetable ("{{ storage.inputs|join(' ') }}", "{{ storage.variables|join(' ') }}") {
+            table : "{{ storage.table }}";
+        }
+{% else %}
         {{ storage.group }} ("{{ storage.variables|join('", "') }}") {
 {% for key, value in storage.attributes.items() %}
             {{ key }} : "{{ value }}";
 {% endfor %}
         }
+{% endif %}
 {% for pg in pg_pins %}
         pg_pin ("{{ pg.name }}") {
             pg_type : "{{ pg.type }}";

@@ -108,7 +108,8 @@ def cell_group(result, header, area, sigma=None, description=None):
     def input_attributes(pin, is_clock):
         rise = result["capacitance"][f"{pin}_rise"]
         fall = result["capacitance"][f"{pin}_fall"]
-        return {"clock": '"true"' if is_clock else '"false"',
+        return {**gating_attributes(description.pins[pin]),
+                "clock": '"true"' if is_clock else '"false"',
                 "capacitance": figure((rise + fall) / 2 / capacitance),
                 "rise_capacitance": figure(rise / capacitance),
                 "fall_capacitance": figure(fall / capacitance),
@@ -150,7 +151,8 @@ def cell_group(result, header, area, sigma=None, description=None):
                                     for edge in ("rise", "fall") if f"{prefix}{edge}_transition" in delay])
             pins.append({
                 "name": name, "direction": "output",
-                "attributes": {"function": f'"{description.function(name)}"',
+                "attributes": {**gating_attributes(pin),
+                               function_attribute(pin): f'"{description.function(name)}"',
                                "max_capacitance": figure(result["max_capacitance"] / capacitance),
                                "max_transition": figure(transitions.max() / time)},
                 "power": [{"related": arcs[0].related_pin, "tables": [
@@ -158,7 +160,8 @@ def cell_group(result, header, area, sigma=None, description=None):
                           rows(result["output_energy"][edge], energy)) for edge in ("rise", "fall")]}],
                 "timings": timings})
         else:
-            pins.append({"name": name, "direction": "internal", "attributes": {}, "power": [],
+            attributes = {"internal_node": f'"{pin["internal_node"]}"'} if "internal_node" in pin else {}
+            pins.append({"name": name, "direction": "internal", "attributes": attributes, "power": [],
                          "timings": timings})
     leakage = [{"when": state["when"], "value": figure(state["power"] / power)}
                for state in result["leakage"]]
@@ -167,8 +170,21 @@ def cell_group(result, header, area, sigma=None, description=None):
         cell=result["cell"], area=figure(area),
         footprint=result["cell"].rsplit("_", 1)[0], cell_leakage=figure(mean / power),
         driver="ramp", leakage=leakage, storage=description.storage, pg_pins=PG_PINS, pins=pins,
-        test_cell=test_view(description))
+        test_cell=test_view(description), clock_gating=description.clock_gating)
     return indented(text, depth=1)
+
+
+GATING_PINS = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+
+
+def gating_attributes(pin):
+    """A clock gate's pin roles, as Liberty writes them."""
+    return {key: '"true"' for key in GATING_PINS if pin.get(key)}
+
+
+def function_attribute(pin):
+    """state_function where an output reads an internal pin, else function."""
+    return "state_function" if "state_function" in pin else "function"
 
 
 def test_view(description):

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from vela import spice
+from vela.cells import TOKEN
 from vela.context import CharacterisationError
 from vela.measure.common import (CONSTRAINT_LOAD, DATA_SLEW, GLITCH, MEASURE_MARGIN, PUSHOUT, RESOLUTION,
                                  STARTUP, add_counts, arc_prefix, edge_names, family, pwl, settle)
@@ -149,7 +150,12 @@ def constraint_settings(context, arc, edge, related_slew, constrained_slew):
     new = 1 if edge.edge == "rise" else 0
     settled = start + span
     description = context.description
-    passes = description.transparent and arc.pin in description.storage_inputs
+    output = description.observed(arc.related_pin)
+    passes = arc.pin in description.storage_inputs and description.follows_while_open(output)
+    if arc.related_pin in TOKEN.findall(description.function(output)):
+
+        # the output follows the related pin's return edge too, so the window opens later
+        settled = start + 1.5 * span
     if kind == "setup":
         initial = 1 - new
         earliest = start + span + constrained_ramp
@@ -216,8 +222,7 @@ def constraint_settings(context, arc, edge, related_slew, constrained_slew):
     return dict(sources=sources, moving_pin=arc.pin, moving=moving, output_edge=edge.output_edge,
                 related_edge=related_edge, output_anchor=capture, passing=passing, failing=failing,
                 stop=stop, glitch=kind == "hold", place=place, criterion=edge.criterion,
-                settled=settled, related=arc.related_pin,
-                output=description.observed(arc.related_pin), **reference)
+                settled=settled, related=arc.related_pin, output=output, **reference)
 
 
 def constraint_records(description, families=("setup", "hold", "recovery", "removal")):
