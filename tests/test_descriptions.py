@@ -220,3 +220,84 @@ def test_stored_value_must_be_a_level(tmp_path):
     text = ENABLE.read_text().replace("stored = 0", "stored = 2", 1)
     with pytest.raises(cells.DescriptionError, match="stored must be 0 or 1"):
         cells.read_description(copy(ENABLE, tmp_path, text))
+
+
+# latch and clock gate
+
+
+LATCH = CELLS / "sky130_fd_sc_hd__dlxtp_1.toml"
+GATE = CELLS / "sky130_fd_sc_hd__dlclkp_2.toml"
+GATE_TABLE = 'table = "L L : - : L, L H : - : H, H - : - : N"'
+
+
+def test_statetable_gives_enable_and_data_in():
+    description = cells.read_description(GATE)
+    assert description.attributes == {"enable": "!CLK", "data_in": "GATE"}
+    assert description.storage_clock == "CLK" and description.storage_inputs == ("GATE",)
+    assert description.stored_output("GCLK", 1) == 1 and description.stored_output("GCLK", 0) == 0
+    assert not description.follows_while_open("GCLK")
+    assert cells.read_description(LATCH).follows_while_open("Q")
+
+
+@pytest.mark.parametrize("change, message", [
+    ('table = "L L : - : L, L H : -, H - : - : N"', "cannot read the row"),
+    ('table = "L L : - : H, L H : - : H, H - : - : N"', "must take the level of one input"),
+    ('table = "L L : - : L, L H : - : H"', "CLK&!GATE matches 0 rows"),
+    ('table = "L L : - : L, L H : - : H, H - : - : N, H H : - : N"', "CLK&GATE matches 2 rows"),
+    ('table = "L L : - : L, L H : - : H, H - : - : X"', "cannot read the row"),
+    ('table = ""', "table must be a non-empty string"),
+])
+def test_garbled_statetable_fails(tmp_path, change, message):
+    reads_wrong(GATE, tmp_path, GATE.read_text().replace(GATE_TABLE, change), message)
+
+
+def test_clock_gate_pins_and_kind_are_checked(tmp_path):
+    text = GATE.read_text()
+    reads_wrong(GATE, tmp_path, text.replace('variables = ["M0"]', 'variables = ["M1"]'),
+                "M1 is not an internal pin")
+    reads_wrong(GATE, tmp_path, text.replace('"latch_posedge"', '"latch_sideways"'),
+                "clock_gating_integrated_cell 'latch_sideways' is not one of")
+    reads_wrong(LATCH, tmp_path, LATCH.read_text().replace('data_in = "D"\n', ""),
+                "data_in must be a non-empty string")
+
+
+def test_leakage_states_follow_an_open_latch():
+    latch = [cells.when(state) for state in cells.read_description(LATCH).leakage_states()]
+    assert latch == ["GATE&D&Q", "GATE&!D&!Q", "!GATE&D&Q", "!GATE&D&!Q", "!GATE&!D&Q", "!GATE&!D&!Q"]
+    gate = {cells.when(state) for state in cells.read_description(GATE).leakage_states()}
+    assert gate == {"CLK&!GATE&!GCLK", "!CLK&GATE&!GCLK", "CLK&GATE&GCLK", "!CLK&!GATE&!GCLK",
+                    "CLK&GATE&!GCLK", "CLK&!GATE&GCLK"}
+
+
+def test_combinational_arc_holds_the_side_pins(simulated):
+    from vela.measure import delay
+    run, _ = simulated[LATCH.stem]
+    arc = run.description.arcs_of("delay")[0]
+    point = delay.delay_point(run, arc, SLEW, 1e-15, "p0_0")
+    assert source_levels(point["sources"]["D"], run.vdd) == [0, 1, 0]
+    assert source_levels(point["sources"]["GATE"], run.vdd) == [1]
+    assert [(edge["related"], edge["output"]) for edge in point["edges"]] == [("rise", "rise"), ("fall", "fall")]
+    inverted = dataclasses.replace(arc, timing_sense="negative_unate")
+    point = delay.delay_point(run, inverted, SLEW, 1e-15, "p0_0")
+    assert source_levels(point["sources"]["D"], run.vdd) == [1, 0, 1]
+    for sense in ("non_unate", ""):
+        with pytest.raises(Exception, match="timing_sense must be one of"):
+            delay.delay_point(run, dataclasses.replace(arc, timing_sense=sense), SLEW, 1e-15, "p0_0")
+    split = dataclasses.replace(arc, edges=(arc.edges[0], dataclasses.replace(arc.edges[1], side={"GATE": 0})))
+    with pytest.raises(Exception, match="more than one side state"):
+        delay.delay_point(run, split, SLEW, 1e-15, "p0_0")
+
+
+def test_latch_setup_pushes_out_the_data_delay(simulated):
+    run, _ = simulated[LATCH.stem]
+    arc, edge = constraint.find_record(run.description, "setup_rise")
+    settings = constraint.constraint_settings(run, arc, edge, SLEW, SLEW)
+    assert (settings["reference_pin"], settings["reference_edge"], settings["follows"]) == ("D", "rise", "-1")
+    arc, edge = constraint.find_record(run.description, "hold_rise")
+    settings = constraint.constraint_settings(run, arc, edge, SLEW, SLEW)
+    change = [float(value) for value in settings["sources"]["D"].split()[::2]][2]
+    assert settings["settled"] > change
+    gate, _ = simulated[GATE.stem]
+    arc, edge = constraint.find_record(gate.description, "setup_rise")
+    settings = constraint.constraint_settings(gate, arc, edge, SLEW, SLEW)
+    assert (settings["reference_pin"], settings["reference_edge"], settings["follows"]) == ("CLK", "rise", "0")

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from vela.cells import describe
+from vela.cells import describe, when
 from vela.kit import Kit
 from vela.liberty import readback, writer
 from vela.liberty import sigma as sigma_groups
@@ -283,3 +283,80 @@ def test_indentation_of_a_garbled_text():
         writer.indented("a () {\n}\n}\n")
     with pytest.raises(writer.LibertyError, match="1 groups left open"):
         writer.indented("a () {\n b () {\n}\n")
+
+
+# latch and clock gate
+
+
+def renamed(result, cell, pins, leakage):
+    """The dfxtp_1 case result under another cell's pins, with its leakage states."""
+    other = copy.deepcopy(result)
+    other["cell"] = cell
+    for key in ("capacitance", "input_energy"):
+        other[key] = {f"{pins[name.split('_')[0]]}_{name.split('_')[1]}": value
+                      for name, value in result[key].items()}
+    other["leakage"] = [{"when": when, "power": 1e-11 * (index + 1)} for index, when in enumerate(leakage)]
+    return other
+
+
+@pytest.fixture(scope="module")
+def gate_library(result, header, lef, tmp_path_factory):
+    description = describe("sky130_fd_sc_hd__dlclkp_2")
+    leakage = [when(state) for state in description.leakage_states()]
+    gate = renamed(result, description.cell, {"CLK": "CLK", "D": "GATE"}, leakage)
+    gate["constraint"] = {key: value for key, value in result["constraint"].items() if "high" not in key}
+    cells = [writer.cell_group(gate, header, writer.cell_area(lef, description.cell), description=description)]
+    latch = describe("sky130_fd_sc_hd__dlxtp_1")
+    leakage = [when(state) for state in latch.leakage_states()]
+    data = renamed(result, latch.cell, {"CLK": "GATE", "D": "D"}, leakage)
+    data["delay"].update({f"Q_GATE_{kind}": value for kind, value in result["delay"].items()})
+    data["constraint"] = {key: value for key, value in result["constraint"].items() if "low" not in key}
+    cells.append(writer.cell_group(data, header, writer.cell_area(lef, latch.cell), description=latch))
+    name = f"vela_sky130_fd_sc_hd__{CORNER}"
+    text = writer.library(name, header, [cell.rstrip("\n") for cell in cells], result["slews"], "test library")
+    path = tmp_path_factory.mktemp("gate") / f"{name}.lib"
+    path.write_text(text)
+    return path
+
+
+def test_clock_gate_writes_its_statetable_and_pin_roles(gate_library):
+    cell = parse_liberty(gate_library.read_text()).get_groups("cell", "sky130_fd_sc_hd__dlclkp_2")[0]
+    assert text(cell["clock_gating_integrated_cell"]) == "latch_posedge"
+    (table,) = cell.get_groups("statetable")
+    assert [text(name) for name in table.args] == ["CLK GATE", "M0"]
+    assert text(table["table"]) == "L L : - : L, L H : - : H, H - : - : N"
+    assert text(pin(cell, "CLK")["clock_gate_clock_pin"]) == "true"
+    assert text(pin(cell, "GATE")["clock_gate_enable_pin"]) == "true"
+    assert text(pin(cell, "GCLK")["clock_gate_out_pin"]) == "true"
+    assert text(pin(cell, "GCLK")["state_function"]) == "CLK&M0"
+    assert pin(cell, "GCLK")["function"] is None
+    assert text(pin(cell, "M0")["internal_node"]) == "M0"
+    assert text(pin(cell, "M0")["direction"]) == "internal"
+    kinds = {(text(timing["related_pin"]), text(timing["timing_type"])) for timing in timings(cell, "GATE")}
+    assert kinds == {("CLK", "setup_rising"), ("CLK", "hold_rising")}
+
+
+def test_latch_writes_its_latch_group_and_data_arc(gate_library):
+    cell = parse_liberty(gate_library.read_text()).get_groups("cell", "sky130_fd_sc_hd__dlxtp_1")[0]
+    (latch,) = cell.get_groups("latch")
+    assert [text(name) for name in latch.args] == ["IQ", "IQ_N"]
+    assert text(latch["enable"]) == "GATE" and text(latch["data_in"]) == "D"
+    arcs = {(text(timing["related_pin"]), text(timing["timing_type"]), text(timing["timing_sense"]))
+            for timing in timings(cell, "Q")}
+    assert arcs == {("D", "combinational", "positive_unate"), ("GATE", "rising_edge", "non_unate")}
+    kinds = {text(timing["timing_type"]) for timing in timings(cell, "D")}
+    assert kinds == {"setup_falling", "hold_falling"}
+
+
+def test_opensta_and_yosys_read_the_latch_and_clock_gate(gate_library, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {gate_library}\n"
+                      f'puts "cells [llength [get_lib_cells */*]]"\n')
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0 and "cells 2" in output, output
+    assert "Warning" not in output and "Error" not in output, output
+    done = subprocess.run(["yosys", "-p", f"read_liberty -lib {gate_library}"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and "Imported 2 cell types" in done.stdout, done.stdout + done.stderr
