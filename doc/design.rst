@@ -42,16 +42,16 @@ Each cell is described as data in cells/CELL.toml beside the cell list, and the 
 
    * - Key
      - Content
-   * - ``cell``, ``ports``
-     - the cell's name and its ports in the netlist's order
+   * - ``cell``, ``ports``, ``clock_gating_integrated_cell``
+     - the cell's name, its ports in the netlist's order and, for a clock gate, its Liberty kind (latch_posedge)
    * - ``[pins.NAME]``
-     - ``direction`` (input, output or internal), ``clock`` for a clock pin, ``function`` for an output
+     - ``direction`` (input, output or internal), ``clock`` for a clock pin, ``function`` or ``state_function`` for an output, ``internal_node`` for an internal pin, and the clock gate's ``clock_gate_clock_pin``, ``clock_gate_enable_pin`` and ``clock_gate_out_pin``
    * - ``[storage]``
-     - the Liberty group (ff, latch, statetable, clock_gating), its ``variables`` and its ``attributes`` such as clocked_on and next_state
+     - the Liberty group (ff, latch or statetable) and its ``variables``. An ff has ``attributes`` such as clocked_on and next_state, a latch enable and data_in. A statetable has its ``inputs`` and ``table`` as Liberty writes them, and its rows must either take the level of one input or hold, which gives the enable and data_in that the stimuli use (!CLK and GATE on dlclkp_2)
    * - ``[test_cell]``
      - a scan flip-flop's test view: its ``next_state`` in test mode and the ``signal_type`` of each scan pin, written as Liberty's test_cell group
    * - ``[leakage]``
-     - the pins whose level combinations are the leakage states, high before low, less those in which an active clear or preset forbids the output level
+     - the pins whose level combinations are the leakage states, high before low, less those in which an active clear or preset, or an open latch, forbids the output level
    * - ``[[arc]]``
      - ``pin``, ``related_pin``, ``timing_type``, ``timing_sense``, ``when``, ``sdf_cond`` and a list ``edge`` of the measured edges
 
@@ -84,18 +84,21 @@ Measurements
    * - cell_rise, cell_fall, rise_transition, fall_transition
      - 7 slews geometric from 5 ps to 1.5 ns, 7 loads geometric from 0.5 fF to max_capacitance
      - one transient a grid point with three clock edges: the first sets Q low, the second captures D = 1, the third D = 0. One ngspice process runs a row of the table.
+   * - combinational arcs (D to Q of dlxtp_1, CLK to GCLK of dlclkp_2)
+     - as the clocked delays
+     - the side pins held at the record's levels (GATE = 1), and the related pin rising a settling span after the start and falling a span later. A negative_unate arc starts high. The output follows each edge from the operating point, so no storing edge comes first.
    * - setup_rising, hold_rising of D
      - 9 x 9 over related and constrained slew, spaced evenly in log(slew + 100 ps), load 0.5 fF
-     - bisection in the deck's own control loop to 0.5 ps, one deck a table row (see Predicted bisection). A trial passes when Q crosses 50% before the clock edge plus 1.1 times the reference delay, measured in the same deck with the data far from the edge, and Q ends within 10% of its new rail. Hold also requires that Q stays within 10% of the rail after it settles. Where the correct result has no output edge (GATE setup and hold on dlclkp_2, DE setup and hold on edfxtp_1 while DE keeps the stored value, removal on dfrtp_4), there is no delay to push out, so the 10% glitch limit alone decides, for setup and recovery as for hold and removal. The setup of dlxtp_1 pushes out the D to Q delay, because Q follows D while GATE is open. dlclkp_2 and dlxtp_1 are not characterised yet.
+     - bisection in the deck's own control loop to 0.5 ps, one deck a table row (see Predicted bisection). A trial passes when Q crosses 50% before the clock edge plus 1.1 times the reference delay, measured in the same deck with the data far from the edge, and Q ends within 10% of its new rail. Hold also requires that Q stays within 10% of the rail after it settles. Where the correct result has no output edge (GATE setup and hold on dlclkp_2, DE setup and hold on edfxtp_1 while DE keeps the stored value, removal on dfrtp_4), there is no delay to push out, so the 10% glitch limit alone decides, for setup and recovery as for hold and removal. The setup of dlxtp_1 pushes out the D to Q delay, because Q follows D while GATE is open. Its reference is the D to Q delay with D far from the closing edge, its limit time follows the D edge, and the D edge comes only once GATE has finished opening. Where the output follows the constrained pin while the latch is open (the holds of dlxtp_1), the hold's glitch window opens one settling span after the data change that precedes the closing edge. Where the output follows the related pin as well (GCLK of dlclkp_2), the window opens half a span after the related pin's return edge, so that the GCLK pulse of the first CLK edge lies before it.
    * - recovery_rising, removal_rising of a clear pin
      - as setup and hold
      - the setup and hold stimuli with the clear pin as the moving edge and D = 1. Recovery starts with the clear active, so the cell holds 0, and pushes out the clock to Q rise. Removal first stores 1 with the clock, clears it, and then releases the clear around the clock edge. Its correct result has no output edge, so the glitch limit alone decides. The glitch window opens one settling span after the clear, and the released edge can come no earlier, so a late clock edge that captures D = 1 is a rising Q inside the window.
    * - min_pulse_width of a clear pin
      - the 9 constraint slews
      - the clock stores 1, then a pulse to the clear's active level must clear it. The clear pin to Q delay is pushed out from the pulse's first edge.
-   * - min_pulse_width of CLK, high and low
+   * - min_pulse_width of CLK, high and low, of GATE high and of the clock gate's CLK low
      - the 9 constraint slews
-     - the same bisection on the pulse width at the 50% points, one deck for each level and data value along the slews, for both data values, writing the wider. A pulse narrower than its ramp is a triangle that turns before the far rail.
+     - the same bisection on the pulse width at the 50% points, one deck for each level and data value along the slews, for both data values, writing the wider. A pulse narrower than its ramp is a triangle that turns before the far rail. The low CLK pulse of dlclkp_2 opens the latch with GATE = 1, and GCLK must rise at its closing edge.
    * - pin capacitance
      - 50 ps slew
      - charge through the pin's source over each edge, divided by Vdd, with the other input held low
@@ -106,7 +109,7 @@ Measurements
      - the delay grid
      - supply charge over the clock edge that switches Q times Vdd, less the load's C Vdd^2 on the rise and mean leakage. The clock edge's own energy is inside this figure.
    * - leakage_power
-     - every state of the leakage pins that the storage can hold: 8 for dfxtp_1, 12 for dfrtp_4, whose active clear forbids Q high
+     - every state of the leakage pins that the storage can hold: 8 for dfxtp_1, 12 for dfrtp_4, whose active clear forbids Q high, 6 for dlxtp_1, whose open latch gives Q = D, and 6 for dlclkp_2, whose GCLK is low while CLK is low
      - a transient sets the state, with a clear pin inactive while the clock stores and set to its level afterwards, and its last node voltages seed ``.nodeset`` for an operating point. Power is the sum of V x I over VPWR, VPB and the inputs at Vdd.
 
 A delay arc with no stimulus in ``vela.measure.delay`` is listed under ``unmeasured`` in the result, and its timing group is not written.
