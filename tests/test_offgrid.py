@@ -10,6 +10,7 @@ from vela import cli
 from vela.cells import describe
 from vela.checks import offgrid, product
 from vela.checks.crosscheck import CrosscheckError
+from vela.liberty import update
 from vela.context import context as make_context
 from vela.kit import Kit
 from vela.measure import common
@@ -382,3 +383,16 @@ def test_unequal_counts_of_points_and_values_fail(run):
     targets = offgrid.library_targets(run.description, SLEWS)[:2]
     with pytest.raises(offgrid.OffgridError, match="1 table values for 2 points"):
         offgrid.direct_values(run, targets, [1e-12])
+
+
+def test_a_left_out_table_does_not_stop_the_next_cell(listed, library, bisections, tmp_path, capsys):
+    spot = next(spot for spot in offgrid.library_spots(describe(CELL)) if spot.family == "pulse")
+    (tmp_path / "pending").write_text(
+        f"{update.left_out_key(CELL, CORNER, spot.arc, spot.kind)}  left out for a test\n")
+    cells = Path(listed[listed.index("--cells") + 1])
+    cells.write_text(f"{CELL}\n{OTHER}\n")
+    (cells.parent / f"{OTHER}.toml").write_text((ROOT / "cells" / f"{OTHER}.toml").read_text())
+    assert status(listed + ["--library", str(library(left_out=[spot.label]))]) == (1, "")
+    printed = capsys.readouterr()
+    assert f"skipped {spot.place}: left out of the library" in printed.out
+    assert OTHER in printed.err.splitlines()[-1] and bisections.runs == []

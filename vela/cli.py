@@ -229,11 +229,11 @@ def command_offgrid(arguments):
                 ctx = context(kit, corner_name, cell, arguments.netlist, arguments.jobs, describe(cell, folder))
                 tables = product.LibraryTables(arguments.library, cell, corner_name)
                 left_out = left_out_tables(ctx.description, corner_name)
-                for found in offgrid.library_spots(ctx.description):
-                    if found.label in left_out:
-                        absent(lambda: tables.table_of(found.arc, found.kind), crosscheck.CrosscheckError,
-                               found.place)
-                        print(f"skipped {found.place}: left out of the library; signoff/pending gives "
+                for table_spot in offgrid.library_spots(ctx.description):
+                    if table_spot.label in left_out:
+                        absent(lambda: tables.table_of(table_spot.arc, table_spot.kind), crosscheck.CrosscheckError,
+                               table_spot.place)
+                        print(f"skipped {table_spot.place}: left out of the library; signoff/pending gives "
                               f"its error")
                 from_library.append((ctx, offgrid.library_points(ctx, tables, left_out)))
 
