@@ -6,11 +6,11 @@ SAMPLE := cells/sample.txt
 SAMPLE_CELL := sky130_fd_sc_hd__dfxtp_1
 REMOVAL_CELL := sky130_fd_sc_hd__dfrtp_4
 LATCH_CELL := sky130_fd_sc_hd__dlxtp_1
-GATE_CELL := sky130_fd_sc_hd__dlclkp_2
 
-# one constraint of each criterion that dfxtp_1 lacks: the glitch-limited removal, the
-# glitch-limited setup of a falling GATE and the setup that pushes out the D to Q delay
-CRITERION_POINTS := --point $(REMOVAL_CELL):removal_rising:0,0 --point $(GATE_CELL):setup_fall:0,0 --point $(LATCH_CELL):setup_rise:0,0
+# One constraint of each criterion that dfxtp_1 lacks, the glitch-limited removal and the
+# setup that pushes out the D to Q delay. The setup of a falling GATE on dlclkp_2 is left
+# out of the library, so it has no fresh nominal here and waits in signoff/pending.
+CRITERION_POINTS := --point $(REMOVAL_CELL):removal_rising:0,0 --point $(LATCH_CELL):setup_rise:0,0
 CORNER := tt_025C_1v80
 LIBRARY := vela_sky130_fd_sc_hd__$(CORNER).lib
 FIT := reports/pelgrom/$(CORNER)/fit.json
@@ -80,7 +80,7 @@ steps:
 	$(call timed,spot check of the other cells,$(VELA) spot --cells $(CELL_LIST) --skip $(SAMPLE_CELL) --against lib/$(LIBRARY) --corner $(CORNER) --results build/out --jobs $(JOBS))
 	$(call timed,constraints off the grid,$(VELA) offgrid -i build/out --cells $(CELL_LIST) --library lib/$(LIBRARY) --corner $(CORNER))
 	$(call timed,second simulations,$(VELA) crosscheck -i build/out --cells $(CELL_LIST) --library lib/$(LIBRARY) --corner $(CORNER))
-	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --dies 20 --grid reduced --cell $(SAMPLE_CELL) --cell $(REMOVAL_CELL) --cell $(LATCH_CELL) --cell $(GATE_CELL) --report build/pelgrom/reduced.md)
+	$(call timed,device variation,$(VELA) pelgrom --device sky130_fd_pr__nfet_01v8 --device sky130_fd_pr__pfet_01v8 --seed 11 --mc 200 --dies 20 --grid reduced --cell $(SAMPLE_CELL) --cell $(REMOVAL_CELL) --cell $(LATCH_CELL) --report build/pelgrom/reduced.md)
 	$(call timed,sensitivity,$(VELA) sensitivity --cells $(SAMPLE) -i build/out --corner $(CORNER) --fit $(FIT) --reports build/reports --points screening)
 	$(call timed,monte carlo,$(VELA) montecarlo --cells $(SAMPLE) -i build/out --corner $(CORNER) --samples 200 --seed 1 --kit-sigma $(REDUCED_KIT_SIGMA))
 	$(call timed,sigma against monte carlo,$(VELA) validate --cells $(SAMPLE) --run-cells $(CELL_LIST) -i build/out --corner $(CORNER) --kit-sigma $(REDUCED_KIT_SIGMA) --rows build/validation)

@@ -71,7 +71,7 @@ One review round read the requirements and the first plan of the architecture be
      - The pushout criterion accepts a runt output pulse where the correct result has no output edge. On dlclkp_2, GATE falling just before CLK rises lets GCLK pulse and return low, so no delay is pushed out, the final state is right and the GATE setup is written too short. DE setup on edfxtp_1 while DE keeps the stored value has the same gap.
      - serious
      - Where the correct result has no output edge, the 10% glitch limit alone decides, for setup and recovery too. The setup of dlxtp_1 pushes out the D to Q delay.
-     - The removal of dfrtp_4 is decided by the glitch limit alone. ``tests/test_removal.py::test_glitch_bisection_rejects_a_rising_output`` bisects it in ngspice and rejects a point where Q rises, and ``tests/test_descriptions.py::test_correct_results_match_criteria`` shows the correct result of each criterion. The DE setup of edfxtp_1 that keeps the stored value and the setup of a falling GATE on dlclkp_2 are built by the glitch limit alone. ``tests/test_clock_gate.py::test_setup_bisection_rejects_a_runt_pulse`` finds runt GCLK pulses that end low 1 to 8 ps short of the setup of a falling GATE and shows that the search placed the setup on their passing side. The setup of dlxtp_1 pushes out the D to Q delay, ``tests/test_descriptions.py::test_latch_setup_pushes_out_the_data_delay``.
+     - The removal of dfrtp_4 is decided by the glitch limit alone. ``tests/test_removal.py::test_glitch_bisection_rejects_a_rising_output`` bisects it in ngspice and rejects a point where Q rises, and ``tests/test_descriptions.py::test_correct_results_match_criteria`` shows the correct result of each criterion. The DE setup of edfxtp_1 that keeps the stored value and the setup of a falling GATE on dlclkp_2 are built by the glitch limit alone, and the latter table is left out of the library for its off-grid miss. ``tests/test_clock_gate.py::test_setup_bisection_rejects_a_runt_pulse`` finds runt GCLK pulses that end low 1 to 8 ps short of the setup of a falling GATE and shows that the search placed the setup on their passing side. The setup of dlxtp_1 pushes out the D to Q delay, ``tests/test_descriptions.py::test_latch_setup_pushes_out_the_data_delay``.
    * - R13
      - The control variate cancels a sigma error that both of its terms share. A device W read as twice its value makes each sigma 0.71 of the true one, and the reference then agrees with the wrong library value.
      - serious
@@ -86,7 +86,7 @@ One review round read the requirements and the first plan of the architecture be
      - A screen on the delay changes skips the transistors that set glitch-limited constraints, where no output edge exists at the nominal point (dlclkp_2 GATE hold, dfrtp_4 removal).
      - serious
      - The delay screen applies only where pushout sets the nominal constraint; elsewhere every shifted parameter is re-bisected.
-     - ``tests/test_constraint_sigma.py::test_classify_pushout_and_glitch``. ``tests/test_arcs.py::test_removal_is_set_by_the_glitch_limit`` and ``test_removal_keeps_a_reset_stage_change`` run the branch in ngspice on the removal of dfrtp_4, with nothing screened and a RESET_B input transistor's re-bisected change kept. ``tests/test_clock_gate.py::test_hold_of_a_rising_gate_keeps_the_input_stage`` runs it on the hold of a rising GATE on dlclkp_2, where a GATE-stage transistor's searched change is nonzero and kept. ``make test`` runs it at the removal's validation point (0, 0) and at the setup of a falling GATE on dlclkp_2 from the spot check's fresh nominals and holds each against 50 Monte Carlo samples.
+     - ``tests/test_constraint_sigma.py::test_classify_pushout_and_glitch``. ``tests/test_arcs.py::test_removal_is_set_by_the_glitch_limit`` and ``test_removal_keeps_a_reset_stage_change`` run the branch in ngspice on the removal of dfrtp_4, with nothing screened and a RESET_B input transistor's re-bisected change kept. ``tests/test_clock_gate.py::test_hold_of_a_rising_gate_keeps_the_input_stage`` runs it on the hold of a rising GATE on dlclkp_2, where a GATE-stage transistor's searched change is nonzero and kept. ``make test`` runs it at the removal's validation point (0, 0) from the spot check's fresh nominal and holds it against 50 Monte Carlo samples.
    * - R16
      - Nominal dfxtp_1 at tt cost 28 core-minutes, 95% of it in bisections of 13.3 steps from a bracket of several nanoseconds.
      - serious

@@ -301,3 +301,18 @@ def test_latch_setup_pushes_out_the_data_delay(simulated):
     arc, edge = constraint.find_record(gate.description, "setup_rise")
     settings = constraint.constraint_settings(gate, arc, edge, SLEW, SLEW)
     assert (settings["reference_pin"], settings["reference_edge"], settings["follows"]) == ("CLK", "rise", "0")
+
+
+def test_gated_clock_pulse_times_its_first_edge(simulated):
+    from vela.measure import pulse
+    found = {}
+    for stem in (GATE.stem, "sky130_fd_sc_hd__dfxtp_1"):
+        run, _ = simulated[stem]
+        for table, _, arc, edge in pulse.pulse_records(run.description):
+            if edge.edge == "fall":
+                settings = pulse.pulse_settings(run, arc, edge, SLEW)
+                found[(stem, tuple(edge.side.items()))] = (settings["follows"], settings["reference_edge"],
+                                                           settings["glitch"])
+    assert found[(GATE.stem, (("GATE", 0),))] == ("0", "fall", True)
+    assert found[(GATE.stem, (("GATE", 1),))] == ("1", "rise", False)
+    assert {value for key, value in found.items() if key[0] != GATE.stem} == {("1", "rise", False)}

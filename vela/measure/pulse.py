@@ -1,3 +1,4 @@
+from vela.cells import TOKEN
 from vela.context import CharacterisationError
 from vela.measure.common import CONSTRAINT_LOAD, DATA_SLEW, STARTUP, arc_prefix, pwl, settle
 from vela.measure.constraint import held_sources, search_row
@@ -82,6 +83,18 @@ def pulse_settings(context, arc, edge, slew):
         fixed = [(start, 1, ramp)]
         follows, after = "1", anchor + ramp
         clock = fixed + [(anchor, 0, ramp), (anchor + passing, 1, ramp)]
+    related_edge, glitch = "rise", False
+    output = description.observed(arc.related_pin)
+    pulse_level = 1 if high else 0
+    target = 1 if edge.output_edge == "rise" else 0
+    if (arc.related_pin in TOKEN.findall(description.function(output))
+            and all(description.output_level(output, value, {arc.related_pin: pulse_level}) == target
+                    for value in (0, 1))):
+
+        # The pulse level alone sets the output, as on a gated clock, so the output edge
+        # follows the pulse's first edge and must not come back at its second.
+        follows, after, glitch = "0", anchor - ramp, True
+        related_edge = edge.edge
     prefix = pwl(0, fixed, vdd)
     moving = moving_pulse(arc.related_pin, prefix, anchor, high, ramp, vdd)
     stop = anchor + passing + 1.5 * span
@@ -93,12 +106,12 @@ def pulse_settings(context, arc, edge, slew):
     held_sources(context, sources, {}, f"min_pulse_width of {arc.related_pin}")
     state = " ".join(str(level) for level in edge.side.values())
     return dict(sources=sources, moving_pin=arc.related_pin, moving=moving,
-                output_edge=edge.output_edge, related_edge="rise", reference_pin=arc.related_pin,
-                reference_edge="rise", output_anchor=anchor,
+                output_edge=edge.output_edge, related_edge=related_edge, reference_pin=arc.related_pin,
+                reference_edge=related_edge, output_anchor=anchor,
                 follows=follows, reference_after=after, passing=passing, failing=failing, stop=stop,
-                glitch=False, place=f"slew {slew * 1e12:.1f} ps, data {state}",
+                glitch=glitch, place=f"slew {slew * 1e12:.1f} ps, data {state}",
                 criterion=edge.criterion, settled=start + span, related=arc.related_pin,
-                output=description.observed(arc.related_pin), state=state)
+                output=output, state=state)
 
 
 def clearing_pulse_settings(context, arc, edge, slew):

@@ -1,6 +1,6 @@
 # VELA
 
-VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_1, sky130_fd_sc_hd__edfxtp_1 and the transparent latch sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of their delays, transitions, setups, holds, recoveries and removals. The setups and holds that the kit's Verilog conditions on SCE or DE carry `when` and `sdf_cond`. dfrtp_4's setup of a falling D and edfxtp_1's minimum CLK high pulse width are left out with their sigma tables, because each misses the off-grid bound, and stand in `signoff/pending` with their errors. Each cell is described as data in cells/CELL.toml. The clock gate sky130_fd_sc_hd__dlclkp_2 and the other two corners are not built yet and stand in `signoff/pending`.
+VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_1, sky130_fd_sc_hd__edfxtp_1, the transparent latch sky130_fd_sc_hd__dlxtp_1 and the clock gate sky130_fd_sc_hd__dlclkp_2 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of their delays, transitions, setups, holds, recoveries and removals. The setups and holds that the kit's Verilog conditions on SCE or DE carry `when` and `sdf_cond`. dfrtp_4's setup of a falling D, edfxtp_1's minimum CLK high pulse width and dlclkp_2's setup and hold of a falling GATE are left out with their sigma tables, because each misses the off-grid bound, and stand in `signoff/pending` with their errors. Each cell is described as data in cells/CELL.toml. The other two corners are not built yet and stand in `signoff/pending`.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ Two commands do all the set-up on a fresh machine, `make lib` to build the libra
 |---|---|
 | `make pelgrom` | extracts the six cells, runs `vela pelgrom` on the full grid at each corner of `CORNERS` (by default the three locked corners) and copies build/pelgrom/CORNER/fit.json and kit_sigma.json into reports/pelgrom/CORNER/, where they are committed |
 | `make lib` | extracts the six cells and builds every described cell at every corner, one cell-corner at a time, with `vela build` (`vela char` with `--sigma sens --sigma mc --mc 200 --seed 1`), putting each into `lib/`, `reports/` and `signoff/` as it passes; a corner without a committed Pelgrom fit gets `make pelgrom` first |
-| `make test` | extracts the six cells, runs pytest, checks reports/builds.csv against the current inputs, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid (dfxtp_1 against its fresh tables and every other cell of the library against the committed tables), runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, the clear delay and removal of dfrtp_4 and the conditional setups of sdfxtp_1 and edfxtp_1 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1, dfrtp_4, dlxtp_1 and dlclkp_2 into build/pelgrom/, which its Monte Carlo steps read in place of the committed ones, the delay sensitivity at the six points of each table where its screening is decided and checked, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate at the subgrid point (0, 0) of one constraint of each criterion that dfxtp_1 lacks (dfrtp_4's removal, the setup of a falling GATE on dlclkp_2 and the setup of D on dlxtp_1) from the spot check's fresh values, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
+| `make test` | extracts the six cells, runs pytest, checks reports/builds.csv against the current inputs, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid (dfxtp_1 against its fresh tables and every other cell of the library against the committed tables), runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, the clear delay and removal of dfrtp_4 and the conditional setups of sdfxtp_1 and edfxtp_1 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1, dfrtp_4 and dlxtp_1 into build/pelgrom/, which its Monte Carlo steps read in place of the committed ones, the delay sensitivity at the six points of each table where its screening is decided and checked, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate at the subgrid point (0, 0) of dfrtp_4's removal and of the setup of D on dlxtp_1, the constraints of the two criteria that dfxtp_1 lacks, from the spot check's fresh values, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
 
 ## Tools
 
