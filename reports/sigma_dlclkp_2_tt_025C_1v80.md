@@ -1,6 +1,6 @@
 # Delay and transition sigma of sky130_fd_sc_hd__dlclkp_2 at tt_025C_1v80
 
-Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dlclkp_2 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 9754293, from the netlist build/extracted/sky130_fd_sc_hd__dlclkp_2.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
+Written by `vela --cache /work/build-gate/build/cache build --cells sky130_fd_sc_hd__dlclkp_2 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 364d0dc, from the netlist build/extracted/sky130_fd_sc_hd__dlclkp_2.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
 
 ## Method
 
@@ -22,8 +22,8 @@ A run with every parameter restored closes each deck and must repeat the opening
 
 | Step | ngspice runs | Transients | Wall time (s) |
 |---|---|---|---|
-| sensitivity, 49 points of the 7 x 7 grid | 11 | 1848 | 219 |
-| kit mismatch Monte Carlo, one point | 100 | 100 | 8 |
+| sensitivity, 49 points of the 7 x 7 grid | 11 | 1848 | 3 |
+| kit mismatch Monte Carlo, one point | 100 | 100 | 2 |
 
 0 of the 11 sensitivity decks and 0 of the 100 Monte Carlo decks came from the result cache.
 
@@ -135,7 +135,7 @@ The drawn spread of each parameter over the samples, divided by its shift, lies 
 
 ## Constraint sigma
 
-Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dlclkp_2 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 9754293. At each point the nominal constraint is searched again in the sensitivity deck from the table's value, and each shifted parameter is searched against the shifted cell's own reference delay, measured in the same deck, by the same search, so that every change is taken against a nominal found the same way. Where the pushout decides, the search is a regula falsi (Illinois) on the output voltage at the pushout limit time, with a secant point within a quarter of the bracket of either end replaced by the midpoint; where the glitch limit decides, it is a bisection. Each search starts from the nominal plus the parameter's change at the previous point of the row, or else its screening estimate, with a bracket of plus or minus 0.5 ps that widens until it holds, and stops when its ends lie within 0.5 ps.
+Written by `vela --cache /work/build-gate/build/cache build --cells sky130_fd_sc_hd__dlclkp_2 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 364d0dc. At each point the nominal constraint is searched again in the sensitivity deck from the table's value, and each shifted parameter is searched against the shifted cell's own reference delay, measured in the same deck, by the same search, so that every change is taken against a nominal found the same way. Where the pushout decides, the search is a regula falsi (Illinois) on the output voltage at the pushout limit time, with a secant point within a quarter of the bracket of either end replaced by the midpoint; where the glitch limit decides, it is a bisection. Each search starts from the nominal plus the parameter's change at the previous point of the row, or else its screening estimate, with a bracket of plus or minus 0.5 ps that widens until it holds, and stops when its ends lie within 0.5 ps.
 
 Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) give the signed linear change (delta_delay - 1.1 delta_reference) / slope, with the slope taken across the boundary from the final ends of the nominal search. A parameter whose changes are both below 0.25 ps in size counts as unchanged, as long as the dropped bounds together move the sigma by less than 1%. The signed changes stand in for the search where both are below 0.1 of the point's screened sigma and agree in size within 25% or 0.1 ps. The screen runs at the corners and the centre of each subgrid; the other points either screen too or search every parameter that one of those five kept, whichever the five points' counts make cheaper. At the point of each table with the steepest slope every parameter is also searched, and early and late must agree within 1% of sigma or 0.25 ps.
 
@@ -145,7 +145,7 @@ Where the pushout sets the nominal constraint, two transients a shift (the refer
 | screening, 2 a shift | 1536 |
 | search | 5179 |
 | every parameter searched at the check point | 274 |
-| all, 36 points, 772 s wall | 7169 |
+| all, 36 points, 8 s wall | 7169 |
 
 | Table | Other points | Mode | Transients a point, screen | Transients a point, search | Dropped everywhere | Check point | Early, built / searched (ps) | Late, built / searched (ps) | Limit (ps) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -158,42 +158,42 @@ At 20 of the 36 points the glitch limit or the final state sets the nominal cons
 
 | Table | Subgrid place | Related slew (ps) | Constrained slew (ps) | Nominal (ps) | Set by | Screen | Dropped | Stand-in | Searched | Dropped move of sigma | Early (ps) | Late (ps) | Transients | Wall (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| setup_rise | (0, 0) | 5.00 | 5.00 | 142.48 | pushout | yes | 19 | 0 | 5 | 0.27% | 4.78 | 5.99 | 144 | 30 |
-| setup_rise | (0, 2) | 5.00 | 1500.00 | 329.58 | pushout | yes | 16 | 7 | 1 | 0.00% | 74.78 | 77.55 | 141 | 63 |
-| setup_rise | (1, 1) | 309.88 | 309.88 | 161.99 | pushout | yes | 18 | 2 | 4 | 0.02% | 26.43 | 27.17 | 151 | 38 |
-| setup_rise | (2, 0) | 1500.00 | 5.00 | 173.88 | pushout | yes | 12 | 9 | 3 | 0.00% | 69.64 | 92.06 | 144 | 67 |
-| setup_rise | (2, 2) | 1500.00 | 1500.00 | 342.35 | pushout | yes | 9 | 7 | 8 | 0.00% | 112.84 | 120.74 | 222 | 135 |
-| setup_rise | (0, 1) | 5.00 | 309.88 | 220.28 | pushout | yes | 19 | 2 | 3 | 0.03% | 17.67 | 17.64 | 151 | 47 |
-| setup_rise | (1, 0) | 309.88 | 5.00 | 84.95 | pushout | yes | 18 | 1 | 5 | 0.03% | 18.81 | 21.33 | 147 | 35 |
-| setup_rise | (1, 2) | 309.88 | 1500.00 | 266.03 | pushout | yes | 15 | 6 | 3 | 0.00% | 77.08 | 80.71 | 154 | 69 |
-| setup_rise | (2, 1) | 1500.00 | 309.88 | 246.12 | pushout | yes | 12 | 8 | 4 | 0.00% | 76.82 | 94.77 | 170 | 81 |
-| setup_fall | (0, 0) | 5.00 | 5.00 | 155.38 | glitch or final state | no | 0 | 0 | 24 | none | 8.92 | 9.22 | 193 | 44 |
-| setup_fall | (0, 2) | 5.00 | 1500.00 | 555.62 | glitch or final state | no | 0 | 0 | 24 | none | 21.97 | 23.29 | 213 | 101 |
-| setup_fall | (1, 1) | 309.88 | 309.88 | 189.68 | glitch or final state | no | 0 | 0 | 24 | none | 18.27 | 20.03 | 219 | 60 |
-| setup_fall | (2, 0) | 1500.00 | 5.00 | 5.45 | glitch or final state | no | 0 | 0 | 24 | none | 37.68 | 111.00 | 241 | 102 |
-| setup_fall | (2, 2) | 1500.00 | 1500.00 | 414.40 | glitch or final state | no | 0 | 0 | 24 | none | 45.05 | 111.33 | 211 | 129 |
-| setup_fall | (0, 1) | 5.00 | 309.88 | 259.75 | glitch or final state | no | 0 | 0 | 24 | none | 9.44 | 9.78 | 157 | 41 |
-| setup_fall | (1, 0) | 309.88 | 5.00 | 86.43 | glitch or final state | no | 0 | 0 | 24 | none | 17.85 | 19.75 | 215 | 50 |
-| setup_fall | (1, 2) | 309.88 | 1500.00 | 486.93 | glitch or final state | no | 0 | 0 | 24 | none | 25.38 | 28.70 | 199 | 97 |
-| setup_fall | (2, 1) | 1500.00 | 309.88 | 113.18 | glitch or final state | no | 0 | 0 | 24 | none | 37.41 | 108.67 | 161 | 53 |
-| hold_rise | (0, 0) | 5.00 | 5.00 | -54.75 | glitch or final state | no | 0 | 0 | 24 | none | 5.50 | 4.80 | 167 | 42 |
-| hold_rise | (0, 2) | 5.00 | 1500.00 | -227.42 | glitch or final state | no | 0 | 0 | 24 | none | 77.44 | 73.46 | 181 | 91 |
-| hold_rise | (1, 1) | 309.88 | 309.88 | -91.08 | glitch or final state | no | 0 | 0 | 24 | none | 24.08 | 24.76 | 197 | 70 |
-| hold_rise | (2, 0) | 1500.00 | 5.00 | -50.18 | glitch or final state | no | 0 | 0 | 24 | none | 68.12 | 71.94 | 205 | 98 |
-| hold_rise | (2, 2) | 1500.00 | 1500.00 | -184.71 | glitch or final state | no | 0 | 0 | 24 | none | 102.57 | 102.19 | 183 | 126 |
-| hold_rise | (0, 1) | 5.00 | 309.88 | -131.09 | glitch or final state | no | 0 | 0 | 24 | none | 17.92 | 17.13 | 169 | 51 |
-| hold_rise | (1, 0) | 309.88 | 5.00 | -21.39 | glitch or final state | no | 0 | 0 | 24 | none | 17.31 | 17.86 | 185 | 54 |
-| hold_rise | (1, 2) | 309.88 | 1500.00 | -174.78 | glitch or final state | no | 0 | 0 | 24 | none | 79.38 | 74.90 | 185 | 96 |
-| hold_rise | (2, 1) | 1500.00 | 309.88 | -112.70 | glitch or final state | no | 0 | 0 | 24 | none | 70.23 | 73.85 | 165 | 59 |
-| hold_fall | (0, 0) | 5.00 | 5.00 | -128.79 | pushout | yes | 17 | 1 | 6 | 0.22% | 8.09 | 9.70 | 171 | 41 |
-| hold_fall | (0, 2) | 5.00 | 1500.00 | -518.18 | pushout | yes | 16 | 4 | 4 | 0.03% | 24.39 | 22.44 | 185 | 91 |
-| hold_fall | (1, 1) | 309.88 | 309.88 | -156.26 | glitch or final state | no | 0 | 0 | 24 | none | 13.07 | 22.54 | 274 | 84 |
-| hold_fall | (2, 0) | 1500.00 | 5.00 | 18.29 | pushout | yes | 9 | 2 | 13 | 0.00% | 61.69 | 73.90 | 267 | 131 |
-| hold_fall | (2, 2) | 1500.00 | 1500.00 | -386.60 | pushout | yes | 7 | 4 | 13 | 0.00% | 65.45 | 72.65 | 281 | 180 |
-| hold_fall | (0, 1) | 5.00 | 309.88 | -231.24 | pushout | yes | 16 | 2 | 6 | 0.20% | 9.97 | 9.96 | 166 | 55 |
-| hold_fall | (1, 0) | 309.88 | 5.00 | -53.51 | glitch or final state | no | 7 | 0 | 17 | none | 12.63 | 21.35 | 213 | 51 |
-| hold_fall | (1, 2) | 309.88 | 1500.00 | -458.00 | pushout | yes | 10 | 7 | 7 | 0.01% | 26.51 | 30.48 | 238 | 66 |
-| hold_fall | (2, 1) | 1500.00 | 309.88 | -88.40 | pushout | yes | 8 | 2 | 14 | 0.00% | 61.62 | 73.95 | 230 | 49 |
+| setup_rise | (0, 0) | 5.00 | 5.00 | 142.48 | pushout | yes | 19 | 0 | 5 | 0.27% | 4.78 | 5.99 | 144 | 1 |
+| setup_rise | (0, 2) | 5.00 | 1500.00 | 329.58 | pushout | yes | 16 | 7 | 1 | 0.00% | 74.78 | 77.55 | 141 | 1 |
+| setup_rise | (1, 1) | 309.88 | 309.88 | 161.99 | pushout | yes | 18 | 2 | 4 | 0.02% | 26.43 | 27.17 | 151 | 1 |
+| setup_rise | (2, 0) | 1500.00 | 5.00 | 173.88 | pushout | yes | 12 | 9 | 3 | 0.00% | 69.64 | 92.06 | 144 | 1 |
+| setup_rise | (2, 2) | 1500.00 | 1500.00 | 342.35 | pushout | yes | 9 | 7 | 8 | 0.00% | 112.84 | 120.74 | 222 | 1 |
+| setup_rise | (0, 1) | 5.00 | 309.88 | 220.28 | pushout | yes | 19 | 2 | 3 | 0.03% | 17.67 | 17.64 | 151 | 1 |
+| setup_rise | (1, 0) | 309.88 | 5.00 | 84.95 | pushout | yes | 18 | 1 | 5 | 0.03% | 18.81 | 21.33 | 147 | 1 |
+| setup_rise | (1, 2) | 309.88 | 1500.00 | 266.03 | pushout | yes | 15 | 6 | 3 | 0.00% | 77.08 | 80.71 | 154 | 0 |
+| setup_rise | (2, 1) | 1500.00 | 309.88 | 246.12 | pushout | yes | 12 | 8 | 4 | 0.00% | 76.82 | 94.77 | 170 | 0 |
+| setup_fall | (0, 0) | 5.00 | 5.00 | 155.38 | glitch or final state | no | 0 | 0 | 24 | none | 8.92 | 9.22 | 193 | 1 |
+| setup_fall | (0, 2) | 5.00 | 1500.00 | 555.62 | glitch or final state | no | 0 | 0 | 24 | none | 21.97 | 23.29 | 213 | 1 |
+| setup_fall | (1, 1) | 309.88 | 309.88 | 189.68 | glitch or final state | no | 0 | 0 | 24 | none | 18.27 | 20.03 | 219 | 1 |
+| setup_fall | (2, 0) | 1500.00 | 5.00 | 5.45 | glitch or final state | no | 0 | 0 | 24 | none | 37.68 | 111.00 | 241 | 1 |
+| setup_fall | (2, 2) | 1500.00 | 1500.00 | 414.40 | glitch or final state | no | 0 | 0 | 24 | none | 45.05 | 111.33 | 211 | 1 |
+| setup_fall | (0, 1) | 5.00 | 309.88 | 259.75 | glitch or final state | no | 0 | 0 | 24 | none | 9.44 | 9.78 | 157 | 1 |
+| setup_fall | (1, 0) | 309.88 | 5.00 | 86.43 | glitch or final state | no | 0 | 0 | 24 | none | 17.85 | 19.75 | 215 | 1 |
+| setup_fall | (1, 2) | 309.88 | 1500.00 | 486.93 | glitch or final state | no | 0 | 0 | 24 | none | 25.38 | 28.70 | 199 | 1 |
+| setup_fall | (2, 1) | 1500.00 | 309.88 | 113.18 | glitch or final state | no | 0 | 0 | 24 | none | 37.41 | 108.67 | 161 | 1 |
+| hold_rise | (0, 0) | 5.00 | 5.00 | -54.75 | glitch or final state | no | 0 | 0 | 24 | none | 5.50 | 4.80 | 167 | 1 |
+| hold_rise | (0, 2) | 5.00 | 1500.00 | -227.42 | glitch or final state | no | 0 | 0 | 24 | none | 77.44 | 73.46 | 181 | 1 |
+| hold_rise | (1, 1) | 309.88 | 309.88 | -91.08 | glitch or final state | no | 0 | 0 | 24 | none | 24.08 | 24.76 | 197 | 0 |
+| hold_rise | (2, 0) | 1500.00 | 5.00 | -50.18 | glitch or final state | no | 0 | 0 | 24 | none | 68.12 | 71.94 | 205 | 1 |
+| hold_rise | (2, 2) | 1500.00 | 1500.00 | -184.71 | glitch or final state | no | 0 | 0 | 24 | none | 102.57 | 102.19 | 183 | 1 |
+| hold_rise | (0, 1) | 5.00 | 309.88 | -131.09 | glitch or final state | no | 0 | 0 | 24 | none | 17.92 | 17.13 | 169 | 1 |
+| hold_rise | (1, 0) | 309.88 | 5.00 | -21.39 | glitch or final state | no | 0 | 0 | 24 | none | 17.31 | 17.86 | 185 | 0 |
+| hold_rise | (1, 2) | 309.88 | 1500.00 | -174.78 | glitch or final state | no | 0 | 0 | 24 | none | 79.38 | 74.90 | 185 | 1 |
+| hold_rise | (2, 1) | 1500.00 | 309.88 | -112.70 | glitch or final state | no | 0 | 0 | 24 | none | 70.23 | 73.85 | 165 | 1 |
+| hold_fall | (0, 0) | 5.00 | 5.00 | -128.79 | pushout | yes | 17 | 1 | 6 | 0.22% | 8.09 | 9.70 | 171 | 1 |
+| hold_fall | (0, 2) | 5.00 | 1500.00 | -518.18 | pushout | yes | 16 | 4 | 4 | 0.03% | 24.39 | 22.44 | 185 | 1 |
+| hold_fall | (1, 1) | 309.88 | 309.88 | -156.26 | glitch or final state | no | 0 | 0 | 24 | none | 13.07 | 22.54 | 274 | 1 |
+| hold_fall | (2, 0) | 1500.00 | 5.00 | 18.29 | pushout | yes | 9 | 2 | 13 | 0.00% | 61.69 | 73.90 | 267 | 1 |
+| hold_fall | (2, 2) | 1500.00 | 1500.00 | -386.60 | pushout | yes | 7 | 4 | 13 | 0.00% | 65.45 | 72.65 | 281 | 1 |
+| hold_fall | (0, 1) | 5.00 | 309.88 | -231.24 | pushout | yes | 16 | 2 | 6 | 0.20% | 9.97 | 9.96 | 166 | 1 |
+| hold_fall | (1, 0) | 309.88 | 5.00 | -53.51 | glitch or final state | no | 7 | 0 | 17 | none | 12.63 | 21.35 | 213 | 1 |
+| hold_fall | (1, 2) | 309.88 | 1500.00 | -458.00 | pushout | yes | 10 | 7 | 7 | 0.01% | 26.51 | 30.48 | 238 | 1 |
+| hold_fall | (2, 1) | 1500.00 | 309.88 | -88.40 | pushout | yes | 8 | 2 | 14 | 0.00% | 61.62 | 73.95 | 230 | 0 |
 
 ### Largest contributors, setup_rise at (0, 0)
 
@@ -231,7 +231,7 @@ At 20 of the 36 points the glitch limit or the final state sets the nominal cons
 
 ### Against Monte Carlo
 
-200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 4 ps or a tenth of the point's sigma, whichever is larger (4.0 to 11.7 ps), that widens until it holds. 13076 transients in 1430 s wall with 0 of the 200 sample decks from the result cache, 7.67 transients a bisection, 249 of 1600 bisections widened. The prediction from q lay 1.28 ps from the bisected value in the median, 303.50 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
+200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 4 ps or a tenth of the point's sigma, whichever is larger (4.0 to 11.7 ps), that widens until it holds. 13076 transients in 5 s wall with 0 of the 200 sample decks from the result cache, 7.67 transients a bisection, 249 of 1600 bisections widened. The prediction from q lay 1.28 ps from the bisected value in the median, 303.50 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
 
 The drawn shifts of the 24 parameters have variance ratios to the kit's sigmas from 0.821 to 1.145, each inside its bounds at 0.1% for the whole run (from 0.589 to 1.563).
 
