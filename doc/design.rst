@@ -98,7 +98,7 @@ Measurements
      - the clock stores 1, then a pulse to the clear's active level must clear it. The clear pin to Q delay is pushed out from the pulse's first edge.
    * - min_pulse_width of CLK, high and low, of GATE high and of the clock gate's CLK low
      - the 9 constraint slews
-     - the same bisection on the pulse width at the 50% points, one deck for each level and data value along the slews, for both data values, writing the wider. A pulse narrower than its ramp is a triangle that turns before the far rail. The low CLK pulse of dlclkp_2 opens the latch with GATE = 1, and GCLK must rise at its closing edge.
+     - the same bisection on the pulse width at the 50% points, one deck for each level and data value along the slews, for both data values, writing the wider. A pulse narrower than its ramp is a triangle that turns before the far rail. The low CLK pulse of dlclkp_2 opens the latch. With GATE = 1 GCLK must rise at its closing edge. With GATE = 0 the latch held 1, so GCLK falls with the pulse's first edge, which is the edge timed, and must stay within 10% of the low rail after the closing edge.
    * - pin capacitance
      - 50 ps slew
      - charge through the pin's source over each edge, divided by Vdd, with the other input held low
