@@ -36,7 +36,7 @@ timed = @$(VELA) step --costs $(COSTS) "$(1)" -- $(2)
 apart = @$(VELA) step --costs $(COSTS) --apart "$(1)" -- $(2)
 endif
 
-.PHONY: lib pelgrom test steps extract pending clean fresh-costs
+.PHONY: lib pelgrom test steps extract pending clean fresh-costs compare
 
 $(VELA): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -94,6 +94,11 @@ steps:
 	$(call timed,sigma rows,$(VELA) check-sigma lib --rows reports/validation --fresh build/validation --whole $(SAMPLE))
 	$(call apart,signoff,signoff run signoff/vela.toml)
 	$(call timed,pending,cat signoff/pending)
+
+# out/ of vela char merged as vela lib merges it, and signoff's reference check run on that library
+compare: $(VELA)
+	$(VELA) lib -i out -o build/compare --corner $(CORNER) --rows out/validation
+	signoff run signoff/vela.toml --only reference -D $(CORNER)=build/compare/$(LIBRARY)
 
 pending:
 	@cat signoff/pending

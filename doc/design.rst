@@ -224,7 +224,7 @@ The levels of the shift check and of the early and late order are divided over t
    * - early and late order
      - where the reference resolves early and late at max(3, z) standard errors with the level held for the whole run, the library's order must agree
 
-Every result goes into reports/validation/CORNER.csv, one row per sigma table, point and sigma type, with a hash of the table's values. A row's key holds the pin, related pin and timing_type of its timing group, so the cell_fall tables of a clock arc and a clear arc on one pin are admitted apart. ``vela lib`` writes a sigma table into lib/ only with passing rows for exactly its values, and ``vela check-sigma`` fails when a sigma table in a library lacks one. ``vela compare --against mc`` prints the error histogram and the misses and writes the histogram as PNG.
+Every result goes into reports/validation/CORNER.csv, one row per sigma table, point and sigma type, with a hash of the table's values. A row's key holds the pin, related pin and timing_type of its timing group, so the cell_fall tables of a clock arc and a clear arc on one pin are admitted apart. ``vela lib`` writes a sigma table into lib/ only with passing rows for exactly its values, and ``vela check-sigma`` fails when a sigma table in a library lacks one. ``vela compare --against mc`` prints the error histogram and the misses and writes the histogram as PNG. ``vela compare --against shipped`` reads signoff's reference file instead, whose rows are VELA's grid points against the kit's tables interpolated there, after checking that signoff's report lists the library compared by its SHA-256. It gives each class of table in percent, constraints whose kit value is 10 ps or less in picoseconds, and lists delay and transition entries outside 10% and constraint entries further than 25% or 10 ps, whichever is larger, from the kit's. The median error of the pulse widths comes from a difference of definition: the kit's pulse tables hold the full-swing ramp at their two larger slews (reports/compare_tt_025C_1v80.md).
 
 Constraint sigma
 ----------------

@@ -146,7 +146,7 @@ One review round read the requirements and the first plan of the architecture be
      - ``vela compare out/ --against shipped`` read signoff's reference file, which describes the libraries of signoff/vela.toml, not out/, and is missing on a fresh checkout.
      - serious
      - Each corner's library path is a [vars] entry, ``make compare`` merges out/ into build/compare/ and runs ``signoff run --only reference`` on it, and ``vela compare`` refuses a reference file made from any other library with exit status 2.
-     - Not built. It waits under ``spec:compare:shipped``.
+     - ``tests/test_compare.py::test_reference_from_another_library_is_refused`` and ``test_folder_is_compared_as_merged_by_vela_lib`` give ``vela compare`` a reference file of another library and require exit status 2; ``test_missing_or_garbled_reference_fails`` does the same for a missing or garbled file.
    * - R28
      - The kit sigmas were not reused with the fit. On a clean tree a one-cell build found fit.json, skipped the Pelgrom run and stopped with "kit sigmas missing", and after ``make test`` build/ held only the geometries of dfxtp_1 and dfrtp_4.
      - serious

@@ -1,5 +1,6 @@
 import csv
 import os
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -152,12 +153,16 @@ def test_first_library_of_a_corner_adds_its_entry_and_lines(tmp_path, library):
     pending.write_text(pending.read_text() + f"vela:liberty:{CORNER}/present  no library yet\n")
     config = repo / "signoff" / "vela.toml"
     config.write_text(config.read_text().replace(
-        f'[[corner]]\nname = "{CORNER}"\nlib = ["lib/{NAME}.lib"]\n\n', ""))
-    assert CORNER not in update.configured_corners(config.read_text())
+        f'[[corner]]\nname = "{CORNER}"\nlib = ["${CORNER}"]\n\n', "").replace(
+        f'[vars]\n{CORNER} = "lib/{NAME}.lib"\n\n', ""))
+    assert CORNER not in update.configured_corners(config.read_text()) and "[vars]" not in config.read_text()
 
     install(repo, out, library)
 
     assert CORNER in update.configured_corners(config.read_text())
+    written = tomllib.loads(config.read_text())
+    assert written["vars"][CORNER] == f"lib/{NAME}.lib"
+    assert [entry["lib"] for entry in written["corner"] if entry["name"] == CORNER] == [[f"${CORNER}"]]
     text = pending.read_text()
     assert f"vela:liberty:{CORNER}/present" not in text
     assert f"vela:liberty:{OTHER}/{CORNER}/present" in text

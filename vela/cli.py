@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import json
 import os
 import shutil
@@ -161,25 +162,34 @@ def nominal_step(kit, ctx, out):
     return result
 
 
+def merged_library(kit, folder, corner_name, rows_folder):
+    """(name, text, left-out tables, cell files, header) of out/CORNER/*.lib merged with the
+    header of the kit's Liberty, with each sigma table admitted by its validation rows."""
+    folder = Path(folder) / corner_name
+    cells = sorted(folder.glob("*.lib"))
+    if not cells:
+        raise UserError(f"no characterised cells in {folder}; run vela char first")
+    header = read_header(kit.liberty(corner_name))
+    slews = common.slew_grid(common.DELAY_POINTS)
+    name = f"vela_{kit.library}__{corner_name}"
+    comment = f"written by vela lib; header attributes from the kit's {header.name}"
+    counts = (common.DELAY_POINTS, common.DELAY_POINTS, common.CONSTRAINT_POINTS)
+    text = writer.library(name, header, [path.read_text().rstrip("\n") for path in cells],
+                          slews, comment, counts, keep_sigma=True)
+
+    # a sigma table goes in only with passing validation rows for exactly its values
+    rows_path = Path(rows_folder) / f"{corner_name}.csv"
+    rows = validation.read_rows(rows_path) if rows_path.exists() else {}
+    text, left_out = validation.admit(text, rows)
+    return name, text, left_out, cells, header
+
+
 def command_lib(arguments):
     kit = kits.Kit(arguments.kit)
     for corner_name in arguments.corner:
         folder = Path(arguments.input) / corner_name
-        cells = sorted(folder.glob("*.lib"))
-        if not cells:
-            raise UserError(f"no characterised cells in {folder}; run vela char first")
-        header = read_header(kit.liberty(corner_name))
-        slews = common.slew_grid(common.DELAY_POINTS)
-        name = f"vela_{kit.library}__{corner_name}"
-        comment = f"written by vela lib; header attributes from the kit's {header.name}"
-        counts = (common.DELAY_POINTS, common.DELAY_POINTS, common.CONSTRAINT_POINTS)
-        text = writer.library(name, header, [path.read_text().rstrip("\n") for path in cells],
-                               slews, comment, counts, keep_sigma=True)
-
-        # a sigma table goes in only with passing validation rows for exactly its values
-        rows_path = Path(arguments.rows) / f"{corner_name}.csv"
-        rows = validation.read_rows(rows_path) if rows_path.exists() else {}
-        text, left_out = validation.admit(text, rows)
+        name, text, left_out, cells, header = merged_library(kit, arguments.input, corner_name,
+                                                             arguments.rows)
         for place, reason in left_out:
             print(f"left out of {name}: {place}: {reason}")
         for path in sorted(folder.glob(f"*{sigma_points.SUFFIX}")):
@@ -1248,14 +1258,63 @@ def command_check_sigma(arguments):
 
 
 def compare_arguments(parser):
-    parser.add_argument("input", nargs="?", default="out", help="folder of vela validate results")
-    parser.add_argument("--against", required=True, choices=["mc"],
-                        help="mc: the Monte Carlo reference of vela validate")
+    parser.add_argument("input", nargs="?", default="out",
+                        help="folder of vela char results, or with --against shipped alone a library file")
+    parser.add_argument("--against", required=True, action="append", choices=["shipped", "mc"],
+                        help="shipped: the kit's tables, from signoff's reference file; mc: the Monte Carlo "
+                             "reference of vela validate; repeat for both")
     parser.add_argument("--corner", action="append")
     parser.add_argument("--png", default="build/compare", help="folder for the histogram PNG")
+    parser.add_argument("--reference", default="build/signoff/vela",
+                        help="signoff's folder with report.json and models/reference.CORNER.csv")
+    parser.add_argument("--rows", default=None,
+                        help="folder of the validation rows that admit the input's sigma tables, as vela "
+                             "lib takes them; INPUT/validation if not given")
+    parser.add_argument("--report", help="write the comparison with the kit as Markdown to this file")
+
+
+def compared_library(arguments, kit, corner_name):
+    """(path named, SHA-256) of the library that the comparison with the kit is about."""
+    source = Path(arguments.input)
+    if source.is_file():
+        return str(source), hashlib.sha256(source.read_bytes()).hexdigest()
+    rows = arguments.rows or str(source / "validation")
+    name, text, _, _, _ = merged_library(kit, source, corner_name, rows)
+    return f"{name}.lib merged from {source / corner_name}", hashlib.sha256(text.encode()).hexdigest()
 
 
 def command_compare(arguments):
+    if "shipped" in arguments.against:
+        command_compare_shipped(arguments)
+    if "mc" in arguments.against:
+        command_compare_mc(arguments)
+
+
+def command_compare_shipped(arguments):
+    kit = kits.Kit(arguments.kit)
+    for corner_name in arguments.corner:
+        library, digest = compared_library(arguments, kit, corner_name)
+        signed = compare.reference_library(arguments.reference, digest)
+        rows = compare.read_reference(Path(arguments.reference) / "models" / f"reference.{corner_name}.csv")
+        print("\n".join(compare.shipped_block(rows, corner_name, signed)))
+        path = compare.plot_shipped(Path(arguments.png) / f"shipped_{corner_name}.png", rows, corner_name)
+        print(f"histogram {path}")
+        if arguments.report:
+            header = read_header(kit.liberty(corner_name))
+            ramp = lambda slew: (slew * header.number("slew_derate_from_library")
+                                 / ((header.number("slew_upper_threshold_pct_rise")
+                                     - header.number("slew_lower_threshold_pct_rise")) / 100.0))
+            floor = compare.kit_pulse_floor(kit.liberty(corner_name), ramp)
+            words = " ".join(["vela compare", arguments.input] + [f"--against {name}" for name in arguments.against]
+                             + [f"--corner {corner_name}", f"--report {arguments.report}"])
+            text = compare.shipped_report(rows, corner_name, signed, words, floor,
+                                          common.constraint_grid(common.CONSTRAINT_POINTS))
+            Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+            Path(arguments.report).write_text(text)
+            print(f"report {arguments.report}")
+
+
+def command_compare_mc(arguments):
     for corner_name in arguments.corner:
         outcomes = compare.read_outcomes(arguments.input, corner_name)
         rows = [row for outcome in outcomes for row in outcome["rows"]]
@@ -1675,6 +1734,10 @@ def folder_inputs(arguments):
 
 
 def compare_inputs(arguments):
+    if Path(arguments.input).is_file() and "mc" in arguments.against:
+        raise UserError(f"--against mc reads the validation results of a folder, not {arguments.input}")
+    if "mc" not in arguments.against:
+        return
     for corner_name in arguments.corner:
         folder = Path(arguments.input) / corner_name
         if not any(folder.glob("*.validation.json")):
@@ -1722,7 +1785,7 @@ def check_arguments(arguments):
 
 # user errors exit with status 2, failed runs and checks with 1
 USER_ERRORS = (kits.KitError, CellListError, DescriptionError, PartialResultError, estimator.KitSigmaError,
-               OSError, update.UpdateError, provenance.ProvenanceError)
+               OSError, update.UpdateError, provenance.ProvenanceError, compare.CompareError)
 RUN_ERRORS = (CharacterisationError, spice.SpiceError, statistics.StatisticsError, writer.LibertyError,
               readback.ReadbackError, HeaderError, rebuilt.RebuiltError, NetlistError, ExtractError,
               pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError, plans.PlanError,
@@ -1789,7 +1852,7 @@ def parser_of_commands():
             ("check-sigma", command_check_sigma, check_sigma_arguments, None,
              "every sigma table of a library has a passing row for exactly its values"),
             ("compare", command_compare, compare_arguments, compare_inputs,
-             "histograms of the sigma error against Monte Carlo"),
+             "histograms of the error against the kit's tables and of the sigma error against Monte Carlo"),
             ("rebuilt", command_rebuilt, rebuilt_arguments, rebuilt_inputs,
              "the committed library against the one just built, Liberty figures within 1%% or 0.5 ps"),
             ("spot", command_spot, spot_arguments, spot_inputs,

@@ -365,10 +365,29 @@ def with_corner(text, corner, library_path, order):
     if before and not before.endswith("\n\n"):
         before += "\n" if before.endswith("\n") else "\n\n"
     after = "".join(blocks[place:])
-    entry = f'[[corner]]\nname = "{corner}"\nlib = ["{library_path}"]\n' + ("\n" if after else "")
-    text = before + entry + after
+    entry = f'[[corner]]\nname = "{corner}"\nlib = ["${corner}"]\n' + ("\n" if after else "")
+    text = with_variable(before + entry + after, corner, library_path)
     if corner not in configured_corners(text):
         raise UpdateError(f"the [[corner]] entry of {corner} did not go in")
+    return text
+
+
+def with_variable(text, name, value):
+    """The configuration with name = value in its [vars] table, which make compare overrides with -D."""
+    line = f'{name} = "{value}"\n'
+    match = re.search(r"(?m)^\[vars\]\s*\n", text)
+    if match:
+        text = text[:match.end()] + line + text[match.end():]
+    else:
+        first = re.search(r"(?m)^\[", text)
+        place = first.start() if first else len(text)
+        text = text[:place] + "[vars]\n" + line + "\n" + text[place:]
+    try:
+        found = tomllib.loads(text).get("vars", {}).get(name)
+    except tomllib.TOMLDecodeError as error:
+        raise UpdateError(f"the signoff configuration does not parse: {error}") from None
+    if found != value:
+        raise UpdateError(f"the [vars] entry of {name} did not go in")
     return text
 
 

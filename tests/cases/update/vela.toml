@@ -1,12 +1,15 @@
 include = "signoff/vela.limits.toml"
 
+[vars]
+tt_025C_1v80 = "lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib"
+
 [library]
 netlist = "build/extracted/{cell}.spice"
 verilog = ["$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v", "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"]
 
 [[corner]]
 name = "tt_025C_1v80"
-lib = ["lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib"]
+lib = ["$tt_025C_1v80"]
 
 [[rebuilt]]
 committed = "lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib"

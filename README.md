@@ -41,7 +41,8 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela check-sigma lib` | fails when a sigma table of the library lacks a passing validation row for exactly its values |
 | `vela rebuilt lib/LIB build/lib/LIB --sample --absent-in-built GROUP` | the committed library against a fresh one, figures within 1% or 0.5 ps, with the named groups allowed to be missing from the fresh one; with `--sample` only the cells that the fresh library holds are compared and the others are named |
 | `vela rebuilt ... --points-of build/out/CORNER/CELL.sigma_points.json` | as above, and the committed sigma tables that the file covers compared with it at its points alone, naming the points skipped |
-| `vela compare out --against mc` | histogram of the sigma error against Monte Carlo, and the misses |
+| `vela compare out --against shipped --against mc` | for each reference, histograms of the error by class of table and the misses, printed and written as PNG into build/compare/ |
+| `vela compare lib/LIB --against shipped --report reports/compare_CORNER.md` | the same against the kit for a library file, with the report of counts, medians, largest misses and pulse widths |
 | `vela offgrid -i out` | direct bisections at two off-grid points of each constraint and pulse table against the table's interpolation |
 | `vela offgrid -i out --cells cells/seq6.txt --library lib/LIB` | as above, and every constraint and pulse table of each described cell with no result in the input folder, against the interpolation of the library's table |
 | `vela crosscheck -i out` | pin capacitance, leakage and internal energy against second simulations, and the clear or preset delay and the removal of each cell that has them, each against a deck of its own |
@@ -74,6 +75,36 @@ A cell that `--point` adds takes its nominal constraints from INPUT/CORNER/CELL.
 `vela spot` reads the slews and loads of the first point from the grids of `vela char` and fails where the committed table starts at another index. A constraint or pulse value is an isolated bisection from the full bracket for each edge and side state, and the table's worst of them is compared. A table missing from the library, or a library that does not parse, fails the check. With no described cell left to check it says so and exits 0.
 
 `--corner` selects the corner (default tt_025C_1v80) and `--jobs` the number of parallel ngspice runs (default: the cores that the process may run on, so that `taskset` limits it). The global option `--build DIR` moves the trimmed models, run folders and result cache out of build/, while the extracted netlists stay in build/extracted.
+
+## Comparing with the kit
+
+`make compare` merges out/CORNER/*.lib with the header into build/compare/, as `vela lib` merges them, and runs `signoff run signoff/vela.toml --only reference` on that library by giving its path to the corner's [vars] entry with `-D`. Signoff interpolates the kit's tables at VELA's grid points and writes build/signoff/vela/models/reference.CORNER.csv. `vela compare out --against shipped` merges out/ again in memory and refuses, with one line and exit status 2, a reference file whose signoff report lists no library of the same SHA-256, as well as a missing report or reference file and a garbled row. It prints, for each corner, a histogram of own over kit less one in percent for each class of table (cell_rise and cell_fall, transitions, setup and recovery, hold and removal, min_pulse_width) with the count and median of each. A constraint entry whose kit value is 10 ps or less goes into a histogram of the difference in picoseconds instead. The misses are every delay and transition entry outside 10% and every constraint entry further than 25% or 10 ps, whichever is larger, from the kit's. With `--against mc` too, a block against the Monte Carlo reference follows. On a copy of the out/ folder of the dlxtp_1 build at 7584592:
+
+```
+$ make compare
+$ vela compare out --against shipped --against mc --corner tt_025C_1v80
+against the kit's tables at tt_025C_1v80: 600 entries of build/compare/vela_sky130_fd_sc_hd__tt_025C_1v80.lib (own over kit, less one; constraints whose kit value is 10 ps or less in picoseconds)
+cell_rise and cell_fall, 168 entries in %, median +5.8%
+          below -50%     0
+...
+           -5 to +0%    18 ###########
+           +0 to +5%    51 ###############################
+          +5 to +10%    82 ##################################################
+         +10 to +15%    17 ##########
+...
+hold and removal, 102 entries in ps, median +8.9 ps
+min_pulse_width, 8 entries in %, median -64.4%
+91 delay and transition entries outside 10%:
+  sky130_fd_sc_hd__dlxtp_1 D-Q combinational cell_fall (6, 0): own 592.26 ps, kit 531.14 ps, +11.5%
+...
+histogram build/compare/shipped_tt_025C_1v80.png
+sensitivity sigma against Monte Carlo at tt_025C_1v80: 64 rows from 1 cells, median |error| 2.0%, largest +8.1%
+...
+0 misses
+histogram build/compare/mc_tt_025C_1v80.png
+```
+
+reports/compare_tt_025C_1v80.md compares the committed library in the same way. Its pulse widths lie 42% below the kit's at the median because of a difference of definition: in every min_pulse_width table of the kit's tt_025C_1v80 Liberty the entries at 0.5 and 1.5 ns equal the full-swing ramp of that slew, so the kit writes the time a pulse takes to reach the far rail there, while VELA writes the narrowest pulse, drawn as a triangle where it is narrower than its ramp, that the cell still stores.
 
 ## Costs
 
