@@ -36,7 +36,7 @@ timed = @$(VELA) step --costs $(COSTS) "$(1)" -- $(2)
 apart = @$(VELA) step --costs $(COSTS) --apart "$(1)" -- $(2)
 endif
 
-.PHONY: lib pelgrom test steps extract pending clean fresh-costs compare
+.PHONY: lib pelgrom test steps extract pending clean fresh-costs compare paths
 
 $(VELA): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -92,6 +92,7 @@ steps:
 	$(call timed,merge,$(VELA) lib -i build/out -o build/lib --corner $(CORNER) --rows build/validation)
 	$(call timed,library rebuilt,$(VELA) rebuilt lib/$(LIBRARY) build/lib/$(LIBRARY) --sample --absent-in-built ocv_sigma_rise_constraint --absent-in-built ocv_sigma_fall_constraint --points-of build/out/$(CORNER)/$(SAMPLE_CELL).sigma_points.json)
 	$(call timed,sigma rows,$(VELA) check-sigma lib --rows reports/validation --fresh build/validation --whole $(SAMPLE))
+	$(call timed,design mapping,$(VELA) map --library lib/$(LIBRARY))
 	$(call apart,signoff,signoff run signoff/vela.toml)
 	$(call timed,pending,cat signoff/pending)
 
@@ -99,6 +100,10 @@ steps:
 compare: $(VELA)
 	$(VELA) lib -i out -o build/compare --corner $(CORNER) --rows out/validation
 	signoff run signoff/vela.toml --only reference -D $(CORNER)=build/compare/$(LIBRARY)
+
+# the small design of sta/ mapped by Yosys onto each written library
+paths: $(VELA)
+	$(VELA) map $(foreach corner,$(CORNERS),$(if $(wildcard lib/vela_sky130_fd_sc_hd__$(corner).lib),--library lib/vela_sky130_fd_sc_hd__$(corner).lib))
 
 pending:
 	@cat signoff/pending

@@ -126,7 +126,7 @@ One review round read the requirements and the first plan of the architecture be
      - Yosys cannot map both edfxtp_1 and dlclkp_2 in the planned order. clockgate first maps no edfxtp_1, and dfflibmap first maps no dlclkp_2, so a check that all six cells appear fails on every landing.
      - serious
      - ``clockgate -liberty -min_net_size 2`` first, on a wide enable bank, with a separate one-bit enable register that stays edfxtp_1. The check requires the cells that the library holds.
-     - Not built. It waits under ``spec:yosys-mapping``.
+     - The design mapping step of ``make test`` (``vela map``) maps sta/pipeline.v onto the committed library at tt_025C_1v80 and lists one dfrtp_4, five dfxtp_1, one dlclkp_2, one dlxtp_1, one edfxtp_1 and one sdfxtp_1; ``tests/test_mapping.py::test_a_cell_that_the_library_lacks_is_not_required`` maps it onto the library with dlclkp_2 cut out.
    * - R24
      - The POCV path check fails a correct library. One arc a path puts the arc's own LVF sigma, admitted at 20% or 1 ps, under a 10% bound, and a 50-sample path sigma has a standard error of 10%. OpenSTA 3.1.0 has no top-level ``set_pocv_mode``, and ``sta::set_pocv_mode`` accepts an unknown mode and stays scalar.
      - serious

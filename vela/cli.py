@@ -15,7 +15,8 @@ from vela.cells import FOLDER as CELLS_FOLDER
 from vela.cells import CellListError, DescriptionError, NotBuilt, describe, read_cell_list
 from vela import plan as plans
 from vela import usage
-from vela.checks import clear, compare, conditional, crosscheck, offgrid, product, rebuilt, removal, spot, validation
+from vela.checks import (clear, compare, conditional, crosscheck, mapping, offgrid, product, rebuilt, removal, spot,
+                         validation)
 from vela.context import EXTRACTED, PARTIAL, CharacterisationError, PartialResultError
 from vela.context import characterised as stored_results
 from vela.context import measured_places, partial_result, stored_result
@@ -1331,6 +1332,40 @@ def command_compare_mc(arguments):
         print(f"histogram {path}")
 
 
+def map_arguments(parser):
+    parser.add_argument("--library", action="append", required=True,
+                        help="a library that VELA wrote; repeat for each corner's")
+    parser.add_argument("--design", default="sta/pipeline.v", help="the small design's RTL")
+    parser.add_argument("--top", default="pipeline")
+    parser.add_argument("--cells", default=RUN_CELLS, help="the cells that the design can use")
+    parser.add_argument("--out", default="build/paths", help="folder of the mapped netlists and Yosys logs")
+
+
+def command_map(arguments):
+    kit = kits.Kit(arguments.kit)
+    usable = read_cell_list(arguments.cells)
+    failed = []
+    for library in arguments.library:
+        held = mapping.library_cells(library)
+        corner_name = next((name for name in kits.CORNERS if name in Path(library).name), None)
+        if corner_name is None:
+            raise UserError(f"{library}: its name gives no corner")
+        folder = Path(arguments.out) / corner_name
+        text = mapping.run_yosys(library, kit.liberty(corner_name), arguments.design, arguments.top,
+                                 folder / "mapped.v", folder / "yosys.log")
+        counts = mapping.mapped_cells(text, f"{kit.library}__")
+        print(f"{library}: {arguments.design} mapped into {folder / 'mapped.v'}")
+        print("| cell | instances | in the library |")
+        print("|---|---|---|")
+        for cell, count in sorted(counts.items()):
+            print(f"| {cell} | {count} | {'yes' if cell in held else 'no'} |")
+        missing = mapping.missing_cells(counts, held, usable)
+        if missing:
+            failed.append(f"{library} holds {', '.join(missing)}, which the mapped netlist lacks")
+    if failed:
+        raise SystemExit("vela map: " + "; ".join(failed))
+
+
 def rebuilt_arguments(parser):
     parser.add_argument("committed", help="the committed library")
     parser.add_argument("built", help="the library just built")
@@ -1498,7 +1533,7 @@ def plan_arguments(parser):
 
 
 # commands that start no ngspice run
-NO_RUNS = ("extract", "validate", "compare", "lib", "rebuilt", "check-sigma", "budget", "plan", "builds")
+NO_RUNS = ("extract", "validate", "compare", "lib", "rebuilt", "check-sigma", "budget", "plan", "builds", "map")
 
 
 def plan_cells(kit, arguments, corner_name, cells):
@@ -1785,7 +1820,8 @@ def check_arguments(arguments):
 
 # user errors exit with status 2, failed runs and checks with 1
 USER_ERRORS = (kits.KitError, CellListError, DescriptionError, PartialResultError, estimator.KitSigmaError,
-               OSError, update.UpdateError, provenance.ProvenanceError, compare.CompareError)
+               OSError, update.UpdateError, provenance.ProvenanceError, compare.CompareError,
+               mapping.MappingError)
 RUN_ERRORS = (CharacterisationError, spice.SpiceError, statistics.StatisticsError, writer.LibertyError,
               readback.ReadbackError, HeaderError, rebuilt.RebuiltError, NetlistError, ExtractError,
               pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError, plans.PlanError,
@@ -1853,6 +1889,8 @@ def parser_of_commands():
              "every sigma table of a library has a passing row for exactly its values"),
             ("compare", command_compare, compare_arguments, compare_inputs,
              "histograms of the error against the kit's tables and of the sigma error against Monte Carlo"),
+            ("map", command_map, map_arguments, None,
+             "map the small design with Yosys onto each library and require every cell that it holds"),
             ("rebuilt", command_rebuilt, rebuilt_arguments, rebuilt_inputs,
              "the committed library against the one just built, Liberty figures within 1%% or 0.5 ps"),
             ("spot", command_spot, spot_arguments, spot_inputs,

@@ -10,7 +10,7 @@ Two commands do all the set-up on a fresh machine, `make lib` to build the libra
 |---|---|
 | `make pelgrom` | extracts the six cells, runs `vela pelgrom` on the full grid at each corner of `CORNERS` (by default the three locked corners) and copies build/pelgrom/CORNER/fit.json and kit_sigma.json into reports/pelgrom/CORNER/, where they are committed |
 | `make lib` | extracts the six cells and builds every described cell at every corner, one cell-corner at a time, with `vela build` (`vela char` with `--sigma sens --sigma mc --mc 200 --seed 1`), putting each into `lib/`, `reports/` and `signoff/` as it passes; a corner without a committed Pelgrom fit gets `make pelgrom` first |
-| `make test` | extracts the six cells, runs pytest, checks reports/builds.csv against the current inputs, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid (dfxtp_1 against its fresh tables and every other cell of the library against the committed tables), runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, the clear delay and removal of dfrtp_4 and the conditional setups of sdfxtp_1 and edfxtp_1 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1, dfrtp_4 and dlxtp_1 into build/pelgrom/, which its Monte Carlo steps read in place of the committed ones, the delay sensitivity at the six points of each table where its screening is decided and checked, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate at the subgrid point (0, 0) of dfrtp_4's removal and of the setup of D on dlxtp_1, the constraints of the two criteria that dfxtp_1 lacks, from the spot check's fresh values, checks the committed validation rows against fresh ones and the committed library against the fresh one, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
+| `make test` | extracts the six cells, runs pytest, checks reports/builds.csv against the current inputs, characterises the cells of `cells/sample.txt` (dfxtp_1) afresh into `build/out/`, runs the spot check of every other described cell against the committed library and keeps its fresh constraint values in `build/out/`, checks constraints off the grid (dfxtp_1 against its fresh tables and every other cell of the library against the committed tables), runs the second simulations (capacitance, leakage and internal energy of dfxtp_1, the clear delay and removal of dfrtp_4 and the conditional setups of sdfxtp_1 and edfxtp_1 against the committed library), runs `vela pelgrom` on a reduced grid with the held-out check and the kit sigmas of dfxtp_1, dfrtp_4 and dlxtp_1 into build/pelgrom/, which its Monte Carlo steps read in place of the committed ones, the delay sensitivity at the six points of each table where its screening is decided and checked, the constraint sensitivity at its validation points against the committed tables, the Monte Carlo reference and its gates, the constraint sensitivity and 50-sample Monte Carlo gate at the subgrid point (0, 0) of dfrtp_4's removal and of the setup of D on dlxtp_1, the constraints of the two criteria that dfxtp_1 lacks, from the spot check's fresh values, checks the committed validation rows against fresh ones and the committed library against the fresh one, maps the small design of sta/ onto the committed library with Yosys, runs `signoff run signoff/vela.toml` with the planted faults, prints `signoff/pending` and the cost of every step against the budget |
 
 ## Tools
 
@@ -18,7 +18,7 @@ Two commands do all the set-up on a fresh machine, `make lib` to build the libra
 |---|---|
 | ngspice 45 | every simulation |
 | Magic 8.3 | layout extraction |
-| OpenSTA (`sta`), Yosys | read by signoff |
+| OpenSTA (`sta`), Yosys | read by signoff; Yosys also maps the small design of sta/ |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | `$PDK_ROOT/sky130A` | netlists, layouts, LEF, the shipped Liberty (header attributes only) and libs.tech/combined models |
 
@@ -50,6 +50,7 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela spot --cells cells/seq6.txt --skip sky130_fd_sc_hd__dfxtp_1 --against lib/LIB` | the first point of every delay, transition, constraint and pulse table of each described cell, each run alone, against the committed library within 1% or 0.5 ps, one row a table |
 | `vela spot ... --results build/out` | as above, and build/out/CORNER/CELL.partial.json for each cell, the fresh first value of each constraint table with the grids |
 | `vela constraint-sigma --point sky130_fd_sc_hd__dfrtp_4:removal_rising:0,0 -i build/out --fit FIT` | the constraint sigma of that point alone, from the full result of the cell or else its partial result |
+| `vela map --library lib/LIB` | sta/pipeline.v mapped by Yosys (clockgate, dfflibmap, then abc onto the kit's combinational cells) into build/paths/CORNER/mapped.v, with the cells mapped printed, failing unless every cell of cells/seq6.txt that the library holds appears. `make paths` runs it on each written library |
 | `vela step NAME -- COMMAND` | runs one step of `make test` and prints its wall time, ngspice runs, transients and ngspice core-minutes |
 | `vela plan NAME -- COMMAND` | counts the transients that a step of `make test` will run, before it runs |
 | `vela budget --budget MINUTES` | the table of the recorded steps and the total of VELA's own ngspice core-minutes, failing above the budget |
