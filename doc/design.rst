@@ -324,7 +324,7 @@ Checks
 
 ``vela crosscheck`` compares the pin capacitances, the leakage of every state, the internal energy at one grid point and, where a cell has them, the clear or preset delay, the removal and the conditional setup at one grid point with a second simulation by another method, at most two ngspice jobs at a time.
 
-``vela map`` maps the small design of sta/pipeline.v with Yosys onto a written library by ``proc``, ``techmap``, ``clockgate -liberty -min_net_size 2``, ``dfflibmap -liberty`` and ``abc`` onto the kit's combinational cells. The design has an input register with asynchronous reset, a one-bit enable register, a four-bit bank with a shared enable, a transparent latch, a plain register and a scan register instantiated by name, so clockgate turns the bank into dlclkp_2 and dfxtp_1 while the one-bit register stays edfxtp_1. The check fails unless every cell of cells/seq6.txt that the library holds appears in the mapped netlist, and never requires a cell that the library lacks. The SPEF, the SDF and the comparison of OpenSTA's path arrivals with ngspice are not built yet.
+``vela map`` maps the small design of sta/pipeline.v with Yosys onto a written library by ``proc``, ``techmap``, ``clockgate -liberty -min_net_size 2``, ``dfflibmap -liberty`` and ``abc`` onto the kit's combinational cells. The design has an input register with asynchronous reset, a one-bit enable register, a four-bit bank with a shared enable, a transparent latch, a plain register and a scan register instantiated by name, so clockgate turns the bank into dlclkp_2 and dfxtp_1 while the one-bit register stays edfxtp_1. The check fails unless every cell of cells/seq6.txt that the library holds appears in the mapped netlist, and never requires a cell that the library lacks. It then writes a SPEF of the mapped netlist with one lumped capacitance a net, the input pin capacitances of the written library plus a wire of 1 fF and 0.5 fF for each pin the net connects. OpenSTA 3.1.0 reads the library, the netlist and the SPEF with ``sta_preset_clear_arcs_enabled`` set to 1 and read back, writes SDF with ``write_sdf -no_timestamp`` and reads it again, and any line of its log with a warning or an error fails the step. The comparison of OpenSTA's path arrivals with ngspice is not built yet.
 
 .. list-table::
    :header-rows: 1

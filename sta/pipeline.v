@@ -7,15 +7,13 @@ module pipeline (
     input  wire       gate,
     input  wire       scan_in,
     input  wire       scan_enable,
-    output wire [3:0] bank_out,
+    output reg  [3:0] bank,
     output wire       dout
 );
     reg       first;
     reg       held;
-    reg [3:0] bank;
     reg       latched;
     reg       last;
-    wire      scanned;
 
     // input register with asynchronous reset
     always @(posedge clk or negedge rst_n)
@@ -44,8 +42,5 @@ module pipeline (
         last <= latched;
 
     // scan register, instantiated by name since synthesis inserts no scan
-    sky130_fd_sc_hd__sdfxtp_1 scan (.CLK(clk), .D(last), .SCD(scan_in), .SCE(scan_enable), .Q(scanned));
-
-    assign bank_out = bank;
-    assign dout = scanned;
+    sky130_fd_sc_hd__sdfxtp_1 scan (.CLK(clk), .D(last), .SCD(scan_in), .SCE(scan_enable), .Q(dout));
 endmodule

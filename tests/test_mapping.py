@@ -5,7 +5,7 @@ import pytest
 
 from vela import cli
 from vela.cells import read_cell_list
-from vela.checks import mapping
+from vela.checks import mapping, spef
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "lib" / "vela_sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -73,3 +73,45 @@ def test_yosys_error_fails(tmp_path, capsys):
     design.write_text("module pipeline (input a;\n")
     code = cli.main(["map", "--library", str(LIBRARY), "--design", str(design), "--out", str(tmp_path / "paths")])
     assert code == 2 and "yosys failed" in capsys.readouterr().err
+
+
+# SPEF and SDF of the mapped netlist
+
+
+def test_spef_capacitance_of_the_gated_clock_is_its_pins_and_wire(tmp_path):
+    assert run_map(tmp_path, LIBRARY) == 0
+    text = (tmp_path / "paths" / "tt_025C_1v80" / "mapped.v").read_text()
+    design, ports, instances = spef.read_netlist(text)
+    capacitances = spef.pin_capacitances(LIBRARY.read_text(), 1e-12)
+    nets, total = spef.net_capacitances(ports, instances, capacitances)
+    gated = next(net for net, connected in nets.items() if any(pin == "GCLK" for _, pin, _ in connected))
+
+    # by hand: four dfxtp_1 clock pins, the gate's output, a wire of 1 fF and 0.5 fF for each of the five pins
+    clock = capacitances["sky130_fd_sc_hd__dfxtp_1"]["CLK"]
+    assert len(nets[gated]) == 5
+    assert total[gated] == pytest.approx(4 * clock + 1e-15 + 5 * 0.5e-15, rel=1e-9)
+    assert f"*D_NET {gated} {total[gated] * 1e12:.6g}" in (tmp_path / "paths" / "tt_025C_1v80" / "mapped.spef").read_text()
+
+
+def test_planted_spef_net_that_the_netlist_lacks_fails(tmp_path):
+    assert run_map(tmp_path, LIBRARY) == 0
+    folder = tmp_path / "paths" / "tt_025C_1v80"
+    text = (folder / "mapped.spef").read_text()
+    planted = folder / "planted.spef"
+    planted.write_text(text + "\n*D_NET nokit_net 0.001\n*CONN\n*P nokit_net I\n*CAP\n1 nokit_net 0.001\n*END\n")
+    with pytest.raises(spef.SpefError, match="OpenSTA complained"):
+        spef.run_sta(LIBRARY, folder / "mapped.v", "pipeline", planted, folder / "planted.sdf", folder / "planted.log")
+    spef.run_sta(LIBRARY, folder / "mapped.v", "pipeline", folder / "mapped.spef", folder / "again.sdf",
+                 folder / "again.log")
+
+
+def test_garbled_netlist_or_library_fails():
+    with pytest.raises(spef.SpefError, match="no module"):
+        spef.read_netlist("wire a;\n")
+    with pytest.raises(spef.SpefError, match="no instance"):
+        spef.read_netlist("module pipeline(a);\n  input a;\nendmodule\n")
+    with pytest.raises(spef.SpefError, match="no cell group"):
+        spef.pin_capacitances("library (x) {\n}\n", 1e-12)
+    _, ports, instances = spef.read_netlist("module top(a);\n  input a;\n  nokit_cell u (\n    .A(a)\n  );\nendmodule\n")
+    with pytest.raises(spef.SpefError, match="no cell nokit_cell"):
+        spef.net_capacitances(ports, instances, {"other": {}})

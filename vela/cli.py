@@ -15,8 +15,8 @@ from vela.cells import FOLDER as CELLS_FOLDER
 from vela.cells import CellListError, DescriptionError, NotBuilt, describe, read_cell_list
 from vela import plan as plans
 from vela import usage
-from vela.checks import (clear, compare, conditional, crosscheck, mapping, offgrid, product, rebuilt, removal, spot,
-                         validation)
+from vela.checks import (clear, compare, conditional, crosscheck, mapping, offgrid, product, rebuilt, removal, spef,
+                         spot, validation)
 from vela.context import EXTRACTED, PARTIAL, CharacterisationError, PartialResultError
 from vela.context import characterised as stored_results
 from vela.context import measured_places, partial_result, stored_result
@@ -1362,6 +1362,18 @@ def command_map(arguments):
         missing = mapping.missing_cells(counts, held, usable)
         if missing:
             failed.append(f"{library} holds {', '.join(missing)}, which the mapped netlist lacks")
+            continue
+
+        # lumped net capacitances, then OpenSTA's reads of the library, netlist, SPEF and SDF
+        design, ports, instances = spef.read_netlist(text)
+        unit = read_header(library).capacitance_scale
+        nets, total = spef.net_capacitances(ports, instances,
+                                            spef.pin_capacitances(Path(library).read_text(), unit))
+        (folder / "mapped.spef").write_text(spef.spef_text(design, nets, total))
+        spef.run_sta(library, folder / "mapped.v", design, folder / "mapped.spef", folder / "mapped.sdf",
+                     folder / "sta.log")
+        print(f"{library}: {len(nets)} nets in {folder / 'mapped.spef'}; OpenSTA read the library, netlist "
+              f"and SPEF, wrote {folder / 'mapped.sdf'} and read it back with no warning or error")
     if failed:
         raise SystemExit("vela map: " + "; ".join(failed))
 
@@ -1821,7 +1833,7 @@ def check_arguments(arguments):
 # user errors exit with status 2, failed runs and checks with 1
 USER_ERRORS = (kits.KitError, CellListError, DescriptionError, PartialResultError, estimator.KitSigmaError,
                OSError, update.UpdateError, provenance.ProvenanceError, compare.CompareError,
-               mapping.MappingError)
+               mapping.MappingError, spef.SpefError)
 RUN_ERRORS = (CharacterisationError, spice.SpiceError, statistics.StatisticsError, writer.LibertyError,
               readback.ReadbackError, HeaderError, rebuilt.RebuiltError, NetlistError, ExtractError,
               pelgrom.PelgromError, DeviceError, spot.SpotError, usage.UsageError, plans.PlanError,

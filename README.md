@@ -50,7 +50,7 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela spot --cells cells/seq6.txt --skip sky130_fd_sc_hd__dfxtp_1 --against lib/LIB` | the first point of every delay, transition, constraint and pulse table of each described cell, each run alone, against the committed library within 1% or 0.5 ps, one row a table |
 | `vela spot ... --results build/out` | as above, and build/out/CORNER/CELL.partial.json for each cell, the fresh first value of each constraint table with the grids |
 | `vela constraint-sigma --point sky130_fd_sc_hd__dfrtp_4:removal_rising:0,0 -i build/out --fit FIT` | the constraint sigma of that point alone, from the full result of the cell or else its partial result |
-| `vela map --library lib/LIB` | sta/pipeline.v mapped by Yosys (clockgate, dfflibmap, then abc onto the kit's combinational cells) into build/paths/CORNER/mapped.v, with the cells mapped printed, failing unless every cell of cells/seq6.txt that the library holds appears. `make paths` runs it on each written library |
+| `vela map --library lib/LIB` | sta/pipeline.v mapped by Yosys (clockgate, dfflibmap, then abc onto the kit's combinational cells) into build/paths/CORNER/mapped.v, with the cells mapped printed, failing unless every cell of cells/seq6.txt that the library holds appears. It then writes build/paths/CORNER/mapped.spef with a lumped capacitance for each net, and OpenSTA reads the library, netlist and SPEF, writes mapped.sdf and reads it back, failing on any warning or error in its log. `make paths` runs it on each written library |
 | `vela step NAME -- COMMAND` | runs one step of `make test` and prints its wall time, ngspice runs, transients and ngspice core-minutes |
 | `vela plan NAME -- COMMAND` | counts the transients that a step of `make test` will run, before it runs |
 | `vela budget --budget MINUTES` | the table of the recorded steps and the total of VELA's own ngspice core-minutes, failing above the budget |
