@@ -5,10 +5,8 @@ import pytest
 from vela import spice
 from vela.cells import describe
 from vela.checks import criteria
-from vela.context import Context
-from vela.extract import extract
-from vela.kit import Kit, corner, trimmed_models
-from vela.liberty.header import read_header
+from vela.context import context as make_context
+from vela.kit import Kit
 from vela.measure import common, constraint
 from vela.netlist import read_subcircuit
 from vela.variation import transistors
@@ -24,12 +22,8 @@ PS = 1e-12
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
-    kit = Kit()
-    folder = tmp_path_factory.mktemp("clock_gate")
-    netlist = extract(kit, [CELL], out=folder / "extracted")[CELL]
-    return Context(kit=kit, corner=corner(CORNER), cell=CELL, netlist=netlist,
-                   models=trimmed_models(kit, CORNER, build=folder), header=read_header(kit.liberty(CORNER), [CELL]),
-                   build=folder, workers=2, description=describe(CELL))
+    return make_context(Kit(), CORNER, CELL, "extracted", 2, build=tmp_path_factory.mktemp("clock_gate"),
+                        description=describe(CELL))
 
 
 def outputs_at(run, table, x):

@@ -162,7 +162,7 @@ def test_histogram_of_known_errors(order):
     rows = [kit_row("cell_rise", 100 + error, 100.0) for error in errors]
     percent, picoseconds = compare.class_errors(rows, compare.CLASSES[0])
     counts = compare.histogram(percent, compare.PERCENT_EDGES)
-    labels = compare.edge_labels(compare.PERCENT_EDGES, "%")
+    labels = compare.bin_labels(compare.PERCENT_EDGES, "%")
     expected = {"-15 to -10%": 1, "-10 to -5%": 2, "-5 to +0%": 2, "+0 to +5%": 2, "+5 to +10%": 1,
                 "+45 to +50%": 1, "+50% and above": 1}
     assert {label: int(count) for label, count in zip(labels, counts) if count} == expected

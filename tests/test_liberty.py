@@ -196,16 +196,21 @@ def test_storage(cell):
 # other readers
 
 
-def test_opensta_reads(written, tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {written}\n"
+def opensta_output(library, folder):
+    """OpenSTA's output on reading a library and counting its cells, which must hold no complaint."""
+    script = folder / "read.tcl"
+    script.write_text(f"read_liberty {library}\n"
                       f'puts "cells [llength [get_lib_cells */*]]"\n')
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                           capture_output=True, text=True, timeout=120)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
-    assert "cells 1" in output
+    return output
+
+
+def test_opensta_reads(written, tmp_path):
+    assert "cells 1" in opensta_output(written, tmp_path)
 
 
 def test_yosys_reads(written):
@@ -349,14 +354,7 @@ def test_latch_writes_its_latch_group_and_data_arc(gate_library):
 
 
 def test_opensta_and_yosys_read_the_latch_and_clock_gate(gate_library, tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {gate_library}\n"
-                      f'puts "cells [llength [get_lib_cells */*]]"\n')
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0 and "cells 2" in output, output
-    assert "Warning" not in output and "Error" not in output, output
+    assert "cells 2" in opensta_output(gate_library, tmp_path)
     done = subprocess.run(["yosys", "-p", f"read_liberty -lib {gate_library}"],
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 0 and "Imported 2 cell types" in done.stdout, done.stdout + done.stderr

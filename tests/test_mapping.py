@@ -82,11 +82,11 @@ def test_spef_capacitance_of_the_gated_clock_is_its_pins_and_wire(tmp_path):
     assert run_map(tmp_path, LIBRARY) == 0
     text = (tmp_path / "paths" / "tt_025C_1v80" / "mapped.v").read_text()
     design, ports, instances = spef.read_netlist(text)
-    capacitances = spef.pin_capacitances(LIBRARY.read_text(), 1e-12)
+    capacitances = spef.pin_capacitances(LIBRARY, 1e-12)
     nets, total = spef.net_capacitances(ports, instances, capacitances)
     gated = next(net for net, connected in nets.items() if any(pin == "GCLK" for _, pin, _ in connected))
 
-    # by hand: four dfxtp_1 clock pins, the gate's output, a wire of 1 fF and 0.5 fF for each of the five pins
+    # summed here: four dfxtp_1 clock pins, the gate's output, and a wire of 1 fF and 0.5 fF a pin
     clock = capacitances["sky130_fd_sc_hd__dfxtp_1"]["CLK"]
     assert len(nets[gated]) == 5
     assert total[gated] == pytest.approx(4 * clock + 1e-15 + 5 * 0.5e-15, rel=1e-9)
@@ -105,13 +105,18 @@ def test_planted_spef_net_that_the_netlist_lacks_fails(tmp_path):
                  folder / "again.log")
 
 
-def test_garbled_netlist_or_library_fails():
+def test_garbled_netlist_or_library_fails(tmp_path):
+    library = tmp_path / "empty.lib"
+    library.write_text("library (x) {\n}\n")
     with pytest.raises(spef.SpefError, match="no module"):
         spef.read_netlist("wire a;\n")
     with pytest.raises(spef.SpefError, match="no instance"):
         spef.read_netlist("module pipeline(a);\n  input a;\nendmodule\n")
     with pytest.raises(spef.SpefError, match="no cell group"):
-        spef.pin_capacitances("library (x) {\n}\n", 1e-12)
+        spef.pin_capacitances(library, 1e-12)
+    library.write_text("library (x) {\n")
+    with pytest.raises(spef.SpefError, match="does not parse"):
+        spef.pin_capacitances(library, 1e-12)
     _, ports, instances = spef.read_netlist("module top(a);\n  input a;\n  nokit_cell u (\n    .A(a)\n  );\nendmodule\n")
     with pytest.raises(spef.SpefError, match="no cell nokit_cell"):
         spef.net_capacitances(ports, instances, {"other": {}})

@@ -1,3 +1,4 @@
+import functools
 import itertools
 import re
 import tomllib
@@ -122,9 +123,9 @@ class Description:
     def function(self, pin):
         return self.pins[pin].get("function", self.pins[pin].get("state_function", ""))
 
-    @property
+    @functools.cached_property
     def attributes(self):
-        """The storage's attributes; a statetable's are its enable and data_in."""
+        """The storage's attributes; a statetable's are its enable and data_in, read once."""
         if self.storage["group"] == "statetable":
             return statetable_attributes(self.path, self.storage)
         return self.storage.get("attributes", {})
@@ -144,6 +145,10 @@ class Description:
     def output_level(self, output, value, levels):
         """The level of output at the given input levels when the storage holds value."""
         return evaluate(self.function(output), dict(levels, **self.variable_levels(value)))
+
+    def reads(self, output, pin):
+        """Whether an output's function reads the pin itself, as a gated clock reads its clock."""
+        return pin in TOKEN.findall(self.function(output))
 
     def follows_while_open(self, output):
         """Whether output follows the stored value while a latch is open."""

@@ -1302,10 +1302,7 @@ def command_compare_shipped(arguments):
         print(f"histogram {path}")
         if arguments.report:
             header = read_header(kit.liberty(corner_name))
-            ramp = lambda slew: (slew * header.number("slew_derate_from_library")
-                                 / ((header.number("slew_upper_threshold_pct_rise")
-                                     - header.number("slew_lower_threshold_pct_rise")) / 100.0))
-            floor = compare.kit_pulse_floor(kit.liberty(corner_name), ramp)
+            floor = compare.kit_pulse_floor(kit.liberty(corner_name), header.ramp)
             words = " ".join(["vela compare", arguments.input] + [f"--against {name}" for name in arguments.against]
                              + [f"--corner {corner_name}", f"--report {arguments.report}"])
             text = compare.shipped_report(rows, corner_name, signed, words, floor,
@@ -1368,7 +1365,7 @@ def command_map(arguments):
         design, ports, instances = spef.read_netlist(text)
         unit = read_header(library).capacitance_scale
         nets, total = spef.net_capacitances(ports, instances,
-                                            spef.pin_capacitances(Path(library).read_text(), unit))
+                                            spef.pin_capacitances(library, unit))
         (folder / "mapped.spef").write_text(spef.spef_text(design, nets, total))
         spef.run_sta(library, folder / "mapped.v", design, folder / "mapped.spef", folder / "mapped.sdf",
                      folder / "sta.log")

@@ -64,9 +64,7 @@ class Context:
 
     def ramp(self, slew):
         """Full-swing duration of the library's straight ramp for a table slew."""
-        lower = self.header.number("slew_lower_threshold_pct_rise")
-        upper = self.header.number("slew_upper_threshold_pct_rise")
-        return slew * self.header.number("slew_derate_from_library") / ((upper - lower) / 100.0)
+        return self.header.ramp(slew)
 
     def transition_levels(self, rising):
         lower = self.level(self.header.number("slew_lower_threshold_pct_rise"))

@@ -51,20 +51,18 @@ def histogram(errors, edges=EDGES):
     return np.bincount(places, minlength=len(edges) + 1)
 
 
-def bin_labels(edges=EDGES):
-    labels = [f"below {edges[0]:+d}%"]
-    labels += [f"{low:+d} to {high:+d}%" for low, high in zip(edges[:-1], edges[1:])]
-    labels.append(f"{edges[-1]:+d}% and above")
+def bin_labels(edges=EDGES, unit="%"):
+    labels = [f"below {edges[0]:+d}{unit}"]
+    labels += [f"{low:+d} to {high:+d}{unit}" for low, high in zip(edges[:-1], edges[1:])]
+    labels.append(f"{edges[-1]:+d}{unit} and above")
     return labels
 
 
-def text_histogram(errors):
-    counts = histogram(errors)
+def text_histogram(errors, edges=EDGES, unit="%"):
+    counts = histogram(errors, edges)
     width = max(counts.max(), 1)
-    lines = []
-    for label, count in zip(bin_labels(), counts):
-        lines.append(f"{label:>18} {count:5d} {'#' * int(round(BAR * count / width))}")
-    return lines
+    return [f"{label:>20} {count:5d} {'#' * int(round(BAR * count / width))}"
+            for label, count in zip(bin_labels(edges, unit), counts)]
 
 
 def miss_lines(outcomes):
@@ -208,20 +206,6 @@ def class_errors(rows, kind):
     return np.array(percent), np.array(picoseconds)
 
 
-def edge_labels(edges, unit):
-    labels = [f"below {edges[0]:+d}{unit}"]
-    labels += [f"{low:+d} to {high:+d}{unit}" for low, high in zip(edges[:-1], edges[1:])]
-    labels.append(f"{edges[-1]:+d}{unit} and above")
-    return labels
-
-
-def histogram_lines(errors, edges, unit):
-    counts = histogram(errors, edges)
-    width = max(counts.max(), 1)
-    return [f"{label:>20} {count:5d} {'#' * int(round(BAR * count / width))}"
-            for label, count in zip(edge_labels(edges, unit), counts)]
-
-
 def miss_text(row):
     value, unit = kit_error(row)
     index = ", ".join(str(part) for part in row["index"])
@@ -239,7 +223,7 @@ def shipped_block(rows, corner_name, library):
         for errors, edges, unit in ((percent, PERCENT_EDGES, "%"), (picoseconds, PS_EDGES, " ps")):
             if len(errors):
                 lines.append(f"{kind}, {len(errors)} entries in {unit.strip()}, median {np.median(errors):+.1f}{unit}")
-                lines += histogram_lines(errors, edges, unit)
+                lines += text_histogram(errors, edges, unit)
     delay_misses = [row for row in rows if row["kind"] in DELAY_CLASSES and kit_miss(row)]
     constraint_misses = [row for row in rows if row["kind"] not in DELAY_CLASSES and kit_miss(row)]
     lines.append(f"{len(delay_misses)} delay and transition entries outside {DELAY_BOUND_PCT:g}%"

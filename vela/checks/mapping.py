@@ -2,6 +2,9 @@ import re
 import subprocess
 from pathlib import Path
 
+from vela.checks import validation
+from vela.liberty.readback import text
+
 # The bank's shared enable becomes a clock gate only when clockgate runs before dfflibmap,
 # and a one-bit enable register stays an enable flip-flop with a net size of two.
 SCRIPT = ("read_liberty -lib {library}; read_verilog {design}; hierarchy -top {top}; proc; opt; techmap; opt; "
@@ -9,7 +12,6 @@ SCRIPT = ("read_liberty -lib {library}; read_verilog {design}; hierarchy -top {t
           "abc -liberty {kit}; opt_clean; write_verilog -noattr {mapped}")
 TIMEOUT = 600
 INSTANCE = re.compile(r"^\s*(\w+)\s+\\?\S+\s*\(", re.MULTILINE)
-CELL = re.compile(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', re.MULTILINE)
 
 
 class MappingError(Exception):
@@ -18,10 +20,10 @@ class MappingError(Exception):
 
 def library_cells(path):
     """The cell names of a Liberty file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MappingError(f"{path} missing")
-    cells = CELL.findall(path.read_text(errors="replace"))
+    try:
+        cells = [text(cell.args[0]) for cell in validation.read_library(path).get_groups("cell")]
+    except validation.ValidationError as error:
+        raise MappingError(str(error)) from None
     if not cells:
         raise MappingError(f"{path}: no cell group")
     return cells

@@ -2,6 +2,9 @@ import re
 import subprocess
 from pathlib import Path
 
+from vela.checks import validation
+from vela.liberty.readback import text
+
 # lumped wire estimate of a net: a fixed part and a part for each pin it connects
 WIRE_BASE = 1e-15
 WIRE_PER_PIN = 0.5e-15
@@ -11,7 +14,6 @@ MODULE = re.compile(r"^module\s+(\w+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
 DECLARATION = re.compile(r"^\s*(input|output)\s+(?:\[(\d+):(\d+)\]\s+)?(\w+)\s*;", re.MULTILINE)
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
 CONNECTION = re.compile(r"\.(\w+)\(([^()]*)\)")
-PIN_GROUP = re.compile(r"^\s*pin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", re.MULTILINE)
 
 
 class SpefError(Exception):
@@ -43,27 +45,25 @@ def read_netlist(text):
     return module.group(1), ports, instances
 
 
-def pin_capacitances(library_text, unit):
-    """Each cell's input pin capacitances in farads, from a Liberty text whose load unit is unit farads."""
+def pin_capacitances(library, unit):
+    """Each cell's input pin capacitances in farads, from a Liberty file whose load unit is unit farads."""
+    try:
+        parsed = validation.read_library(library)
+    except validation.ValidationError as error:
+        raise SpefError(str(error)) from None
     capacitances = {}
-    for cell in re.finditer(r'^    cell \("(\w+)"\) \{\n(.*?)^    \}\n', library_text, re.MULTILINE | re.DOTALL):
-        pins = {}
-        body = cell.group(2)
-        starts = [(match.group(1), match.end()) for match in PIN_GROUP.finditer(body)]
-        for index, (pin, start) in enumerate(starts):
-            end = starts[index + 1][1] if index + 1 < len(starts) else len(body)
-            found = re.search(r"^\s*capacitance\s*:\s*([0-9.eE+-]+)\s*;", body[start:end], re.MULTILINE)
-            if found and re.search(r'direction\s*:\s*"input"', body[start:end]):
-                pins[pin] = float(found.group(1)) * unit
-        capacitances[cell.group(1)] = pins
+    for cell in parsed.get_groups("cell"):
+        capacitances[text(cell.args[0])] = {
+            text(pin.args[0]): float(pin["capacitance"]) * unit for pin in cell.get_groups("pin")
+            if text(pin["direction"]) == "input" and pin["capacitance"] is not None}
     if not capacitances:
-        raise SpefError("no cell group in the library")
+        raise SpefError(f"{library}: no cell group")
     return capacitances
 
 
 def net_capacitances(ports, instances, capacitances):
     """(pins of each net, lumped capacitance in farads): input pins of the cells plus the wire."""
-    nets = {}
+    nets, loads = {}, {}
     for port, direction in ports.items():
         nets.setdefault(port, []).append((None, port, "I" if direction == "input" else "O"))
     for cell, name, pins in instances:
@@ -71,14 +71,9 @@ def net_capacitances(ports, instances, capacitances):
             raise SpefError(f"{name}: the library has no cell {cell}")
         for pin, net in pins.items():
             nets.setdefault(net, []).append((name, pin, "I" if pin in capacitances[cell] else "O"))
-    total = {}
-    for net, connected in nets.items():
-        load = 0.0
-        for name, pin, _ in connected:
-            if name is not None:
-                cell = next(item[0] for item in instances if item[1] == name)
-                load += capacitances[cell].get(pin, 0.0)
-        total[net] = load + WIRE_BASE + WIRE_PER_PIN * len(connected)
+            loads[net] = loads.get(net, 0.0) + capacitances[cell].get(pin, 0.0)
+    total = {net: loads.get(net, 0.0) + WIRE_BASE + WIRE_PER_PIN * len(connected)
+             for net, connected in nets.items()}
     return nets, total
 
 

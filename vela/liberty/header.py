@@ -35,6 +35,12 @@ class Header:
     def number(self, key):
         return self.numbers[key]
 
+    def ramp(self, slew):
+        """Full-swing duration of the library's straight ramp for a table slew."""
+        lower = self.number("slew_lower_threshold_pct_rise")
+        upper = self.number("slew_upper_threshold_pct_rise")
+        return slew * self.number("slew_derate_from_library") / ((upper - lower) / 100.0)
+
     @property
     def time_scale(self):
         return unit_scale(self.units["time_unit"], "s")

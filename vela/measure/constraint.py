@@ -4,7 +4,6 @@ from dataclasses import dataclass
 import numpy as np
 
 from vela import spice
-from vela.cells import TOKEN
 from vela.context import CharacterisationError
 from vela.measure.common import (CONSTRAINT_LOAD, DATA_SLEW, GLITCH, MEASURE_MARGIN, PUSHOUT, RESOLUTION,
                                  STARTUP, add_counts, arc_prefix, edge_names, family, pwl, settle)
@@ -152,7 +151,7 @@ def constraint_settings(context, arc, edge, related_slew, constrained_slew):
     description = context.description
     output = description.observed(arc.related_pin)
     passes = arc.pin in description.storage_inputs and description.follows_while_open(output)
-    if arc.related_pin in TOKEN.findall(description.function(output)):
+    if description.reads(output, arc.related_pin):
 
         # the output follows the related pin's return edge too, so the window opens later
         settled = start + 1.5 * span

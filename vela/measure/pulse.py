@@ -1,4 +1,3 @@
-from vela.cells import TOKEN
 from vela.context import CharacterisationError
 from vela.measure.common import CONSTRAINT_LOAD, DATA_SLEW, STARTUP, arc_prefix, pwl, settle
 from vela.measure.constraint import held_sources, search_row
@@ -87,7 +86,7 @@ def pulse_settings(context, arc, edge, slew):
     output = description.observed(arc.related_pin)
     pulse_level = 1 if high else 0
     target = 1 if edge.output_edge == "rise" else 0
-    if (arc.related_pin in TOKEN.findall(description.function(output))
+    if (description.reads(output, arc.related_pin)
             and all(description.output_level(output, value, {arc.related_pin: pulse_level}) == target
                     for value in (0, 1))):
 
