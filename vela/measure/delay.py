@@ -12,6 +12,9 @@ COMBINATIONAL = ("combinational",)
 BUILT = CLOCKED + ASYNCHRONOUS + COMBINATIONAL
 UNATE = ("positive_unate", "negative_unate")
 
+# spans from one active edge of the related pin to the next
+CYCLE = 2.5
+
 
 def table_names(description, arc):
     """(table, kind) of each delay and transition table of an arc, kind without the arc's prefix."""
@@ -44,7 +47,10 @@ def delay_point(context, arc, slew, load, key):
     """One load's stimulus: the related pin captures before each measured edge, then measures it.
 
     Each input takes the level of the last measured edge at first, so that the first
-    capture stores the opposite of the first measured edge.
+    capture stores the opposite of the first measured edge. The related pin stays
+    inactive for a span and a half before each measured edge, and the other inputs
+    change a full span before that edge, so that they settle well outside its setup
+    window and half a span after the closing edge before it.
     """
     if arc.timing_type in ASYNCHRONOUS:
         return asynchronous_point(context, arc, slew, load, key)
@@ -58,12 +64,19 @@ def delay_point(context, arc, slew, load, key):
     active = 1 if arc.timing_type == "rising_edge" else 0
     related_edge = "rise" if active else "fall"
     levels = input_levels(context, arc)
-    count = 2 * len(arc.edges) + 1
     span = settle(related_ramp, load)
     start = related_ramp / 2 + STARTUP
-    related = [(start + k * span, active if k % 2 == 0 else 1 - active, related_ramp) for k in range(count)]
-    stop = start + count * span
+
+    # active edges a cycle apart, each but the last followed by the inactive edge
+    captures = [start + index * CYCLE * span for index in range(len(arc.edges) + 1)]
+    related = []
+    for capture in captures[:-1]:
+        related += [(capture, active, related_ramp), (capture + span, 1 - active, related_ramp)]
+    related.append((captures[-1], active, related_ramp))
+    stop = captures[-1] + span
     sources = {arc.related_pin: pwl(1 - active, related, vdd)}
+
+    # other inputs a span before each measured edge
     for pin in context.description.inputs:
         if pin == arc.related_pin:
             continue
@@ -71,19 +84,18 @@ def delay_point(context, arc, slew, load, key):
         changes = []
         for index, state in enumerate(levels):
             if state[pin] != level:
-                changes.append((start + (2 * index + 1.5) * span, state[pin], data_ramp))
+                changes.append((captures[index + 1] - span, state[pin], data_ramp))
                 level = state[pin]
         sources[pin] = pwl(levels[-1][pin], changes, vdd)
+
     edges = []
     for index, (edge, name) in enumerate(zip(arc.edges, edge_names(arc))):
-        after = start + (2 * index + 1.5) * span
-        window_start = start + (2 * index + 2) * span
-        window_end = start + (2 * index + 3) * span if index + 1 < len(arc.edges) else stop + related_ramp / 2
+        measured = captures[index + 1]
         first, second = context.transition_levels(edge.edge == "rise")
-        edges.append(dict(name=name, related=related_edge, output=edge.edge, after=number(after),
+        edges.append(dict(name=name, related=related_edge, output=edge.edge, after=number(measured - span),
                           first=number(first), second=number(second),
-                          window=(number(window_start - related_ramp / 2),
-                                  number(window_end - related_ramp / 2))))
+                          window=(number(measured - related_ramp / 2),
+                                  number(measured + span - related_ramp / 2))))
     return dict(key=key, slew=number(slew), load=number(load), stop=number(stop), edges=edges,
                 sources=sources, related=arc.related_pin, output=arc.pin)
 
