@@ -83,7 +83,7 @@ Measurements
      - Method
    * - cell_rise, cell_fall, rise_transition, fall_transition
      - 7 slews geometric from 5 ps to 1.5 ns, 7 loads geometric from 0.5 fF to max_capacitance
-     - one transient a grid point with three clock edges: the first sets Q low, the second captures D = 1, the third D = 0. One ngspice process runs a row of the table.
+     - one transient a grid point with three clock edges: the first sets Q low, the second captures D = 1, the third D = 0. A settling span is the clock ramp plus 0.6 ns plus 40 kOhm times the load. The active clock edges are 2.5 spans apart and the inactive edge follows each by one span. D and the side pins change a full span before each measured edge, so they settle outside the setup window of every cell of the set. One ngspice process runs a row of the table.
    * - combinational arcs (D to Q of dlxtp_1, CLK to GCLK of dlclkp_2)
      - as the clocked delays
      - the side pins held at the record's levels (GATE = 1), and the related pin rising a settling span after the start and falling a span later. A negative_unate arc starts high. The output follows each edge from the operating point, so no storing edge comes first.
@@ -107,7 +107,7 @@ Measurements
      - supply charge of VPWR and VPB over each edge times Vdd, less mean leakage. A clock pulse with D low first stores Q low, and the deck fails unless Q is still low at the end, so that no clock edge captures a new value
    * - internal_power of Q related to CLK
      - the delay grid
-     - supply charge over the clock edge that switches Q times Vdd, less the load's C Vdd^2 on the rise and mean leakage. The clock edge's own energy is inside this figure.
+     - supply charge over the span from the clock edge that switches Q times Vdd, less the load's C Vdd^2 on the rise and mean leakage over the span. The clock edge's own energy is inside this figure.
    * - leakage_power
      - every state of the leakage pins that the storage can hold: 8 for dfxtp_1, 12 for dfrtp_4, whose active clear forbids Q high, 6 for dlxtp_1, whose open latch gives Q = D, and 6 for dlclkp_2, whose GCLK is low while CLK is low
      - a transient sets the state, with a clear pin inactive while the clock stores and set to its level afterwards, and its last node voltages seed ``.nodeset`` for an operating point. Power is the sum of V x I over VPWR, VPB and the inputs at Vdd.
