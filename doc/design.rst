@@ -101,7 +101,7 @@ Measurements
      - the same bisection on the pulse width at the 50% points, one deck for each level and data value along the slews, for both data values, writing the wider. A pulse narrower than its ramp is a triangle that turns before the far rail. The low CLK pulse of dlclkp_2 opens the latch. With GATE = 1 GCLK must rise at its closing edge. With GATE = 0 the latch held 1, so GCLK falls with the pulse's first edge, which is the edge timed, and must stay within 10% of the low rail after the closing edge.
    * - pin capacitance
      - 50 ps slew
-     - charge through the pin's source over each edge, divided by Vdd, with the other input held low
+     - charge through the pin's source over each edge, divided by Vdd, with the other inputs at the first levels, low before high, that store Q low (DE = 1 on edfxtp_1, RESET_B = 1 on dfrtp_4)
    * - internal_power of CLK and D
      - the 7 slews
      - supply charge of VPWR and VPB over each edge times Vdd, less mean leakage. A clock pulse with D low first stores Q low, and the deck fails unless Q is still low at the end, so that no clock edge captures a new value
