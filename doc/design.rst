@@ -89,7 +89,7 @@ Measurements
      - the side pins held at the record's levels (GATE = 1), and the related pin rising a settling span after the start and falling a span later. A negative_unate arc starts high. The output follows each edge from the operating point, so no storing edge comes first.
    * - setup_rising, hold_rising of D
      - 9 x 9 over related and constrained slew, spaced evenly in log(slew + 100 ps), load 0.5 fF
-     - bisection in the deck's own control loop to 0.5 ps, one deck a table row (see Predicted bisection). A trial passes when Q crosses 50% before the clock edge plus 1.1 times the reference delay, measured in the same deck with the data far from the edge, and Q ends within 10% of its new rail. Hold also requires that Q stays within 10% of the rail after it settles. Where the correct result has no output edge (GATE setup and hold on dlclkp_2, DE setup and hold on edfxtp_1 while DE keeps the stored value, removal on dfrtp_4), there is no delay to push out, so the 10% glitch limit alone decides, for setup and recovery as for hold and removal. The setup of dlxtp_1 pushes out the D to Q delay, because Q follows D while GATE is open. Its reference is the D to Q delay with D far from the closing edge, its limit time follows the D edge, and the D edge comes only once GATE has finished opening. Where the output follows the constrained pin while the latch is open (the holds of dlxtp_1), the hold's glitch window opens one settling span after the data change that precedes the closing edge. Where the output follows the related pin as well (GCLK of dlclkp_2), the window opens half a span after the related pin's return edge, so that the GCLK pulse of the first CLK edge lies before it.
+     - bisection in the deck's own control loop to 0.5 ps, one deck a table row (see Predicted bisection). A trial passes when Q crosses 50% before the clock edge plus 1.1 times the reference delay, measured in the same deck with the data far from the edge, and Q ends within 10% of its new rail. Hold also requires that Q stays within 10% of the rail after it settles. Where the correct result has no output edge (GATE setup and hold on dlclkp_2, DE setup and hold on edfxtp_1 while DE keeps the stored value, removal on dfrtp_4), there is no delay to push out, so the 10% glitch limit alone decides, for setup and recovery as for hold and removal. The setup of dlxtp_1 pushes out the D to Q delay, because Q follows D while GATE is open. Its reference is the D to Q delay with D a settling span or more after GATE's opening edge and far from the closing edge, and its limit time follows the D edge. Nearer the opening edge the latch's internal clock is still switching. Where the output follows the constrained pin while the latch is open (the holds of dlxtp_1), the hold's glitch window opens one settling span after the data change that precedes the closing edge. Where the output follows the related pin as well (GCLK of dlclkp_2), the window opens half a span after the related pin's return edge, so that the GCLK pulse of the first CLK edge lies before it.
    * - recovery_rising, removal_rising of a clear pin
      - as setup and hold
      - the setup and hold stimuli with the clear pin as the moving edge and D = 1. Recovery starts with the clear active, so the cell holds 0, and pushes out the clock to Q rise. Removal first stores 1 with the clock, clears it, and then releases the clear around the clock edge. Its correct result has no output edge, so the glitch limit alone decides. The glitch window opens one settling span after the clear, and the released edge can come no earlier, so a late clock edge that captures D = 1 is a rising Q inside the window.

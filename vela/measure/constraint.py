@@ -161,8 +161,10 @@ def constraint_settings(context, arc, edge, related_slew, constrained_slew):
         if passes:
 
             # The output follows the moving edge while the related pin holds the latch
-            # open, so the edge comes once it has finished opening.
-            earliest += related_ramp / 2
+            # open, so the edge comes a settling span after it opens. Nearer the opening
+            # edge the latch's internal clock is still switching, and the reference D to
+            # Q delay taken there is off by up to 30 ps.
+            earliest += span
         capture = max(start + 2 * span, earliest + passing + constrained_ramp)
         fixed = []
         sign = -1
