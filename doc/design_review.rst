@@ -207,3 +207,13 @@ One review round read the requirements and the first plan of the architecture be
      - minor
      - The stand-in is the signed change at each sign, and the absolute value only screens.
      - ``tests/test_constraint_search.py::test_opposite_signs_keep_both_signs``.
+   * - R40
+     - The delay deck changed D half a span before the measured clock edge, inside edfxtp_1's setup at small slews (cell_fall 370.9 against 323.7 ps).
+     - serious
+     - Data and side pins change a full span before it.
+     - ``tests/test_delay_stimulus.py``
+   * - R41
+     - dlxtp_1's setup took its reference D to Q delay 21 ps after GATE opened, while the latch still switched (fall_constraint 31.9 against 36.8 ps).
+     - serious
+     - The D edge comes a settling span after the opening.
+     - ``tests/test_latch_setup.py``
