@@ -83,7 +83,7 @@ Measurements
      - Method
    * - cell_rise, cell_fall, rise_transition, fall_transition
      - 7 slews geometric from 5 ps to 1.5 ns, 7 loads geometric from 0.5 fF to max_capacitance
-     - one transient a grid point with three clock edges: the first sets Q low, the second captures D = 1, the third D = 0. A settling span is the clock ramp plus 0.6 ns plus 40 kOhm times the load. The active clock edges are 2.5 spans apart and the inactive edge follows each by one span. D and the side pins change a full span before each measured edge, so they settle outside the setup window of every cell of the set. One ngspice process runs a row of the table.
+     - one transient a grid point with three clock edges: the first sets Q low, the second captures D = 1, the third D = 0. A settling span is the clock ramp plus 0.6 ns plus 40 kOhm times the load. The active clock edges are 3.5 spans apart and the inactive edge follows each by one span. D and the side pins change two spans before each measured edge, so they settle outside the setup window of every cell of the set and their own supply current has died down before the energy window opens. One ngspice process runs a row of the table.
    * - combinational arcs (D to Q of dlxtp_1, CLK to GCLK of dlclkp_2)
      - as the clocked delays
      - the side pins held at the record's levels (GATE = 1), and the related pin rising a settling span after the start and falling a span later. A negative_unate arc starts high. The output follows each edge from the operating point, so no storing edge comes first.

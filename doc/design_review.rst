@@ -210,7 +210,7 @@ One review round read the requirements and the first plan of the architecture be
    * - R40
      - The delay deck changed D half a span before the measured clock edge, inside edfxtp_1's setup at small slews (cell_fall 370.9 against 323.7 ps).
      - serious
-     - Data and side pins change a full span before it.
+     - Data and side pins change two spans before it.
      - ``tests/test_delay_stimulus.py``
    * - R41
      - dlxtp_1's setup took its reference D to Q delay 21 ps after GATE opened, while the latch still switched (fall_constraint 31.9 against 36.8 ps).

@@ -12,8 +12,12 @@ COMBINATIONAL = ("combinational",)
 BUILT = CLOCKED + ASYNCHRONOUS + COMBINATIONAL
 UNATE = ("positive_unate", "negative_unate")
 
+# The other inputs change this many spans before each measured edge. At one span the
+# falling D of edfxtp_1 still draws 2.4% of the Q fall energy inside the window.
+LEAD = 2.0
+
 # spans from one active edge of the related pin to the next
-CYCLE = 2.5
+CYCLE = 1.5 + LEAD
 
 
 def table_names(description, arc):
@@ -47,10 +51,9 @@ def delay_point(context, arc, slew, load, key):
     """One load's stimulus: the related pin captures before each measured edge, then measures it.
 
     Each input takes the level of the last measured edge at first, so that the first
-    capture stores the opposite of the first measured edge. The related pin stays
-    inactive for a span and a half before each measured edge, and the other inputs
-    change a full span before that edge, so that they settle well outside its setup
-    window and half a span after the closing edge before it.
+    capture stores the opposite of the first measured edge. The related pin is active
+    for a span, and the other inputs change half a span after its closing edge and LEAD
+    spans before the measured edge, so that they settle well outside its setup window.
     """
     if arc.timing_type in ASYNCHRONOUS:
         return asynchronous_point(context, arc, slew, load, key)
@@ -76,7 +79,7 @@ def delay_point(context, arc, slew, load, key):
     stop = captures[-1] + span
     sources = {arc.related_pin: pwl(1 - active, related, vdd)}
 
-    # other inputs a span before each measured edge
+    # other inputs LEAD spans before each measured edge
     for pin in context.description.inputs:
         if pin == arc.related_pin:
             continue
@@ -84,7 +87,7 @@ def delay_point(context, arc, slew, load, key):
         changes = []
         for index, state in enumerate(levels):
             if state[pin] != level:
-                changes.append((captures[index + 1] - span, state[pin], data_ramp))
+                changes.append((captures[index + 1] - LEAD * span, state[pin], data_ramp))
                 level = state[pin]
         sources[pin] = pwl(levels[-1][pin], changes, vdd)
 
@@ -92,7 +95,8 @@ def delay_point(context, arc, slew, load, key):
     for index, (edge, name) in enumerate(zip(arc.edges, edge_names(arc))):
         measured = captures[index + 1]
         first, second = context.transition_levels(edge.edge == "rise")
-        edges.append(dict(name=name, related=related_edge, output=edge.edge, after=number(measured - span),
+        edges.append(dict(name=name, related=related_edge, output=edge.edge,
+                          after=number(measured - LEAD * span),
                           first=number(first), second=number(second),
                           window=(number(measured - related_ramp / 2),
                                   number(measured + span - related_ramp / 2))))
