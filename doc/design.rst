@@ -105,9 +105,9 @@ Measurements
    * - internal_power of CLK and D
      - the 7 slews
      - supply charge of VPWR and VPB over each edge times Vdd, less mean leakage. A clock pulse with D low first stores Q low, and the deck fails unless Q is still low at the end, so that no clock edge captures a new value
-   * - internal_power of Q related to CLK
+   * - internal_power of an output, one group related to the pin of each delay arc that switches it (CLK, RESET_B to Q of dfrtp_4, D and GATE to Q of dlxtp_1)
      - the delay grid
-     - supply charge over the span from the clock edge that switches Q times Vdd, less the load's C Vdd^2 on the rise and mean leakage over the span. The clock edge's own energy is inside this figure.
+     - supply charge over the span from the related pin's edge that switches the output times Vdd, less the load's C Vdd^2 on the rise and mean leakage over the span, from the arc's own delay deck. The related edge's own energy is inside this figure.
    * - leakage_power
      - every state of the leakage pins that the storage can hold: 8 for dfxtp_1, 12 for dfrtp_4, whose active clear forbids Q high, 6 for dlxtp_1, whose open latch gives Q = D, and 6 for dlclkp_2, whose GCLK is low while CLK is low
      - a transient sets the state, with a clear pin inactive while the clock stores and set to its level afterwards, and its last node voltages seed ``.nodeset`` for an operating point. Power is the sum of V x I over VPWR, VPB and the inputs at Vdd.
@@ -338,7 +338,7 @@ Checks
    * - leakage of each state
      - mean power of all sources over the last 0.1 s of a 1 s transient hold in the state, set by clocking
      - 0.1%
-   * - output internal energy, rise and fall
+   * - output internal energy, rise and fall, of the first arc related to the storage clock (GATE to Q on dlxtp_1)
      - one clock edge at the middle slew and the smallest load whose C Vdd^2 reaches the rise energy, over a longer window, less Vdd times the charge measured into the load on a rise and less the end state's hold leakage
      - 1%
    * - removal of each clear or preset pin

@@ -14,7 +14,7 @@ from vela.kit import Kit, corner, trimmed_models
 from vela.liberty import readback, writer
 from vela.liberty import sigma as sigma_groups
 from vela.liberty.header import read_header
-from vela.measure import common, constraint, delay
+from vela.measure import common, constraint, delay, power
 from vela.variation import transistors
 from vela.variation.montecarlo import delay as delay_samples
 from vela.variation.sensitivity import constraint as constraint_sensitivity
@@ -242,7 +242,8 @@ def synthetic_result(description, header):
             "constraint_slews": constraint_slews, "max_capacitance": loads[-1],
             "delay": delays, "constraint": constraints,
             "capacitance": {f"{pin}_{edge}": 2e-15 for pin in description.inputs for edge in ("rise", "fall")},
-            "output_energy": {edge: np.full((3, 3), 1e-14).tolist() for edge in ("rise", "fall")},
+            "output_energy": {key: np.full((3, 3), 1e-14 * (number_ + 1)).tolist() for number_, (_, _, key)
+                              in enumerate(power.energy_keys(description, description.arcs_of("delay")))},
             "input_energy": {f"{pin}_{edge}": [1e-15] * 3 for pin in description.inputs
                              for edge in ("rise", "fall")},
             "leakage": [{"when": "CLK", "power": 1e-9}]}

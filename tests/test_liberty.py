@@ -315,6 +315,7 @@ def gate_library(result, header, lef, tmp_path_factory):
     leakage = [when(state) for state in latch.leakage_states()]
     data = renamed(result, latch.cell, {"CLK": "GATE", "D": "D"}, leakage)
     data["delay"].update({f"Q_GATE_{kind}": value for kind, value in result["delay"].items()})
+    data["output_energy"].update({f"Q_GATE_{edge}": value for edge, value in result["output_energy"].items()})
     data["constraint"] = {key: value for key, value in result["constraint"].items() if "low" not in key}
     cells.append(writer.cell_group(data, header, writer.cell_area(lef, latch.cell), description=latch))
     name = f"vela_sky130_fd_sc_hd__{CORNER}"

@@ -8,6 +8,7 @@ from vela.cells import when
 from vela.context import TRANSIENT_OPTIONS, CharacterisationError
 from vela.measure.common import CONSTRAINT_LOAD, pwl
 from vela.measure.leakage import leakage_output
+from vela.measure.power import energy_keys
 from vela.netlist import read_subcircuit
 from vela.spice import DECKS, Job, number
 
@@ -156,9 +157,10 @@ def read_result(context, result):
                                       f"capacitance {key}")
             input_energy[key] = table(entry(entry(result, "input_energy"), key, "input_energy "),
                                       (len(slews),), f"input_energy {key}")
-    output_energy = {edge: table(entry(entry(result, "output_energy"), edge, "output_energy "),
-                                 (len(slews), len(loads)), f"output_energy {edge}")
-                     for edge in ("rise", "fall")}
+    keys = clocked_energy(description)
+    output_energy = {edge: table(entry(entry(result, "output_energy"), key, "output_energy "),
+                                 (len(slews), len(loads)), f"output_energy {key}")
+                     for edge, key in keys.items()}
 
     leakage = {}
     states = entry(result, "leakage")
@@ -174,6 +176,23 @@ def read_result(context, result):
         raise CrosscheckError(f"leakage states {sorted(leakage)} are not {sorted(expected)}")
     return dict(slews=slews, loads=loads, capacitance=capacitance, input_energy=input_energy,
                 output_energy=output_energy, leakage=leakage)
+
+
+def clocked_energy(description):
+    """The result's output energy key of each edge of the first arc related to the storage clock.
+
+    The capture deck switches the output with an edge of the storage clock, so on a
+    latch it checks the GATE to Q energy and not that of the first arc, D to Q.
+    """
+    arcs = [arc for arc in description.arcs_of("delay") if arc.related_pin == description.storage_clock]
+    if not arcs:
+        raise CrosscheckError(f"{description.path}: no delay arc is related to the storage clock "
+                              f"{description.storage_clock}")
+    keys = {edge.edge: key for _, edge, key in energy_keys(description, arcs[:1])}
+    if sorted(keys) != ["fall", "rise"] or len(arcs[0].edges) != 2:
+        raise CrosscheckError(f"{description.path}: {arcs[0].related_pin} to {arcs[0].pin} does not "
+                              f"measure one rise and one fall of the output")
+    return {edge: keys[edge] for edge in ("rise", "fall")}
 
 
 def energy_point(figures, vdd):
@@ -380,6 +399,17 @@ def window_energy(context, results, prefix, measure, powers):
     return energy - powers[when(measure["final"])] * measure["duration"]
 
 
+def output_seconds(context, points, results, load, powers):
+    """The second value of the output energy of each edge of the capture deck."""
+    seconds = {}
+    for point in points:
+        measure = point["windows"][0]
+        prefix = f"{point['key']}_{measure['name']}"
+        check_swing(context, results, prefix, load, point["edge"] == "rise")
+        seconds[point["edge"]] = window_energy(context, results, prefix, measure, powers)
+    return seconds
+
+
 def check_swing(context, results, prefix, load, rising):
     """The output made its whole edge inside the window, seen at both ends and in the load."""
     check_level(context, measured(results, f"{prefix}_initial"), 0 if rising else 1,
@@ -473,12 +503,8 @@ def check(context, result):
 
     # internal energy at one grid point
     output_energy = []
-    for point in output_points:
-        edge = point["edge"]
-        measure = point["windows"][0]
-        prefix = f"{point['key']}_{measure['name']}"
-        check_swing(context, output_results, prefix, load, edge == "rise")
-        second = window_energy(context, output_results, prefix, measure, powers)
+    seconds = output_seconds(context, output_points, output_results, load, powers)
+    for edge, second in seconds.items():
         output_energy.append(make_row(
             cell, "energy", f"output {edge}", f"{description.storage_clock} slew {picoseconds(slew)}, "
             f"load {load * 1e15:.4g} fF", figures["output_energy"][edge][row, column],

@@ -7,6 +7,7 @@ from vela.checks.crosscheck import CrosscheckError, finite
 from vela.liberty import header as headers
 from vela.liberty import readback
 from vela.measure.common import arc_prefix
+from vela.measure.power import energy_keys
 
 
 def grid_table(axes, values, name):
@@ -43,6 +44,14 @@ class ResultTables:
         slews = self.entry("constraint_slews")
         return grid_table((slews, slews), self.entry("constraint", table), table)
 
+    def energy(self, arc, edge):
+        keys = [key for _, measured, key in energy_keys(self.description, [arc]) if measured.edge == edge]
+        if len(keys) != 1:
+            raise CrosscheckError(f"{self.source}: {arc.related_pin} to {arc.pin} measures the {edge} "
+                                  f"of the output {len(keys)} times")
+        return grid_table((self.entry("slews"), self.entry("loads")), self.entry("output_energy", keys[0]),
+                          f"output_energy {keys[0]}")
+
 
 class LibraryTables:
     """The product's tables of one cell from a written library, found by pin, related pin and timing_type."""
@@ -65,6 +74,7 @@ class LibraryTables:
         self.templates = readback.templates(library)
         self.time = self.unit(library, "time_unit", "s")
         self.capacitance = self.unit(library, "capacitive_load_unit", "F")
+        self.energy_unit = self.capacitance * self.unit(library, "voltage_unit", "V") ** 2
 
     def unit(self, library, name, base):
         value = library.get(name)
@@ -94,8 +104,24 @@ class LibraryTables:
 
     def table(self, arc, kind, variables, scales):
         timing, place = self.timing(arc)
-        place = f"{place} {kind}"
-        groups = [group for group in timing.get_groups(kind) if group.get("sigma_type") is None]
+        return self.lookup(timing, f"{place} {kind}", kind, variables, scales, self.time)
+
+    def energy(self, arc, edge):
+        """The output's internal energy related to the arc's related pin, for one output edge."""
+        place = f"{self.cell_name} pin {arc.pin} internal_power related to {arc.related_pin}"
+        pins = self.cell.get_groups("pin", arc.pin)
+        if len(pins) != 1:
+            raise CrosscheckError(f"{self.path}: {len(pins)} pin groups {arc.pin} in {self.cell_name}")
+        found = [group for group in pins[0].get_groups("internal_power")
+                 if readback.text(group.get("related_pin")) == arc.related_pin]
+        if len(found) != 1:
+            raise CrosscheckError(f"{self.path}: {place}: {len(found)} groups")
+        return self.lookup(found[0], f"{place} {edge}_power", f"{edge}_power", readback.OUTPUT_POWER_VARIABLES,
+                           (self.time, self.capacitance), self.energy_unit)
+
+    def lookup(self, owner, place, kind, variables, scales, value_scale):
+        """The nominal table of that kind in the owner group, on the axes of its template."""
+        groups = [group for group in owner.get_groups(kind) if group.get("sigma_type") is None]
         if len(groups) != 1:
             raise CrosscheckError(f"{self.path}: {place}: " + ("missing" if not groups else
                                                                f"written {len(groups)} times"))
@@ -118,7 +144,7 @@ class LibraryTables:
             if source.get(key) is None:
                 raise CrosscheckError(f"{self.path}: {place}: no {key}")
             axes.append(np.ravel(source.get_array(key)) * scale)
-        values = np.asarray(group.get_array("values"), dtype=float) * self.time
+        values = np.asarray(group.get_array("values"), dtype=float) * value_scale
 
         # a one-dimensional table parses as a single row
         if len(variables) == 1 and values.ndim == 2 and values.shape[0] == 1:

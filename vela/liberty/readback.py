@@ -7,6 +7,7 @@ from liberty.parser import parse_liberty
 from vela.cells import describe
 from vela.measure import delay
 from vela.measure.common import arc_prefix, family
+from vela.measure.power import energy_keys
 
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
@@ -84,13 +85,11 @@ def expected_tables(result, header, description=None):
                 tables.append(Table(arc.pin, "timing", arc.related_pin, arc.timing_type, f"{edge}_constraint",
                                     CONSTRAINT_VARIABLES, (constraint_slews, constraint_slews), values))
 
-    # internal energy
-    for output in description.outputs:
-        arcs = [arc for arc in description.arcs_of("delay") if arc.pin == output]
-        for edge in ("rise", "fall"):
-            tables.append(Table(output, "internal_power", arcs[0].related_pin, "", f"{edge}_power",
-                                OUTPUT_POWER_VARIABLES, (slews, loads),
-                                np.asarray(result["output_energy"][edge]) / energy))
+    # internal energy of each delay arc
+    for arc, edge, key in energy_keys(description, description.arcs_of("delay")):
+        tables.append(Table(arc.pin, "internal_power", arc.related_pin, "", f"{edge.edge}_power",
+                            OUTPUT_POWER_VARIABLES, (slews, loads),
+                            np.asarray(result["output_energy"][key]) / energy))
     for pin in description.inputs:
         for edge in ("rise", "fall"):
             tables.append(Table(pin, "internal_power", "", "", f"{edge}_power",

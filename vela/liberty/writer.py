@@ -6,6 +6,7 @@ import numpy as np
 
 from vela.cells import describe
 from vela.measure.common import arc_prefix, family
+from vela.measure.power import energy_keys
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.PackageLoader("vela", "liberty"),
@@ -105,6 +106,17 @@ def cell_group(result, header, area, sigma=None, description=None):
                   rows(result["input_energy"][f"{pin}_{edge}"], energy))
             for edge in ("rise", "fall")]}
 
+    def output_power(arc):
+        """One internal_power group for the arc, a table for each output edge that it measures."""
+        found = [(edge.edge, key) for _, edge, key in energy_keys(description, [arc])]
+        edges = [edge for edge, _ in found]
+        if len(set(edges)) != len(edges):
+            raise LibertyError(f"{description.path}: {arc.related_pin} to {arc.pin} measures an output edge "
+                             f"in more than one side state, and internal_power holds one table an edge")
+        return {"related": arc.related_pin, "tables": [
+            table(f"{edge}_power", OUTPUT_POWER_TEMPLATE, [slews, loads],
+                  rows(result["output_energy"][key], energy)) for edge, key in found]}
+
     def input_attributes(pin, is_clock):
         rise = result["capacitance"][f"{pin}_rise"]
         fall = result["capacitance"][f"{pin}_fall"]
@@ -155,9 +167,7 @@ def cell_group(result, header, area, sigma=None, description=None):
                                function_attribute(pin): f'"{description.function(name)}"',
                                "max_capacitance": figure(result["max_capacitance"] / capacitance),
                                "max_transition": figure(transitions.max() / time)},
-                "power": [{"related": arcs[0].related_pin, "tables": [
-                    table(f"{edge}_power", OUTPUT_POWER_TEMPLATE, [slews, loads],
-                          rows(result["output_energy"][edge], energy)) for edge in ("rise", "fall")]}],
+                "power": [output_power(arc) for arc in written if arc.kind == "delay" and arc.pin == name],
                 "timings": timings})
         else:
             attributes = {"internal_node": f'"{pin["internal_node"]}"'} if "internal_node" in pin else {}

@@ -28,7 +28,8 @@ def characterise(context):
     charges, pin_capacitance = capacitance.input_tables(context, slews, counts)
     leak = leakage.leakage(context, counts)
     mean_leakage = float(np.mean([state["power"] for state in leak]))
-    output_energy = power.output_energy(context, delays, slews, loads, mean_leakage)
+    measured = [arc for arc in context.description.arcs_of("delay") if arc.timing_type in delay.BUILT]
+    output_energy = power.output_energy(context, delays, slews, loads, mean_leakage, measured)
     input_energy = power.input_energy(context, charges, slews, mean_leakage)
     description = context.description
     first = description.arcs_of("delay")[0]
