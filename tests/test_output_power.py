@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
 LIBRARY = ROOT / "lib" / f"vela_sky130_fd_sc_hd__{CORNER}.lib"
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
+CLEARED = "sky130_fd_sc_hd__dfrtp_4"
 
 
 def cell_context(cell):
@@ -72,3 +73,15 @@ def test_an_output_edge_measured_in_two_side_states_is_refused():
     header = read_header(Kit().liberty(CORNER), [result["cell"]])
     with pytest.raises(writer.LibertyError, match="one table an edge"):
         writer.cell_group(result, header, 1.0, description=changed)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss spec:build:dfrtp_4/tt_025C_1v80: the committed dfrtp_4 "
+                                       "was built before each delay arc had its internal_power group")
+def test_clear_arc_has_its_energy_group():
+    description = cell_context(CLEARED).description
+    arc = related_arc(description, "RESET_B")
+    tables = product.LibraryTables(LIBRARY, CLEARED, CORNER)
+    axes, values = tables.energy(arc, "fall")
+    delay_axes, _ = tables.delay(arc, "cell_fall")
+    assert all(np.array_equal(one, other) for one, other in zip(axes, delay_axes))
+    assert np.all(values > 0)
