@@ -71,10 +71,10 @@ class LibraryTables:
         if len(cells) != 1:
             raise CrosscheckError(f"{path}: {len(cells)} cell groups {cell}")
         self.cell = cells[0]
+        self.library = library
         self.templates = readback.templates(library)
         self.time = self.unit(library, "time_unit", "s")
         self.capacitance = self.unit(library, "capacitive_load_unit", "F")
-        self.energy_unit = self.capacitance * self.unit(library, "voltage_unit", "V") ** 2
 
     def unit(self, library, name, base):
         value = library.get(name)
@@ -116,8 +116,9 @@ class LibraryTables:
                  if readback.text(group.get("related_pin")) == arc.related_pin]
         if len(found) != 1:
             raise CrosscheckError(f"{self.path}: {place}: {len(found)} groups")
+        energy_unit = self.capacitance * self.unit(self.library, "voltage_unit", "V") ** 2
         return self.lookup(found[0], f"{place} {edge}_power", f"{edge}_power", readback.OUTPUT_POWER_VARIABLES,
-                           (self.time, self.capacitance), self.energy_unit)
+                           (self.time, self.capacitance), energy_unit)
 
     def lookup(self, owner, place, kind, variables, scales, value_scale):
         """The nominal table of that kind in the owner group, on the axes of its template."""
