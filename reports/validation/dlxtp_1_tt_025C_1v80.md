@@ -1,12 +1,12 @@
 # Sigma against Monte Carlo at tt_025C_1v80
 
-Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dlxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 7584592. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
+Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dlxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 227efa5. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
 
 The reference is the sensitivity path's quadratic response q under the kit's own sigmas (reports/pelgrom/tt_025C_1v80/kit_sigma.json, sha256 ded10e21a03f) plus the plain semi-deviation of the samples less that of q at their recorded shifts. Standard errors are bootstrap over the samples (2000 resamples, seed 20261223), with the kit sigmas' own error added. The correlation of q at the recorded shifts with the measured values shows how much of the sampling error the control removes. The bound is 20% of the reference or 1 ps, whichever is larger.
 
 ## dlxtp_1
 
-200 samples, --seed 1, 1600 transients in 235 s wall (vela montecarlo).
+200 samples, --seed 1, 1600 transients in 252 s wall (vela montecarlo).
 
 ### Recorded shifts
 
@@ -75,38 +75,38 @@ Variance ratio mean(x^2) / kit sigma^2, bounds at 0.1% for the whole run divided
 | D combinational fall_transition | late | 1.5 | 0.0005 | 0.303 | 0.308 | 0.017 | 0.267 | 0.021 | 0.9554 | 1.000 | -1.7% | pass |
 | D combinational fall_transition | early | 1.5 | 0.160227 | 27.360 | 27.850 | 0.197 | 29.365 | 2.451 | 1.0000 | 5.570 | -1.8% | pass |
 | D combinational fall_transition | late | 1.5 | 0.160227 | 31.076 | 31.766 | 0.226 | 27.344 | 2.646 | 1.0000 | 6.353 | -2.2% | pass |
-| cell_rise | early | 0.005 | 0.0005 | 7.283 | 7.848 | 0.345 | 7.279 | 0.582 | 0.9777 | 1.570 | -7.2% | pass |
-| cell_rise | late | 0.005 | 0.0005 | 8.115 | 7.778 | 0.349 | 7.912 | 0.614 | 0.9777 | 1.556 | +4.3% | pass |
-| cell_rise | early | 0.005 | 0.160227 | 28.514 | 28.174 | 0.296 | 27.532 | 1.917 | 0.9999 | 5.635 | +1.2% | pass |
-| cell_rise | late | 0.005 | 0.160227 | 30.409 | 30.608 | 0.304 | 31.198 | 2.387 | 0.9999 | 6.122 | -0.6% | pass |
-| cell_rise | early | 1.5 | 0.0005 | 71.708 | 72.727 | 0.748 | 69.968 | 6.033 | 0.9999 | 14.545 | -1.4% | pass |
-| cell_rise | late | 1.5 | 0.0005 | 75.971 | 78.233 | 0.780 | 80.803 | 6.298 | 0.9999 | 15.647 | -2.9% | pass |
-| cell_rise | early | 1.5 | 0.160227 | 77.130 | 78.993 | 0.566 | 79.081 | 5.188 | 1.0000 | 15.799 | -2.4% | pass |
-| cell_rise | late | 1.5 | 0.160227 | 81.140 | 82.366 | 0.590 | 85.177 | 5.516 | 1.0000 | 16.473 | -1.5% | pass |
-| cell_fall | early | 0.005 | 0.0005 | 5.210 | 5.256 | 0.049 | 5.484 | 0.491 | 0.9999 | 1.051 | -0.9% | pass |
-| cell_fall | late | 0.005 | 0.0005 | 5.620 | 5.753 | 0.047 | 5.113 | 0.540 | 0.9999 | 1.151 | -2.3% | pass |
-| cell_fall | early | 0.005 | 0.160227 | 22.482 | 22.901 | 0.161 | 22.809 | 1.486 | 1.0000 | 4.580 | -1.8% | pass |
-| cell_fall | late | 0.005 | 0.160227 | 25.197 | 25.719 | 0.179 | 21.957 | 1.748 | 1.0000 | 5.144 | -2.0% | pass |
-| cell_fall | early | 1.5 | 0.0005 | 70.551 | 72.411 | 0.523 | 73.117 | 5.792 | 1.0000 | 14.482 | -2.6% | pass |
-| cell_fall | late | 1.5 | 0.0005 | 74.893 | 76.461 | 0.553 | 75.251 | 6.075 | 1.0000 | 15.292 | -2.1% | pass |
-| cell_fall | early | 1.5 | 0.160227 | 74.233 | 76.097 | 0.520 | 69.288 | 5.555 | 1.0000 | 15.219 | -2.5% | pass |
-| cell_fall | late | 1.5 | 0.160227 | 78.456 | 80.130 | 0.547 | 76.890 | 5.398 | 1.0000 | 16.026 | -2.1% | pass |
-| rise_transition | early | 0.005 | 0.0005 | 0.396 | 0.366 | 0.020 | 0.333 | 0.028 | 0.9279 | 1.000 | +8.1% | pass |
-| rise_transition | late | 0.005 | 0.0005 | 0.387 | 0.387 | 0.019 | 0.339 | 0.025 | 0.9279 | 1.000 | -0.2% | pass |
-| rise_transition | early | 0.005 | 0.160227 | 36.524 | 36.474 | 0.258 | 34.611 | 2.607 | 1.0000 | 7.295 | +0.1% | pass |
-| rise_transition | late | 0.005 | 0.160227 | 39.392 | 39.327 | 0.278 | 43.334 | 3.359 | 1.0000 | 7.865 | +0.2% | pass |
-| rise_transition | early | 1.5 | 0.0005 | 0.356 | 0.348 | 0.014 | 0.328 | 0.027 | 0.9746 | 1.000 | +2.1% | pass |
-| rise_transition | late | 1.5 | 0.0005 | 0.373 | 0.383 | 0.013 | 0.334 | 0.024 | 0.9746 | 1.000 | -2.4% | pass |
-| rise_transition | early | 1.5 | 0.160227 | 36.527 | 36.472 | 0.258 | 34.610 | 2.607 | 1.0000 | 7.294 | +0.2% | pass |
-| rise_transition | late | 1.5 | 0.160227 | 39.388 | 39.328 | 0.278 | 43.335 | 3.359 | 1.0000 | 7.866 | +0.2% | pass |
-| fall_transition | early | 0.005 | 0.0005 | 0.260 | 0.268 | 0.008 | 0.301 | 0.019 | 0.9946 | 1.000 | -3.3% | pass |
-| fall_transition | late | 0.005 | 0.0005 | 0.293 | 0.288 | 0.008 | 0.262 | 0.021 | 0.9946 | 1.000 | +1.7% | pass |
-| fall_transition | early | 0.005 | 0.160227 | 27.350 | 27.833 | 0.197 | 29.366 | 2.451 | 1.0000 | 5.567 | -1.7% | pass |
-| fall_transition | late | 0.005 | 0.160227 | 31.088 | 31.775 | 0.226 | 27.343 | 2.646 | 1.0000 | 6.355 | -2.2% | pass |
-| fall_transition | early | 1.5 | 0.0005 | 0.266 | 0.273 | 0.007 | 0.298 | 0.019 | 0.9970 | 1.000 | -2.4% | pass |
-| fall_transition | late | 1.5 | 0.0005 | 0.288 | 0.292 | 0.007 | 0.263 | 0.020 | 0.9970 | 1.000 | -1.2% | pass |
-| fall_transition | early | 1.5 | 0.160227 | 27.351 | 27.845 | 0.197 | 29.366 | 2.451 | 1.0000 | 5.569 | -1.8% | pass |
-| fall_transition | late | 1.5 | 0.160227 | 31.084 | 31.768 | 0.226 | 27.343 | 2.646 | 1.0000 | 6.354 | -2.2% | pass |
+| cell_rise | early | 0.005 | 0.0005 | 7.324 | 7.799 | 0.301 | 7.338 | 0.590 | 0.9923 | 1.560 | -6.1% | pass |
+| cell_rise | late | 0.005 | 0.0005 | 8.002 | 7.937 | 0.293 | 7.870 | 0.619 | 0.9923 | 1.587 | +0.8% | pass |
+| cell_rise | early | 0.005 | 0.160227 | 28.488 | 28.332 | 0.270 | 27.553 | 1.915 | 0.9999 | 5.666 | +0.5% | pass |
+| cell_rise | late | 0.005 | 0.160227 | 30.438 | 30.514 | 0.278 | 31.180 | 2.387 | 0.9999 | 6.103 | -0.2% | pass |
+| cell_rise | early | 1.5 | 0.0005 | 71.710 | 73.230 | 0.618 | 70.017 | 6.040 | 1.0000 | 14.646 | -2.1% | pass |
+| cell_rise | late | 1.5 | 0.0005 | 75.959 | 77.816 | 0.651 | 80.752 | 6.305 | 1.0000 | 15.563 | -2.4% | pass |
+| cell_rise | early | 1.5 | 0.160227 | 77.129 | 79.055 | 0.543 | 79.059 | 5.185 | 1.0000 | 15.811 | -2.4% | pass |
+| cell_rise | late | 1.5 | 0.160227 | 81.143 | 82.356 | 0.567 | 85.196 | 5.512 | 1.0000 | 16.471 | -1.5% | pass |
+| cell_fall | early | 0.005 | 0.0005 | 5.219 | 5.306 | 0.047 | 5.472 | 0.490 | 0.9999 | 1.061 | -1.6% | pass |
+| cell_fall | late | 0.005 | 0.0005 | 5.601 | 5.725 | 0.047 | 5.124 | 0.540 | 0.9999 | 1.145 | -2.2% | pass |
+| cell_fall | early | 0.005 | 0.160227 | 22.458 | 22.801 | 0.175 | 22.807 | 1.485 | 1.0000 | 4.560 | -1.5% | pass |
+| cell_fall | late | 0.005 | 0.160227 | 25.221 | 25.798 | 0.189 | 21.957 | 1.747 | 1.0000 | 5.160 | -2.2% | pass |
+| cell_fall | early | 1.5 | 0.0005 | 70.546 | 72.395 | 0.523 | 73.118 | 5.792 | 1.0000 | 14.479 | -2.6% | pass |
+| cell_fall | late | 1.5 | 0.0005 | 74.894 | 76.467 | 0.553 | 75.243 | 6.075 | 1.0000 | 15.293 | -2.1% | pass |
+| cell_fall | early | 1.5 | 0.160227 | 74.234 | 76.093 | 0.520 | 69.284 | 5.554 | 1.0000 | 15.219 | -2.4% | pass |
+| cell_fall | late | 1.5 | 0.160227 | 78.459 | 80.131 | 0.547 | 76.892 | 5.397 | 1.0000 | 16.026 | -2.1% | pass |
+| rise_transition | early | 0.005 | 0.0005 | 0.370 | 0.359 | 0.017 | 0.331 | 0.028 | 0.9627 | 1.000 | +3.1% | pass |
+| rise_transition | late | 0.005 | 0.0005 | 0.383 | 0.387 | 0.016 | 0.339 | 0.025 | 0.9627 | 1.000 | -0.9% | pass |
+| rise_transition | early | 0.005 | 0.160227 | 36.526 | 36.477 | 0.258 | 34.610 | 2.607 | 1.0000 | 7.295 | +0.1% | pass |
+| rise_transition | late | 0.005 | 0.160227 | 39.389 | 39.322 | 0.278 | 43.335 | 3.359 | 1.0000 | 7.864 | +0.2% | pass |
+| rise_transition | early | 1.5 | 0.0005 | 0.368 | 0.351 | 0.016 | 0.326 | 0.027 | 0.9627 | 1.000 | +4.8% | pass |
+| rise_transition | late | 1.5 | 0.0005 | 0.373 | 0.379 | 0.015 | 0.337 | 0.024 | 0.9627 | 1.000 | -1.6% | pass |
+| rise_transition | early | 1.5 | 0.160227 | 36.522 | 36.465 | 0.258 | 34.610 | 2.607 | 1.0000 | 7.293 | +0.2% | pass |
+| rise_transition | late | 1.5 | 0.160227 | 39.394 | 39.337 | 0.278 | 43.335 | 3.359 | 1.0000 | 7.867 | +0.1% | pass |
+| fall_transition | early | 0.005 | 0.0005 | 0.264 | 0.271 | 0.008 | 0.300 | 0.019 | 0.9960 | 1.000 | -2.6% | pass |
+| fall_transition | late | 0.005 | 0.0005 | 0.287 | 0.291 | 0.008 | 0.264 | 0.021 | 0.9960 | 1.000 | -1.2% | pass |
+| fall_transition | early | 0.005 | 0.160227 | 27.352 | 27.833 | 0.197 | 29.364 | 2.452 | 1.0000 | 5.567 | -1.7% | pass |
+| fall_transition | late | 0.005 | 0.160227 | 31.086 | 31.776 | 0.226 | 27.344 | 2.646 | 1.0000 | 6.355 | -2.2% | pass |
+| fall_transition | early | 1.5 | 0.0005 | 0.258 | 0.271 | 0.005 | 0.299 | 0.019 | 0.9984 | 1.000 | -4.8% | pass |
+| fall_transition | late | 1.5 | 0.0005 | 0.289 | 0.288 | 0.005 | 0.263 | 0.021 | 0.9984 | 1.000 | +0.4% | pass |
+| fall_transition | early | 1.5 | 0.160227 | 27.351 | 27.855 | 0.197 | 29.366 | 2.451 | 1.0000 | 5.571 | -1.8% | pass |
+| fall_transition | late | 1.5 | 0.160227 | 31.086 | 31.758 | 0.226 | 27.344 | 2.646 | 1.0000 | 6.352 | -2.1% | pass |
 
 ### Early and late order
 
@@ -130,19 +130,19 @@ Resolved where the reference early and late differ by more than 4.79 standard er
 | D combinational fall_transition | 0 | 6 | -3.918 | 0.300 | -13.06 | -3.729 | yes | agrees |
 | D combinational fall_transition | 6 | 0 | -0.008 | 0.032 | -0.25 | -0.011 | no | agrees |
 | D combinational fall_transition | 6 | 6 | -3.916 | 0.300 | -13.04 | -3.716 | yes | agrees |
-| cell_rise | 0 | 0 | +0.070 | 0.647 | +0.11 | -0.831 | no | agrees |
-| cell_rise | 0 | 6 | -2.434 | 0.530 | -4.59 | -1.895 | no | agrees |
-| cell_rise | 6 | 0 | -5.506 | 1.322 | -4.16 | -4.263 | no | agrees |
-| cell_rise | 6 | 6 | -3.373 | 0.904 | -3.73 | -4.010 | no | agrees |
-| cell_fall | 0 | 0 | -0.497 | 0.091 | -5.48 | -0.410 | yes | agrees |
-| cell_fall | 0 | 6 | -2.817 | 0.248 | -11.35 | -2.715 | yes | agrees |
-| cell_fall | 6 | 0 | -4.050 | 0.766 | -5.29 | -4.342 | yes | agrees |
-| cell_fall | 6 | 6 | -4.033 | 0.784 | -5.14 | -4.223 | yes | agrees |
-| rise_transition | 0 | 0 | -0.021 | 0.035 | -0.60 | +0.009 | no | agrees |
-| rise_transition | 0 | 6 | -2.853 | 0.379 | -7.52 | -2.868 | yes | agrees |
-| rise_transition | 6 | 0 | -0.034 | 0.025 | -1.38 | -0.018 | no | agrees |
-| rise_transition | 6 | 6 | -2.856 | 0.379 | -7.53 | -2.861 | yes | agrees |
-| fall_transition | 0 | 0 | -0.020 | 0.016 | -1.24 | -0.034 | no | agrees |
-| fall_transition | 0 | 6 | -3.942 | 0.300 | -13.14 | -3.738 | yes | agrees |
-| fall_transition | 6 | 0 | -0.019 | 0.013 | -1.42 | -0.022 | no | agrees |
-| fall_transition | 6 | 6 | -3.923 | 0.300 | -13.09 | -3.733 | yes | agrees |
+| cell_rise | 0 | 0 | -0.138 | 0.575 | -0.24 | -0.678 | no | agrees |
+| cell_rise | 0 | 6 | -2.181 | 0.473 | -4.61 | -1.950 | no | agrees |
+| cell_rise | 6 | 0 | -4.586 | 1.014 | -4.52 | -4.249 | no | agrees |
+| cell_rise | 6 | 6 | -3.301 | 0.844 | -3.91 | -4.014 | no | agrees |
+| cell_fall | 0 | 0 | -0.418 | 0.090 | -4.67 | -0.382 | no | agrees |
+| cell_fall | 0 | 6 | -2.998 | 0.280 | -10.70 | -2.763 | yes | agrees |
+| cell_fall | 6 | 0 | -4.072 | 0.767 | -5.31 | -4.347 | yes | agrees |
+| cell_fall | 6 | 6 | -4.038 | 0.785 | -5.14 | -4.225 | yes | agrees |
+| rise_transition | 0 | 0 | -0.028 | 0.030 | -0.91 | -0.013 | no | agrees |
+| rise_transition | 0 | 6 | -2.845 | 0.379 | -7.50 | -2.863 | yes | agrees |
+| rise_transition | 6 | 0 | -0.028 | 0.028 | -1.00 | -0.005 | no | agrees |
+| rise_transition | 6 | 6 | -2.872 | 0.380 | -7.57 | -2.872 | yes | agrees |
+| fall_transition | 0 | 0 | -0.020 | 0.015 | -1.36 | -0.023 | no | agrees |
+| fall_transition | 0 | 6 | -3.943 | 0.300 | -13.15 | -3.734 | yes | agrees |
+| fall_transition | 6 | 0 | -0.017 | 0.009 | -1.77 | -0.031 | no | agrees |
+| fall_transition | 6 | 6 | -3.903 | 0.300 | -13.01 | -3.734 | yes | agrees |
