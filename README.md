@@ -79,7 +79,7 @@ A cell that `--point` adds takes its nominal constraints from INPUT/CORNER/CELL.
 
 ## Comparing with the kit
 
-`make compare` merges out/CORNER/*.lib with the header into build/compare/, as `vela lib` merges them, and runs `signoff run signoff/vela.toml --only reference` on that library by giving its path to the corner's [vars] entry with `-D`. Signoff interpolates the kit's tables at VELA's grid points and writes build/signoff/vela/models/reference.CORNER.csv. `vela compare out --against shipped` merges out/ again in memory and refuses, with one line and exit status 2, a reference file whose signoff report lists no library of the same SHA-256, as well as a missing report or reference file and a garbled row. It prints, for each corner, a histogram of own over kit less one in percent for each class of table (cell_rise and cell_fall, transitions, setup and recovery, hold and removal, min_pulse_width) with the count and median of each. A constraint entry whose kit value is 10 ps or less goes into a histogram of the difference in picoseconds instead. The misses are every delay and transition entry outside 10% and every constraint entry further than 25% or 10 ps, whichever is larger, from the kit's. With `--against mc` too, a block against the Monte Carlo reference follows. On a copy of the out/ folder of the dlxtp_1 build at 7584592:
+`make compare` merges out/CORNER/*.lib with the header into build/compare/, as `vela lib` merges them, and runs `signoff run signoff/vela.toml --only reference` on that library by giving its path to the corner's [vars] entry with `-D`. Signoff interpolates the kit's tables at VELA's grid points and writes build/signoff/vela/models/reference.CORNER.csv. `vela compare out --against shipped` merges out/ again in memory and refuses, with one line and exit status 2, a reference file whose signoff report lists no library of the same SHA-256, as well as a missing report or reference file and a garbled row. It prints, for each corner, a histogram of own over kit less one in percent for each class of table (cell_rise and cell_fall, transitions, setup and recovery, hold and removal, min_pulse_width) with the count and median of each. A constraint entry whose kit value is 10 ps or less goes into a histogram of the difference in picoseconds instead. The misses are every delay and transition entry outside 10% and every constraint entry further than 25% or 10 ps, whichever is larger, from the kit's. With `--against mc` too, a block against the Monte Carlo reference follows. On a copy of the out/ folder of the dlxtp_1 build at 227efa5:
 
 ```
 $ make compare
@@ -99,7 +99,7 @@ min_pulse_width, 8 entries in %, median -64.4%
   sky130_fd_sc_hd__dlxtp_1 D-Q combinational cell_fall (6, 0): own 592.26 ps, kit 531.14 ps, +11.5%
 ...
 histogram build/compare/shipped_tt_025C_1v80.png
-sensitivity sigma against Monte Carlo at tt_025C_1v80: 64 rows from 1 cells, median |error| 2.0%, largest +8.1%
+sensitivity sigma against Monte Carlo at tt_025C_1v80: 64 rows from 1 cells, median |error| 1.9%, largest -6.1%
 ...
 0 misses
 histogram build/compare/mc_tt_025C_1v80.png
