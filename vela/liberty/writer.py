@@ -112,7 +112,7 @@ def cell_group(result, header, area, sigma=None, description=None):
         edges = [edge for edge, _ in found]
         if len(set(edges)) != len(edges):
             raise LibertyError(f"{description.path}: {arc.related_pin} to {arc.pin} measures an output edge "
-                             f"in more than one side state, and internal_power holds one table an edge")
+                               f"in more than one side state, and internal_power holds one table an edge")
         return {"related": arc.related_pin, "tables": [
             table(f"{edge}_power", OUTPUT_POWER_TEMPLATE, [slews, loads],
                   rows(result["output_energy"][key], energy)) for edge, key in found]}

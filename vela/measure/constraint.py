@@ -162,8 +162,8 @@ def constraint_settings(context, arc, edge, related_slew, constrained_slew):
 
             # The output follows the moving edge while the related pin holds the latch
             # open, so the edge comes a settling span after it opens. Nearer the opening
-            # edge the latch's internal clock is still switching, and the reference D to
-            # Q delay taken there is off by up to 30 ps.
+            # edge the latch's internal clock is still switching, and on dlxtp_1 at 5 ps
+            # slews the reference D to Q delay taken there is 24 to 28 ps off.
             earliest += span
         capture = max(start + 2 * span, earliest + passing + constrained_ramp)
         fixed = []
