@@ -1,12 +1,12 @@
 # Sigma against Monte Carlo at tt_025C_1v80
 
-Written by `vela --cache build/cache build --cells sdfxtp_1 edfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 3ca7134. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
+Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__edfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 227efa5. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
 
 The reference is the sensitivity path's quadratic response q under the kit's own sigmas (reports/pelgrom/tt_025C_1v80/kit_sigma.json, sha256 ded10e21a03f) plus the plain semi-deviation of the samples less that of q at their recorded shifts. Standard errors are bootstrap over the samples (2000 resamples, seed 20261223), with the kit sigmas' own error added. The correlation of q at the recorded shifts with the measured values shows how much of the sampling error the control removes. The bound is 20% of the reference or 1 ps, whichever is larger.
 
 ## edfxtp_1
 
-200 samples, --seed 1, 800 transients in 105 s wall (vela montecarlo).
+200 samples, --seed 1, 800 transients in 268 s wall (vela montecarlo).
 
 ### Recorded shifts
 
@@ -61,38 +61,38 @@ Variance ratio mean(x^2) / kit sigma^2, bounds at 0.1% for the whole run divided
 
 | Table | Sigma | Slew (ns) | Load (pF) | Sensitivity (ps) | Reference (ps) | Standard error (ps) | Plain (ps) | Plain error (ps) | Correlation of q | Bound (ps) | Error | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cell_rise | early | 0.005 | 0.0005 | 7.165 | 7.227 | 0.065 | 7.093 | 0.447 | 0.9998 | 1.445 | -0.9% | pass |
-| cell_rise | late | 0.005 | 0.0005 | 7.805 | 8.006 | 0.066 | 7.634 | 0.605 | 0.9998 | 1.601 | -2.5% | pass |
-| cell_rise | early | 0.005 | 0.171214 | 30.403 | 30.356 | 0.214 | 31.291 | 2.610 | 1.0000 | 6.071 | +0.2% | pass |
-| cell_rise | late | 0.005 | 0.171214 | 32.586 | 32.642 | 0.228 | 30.178 | 2.438 | 1.0000 | 6.528 | -0.2% | pass |
-| cell_rise | early | 1.5 | 0.0005 | 74.387 | 75.916 | 0.543 | 67.850 | 5.355 | 1.0000 | 15.183 | -2.0% | pass |
-| cell_rise | late | 1.5 | 0.0005 | 77.954 | 79.674 | 0.568 | 75.525 | 5.824 | 1.0000 | 15.935 | -2.2% | pass |
-| cell_rise | early | 1.5 | 0.171214 | 80.330 | 81.776 | 0.527 | 78.371 | 6.874 | 1.0000 | 16.355 | -1.8% | pass |
-| cell_rise | late | 1.5 | 0.171214 | 83.859 | 85.393 | 0.547 | 73.113 | 7.504 | 1.0000 | 17.079 | -1.8% | pass |
-| cell_fall | early | 0.005 | 0.0005 | 18.425 | 18.489 | 0.402 | 17.103 | 1.177 | 0.9978 | 3.698 | -0.3% | pass |
-| cell_fall | late | 0.005 | 0.0005 | 19.107 | 19.707 | 0.385 | 20.052 | 1.676 | 0.9978 | 3.941 | -3.0% | pass |
-| cell_fall | early | 0.005 | 0.171214 | 29.943 | 30.690 | 0.230 | 30.839 | 2.276 | 1.0000 | 6.138 | -2.4% | pass |
-| cell_fall | late | 0.005 | 0.171214 | 32.843 | 33.752 | 0.258 | 36.783 | 3.473 | 1.0000 | 6.750 | -2.7% | pass |
-| cell_fall | early | 1.5 | 0.0005 | 75.358 | 76.839 | 0.582 | 71.645 | 6.057 | 1.0000 | 15.368 | -1.9% | pass |
-| cell_fall | late | 1.5 | 0.0005 | 78.934 | 80.892 | 0.607 | 75.039 | 6.383 | 1.0000 | 16.178 | -2.4% | pass |
-| cell_fall | early | 1.5 | 0.171214 | 80.688 | 82.490 | 0.528 | 73.248 | 6.233 | 1.0000 | 16.498 | -2.2% | pass |
-| cell_fall | late | 1.5 | 0.171214 | 84.357 | 86.226 | 0.549 | 86.915 | 7.058 | 1.0000 | 17.245 | -2.2% | pass |
-| rise_transition | early | 0.005 | 0.0005 | 0.564 | 0.571 | 0.021 | 0.542 | 0.042 | 0.9907 | 1.000 | -1.4% | pass |
-| rise_transition | late | 0.005 | 0.0005 | 0.648 | 0.684 | 0.020 | 0.592 | 0.046 | 0.9907 | 1.000 | -5.2% | pass |
-| rise_transition | early | 0.005 | 0.171214 | 39.020 | 38.978 | 0.276 | 40.622 | 3.574 | 1.0000 | 7.796 | +0.1% | pass |
-| rise_transition | late | 0.005 | 0.171214 | 42.104 | 42.025 | 0.297 | 41.221 | 3.186 | 1.0000 | 8.405 | +0.2% | pass |
-| rise_transition | early | 1.5 | 0.0005 | 0.564 | 0.618 | 0.025 | 0.548 | 0.043 | 0.9883 | 1.000 | -8.7% | pass |
-| rise_transition | late | 1.5 | 0.0005 | 0.649 | 0.619 | 0.024 | 0.573 | 0.047 | 0.9883 | 1.000 | +4.9% | pass |
-| rise_transition | early | 1.5 | 0.171214 | 39.026 | 38.983 | 0.276 | 40.622 | 3.574 | 1.0000 | 7.797 | +0.1% | pass |
-| rise_transition | late | 1.5 | 0.171214 | 42.099 | 42.023 | 0.297 | 41.222 | 3.186 | 1.0000 | 8.405 | +0.2% | pass |
-| fall_transition | early | 0.005 | 0.0005 | 1.851 | 1.794 | 0.052 | 1.645 | 0.123 | 0.9915 | 1.000 | +3.2% | pass |
-| fall_transition | late | 0.005 | 0.0005 | 1.807 | 2.036 | 0.078 | 2.234 | 0.201 | 0.9915 | 1.000 | -11.3% | pass |
-| fall_transition | early | 0.005 | 0.171214 | 28.329 | 28.942 | 0.207 | 31.742 | 2.294 | 1.0000 | 5.788 | -2.1% | pass |
-| fall_transition | late | 0.005 | 0.171214 | 32.451 | 33.158 | 0.244 | 32.749 | 3.048 | 1.0000 | 6.632 | -2.1% | pass |
-| fall_transition | early | 1.5 | 0.0005 | 1.856 | 1.806 | 0.057 | 1.707 | 0.119 | 0.9936 | 1.000 | +2.7% | pass |
-| fall_transition | late | 1.5 | 0.0005 | 1.824 | 1.965 | 0.064 | 2.230 | 0.205 | 0.9936 | 1.000 | -7.2% | pass |
-| fall_transition | early | 1.5 | 0.171214 | 28.323 | 28.936 | 0.207 | 31.743 | 2.294 | 1.0000 | 5.787 | -2.1% | pass |
-| fall_transition | late | 1.5 | 0.171214 | 32.453 | 33.153 | 0.244 | 32.737 | 3.047 | 1.0000 | 6.631 | -2.1% | pass |
+| cell_rise | early | 0.005 | 0.0005 | 7.154 | 7.202 | 0.054 | 7.051 | 0.449 | 0.9999 | 1.440 | -0.7% | pass |
+| cell_rise | late | 0.005 | 0.0005 | 7.831 | 8.043 | 0.055 | 7.688 | 0.604 | 0.9999 | 1.609 | -2.6% | pass |
+| cell_rise | early | 0.005 | 0.171214 | 30.402 | 30.378 | 0.215 | 31.289 | 2.610 | 1.0000 | 6.076 | +0.1% | pass |
+| cell_rise | late | 0.005 | 0.171214 | 32.586 | 32.622 | 0.229 | 30.179 | 2.438 | 1.0000 | 6.524 | -0.1% | pass |
+| cell_rise | early | 1.5 | 0.0005 | 74.379 | 75.929 | 0.542 | 67.848 | 5.355 | 1.0000 | 15.186 | -2.0% | pass |
+| cell_rise | late | 1.5 | 0.0005 | 77.958 | 79.653 | 0.568 | 75.521 | 5.824 | 1.0000 | 15.931 | -2.1% | pass |
+| cell_rise | early | 1.5 | 0.171214 | 80.338 | 81.768 | 0.527 | 78.369 | 6.874 | 1.0000 | 16.354 | -1.7% | pass |
+| cell_rise | late | 1.5 | 0.171214 | 83.850 | 85.399 | 0.547 | 73.111 | 7.504 | 1.0000 | 17.080 | -1.8% | pass |
+| cell_fall | early | 0.005 | 0.0005 | 11.436 | 11.791 | 0.190 | 11.713 | 0.893 | 0.9994 | 2.358 | -3.0% | pass |
+| cell_fall | late | 0.005 | 0.0005 | 12.052 | 12.645 | 0.211 | 13.998 | 1.636 | 0.9994 | 2.529 | -4.7% | pass |
+| cell_fall | early | 0.005 | 0.171214 | 29.951 | 30.690 | 0.228 | 30.841 | 2.277 | 1.0000 | 6.138 | -2.4% | pass |
+| cell_fall | late | 0.005 | 0.171214 | 32.830 | 33.752 | 0.256 | 36.780 | 3.474 | 1.0000 | 6.750 | -2.7% | pass |
+| cell_fall | early | 1.5 | 0.0005 | 75.351 | 76.833 | 0.580 | 71.649 | 6.057 | 1.0000 | 15.367 | -1.9% | pass |
+| cell_fall | late | 1.5 | 0.0005 | 78.941 | 80.894 | 0.605 | 75.031 | 6.383 | 1.0000 | 16.179 | -2.4% | pass |
+| cell_fall | early | 1.5 | 0.171214 | 80.688 | 82.497 | 0.528 | 73.259 | 6.233 | 1.0000 | 16.499 | -2.2% | pass |
+| cell_fall | late | 1.5 | 0.171214 | 84.355 | 86.217 | 0.549 | 86.900 | 7.058 | 1.0000 | 17.243 | -2.2% | pass |
+| rise_transition | early | 0.005 | 0.0005 | 0.593 | 0.574 | 0.019 | 0.556 | 0.044 | 0.9905 | 1.000 | +3.3% | pass |
+| rise_transition | late | 0.005 | 0.0005 | 0.615 | 0.640 | 0.020 | 0.575 | 0.047 | 0.9905 | 1.000 | -3.9% | pass |
+| rise_transition | early | 0.005 | 0.171214 | 39.023 | 38.977 | 0.276 | 40.622 | 3.574 | 1.0000 | 7.795 | +0.1% | pass |
+| rise_transition | late | 0.005 | 0.171214 | 42.100 | 42.028 | 0.297 | 41.222 | 3.186 | 1.0000 | 8.406 | +0.2% | pass |
+| rise_transition | early | 1.5 | 0.0005 | 0.589 | 0.560 | 0.024 | 0.543 | 0.043 | 0.9867 | 1.000 | +5.2% | pass |
+| rise_transition | late | 1.5 | 0.0005 | 0.631 | 0.647 | 0.024 | 0.580 | 0.047 | 0.9867 | 1.000 | -2.5% | pass |
+| rise_transition | early | 1.5 | 0.171214 | 39.021 | 38.980 | 0.276 | 40.621 | 3.574 | 1.0000 | 7.796 | +0.1% | pass |
+| rise_transition | late | 1.5 | 0.171214 | 42.102 | 42.028 | 0.297 | 41.222 | 3.186 | 1.0000 | 8.406 | +0.2% | pass |
+| fall_transition | early | 0.005 | 0.0005 | 1.913 | 1.830 | 0.040 | 1.760 | 0.123 | 0.9973 | 1.000 | +4.5% | pass |
+| fall_transition | late | 0.005 | 0.0005 | 1.955 | 2.125 | 0.047 | 2.320 | 0.212 | 0.9973 | 1.000 | -8.0% | pass |
+| fall_transition | early | 0.005 | 0.171214 | 28.328 | 28.924 | 0.207 | 31.740 | 2.294 | 1.0000 | 5.785 | -2.1% | pass |
+| fall_transition | late | 0.005 | 0.171214 | 32.452 | 33.175 | 0.244 | 32.750 | 3.048 | 1.0000 | 6.635 | -2.2% | pass |
+| fall_transition | early | 1.5 | 0.0005 | 1.862 | 1.776 | 0.055 | 1.683 | 0.119 | 0.9926 | 1.000 | +4.8% | pass |
+| fall_transition | late | 1.5 | 0.0005 | 1.794 | 2.036 | 0.068 | 2.252 | 0.206 | 0.9926 | 1.000 | -11.9% | pass |
+| fall_transition | early | 1.5 | 0.171214 | 28.320 | 28.936 | 0.208 | 31.742 | 2.294 | 1.0000 | 5.787 | -2.1% | pass |
+| fall_transition | late | 1.5 | 0.171214 | 32.459 | 33.158 | 0.244 | 32.739 | 3.047 | 1.0000 | 6.632 | -2.1% | pass |
 
 ### Early and late order
 
@@ -100,19 +100,19 @@ Resolved where the reference early and late differ by more than 4.79 standard er
 
 | Table | Slew index | Load index | Reference early - late (ps) | Standard error (ps) | Standard errors | Sensitivity early - late (ps) | Resolved | Order |
 |---|---|---|---|---|---|---|---|---|
-| cell_rise | 0 | 0 | -0.779 | 0.120 | -6.49 | -0.640 | yes | agrees |
-| cell_rise | 0 | 6 | -2.286 | 0.328 | -6.97 | -2.182 | yes | agrees |
-| cell_rise | 6 | 0 | -3.758 | 0.790 | -4.76 | -3.567 | no | agrees |
-| cell_rise | 6 | 6 | -3.616 | 0.781 | -4.63 | -3.529 | no | agrees |
-| cell_fall | 0 | 0 | -1.218 | 0.750 | -1.62 | -0.683 | no | agrees |
-| cell_fall | 0 | 6 | -3.062 | 0.387 | -7.91 | -2.899 | yes | agrees |
-| cell_fall | 6 | 0 | -4.053 | 0.893 | -4.54 | -3.576 | no | agrees |
-| cell_fall | 6 | 6 | -3.736 | 0.784 | -4.76 | -3.669 | no | agrees |
-| rise_transition | 0 | 0 | -0.112 | 0.040 | -2.82 | -0.085 | no | agrees |
-| rise_transition | 0 | 6 | -3.047 | 0.406 | -7.51 | -3.084 | yes | agrees |
-| rise_transition | 6 | 0 | -0.002 | 0.048 | -0.03 | -0.085 | no | agrees |
-| rise_transition | 6 | 6 | -3.040 | 0.405 | -7.50 | -3.073 | yes | agrees |
-| fall_transition | 0 | 0 | -0.242 | 0.114 | -2.13 | +0.044 | no | agrees |
-| fall_transition | 0 | 6 | -4.216 | 0.321 | -13.12 | -4.123 | yes | agrees |
-| fall_transition | 6 | 0 | -0.158 | 0.110 | -1.44 | +0.032 | no | agrees |
-| fall_transition | 6 | 6 | -4.216 | 0.321 | -13.14 | -4.131 | yes | agrees |
+| cell_rise | 0 | 0 | -0.841 | 0.096 | -8.76 | -0.677 | yes | agrees |
+| cell_rise | 0 | 6 | -2.244 | 0.331 | -6.78 | -2.184 | yes | agrees |
+| cell_rise | 6 | 0 | -3.724 | 0.789 | -4.72 | -3.578 | no | agrees |
+| cell_rise | 6 | 6 | -3.631 | 0.783 | -4.64 | -3.512 | no | agrees |
+| cell_fall | 0 | 0 | -0.854 | 0.373 | -2.29 | -0.616 | no | agrees |
+| cell_fall | 0 | 6 | -3.062 | 0.382 | -8.02 | -2.879 | yes | agrees |
+| cell_fall | 6 | 0 | -4.060 | 0.888 | -4.57 | -3.591 | no | agrees |
+| cell_fall | 6 | 6 | -3.720 | 0.784 | -4.75 | -3.667 | no | agrees |
+| rise_transition | 0 | 0 | -0.066 | 0.038 | -1.75 | -0.022 | no | agrees |
+| rise_transition | 0 | 6 | -3.051 | 0.405 | -7.53 | -3.077 | yes | agrees |
+| rise_transition | 6 | 0 | -0.087 | 0.046 | -1.88 | -0.042 | no | agrees |
+| rise_transition | 6 | 6 | -3.048 | 0.405 | -7.52 | -3.081 | yes | agrees |
+| fall_transition | 0 | 0 | -0.295 | 0.080 | -3.66 | -0.043 | no | agrees |
+| fall_transition | 0 | 6 | -4.250 | 0.321 | -13.24 | -4.124 | yes | agrees |
+| fall_transition | 6 | 0 | -0.260 | 0.110 | -2.37 | +0.068 | no | agrees |
+| fall_transition | 6 | 6 | -4.222 | 0.321 | -13.14 | -4.138 | yes | agrees |
