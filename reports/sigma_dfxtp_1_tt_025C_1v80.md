@@ -1,6 +1,6 @@
 # Delay and transition sigma of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Written by `vela --cache build/cache build --cells dfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit e0bddb0, from the netlist build/extracted/sky130_fd_sc_hd__dfxtp_1.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
+Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 227efa5, from the netlist build/extracted/sky130_fd_sc_hd__dfxtp_1.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
 
 ## Method
 
@@ -24,49 +24,58 @@ A run with every parameter restored closes each deck and must repeat the opening
 
 | Step | ngspice runs | Transients | Wall time (s) |
 |---|---|---|---|
-| sensitivity, 49 points of the 7 x 7 grid | 11 | 3234 | 316 |
-| kit mismatch Monte Carlo, one point | 100 | 100 | 5 |
+| sensitivity, 49 points of the 7 x 7 grid | 11 | 2718 | 1003 |
+| kit mismatch Monte Carlo, one point | 100 | 100 | 28 |
 
 0 of the 11 sensitivity decks and 0 of the 100 Monte Carlo decks came from the result cache.
 
 ## Screening
 
-Every parameter runs at (0, 0), (0, 6), (6, 0), (6, 6), (3, 3), the four corners and the centre of each table. A parameter whose share of the variance is below 0.05% at all of them in every table is dropped at every other point, as long as the dropped shares add to less than 0.5% at each of them in every table. Otherwise every parameter is kept. A dropped parameter's plus and minus runs are not simulated off these points, and it contributes nothing there. No parameter is below the limit, so every parameter is kept. The nearest is X16 vth0, whose share reaches 0.0594% in rise_transition at (0, 0).
+Every parameter runs at (0, 0), (0, 6), (6, 0), (6, 6), (3, 3), the four corners and the centre of each table. A parameter whose share of the variance is below 0.05% at all of them in every table is dropped at every other point, as long as the dropped shares add to less than 0.5% at each of them in every table. Otherwise every parameter is kept. A dropped parameter's plus and minus runs are not simulated off these points, and it contributes nothing there. 6 of the 32 parameters are dropped, and their shares add to at most 0.142%.
+
+| Device | Model | Term | Largest share at the five points |
+|---|---|---|---|
+| X1 | special_nfet_01v8 | voff | 0.0253% |
+| X8 | pfet_01v8_hvt | delvto | 0.0466% |
+| X9 | pfet_01v8_hvt | delvto | 0.0349% |
+| X16 | special_nfet_01v8 | toxe | 0.0298% |
+| X20 | special_nfet_01v8 | vth0 | 0.0277% |
+| X22 | nfet_01v8 | delvto | 0.0162% |
 
 The check point (2, 4) runs every parameter as well. Its screened early and late sigma must agree with those of every parameter within 1%, or the command fails before the screened runs. The table holds the screened value there.
 
 | Table | Early, every parameter (ps) | Early, screened (ps) | Late, every parameter (ps) | Late, screened (ps) | Largest difference |
 |---|---|---|---|---|---|
-| cell_rise | 9.3669 | 9.3669 | 10.1733 | 10.1733 | 0.000% |
-| cell_fall | 7.7988 | 7.7988 | 8.4243 | 8.4243 | 0.000% |
-| rise_transition | 5.6410 | 5.6410 | 6.0493 | 6.0493 | 0.000% |
-| fall_transition | 4.0151 | 4.0151 | 4.5693 | 4.5693 | 0.000% |
+| cell_rise | 9.3338 | 9.3344 | 10.0493 | 10.0483 | 0.010% |
+| cell_fall | 7.8211 | 7.8172 | 8.4030 | 8.4052 | 0.051% |
+| rise_transition | 5.6364 | 5.6361 | 6.0417 | 6.0420 | 0.006% |
+| fall_transition | 4.0446 | 4.0443 | 4.5740 | 4.5736 | 0.008% |
 
 | Runs | Transients |
 |---|---|
-| screened | 3234 |
+| screened | 2718 |
 | every parameter at every point | 3234 |
 
 ## Early and late at the table corners
 
 | Table | Slew (ps) | Load (fF) | Nominal (ps) | Early (ps) | Late (ps) |
 |---|---|---|---|---|---|
-| cell_rise | 5.00 | 0.50 | 269.68 | 7.79 | 8.84 |
-| cell_rise | 5.00 | 162.06 | 1465.78 | 28.84 | 30.86 |
-| cell_rise | 1500.00 | 0.50 | 493.98 | 74.27 | 77.90 |
-| cell_rise | 1500.00 | 162.06 | 1689.63 | 79.64 | 83.05 |
-| cell_fall | 5.00 | 0.50 | 284.74 | 6.01 | 6.63 |
-| cell_fall | 5.00 | 162.06 | 819.07 | 22.95 | 25.69 |
-| cell_fall | 1500.00 | 0.50 | 499.26 | 73.34 | 77.17 |
-| cell_fall | 1500.00 | 162.06 | 1033.05 | 76.96 | 80.72 |
-| rise_transition | 5.00 | 0.50 | 25.65 | 0.39 | 0.40 |
-| rise_transition | 5.00 | 162.06 | 1715.18 | 36.94 | 39.84 |
-| rise_transition | 1500.00 | 0.50 | 25.81 | 0.38 | 0.39 |
-| rise_transition | 1500.00 | 162.06 | 1715.18 | 36.94 | 39.84 |
-| fall_transition | 5.00 | 0.50 | 18.26 | 0.29 | 0.32 |
-| fall_transition | 5.00 | 162.06 | 692.11 | 27.65 | 31.47 |
-| fall_transition | 1500.00 | 0.50 | 18.29 | 0.29 | 0.32 |
-| fall_transition | 1500.00 | 162.06 | 692.11 | 27.64 | 31.47 |
+| cell_rise | 5.00 | 0.50 | 270.06 | 7.67 | 8.49 |
+| cell_rise | 5.00 | 162.06 | 1465.85 | 28.84 | 30.85 |
+| cell_rise | 1500.00 | 0.50 | 494.09 | 74.27 | 77.89 |
+| cell_rise | 1500.00 | 162.06 | 1689.70 | 79.63 | 83.06 |
+| cell_fall | 5.00 | 0.50 | 285.25 | 5.98 | 6.60 |
+| cell_fall | 5.00 | 162.06 | 819.09 | 22.95 | 25.70 |
+| cell_fall | 1500.00 | 0.50 | 499.25 | 73.33 | 77.17 |
+| cell_fall | 1500.00 | 162.06 | 1033.06 | 76.97 | 80.71 |
+| rise_transition | 5.00 | 0.50 | 25.65 | 0.41 | 0.39 |
+| rise_transition | 5.00 | 162.06 | 1715.18 | 36.94 | 39.85 |
+| rise_transition | 1500.00 | 0.50 | 25.79 | 0.35 | 0.40 |
+| rise_transition | 1500.00 | 162.06 | 1715.18 | 36.94 | 39.85 |
+| fall_transition | 5.00 | 0.50 | 18.27 | 0.29 | 0.31 |
+| fall_transition | 5.00 | 162.06 | 692.12 | 27.65 | 31.47 |
+| fall_transition | 1500.00 | 0.50 | 18.30 | 0.30 | 0.31 |
+| fall_transition | 1500.00 | 162.06 | 692.12 | 27.66 | 31.46 |
 
 ## Largest contributors
 
@@ -76,41 +85,41 @@ Share of the response variance, s_k^2 x_k^2 + c_k^2 x_k^4 / 2 over the sum with 
 
 | Device | Model | W/L (um) | Term | sigma_k | Shift | Share of variance, mean over the table | Range over the table |
 |---|---|---|---|---|---|---|---|
-| X23 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 53.5% | 2.7 to 99.0% |
-| X4 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 19.5% | 0.0 to 92.8% |
-| X21 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 15.2% | 0.4 to 35.8% |
-| X15 | pfet_01v8_hvt | 0.42/0.15 | delvto | 18.84 mV | 20.89 mV | 10.5% | 0.4 to 23.9% |
+| X23 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 54.1% | 2.7 to 99.0% |
+| X4 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 19.6% | 0.0 to 92.8% |
+| X21 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 14.7% | 0.3 to 34.8% |
+| X15 | pfet_01v8_hvt | 0.42/0.15 | delvto | 18.84 mV | 20.89 mV | 10.9% | 0.4 to 25.3% |
 | X11 | pfet_01v8_hvt | 0.75/0.15 | delvto | 14.74 mV | 16.26 mV | 0.3% | 0.0 to 0.6% |
 
 ### cell_fall
 
 | Device | Model | W/L (um) | Term | sigma_k | Shift | Share of variance, mean over the table | Range over the table |
 |---|---|---|---|---|---|---|---|
-| X23 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 62.4% | 3.6 to 99.6% |
+| X23 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 62.2% | 3.6 to 99.6% |
 | X0 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 23.0% | 0.1 to 93.7% |
-| X19 | pfet_01v8_hvt | 0.64/0.15 | delvto | 15.8 mV | 17.52 mV | 7.1% | 0.2 to 18.2% |
+| X19 | pfet_01v8_hvt | 0.64/0.15 | delvto | 15.8 mV | 17.52 mV | 7.3% | 0.2 to 19.2% |
 | X7 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 2.6% | 0.0 to 6.7% |
-| X1 | special_nfet_01v8 | 0.36/0.15 | toxe | 0.06146 nm | 0.06146 nm | 2.2% | 0.0 to 5.8% |
+| X1 | special_nfet_01v8 | 0.36/0.15 | toxe | 0.06146 nm | 0.06146 nm | 2.2% | 0.0 to 5.9% |
 
 ### rise_transition
 
 | Device | Model | W/L (um) | Term | sigma_k | Shift | Share of variance, mean over the table | Range over the table |
 |---|---|---|---|---|---|---|---|
-| X4 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 91.6% | 56.0 to 100.0% |
-| X21 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 5.6% | 0.0 to 25.9% |
-| X15 | pfet_01v8_hvt | 0.42/0.15 | delvto | 18.84 mV | 20.89 mV | 1.3% | 0.0 to 6.2% |
-| X0 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 0.2% | 0.0 to 1.6% |
-| X11 | pfet_01v8_hvt | 0.75/0.15 | delvto | 14.74 mV | 16.26 mV | 0.2% | 0.0 to 1.3% |
+| X4 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 91.7% | 58.8 to 100.0% |
+| X21 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 5.8% | 0.0 to 26.9% |
+| X15 | pfet_01v8_hvt | 0.42/0.15 | delvto | 18.84 mV | 20.89 mV | 1.3% | 0.0 to 7.2% |
+| X0 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 0.3% | 0.0 to 1.6% |
+| X11 | pfet_01v8_hvt | 0.75/0.15 | delvto | 14.74 mV | 16.26 mV | 0.2% | 0.0 to 0.9% |
 
 ### fall_transition
 
 | Device | Model | W/L (um) | Term | sigma_k | Shift | Share of variance, mean over the table | Range over the table |
 |---|---|---|---|---|---|---|---|
-| X0 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 85.4% | 45.9 to 100.0% |
-| X7 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 13.1% | 0.0 to 50.1% |
-| X13 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 0.6% | 0.0 to 2.4% |
+| X0 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 85.5% | 45.0 to 100.0% |
+| X7 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 13.3% | 0.0 to 50.7% |
+| X13 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 0.7% | 0.0 to 2.5% |
 | X4 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 0.2% | 0.0 to 1.0% |
-| X10 | nfet_01v8 | 0.64/0.15 | delvto | 32.42 mV | 32.06 mV | 0.1% | 0.0 to 0.5% |
+| X10 | nfet_01v8 | 0.64/0.15 | delvto | 32.42 mV | 32.06 mV | 0.1% | 0.0 to 0.4% |
 
 ## Second simulation
 
@@ -118,16 +127,16 @@ Share of the response variance, s_k^2 x_k^2 + c_k^2 x_k^4 / 2 over the sum with 
 
 | Table | Monte Carlo sigma (ps) | Sensitivity sigma (ps) | Early (ps) | Late (ps) | Error | Within 35% | q at the drawn shifts, sigma (ps) | Correlation of q with the samples |
 |---|---|---|---|---|---|---|---|---|
-| cell_rise | 10.99 | 9.80 | 9.35 | 10.24 | -10.8% | yes | 11.08 | 0.994 |
-| cell_fall | 8.89 | 8.30 | 8.00 | 8.60 | -6.6% | yes | 8.81 | 1.000 |
-| rise_transition | 2.82 | 2.39 | 2.30 | 2.48 | -15.1% | yes | 2.81 | 1.000 |
-| fall_transition | 1.69 | 1.65 | 1.52 | 1.77 | -2.0% | yes | 1.69 | 1.000 |
+| cell_rise | 10.97 | 9.70 | 9.30 | 10.09 | -11.6% | yes | 10.98 | 0.998 |
+| cell_fall | 8.88 | 8.30 | 7.97 | 8.61 | -6.6% | yes | 8.81 | 1.000 |
+| rise_transition | 2.82 | 2.41 | 2.32 | 2.49 | -14.5% | yes | 2.81 | 1.000 |
+| fall_transition | 1.69 | 1.67 | 1.49 | 1.83 | -1.1% | yes | 1.71 | 0.999 |
 
 The drawn spread of each parameter over the samples, divided by its shift, lies between 0.82 and 1.18 (median 1.01).
 
 ## Constraint sigma
 
-Written by `vela --cache build/cache build --cells dfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit e0bddb0. At each point the nominal constraint is searched again in the sensitivity deck from the table's value, and each shifted parameter is searched against the shifted cell's own reference delay, measured in the same deck, by the same search, so that every change is taken against a nominal found the same way. Where the pushout decides, the search is a regula falsi (Illinois) on the output voltage at the pushout limit time, with a secant point within a quarter of the bracket of either end replaced by the midpoint; where the glitch limit decides, it is a bisection. Each search starts from the nominal plus the parameter's change at the previous point of the row, or else its screening estimate, with a bracket of plus or minus 0.5 ps that widens until it holds, and stops when its ends lie within 0.5 ps.
+Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 227efa5. At each point the nominal constraint is searched again in the sensitivity deck from the table's value, and each shifted parameter is searched against the shifted cell's own reference delay, measured in the same deck, by the same search, so that every change is taken against a nominal found the same way. Where the pushout decides, the search is a regula falsi (Illinois) on the output voltage at the pushout limit time, with a secant point within a quarter of the bracket of either end replaced by the midpoint; where the glitch limit decides, it is a bisection. Each search starts from the nominal plus the parameter's change at the previous point of the row, or else its screening estimate, with a bracket of plus or minus 0.5 ps that widens until it holds, and stops when its ends lie within 0.5 ps.
 
 Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) give the signed linear change (delta_delay - 1.1 delta_reference) / slope, with the slope taken across the boundary from the final ends of the nominal search. A parameter whose changes are both below 0.25 ps in size counts as unchanged, as long as the dropped bounds together move the sigma by less than 1%. The signed changes stand in for the search where both are below 0.1 of the point's screened sigma and agree in size within 25% or 0.1 ps. The screen runs at the corners and the centre of each subgrid; the other points either screen too or search every parameter that one of those five kept, whichever the five points' counts make cheaper. At the point of each table with the steepest slope every parameter is also searched, and early and late must agree within 1% of sigma or 0.25 ps.
 
@@ -137,7 +146,7 @@ Where the pushout sets the nominal constraint, two transients a shift (the refer
 | screening, 2 a shift | 4096 |
 | search | 3365 |
 | every parameter searched at the check point | 801 |
-| all, 36 points, 424 s wall | 8520 |
+| all, 36 points, 1496 s wall | 8520 |
 
 | Table | Other points | Mode | Transients a point, screen | Transients a point, search | Dropped everywhere | Check point | Early, built / searched (ps) | Late, built / searched (ps) | Limit (ps) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -148,42 +157,42 @@ Where the pushout sets the nominal constraint, two transients a shift (the refer
 
 | Table | Subgrid place | Related slew (ps) | Constrained slew (ps) | Nominal (ps) | Set by | Screen | Dropped | Stand-in | Searched | Dropped move of sigma | Early (ps) | Late (ps) | Transients | Wall (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| setup_rise | (0, 0) | 5.00 | 5.00 | 73.66 | pushout | yes | 25 | 1 | 6 | 0.36% | 6.00 | 5.43 | 184 | 24 |
-| setup_rise | (0, 2) | 5.00 | 1500.00 | 257.11 | pushout | yes | 23 | 2 | 7 | 0.00% | 74.86 | 76.67 | 224 | 52 |
-| setup_rise | (1, 1) | 309.88 | 309.88 | 86.71 | pushout | yes | 25 | 5 | 2 | 0.03% | 24.48 | 24.66 | 171 | 22 |
-| setup_rise | (2, 0) | 1500.00 | 5.00 | -7.69 | pushout | yes | 16 | 5 | 11 | 0.00% | 78.31 | 72.81 | 256 | 56 |
-| setup_rise | (2, 2) | 1500.00 | 1500.00 | 135.95 | pushout | yes | 14 | 6 | 12 | 0.00% | 108.76 | 106.70 | 278 | 75 |
-| setup_rise | (0, 1) | 5.00 | 309.88 | 156.13 | pushout | yes | 25 | 4 | 3 | 0.04% | 18.23 | 17.78 | 176 | 19 |
-| setup_rise | (1, 0) | 309.88 | 5.00 | 9.63 | pushout | yes | 25 | 5 | 2 | 0.04% | 17.58 | 17.59 | 166 | 17 |
-| setup_rise | (1, 2) | 309.88 | 1500.00 | 171.80 | pushout | yes | 22 | 6 | 4 | 0.00% | 76.16 | 78.48 | 195 | 40 |
-| setup_rise | (2, 1) | 1500.00 | 309.88 | 63.63 | pushout | yes | 17 | 4 | 11 | 0.00% | 80.56 | 75.35 | 246 | 50 |
-| setup_fall | (0, 0) | 5.00 | 5.00 | 114.52 | pushout | yes | 20 | 6 | 6 | 0.21% | 8.58 | 9.17 | 193 | 23 |
-| setup_fall | (0, 2) | 5.00 | 1500.00 | 668.76 | pushout | yes | 16 | 10 | 6 | 0.01% | 25.11 | 26.52 | 228 | 51 |
-| setup_fall | (1, 1) | 309.88 | 309.88 | 173.20 | pushout | yes | 21 | 5 | 6 | 0.06% | 20.43 | 19.16 | 214 | 25 |
-| setup_fall | (2, 0) | 1500.00 | 5.00 | -63.94 | pushout | yes | 22 | 3 | 7 | 0.01% | 78.11 | 74.83 | 222 | 46 |
-| setup_fall | (2, 2) | 1500.00 | 1500.00 | 476.03 | pushout | yes | 20 | 4 | 8 | 0.00% | 83.20 | 79.45 | 246 | 57 |
-| setup_fall | (0, 1) | 5.00 | 309.88 | 254.39 | pushout | yes | 20 | 7 | 5 | 0.17% | 9.99 | 10.01 | 181 | 18 |
-| setup_fall | (1, 0) | 309.88 | 5.00 | 34.73 | pushout | yes | 22 | 4 | 6 | 0.07% | 19.63 | 18.45 | 212 | 21 |
-| setup_fall | (1, 2) | 309.88 | 1500.00 | 582.17 | pushout | yes | 21 | 5 | 6 | 0.02% | 30.20 | 31.63 | 223 | 39 |
-| setup_fall | (2, 1) | 1500.00 | 309.88 | 75.29 | pushout | yes | 20 | 5 | 7 | 0.00% | 78.29 | 75.03 | 200 | 37 |
-| hold_rise | (0, 0) | 5.00 | 5.00 | -31.40 | pushout | yes | 25 | 2 | 5 | 0.95% | 3.38 | 3.15 | 185 | 27 |
-| hold_rise | (0, 2) | 5.00 | 1500.00 | -166.02 | pushout | yes | 20 | 1 | 11 | 0.00% | 76.50 | 71.95 | 276 | 69 |
-| hold_rise | (1, 1) | 309.88 | 309.88 | -54.05 | pushout | yes | 22 | 1 | 9 | 0.02% | 24.25 | 23.60 | 242 | 39 |
-| hold_rise | (2, 0) | 1500.00 | 5.00 | 27.15 | pushout | yes | 18 | 2 | 12 | 0.00% | 69.18 | 73.51 | 290 | 69 |
-| hold_rise | (2, 2) | 1500.00 | 1500.00 | -98.91 | pushout | yes | 17 | 5 | 10 | 0.00% | 102.88 | 102.17 | 261 | 76 |
-| hold_rise | (0, 1) | 5.00 | 309.88 | -105.71 | pushout | no | 17 | 0 | 15 | none | 17.37 | 17.04 | 153 | 18 |
-| hold_rise | (1, 0) | 309.88 | 5.00 | 16.64 | pushout | no | 17 | 0 | 15 | none | 16.22 | 17.28 | 175 | 23 |
-| hold_rise | (1, 2) | 309.88 | 1500.00 | -112.74 | pushout | no | 17 | 0 | 15 | none | 78.11 | 74.52 | 167 | 36 |
-| hold_rise | (2, 1) | 1500.00 | 309.88 | -40.38 | pushout | no | 17 | 0 | 15 | none | 72.08 | 75.03 | 147 | 31 |
-| hold_fall | (0, 0) | 5.00 | 5.00 | -33.55 | pushout | yes | 22 | 2 | 8 | 0.73% | 4.16 | 4.74 | 204 | 30 |
-| hold_fall | (0, 2) | 5.00 | 1500.00 | -500.32 | pushout | yes | 16 | 9 | 7 | 0.02% | 25.71 | 23.10 | 246 | 57 |
-| hold_fall | (1, 1) | 309.88 | 309.88 | -94.11 | pushout | yes | 20 | 8 | 4 | 0.05% | 16.50 | 17.09 | 181 | 31 |
-| hold_fall | (2, 0) | 1500.00 | 5.00 | 130.78 | pushout | yes | 16 | 2 | 14 | 0.00% | 67.99 | 72.55 | 274 | 58 |
-| hold_fall | (2, 2) | 1500.00 | 1500.00 | -365.68 | pushout | yes | 15 | 8 | 9 | 0.00% | 67.71 | 73.66 | 257 | 70 |
-| hold_fall | (0, 1) | 5.00 | 309.88 | -168.19 | pushout | yes | 21 | 2 | 9 | 0.31% | 6.85 | 6.60 | 218 | 24 |
-| hold_fall | (1, 0) | 309.88 | 5.00 | 41.38 | pushout | yes | 19 | 10 | 3 | 0.06% | 16.00 | 17.05 | 172 | 22 |
-| hold_fall | (1, 2) | 309.88 | 1500.00 | -448.09 | pushout | yes | 17 | 10 | 5 | 0.01% | 28.90 | 27.42 | 215 | 40 |
-| hold_fall | (2, 1) | 1500.00 | 309.88 | -4.20 | pushout | yes | 15 | 5 | 12 | 0.00% | 67.55 | 72.86 | 241 | 54 |
+| setup_rise | (0, 0) | 5.00 | 5.00 | 73.66 | pushout | yes | 25 | 1 | 6 | 0.36% | 6.00 | 5.43 | 184 | 78 |
+| setup_rise | (0, 2) | 5.00 | 1500.00 | 257.11 | pushout | yes | 23 | 2 | 7 | 0.00% | 74.86 | 76.67 | 224 | 207 |
+| setup_rise | (1, 1) | 309.88 | 309.88 | 86.71 | pushout | yes | 25 | 5 | 2 | 0.03% | 24.48 | 24.66 | 171 | 72 |
+| setup_rise | (2, 0) | 1500.00 | 5.00 | -7.69 | pushout | yes | 16 | 5 | 11 | 0.00% | 78.31 | 72.81 | 256 | 224 |
+| setup_rise | (2, 2) | 1500.00 | 1500.00 | 135.95 | pushout | yes | 14 | 6 | 12 | 0.00% | 108.76 | 106.70 | 278 | 348 |
+| setup_rise | (0, 1) | 5.00 | 309.88 | 156.13 | pushout | yes | 25 | 4 | 3 | 0.04% | 18.23 | 17.78 | 176 | 83 |
+| setup_rise | (1, 0) | 309.88 | 5.00 | 9.63 | pushout | yes | 25 | 5 | 2 | 0.04% | 17.58 | 17.59 | 166 | 83 |
+| setup_rise | (1, 2) | 309.88 | 1500.00 | 171.80 | pushout | yes | 22 | 6 | 4 | 0.00% | 76.16 | 78.48 | 195 | 172 |
+| setup_rise | (2, 1) | 1500.00 | 309.88 | 63.63 | pushout | yes | 17 | 4 | 11 | 0.00% | 80.56 | 75.35 | 246 | 123 |
+| setup_fall | (0, 0) | 5.00 | 5.00 | 114.52 | pushout | yes | 20 | 6 | 6 | 0.21% | 8.58 | 9.17 | 193 | 82 |
+| setup_fall | (0, 2) | 5.00 | 1500.00 | 668.76 | pushout | yes | 16 | 10 | 6 | 0.01% | 25.11 | 26.52 | 228 | 204 |
+| setup_fall | (1, 1) | 309.88 | 309.88 | 173.20 | pushout | yes | 21 | 5 | 6 | 0.06% | 20.43 | 19.16 | 214 | 94 |
+| setup_fall | (2, 0) | 1500.00 | 5.00 | -63.94 | pushout | yes | 22 | 3 | 7 | 0.01% | 78.11 | 74.83 | 222 | 186 |
+| setup_fall | (2, 2) | 1500.00 | 1500.00 | 476.03 | pushout | yes | 20 | 4 | 8 | 0.00% | 83.20 | 79.45 | 246 | 269 |
+| setup_fall | (0, 1) | 5.00 | 309.88 | 254.39 | pushout | yes | 20 | 7 | 5 | 0.17% | 9.99 | 10.01 | 181 | 78 |
+| setup_fall | (1, 0) | 309.88 | 5.00 | 34.73 | pushout | yes | 22 | 4 | 6 | 0.07% | 19.63 | 18.45 | 212 | 91 |
+| setup_fall | (1, 2) | 309.88 | 1500.00 | 582.17 | pushout | yes | 21 | 5 | 6 | 0.02% | 30.20 | 31.63 | 223 | 175 |
+| setup_fall | (2, 1) | 1500.00 | 309.88 | 75.29 | pushout | yes | 20 | 5 | 7 | 0.00% | 78.29 | 75.03 | 200 | 132 |
+| hold_rise | (0, 0) | 5.00 | 5.00 | -31.40 | pushout | yes | 25 | 2 | 5 | 0.95% | 3.38 | 3.15 | 185 | 91 |
+| hold_rise | (0, 2) | 5.00 | 1500.00 | -166.02 | pushout | yes | 20 | 1 | 11 | 0.00% | 76.50 | 71.95 | 276 | 271 |
+| hold_rise | (1, 1) | 309.88 | 309.88 | -54.05 | pushout | yes | 22 | 1 | 9 | 0.02% | 24.25 | 23.60 | 242 | 148 |
+| hold_rise | (2, 0) | 1500.00 | 5.00 | 27.15 | pushout | yes | 18 | 2 | 12 | 0.00% | 69.18 | 73.51 | 290 | 310 |
+| hold_rise | (2, 2) | 1500.00 | 1500.00 | -98.91 | pushout | yes | 17 | 5 | 10 | 0.00% | 102.88 | 102.17 | 261 | 327 |
+| hold_rise | (0, 1) | 5.00 | 309.88 | -105.71 | pushout | no | 17 | 0 | 15 | none | 17.37 | 17.04 | 153 | 78 |
+| hold_rise | (1, 0) | 309.88 | 5.00 | 16.64 | pushout | no | 17 | 0 | 15 | none | 16.22 | 17.28 | 175 | 70 |
+| hold_rise | (1, 2) | 309.88 | 1500.00 | -112.74 | pushout | no | 17 | 0 | 15 | none | 78.11 | 74.52 | 167 | 80 |
+| hold_rise | (2, 1) | 1500.00 | 309.88 | -40.38 | pushout | no | 17 | 0 | 15 | none | 72.08 | 75.03 | 147 | 69 |
+| hold_fall | (0, 0) | 5.00 | 5.00 | -33.55 | pushout | yes | 22 | 2 | 8 | 0.73% | 4.16 | 4.74 | 204 | 96 |
+| hold_fall | (0, 2) | 5.00 | 1500.00 | -500.32 | pushout | yes | 16 | 9 | 7 | 0.02% | 25.71 | 23.10 | 246 | 221 |
+| hold_fall | (1, 1) | 309.88 | 309.88 | -94.11 | pushout | yes | 20 | 8 | 4 | 0.05% | 16.50 | 17.09 | 181 | 91 |
+| hold_fall | (2, 0) | 1500.00 | 5.00 | 130.78 | pushout | yes | 16 | 2 | 14 | 0.00% | 67.99 | 72.55 | 274 | 265 |
+| hold_fall | (2, 2) | 1500.00 | 1500.00 | -365.68 | pushout | yes | 15 | 8 | 9 | 0.00% | 67.71 | 73.66 | 257 | 306 |
+| hold_fall | (0, 1) | 5.00 | 309.88 | -168.19 | pushout | yes | 21 | 2 | 9 | 0.31% | 6.85 | 6.60 | 218 | 118 |
+| hold_fall | (1, 0) | 309.88 | 5.00 | 41.38 | pushout | yes | 19 | 10 | 3 | 0.06% | 16.00 | 17.05 | 172 | 89 |
+| hold_fall | (1, 2) | 309.88 | 1500.00 | -448.09 | pushout | yes | 17 | 10 | 5 | 0.01% | 28.90 | 27.42 | 215 | 143 |
+| hold_fall | (2, 1) | 1500.00 | 309.88 | -4.20 | pushout | yes | 15 | 5 | 12 | 0.00% | 67.55 | 72.86 | 241 | 112 |
 
 ### Largest contributors, setup_rise at (0, 0)
 
@@ -227,7 +236,7 @@ Where the pushout sets the nominal constraint, two transients a shift (the refer
 
 ### Against Monte Carlo
 
-200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 4 ps or a tenth of the point's sigma, whichever is larger (4.0 to 10.8 ps), that widens until it holds. 13400 transients in 683 s wall with 0 of the 200 sample decks from the result cache, 7.88 transients a bisection, 1 of 1600 bisections widened. The prediction from q lay 0.76 ps from the bisected value in the median, 11.78 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
+200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 4 ps or a tenth of the point's sigma, whichever is larger (4.0 to 10.8 ps), that widens until it holds. 13400 transients in 1004 s wall with 0 of the 200 sample decks from the result cache, 7.88 transients a bisection, 1 of 1600 bisections widened. The prediction from q lay 0.76 ps from the bisected value in the median, 11.78 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
 
 The drawn shifts of the 32 parameters have variance ratios to the kit's sigmas from 0.802 to 1.310, each inside its bounds at 0.1% for the whole run (from 0.589 to 1.563).
 

@@ -1,12 +1,12 @@
 # Sigma against Monte Carlo at tt_025C_1v80
 
-Written by `vela --cache build/cache build --cells dfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit e0bddb0. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
+Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 227efa5. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
 
 The reference is the sensitivity path's quadratic response q under the kit's own sigmas (reports/pelgrom/tt_025C_1v80/kit_sigma.json, sha256 ded10e21a03f) plus the plain semi-deviation of the samples less that of q at their recorded shifts. Standard errors are bootstrap over the samples (2000 resamples, seed 20261223), with the kit sigmas' own error added. The correlation of q at the recorded shifts with the measured values shows how much of the sampling error the control removes. The bound is 20% of the reference or 1 ps, whichever is larger.
 
 ## dfxtp_1
 
-200 samples, --seed 1, 800 transients in 74 s wall (vela montecarlo).
+200 samples, --seed 1, 800 transients in 159 s wall (vela montecarlo).
 
 ### Recorded shifts
 
@@ -51,38 +51,38 @@ Variance ratio mean(x^2) / kit sigma^2, bounds at 0.1% for the whole run divided
 
 | Table | Sigma | Slew (ns) | Load (pF) | Sensitivity (ps) | Reference (ps) | Standard error (ps) | Plain (ps) | Plain error (ps) | Correlation of q | Bound (ps) | Error | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cell_rise | early | 0.005 | 0.0005 | 7.794 | 7.735 | 0.343 | 7.125 | 0.656 | 0.9788 | 1.547 | +0.8% | pass |
-| cell_rise | late | 0.005 | 0.0005 | 8.839 | 8.445 | 0.390 | 8.431 | 0.715 | 0.9788 | 1.689 | +4.7% | pass |
-| cell_rise | early | 0.005 | 0.162058 | 28.838 | 28.905 | 0.349 | 27.661 | 1.948 | 0.9999 | 5.781 | -0.2% | pass |
-| cell_rise | late | 0.005 | 0.162058 | 30.864 | 30.842 | 0.362 | 30.167 | 1.963 | 0.9999 | 6.168 | +0.1% | pass |
-| cell_rise | early | 1.5 | 0.0005 | 74.269 | 75.955 | 0.593 | 62.002 | 5.207 | 0.9999 | 15.191 | -2.2% | pass |
-| cell_rise | late | 1.5 | 0.0005 | 77.896 | 79.602 | 0.613 | 79.007 | 6.005 | 0.9999 | 15.920 | -2.1% | pass |
-| cell_rise | early | 1.5 | 0.162058 | 79.642 | 80.701 | 0.595 | 64.186 | 6.004 | 1.0000 | 16.140 | -1.3% | pass |
-| cell_rise | late | 1.5 | 0.162058 | 83.045 | 85.111 | 0.612 | 89.636 | 6.837 | 1.0000 | 17.022 | -2.4% | pass |
-| cell_fall | early | 0.005 | 0.0005 | 6.013 | 6.090 | 0.054 | 5.769 | 0.422 | 0.9999 | 1.218 | -1.3% | pass |
-| cell_fall | late | 0.005 | 0.0005 | 6.628 | 6.807 | 0.056 | 6.483 | 0.495 | 0.9999 | 1.361 | -2.6% | pass |
-| cell_fall | early | 0.005 | 0.162058 | 22.946 | 23.385 | 0.168 | 23.680 | 1.785 | 1.0000 | 4.677 | -1.9% | pass |
-| cell_fall | late | 0.005 | 0.162058 | 25.690 | 26.322 | 0.186 | 30.269 | 2.437 | 1.0000 | 5.264 | -2.4% | pass |
-| cell_fall | early | 1.5 | 0.0005 | 73.336 | 74.883 | 0.545 | 64.227 | 5.303 | 1.0000 | 14.977 | -2.1% | pass |
-| cell_fall | late | 1.5 | 0.0005 | 77.165 | 78.930 | 0.565 | 75.367 | 6.256 | 1.0000 | 15.786 | -2.2% | pass |
-| cell_fall | early | 1.5 | 0.162058 | 76.956 | 78.596 | 0.527 | 73.346 | 7.233 | 1.0000 | 15.719 | -2.1% | pass |
-| cell_fall | late | 1.5 | 0.162058 | 80.720 | 82.566 | 0.545 | 78.954 | 7.865 | 1.0000 | 16.513 | -2.2% | pass |
-| rise_transition | early | 0.005 | 0.0005 | 0.388 | 0.402 | 0.020 | 0.389 | 0.027 | 0.9664 | 1.000 | -3.5% | pass |
-| rise_transition | late | 0.005 | 0.0005 | 0.404 | 0.391 | 0.020 | 0.372 | 0.027 | 0.9664 | 1.000 | +3.5% | pass |
-| rise_transition | early | 0.005 | 0.162058 | 36.941 | 36.873 | 0.261 | 38.180 | 2.618 | 1.0000 | 7.375 | +0.2% | pass |
-| rise_transition | late | 0.005 | 0.162058 | 39.845 | 39.768 | 0.281 | 36.490 | 2.919 | 1.0000 | 7.954 | +0.2% | pass |
-| rise_transition | early | 1.5 | 0.0005 | 0.376 | 0.375 | 0.013 | 0.376 | 0.026 | 0.9791 | 1.000 | +0.4% | pass |
-| rise_transition | late | 1.5 | 0.0005 | 0.387 | 0.384 | 0.015 | 0.364 | 0.027 | 0.9791 | 1.000 | +0.8% | pass |
-| rise_transition | early | 1.5 | 0.162058 | 36.943 | 36.874 | 0.261 | 38.180 | 2.618 | 1.0000 | 7.375 | +0.2% | pass |
-| rise_transition | late | 1.5 | 0.162058 | 39.845 | 39.767 | 0.281 | 36.490 | 2.919 | 1.0000 | 7.953 | +0.2% | pass |
-| fall_transition | early | 0.005 | 0.0005 | 0.289 | 0.305 | 0.012 | 0.325 | 0.025 | 0.9934 | 1.000 | -5.0% | pass |
-| fall_transition | late | 0.005 | 0.0005 | 0.320 | 0.321 | 0.011 | 0.333 | 0.032 | 0.9934 | 1.000 | -0.4% | pass |
-| fall_transition | early | 0.005 | 0.162058 | 27.647 | 28.192 | 0.202 | 25.276 | 2.243 | 1.0000 | 5.638 | -1.9% | pass |
-| fall_transition | late | 0.005 | 0.162058 | 31.468 | 32.237 | 0.232 | 39.183 | 3.043 | 1.0000 | 6.447 | -2.4% | pass |
-| fall_transition | early | 1.5 | 0.0005 | 0.294 | 0.295 | 0.011 | 0.324 | 0.025 | 0.9932 | 1.000 | -0.5% | pass |
-| fall_transition | late | 1.5 | 0.0005 | 0.319 | 0.330 | 0.010 | 0.335 | 0.032 | 0.9932 | 1.000 | -3.2% | pass |
-| fall_transition | early | 1.5 | 0.162058 | 27.643 | 28.205 | 0.202 | 25.276 | 2.243 | 1.0000 | 5.641 | -2.0% | pass |
-| fall_transition | late | 1.5 | 0.162058 | 31.470 | 32.225 | 0.232 | 39.182 | 3.044 | 1.0000 | 6.445 | -2.3% | pass |
+| cell_rise | early | 0.005 | 0.0005 | 7.668 | 7.952 | 0.215 | 7.003 | 0.634 | 0.9935 | 1.590 | -3.6% | pass |
+| cell_rise | late | 0.005 | 0.0005 | 8.492 | 8.284 | 0.229 | 8.510 | 0.701 | 0.9935 | 1.657 | +2.5% | pass |
+| cell_rise | early | 0.005 | 0.162058 | 28.841 | 28.876 | 0.268 | 27.665 | 1.948 | 0.9999 | 5.775 | -0.1% | pass |
+| cell_rise | late | 0.005 | 0.162058 | 30.848 | 30.854 | 0.280 | 30.160 | 1.964 | 0.9999 | 6.171 | -0.0% | pass |
+| cell_rise | early | 1.5 | 0.0005 | 74.265 | 75.913 | 0.562 | 62.001 | 5.205 | 1.0000 | 15.183 | -2.2% | pass |
+| cell_rise | late | 1.5 | 0.0005 | 77.886 | 79.614 | 0.582 | 79.004 | 6.006 | 1.0000 | 15.923 | -2.2% | pass |
+| cell_rise | early | 1.5 | 0.162058 | 79.628 | 80.831 | 0.563 | 64.207 | 6.003 | 1.0000 | 16.166 | -1.5% | pass |
+| cell_rise | late | 1.5 | 0.162058 | 83.055 | 84.956 | 0.581 | 89.614 | 6.837 | 1.0000 | 16.991 | -2.2% | pass |
+| cell_fall | early | 0.005 | 0.0005 | 5.977 | 6.008 | 0.055 | 5.718 | 0.422 | 0.9999 | 1.202 | -0.5% | pass |
+| cell_fall | late | 0.005 | 0.0005 | 6.602 | 6.820 | 0.057 | 6.470 | 0.488 | 0.9999 | 1.364 | -3.2% | pass |
+| cell_fall | early | 0.005 | 0.162058 | 22.953 | 23.397 | 0.167 | 23.679 | 1.785 | 1.0000 | 4.679 | -1.9% | pass |
+| cell_fall | late | 0.005 | 0.162058 | 25.697 | 26.314 | 0.185 | 30.271 | 2.437 | 1.0000 | 5.263 | -2.3% | pass |
+| cell_fall | early | 1.5 | 0.0005 | 73.331 | 74.897 | 0.545 | 64.235 | 5.303 | 1.0000 | 14.979 | -2.1% | pass |
+| cell_fall | late | 1.5 | 0.0005 | 77.167 | 78.916 | 0.564 | 75.354 | 6.255 | 1.0000 | 15.783 | -2.2% | pass |
+| cell_fall | early | 1.5 | 0.162058 | 76.970 | 78.596 | 0.525 | 73.343 | 7.234 | 1.0000 | 15.719 | -2.1% | pass |
+| cell_fall | late | 1.5 | 0.162058 | 80.707 | 82.564 | 0.543 | 78.956 | 7.866 | 1.0000 | 16.513 | -2.2% | pass |
+| rise_transition | early | 0.005 | 0.0005 | 0.405 | 0.391 | 0.017 | 0.388 | 0.026 | 0.9602 | 1.000 | +3.6% | pass |
+| rise_transition | late | 0.005 | 0.0005 | 0.386 | 0.397 | 0.018 | 0.373 | 0.027 | 0.9602 | 1.000 | -2.7% | pass |
+| rise_transition | early | 0.005 | 0.162058 | 36.942 | 36.873 | 0.261 | 38.182 | 2.618 | 1.0000 | 7.375 | +0.2% | pass |
+| rise_transition | late | 0.005 | 0.162058 | 39.846 | 39.769 | 0.281 | 36.489 | 2.919 | 1.0000 | 7.954 | +0.2% | pass |
+| rise_transition | early | 1.5 | 0.0005 | 0.348 | 0.376 | 0.013 | 0.371 | 0.026 | 0.9930 | 1.000 | -7.6% | pass |
+| rise_transition | late | 1.5 | 0.0005 | 0.401 | 0.382 | 0.014 | 0.369 | 0.027 | 0.9930 | 1.000 | +5.0% | pass |
+| rise_transition | early | 1.5 | 0.162058 | 36.942 | 36.873 | 0.261 | 38.180 | 2.618 | 1.0000 | 7.375 | +0.2% | pass |
+| rise_transition | late | 1.5 | 0.162058 | 39.846 | 39.768 | 0.281 | 36.491 | 2.919 | 1.0000 | 7.954 | +0.2% | pass |
+| fall_transition | early | 0.005 | 0.0005 | 0.293 | 0.297 | 0.007 | 0.324 | 0.025 | 0.9961 | 1.000 | -1.3% | pass |
+| fall_transition | late | 0.005 | 0.0005 | 0.314 | 0.332 | 0.008 | 0.336 | 0.032 | 0.9961 | 1.000 | -5.5% | pass |
+| fall_transition | early | 0.005 | 0.162058 | 27.651 | 28.219 | 0.202 | 25.276 | 2.243 | 1.0000 | 5.644 | -2.0% | pass |
+| fall_transition | late | 0.005 | 0.162058 | 31.466 | 32.209 | 0.232 | 39.182 | 3.043 | 1.0000 | 6.442 | -2.3% | pass |
+| fall_transition | early | 1.5 | 0.0005 | 0.304 | 0.294 | 0.008 | 0.321 | 0.025 | 0.9949 | 1.000 | +3.2% | pass |
+| fall_transition | late | 1.5 | 0.0005 | 0.314 | 0.328 | 0.008 | 0.339 | 0.032 | 0.9949 | 1.000 | -4.5% | pass |
+| fall_transition | early | 1.5 | 0.162058 | 27.661 | 28.236 | 0.203 | 25.275 | 2.243 | 1.0000 | 5.647 | -2.0% | pass |
+| fall_transition | late | 1.5 | 0.162058 | 31.462 | 32.193 | 0.233 | 39.183 | 3.044 | 1.0000 | 6.439 | -2.3% | pass |
 
 ### Early and late order
 
@@ -90,19 +90,19 @@ Resolved where the reference early and late differ by more than 4.79 standard er
 
 | Table | Slew index | Load index | Reference early - late (ps) | Standard error (ps) | Standard errors | Sensitivity early - late (ps) | Resolved | Order |
 |---|---|---|---|---|---|---|---|---|
-| cell_rise | 0 | 0 | -0.709 | 0.683 | -1.04 | -1.045 | no | agrees |
-| cell_rise | 0 | 6 | -1.937 | 0.653 | -2.97 | -2.026 | no | agrees |
-| cell_rise | 6 | 0 | -3.646 | 0.919 | -3.97 | -3.627 | no | agrees |
-| cell_rise | 6 | 6 | -4.410 | 0.954 | -4.62 | -3.403 | no | agrees |
-| cell_fall | 0 | 0 | -0.717 | 0.101 | -7.13 | -0.615 | yes | agrees |
-| cell_fall | 0 | 6 | -2.937 | 0.264 | -11.11 | -2.744 | yes | agrees |
-| cell_fall | 6 | 0 | -4.047 | 0.794 | -5.10 | -3.829 | yes | agrees |
-| cell_fall | 6 | 6 | -3.969 | 0.772 | -5.14 | -3.765 | yes | agrees |
-| rise_transition | 0 | 0 | +0.011 | 0.036 | +0.30 | -0.017 | no | agrees |
-| rise_transition | 0 | 6 | -2.895 | 0.383 | -7.55 | -2.904 | yes | agrees |
-| rise_transition | 6 | 0 | -0.009 | 0.026 | -0.35 | -0.011 | no | agrees |
-| rise_transition | 6 | 6 | -2.893 | 0.383 | -7.54 | -2.902 | yes | agrees |
-| fall_transition | 0 | 0 | -0.017 | 0.021 | -0.79 | -0.031 | no | agrees |
-| fall_transition | 0 | 6 | -4.045 | 0.308 | -13.13 | -3.821 | yes | agrees |
-| fall_transition | 6 | 0 | -0.035 | 0.020 | -1.75 | -0.026 | no | agrees |
-| fall_transition | 6 | 6 | -4.020 | 0.308 | -13.04 | -3.827 | yes | agrees |
+| cell_rise | 0 | 0 | -0.332 | 0.420 | -0.79 | -0.824 | no | agrees |
+| cell_rise | 0 | 6 | -1.977 | 0.471 | -4.19 | -2.007 | no | agrees |
+| cell_rise | 6 | 0 | -3.702 | 0.836 | -4.43 | -3.621 | no | agrees |
+| cell_rise | 6 | 6 | -4.125 | 0.873 | -4.72 | -3.427 | no | agrees |
+| cell_fall | 0 | 0 | -0.812 | 0.104 | -7.80 | -0.625 | yes | agrees |
+| cell_fall | 0 | 6 | -2.916 | 0.261 | -11.17 | -2.744 | yes | agrees |
+| cell_fall | 6 | 0 | -4.019 | 0.793 | -5.07 | -3.836 | yes | agrees |
+| cell_fall | 6 | 6 | -3.968 | 0.767 | -5.18 | -3.737 | yes | agrees |
+| rise_transition | 0 | 0 | -0.006 | 0.032 | -0.19 | +0.019 | no | agrees |
+| rise_transition | 0 | 6 | -2.896 | 0.383 | -7.55 | -2.904 | yes | agrees |
+| rise_transition | 6 | 0 | -0.006 | 0.026 | -0.22 | -0.054 | no | agrees |
+| rise_transition | 6 | 6 | -2.894 | 0.383 | -7.55 | -2.904 | yes | agrees |
+| fall_transition | 0 | 0 | -0.035 | 0.014 | -2.55 | -0.021 | no | agrees |
+| fall_transition | 0 | 6 | -3.990 | 0.308 | -12.95 | -3.815 | yes | agrees |
+| fall_transition | 6 | 0 | -0.034 | 0.014 | -2.38 | -0.010 | no | agrees |
+| fall_transition | 6 | 6 | -3.957 | 0.311 | -12.73 | -3.801 | yes | agrees |
