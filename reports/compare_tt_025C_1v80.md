@@ -16,16 +16,16 @@ A delay or transition entry misses outside 10%, a constraint entry further than 
 
 | class | cell | arc | table | index | own (ps) | kit (ps) | error |
 |---|---|---|---|---|---|---|---|
-| cell_rise and cell_fall (43 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | cell_rise | 4, 6 | 1651.36 | 1412.95 | +16.9% |
-| cell_rise and cell_fall (43 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | cell_rise | 1, 6 | 1579.82 | 1342.50 | +17.7% |
-| cell_rise and cell_fall (43 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | cell_rise | 3, 6 | 1606.50 | 1370.66 | +17.2% |
-| cell_rise and cell_fall (43 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | cell_rise | 2, 6 | 1587.26 | 1352.22 | +17.4% |
-| cell_rise and cell_fall (43 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | cell_rise | 5, 6 | 1721.62 | 1489.37 | +15.6% |
-| transitions (189 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | rise_transition | 3, 6 | 1812.78 | 1498.64 | +21.0% |
-| transitions (189 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | rise_transition | 6, 6 | 1812.78 | 1498.84 | +20.9% |
-| transitions (189 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | rise_transition | 5, 6 | 1812.78 | 1499.29 | +20.9% |
-| transitions (189 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | rise_transition | 2, 6 | 1812.78 | 1501.10 | +20.8% |
-| transitions (189 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | rise_transition | 1, 6 | 1812.78 | 1501.27 | +20.7% |
+| cell_rise and cell_fall (41 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | cell_rise | 4, 6 | 1651.36 | 1412.95 | +16.9% |
+| cell_rise and cell_fall (41 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | cell_rise | 1, 6 | 1579.81 | 1342.50 | +17.7% |
+| cell_rise and cell_fall (41 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | cell_rise | 3, 6 | 1606.49 | 1370.66 | +17.2% |
+| cell_rise and cell_fall (41 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | cell_rise | 2, 6 | 1587.24 | 1352.22 | +17.4% |
+| cell_rise and cell_fall (41 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | cell_rise | 5, 6 | 1721.60 | 1489.37 | +15.6% |
+| transitions (187 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | rise_transition | 3, 6 | 1812.78 | 1498.64 | +21.0% |
+| transitions (187 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | rise_transition | 6, 6 | 1812.78 | 1498.84 | +20.9% |
+| transitions (187 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | rise_transition | 5, 6 | 1812.78 | 1499.29 | +20.9% |
+| transitions (187 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | rise_transition | 2, 6 | 1812.78 | 1501.10 | +20.8% |
+| transitions (187 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | rise_transition | 1, 6 | 1812.78 | 1501.27 | +20.7% |
 | setup and recovery (268 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE setup_rising | fall_constraint | 8, 8 | 675.54 | 507.37 | +33.1% |
 | setup and recovery (268 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE setup_rising | fall_constraint | 8, 7 | 529.23 | 370.23 | +42.9% |
 | setup and recovery (268 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE setup_rising | fall_constraint | 7, 8 | 699.45 | 553.77 | +26.3% |
