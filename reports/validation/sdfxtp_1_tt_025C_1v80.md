@@ -1,12 +1,12 @@
 # Sigma against Monte Carlo at tt_025C_1v80
 
-Written by `vela --cache build/cache build --cells sdfxtp_1 edfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 42805fa. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
+Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__sdfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 4cd54ce. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
 
 The reference is the sensitivity path's quadratic response q under the kit's own sigmas (reports/pelgrom/tt_025C_1v80/kit_sigma.json, sha256 ded10e21a03f) plus the plain semi-deviation of the samples less that of q at their recorded shifts. Standard errors are bootstrap over the samples (2000 resamples, seed 20261223), with the kit sigmas' own error added. The correlation of q at the recorded shifts with the measured values shows how much of the sampling error the control removes. The bound is 20% of the reference or 1 ps, whichever is larger.
 
 ## sdfxtp_1
 
-200 samples, --seed 1, 800 transients in 110 s wall (vela montecarlo).
+200 samples, --seed 1, 800 transients in 199 s wall (vela montecarlo).
 
 ### Recorded shifts
 
@@ -59,38 +59,38 @@ Variance ratio mean(x^2) / kit sigma^2, bounds at 0.1% for the whole run divided
 
 | Table | Sigma | Slew (ns) | Load (pF) | Sensitivity (ps) | Reference (ps) | Standard error (ps) | Plain (ps) | Plain error (ps) | Correlation of q | Bound (ps) | Error | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cell_rise | early | 0.005 | 0.0005 | 7.679 | 7.618 | 0.375 | 7.341 | 0.640 | 0.9812 | 1.524 | +0.8% | pass |
-| cell_rise | late | 0.005 | 0.0005 | 8.743 | 8.650 | 0.375 | 8.984 | 0.707 | 0.9812 | 1.730 | +1.1% | pass |
-| cell_rise | early | 0.005 | 0.162974 | 28.935 | 28.576 | 0.419 | 28.519 | 2.282 | 0.9998 | 5.715 | +1.3% | pass |
-| cell_rise | late | 0.005 | 0.162974 | 31.015 | 31.362 | 0.421 | 26.184 | 2.245 | 0.9998 | 6.272 | -1.1% | pass |
-| cell_rise | early | 1.5 | 0.0005 | 74.182 | 74.997 | 0.699 | 78.798 | 6.973 | 1.0000 | 14.999 | -1.1% | pass |
-| cell_rise | late | 1.5 | 0.0005 | 77.889 | 80.238 | 0.713 | 75.640 | 7.069 | 1.0000 | 16.048 | -2.9% | pass |
-| cell_rise | early | 1.5 | 0.162974 | 79.623 | 80.819 | 0.586 | 78.583 | 6.007 | 1.0000 | 16.164 | -1.5% | pass |
-| cell_rise | late | 1.5 | 0.162974 | 83.080 | 84.843 | 0.605 | 75.333 | 6.505 | 1.0000 | 16.969 | -2.1% | pass |
-| cell_fall | early | 0.005 | 0.0005 | 5.911 | 6.063 | 0.077 | 5.398 | 0.442 | 0.9997 | 1.213 | -2.5% | pass |
-| cell_fall | late | 0.005 | 0.0005 | 6.495 | 6.608 | 0.079 | 5.811 | 0.475 | 0.9997 | 1.322 | -1.7% | pass |
-| cell_fall | early | 0.005 | 0.162974 | 23.049 | 23.491 | 0.185 | 21.165 | 1.543 | 1.0000 | 4.698 | -1.9% | pass |
-| cell_fall | late | 0.005 | 0.162974 | 25.841 | 26.414 | 0.202 | 25.950 | 1.871 | 1.0000 | 5.283 | -2.2% | pass |
-| cell_fall | early | 1.5 | 0.0005 | 73.380 | 74.815 | 0.541 | 78.006 | 7.751 | 1.0000 | 14.963 | -1.9% | pass |
-| cell_fall | late | 1.5 | 0.0005 | 77.181 | 78.890 | 0.567 | 73.148 | 7.923 | 1.0000 | 15.778 | -2.2% | pass |
-| cell_fall | early | 1.5 | 0.162974 | 77.073 | 78.787 | 0.528 | 80.172 | 5.464 | 1.0000 | 15.757 | -2.2% | pass |
-| cell_fall | late | 1.5 | 0.162974 | 80.727 | 82.330 | 0.549 | 77.936 | 6.454 | 1.0000 | 16.466 | -1.9% | pass |
-| rise_transition | early | 0.005 | 0.0005 | 0.394 | 0.414 | 0.018 | 0.386 | 0.025 | 0.9509 | 1.000 | -4.7% | pass |
-| rise_transition | late | 0.005 | 0.0005 | 0.393 | 0.374 | 0.018 | 0.294 | 0.025 | 0.9509 | 1.000 | +4.9% | pass |
-| rise_transition | early | 0.005 | 0.162974 | 37.145 | 37.082 | 0.262 | 38.584 | 2.840 | 1.0000 | 7.416 | +0.2% | pass |
-| rise_transition | late | 0.005 | 0.162974 | 40.065 | 40.004 | 0.283 | 36.761 | 3.087 | 1.0000 | 8.001 | +0.2% | pass |
-| rise_transition | early | 1.5 | 0.0005 | 0.384 | 0.393 | 0.019 | 0.383 | 0.025 | 0.9491 | 1.000 | -2.3% | pass |
-| rise_transition | late | 1.5 | 0.0005 | 0.386 | 0.367 | 0.018 | 0.280 | 0.025 | 0.9491 | 1.000 | +5.1% | pass |
-| rise_transition | early | 1.5 | 0.162974 | 37.143 | 37.074 | 0.262 | 38.583 | 2.840 | 1.0000 | 7.415 | +0.2% | pass |
-| rise_transition | late | 1.5 | 0.162974 | 40.067 | 40.014 | 0.283 | 36.761 | 3.087 | 1.0000 | 8.003 | +0.1% | pass |
-| fall_transition | early | 0.005 | 0.0005 | 0.289 | 0.292 | 0.010 | 0.275 | 0.018 | 0.9890 | 1.000 | -1.0% | pass |
-| fall_transition | late | 0.005 | 0.0005 | 0.317 | 0.309 | 0.009 | 0.267 | 0.027 | 0.9890 | 1.000 | +2.5% | pass |
-| fall_transition | early | 0.005 | 0.162974 | 27.818 | 28.375 | 0.201 | 27.560 | 2.119 | 1.0000 | 5.675 | -2.0% | pass |
-| fall_transition | late | 0.005 | 0.162974 | 31.618 | 32.291 | 0.230 | 32.329 | 2.526 | 1.0000 | 6.458 | -2.1% | pass |
-| fall_transition | early | 1.5 | 0.0005 | 0.303 | 0.306 | 0.010 | 0.277 | 0.018 | 0.9847 | 1.000 | -1.0% | pass |
-| fall_transition | late | 1.5 | 0.0005 | 0.313 | 0.297 | 0.010 | 0.267 | 0.027 | 0.9847 | 1.000 | +5.4% | pass |
-| fall_transition | early | 1.5 | 0.162974 | 27.820 | 28.365 | 0.201 | 27.561 | 2.119 | 1.0000 | 5.673 | -1.9% | pass |
-| fall_transition | late | 1.5 | 0.162974 | 31.615 | 32.303 | 0.229 | 32.329 | 2.527 | 1.0000 | 6.461 | -2.1% | pass |
+| cell_rise | early | 0.005 | 0.0005 | 7.565 | 7.808 | 0.274 | 7.443 | 0.650 | 0.9939 | 1.562 | -3.1% | pass |
+| cell_rise | late | 0.005 | 0.0005 | 8.427 | 8.434 | 0.272 | 8.857 | 0.711 | 0.9939 | 1.687 | -0.1% | pass |
+| cell_rise | early | 0.005 | 0.162974 | 28.926 | 28.568 | 0.339 | 28.547 | 2.280 | 0.9999 | 5.714 | +1.3% | pass |
+| cell_rise | late | 0.005 | 0.162974 | 31.010 | 31.373 | 0.345 | 26.153 | 2.242 | 0.9999 | 6.275 | -1.2% | pass |
+| cell_rise | early | 1.5 | 0.0005 | 74.161 | 75.212 | 0.607 | 78.798 | 6.971 | 1.0000 | 15.042 | -1.4% | pass |
+| cell_rise | late | 1.5 | 0.0005 | 77.894 | 80.026 | 0.628 | 75.632 | 7.067 | 1.0000 | 16.005 | -2.7% | pass |
+| cell_rise | early | 1.5 | 0.162974 | 79.634 | 80.831 | 0.547 | 78.560 | 6.007 | 1.0000 | 16.166 | -1.5% | pass |
+| cell_rise | late | 1.5 | 0.162974 | 83.064 | 84.837 | 0.567 | 75.353 | 6.505 | 1.0000 | 16.967 | -2.1% | pass |
+| cell_fall | early | 0.005 | 0.0005 | 6.022 | 6.104 | 0.045 | 5.480 | 0.445 | 0.9999 | 1.221 | -1.3% | pass |
+| cell_fall | late | 0.005 | 0.0005 | 6.624 | 6.804 | 0.047 | 5.911 | 0.473 | 0.9999 | 1.361 | -2.6% | pass |
+| cell_fall | early | 0.005 | 0.162974 | 23.076 | 23.493 | 0.174 | 21.163 | 1.543 | 1.0000 | 4.699 | -1.8% | pass |
+| cell_fall | late | 0.005 | 0.162974 | 25.812 | 26.376 | 0.191 | 25.952 | 1.871 | 1.0000 | 5.275 | -2.1% | pass |
+| cell_fall | early | 1.5 | 0.0005 | 73.377 | 74.845 | 0.541 | 78.020 | 7.751 | 1.0000 | 14.969 | -2.0% | pass |
+| cell_fall | late | 1.5 | 0.0005 | 77.179 | 78.869 | 0.567 | 73.132 | 7.923 | 1.0000 | 15.774 | -2.1% | pass |
+| cell_fall | early | 1.5 | 0.162974 | 77.067 | 78.789 | 0.527 | 80.168 | 5.464 | 1.0000 | 15.758 | -2.2% | pass |
+| cell_fall | late | 1.5 | 0.162974 | 80.727 | 82.325 | 0.548 | 77.938 | 6.454 | 1.0000 | 16.465 | -1.9% | pass |
+| rise_transition | early | 0.005 | 0.0005 | 0.369 | 0.391 | 0.016 | 0.387 | 0.025 | 0.9670 | 1.000 | -5.6% | pass |
+| rise_transition | late | 0.005 | 0.0005 | 0.409 | 0.370 | 0.018 | 0.292 | 0.025 | 0.9670 | 1.000 | +10.6% | pass |
+| rise_transition | early | 0.005 | 0.162974 | 37.142 | 37.075 | 0.262 | 38.584 | 2.840 | 1.0000 | 7.415 | +0.2% | pass |
+| rise_transition | late | 0.005 | 0.162974 | 40.067 | 40.012 | 0.283 | 36.761 | 3.087 | 1.0000 | 8.002 | +0.1% | pass |
+| rise_transition | early | 1.5 | 0.0005 | 0.342 | 0.365 | 0.012 | 0.386 | 0.026 | 0.9911 | 1.000 | -6.5% | pass |
+| rise_transition | late | 1.5 | 0.0005 | 0.398 | 0.383 | 0.012 | 0.275 | 0.026 | 0.9911 | 1.000 | +4.0% | pass |
+| rise_transition | early | 1.5 | 0.162974 | 37.144 | 37.074 | 0.262 | 38.583 | 2.840 | 1.0000 | 7.415 | +0.2% | pass |
+| rise_transition | late | 1.5 | 0.162974 | 40.065 | 40.014 | 0.283 | 36.761 | 3.087 | 1.0000 | 8.003 | +0.1% | pass |
+| fall_transition | early | 0.005 | 0.0005 | 0.296 | 0.299 | 0.009 | 0.276 | 0.018 | 0.9920 | 1.000 | -0.9% | pass |
+| fall_transition | late | 0.005 | 0.0005 | 0.314 | 0.309 | 0.009 | 0.269 | 0.026 | 0.9920 | 1.000 | +1.7% | pass |
+| fall_transition | early | 0.005 | 0.162974 | 27.812 | 28.363 | 0.201 | 27.560 | 2.119 | 1.0000 | 5.673 | -1.9% | pass |
+| fall_transition | late | 0.005 | 0.162974 | 31.625 | 32.306 | 0.229 | 32.329 | 2.527 | 1.0000 | 6.461 | -2.1% | pass |
+| fall_transition | early | 1.5 | 0.0005 | 0.294 | 0.303 | 0.010 | 0.275 | 0.018 | 0.9901 | 1.000 | -3.0% | pass |
+| fall_transition | late | 1.5 | 0.0005 | 0.314 | 0.307 | 0.010 | 0.269 | 0.026 | 0.9901 | 1.000 | +2.3% | pass |
+| fall_transition | early | 1.5 | 0.162974 | 27.819 | 28.362 | 0.201 | 27.560 | 2.119 | 1.0000 | 5.672 | -1.9% | pass |
+| fall_transition | late | 1.5 | 0.162974 | 31.616 | 32.306 | 0.229 | 32.329 | 2.527 | 1.0000 | 6.461 | -2.1% | pass |
 
 ### Early and late order
 
@@ -98,19 +98,19 @@ Resolved where the reference early and late differ by more than 4.79 standard er
 
 | Table | Slew index | Load index | Reference early - late (ps) | Standard error (ps) | Standard errors | Sensitivity early - late (ps) | Resolved | Order |
 |---|---|---|---|---|---|---|---|---|
-| cell_rise | 0 | 0 | -1.033 | 0.710 | -1.45 | -1.064 | no | agrees |
-| cell_rise | 0 | 6 | -2.786 | 0.790 | -3.53 | -2.080 | no | agrees |
-| cell_rise | 6 | 0 | -5.240 | 1.175 | -4.46 | -3.708 | no | agrees |
-| cell_rise | 6 | 6 | -4.024 | 0.935 | -4.30 | -3.457 | no | agrees |
-| cell_fall | 0 | 0 | -0.546 | 0.149 | -3.65 | -0.584 | no | agrees |
-| cell_fall | 0 | 6 | -2.924 | 0.308 | -9.51 | -2.792 | yes | agrees |
-| cell_fall | 6 | 0 | -4.075 | 0.791 | -5.15 | -3.801 | yes | agrees |
-| cell_fall | 6 | 6 | -3.543 | 0.776 | -4.56 | -3.654 | no | agrees |
-| rise_transition | 0 | 0 | +0.039 | 0.032 | +1.23 | +0.001 | no | agrees |
-| rise_transition | 0 | 6 | -2.922 | 0.386 | -7.57 | -2.920 | yes | agrees |
-| rise_transition | 6 | 0 | +0.026 | 0.035 | +0.73 | -0.002 | no | agrees |
-| rise_transition | 6 | 6 | -2.940 | 0.386 | -7.62 | -2.924 | yes | agrees |
-| fall_transition | 0 | 0 | -0.017 | 0.018 | -0.93 | -0.028 | no | agrees |
-| fall_transition | 0 | 6 | -3.916 | 0.306 | -12.80 | -3.801 | yes | agrees |
-| fall_transition | 6 | 0 | +0.009 | 0.018 | +0.50 | -0.010 | no | agrees |
-| fall_transition | 6 | 6 | -3.938 | 0.305 | -12.89 | -3.795 | yes | agrees |
+| cell_rise | 0 | 0 | -0.626 | 0.526 | -1.19 | -0.862 | no | agrees |
+| cell_rise | 0 | 6 | -2.805 | 0.624 | -4.50 | -2.083 | no | agrees |
+| cell_rise | 6 | 0 | -4.814 | 0.958 | -5.02 | -3.733 | yes | agrees |
+| cell_rise | 6 | 6 | -4.005 | 0.834 | -4.80 | -3.430 | yes | agrees |
+| cell_fall | 0 | 0 | -0.699 | 0.082 | -8.55 | -0.602 | yes | agrees |
+| cell_fall | 0 | 6 | -2.883 | 0.280 | -10.28 | -2.736 | yes | agrees |
+| cell_fall | 6 | 0 | -4.024 | 0.790 | -5.10 | -3.802 | yes | agrees |
+| cell_fall | 6 | 6 | -3.536 | 0.774 | -4.57 | -3.660 | no | agrees |
+| rise_transition | 0 | 0 | +0.021 | 0.030 | +0.68 | -0.040 | no | agrees |
+| rise_transition | 0 | 6 | -2.937 | 0.386 | -7.61 | -2.925 | yes | agrees |
+| rise_transition | 6 | 0 | -0.017 | 0.023 | -0.74 | -0.056 | no | agrees |
+| rise_transition | 6 | 6 | -2.940 | 0.386 | -7.62 | -2.921 | yes | agrees |
+| fall_transition | 0 | 0 | -0.010 | 0.017 | -0.59 | -0.018 | no | agrees |
+| fall_transition | 0 | 6 | -3.943 | 0.306 | -12.89 | -3.813 | yes | agrees |
+| fall_transition | 6 | 0 | -0.004 | 0.019 | -0.21 | -0.020 | no | agrees |
+| fall_transition | 6 | 6 | -3.944 | 0.305 | -12.91 | -3.798 | yes | agrees |
