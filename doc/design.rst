@@ -347,9 +347,9 @@ Checks
    * - setup of the rising edge of each setup_rising arc with a ``when`` on a pin that is no clear or preset, measured in one side state
      - a deck of its own at grid point (4, 4): the side levels are held, one clock edge stores the value opposite to the edge, the clock to output delay is measured with the edge 2 ns ahead of the capture edge, and the edge is bisected to 0.1 ps from 2 ns before to 1 ns after the capture edge with the product's pushout criterion
      - 2 ps or 5%, whichever is larger
-   * - clear or preset delay and transition of each clear or preset arc
-     - a deck of its own at grid point (3, 3) of the delay tables: one clock pulse stores the opposite of the output edge, then a straight ramp of the table slew on the related pin drives the output into the load capacitor, with the delay and transition taken by plain ``meas`` lines at the library's thresholds. The output must hold the stored value before the ramp and reach the forced one at the end
-     - 0.5 ps or 1%, whichever is larger
+   * - clear or preset delay, transition and output internal energy of each clear or preset arc
+     - a deck of its own at grid point (3, 3) of the delay tables: one clock pulse stores the opposite of the output edge, then a straight ramp of the table slew on the related pin drives the output into the load capacitor, with the delay and transition taken by plain ``meas`` lines at the library's thresholds. The energy is Vdd times the supply charge from the ramp's start to the end, less the load's C Vdd^2 on a rise, with no leakage taken off (about 1e-3 of it). The output must hold the stored value before the ramp and reach the forced one at the end
+     - delay and transition 0.5 ps or 1%, whichever is larger, energy 1%
    * - input internal energy, each pin and edge
      - the edge at the middle slew with the other input and the output stored low, less the end state's hold leakage
      - 1%

@@ -43,12 +43,16 @@ def arc(run):
 
 @pytest.fixture(scope="module")
 def measured(run, arc, loads):
-    """The product's delay and transition at the check's point, from the product's own delay deck."""
+    """The product's delay, transition and energy at the check's point, from the product's own delay deck.
+
+    The energy leaves out the product's leakage term, about 1e-3 of it over the window.
+    """
     row, column = clear.POINT
     job = delay.delay_row(run, arc, SLEWS[row], [loads[column]], 0)
     values = spice.run_jobs([job], run.build, 1)[0]
     derate = run.header.number("slew_derate_from_library")
-    return values["p0_0_fall_delay"], values["p0_0_fall_transition"] / derate
+    return (values["p0_0_fall_delay"], values["p0_0_fall_transition"] / derate,
+            run.vdd * values["p0_0_fall_charge"])
 
 
 @pytest.fixture(scope="module")
@@ -57,16 +61,17 @@ def removal_value(run):
     return constraint.constraint_point(run, REMOVAL, CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column])
 
 
-def result_with(loads, delay_value, transition_value, edge="fall"):
-    """A result whose clear tables hold the given values everywhere."""
+def result_with(loads, delay_value, transition_value, energy_value, edge="fall"):
+    """A result whose clear tables and energy hold the given values everywhere."""
     shape = (len(SLEWS), len(loads))
     return {"slews": list(SLEWS), "loads": list(loads),
             "delay": {f"Q_RESET_B_cell_{edge}": np.full(shape, delay_value).tolist(),
-                      f"Q_RESET_B_{edge}_transition": np.full(shape, transition_value).tolist()}}
+                      f"Q_RESET_B_{edge}_transition": np.full(shape, transition_value).tolist()},
+            "output_energy": {f"Q_RESET_B_{edge}": np.full(shape, energy_value).tolist()}}
 
 
-def checked(run, loads, delay_value, transition_value):
-    rows = clear.check(run, product.ResultTables(result_with(loads, delay_value, transition_value),
+def checked(run, loads, delay_value, transition_value, energy_value):
+    rows = clear.check(run, product.ResultTables(result_with(loads, delay_value, transition_value, energy_value),
                                                  run.description))
     return {row["figure"].split()[-1]: row for row in rows}
 
@@ -88,26 +93,25 @@ def test_bound_is_half_a_picosecond_or_one_percent(second):
 
 def test_second_simulation_agrees_with_the_product(run, loads, measured):
     rows = checked(run, loads, *measured)
-    assert set(rows) == {"cell_fall", "fall_transition"}
+    assert set(rows) == {"cell_fall", "fall_transition", "fall_power"}
     for row in rows.values():
         assert row["passed"], row
         assert not row["alike"], row
 
 
 def test_product_times_two_fails(run, loads, measured):
-    delay_value, transition_value = measured
-    rows = checked(run, loads, 2 * delay_value, 2 * transition_value)
-    assert not rows["cell_fall"]["passed"] and not rows["fall_transition"]["passed"]
+    rows = checked(run, loads, *(2 * value for value in measured))
+    assert not any(row["passed"] for row in rows.values())
 
 
 def test_transition_and_delay_swapped_fail(run, loads, measured):
-    delay_value, transition_value = measured
-    rows = checked(run, loads, transition_value, delay_value)
+    delay_value, transition_value, energy_value = measured
+    rows = checked(run, loads, transition_value, delay_value, energy_value)
     assert not rows["cell_fall"]["passed"] and not rows["fall_transition"]["passed"]
 
 
 def test_delay_and_transition_told_apart_in_both_orders(measured):
-    delay_value, transition_value = measured
+    delay_value, transition_value, _ = measured
     assert clear.told_apart(delay_value, transition_value)
     assert clear.told_apart(transition_value, delay_value)
     assert not clear.within(delay_value, transition_value)
@@ -148,16 +152,22 @@ def table_text(kind, template, axes, values, indent="            "):
     return "\n".join(lines)
 
 
-def library_text(loads, delay_value, transition_value, removal_value, sense="positive_unate",
-                 delay_kind="cell_fall", transition_kind="fall_transition"):
-    """A small library in nanoseconds and picofarads with the clear and removal groups of the cell."""
+def library_text(loads, delay_value, transition_value, energy_value, removal_value, sense="positive_unate",
+                 delay_kind="cell_fall", transition_kind="fall_transition", energy_related="RESET_B"):
+    """A small library in nanoseconds, picofarads and volts with the clear, its energy and the removal
+    groups of the cell."""
     delays = (SLEWS * 1e9, loads * 1e12)
     constraints = (CONSTRAINT_SLEWS * 1e9, CONSTRAINT_SLEWS * 1e9)
     shape = (len(SLEWS), len(loads))
     square = (len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))
     return f"""library ("vela_sky130_fd_sc_hd__{CORNER}") {{
     time_unit : "1ns";
+    voltage_unit : "1V";
     capacitive_load_unit (1, "pf");
+    power_lut_template ("vela_power_output") {{
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+    }}
     lu_table_template ("vela_delay") {{
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
@@ -169,6 +179,10 @@ def library_text(loads, delay_value, transition_value, removal_value, sense="pos
     cell ("{CELL}") {{
         pin ("Q") {{
             direction : "output";
+        internal_power () {{
+            related_pin : "{energy_related}";
+{table_text("fall_power", "vela_power_output", delays, np.full(shape, energy_value * 1e12))}
+        }}
         timing () {{
             related_pin : "RESET_B";
             timing_type : "clear";
@@ -204,6 +218,8 @@ def test_library_tables_read_by_pin_and_timing_type(run, arc, library, loads, me
     (slews, read_loads), values = tables.delay(arc, "cell_fall")
     assert np.allclose(slews, SLEWS, rtol=1e-6) and np.allclose(read_loads, loads, rtol=1e-6)
     assert np.allclose(values, measured[0], rtol=1e-6)
+    _, values = tables.energy(arc, "fall")
+    assert np.allclose(values, measured[2], rtol=1e-6)
     (_, removal_arc, edge), = removal.removal_arcs(run.description)
     _, values = tables.constraint(REMOVAL, removal_arc, edge)
     assert np.allclose(values, removal_value, rtol=1e-6)
@@ -212,6 +228,7 @@ def test_library_tables_read_by_pin_and_timing_type(run, arc, library, loads, me
 @pytest.mark.parametrize("changes, message", [
     (dict(delay_kind="cell_rise", transition_kind="rise_transition"), "cell_fall: missing"),
     (dict(sense="negative_unate"), "timing_sense negative_unate"),
+    (dict(energy_related="CLK"), "internal_power related to RESET_B: 0 groups"),
 ])
 def test_library_with_a_swapped_edge_or_sense_fails(run, arc, library, changes, message):
     with pytest.raises(CrosscheckError, match=message):

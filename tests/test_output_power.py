@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from vela import cells
-from vela.checks import crosscheck, product
+from vela.checks import clear, crosscheck, product
 from vela.context import context as make_context
 from vela.kit import Kit
 from vela.liberty import writer
@@ -85,3 +85,11 @@ def test_clear_arc_has_its_energy_group():
     delay_axes, _ = tables.delay(arc, "cell_fall")
     assert all(np.array_equal(one, other) for one, other in zip(axes, delay_axes))
     assert np.all(values > 0)
+
+
+def test_clear_energy_against_the_clear_deck():
+    run = cell_context(CLEARED)
+    tables = product.LibraryTables(LIBRARY, CLEARED, CORNER)
+    rows = [row for row in clear.check(run, tables) if row["kind"] == "energy"]
+    assert [row["figure"] for row in rows] == ["RESET_B to Q fall_power"]
+    assert rows[0]["passed"], rows[0]

@@ -4,6 +4,7 @@ import numpy as np
 
 from vela import spice
 from vela.cells import evaluate
+from vela.checks import crosscheck
 from vela.checks.crosscheck import CrosscheckError, finite, measured
 from vela.context import TRANSIENT_OPTIONS
 from vela.measure.common import GLITCH
@@ -133,33 +134,43 @@ def clear_job(context, arc, slew, load):
         output_threshold=number(header.number(f"output_threshold_pct_{output_edge}") * vdd / 100),
         first=number(first), second=number(second))
     name = f"{context.cell}-crosscheck-{arc.timing_type}-{arc.related_pin}-{arc.pin}"
-    return Job(name, deck, ["stored", "final", "delay", "transition"]), levels["final"]
+    return Job(name, deck, ["stored", "final", "delay", "transition", "supply"]), levels["final"]
 
 
-def second_values(context, results, job, final):
-    """Delay and transition, once the output held the stored value and reached the forced one."""
+def second_values(context, results, job, final, load):
+    """Delay, transition and internal energy, once the output held the stored value and reached
+    the forced one.
+
+    The energy is the supply charge from the ramp's start to the end times Vdd, less the
+    load's C Vdd^2 on a rise. Leakage over the window is about 1e-3 of it and is not taken off.
+    """
     vdd = context.vdd
     for key, level, what in (("stored", 1 - final, "did not hold the stored value"),
                              ("final", final, "did not reach the forced value")):
         if abs(measured(results, key) / vdd - level) > GLITCH:
             raise CrosscheckError(f"{job.name}: the output {what} ({measured(results, key):.3f} V)")
     derate = context.header.number("slew_derate_from_library")
-    return measured(results, "delay"), measured(results, "transition") / derate
+    energy = vdd * measured(results, "supply") - final * load * vdd ** 2
+    return measured(results, "delay"), measured(results, "transition") / derate, energy
 
 
 def product_point(product, arc, point):
-    """The slew, load and product values of the arc's two tables at one grid point."""
+    """The slew, load and product values of the arc's two tables and its energy at one grid point."""
     delay_name, transition_name = tables(arc)
+    energy_name = f"{arc.edges[0].edge}_power"
     delay_axes, delays = product.delay(arc, delay_name)
     transition_axes, transitions = product.delay(arc, transition_name)
-    if any(not np.array_equal(one, other) for one, other in zip(delay_axes, transition_axes)):
-        raise CrosscheckError(f"{product.source}: {delay_name} and {transition_name} of "
-                              f"{arc.related_pin} {arc.timing_type} have different axes")
+    energy_axes, energies = product.energy(arc, arc.edges[0].edge)
+    for name, axes in ((transition_name, transition_axes), (energy_name, energy_axes)):
+        if any(not np.array_equal(one, other) for one, other in zip(delay_axes, axes)):
+            raise CrosscheckError(f"{product.source}: {delay_name} and {name} of "
+                                  f"{arc.related_pin} {arc.timing_type} have different axes")
     row, column = point
     if row >= delays.shape[0] or column >= delays.shape[1]:
         raise CrosscheckError(f"{product.source}: {delay_name} has no point {point}")
     return (float(delay_axes[0][row]), float(delay_axes[1][column]),
-            {delay_name: float(delays[row, column]), transition_name: float(transitions[row, column])})
+            {delay_name: float(delays[row, column]), transition_name: float(transitions[row, column]),
+             energy_name: float(energies[row, column])})
 
 
 def check(context, product, point=POINT):
@@ -173,17 +184,21 @@ def check(context, product, point=POINT):
         raise CrosscheckError(str(error)) from error
     rows = []
     for arc, (slew, load, values), (job, final), result in zip(arcs, points, built, results):
-        seconds = dict(zip(tables(arc), second_values(context, result, job, final)))
+        *timed, energy = second_values(context, result, job, final, load)
+        seconds = dict(zip(tables(arc), timed))
+        place = f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
         family = []
         for name, second in seconds.items():
             family.append(dict(cell=context.cell, kind="clear" if arc.timing_type == "clear" else "preset",
-                               figure=f"{arc.related_pin} to {arc.pin} {name}",
-                               point=f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF",
+                               figure=f"{arc.related_pin} to {arc.pin} {name}", point=place,
                                product=values[name], second=second, bound=bound(second),
                                relative=RELATIVE_BOUND, passed=within(values[name], second), alike=[]))
         for first, other in itertools.combinations(family, 2):
             if not told_apart(first["second"], other["second"]):
                 first["alike"].append(other["figure"])
                 other["alike"].append(first["figure"])
+        energy_name = f"{arc.edges[0].edge}_power"
+        family.append(crosscheck.make_row(context.cell, "energy", f"{arc.related_pin} to {arc.pin} {energy_name}",
+                                          place, values[energy_name], energy, crosscheck.ENERGY_BOUND))
         rows += family
     return rows

@@ -24,10 +24,13 @@ meas tran stored find v({{ output }}) at={{ ramp_start }}
 meas tran final find v({{ output }}) at={{ end }}
 meas tran delay trig v({{ related }}) val={{ related_threshold }} {{ related_edge }}=1 td={{ ramp_start }} targ v({{ output }}) val={{ output_threshold }} {{ output_edge }}=1 td={{ ramp_start }}
 meas tran transition trig v({{ output }}) val={{ first }} {{ output_edge }}=1 td={{ ramp_start }} targ v({{ output }}) val={{ second }} {{ output_edge }}=1 td={{ ramp_start }}
+meas tran qp integ i(vvpwr) from={{ ramp_start }} to={{ end }}
+meas tran qb integ i(vvpb) from={{ ramp_start }} to={{ end }}
 let vela_stored = stored
 let vela_final = final
 let vela_delay = delay
 let vela_transition = transition
-print vela_stored vela_final vela_delay vela_transition
+let vela_supply = -(qp + qb)
+print vela_stored vela_final vela_delay vela_transition vela_supply
 .endc
 .end
