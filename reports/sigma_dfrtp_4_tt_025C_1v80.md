@@ -1,6 +1,6 @@
 # Delay and transition sigma of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80
 
-Written by `vela --cache build/cache build --cells dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 554959a, from the netlist build/extracted/sky130_fd_sc_hd__dfrtp_4.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
+Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit b495586, from the netlist build/extracted/sky130_fd_sc_hd__dfrtp_4.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
 
 ## Method
 
@@ -24,37 +24,37 @@ A run with every parameter restored closes each deck and must repeat the opening
 
 | Step | ngspice runs | Transients | Wall time (s) |
 |---|---|---|---|
-| sensitivity, 49 points of the 7 x 7 grid | 22 | 6708 | 1332 |
-| kit mismatch Monte Carlo, one point | 100 | 200 | 14 |
+| sensitivity, 49 points of the 7 x 7 grid | 22 | 6708 | 2344 |
+| kit mismatch Monte Carlo, one point | 100 | 200 | 27 |
 
 0 of the 22 sensitivity decks and 0 of the 100 Monte Carlo decks came from the result cache.
 
 ## Screening
 
-Every parameter runs at (0, 0), (0, 6), (6, 0), (6, 6), (3, 3), the four corners and the centre of each table. A parameter whose share of the variance is below 0.05% at all of them in every table is dropped at every other point, as long as the dropped shares add to less than 0.5% at each of them in every table. Otherwise every parameter is kept. A dropped parameter's plus and minus runs are not simulated off these points, and it contributes nothing there. 10 of the 42 parameters are dropped, and their shares add to at most 0.201%.
+Every parameter runs at (0, 0), (0, 6), (6, 0), (6, 6), (3, 3), the four corners and the centre of each table. A parameter whose share of the variance is below 0.05% at all of them in every table is dropped at every other point, as long as the dropped shares add to less than 0.5% at each of them in every table. Otherwise every parameter is kept. A dropped parameter's plus and minus runs are not simulated off these points, and it contributes nothing there. 10 of the 42 parameters are dropped, and their shares add to at most 0.202%.
 
 | Device | Model | Term | Largest share at the five points |
 |---|---|---|---|
-| X0 | nfet_01v8 | delvto | 0.0252% |
-| X1 | special_nfet_01v8 | vth0 | 0.0345% |
-| X3 | pfet_01v8_hvt | delvto | 0.0245% |
-| X5 | nfet_01v8 | delvto | 0.0357% |
-| X16 | special_nfet_01v8 | vth0 | 0.0282% |
+| X0 | nfet_01v8 | delvto | 0.0199% |
+| X1 | special_nfet_01v8 | vth0 | 0.0364% |
+| X3 | pfet_01v8_hvt | delvto | 0.0223% |
+| X5 | nfet_01v8 | delvto | 0.0396% |
+| X16 | special_nfet_01v8 | vth0 | 0.0401% |
 | X16 | special_nfet_01v8 | voff | 0.0479% |
-| X16 | special_nfet_01v8 | toxe | 0.0104% |
-| X28 | special_nfet_01v8 | voff | 0.0194% |
-| X28 | special_nfet_01v8 | toxe | 0.0423% |
-| X30 | pfet_01v8_hvt | delvto | 0.0281% |
+| X16 | special_nfet_01v8 | toxe | 0.0312% |
+| X27 | pfet_01v8_hvt | delvto | 0.0279% |
+| X28 | special_nfet_01v8 | voff | 0.0161% |
+| X30 | pfet_01v8_hvt | delvto | 0.0254% |
 
 The check point (2, 4) runs every parameter as well. Its screened early and late sigma must agree with those of every parameter within 1%, or the command fails before the screened runs. The table holds the screened value there.
 
 | Table | Early, every parameter (ps) | Early, screened (ps) | Late, every parameter (ps) | Late, screened (ps) | Largest difference |
 |---|---|---|---|---|---|
-| cell_rise | 15.7468 | 15.7520 | 17.9028 | 17.8962 | 0.037% |
-| cell_fall | 12.1913 | 12.1872 | 13.0166 | 13.0204 | 0.033% |
-| rise_transition | 2.0696 | 2.0687 | 2.2032 | 2.2035 | 0.045% |
-| fall_transition | 2.0841 | 2.0855 | 2.2858 | 2.2835 | 0.101% |
-| Q_RESET_B_cell_fall | 11.2148 | 11.2146 | 12.1803 | 12.1805 | 0.002% |
+| cell_rise | 15.7410 | 15.7427 | 17.9093 | 17.9061 | 0.018% |
+| cell_fall | 12.1690 | 12.1700 | 13.0490 | 13.0477 | 0.010% |
+| rise_transition | 2.0445 | 2.0448 | 2.1821 | 2.1817 | 0.018% |
+| fall_transition | 2.0555 | 2.0541 | 2.3423 | 2.3433 | 0.069% |
+| Q_RESET_B_cell_fall | 11.2148 | 11.2143 | 12.1803 | 12.1807 | 0.004% |
 | Q_RESET_B_fall_transition | 5.3865 | 5.3871 | 3.6007 | 3.5994 | 0.037% |
 
 | Runs | Transients |
@@ -66,22 +66,22 @@ The check point (2, 4) runs every parameter as well. Its screened early and late
 
 | Table | Slew (ps) | Load (fF) | Nominal (ps) | Early (ps) | Late (ps) |
 |---|---|---|---|---|---|
-| cell_rise | 5.00 | 0.50 | 368.34 | 13.94 | 15.80 |
-| cell_rise | 5.00 | 551.16 | 1426.68 | 20.25 | 21.73 |
-| cell_rise | 1500.00 | 0.50 | 594.31 | 75.34 | 78.98 |
-| cell_rise | 1500.00 | 551.16 | 1652.19 | 76.81 | 80.32 |
-| cell_fall | 5.00 | 0.50 | 462.38 | 10.33 | 11.05 |
-| cell_fall | 5.00 | 551.16 | 1025.04 | 17.41 | 18.07 |
-| cell_fall | 1500.00 | 0.50 | 679.83 | 73.98 | 77.73 |
-| cell_fall | 1500.00 | 551.16 | 1241.30 | 75.35 | 78.98 |
-| rise_transition | 5.00 | 0.50 | 40.49 | 1.40 | 1.71 |
+| cell_rise | 5.00 | 0.50 | 368.73 | 13.94 | 15.80 |
+| cell_rise | 5.00 | 551.16 | 1426.71 | 20.25 | 21.73 |
+| cell_rise | 1500.00 | 0.50 | 594.41 | 75.33 | 78.97 |
+| cell_rise | 1500.00 | 551.16 | 1652.22 | 76.82 | 80.32 |
+| cell_fall | 5.00 | 0.50 | 463.54 | 10.31 | 11.03 |
+| cell_fall | 5.00 | 551.16 | 1025.09 | 17.39 | 18.09 |
+| cell_fall | 1500.00 | 0.50 | 679.84 | 73.98 | 77.73 |
+| cell_fall | 1500.00 | 551.16 | 1241.34 | 75.33 | 79.01 |
+| rise_transition | 5.00 | 0.50 | 40.46 | 1.36 | 1.75 |
 | rise_transition | 5.00 | 551.16 | 1465.24 | 16.25 | 16.42 |
 | rise_transition | 1500.00 | 0.50 | 40.50 | 1.36 | 1.75 |
 | rise_transition | 1500.00 | 551.16 | 1465.24 | 16.25 | 16.42 |
-| fall_transition | 5.00 | 0.50 | 53.27 | 1.49 | 1.68 |
+| fall_transition | 5.00 | 0.50 | 53.32 | 1.53 | 1.66 |
 | fall_transition | 5.00 | 551.16 | 613.68 | 12.28 | 12.45 |
-| fall_transition | 1500.00 | 0.50 | 53.32 | 1.51 | 1.69 |
-| fall_transition | 1500.00 | 551.16 | 613.68 | 12.28 | 12.47 |
+| fall_transition | 1500.00 | 0.50 | 53.35 | 1.53 | 1.71 |
+| fall_transition | 1500.00 | 551.16 | 613.68 | 12.28 | 12.45 |
 | Q_RESET_B_cell_fall | 5.00 | 0.50 | 274.24 | 9.02 | 9.79 |
 | Q_RESET_B_cell_fall | 5.00 | 551.16 | 818.19 | 16.04 | 16.51 |
 | Q_RESET_B_cell_fall | 1500.00 | 0.50 | 913.37 | 24.81 | 25.81 |
@@ -99,41 +99,41 @@ Share of the response variance, s_k^2 x_k^2 + c_k^2 x_k^4 / 2 over the sum with 
 
 | Device | Model | W/L (um) | Term | sigma_k | Shift | Share of variance, mean over the table | Range over the table |
 |---|---|---|---|---|---|---|---|
-| X2 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 49.3% | 3.0 to 76.8% |
+| X2 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 49.3% | 3.0 to 76.9% |
 | X31 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 37.8% | 5.7 to 96.3% |
 | X15 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 4.7% | 0.2 to 8.6% |
 | X14 | pfet_01v8_hvt | 0.42/0.15 | delvto | 18.84 mV | 20.89 mV | 3.6% | 0.4 to 6.2% |
-| X21 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 1.1% | 0.0 to 8.7% |
+| X9 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 1.1% | 0.0 to 8.7% |
 
 ### cell_fall
 
 | Device | Model | W/L (um) | Term | sigma_k | Shift | Share of variance, mean over the table | Range over the table |
 |---|---|---|---|---|---|---|---|
-| X31 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 45.8% | 7.0 to 98.3% |
-| X20 | pfet_01v8_hvt | 0.42/0.15 | delvto | 18.84 mV | 20.89 mV | 37.8% | 1.2 to 65.6% |
-| X23 | pfet_01v8_hvt | 0.64/0.15 | delvto | 15.8 mV | 17.52 mV | 3.2% | 0.2 to 6.2% |
-| X26 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 2.7% | 0.0 to 11.2% |
+| X31 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 45.7% | 7.0 to 98.3% |
+| X20 | pfet_01v8_hvt | 0.42/0.15 | delvto | 18.84 mV | 20.89 mV | 37.9% | 1.2 to 65.6% |
+| X23 | pfet_01v8_hvt | 0.64/0.15 | delvto | 15.8 mV | 17.52 mV | 3.3% | 0.2 to 6.6% |
 | X25 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 2.7% | 0.0 to 11.2% |
+| X33 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 2.7% | 0.0 to 11.2% |
 
 ### rise_transition
 
 | Device | Model | W/L (um) | Term | sigma_k | Shift | Share of variance, mean over the table | Range over the table |
 |---|---|---|---|---|---|---|---|
-| X2 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 44.4% | 0.0 to 77.3% |
-| X15 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 17.6% | 0.0 to 32.9% |
-| X21 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 9.4% | 0.1 to 25.0% |
-| X6 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 9.4% | 0.2 to 25.0% |
-| X9 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 9.4% | 0.2 to 25.0% |
+| X2 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 44.5% | 0.0 to 78.0% |
+| X15 | nfet_01v8 | 0.42/0.15 | delvto | 55.52 mV | 54.31 mV | 17.4% | 0.0 to 31.0% |
+| X9 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 9.4% | 0.1 to 25.0% |
+| X10 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 9.4% | 0.1 to 25.0% |
+| X21 | pfet_01v8_hvt | 1/0.15 | delvto | 12.94 mV | 14.17 mV | 9.4% | 0.2 to 25.0% |
 
 ### fall_transition
 
 | Device | Model | W/L (um) | Term | sigma_k | Shift | Share of variance, mean over the table | Range over the table |
 |---|---|---|---|---|---|---|---|
-| X20 | pfet_01v8_hvt | 0.42/0.15 | delvto | 18.84 mV | 20.89 mV | 67.8% | 0.7 to 95.2% |
+| X20 | pfet_01v8_hvt | 0.42/0.15 | delvto | 18.84 mV | 20.89 mV | 67.8% | 0.7 to 94.8% |
 | X25 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 7.4% | 0.5 to 24.8% |
-| X26 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 7.4% | 0.4 to 24.8% |
+| X26 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 7.4% | 0.5 to 24.8% |
+| X33 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 7.4% | 0.5 to 24.8% |
 | X12 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 7.4% | 0.4 to 24.8% |
-| X33 | nfet_01v8 | 0.65/0.15 | delvto | 31.84 mV | 31.48 mV | 7.4% | 0.4 to 24.9% |
 
 ### Q_RESET_B_cell_fall
 
@@ -161,10 +161,10 @@ Share of the response variance, s_k^2 x_k^2 + c_k^2 x_k^4 / 2 over the sum with 
 
 | Table | Monte Carlo sigma (ps) | Sensitivity sigma (ps) | Early (ps) | Late (ps) | Error | Within 35% | q at the drawn shifts, sigma (ps) | Correlation of q with the samples |
 |---|---|---|---|---|---|---|---|---|
-| cell_rise | 16.17 | 16.67 | 15.69 | 17.62 | +3.1% | yes | 16.08 | 1.000 |
-| cell_fall | 12.95 | 12.47 | 12.07 | 12.86 | -3.7% | yes | 12.90 | 1.000 |
-| rise_transition | 1.71 | 1.80 | 1.70 | 1.90 | +5.4% | yes | 1.71 | 0.995 |
-| fall_transition | 1.78 | 1.88 | 1.80 | 1.96 | +5.8% | yes | 1.80 | 0.996 |
+| cell_rise | 16.17 | 16.67 | 15.68 | 17.61 | +3.1% | yes | 16.07 | 1.000 |
+| cell_fall | 12.95 | 12.48 | 12.10 | 12.85 | -3.7% | yes | 12.91 | 1.000 |
+| rise_transition | 1.71 | 1.82 | 1.68 | 1.96 | +6.2% | yes | 1.76 | 0.988 |
+| fall_transition | 1.78 | 1.88 | 1.80 | 1.97 | +5.7% | yes | 1.80 | 0.996 |
 | Q_RESET_B_cell_fall | 10.61 | 10.85 | 10.42 | 11.27 | +2.3% | yes | 10.63 | 0.995 |
 | Q_RESET_B_fall_transition | 2.14 | 2.29 | 2.21 | 2.37 | +6.7% | yes | 2.25 | 0.876 |
 
@@ -172,7 +172,7 @@ The drawn spread of each parameter over the samples, divided by its shift, lies 
 
 ## Constraint sigma
 
-Written by `vela --cache build/cache build --cells dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 554959a. At each point the nominal constraint is searched again in the sensitivity deck from the table's value, and each shifted parameter is searched against the shifted cell's own reference delay, measured in the same deck, by the same search, so that every change is taken against a nominal found the same way. Where the pushout decides, the search is a regula falsi (Illinois) on the output voltage at the pushout limit time, with a secant point within a quarter of the bracket of either end replaced by the midpoint; where the glitch limit decides, it is a bisection. Each search starts from the nominal plus the parameter's change at the previous point of the row, or else its screening estimate, with a bracket of plus or minus 0.5 ps that widens until it holds, and stops when its ends lie within 0.5 ps.
+Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit b495586. At each point the nominal constraint is searched again in the sensitivity deck from the table's value, and each shifted parameter is searched against the shifted cell's own reference delay, measured in the same deck, by the same search, so that every change is taken against a nominal found the same way. Where the pushout decides, the search is a regula falsi (Illinois) on the output voltage at the pushout limit time, with a secant point within a quarter of the bracket of either end replaced by the midpoint; where the glitch limit decides, it is a bisection. Each search starts from the nominal plus the parameter's change at the previous point of the row, or else its screening estimate, with a bracket of plus or minus 0.5 ps that widens until it holds, and stops when its ends lie within 0.5 ps.
 
 Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) give the signed linear change (delta_delay - 1.1 delta_reference) / slope, with the slope taken across the boundary from the final ends of the nominal search. A parameter whose changes are both below 0.25 ps in size counts as unchanged, as long as the dropped bounds together move the sigma by less than 1%. The signed changes stand in for the search where both are below 0.1 of the point's screened sigma and agree in size within 25% or 0.1 ps. The screen runs at the corners and the centre of each subgrid; the other points either screen too or search every parameter that one of those five kept, whichever the five points' counts make cheaper. At the point of each table with the steepest slope every parameter is also searched, and early and late must agree within 1% of sigma or 0.25 ps.
 
@@ -182,7 +182,7 @@ Where the pushout sets the nominal constraint, two transients a shift (the refer
 | screening, 2 a shift | 6216 |
 | search | 7160 |
 | every parameter searched at the check point | 1417 |
-| all, 54 points, 1338 s wall | 15143 |
+| all, 54 points, 2088 s wall | 15143 |
 
 | Table | Other points | Mode | Transients a point, screen | Transients a point, search | Dropped everywhere | Check point | Early, built / searched (ps) | Late, built / searched (ps) | Limit (ps) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -197,60 +197,60 @@ At 9 of the 54 points the glitch limit or the final state sets the nominal const
 
 | Table | Subgrid place | Related slew (ps) | Constrained slew (ps) | Nominal (ps) | Set by | Screen | Dropped | Stand-in | Searched | Dropped move of sigma | Early (ps) | Late (ps) | Transients | Wall (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| setup_rise | (0, 0) | 5.00 | 5.00 | 72.43 | pushout | yes | 34 | 2 | 6 | 0.50% | 5.10 | 5.80 | 226 | 58 |
-| setup_rise | (0, 2) | 5.00 | 1500.00 | 264.60 | pushout | yes | 30 | 5 | 7 | 0.00% | 74.63 | 77.38 | 267 | 154 |
-| setup_rise | (1, 1) | 309.88 | 309.88 | 90.91 | pushout | yes | 36 | 4 | 2 | 0.04% | 24.93 | 24.13 | 228 | 67 |
-| setup_rise | (2, 0) | 1500.00 | 5.00 | -7.39 | pushout | yes | 29 | 5 | 8 | 0.00% | 76.16 | 71.39 | 267 | 140 |
-| setup_rise | (2, 2) | 1500.00 | 1500.00 | 150.27 | pushout | yes | 26 | 5 | 11 | 0.00% | 106.35 | 105.91 | 298 | 203 |
-| setup_rise | (0, 1) | 5.00 | 309.88 | 156.77 | pushout | no | 24 | 0 | 18 | none | 17.56 | 18.62 | 185 | 78 |
-| setup_rise | (1, 0) | 309.88 | 5.00 | 10.73 | pushout | no | 24 | 0 | 18 | none | 18.36 | 17.37 | 196 | 61 |
-| setup_rise | (1, 2) | 309.88 | 1500.00 | 183.59 | pushout | no | 24 | 0 | 18 | none | 76.24 | 78.98 | 190 | 97 |
-| setup_rise | (2, 1) | 1500.00 | 309.88 | 67.69 | pushout | no | 24 | 0 | 18 | none | 78.42 | 73.98 | 172 | 84 |
-| setup_fall | (0, 0) | 5.00 | 5.00 | 109.91 | pushout | yes | 31 | 6 | 5 | 0.46% | 8.66 | 8.52 | 226 | 56 |
-| setup_fall | (0, 2) | 5.00 | 1500.00 | 666.08 | pushout | yes | 26 | 10 | 6 | 0.03% | 25.66 | 26.08 | 270 | 149 |
-| setup_fall | (1, 1) | 309.88 | 309.88 | 170.58 | pushout | yes | 32 | 5 | 5 | 0.10% | 20.31 | 18.94 | 248 | 75 |
-| setup_fall | (2, 0) | 1500.00 | 5.00 | -60.27 | pushout | yes | 30 | 4 | 8 | 0.01% | 77.40 | 74.14 | 274 | 128 |
-| setup_fall | (2, 2) | 1500.00 | 1500.00 | 474.15 | pushout | yes | 27 | 7 | 8 | 0.00% | 82.76 | 78.84 | 285 | 196 |
-| setup_fall | (0, 1) | 5.00 | 309.88 | 249.00 | pushout | yes | 30 | 7 | 5 | 0.28% | 9.45 | 10.34 | 222 | 70 |
-| setup_fall | (1, 0) | 309.88 | 5.00 | 33.26 | pushout | yes | 32 | 5 | 5 | 0.10% | 19.40 | 18.18 | 246 | 63 |
-| setup_fall | (1, 2) | 309.88 | 1500.00 | 579.40 | pushout | yes | 29 | 7 | 6 | 0.03% | 31.20 | 30.73 | 265 | 136 |
-| setup_fall | (2, 1) | 1500.00 | 309.88 | 76.19 | pushout | yes | 30 | 4 | 8 | 0.01% | 77.81 | 74.19 | 251 | 127 |
-| hold_rise | (0, 0) | 5.00 | 5.00 | -37.86 | pushout | yes | 36 | 1 | 5 | 0.96% | 3.73 | 3.78 | 228 | 68 |
-| hold_rise | (0, 2) | 5.00 | 1500.00 | -192.43 | pushout | yes | 30 | 2 | 10 | 0.00% | 76.62 | 73.40 | 299 | 161 |
-| hold_rise | (1, 1) | 309.88 | 309.88 | -63.71 | pushout | yes | 33 | 0 | 9 | 0.02% | 23.87 | 24.29 | 287 | 107 |
-| hold_rise | (2, 0) | 1500.00 | 5.00 | 26.54 | pushout | yes | 28 | 2 | 12 | 0.00% | 69.43 | 73.88 | 329 | 220 |
-| hold_rise | (2, 2) | 1500.00 | 1500.00 | -115.07 | pushout | yes | 28 | 5 | 9 | 0.00% | 103.49 | 103.31 | 286 | 218 |
-| hold_rise | (0, 1) | 5.00 | 309.88 | -116.39 | pushout | no | 26 | 0 | 16 | none | 17.31 | 17.35 | 162 | 55 |
-| hold_rise | (1, 0) | 309.88 | 5.00 | 11.47 | pushout | no | 26 | 0 | 16 | none | 16.87 | 17.60 | 185 | 56 |
-| hold_rise | (1, 2) | 309.88 | 1500.00 | -133.88 | pushout | no | 26 | 0 | 16 | none | 78.96 | 74.70 | 172 | 93 |
-| hold_rise | (2, 1) | 1500.00 | 309.88 | -45.26 | pushout | no | 26 | 0 | 16 | none | 72.23 | 75.57 | 151 | 104 |
-| hold_fall | (0, 0) | 5.00 | 5.00 | -29.87 | pushout | yes | 30 | 5 | 7 | 0.36% | 4.65 | 4.40 | 232 | 67 |
-| hold_fall | (0, 2) | 5.00 | 1500.00 | -484.77 | pushout | yes | 27 | 9 | 6 | 0.02% | 26.43 | 23.20 | 274 | 149 |
-| hold_fall | (1, 1) | 309.88 | 309.88 | -84.44 | pushout | yes | 30 | 9 | 3 | 0.06% | 17.77 | 16.85 | 218 | 75 |
-| hold_fall | (2, 0) | 1500.00 | 5.00 | 137.81 | pushout | yes | 26 | 5 | 11 | 0.00% | 69.37 | 74.11 | 295 | 201 |
-| hold_fall | (2, 2) | 1500.00 | 1500.00 | -343.88 | pushout | yes | 27 | 9 | 6 | 0.00% | 70.91 | 74.83 | 276 | 254 |
-| hold_fall | (0, 1) | 5.00 | 309.88 | -162.32 | pushout | yes | 29 | 7 | 6 | 0.11% | 7.19 | 6.21 | 233 | 76 |
-| hold_fall | (1, 0) | 309.88 | 5.00 | 48.40 | pushout | yes | 28 | 11 | 3 | 0.05% | 17.08 | 16.76 | 215 | 70 |
-| hold_fall | (1, 2) | 309.88 | 1500.00 | -430.28 | pushout | yes | 27 | 9 | 6 | 0.02% | 29.22 | 28.27 | 265 | 163 |
-| hold_fall | (2, 1) | 1500.00 | 309.88 | 6.72 | pushout | yes | 25 | 7 | 10 | 0.00% | 69.03 | 73.88 | 270 | 133 |
-| recovery_rise | (0, 0) | 5.00 | 5.00 | -175.48 | pushout | yes | 33 | 1 | 8 | 0.28% | 6.22 | 6.43 | 245 | 64 |
-| recovery_rise | (0, 2) | 5.00 | 1500.00 | 363.49 | pushout | yes | 32 | 5 | 5 | 0.01% | 74.37 | 71.89 | 277 | 149 |
-| recovery_rise | (1, 1) | 309.88 | 309.88 | -228.33 | pushout | yes | 35 | 3 | 4 | 0.02% | 25.20 | 24.67 | 221 | 66 |
-| recovery_rise | (2, 0) | 1500.00 | 5.00 | -410.28 | pushout | yes | 31 | 2 | 9 | 0.00% | 81.05 | 78.29 | 276 | 133 |
-| recovery_rise | (2, 2) | 1500.00 | 1500.00 | 22.99 | pushout | yes | 27 | 12 | 3 | 0.00% | 131.85 | 131.47 | 271 | 182 |
-| recovery_rise | (0, 1) | 5.00 | 309.88 | -119.00 | pushout | yes | 35 | 2 | 5 | 0.08% | 16.13 | 15.56 | 257 | 77 |
-| recovery_rise | (1, 0) | 309.88 | 5.00 | -275.06 | pushout | yes | 33 | 5 | 4 | 0.04% | 19.26 | 19.26 | 223 | 57 |
-| recovery_rise | (1, 2) | 309.88 | 1500.00 | 211.90 | pushout | yes | 30 | 7 | 5 | 0.00% | 80.91 | 78.75 | 271 | 132 |
-| recovery_rise | (2, 1) | 1500.00 | 309.88 | -373.40 | pushout | yes | 32 | 8 | 2 | 0.00% | 88.25 | 84.50 | 221 | 108 |
-| removal_rise | (0, 0) | 5.00 | 5.00 | 289.63 | glitch or final state | no | 0 | 0 | 42 | none | 11.35 | 11.95 | 311 | 95 |
-| removal_rise | (0, 2) | 5.00 | 1500.00 | 704.55 | glitch or final state | no | 0 | 0 | 42 | none | 27.06 | 30.51 | 309 | 167 |
-| removal_rise | (1, 1) | 309.88 | 309.88 | 453.35 | glitch or final state | no | 0 | 0 | 42 | none | 20.49 | 20.44 | 331 | 126 |
-| removal_rise | (2, 0) | 1500.00 | 5.00 | 514.42 | glitch or final state | no | 0 | 0 | 42 | none | 75.35 | 78.42 | 335 | 232 |
-| removal_rise | (2, 2) | 1500.00 | 1500.00 | 907.46 | glitch or final state | no | 0 | 0 | 42 | none | 79.66 | 82.80 | 309 | 263 |
-| removal_rise | (0, 1) | 5.00 | 309.88 | 361.09 | glitch or final state | no | 0 | 0 | 42 | none | 11.43 | 11.44 | 277 | 87 |
-| removal_rise | (1, 0) | 309.88 | 5.00 | 382.19 | glitch or final state | no | 0 | 0 | 42 | none | 20.48 | 20.97 | 323 | 128 |
-| removal_rise | (1, 2) | 309.88 | 1500.00 | 791.51 | glitch or final state | no | 0 | 0 | 42 | none | 32.63 | 34.76 | 301 | 121 |
-| removal_rise | (2, 1) | 1500.00 | 309.88 | 582.44 | glitch or final state | no | 0 | 0 | 42 | none | 74.74 | 78.63 | 275 | 121 |
+| setup_rise | (0, 0) | 5.00 | 5.00 | 72.43 | pushout | yes | 34 | 2 | 6 | 0.50% | 5.10 | 5.80 | 226 | 112 |
+| setup_rise | (0, 2) | 5.00 | 1500.00 | 264.60 | pushout | yes | 30 | 5 | 7 | 0.00% | 74.63 | 77.38 | 267 | 267 |
+| setup_rise | (1, 1) | 309.88 | 309.88 | 90.91 | pushout | yes | 36 | 4 | 2 | 0.04% | 24.93 | 24.13 | 228 | 116 |
+| setup_rise | (2, 0) | 1500.00 | 5.00 | -7.39 | pushout | yes | 29 | 5 | 8 | 0.00% | 76.16 | 71.39 | 267 | 238 |
+| setup_rise | (2, 2) | 1500.00 | 1500.00 | 150.27 | pushout | yes | 26 | 5 | 11 | 0.00% | 106.35 | 105.91 | 298 | 339 |
+| setup_rise | (0, 1) | 5.00 | 309.88 | 156.77 | pushout | no | 24 | 0 | 18 | none | 17.56 | 18.62 | 185 | 95 |
+| setup_rise | (1, 0) | 309.88 | 5.00 | 10.73 | pushout | no | 24 | 0 | 18 | none | 18.36 | 17.37 | 196 | 90 |
+| setup_rise | (1, 2) | 309.88 | 1500.00 | 183.59 | pushout | no | 24 | 0 | 18 | none | 76.24 | 78.98 | 190 | 176 |
+| setup_rise | (2, 1) | 1500.00 | 309.88 | 67.69 | pushout | no | 24 | 0 | 18 | none | 78.42 | 73.98 | 172 | 139 |
+| setup_fall | (0, 0) | 5.00 | 5.00 | 109.91 | pushout | yes | 31 | 6 | 5 | 0.46% | 8.66 | 8.52 | 226 | 111 |
+| setup_fall | (0, 2) | 5.00 | 1500.00 | 666.08 | pushout | yes | 26 | 10 | 6 | 0.03% | 25.66 | 26.08 | 270 | 256 |
+| setup_fall | (1, 1) | 309.88 | 309.88 | 170.58 | pushout | yes | 32 | 5 | 5 | 0.10% | 20.31 | 18.94 | 248 | 122 |
+| setup_fall | (2, 0) | 1500.00 | 5.00 | -60.27 | pushout | yes | 30 | 4 | 8 | 0.01% | 77.40 | 74.14 | 274 | 231 |
+| setup_fall | (2, 2) | 1500.00 | 1500.00 | 474.15 | pushout | yes | 27 | 7 | 8 | 0.00% | 82.76 | 78.84 | 285 | 316 |
+| setup_fall | (0, 1) | 5.00 | 309.88 | 249.00 | pushout | yes | 30 | 7 | 5 | 0.28% | 9.45 | 10.34 | 222 | 109 |
+| setup_fall | (1, 0) | 309.88 | 5.00 | 33.26 | pushout | yes | 32 | 5 | 5 | 0.10% | 19.40 | 18.18 | 246 | 98 |
+| setup_fall | (1, 2) | 309.88 | 1500.00 | 579.40 | pushout | yes | 29 | 7 | 6 | 0.03% | 31.20 | 30.73 | 265 | 226 |
+| setup_fall | (2, 1) | 1500.00 | 309.88 | 76.19 | pushout | yes | 30 | 4 | 8 | 0.01% | 77.81 | 74.19 | 251 | 204 |
+| hold_rise | (0, 0) | 5.00 | 5.00 | -37.86 | pushout | yes | 36 | 1 | 5 | 0.96% | 3.73 | 3.78 | 228 | 129 |
+| hold_rise | (0, 2) | 5.00 | 1500.00 | -192.43 | pushout | yes | 30 | 2 | 10 | 0.00% | 76.62 | 73.40 | 299 | 274 |
+| hold_rise | (1, 1) | 309.88 | 309.88 | -63.71 | pushout | yes | 33 | 0 | 9 | 0.02% | 23.87 | 24.29 | 287 | 179 |
+| hold_rise | (2, 0) | 1500.00 | 5.00 | 26.54 | pushout | yes | 28 | 2 | 12 | 0.00% | 69.43 | 73.88 | 329 | 350 |
+| hold_rise | (2, 2) | 1500.00 | 1500.00 | -115.07 | pushout | yes | 28 | 5 | 9 | 0.00% | 103.49 | 103.31 | 286 | 370 |
+| hold_rise | (0, 1) | 5.00 | 309.88 | -116.39 | pushout | no | 26 | 0 | 16 | none | 17.31 | 17.35 | 162 | 91 |
+| hold_rise | (1, 0) | 309.88 | 5.00 | 11.47 | pushout | no | 26 | 0 | 16 | none | 16.87 | 17.60 | 185 | 91 |
+| hold_rise | (1, 2) | 309.88 | 1500.00 | -133.88 | pushout | no | 26 | 0 | 16 | none | 78.96 | 74.70 | 172 | 167 |
+| hold_rise | (2, 1) | 1500.00 | 309.88 | -45.26 | pushout | no | 26 | 0 | 16 | none | 72.23 | 75.57 | 151 | 166 |
+| hold_fall | (0, 0) | 5.00 | 5.00 | -29.87 | pushout | yes | 30 | 5 | 7 | 0.36% | 4.65 | 4.40 | 232 | 136 |
+| hold_fall | (0, 2) | 5.00 | 1500.00 | -484.77 | pushout | yes | 27 | 9 | 6 | 0.02% | 26.43 | 23.20 | 274 | 248 |
+| hold_fall | (1, 1) | 309.88 | 309.88 | -84.44 | pushout | yes | 30 | 9 | 3 | 0.06% | 17.77 | 16.85 | 218 | 135 |
+| hold_fall | (2, 0) | 1500.00 | 5.00 | 137.81 | pushout | yes | 26 | 5 | 11 | 0.00% | 69.37 | 74.11 | 295 | 309 |
+| hold_fall | (2, 2) | 1500.00 | 1500.00 | -343.88 | pushout | yes | 27 | 9 | 6 | 0.00% | 70.91 | 74.83 | 276 | 400 |
+| hold_fall | (0, 1) | 5.00 | 309.88 | -162.32 | pushout | yes | 29 | 7 | 6 | 0.11% | 7.19 | 6.21 | 233 | 130 |
+| hold_fall | (1, 0) | 309.88 | 5.00 | 48.40 | pushout | yes | 28 | 11 | 3 | 0.05% | 17.08 | 16.76 | 215 | 116 |
+| hold_fall | (1, 2) | 309.88 | 1500.00 | -430.28 | pushout | yes | 27 | 9 | 6 | 0.02% | 29.22 | 28.27 | 265 | 241 |
+| hold_fall | (2, 1) | 1500.00 | 309.88 | 6.72 | pushout | yes | 25 | 7 | 10 | 0.00% | 69.03 | 73.88 | 270 | 211 |
+| recovery_rise | (0, 0) | 5.00 | 5.00 | -175.48 | pushout | yes | 33 | 1 | 8 | 0.28% | 6.22 | 6.43 | 245 | 117 |
+| recovery_rise | (0, 2) | 5.00 | 1500.00 | 363.49 | pushout | yes | 32 | 5 | 5 | 0.01% | 74.37 | 71.89 | 277 | 250 |
+| recovery_rise | (1, 1) | 309.88 | 309.88 | -228.33 | pushout | yes | 35 | 3 | 4 | 0.02% | 25.20 | 24.67 | 221 | 115 |
+| recovery_rise | (2, 0) | 1500.00 | 5.00 | -410.28 | pushout | yes | 31 | 2 | 9 | 0.00% | 81.05 | 78.29 | 276 | 240 |
+| recovery_rise | (2, 2) | 1500.00 | 1500.00 | 22.99 | pushout | yes | 27 | 12 | 3 | 0.00% | 131.85 | 131.47 | 271 | 296 |
+| recovery_rise | (0, 1) | 5.00 | 309.88 | -119.00 | pushout | yes | 35 | 2 | 5 | 0.08% | 16.13 | 15.56 | 257 | 116 |
+| recovery_rise | (1, 0) | 309.88 | 5.00 | -275.06 | pushout | yes | 33 | 5 | 4 | 0.04% | 19.26 | 19.26 | 223 | 95 |
+| recovery_rise | (1, 2) | 309.88 | 1500.00 | 211.90 | pushout | yes | 30 | 7 | 5 | 0.00% | 80.91 | 78.75 | 271 | 235 |
+| recovery_rise | (2, 1) | 1500.00 | 309.88 | -373.40 | pushout | yes | 32 | 8 | 2 | 0.00% | 88.25 | 84.50 | 221 | 181 |
+| removal_rise | (0, 0) | 5.00 | 5.00 | 289.63 | glitch or final state | no | 0 | 0 | 42 | none | 11.35 | 11.95 | 311 | 186 |
+| removal_rise | (0, 2) | 5.00 | 1500.00 | 704.55 | glitch or final state | no | 0 | 0 | 42 | none | 27.06 | 30.51 | 309 | 288 |
+| removal_rise | (1, 1) | 309.88 | 309.88 | 453.35 | glitch or final state | no | 0 | 0 | 42 | none | 20.49 | 20.44 | 331 | 220 |
+| removal_rise | (2, 0) | 1500.00 | 5.00 | 514.42 | glitch or final state | no | 0 | 0 | 42 | none | 75.35 | 78.42 | 335 | 369 |
+| removal_rise | (2, 2) | 1500.00 | 1500.00 | 907.46 | glitch or final state | no | 0 | 0 | 42 | none | 79.66 | 82.80 | 309 | 429 |
+| removal_rise | (0, 1) | 5.00 | 309.88 | 361.09 | glitch or final state | no | 0 | 0 | 42 | none | 11.43 | 11.44 | 277 | 146 |
+| removal_rise | (1, 0) | 309.88 | 5.00 | 382.19 | glitch or final state | no | 0 | 0 | 42 | none | 20.48 | 20.97 | 323 | 190 |
+| removal_rise | (1, 2) | 309.88 | 1500.00 | 791.51 | glitch or final state | no | 0 | 0 | 42 | none | 32.63 | 34.76 | 301 | 159 |
+| removal_rise | (2, 1) | 1500.00 | 309.88 | 582.44 | glitch or final state | no | 0 | 0 | 42 | none | 74.74 | 78.63 | 275 | 100 |
 
 ### Largest contributors, setup_rise at (0, 0)
 
@@ -303,7 +303,7 @@ At 9 of the 54 points the glitch limit or the final state sets the nominal const
 
 ### Against Monte Carlo
 
-200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 4 ps or a tenth of the point's sigma, whichever is larger (4.0 to 13.2 ps), that widens until it holds. 20194 transients in 1745 s wall with 0 of the 200 sample decks from the result cache, 7.75 transients a bisection, 27 of 2400 bisections widened. The prediction from q lay 0.99 ps from the bisected value in the median, 19.75 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
+200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 4 ps or a tenth of the point's sigma, whichever is larger (4.0 to 13.2 ps), that widens until it holds. 20194 transients in 1763 s wall with 0 of the 200 sample decks from the result cache, 7.75 transients a bisection, 27 of 2400 bisections widened. The prediction from q lay 0.99 ps from the bisected value in the median, 19.75 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
 
 The drawn shifts of the 42 parameters have variance ratios to the kit's sigmas from 0.828 to 1.288, each inside its bounds at 0.1% for the whole run (from 0.589 to 1.563).
 

@@ -1,12 +1,12 @@
 # Sigma against Monte Carlo at tt_025C_1v80
 
-Written by `vela --cache build/cache build --cells dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 554959a. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
+Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit b495586. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
 
 The reference is the sensitivity path's quadratic response q under the kit's own sigmas (reports/pelgrom/tt_025C_1v80/kit_sigma.json, sha256 ded10e21a03f) plus the plain semi-deviation of the samples less that of q at their recorded shifts. Standard errors are bootstrap over the samples (2000 resamples, seed 20261223), with the kit sigmas' own error added. The correlation of q at the recorded shifts with the measured values shows how much of the sampling error the control removes. The bound is 20% of the reference or 1 ps, whichever is larger.
 
 ## dfrtp_4
 
-200 samples, --seed 1, 1600 transients in 485 s wall (vela montecarlo).
+200 samples, --seed 1, 1600 transients in 986 s wall (vela montecarlo).
 
 ### Recorded shifts
 
@@ -61,38 +61,38 @@ Variance ratio mean(x^2) / kit sigma^2, bounds at 0.1% for the whole run divided
 
 | Table | Sigma | Slew (ns) | Load (pF) | Sensitivity (ps) | Reference (ps) | Standard error (ps) | Plain (ps) | Plain error (ps) | Correlation of q | Bound (ps) | Error | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cell_rise | early | 0.005 | 0.0005 | 13.944 | 14.256 | 0.187 | 13.800 | 0.959 | 0.9998 | 2.851 | -2.2% | pass |
-| cell_rise | late | 0.005 | 0.0005 | 15.798 | 16.486 | 0.184 | 16.161 | 1.099 | 0.9998 | 3.297 | -4.2% | pass |
-| cell_rise | early | 0.005 | 0.551157 | 20.253 | 20.536 | 0.144 | 18.285 | 1.712 | 0.9999 | 4.107 | -1.4% | pass |
-| cell_rise | late | 0.005 | 0.551157 | 21.726 | 22.290 | 0.156 | 24.170 | 1.755 | 0.9999 | 4.458 | -2.5% | pass |
-| cell_rise | early | 1.5 | 0.0005 | 75.335 | 76.894 | 0.555 | 68.117 | 6.550 | 1.0000 | 15.379 | -2.0% | pass |
-| cell_rise | late | 1.5 | 0.0005 | 78.978 | 80.820 | 0.572 | 95.526 | 8.115 | 1.0000 | 16.164 | -2.3% | pass |
-| cell_rise | early | 1.5 | 0.551157 | 76.815 | 78.428 | 0.562 | 72.835 | 5.325 | 1.0000 | 15.686 | -2.1% | pass |
-| cell_rise | late | 1.5 | 0.551157 | 80.323 | 82.160 | 0.577 | 94.684 | 7.718 | 1.0000 | 16.432 | -2.2% | pass |
-| cell_fall | early | 0.005 | 0.0005 | 10.334 | 10.675 | 0.124 | 9.987 | 0.806 | 0.9997 | 2.135 | -3.2% | pass |
-| cell_fall | late | 0.005 | 0.0005 | 11.053 | 11.605 | 0.124 | 13.129 | 1.083 | 0.9997 | 2.321 | -4.8% | pass |
-| cell_fall | early | 0.005 | 0.551157 | 17.407 | 17.892 | 0.139 | 17.943 | 1.295 | 0.9998 | 3.578 | -2.7% | pass |
-| cell_fall | late | 0.005 | 0.551157 | 18.071 | 18.874 | 0.144 | 20.217 | 1.455 | 0.9998 | 3.775 | -4.3% | pass |
-| cell_fall | early | 1.5 | 0.0005 | 73.979 | 75.658 | 0.569 | 68.883 | 4.758 | 1.0000 | 15.132 | -2.2% | pass |
-| cell_fall | late | 1.5 | 0.0005 | 77.729 | 79.406 | 0.586 | 91.824 | 7.475 | 1.0000 | 15.881 | -2.1% | pass |
-| cell_fall | early | 1.5 | 0.551157 | 75.347 | 76.669 | 0.598 | 72.720 | 5.659 | 1.0000 | 15.334 | -1.7% | pass |
-| cell_fall | late | 1.5 | 0.551157 | 78.981 | 81.030 | 0.606 | 89.890 | 8.035 | 1.0000 | 16.206 | -2.5% | pass |
-| rise_transition | early | 0.005 | 0.0005 | 1.404 | 1.469 | 0.037 | 1.300 | 0.113 | 0.9970 | 1.000 | -4.4% | pass |
-| rise_transition | late | 0.005 | 0.0005 | 1.709 | 1.733 | 0.036 | 1.798 | 0.128 | 0.9970 | 1.000 | -1.3% | pass |
-| rise_transition | early | 0.005 | 0.551157 | 16.247 | 15.920 | 0.088 | 16.494 | 1.165 | 0.9999 | 3.184 | +2.1% | pass |
-| rise_transition | late | 0.005 | 0.551157 | 16.420 | 16.665 | 0.086 | 16.855 | 1.222 | 0.9999 | 3.333 | -1.5% | pass |
-| rise_transition | early | 1.5 | 0.0005 | 1.356 | 1.406 | 0.053 | 1.296 | 0.113 | 0.9935 | 1.000 | -3.5% | pass |
-| rise_transition | late | 1.5 | 0.0005 | 1.751 | 1.716 | 0.053 | 1.789 | 0.128 | 0.9935 | 1.000 | +2.0% | pass |
-| rise_transition | early | 1.5 | 0.551157 | 16.246 | 15.921 | 0.087 | 16.493 | 1.165 | 0.9999 | 3.184 | +2.0% | pass |
-| rise_transition | late | 1.5 | 0.551157 | 16.416 | 16.665 | 0.085 | 16.855 | 1.222 | 0.9999 | 3.333 | -1.5% | pass |
-| fall_transition | early | 0.005 | 0.0005 | 1.493 | 1.633 | 0.068 | 1.541 | 0.129 | 0.9917 | 1.000 | -8.5% | pass |
-| fall_transition | late | 0.005 | 0.0005 | 1.679 | 1.647 | 0.061 | 1.746 | 0.150 | 0.9917 | 1.000 | +2.0% | pass |
-| fall_transition | early | 0.005 | 0.551157 | 12.283 | 12.178 | 0.107 | 13.457 | 1.037 | 0.9996 | 2.436 | +0.9% | pass |
-| fall_transition | late | 0.005 | 0.551157 | 12.452 | 13.076 | 0.103 | 14.193 | 0.997 | 0.9996 | 2.615 | -4.8% | pass |
-| fall_transition | early | 1.5 | 0.0005 | 1.510 | 1.599 | 0.078 | 1.534 | 0.131 | 0.9909 | 1.000 | -5.6% | pass |
-| fall_transition | late | 1.5 | 0.0005 | 1.688 | 1.689 | 0.070 | 1.757 | 0.151 | 0.9909 | 1.000 | -0.0% | pass |
-| fall_transition | early | 1.5 | 0.551157 | 12.276 | 12.197 | 0.114 | 13.455 | 1.037 | 0.9996 | 2.439 | +0.6% | pass |
-| fall_transition | late | 1.5 | 0.551157 | 12.465 | 13.067 | 0.111 | 14.194 | 0.997 | 0.9996 | 2.613 | -4.6% | pass |
+| cell_rise | early | 0.005 | 0.0005 | 13.944 | 14.303 | 0.135 | 13.851 | 0.944 | 0.9999 | 2.861 | -2.5% | pass |
+| cell_rise | late | 0.005 | 0.0005 | 15.805 | 16.434 | 0.137 | 16.114 | 1.088 | 0.9999 | 3.287 | -3.8% | pass |
+| cell_rise | early | 0.005 | 0.551157 | 20.251 | 20.538 | 0.139 | 18.288 | 1.714 | 0.9999 | 4.108 | -1.4% | pass |
+| cell_rise | late | 0.005 | 0.551157 | 21.729 | 22.287 | 0.151 | 24.166 | 1.756 | 0.9999 | 4.457 | -2.5% | pass |
+| cell_rise | early | 1.5 | 0.0005 | 75.334 | 76.893 | 0.553 | 68.125 | 6.556 | 1.0000 | 15.379 | -2.0% | pass |
+| cell_rise | late | 1.5 | 0.0005 | 78.973 | 80.819 | 0.571 | 95.516 | 8.119 | 1.0000 | 16.164 | -2.3% | pass |
+| cell_rise | early | 1.5 | 0.551157 | 76.819 | 78.434 | 0.562 | 72.840 | 5.327 | 1.0000 | 15.687 | -2.1% | pass |
+| cell_rise | late | 1.5 | 0.551157 | 80.322 | 82.158 | 0.578 | 94.682 | 7.719 | 1.0000 | 16.432 | -2.2% | pass |
+| cell_fall | early | 0.005 | 0.0005 | 10.311 | 10.707 | 0.133 | 10.140 | 0.797 | 0.9997 | 2.141 | -3.7% | pass |
+| cell_fall | late | 0.005 | 0.0005 | 11.026 | 11.546 | 0.131 | 12.930 | 1.075 | 0.9997 | 2.309 | -4.5% | pass |
+| cell_fall | early | 0.005 | 0.551157 | 17.389 | 17.896 | 0.140 | 17.946 | 1.295 | 0.9998 | 3.579 | -2.8% | pass |
+| cell_fall | late | 0.005 | 0.551157 | 18.090 | 18.878 | 0.145 | 20.217 | 1.455 | 0.9998 | 3.776 | -4.2% | pass |
+| cell_fall | early | 1.5 | 0.0005 | 73.982 | 75.665 | 0.570 | 68.870 | 4.759 | 1.0000 | 15.133 | -2.2% | pass |
+| cell_fall | late | 1.5 | 0.0005 | 77.727 | 79.397 | 0.587 | 91.832 | 7.475 | 1.0000 | 15.879 | -2.1% | pass |
+| cell_fall | early | 1.5 | 0.551157 | 75.325 | 76.712 | 0.597 | 72.725 | 5.659 | 1.0000 | 15.342 | -1.8% | pass |
+| cell_fall | late | 1.5 | 0.551157 | 79.005 | 80.988 | 0.606 | 89.884 | 8.035 | 1.0000 | 16.198 | -2.4% | pass |
+| rise_transition | early | 0.005 | 0.0005 | 1.357 | 1.414 | 0.047 | 1.299 | 0.113 | 0.9964 | 1.000 | -4.0% | pass |
+| rise_transition | late | 0.005 | 0.0005 | 1.754 | 1.752 | 0.046 | 1.801 | 0.128 | 0.9964 | 1.000 | +0.2% | pass |
+| rise_transition | early | 0.005 | 0.551157 | 16.246 | 15.927 | 0.088 | 16.493 | 1.165 | 0.9999 | 3.185 | +2.0% | pass |
+| rise_transition | late | 0.005 | 0.551157 | 16.417 | 16.660 | 0.086 | 16.855 | 1.222 | 0.9999 | 3.332 | -1.5% | pass |
+| rise_transition | early | 1.5 | 0.0005 | 1.357 | 1.392 | 0.044 | 1.294 | 0.113 | 0.9967 | 1.000 | -2.6% | pass |
+| rise_transition | late | 1.5 | 0.0005 | 1.748 | 1.767 | 0.043 | 1.789 | 0.128 | 0.9967 | 1.000 | -1.1% | pass |
+| rise_transition | early | 1.5 | 0.551157 | 16.245 | 15.923 | 0.087 | 16.494 | 1.165 | 0.9999 | 3.185 | +2.0% | pass |
+| rise_transition | late | 1.5 | 0.551157 | 16.417 | 16.663 | 0.086 | 16.855 | 1.222 | 0.9999 | 3.333 | -1.5% | pass |
+| fall_transition | early | 0.005 | 0.0005 | 1.532 | 1.570 | 0.072 | 1.530 | 0.132 | 0.9921 | 1.000 | -2.4% | pass |
+| fall_transition | late | 0.005 | 0.0005 | 1.664 | 1.693 | 0.066 | 1.759 | 0.151 | 0.9921 | 1.000 | -1.7% | pass |
+| fall_transition | early | 0.005 | 0.551157 | 12.277 | 12.195 | 0.108 | 13.456 | 1.037 | 0.9996 | 2.439 | +0.7% | pass |
+| fall_transition | late | 0.005 | 0.551157 | 12.453 | 13.063 | 0.105 | 14.193 | 0.997 | 0.9996 | 2.613 | -4.7% | pass |
+| fall_transition | early | 1.5 | 0.0005 | 1.532 | 1.672 | 0.077 | 1.533 | 0.131 | 0.9898 | 1.000 | -8.4% | pass |
+| fall_transition | late | 1.5 | 0.0005 | 1.713 | 1.610 | 0.069 | 1.760 | 0.151 | 0.9898 | 1.000 | +6.4% | pass |
+| fall_transition | early | 1.5 | 0.551157 | 12.278 | 12.185 | 0.107 | 13.455 | 1.037 | 0.9996 | 2.437 | +0.8% | pass |
+| fall_transition | late | 1.5 | 0.551157 | 12.450 | 13.075 | 0.103 | 14.194 | 0.997 | 0.9996 | 2.615 | -4.8% | pass |
 | RESET_B clear cell_fall | early | 0.005 | 0.0005 | 9.023 | 9.067 | 0.249 | 10.357 | 0.675 | 0.9979 | 1.813 | -0.5% | pass |
 | RESET_B clear cell_fall | late | 0.005 | 0.0005 | 9.788 | 10.456 | 0.255 | 11.503 | 0.719 | 0.9979 | 2.091 | -6.4% | pass |
 | RESET_B clear cell_fall | early | 0.005 | 0.551157 | 16.041 | 16.179 | 0.502 | 18.635 | 1.718 | 0.9983 | 3.236 | -0.9% | pass |
@@ -116,22 +116,22 @@ Resolved where the reference early and late differ by more than 4.79 standard er
 
 | Table | Slew index | Load index | Reference early - late (ps) | Standard error (ps) | Standard errors | Sensitivity early - late (ps) | Resolved | Order |
 |---|---|---|---|---|---|---|---|---|
-| cell_rise | 0 | 0 | -2.230 | 0.348 | -6.41 | -1.855 | yes | agrees |
-| cell_rise | 0 | 6 | -1.754 | 0.272 | -6.45 | -1.473 | yes | agrees |
-| cell_rise | 6 | 0 | -3.926 | 0.820 | -4.79 | -3.643 | no | agrees |
-| cell_rise | 6 | 6 | -3.732 | 0.846 | -4.41 | -3.508 | no | agrees |
-| cell_fall | 0 | 0 | -0.930 | 0.231 | -4.03 | -0.719 | no | agrees |
-| cell_fall | 0 | 6 | -0.982 | 0.257 | -3.83 | -0.664 | no | agrees |
-| cell_fall | 6 | 0 | -3.748 | 0.854 | -4.39 | -3.750 | no | agrees |
-| cell_fall | 6 | 6 | -4.361 | 0.927 | -4.70 | -3.634 | no | agrees |
-| rise_transition | 0 | 0 | -0.264 | 0.070 | -3.77 | -0.305 | no | agrees |
-| rise_transition | 0 | 6 | -0.745 | 0.146 | -5.11 | -0.173 | yes | agrees |
-| rise_transition | 6 | 0 | -0.310 | 0.101 | -3.06 | -0.394 | no | agrees |
-| rise_transition | 6 | 6 | -0.745 | 0.144 | -5.18 | -0.169 | yes | agrees |
-| fall_transition | 0 | 0 | -0.014 | 0.123 | -0.12 | -0.186 | no | agrees |
-| fall_transition | 0 | 6 | -0.899 | 0.184 | -4.90 | -0.169 | yes | agrees |
-| fall_transition | 6 | 0 | -0.090 | 0.143 | -0.63 | -0.179 | no | agrees |
-| fall_transition | 6 | 6 | -0.870 | 0.201 | -4.33 | -0.190 | no | agrees |
+| cell_rise | 0 | 0 | -2.131 | 0.241 | -8.83 | -1.861 | yes | agrees |
+| cell_rise | 0 | 6 | -1.749 | 0.261 | -6.71 | -1.478 | yes | agrees |
+| cell_rise | 6 | 0 | -3.926 | 0.816 | -4.81 | -3.639 | yes | agrees |
+| cell_rise | 6 | 6 | -3.724 | 0.848 | -4.39 | -3.503 | no | agrees |
+| cell_fall | 0 | 0 | -0.839 | 0.248 | -3.38 | -0.715 | no | agrees |
+| cell_fall | 0 | 6 | -0.982 | 0.259 | -3.79 | -0.702 | no | agrees |
+| cell_fall | 6 | 0 | -3.732 | 0.855 | -4.36 | -3.745 | no | agrees |
+| cell_fall | 6 | 6 | -4.276 | 0.925 | -4.62 | -3.680 | no | agrees |
+| rise_transition | 0 | 0 | -0.337 | 0.090 | -3.75 | -0.397 | no | agrees |
+| rise_transition | 0 | 6 | -0.733 | 0.146 | -5.04 | -0.171 | yes | agrees |
+| rise_transition | 6 | 0 | -0.375 | 0.083 | -4.50 | -0.392 | no | agrees |
+| rise_transition | 6 | 6 | -0.740 | 0.144 | -5.12 | -0.171 | yes | agrees |
+| fall_transition | 0 | 0 | -0.123 | 0.132 | -0.93 | -0.132 | no | agrees |
+| fall_transition | 0 | 6 | -0.868 | 0.187 | -4.64 | -0.176 | no | agrees |
+| fall_transition | 6 | 0 | +0.063 | 0.140 | +0.45 | -0.181 | no | agrees |
+| fall_transition | 6 | 6 | -0.890 | 0.184 | -4.83 | -0.172 | yes | agrees |
 | RESET_B clear cell_fall | 0 | 0 | -1.389 | 0.486 | -2.86 | -0.766 | no | agrees |
 | RESET_B clear cell_fall | 0 | 6 | -1.018 | 0.947 | -1.08 | -0.465 | no | agrees |
 | RESET_B clear cell_fall | 6 | 0 | -1.673 | 1.049 | -1.59 | -1.000 | no | agrees |
