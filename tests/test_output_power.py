@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from vela import cells
-from vela.checks import crosscheck, product
+from vela.checks import clear, crosscheck, product
 from vela.context import context as make_context
 from vela.kit import Kit
 from vela.liberty import writer
@@ -75,8 +75,6 @@ def test_an_output_edge_measured_in_two_side_states_is_refused():
         writer.cell_group(result, header, 1.0, description=changed)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss spec:build:dfrtp_4/tt_025C_1v80: the committed dfrtp_4 "
-                                       "was built before each delay arc had its internal_power group")
 def test_clear_arc_has_its_energy_group():
     description = cell_context(CLEARED).description
     arc = related_arc(description, "RESET_B")
@@ -85,3 +83,11 @@ def test_clear_arc_has_its_energy_group():
     delay_axes, _ = tables.delay(arc, "cell_fall")
     assert all(np.array_equal(one, other) for one, other in zip(axes, delay_axes))
     assert np.all(values > 0)
+
+
+def test_clear_energy_against_the_clear_deck():
+    run = cell_context(CLEARED)
+    tables = product.LibraryTables(LIBRARY, CLEARED, CORNER)
+    rows = [row for row in clear.check(run, tables) if row["kind"] == "energy"]
+    assert [row["figure"] for row in rows] == ["RESET_B to Q fall_power"]
+    assert rows[0]["passed"], rows[0]
