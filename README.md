@@ -1,6 +1,6 @@
 # VELA
 
-VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_1, sky130_fd_sc_hd__edfxtp_1, the transparent latch sky130_fd_sc_hd__dlxtp_1 and the clock gate sky130_fd_sc_hd__dlclkp_2 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of their delays, transitions, setups, holds, recoveries and removals. The setups and holds that the kit's Verilog conditions on SCE or DE carry `when` and `sdf_cond`. edfxtp_1's minimum CLK high pulse width and dlclkp_2's setup and hold of a falling GATE are left out with their sigma tables, because each misses the off-grid bound, and stand in `signoff/pending` with their errors. Each cell is described as data in cells/CELL.toml. The other two corners are not built yet and stand in `signoff/pending`.
+VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_1, sky130_fd_sc_hd__edfxtp_1, the transparent latch sky130_fd_sc_hd__dlxtp_1 and the clock gate sky130_fd_sc_hd__dlclkp_2 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of their delays, transitions, setups, holds, recoveries and removals. The setups and holds that the kit's Verilog conditions on SCE or DE carry `when` and `sdf_cond`. edfxtp_1's minimum CLK high pulse width, dlclkp_2's setup and hold of a falling GATE and dfrtp_4's setup of a falling D are left out with their sigma tables, because each misses the off-grid bound, and stand in `signoff/pending` with their errors. Each cell is described as data in cells/CELL.toml. The other two corners are not built yet and stand in `signoff/pending`.
 
 ## Set-up
 
