@@ -88,7 +88,7 @@ Measurements
      - as the clocked delays
      - the side pins held at the record's levels (GATE = 1), and the related pin rising a settling span after the start and falling a span later. A negative_unate arc starts high. The output follows each edge from the operating point, so no storing edge comes first.
    * - setup_rising, hold_rising of D
-     - 9 x 9 over related and constrained slew, spaced evenly in log(slew + 100 ps), load 0.5 fF
+     - 9 x 9 over related and constrained slew, spaced evenly in log(slew + 100 ps), load 0.5 fF, and the grid points that a table gains (see below)
      - bisection in the deck's own control loop to 0.5 ps, one deck a table row (see Predicted bisection). A trial passes when Q crosses 50% before the clock edge plus 1.1 times the reference delay, measured in the same deck with the data far from the edge, and Q ends within 10% of its new rail. Hold also requires that Q stays within 10% of the rail after it settles. Where the correct result has no output edge (GATE setup and hold on dlclkp_2, DE setup and hold on edfxtp_1 while DE keeps the stored value, removal on dfrtp_4), there is no delay to push out, so the 10% glitch limit alone decides, for setup and recovery as for hold and removal. The setup of dlxtp_1 pushes out the D to Q delay, because Q follows D while GATE is open. Its reference is the D to Q delay with D a settling span or more after GATE's opening edge and far from the closing edge, and its limit time follows the D edge. Nearer the opening edge the latch's internal clock is still switching. Where the output follows the constrained pin while the latch is open (the holds of dlxtp_1), the hold's glitch window opens one settling span after the data change that precedes the closing edge. Where the output follows the related pin as well (GCLK of dlclkp_2), the window opens half a span after the related pin's return edge, so that the GCLK pulse of the first CLK edge lies before it.
    * - recovery_rising, removal_rising of a clear pin
      - as setup and hold
@@ -113,6 +113,11 @@ Measurements
      - a transient sets the state, with a clear pin inactive while the clock stores and set to its level afterwards, and its last node voltages seed ``.nodeset`` for an operating point. Power is the sum of V x I over VPWR, VPB and the inputs at Vdd.
 
 A delay arc with no stimulus in ``vela.measure.delay`` is listed under ``unmeasured`` in the result, and its timing group is not written.
+
+Grid points a table gains
+-------------------------
+
+Setup and hold bend most at large clock slews, and the 9 x 9 grid leaves some tables there within a bisection step of the off-grid bound. After the nominal tables ``vela char`` bisects every setup, hold, recovery and removal table at the points off its own grid, each side state alone from plus or minus 16 ps around the table's value, as ``vela offgrid`` does. Where the error of the worst side state at a point exceeds half the bound, the table takes that point's related and constrained slews in as grid lines, and the new row and column are bisected from the full bracket, one deck a line and each side state alone, keeping the worst. Halving an interval cuts the bilinear error about fourfold, so half the bound leaves room for the points between those bisected. The next round bisects the centres of the four cells around each point taken in, and there are two rounds at most. Every value on the constraint grid stays as it was, the result keeps the 9 x 9 table under ``constraint`` for the sigma stages and holds the gained table under ``refined``, and the Liberty table carries its own index_1 and index_2.
 
 Device variation
 ----------------
@@ -320,7 +325,7 @@ Each fault is a patch under tests/faults/ with a ``[[fault]]`` entry in signoff/
 Checks
 ------
 
-``vela offgrid`` bisects each constraint table directly at two points off the grid in both axes, each axis having one point in its last interval, and compares the result with the table's bilinear interpolation, linear in the index values as STA reads it. Each bisection starts from plus or minus 16 ps around the interpolated value and widens as in the build until both ends hold, so a wrong table costs transients but does not move the result. Where the pass region has more than one boundary the search finds the one nearest the table's value. The bound is 5% or 2 ps, whichever is larger. It exits non-zero on a miss.
+``vela offgrid`` bisects each constraint table directly at two points off the grid in both axes, each axis having one point in its last interval, or, where the table took such a point in as a grid point, at the centres of the four cells around it, and compares the result with the table's bilinear interpolation, linear in the index values as STA reads it. Each bisection starts from plus or minus 16 ps around the interpolated value and widens as in the build until both ends hold, so a wrong table costs transients but does not move the result. Where the pass region has more than one boundary the search finds the one nearest the table's value. The bound is 5% or 2 ps, whichever is larger. It exits non-zero on a miss.
 
 ``vela crosscheck`` compares the pin capacitances, the leakage of every state, the internal energy at one grid point and, where a cell has them, the clear or preset delay, the removal and the conditional setup at one grid point with a second simulation by another method, at most two ngspice jobs at a time.
 

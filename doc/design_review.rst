@@ -217,3 +217,8 @@ One review round read the requirements and the first plan of the architecture be
      - serious
      - The D edge comes a settling span after the opening.
      - ``tests/test_latch_setup.py``
+   * - R42
+     - The setup of a falling D on dfrtp_4 and dfxtp_1 missed the off-grid bound between grid points at large clock slews (+2.44 against 2.32 ps).
+     - minor
+     - A table gains grid points where its error off the grid passes half the bound.
+     - ``tests/test_between_grid_points.py``, ``tests/test_refine.py``

@@ -87,8 +87,9 @@ def figures(values):
     return ", ".join(f"{value * 1e9:.7g}" for value in values)
 
 
-def table_text(kind, values, axis):
-    index_2 = "" if np.ndim(values) == 1 else f'                    index_2 ("{figures(axis)}");\n'
+def table_text(kind, values, axis, axis_2=None):
+    axis_2 = axis if axis_2 is None else axis_2
+    index_2 = "" if np.ndim(values) == 1 else f'                    index_2 ("{figures(axis_2)}");\n'
     rows = [values] if np.ndim(values) == 1 else values
     written = ", \\\n".join(f'                        "{figures(row)}"' for row in rows)
     template = "vela_pulse" if np.ndim(values) == 1 else "vela_constraint"
@@ -104,14 +105,15 @@ def library_values():
             for index, spot in enumerate(spots)}
 
 
-def library_text(values, left_out=(), axis=SLEWS, cell=CELL):
+def library_text(values, left_out=(), axis=SLEWS, cell=CELL, gained=None):
     pins = {}
     for spot in offgrid.library_spots(describe(CELL)):
         if spot.label in left_out:
             continue
         arc = spot.arc
         timing = pins.setdefault(arc.pin, {}).setdefault((arc.related_pin, arc.timing_type, arc.when), [])
-        timing.append(table_text(spot.kind, values[spot.label], axis))
+        axes = (gained or {}).get(spot.label, (axis, None))
+        timing.append(table_text(spot.kind, values[spot.label], *axes))
     groups = []
     for pin, timings in pins.items():
         inner = ""
@@ -254,9 +256,42 @@ def test_missing_table_fails_before_any_run(run, library, bisections):
 def test_axis_other_than_the_grid_fails(run, library, bisections):
     axis = SLEWS.copy()
     axis[4] *= 1.01
-    with pytest.raises(offgrid.OffgridError, match="index_1 is not the constraint grid"):
+    with pytest.raises(offgrid.OffgridError, match="index_1 does not hold the constraint grid"):
         checked(run, library(axis=axis))
     assert bisections.runs == []
+
+
+def by_hand_on(related_axis, constrained_axis, values, related, constrained):
+    row = int(np.searchsorted(related_axis, related)) - 1
+    column = int(np.searchsorted(constrained_axis, constrained)) - 1
+    u = (related - related_axis[row]) / (related_axis[row + 1] - related_axis[row])
+    v = (constrained - constrained_axis[column]) / (constrained_axis[column + 1] - constrained_axis[column])
+    return (values[row, column] * (1 - u) * (1 - v) + values[row + 1, column] * u * (1 - v)
+            + values[row, column + 1] * (1 - u) * v + values[row + 1, column + 1] * u * v)
+
+
+def test_table_with_gained_grid_points_is_checked_around_them(run, library, bisections):
+    values = library_values()
+    label = "pin D (CLK setup_rising when RESET_B) fall_constraint"
+    last, first = offgrid.midpoint(SLEWS, 7), offgrid.midpoint(SLEWS, 0)
+    related, constrained = np.sort(np.append(SLEWS, last)), np.sort(np.append(SLEWS, first))
+    rows, columns = np.indices((len(related), len(constrained)))
+    values[label] = 150 * PS + PS * (3 * rows + 7 * columns + 0.5 * rows * columns ** 2)
+    bisections.direct = lambda target, state: (
+        by_hand_on(related, constrained, values[label], target.related, target.constrained)
+        if target.table_name == label else by_hand(values[target.table_name], target.related, target.constrained))
+    checked_rows = checked(run, library(values, gained={label: (related, constrained)}))
+    judged = [row for row in checked_rows if row["table_name"] == label]
+    assert all(row["passed"] for row in checked_rows)
+
+    # the other point of the grid, then the centres of the four cells around the point taken in
+    expected = offgrid.table_points(SLEWS, related, constrained)
+    assert [row["related"] for row in judged] == pytest.approx([point[0] for point in expected], rel=1e-6)
+    assert [row["constrained"] for row in judged] == pytest.approx([point[1] for point in expected], rel=1e-6)
+    assert len(judged) == 5 and sum(SLEWS[7] < row["related"] < SLEWS[8] for row in judged) == 4
+    for row in judged:
+        assert row["table"] == pytest.approx(by_hand_on(related, constrained, values[label], row["related"],
+                                                        row["constrained"]), abs=1e-16)
 
 
 def test_garbled_library_fails(library):

@@ -89,7 +89,10 @@ def test_nominal_plan_equals_the_full_bracket_run_of_the_bench(context):
     # bracket, ran 5953 transients for dfxtp_1 at tt_025C_1v80
     planned = plan.Planned()
     plan.nominal(context, planned)
-    assert planned.transients == 5953
+    assert planned.transients - planned.parts["off the grid"] == 5953
+
+    # two points off the grid of each of the four tables, each from its full bracket of 17
+    assert planned.parts["off the grid"] == 8 * 17
 
 
 def test_screening_plan_counts_every_transient_of_its_decks(context):

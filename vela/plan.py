@@ -47,6 +47,12 @@ def nominal(context, plan):
                                 for row, slew in enumerate(slews)], "tran"))
     rows = constraint.constraint_rows(context, constraint_slews) + pulse.pulse_rows(context, constraint_slews)
     plan.add("bisections", constraint.planned_transients(rows))
+
+    # the first round of points off the grid; the points that a table gains are not known before
+    probes = [target for target in offgrid_check.result_targets(context.description, constraint_slews)
+              if not target.pulse]
+    plan.add("off the grid", constraint.planned_transients(
+        [row for target in probes for row in offgrid_check.target_rows(context, target)]))
     plan.add("input", analyses(capacitance.input_jobs(context, slews), "tran"))
     _, _, job = leakage.leakage_jobs(context)
     plan.add("state", analyses([job], "tran"))

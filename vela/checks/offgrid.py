@@ -9,6 +9,7 @@ from vela.context import CharacterisationError
 from vela.liberty import update
 from vela.measure import constraint
 from vela.measure import pulse
+from vela.measure.common import gained_table
 
 RELATIVE = 0.05
 ABSOLUTE = 2e-12
@@ -36,6 +37,41 @@ def points(slews):
     return [(midpoint(slews, 0), midpoint(slews, last)), (midpoint(slews, last), midpoint(slews, 0))]
 
 
+def axis_index(axis, value):
+    """The index of the axis point at value, or None where the axis has no point there."""
+    for index, point in enumerate(axis):
+        if abs(point - value) <= spot.AXIS_TOLERANCE * abs(value):
+            return index
+    return None
+
+
+def table_points(slews, related_axis, constrained_axis):
+    """The points off a constraint table's own grid, from the two points of the constraint grid.
+
+    A point that the table took in as a grid point in both axes gives way to the
+    centres of the four cells around it, and each of those in turn.
+    """
+    found, waiting = [], list(points(slews))
+    while waiting:
+        related, constrained = waiting.pop(0)
+        row, column = axis_index(related_axis, related), axis_index(constrained_axis, constrained)
+        if row is None or column is None:
+            found.append((related, constrained))
+            continue
+        if not (0 < row < len(related_axis) - 1 and 0 < column < len(constrained_axis) - 1):
+            raise OffgridError(f"grid point ({related * 1e12:.1f} ps, {constrained * 1e12:.1f} ps) taken in "
+                               f"at the end of an axis")
+        waiting[:0] = [(midpoint(related_axis, first), midpoint(constrained_axis, second))
+                       for first in (row - 1, row) for second in (column - 1, column)]
+    return found
+
+
+def holds_grid(axis, slews):
+    """True where an ascending axis holds every point of the constraint grid, and any others."""
+    axis = np.asarray(axis, dtype=float)
+    return bool(np.all(np.diff(axis) > 0)) and all(axis_index(axis, slew) is not None for slew in slews)
+
+
 @dataclass
 class Target:
     """One table at one off-grid point and the tables of vela char whose worst it holds there."""
@@ -56,11 +92,31 @@ def tables(description):
     return list(constraints), list(pulses)
 
 
-def result_targets(description, slews):
-    """The points of every table of a vela char result, one table for each edge and side state."""
-    constraints, pulses = tables(description)
-    found = [Target(name, [name], related, constrained)
-             for name in constraints for related, constrained in points(slews)]
+def result_table(result, name):
+    """The axes and values of a written constraint table of a vela char result, with the grid
+    points that it gained."""
+    slews = result["constraint_slews"]
+    try:
+        gained = gained_table(result, name)
+    except CharacterisationError as error:
+        raise OffgridError(str(error)) from None
+    if gained is None:
+        return (slews, slews), result.get("constraint", {}).get(name)
+    return gained
+
+
+def result_targets(description, slews, result=None):
+    """The points of every written constraint table and of every pulse table of a vela char result.
+
+    A constraint table holds the worst of its side states, each bisected alone. Without
+    the result the points are those of the constraint grid.
+    """
+    found = []
+    for name, records in constraint.written_tables(description):
+        axes = (slews, slews) if result is None else result_table(result, name)[0]
+        found += [Target(name, records, related, constrained)
+                  for related, constrained in table_points(slews, *axes)]
+    _, pulses = tables(description)
     return found + [Target(name, [name], related) for name in pulses for related, _ in points(slews)]
 
 
@@ -69,10 +125,16 @@ def library_spots(description):
     return [found for found in spot.spots(description) if found.family in ("constraint", "pulse")]
 
 
-def spot_targets(table, slews):
-    """The points of one table of the library, which holds the worst of its side states."""
-    return [Target(table.label, table.measured, related, None if table.family == "pulse" else constrained)
-            for related, constrained in points(slews)]
+def spot_targets(table, slews, axes=None):
+    """The points of one table of the library, which holds the worst of its side states.
+
+    axes are the table's own, or the constraint grid where they are not given.
+    """
+    if table.family == "pulse":
+        return [Target(table.label, table.measured, related) for related, _ in points(slews)]
+    related_axis, constrained_axis = (slews, slews) if axes is None else axes
+    return [Target(table.label, table.measured, related, constrained)
+            for related, constrained in table_points(slews, related_axis, constrained_axis)]
 
 
 def library_targets(description, slews):
@@ -127,24 +189,29 @@ def judged(cell, targets, table_values, direct):
 def check(context, result):
     """Rows of every constraint and pulse table of a vela char result against direct bisections."""
     slews = result["constraint_slews"]
-    stored = result.get("constraint", {})
-    targets = result_targets(context.description, slews)
+    targets = result_targets(context.description, slews, result)
     table_values = []
     for target in targets:
         place = f"the result of {result['cell']}: {target.table_name}"
-        if target.table_name not in stored:
+        axes, values = result_table(result, target.table_name)
+        if values is None:
             raise OffgridError(f"{place}: missing")
-        table_values.append(interpolated((slews, slews), stored[target.table_name], target, place))
+        table_values.append(interpolated(axes, values, target, place))
     return judged(result["cell"], targets, table_values, direct_values(context, targets, table_values))
 
 
 def library_table(library, table, slews):
-    """One table of the library, whose axes must be the constraint grid that the points are taken from."""
+    """One table of the library. A pulse table's axis must be the constraint grid that the points
+    are taken from, and each axis of a constraint table must hold that grid."""
     axes, values = library.table_of(table.arc, table.kind)
     slews = np.asarray(slews, dtype=float)
     for index, axis in enumerate(axes, start=1):
-        if len(axis) != len(slews) or np.any(np.abs(axis - slews) > spot.AXIS_TOLERANCE * slews):
-            raise OffgridError(f"{library.source}: {table.place}: index_{index} is not the constraint "
+        if table.family == "pulse":
+            if len(axis) != len(slews) or np.any(np.abs(axis - slews) > spot.AXIS_TOLERANCE * slews):
+                raise OffgridError(f"{library.source}: {table.place}: index_{index} is not the constraint "
+                                   f"grid of vela char")
+        elif not holds_grid(axis, slews):
+            raise OffgridError(f"{library.source}: {table.place}: index_{index} does not hold the constraint "
                                f"grid of vela char")
     return axes, values
 
@@ -161,7 +228,7 @@ def library_points(context, library, left_out=()):
             continue
         axes, values = library_table(library, table, slews)
         found += [(target, interpolated(axes, values, target, f"{library.source}: {table.place}"))
-                  for target in spot_targets(table, slews)]
+                  for target in spot_targets(table, slews, axes)]
     return found
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from vela.context import CharacterisationError
-from vela.measure import capacitance, constraint, delay, leakage, power, pulse
+from vela.measure import capacitance, constraint, delay, leakage, power, pulse, refine
 from vela.measure.common import CONSTRAINT_LOAD, CONSTRAINT_POINTS, DELAY_POINTS, constraint_grid, load_grid, slew_grid
 
 
@@ -24,6 +24,7 @@ def characterise(context):
     constraint.count_searches(counts, rows, values)
     tables = constraint.row_tables(rows, values, len(constraint_slews))
     constraints = pulse.widest(constraint.worst(tables, context.description), context.description)
+    refined = refine.refine(context, constraint_slews, constraints)
 
     charges, pin_capacitance = capacitance.input_tables(context, slews, counts)
     leak = leakage.leakage(context, counts)
@@ -54,6 +55,7 @@ def characterise(context):
         "delay": {key: value.tolist() for key, value in delays.items()
                   if not key.startswith("charge")},
         "constraint": {key: value.tolist() for key, value in constraints.items()},
+        "refined": refined,
         "capacitance": pin_capacitance,
         "output_energy": {key: value.tolist() for key, value in output_energy.items()},
         "input_energy": {key: value.tolist() for key, value in input_energy.items()},

@@ -24,6 +24,33 @@ def slew_grid(points):
     return np.geomspace(SLEW_RANGE[0], SLEW_RANGE[1], points)
 
 
+def gained_table(result, name):
+    """The axes and values of a constraint table of a vela char result that gained grid points,
+    or None where it keeps the constraint grid.
+
+    Each axis must rise and hold every point of the constraint grid, and the values
+    must fill both axes.
+    """
+    gained = result.get("refined", {}).get(name)
+    if gained is None:
+        return None
+    try:
+        axes = tuple(np.asarray(gained[key], dtype=float) for key in ("related", "constrained"))
+        values = np.asarray(gained["values"], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise CharacterisationError(f"{result.get('cell')}: refined table {name} is garbled") from None
+    slews = np.asarray(result["constraint_slews"], dtype=float)
+    for label, axis in zip(("related", "constrained"), axes):
+        held = all(np.any(np.abs(axis - slew) <= 1e-6 * slew) for slew in slews)
+        if axis.ndim != 1 or not np.all(np.diff(axis) > 0) or not held:
+            raise CharacterisationError(f"{result.get('cell')}: refined table {name}: the {label} axis does "
+                                        f"not rise through every point of the constraint grid")
+    if values.shape != tuple(len(axis) for axis in axes) or not np.all(np.isfinite(values)):
+        raise CharacterisationError(f"{result.get('cell')}: refined table {name} has shape {values.shape} "
+                                    f"on axes of {len(axes[0])} and {len(axes[1])} points")
+    return axes, values
+
+
 def constraint_grid(points):
     """Slews spaced evenly in log(slew + 100 ps).
 

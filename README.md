@@ -43,7 +43,7 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela rebuilt ... --points-of build/out/CORNER/CELL.sigma_points.json` | as above, and the committed sigma tables that the file covers compared with it at its points alone, naming the points skipped |
 | `vela compare out --against shipped --against mc` | for each reference, histograms of the error by class of table and the misses, printed and written as PNG into build/compare/ |
 | `vela compare lib/LIB --against shipped --report reports/compare_CORNER.md` | the same against the kit for a library file, with the report of counts, medians, largest misses and pulse widths |
-| `vela offgrid -i out` | direct bisections at two off-grid points of each constraint and pulse table against the table's interpolation |
+| `vela offgrid -i out` | direct bisections at the points off the grid of each constraint and pulse table against the table's interpolation |
 | `vela offgrid -i out --cells cells/seq6.txt --library lib/LIB` | as above, and every constraint and pulse table of each described cell with no result in the input folder, against the interpolation of the library's table |
 | `vela crosscheck -i out` | pin capacitance, leakage and internal energy against second simulations, and the clear or preset delay and the removal of each cell that has them, each against a deck of its own |
 | `vela crosscheck -i out --cells cells/seq6.txt --library lib/LIB` | as above, and the clear or preset delay and the removal of every described cell with no result in the input folder, against the tables of the library |
@@ -57,7 +57,7 @@ The Python dependencies are numpy, scipy, pandas, liberty-parser, jinja2, joblib
 | `vela build --cells "dfrtp_4" --corners tt_025C_1v80` | the listed cell-corners characterised with sigma and put one at a time into lib/, reports/ and signoff/, as `make lib` runs it |
 | `vela builds --check` | every cell-corner of reports/builds.csv whose recorded inputs differ from the current ones, failing when a description, netlist, fit or kit sigma differs |
 
-`vela char` runs the nominal tables of each described cell alone when `--sigma` is not given. `--sigma sens` adds the sensitivity sigma of every delay and transition table and of every constraint table on its 3 x 3 subgrid. `--sigma mc` adds the Monte Carlo reference at the validation points, with `--mc` samples for delays and `--constraint-mc` samples for constraints (the `--mc` count if not given), the validation gates and admission. A sigma table stays in out/CORNER/CELL.lib only with passing validation rows for exactly its values, so `--sigma sens` alone writes none and says so. The fit is read from reports/pelgrom/CORNER/fit.json (`--fit`) and the kit sigmas from reports/pelgrom/CORNER/kit_sigma.json (`--kit-sigma`). The validation rows go to `--rows` and the reports to `--reports`, by default out/validation and out/reports. A listed cell without a description in cells/CELL.toml is named on standard error as not characterised, and the other cells are written. The step commands below it run one part each, for make targets and debugging.
+`vela char` runs the nominal tables of each described cell alone when `--sigma` is not given. Each setup, hold, recovery and removal table is then bisected at the points off its own grid, as `vela offgrid` bisects them, and where its error at a point passes half the off-grid bound the table takes that point's related and constrained slews in as grid lines and has the new row and column bisected, for two rounds at most. Such a table is written with its own index_1 and index_2, while its sigma tables stay on the 3 x 3 subgrid of the constraint grid. `--sigma sens` adds the sensitivity sigma of every delay and transition table and of every constraint table on its 3 x 3 subgrid. `--sigma mc` adds the Monte Carlo reference at the validation points, with `--mc` samples for delays and `--constraint-mc` samples for constraints (the `--mc` count if not given), the validation gates and admission. A sigma table stays in out/CORNER/CELL.lib only with passing validation rows for exactly its values, so `--sigma sens` alone writes none and says so. The fit is read from reports/pelgrom/CORNER/fit.json (`--fit`) and the kit sigmas from reports/pelgrom/CORNER/kit_sigma.json (`--kit-sigma`). The validation rows go to `--rows` and the reports to `--reports`, by default out/validation and out/reports. A listed cell without a description in cells/CELL.toml is named on standard error as not characterised, and the other cells are written. The step commands below it run one part each, for make targets and debugging.
 
 Before its first run, `vela char --sigma mc` checks that the kit sigmas of every corner hold an entry for each transistor (model, W, L and nf) of the cells that it characterises, and `vela montecarlo`, `vela validate` and `vela constraint-validate` do the same for their cells. The shift check and the early and late order divide their level over the six cells of cells/seq6.txt at the three corners, whatever cells a build lists. `vela validate` and `vela constraint-validate` take another list with `--run-cells`.
 
@@ -71,7 +71,7 @@ A cell that `--point` adds takes its nominal constraints from INPUT/CORNER/CELL.
 
 `vela crosscheck` compares the clear or preset delay and transition and the removal at one grid point each, within the bounds of doc/design.rst. With `--cells`, a listed cell that has no result in the input folder takes the product's values from `--library`, read by pin, related pin and timing_type, and a missing table or a library that does not parse fails the check. A listed cell with neither a result nor such an arc is named as skipped.
 
-`vela offgrid` bisects each edge and side state of a table alone at each off-grid point, from plus or minus 16 ps around the table's interpolated value, widening until both ends hold, and compares the worst of them with the table's interpolation within the bound of doc/design.rst. With `--cells`, a listed cell that has no result in the input folder takes its tables from `--library`, read by pin, related pin, timing_type and when. Every such table is read before any run, and a missing table, a table whose axes are not the constraint grid, a cell missing from the library or a library that does not parse fails the check. A listed cell with neither a result nor a description is named as skipped.
+`vela offgrid` bisects each edge and side state of a table alone at each off-grid point, from plus or minus 16 ps around the table's interpolated value, widening until both ends hold, and compares the worst of them with the table's interpolation within the bound of doc/design.rst. A table on the constraint grid has two points, one in the last interval of each axis. Where a table took one of them in as a grid point, the centres of the four cells around it stand in its place, and so on for the points taken in after it. With `--cells`, a listed cell that has no result in the input folder takes its tables from `--library`, read by pin, related pin, timing_type and when. Every such table is read before any run, and a missing table, a pulse table whose axis is not the constraint grid, a constraint table whose axes do not hold it, a cell missing from the library or a library that does not parse fails the check. A listed cell with neither a result nor a description is named as skipped.
 
 `vela spot` reads the slews and loads of the first point from the grids of `vela char` and fails where the committed table starts at another index. A constraint or pulse value is an isolated bisection from the full bracket for each edge and side state, and the table's worst of them is compared. A table missing from the library, or a library that does not parse, fails the check. With no described cell left to check it says so and exits 0.
 
@@ -109,7 +109,7 @@ reports/compare_tt_025C_1v80.md compares the committed library in the same way. 
 
 ## Costs
 
-Before any step runs, `make test` goes through its steps once with `PLAN=1`, and `vela plan` counts the transients that each will run from the cell descriptions, the grids and the transistors of the extracted netlists. A bisection is counted as if it ran alone from its full bracket, with the reference transient where a delay is pushed out, the two bracket ends and the halvings down to the resolution. So a prediction that holds and a cached deck make the measured count lower, and only a widening makes it higher. A constraint Monte Carlo bisection is counted from the narrowest first bracket that doc/design.rst gives it, because the point's sigma that sets the bracket is not known when planning. A delay sensitivity is counted with every parameter at each point that it runs, as if none were screened, and the 100 samples of its second simulation. At the six screening points every parameter runs, so there the count is exact when no deck is cached, 496 transients for dfxtp_1 against 3,334 over the grid. A constraint sensitivity is counted with the nominal search at every point and every shift searched, as if none were screened, dropped or stood in, and a regula falsi as the bisection of the same bracket, which it may exceed. pytest, `cat` and the signoff step are not counted, and the plan says so.
+Before any step runs, `make test` goes through its steps once with `PLAN=1`, and `vela plan` counts the transients that each will run from the cell descriptions, the grids and the transistors of the extracted netlists. A bisection is counted as if it ran alone from its full bracket, with the reference transient where a delay is pushed out, the two bracket ends and the halvings down to the resolution. So a prediction that holds and a cached deck make the measured count lower, and only a widening or the grid points that a table gains make it higher. The plan of `vela char` counts the first round of points off the grid of each constraint table, and the plan of `vela offgrid` the two points of the constraint grid. A constraint Monte Carlo bisection is counted from the narrowest first bracket that doc/design.rst gives it, because the point's sigma that sets the bracket is not known when planning. A delay sensitivity is counted with every parameter at each point that it runs, as if none were screened, and the 100 samples of its second simulation. At the six screening points every parameter runs, so there the count is exact when no deck is cached, 496 transients for dfxtp_1 against 3,334 over the grid. A constraint sensitivity is counted with the nominal search at every point and every shift searched, as if none were screened, dropped or stood in, and a regula falsi as the bisection of the same bracket, which it may exceed. pytest, `cat` and the signoff step are not counted, and the plan says so.
 
 Each step of `make test` then runs under `vela step`, which names a ledger in `VELA_LEDGER`. Every ngspice job that VELA starts adds a line to it, a run with its run folder and a cached job with no cost. After the step, the ngspice core-minutes are the user plus system CPU in each run folder's usage.json, and the transients are counted in each run's ngspice output. A missing or garbled ledger, usage.json or output fails the step. The step then prints one line:
 
