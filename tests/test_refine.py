@@ -105,6 +105,24 @@ def test_error_just_within_half_the_bound_gains_nothing(bisections):
     assert len(bisections.decks) == 8
 
 
+def test_gains_stop_after_the_last_round(bisections):
+    context = latch_free()
+    for name in ("setup_rise", "hold_rise", "hold_fall"):
+        bisections.truth[name] = plane
+    bisections.truth["setup_fall"] = bend(100)
+    gained = refine.refine(context, SLEWS, tables_of(context, bisections.truth))
+    table = gained["setup_fall"]
+
+    # the first round takes in one point, the second the four centres around it
+    assert len(table["related"]) == len(SLEWS) + 3 and len(table["constrained"]) == len(SLEWS) + 3
+    # two points of each of four tables, then five of setup_fall, and no third round
+    probed = [deck for deck in bisections.decks if deck.name == "direct"]
+    assert len(probed) == 8 + 3 * 2 + 5
+
+    # a row and a column, then two rows and two columns
+    assert len(bisections.decks) - len(probed) == 2 + 4
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_gained_points_hold_the_worst_side_state(bisections, order):
     context = latch_free("sky130_fd_sc_hd__sdfxtp_1")

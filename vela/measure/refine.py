@@ -99,8 +99,6 @@ def fill(context, chosen):
                                                   f"{line[0][0] * 1e12:.2f} {line[0][1] * 1e12:.2f}",
                                                   settings, [(0, index) for index in range(len(line))]))
                 places.append((grid, line))
-    if not jobs:
-        return 0
     values = constraint.run_rows(context, jobs)
     worst = {}
     for (grid, line), points in zip(places, values):
@@ -113,7 +111,6 @@ def fill(context, chosen):
                 raise CharacterisationError(f"{grid.name}: no value at {place[0] * 1e12:.2f} ps, "
                                             f"{place[1] * 1e12:.2f} ps")
             grid.values[place] = worst[(grid.name, place)]
-    return len(jobs)
 
 
 def refine(context, slews, tables):
