@@ -1,6 +1,6 @@
 # Delay and transition sigma of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 227efa5, from the netlist build/extracted/sky130_fd_sc_hd__dfxtp_1.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
+Written by `vela --cache /work/cache-40 build --cells sky130_fd_sc_hd__dfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit bc19f20, from the netlist build/extracted/sky130_fd_sc_hd__dfxtp_1.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
 
 ## Method
 
@@ -24,8 +24,8 @@ A run with every parameter restored closes each deck and must repeat the opening
 
 | Step | ngspice runs | Transients | Wall time (s) |
 |---|---|---|---|
-| sensitivity, 49 points of the 7 x 7 grid | 11 | 2718 | 1003 |
-| kit mismatch Monte Carlo, one point | 100 | 100 | 28 |
+| sensitivity, 49 points of the 7 x 7 grid | 11 | 2718 | 4 |
+| kit mismatch Monte Carlo, one point | 100 | 100 | 2 |
 
 0 of the 11 sensitivity decks and 0 of the 100 Monte Carlo decks came from the result cache.
 
@@ -136,7 +136,7 @@ The drawn spread of each parameter over the samples, divided by its shift, lies 
 
 ## Constraint sigma
 
-Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit 227efa5. At each point the nominal constraint is searched again in the sensitivity deck from the table's value, and each shifted parameter is searched against the shifted cell's own reference delay, measured in the same deck, by the same search, so that every change is taken against a nominal found the same way. Where the pushout decides, the search is a regula falsi (Illinois) on the output voltage at the pushout limit time, with a secant point within a quarter of the bracket of either end replaced by the midpoint; where the glitch limit decides, it is a bisection. Each search starts from the nominal plus the parameter's change at the previous point of the row, or else its screening estimate, with a bracket of plus or minus 0.5 ps that widens until it holds, and stops when its ends lie within 0.5 ps.
+Written by `vela --cache /work/cache-40 build --cells sky130_fd_sc_hd__dfxtp_1 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit bc19f20. At each point the nominal constraint is searched again in the sensitivity deck from the table's value, and each shifted parameter is searched against the shifted cell's own reference delay, measured in the same deck, by the same search, so that every change is taken against a nominal found the same way. Where the pushout decides, the search is a regula falsi (Illinois) on the output voltage at the pushout limit time, with a secant point within a quarter of the bracket of either end replaced by the midpoint; where the glitch limit decides, it is a bisection. Each search starts from the nominal plus the parameter's change at the previous point of the row, or else its screening estimate, with a bracket of plus or minus 0.5 ps that widens until it holds, and stops when its ends lie within 0.5 ps.
 
 Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) give the signed linear change (delta_delay - 1.1 delta_reference) / slope, with the slope taken across the boundary from the final ends of the nominal search. A parameter whose changes are both below 0.25 ps in size counts as unchanged, as long as the dropped bounds together move the sigma by less than 1%. The signed changes stand in for the search where both are below 0.1 of the point's screened sigma and agree in size within 25% or 0.1 ps. The screen runs at the corners and the centre of each subgrid; the other points either screen too or search every parameter that one of those five kept, whichever the five points' counts make cheaper. At the point of each table with the steepest slope every parameter is also searched, and early and late must agree within 1% of sigma or 0.25 ps.
 
@@ -146,7 +146,7 @@ Where the pushout sets the nominal constraint, two transients a shift (the refer
 | screening, 2 a shift | 4096 |
 | search | 3365 |
 | every parameter searched at the check point | 801 |
-| all, 36 points, 1496 s wall | 8520 |
+| all, 36 points, 94 s wall | 8520 |
 
 | Table | Other points | Mode | Transients a point, screen | Transients a point, search | Dropped everywhere | Check point | Early, built / searched (ps) | Late, built / searched (ps) | Limit (ps) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -157,42 +157,42 @@ Where the pushout sets the nominal constraint, two transients a shift (the refer
 
 | Table | Subgrid place | Related slew (ps) | Constrained slew (ps) | Nominal (ps) | Set by | Screen | Dropped | Stand-in | Searched | Dropped move of sigma | Early (ps) | Late (ps) | Transients | Wall (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| setup_rise | (0, 0) | 5.00 | 5.00 | 73.66 | pushout | yes | 25 | 1 | 6 | 0.36% | 6.00 | 5.43 | 184 | 78 |
-| setup_rise | (0, 2) | 5.00 | 1500.00 | 257.11 | pushout | yes | 23 | 2 | 7 | 0.00% | 74.86 | 76.67 | 224 | 207 |
-| setup_rise | (1, 1) | 309.88 | 309.88 | 86.71 | pushout | yes | 25 | 5 | 2 | 0.03% | 24.48 | 24.66 | 171 | 72 |
-| setup_rise | (2, 0) | 1500.00 | 5.00 | -7.69 | pushout | yes | 16 | 5 | 11 | 0.00% | 78.31 | 72.81 | 256 | 224 |
-| setup_rise | (2, 2) | 1500.00 | 1500.00 | 135.95 | pushout | yes | 14 | 6 | 12 | 0.00% | 108.76 | 106.70 | 278 | 348 |
-| setup_rise | (0, 1) | 5.00 | 309.88 | 156.13 | pushout | yes | 25 | 4 | 3 | 0.04% | 18.23 | 17.78 | 176 | 83 |
-| setup_rise | (1, 0) | 309.88 | 5.00 | 9.63 | pushout | yes | 25 | 5 | 2 | 0.04% | 17.58 | 17.59 | 166 | 83 |
-| setup_rise | (1, 2) | 309.88 | 1500.00 | 171.80 | pushout | yes | 22 | 6 | 4 | 0.00% | 76.16 | 78.48 | 195 | 172 |
-| setup_rise | (2, 1) | 1500.00 | 309.88 | 63.63 | pushout | yes | 17 | 4 | 11 | 0.00% | 80.56 | 75.35 | 246 | 123 |
-| setup_fall | (0, 0) | 5.00 | 5.00 | 114.52 | pushout | yes | 20 | 6 | 6 | 0.21% | 8.58 | 9.17 | 193 | 82 |
-| setup_fall | (0, 2) | 5.00 | 1500.00 | 668.76 | pushout | yes | 16 | 10 | 6 | 0.01% | 25.11 | 26.52 | 228 | 204 |
-| setup_fall | (1, 1) | 309.88 | 309.88 | 173.20 | pushout | yes | 21 | 5 | 6 | 0.06% | 20.43 | 19.16 | 214 | 94 |
-| setup_fall | (2, 0) | 1500.00 | 5.00 | -63.94 | pushout | yes | 22 | 3 | 7 | 0.01% | 78.11 | 74.83 | 222 | 186 |
-| setup_fall | (2, 2) | 1500.00 | 1500.00 | 476.03 | pushout | yes | 20 | 4 | 8 | 0.00% | 83.20 | 79.45 | 246 | 269 |
-| setup_fall | (0, 1) | 5.00 | 309.88 | 254.39 | pushout | yes | 20 | 7 | 5 | 0.17% | 9.99 | 10.01 | 181 | 78 |
-| setup_fall | (1, 0) | 309.88 | 5.00 | 34.73 | pushout | yes | 22 | 4 | 6 | 0.07% | 19.63 | 18.45 | 212 | 91 |
-| setup_fall | (1, 2) | 309.88 | 1500.00 | 582.17 | pushout | yes | 21 | 5 | 6 | 0.02% | 30.20 | 31.63 | 223 | 175 |
-| setup_fall | (2, 1) | 1500.00 | 309.88 | 75.29 | pushout | yes | 20 | 5 | 7 | 0.00% | 78.29 | 75.03 | 200 | 132 |
-| hold_rise | (0, 0) | 5.00 | 5.00 | -31.40 | pushout | yes | 25 | 2 | 5 | 0.95% | 3.38 | 3.15 | 185 | 91 |
-| hold_rise | (0, 2) | 5.00 | 1500.00 | -166.02 | pushout | yes | 20 | 1 | 11 | 0.00% | 76.50 | 71.95 | 276 | 271 |
-| hold_rise | (1, 1) | 309.88 | 309.88 | -54.05 | pushout | yes | 22 | 1 | 9 | 0.02% | 24.25 | 23.60 | 242 | 148 |
-| hold_rise | (2, 0) | 1500.00 | 5.00 | 27.15 | pushout | yes | 18 | 2 | 12 | 0.00% | 69.18 | 73.51 | 290 | 310 |
-| hold_rise | (2, 2) | 1500.00 | 1500.00 | -98.91 | pushout | yes | 17 | 5 | 10 | 0.00% | 102.88 | 102.17 | 261 | 327 |
-| hold_rise | (0, 1) | 5.00 | 309.88 | -105.71 | pushout | no | 17 | 0 | 15 | none | 17.37 | 17.04 | 153 | 78 |
-| hold_rise | (1, 0) | 309.88 | 5.00 | 16.64 | pushout | no | 17 | 0 | 15 | none | 16.22 | 17.28 | 175 | 70 |
-| hold_rise | (1, 2) | 309.88 | 1500.00 | -112.74 | pushout | no | 17 | 0 | 15 | none | 78.11 | 74.52 | 167 | 80 |
-| hold_rise | (2, 1) | 1500.00 | 309.88 | -40.38 | pushout | no | 17 | 0 | 15 | none | 72.08 | 75.03 | 147 | 69 |
-| hold_fall | (0, 0) | 5.00 | 5.00 | -33.55 | pushout | yes | 22 | 2 | 8 | 0.73% | 4.16 | 4.74 | 204 | 96 |
-| hold_fall | (0, 2) | 5.00 | 1500.00 | -500.32 | pushout | yes | 16 | 9 | 7 | 0.02% | 25.71 | 23.10 | 246 | 221 |
-| hold_fall | (1, 1) | 309.88 | 309.88 | -94.11 | pushout | yes | 20 | 8 | 4 | 0.05% | 16.50 | 17.09 | 181 | 91 |
-| hold_fall | (2, 0) | 1500.00 | 5.00 | 130.78 | pushout | yes | 16 | 2 | 14 | 0.00% | 67.99 | 72.55 | 274 | 265 |
-| hold_fall | (2, 2) | 1500.00 | 1500.00 | -365.68 | pushout | yes | 15 | 8 | 9 | 0.00% | 67.71 | 73.66 | 257 | 306 |
-| hold_fall | (0, 1) | 5.00 | 309.88 | -168.19 | pushout | yes | 21 | 2 | 9 | 0.31% | 6.85 | 6.60 | 218 | 118 |
-| hold_fall | (1, 0) | 309.88 | 5.00 | 41.38 | pushout | yes | 19 | 10 | 3 | 0.06% | 16.00 | 17.05 | 172 | 89 |
-| hold_fall | (1, 2) | 309.88 | 1500.00 | -448.09 | pushout | yes | 17 | 10 | 5 | 0.01% | 28.90 | 27.42 | 215 | 143 |
-| hold_fall | (2, 1) | 1500.00 | 309.88 | -4.20 | pushout | yes | 15 | 5 | 12 | 0.00% | 67.55 | 72.86 | 241 | 112 |
+| setup_rise | (0, 0) | 5.00 | 5.00 | 73.66 | pushout | yes | 25 | 1 | 6 | 0.36% | 6.00 | 5.43 | 184 | 1 |
+| setup_rise | (0, 2) | 5.00 | 1500.00 | 257.11 | pushout | yes | 23 | 2 | 7 | 0.00% | 74.86 | 76.67 | 224 | 1 |
+| setup_rise | (1, 1) | 309.88 | 309.88 | 86.71 | pushout | yes | 25 | 5 | 2 | 0.03% | 24.48 | 24.66 | 171 | 1 |
+| setup_rise | (2, 0) | 1500.00 | 5.00 | -7.69 | pushout | yes | 16 | 5 | 11 | 0.00% | 78.31 | 72.81 | 256 | 1 |
+| setup_rise | (2, 2) | 1500.00 | 1500.00 | 135.95 | pushout | yes | 14 | 6 | 12 | 0.00% | 108.76 | 106.70 | 278 | 1 |
+| setup_rise | (0, 1) | 5.00 | 309.88 | 156.13 | pushout | yes | 25 | 4 | 3 | 0.04% | 18.23 | 17.78 | 176 | 1 |
+| setup_rise | (1, 0) | 309.88 | 5.00 | 9.63 | pushout | yes | 25 | 5 | 2 | 0.04% | 17.58 | 17.59 | 166 | 1 |
+| setup_rise | (1, 2) | 309.88 | 1500.00 | 171.80 | pushout | yes | 22 | 6 | 4 | 0.00% | 76.16 | 78.48 | 195 | 1 |
+| setup_rise | (2, 1) | 1500.00 | 309.88 | 63.63 | pushout | yes | 17 | 4 | 11 | 0.00% | 80.56 | 75.35 | 246 | 18 |
+| setup_fall | (0, 0) | 5.00 | 5.00 | 114.52 | pushout | yes | 20 | 6 | 6 | 0.21% | 8.58 | 9.17 | 193 | 1 |
+| setup_fall | (0, 2) | 5.00 | 1500.00 | 668.76 | pushout | yes | 16 | 10 | 6 | 0.01% | 25.11 | 26.52 | 228 | 1 |
+| setup_fall | (1, 1) | 309.88 | 309.88 | 173.20 | pushout | yes | 21 | 5 | 6 | 0.06% | 20.43 | 19.16 | 214 | 1 |
+| setup_fall | (2, 0) | 1500.00 | 5.00 | -63.94 | pushout | yes | 22 | 3 | 7 | 0.01% | 78.11 | 74.83 | 222 | 1 |
+| setup_fall | (2, 2) | 1500.00 | 1500.00 | 476.03 | pushout | yes | 20 | 4 | 8 | 0.00% | 83.20 | 79.45 | 246 | 1 |
+| setup_fall | (0, 1) | 5.00 | 309.88 | 254.39 | pushout | yes | 20 | 7 | 5 | 0.17% | 9.99 | 10.01 | 181 | 1 |
+| setup_fall | (1, 0) | 309.88 | 5.00 | 34.73 | pushout | yes | 22 | 4 | 6 | 0.07% | 19.63 | 18.45 | 212 | 1 |
+| setup_fall | (1, 2) | 309.88 | 1500.00 | 582.17 | pushout | yes | 21 | 5 | 6 | 0.02% | 30.20 | 31.63 | 223 | 1 |
+| setup_fall | (2, 1) | 1500.00 | 309.88 | 75.29 | pushout | yes | 20 | 5 | 7 | 0.00% | 78.29 | 75.03 | 200 | 1 |
+| hold_rise | (0, 0) | 5.00 | 5.00 | -31.40 | pushout | yes | 25 | 2 | 5 | 0.95% | 3.38 | 3.15 | 185 | 1 |
+| hold_rise | (0, 2) | 5.00 | 1500.00 | -166.02 | pushout | yes | 20 | 1 | 11 | 0.00% | 76.50 | 71.95 | 276 | 1 |
+| hold_rise | (1, 1) | 309.88 | 309.88 | -54.05 | pushout | yes | 22 | 1 | 9 | 0.02% | 24.25 | 23.60 | 242 | 1 |
+| hold_rise | (2, 0) | 1500.00 | 5.00 | 27.15 | pushout | yes | 18 | 2 | 12 | 0.00% | 69.18 | 73.51 | 290 | 1 |
+| hold_rise | (2, 2) | 1500.00 | 1500.00 | -98.91 | pushout | yes | 17 | 5 | 10 | 0.00% | 102.88 | 102.17 | 261 | 1 |
+| hold_rise | (0, 1) | 5.00 | 309.88 | -105.71 | pushout | no | 17 | 0 | 15 | none | 17.37 | 17.04 | 153 | 0 |
+| hold_rise | (1, 0) | 309.88 | 5.00 | 16.64 | pushout | no | 17 | 0 | 15 | none | 16.22 | 17.28 | 175 | 1 |
+| hold_rise | (1, 2) | 309.88 | 1500.00 | -112.74 | pushout | no | 17 | 0 | 15 | none | 78.11 | 74.52 | 167 | 21 |
+| hold_rise | (2, 1) | 1500.00 | 309.88 | -40.38 | pushout | no | 17 | 0 | 15 | none | 72.08 | 75.03 | 147 | 30 |
+| hold_fall | (0, 0) | 5.00 | 5.00 | -33.55 | pushout | yes | 22 | 2 | 8 | 0.73% | 4.16 | 4.74 | 204 | 1 |
+| hold_fall | (0, 2) | 5.00 | 1500.00 | -500.32 | pushout | yes | 16 | 9 | 7 | 0.02% | 25.71 | 23.10 | 246 | 1 |
+| hold_fall | (1, 1) | 309.88 | 309.88 | -94.11 | pushout | yes | 20 | 8 | 4 | 0.05% | 16.50 | 17.09 | 181 | 1 |
+| hold_fall | (2, 0) | 1500.00 | 5.00 | 130.78 | pushout | yes | 16 | 2 | 14 | 0.00% | 67.99 | 72.55 | 274 | 1 |
+| hold_fall | (2, 2) | 1500.00 | 1500.00 | -365.68 | pushout | yes | 15 | 8 | 9 | 0.00% | 67.71 | 73.66 | 257 | 1 |
+| hold_fall | (0, 1) | 5.00 | 309.88 | -168.19 | pushout | yes | 21 | 2 | 9 | 0.31% | 6.85 | 6.60 | 218 | 1 |
+| hold_fall | (1, 0) | 309.88 | 5.00 | 41.38 | pushout | yes | 19 | 10 | 3 | 0.06% | 16.00 | 17.05 | 172 | 1 |
+| hold_fall | (1, 2) | 309.88 | 1500.00 | -448.09 | pushout | yes | 17 | 10 | 5 | 0.01% | 28.90 | 27.42 | 215 | 1 |
+| hold_fall | (2, 1) | 1500.00 | 309.88 | -4.20 | pushout | yes | 15 | 5 | 12 | 0.00% | 67.55 | 72.86 | 241 | 47 |
 
 ### Largest contributors, setup_rise at (0, 0)
 
@@ -236,7 +236,7 @@ Where the pushout sets the nominal constraint, two transients a shift (the refer
 
 ### Against Monte Carlo
 
-200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 4 ps or a tenth of the point's sigma, whichever is larger (4.0 to 10.8 ps), that widens until it holds. 13400 transients in 1004 s wall with 0 of the 200 sample decks from the result cache, 7.88 transients a bisection, 1 of 1600 bisections widened. The prediction from q lay 0.76 ps from the bisected value in the median, 11.78 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
+200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 4 ps or a tenth of the point's sigma, whichever is larger (4.0 to 10.8 ps), that widens until it holds. 13400 transients in 1237 s wall with 0 of the 200 sample decks from the result cache, 7.88 transients a bisection, 1 of 1600 bisections widened. The prediction from q lay 0.76 ps from the bisected value in the median, 11.78 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
 
 The drawn shifts of the 32 parameters have variance ratios to the kit's sigmas from 0.802 to 1.310, each inside its bounds at 0.1% for the whole run (from 0.589 to 1.563).
 
