@@ -20,8 +20,7 @@ ROWS = [
     pytest.param("sky130_fd_sc_hd__dfrtp_4", "setup_fall", 1269 * PS, 30 * PS, marks=pytest.mark.xfail(
         strict=True, reason="listed miss spec:offgrid:dfrtp_4/tt_025C_1v80/D_CLK_setup_rising_when_RESET_B/"
                             "fall_constraint")),
-    pytest.param("sky130_fd_sc_hd__dfxtp_1", "setup_fall", 1269 * PS, 30 * PS, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss spec:between:dfxtp_1/tt_025C_1v80/D_CLK_setup_rising/fall_constraint")),
+    pytest.param("sky130_fd_sc_hd__dfxtp_1", "setup_fall", 1269 * PS, 30 * PS),
 ]
 
 
