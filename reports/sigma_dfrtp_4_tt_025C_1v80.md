@@ -1,6 +1,6 @@
 # Delay and transition sigma of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80
 
-Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit b495586, from the netlist build/extracted/sky130_fd_sc_hd__dfrtp_4.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
+Written by `vela --cache /work/cache-40 build --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit bc19f20, from the netlist build/extracted/sky130_fd_sc_hd__dfrtp_4.spice and the fit reports/pelgrom/tt_025C_1v80/fit.json (sha256 c32b079a75d4).
 
 ## Method
 
@@ -24,8 +24,8 @@ A run with every parameter restored closes each deck and must repeat the opening
 
 | Step | ngspice runs | Transients | Wall time (s) |
 |---|---|---|---|
-| sensitivity, 49 points of the 7 x 7 grid | 22 | 6708 | 2344 |
-| kit mismatch Monte Carlo, one point | 100 | 200 | 27 |
+| sensitivity, 49 points of the 7 x 7 grid | 22 | 6708 | 1533 |
+| kit mismatch Monte Carlo, one point | 100 | 200 | 12 |
 
 0 of the 22 sensitivity decks and 0 of the 100 Monte Carlo decks came from the result cache.
 
@@ -172,7 +172,7 @@ The drawn spread of each parameter over the samples, divided by its shift, lies 
 
 ## Constraint sigma
 
-Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit b495586. At each point the nominal constraint is searched again in the sensitivity deck from the table's value, and each shifted parameter is searched against the shifted cell's own reference delay, measured in the same deck, by the same search, so that every change is taken against a nominal found the same way. Where the pushout decides, the search is a regula falsi (Illinois) on the output voltage at the pushout limit time, with a secant point within a quarter of the bracket of either end replaced by the midpoint; where the glitch limit decides, it is a bisection. Each search starts from the nominal plus the parameter's change at the previous point of the row, or else its screening estimate, with a bracket of plus or minus 0.5 ps that widens until it holds, and stops when its ends lie within 0.5 ps.
+Written by `vela --cache /work/cache-40 build --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit bc19f20. At each point the nominal constraint is searched again in the sensitivity deck from the table's value, and each shifted parameter is searched against the shifted cell's own reference delay, measured in the same deck, by the same search, so that every change is taken against a nominal found the same way. Where the pushout decides, the search is a regula falsi (Illinois) on the output voltage at the pushout limit time, with a secant point within a quarter of the bracket of either end replaced by the midpoint; where the glitch limit decides, it is a bisection. Each search starts from the nominal plus the parameter's change at the previous point of the row, or else its screening estimate, with a bracket of plus or minus 0.5 ps that widens until it holds, and stops when its ends lie within 0.5 ps.
 
 Where the pushout sets the nominal constraint, two transients a shift (the reference and the delay at the nominal constraint) give the signed linear change (delta_delay - 1.1 delta_reference) / slope, with the slope taken across the boundary from the final ends of the nominal search. A parameter whose changes are both below 0.25 ps in size counts as unchanged, as long as the dropped bounds together move the sigma by less than 1%. The signed changes stand in for the search where both are below 0.1 of the point's screened sigma and agree in size within 25% or 0.1 ps. The screen runs at the corners and the centre of each subgrid; the other points either screen too or search every parameter that one of those five kept, whichever the five points' counts make cheaper. At the point of each table with the steepest slope every parameter is also searched, and early and late must agree within 1% of sigma or 0.25 ps.
 
@@ -182,7 +182,7 @@ Where the pushout sets the nominal constraint, two transients a shift (the refer
 | screening, 2 a shift | 6216 |
 | search | 7160 |
 | every parameter searched at the check point | 1417 |
-| all, 54 points, 2088 s wall | 15143 |
+| all, 54 points, 1208 s wall | 15143 |
 
 | Table | Other points | Mode | Transients a point, screen | Transients a point, search | Dropped everywhere | Check point | Early, built / searched (ps) | Late, built / searched (ps) | Limit (ps) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -197,60 +197,60 @@ At 9 of the 54 points the glitch limit or the final state sets the nominal const
 
 | Table | Subgrid place | Related slew (ps) | Constrained slew (ps) | Nominal (ps) | Set by | Screen | Dropped | Stand-in | Searched | Dropped move of sigma | Early (ps) | Late (ps) | Transients | Wall (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| setup_rise | (0, 0) | 5.00 | 5.00 | 72.43 | pushout | yes | 34 | 2 | 6 | 0.50% | 5.10 | 5.80 | 226 | 112 |
-| setup_rise | (0, 2) | 5.00 | 1500.00 | 264.60 | pushout | yes | 30 | 5 | 7 | 0.00% | 74.63 | 77.38 | 267 | 267 |
-| setup_rise | (1, 1) | 309.88 | 309.88 | 90.91 | pushout | yes | 36 | 4 | 2 | 0.04% | 24.93 | 24.13 | 228 | 116 |
-| setup_rise | (2, 0) | 1500.00 | 5.00 | -7.39 | pushout | yes | 29 | 5 | 8 | 0.00% | 76.16 | 71.39 | 267 | 238 |
-| setup_rise | (2, 2) | 1500.00 | 1500.00 | 150.27 | pushout | yes | 26 | 5 | 11 | 0.00% | 106.35 | 105.91 | 298 | 339 |
-| setup_rise | (0, 1) | 5.00 | 309.88 | 156.77 | pushout | no | 24 | 0 | 18 | none | 17.56 | 18.62 | 185 | 95 |
-| setup_rise | (1, 0) | 309.88 | 5.00 | 10.73 | pushout | no | 24 | 0 | 18 | none | 18.36 | 17.37 | 196 | 90 |
-| setup_rise | (1, 2) | 309.88 | 1500.00 | 183.59 | pushout | no | 24 | 0 | 18 | none | 76.24 | 78.98 | 190 | 176 |
-| setup_rise | (2, 1) | 1500.00 | 309.88 | 67.69 | pushout | no | 24 | 0 | 18 | none | 78.42 | 73.98 | 172 | 139 |
-| setup_fall | (0, 0) | 5.00 | 5.00 | 109.91 | pushout | yes | 31 | 6 | 5 | 0.46% | 8.66 | 8.52 | 226 | 111 |
-| setup_fall | (0, 2) | 5.00 | 1500.00 | 666.08 | pushout | yes | 26 | 10 | 6 | 0.03% | 25.66 | 26.08 | 270 | 256 |
-| setup_fall | (1, 1) | 309.88 | 309.88 | 170.58 | pushout | yes | 32 | 5 | 5 | 0.10% | 20.31 | 18.94 | 248 | 122 |
-| setup_fall | (2, 0) | 1500.00 | 5.00 | -60.27 | pushout | yes | 30 | 4 | 8 | 0.01% | 77.40 | 74.14 | 274 | 231 |
-| setup_fall | (2, 2) | 1500.00 | 1500.00 | 474.15 | pushout | yes | 27 | 7 | 8 | 0.00% | 82.76 | 78.84 | 285 | 316 |
-| setup_fall | (0, 1) | 5.00 | 309.88 | 249.00 | pushout | yes | 30 | 7 | 5 | 0.28% | 9.45 | 10.34 | 222 | 109 |
-| setup_fall | (1, 0) | 309.88 | 5.00 | 33.26 | pushout | yes | 32 | 5 | 5 | 0.10% | 19.40 | 18.18 | 246 | 98 |
-| setup_fall | (1, 2) | 309.88 | 1500.00 | 579.40 | pushout | yes | 29 | 7 | 6 | 0.03% | 31.20 | 30.73 | 265 | 226 |
-| setup_fall | (2, 1) | 1500.00 | 309.88 | 76.19 | pushout | yes | 30 | 4 | 8 | 0.01% | 77.81 | 74.19 | 251 | 204 |
-| hold_rise | (0, 0) | 5.00 | 5.00 | -37.86 | pushout | yes | 36 | 1 | 5 | 0.96% | 3.73 | 3.78 | 228 | 129 |
-| hold_rise | (0, 2) | 5.00 | 1500.00 | -192.43 | pushout | yes | 30 | 2 | 10 | 0.00% | 76.62 | 73.40 | 299 | 274 |
-| hold_rise | (1, 1) | 309.88 | 309.88 | -63.71 | pushout | yes | 33 | 0 | 9 | 0.02% | 23.87 | 24.29 | 287 | 179 |
-| hold_rise | (2, 0) | 1500.00 | 5.00 | 26.54 | pushout | yes | 28 | 2 | 12 | 0.00% | 69.43 | 73.88 | 329 | 350 |
-| hold_rise | (2, 2) | 1500.00 | 1500.00 | -115.07 | pushout | yes | 28 | 5 | 9 | 0.00% | 103.49 | 103.31 | 286 | 370 |
-| hold_rise | (0, 1) | 5.00 | 309.88 | -116.39 | pushout | no | 26 | 0 | 16 | none | 17.31 | 17.35 | 162 | 91 |
-| hold_rise | (1, 0) | 309.88 | 5.00 | 11.47 | pushout | no | 26 | 0 | 16 | none | 16.87 | 17.60 | 185 | 91 |
-| hold_rise | (1, 2) | 309.88 | 1500.00 | -133.88 | pushout | no | 26 | 0 | 16 | none | 78.96 | 74.70 | 172 | 167 |
-| hold_rise | (2, 1) | 1500.00 | 309.88 | -45.26 | pushout | no | 26 | 0 | 16 | none | 72.23 | 75.57 | 151 | 166 |
-| hold_fall | (0, 0) | 5.00 | 5.00 | -29.87 | pushout | yes | 30 | 5 | 7 | 0.36% | 4.65 | 4.40 | 232 | 136 |
-| hold_fall | (0, 2) | 5.00 | 1500.00 | -484.77 | pushout | yes | 27 | 9 | 6 | 0.02% | 26.43 | 23.20 | 274 | 248 |
-| hold_fall | (1, 1) | 309.88 | 309.88 | -84.44 | pushout | yes | 30 | 9 | 3 | 0.06% | 17.77 | 16.85 | 218 | 135 |
-| hold_fall | (2, 0) | 1500.00 | 5.00 | 137.81 | pushout | yes | 26 | 5 | 11 | 0.00% | 69.37 | 74.11 | 295 | 309 |
-| hold_fall | (2, 2) | 1500.00 | 1500.00 | -343.88 | pushout | yes | 27 | 9 | 6 | 0.00% | 70.91 | 74.83 | 276 | 400 |
-| hold_fall | (0, 1) | 5.00 | 309.88 | -162.32 | pushout | yes | 29 | 7 | 6 | 0.11% | 7.19 | 6.21 | 233 | 130 |
-| hold_fall | (1, 0) | 309.88 | 5.00 | 48.40 | pushout | yes | 28 | 11 | 3 | 0.05% | 17.08 | 16.76 | 215 | 116 |
-| hold_fall | (1, 2) | 309.88 | 1500.00 | -430.28 | pushout | yes | 27 | 9 | 6 | 0.02% | 29.22 | 28.27 | 265 | 241 |
-| hold_fall | (2, 1) | 1500.00 | 309.88 | 6.72 | pushout | yes | 25 | 7 | 10 | 0.00% | 69.03 | 73.88 | 270 | 211 |
-| recovery_rise | (0, 0) | 5.00 | 5.00 | -175.48 | pushout | yes | 33 | 1 | 8 | 0.28% | 6.22 | 6.43 | 245 | 117 |
-| recovery_rise | (0, 2) | 5.00 | 1500.00 | 363.49 | pushout | yes | 32 | 5 | 5 | 0.01% | 74.37 | 71.89 | 277 | 250 |
-| recovery_rise | (1, 1) | 309.88 | 309.88 | -228.33 | pushout | yes | 35 | 3 | 4 | 0.02% | 25.20 | 24.67 | 221 | 115 |
-| recovery_rise | (2, 0) | 1500.00 | 5.00 | -410.28 | pushout | yes | 31 | 2 | 9 | 0.00% | 81.05 | 78.29 | 276 | 240 |
-| recovery_rise | (2, 2) | 1500.00 | 1500.00 | 22.99 | pushout | yes | 27 | 12 | 3 | 0.00% | 131.85 | 131.47 | 271 | 296 |
-| recovery_rise | (0, 1) | 5.00 | 309.88 | -119.00 | pushout | yes | 35 | 2 | 5 | 0.08% | 16.13 | 15.56 | 257 | 116 |
-| recovery_rise | (1, 0) | 309.88 | 5.00 | -275.06 | pushout | yes | 33 | 5 | 4 | 0.04% | 19.26 | 19.26 | 223 | 95 |
-| recovery_rise | (1, 2) | 309.88 | 1500.00 | 211.90 | pushout | yes | 30 | 7 | 5 | 0.00% | 80.91 | 78.75 | 271 | 235 |
-| recovery_rise | (2, 1) | 1500.00 | 309.88 | -373.40 | pushout | yes | 32 | 8 | 2 | 0.00% | 88.25 | 84.50 | 221 | 181 |
-| removal_rise | (0, 0) | 5.00 | 5.00 | 289.63 | glitch or final state | no | 0 | 0 | 42 | none | 11.35 | 11.95 | 311 | 186 |
-| removal_rise | (0, 2) | 5.00 | 1500.00 | 704.55 | glitch or final state | no | 0 | 0 | 42 | none | 27.06 | 30.51 | 309 | 288 |
-| removal_rise | (1, 1) | 309.88 | 309.88 | 453.35 | glitch or final state | no | 0 | 0 | 42 | none | 20.49 | 20.44 | 331 | 220 |
-| removal_rise | (2, 0) | 1500.00 | 5.00 | 514.42 | glitch or final state | no | 0 | 0 | 42 | none | 75.35 | 78.42 | 335 | 369 |
-| removal_rise | (2, 2) | 1500.00 | 1500.00 | 907.46 | glitch or final state | no | 0 | 0 | 42 | none | 79.66 | 82.80 | 309 | 429 |
-| removal_rise | (0, 1) | 5.00 | 309.88 | 361.09 | glitch or final state | no | 0 | 0 | 42 | none | 11.43 | 11.44 | 277 | 146 |
-| removal_rise | (1, 0) | 309.88 | 5.00 | 382.19 | glitch or final state | no | 0 | 0 | 42 | none | 20.48 | 20.97 | 323 | 190 |
-| removal_rise | (1, 2) | 309.88 | 1500.00 | 791.51 | glitch or final state | no | 0 | 0 | 42 | none | 32.63 | 34.76 | 301 | 159 |
-| removal_rise | (2, 1) | 1500.00 | 309.88 | 582.44 | glitch or final state | no | 0 | 0 | 42 | none | 74.74 | 78.63 | 275 | 100 |
+| setup_rise | (0, 0) | 5.00 | 5.00 | 72.43 | pushout | yes | 34 | 2 | 6 | 0.50% | 5.10 | 5.80 | 226 | 46 |
+| setup_rise | (0, 2) | 5.00 | 1500.00 | 264.60 | pushout | yes | 30 | 5 | 7 | 0.00% | 74.63 | 77.38 | 267 | 131 |
+| setup_rise | (1, 1) | 309.88 | 309.88 | 90.91 | pushout | yes | 36 | 4 | 2 | 0.04% | 24.93 | 24.13 | 228 | 54 |
+| setup_rise | (2, 0) | 1500.00 | 5.00 | -7.39 | pushout | yes | 29 | 5 | 8 | 0.00% | 76.16 | 71.39 | 267 | 105 |
+| setup_rise | (2, 2) | 1500.00 | 1500.00 | 150.27 | pushout | yes | 26 | 5 | 11 | 0.00% | 106.35 | 105.91 | 298 | 159 |
+| setup_rise | (0, 1) | 5.00 | 309.88 | 156.77 | pushout | no | 24 | 0 | 18 | none | 17.56 | 18.62 | 185 | 52 |
+| setup_rise | (1, 0) | 309.88 | 5.00 | 10.73 | pushout | no | 24 | 0 | 18 | none | 18.36 | 17.37 | 196 | 50 |
+| setup_rise | (1, 2) | 309.88 | 1500.00 | 183.59 | pushout | no | 24 | 0 | 18 | none | 76.24 | 78.98 | 190 | 99 |
+| setup_rise | (2, 1) | 1500.00 | 309.88 | 67.69 | pushout | no | 24 | 0 | 18 | none | 78.42 | 73.98 | 172 | 73 |
+| setup_fall | (0, 0) | 5.00 | 5.00 | 109.91 | pushout | yes | 31 | 6 | 5 | 0.46% | 8.66 | 8.52 | 226 | 40 |
+| setup_fall | (0, 2) | 5.00 | 1500.00 | 666.08 | pushout | yes | 26 | 10 | 6 | 0.03% | 25.66 | 26.08 | 270 | 119 |
+| setup_fall | (1, 1) | 309.88 | 309.88 | 170.58 | pushout | yes | 32 | 5 | 5 | 0.10% | 20.31 | 18.94 | 248 | 55 |
+| setup_fall | (2, 0) | 1500.00 | 5.00 | -60.27 | pushout | yes | 30 | 4 | 8 | 0.01% | 77.40 | 74.14 | 274 | 101 |
+| setup_fall | (2, 2) | 1500.00 | 1500.00 | 474.15 | pushout | yes | 27 | 7 | 8 | 0.00% | 82.76 | 78.84 | 285 | 159 |
+| setup_fall | (0, 1) | 5.00 | 309.88 | 249.00 | pushout | yes | 30 | 7 | 5 | 0.28% | 9.45 | 10.34 | 222 | 55 |
+| setup_fall | (1, 0) | 309.88 | 5.00 | 33.26 | pushout | yes | 32 | 5 | 5 | 0.10% | 19.40 | 18.18 | 246 | 62 |
+| setup_fall | (1, 2) | 309.88 | 1500.00 | 579.40 | pushout | yes | 29 | 7 | 6 | 0.03% | 31.20 | 30.73 | 265 | 122 |
+| setup_fall | (2, 1) | 1500.00 | 309.88 | 76.19 | pushout | yes | 30 | 4 | 8 | 0.01% | 77.81 | 74.19 | 251 | 124 |
+| hold_rise | (0, 0) | 5.00 | 5.00 | -37.86 | pushout | yes | 36 | 1 | 5 | 0.96% | 3.73 | 3.78 | 228 | 53 |
+| hold_rise | (0, 2) | 5.00 | 1500.00 | -192.43 | pushout | yes | 30 | 2 | 10 | 0.00% | 76.62 | 73.40 | 299 | 126 |
+| hold_rise | (1, 1) | 309.88 | 309.88 | -63.71 | pushout | yes | 33 | 0 | 9 | 0.02% | 23.87 | 24.29 | 287 | 83 |
+| hold_rise | (2, 0) | 1500.00 | 5.00 | 26.54 | pushout | yes | 28 | 2 | 12 | 0.00% | 69.43 | 73.88 | 329 | 160 |
+| hold_rise | (2, 2) | 1500.00 | 1500.00 | -115.07 | pushout | yes | 28 | 5 | 9 | 0.00% | 103.49 | 103.31 | 286 | 194 |
+| hold_rise | (0, 1) | 5.00 | 309.88 | -116.39 | pushout | no | 26 | 0 | 16 | none | 17.31 | 17.35 | 162 | 51 |
+| hold_rise | (1, 0) | 309.88 | 5.00 | 11.47 | pushout | no | 26 | 0 | 16 | none | 16.87 | 17.60 | 185 | 54 |
+| hold_rise | (1, 2) | 309.88 | 1500.00 | -133.88 | pushout | no | 26 | 0 | 16 | none | 78.96 | 74.70 | 172 | 100 |
+| hold_rise | (2, 1) | 1500.00 | 309.88 | -45.26 | pushout | no | 26 | 0 | 16 | none | 72.23 | 75.57 | 151 | 119 |
+| hold_fall | (0, 0) | 5.00 | 5.00 | -29.87 | pushout | yes | 30 | 5 | 7 | 0.36% | 4.65 | 4.40 | 232 | 53 |
+| hold_fall | (0, 2) | 5.00 | 1500.00 | -484.77 | pushout | yes | 27 | 9 | 6 | 0.02% | 26.43 | 23.20 | 274 | 123 |
+| hold_fall | (1, 1) | 309.88 | 309.88 | -84.44 | pushout | yes | 30 | 9 | 3 | 0.06% | 17.77 | 16.85 | 218 | 63 |
+| hold_fall | (2, 0) | 1500.00 | 5.00 | 137.81 | pushout | yes | 26 | 5 | 11 | 0.00% | 69.37 | 74.11 | 295 | 154 |
+| hold_fall | (2, 2) | 1500.00 | 1500.00 | -343.88 | pushout | yes | 27 | 9 | 6 | 0.00% | 70.91 | 74.83 | 276 | 191 |
+| hold_fall | (0, 1) | 5.00 | 309.88 | -162.32 | pushout | yes | 29 | 7 | 6 | 0.11% | 7.19 | 6.21 | 233 | 75 |
+| hold_fall | (1, 0) | 309.88 | 5.00 | 48.40 | pushout | yes | 28 | 11 | 3 | 0.05% | 17.08 | 16.76 | 215 | 62 |
+| hold_fall | (1, 2) | 309.88 | 1500.00 | -430.28 | pushout | yes | 27 | 9 | 6 | 0.02% | 29.22 | 28.27 | 265 | 150 |
+| hold_fall | (2, 1) | 1500.00 | 309.88 | 6.72 | pushout | yes | 25 | 7 | 10 | 0.00% | 69.03 | 73.88 | 270 | 193 |
+| recovery_rise | (0, 0) | 5.00 | 5.00 | -175.48 | pushout | yes | 33 | 1 | 8 | 0.28% | 6.22 | 6.43 | 245 | 42 |
+| recovery_rise | (0, 2) | 5.00 | 1500.00 | 363.49 | pushout | yes | 32 | 5 | 5 | 0.01% | 74.37 | 71.89 | 277 | 114 |
+| recovery_rise | (1, 1) | 309.88 | 309.88 | -228.33 | pushout | yes | 35 | 3 | 4 | 0.02% | 25.20 | 24.67 | 221 | 49 |
+| recovery_rise | (2, 0) | 1500.00 | 5.00 | -410.28 | pushout | yes | 31 | 2 | 9 | 0.00% | 81.05 | 78.29 | 276 | 107 |
+| recovery_rise | (2, 2) | 1500.00 | 1500.00 | 22.99 | pushout | yes | 27 | 12 | 3 | 0.00% | 131.85 | 131.47 | 271 | 143 |
+| recovery_rise | (0, 1) | 5.00 | 309.88 | -119.00 | pushout | yes | 35 | 2 | 5 | 0.08% | 16.13 | 15.56 | 257 | 63 |
+| recovery_rise | (1, 0) | 309.88 | 5.00 | -275.06 | pushout | yes | 33 | 5 | 4 | 0.04% | 19.26 | 19.26 | 223 | 58 |
+| recovery_rise | (1, 2) | 309.88 | 1500.00 | 211.90 | pushout | yes | 30 | 7 | 5 | 0.00% | 80.91 | 78.75 | 271 | 129 |
+| recovery_rise | (2, 1) | 1500.00 | 309.88 | -373.40 | pushout | yes | 32 | 8 | 2 | 0.00% | 88.25 | 84.50 | 221 | 104 |
+| removal_rise | (0, 0) | 5.00 | 5.00 | 289.63 | glitch or final state | no | 0 | 0 | 42 | none | 11.35 | 11.95 | 311 | 63 |
+| removal_rise | (0, 2) | 5.00 | 1500.00 | 704.55 | glitch or final state | no | 0 | 0 | 42 | none | 27.06 | 30.51 | 309 | 137 |
+| removal_rise | (1, 1) | 309.88 | 309.88 | 453.35 | glitch or final state | no | 0 | 0 | 42 | none | 20.49 | 20.44 | 331 | 101 |
+| removal_rise | (2, 0) | 1500.00 | 5.00 | 514.42 | glitch or final state | no | 0 | 0 | 42 | none | 75.35 | 78.42 | 335 | 177 |
+| removal_rise | (2, 2) | 1500.00 | 1500.00 | 907.46 | glitch or final state | no | 0 | 0 | 42 | none | 79.66 | 82.80 | 309 | 245 |
+| removal_rise | (0, 1) | 5.00 | 309.88 | 361.09 | glitch or final state | no | 0 | 0 | 42 | none | 11.43 | 11.44 | 277 | 87 |
+| removal_rise | (1, 0) | 309.88 | 5.00 | 382.19 | glitch or final state | no | 0 | 0 | 42 | none | 20.48 | 20.97 | 323 | 147 |
+| removal_rise | (1, 2) | 309.88 | 1500.00 | 791.51 | glitch or final state | no | 0 | 0 | 42 | none | 32.63 | 34.76 | 301 | 151 |
+| removal_rise | (2, 1) | 1500.00 | 309.88 | 582.44 | glitch or final state | no | 0 | 0 | 42 | none | 74.74 | 78.63 | 275 | 102 |
 
 ### Largest contributors, setup_rise at (0, 0)
 
@@ -303,7 +303,7 @@ At 9 of the 54 points the glitch limit or the final state sets the nominal const
 
 ### Against Monte Carlo
 
-200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 4 ps or a tenth of the point's sigma, whichever is larger (4.0 to 13.2 ps), that widens until it holds. 20194 transients in 1763 s wall with 0 of the 200 sample decks from the result cache, 7.75 transients a bisection, 27 of 2400 bisections widened. The prediction from q lay 0.99 ps from the bisected value in the median, 19.75 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
+200 samples of the kit's mismatch, seeds from --seed 1, the cell and the sample index as for the delay samples. Each sample deck measures the delays at the four delay table corners and bisects every validation point from q at the sample's drawn shifts with a bracket of plus or minus 4 ps or a tenth of the point's sigma, whichever is larger (4.0 to 13.2 ps), that widens until it holds. 20194 transients in 2264 s wall with 0 of the 200 sample decks from the result cache, 7.75 transients a bisection, 27 of 2400 bisections widened. The prediction from q lay 0.99 ps from the bisected value in the median, 19.75 ps at most. The bound is 20% of the reference or 2 ps, whichever is larger.
 
 The drawn shifts of the 42 parameters have variance ratios to the kit's sigmas from 0.828 to 1.288, each inside its bounds at 0.1% for the whole run (from 0.589 to 1.563).
 

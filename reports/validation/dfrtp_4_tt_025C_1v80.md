@@ -1,12 +1,12 @@
 # Sigma against Monte Carlo at tt_025C_1v80
 
-Written by `vela --cache build/cache build --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit b495586. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
+Written by `vela --cache /work/cache-40 build --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --mc 200 --seed 1 --jobs 8` at commit bc19f20. Each sample is one ngspice deck of the extracted cell with the corner's mismatch models (MC_MM_SWITCH=1), its seed derived from --seed, the cell and the sample index; it measures every delay and transition at the four corners of the tables and records each drawn delvto less its nominal and each drawn vth0, voff and toxe of special_nfet_01v8 less its nominal.
 
 The reference is the sensitivity path's quadratic response q under the kit's own sigmas (reports/pelgrom/tt_025C_1v80/kit_sigma.json, sha256 ded10e21a03f) plus the plain semi-deviation of the samples less that of q at their recorded shifts. Standard errors are bootstrap over the samples (2000 resamples, seed 20261223), with the kit sigmas' own error added. The correlation of q at the recorded shifts with the measured values shows how much of the sampling error the control removes. The bound is 20% of the reference or 1 ps, whichever is larger.
 
 ## dfrtp_4
 
-200 samples, --seed 1, 1600 transients in 986 s wall (vela montecarlo).
+200 samples, --seed 1, 1600 transients in 816 s wall (vela montecarlo).
 
 ### Recorded shifts
 
