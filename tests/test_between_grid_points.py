@@ -17,10 +17,8 @@ PS = 1e-12
 # points where a committed table bends between its grid points, away from the
 # points that vela offgrid takes; each row stays once its table holds there
 ROWS = [
-    pytest.param("sky130_fd_sc_hd__dfrtp_4", "setup_fall", 1269 * PS, 30 * PS, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss spec:offgrid:dfrtp_4/tt_025C_1v80/D_CLK_setup_rising_when_RESET_B/"
-                            "fall_constraint")),
-    pytest.param("sky130_fd_sc_hd__dfxtp_1", "setup_fall", 1269 * PS, 30 * PS),
+    ("sky130_fd_sc_hd__dfrtp_4", "setup_fall", 1269 * PS, 30 * PS),
+    ("sky130_fd_sc_hd__dfxtp_1", "setup_fall", 1269 * PS, 30 * PS),
 ]
 
 

@@ -167,13 +167,19 @@ def test_plan_of_other_commands_and_garbled_lines(tmp_path, capsys):
 # the off-grid step, from the committed library
 
 
-def test_offgrid_plan_counts_the_bisections_of_the_library_check(tmp_path, monkeypatch, capsys):
-    cell = "sky130_fd_sc_hd__dfrtp_4"
+def listed(tmp_path, cell, others=()):
+    """A cell list with one described cell and an empty result folder."""
     cells = tmp_path / "cells" / "list.txt"
     cells.parent.mkdir()
-    cells.write_text(f"{cell}\nsky130_fd_sc_hd__dlxtp_1\n")
+    cells.write_text("".join(f"{name}\n" for name in (cell, *others)))
     (cells.parent / f"{cell}.toml").write_text(describe(cell).path.read_text())
     (tmp_path / "out" / CORNER).mkdir(parents=True)
+    return cells
+
+
+def test_offgrid_plan_counts_the_bisections_of_the_library_check(tmp_path, monkeypatch, capsys):
+    cell = "sky130_fd_sc_hd__dfrtp_4"
+    cells = listed(tmp_path, cell, ["sky130_fd_sc_hd__dlxtp_1"])
     library = f"lib/vela_sky130_fd_sc_hd__{CORNER}.lib"
     costs = tmp_path / "costs"
     assert status(["plan", "--costs", str(costs), "off the grid", "--", "vela", "offgrid", "-i",
@@ -188,5 +194,23 @@ def test_offgrid_plan_counts_the_bisections_of_the_library_check(tmp_path, monke
     ctx = cli.context(Kit(), CORNER, cell, "extracted", 1, describe(cell, cells.parent))
     left_out = cli.left_out_tables(ctx.description, CORNER)
     rows = offgrid.check_library(ctx, product.LibraryTables(library, cell, CORNER), left_out)
-    assert len(rows) == 18 - 2 * len(left_out) and len(ran) == 22 - 2 * len(left_out)
+    assert left_out == set()
+
+    # two points a table, but five for the setup of a falling D, which took one in as a grid point
+    assert len(rows) == 21 and len(ran) == 25
     assert planned == {"bisections": constraint.planned_transients(ran)}
+
+
+@pytest.mark.parametrize("library", [None, "garbled", "missing"])
+def test_offgrid_plan_of_a_library_cell_fails_without_its_library(tmp_path, capsys, library):
+    cells = listed(tmp_path, "sky130_fd_sc_hd__dfrtp_4")
+    command = ["plan", "--costs", str(tmp_path / "costs"), "off the grid", "--", "vela", "offgrid", "-i",
+               str(tmp_path / "out"), "--cells", str(cells)]
+    if library == "garbled":
+        path = tmp_path / f"vela_sky130_fd_sc_hd__{CORNER}.lib"
+        path.write_text('library ("vela") { cell ("x") { pin ("D") {')
+        command += ["--library", str(path)]
+    elif library == "missing":
+        command += ["--library", str(tmp_path / "none.lib")]
+    assert status(command) == 1
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1

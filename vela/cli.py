@@ -1594,7 +1594,7 @@ def planned_step(arguments, state):
             listed = described(arguments.cells) if arguments.cells else []
             for cell, ctx in plan_cells(kit, arguments, corner_name, sorted(fresh | set(listed))):
                 if name == "offgrid":
-                    plans.offgrid(ctx, cell in fresh, planned)
+                    plans.offgrid(ctx, cell in fresh, planned, getattr(arguments, "library", None))
                 else:
                     plans.crosscheck(ctx, cell in fresh, planned)
             continue

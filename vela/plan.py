@@ -5,6 +5,7 @@ from vela.checks import clear as clear_check
 from vela.checks import conditional as conditional_check
 from vela.checks import crosscheck as crosscheck_check
 from vela.checks import offgrid as offgrid_check
+from vela.checks import product
 from vela.checks import removal as removal_check
 from vela.checks import spot as spot_check
 from vela.measure import capacitance, constraint, delay, leakage, pulse
@@ -64,16 +65,26 @@ def left_out(context):
     return offgrid_check.left_out_labels(context.description, context.corner.name, pending)
 
 
-def offgrid(context, with_result, plan):
-    """Two points off the grid of every constraint and pulse table, each edge and side state
-    bisected alone from its full bracket, from the cell's result or else from the library."""
-    _, _, slews = spot_check.grids(context)
-    targets = (offgrid_check.result_targets if with_result else offgrid_check.library_targets)(
-        context.description, slews)
+def offgrid(context, with_result, plan, library=None):
+    """The points off the grid of every constraint and pulse table, each edge and side state
+    bisected alone from its full bracket, from the cell's result or else from the library.
 
-    # a table that a build left out of the library is not checked
-    if not with_result:
-        targets = [target for target in targets if target.table_name not in left_out(context)]
+    A result's table is counted at the two points of the constraint grid, since the
+    grid points that it gains are not known before it runs. A library's table is
+    counted at the points of its own axes.
+    """
+    _, _, slews = spot_check.grids(context)
+    if with_result:
+        targets = offgrid_check.result_targets(context.description, slews)
+    else:
+        if library is None:
+            raise PlanError(f"{context.cell} has no result; the plan needs --library")
+        try:
+            tables = product.LibraryTables(library, context.cell, context.corner.name)
+            found = offgrid_check.library_points(context, tables, left_out(context))
+        except (offgrid_check.OffgridError, crosscheck_check.CrosscheckError) as error:
+            raise PlanError(str(error)) from None
+        targets = [target for target, _ in found]
     rows = [row for target in targets for row in offgrid_check.target_rows(context, target)]
     plan.add("bisections", constraint.planned_transients(rows))
 

@@ -1,6 +1,6 @@
 # VELA
 
-VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_1, sky130_fd_sc_hd__edfxtp_1, the transparent latch sky130_fd_sc_hd__dlxtp_1 and the clock gate sky130_fd_sc_hd__dlclkp_2 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of their delays, transitions, setups, holds, recoveries and removals. The setups and holds that the kit's Verilog conditions on SCE or DE carry `when` and `sdf_cond`. edfxtp_1's minimum CLK high pulse width, dlclkp_2's setup and hold of a falling GATE and dfrtp_4's setup of a falling D are left out with their sigma tables, because each misses the off-grid bound, and stand in `signoff/pending` with their errors. Each cell is described as data in cells/CELL.toml. The other two corners are not built yet and stand in `signoff/pending`.
+VELA (Variation-Extracted Liberty Arcs) characterises the sequential cells of sky130_fd_sc_hd into a Liberty library from its own ngspice runs on the kit's Magic layouts. This release writes the nominal tables of sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_1, sky130_fd_sc_hd__edfxtp_1, the transparent latch sky130_fd_sc_hd__dlxtp_1 and the clock gate sky130_fd_sc_hd__dlclkp_2 at tt_025C_1v80 and, where each has passed its Monte Carlo validation, the early and late sigma tables of their delays, transitions, setups, holds, recoveries and removals. The setups and holds that the kit's Verilog conditions on SCE or DE carry `when` and `sdf_cond`. edfxtp_1's minimum CLK high pulse width and dlclkp_2's setup and hold of a falling GATE are left out with their sigma tables, because each misses the off-grid bound, and stand in `signoff/pending` with their errors. Each cell is described as data in cells/CELL.toml. The other two corners are not built yet and stand in `signoff/pending`.
 
 ## Set-up
 
@@ -109,7 +109,7 @@ reports/compare_tt_025C_1v80.md compares the committed library in the same way. 
 
 ## Costs
 
-Before any step runs, `make test` goes through its steps once with `PLAN=1`, and `vela plan` counts the transients that each will run from the cell descriptions, the grids and the transistors of the extracted netlists. A bisection is counted as if it ran alone from its full bracket, with the reference transient where a delay is pushed out, the two bracket ends and the halvings down to the resolution. So a prediction that holds and a cached deck make the measured count lower, and only a widening or the grid points that a table gains make it higher. The plan of `vela char` counts the first round of points off the grid of each constraint table, and the plan of `vela offgrid` the two points of the constraint grid. A constraint Monte Carlo bisection is counted from the narrowest first bracket that doc/design.rst gives it, because the point's sigma that sets the bracket is not known when planning. A delay sensitivity is counted with every parameter at each point that it runs, as if none were screened, and the 100 samples of its second simulation. At the six screening points every parameter runs, so there the count is exact when no deck is cached, 496 transients for dfxtp_1 against 3,334 over the grid. A constraint sensitivity is counted with the nominal search at every point and every shift searched, as if none were screened, dropped or stood in, and a regula falsi as the bisection of the same bracket, which it may exceed. pytest, `cat` and the signoff step are not counted, and the plan says so.
+Before any step runs, `make test` goes through its steps once with `PLAN=1`, and `vela plan` counts the transients that each will run from the cell descriptions, the grids and the transistors of the extracted netlists. A bisection is counted as if it ran alone from its full bracket, with the reference transient where a delay is pushed out, the two bracket ends and the halvings down to the resolution. So a prediction that holds and a cached deck make the measured count lower, and only a widening or the grid points that a table gains make it higher. The plan of `vela char` counts the first round of points off the grid of each constraint table. The plan of `vela offgrid` counts a fresh result's table at the two points of the constraint grid and a library's table at the points of its own axes. A constraint Monte Carlo bisection is counted from the narrowest first bracket that doc/design.rst gives it, because the point's sigma that sets the bracket is not known when planning. A delay sensitivity is counted with every parameter at each point that it runs, as if none were screened, and the 100 samples of its second simulation. At the six screening points every parameter runs, so there the count is exact when no deck is cached, 496 transients for dfxtp_1 against 3,334 over the grid. A constraint sensitivity is counted with the nominal search at every point and every shift searched, as if none were screened, dropped or stood in, and a regula falsi as the bisection of the same bracket, which it may exceed. pytest, `cat` and the signoff step are not counted, and the plan says so.
 
 Each step of `make test` then runs under `vela step`, which names a ledger in `VELA_LEDGER`. Every ngspice job that VELA starts adds a line to it, a run with its run folder and a cached job with no cost. After the step, the ngspice core-minutes are the user plus system CPU in each run folder's usage.json, and the transients are counted in each run's ngspice output. A missing or garbled ledger, usage.json or output fails the step. The step then prints one line:
 

@@ -6,8 +6,8 @@ Written by `vela compare lib/vela_sky130_fd_sc_hd__tt_025C_1v80.lib --against sh
 |---|---|---|---|---|
 | cell_rise and cell_fall | 630 | +3.1% | 0 |  |
 | transitions | 630 | +4.4% | 0 |  |
-| setup and recovery | 1041 | +9.0% | 111 | +9.9 ps |
-| hold and removal | 138 | -3.2% | 1014 | -0.9 ps |
+| setup and recovery | 1059 | +9.0% | 127 | +13.2 ps |
+| hold and removal | 146 | -4.2% | 1023 | -0.8 ps |
 | min_pulse_width | 80 | -42.2% | 0 |  |
 
 ## Largest misses
@@ -26,16 +26,16 @@ A delay or transition entry misses outside 10%, a constraint entry further than 
 | transitions (187 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | rise_transition | 5, 6 | 1812.78 | 1499.29 | +20.9% |
 | transitions (187 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | rise_transition | 2, 6 | 1812.78 | 1501.10 | +20.8% |
 | transitions (187 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-Q rising_edge | rise_transition | 1, 6 | 1812.78 | 1501.27 | +20.7% |
-| setup and recovery (281 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE setup_rising | fall_constraint | 8, 8 | 675.54 | 507.37 | +33.1% |
-| setup and recovery (281 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE setup_rising | fall_constraint | 8, 7 | 529.23 | 370.23 | +42.9% |
-| setup and recovery (281 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE setup_rising | fall_constraint | 7, 8 | 699.45 | 553.77 | +26.3% |
-| setup and recovery (281 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE setup_rising | fall_constraint | 7, 7 | 552.92 | 416.37 | +32.8% |
-| setup and recovery (281 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE setup_rising | fall_constraint | 8, 6 | 408.93 | 272.66 | +50.0% |
-| hold and removal (239 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE hold_rising | fall_constraint | 8, 8 | -582.41 | -456.98 | -125.4 ps |
-| hold and removal (239 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE hold_rising | fall_constraint | 8, 7 | -439.44 | -322.66 | -116.8 ps |
-| hold and removal (239 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-DE hold_rising | rise_constraint | 8, 8 | -182.71 | -292.19 | +109.5 ps |
-| hold and removal (239 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE hold_rising | fall_constraint | 7, 7 | -460.44 | -361.43 | -99.0 ps |
-| hold and removal (239 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-DE hold_rising | rise_constraint | 7, 8 | -205.60 | -303.65 | +98.0 ps |
+| setup and recovery (299 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE setup_rising | fall_constraint | 8, 8 | 675.54 | 507.37 | +33.1% |
+| setup and recovery (299 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE setup_rising | fall_constraint | 8, 7 | 529.23 | 370.23 | +42.9% |
+| setup and recovery (299 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE setup_rising | fall_constraint | 7, 8 | 699.45 | 553.77 | +26.3% |
+| setup and recovery (299 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE setup_rising | fall_constraint | 7, 7 | 552.92 | 416.37 | +32.8% |
+| setup and recovery (299 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE setup_rising | fall_constraint | 8, 6 | 408.93 | 272.66 | +50.0% |
+| hold and removal (249 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE hold_rising | fall_constraint | 8, 8 | -582.41 | -456.98 | -125.4 ps |
+| hold and removal (249 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE hold_rising | fall_constraint | 8, 7 | -439.44 | -322.66 | -116.8 ps |
+| hold and removal (249 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-DE hold_rising | rise_constraint | 8, 8 | -182.71 | -292.19 | +109.5 ps |
+| hold and removal (249 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-D@DE hold_rising | fall_constraint | 7, 7 | -460.44 | -361.43 | -99.0 ps |
+| hold and removal (249 misses) | sky130_fd_sc_hd__edfxtp_1 | CLK-DE hold_rising | rise_constraint | 7, 8 | -205.60 | -303.65 | +98.0 ps |
 | min_pulse_width (60 misses) | sky130_fd_sc_hd__dlxtp_1 | GATE-GATE min_pulse_width | rise_constraint | 8 | 359.12 | 2500.00 | -85.6% |
 | min_pulse_width (60 misses) | sky130_fd_sc_hd__dfrtp_4 | CLK-CLK min_pulse_width | rise_constraint | 8 | 433.17 | 2500.00 | -82.7% |
 | min_pulse_width (60 misses) | sky130_fd_sc_hd__sdfxtp_1 | CLK-CLK min_pulse_width | rise_constraint | 8 | 446.62 | 2500.00 | -82.1% |
