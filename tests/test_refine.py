@@ -65,6 +65,13 @@ def latch_free(cell="sky130_fd_sc_hd__dfxtp_1"):
     return SimpleNamespace(description=describe(cell), cell=cell)
 
 
+def bent(bisections, scale):
+    """dfxtp_1's setup of a falling D bent by scale, its other tables plane."""
+    for name in ("setup_rise", "hold_rise", "hold_fall"):
+        bisections.truth[name] = plane
+    bisections.truth["setup_fall"] = bend(scale)
+
+
 def tables_of(context, truth):
     found = {}
     for name, records in constraint.written_tables(context.description):
@@ -77,9 +84,7 @@ def tables_of(context, truth):
 
 def test_error_just_past_half_the_bound_gains_both_coordinates(bisections):
     context = latch_free()
-    for name in ("setup_rise", "hold_rise", "hold_fall"):
-        bisections.truth[name] = plane
-    bisections.truth["setup_fall"] = bend(1.01)
+    bent(bisections, 1.01)
     gained = refine.refine(context, SLEWS, tables_of(context, bisections.truth))
     assert list(gained) == ["setup_fall"]
     table = gained["setup_fall"]
@@ -98,18 +103,14 @@ def test_error_just_past_half_the_bound_gains_both_coordinates(bisections):
 
 def test_error_just_within_half_the_bound_gains_nothing(bisections):
     context = latch_free()
-    for name in ("setup_rise", "hold_rise", "hold_fall"):
-        bisections.truth[name] = plane
-    bisections.truth["setup_fall"] = bend(0.99)
+    bent(bisections, 0.99)
     assert refine.refine(context, SLEWS, tables_of(context, bisections.truth)) == {}
     assert len(bisections.decks) == 8
 
 
 def test_gains_stop_after_the_last_round(bisections):
     context = latch_free()
-    for name in ("setup_rise", "hold_rise", "hold_fall"):
-        bisections.truth[name] = plane
-    bisections.truth["setup_fall"] = bend(100)
+    bent(bisections, 100)
     gained = refine.refine(context, SLEWS, tables_of(context, bisections.truth))
     table = gained["setup_fall"]
 
@@ -142,9 +143,7 @@ def test_gained_points_hold_the_worst_side_state(bisections, order):
 
 def test_failed_bisection_of_a_gained_line_fails(bisections, monkeypatch):
     context = latch_free()
-    for name in ("setup_rise", "hold_rise", "hold_fall"):
-        bisections.truth[name] = plane
-    bisections.truth["setup_fall"] = bend(2)
+    bent(bisections, 2)
     tables = tables_of(context, bisections.truth)
     calls = []
 
@@ -233,7 +232,7 @@ def test_garbled_gained_table_fails(change, message):
     result = refined_result(plane)
     change(result["refined"]["setup_fall"])
     with pytest.raises(CharacterisationError, match=message):
-        common.gained_table(result, "setup_fall")
+        common.constraint_table(result, "setup_fall")
     with pytest.raises(offgrid.OffgridError, match=message):
         offgrid.result_table(result, "setup_fall")
 

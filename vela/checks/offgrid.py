@@ -9,7 +9,7 @@ from vela.context import CharacterisationError
 from vela.liberty import update
 from vela.measure import constraint
 from vela.measure import pulse
-from vela.measure.common import gained_table
+from vela.measure.common import constraint_table, holds_grid
 
 RELATIVE = 0.05
 ABSOLUTE = 2e-12
@@ -66,12 +66,6 @@ def table_points(slews, related_axis, constrained_axis):
     return found
 
 
-def holds_grid(axis, slews):
-    """True where an ascending axis holds every point of the constraint grid, and any others."""
-    axis = np.asarray(axis, dtype=float)
-    return bool(np.all(np.diff(axis) > 0)) and all(axis_index(axis, slew) is not None for slew in slews)
-
-
 @dataclass
 class Target:
     """One table at one off-grid point and the tables of vela char whose worst it holds there."""
@@ -93,16 +87,11 @@ def tables(description):
 
 
 def result_table(result, name):
-    """The axes and values of a written constraint table of a vela char result, with the grid
-    points that it gained."""
-    slews = result["constraint_slews"]
+    """The axes and values of a written constraint table of a vela char result."""
     try:
-        gained = gained_table(result, name)
+        return constraint_table(result, name)
     except CharacterisationError as error:
-        raise OffgridError(str(error)) from None
-    if gained is None:
-        return (slews, slews), result.get("constraint", {}).get(name)
-    return gained
+        raise OffgridError(f"the result of {error}") from None
 
 
 def result_targets(description, slews, result=None):
@@ -192,11 +181,9 @@ def check(context, result):
     targets = result_targets(context.description, slews, result)
     table_values = []
     for target in targets:
-        place = f"the result of {result['cell']}: {target.table_name}"
         axes, values = result_table(result, target.table_name)
-        if values is None:
-            raise OffgridError(f"{place}: missing")
-        table_values.append(interpolated(axes, values, target, place))
+        table_values.append(interpolated(axes, values, target, f"the result of {result['cell']}: "
+                                                               f"{target.table_name}"))
     return judged(result["cell"], targets, table_values, direct_values(context, targets, table_values))
 
 

@@ -10,7 +10,7 @@ RELATIVE = validation.REBUILT_RELATIVE
 ABSOLUTE = validation.REBUILT_ABSOLUTE
 
 # written axes carry 7 significant digits
-AXIS_TOLERANCE = 1e-6
+AXIS_TOLERANCE = common.AXIS_TOLERANCE
 
 
 class SpotError(Exception):

@@ -6,7 +6,7 @@ from liberty.parser import parse_liberty
 
 from vela.cells import describe
 from vela.measure import delay
-from vela.measure.common import arc_prefix, family, gained_table
+from vela.measure.common import arc_prefix, constraint_table, family
 from vela.measure.power import energy_keys
 
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
@@ -81,14 +81,9 @@ def expected_tables(result, header, description=None):
         # setup, hold, recovery and removal
         else:
             for edge in edges:
-                name = f"{prefix}{family(arc)}_{edge}"
-                gained = gained_table(result, name)
-                if gained is None:
-                    axes, values = (constraint_slews, constraint_slews), result["constraint"][name]
-                else:
-                    axes, values = tuple(values / time for values in gained[0]), gained[1]
+                axes, values = constraint_table(result, f"{prefix}{family(arc)}_{edge}")
                 tables.append(Table(arc.pin, "timing", arc.related_pin, arc.timing_type, f"{edge}_constraint",
-                                    CONSTRAINT_VARIABLES, axes, np.asarray(values) / time))
+                                    CONSTRAINT_VARIABLES, tuple(axis / time for axis in axes), values / time))
 
     # internal energy of each delay arc
     for arc, edge, key in energy_keys(description, description.arcs_of("delay")):

@@ -5,7 +5,7 @@ import jinja2
 import numpy as np
 
 from vela.cells import describe
-from vela.measure.common import arc_prefix, family, gained_table
+from vela.measure.common import arc_prefix, constraint_table, family
 from vela.measure.power import energy_keys
 
 TEMPLATES = jinja2.Environment(
@@ -138,15 +138,10 @@ def cell_group(result, header, area, sigma=None, description=None):
                           rows(np.asarray(constraint[f"{prefix}pulse_{'high' if edge == 'rise' else 'low'}"]).ravel(),
                                time))
                     for edge in edges]
-        return [constraint_table(edge, f"{prefix}{family(arc)}_{edge}") for edge in edges]
+        return [constraint_group(edge, f"{prefix}{family(arc)}_{edge}") for edge in edges]
 
-    def constraint_table(edge, name):
-        """A table on the constraint grid, or on its own axes where it gained grid points."""
-        gained = gained_table(result, name)
-        if gained is None:
-            return table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, [constraint_slews, constraint_slews],
-                         rows(constraint[name], time))
-        (related, constrained), values = gained
+    def constraint_group(edge, name):
+        (related, constrained), values = constraint_table(result, name)
         return table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, [axis(related, time), axis(constrained, time)],
                      rows(values, time))
 

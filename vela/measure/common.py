@@ -18,35 +18,45 @@ CONSTRAINT_OFFSET = 100e-12
 STARTUP = 0.1e-9
 LEAKAGE_HOLD = 20e-9
 MEASURE_MARGIN = 2e-12
+AXIS_TOLERANCE = 1e-6
 
 
 def slew_grid(points):
     return np.geomspace(SLEW_RANGE[0], SLEW_RANGE[1], points)
 
 
-def gained_table(result, name):
-    """The axes and values of a constraint table of a vela char result that gained grid points,
-    or None where it keeps the constraint grid.
+def holds_grid(axis, slews):
+    """True where an axis rises through every point of the constraint grid, and any others."""
+    axis = np.asarray(axis, dtype=float)
+    return (axis.ndim == 1 and bool(np.all(np.diff(axis) > 0))
+            and all(np.any(np.abs(axis - slew) <= AXIS_TOLERANCE * slew) for slew in slews))
 
-    Each axis must rise and hold every point of the constraint grid, and the values
-    must fill both axes.
+
+def constraint_table(result, name):
+    """The axes and values of a written constraint table of a vela char result, on the constraint
+    grid or, where the table gained grid points, on its own axes.
+
+    Each gained axis must rise through every point of the constraint grid, and the
+    values must fill both axes.
     """
+    cell = result.get("cell")
+    slews = np.asarray(result["constraint_slews"], dtype=float)
     gained = result.get("refined", {}).get(name)
     if gained is None:
-        return None
+        if name not in result.get("constraint", {}):
+            raise CharacterisationError(f"{cell}: {name}: missing")
+        return (slews, slews), np.asarray(result["constraint"][name], dtype=float)
     try:
         axes = tuple(np.asarray(gained[key], dtype=float) for key in ("related", "constrained"))
         values = np.asarray(gained["values"], dtype=float)
     except (KeyError, TypeError, ValueError):
-        raise CharacterisationError(f"{result.get('cell')}: refined table {name} is garbled") from None
-    slews = np.asarray(result["constraint_slews"], dtype=float)
+        raise CharacterisationError(f"{cell}: refined table {name} is garbled") from None
     for label, axis in zip(("related", "constrained"), axes):
-        held = all(np.any(np.abs(axis - slew) <= 1e-6 * slew) for slew in slews)
-        if axis.ndim != 1 or not np.all(np.diff(axis) > 0) or not held:
-            raise CharacterisationError(f"{result.get('cell')}: refined table {name}: the {label} axis does "
-                                        f"not rise through every point of the constraint grid")
+        if not holds_grid(axis, slews):
+            raise CharacterisationError(f"{cell}: refined table {name}: the {label} axis does not rise "
+                                        f"through every point of the constraint grid")
     if values.shape != tuple(len(axis) for axis in axes) or not np.all(np.isfinite(values)):
-        raise CharacterisationError(f"{result.get('cell')}: refined table {name} has shape {values.shape} "
+        raise CharacterisationError(f"{cell}: refined table {name} has shape {values.shape} "
                                     f"on axes of {len(axes[0])} and {len(axes[1])} points")
     return axes, values
 

@@ -22,7 +22,6 @@ class Grid:
     related: list
     constrained: list
     values: dict
-    gained: bool = False
 
     def array(self):
         return np.array([[self.values[(related, constrained)] for constrained in self.constrained]
@@ -34,7 +33,6 @@ class Grid:
             if offgrid.axis_index(axis, value) is None:
                 axis.append(value)
                 axis.sort()
-        self.gained = True
 
     def missing(self):
         return [(related, constrained) for related in self.related for constrained in self.constrained
@@ -138,4 +136,5 @@ def refine(context, slews, tables):
         if not chosen:
             break
         fill(context, list(chosen.values()))
-    return {name: grid.stored() for name, grid in found.items() if grid.gained}
+    return {name: grid.stored() for name, grid in found.items()
+            if (len(grid.related), len(grid.constrained)) != (len(slews), len(slews))}
